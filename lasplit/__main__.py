@@ -1,0 +1,3 @@
+from lasplit.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,118 @@
+"""The `lasplit` command: build, signoff, sim, rules, lib.
+
+Every problem the user can fix ends in one line, 'lasplit: error: ...', and exit 2;
+a rule audit that finds events exits 1. Views are written whole or not at all.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from lasplit import tech
+from lasplit.errors import LasplitError
+from lasplit.spec import corner, parse_ramps, spec
+
+GRIDS = ("hd",)
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):  # one line, exit 2, like every other refusal
+        raise LasplitError(message)
+
+
+def _parser() -> argparse.ArgumentParser:
+    p = _Parser(prog="lasplit", description=__doc__.splitlines()[0])
+    p.add_argument("--kit", default=None, help="process kit (sky130A only)")
+    sub = p.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
+
+    b = sub.add_parser("build", help="layout (GDS), schematic (CDL) and LEF of cells")
+    b.add_argument("cells", nargs="+")
+    b.add_argument("--grid", default="hd")
+    b.add_argument("--out", default="build", type=Path, help="folder for GDS and CDL")
+    b.add_argument("--lib", default="lib", type=Path, help="folder for the LEF")
+
+    s = sub.add_parser("signoff", help="DRC (Magic, KLayout), LVS, LEF and XOR gates of built cells")
+    s.add_argument("cells", nargs="+")
+    s.add_argument("--out", default="build", type=Path)
+
+    m = sub.add_parser("sim", help="SCRL bench on the extracted cell: levels, energy, fit")
+    m.add_argument("cell")
+    m.add_argument("--corner", default="tt")
+    m.add_argument("--ramps", default=",".join(f"{r:g}n" for r in spec()["waveform"]["ramps_ns"]))
+    m.add_argument("--load", type=float, default=spec()["waveform"]["reference_load_ff"], help="fF")
+    m.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted")
+    m.add_argument("--out", default="waves", type=Path)
+    m.add_argument("--build", default="build", type=Path)
+
+    r = sub.add_parser("rules", help="adiabatic audit of a transient: sparks, squelches, fights")
+    r.add_argument("raw", type=Path)
+    r.add_argument("--json", type=Path, default=None, help="also write the events as JSON")
+
+    lb = sub.add_parser("lib", help="characterize and write the Liberty of a corner")
+    lb.add_argument("--corner", default="tt")
+    lb.add_argument("--cells", nargs="*", default=None)
+    lb.add_argument("--out", default="lib", type=Path)
+    lb.add_argument("--build", default="build", type=Path)
+    return p
+
+
+def _cells(names):
+    from lasplit.cells import get
+    for n in names:
+        get(n)
+    return list(names)
+
+
+def run(argv: list[str]) -> int:
+    args = _parser().parse_args(argv)
+    tech.kit(args.kit)
+    if args.cmd == "build":
+        if args.grid not in GRIDS:
+            raise LasplitError(f"unknown grid '{args.grid}': lasplit cells are drawn on {', '.join(GRIDS)}")
+        from lasplit.layout.build import build
+        for c in _cells(args.cells):
+            for kind, path in build(c, args.out, args.lib).items():
+                print(f"{c}: {kind} {path}")
+        return 0
+    if args.cmd == "signoff":
+        from lasplit.signoff.run import signoff
+        ok = True
+        for c in _cells(args.cells):
+            ok &= signoff(c, args.out)
+        return 0 if ok else 1
+    if args.cmd == "sim":
+        _cells([args.cell])
+        corner(args.corner)
+        ramps = parse_ramps(args.ramps)
+        from lasplit.sim.bench import sim
+        sim(args.cell, args.corner, ramps, args.out, load_ff=args.load,
+            netlist=args.netlist, build_dir=args.build)
+        return 0
+    if args.cmd == "rules":
+        from lasplit.sim.rules import main as rules_main
+        return rules_main(args.raw, args.json)
+    if args.cmd == "lib":
+        corner(args.corner)
+        from lasplit.cells import CELLS
+        cells = _cells(args.cells or list(CELLS))
+        from lasplit.sim.characterize import liberty
+        path = liberty(args.corner, cells, args.out, build_dir=args.build)
+        print(f"liberty {path}")
+        return 0
+    raise LasplitError(f"unknown command {args.cmd}")
+
+
+def main(argv: list[str] | None = None) -> int:
+    try:
+        return run(sys.argv[1:] if argv is None else argv)
+    except LasplitError as exc:
+        print(f"lasplit: error: {exc}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("lasplit: interrupted", file=sys.stderr)
+        return 130
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,77 @@
+"""ngspice runs: one run folder each, one thread, models loaded once per session.
+
+ngspice exits 0 after an aborted transient or a failed .measure: `run` reads the
+log and refuses both, so no number from a broken run is ever used.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from lasplit import tech
+from lasplit.errors import LasplitError
+from lasplit.spec import corner
+from lasplit.util import run_tool, write_atomic
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset skywaterpdk\n"
+
+# Tight tolerances: loose ones overstate ramped-charging energy by 25-200 %
+# (shared/notes/scrl-physics.md). maxstep is set per run from the ramp time.
+OPTIONS = ".options reltol=1e-6 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear"
+
+_ABORT = re.compile(r"(timestep too small|simulation\(s\) aborted|singular matrix|"
+                    r"error:|fatal|unknown subckt|could not find|no such vector|"
+                    r"unable to find definition|too few nodes|cannot open|can't open|"
+                    r"doanalyses: tran)", re.I)
+_FAILED = re.compile(r"(\bfailed\b|out of interval|not found)", re.I)
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
+
+
+def header(corner_name: str, extra_includes: list[str | Path] = ()) -> str:
+    """Title, models at the corner's process, temperature, tolerances, includes."""
+    c = corner(corner_name)
+    lines = [f"* lasplit deck, corner {corner_name}",
+             f".lib {tech.models()} {c['process']}",
+             f".temp {c['temp_c']}",
+             OPTIONS]
+    lines += [f".include {p}" for p in extra_includes]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Result:
+    log: str
+    measures: dict[str, float] = field(default_factory=dict)
+    folder: Path | None = None
+
+
+def run(deck: str, folder: str | Path, name: str = "run") -> Result:
+    """Run `deck` (with its .control block ending in quit) in `folder`, batch mode.
+
+    Every run is checked: an abort, an error or a failed measure raises a
+    LasplitError naming the run and the first offending line.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_atomic(folder / ".spiceinit", SPICEINIT)
+    cir = write_atomic(folder / f"{name}.cir", deck)
+    proc = run_tool(["ngspice", "-b", cir.name], cwd=folder, log=folder / f"{name}.log")
+    check(proc.stdout, f"{folder / name}.cir")
+    if proc.returncode != 0:
+        raise LasplitError(f"ngspice exited {proc.returncode} on {cir} (see {name}.log)")
+    return Result(proc.stdout, measures(proc.stdout), folder)
+
+
+def check(log: str, what: str) -> None:
+    for line in log.splitlines():
+        low = line.strip()
+        if _ABORT.search(low) and not low.startswith(("*", "Note:")):
+            raise LasplitError(f"ngspice run {what} aborted: {low}")
+        if _FAILED.search(low) and ("meas" in low.lower() or "=" in low):
+            raise LasplitError(f"ngspice run {what}: a measure failed: {low}")
+
+
+def measures(log: str) -> dict[str, float]:
+    """name = value lines printed by meas/print (the last value of a name wins)."""
+    return {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(log)}
