@@ -9,21 +9,32 @@ from lasplit.errors import LasplitError
 
 
 def read(path: str | Path) -> dict[str, np.ndarray]:
-    """{vector name (lower case): values}; 'time' is the abscissa of a transient."""
+    """The first plot: {vector name (lower case): values}; 'time' is the abscissa."""
+    return read_plots(path)[0]
+
+
+def read_plots(path: str | Path) -> list[dict[str, np.ndarray]]:
+    """Every plot of the file, in order (one per `tran` written to it)."""
     path = Path(path)
     if not path.is_file():
         raise LasplitError(f"waveform file not found: {path}")
     data = path.read_bytes()
+    plots = []
+    pos = 0
     try:
-        return _parse(data)
-    except LasplitError:
-        raise
+        while pos < len(data) and data[pos:].strip():
+            plot, pos = _parse(data, pos)
+            plots.append(plot)
+    except LasplitError as exc:
+        raise LasplitError(f"corrupt waveform file {path}: {exc}") from None
     except Exception as exc:  # any parse failure is a corrupt file, said by name
         raise LasplitError(f"corrupt waveform file {path}: {exc}") from None
+    if not plots:
+        raise LasplitError(f"corrupt waveform file {path}: no plot in it")
+    return plots
 
 
-def _parse(data: bytes) -> dict[str, np.ndarray]:
-    pos = 0
+def _parse(data: bytes, pos: int) -> tuple[dict[str, np.ndarray], int]:
     header: dict[str, str] = {}
     names: list[str] = []
     while True:
@@ -58,16 +69,36 @@ def _parse(data: bytes) -> dict[str, np.ndarray]:
         if len(data) - pos < need:
             raise LasplitError(f"truncated: {len(data) - pos} bytes of data, {need} expected")
         arr = np.frombuffer(data, dtype="<f8", count=nvars * npts, offset=pos).reshape(npts, nvars)
+        pos += need
     else:
-        tokens = data[pos:].decode("latin-1").split()
         vals = []
-        i = 0
-        for _ in range(npts):
-            i += 1  # point index
-            for _v in range(nvars):
-                vals.append(float(tokens[i]))
-                i += 1
+        for _ in range(npts * nvars):
+            end = data.find(b"\n", pos)
+            end = len(data) if end < 0 else end
+            toks = data[pos:end].split()
+            pos = end + 1
+            if not toks:
+                raise LasplitError("truncated ascii values")
+            vals.append(float(toks[-1]))
         arr = np.array(vals).reshape(npts, nvars)
     if npts < 2 or not np.all(np.isfinite(arr)):
         raise LasplitError("no usable points (fewer than 2, or NaN/inf values)")
-    return {name: arr[:, k].copy() for k, name in enumerate(names)}
+    return {name: arr[:, k].copy() for k, name in enumerate(names)}, pos
+
+
+def write(path: str | Path, plots: list[dict[str, np.ndarray]], title: str = "lasplit") -> Path:
+    """Write plots (first vector 'time') as an ngspice binary raw file (for test cases)."""
+    from lasplit.util import write_atomic
+    out = bytearray()
+    for plot in plots:
+        names = list(plot)
+        npts = len(plot[names[0]])
+        head = [f"Title: {title}", "Date: -", "Plotname: Transient Analysis", "Flags: real",
+                f"No. Variables: {len(names)}", f"No. Points: {npts}", "Variables:"]
+        for k, n in enumerate(names):
+            kind = "time" if n == "time" else ("current" if n.startswith("i(") else "voltage")
+            head.append(f"\t{k}\t{n}\t{kind}")
+        head.append("Binary:")
+        out += ("\n".join(head) + "\n").encode()
+        out += np.column_stack([np.asarray(plot[n], dtype="<f8") for n in names]).tobytes()
+    return write_atomic(path, bytes(out))
