@@ -1,0 +1,59 @@
+# lasplit: build, sign off and characterize the library; route the demonstration block.
+#   make            set up, then build and sign off every cell, Liberty at every corner,
+#                   the energy sweep, datasheets and the routed block (the main job)
+#   make test       set up, then the whole test suite (what CI runs)
+#   make release    refuses while UNMET.md holds a row
+SHELL   := /bin/bash
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+LASPLIT := $(PYTHON) -m lasplit
+CELLS   := scrl_inv_1
+CORNERS := tt ss ff
+SWEEP   := $(shell python3 -c "import tomllib;print(','.join(f'{r:g}n' for r in tomllib.load(open('lasplit/data/lasplit.toml','rb'))['waveform']['energy_sweep_ns']))")
+JOBS    ?= $(shell nproc)
+
+.PHONY: all setup cells signoff corners sim datasheets block test release bench clean
+
+all: cells signoff corners sim datasheets block
+
+$(VENV)/.stamp: pyproject.toml .ci/install
+	python3 -c 'import sys; assert sys.version_info >= (3, 11), "lasplit needs Python 3.11"'
+	bash .ci/install
+	touch $@
+
+setup: $(VENV)/.stamp
+
+cells: setup
+	$(LASPLIT) build $(CELLS) --grid hd --out build --lib lib
+
+signoff: cells
+	$(LASPLIT) signoff $(CELLS) --out build
+
+lib/lasplit_%.lib: setup cells
+	$(LASPLIT) lib --corner $* --out lib --build build
+
+corners: $(addprefix lib/lasplit_,$(addsuffix .lib,$(CORNERS)))
+	$(PYTHON) -m lasplit.views.liberty --verilog lib
+
+sim: cells
+	$(LASPLIT) sim $(CELLS) --corner tt --ramps $(SWEEP) --out waves --build build
+
+datasheets: sim corners
+	$(PYTHON) -m lasplit.views.datasheet $(CELLS) --waves waves --lib lib --out datasheets
+
+block: cells corners
+	$(PYTHON) -m lasplit.signoff.block
+
+test: setup
+	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup
+
+bench: setup
+	$(PYTHON) scripts/benchmark.py
+
+release:
+	python3 scripts/unmet.py --refuse
+	$(MAKE) test
+	@echo "release: UNMET.md is empty; tag with git tag v$$($(PYTHON) -c 'import lasplit;print(lasplit.__version__)')"
+
+clean:
+	rm -rf build waves work

@@ -1,0 +1,26 @@
+"""Shared test plumbing: where the repo and the shared spec are, and how to run lasplit."""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+SHARED = Path(os.environ.get("LASPLIT_SHARED", REPO.parent / "shared"))
+
+
+def run_lasplit(*args, env=None, cwd=None):
+    """Run the command as a user would: a child process, stdout and stderr kept apart."""
+    full_env = {**os.environ, **(env or {})}
+    return subprocess.run([sys.executable, "-m", "lasplit", *map(str, args)], cwd=cwd or REPO,
+                          env=full_env, text=True, capture_output=True)
+
+
+@pytest.fixture(scope="session")
+def shared_spec_path() -> Path:
+    path = SHARED / "spec" / "lasplit.toml"
+    assert path.is_file(), f"the shared spec is missing: {path} (set LASPLIT_SHARED)"
+    return path

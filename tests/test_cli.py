@@ -1,0 +1,86 @@
+"""Bad input: one clear line naming the problem, a non-zero exit, and nothing lost."""
+import hashlib
+from pathlib import Path
+
+import pytest
+
+from conftest import REPO, run_lasplit
+
+
+def one_line_error(proc, *words):
+    assert proc.returncode == 2, proc.stderr
+    lines = [ln for ln in proc.stderr.splitlines() if ln.strip()]
+    assert len(lines) == 1 and lines[0].startswith("lasplit: error:"), proc.stderr
+    for w in words:
+        assert w in lines[0], lines[0]
+    assert "Traceback" not in proc.stderr
+
+
+def test_unknown_cell():
+    one_line_error(run_lasplit("build", "scrl_nope_1"), "unknown cell", "scrl_nope_1")
+
+
+def test_unknown_cell_sim():
+    one_line_error(run_lasplit("sim", "inv_9"), "unknown cell", "inv_9")
+
+
+def test_unknown_corner():
+    one_line_error(run_lasplit("sim", "scrl_inv_1", "--corner", "xx"), "unknown corner", "xx")
+    one_line_error(run_lasplit("lib", "--corner", "fs"), "unknown corner", "fs")
+
+
+@pytest.mark.parametrize("ramps", ["2n,,20n", "fast", "-2n", "2n;20n"])
+def test_malformed_ramps(ramps):
+    one_line_error(run_lasplit("sim", "scrl_inv_1", "--ramps", ramps), "malformed ramp list")
+
+
+def test_nokit():
+    one_line_error(run_lasplit("--kit", "nokit", "build", "scrl_inv_1"), "unknown kit", "nokit")
+    one_line_error(run_lasplit("build", "scrl_inv_1", env={"PDK": "nokit"}), "unknown kit", "nokit")
+
+
+def test_unknown_grid(tmp_path):
+    one_line_error(run_lasplit("build", "scrl_inv_1", "--grid", "hs", "--out", tmp_path), "unknown grid", "hs")
+
+
+def test_missing_waveform(tmp_path):
+    one_line_error(run_lasplit("rules", tmp_path / "none.raw"), "none.raw")
+
+
+def test_corrupt_waveform(tmp_path):
+    bad = tmp_path / "bad.raw"
+    bad.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 100\nVariables:\n\t0\ttime\ttime\n\t1\tv(y)\tvoltage\nBinary:\n\x00\x01")
+    one_line_error(run_lasplit("rules", bad), "bad.raw")
+
+
+def test_missing_tool(tmp_path):
+    """With no ngspice on PATH, sim says so by name."""
+    one_line_error(run_lasplit("sim", "scrl_inv_1", "--netlist", "schematic", "--out", tmp_path,
+                               env={"PATH": str(tmp_path)}), "missing tool", "ngspice")
+    one_line_error(run_lasplit("signoff", "scrl_inv_1", "--out", tmp_path / "b",
+                               env={"PATH": str(tmp_path)}), "missing tool")
+
+
+def _digest(folder: Path):
+    return {p.name: hashlib.sha256(p.read_bytes()).hexdigest() for p in sorted(folder.iterdir())}
+
+
+def test_failed_lib_run_keeps_good_view(tmp_path):
+    """A Liberty run that fails leaves the good file as it was, and no temp file."""
+    good = (REPO / "lib" / "lasplit_tt.lib").read_text()
+    (tmp_path / "lasplit_tt.lib").write_text(good)
+    before = _digest(tmp_path)
+    proc = run_lasplit("lib", "--corner", "tt", "--out", tmp_path, "--build", tmp_path / "b",
+                       env={"PATH": str(tmp_path / "nothing")})
+    one_line_error(proc, "missing tool")
+    after = {k: v for k, v in _digest(tmp_path).items() if k != "b"}
+    assert after == before
+
+
+def test_failed_build_keeps_good_lef(tmp_path):
+    good = (REPO / "lib" / "scrl_inv_1.lef").read_text()
+    (tmp_path / "scrl_inv_1.lef").write_text(good)
+    before = _digest(tmp_path)
+    one_line_error(run_lasplit("build", "scrl_inv_1", "nope_cell", "--lib", tmp_path,
+                               "--out", tmp_path / "b"), "unknown cell")
+    assert _digest(tmp_path) == before
