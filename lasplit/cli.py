@@ -35,6 +35,7 @@ def _parser() -> argparse.ArgumentParser:
     s = sub.add_parser("signoff", help="DRC (Magic, KLayout), LVS, LEF and XOR gates of built cells")
     s.add_argument("cells", nargs="+")
     s.add_argument("--out", default="build", type=Path)
+    s.add_argument("--lib", default="lib", type=Path, help="folder of the LEF to check")
 
     m = sub.add_parser("sim", help="SCRL bench on the extracted cell: levels, energy, fit")
     m.add_argument("cell")
@@ -79,7 +80,7 @@ def run(argv: list[str]) -> int:
         from lasplit.signoff.run import signoff
         ok = True
         for c in _cells(args.cells):
-            ok &= signoff(c, args.out)
+            ok &= signoff(c, args.out, args.lib)
         return 0 if ok else 1
     if args.cmd == "sim":
         _cells([args.cell])

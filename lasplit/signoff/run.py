@@ -1,0 +1,49 @@
+"""Sign-off of a built cell: every gate once, one line each, a short report.
+
+DRC (Magic drc(full) and the kit's KLayout deck) on the cell between kit tap
+cells and in an abutment array with kit inv_1 on each side; LVS against the hand
+schematic; the LEF against the GDS; XOR against every kit cell.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from lasplit.errors import LasplitError
+from lasplit.layout import testbeds
+from lasplit.signoff import drc, lvs, xor
+from lasplit.signoff.extract import cell_gds
+from lasplit.util import write_atomic
+from lasplit.views import lef
+
+
+def signoff(cell: str, build_dir: Path, lib_dir: Path = Path("lib")) -> bool:
+    build_dir = Path(build_dir)
+    gds = cell_gds(cell, build_dir)
+    work = build_dir / cell / "signoff"
+    work.mkdir(parents=True, exist_ok=True)
+    lines: list[str] = []
+    ok = True
+
+    def gate(name: str, passed: bool, detail: str) -> None:
+        nonlocal ok
+        ok &= passed
+        lines.append(f"{cell}: {name:<22} {'PASS' if passed else 'FAIL'}  {detail}")
+        print(lines[-1], flush=True)
+
+    for bench_name, make in (("taps", testbeds.tap_sandwich), ("array", testbeds.array)):
+        tb, top = make(gds, cell, work / f"{bench_name}.gds")
+        m = drc.magic_drc(tb, top, work / f"magic_{bench_name}")
+        k = drc.klayout_drc(tb, work / f"klayout_{bench_name}", top=top)
+        gate(f"drc magic {bench_name}", m.clean, f"{m.count} errors {sorted(m.rules())}")
+        gate(f"drc klayout {bench_name}", k.clean, f"{k.count} errors {sorted(k.rules())}")
+    r = lvs.lvs_cell(cell, build_dir)
+    gate("lvs netgen", r.ok, "unique match" if r.ok else "; ".join(r.reasons))
+    lef_path = Path(lib_dir) / f"{cell}.lef"
+    if not lef_path.is_file():
+        raise LasplitError(f"LEF missing: {lef_path} (run lasplit build {cell} --lib {lib_dir})")
+    problems = lef.check(lef_path, gds)
+    gate("lef pins", not problems, "; ".join(problems) or "every pin on its layer, inside its shape")
+    equal = xor.equal_kit_cells(gds, cell)
+    gate("xor kit", not equal, ", ".join(f"{c} {o}" for c, o in equal) or "no kit cell equal")
+    write_atomic(work / "signoff.txt", "\n".join(lines) + "\n")
+    return ok

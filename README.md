@@ -1,0 +1,78 @@
+# lasplit
+
+Adiabatic standard cells for SkyWater SKY130 that abut `sky130_fd_sc_hd`:
+split-level charge-recovery logic (SCRL, Younis 1994) now, static adiabatic
+(S2LAL, 2LAL) later. A shuttle team drops an adiabatic pipeline into an ordinary
+hd block: our cells sit in hd rows (2.72 um high, 0.46 um sites, met1 rails that
+only bias the wells) beside the kit's tap cells, and take their power-clocks
+(PHI, PHI_B) and pass-gate controls (P, P_B) on met2 tracks of their own.
+
+This release holds one cell, `scrl_inv_1`, taken through every sign-off step;
+each step is a test that fails on a miss.
+
+## Set-up and the two commands
+
+On a fresh machine of the project's kind (`chip`: Magic, netgen, KLayout,
+ngspice, Icarus, OpenSTA, OpenROAD-flow-scripts and sky130A in `PDK_ROOT`):
+
+    make          # set up (venv + pip), build and sign off the library, Liberty at
+                  # every corner, energy sweep, datasheets, the routed block
+    make test     # set up, then the whole test suite (what CI runs)
+
+Both set up what they need (`.ci/install`: Debian packages if missing, a venv
+in `.venv` with `pip install -e .[test]`). `make release` refuses while
+`UNMET.md` holds a row.
+
+## Everyday calls
+
+    lasplit build scrl_inv_1 --grid hd                 # GDS + CDL into build/, LEF into lib/
+    lasplit signoff scrl_inv_1                         # DRC (Magic, KLayout), LVS, LEF, XOR
+    lasplit sim scrl_inv_1 --corner tt --ramps 2n,20n,200n
+    lasplit rules waves/scrl_inv_1_tt.raw              # spark, squelch and fight audit
+    lasplit lib --corner tt                            # lib/lasplit_tt.lib
+    make corners                                       # Liberty at tt, ss, ff + Verilog model
+    make block                                         # the routed demonstration block
+
+Bad input (an unknown cell, corner or kit, a malformed ramp list, a missing or
+corrupt waveform, a missing tool) ends in one line `lasplit: error: ...` and
+exit 2; views are written to a temporary file and renamed, so a failed run never
+leaves a half-written LEF or Liberty over a good one.
+
+## Conventions
+
+- Models: `libs.tech/combined/sky130.lib.spice` everywhere (one model set; it
+  loads several times faster than `libs.tech/ngspice` and gives other numbers).
+- The SCRL cycle (`lasplit/sim/sequence.py`) is written once: 12 ticks of one
+  ramp time T; the forward gate F splits its rails, hands its output over to the
+  reverse gate R (a second copy of the cell, its pass gate the complement) by one
+  swing of P, and R returns the output to vdd/2.
+- Verilog model: 1'b0/1'b1 are the rails, 1'bx is the neutral level vdd/2, 1'bz
+  a released output.
+- Liberty: PHI is the clock pin; arcs from the PHI split edge to Y. Delays run
+  from the midpoint of each signal's own swing (75 % of vdd rising, 25 % falling,
+  for split-level signals), slews 20-80 % of the own swing; the transition index
+  is the ramp time (slew_derate_from_library 0.6). Energy is per data item from
+  every source.
+
+## Layout: gdstk, not laygo2
+
+Cells are generated in Python with gdstk and a small grid-and-template module of
+our own (`lasplit/layout/grid.py`: placement sites, named tracks, helpers that
+refuse an off-grid point), in laygo2's spirit. laygo2 itself is not used: tried
+here (0.6.9), its GDS export ignores the scale (cells come out 1000 times too
+large), drops labels, paths and mirroring, its routing grid has one layer per
+direction so the hd li1 tracks cannot hold diffusion contacts, it truncates
+wire half-widths off the 5 nm grid, and it is in maintenance mode.
+
+## Tree
+
+    lasplit/        cli, spec (embedded copy of the spec), tech, layout/, cells/,
+                    views/ (LEF, Liberty, Verilog, datasheet), sim/ (sequence,
+                    benches, energy fit, rules audit, characterizer), signoff/
+                    (DRC, extraction, LVS, XOR, block)
+    schematics/     hand-written CDL, one a cell
+    lib/            committed LEF, Liberty per corner, Verilog model
+    datasheets/     one page a cell
+    block/          the routed block: Verilog, SDC, flow config
+    tests/          the gates; tests/cases (inputs we write), tests/fixtures
+    scripts/        benchmark (speed report), UNMET printer
