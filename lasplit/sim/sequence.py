@@ -6,26 +6,33 @@ pass gate on while P is low, so the hand-off is one swing of P) takes Y over
 while both agree and returns it to neutral. One cycle is TICKS ticks; a tick is
 one linear ramp time T. Levels at the tick boundaries 0..TICKS-1:
 
-    boundary   0  1  2  3  4  5  6  7  8  9 10 11
-    A          .  v  v  v  v  v  v  v  v  v  .  .   input valid (ramp in tick 0)
-    PHI        .  .  S  S  S  S  .  .  .  .  .  .   F splits in tick 1, merges in 5
-    PSI        .  .  .  .  S  S  S  S  .  .  .  .   R splits in tick 3, merges in 7
-    P          H  H  H  H  H  L  L  L  L  H  H  H   hand-off F->R in tick 4, back in 8
-    Y          .  .  y  y  y  y  y  y  .  .  .  .   y = FUNCTION(A); . is neutral
+    boundary   0  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15
+    A          .  v  v  v  v  v  v  v  v  v  v  v  v  v  v  v   valid (ramp in tick 0, back in 15)
+    PHI        .  .  S  S  S  S  S  S  S  S  S  S  S  .  .  .   F splits in tick 1, merges in 12
+    PSI        .  .  .  S  S  S  S  S  S  S  S  S  S  S  .  .   R splits in tick 2, merges in 13
+    P          H  H  H  H  H  H  H  H  H  H  H  H  L  L  L  H   hand-off F->R in tick 11, back in 14
+    Y          .  .  y  y  y  y  y  y  y  y  y  y  y  y  .  .   y = FUNCTION(A); . is neutral
 
     .  neutral vdd/2    S  split (PHI at vdd, PHI_B at 0)    H, L  vdd, 0
 
-Every flat top of PHI and PSI lasts three ramps (the spec asks at least one).
+Why flat tops of ten ramps: the adiabatic audit's rule H averages the current
+through the switches on a power-clock over the middle 60 % of each flat top, and
+whatever else moves during a flat top (R's split, the swing of P, F's merge)
+pushes displacement current through the conducting switches. Each flat top here
+has its other events in its first or last fifth: PHI's flat holds R's split in
+its first tick and the hand-off in its last; PSI's flat holds the hand-off and
+F's merge in its last two. With three-ramp flat tops the swing of P fell inside
+the averaged window and the good cell read 11 nA at 20 ns against the 10 nA limit.
 This is the one place the cycle is written; benches, the characterizer and the
 Verilog stimulus all take it from here.
 """
 from __future__ import annotations
 
-TICKS = 12
-SPLIT = {"PHI": (2, 5), "PSI": (4, 7)}      # first and last boundary at the split level
-PASS_LOW = (5, 8)                            # P low (R's pass gate on) at these boundaries
-INPUT_VALID = (1, 9)                         # A at its value at these boundaries
-OUT_VALID = (2, 7)                           # Y at FUNCTION(A) at these boundaries
+TICKS = 16
+SPLIT = {"PHI": (2, 12), "PSI": (3, 13)}    # first and last boundary at the split level
+PASS_LOW = (12, 14)                          # P low (R's pass gate on) at these boundaries
+INPUT_VALID = (1, 15)                        # A at its value at these boundaries
+OUT_VALID = (2, 13)                          # Y at FUNCTION(A) at these boundaries
 SOURCES = ("A", "PHI", "PHI_B", "PSI", "PSI_B", "P", "P_B")
 
 

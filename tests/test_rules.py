@@ -1,0 +1,510 @@
+"""The adiabatic audit (lasplit.sim.rules, `lasplit rules`): rules S, Q and H.
+
+Synthetic cases are piecewise-linear waveforms written with lasplit.sim.raw.write and
+a sidecar, every corner on the time grid, so each figure has an exact expected value;
+every limit has a case just past it (reported) and one just inside (not). The
+integration cases (gate 4) run the bench on the extracted cell: the good cell at the
+spec's audit ramps shows no event, planted timing faults do.
+"""
+from __future__ import annotations
+
+import json
+
+import numpy as np
+import pytest
+
+from lasplit import cli
+from lasplit.sim import raw, rules, sequence
+from lasplit.spec import spec
+from lasplit.spec import vdd as corner_vdd
+
+R = spec()["rules"]
+VREF = spec()["supply"]["vdd_v"]
+EV, EI = R["event_v"], R["event_i_na"] * 1e-9
+NS = 1e-9
+T_END = 400 * NS
+JUST = (1.004, 0.996)              # just past a limit, just inside it
+
+
+def energy_limit(key: str, corner: str = "tt") -> float:
+    """A spec energy threshold (J) at a corner: scaled with (vdd / vdd_ref)^2."""
+    return R[key] * 1e-18 * (corner_vdd(corner) / VREF) ** 2
+
+
+# ---------------------------------------------------------------- synthetic cases
+
+def grid(*corners, step=1 * NS, t_end=T_END):
+    return np.union1d(np.arange(0.0, t_end + step / 2, step), np.array(corners, dtype=float))
+
+
+def pw(t, pts):
+    """A piecewise-linear waveform through (time, value) corners."""
+    ts, vs = zip(*pts)
+    return np.interp(t, ts, vs)
+
+
+def corner_times(*waves):
+    return [p[0] for w in waves for p in w]
+
+
+def fet(name, typ, gate):
+    return {"name": name, "type": typ, "gate": gate, "id": f"i(@m.{name}[id])",
+            "vth": f"v(@m.{name}[vth])"}
+
+
+def write_case(folder, name, plots, switches, clocks=(), corner="tt", ramps=(20.0,)):
+    """NAME.raw (the plots) and NAME.json (the sidecar) in folder; returns the raw path."""
+    path = raw.write(folder / f"{name}.raw", plots)
+    side = {"cell": "synthetic", "corner": corner, "vdd": corner_vdd(corner),
+            "plots": [{"ramp_ns": r, "tick_s": r * NS, "cycles": 1, "ticks_per_cycle": 12}
+                      for r in ramps],
+            "power_clocks": list(clocks), "switches": switches, "results": {}}
+    (folder / f"{name}.json").write_text(json.dumps(side))
+    return path
+
+
+def one_switch(t, v, i, gate=None, vth=0.5, corner="tt"):
+    """Switch 'sw': one nfet between v(a) and ground; gate at vdd unless given (always on)."""
+    vdd = corner_vdd(corner)
+    return {"time": t, "v(a)": v, "v(g)": np.full_like(t, vdd) if gate is None else gate,
+            "i(@m.m1[id])": i, "v(@m.m1[vth])": np.full_like(t, vth)}
+
+
+SW = [{"name": "sw", "a": "v(a)", "b": None, "fets": [fet("m1", "n", "v(g)")]}]
+
+
+def audit_one(tmp_path, plot, switches=SW, clocks=(), corner="tt", ramp=20.0, name="case"):
+    return rules.audit(write_case(tmp_path, name, [plot], switches, clocks, corner, (ramp,)))
+
+
+def reported(rep, rule):
+    return [e for e in rep.events if e.rule == rule]
+
+
+# ---------------------------------------------------------------- rule S
+
+PULSE = [(0, 0), (100 * NS, 0), (110 * NS, 1), (150 * NS, 1), (160 * NS, 0), (T_END, 0)]
+RISE, FLAT = 10 * NS, 40 * NS
+
+
+def area_above(peak, level):
+    """Integral of PULSE*peak over where it exceeds level (ramps of RISE, flat FLAT)."""
+    c = level / peak
+    return peak * (FLAT + RISE * (1 - c * c))
+
+
+def s_case(kind, energy):
+    """A spark (V held, I pulse) or a squelch (I held, V pulse) of the given energy (J)."""
+    t = grid(*corner_times(PULSE))
+    if kind == "spark":
+        ip = 10e-9
+        return one_switch(t, np.full_like(t, energy / area_above(ip, EI)), ip * pw(t, PULSE))
+    vp = 0.5
+    return one_switch(t, vp * pw(t, PULSE), np.full_like(t, energy / area_above(vp, EV)))
+
+
+@pytest.mark.parametrize("kind", ["spark", "squelch"])
+@pytest.mark.parametrize("factor", JUST)
+def test_s_energy_limit(tmp_path, kind, factor):
+    energy = energy_limit("event_energy_aj") * factor
+    rep = audit_one(tmp_path, s_case(kind, energy))
+    e = rep.largest("S")
+    assert e.kind == kind and e.switch == "sw"
+    assert e.value == pytest.approx(energy * 1e18, rel=1e-9)
+    assert rep.plots[0].counts["S"] == 1
+    assert len(reported(rep, "S")) == (1 if factor > 1 else 0)
+    # the interval starts where the later of V and I crosses its threshold
+    t_start = 100 * NS + RISE * ((EI / 10e-9) if kind == "spark" else (EV / 0.5))
+    assert e.t_s == pytest.approx(t_start, rel=1e-12)
+
+
+@pytest.mark.parametrize("factor", (1.001, 0.999))
+def test_s_event_v(tmp_path, factor):
+    """V just above event_v with a large current is an event; just below, nothing."""
+    t = grid(*corner_times(PULSE))
+    rep = audit_one(tmp_path, one_switch(t, np.full_like(t, EV * factor), 1e-6 * pw(t, PULSE)))
+    assert len(reported(rep, "S")) == (1 if factor > 1 else 0)
+    assert rep.plots[0].counts["S"] == (1 if factor > 1 else 0)
+
+
+@pytest.mark.parametrize("factor", (1.001, 0.999))
+def test_s_event_i(tmp_path, factor):
+    """I just above event_i across a large voltage is an event; just below, nothing."""
+    t = grid()
+    v = pw(t, [(0, 0), (50 * NS, 0), (60 * NS, 1.8), (340 * NS, 1.8), (350 * NS, 0), (T_END, 0)])
+    rep = audit_one(tmp_path, one_switch(t, v, np.full_like(t, EI * factor)))
+    assert len(reported(rep, "S")) == (1 if factor > 1 else 0)
+    if factor > 1:
+        assert rep.events[0].kind == "squelch"
+
+
+@pytest.mark.parametrize("first,kind", [("v", "spark"), ("i", "squelch")])
+def test_s_kind_inside_one_step(tmp_path, first, kind):
+    """V and I cross their thresholds between the same two time points: the
+    interpolated order decides (I last: a spark; V last: a squelch)."""
+    t = np.array([0, 100, 110, 300, 310, 400]) * NS
+    early, late = 5.0, 1.25          # crossing at 20 % and at 80 % of the step
+    v = EV * np.array([0, early if first == "v" else late, 10, 10, 0, 0])
+    i = EI * np.array([0, late if first == "v" else early, 1000, 1000, 0, 0])
+    rep = audit_one(tmp_path, one_switch(t, v, i))
+    (e,) = reported(rep, "S")
+    assert e.kind == kind
+    assert e.t_s == pytest.approx(100 * NS * 0.8, rel=1e-12)   # in the step 0..100 ns
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+@pytest.mark.parametrize("factor", JUST)
+def test_s_energy_scales_with_vdd(tmp_path, corner, factor):
+    """At ss (1.6 V) and ff (1.95 V) the event energy limit is 250 aJ * (vdd/1.8)^2."""
+    energy = energy_limit("event_energy_aj", corner) * factor
+    t = grid(*corner_times(PULSE))
+    plot = one_switch(t, np.full_like(t, energy / area_above(10e-9, EI)), 10e-9 * pw(t, PULSE),
+                      corner=corner)
+    rep = audit_one(tmp_path, plot, corner=corner)
+    assert rep.limits["event_energy_aj"] == pytest.approx(energy_limit("event_energy_aj", corner) * 1e18)
+    assert len(reported(rep, "S")) == (1 if factor > 1 else 0)
+    if (corner, factor > 1) in (("ss", True), ("ff", False)):   # the tt limit would say otherwise
+        assert (energy > energy_limit("event_energy_aj", "tt")) != (factor > 1)
+
+
+# ---------------------------------------------------------------- rule Q
+
+def q_case(i_off, corner="tt", v_rise=(110 * NS, 115 * NS), v_top=0.9, step=1 * NS):
+    """An nfet (vth 0.5) whose gate falls from vdd to 0 over 100..110 ns carries i_off
+    until 1 ns after it turns off; then V rises from 0 to v_top over v_rise."""
+    vdd = corner_vdd(corner)
+    gate_pts = [(0, vdd), (100 * NS, vdd), (110 * NS, 0), (T_END, 0)]
+    tc = 100 * NS + 10 * NS * (vdd - 0.5) / vdd
+    i_pts = [(0, i_off), (tc + 1 * NS, i_off), (tc + 2 * NS, 0), (T_END, 0)]
+    v_pts = [(0, 0), (v_rise[0], 0), (v_rise[1], v_top), (T_END, v_top)]
+    t = grid(*corner_times(gate_pts, v_pts), *[p[0] for p in i_pts[1:3]], step=step)
+    return one_switch(t, pw(t, v_pts), pw(t, i_pts), gate=pw(t, gate_pts), corner=corner), tc, v_pts
+
+
+def stranded(i_off, ramp_ns, dv, vdd):
+    return 0.5 * (i_off * ramp_ns * NS / (vdd / 2)) * dv ** 2
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("factor", JUST)
+def test_q_limit(tmp_path, corner, factor):
+    vdd = corner_vdd(corner)
+    es = energy_limit("stranded_energy_aj", corner) * factor
+    i_off = es / stranded(1.0, 20.0, 0.9, vdd)
+    plot, tc, _ = q_case(i_off, corner)
+    rep = audit_one(tmp_path, plot, corner=corner)
+    e = rep.largest("Q")
+    assert rep.plots[0].counts["Q"] == 1 and e.kind == "squelch"
+    assert e.t_s == pytest.approx(tc, rel=1e-12)          # interpolated, not a grid point
+    assert not np.any(np.isclose(plot["time"], tc, rtol=0, atol=1e-15))
+    assert e.detail["i_off_na"] == pytest.approx(i_off * 1e9, rel=1e-9)
+    assert e.value == pytest.approx(es * 1e18, rel=1e-9)
+    assert [x.rule for x in rep.events] == (["Q"] if factor > 1 else [])
+
+
+def test_q_dv_over_the_plots_ramp(tmp_path):
+    """dV is V's growth over the next ramp time T of the plot (here 50 ns), V still rising after."""
+    vdd = corner_vdd("tt")
+    i_off = 30e-9
+    plot, tc, v_pts = q_case(i_off, v_rise=(104 * NS, 204 * NS), v_top=1.8, step=0.7 * NS)
+    rep = audit_one(tmp_path, plot, ramp=50.0)
+    dv = np.interp(tc + 50 * NS, *zip(*v_pts)) - np.interp(tc, *zip(*v_pts))
+    e = rep.largest("Q")
+    assert e.detail["dv"] == pytest.approx(dv, rel=1e-9)
+    assert e.value == pytest.approx(stranded(i_off, 50.0, dv, vdd) * 1e18, rel=1e-9)
+
+
+def test_q_two_fet_switch_turns_off_with_its_last_fet(tmp_path):
+    """A transmission gate: the nfet turns off at 100 ns, the pfet (channel = the higher
+    node, |vth| of a negative [vth]) only at 200 ns: one turn-off, at the pfet's crossing."""
+    t = grid()
+    vdd = corner_vdd("tt")
+    va = np.full_like(t, 1.2)                 # channel 1.2 V (a) and 1.0 V (b)
+    vb = np.full_like(t, 1.0)
+    gn = pw(t, [(0, vdd), (90 * NS, vdd), (110 * NS, 0), (T_END, 0)])   # nfet off at 1.0+0.5
+    gp = pw(t, [(0, 0), (190 * NS, 0), (210 * NS, vdd), (T_END, vdd)])  # pfet off at 1.2-0.5
+    plot = {"time": t, "v(a)": va, "v(b)": vb, "v(p)": gn, "v(p_b)": gp,
+            "i(@m.mn[id])": np.full_like(t, 50e-9), "v(@m.mn[vth])": np.full_like(t, 0.5),
+            "i(@m.mp[id])": np.full_like(t, 50e-9), "v(@m.mp[vth])": np.full_like(t, -0.5)}
+    sw = [{"name": "tg", "a": "v(a)", "b": "v(b)",
+           "fets": [fet("mn", "n", "v(p)"), fet("mp", "p", "v(p_b)")]}]
+    rep = audit_one(tmp_path, plot, switches=sw)
+    assert rep.plots[0].counts["Q"] == 1
+    assert rep.largest("Q").t_s == pytest.approx(190 * NS + 20 * NS * (0.7 / vdd), rel=1e-12)
+    assert rep.largest("Q").detail["i_off_na"] == pytest.approx(100.0)
+
+
+# ---------------------------------------------------------------- rule H
+
+TICK = 20 * NS
+CLK = [(0, 0.9), (40 * NS, 0.9), (60 * NS, 1.8), (120 * NS, 1.8), (140 * NS, 0.9), (T_END, 0.9)]
+TOP = (60 * NS, 120 * NS)                       # the flat top: 3 ticks
+W0, W1 = 72 * NS, 108 * NS                      # its middle 60 %
+
+
+def h_case(i_pts, extra_switch=None, clock_pts=CLK):
+    """A power-clock v(phi) with one switch (phi to x) carrying i_pts."""
+    t = grid(*corner_times(i_pts, clock_pts), step=0.5 * NS)
+    vclk = pw(t, clock_pts)
+    plot = {"time": t, "v(phi)": vclk, "v(x)": vclk, "v(g)": np.full_like(t, 0.0),
+            "i(@m.m1[id])": pw(t, i_pts), "v(@m.m1[vth])": np.full_like(t, -0.5)}
+    sws = [{"name": "up", "a": "v(phi)", "b": "v(x)", "fets": [fet("m1", "p", "v(g)")]}]
+    if extra_switch:
+        name, a, i2 = extra_switch
+        plot.update({f"i(@m.{name}[id])": pw(t, i2), f"v(@m.{name}[vth])": np.full_like(t, -0.5)})
+        sws.append({"name": name, "a": a, "b": "v(x)", "fets": [fet(name, "p", "v(g)")]})
+    return plot, sws
+
+
+def held(level, spikes=()):
+    """A constant current with 1 uA triangles (start, end) on top."""
+    pts = [(0, level)]
+    for a, b in spikes:
+        pts += [(a, level), ((a + b) / 2, 1e-6), (b, level)]
+    return pts + [(T_END, level)]
+
+
+OUTER = [(61 * NS, 71 * NS), (109 * NS, 119 * NS)]   # inside the flat top, outside its middle
+
+
+@pytest.mark.parametrize("factor", (1.01, 0.99))
+def test_h_limit(tmp_path, factor):
+    """10.1 nA held over the middle 60 % is a fight, 9.9 nA is not, whatever flows in
+    the outer 20 % at each end."""
+    level = R["hold_current_na"] * 1e-9 * factor
+    plot, sws = h_case(held(level, OUTER))
+    rep = audit_one(tmp_path, plot, switches=sws, clocks=["v(phi)"])
+    e = rep.largest("H")
+    assert rep.plots[0].counts["H"] == 1
+    assert e.t_s == pytest.approx(W0) and e.detail["t_end_ns"] == pytest.approx(W1 * 1e9)
+    assert e.value == pytest.approx(level * 1e9, rel=1e-9)
+    assert len(reported(rep, "H")) == (1 if factor > 1 else 0)
+
+
+@pytest.mark.parametrize("inside", [True, False])
+def test_h_middle_window(tmp_path, inside):
+    """A 1 ns spike (0.5 fC) just inside the middle 60 % makes a fight; just outside, not."""
+    spike = (W0 + 0.2 * NS, W0 + 1.2 * NS) if inside else (W0 - 1.2 * NS, W0 - 0.2 * NS)
+    plot, sws = h_case(held(1e-9, [spike]))
+    rep = audit_one(tmp_path, plot, switches=sws, clocks=["v(phi)"])
+    want = 1e-9 + ((1e-6 - 1e-9) * 0.5 * NS / (W1 - W0) if inside else 0)
+    assert rep.largest("H").value == pytest.approx(want * 1e9, rel=1e-9)
+    assert len(reported(rep, "H")) == (1 if inside else 0)
+
+
+def test_h_sums_the_clocks_switches(tmp_path):
+    """Two switches on the clock, 5.05 nA each: 10.1 nA, a fight; a switch off the clock
+    carrying 1 uA does not count."""
+    plot, sws = h_case(held(5.05e-9), ("up2", "v(phi)", held(5.05e-9)))
+    rep = audit_one(tmp_path, plot, switches=sws, clocks=["v(phi)"])
+    assert rep.largest("H").value == pytest.approx(10.1, rel=1e-9)
+    assert len(reported(rep, "H")) == 1
+    plot, sws = h_case(held(5.05e-9), ("other", "v(y)", held(1e-6)))
+    plot["v(y)"] = np.zeros_like(plot["time"])
+    rep = audit_one(tmp_path, plot, switches=sws, clocks=["v(phi)"], name="other")
+    assert rep.largest("H").value == pytest.approx(5.05, rel=1e-9)
+    assert not reported(rep, "H")
+
+
+def test_h_flat_tops_at_zero_not_at_rest(tmp_path):
+    """A clock split to 0 has a flat top there; current at the neutral rest is no fight."""
+    low = [(0, 0.9), (40 * NS, 0.9), (60 * NS, 0.0), (120 * NS, 0.0), (140 * NS, 0.9), (T_END, 0.9)]
+    rest = [(0, 20e-9), (140 * NS, 20e-9), (141 * NS, 1e-6), (T_END, 1e-6)]
+    plot, sws = h_case(rest, clock_pts=low)
+    rep = audit_one(tmp_path, plot, switches=sws, clocks=["v(phi)"])
+    (e,) = reported(rep, "H")
+    assert e.detail["level"] == "0" and e.t_s == pytest.approx(W0)
+    assert rep.plots[0].counts["H"] == 1
+
+
+# ---------------------------------------------------------------- validity, files, CLI
+
+def spark_plot(energy=1e-15):
+    return s_case("spark", energy)
+
+
+def test_validity(tmp_path, capsys):
+    """Only plots with ramps from 5 to 200 ns are audited; the others are listed."""
+    lo, hi = rules.valid_ramps_ns()
+    assert (lo, hi) == (5.0, 200.0)
+    assert max(R["audit_ramps_ns"]) == hi
+    ramps = (2.0, lo, hi, 201.0)
+    path = write_case(tmp_path, "valid", [spark_plot()] * 4, SW, ramps=ramps)
+    rep = rules.audit(path)
+    assert [p.audited for p in rep.plots] == [False, True, True, False]
+    assert rep.not_audited == [2.0, 201.0]
+    assert sorted(e.ramp_ns for e in rep.events) == [lo, hi]
+    assert cli.main(["rules", str(path)]) == 1
+    out = capsys.readouterr().out
+    assert "ramp 2 ns: not audited" in out and "ramp 201 ns: not audited" in out
+
+
+def one_line_error(capsys, code, *words):
+    assert code == 2
+    err = [ln for ln in capsys.readouterr().err.splitlines() if ln.strip()]
+    assert len(err) == 1 and err[0].startswith("lasplit: error:"), err
+    for w in words:
+        assert w in err[0], err[0]
+
+
+@pytest.fixture
+def clean(tmp_path):
+    return write_case(tmp_path, "clean", [s_case("spark", energy_limit("event_energy_aj") * 0.996)], SW)
+
+
+def test_cli_clean_and_faulty(tmp_path, clean, capsys):
+    out_json = tmp_path / "clean_report.json"
+    assert cli.main(["rules", str(clean), "--json", str(out_json)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert len(out) == 1 and "0 event(s) reported" in out[0]
+    rep = json.loads(out_json.read_text())
+    assert rep["events"] == [] and rep["plots"][0]["largest"]["S"]["reported"] is False
+    faulty = write_case(tmp_path, "faulty", [s_case("squelch", energy_limit("event_energy_aj") * 1.004)], SW)
+    assert cli.main(["rules", str(faulty), "--json", str(tmp_path / "f.json")]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].startswith("S squelch sw  ramp 20 ns") and "1 event(s) reported" in out[-1]
+    assert json.loads((tmp_path / "f.json").read_text())["events"][0]["kind"] == "squelch"
+
+
+def test_cli_missing_raw(tmp_path, capsys):
+    one_line_error(capsys, cli.main(["rules", str(tmp_path / "none.raw")]), "not found", "none.raw")
+
+
+def test_cli_truncated_raw(clean, capsys):
+    data = clean.read_bytes()
+    clean.write_bytes(data[: len(data) - 100])
+    one_line_error(capsys, cli.main(["rules", str(clean)]), "corrupt waveform file", "truncated",
+                   clean.name)
+
+
+def test_cli_missing_sidecar(clean, capsys):
+    clean.with_suffix(".json").unlink()
+    one_line_error(capsys, cli.main(["rules", str(clean)]), "sidecar not found", "clean.json")
+
+
+def _json_edit(fn):
+    def damage(text):
+        d = json.loads(text)
+        fn(d)
+        return json.dumps(d)
+    return damage
+
+
+@pytest.mark.parametrize("damage,words", [
+    (lambda s: s[: len(s) // 2], ("not JSON",)),
+    (_json_edit(lambda d: d.pop("switches")), ("'switches' missing",)),
+    (_json_edit(lambda d: d["switches"][0]["fets"][0].update(type="x")), ("neither n nor p",)),
+    (_json_edit(lambda d: d.update(vdd=corner_vdd("ss"))), ("not corner tt",)),
+    (_json_edit(lambda d: d["plots"][0].update(tick_s=d["plots"][0]["tick_s"] / 10)), ("disagree",)),
+    (_json_edit(lambda d: d["plots"][0].update(cycles="6")), ("'cycles' has the wrong type",)),
+    (_json_edit(lambda d: d.update(power_clocks=["v(g)"])), ("power-clock v(g)", "no switch")),
+])
+def test_cli_corrupt_sidecar(clean, capsys, damage, words):
+    side = clean.with_suffix(".json")
+    side.write_text(damage(side.read_text()))
+    one_line_error(capsys, cli.main(["rules", str(clean)]), "corrupt sidecar", "clean.json", *words)
+
+
+def test_cli_sidecar_does_not_match_raw(clean, capsys):
+    side = clean.with_suffix(".json")
+    good = side.read_text()
+    side.write_text(good.replace("v(g)", "v(gate)"))
+    one_line_error(capsys, cli.main(["rules", str(clean)]), "lacks vectors", "v(gate)")
+    d = json.loads(good)
+    d["plots"] *= 2
+    side.write_text(json.dumps(d))
+    one_line_error(capsys, cli.main(["rules", str(clean)]), "1 plot(s)", "describes 2")
+
+
+def test_cli_nothing_audited(tmp_path, capsys):
+    path = write_case(tmp_path, "fast", [spark_plot()], SW, ramps=(2.0,))
+    one_line_error(capsys, cli.main(["rules", str(path)]), "nothing audited", "fast.raw")
+
+
+# ---------------------------------------------------------------- gate 4: the bench
+
+NETLIST = "extracted"
+
+
+def _each_cycle(levels, boundary, **values):
+    n = sequence.TICKS
+    for c in range((len(levels["P"]) - 1) // n):
+        for src, v in values.items():
+            levels[src][c * n + boundary] = v
+
+
+def restore_skipped(levels):
+    """F1: PSI and PSI_B stay neutral: R's pass gate connects a neutral node to Y."""
+    for src in ("PSI", "PSI_B"):
+        levels[src][:] = [levels[src][0]] * len(levels[src])
+
+
+def static_fight(levels):
+    """A rests at neutral while PHI splits: F's pfet and nfet conduct together."""
+    levels["A"][:] = [levels["A"][0]] * len(levels["A"])
+
+
+def early_handback(levels):
+    """P rises while PSI merges (one tick early): F's pass gate reconnects a neutral YB to Y."""
+    vdd = max(levels["P"])
+    _each_cycle(levels, sequence.PASS_LOW[1], P=vdd, P_B=0.0)
+
+
+FAULTS = {"good": None, "restore_skipped": restore_skipped, "static_fight": static_fight,
+          "early_handback": early_handback}
+
+
+@pytest.fixture(scope="session")
+def bench_audits(tmp_path_factory):
+    """The bench at the spec's audit ramps, tt, good and with each planted fault."""
+    from lasplit.sim import bench
+    build = tmp_path_factory.mktemp("rules_build")
+    waves = tmp_path_factory.mktemp("rules_waves")
+    out = {}
+    for name, edit in FAULTS.items():
+        bench.simulate("scrl_inv_1", "tt", R["audit_ramps_ns"], waves, netlist=NETLIST,
+                       build_dir=build, edit=edit, name=f"rules_{name}")
+        out[name] = rules.audit(waves / f"rules_{name}.raw")
+    return out
+
+
+def _switch_of(rep_side, inst, node):
+    """Name of the switch of instance inst (xf/xr) that has node as a channel node."""
+    return [s["name"] for s in rep_side["switches"]
+            if node in (s["a"], s["b"]) and all(f["name"].startswith(inst + ".") for f in s["fets"])]
+
+
+def _side(rep):
+    return json.loads(rules.sidecar_path(rep.raw).read_text())
+
+
+def test_bench_good_cell_has_no_event(bench_audits):
+    rep = bench_audits["good"]
+    assert [p.ramp_ns for p in rep.plots] == R["audit_ramps_ns"] and not rep.not_audited
+    assert rep.events == [], "\n".join(e.line() for e in rep.events)
+    for p in rep.plots:
+        assert p.counts["Q"] > 0 and p.counts["H"] > 0    # the rules did look
+
+
+def test_bench_restore_skipped_sparks(bench_audits):
+    rep = bench_audits["restore_skipped"]
+    r_pass = _switch_of(_side(rep), "xr", "v(y)")
+    for ramp in R["audit_ramps_ns"]:
+        assert any(e.rule == "S" and e.kind == "spark" and e.switch in r_pass and e.ramp_ns == ramp
+                   for e in rep.events), rules.summary(rep)
+
+
+def test_bench_static_fight(bench_audits):
+    rep = bench_audits["static_fight"]
+    for ramp in R["audit_ramps_ns"]:
+        for clock in ("v(phi)", "v(phi_b)"):
+            assert any(e.rule == "H" and e.switch.startswith(clock + "[") and e.ramp_ns == ramp
+                       for e in rep.events), rules.summary(rep)
+
+
+def test_bench_early_handback_sparks(bench_audits):
+    rep = bench_audits["early_handback"]
+    f_pass = _switch_of(_side(rep), "xf", "v(y)")
+    for ramp in R["audit_ramps_ns"]:
+        assert any(e.rule == "S" and e.kind == "spark" and e.switch in f_pass and e.ramp_ns == ramp
+                   for e in rep.events), rules.summary(rep)
