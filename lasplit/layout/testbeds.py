@@ -1,0 +1,108 @@
+"""DRC testbeds built in GDS: our cell between and beside kit cells.
+
+Kit cells are placed by reference; their definitions are taken from the kit GDS
+into the testbed file only (never into our library). Magic's getcell places by
+bounding box (nwell overhang included), so the tops are built here instead.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+
+from lasplit import tech
+from lasplit.errors import LasplitError
+from lasplit.layout.build import gds_bytes
+from lasplit.util import write_atomic
+
+_KIT: dict = {}
+
+
+def _kit_cells() -> dict:
+    if not _KIT:
+        lib = gdstk.read_gds(str(tech.ref_file("gds", "gds")))
+        _KIT.update({c.name: c for c in lib.cells})
+    return _KIT
+
+
+def _width(cell: gdstk.Cell) -> float:
+    """Cell width from its outline (236/0), boundary (235/4) or areaid.standardc, not the nwell."""
+    for layer in ("outline", "boundary", "areaid_sc"):
+        for p in cell.polygons:
+            if (p.layer, p.datatype) == tech.LAYERS[layer]:
+                (x0, _), (x1, _) = p.bounding_box()
+                return round(x1 - x0, 3)
+    raise LasplitError(f"cell {cell.name} has no outline, boundary or areaid.standardc")
+
+
+def _load(cell_gds: Path, cell: str) -> tuple[gdstk.Library, gdstk.Cell]:
+    cell_gds = Path(cell_gds)
+    if not cell_gds.is_file():
+        raise LasplitError(f"GDS missing: {cell_gds}")
+    src = gdstk.read_gds(str(cell_gds))
+    cells = {c.name: c for c in src.cells}
+    if cell not in cells:
+        raise LasplitError(f"{cell_gds} holds no cell '{cell}'")
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    for c in cells[cell].dependencies(True) + [cells[cell]]:
+        lib.add(c)
+    return lib, cells[cell]
+
+
+def _place(lib: gdstk.Library, top: gdstk.Cell, cell: gdstk.Cell, x: float, y: float,
+           mx: bool = False, my: bool = False) -> float:
+    """Place cell with its lower-left boundary corner at (x, y) of the row; returns its width.
+
+    mx flips the row (x_reflection, the row above shares the rail); my mirrors left-right.
+    """
+    if cell.name not in {c.name for c in lib.cells}:
+        lib.add(cell)
+        for d in cell.dependencies(True):
+            if d.name not in {c.name for c in lib.cells}:
+                lib.add(d)
+    w = _width(cell)
+    ox = x + w if my else x
+    oy = y + tech.ROW_H if mx else y
+    # my = x_reflection then rotation by pi; mx = x_reflection
+    if my and mx:
+        top.add(gdstk.Reference(cell, (ox, oy), rotation=3.141592653589793))
+    elif my:
+        top.add(gdstk.Reference(cell, (ox, oy), rotation=3.141592653589793, x_reflection=True))
+    else:
+        top.add(gdstk.Reference(cell, (ox, oy), x_reflection=mx))
+    return w
+
+
+def tap_sandwich(cell_gds: Path, cell: str, out: Path) -> tuple[Path, str]:
+    """kit tap | cell | kit tap, written to out; returns (path, top cell name)."""
+    lib, ours = _load(cell_gds, cell)
+    kit = _kit_cells()
+    top = lib.new_cell(f"tb_tap_{cell}")
+    x = 0.0
+    for c in (kit[tech.TAP_CELL], ours, kit[tech.TAP_CELL]):
+        x += _place(lib, top, c, x, 0.0)
+    write_atomic(out, gds_bytes(lib))
+    return Path(out), top.name
+
+
+def array(cell_gds: Path, cell: str, out: Path, cols: int = 3, rows: int = 2) -> tuple[Path, str]:
+    """rows of: tap | kit inv_1 | cell x cols | kit inv_1 | tap; odd rows flipped (MX).
+
+    Every other cell of a row is mirrored left-right (MY), so the cell abuts
+    itself both ways. Returns (path, top cell name).
+    """
+    if cols < 3 or rows < 2:
+        raise LasplitError(f"an array needs cols >= 3 and rows >= 2, not {cols} x {rows}")
+    lib, ours = _load(cell_gds, cell)
+    kit = _kit_cells()
+    tap, inv = kit[tech.TAP_CELL], kit[tech.KIT_INV]
+    top = lib.new_cell(f"tb_array_{cell}")
+    for r in range(rows):
+        y, mx = r * tech.ROW_H, bool(r % 2)
+        x = 0.0
+        row = [(tap, False), (inv, False)] + [(ours, bool(k % 2)) for k in range(cols)] \
+            + [(inv, True), (tap, False)]
+        for c, my in row:
+            x += _place(lib, top, c, round(x, 3), y, mx=mx, my=my)
+    write_atomic(out, gds_bytes(lib))
+    return Path(out), top.name

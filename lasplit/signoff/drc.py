@@ -1,0 +1,103 @@
+"""DRC of any GDS with Magic (drc(full)) and with the kit's KLayout deck.
+
+Both tools exit 0 with violations, so each result is parsed from what the tool
+wrote: Magic's own count line (missing -> LasplitError), KLayout's report
+database (missing -> LasplitError). Generic: any GDS, any top cell.
+"""
+from __future__ import annotations
+
+import re
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from lasplit import tech
+from lasplit.errors import LasplitError
+from lasplit.util import run_tool
+
+TCL = Path(__file__).resolve().parent / "tcl"
+
+
+@dataclass
+class DrcResult:
+    """count: the tool's error count; items: (rule, box or text) of each error."""
+    tool: str
+    top: str
+    count: int
+    items: list = field(default_factory=list)
+    log: Path | None = None
+
+    @property
+    def clean(self) -> bool:
+        return self.count == 0 and not self.items
+
+    def rules(self) -> set:
+        return {r for r, _ in self.items}
+
+
+def _gds(gds: Path) -> Path:
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise LasplitError(f"GDS missing: {gds}")
+    return gds
+
+
+def magic_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
+    """Magic drc(full) of top in gds; count from `drc list count total`."""
+    gds = _gds(gds)
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    log = workdir / f"magic_drc_{top}.log"
+    proc = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(tech.magicrc()),
+                     str(TCL / "drc.tcl")], cwd=workdir, log=log,
+                    env={"LASPLIT_GDS": str(gds), "LASPLIT_TOP": top})
+    out = proc.stdout
+    if "LASPLIT_DRC_NOTOP" in out:
+        raise LasplitError(f"{gds} holds no cell '{top}' (Magic)")
+    m = re.search(r"^LASPLIT_DRC_COUNT (\d+)\s*$", out, re.M)
+    if not m or "LASPLIT_DRC_END" not in out:
+        raise LasplitError(f"Magic DRC of {top} gave no count (see {log})")
+    items = []
+    for line in out.splitlines():
+        mi = re.match(r"^LASPLIT_DRC_ITEM \{(.*)\} (\S+) (\S+) (\S+) (\S+)$", line)
+        if mi:
+            items.append((mi.group(1), tuple(float(v) for v in mi.groups()[1:])))
+    return DrcResult("magic", top, int(m.group(1)), items, log)
+
+
+def klayout_drc(gds: Path, workdir: Path, top: str | None = None) -> DrcResult:
+    """The kit's sky130A_mr.drc (feol, beol, offgrid) on gds; count = items of the report."""
+    gds = _gds(gds)
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    name = top or gds.stem
+    report = workdir / f"klayout_drc_{name}.lyrdb"
+    report.unlink(missing_ok=True)
+    log = workdir / f"klayout_drc_{name}.log"
+    args = ["klayout", "-b", "-r", str(tech.klayout_drc_deck()),
+            "-rd", f"input={gds}", "-rd", f"report={report}",
+            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
+    if top:
+        args += ["-rd", f"top_cell={top}"]
+    proc = run_tool(args, cwd=workdir, log=log)
+    if not report.is_file():
+        raise LasplitError(f"KLayout DRC wrote no report {report} (see {log})")
+    if proc.returncode != 0:
+        raise LasplitError(f"KLayout DRC exited {proc.returncode} on {gds} (see {log})")
+    return _lyrdb(report, name, log)
+
+
+def _lyrdb(report: Path, top: str, log: Path | None = None) -> DrcResult:
+    try:
+        root = ET.parse(report).getroot()
+    except ET.ParseError as exc:
+        raise LasplitError(f"KLayout report {report} is not a report database: {exc}") from exc
+    items_el = root.find("items")
+    if items_el is None:
+        raise LasplitError(f"KLayout report {report} has no <items>")
+    items = []
+    for it in items_el.findall("item"):
+        cat = (it.findtext("category") or "").strip().strip("'")
+        vals = [v.text or "" for v in it.iter("value")]
+        items.append((cat, vals[0] if vals else ""))
+    return DrcResult("klayout", top, len(items), items, log)

@@ -1,0 +1,128 @@
+"""Gate 7: the LEF abstract, generated from the GDS pin shapes, and its check."""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from lasplit import tech
+from lasplit.cells import get
+from lasplit.views import lef
+
+from layout_cases import CELL, built, cases
+
+REPO = Path(__file__).resolve().parent.parent
+COMMITTED = REPO / "lib" / f"{CELL}.lef"
+
+
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    return built(tmp_path_factory.mktemp("lef"))
+
+
+def test_committed_lef_equals_regenerated(views):
+    assert COMMITTED.is_file(), "lib/scrl_inv_1.lef is not committed"
+    assert COMMITTED.read_bytes() == views["lef"].read_bytes()
+
+
+def test_lef_pins_lie_on_their_shapes(views):
+    assert lef.check(views["lef"], views["gds"]) == []
+    assert lef.check(COMMITTED, views["gds"]) == []
+
+
+def _edit(text: str, case: dict) -> str:
+    pin = case["pin"]
+    m = re.search(rf"^  PIN {pin}\n.*?^  END {pin}\n", text, re.S | re.M)
+    assert m, pin
+    block = m.group(0)
+    if case.get("drop"):
+        new = ""
+    elif "layer" in case:
+        new = re.sub(r"LAYER \S+ ;", f"LAYER {case['layer']} ;", block)
+    else:
+        r = re.search(r"RECT (\S+) (\S+) (\S+) (\S+) ;", block)
+        vals = [round(float(v) * 1000) + d for v, d in zip(r.groups(), case["edge"])]
+        new = block.replace(r.group(0), "RECT " + " ".join(f"{v / 1000:.3f}" for v in vals) + " ;")
+    return text.replace(block, new)
+
+
+@pytest.mark.parametrize("case", cases("lef_damage.toml"), ids=lambda c: c["name"])
+def test_damaged_lef_is_caught(case, views, tmp_path):
+    bad = tmp_path / f"{CELL}.lef"
+    bad.write_text(_edit(views["lef"].read_text(), case))
+    found = lef.check(bad, views["gds"])
+    if case["problem"]:
+        assert any(case["problem"] in p for p in found), found
+    else:
+        assert found == []
+
+
+def test_lef_size_must_match_the_boundary(views, tmp_path):
+    bad = tmp_path / f"{CELL}.lef"
+    bad.write_text(views["lef"].read_text().replace("SIZE 1.840 BY", "SIZE 1.845 BY"))
+    assert any("SIZE differs" in p for p in lef.check(bad, views["gds"]))
+
+
+def test_lef_fields(views):
+    text = views["lef"].read_text()
+    mod = get(CELL)
+    for line in (f"MACRO {CELL}", "  CLASS CORE ;", f"  FOREIGN {CELL} ;", "  ORIGIN 0.000 0.000 ;",
+                 f"  SIZE {mod.SITES * tech.SITE_W:.3f} BY {tech.ROW_H:.3f} ;", "  SYMMETRY X Y ;",
+                 f"  SITE {tech.SITE_NAME} ;", "END LIBRARY"):
+        assert line in text.splitlines()
+    pins = lef.parse(text)
+    assert set(pins) == set(mod.PORTS)
+    layers = {p: {layer for layer, _ in rects} for p, rects in pins.items()}
+    assert layers == {"A": {"li1"}, "Y": {"li1"}, "PHI": {"met2"}, "PHI_B": {"met2"},
+                      "P": {"met2"}, "P_B": {"met2"}, "VPWR": {"met1"}, "VGND": {"met1"},
+                      "VPB": {"nwell"}, "VNB": {"pwell"}}
+    blocks = {m.group(1): m.group(0) for m in
+              re.finditer(r"^  PIN (\S+)\n.*?^  END \1\n", text, re.S | re.M)}
+    want = {"A": ("INPUT", "SIGNAL"), "Y": ("OUTPUT", "SIGNAL"), "PHI": ("INPUT", "CLOCK"),
+            "PHI_B": ("INPUT", "CLOCK"), "P": ("INPUT", "SIGNAL"), "P_B": ("INPUT", "SIGNAL"),
+            "VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND"),
+            "VPB": ("INOUT", "POWER"), "VNB": ("INOUT", "GROUND")}
+    for pin, (d, u) in want.items():
+        assert f"DIRECTION {d} ;" in blocks[pin] and f"USE {u} ;" in blocks[pin]
+    assert "SHAPE ABUTMENT" in blocks["VPWR"] and "SHAPE ABUTMENT" in blocks["VGND"]
+    obs = text.split("  OBS\n")[1]
+    assert "LAYER li1 ;" in obs and "LAYER met1 ;" in obs
+
+
+def test_antenna_areas_follow_the_devices(views):
+    from lasplit.spec import spec
+
+    d = spec()["devices"]
+    text = views["lef"].read_text()
+    area = {}
+    for m in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\n", text, re.S | re.M):
+        a = re.search(r"ANTENNA(GATE|DIFF)AREA (\S+) ;", m.group(2))
+        if a:
+            area[m.group(1)] = (a.group(1), float(a.group(2)))
+    lw = d["l_um"]
+    assert area["A"] == ("GATE", pytest.approx(lw * (d["nfet_w_um"] + d["pfet_w_um"])))
+    assert area["P"] == ("GATE", pytest.approx(lw * d["nfet_w_um"]))
+    assert area["P_B"] == ("GATE", pytest.approx(lw * d["pfet_w_um"]))
+    for pin in ("Y", "PHI", "PHI_B"):
+        assert area[pin][0] == "DIFF" and area[pin][1] > 0
+    assert not {"VPWR", "VGND", "VPB", "VNB"} & set(area)
+
+
+def test_openroad_reads_the_lef(views, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"""read_lef {tech.kit_file(f'libs.ref/{tech.REF_LIB}/techlef/{tech.REF_LIB}__nom.tlef')}
+read_lef {views['lef']}
+set m [[ord::get_db] findMaster {CELL}]
+puts "MASTER [$m getWidth] [$m getHeight] [[$m getSite] getName]"
+foreach t [$m getMTerms] {{ puts "MTERM [$t getName] [$t getSigType] [$t getIoType]" }}
+""")
+    proc = subprocess.run([tech.tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, cwd=tmp_path)
+    out = proc.stdout + proc.stderr
+    assert proc.returncode == 0, out
+    ours = [ln for ln in out.splitlines() if str(views["lef"]) in ln and ("WARN" in ln or "ERROR" in ln)]
+    assert ours == [] and "ERROR" not in out, out
+    assert f"MASTER {round(get(CELL).SITES * tech.SITE_W * 1000)} {round(tech.ROW_H * 1000)} unithd" in out
+    assert "MTERM PHI CLOCK INPUT" in out and "MTERM Y SIGNAL OUTPUT" in out
