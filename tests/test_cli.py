@@ -31,7 +31,7 @@ def test_unknown_corner():
 
 @pytest.mark.parametrize("ramps", ["2n,,20n", "fast", "-2n", "2n;20n"])
 def test_malformed_ramps(ramps):
-    one_line_error(run_lasplit("sim", "scrl_inv_1", "--ramps", ramps), "malformed ramp list")
+    one_line_error(run_lasplit("sim", "scrl_inv_1", f"--ramps={ramps}"), "malformed ramp list")
 
 
 def test_nokit():

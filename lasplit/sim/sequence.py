@@ -34,6 +34,10 @@ PASS_LOW = (12, 14)                          # P low (R's pass gate on) at these
 INPUT_VALID = (1, 15)                        # A at its value at these boundaries
 OUT_VALID = (2, 13)                          # Y at FUNCTION(A) at these boundaries
 SOURCES = ("A", "PHI", "PHI_B", "PSI", "PSI_B", "P", "P_B")
+# Levels are read at the end of each flat (spec [levels]): the last boundary of each
+# power-clock's flat top, and the last boundary of the rest that all clocks share.
+READ = tuple(sorted({last for _, last in SPLIT.values()} |
+                    {min(first for first, _ in SPLIT.values()) - 1}))
 
 
 def _span(first_last: tuple[int, int], k: int) -> bool:
@@ -71,6 +75,11 @@ def levels(bits: list[int], vdd: float) -> dict[str, list[float]]:
     for s in SOURCES:
         out[s].append(out[s][0])
     return out
+
+
+def read_boundaries(cycles: int) -> list[int]:
+    """Every boundary of `cycles` cycles at which levels are read."""
+    return [c * TICKS + k for c in range(cycles) for k in READ]
 
 
 def cycle_symbols(bits: list[int]) -> dict[str, list[str]]:

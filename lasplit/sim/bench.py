@@ -1,0 +1,455 @@
+"""The SCRL bench: a cell F with its reverse gate R on one loaded output, and the kit
+inverter beside it in the same deck, every ramp in one ngspice session per corner.
+
+F: A=A, PHI=PHI, PHI_B=PHI_B, P=P, P_B=P_B, Y=Y.  R: A=A, PHI=PSI, PHI_B=PSI_B,
+P=P_B, P_B=P, Y=Y (its pass gate conducts while P is low). Y carries load_ff.
+VPWR/VPB on a vdd source, VGND/VNB on a 0 V source. Every signal is a PWL source
+from sequence.levels through pwl.pwl; the cycle is sequence.py's and nowhere else.
+
+The conventional reference (spec kit.conventional_reference) gets the same data,
+one short edge per item at mid-tick 0, conventional 0/vdd levels, the same load,
+its own VPWR, VGND and input sources.
+
+Energy of a source is the integral of -v*i over the last WINDOW_CYCLES cycles
+(alternating data: they start and end in the same state), per data item. It is
+measured by ngspice (.meas integ, every run checked by ngspice.run) and checked
+again from the raw file. One binary raw file holds one transient plot per ramp;
+the JSON beside it describes the plots, the power-clocks and the switches (the
+FETs of F and R that share both channel nodes) for the adiabatic audit. The kit
+inverter's devices are simulated but left out of the switches and the saved
+device currents: the audit is for the SCRL cells only.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+import numpy as np
+
+from lasplit import tech
+from lasplit.cells import get, schematic
+from lasplit.errors import LasplitError
+from lasplit.sim import levels as lv
+from lasplit.sim import ngspice, pwl, raw, sequence
+from lasplit.spec import corner as corner_table
+from lasplit.util import write_atomic
+
+TICKS = sequence.TICKS
+WINDOW_CYCLES = 2          # energy window: the last two cycles (one 0 item, one 1 item)
+# Kit inverter input edge (0 to 100 %). 0.1 ns edges with these tight tolerances have
+# aborted with "Timestep too small" in the ring (shared/notes/scrl-ring.md); 0.3 ns ran
+# everywhere. 0.3 ns (0.18 ns 20-80 %) is also the slew an hd gate gives into a few fF,
+# and it gives the lower kit figure (0.1 ns: +1.8 % at tt), so the ratio is not flattered.
+INV_EDGE_NS = 0.3
+STEPS_PER_TICK = 200       # maxstep = T/200 (shared/notes/scrl-physics.md)
+
+# Bench nodes: sequence source -> (node, voltage source). Lower case, as ngspice writes them.
+NODES = {"A": "a", "PHI": "phi", "PHI_B": "phi_b", "PSI": "psi", "PSI_B": "psi_b",
+         "P": "p", "P_B": "p_b"}
+SUPPLIES = {"VDD": "vdd", "VSS": "vss"}            # cell wells/rails
+KIT_NODES = {"A": "ak", "Y": "yk", "VDD": "vddk", "VSS": "vssk"}
+F_MAP = {"A": "A", "PHI": "PHI", "PHI_B": "PHI_B", "P": "P", "P_B": "P_B"}
+R_MAP = {"A": "A", "PHI": "PSI", "PHI_B": "PSI_B", "P": "P_B", "P_B": "P"}
+POWER_CLOCKS = ["v(phi)", "v(phi_b)", "v(psi)", "v(psi_b)"]
+
+
+def _src(node: str) -> str:
+    return f"v{node}"
+
+
+# Netlists ------------------------------------------------------------------------
+
+def cell_netlist(cell: str, netlist: str | Path, build_dir: Path) -> Path:
+    """The cell's SPICE: 'extracted' or 'schematic' from signoff.extract, or a given file."""
+    get(cell)
+    if isinstance(netlist, Path):
+        if not netlist.is_file():
+            raise LasplitError(f"netlist file not found: {netlist}")
+        return netlist
+    if netlist not in ("extracted", "schematic"):
+        raise LasplitError(f"unknown netlist kind '{netlist}': extracted or schematic")
+    try:
+        from lasplit.signoff.extract import netlist as extract_netlist
+    except ImportError:
+        if netlist == "schematic":
+            return schematic(cell)
+        raise LasplitError(f"no extracted netlist of {cell}: lasplit.signoff.extract is missing") from None
+    return Path(extract_netlist(cell, netlist, Path(build_dir)))
+
+
+def kit_netlist(kind: str, build_dir: Path, folder: Path) -> Path:
+    """The kit inverter: extracted with C, or its subckt from the kit SPICE library."""
+    if kind == "extracted":
+        try:
+            from lasplit.signoff.extract import kit_cell_netlist
+        except ImportError:
+            raise LasplitError(f"no extracted netlist of {tech.KIT_INV}: "
+                               "lasplit.signoff.extract is missing") from None
+        return Path(kit_cell_netlist(tech.KIT_INV, Path(build_dir)))
+    text = tech.ref_file("spice", "spice").read_text()
+    m = re.search(rf"^\.subckt\s+{tech.KIT_INV}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise LasplitError(f"{tech.KIT_INV} not found in the kit SPICE library")
+    return write_atomic(folder / f"{tech.KIT_INV}.spice", m.group(0) + "\n")
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    fets: list[dict]          # name, type, model, d, g, s, b (netlist node names)
+    nodes: set[str]           # every node named inside
+    resistors: list[tuple[str, str]]
+
+    def net(self, node: str) -> str:
+        """The node that names node's resistor network: a port if one is in it, else the
+        shortest name (extracted R splits a net into sub-nodes; a switch is per net)."""
+        if not hasattr(self, "_rep"):
+            parent = {n: n for n in self.nodes}
+
+            def find(n):
+                while parent[n] != n:
+                    parent[n] = parent[parent[n]]
+                    n = parent[n]
+                return n
+            for a, b in self.resistors:
+                parent[find(a)] = find(b)
+            groups: dict[str, list[str]] = {}
+            for n in self.nodes:
+                groups.setdefault(find(n), []).append(n)
+            self._rep = {}
+            for members in groups.values():
+                rep = min(members, key=lambda n: (n not in self.ports, len(n), n))
+                self._rep.update({n: rep for n in members})
+        return self._rep[node]
+
+
+def read_subckt(path: Path, name: str) -> Subckt:
+    """The .subckt NAME of a flat SPICE file: ports, FETs, nodes. Hierarchy is refused."""
+    lines: list[str] = []
+    for raw_line in Path(path).read_text().splitlines():
+        s = raw_line.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        else:
+            lines.append(s)
+    body, ports, inside = [], None, False
+    for s in lines:
+        tok = s.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == name.lower():
+            ports, inside = [t for t in tok[2:] if "=" not in t], True
+            continue
+        if inside and tok[0].lower() == ".ends":
+            break
+        if inside:
+            body.append(tok)
+    if ports is None:
+        raise LasplitError(f"{path}: no .subckt {name}")
+    fets, nodes, res = [], set(ports), []
+    for tok in body:
+        kind = tok[0][0].lower()
+        if kind in "xm":
+            model = tok[5].lower() if len(tok) > 5 else ""
+            if "nfet" not in model and "pfet" not in model:
+                raise LasplitError(f"{path}: {name} calls {tok[0]} ({model or '?'}): "
+                                   "the bench reads flat netlists of FETs only")
+            d, g, s_, b = tok[1:5]
+            fets.append({"name": tok[0], "type": "n" if "nfet" in model else "p",
+                         "model": model, "d": d, "g": g, "s": s_, "b": b})
+            nodes.update((d, g, s_, b))
+        elif kind in "crl":
+            nodes.update(tok[1:3])
+            if kind == "r":
+                res.append((tok[1], tok[2]))
+        elif kind == ".":
+            continue
+        else:
+            raise LasplitError(f"{path}: {name}: element {tok[0]} is not a FET, C, R or L")
+    if not fets:
+        raise LasplitError(f"{path}: {name} has no transistors")
+    return Subckt(name, ports, fets, nodes, res)
+
+
+def _instance_map(sub: Subckt, inst: str, portmap: dict[str, str]) -> dict[str, str]:
+    """Subckt node -> bench node name (lower case; inner nodes as inst.node)."""
+    out = {}
+    for n in sub.nodes:
+        if n in portmap:
+            out[n] = portmap[n]
+        elif n.lower() in ("0", "gnd"):
+            out[n] = "0"
+        else:
+            out[n] = f"{inst}.{n}".lower()
+    return out
+
+
+def _cell_portmap(mod, inst_map: dict[str, str]) -> dict[str, str]:
+    m = {p: NODES[inst_map[p]] for p in inst_map}
+    m.update({"Y": "y"})
+    for p, role in mod.ROLES.items():
+        if role in ("power", "nwell"):
+            m[p] = SUPPLIES["VDD"]
+        elif role in ("ground", "pwell"):
+            m[p] = SUPPLIES["VSS"]
+    return m
+
+
+def _vec(node: str) -> str | None:
+    return None if node == "0" else f"v({node})"
+
+
+def switches(sub: Subckt, instances: dict[str, dict[str, str]]) -> tuple[list[dict], list[str]]:
+    """FETs grouped by their unordered channel-node pair; and the device vectors to save."""
+    groups: dict[frozenset, dict] = {}
+    saves: list[str] = []
+    for inst, portmap in instances.items():
+        nm = _instance_map(sub, inst, portmap)
+        for f in sub.fets:
+            dev = f"@m.{inst}.{f['name']}.m{f['model']}".lower()
+            a, b = nm[sub.net(f["d"])], nm[sub.net(f["s"])]
+            key = frozenset((a, b))
+            grp = groups.setdefault(key, {"a": _vec(min(key)), "b": _vec(max(key)), "fets": []})
+            grp["fets"].append({"name": f"{inst}.{f['name']}".lower(), "type": f["type"],
+                                "gate": _vec(nm[sub.net(f["g"])]), "id": f"i({dev}[id])",
+                                "vth": f"v({dev}[vth])"})
+            saves += [f"{dev}[id]", f"{dev}[vth]"]
+    out = []
+    for grp in groups.values():
+        grp["name"] = "+".join(x["name"] for x in grp["fets"])
+        out.append({"name": grp["name"], "a": grp["a"], "b": grp["b"], "fets": grp["fets"]})
+    return out, saves
+
+
+# The deck --------------------------------------------------------------------------
+
+def _kit_pwl_points(bits: list[int], vdd: float, tick_s: float) -> list[tuple[float, float]]:
+    """Kit inverter input: the item's bit at 0/vdd, one edge of INV_EDGE_NS at mid-tick 0."""
+    e = INV_EDGE_NS * 1e-9
+    prev = bits[-1] * vdd
+    pts = [(0.0, prev)]
+    for k, b in enumerate(bits):
+        tc = (k * TICKS + 0.5) * tick_s
+        pts += [(tc - e / 2, prev), (tc + e / 2, b * vdd)]
+        prev = b * vdd
+    pts.append((len(bits) * TICKS * tick_s, prev))
+    return pts
+
+
+def _fmt_pts(pts) -> str:
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in pts)
+
+
+def _pwl_points(levels: list[float], tick_s: float) -> str:
+    return _fmt_pts(pwl.points(levels, tick_s))
+
+
+def build_deck(cell: str, corner: str, cell_path: Path, kit_path: Path, lev: dict[str, list[float]],
+               bits: list[int], ramps_ns: list[float], load_ff: float, raw_name: str,
+               saves: list[str]) -> tuple[str, dict]:
+    """The deck text and the measure plan {ramp index: {source: (name, t0, t1)}}."""
+    mod = get(cell)
+    vdd = corner_table(corner)["vdd_v"]
+    kit = read_subckt(kit_path, tech.KIT_INV)
+    sub = read_subckt(cell_path, mod.NAME)
+    if set(sub.ports) != set(mod.PORTS):
+        raise LasplitError(f"{cell_path}: ports {sub.ports} are not the cell's {mod.PORTS}")
+    fmap, rmap = _cell_portmap(mod, F_MAP), _cell_portmap(mod, R_MAP)
+    kmap = {"A": KIT_NODES["A"], "Y": KIT_NODES["Y"], "VPWR": KIT_NODES["VDD"],
+            "VPB": KIT_NODES["VDD"], "VGND": KIT_NODES["VSS"], "VNB": KIT_NODES["VSS"]}
+    if set(kit.ports) != set(kmap):
+        raise LasplitError(f"{kit_path}: {tech.KIT_INV} ports {kit.ports}, expected {sorted(kmap)}")
+    t0 = ramps_ns[0] * 1e-9
+    L = [ngspice.header(corner, [cell_path, kit_path]).rstrip(),
+         f"* bench: {cell} F + reverse R, load {load_ff} fF; {tech.KIT_INV} beside it",
+         f"{_src(SUPPLIES['VDD'])} {SUPPLIES['VDD']} 0 DC {vdd}",
+         f"{_src(SUPPLIES['VSS'])} {SUPPLIES['VSS']} 0 DC 0",
+         f"{_src(KIT_NODES['VDD'])} {KIT_NODES['VDD']} 0 DC {vdd}",
+         f"{_src(KIT_NODES['VSS'])} {KIT_NODES['VSS']} 0 DC 0"]
+    for s, node in NODES.items():
+        L.append(f"{_src(node)} {node} 0 PWL({_pwl_points(lev[s], t0)})")
+    L.append(f"{_src(KIT_NODES['A'])} {KIT_NODES['A']} 0 "
+             f"PWL({_fmt_pts(_kit_pwl_points(bits, vdd, t0))})")
+    L.append(f"xf {' '.join(fmap[p] for p in sub.ports)} {sub.name}")
+    L.append(f"xr {' '.join(rmap[p] for p in sub.ports)} {sub.name}")
+    L.append(f"xk {' '.join(kmap[p] for p in kit.ports)} {kit.name}")
+    L.append(f"cload y 0 {load_ff}f")
+    L.append(f"cloadk {KIT_NODES['Y']} 0 {load_ff}f")
+    # what is saved: every node (inner ones too), every source current, F/R device id/vth
+    energy_nodes = {**NODES, **SUPPLIES,
+                    **{"KIT_" + k: v for k, v in KIT_NODES.items() if k != "Y"}}
+    inner = sorted({n for inst, pm in (("xf", fmap), ("xr", rmap))
+                    for n in _instance_map(sub, inst, pm).values() if "." in n})
+    vecs = sorted(set(NODES.values()) | set(SUPPLIES.values()) | set(KIT_NODES.values()) | {"y"})
+    vecs += inner + [f"{_src(n)}#branch" for n in energy_nodes.values()] + saves
+    n_ticks = len(bits) * TICKS
+    plan: dict[int, dict] = {}
+    C = [".control", "set filetype=binary", "set appendwrite", "save " + " ".join(vecs)]
+    for i, T_ns in enumerate(ramps_ns):
+        T = T_ns * 1e-9
+        tstop = n_ticks * T
+        w0, w1 = (len(bits) - WINDOW_CYCLES) * TICKS * T, tstop
+        C.append(f"* ramp {i}: T = {T_ns:g} ns")
+        for s, node in NODES.items():
+            C.append(f"alter @{_src(node)}[pwl] = [ {_pwl_points(lev[s], T)} ]")
+        C.append(f"alter @{_src(KIT_NODES['A'])}[pwl] = [ {_fmt_pts(_kit_pwl_points(bits, vdd, T))} ]")
+        C.append(f"tran {T / STEPS_PER_TICK:.6g} {tstop:.9g} 0 {T / STEPS_PER_TICK:.6g}")
+        C.append(f"write {raw_name}")
+        plan[i] = {}
+        for key, node in energy_nodes.items():
+            name = f"e{i}_{node}"
+            C.append(f"let p_{node} = -v({node})*i({_src(node)})")
+            C.append(f"meas tran {name} integ p_{node} from={w0:.9g} to={w1:.9g}")
+            plan[i][key] = (name, node, w0, w1)
+        C.append("destroy all")
+    C += ["quit", ".endc", ".end", ""]
+    return "\n".join(L + C), plan
+
+
+# Simulation ----------------------------------------------------------------------
+
+def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
+             load_ff: float = 10, netlist: str | Path = "extracted", build_dir: Path = Path("build"),
+             bits: list[int] | None = None, cycles: int = 6,
+             edit: Callable[[dict[str, list[float]]], None] | None = None,
+             name: str | None = None) -> dict:
+    """Run the bench at every ramp (ns) in one ngspice session; write NAME.raw and NAME.json.
+
+    Returns the results: per ramp, energy per item (fJ) of the cell pair and of the
+    kit inverter, from every source, their ratio, and Y read at every tick boundary
+    against the SCRL cycle; with 4 ramps or more, the fit E(T) = a*T^n + b + c*T.
+    """
+    from lasplit.sim import energy
+    mod = get(cell)
+    ctab = corner_table(corner)
+    vdd = ctab["vdd_v"]
+    if not ramps_ns or any(not (r > 0) for r in ramps_ns):
+        raise LasplitError(f"ramps must be positive times in ns, got {ramps_ns}")
+    if not load_ff > 0:
+        raise LasplitError(f"load must be a positive capacitance in fF, got {load_ff}")
+    bits = [k % 2 for k in range(cycles)] if bits is None else [int(b) for b in bits]
+    if len(bits) < WINDOW_CYCLES + 1 or any(b not in (0, 1) for b in bits):
+        raise LasplitError(f"bits must be 0/1, at least {WINDOW_CYCLES + 1} cycles: {bits}")
+    stem = name or f"{cell}_{corner}"
+    out_dir, build_dir = Path(out_dir), Path(build_dir)
+    folder = (build_dir / "sim" / stem).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    kind = "schematic" if netlist == "schematic" else "extracted"
+    cell_path = cell_netlist(cell, netlist, build_dir).resolve()
+    kit_path = kit_netlist(kind, build_dir, folder).resolve()
+
+    lev = sequence.levels(bits, vdd)
+    if edit is not None:
+        edit(lev)
+        n = len(bits) * TICKS + 1
+        if set(lev) != set(sequence.SOURCES) or any(len(v) != n for v in lev.values()):
+            raise LasplitError(f"edit() must keep sources {sequence.SOURCES}, {n} levels each")
+
+    sub = read_subckt(cell_path, mod.NAME)
+    sw, saves = switches(sub, {"xf": _cell_portmap(mod, F_MAP), "xr": _cell_portmap(mod, R_MAP)})
+    raw_tmp = folder / f"{stem}.raw"
+    raw_tmp.unlink(missing_ok=True)          # appendwrite: never append to an old file
+    deck, plan = build_deck(cell, corner, cell_path, kit_path, lev, bits, ramps_ns, load_ff,
+                            raw_tmp.name, saves)
+    t_start = time.monotonic()
+    res = ngspice.run(deck, folder, stem)
+    seconds = time.monotonic() - t_start
+    plots = raw.read_plots(raw_tmp)
+    if len(plots) != len(ramps_ns):
+        raise LasplitError(f"{raw_tmp}: {len(plots)} plots for {len(ramps_ns)} ramps")
+    need = {x["id"] for s in sw for x in s["fets"]} | {x["vth"] for s in sw for x in s["fets"]}
+    missing = need - set(plots[0])
+    if missing:
+        raise LasplitError(f"{raw_tmp}: device vectors missing: {sorted(missing)[:3]}")
+
+    want_y = lv.expected_y(cell, bits)
+    n_bound = len(bits) * TICKS
+    items = WINDOW_CYCLES
+    rows = []
+    for i, T_ns in enumerate(ramps_ns):
+        T = T_ns * 1e-9
+        p = plots[i]
+        t_end = p["time"][-1]
+        if abs(t_end - n_bound * T) > 1e-6 * n_bound * T:
+            raise LasplitError(f"ramp {T_ns} ns: transient ends at {t_end:.6g} s, not {n_bound * T:.6g} s")
+        e_src = {}
+        e_raw = {key: _integral(p, node, w0, w1) for key, (_, node, w0, w1) in plan[i].items()}
+        scale = max(abs(v) for v in e_raw.values())
+        for key, (mname, node, w0, w1) in plan[i].items():
+            if mname not in res.measures:
+                raise LasplitError(f"ramp {T_ns} ns: measure {mname} missing from the ngspice log")
+            e_meas = res.measures[mname]
+            # the measure and the raw file must tell the same energy (a wrong window,
+            # a clipped interval or a stale vector would not)
+            if abs(e_meas - e_raw[key]) > 1e-3 * abs(e_raw[key]) + 1e-4 * scale:
+                raise LasplitError(f"ramp {T_ns} ns: {mname} = {e_meas:.6g} J by ngspice but "
+                                   f"{e_raw[key]:.6g} J from the raw file")
+            e_src[key] = e_meas / items * 1e15
+        cell_keys = list(NODES) + list(SUPPLIES)
+        kit_keys = [k for k in e_src if k.startswith("KIT_")]
+        e_cell = sum(e_src[k] for k in cell_keys)
+        e_inv = sum(e_src[k] for k in kit_keys)
+        yv = lv.at_boundaries(p["time"], p["v(y)"], T, n_bound)
+        errs = lv.compare(yv, want_y, vdd, sequence.read_boundaries(len(bits)))
+        rows.append({"ramp_ns": T_ns, "e_item_fj": e_cell, "inv_e_item_fj": e_inv,
+                     "ratio": e_inv / e_cell if e_cell > 0 else float("inf"),
+                     "sources_fj": {k: e_src[k] for k in cell_keys},
+                     "inv_sources_fj": {k[4:]: e_src[k] for k in kit_keys},
+                     "levels_ok": not errs, "level_errors": errs[:12], "n_level_errors": len(errs),
+                     "y_boundaries_v": [float(v) for v in yv]})
+    results = {"netlist": str(cell_path), "inv_netlist": str(kit_path), "load_ff": load_ff,
+               "bits": bits, "window_cycles": list(range(len(bits) - WINDOW_CYCLES, len(bits))),
+               "items": items, "inv_edge_ns": INV_EDGE_NS, "ngspice_s": round(seconds, 2),
+               "ramps": rows, "fit": None}
+    if len(ramps_ns) >= 4:
+        f = energy.fit([r["ramp_ns"] for r in rows], [r["e_item_fj"] for r in rows])
+        results["fit"] = {**f.as_dict(), "within": energy.within(f.n)}
+    side = {"cell": cell, "corner": corner, "vdd": vdd,
+            "plots": [{"ramp_ns": float(T_ns), "tick_s": T_ns * 1e-9, "cycles": len(bits),
+                       "ticks_per_cycle": TICKS} for T_ns in ramps_ns],
+            "power_clocks": POWER_CLOCKS, "switches": sw, "results": results}
+    out_dir.mkdir(parents=True, exist_ok=True)
+    if os.stat(raw_tmp).st_dev == os.stat(out_dir).st_dev:
+        os.replace(raw_tmp, out_dir / f"{stem}.raw")          # whole or not at all
+    else:
+        write_atomic(out_dir / f"{stem}.raw", raw_tmp.read_bytes())
+    write_atomic(out_dir / f"{stem}.json", json.dumps(side, indent=1) + "\n")
+    return results
+
+
+def _integral(plot: dict, node: str, w0: float, w1: float) -> float:
+    """integral of -v*i over [w0, w1] from the raw vectors (trapezoids, ends interpolated)."""
+    t = plot["time"]
+    pw = -plot[f"v({node})"] * plot[f"i({_src(node)})"]
+    inside = (t > w0) & (t < w1)
+    tt = np.concatenate(([w0], t[inside], [w1]))
+    pp = np.concatenate(([np.interp(w0, t, pw)], pw[inside], [np.interp(w1, t, pw)]))
+    return float(np.sum((pp[1:] + pp[:-1]) * np.diff(tt)) / 2)
+
+
+def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: float = 10,
+        netlist: str = "extracted", build_dir: Path = Path("build")) -> dict:
+    """`lasplit sim`: simulate and print the table (and the fit with 4 ramps or more)."""
+    from lasplit.sim import energy
+    t0 = time.monotonic()
+    r = simulate(cell, corner, ramps, out, load_ff=load_ff, netlist=netlist, build_dir=build_dir)
+    ref = tech.KIT_INV.replace("sky130_fd_sc_hd__", "")
+    print(f"{cell} at {corner}, {load_ff:g} fF, {r['netlist']}")
+    print(f"{'ramp ns':>8} {'E/item fJ':>11} {ref + ' fJ':>11} {'ratio':>8}  levels")
+    for row in r["ramps"]:
+        ok = "ok" if row["levels_ok"] else f"FAIL ({row['n_level_errors']})"
+        print(f"{row['ramp_ns']:>8g} {row['e_item_fj']:>11.4g} {row['inv_e_item_fj']:>11.4g} "
+              f"{row['ratio']:>8.4g}  {ok}")
+    if r["fit"]:
+        f = r["fit"]
+        print(f"fit E = a*T^n + b + c*T: n = {f['n']:.3f} (target {energy.TARGET:g} +- "
+              f"{energy.TOLERANCE:g}: {'met' if f['within'] else 'NOT MET'}), a = {f['a']:.4g} fJ*ns^-n, "
+              f"b = {f['b']:.4g} fJ, c = {f['c']:.4g} fJ/ns, rms log residual {f['residual']:.3g}")
+    print(f"waves: {Path(out) / (cell + '_' + corner)}.raw/.json ({time.monotonic() - t0:.1f} s)")
+    return r

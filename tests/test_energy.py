@@ -1,0 +1,117 @@
+"""Gate 5: energy against ramp time, E(T) = a*T^n + b + c*T, and the conventional ratio.
+
+`lasplit sim` over the spec's energy_sweep_ns at tt, reference load, extracted
+netlist, every run checked; the fitted n within the tolerance the datasheet states
+(energy.TOLERANCE, never wider than the spec's exponent_tolerance_max); the kit
+inverter measured in the same run and the ratio reported. The fit is tested on
+synthetic data, a case just past each limit beside one just inside.
+"""
+from __future__ import annotations
+
+import json
+import time
+
+import numpy as np
+import pytest
+
+import simcases as sc
+from conftest import run_lasplit
+from lasplit.errors import LasplitError
+from lasplit.sim import energy
+from lasplit.spec import spec
+
+SWEEP = spec()["waveform"]["energy_sweep_ns"]
+TARGET = spec()["energy"]["exponent_target"]
+TOL_MAX = spec()["energy"]["exponent_tolerance_max"]
+
+
+def synthetic(n, a=4.0, b=0.014, c=2.7e-4):
+    T = np.array(SWEEP, dtype=float)
+    return T, a * T ** n + b + c * T
+
+
+@pytest.mark.parametrize("n", [-0.885, -1.0, -0.6, -1.4])
+def test_fit_recovers_exponent(n):
+    T, E = synthetic(n)
+    f = energy.fit(T, E)
+    assert f.n == pytest.approx(n, abs=1e-4)
+    assert (f.a, f.b, f.c) == pytest.approx((4.0, 0.014, 2.7e-4), rel=1e-3)
+    assert f.residual < 1e-6
+    assert f(T) == pytest.approx(E, rel=1e-6)
+
+
+def test_fit_with_noise_is_deterministic():
+    T, E = synthetic(-0.9)
+    rng = np.random.default_rng(130)
+    E = E * np.exp(rng.normal(0, 0.01, len(E)))
+    f1, f2 = energy.fit(T, E), energy.fit(T, E)
+    assert f1 == f2
+    assert abs(f1.n + 0.9) < 0.05 and 0.005 < f1.residual < 0.02
+
+
+@pytest.mark.parametrize("tol", [TOL_MAX, energy.TOLERANCE])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_exponent_limits(tol, side):
+    """Just past the tolerance (each side) is out; just inside passes."""
+    for delta, ok in ((tol + 0.01, False), (tol - 0.01, True)):
+        f = energy.fit(*synthetic(TARGET + side * delta))
+        assert energy.within(f.n, tol) is ok, (tol, side, delta, f.n)
+
+
+def test_tolerance_never_wider_than_spec():
+    assert energy.TOLERANCE <= TOL_MAX
+    assert energy.TARGET == TARGET
+    with pytest.raises(LasplitError, match="wider than the spec"):
+        energy.within(-1.0, TOL_MAX + 0.01)
+
+
+def test_fit_refuses_bad_input():
+    with pytest.raises(LasplitError, match="at least 4"):
+        energy.fit([1, 2, 3], [1, 1, 1])
+    with pytest.raises(LasplitError, match="positive"):
+        energy.fit([1, 2, 3, 4], [1, 1, -1, 1])
+    with pytest.raises(LasplitError, match="distinct"):
+        energy.fit([1, 2, 2, 4], [1, 1, 1, 1])
+
+
+@pytest.fixture(scope="module")
+def sweep(tmp_path_factory):
+    root = sc.base(tmp_path_factory)
+    t0 = time.monotonic()
+    proc = run_lasplit("sim", sc.CELL, "--corner", "tt", "--ramps", ",".join(f"{r:g}n" for r in SWEEP),
+                       "--load", spec()["waveform"]["reference_load_ff"],
+                       "--out", root / "waves", "--build", root / "build")
+    seconds = time.monotonic() - t0
+    assert proc.returncode == 0, proc.stderr
+    side = json.loads((root / "waves" / f"{sc.CELL}_tt.json").read_text())
+    print(proc.stdout, f"sweep took {seconds:.1f} s")
+    return proc.stdout, side
+
+
+@pytest.mark.xdist_group("sim_energy")
+def test_sweep_exponent(sweep):
+    out, side = sweep
+    res = side["results"]
+    assert "schematic" not in res["netlist"]
+    assert [r["ramp_ns"] for r in res["ramps"]] == SWEEP
+    assert [p["ramp_ns"] for p in side["plots"]] == SWEEP
+    assert res["load_ff"] == spec()["waveform"]["reference_load_ff"]
+    f = res["fit"]
+    assert f is not None and "fit E = a*T^n + b + c*T" in out
+    assert f["residual"] < 0.05, f
+    assert energy.within(f["n"]), (f"fitted exponent {f['n']:.3f} is not within "
+                                   f"{energy.TOLERANCE} of {TARGET}: {f}")
+    assert f["within"] is True
+
+
+@pytest.mark.xdist_group("sim_energy")
+def test_sweep_conventional_ratio(sweep):
+    out, side = sweep
+    for row in side["results"]["ramps"]:
+        assert row["inv_e_item_fj"] > 0 and row["e_item_fj"] > 0
+        assert row["ratio"] == pytest.approx(row["inv_e_item_fj"] / row["e_item_fj"])
+        assert row["ratio"] > 1, row
+        assert f"{row['ramp_ns']:g}" in out
+    # the conventional figure does not depend on the SCRL ramp (same edge, same load)
+    inv = [r["inv_e_item_fj"] for r in side["results"]["ramps"]]
+    assert max(inv) / min(inv) < 1.1
