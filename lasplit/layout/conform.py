@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from lasplit import tech
-from lasplit.errors import LasplitError
+from lasplit.layout import gdsread
 from lasplit.layout.grid import (NPC_Y, NSDM_Y, NWELL_OVERHANG, NWELL_Y, PSDM_Y, RAIL,
                                  RAIL_LI_HALF, ROW, SITE, TRACKS, track)
 from lasplit.spec import spec
@@ -45,14 +45,7 @@ def problems(gds: Path, cell: str) -> list[str]:
     from lasplit.cells import get
 
     mod = get(cell)
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LasplitError(f"GDS missing: {gds}")
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.cell(cell)
-    if top is None:
-        raise LasplitError(f"{gds} holds no cell '{cell}'")
+    ly, top = gdsread.top(gds, cell)
     out: list[str] = []
     bnd = list(_reg(ly, top, "boundary").each())
     if len(bnd) != 1 or not bnd[0].is_box():

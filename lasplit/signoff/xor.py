@@ -13,6 +13,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from lasplit.layout import gdsread
+
 from lasplit import tech
 from lasplit.errors import LasplitError
 
@@ -42,23 +44,12 @@ def _normal(regs: list[kdb.Region]) -> list[kdb.Region]:
     return [r.transformed(shift) for r in regs]
 
 
-def _read(gds: Path) -> kdb.Layout:
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LasplitError(f"GDS missing: {gds}")
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    if abs(ly.dbu - 0.001) > 1e-12:
-        raise LasplitError(f"{gds}: database unit {ly.dbu} um, expected 0.001")
-    return ly
-
-
 def kit_signatures(kit_gds: Path | None = None) -> dict:
     """kit cell -> (areas of the four layers, normalised regions); read once a session."""
     kit_gds = Path(kit_gds or tech.ref_file("gds", "gds"))
     key = str(kit_gds.resolve())
     if key not in _KIT:
-        ly = _read(kit_gds)
+        ly = gdsread.layout(kit_gds)
         sigs = {}
         for cell in ly.each_cell():
             regs = _layers(ly, cell)
@@ -73,7 +64,7 @@ def equal_kit_cells(gds: Path, top: str, kit_gds: Path | None = None) -> list[tu
     The orientation (r0 ... m135, KLayout's names) is the one that turns top into
     the kit cell. An empty list: the cell is not a copy of any kit cell.
     """
-    ly = _read(gds)
+    ly = gdsread.layout(gds)
     cell = ly.cell(top)
     if cell is None:
         raise LasplitError(f"{gds} holds no cell '{top}'")

@@ -15,6 +15,7 @@ import klayout.db as kdb
 
 from lasplit import tech
 from lasplit.errors import LasplitError
+from lasplit.layout import gdsread
 from lasplit.util import write_atomic
 
 # LEF layer -> (label layer, pin layer, drawn layer or None)
@@ -44,18 +45,6 @@ ROLE_LEF = {
 }
 
 
-def _top(gds: Path, cell: str):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LasplitError(f"GDS missing: {gds}")
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.cell(cell)
-    if top is None:
-        raise LasplitError(f"{gds} holds no cell '{cell}'")
-    return ly, top
-
-
 def _region(ly, top, ld) -> kdb.Region:
     idx = ly.find_layer(*ld)
     if idx is None:
@@ -65,7 +54,7 @@ def _region(ly, top, ld) -> kdb.Region:
 
 def pins_from_gds(gds: Path, cell: str) -> dict:
     """name -> (lef layer, [Box in dbu]) from the pin labels and pin shapes of the top cell."""
-    ly, top = _top(gds, cell)
+    ly, top = gdsread.top(gds, cell)
     pins: dict = {}
     for lef_layer, (lab, pin, _) in PIN_LAYERS.items():
         idx = ly.find_layer(*lab)
@@ -136,7 +125,7 @@ def text(gds: Path, cell: str) -> str:
     from lasplit.cells import get
 
     mod = get(cell)
-    ly, top = _top(gds, cell)
+    ly, top = gdsread.top(gds, cell)
     if abs(ly.dbu - 0.001) > 1e-12:
         raise LasplitError(f"{gds}: database unit {ly.dbu} um, expected 0.001")
     bnd = list(_region(ly, top, BOUNDARY).each())
@@ -222,7 +211,7 @@ def check(lef_path: Path, gds_path: Path) -> list[str]:
     if not m:
         return [f"{lef_path}: no MACRO"]
     cell = m.group(1)
-    ly, top = _top(gds_path, cell)
+    ly, top = gdsread.top(gds_path, cell)
     problems = []
     lef_pins = parse(txt)
     gds_pins = pins_from_gds(gds_path, cell)
