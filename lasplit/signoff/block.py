@@ -1,0 +1,730 @@
+"""The routed demonstration block scrl_pipe2: constraints, flow, and its sign-off gates.
+
+scrl_pipe2 (block/scrl_pipe2.v) is a two-stage SCRL pipeline of scrl_inv_1 with its
+reverse gates, placed and routed by OpenROAD-flow-scripts (sky130hd) with the
+lasplit LEF, Liberty and GDS beside the kit cells. It is not the spec's [block]
+(scrl_ring6, the 6-stage ring): it only uses that section's timing figures.
+
+Constraints (block/scrl_pipe2.sdc, block/corners.tcl) are generated here from the
+spec and the 6-phase tick scheme (shared notes scrl-ring.md) and committed; the
+tests parse the committed files and compare every value with the spec. The flow
+itself reads block/flow.sdc, which defines no clock: with the power-clocks as
+clocks its CTS step builds a tree on them (here it died, signal 11), and every
+net is dont_touch anyway. scrl_pipe2.sdc is the sign-off SDC, read by OpenSTA.
+
+Gates on the routed result, each returning parsed figures:
+  netlist_check  every power-clock / pass-gate net joins its port to cell pins only
+  drc            Magic drc(full) and the kit's KLayout deck on 6_final.gds
+  lvs            Magic extraction of 6_final.gds against write_verilog -include_pwr_gnd
+  sta            OpenSTA with the Liberty, the SDC and a SPEF of the corner's RC rules
+
+`python3 -m lasplit.signoff.block` runs everything and exits non-zero on any miss.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from lasplit import tech
+from lasplit.errors import LasplitError
+from lasplit.spec import corner, corner_names, spec
+from lasplit.util import run_tool, write_atomic
+
+NAME = "scrl_pipe2"
+CELL = "scrl_inv_1"
+BLOCK_DIR = tech.REPO / "block"
+NETLIST = BLOCK_DIR / f"{NAME}.v"
+SDC = BLOCK_DIR / f"{NAME}.sdc"
+CORNERS_TCL = BLOCK_DIR / "corners.tcl"
+CONFIG = BLOCK_DIR / "config.mk"
+WORK = tech.REPO / "build" / "block"
+PLATFORM = "sky130hd"
+FLOW_CORES = 2                     # the machine is shared: at most 2 processes
+FLOW_CORNER = "tt"                 # the platform's kit Liberty is tt_025C_1v80: the flow reads lasplit_tt
+RCX_DIR = "libs.tech/openlane"     # OpenRCX rules of each RC corner, under PDK_ROOT/sky130A
+
+# ---------------------------------------------------------------------------
+# The 6-phase tick scheme (scrl-ring.md). Stage k's base tick is d*(k-1), with
+# d = ticks_per_cycle / stages (2). Per signal kind: (tick of its rising ramp,
+# tick of its falling ramp) after the base. PHIk splits at the base and merges
+# 5 ticks later (flat 4); PSIk, the rails of the reverse gate that restores
+# n(k-1), one tick after PHIk; Pk (F_k's pass gate on while high) falls at
+# base+4 (n_k handed to its reverse gate) and rises at base+10.
+# The _B signal of each is its complement (rises where the true one falls).
+SCHEME = {"PHI": (0, 5), "PSI": (1, 6), "P": (10, 4)}
+
+# The block's port clocks (power-clocks and pass-gate controls, by kind and stage)
+# and the virtual clocks of its neighbour stages that launch IN and RIN and
+# capture OUT. Data ports: port -> (direction, clock).
+PORT_CLOCKS = {"PHI1": ("PHI", 1), "PHI2": ("PHI", 2), "PSI2": ("PSI", 2),
+               "PSI3": ("PSI", 3), "P1": ("P", 1), "P2": ("P", 2)}
+VIRTUAL_CLOCKS = {"PHI0": ("PHI", 0), "PHI3": ("PHI", 3)}
+DATA_PORTS = {"IN": ("input", "PHI0"), "RIN": ("input", "PHI3"), "OUT": ("output", "PHI3")}
+
+
+def _b():
+    return spec()["block"]
+
+
+def period_ns() -> float:
+    b = _b()
+    return b["ticks_per_cycle"] * b["ramp_ns"]
+
+
+def waveform(kind: str, stage: int, inverted: bool = False) -> tuple[float, float]:
+    """(rise, fall) in ns of a scheme signal: edges at the middle of their ramps."""
+    b = _b()
+    ticks, ramp = b["ticks_per_cycle"], b["ramp_ns"]
+    d = ticks // b["stages"]
+    rise, fall = ((d * (stage - 1) + t) % ticks for t in SCHEME[kind])
+    if inverted:
+        rise, fall = fall, rise
+    r = (rise + 0.5) * ramp
+    f = (fall + 0.5) * ramp
+    if f <= r:
+        f += ticks * ramp
+    return r, f
+
+
+def clocks() -> dict[str, dict]:
+    """Every clock of the SDC: name -> {port (None if virtual), rise, fall}."""
+    out = {}
+    for port, (kind, stage) in PORT_CLOCKS.items():
+        for name, inv in ((port, False), (port + "_B", True)):
+            out[name] = {"port": name, "wave": waveform(kind, stage, inv)}
+    for name, (kind, stage) in VIRTUAL_CLOCKS.items():
+        out[name] = {"port": None, "wave": waveform(kind, stage)}
+    return out
+
+
+def _num(x: float) -> str:
+    return f"{x:g}"
+
+
+def sdc_text() -> str:
+    """The block's SDC, from [block] and [block.sdc] of the spec and the tick scheme."""
+    b, s = _b(), spec()["block"]["sdc"]
+    if s["clock_transition"] != "ramp_ns" or s["period"] != "ticks_per_cycle * ramp_ns":
+        raise LasplitError("spec [block.sdc]: clock_transition/period formulas changed; "
+                           "update lasplit.signoff.block")
+    per = period_ns()
+    lines = [
+        f"# {NAME}: sign-off and flow constraints. Generated by lasplit.signoff.block from",
+        "# lasplit/data/lasplit.toml [block] and [block.sdc] and the 6-phase tick scheme",
+        "# (shared notes scrl-ring.md); do not edit: run `python3 -m lasplit.signoff.block --write`.",
+        f"# One tick = one ramp = {_num(b['ramp_ns'])} ns; {b['ticks_per_cycle']} ticks a cycle.",
+        "# Clock edges sit at the middle of their ramps (the Liberty's delay points).",
+        "# PHIk/PSIk rise = split, fall = merge; PHIk_B/PSIk_B the complement; Pk high = pass on.",
+        "# PHI0 and PHI3 are virtual: the neighbour stages that launch IN and RIN and read OUT.",
+    ]
+    ports = []
+    for name, c in clocks().items():
+        r, f = c["wave"]
+        target = f" [get_ports {{{c['port']}}}]" if c["port"] else ""
+        lines.append(f"create_clock -name {name} -period {_num(per)} "
+                     f"-waveform {{{_num(r)} {_num(f)}}}{target}")
+        if c["port"]:
+            ports.append(name)
+    lines.append(f"set_clock_transition {_num(b['ramp_ns'])} [get_clocks {{{' '.join(ports)}}}]")
+    lines.append(f"set_timing_derate -early {_num(s['derate_early'])}")
+    lines.append(f"set_timing_derate -late {_num(s['derate_late'])}")
+    lines.append(f"set_max_transition {_num(s['max_transition_ns'])} [current_design]")
+    lines.append(f"set_max_fanout {_num(s['max_fanout'])} [current_design]")
+    for port, (direction, clk) in DATA_PORTS.items():
+        if direction == "input":
+            lines.append(f"set_input_delay {_num(s['input_delay_ns'])} -clock {clk} [get_ports {{{port}}}]")
+        else:
+            lines.append(f"set_output_delay {_num(s['output_delay_ns'])} -clock {clk} [get_ports {{{port}}}]")
+            lines.append(f"set_load {_num(s['output_load_pf'])} [get_ports {{{port}}}]")
+    return "\n".join(lines) + "\n"
+
+
+def rc_rules(corner_name: str) -> str:
+    """The OpenRCX rules file (name) paired with a corner: [corners].rc -> [rc]."""
+    return spec()["rc"][corner(corner_name)["rc"]]
+
+
+def corners_text() -> str:
+    """block/corners.tcl: corner -> RC corner, OpenRCX rules and kit Liberty."""
+    lines = ["# Corners of the block's sign-off. Generated by lasplit.signoff.block from",
+             "# lasplit/data/lasplit.toml [corners] and [rc]; do not edit.",
+             f"# Rules files lie under $PDK_ROOT/sky130A/{RCX_DIR}.",
+             "set lasplit_corners {"]
+    for name in corner_names():
+        c = corner(name)
+        lines.append(f"  {name} {{rc {c['rc']} rules {rc_rules(name)} kit_liberty {c['kit_liberty']}}}")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write_constraints() -> list[Path]:
+    return [write_atomic(SDC, sdc_text()), write_atomic(CORNERS_TCL, corners_text())]
+
+
+# ---------------------------------------------------------------------------
+# Parsing the committed constraints back and holding them to the spec.
+
+_CLOCK = re.compile(r"^create_clock\s+-name\s+(\S+)\s+-period\s+(\S+)\s+-waveform\s+\{(\S+)\s+(\S+)\}"
+                    r"(?:\s+\[get_ports\s+\{?([^}\]]+?)\}?\])?\s*$")
+_PORTS = r"\[(?:get_ports|get_clocks)\s+\{?([^}\]]+?)\}?\]"
+
+
+def parse_sdc(text: str) -> dict:
+    """The values of an SDC written in the form sdc_text() writes; unknown lines are kept."""
+    out: dict = {"clocks": {}, "clock_transition": {}, "derate": {}, "max_transition": None,
+                 "max_fanout": None, "load": {}, "input_delay": {}, "output_delay": {},
+                 "other": []}
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        m = _CLOCK.match(line)
+        if m:
+            out["clocks"][m.group(1)] = {"period": float(m.group(2)),
+                                         "wave": (float(m.group(3)), float(m.group(4))),
+                                         "port": m.group(5).strip() if m.group(5) else None}
+            continue
+        if m := re.match(rf"^set_clock_transition\s+(\S+)\s+{_PORTS}$", line):
+            for clk in m.group(2).split():
+                out["clock_transition"][clk] = float(m.group(1))
+            continue
+        if m := re.match(r"^set_timing_derate\s+-(early|late)\s+(\S+)$", line):
+            out["derate"][m.group(1)] = float(m.group(2))
+            continue
+        if m := re.match(r"^set_max_(transition|fanout)\s+(\S+)\s+\[current_design\]$", line):
+            out["max_" + m.group(1)] = float(m.group(2))
+            continue
+        if m := re.match(rf"^set_load\s+(\S+)\s+{_PORTS}$", line):
+            for p in m.group(2).split():
+                out["load"][p] = float(m.group(1))
+            continue
+        if m := re.match(rf"^set_(input|output)_delay\s+(\S+)\s+-clock\s+(\S+)\s+{_PORTS}$", line):
+            for p in m.group(4).split():
+                out[m.group(1) + "_delay"][p] = (float(m.group(2)), m.group(3))
+            continue
+        out["other"].append(line)
+    return out
+
+
+def netlist_ports(path: Path = NETLIST) -> dict[str, str]:
+    """Port -> direction of the block's structural Verilog."""
+    text = re.sub(r"//.*", "", Path(path).read_text())
+    ports = {}
+    for m in re.finditer(r"\b(input|output|inout)\s+([^;]+);", text):
+        for p in m.group(2).split(","):
+            ports[p.strip()] = m.group(1)
+    return ports
+
+
+def _eq(a, b) -> bool:
+    return a is not None and abs(float(a) - float(b)) <= 1e-9 * max(1.0, abs(float(b)))
+
+
+def check_sdc(text: str, netlist: Path = NETLIST) -> list[str]:
+    """Problems of an SDC against the spec and the scheme; [] when it holds."""
+    b, s = _b(), spec()["block"]["sdc"]
+    got = parse_sdc(text)
+    bad: list[str] = []
+    if got["other"]:
+        bad += [f"unexpected SDC line: {x}" for x in got["other"]]
+    ports = netlist_ports(netlist)
+    data = set(DATA_PORTS)
+    if set(ports) - data != {c for c, v in clocks().items() if v["port"]}:
+        bad.append("netlist control ports differ from the scheme's port clocks")
+    want = clocks()
+    if set(got["clocks"]) != set(want):
+        bad.append(f"clocks {sorted(got['clocks'])} != {sorted(want)}")
+    for name, c in want.items():
+        g = got["clocks"].get(name)
+        if not g:
+            continue
+        if not _eq(g["period"], period_ns()):
+            bad.append(f"clock {name}: period {g['period']} != ticks_per_cycle*ramp_ns = {period_ns()}")
+        if not (_eq(g["wave"][0], c["wave"][0]) and _eq(g["wave"][1], c["wave"][1])):
+            bad.append(f"clock {name}: waveform {g['wave']} != scheme {c['wave']}")
+        if g["port"] != c["port"]:
+            bad.append(f"clock {name}: on port {g['port']}, scheme says {c['port']}")
+        if c["port"] and not _eq(got["clock_transition"].get(name), b["ramp_ns"]):
+            bad.append(f"clock {name}: transition {got['clock_transition'].get(name)} != ramp_ns {b['ramp_ns']}")
+    for kind in ("early", "late"):
+        if not _eq(got["derate"].get(kind), s[f"derate_{kind}"]):
+            bad.append(f"derate -{kind} {got['derate'].get(kind)} != {s[f'derate_{kind}']}")
+    if not _eq(got["max_transition"], s["max_transition_ns"]):
+        bad.append(f"max_transition {got['max_transition']} != {s['max_transition_ns']}")
+    if not _eq(got["max_fanout"], s["max_fanout"]):
+        bad.append(f"max_fanout {got['max_fanout']} != {s['max_fanout']}")
+    for port, direction in ports.items():
+        if port not in data:
+            continue
+        if direction == "output":
+            if not _eq(got["load"].get(port), s["output_load_pf"]):
+                bad.append(f"load on {port}: {got['load'].get(port)} != {s['output_load_pf']}")
+        key, val = ("input_delay", s["input_delay_ns"]) if direction == "input" \
+            else ("output_delay", s["output_delay_ns"])
+        d = got[key].get(port)
+        if d is None or not _eq(d[0], val):
+            bad.append(f"{key} on {port}: {d and d[0]} != {val}")
+        elif d[1] != DATA_PORTS[port][1]:
+            bad.append(f"{key} on {port}: clock {d[1]} != {DATA_PORTS[port][1]}")
+    return bad
+
+
+def parse_corners(text: str) -> dict[str, dict]:
+    """corner -> {rc, rules, kit_liberty} of a corners.tcl."""
+    out = {}
+    for m in re.finditer(r"^\s*(\w+)\s+\{([^}]*)\}\s*$", text, re.M):
+        words = m.group(2).split()
+        out[m.group(1)] = dict(zip(words[0::2], words[1::2]))
+    return out
+
+
+def check_corners(text: str) -> list[str]:
+    """Problems of a corners.tcl against [corners] and [rc]; [] when it holds."""
+    got, bad = parse_corners(text), []
+    if set(got) != set(corner_names()):
+        bad.append(f"corners {sorted(got)} != spec {sorted(corner_names())}")
+    for name in corner_names():
+        g, c = got.get(name, {}), corner(name)
+        for key, want in (("rc", c["rc"]), ("rules", rc_rules(name)), ("kit_liberty", c["kit_liberty"])):
+            if g.get(key) != want:
+                bad.append(f"corner {name}: {key} {g.get(key)} != spec {want}")
+    return bad
+
+
+def corner_rules_path(corner_name: str, corners_tcl: Path = CORNERS_TCL) -> Path:
+    """The kit file of a corner's OpenRCX rules, as the committed corners.tcl names it."""
+    got = parse_corners(Path(corners_tcl).read_text())
+    if corner_name not in got:
+        raise LasplitError(f"corner '{corner_name}' missing from {corners_tcl}")
+    return tech.kit_file(f"{RCX_DIR}/{got[corner_name]['rules']}")
+
+
+# ---------------------------------------------------------------------------
+# The flow.
+
+def results_dir(work: Path = WORK) -> Path:
+    return Path(work) / "results" / PLATFORM / NAME / "base"
+
+
+def views(lef: Path | None = None, lib: Path | None = None, gds: Path | None = None) -> dict[str, Path]:
+    """The lasplit views the flow reads; a missing one is refused with the command that makes it."""
+    out = {"lef": Path(lef or tech.REPO / "lib" / f"{CELL}.lef"),
+           "lib": Path(lib or tech.REPO / "lib" / "lasplit_tt.lib"),
+           "gds": Path(gds or tech.REPO / "build" / CELL / f"{CELL}.gds")}
+    how = {"lef": f"lasplit build {CELL} --out build --lib lib",
+           "gds": f"lasplit build {CELL} --out build --lib lib",
+           "lib": "lasplit lib --corner tt"}
+    for kind, path in out.items():
+        if not path.is_file():
+            raise LasplitError(f"block: {kind} view missing: {path} (make it with `{how[kind]}`)")
+        out[kind] = path.resolve()
+    return out
+
+
+def run_flow(work: Path = WORK, lef: Path | None = None, lib: Path | None = None,
+             gds: Path | None = None) -> dict:
+    """OpenROAD-flow-scripts from the structural netlist to 6_final.gds, in a clean `work`.
+
+    Returns {seconds, results, gds, odb, log, views}. A failed make is a LasplitError
+    naming the last lines of its log.
+    """
+    v = views(lef, lib, gds)
+    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    work = Path(work).resolve()
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    log = work / "flow.log"
+    args = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
+            f"WORK_HOME={work}", f"NUM_CORES={FLOW_CORES}", f"LASPLIT_LEF={v['lef']}",
+            f"LASPLIT_LIB={v['lib']}", f"LASPLIT_GDS={v['gds']}"]
+    t0 = time.monotonic()
+    proc = run_tool(args, cwd=work, log=log, env={"TMPDIR": "/tmp"})
+    seconds = time.monotonic() - t0
+    res = results_dir(work)
+    gds_out, odb = res / "6_final.gds", res / "6_final.odb"
+    if proc.returncode != 0 or not gds_out.is_file() or not odb.is_file():
+        tail = " | ".join(proc.stdout.strip().splitlines()[-5:])
+        raise LasplitError(f"block flow failed (exit {proc.returncode}; {log}): {tail}")
+    return {"seconds": seconds, "work": work, "results": res, "gds": gds_out, "odb": odb,
+            "log": log, "views": v}
+
+
+def _openroad(script: str, workdir: Path, log: str, env: dict) -> str:
+    proc = run_tool(["openroad", "-no_init", "-exit", str(BLOCK_DIR / script)], cwd=workdir,
+                    log=Path(workdir) / log, env={k: str(v) for k, v in env.items()})
+    if "LASPLIT-DONE" not in proc.stdout or proc.returncode != 0:
+        err = re.search(r"(LASPLIT-ERROR.*|\[ERROR.*|Error:.*)", proc.stdout)
+        raise LasplitError(f"block: openroad {script} failed: {err.group(0) if err else proc.returncode}")
+    return proc.stdout
+
+
+def export_routed(odb: Path, workdir: Path) -> dict[str, Path]:
+    """routed.txt (instances, nets, pins), routed_pwr.v and routed.v of the final odb."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    _openroad("routed.tcl", workdir, "routed.log", {"LASPLIT_ODB": Path(odb).resolve(),
+                                                    "LASPLIT_OUT": workdir})
+    return {"dump": workdir / "routed.txt", "pwr_v": workdir / "routed_pwr.v",
+            "v": workdir / "routed.v"}
+
+
+# ---------------------------------------------------------------------------
+# Gate: the routed netlist is the netlist as written; power-clock nets untouched.
+
+def parse_routed(text: str) -> dict:
+    """routed.txt -> {die, insts: name -> (master, physical), nets: name -> {...}}."""
+    out: dict = {"die": None, "insts": {}, "nets": {}, "antenna": None}
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "DIE":
+            out["die"] = tuple(float(x) for x in w[1:5])
+        elif w[0] == "INST":
+            out["insts"][w[1]] = (w[2], w[3] == "1")
+        elif w[0] == "NET":
+            out["nets"][w[1]] = {"type": w[2], "dont_touch": w[3] == "1", "routed": w[4] == "1",
+                                 "pins": set(), "ports": set()}
+        elif w[0] == "IT":
+            out["nets"][w[1]]["pins"].add((w[2], w[3], w[4]))
+        elif w[0] == "BT":
+            out["nets"][w[1]]["ports"].add(w[2])
+        elif w[0] == "ANTENNA":
+            out["antenna"] = int(w[1])
+    return out
+
+
+def source_connections(path: Path = NETLIST) -> dict[str, set]:
+    """net -> {(instance, master, pin)} of the structural netlist as written."""
+    text = re.sub(r"//.*", "", Path(path).read_text())
+    nets: dict[str, set] = {}
+    for m in re.finditer(r"^\s*(\w+)\s+(\w+)\s*\(([^;]*)\)\s*;", text, re.M):
+        master, inst, body = m.groups()
+        if master in ("module", "input", "output", "inout", "wire"):
+            continue
+        for pm in re.finditer(r"\.(\w+)\s*\(\s*(\w+)\s*\)", body):
+            nets.setdefault(pm.group(2), set()).add((inst, master, pm.group(1)))
+    return nets
+
+
+def netlist_check(dump: dict, netlist: Path = NETLIST) -> dict:
+    """Every signal net of the routed block as written, with nothing added.
+
+    Power-clock and pass-gate nets (the port clocks) and the SCRL nodes must join
+    their port (if any) to exactly the cell pins the netlist names; the only other
+    instances are physical-only (taps, fills); every signal net is dont_touch and
+    routed; no net breaks the antenna rules (no diode was allowed to fix one).
+    """
+    src = source_connections(netlist)
+    ports = netlist_ports(netlist)
+    bad: list[str] = []
+    logical = {n: m for n, (m, phys) in dump["insts"].items() if not phys}
+    want_insts = {i: m for pins in src.values() for (i, m, _) in pins}
+    if logical != want_insts:
+        extra = sorted(set(logical.items()) - set(want_insts.items()))
+        missing = sorted(set(want_insts.items()) - set(logical.items()))
+        bad.append(f"instances differ from the netlist: extra {extra}, missing {missing}")
+    signal = {n: d for n, d in dump["nets"].items() if d["type"] not in ("POWER", "GROUND")}
+    if set(signal) != set(src) | set(ports):
+        bad.append(f"signal nets {sorted(signal)} != netlist nets {sorted(set(src) | set(ports))}")
+    controls = [c["port"] for c in clocks().values() if c["port"]]
+    for name, d in sorted(signal.items()):
+        want_pins = src.get(name, set())
+        want_ports = {name} if name in ports else set()
+        if d["pins"] != want_pins:
+            bad.append(f"net {name}: pins {sorted(d['pins'])} != netlist {sorted(want_pins)}")
+        if d["ports"] != want_ports:
+            bad.append(f"net {name}: ports {sorted(d['ports'])} != {sorted(want_ports)}")
+        if not d["dont_touch"]:
+            bad.append(f"net {name} is not dont_touch")
+        if not d["routed"]:
+            bad.append(f"net {name} has no routing")
+        if name in controls and any(m != CELL for (_, m, _) in d["pins"]):
+            bad.append(f"power-clock/pass net {name} reaches a cell other than {CELL}")
+    if dump.get("antenna") != 0:
+        bad.append(f"antenna rules: {dump.get('antenna')} nets in violation (check_antennas)")
+    masters: dict[str, int] = {}
+    for m, _ in dump["insts"].values():
+        masters[m] = masters.get(m, 0) + 1
+    return {"ok": not bad, "problems": bad, "die": dump["die"], "masters": masters,
+            "antenna": dump.get("antenna"),
+            "cells": len(dump["insts"]), "logical": len(logical),
+            "controls": {c: sorted(signal.get(c, {}).get("pins", ())) for c in controls}}
+
+
+# ---------------------------------------------------------------------------
+# Gate: DRC of the merged final GDS, Magic drc(full) and the kit's KLayout deck.
+
+def pins_to_drawing(gds: Path, out: Path) -> Path:
+    """A copy of `gds` whose top cell has every pin shape (xx/16) also drawn on xx/20.
+
+    The flow writes its IO pins as pin shapes only; the KLayout deck checks
+    drawing layers, and would see a sliver of the wire instead of the pin. Only
+    the top cell (the flow's own shapes) is touched: lasplit's cells must draw
+    their pins themselves.
+    """
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        raise LasplitError(f"block: {gds} has {len(tops)} top cells, expected 1")
+    top = tops[0]
+    for li in list(ly.layer_indexes()):
+        info = ly.get_info(li)
+        if info.datatype == 16:
+            dst = ly.layer(info.layer, 20)
+            for shape in top.shapes(li).each():
+                if not shape.is_text():
+                    top.shapes(dst).insert(shape)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(f".tmp.{out.name}")
+    ly.write(str(tmp))
+    os.replace(tmp, out)
+    return out
+
+
+def drc(gds: Path, workdir: Path) -> dict:
+    """Magic drc(full) on the final GDS and the KLayout deck on its pins-drawn copy."""
+    from lasplit.signoff import drc as cell_drc
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    magic = cell_drc.magic_drc(Path(gds).resolve(), NAME, workdir / "magic")
+    drawn = pins_to_drawing(gds, workdir / f"{NAME}.pins20.gds")
+    kl = cell_drc.klayout_drc(drawn, workdir / "klayout", top=NAME)
+    return {"magic": magic, "klayout": kl}
+
+
+# ---------------------------------------------------------------------------
+# Gate: LVS of the final GDS (Magic extraction) against the routed Verilog.
+
+def leaf_spice() -> list[Path]:
+    """Leaf SPICE of every cell the block holds: the kit's SPICE (not CDL) and ours."""
+    from lasplit.cells import schematic
+    return [tech.ref_file("spice", "spice"), schematic(CELL)]
+
+
+def lvs(gds: Path, pwr_verilog: Path, workdir: Path):
+    """netgen LVS of the final GDS against write_verilog -include_pwr_gnd (an LvsResult)."""
+    from lasplit.signoff import extract
+    from lasplit.signoff import lvs as netgen
+    workdir = Path(workdir).resolve()
+    layout = extract.lvs_netlist(Path(gds).resolve(), NAME, workdir)
+    return netgen.lvs(layout, NAME, pwr_verilog, NAME, workdir, leaves=leaf_spice())
+
+
+# ---------------------------------------------------------------------------
+# Gate: OpenSTA with the Liberty, the block's SDC and the corner's SPEF.
+
+def write_spef(odb: Path, corner_name: str, out: Path) -> Path:
+    """SPEF of the routed block with the corner's OpenRCX rules (corners.tcl)."""
+    corner_rules_path(corner_name)        # refuses a corner or rules file that is missing
+    out = Path(out).resolve()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)
+    _openroad("spef.tcl", out.parent, f"spef_{corner_name}.log",
+              {"LASPLIT_ODB": Path(odb).resolve(), "LASPLIT_CORNER": corner_name,
+               "LASPLIT_SPEF": out})
+    if not out.is_file() or "*D_NET" not in out.read_text():
+        raise LasplitError(f"block: no parasitics written for corner {corner_name} ({out})")
+    return out
+
+
+def kit_liberty(corner_name: str) -> Path:
+    """The kit's Liberty of a corner, from PDK_ROOT (not the flow platform's copy)."""
+    return tech.kit_file(f"libs.ref/{tech.REF_LIB}/lib/{corner(corner_name)['kit_liberty']}.lib")
+
+
+def run_sta(netlist: Path, libs: list[Path], workdir: Path, spef: Path | None = None,
+            sdc: Path = SDC, tag: str = "tt") -> str:
+    """OpenSTA (block/sta.tcl) on the routed netlist; returns its whole output."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    env = {"LASPLIT_LIBS": " ".join(str(Path(p).resolve()) for p in libs),
+           "LASPLIT_NETLIST": str(Path(netlist).resolve()), "LASPLIT_SDC": str(Path(sdc).resolve()),
+           "LASPLIT_SPEF": str(Path(spef).resolve()) if spef else ""}
+    proc = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(BLOCK_DIR / "sta.tcl")],
+                    cwd=workdir, log=workdir / f"sta_{tag}.log", env=env)
+    if proc.returncode != 0:
+        raise LasplitError(f"block: OpenSTA failed (exit {proc.returncode}; {workdir / f'sta_{tag}.log'})")
+    return proc.stdout
+
+
+def parse_sta(text: str) -> dict:
+    """The figures of an sta.tcl run, and the problems that fail the gate."""
+    sections: dict[str, list[str]] = {}
+    cur = "head"
+    for line in text.splitlines():
+        m = re.match(r"^LASPLIT-SECTION (\S+)", line)
+        if m:
+            cur = m.group(1)
+            continue
+        sections.setdefault(cur, []).append(line)
+    bad: list[str] = []
+    if "LASPLIT-DONE" not in text:
+        bad.append("OpenSTA did not reach the end of the script")
+    warnings = [l.strip() for l in text.splitlines() if re.match(r"^\s*(Warning|Error)\b", l)]
+    for w in warnings:
+        bad.append(f"OpenSTA: {w}")
+    cells = {}
+    for l in sections.get("cells", []):
+        w = l.split()
+        if len(w) == 4 and w[0] == "CELL":
+            cells[w[1]] = (w[2], w[3])
+    if not cells:
+        bad.append("no instance in the netlist OpenSTA read")
+    for inst, (ref, lc) in sorted(cells.items()):
+        if lc == "-":
+            bad.append(f"instance {inst} ({ref}) has no liberty_cell (black box)")
+    setup = [l.strip() for l in sections.get("check_setup", []) if l.strip()]
+    if setup:
+        bad.append("check_setup: " + "; ".join(setup))
+    rc = "\n".join(sections.get("report_checks", []))
+    paths = re.findall(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", rc, re.M)
+    types = re.findall(r"^Path Type:\s*(\w+)", rc, re.M)
+    if "max" not in types or "min" not in types:
+        bad.append(f"report_checks reported path types {sorted(set(types))}, want max and min")
+    for line in rc.splitlines():
+        m = re.match(r"^\s*([-\d.\s]+?)\s+[\^v]\s+(\S+)", line)
+        nums = m.group(1).split() if m else []
+        if len(nums) >= 2 and float(nums[-2]) < 0:
+            bad.append(f"negative delay {nums[-2]} ns at {m.group(2)} (thresholds of two libraries mixed?)")
+    if any(s == "VIOLATED" for _, s in paths):
+        bad.append(f"{sum(s == 'VIOLATED' for _, s in paths)} violated paths")
+    viol = [l.strip() for l in sections.get("report_check_types", []) if l.strip()]
+    if viol:
+        bad.append("limit violations: " + "; ".join(viol[:6]))
+    summary = {}
+    for l in sections.get("summary", []):
+        m = re.match(r"^(WORST|TNS) (max|min) (\S+)", l)
+        if m:
+            summary[f"{m.group(1).lower()}_{m.group(2)}"] = float(m.group(3))
+    for key in ("worst_max", "worst_min", "tns_max", "tns_min"):
+        if key not in summary:
+            bad.append(f"no {key} in the summary")
+    return {"ok": not bad, "problems": bad, "cells": cells, "paths": len(paths),
+            "violated": sum(s == "VIOLATED" for _, s in paths), "slacks": [float(s) for s, _ in paths],
+            **summary}
+
+
+def sta(odb: Path, netlist: Path, workdir: Path, corner_name: str = "tt",
+        lib: Path | None = None) -> dict:
+    """SPEF with the corner's RC rules, then OpenSTA with kit + lasplit Liberty and the SDC."""
+    workdir = Path(workdir).resolve()
+    lib = Path(lib or tech.REPO / "lib" / f"lasplit_{corner_name}.lib")
+    if not lib.is_file():
+        raise LasplitError(f"block: Liberty missing: {lib} (make it with `lasplit lib --corner {corner_name}`)")
+    spef = write_spef(odb, corner_name, workdir / f"{NAME}.{corner_name}.spef")
+    # lasplit's Liberty first: OpenSTA measures the ports with the first library's
+    # thresholds, and the block's ports carry SCRL levels (kit first: -1.4 ns wires)
+    text = run_sta(netlist, [lib, kit_liberty(corner_name)], workdir, spef, tag=corner_name)
+    out = parse_sta(text)
+    out.update({"corner": corner_name, "rules": corner_rules_path(corner_name).name,
+                "spef": spef, "liberty": lib})
+    return out
+
+
+# ---------------------------------------------------------------------------
+# Everything, as `python3 -m lasplit.signoff.block` runs it.
+
+def sta_corners() -> list[str]:
+    """The corners of the block's STA: every corner lasplit writes a Liberty for."""
+    return list(spec()["signoff"]["liberty_corners"])
+
+
+def signoff(work: Path = WORK, lef: Path | None = None, lib: Path | None = None,
+            gds: Path | None = None, corners: list[str] | None = None, flow: bool = True) -> dict:
+    """Run the flow (or reuse `work` with flow=False) and every gate; {gate: result, ok}.
+
+    `lib` is the Liberty of FLOW_CORNER (the flow's); STA at each corner of
+    `corners` (default sta_corners()) reads lib/lasplit_CORNER.lib otherwise.
+    """
+    work = Path(work).resolve()
+    out: dict = {"constraints": {"sdc": check_sdc(SDC.read_text()),
+                                 "corners": check_corners(CORNERS_TCL.read_text())}}
+    if flow:
+        out["flow"] = run_flow(work, lef, lib, gds)
+    else:
+        res = results_dir(work)
+        out["flow"] = {"seconds": None, "results": res, "gds": res / "6_final.gds",
+                       "odb": res / "6_final.odb"}
+        for key in ("gds", "odb"):
+            if not out["flow"][key].is_file():
+                raise LasplitError(f"block: no routed result {out['flow'][key]}: run the flow first")
+    sign = work / "signoff"
+    exp = export_routed(out["flow"]["odb"], sign)
+    out["netlist"] = netlist_check(parse_routed(exp["dump"].read_text()))
+    out["drc"] = drc(out["flow"]["gds"], sign / "drc")
+    out["lvs"] = lvs(out["flow"]["gds"], exp["pwr_v"], sign / "lvs")
+    flow_lib = lib or (out["flow"].get("views") or {}).get("lib")
+    out["sta"] = {c: sta(out["flow"]["odb"], exp["v"], sign / "sta", c,
+                         flow_lib if c == FLOW_CORNER else None)
+                  for c in (corners or sta_corners())}
+    out["ok"] = (not out["constraints"]["sdc"] and not out["constraints"]["corners"]
+                 and out["netlist"]["ok"] and all(r.clean for r in out["drc"].values())
+                 and bool(out["lvs"]) and all(s["ok"] for s in out["sta"].values()))
+    return out
+
+
+def report(r: dict) -> str:
+    """The figures of a signoff() result, one line each."""
+    n, f = r["netlist"], r["flow"]
+    die = n["die"]
+    lines = [f"block {NAME}: die {die[2] - die[0]:g} x {die[3] - die[1]:g} um, {n['cells']} cells "
+             f"({n['logical']} logical: " + ", ".join(f"{m} {c}" for m, c in sorted(n["masters"].items())) + ")"]
+    if f.get("seconds") is not None:
+        lines.append(f"flow: {f['seconds']:.0f} s ({f['results']})")
+    cons = r["constraints"]["sdc"] + r["constraints"]["corners"]
+    lines.append("constraints: " + ("SDC and corner/RC pairs equal the spec" if not cons else "; ".join(cons)))
+    lines.append("netlist: " + ("every net as written, power-clock/pass nets port -> cell pins only, "
+                                f"{n['antenna']} antenna violations"
+                                if n["ok"] else "; ".join(n["problems"])))
+    for tool, d in r["drc"].items():
+        rules = sorted(d.rules()) if d.items else []
+        lines.append(f"drc {tool}: {d.count} errors" + (f" ({', '.join(rules[:6])})" if rules else ""))
+    lv = r["lvs"]
+    lines.append("lvs: " + ("unique match" if lv else "FAIL: " + "; ".join(lv.reasons[:4])) + f" ({lv.report})")
+    for s in r["sta"].values():
+        lines.append(f"sta {s['corner']} ({s['rules']}): {len(s['cells'])} instances with Liberty, "
+                     f"{s['paths']} paths, worst setup slack {s.get('worst_max')} ns, "
+                     f"worst hold slack {s.get('worst_min')} ns, tns {s.get('tns_max')} ns"
+                     + ("" if s["ok"] else "; FAIL: " + "; ".join(s["problems"][:4])))
+    lines.append("block: " + ("PASS" if r["ok"] else "FAIL"))
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    p = argparse.ArgumentParser(prog="python3 -m lasplit.signoff.block", description=__doc__.splitlines()[0])
+    p.add_argument("--work", type=Path, default=WORK, help="flow work folder (build/block)")
+    p.add_argument("--lef", type=Path, default=None)
+    p.add_argument("--lib", type=Path, default=None, help="Liberty of the flow corner (tt)")
+    p.add_argument("--gds", type=Path, default=None)
+    p.add_argument("--corners", default=",".join(sta_corners()), help="STA corners (tt,ss,ff)")
+    p.add_argument("--no-flow", action="store_true", help="check the routed result already in --work")
+    p.add_argument("--write", action="store_true", help="regenerate block/scrl_pipe2.sdc and corners.tcl, then stop")
+    a = p.parse_args(argv)
+    try:
+        if a.write:
+            for path in write_constraints():
+                print(f"wrote {path}")
+            return 0
+        corners = [c.strip() for c in a.corners.split(",") if c.strip()]
+        for c in corners:
+            corner(c)
+        r = signoff(a.work, a.lef, a.lib, a.gds, corners, flow=not a.no_flow)
+    except LasplitError as exc:
+        print(f"lasplit: error: {exc}", file=sys.stderr)
+        return 2
+    print(report(r))
+    return 0 if r["ok"] else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
