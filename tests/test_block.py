@@ -26,6 +26,8 @@ from lasplit.signoff import drc as cell_drc
 from lasplit.signoff.lvs import lvs as netgen_lvs
 from lasplit.spec import spec
 
+pytestmark = pytest.mark.xdist_group("block")   # one xdist worker, its session fixtures
+
 CASES = REPO / "tests" / "cases"
 LIB = REPO / "lib" / "lasplit_tt.lib"          # committed Liberty (`lasplit lib --corner tt`)
 SDC_SPEC = spec()["block"]["sdc"]

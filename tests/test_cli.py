@@ -6,6 +6,8 @@ import pytest
 
 from conftest import REPO, run_lasplit
 
+pytestmark = pytest.mark.xdist_group("cli")   # one xdist worker, its session fixtures
+
 
 def one_line_error(proc, *words):
     assert proc.returncode == 2, proc.stderr
@@ -67,20 +69,34 @@ def _digest(folder: Path):
 
 def test_failed_lib_run_keeps_good_view(tmp_path):
     """A Liberty run that fails leaves the good file as it was, and no temp file."""
-    good = (REPO / "lib" / "lasplit_tt.lib").read_text()
-    (tmp_path / "lasplit_tt.lib").write_text(good)
-    before = _digest(tmp_path)
-    proc = run_lasplit("lib", "--corner", "tt", "--out", tmp_path, "--build", tmp_path / "b",
+    views = tmp_path / "lib"
+    views.mkdir()
+    (views / "lasplit_tt.lib").write_text((REPO / "lib" / "lasplit_tt.lib").read_text())
+    before = _digest(views)
+    proc = run_lasplit("lib", "--corner", "tt", "--out", views, "--build", tmp_path / "b",
                        env={"PATH": str(tmp_path / "nothing")})
     one_line_error(proc, "missing tool")
-    after = {k: v for k, v in _digest(tmp_path).items() if k != "b"}
-    assert after == before
+    assert _digest(views) == before
 
 
 def test_failed_build_keeps_good_lef(tmp_path):
-    good = (REPO / "lib" / "scrl_inv_1.lef").read_text()
-    (tmp_path / "scrl_inv_1.lef").write_text(good)
-    before = _digest(tmp_path)
-    one_line_error(run_lasplit("build", "scrl_inv_1", "nope_cell", "--lib", tmp_path,
+    views = tmp_path / "lib"
+    views.mkdir()
+    (views / "scrl_inv_1.lef").write_text((REPO / "lib" / "scrl_inv_1.lef").read_text())
+    before = _digest(views)
+    one_line_error(run_lasplit("build", "scrl_inv_1", "nope_cell", "--lib", views,
                                "--out", tmp_path / "b"), "unknown cell")
+    assert _digest(views) == before
+
+
+
+def test_write_fails_midway_keeps_good_view(tmp_path):
+    """A write that breaks part-way (here: text the encoder refuses after 10 kB) leaves
+    the old view whole and no temporary file behind."""
+    from lasplit.util import write_atomic
+    view = tmp_path / "lasplit_tt.lib"
+    view.write_text("library (good) {}\n")
+    before = _digest(tmp_path)
+    with pytest.raises(UnicodeEncodeError):
+        write_atomic(view, "x" * 10000 + "\ud800" + "y" * 10)
     assert _digest(tmp_path) == before

@@ -16,6 +16,8 @@ from lasplit.signoff import drc
 
 from layout_cases import CASES, CELL, built, cases, damaged
 
+pytestmark = pytest.mark.xdist_group("drc")   # one xdist worker, its session fixtures
+
 DAMAGE = cases("drc_spacing.toml")
 
 

@@ -15,6 +15,8 @@ from lasplit.signoff import extract
 from lasplit.sim import ngspice
 from lasplit.spec import spec
 
+pytestmark = pytest.mark.xdist_group("lvs")   # one xdist worker, its session fixtures
+
 CELL = "scrl_inv_1"
 KIT_INV = tech.KIT_INV
 DEV = spec()["devices"]

@@ -15,6 +15,8 @@ from lasplit.spec import spec
 
 from layout_cases import CELL, built, cases, damaged
 
+pytestmark = pytest.mark.xdist_group("layout")   # one xdist worker, its session fixtures
+
 
 @pytest.fixture(scope="module")
 def views(tmp_path_factory):

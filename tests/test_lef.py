@@ -13,6 +13,8 @@ from lasplit.views import lef
 
 from layout_cases import CELL, built, cases
 
+pytestmark = pytest.mark.xdist_group("layout")   # one xdist worker, its session fixtures
+
 REPO = Path(__file__).resolve().parent.parent
 COMMITTED = REPO / "lib" / f"{CELL}.lef"
 

@@ -59,8 +59,10 @@ TOL = {
     "capacitance": (0.005, 0.0),
     "leakage": (0.01, 0.0),
 }
+# Rise/fall pairs a swap must be visible in (the energy is per data item, the same
+# figure in rise_power and fall_power, so a swap of those changes nothing).
 PAIRS = [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
-         ("rise_constraint", "fall_constraint"), ("rise_power", "fall_power")]
+         ("rise_constraint", "fall_constraint")]
 
 
 def within(kind: str, got: float, want: float) -> bool:
@@ -196,7 +198,6 @@ DAMAGES = {
     "rise_transition doubled": lambda t: scale_table(t, "rise_transition", 2.0),
     "constraints swapped": lambda t: swap_names(t, "rise_constraint", "fall_constraint"),
     "setup halved": lambda t: scale_table(t, "fall_constraint", 0.5),
-    "energies swapped": lambda t: swap_names(t, "rise_power", "fall_power"),
     "rise energy doubled": lambda t: scale_table(t, "rise_power", 2.0),
     "fall energy doubled": lambda t: scale_table(t, "fall_power", 2.0),
     "A rise/fall capacitance swapped": lambda t: t.replace(

@@ -18,6 +18,8 @@ from lasplit.errors import LasplitError
 from lasplit.signoff import extract
 from lasplit.signoff.lvs import kit_devices, lvs, lvs_cell
 
+pytestmark = pytest.mark.xdist_group("lvs")   # one xdist worker, its session fixtures
+
 CELL = "scrl_inv_1"
 KIT_INV = tech.KIT_INV
 CASES = REPO / "tests" / "cases"

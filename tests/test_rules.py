@@ -18,6 +18,8 @@ from lasplit.sim import raw, rules, sequence
 from lasplit.spec import spec
 from lasplit.spec import vdd as corner_vdd
 
+pytestmark = pytest.mark.xdist_group("rules")   # one xdist worker, its session fixtures
+
 R = spec()["rules"]
 VREF = spec()["supply"]["vdd_v"]
 EV, EI = R["event_v"], R["event_i_na"] * 1e-9

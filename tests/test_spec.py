@@ -6,6 +6,8 @@ from lasplit.spec import SPEC_PATH, corner, corner_names, parse_ramps, spec
 import pytest
 from lasplit.errors import LasplitError
 
+pytestmark = pytest.mark.xdist_group("layout")   # one xdist worker, its session fixtures
+
 
 def test_embedded_spec_equals_shared(shared_spec_path):
     with open(shared_spec_path, "rb") as f:

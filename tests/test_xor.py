@@ -10,6 +10,8 @@ from lasplit.signoff import xor
 
 from layout_cases import CELL, built
 
+pytestmark = pytest.mark.xdist_group("layout")   # one xdist worker, its session fixtures
+
 KIT_CELL = tech.KIT_INV
 
 

@@ -29,17 +29,16 @@ Tables (index_1 the PHI ramp time T, index_2 the load on Y, spec waveform.load_f
   is also the slowest history: at T = 2 ns a 0 item after a 1 rises 10 % later
   (tt; 33 % at ss) than after a 0, a 1 after a 0 falls later than after a 1; from
   T = 20 ns on the history changes the delay by less than 1e-4.
-  internal_power of Y related to PHI: rise_power (an item where Y rises) and
-  fall_power hold the energy per data item, the integral of -v*i of every source
-  (A, PHI, PHI_B, PSI, PSI_B, P, P_B, VPWR, VGND, VPB, VNB) over that item's full
-  cycle (sequence.TICKS ticks), for F and R together. For an adiabatic cell this
-  energy includes what the load costs: nothing is charged from a static supply,
-  the power-clocks deliver the load's charge and take it back. An item's window
-  also holds the energy it leaves on the nodes that float at rest, which the next
-  item gets back: with alternating data one item of the pair can be negative
-  (tt, 20 ns, 10 fF: 0.90 fJ for a 0, -0.11 fJ for the 1 after it). rise + fall is
-  the energy of two items that start and end in the same state, twice the
-  per-item energy of the datasheet (same basis).
+  internal_power of Y related to PHI: rise_power and fall_power both hold the
+  energy per data item (the spec's basis): the integral of -v*i of every source
+  (A, PHI, PHI_B, PSI, PSI_B, P, P_B, VPWR, VGND, VPB, VNB) over the late pair of
+  items (a 0, where Y rises, and the 1 after it), F and R together, divided by two.
+  Only a whole number of items starts and ends in the same state: a single item's
+  window also holds energy it leaves on the nodes that float at rest, which the
+  next item takes back (tt, 20 ns, 10 fF: 0.90 fJ for the 0, -0.11 fJ for the 1),
+  so one item alone is no figure. For an adiabatic cell this energy includes what
+  the load costs: nothing is charged from a static supply, the power-clocks deliver
+  the load's charge and take it back.
 
 Constraint of A against PHI (setup_rising; index_1 A's ramp, index_2 PHI's ramp,
 each in ramps_ns; load REF_LOAD_FF): rise_constraint for A rising to vdd,
@@ -399,7 +398,8 @@ def characterize(corner_name: str, cell: str, build_dir: Path) -> CellData:
     """Run the corner's session for one cell and read every figure from its log."""
     vdd = corner_table(corner_name)["vdd_v"]
     t0 = time.monotonic()
-    text, kind = netlist(cell, Path(build_dir))
+    build_dir = Path(build_dir).resolve()          # the deck is run from its own folder
+    text, kind = netlist(cell, build_dir)
     folder = Path(build_dir) / "liberty" / corner_name / cell
     net = write_atomic(folder / f"{cell}.{kind}.spice", canonical(text))   # this run's own copy
     res = ngspice.run(deck(corner_name, cell, net), folder, "char")
@@ -409,10 +409,12 @@ def characterize(corner_name: str, cell: str, build_dir: Path) -> CellData:
     ns = 1e9
     for key, name, scale in (("cell_rise", "dr", ns), ("cell_fall", "df", ns),
                              ("rise_transition", "sr", ns / SLEW_DERATE),
-                             ("fall_transition", "sf", ns / SLEW_DERATE),
-                             ("rise_power", "er", 1e12), ("fall_power", "ef", 1e12)):
+                             ("fall_transition", "sf", ns / SLEW_DERATE)):
         data.tables[key] = [[_get(m, f"{name}_{i}_{j}") * scale for j in range(nl)]
                             for i in range(nr)]
+    per_item = [[(_get(m, f"er_{i}_{j}") + _get(m, f"ef_{i}_{j}")) / 2 * 1e12 for j in range(nl)]
+                for i in range(nr)]                 # pJ: the pair of items over two
+    data.tables["rise_power"] = data.tables["fall_power"] = per_item
     for key, e in (("rise_constraint", "r"), ("fall_constraint", "f")):
         rows = []
         for i in range(nr):

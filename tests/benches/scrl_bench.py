@@ -204,8 +204,8 @@ def cycle(netlist: Path, header: str, vdd: float, folder: Path, cell: str,
     d = raw.read(folder / "cycle_energy.raw")
     t = d["time"]
     p = -sum(d[f"v({node})"] * d[f"i({s.lower()})"] for s, node in srcs.items())
-    out["rise_power"] = _integral(t, p, 4 * per, 5 * per) * 1e12     # pJ, A = 0 item
-    out["fall_power"] = _integral(t, p, 5 * per, 6 * per) * 1e12     # A = 1 item
+    # pJ per item: the pair of items 4 (A = 0) and 5 (A = 1) over two
+    out["rise_power"] = out["fall_power"] = _integral(t, p, 4 * per, 6 * per) / 2 * 1e12
     d = raw.read(folder / "cycle_charge.raw")
     t = d["time"]
     # (pin, ramp (tick) within the item, voltage step in a 0 item, in a 1 item)
