@@ -14,7 +14,11 @@ JOBS    ?= $(shell nproc)
 
 .PHONY: all setup cells signoff corners sim datasheets block test release bench clean
 
-all: cells signoff corners sim datasheets block
+all: setup
+	$(MAKE) signoff
+	$(MAKE) -j3 corners
+	$(MAKE) datasheets
+	$(MAKE) block
 
 $(VENV)/.stamp: pyproject.toml .ci/install
 	python3 -c 'import sys; assert sys.version_info >= (3, 11), "lasplit needs Python 3.11"'
@@ -38,10 +42,10 @@ corners: $(addprefix lib/lasplit_,$(addsuffix .lib,$(CORNERS)))
 sim: cells
 	$(LASPLIT) sim $(CELLS) --corner tt --ramps $(SWEEP) --out waves --build build
 
-datasheets: sim corners
+datasheets: sim                 # with the Liberty in lib/ (make corners)
 	$(PYTHON) -m lasplit.views.datasheet $(CELLS) --waves waves --lib lib --out datasheets
 
-block: cells corners
+block: cells                    # with the LEF and Liberty in lib/
 	$(PYTHON) -m lasplit.signoff.block
 
 test: setup

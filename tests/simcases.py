@@ -51,3 +51,19 @@ def model_mismatches(results: dict, corner: str, folder: Path, swap_pass: bool =
     from lasplit.sim import sequence
     return lv.compare(row["y_boundaries_v"], want, vdd(corner),
                       sequence.read_boundaries(len(results["bits"])))
+
+
+@functools.cache
+def sweep(root: Path) -> tuple[str, dict]:
+    """`lasplit sim` over the spec's energy sweep at tt, reference load: (stdout, sidecar).
+
+    Shared by the energy gate and the datasheet check (one xdist group, one run)."""
+    import json
+
+    from conftest import run_lasplit
+    ramps = ",".join(f"{r:g}n" for r in spec()["waveform"]["energy_sweep_ns"])
+    proc = run_lasplit("sim", CELL, "--corner", "tt", "--ramps", ramps,
+                       "--load", spec()["waveform"]["reference_load_ff"],
+                       "--out", root / "waves", "--build", root / "build")
+    assert proc.returncode == 0, proc.stderr
+    return proc.stdout, json.loads((root / "waves" / f"{CELL}_tt.json").read_text())

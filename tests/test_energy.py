@@ -8,14 +8,12 @@ synthetic data, a case just past each limit beside one just inside.
 """
 from __future__ import annotations
 
-import json
 import time
 
 import numpy as np
 import pytest
 
 import simcases as sc
-from conftest import run_lasplit
 from lasplit.errors import LasplitError
 from lasplit.sim import energy
 from lasplit.spec import spec
@@ -76,16 +74,10 @@ def test_fit_refuses_bad_input():
 
 @pytest.fixture(scope="module")
 def sweep(tmp_path_factory):
-    root = sc.base(tmp_path_factory)
     t0 = time.monotonic()
-    proc = run_lasplit("sim", sc.CELL, "--corner", "tt", "--ramps", ",".join(f"{r:g}n" for r in SWEEP),
-                       "--load", spec()["waveform"]["reference_load_ff"],
-                       "--out", root / "waves", "--build", root / "build")
-    seconds = time.monotonic() - t0
-    assert proc.returncode == 0, proc.stderr
-    side = json.loads((root / "waves" / f"{sc.CELL}_tt.json").read_text())
-    print(proc.stdout, f"sweep took {seconds:.1f} s")
-    return proc.stdout, side
+    out = sc.sweep(sc.base(tmp_path_factory))
+    print(out[0], f"sweep took {time.monotonic() - t0:.1f} s")
+    return out
 
 
 @pytest.mark.xdist_group("sim_energy")

@@ -85,11 +85,7 @@ def cell_netlist(cell: str, netlist: str | Path, build_dir: Path) -> Path:
 def kit_netlist(kind: str, build_dir: Path, folder: Path) -> Path:
     """The kit inverter: extracted with C, or its subckt from the kit SPICE library."""
     if kind == "extracted":
-        try:
-            from lasplit.signoff.extract import kit_cell_netlist
-        except ImportError:
-            raise LasplitError(f"no extracted netlist of {tech.KIT_INV}: "
-                               "lasplit.signoff.extract is missing") from None
+        from lasplit.signoff.extract import kit_cell_netlist
         return Path(kit_cell_netlist(tech.KIT_INV, Path(build_dir)))
     text = tech.ref_file("spice", "spice").read_text()
     m = re.search(rf"^\.subckt\s+{tech.KIT_INV}\s.*?^\.ends", text, re.M | re.S | re.I)

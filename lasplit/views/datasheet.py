@@ -95,6 +95,23 @@ def page(f: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def parse(text: str) -> dict:
+    """The figures of a datasheet page, read back: area, energies by ramp, fit, delays."""
+    num = r"(-?[\d.]+(?:e-?\d+)?)"
+    out: dict = {"energy": {}, "delays": {}}
+    m = re.search(rf"^\| \S+ \| [\d.]+ x [\d.]+ \| {num} \|$", text, re.M)
+    out["area_um2"] = float(m.group(1)) if m else None
+    for t, e, k, _ in re.findall(rf"^\| {num} \| {num} \| {num} \| {num} \|$", text, re.M):
+        out["energy"][float(t)] = {"e_item_fj": float(e), "inv_e_item_fj": float(k)}
+    m = re.search(rf"n = {num} \(target", text)
+    out["n"] = float(m.group(1)) if m else None
+    for c, t, *vals in re.findall(rf"^\| (tt|ss|ff) \| {num} \| {num} \| {num} \| {num} \| {num} \|$",
+                                  text, re.M):
+        out["delays"].setdefault(c, {})[float(t)] = dict(zip(
+            ("cell_rise", "cell_fall", "rise_transition", "fall_transition"), map(float, vals)))
+    return out
+
+
 def write(cell: str, waves: Path, lib_dir: Path, out: Path) -> Path:
     return write_atomic(Path(out) / f"{cell}.md", page(figures(cell, Path(waves), Path(lib_dir))))
 

@@ -7,3 +7,4 @@ threshold.
 
 | figure | target | measured | where |
 |---|---|---|---|
+| block scrl_ring6 (spec [block]: 6 stages, 16-bit sequence, seed 130) | routed, DRC/LVS clean, the sequence captured whole | not built: the routed block is scrl_pipe2 (2 forward stages with their reverse gates, the spec's SDC figures); the ring needs scrl_nand2 and the entry latch | block/, lasplit/signoff/block.py |
