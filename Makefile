@@ -49,7 +49,7 @@ block: cells                    # with the LEF and Liberty in lib/
 	$(PYTHON) -m lasplit.signoff.block
 
 test: setup
-	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup
+	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup --durations=20
 
 bench: setup
 	$(PYTHON) scripts/benchmark.py
