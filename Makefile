@@ -36,14 +36,13 @@ signoff: cells
 lib/lasplit_%.lib: setup cells
 	$(LASPLIT) lib --corner $* --out lib --build build
 
-corners: $(addprefix lib/lasplit_,$(addsuffix .lib,$(CORNERS)))
-	$(PYTHON) -m lasplit.views.liberty --verilog lib
+corners: $(addprefix lib/lasplit_,$(addsuffix .lib,$(CORNERS)))   # tt also writes lib/CELL.v
 
 sim: cells
 	$(LASPLIT) sim $(CELLS) --corner tt --ramps $(SWEEP) --out waves --build build
 
 datasheets: sim                 # with the Liberty in lib/ (make corners)
-	$(PYTHON) -m lasplit.views.datasheet $(CELLS) --waves waves --lib lib --out datasheets
+	$(LASPLIT) datasheet $(CELLS) --waves waves --lib lib --out datasheets
 
 block: cells                    # with the LEF and Liberty in lib/
 	$(PYTHON) -m lasplit.signoff.block

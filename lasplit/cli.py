@@ -1,4 +1,4 @@
-"""The `lasplit` command: build, signoff, sim, rules, lib.
+"""The `lasplit` command: build, signoff, sim, rules, lib, datasheet.
 
 Every problem the user can fix ends in one line, 'lasplit: error: ...', and exit 2;
 a rule audit that finds events exits 1. Views are written whole or not at all.
@@ -55,6 +55,12 @@ def _parser() -> argparse.ArgumentParser:
     lb.add_argument("--cells", nargs="*", default=None)
     lb.add_argument("--out", default="lib", type=Path)
     lb.add_argument("--build", default="build", type=Path)
+
+    d = sub.add_parser("datasheet", help="one page of figures per cell, from the views and the energy sweep")
+    d.add_argument("cells", nargs="+")
+    d.add_argument("--waves", default="waves", type=Path, help="folder of the tt energy sweep")
+    d.add_argument("--lib", default="lib", type=Path, help="folder of the LEF and Liberty")
+    d.add_argument("--out", default="datasheets", type=Path)
     return p
 
 
@@ -98,8 +104,13 @@ def run(argv: list[str]) -> int:
         from lasplit.cells import CELLS
         cells = _cells(args.cells or list(CELLS))
         from lasplit.sim.characterize import liberty
-        path = liberty(args.corner, cells, args.out, build_dir=args.build)
-        print(f"liberty {path}")
+        for path in liberty(args.corner, cells, args.out, build_dir=args.build):
+            print(f"{'liberty' if path.suffix == '.lib' else 'verilog'} {path}")
+        return 0
+    if args.cmd == "datasheet":
+        from lasplit.views.datasheet import write
+        for c in _cells(args.cells):
+            print(f"datasheet {write(c, args.waves, args.lib, args.out)}")
         return 0
     raise LasplitError(f"unknown command {args.cmd}")
 

@@ -343,7 +343,7 @@ def test_tolerances_separate_rise_from_fall(bench):
 
 def test_verilog_model_carries_liberty_delays(committed_text):
     path = LIB / f"{CELL}.v"
-    assert path.is_file(), f"{path} missing: run `python3 -m lasplit.views.liberty --verilog lib`"
+    assert path.is_file(), f"{path} missing: run `lasplit lib --corner tt`"
     got = verilog_delays(path.read_text())
     rise, fall = lv.delays_from_liberty(LIB / "lasplit_tt.lib", CELL, RAMP, LOAD_FF)
     assert abs(got["t_rise"] - rise) <= 5e-5 and abs(got["t_fall"] - fall) <= 5e-5, (got, rise, fall)
@@ -352,16 +352,13 @@ def test_verilog_model_carries_liberty_delays(committed_text):
     assert abs(off["t_rise"] - rise) > 5e-5
 
 
-def test_verilog_writer_cli(regenerated, tmp_path):
-    proc = subprocess.run([sys.executable, "-m", "lasplit.views.liberty", "--verilog",
-                           str(regenerated["out"])], cwd=REPO, text=True, capture_output=True)
-    assert proc.returncode == 0, proc.stderr
+def test_verilog_written_with_tt_liberty(regenerated, tmp_path):
+    """`lasplit lib --corner tt` wrote the model beside the Liberty, with its delays."""
     got = verilog_delays((regenerated["out"] / f"{CELL}.v").read_text())
     want = verilog_delays((LIB / f"{CELL}.v").read_text())
     assert got == pytest.approx(want, abs=1e-3)
-    bad = subprocess.run([sys.executable, "-m", "lasplit.views.liberty", "--verilog", str(tmp_path)],
-                         cwd=REPO, text=True, capture_output=True)
-    assert bad.returncode == 2 and "Liberty file not found" in bad.stderr
+    with pytest.raises(LasplitError, match="Liberty file not found"):
+        lv.write_verilog(tmp_path)
 
 
 # Reader and bad input --------------------------------------------------------------

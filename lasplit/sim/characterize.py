@@ -450,12 +450,17 @@ def characterize(corner_name: str, cell: str, build_dir: Path) -> CellData:
     return data
 
 
-def liberty(corner: str, cells: list[str], out_dir: Path, build_dir: Path) -> Path:
-    """Characterize `cells` at `corner`; write out_dir/lasplit_CORNER.lib whole or not at all."""
-    from lasplit.views.liberty import library_name, write
+def liberty(corner: str, cells: list[str], out_dir: Path, build_dir: Path) -> list[Path]:
+    """Characterize `cells` at `corner`; write out_dir/lasplit_CORNER.lib whole or not at
+    all, and at the Verilog corner the Verilog models (out_dir/CELL.v) whose delays it
+    holds. Returns the paths written."""
+    from lasplit.views.liberty import VERILOG_CORNER, library_name, write, write_verilog
     corner_table(corner)
     if not cells:
         raise LasplitError("no cells to characterize")
     data = [characterize(corner, c, Path(build_dir)) for c in cells]
     out = Path(out_dir) / f"{library_name(corner)}.lib"
-    return write_atomic(out, write(corner, data))
+    paths = [write_atomic(out, write(corner, data))]
+    if corner == VERILOG_CORNER:
+        paths += write_verilog(out_dir)
+    return paths

@@ -5,13 +5,11 @@ Conventions follow the kit's sky130_fd_sc_hd Liberty of the same corner (units,
 pg_pins, voltage_map, operating_conditions). The thresholds and the meaning of
 every table are explained in lasplit.sim.characterize (the one place).
 
-    python3 -m lasplit.views.liberty --verilog lib
-writes lib/CELL.v for every cell of lib/lasplit_tt.lib (VERILOG_CORNER), with
-t_rise/t_fall the cell_rise/cell_fall at VERILOG_POINT.
+`lasplit lib --corner tt` (VERILOG_CORNER) also writes lib/CELL.v for every cell of
+lib/lasplit_tt.lib, with t_rise/t_fall the cell_rise/cell_fall at VERILOG_POINT.
 """
 from __future__ import annotations
 
-import argparse
 import re
 import sys
 from dataclasses import dataclass, field
@@ -457,20 +455,3 @@ def write_verilog(lib_dir: str | Path) -> list[Path]:
     if not cells:
         raise LasplitError(f"{lib_path}: no cell in the library")
     return [write_atomic(lib_dir / f"{c}.v", verilog_model(c, lib_path)) for c in cells]
-
-
-def main(argv: list[str] | None = None) -> int:
-    p = argparse.ArgumentParser(prog="python3 -m lasplit.views.liberty", description=__doc__.splitlines()[0])
-    p.add_argument("--verilog", type=Path, required=True, help="lib folder: writes CELL.v from the tt Liberty")
-    args = p.parse_args(argv)
-    try:
-        for path in write_verilog(args.verilog):
-            print(f"verilog {path}")
-    except LasplitError as exc:
-        print(f"lasplit: error: {exc}", file=sys.stderr)
-        return 2
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

@@ -29,8 +29,9 @@ in `.venv` with `pip install -e .[test]`). `make release` refuses while
     lasplit signoff scrl_inv_1                         # DRC (Magic, KLayout), LVS, LEF, XOR
     lasplit sim scrl_inv_1 --corner tt --ramps 2n,20n,200n
     lasplit rules waves/scrl_inv_1_tt.raw              # spark, squelch and fight audit
-    lasplit lib --corner tt                            # lib/lasplit_tt.lib
-    make corners                                       # Liberty at tt, ss, ff + Verilog model
+    lasplit lib --corner tt                            # lib/lasplit_tt.lib and the Verilog model lib/CELL.v
+    lasplit datasheet scrl_inv_1                       # datasheets/scrl_inv_1.md from lib/ and waves/
+    make corners                                       # Liberty at tt, ss, ff in parallel
     make block                                         # the routed demonstration block
 
 Bad input (an unknown cell, corner or kit, a malformed ramp list, a missing or
