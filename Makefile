@@ -48,7 +48,7 @@ block: cells                    # with the LEF and Liberty in lib/
 	$(PYTHON) -m lasplit.signoff.block
 
 test: setup
-	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup --durations=20
+	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup --durations=10 --junitxml=build/ci/junit.xml
 
 bench: setup
 	$(PYTHON) scripts/benchmark.py

@@ -1,6 +1,7 @@
 # Write the SPEF of the routed block at one corner, run by
 #   openroad -no_init -exit spef.tcl   with env LASPLIT_ODB, LASPLIT_CORNER, LASPLIT_SPEF.
-# The corner's OpenRCX rules come from corners.tcl (generated from the spec).
+# The corner's OpenRCX rules come from corners.tcl (generated from the spec);
+# lasplit.signoff.block checks the file OpenRCX says it read (RCX-0435).
 source [file join [file dirname [info script]] corners.tcl]
 set corner $::env(LASPLIT_CORNER)
 if {![dict exists $lasplit_corners $corner]} {
@@ -12,5 +13,4 @@ read_db $::env(LASPLIT_ODB)
 define_process_corner -ext_model_index 0 $corner
 extract_parasitics -ext_model_file $rules
 write_spef $::env(LASPLIT_SPEF)
-puts "LASPLIT-RULES $rules"
 puts "LASPLIT-DONE"

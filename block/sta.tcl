@@ -6,7 +6,11 @@ foreach lib $::env(LASPLIT_LIBS) { read_liberty $lib }
 read_verilog $::env(LASPLIT_NETLIST)
 link_design scrl_pipe2
 read_sdc $::env(LASPLIT_SDC)
-if {$::env(LASPLIT_SPEF) ne ""} { read_spef $::env(LASPLIT_SPEF) }
+if {$::env(LASPLIT_SPEF) ne ""} {
+  read_spef $::env(LASPLIT_SPEF)
+  puts "LASPLIT-SECTION annotation"
+  report_parasitic_annotation -report_unannotated
+}
 puts "LASPLIT-SECTION cells"
 foreach inst [get_cells *] {
   set lc "-"

@@ -6,13 +6,17 @@ same spacing exactly at the rule must pass. All runs are made once, two at a tim
 """
 from __future__ import annotations
 
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from lasplit import tech
 from lasplit.errors import LasplitError
 from lasplit.layout import testbeds
 from lasplit.signoff import drc
+from lasplit.util import run_tool
 
 from layout_cases import CASES, CELL, built, cases, damaged
 
@@ -86,6 +90,35 @@ def test_klayout_without_report_is_refused(tmp_path, monkeypatch):
         drc.klayout_drc(gds, tmp_path / "k", CELL)
 
 
+def test_klayout_report_of_a_partial_run_is_refused(results, tmp_path):
+    """The deck run without its FEOL section checks no device rule and writes a clean report."""
+    gds = built(tmp_path)["gds"]
+    report = tmp_path / "beol_only.lyrdb"
+    run_tool(["klayout", "-b", "-r", str(tech.klayout_drc_deck()), "-rd", f"input={gds}",
+              "-rd", f"report={report}", "-rd", "beol=1", "-rd", "offgrid=1"],
+             cwd=tmp_path, log=tmp_path / "beol_only.log")
+    with pytest.raises(LasplitError, match="no rule of the deck's feol section"):
+        drc._lyrdb(report, CELL)
+    top = results["tap", "klayout"].top
+    full = results["tap", "klayout"].log.with_suffix(".lyrdb")
+    assert drc._lyrdb(full, top, top=top).clean
+    with pytest.raises(LasplitError, match=f"is of cell '{top}', not 'tb_other'"):
+        drc._lyrdb(full, "x", top="tb_other")
+
+
+def test_magic_keeping_another_style_is_refused(tmp_path, monkeypatch):
+    """drc(fast) calls broken cells clean: a script whose drc(full) does not take is refused."""
+    gds = built(tmp_path)["gds"]
+    tcl = tmp_path / "tcl"
+    tcl.mkdir()
+    text = (drc.TCL / "drc.tcl").read_text()
+    assert text.count("drc style drc(full)\n") == 1
+    (tcl / "drc.tcl").write_text(text.replace("drc style drc(full)\n", "drc style drc(nonexist)\n"))
+    monkeypatch.setattr(drc, "TCL", tcl)
+    with pytest.raises(LasplitError, match=r"style drc\(full\) not set"):
+        drc.magic_drc(gds, CELL, tmp_path / "m")
+
+
 def test_magic_without_count_is_refused(tmp_path, monkeypatch):
     gds = built(tmp_path)["gds"]
     silent = tmp_path / "tcl"
@@ -116,3 +149,35 @@ def test_unknown_top_is_refused(tmp_path):
     gds = built(tmp_path)["gds"]
     with pytest.raises(LasplitError, match="holds no cell 'scrl_inv_9'"):
         drc.magic_drc(gds, "scrl_inv_9", tmp_path / "m")
+
+
+# --- the `lasplit signoff` command: every gate once, PASS/FAIL lines, exit 1 on a FAIL ---
+
+GATES = ["template", "drc magic taps", "drc klayout taps", "drc magic array",
+         "drc klayout array", "lvs netgen", "lef", "xor kit"]
+
+
+def _signoff(root, build):
+    proc = subprocess.run([sys.executable, "-m", "lasplit", "signoff", CELL, "--out", str(build),
+                           "--lib", str(root / "lib")], capture_output=True, text=True, cwd=root)
+    verdict = {}
+    for line in proc.stdout.splitlines():
+        name, _, rest = line.removeprefix(f"{CELL}: ").partition("  ")
+        verdict[name.strip()] = rest.split()[0] if rest.split() else ""
+    assert list(verdict) == GATES, proc.stdout + proc.stderr
+    return proc.returncode, verdict
+
+
+@pytest.mark.xdist_group("signoff")
+def test_signoff_passes_the_cell_and_fails_a_damaged_copy(tmp_path):
+    """The intact cell passes every gate (exit 0); li1 one grid step too close fails
+    DRC in both tools and both testbeds, and its LEF no longer matches (exit 1)."""
+    gds = built(tmp_path)["gds"]
+    rc, verdict = _signoff(tmp_path, tmp_path / "build")
+    assert rc == 0 and set(verdict.values()) == {"PASS"}, verdict
+    case = next(c for c in DAMAGE if c["name"] == "li1_spacing_below_rule")
+    damaged(gds, case["ops"], tmp_path / "bad" / CELL / f"{CELL}.gds")
+    rc, verdict = _signoff(tmp_path, tmp_path / "bad")
+    fail = {g for g, v in verdict.items() if v == "FAIL"}
+    assert rc == 1 and fail == {g for g in GATES if g.startswith("drc")} | {"lef"}, verdict
+    assert set(verdict.values()) == {"PASS", "FAIL"}

@@ -79,13 +79,13 @@ def test_input_gate_contact_removed_fails(built, tmp_path):
 def test_inner_node_diffusion_contact_removed_fails(built, tmp_path):
     what, res = _damaged(built, tmp_path, damage.remove_inner_ndiff_contacts)
     assert not res.ok, what
-    assert any("match" in r or "count" in r for r in res.reasons), res.reasons
+    assert "nets count: layout 10, schematic 9" in res.reasons, res.reasons
 
 
 def test_inner_node_strap_cut_fails(built, tmp_path):
     what, res = _damaged(built, tmp_path, damage.cut_inner_strap)
     assert not res.ok, what
-    assert any("nets count" in r or "net count" in r or "match" in r for r in res.reasons), res.reasons
+    assert "nets count: layout 10, schematic 9" in res.reasons, res.reasons
 
 
 # --- (c) property, (d) black box, (e) port: damaged schematics ---------------------

@@ -64,3 +64,9 @@ def test_bad_inputs_are_refused(gds, tmp_path):
         xor.equal_kit_cells(gds, "scrl_inv_9")
     with pytest.raises(LasplitError, match="GDS missing"):
         xor.equal_kit_cells(tmp_path / "none.gds", CELL)
+    empty = tmp_path / "empty.gds"
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    ly.write(str(empty))
+    with pytest.raises(LasplitError, match="holds no cell"):
+        xor.equal_kit_cells(gds, CELL, kit_gds=empty)

@@ -25,13 +25,15 @@ def draw():
     the npc band, P_B above it). YB and Y join the strips on li1 columns.
     PHI, PHI_B, P, P_B go li1 -> mcon -> met1 -> via1 -> their own met2 track.
     """
-    from lasplit.layout.grid import RULES as R, Canvas, HdTemplate, around, hull, track
+    from lasplit.layout.grid import RULES as R, NPC_Y, Canvas, HdTemplate, around, hull, nm, track
+    from lasplit.spec import spec
 
     t = HdTemplate(SITES)
     cv = Canvas(NAME)
     t.draw(cv)
 
-    L, G, GAP = R["licon"], R["poly.1a"], R["licon.11"]
+    dev = spec()["devices"]
+    L, G, GAP = R["licon"], nm(dev["l_um"]), R["licon.11"]
     # x: the strips and their contact / gate columns (left edges)
     dx0 = R["diff.edge"]                  # 135
     c0 = dx0 + R["licon.5a"]              # 175 contacts PHI / PHI_B
@@ -41,10 +43,10 @@ def draw():
     c2 = gp + G + GAP                     # 1015 contacts Y
     dx1 = c2 + L + R["licon.5a"]          # 1225
     # y: nfet strip W 0.36, pfet strip W 0.42 (the pfet strip >= licon.14p above P_B's contact)
-    ny0, ny1 = 330, 690
-    py0, py1 = 1960, 2380
+    ny0, py0 = 330, 1960
+    ny1, py1 = ny0 + nm(dev["nfet_w_um"]), py0 + nm(dev["pfet_w_um"])
     ncy, pcy = (ny0 + ny1) // 2, (py0 + py1) // 2
-    pc_y = 1160                           # poly contacts of A and P: the npc band centre
+    pc_y = sum(NPC_Y) // 2                # poly contacts of A and P: the npc band centre
     pb_y = 1640                           # poly contact of P_B
     pc_x = 1520                           # poly contacts of P and P_B (x centre)
     cx0, cx1, cx2 = (c + L // 2 for c in (c0, c1, c2))

@@ -13,18 +13,32 @@ import klayout.db as kdb
 
 from lasplit import tech
 from lasplit.layout import gdsread
-from lasplit.layout.grid import (NPC_Y, NSDM_Y, NWELL_OVERHANG, NWELL_Y, PSDM_Y, RAIL,
-                                 RAIL_LI_HALF, ROW, SITE, TRACKS, track)
+from lasplit.layout.grid import (NPC_Y, NSDM_Y, NWELL_OVERHANG, NWELL_Y, PIN_LAYERS, PSDM_Y,
+                                 RAIL, RAIL_LI_HALF, ROW, SITE, TRACKS, track)
 from lasplit.spec import spec
 
 PFET_GATE_EDGE = 360      # nm: std-Vt pfet gates beside kit hvt gates
-PIN_LAYER = {"input": "li1", "output": "li1", "rail_hi": "met2", "rail_lo": "met2",
-             "pass": "met2", "pass_b": "met2", "power": "met1", "ground": "met1",
+_T = spec()["template"]
+PIN_LAYER = {"input": _T["signal_pin_layer"], "output": _T["signal_pin_layer"],
+             "rail_hi": _T["clock_pin_layer"], "rail_lo": _T["clock_pin_layer"],
+             "pass": _T["clock_pin_layer"], "pass_b": _T["clock_pin_layer"],
+             "power": _T["rail_layer"], "ground": _T["rail_layer"],
              "nwell": "nwell", "pwell": "pwell"}
-# label layer, pin layer, drawn layer
-PIN_LAYERS = {"li1": ((67, 5), (67, 16), (67, 20)), "met1": ((68, 5), (68, 16), (68, 20)),
-              "met2": ((69, 5), (69, 16), (69, 20)), "nwell": ((64, 5), (64, 16), (64, 20)),
-              "pwell": ((64, 59), (122, 16), None)}
+
+
+def schematic_fets(cell: str) -> dict:
+    """{"n": count, "p": count} of the FETs in the hand schematic of cell."""
+    from lasplit.cells import schematic
+
+    n = {"n": 0, "p": 0}
+    for line in schematic(cell).read_text().splitlines():
+        w = line.split()
+        if w and w[0][0] in "XxMm":
+            model = next((x for x in w if "fet" in x and "=" not in x), "")
+            kind = "p" if "pfet" in model else "n" if "nfet" in model else None
+            if kind:
+                n[kind] += 1
+    return n
 
 
 def _reg(ly, top, name_or_ld) -> kdb.Region:
@@ -102,17 +116,20 @@ def problems(gds: Path, cell: str) -> list[str]:
     want_w = {"n": round(spec()["devices"]["nfet_w_um"] * 1000),
               "p": round(spec()["devices"]["pfet_w_um"] * 1000)}
     want_l = round(spec()["devices"]["l_um"] * 1000)
+    have = {"n": 0, "p": 0}
     for g in gates.each():
         gb = g.bbox()
         kind = "p" if not (kdb.Region(g) - nw).count() else "n"
+        have[kind] += 1
         length, width = gb.width(), gb.height()
         if not g.is_box() or length != want_l or width != want_w[kind]:
             out.append(f"{kind}fet gate at {gb}: W {width} L {length} nm, want W {want_w[kind]} L {want_l}")
         if kind == "p" and min(gb.left, w - gb.right) < PFET_GATE_EDGE:
             out.append(f"pfet gate at {gb} is {min(gb.left, w - gb.right)} nm from the cell edge "
                        f"(< {PFET_GATE_EDGE})")
-    if gates.count() != 4:
-        out.append(f"{gates.count()} gates, the schematic has 4")
+    fets = schematic_fets(cell)
+    if have != fets:
+        out.append(f"gates: {have['n']} n, {have['p']} p; the schematic has {fets['n']} n, {fets['p']} p")
 
     # pins
     found = {}

@@ -44,6 +44,12 @@ PSDM_Y = (1355, 2910)
 NPC_Y = (975, 1345)
 RAIL_LI_HALF = 85
 
+# Pin layers: label (xx/5), pin shape (xx/16), drawn shape under it (xx/20). VNB is
+# a 122/16 pin on the substrate, labelled on 64/59, with nothing drawn.
+PIN_LAYERS = {m: (tech.LAYERS[f"{m}_label"], tech.LAYERS[f"{m}_pin"],
+                  None if m == "pwell" else tech.LAYERS[m])
+              for m in ("li1", "met1", "met2", "nwell", "pwell")}
+
 
 def on_grid(v: int, what: str = "coordinate") -> int:
     """v itself if it is a whole number of nm on the 5 nm grid, else LasplitError."""

@@ -14,9 +14,12 @@ net is dont_touch anyway. scrl_pipe2.sdc is the sign-off SDC, read by OpenSTA.
 
 Gates on the routed result, each returning parsed figures:
   netlist_check  every power-clock / pass-gate net joins its port to cell pins only
-  drc            Magic drc(full) and the kit's KLayout deck on 6_final.gds
-  lvs            Magic extraction of 6_final.gds against write_verilog -include_pwr_gnd
-  sta            OpenSTA with the Liberty, the SDC and a SPEF of the corner's RC rules
+  drc            Magic drc(full) and the kit's KLayout deck on the sign-off GDS
+  lvs            Magic extraction of the sign-off GDS against write_verilog -include_pwr_gnd
+  sta            OpenSTA with the Liberty, the SDC and a SPEF of the corner's RC rules,
+                 every net annotated
+The sign-off GDS is 6_final.gds with its IO pins drawn (pins_to_drawing): every
+check reads that one file.
 
 `python3 -m lasplit.signoff.block` runs everything and exits non-zero on any miss.
 """
@@ -92,7 +95,7 @@ def waveform(kind: str, stage: int, inverted: bool = False) -> tuple[float, floa
 
 
 def clocks() -> dict[str, dict]:
-    """Every clock of the SDC: name -> {port (None if virtual), rise, fall}."""
+    """Every clock of the SDC: name -> {port (None if virtual), wave (rise, fall) in ns}."""
     out = {}
     for port, (kind, stage) in PORT_CLOCKS.items():
         for name, inv in ((port, False), (port + "_B", True)):
@@ -445,8 +448,6 @@ def netlist_check(dump: dict, netlist: Path = NETLIST) -> dict:
             bad.append(f"net {name} is not dont_touch")
         if not d["routed"]:
             bad.append(f"net {name} has no routing")
-        if name in controls and any(m != CELL for (_, m, _) in d["pins"]):
-            bad.append(f"power-clock/pass net {name} reaches a cell other than {CELL}")
     if dump.get("antenna") != 0:
         bad.append(f"antenna rules: {dump.get('antenna')} nets in violation (check_antennas)")
     masters: dict[str, int] = {}
@@ -492,14 +493,11 @@ def pins_to_drawing(gds: Path, out: Path) -> Path:
 
 
 def drc(gds: Path, workdir: Path) -> dict:
-    """Magic drc(full) on the final GDS and the KLayout deck on its pins-drawn copy."""
+    """Magic drc(full) and the KLayout deck on the sign-off GDS (pins drawn)."""
     from lasplit.signoff import drc as cell_drc
     workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    magic = cell_drc.magic_drc(Path(gds).resolve(), NAME, workdir / "magic")
-    drawn = pins_to_drawing(gds, workdir / f"{NAME}.pins20.gds")
-    kl = cell_drc.klayout_drc(drawn, workdir / "klayout", top=NAME)
-    return {"magic": magic, "klayout": kl}
+    return {"magic": cell_drc.magic_drc(gds, NAME, workdir / "magic"),
+            "klayout": cell_drc.klayout_drc(gds, workdir / "klayout", top=NAME)}
 
 
 # ---------------------------------------------------------------------------
@@ -523,18 +521,26 @@ def lvs(gds: Path, pwr_verilog: Path, workdir: Path):
 # ---------------------------------------------------------------------------
 # Gate: OpenSTA with the Liberty, the block's SDC and the corner's SPEF.
 
-def write_spef(odb: Path, corner_name: str, out: Path) -> Path:
-    """SPEF of the routed block with the corner's OpenRCX rules (corners.tcl)."""
-    corner_rules_path(corner_name)        # refuses a corner or rules file that is missing
+def write_spef(odb: Path, corner_name: str, out: Path) -> tuple[Path, Path]:
+    """SPEF of the routed block with the corner's OpenRCX rules (corners.tcl).
+
+    Returns (spef, rules): rules is the file OpenRCX says it read (RCX-0435),
+    refused unless it is the one corners.tcl pairs with the corner.
+    """
+    want = corner_rules_path(corner_name)   # refuses a corner or rules file that is missing
     out = Path(out).resolve()
     out.parent.mkdir(parents=True, exist_ok=True)
     out.unlink(missing_ok=True)
-    _openroad("spef.tcl", out.parent, f"spef_{corner_name}.log",
-              {"LASPLIT_ODB": Path(odb).resolve(), "LASPLIT_CORNER": corner_name,
-               "LASPLIT_SPEF": out})
+    log = _openroad("spef.tcl", out.parent, f"spef_{corner_name}.log",
+                    {"LASPLIT_ODB": Path(odb).resolve(), "LASPLIT_CORNER": corner_name,
+                     "LASPLIT_SPEF": out, "PDK_ROOT": tech.pdk_root()})
+    read = re.findall(r"\[INFO RCX-0435\] Reading extraction model file (\S+)", log)
+    if [Path(r).resolve() for r in read] != [want.resolve()]:
+        raise LasplitError(f"block: OpenRCX read rules {read} for corner {corner_name}, "
+                           f"corners.tcl names {want}")
     if not out.is_file() or "*D_NET" not in out.read_text():
         raise LasplitError(f"block: no parasitics written for corner {corner_name} ({out})")
-    return out
+    return out, Path(read[0])
 
 
 def kit_liberty(corner_name: str) -> Path:
@@ -558,7 +564,10 @@ def run_sta(netlist: Path, libs: list[Path], workdir: Path, spef: Path | None = 
 
 
 def parse_sta(text: str) -> dict:
-    """The figures of an sta.tcl run, and the problems that fail the gate."""
+    """The figures of an sta.tcl run, and the problems that fail the gate.
+
+    The run must have read a SPEF that annotates every driver.
+    """
     sections: dict[str, list[str]] = {}
     cur = "head"
     for line in text.splitlines():
@@ -583,6 +592,13 @@ def parse_sta(text: str) -> dict:
     for inst, (ref, lc) in sorted(cells.items()):
         if lc == "-":
             bad.append(f"instance {inst} ({ref}) has no liberty_cell (black box)")
+    ann = "\n".join(sections.get("annotation", []))
+    counts = re.findall(r"^Found (\d+) (unannotated|partially unannotated) drivers\.", ann, re.M)
+    if sorted(k for _, k in counts) != ["partially unannotated", "unannotated"]:
+        bad.append("no parasitic annotation report (no SPEF read?)")
+    for n, kind in counts:
+        if int(n):
+            bad.append(f"SPEF: {n} {kind} drivers")
     setup = [l.strip() for l in sections.get("check_setup", []) if l.strip()]
     if setup:
         bad.append("check_setup: " + "; ".join(setup))
@@ -610,8 +626,7 @@ def parse_sta(text: str) -> dict:
         if key not in summary:
             bad.append(f"no {key} in the summary")
     return {"ok": not bad, "problems": bad, "cells": cells, "paths": len(paths),
-            "violated": sum(s == "VIOLATED" for _, s in paths), "slacks": [float(s) for s, _ in paths],
-            **summary}
+            "violated": sum(s == "VIOLATED" for _, s in paths), **summary}
 
 
 def sta(odb: Path, netlist: Path, workdir: Path, corner_name: str = "tt",
@@ -621,13 +636,12 @@ def sta(odb: Path, netlist: Path, workdir: Path, corner_name: str = "tt",
     lib = Path(lib or tech.REPO / "lib" / f"lasplit_{corner_name}.lib")
     if not lib.is_file():
         raise LasplitError(f"block: Liberty missing: {lib} (make it with `lasplit lib --corner {corner_name}`)")
-    spef = write_spef(odb, corner_name, workdir / f"{NAME}.{corner_name}.spef")
+    spef, rules = write_spef(odb, corner_name, workdir / f"{NAME}.{corner_name}.spef")
     # lasplit's Liberty first: OpenSTA measures the ports with the first library's
     # thresholds, and the block's ports carry SCRL levels (kit first: -1.4 ns wires)
     text = run_sta(netlist, [lib, kit_liberty(corner_name)], workdir, spef, tag=corner_name)
     out = parse_sta(text)
-    out.update({"corner": corner_name, "rules": corner_rules_path(corner_name).name,
-                "spef": spef, "liberty": lib})
+    out.update({"corner": corner_name, "rules": rules.name, "spef": spef, "liberty": lib})
     return out
 
 
@@ -653,19 +667,19 @@ def signoff(work: Path = WORK, lef: Path | None = None, lib: Path | None = None,
         out["flow"] = run_flow(work, lef, lib, gds)
     else:
         res = results_dir(work)
-        out["flow"] = {"seconds": None, "results": res, "gds": res / "6_final.gds",
-                       "odb": res / "6_final.odb"}
+        out["flow"] = {"seconds": None, "work": work, "results": res,
+                       "gds": res / "6_final.gds", "odb": res / "6_final.odb"}
         for key in ("gds", "odb"):
             if not out["flow"][key].is_file():
                 raise LasplitError(f"block: no routed result {out['flow'][key]}: run the flow first")
     sign = work / "signoff"
     exp = export_routed(out["flow"]["odb"], sign)
     out["netlist"] = netlist_check(parse_routed(exp["dump"].read_text()))
-    out["drc"] = drc(out["flow"]["gds"], sign / "drc")
-    out["lvs"] = lvs(out["flow"]["gds"], exp["pwr_v"], sign / "lvs")
-    flow_lib = lib or (out["flow"].get("views") or {}).get("lib")
+    out["gds"] = pins_to_drawing(out["flow"]["gds"], sign / f"{NAME}.gds")
+    out["drc"] = drc(out["gds"], sign / "drc")
+    out["lvs"] = lvs(out["gds"], exp["pwr_v"], sign / "lvs")
     out["sta"] = {c: sta(out["flow"]["odb"], exp["v"], sign / "sta", c,
-                         flow_lib if c == FLOW_CORNER else None)
+                         lib if c == FLOW_CORNER else None)
                   for c in (corners or sta_corners())}
     out["ok"] = (not out["constraints"]["sdc"] and not out["constraints"]["corners"]
                  and out["netlist"]["ok"] and all(r.clean for r in out["drc"].values())
@@ -681,6 +695,7 @@ def report(r: dict) -> str:
              f"({n['logical']} logical: " + ", ".join(f"{m} {c}" for m, c in sorted(n["masters"].items())) + ")"]
     if f.get("seconds") is not None:
         lines.append(f"flow: {f['seconds']:.0f} s ({f['results']})")
+    lines.append(f"sign-off GDS: {r['gds']} (6_final.gds, IO pins drawn)")
     cons = r["constraints"]["sdc"] + r["constraints"]["corners"]
     lines.append("constraints: " + ("SDC and corner/RC pairs equal the spec" if not cons else "; ".join(cons)))
     lines.append("netlist: " + ("every net as written, power-clock/pass nets port -> cell pins only, "

@@ -1,8 +1,10 @@
 """DRC of any GDS with Magic (drc(full)) and with the kit's KLayout deck.
 
 Both tools exit 0 with violations, so each result is parsed from what the tool
-wrote: Magic's own count line (missing -> LasplitError), KLayout's report
-database (missing -> LasplitError). Generic: any GDS, any top cell.
+wrote: Magic's own count line (missing, or drc(full) not set -> LasplitError),
+KLayout's report database (missing, of another top cell, or without the rules of
+its FEOL, BEOL and OFFGRID sections -> LasplitError: the deck checked nothing).
+Generic: any GDS, any top cell.
 """
 from __future__ import annotations
 
@@ -16,6 +18,9 @@ from lasplit.errors import LasplitError
 from lasplit.util import run_tool
 
 TCL = Path(__file__).resolve().parent / "tcl"
+# one rule of each section of the kit deck: its category is in every report of a
+# run that checked that section (categories are listed even when they hold no item)
+DECK_SECTIONS = {"feol": "poly.1a", "beol": "m1.1", "offgrid": "poly_OFFGRID"}
 
 
 @dataclass
@@ -54,6 +59,9 @@ def magic_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
     out = proc.stdout
     if "LASPLIT_DRC_NOTOP" in out:
         raise LasplitError(f"{gds} holds no cell '{top}' (Magic)")
+    style = re.search(r"^LASPLIT_DRC_STYLE (.*)$", out, re.M)
+    if style:
+        raise LasplitError(f"Magic DRC of {top}: style drc(full) not set, Magic kept {style.group(1)} (see {log})")
     m = re.search(r"^LASPLIT_DRC_COUNT (\d+)\s*$", out, re.M)
     if not m or "LASPLIT_DRC_END" not in out:
         raise LasplitError(f"Magic DRC of {top} gave no count (see {log})")
@@ -76,7 +84,7 @@ def klayout_drc(gds: Path, workdir: Path, top: str | None = None) -> DrcResult:
     log = workdir / f"klayout_drc_{name}.log"
     args = ["klayout", "-b", "-r", str(tech.klayout_drc_deck()),
             "-rd", f"input={gds}", "-rd", f"report={report}",
-            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
+            *(a for s in DECK_SECTIONS for a in ("-rd", f"{s}=1"))]
     if top:
         args += ["-rd", f"top_cell={top}"]
     proc = run_tool(args, cwd=workdir, log=log)
@@ -84,10 +92,11 @@ def klayout_drc(gds: Path, workdir: Path, top: str | None = None) -> DrcResult:
         raise LasplitError(f"KLayout DRC wrote no report {report} (see {log})")
     if proc.returncode != 0:
         raise LasplitError(f"KLayout DRC exited {proc.returncode} on {gds} (see {log})")
-    return _lyrdb(report, name, log)
+    return _lyrdb(report, name, log, top)
 
 
-def _lyrdb(report: Path, top: str, log: Path | None = None) -> DrcResult:
+def _lyrdb(report: Path, name: str, log: Path | None = None, top: str | None = None) -> DrcResult:
+    """The items of a KLayout report; refused when the deck did not check `top` in full."""
     try:
         root = ET.parse(report).getroot()
     except ET.ParseError as exc:
@@ -95,9 +104,19 @@ def _lyrdb(report: Path, top: str, log: Path | None = None) -> DrcResult:
     items_el = root.find("items")
     if items_el is None:
         raise LasplitError(f"KLayout report {report} has no <items>")
+    checked = (root.findtext("top-cell") or "").strip()
+    if top is not None and checked != top:
+        raise LasplitError(f"KLayout report {report} is of cell '{checked}', not '{top}'")
+    cats_el = root.find("categories")
+    cats = {(c.findtext("name") or "").strip().strip("'")
+            for c in ([] if cats_el is None else cats_el.iter("category"))}
+    unrun = [s for s, rule in DECK_SECTIONS.items() if rule not in cats]
+    if unrun:
+        raise LasplitError(f"KLayout report {report} holds no rule of the deck's "
+                           f"{', '.join(unrun)} section: the deck checked nothing there")
     items = []
     for it in items_el.findall("item"):
         cat = (it.findtext("category") or "").strip().strip("'")
         vals = [v.text or "" for v in it.iter("value")]
         items.append((cat, vals[0] if vals else ""))
-    return DrcResult("klayout", top, len(items), items, log)
+    return DrcResult("klayout", name, len(items), items, log)

@@ -152,10 +152,15 @@ def judge(log: str, report: str, data: list | None, defined=frozenset()) -> list
     if dup:
         reasons.append("cells defined twice: " + ", ".join(dup))
 
-    for l in lines:
-        m = re.match(r"Circuit 1 contains (\d+) (devices|nets),\s+Circuit 2 contains (\d+)", l)
-        if m and m.group(1) != m.group(3):
-            reasons.append(f"{m.group(2)} count: layout {m.group(1)}, schematic {m.group(3)}")
+    # counts: the top's on the console (netgen does not log them to the report),
+    # and each subcircuit's summary in the report
+    counts = [re.match(r"^Circuit 1 contains (?P<a>\d+) (?P<kind>devices|nets),"
+                       r"\s+Circuit 2 contains (?P<b>\d+)", l) for l in log.splitlines()]
+    counts += [re.match(r"^Number of (?P<kind>devices|nets): (?P<a>\d+)\b.*\|"
+                        r"\s*Number of (?P=kind): (?P<b>\d+)", l) for l in lines]
+    for m in filter(None, counts):
+        if m["a"] != m["b"]:
+            reasons.append(f"{m['kind']} count: layout {m['a']}, schematic {m['b']}")
     if "Netlists do not match" in report:
         reasons.append("netlists do not match (see the device and net mismatches in the report)")
 

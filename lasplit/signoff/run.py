@@ -1,15 +1,16 @@
 """Sign-off of a built cell: every gate once, one line each, a short report.
 
-DRC (Magic drc(full) and the kit's KLayout deck) on the cell between kit tap
-cells and in an abutment array with kit inv_1 on each side; LVS against the hand
-schematic; the LEF against the GDS; XOR against every kit cell.
+The hd template contract; DRC (Magic drc(full) and the kit's KLayout deck) on
+the cell between kit tap cells and in an abutment array with kit inv_1 on each
+side; LVS against the hand schematic; the LEF against the GDS (pins inside their
+shapes, and equal to the LEF regenerated from it); XOR against every kit cell.
 """
 from __future__ import annotations
 
 from pathlib import Path
 
 from lasplit.errors import LasplitError
-from lasplit.layout import testbeds
+from lasplit.layout import conform, testbeds
 from lasplit.signoff import drc, lvs, xor
 from lasplit.signoff.extract import cell_gds
 from lasplit.util import write_atomic
@@ -19,6 +20,9 @@ from lasplit.views import lef
 def signoff(cell: str, build_dir: Path, lib_dir: Path = Path("lib")) -> bool:
     build_dir = Path(build_dir)
     gds = cell_gds(cell, build_dir)
+    lef_path = Path(lib_dir) / f"{cell}.lef"
+    if not lef_path.is_file():
+        raise LasplitError(f"LEF missing: {lef_path} (run lasplit build {cell} --lib {lib_dir})")
     work = build_dir / cell / "signoff"
     work.mkdir(parents=True, exist_ok=True)
     lines: list[str] = []
@@ -30,6 +34,8 @@ def signoff(cell: str, build_dir: Path, lib_dir: Path = Path("lib")) -> bool:
         lines.append(f"{cell}: {name:<22} {'PASS' if passed else 'FAIL'}  {detail}")
         print(lines[-1], flush=True)
 
+    problems = conform.problems(gds, cell)
+    gate("template", not problems, "; ".join(problems) or "hd template contract kept")
     for bench_name, make in (("taps", testbeds.tap_sandwich), ("array", testbeds.array)):
         tb, top = make(gds, cell, work / f"{bench_name}.gds")
         m = drc.magic_drc(tb, top, work / f"magic_{bench_name}")
@@ -38,11 +44,13 @@ def signoff(cell: str, build_dir: Path, lib_dir: Path = Path("lib")) -> bool:
         gate(f"drc klayout {bench_name}", k.clean, f"{k.count} errors {sorted(k.rules())}")
     r = lvs.lvs_cell(cell, build_dir)
     gate("lvs netgen", r.ok, "unique match" if r.ok else "; ".join(r.reasons))
-    lef_path = Path(lib_dir) / f"{cell}.lef"
-    if not lef_path.is_file():
-        raise LasplitError(f"LEF missing: {lef_path} (run lasplit build {cell} --lib {lib_dir})")
-    problems = lef.check(lef_path, gds)
-    gate("lef pins", not problems, "; ".join(problems) or "every pin on its layer, inside its shape")
+    try:
+        problems = lef.check(lef_path, gds)
+        if lef_path.read_text() != lef.text(gds, cell):
+            problems.append(f"{lef_path} differs from the LEF regenerated from the GDS")
+    except LasplitError as exc:           # a GDS the LEF cannot be made from
+        problems = [str(exc)]
+    gate("lef", not problems, "; ".join(problems) or "every pin inside its shape; equal to the regenerated LEF")
     equal = xor.equal_kit_cells(gds, cell)
     gate("xor kit", not equal, ", ".join(f"{c} {o}" for c, o in equal) or "no kit cell equal")
     write_atomic(work / "signoff.txt", "\n".join(lines) + "\n")

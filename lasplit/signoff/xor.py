@@ -13,12 +13,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from lasplit.layout import gdsread
-
 from lasplit import tech
 from lasplit.errors import LasplitError
+from lasplit.layout import gdsread
 
-XOR_LAYERS = ((65, 20), (66, 20), (67, 20), (68, 20))
+XOR_LAYERS = tuple(tech.LAYERS[n] for n in ("diff", "poly", "li1", "met1"))
 # the 8 orientations, by KLayout's names: rotation by 90 * k, optionally mirrored first
 ORIENTATIONS = [kdb.Trans(rot, mirror) for mirror in (False, True) for rot in range(4)]
 
@@ -54,6 +53,8 @@ def kit_signatures(kit_gds: Path | None = None) -> dict:
         for cell in ly.each_cell():
             regs = _layers(ly, cell)
             sigs[cell.name] = (tuple(r.area() for r in regs), _normal(regs))
+        if not sigs:       # nothing to compare with would call every cell "no copy"
+            raise LasplitError(f"kit GDS {kit_gds} holds no cell")
         _KIT[key] = sigs
     return _KIT[key]
 

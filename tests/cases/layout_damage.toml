@@ -40,3 +40,8 @@ problem = "no hvtp"
 name = "tap_added"
 ops = [["add", "tap", 1300, 2000, 1470, 2340]]
 problem = "no tap"
+
+[[case]]
+name = "extra_nfet_gate"          # a poly line across the nfet strip by the Y contacts
+ops = [["add", "poly", 1040, 200, 1190, 820]]
+problem = "gates: 3 n, 2 p; the schematic has 2 n, 2 p"

@@ -26,7 +26,7 @@ in `.venv` with `pip install -e .[test]`). `make release` refuses while
 ## Everyday calls
 
     lasplit build scrl_inv_1 --grid hd                 # GDS + CDL into build/, LEF into lib/
-    lasplit signoff scrl_inv_1                         # DRC (Magic, KLayout), LVS, LEF, XOR
+    lasplit signoff scrl_inv_1                         # DRC (Magic, KLayout), LVS, template, LEF, XOR
     lasplit sim scrl_inv_1 --corner tt --ramps 2n,20n,200n
     lasplit rules waves/scrl_inv_1_tt.raw              # spark, squelch and fight audit
     lasplit lib --corner tt                            # lib/lasplit_tt.lib and the Verilog model lib/CELL.v
