@@ -15,18 +15,12 @@ import klayout.db as kdb
 
 from lasplit import tech
 from lasplit.errors import LasplitError
-from lasplit.layout import gdsread
+from lasplit.layout import gdsread, grid
 from lasplit.util import write_atomic
 
 # LEF layer -> (label layer, pin layer, drawn layer or None)
-PIN_LAYERS = {
-    "li1": ((67, 5), (67, 16), (67, 20)),
-    "met1": ((68, 5), (68, 16), (68, 20)),
-    "met2": ((69, 5), (69, 16), (69, 20)),
-    "nwell": ((64, 5), (64, 16), (64, 20)),
-    "pwell": ((64, 59), (122, 16), None),
-}
-OBS_LAYERS = {"li1": (67, 20), "met1": (68, 20), "met2": (69, 20)}
+PIN_LAYERS = grid.PIN_LAYERS
+OBS_LAYERS = {n: tech.LAYERS[n] for n in ("li1", "met1", "met2")}
 BOUNDARY = tech.LAYERS["boundary"]
 ANTENNA_ROLES = ("input", "output", "rail_hi", "rail_lo", "pass", "pass_b")
 
@@ -81,9 +75,9 @@ def pins_from_gds(gds: Path, cell: str) -> dict:
 
 
 # conductors and the cuts that join them, for the antenna areas; "sd" = diff outside gates
-CONDUCTORS = {"poly": (66, 20), "li1": (67, 20), "met1": (68, 20), "met2": (69, 20)}
-CUTS = (((66, 44), "li1", "poly"), ((66, 44), "li1", "sd"),
-        ((67, 44), "li1", "met1"), ((68, 44), "met1", "met2"))
+CONDUCTORS = {n: tech.LAYERS[n] for n in ("poly", "li1", "met1", "met2")}
+CUTS = tuple((tech.LAYERS[cut], a, b) for cut, a, b in (
+    ("licon", "li1", "poly"), ("licon", "li1", "sd"), ("mcon", "li1", "met1"), ("via1", "met1", "met2")))
 
 
 def antenna(ly, top, layer: str, boxes) -> tuple[float, float]:
@@ -91,7 +85,7 @@ def antenna(ly, top, layer: str, boxes) -> tuple[float, float]:
     if layer not in CONDUCTORS:
         return 0.0, 0.0
     regs = {n: _region(ly, top, ld) for n, ld in CONDUCTORS.items()}
-    diff = _region(ly, top, (65, 20))
+    diff = _region(ly, top, tech.LAYERS["diff"])
     regs["sd"] = (diff - regs["poly"]).merged()
     gates = regs["poly"] & diff
     cuts = {ld: _region(ly, top, ld) for ld, _, _ in CUTS}
@@ -126,8 +120,6 @@ def text(gds: Path, cell: str) -> str:
 
     mod = get(cell)
     ly, top = gdsread.top(gds, cell)
-    if abs(ly.dbu - 0.001) > 1e-12:
-        raise LasplitError(f"{gds}: database unit {ly.dbu} um, expected 0.001")
     bnd = list(_region(ly, top, BOUNDARY).each())
     if len(bnd) != 1 or not bnd[0].is_box():
         raise LasplitError(f"{cell}: needs exactly one rectangular boundary on {BOUNDARY}")
