@@ -35,8 +35,13 @@ def _run(root: Path, corner: str, ramps: tuple, bits: tuple | None, netlist, nam
                     build_dir=root / "build", bits=None if bits is None else list(bits), name=name)
 
 
+def stem(corner: str, ramps) -> str:
+    """The default name of a run's waves (NAME.raw, NAME.json under root/waves)."""
+    return f"{CELL}_{corner}_{'_'.join(f'{r:g}' for r in ramps)}"
+
+
 def run(root: Path, corner: str, ramps, bits=None, netlist=NETLIST, name=None) -> dict:
-    name = name or f"{CELL}_{corner}_{'_'.join(f'{r:g}' for r in ramps)}"
+    name = name or stem(corner, ramps)
     return _run(root, corner, tuple(ramps), None if bits is None else tuple(bits), netlist, name)
 
 

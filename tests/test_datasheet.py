@@ -51,6 +51,8 @@ def differences(page: dict, ref: dict, rel: float) -> list[str]:
     out = []
     if not close(page["area_um2"], ref["area_um2"], rel):
         out.append(f"area {page['area_um2']} against {ref['area_um2']}")
+    if page["levels_missed"] is None or page["levels_missed"] != ref["levels_missed"]:
+        out.append(f"levels missed at {page['levels_missed']} ns against {ref['levels_missed']}")
     if not abs(page["n"] - ref["n"]) <= 0.005:
         out.append(f"exponent {page['n']} against {ref['n']}")
     if sorted(page["energy"]) != sorted(ref["energy"]):
@@ -59,10 +61,14 @@ def differences(page: dict, ref: dict, rel: float) -> list[str]:
         for k, v in row.items():
             if t in ref["energy"] and not close(v, ref["energy"][t][k], rel):
                 out.append(f"{k} at {t:g} ns: {v} against {ref['energy'][t][k]}")
+    rows = [(c, t) for c, by_t in page["delays"].items() for t in by_t]
+    ref_rows = [(c, t) for c, by_t in ref["delays"].items() for t in by_t]
+    if sorted(rows) != sorted(ref_rows):
+        out.append(f"delay rows {sorted(rows)} against {sorted(ref_rows)}")
     for c, by_t in page["delays"].items():
         for t, row in by_t.items():
             for k, v in row.items():
-                if not close(v, ref["delays"][c][t][k], rel):
+                if (c, t) in ref_rows and not close(v, ref["delays"][c][t][k], rel):
                     out.append(f"{c} {k} at {t:g} ns: {v} against {ref['delays'][c][t][k]}")
     return out
 
@@ -71,6 +77,16 @@ def test_committed_equals_regenerated(committed, regenerated):
     assert len(committed["energy"]) == len(W["energy_sweep_ns"])
     assert set(committed["delays"]) == set(spec()["signoff"]["liberty_corners"])
     assert differences(committed, regenerated, REGEN_REL) == []
+
+
+def test_levels_note_names_each_failing_ramp(root, regenerated):
+    """The page names exactly the sweep's ramps where Y missed its levels."""
+    import json
+    rows = json.loads((root / "waves" / f"{sc.CELL}_tt.json").read_text())["results"]["ramps"]
+    assert regenerated["levels_missed"] == [r["ramp_ns"] for r in rows if not r["levels_ok"]]
+    assert datasheet.parse(datasheet.level_note({2.0: {"levels_ok": False, "n_level_errors": 3},
+                                                 20.0: {"levels_ok": True, "n_level_errors": 0}})
+                           )["levels_missed"] == [2.0]
 
 
 def test_area_is_the_layout(root, committed):
@@ -114,6 +130,8 @@ DAMAGES = {
                                            lambda m: m.group(1) + f"{float(m.group(2)) + 0.46 * 2.72:.4f}",
                                            t, count=1, flags=re.M),
     "exponent made -1.0": lambda t: re.sub(r"n = -?[\d.]+ \(target", "n = -1.000 (target", t),
+    "a level failure left out": lambda t: re.sub(r"^Y misses its levels .*$", "Y reads right.", t, flags=re.M),
+    "a corner's delay row dropped": lambda t: re.sub(r"^\| ss \| 200 \|.*\n", "", t, flags=re.M),
 }
 
 

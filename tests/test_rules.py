@@ -14,6 +14,7 @@ import numpy as np
 import pytest
 
 from lasplit import cli
+from lasplit.errors import LasplitError
 from lasplit.sim import raw, rules, sequence
 from lasplit.spec import spec
 from lasplit.spec import vdd as corner_vdd
@@ -317,6 +318,20 @@ def test_h_flat_tops_at_zero_not_at_rest(tmp_path):
     (e,) = reported(rep, "H")
     assert e.detail["level"] == "0" and e.t_s == pytest.approx(W0)
     assert rep.plots[0].counts["H"] == 1
+
+
+def test_h_clocks_without_flat_top_are_refused(tmp_path):
+    """Power-clocks that never sit at 0 or vdd (here the only one stops 10 mV short of
+    vdd) give rule H nothing to look at: refused, not passed. One clock at rest beside a
+    working one is audited (a planted fault may keep a clock at rest)."""
+    short = [(t, v if v < 1.0 else 1.79) for t, v in CLK]
+    plot, sws = h_case(held(1e-6), clock_pts=short)
+    with pytest.raises(LasplitError, match="no power-clock \\(v\\(phi\\)\\) has a flat top"):
+        audit_one(tmp_path, plot, switches=sws, clocks=["v(phi)"])
+    plot, sws = h_case(held(20e-9), ("up2", "v(rest)", held(0.0)))
+    plot["v(rest)"] = np.full_like(plot["time"], 0.9)
+    rep = audit_one(tmp_path, plot, switches=sws, clocks=["v(phi)", "v(rest)"], name="rest")
+    assert rep.plots[0].counts["H"] == 1 and len(reported(rep, "H")) == 1
 
 
 # ---------------------------------------------------------------- validity, files, CLI

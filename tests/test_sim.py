@@ -9,7 +9,7 @@ import pytest
 
 import simcases as sc
 from lasplit.errors import LasplitError
-from lasplit.sim import bench, raw, sequence
+from lasplit.sim import bench, ngspice, raw, sequence
 from lasplit.sim.bench import read_subckt, simulate
 from lasplit.spec import spec
 
@@ -25,10 +25,12 @@ def root(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def tt(root):
-    """tt at the model-check ramp, alternating data, 6 cycles (shared with test_model)."""
-    res = sc.run(root, "tt", [RAMP], name="sim_tt")
-    side = json.loads((root / "waves" / "sim_tt.json").read_text())
-    plots = raw.read_plots(root / "waves" / "sim_tt.raw")
+    """tt at the model-check ramp, 6 cycles of MODEL_BITS: the very run test_model checks
+    (cached in simcases; both modules are in one xdist group)."""
+    res = sc.run(root, "tt", [RAMP], bits=sc.MODEL_BITS)
+    name = sc.stem("tt", [RAMP])
+    side = json.loads((root / "waves" / f"{name}.json").read_text())
+    plots = raw.read_plots(root / "waves" / f"{name}.raw")
     return res, side, plots
 
 
@@ -74,7 +76,7 @@ def test_waveforms_are_the_sequence(tt):
     _, side, plots = tt
     p = plots[0]
     T = side["plots"][0]["tick_s"]
-    lev = sequence.levels([0, 1, 0, 1, 0, 1], side["vdd"])
+    lev = sequence.levels(list(sc.MODEL_BITS), side["vdd"])
     for s, node in bench.NODES.items():
         got = np.interp(np.arange(len(lev[s])) * T, p["time"], p[f"v({node})"])
         assert np.allclose(got, lev[s], atol=1e-6), s
@@ -96,9 +98,10 @@ def test_energy_from_every_source(tt):
 
 
 def test_energy_window_is_settled(root, tt):
-    """Cycles 2-3 (a 4-cycle run) and 4-5 (6 cycles) give the same energy per item."""
+    """The same two items as cycles 2-3 of a 4-cycle run and 4-5 of the 6-cycle run give
+    the same energy per item."""
     res, _, _ = tt
-    short = sc.run(root, "tt", [RAMP], bits=[0, 1, 0, 1], name="sim_tt_4cycles")
+    short = sc.run(root, "tt", [RAMP], bits=sc.MODEL_BITS[-4:], name="sim_tt_4cycles")
     assert short["window_cycles"] == [2, 3]
     assert short["ramps"][0]["e_item_fj"] == pytest.approx(res["ramps"][0]["e_item_fj"], rel=0.005)
 
@@ -175,3 +178,87 @@ def test_switches_join_resistor_subnodes(tmp_path):
     assert sorted((s["a"], s["b"], len(s["fets"])) for s in sw) == [
         ("v(vss)", "v(xf.yb)", 1), ("v(xf.yb)", "v(y)", 2)]
     assert "@m.xf.x2.msky130_fd_pr__nfet_01v8[id]" in saves
+
+
+def test_refuses_an_unbalanced_energy_window(root, tmp_path):
+    """The energy is per item over alternating items that end in the state they start in:
+    a window of two equal items, or one the kit inverter leaves in another state, is refused
+    before any run."""
+    for bits in ([0, 1, 0, 0], [1, 0, 1, 1], [0, 0, 1], [1, 1, 0]):
+        with pytest.raises(LasplitError, match="energy window"):
+            simulate(sc.CELL, "tt", [RAMP], tmp_path, netlist="schematic", build_dir=root / "build",
+                     bits=bits)
+
+
+# ngspice runs: every abort, error and failed measure is refused ---------------------
+
+RC = "* rc\nV1 a 0 PWL(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n"
+MEAS_OK = "meas tran tr trig v(b) val=0.2 rise=1 targ v(b) val=0.5 rise=1"
+
+
+def rc_deck(*control: str, body: str = RC, stop: str = "3n") -> str:
+    return body + "\n".join([".control", f"tran 10p {stop}", *control, "quit", ".endc", ".end", ""])
+
+
+def test_ngspice_good_run_is_accepted(tmp_path):
+    res = ngspice.run(rc_deck(MEAS_OK, "meas tran q integ v(b) from=0 to=2n", "let s = 2 * q",
+                              "print s"), tmp_path, "good")
+    assert set(res.measures) >= {"tr", "q", "s"} and res.measures["s"] == pytest.approx(2 * res.measures["q"])
+    assert (tmp_path / ".spiceinit").read_text().count("num_threads=1") == 1
+
+
+@pytest.mark.parametrize("deck,words", [
+    (rc_deck("meas tran tr trig v(b) val=0.2 rise=1 targ v(b) val=2 rise=1"), "a measure failed"),
+    (rc_deck("meas tran f find v(b) at=5n"), "a measure failed"),
+    (rc_deck("meas tran q integ v(b) from=2n to=1n"), "a measure failed"),          # from= nan
+    (RC + ".tran 10p 3n\n.meas tran m trig v(b) val=0.2 rise=1 targ v(b) val=2 rise=1\n.end\n",
+     "a measure failed"),
+    (rc_deck("write out.raw v(b) v(nosuch)"), "aborted"),                            # Error during 'write'
+    (rc_deck(MEAS_OK, "print nosuch"), "aborted"),                                   # is not available
+    (rc_deck(MEAS_OK, body=RC + "X1 a b nosub\n"), "aborted"),                       # unknown subckt
+    (rc_deck(MEAS_OK, body=RC + "B1 c 0 V = v(c) > 0.5 ? 0 : 1 + v(a)\nR2 c d 1k\nC2 d 0 1f\n"),
+     "aborted"),                                                                     # timestep too small
+])
+def test_ngspice_refuses_a_broken_run(tmp_path, deck, words):
+    with pytest.raises(LasplitError, match=words):
+        ngspice.run(deck, tmp_path, "broken")
+
+
+# The raw reader: ngspice's own files, binary and ascii; every cut refused -------------
+
+@pytest.fixture(scope="module")
+def rc_raws(tmp_path_factory):
+    """Two transients written by ngspice to one file each, binary and ascii."""
+    folder = tmp_path_factory.mktemp("raws")
+    ngspice.run(rc_deck("set appendwrite", "set filetype=binary", "write rc_bin.raw v(a) v(b)",
+                        "set filetype=ascii", "write rc_asc.raw v(a) v(b)", "destroy all",
+                        "tran 10p 2n", "set filetype=binary", "write rc_bin.raw v(a) v(b)",
+                        "set filetype=ascii", "write rc_asc.raw v(a) v(b)"), folder, "raws")
+    return folder / "rc_bin.raw", folder / "rc_asc.raw"
+
+
+def test_raw_reads_ngspice_binary_and_ascii(rc_raws):
+    binary, ascii_ = (raw.read_plots(p) for p in rc_raws)
+    assert len(binary) == len(ascii_) == 2
+    assert [p["time"][-1] for p in binary] == pytest.approx([3e-9, 2e-9])
+    for pb, pa in zip(binary, ascii_):
+        assert list(pb) == list(pa) == ["time", "v(a)", "v(b)"]
+        for k in pb:
+            assert np.allclose(pb[k], pa[k], rtol=1e-14, atol=0), k
+
+
+@pytest.mark.parametrize("kind", [0, 1])
+@pytest.mark.parametrize("where", ["title", "variables", "values_start", "middle", "last_byte"])
+def test_raw_refuses_a_cut_file(rc_raws, tmp_path, kind, where):
+    """A file cut anywhere (in the header, in the variable list, in the data, by one byte)
+    is a LasplitError naming the file, never a hang or a shorter plot."""
+    data = rc_raws[kind].read_bytes()
+    first = data.index(b"Title:", 10)                         # cut inside the second plot
+    head = data.index(b"Variables:", first)
+    cut = {"title": first + 4, "variables": data.index(b"v(a)", head) + 2,
+           "values_start": data.index(b"\n", data.index(b"Binary:" if kind == 0 else b"Values:", first)) + 1,
+           "middle": (first + len(data)) // 2 + 5, "last_byte": len(data) - (1 if kind == 0 else 3)}[where]
+    bad = tmp_path / "cut.raw"
+    bad.write_bytes(data[:cut])
+    with pytest.raises(LasplitError, match="corrupt waveform file .*cut.raw"):
+        raw.read_plots(bad)

@@ -32,7 +32,7 @@ from typing import Callable
 import numpy as np
 
 from lasplit import tech
-from lasplit.cells import get, schematic
+from lasplit.cells import get
 from lasplit.errors import LasplitError
 from lasplit.sim import levels as lv
 from lasplit.sim import ngspice, pwl, raw, sequence
@@ -73,12 +73,7 @@ def cell_netlist(cell: str, netlist: str | Path, build_dir: Path) -> Path:
         return netlist
     if netlist not in ("extracted", "schematic"):
         raise LasplitError(f"unknown netlist kind '{netlist}': extracted or schematic")
-    try:
-        from lasplit.signoff.extract import netlist as extract_netlist
-    except ImportError:
-        if netlist == "schematic":
-            return schematic(cell)
-        raise LasplitError(f"no extracted netlist of {cell}: lasplit.signoff.extract is missing") from None
+    from lasplit.signoff.extract import netlist as extract_netlist
     return Path(extract_netlist(cell, netlist, Path(build_dir)))
 
 
@@ -332,6 +327,12 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     bits = [k % 2 for k in range(cycles)] if bits is None else [int(b) for b in bits]
     if len(bits) < WINDOW_CYCLES + 1 or any(b not in (0, 1) for b in bits):
         raise LasplitError(f"bits must be 0/1, at least {WINDOW_CYCLES + 1} cycles: {bits}")
+    # the energy basis (spec [energy]): alternating items, a whole number of them, the
+    # window starting in the state it ends in (the kit inverter holds the last bit)
+    window = bits[-WINDOW_CYCLES:]
+    if any(x == y for x, y in zip(window, window[1:])) or bits[-WINDOW_CYCLES - 1] != bits[-1]:
+        raise LasplitError(f"bits {bits}: the energy window (the last {WINDOW_CYCLES} items) must "
+                           "alternate and start in the state it ends in")
     stem = name or f"{cell}_{corner}"
     out_dir, build_dir = Path(out_dir), Path(build_dir)
     folder = (build_dir / "sim" / stem).resolve()

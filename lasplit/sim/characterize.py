@@ -78,7 +78,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lasplit.cells import get, schematic
+from lasplit.cells import get
 from lasplit.errors import LasplitError
 from lasplit.sim import ngspice, pwl, sequence
 from lasplit.spec import corner as corner_table
@@ -158,15 +158,12 @@ def canonical(text: str) -> str:
 
 
 def netlist(cell: str, build_dir: Path) -> tuple[str, str]:
-    """The cell's SPICE text and its kind: the extracted layout when extraction exists.
+    """The cell's SPICE text and its kind: the extracted layout (with parasitics).
 
     Corners run in parallel on one build folder: the extraction (cached there) is
     done under a lock, so one process extracts and the others read its result.
     """
-    try:
-        from lasplit.signoff.extract import netlist as extract_netlist
-    except ImportError:
-        return schematic(cell).read_text(), "schematic"
+    from lasplit.signoff.extract import netlist as extract_netlist
     lock_path = Path(build_dir) / cell / "extract.lock"
     lock_path.parent.mkdir(parents=True, exist_ok=True)
     with open(lock_path, "w") as lock:

@@ -20,11 +20,17 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset skywa
 # (shared/notes/scrl-physics.md). maxstep is set per run from the ramp time.
 OPTIONS = ".options reltol=1e-6 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear"
 
+# Any of these on a line (not a comment or a Note) refuses the run. "error" is a word
+# (ngspice writes "Error:", "ERROR:", "Error during 'write':", "Error on line ...");
+# "is not available" is checkvalid's warning for a vector that a let, print or write
+# asked for and that does not exist; "solution failed" a transient that stopped.
 _ABORT = re.compile(r"(timestep too small|simulation\(s\) aborted|singular matrix|"
-                    r"error:|fatal|unknown subckt|could not find|no such vector|"
+                    r"\berror\b|fatal|unknown subckt|could not find|no such vector|"
                     r"unable to find definition|too few nodes|cannot open|can't open|"
-                    r"doanalyses: tran)", re.I)
-_FAILED = re.compile(r"(\bfailed\b|out of interval|not found)", re.I)
+                    r"doanalyses: tran|is not available|solution failed)", re.I)
+# A measure line: "failed", out of its interval, or a NaN (an empty or reversed
+# from/to window prints "from= nan" beside a value of 0).
+_FAILED = re.compile(r"(\bfailed\b|out of interval|not found|\bnan\b)", re.I)
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
 
 
@@ -64,12 +70,13 @@ def run(deck: str, folder: str | Path, name: str = "run") -> Result:
 
 
 def check(log: str, what: str) -> None:
+    """Refuse a log that shows an abort, an error or a failed measure (LasplitError)."""
     for line in log.splitlines():
         low = line.strip()
-        if _ABORT.search(low) and not low.startswith(("*", "Note:")):
-            raise LasplitError(f"ngspice run {what} aborted: {low}")
         if _FAILED.search(low) and ("meas" in low.lower() or "=" in low):
             raise LasplitError(f"ngspice run {what}: a measure failed: {low}")
+        if _ABORT.search(low) and not low.startswith(("*", "Note:")):
+            raise LasplitError(f"ngspice run {what} aborted: {low}")
 
 
 def measures(log: str) -> dict[str, float]:

@@ -22,11 +22,9 @@ def read_plots(path: str | Path) -> list[dict[str, np.ndarray]]:
     plots = []
     pos = 0
     try:
-        while pos < len(data) and data[pos:].strip():
+        while (pos := _skip_space(data, pos)) < len(data):
             plot, pos = _parse(data, pos)
             plots.append(plot)
-    except LasplitError as exc:
-        raise LasplitError(f"corrupt waveform file {path}: {exc}") from None
     except Exception as exc:  # any parse failure is a corrupt file, said by name
         raise LasplitError(f"corrupt waveform file {path}: {exc}") from None
     if not plots:
@@ -34,23 +32,35 @@ def read_plots(path: str | Path) -> list[dict[str, np.ndarray]]:
     return plots
 
 
+def _skip_space(data: bytes, pos: int) -> int:
+    while pos < len(data) and data[pos] in b" \t\r\n":
+        pos += 1
+    return pos
+
+
+def _line(data: bytes, pos: int, what: str) -> tuple[str, int]:
+    """The line at pos (without its newline) and the position after it; a line that
+    does not end in a newline is a cut file."""
+    end = data.find(b"\n", pos)
+    if end < 0:
+        raise LasplitError(f"truncated in the {what}")
+    return data[pos:end].decode("latin-1").rstrip("\r"), end + 1
+
+
 def _parse(data: bytes, pos: int) -> tuple[dict[str, np.ndarray], int]:
     header: dict[str, str] = {}
     names: list[str] = []
     while True:
-        end = data.find(b"\n", pos)
-        if end < 0:
-            raise LasplitError("not an ngspice raw file (no Binary: or Values: section)")
-        line = data[pos:end].decode("latin-1").rstrip("\r")
-        pos = end + 1
+        line, pos = _line(data, pos, "header (no Binary: or Values: section)")
         key, _, value = line.partition(":")
         key = key.strip().lower()
         if key == "variables":
             nvars = int(header["no. variables"])
-            for _ in range(nvars):
-                end = data.find(b"\n", pos)
-                parts = data[pos:end].decode("latin-1").split()
-                pos = end + 1
+            for k in range(nvars):
+                line, pos = _line(data, pos, "variable list")
+                parts = line.split()
+                if len(parts) < 2 or parts[0] != str(k):
+                    raise LasplitError(f"variable {k} of {nvars} is malformed: {line!r}")
                 names.append(parts[1].lower())
             continue
         if key in ("binary", "values"):
@@ -71,16 +81,20 @@ def _parse(data: bytes, pos: int) -> tuple[dict[str, np.ndarray], int]:
         arr = np.frombuffer(data, dtype="<f8", count=nvars * npts, offset=pos).reshape(npts, nvars)
         pos += need
     else:
-        vals = []
-        for _ in range(npts * nvars):
-            end = data.find(b"\n", pos)
-            end = len(data) if end < 0 else end
-            toks = data[pos:end].split()
-            pos = end + 1
-            if not toks:
-                raise LasplitError("truncated ascii values")
-            vals.append(float(toks[-1]))
-        arr = np.array(vals).reshape(npts, nvars)
+        # ngspice writes each point as its index, then one value a line, then a blank line
+        need = npts * (nvars + 1)
+        toks: list[str] = []
+        while len(toks) < need:
+            if _skip_space(data, pos) >= len(data):
+                raise LasplitError(f"truncated: {len(toks)} ascii numbers, {need} expected")
+            line, pos = _line(data, pos, "ascii values")   # a cut number would still parse
+            toks += line.split()
+        if len(toks) != need:
+            raise LasplitError(f"ascii values: {len(toks)} numbers where {need} were expected")
+        table = np.array([float(x) for x in toks]).reshape(npts, nvars + 1)
+        if not np.array_equal(table[:, 0], np.arange(npts)):
+            raise LasplitError("ascii values: point indices out of order")
+        arr = table[:, 1:]
     if npts < 2 or not np.all(np.isfinite(arr)):
         raise LasplitError("no usable points (fewer than 2, or NaN/inf values)")
     return {name: arr[:, k].copy() for k, name in enumerate(names)}, pos

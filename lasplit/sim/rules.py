@@ -28,7 +28,8 @@ V = |Va - Vb|.
 - H, a fight: each flat top of each power-clock (the clock within FLAT_TOL * vdd of
   vdd or of 0 over a stretch of positive length; the neutral rest is no flat top);
   the mean, over the flat top's middle 60 %, of the summed I of the switches that
-  have the clock as a channel node. Reported above hold_current_na.
+  have the clock as a channel node. Reported above hold_current_na. An audited plot
+  in which no power-clock has a flat top is refused (rule H would look at nothing).
 
 Thresholds come from spec()["rules"]. The energy thresholds (S, Q) are multiplied by
 (vdd / vdd_ref)^2, vdd_ref the spec's [supply] vdd_v (1.8 V), vdd the sidecar's
@@ -271,7 +272,7 @@ def rule_h(t: np.ndarray, clock: str, vclk: np.ndarray, sws: list[Switch], lim: 
     ts, te = t[starts], t[ends]
     keep = te > ts
     ts, te = ts[keep], te[keep]
-    if not len(ts):
+    if not len(ts):        # a clock at rest all along (audit_plot refuses a plot where all are)
         return []
     edge = (1 - HOLD_MIDDLE) / 2 * (te - ts)
     w0, w1 = ts + edge, te - edge
@@ -306,6 +307,9 @@ def audit_plot(plot: dict[str, np.ndarray], side: dict, index: int) -> PlotAudit
         found["Q"] += rule_q(t, sw, lim, ramp, vdd, cycle)
     for clock in side["power_clocks"]:
         found["H"] += rule_h(t, clock, plot[clock], sws, lim, ramp, vdd, cycle)
+    if side["power_clocks"] and not found["H"]:   # rule H would have looked at nothing
+        raise LasplitError(f"no power-clock ({', '.join(side['power_clocks'])}) has a flat top "
+                           f"at 0 or {vdd:g} V in the {ramp:g} ns plot: not power-clocks of this vdd")
     pa = PlotAudit(ramp, True)
     for rule in RULES:
         pa.counts[rule] = len(found[rule])

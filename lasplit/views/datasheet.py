@@ -77,7 +77,8 @@ def page(f: dict) -> str:
              f"| ramp (ns) | {f['cell']} (fJ) | {kit} (fJ) | ratio |", "|---|---|---|---|"]
     for t, r in f["energy"].items():
         lines.append(f"| {t:g} | {r['e_item_fj']:.4g} | {r['inv_e_item_fj']:.4g} | {r['ratio']:.4g} |")
-    lines += ["", "## Energy against ramp time", "",
+    lines += ["", level_note(f["energy"]),
+              "", "## Energy against ramp time", "",
               f"E(T) = a*T^n + b + c*T fitted over {', '.join(f'{t:g}' for t in W['energy_sweep_ns'])} ns:",
               f"n = {fit['n']:.3f} (target {energy.TARGET:g}, stated tolerance +-{f['tolerance']:g}: "
               f"{'met' if fit['within'] else 'NOT MET'}), a = {fit['a']:.4g} fJ ns^-n, "
@@ -94,6 +95,17 @@ def page(f: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def level_note(rows: dict) -> str:
+    """Whether Y read right (spec [levels], end of each flat top) at every ramp of the
+    energy table: a ramp where it did not is named, its figures are not a working cell's."""
+    bad = [(t, r["n_level_errors"]) for t, r in rows.items() if not r["levels_ok"]]
+    if not bad:
+        return "Y reads right (spec [levels], at the end of each flat top) at every ramp above."
+    return ("Y misses its levels (spec [levels], at the end of each flat top) at "
+            + ", ".join(f"{t:g} ns ({n} read boundaries)" for t, n in bad)
+            + ": the figures there are not those of a working cell.")
+
+
 def parse(text: str) -> dict:
     """The figures of a datasheet page, read back: area, energies by ramp, fit, delays."""
     num = r"(-?[\d.]+(?:e-?\d+)?)"
@@ -102,6 +114,12 @@ def parse(text: str) -> dict:
     out["area_um2"] = float(m.group(1)) if m else None
     for t, e, k, _ in re.findall(rf"^\| {num} \| {num} \| {num} \| {num} \|$", text, re.M):
         out["energy"][float(t)] = {"e_item_fj": float(e), "inv_e_item_fj": float(k)}
+    if "Y reads right" in text:
+        out["levels_missed"] = []
+    elif m := re.search(r"^Y misses its levels .*? at (.*): the figures", text, re.M):
+        out["levels_missed"] = [float(x) for x in re.findall(rf"{num} ns \(\d+ read boundaries\)", m.group(1))]
+    else:
+        out["levels_missed"] = None
     m = re.search(rf"n = {num} \(target", text)
     out["n"] = float(m.group(1)) if m else None
     for c, t, *vals in re.findall(rf"^\| (tt|ss|ff) \| {num} \| {num} \| {num} \| {num} \| {num} \|$",

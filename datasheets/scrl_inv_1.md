@@ -29,6 +29,8 @@ restores Y; sky130_fd_sc_hd__inv_1 on the same load and data (one transition per
 | 500 | 0.3068 | 19.61 | 63.9 |
 | 1000 | 0.5605 | 19.64 | 35.05 |
 
+Y misses its levels (spec [levels], at the end of each flat top) at 2 ns (3 read boundaries): the figures there are not those of a working cell.
+
 ## Energy against ramp time
 
 E(T) = a*T^n + b + c*T fitted over 2, 5, 10, 20, 50, 100, 200, 500, 1000 ns:
