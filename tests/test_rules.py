@@ -1,7 +1,8 @@
 """The adiabatic audit (lasplit.sim.rules, `lasplit rules`): rules S, Q and H.
 
 Synthetic cases are piecewise-linear waveforms written with lasplit.sim.raw.write and
-a sidecar, every corner on the time grid, so each figure has an exact expected value;
+a sidecar (with its threshold table: flat at 0.5 V unless a case needs a Vsb-dependent
+one), every corner on the time grid, so each figure has an exact expected value;
 every limit has a case just past it (reported) and one just inside (not). The
 integration cases (gate 4) run the bench on the extracted cell: the good cell at the
 spec's audit ramps shows no event, planted timing faults do.
@@ -50,34 +51,49 @@ def corner_times(*waves):
     return [p[0] for w in waves for p in w]
 
 
-def fet(name, typ, gate):
-    return {"name": name, "type": typ, "gate": gate, "id": f"i(@m.{name}[id])",
-            "vth": f"v(@m.{name}[vth])"}
+def fet(name, typ, gate, body=None):
+    """A FET of a switch; its body a vector name or a voltage (nfet 0 V, pfet 1.8 V)."""
+    body = (0.0 if typ == "n" else VREF) if body is None else body
+    return {"name": name, "type": typ, "gate": gate, "body": body, "id": f"i(@m.{name}[id])"}
 
 
-def write_case(folder, name, plots, switches, clocks=(), corner="tt", ramps=(20.0,)):
+def table(vth0=0.5, k=0.0, lo=-0.25, hi=2.0, step=0.25):
+    """A threshold table: |Vth| = vth0 + k * Vsb at Vsb from lo to hi (both included)."""
+    vsb = [float(x) for x in np.arange(lo, hi + step / 2, step) if x <= hi]
+    if vsb[-1] != hi:
+        vsb.append(hi)
+    return {"vsb": vsb, "vth": [vth0 + k * x for x in vsb]}
+
+
+FLAT = {"n": table(), "p": table()}       # |Vth| 0.5 V at every Vsb
+
+
+def write_case(folder, name, plots, switches, clocks=(), corner="tt", ramps=(20.0,), vth_table=FLAT):
     """NAME.raw (the plots) and NAME.json (the sidecar) in folder; returns the raw path."""
     path = raw.write(folder / f"{name}.raw", plots)
     side = {"cell": "synthetic", "corner": corner, "vdd": corner_vdd(corner),
             "plots": [{"ramp_ns": r, "tick_s": r * NS, "cycles": 1, "ticks_per_cycle": 12}
                       for r in ramps],
-            "power_clocks": list(clocks), "switches": switches, "results": {}}
+            "power_clocks": list(clocks), "switches": switches, "vth_table": vth_table,
+            "results": {}}
     (folder / f"{name}.json").write_text(json.dumps(side))
     return path
 
 
-def one_switch(t, v, i, gate=None, vth=0.5, corner="tt"):
+def one_switch(t, v, i, gate=None, corner="tt"):
     """Switch 'sw': one nfet between v(a) and ground; gate at vdd unless given (always on)."""
     vdd = corner_vdd(corner)
     return {"time": t, "v(a)": v, "v(g)": np.full_like(t, vdd) if gate is None else gate,
-            "i(@m.m1[id])": i, "v(@m.m1[vth])": np.full_like(t, vth)}
+            "i(@m.m1[id])": i}
 
 
 SW = [{"name": "sw", "a": "v(a)", "b": None, "fets": [fet("m1", "n", "v(g)")]}]
 
 
-def audit_one(tmp_path, plot, switches=SW, clocks=(), corner="tt", ramp=20.0, name="case"):
-    return rules.audit(write_case(tmp_path, name, [plot], switches, clocks, corner, (ramp,)))
+def audit_one(tmp_path, plot, switches=SW, clocks=(), corner="tt", ramp=20.0, name="case",
+              vth_table=FLAT):
+    return rules.audit(write_case(tmp_path, name, [plot], switches, clocks, corner, (ramp,),
+                                  vth_table))
 
 
 def reported(rep, rule):
@@ -219,7 +235,7 @@ def test_q_dv_over_the_plots_ramp(tmp_path):
 
 def test_q_two_fet_switch_turns_off_with_its_last_fet(tmp_path):
     """A transmission gate: the nfet turns off at 100 ns, the pfet (channel = the higher
-    node, |vth| of a negative [vth]) only at 200 ns: one turn-off, at the pfet's crossing."""
+    node) only at 200 ns: one turn-off, at the pfet's crossing."""
     t = grid()
     vdd = corner_vdd("tt")
     va = np.full_like(t, 1.2)                 # channel 1.2 V (a) and 1.0 V (b)
@@ -227,14 +243,101 @@ def test_q_two_fet_switch_turns_off_with_its_last_fet(tmp_path):
     gn = pw(t, [(0, vdd), (90 * NS, vdd), (110 * NS, 0), (T_END, 0)])   # nfet off at 1.0+0.5
     gp = pw(t, [(0, 0), (190 * NS, 0), (210 * NS, vdd), (T_END, vdd)])  # pfet off at 1.2-0.5
     plot = {"time": t, "v(a)": va, "v(b)": vb, "v(p)": gn, "v(p_b)": gp,
-            "i(@m.mn[id])": np.full_like(t, 50e-9), "v(@m.mn[vth])": np.full_like(t, 0.5),
-            "i(@m.mp[id])": np.full_like(t, 50e-9), "v(@m.mp[vth])": np.full_like(t, -0.5)}
+            "i(@m.mn[id])": np.full_like(t, 50e-9), "i(@m.mp[id])": np.full_like(t, 50e-9)}
     sw = [{"name": "tg", "a": "v(a)", "b": "v(b)",
            "fets": [fet("mn", "n", "v(p)"), fet("mp", "p", "v(p_b)")]}]
     rep = audit_one(tmp_path, plot, switches=sw)
     assert rep.plots[0].counts["Q"] == 1
     assert rep.largest("Q").t_s == pytest.approx(190 * NS + 20 * NS * (0.7 / vdd), rel=1e-12)
     assert rep.largest("Q").detail["i_off_na"] == pytest.approx(100.0)
+
+
+# rule Q with a threshold that depends on Vsb: V0 + K * Vsb from the table
+V0, K = 0.5, 0.25
+BODY_EFFECT = {"n": table(V0, K), "p": table(V0, K)}
+VS, VBODY = {"n": 0.625, "p": 1.25}, {"n": 0.125, "p": 1.75}    # Vsb 0.5 V, exactly
+
+
+def vsb_case(typ, i_off, vth_at, corner="tt"):
+    """One FET of type typ with its source (the lower channel node for an nfet, the higher
+    for a pfet) held at VS and its body a vector at VBODY: Vsb = 0.5 V. Its gate turns it
+    off over 100..110 ns while its current falls linearly from i0 to 0; after, the drain
+    moves 0.9 V away over 110..115 ns. i0 is set so that the current at the crossing of
+    Vg - Vs - vth_at (pfet: Vs - Vg - vth_at) is i_off. Returns the plot, the switch and
+    that crossing."""
+    vdd = corner_vdd(corner)
+    vs = VS[typ]
+    if typ == "n":     # gate vdd -> 0, off where Vg = Vs + vth
+        gate_pts = [(0, vdd), (100 * NS, vdd), (110 * NS, 0), (T_END, 0)]
+        tc = 100 * NS + 10 * NS * (vdd - vs - vth_at) / vdd
+        drain = [(0, vs), (110 * NS, vs), (115 * NS, vs + 0.9), (T_END, vs + 0.9)]
+    else:              # gate 0 -> vdd, off where Vg = Vs - vth
+        gate_pts = [(0, 0), (100 * NS, 0), (110 * NS, vdd), (T_END, vdd)]
+        tc = 100 * NS + 10 * NS * (vs - vth_at) / vdd
+        drain = [(0, vs), (110 * NS, vs), (115 * NS, vs - 0.9), (T_END, vs - 0.9)]
+    i0 = i_off * 10 * NS / (110 * NS - tc)
+    i_pts = [(0, i0), (100 * NS, i0), (110 * NS, 0), (T_END, 0)]
+    t = grid(*corner_times(gate_pts, drain, i_pts))
+    plot = {"time": t, "v(s)": np.full_like(t, vs), "v(d)": pw(t, drain), "v(g)": pw(t, gate_pts),
+            "v(body)": np.full_like(t, VBODY[typ]), "i(@m.m1[id])": pw(t, i_pts)}
+    sw = [{"name": "sw", "a": "v(d)", "b": "v(s)", "fets": [fet("m1", typ, "v(g)", "v(body)")]}]
+    return plot, sw, tc
+
+
+@pytest.mark.parametrize("typ", ["n", "p"])
+@pytest.mark.parametrize("factor", JUST)
+def test_q_threshold_from_the_table_at_vsb(tmp_path, typ, factor):
+    """|Vth| is the table's at the FET's Vsb (0.5 V: 0.625 V), read with the body vector.
+    Just past 180 aJ is reported, just inside is not; the same waveforms read with the
+    threshold at Vsb = 0 (0.5 V) turn off later, at a smaller current, and the case just
+    past the limit would pass."""
+    vdd = corner_vdd("tt")
+    es = energy_limit("stranded_energy_aj") * factor
+    i_off = es / stranded(1.0, 20.0, 0.9, vdd)
+    plot, sw, tc = vsb_case(typ, i_off, V0 + K * 0.5)
+    rep = audit_one(tmp_path, plot, switches=sw, vth_table=BODY_EFFECT)
+    e = rep.largest("Q")
+    assert rep.plots[0].counts["Q"] == 1
+    assert e.t_s == pytest.approx(tc, rel=1e-12)
+    assert e.detail["i_off_na"] == pytest.approx(i_off * 1e9, rel=1e-9)
+    assert e.value == pytest.approx(es * 1e18, rel=1e-9)
+    assert [x.rule for x in rep.events] == (["Q"] if factor > 1 else [])
+    # the threshold at Vsb = 0 everywhere: the verdict of the case just past changes
+    flat = {t: table(V0) for t in "np"}
+    rep0 = audit_one(tmp_path, plot, switches=sw, vth_table=flat, name="flat")
+    e0 = rep0.largest("Q")
+    _, _, tc0 = vsb_case(typ, i_off, V0)
+    assert e0.t_s == pytest.approx(tc0, rel=1e-12) and tc0 > tc
+    assert e0.value < 0.95 * e.value and not rep0.events
+
+
+@pytest.mark.parametrize("lo,hi,ok", [(0.5, 2.0, True), (0.5005, 2.0, False),
+                                      (-0.25, 0.5, True), (-0.25, 0.4995, False)])
+def test_q_table_must_cover_the_vsb_met(tmp_path, lo, hi, ok):
+    """A table that stops just short of the Vsb met (0.5 V), below or above, is refused:
+    never extrapolated. One that reaches it exactly is read."""
+    plot, sw, tc = vsb_case("n", 10e-9, V0 + K * 0.5)
+    tab = {"n": table(V0, K, lo=lo, hi=hi)}
+    if ok:
+        rep = audit_one(tmp_path, plot, switches=sw, vth_table=tab)
+        assert rep.largest("Q").t_s == pytest.approx(tc, rel=1e-12)
+    else:
+        with pytest.raises(LasplitError, match="m1 meets Vsb = 0.5 V .* outside its threshold table"):
+            audit_one(tmp_path, plot, switches=sw, vth_table=tab)
+
+
+def test_q_table_of_each_type_is_needed(tmp_path, capsys):
+    """A sidecar without a table, or without the table of a type its FETs have, is refused."""
+    plot, sw, _ = vsb_case("p", 10e-9, V0 + K * 0.5)
+    path = write_case(tmp_path, "no_p", [plot], sw, vth_table={"n": table()})
+    one_line_error(capsys, cli.main(["rules", str(path)]), "corrupt sidecar", "no_p.json",
+                   "vth_table: 'p' missing")
+    path = write_case(tmp_path, "none", [plot], sw, vth_table=None)
+    side = json.loads(path.with_suffix(".json").read_text())
+    side.pop("vth_table")
+    path.with_suffix(".json").write_text(json.dumps(side))
+    one_line_error(capsys, cli.main(["rules", str(path)]), "corrupt sidecar", "none.json",
+                   "'vth_table' missing")
 
 
 # ---------------------------------------------------------------- rule H
@@ -250,11 +353,11 @@ def h_case(i_pts, extra_switch=None, clock_pts=CLK):
     t = grid(*corner_times(i_pts, clock_pts), step=0.5 * NS)
     vclk = pw(t, clock_pts)
     plot = {"time": t, "v(phi)": vclk, "v(x)": vclk, "v(g)": np.full_like(t, 0.0),
-            "i(@m.m1[id])": pw(t, i_pts), "v(@m.m1[vth])": np.full_like(t, -0.5)}
+            "i(@m.m1[id])": pw(t, i_pts)}
     sws = [{"name": "up", "a": "v(phi)", "b": "v(x)", "fets": [fet("m1", "p", "v(g)")]}]
     if extra_switch:
         name, a, i2 = extra_switch
-        plot.update({f"i(@m.{name}[id])": pw(t, i2), f"v(@m.{name}[vth])": np.full_like(t, -0.5)})
+        plot[f"i(@m.{name}[id])"] = pw(t, i2)
         sws.append({"name": name, "a": a, "b": "v(x)", "fets": [fet(name, "p", "v(g)")]})
     return plot, sws
 
@@ -415,6 +518,12 @@ def _json_edit(fn):
     (_json_edit(lambda d: d["plots"][0].update(tick_s=d["plots"][0]["tick_s"] / 10)), ("disagree",)),
     (_json_edit(lambda d: d["plots"][0].update(cycles="6")), ("'cycles' has the wrong type",)),
     (_json_edit(lambda d: d.update(power_clocks=["v(g)"])), ("power-clock v(g)", "no switch")),
+    (_json_edit(lambda d: d["switches"][0]["fets"][0].pop("body")), ("'body' missing",)),
+    (_json_edit(lambda d: d["vth_table"].update(n=[])), ("vth_table: 'n' has the wrong type",)),
+    (_json_edit(lambda d: d["vth_table"]["n"]["vsb"].reverse()), ("vsb must ascend",)),
+    (_json_edit(lambda d: d["vth_table"]["n"]["vth"].pop()), ("as many of each",)),
+    (_json_edit(lambda d: d["vth_table"]["n"]["vth"].__setitem__(0, -0.5)), ("positive",)),
+    (_json_edit(lambda d: d["vth_table"]["n"].update(vsb=[0.0], vth=[0.5])), ("two or more",)),
 ])
 def test_cli_corrupt_sidecar(clean, capsys, damage, words):
     side = clean.with_suffix(".json")
@@ -501,6 +610,20 @@ def test_bench_good_cell_has_no_event(bench_audits):
     assert rep.events == [], "\n".join(e.line() for e in rep.events)
     for p in rep.plots:
         assert p.counts["Q"] > 0 and p.counts["H"] > 0    # the rules did look
+
+
+def test_bench_q_from_the_table(bench_audits):
+    """Every run's sidecar carries the tt threshold table of the cell's two FET kinds (no
+    per-FET [vth] vector); rule Q's largest figure per case and ramp is printed."""
+    for name, rep in bench_audits.items():
+        side = _side(rep)
+        assert set(side["vth_table"]) == {"n", "p"}
+        assert all("vth" not in f for s in side["switches"] for f in s["fets"])
+        for ramp in R["audit_ramps_ns"]:
+            e = rep.largest("Q", ramp)
+            n = sum(1 for x in rep.events if x.rule == "Q" and x.ramp_ns == ramp)
+            print(f"rule Q {name:<16} {ramp:>4g} ns: largest {e.value:.4g} aJ ({e.switch}, "
+                  f"i_off {e.detail['i_off_na']:.4g} nA, dV {e.detail['dv']:.4g} V), {n} reported")
 
 
 def test_bench_restore_skipped_sparks(bench_audits):

@@ -36,7 +36,8 @@ def tt(root):
 
 def test_sidecar_format(tt, root):
     res, side, plots = tt
-    assert set(side) == {"cell", "corner", "vdd", "plots", "power_clocks", "switches", "results"}
+    assert set(side) == {"cell", "corner", "vdd", "plots", "power_clocks", "switches", "vth_table",
+                         "results"}
     assert (side["cell"], side["corner"], side["vdd"]) == (sc.CELL, "tt", spec()["corners"]["tt"]["vdd_v"])
     assert side["plots"] == [{"ramp_ns": RAMP, "tick_s": RAMP * 1e-9, "cycles": 6,
                               "ticks_per_cycle": sequence.TICKS}]
@@ -54,9 +55,11 @@ def test_sidecar_format(tt, root):
         for node in (s["a"], s["b"]):
             assert node is None or node in p, node
         for f in s["fets"]:
-            assert set(f) == {"name", "type", "gate", "id", "vth"} and f["type"] in "np"
-            assert f["gate"] in p and f["id"] in p and f["vth"] in p
+            assert set(f) == {"name", "type", "gate", "body", "id"} and f["type"] in "np"
+            assert f["gate"] in p and f["id"] in p
             assert f["id"].startswith("i(@m.") and f["id"].endswith("[id])")
+            # bodies: VNB on the 0 V source, VPB on the vdd source
+            assert f["body"] == {"n": "v(vss)", "p": "v(vdd)"}[f["type"]] and f["body"] in p
         # one switch = one unordered pair of channel nodes
     pairs = [frozenset((s["a"], s["b"])) for s in side["switches"]]
     assert len(pairs) == len(set(pairs))
@@ -69,6 +72,61 @@ def test_sidecar_format(tt, root):
         for n in inner:
             assert f"v({inst}.{n.lower()})" in p, n
     assert side["results"]["ramps"][0]["e_item_fj"] == res["ramps"][0]["e_item_fj"]
+    # no per-device threshold is saved: rule Q reads the table
+    assert not [v for v in p if "[vth]" in v]
+
+
+def _table_ok(table, corner, netlist):
+    """The table: one entry per FET type of the netlist, its model and size, Vsb from
+    below 0 to above vdd in even steps, |Vth| rising with Vsb (the body effect)."""
+    vdd = spec()["corners"][corner]["vdd_v"]
+    sub = read_subckt(Path(netlist), sc.CELL)
+    kinds = {f["type"]: (f["model"], float(f["params"]["w"]), float(f["params"]["l"]))
+             for f in sub.fets}
+    assert set(table) == set(kinds) == {"n", "p"}
+    n = bench.VTH_STEPS + 2 * bench.VTH_MARGIN_STEPS + 1
+    step = vdd / bench.VTH_STEPS
+    for t, tab in table.items():
+        assert (tab["model"], tab["w"], tab["l"]) == kinds[t]
+        assert (tab["vds"], tab["vgs"]) == (bench.VTH_VDS, pytest.approx(vdd / 2))
+        vsb, vth = np.array(tab["vsb"]), np.array(tab["vth"])
+        assert len(vsb) == len(vth) == n
+        assert np.allclose(vsb, (np.arange(n) - bench.VTH_MARGIN_STEPS) * step, atol=1e-9)
+        assert vsb[0] < 0 and vsb[-1] > vdd
+        assert np.all(np.diff(vth) > 0) and 0.3 < vth[0] < 1.0 and vth[-1] - vth[0] > 0.1
+    return table
+
+
+def test_vth_table(root, tt):
+    """The threshold table the bench measured in the run (spec [rules], rule Q), at tt and
+    at ss (100 C, 1.6 V: its own steps, its own thresholds)."""
+    res, side, _ = tt
+    t_tt = _table_ok(side["vth_table"], "tt", res["netlist"])
+    ss = sc.run(root, "ss", [RAMP], bits=sc.MODEL_BITS)
+    side_ss = json.loads((root / "waves" / f"{sc.stem('ss', [RAMP])}.json").read_text())
+    t_ss = _table_ok(side_ss["vth_table"], "ss", ss["netlist"])
+    for t in "np":
+        at = {name: np.interp(0.5, tab[t]["vsb"], tab[t]["vth"]) for name, tab in (("tt", t_tt), ("ss", t_ss))}
+        print(f"{t}fet |Vth| at Vsb 0 / 0.5 V: tt {t_tt[t]['vth'][bench.VTH_MARGIN_STEPS]:.4f} / {at['tt']:.4f}, "
+              f"ss {t_ss[t]['vth'][bench.VTH_MARGIN_STEPS]:.4f} / {at['ss']:.4f}")
+        assert abs(at["tt"] - at["ss"]) > 1e-3
+
+
+def test_fet_kinds_one_per_type(tmp_path):
+    """The table's kinds come from the netlist; two nfet sizes are refused, a FET without
+    a size too."""
+    p = tmp_path / "k.spice"
+    p.write_text(".subckt c A Y VSS\nX1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                 "X2 Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1\n.ends\n")
+    assert bench.fet_kinds(read_subckt(p, "c")) == {
+        "n": {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15}}
+    p.write_text(".subckt c A Y VSS\nX1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                 "X2 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n.ends\n")
+    with pytest.raises(LasplitError, match="nfets of two kinds"):
+        bench.fet_kinds(read_subckt(p, "c"))
+    p.write_text(".subckt c A Y VSS\nX1 Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15\n.ends\n")
+    with pytest.raises(LasplitError, match="has no w= and l="):
+        bench.fet_kinds(read_subckt(p, "c"))
 
 
 def test_waveforms_are_the_sequence(tt):

@@ -15,9 +15,28 @@ Energy of a source is the integral of -v*i over the last WINDOW_CYCLES cycles
 measured by ngspice (.meas integ, every run checked by ngspice.run) and checked
 again from the raw file. One binary raw file holds one transient plot per ramp;
 the JSON beside it describes the plots, the power-clocks and the switches (the
-FETs of F and R that share both channel nodes) for the adiabatic audit. The kit
-inverter's devices are simulated but left out of the switches and the saved
-device currents: the audit is for the SCRL cells only.
+FETs of F and R that share both channel nodes, each FET's gate and body node and
+its [id] vector) for the adiabatic audit. The kit inverter's devices are simulated
+but left out of the switches and the saved device currents: the audit is for the
+SCRL cells only.
+
+The threshold table of the audit's rule Q (spec [rules]: "|Vth| from a per-corner
+table of the model's threshold against the source-body voltage") is measured in the
+same session, after the transients (models loaded once, the corner's .temp): one
+test device of each FET kind the cell's netlist uses (its model and size, read from
+that netlist), in a DC sweep of Vsb from 0 to vdd in VTH_STEPS steps, VTH_MARGIN_STEPS
+more beyond each end (circuit nodes overshoot the rails by up to 0.6 mV through gate
+coupling, and the audit refuses a Vsb the table does not cover), |Vds| = VTH_VDS and
+the gate vdd/2 from the source. The value read is BSIM4's own threshold, the test
+device's @m...[vth], not a constant-current definition: the spec asks for the
+model's threshold, which the model states; a constant-current threshold moves with
+the current chosen. BSIM4's [vth] is a function of Vbs and Vds, not of Vgs (measured
+here: the nfet's is the same to 7 digits for |Vgs| of 0.5, 0.9 and 1.3 V, the pfet's
+moves 0.7 mV), so the gate bias only keeps the device near threshold (vdd/2 lies
+within the table's range of thresholds). The small |Vds| leaves out drain-induced
+barrier lowering, as a table against Vsb alone must. The sidecar carries the table
+as "vth_table": {"n"|"p": {model, w, l, vds, vgs, vsb: [..], vth: [..]}} (absolute
+values, vsb ascending), one FET kind per type; no per-FET [vth] is saved.
 """
 from __future__ import annotations
 
@@ -47,6 +66,10 @@ WINDOW_CYCLES = 2          # energy window: the last two cycles (one 0 item, one
 # and it gives the lower kit figure (0.1 ns: +1.8 % at tt), so the ratio is not flattered.
 INV_EDGE_NS = 0.3
 STEPS_PER_TICK = 200       # maxstep = T/200 (shared/notes/scrl-physics.md)
+VTH_STEPS = 36             # Vsb steps from 0 to vdd in the threshold table (0.05 V at tt)
+VTH_MARGIN_STEPS = 2       # table steps beyond 0 and beyond vdd
+VTH_VDS = 0.05             # |Vds| of the threshold test devices, V
+SIZE_KEYS = ("w", "l", "nf")   # the instance parameters that size a FET (scale 1u: um)
 
 # Bench nodes: sequence source -> (node, voltage source). Lower case, as ngspice writes them.
 NODES = {"A": "a", "PHI": "phi", "PHI_B": "phi_b", "PSI": "psi", "PSI_B": "psi_b",
@@ -152,8 +175,9 @@ def read_subckt(path: Path, name: str) -> Subckt:
                 raise LasplitError(f"{path}: {name} calls {tok[0]} ({model or '?'}): "
                                    "the bench reads flat netlists of FETs only")
             d, g, s_, b = tok[1:5]
+            params = dict(t.lower().split("=", 1) for t in tok[6:] if "=" in t)
             fets.append({"name": tok[0], "type": "n" if "nfet" in model else "p",
-                         "model": model, "d": d, "g": g, "s": s_, "b": b})
+                         "model": model, "d": d, "g": g, "s": s_, "b": b, "params": params})
             nodes.update((d, g, s_, b))
         elif kind in "crl":
             nodes.update(tok[1:3])
@@ -196,26 +220,117 @@ def _vec(node: str) -> str | None:
     return None if node == "0" else f"v({node})"
 
 
+def _dev(inst: str, model: str) -> str:
+    """ngspice's name of the BSIM4 device inside a kit FET subckt instance."""
+    return f"@m.{inst}.m{model}".lower()
+
+
 def switches(sub: Subckt, instances: dict[str, dict[str, str]]) -> tuple[list[dict], list[str]]:
-    """FETs grouped by their unordered channel-node pair; and the device vectors to save."""
+    """FETs grouped by their unordered channel-node pair; and the device vectors to save.
+
+    Each FET: name, type, gate (vector), body (vector, or 0.0 for ground), id (vector)."""
     groups: dict[frozenset, dict] = {}
     saves: list[str] = []
     for inst, portmap in instances.items():
         nm = _instance_map(sub, inst, portmap)
         for f in sub.fets:
-            dev = f"@m.{inst}.{f['name']}.m{f['model']}".lower()
+            dev = _dev(f"{inst}.{f['name']}", f["model"])
             a, b = nm[sub.net(f["d"])], nm[sub.net(f["s"])]
             key = frozenset((a, b))
             grp = groups.setdefault(key, {"a": _vec(min(key)), "b": _vec(max(key)), "fets": []})
+            body = _vec(nm[sub.net(f["b"])])
             grp["fets"].append({"name": f"{inst}.{f['name']}".lower(), "type": f["type"],
-                                "gate": _vec(nm[sub.net(f["g"])]), "id": f"i({dev}[id])",
-                                "vth": f"v({dev}[vth])"})
-            saves += [f"{dev}[id]", f"{dev}[vth]"]
+                                "gate": _vec(nm[sub.net(f["g"])]),
+                                "body": 0.0 if body is None else body, "id": f"i({dev}[id])"})
+            saves.append(f"{dev}[id]")
     out = []
     for grp in groups.values():
         grp["name"] = "+".join(x["name"] for x in grp["fets"])
         out.append({"name": grp["name"], "a": grp["a"], "b": grp["b"], "fets": grp["fets"]})
     return out, saves
+
+
+# The threshold table ---------------------------------------------------------------
+
+VT_DEV = {"n": "xvtn", "p": "xvtp"}    # the test device of each type
+
+
+def fet_kinds(sub: Subckt) -> dict[str, dict]:
+    """The FET kind of each type ('n', 'p') in the cell: its model and size, as its netlist
+    gives them. One kind per type (the table is per type): two of one type are refused."""
+    kinds: dict[str, dict] = {}
+    for f in sub.fets:
+        try:
+            size = {k: float(f["params"][k]) for k in SIZE_KEYS if k in f["params"]}
+        except ValueError:
+            raise LasplitError(f"{sub.name}: {f['name']}: size {f['params']} is not plain "
+                               "numbers") from None
+        if "w" not in size or "l" not in size:
+            raise LasplitError(f"{sub.name}: {f['name']} ({f['model']}) has no w= and l=")
+        kind = {"model": f["model"], **size}
+        if kinds.setdefault(f["type"], kind) != kind:
+            raise LasplitError(f"{sub.name}: {f['type']}fets of two kinds ({kinds[f['type']]} and "
+                               f"{kind}): the threshold table holds one kind per type")
+    return dict(sorted(kinds.items()))
+
+
+def _vth_vectors(kinds: dict[str, dict]) -> dict[str, str]:
+    out = {"vsb": "v(vt_s)"}
+    if "p" in kinds:
+        out.update({"sp": "v(vt_sp)", "bp": "v(vt_bp)"})
+    for t, k in kinds.items():
+        out[t] = f"v({_dev(VT_DEV[t], k['model'])}[vth])"
+    return out
+
+
+def vth_elements(kinds: dict[str, dict], vdd: float) -> list[str]:
+    """The test devices: vvt_sb sweeps Vsb; nfet body at 0 V, source at Vsb; pfet body at
+    vdd, source at vdd - Vsb; |Vds| VTH_VDS, gate vdd/2 from the source (toward on)."""
+    g = f"{vdd / 2:.6g}"
+    L = [f"* threshold table: Vsb swept by vvt_sb, |Vds| {VTH_VDS} V, |Vgs| {g} V",
+         "vvt_sb vt_s 0 DC 0"]
+    for t, k in kinds.items():
+        size = " ".join(f"{p}={k[p]:g}" for p in SIZE_KEYS if p in k)
+        if t == "n":
+            L += [f"vvt_dn vt_dn vt_s DC {VTH_VDS}", f"vvt_gn vt_gn vt_s DC {g}",
+                  f"{VT_DEV[t]} vt_dn vt_gn vt_s 0 {k['model']} {size}"]
+        else:
+            L += [f"vvt_bp vt_bp 0 DC {vdd}", "evt_sp vt_sp 0 vt_bp vt_s 1",
+                  f"vvt_dp vt_sp vt_dp DC {VTH_VDS}", f"vvt_gp vt_sp vt_gp DC {g}",
+                  f"{VT_DEV[t]} vt_dp vt_gp vt_sp vt_bp {k['model']} {size}"]
+    return L
+
+
+def vth_control(kinds: dict[str, dict], vdd: float, raw_name: str) -> list[str]:
+    """The DC sweep (after the transients) and its own raw file."""
+    step = vdd / VTH_STEPS
+    lo = -VTH_MARGIN_STEPS * step
+    hi = vdd + (VTH_MARGIN_STEPS + 0.5) * step    # half a step past the last point: rounding keeps it
+    vecs = " ".join(v[2:-1] if v.startswith("v(@") else v for v in _vth_vectors(kinds).values())
+    return ["* the threshold table", f"save {vecs}", f"dc vvt_sb {lo:.12g} {hi:.12g} {step:.12g}",
+            f"write {raw_name} {vecs}"]
+
+
+def vth_table(path: Path, kinds: dict[str, dict], vdd: float) -> dict[str, dict]:
+    """The table from the sweep's raw file: per type, the kind, bias, Vsb and |Vth| (V)."""
+    plots = raw.read_plots(path)
+    n = VTH_STEPS + 2 * VTH_MARGIN_STEPS + 1
+    names = _vth_vectors(kinds)
+    if len(plots) != 1 or any(v not in plots[0] for v in names.values()):
+        raise LasplitError(f"{path}: not the threshold sweep ({len(plots)} plot(s), vectors "
+                           f"{sorted(plots[0]) if plots else []})")
+    p = plots[0]
+    out = {}
+    for t, kind in kinds.items():
+        vsb = p[names["vsb"]] if t == "n" else p[names["bp"]] - p[names["sp"]]
+        vth = np.abs(p[names[t]])
+        if (len(vsb) != n or not np.all(np.diff(vsb) > 0) or vsb[0] > 0 or vsb[-1] < vdd - 1e-9
+                or not np.all(np.isfinite(vth)) or not np.all(vth > 0)):
+            raise LasplitError(f"{path}: the {t}fet threshold sweep is not {n} points of Vsb from "
+                               f"below 0 to vdd ({vdd:g} V) with finite |Vth|")
+        out[t] = {**kind, "vds": VTH_VDS, "vgs": vdd / 2,
+                  "vsb": [round(float(x), 9) for x in vsb], "vth": [float(x) for x in vth]}
+    return out
 
 
 # The deck --------------------------------------------------------------------------
@@ -243,8 +358,9 @@ def _pwl_points(levels: list[float], tick_s: float) -> str:
 
 def build_deck(cell: str, corner: str, cell_path: Path, kit_path: Path, lev: dict[str, list[float]],
                bits: list[int], ramps_ns: list[float], load_ff: float, raw_name: str,
-               saves: list[str]) -> tuple[str, dict]:
-    """The deck text and the measure plan {ramp index: {source: (name, t0, t1)}}."""
+               saves: list[str], vth_raw: str) -> tuple[str, dict]:
+    """The deck text and the measure plan {ramp index: {source: (name, t0, t1)}}; after the
+    transients, the threshold sweep of the cell's FET kinds into vth_raw."""
     mod = get(cell)
     vdd = corner_table(corner)["vdd_v"]
     kit = read_subckt(kit_path, tech.KIT_INV)
@@ -272,7 +388,9 @@ def build_deck(cell: str, corner: str, cell_path: Path, kit_path: Path, lev: dic
     L.append(f"xk {' '.join(kmap[p] for p in kit.ports)} {kit.name}")
     L.append(f"cload y 0 {load_ff}f")
     L.append(f"cloadk {KIT_NODES['Y']} 0 {load_ff}f")
-    # what is saved: every node (inner ones too), every source current, F/R device id/vth
+    kinds = fet_kinds(sub)
+    L += vth_elements(kinds, vdd)
+    # what is saved: every node (inner ones too), every source current, F/R device id
     energy_nodes = {**NODES, **SUPPLIES,
                     **{"KIT_" + k: v for k, v in KIT_NODES.items() if k != "Y"}}
     inner = sorted({n for inst, pm in (("xf", fmap), ("xr", rmap))
@@ -299,6 +417,7 @@ def build_deck(cell: str, corner: str, cell_path: Path, kit_path: Path, lev: dic
             C.append(f"meas tran {name} integ p_{node} from={w0:.9g} to={w1:.9g}")
             plan[i][key] = (name, node, w0, w1)
         C.append("destroy all")
+    C += vth_control(kinds, vdd, vth_raw)
     C += ["quit", ".endc", ".end", ""]
     return "\n".join(L + C), plan
 
@@ -351,19 +470,22 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     sub = read_subckt(cell_path, mod.NAME)
     sw, saves = switches(sub, {"xf": _cell_portmap(mod, F_MAP), "xr": _cell_portmap(mod, R_MAP)})
     raw_tmp = folder / f"{stem}.raw"
-    raw_tmp.unlink(missing_ok=True)          # appendwrite: never append to an old file
+    vth_raw = folder / f"{stem}_vth.raw"
+    for f in (raw_tmp, vth_raw):
+        f.unlink(missing_ok=True)            # appendwrite: never append to an old file
     deck, plan = build_deck(cell, corner, cell_path, kit_path, lev, bits, ramps_ns, load_ff,
-                            raw_tmp.name, saves)
+                            raw_tmp.name, saves, vth_raw.name)
     t_start = time.monotonic()
     res = ngspice.run(deck, folder, stem)
     seconds = time.monotonic() - t_start
     plots = raw.read_plots(raw_tmp)
     if len(plots) != len(ramps_ns):
         raise LasplitError(f"{raw_tmp}: {len(plots)} plots for {len(ramps_ns)} ramps")
-    need = {x["id"] for s in sw for x in s["fets"]} | {x["vth"] for s in sw for x in s["fets"]}
+    need = {x["id"] for s in sw for x in s["fets"]}
     missing = need - set(plots[0])
     if missing:
         raise LasplitError(f"{raw_tmp}: device vectors missing: {sorted(missing)[:3]}")
+    table = vth_table(vth_raw, fet_kinds(sub), vdd)
 
     want_y = lv.expected_y(cell, bits)
     n_bound = len(bits) * TICKS
@@ -410,7 +532,7 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     side = {"cell": cell, "corner": corner, "vdd": vdd,
             "plots": [{"ramp_ns": float(T_ns), "tick_s": T_ns * 1e-9, "cycles": len(bits),
                        "ticks_per_cycle": TICKS} for T_ns in ramps_ns],
-            "power_clocks": POWER_CLOCKS, "switches": sw, "results": results}
+            "power_clocks": POWER_CLOCKS, "switches": sw, "vth_table": table, "results": results}
     out_dir.mkdir(parents=True, exist_ok=True)
     if os.stat(raw_tmp).st_dev == os.stat(out_dir).st_dev:
         os.replace(raw_tmp, out_dir / f"{stem}.raw")          # whole or not at all

@@ -2,7 +2,8 @@
 
 Input: an ngspice raw file (one transient plot per ramp, lasplit.sim.raw) and its
 sidecar JSON beside it (same stem, .json, written by lasplit.sim.bench) giving the
-vdd, each plot's ramp, the power-clocks and the switches with their FETs' vectors.
+vdd, each plot's ramp, the power-clocks, the switches with their FETs' vectors (gate,
+body, [id]) and the corner's threshold table ("vth_table").
 
 A switch is the FETs that share both channel nodes a, b (a null node is ground):
 I = sum of their |id| (ngspice's BSIM4 [id] is the channel current magnitude),
@@ -19,12 +20,16 @@ V = |Va - Vb|.
   an nfet (Vch the lower channel node), Vch - Vg - |Vth| for a pfet (Vch the
   higher). A switch of several FETs conducts while any of them does: its overdrive
   is the largest of its FETs', so it turns off when the last of them does. |Vth| is
-  the model's own [vth] saved at every time point: BSIM4's threshold at the device's
-  present bias, i.e. the spec's "per-corner table of the model's threshold against
-  the source-body voltage" evaluated by the model itself. Es = 1/2 * (I_off * T /
-  (vdd/2)) * dV^2, I_off the switch current at the crossing, T the plot's ramp time,
-  dV = V(tc + T) - V(tc), not below 0 (the window is cut at the plot's end).
-  Reported above stranded_energy_aj.
+  the spec's "per-corner table of the model's threshold against the source-body
+  voltage", read literally: the sidecar's vth_table of the FET's type (BSIM4's
+  threshold of a test device of the cell's kind at the corner, |Vds| 50 mV, measured
+  by the bench in the run that made the raw file), interpolated linearly at the FET's
+  Vsb = Vch - Vbody for an nfet, Vbody - Vch for a pfet (Vch the source as above, the
+  body a saved vector or a constant). A Vsb outside the table is refused, never
+  extrapolated; so is a sidecar without the table of a type it uses. Es = 1/2 *
+  (I_off * T / (vdd/2)) * dV^2, I_off the switch current at the crossing, T the
+  plot's ramp time, dV = V(tc + T) - V(tc), not below 0 (the window is cut at the
+  plot's end). Reported above stranded_energy_aj.
 - H, a fight: each flat top of each power-clock (the clock within FLAT_TOL * vdd of
   vdd or of 0 over a stretch of positive length; the neutral rest is no flat top);
   the mean, over the flat top's middle 60 %, of the summed I of the switches that
@@ -206,17 +211,36 @@ class Switch:
     overdrive: np.ndarray  # V, the largest of its FETs'
 
 
-def switches(plot: dict[str, np.ndarray], side: dict) -> list[Switch]:
+def vth(table: dict, vsb: np.ndarray, fet: str, t: np.ndarray, ramp_ns: float) -> np.ndarray:
+    """|Vth| at each Vsb: the table (one type's) interpolated; a Vsb outside it is refused."""
+    x, y = np.asarray(table["vsb"]), np.asarray(table["vth"])
+    out = (vsb < x[0]) | (vsb > x[-1])
+    if np.any(out):
+        k = int(np.argmax(np.where(out, np.abs(vsb - np.clip(vsb, x[0], x[-1])), -1.0)))
+        raise LasplitError(f"{fet} meets Vsb = {vsb[k]:.6g} V at {t[k] * 1e9:.4f} ns in the "
+                           f"{ramp_ns:g} ns plot, outside its threshold table ({x[0]:g} to "
+                           f"{x[-1]:g} V): re-run `lasplit sim` with a table that covers it")
+    return np.interp(vsb, x, y)
+
+
+def switches(plot: dict[str, np.ndarray], side: dict, ramp_ns: float = 0.0) -> list[Switch]:
     """The sidecar's switches with their current, voltage and overdrive in this plot."""
-    zero = np.zeros_like(plot["time"])
+    t = plot["time"]
+    zero = np.zeros_like(t)
     out = []
     for sw in side["switches"]:
         va = plot[sw["a"]] if sw["a"] else zero
         vb = plot[sw["b"]] if sw["b"] else zero
         lo, hi = np.minimum(va, vb), np.maximum(va, vb)
         i = np.sum([np.abs(plot[f["id"]]) for f in sw["fets"]], axis=0)
-        od = [(plot[f["gate"]] - lo if f["type"] == "n" else hi - plot[f["gate"]]) - np.abs(plot[f["vth"]])
-              for f in sw["fets"]]
+        od = []
+        for f in sw["fets"]:
+            body = plot[f["body"]] if isinstance(f["body"], str) else np.full_like(t, f["body"])
+            tab = side["vth_table"][f["type"]]
+            if f["type"] == "n":
+                od.append(plot[f["gate"]] - lo - vth(tab, lo - body, f["name"], t, ramp_ns))
+            else:
+                od.append(hi - plot[f["gate"]] - vth(tab, body - hi, f["name"], t, ramp_ns))
         out.append(Switch(sw["name"], (sw["a"], sw["b"]), i, hi - lo, np.max(od, axis=0)))
     return out
 
@@ -300,7 +324,7 @@ def audit_plot(plot: dict[str, np.ndarray], side: dict, index: int) -> PlotAudit
     def cycle(x: float) -> int:
         return int(x // period) if period > 0 else 0
 
-    sws = switches(plot, side)
+    sws = switches(plot, side, ramp)
     found: dict[str, list[Event]] = {r: [] for r in RULES}
     for sw in sws:
         found["S"] += rule_s(t, sw, lim, ramp, cycle)
@@ -372,6 +396,9 @@ def load_sidecar(raw_path: str | Path) -> dict:
     if not all(isinstance(c, str) for c in clocks):
         raise _bad(path, "power_clocks must be vector names")
     side["power_clocks"] = [c.lower() for c in clocks]
+    if "vth_table" not in side:
+        raise _bad(path, "'vth_table' missing (rule Q's per-corner threshold table, which "
+                         "`lasplit sim` writes)")
     sws = _need(side, "switches", list, path)
     if not sws:
         raise _bad(path, "no switches")
@@ -387,16 +414,33 @@ def load_sidecar(raw_path: str | Path) -> dict:
             raise _bad(path, f"{w}no fets")
         for j, f in enumerate(fets):
             wf = f"{w}fets[{j}]: "
-            for key in ("name", "type", "gate", "id", "vth"):
+            for key in ("name", "type", "gate", "id"):
                 _need(f, key, str, path, wf)
+            body = _need(f, "body", (str, int, float), path, wf)
             if f["type"] not in ("n", "p"):
                 raise _bad(path, f"{wf}type '{f['type']}' is neither n nor p")
-            for key in ("gate", "id", "vth"):
+            for key in ("gate", "id"):
                 f[key] = f[key].lower()
+            if not isinstance(body, str) and not math.isfinite(body):
+                raise _bad(path, f"{wf}body {body} is not a finite voltage")
+            f["body"] = body.lower() if isinstance(body, str) else float(body)
     nodes = {n for sw in sws for n in (sw["a"], sw["b"])}
     for c in side["power_clocks"]:
         if c not in nodes:   # rule H would see no current at all
             raise _bad(path, f"power-clock {c} is a channel node of no switch")
+    table = _need(side, "vth_table", dict, path)
+    for typ in sorted({f["type"] for sw in sws for f in sw["fets"]}):
+        w = "vth_table: "
+        tab = _need(table, typ, dict, path, w)
+        x, y = (_need(tab, key, list, path, f"{w}{typ}: ") for key in ("vsb", "vth"))
+        if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+                   for v in x + y):
+            raise _bad(path, f"{w}{typ}: vsb and vth must be finite numbers")
+        if len(x) != len(y) or len(x) < 2:
+            raise _bad(path, f"{w}{typ}: {len(x)} vsb and {len(y)} vth values (two or more, "
+                             "as many of each)")
+        if any(b <= a for a, b in zip(x, x[1:])) or any(v <= 0 for v in y):
+            raise _bad(path, f"{w}{typ}: vsb must ascend and |vth| be positive")
     return side
 
 
@@ -405,7 +449,7 @@ def _vectors(side: dict) -> set[str]:
     for sw in side["switches"]:
         names |= {sw["a"], sw["b"]} - {None}
         for f in sw["fets"]:
-            names |= {f["gate"], f["id"], f["vth"]}
+            names |= {f["gate"], f["id"]} | ({f["body"]} if isinstance(f["body"], str) else set())
     return names
 
 

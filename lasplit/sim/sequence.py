@@ -23,6 +23,8 @@ has its other events in its first or last fifth: PHI's flat holds R's split in
 its first tick and the hand-off in its last; PSI's flat holds the hand-off and
 F's merge in its last two. With three-ramp flat tops the swing of P fell inside
 the averaged window and the good cell read 11 nA at 20 ns against the 10 nA limit.
+The input A (data, not a power-clock) returns to neutral in tick 15 and leaves
+for its next value in tick 0: it rests at neutral only at the cycle boundary.
 This is the one place the cycle is written; benches, the characterizer and the
 Verilog stimulus all take it from here.
 """
