@@ -106,9 +106,10 @@ def test_vth_table(root, tt):
     side_ss = json.loads((root / "waves" / f"{sc.stem('ss', [RAMP])}.json").read_text())
     t_ss = _table_ok(side_ss["vth_table"], "ss", ss["netlist"])
     for t in "np":
-        at = {name: np.interp(0.5, tab[t]["vsb"], tab[t]["vth"]) for name, tab in (("tt", t_tt), ("ss", t_ss))}
-        print(f"{t}fet |Vth| at Vsb 0 / 0.5 V: tt {t_tt[t]['vth'][bench.VTH_MARGIN_STEPS]:.4f} / {at['tt']:.4f}, "
-              f"ss {t_ss[t]['vth'][bench.VTH_MARGIN_STEPS]:.4f} / {at['ss']:.4f}")
+        at = {c: np.interp(0.5, tab[t]["vsb"], tab[t]["vth"]) for c, tab in (("tt", t_tt), ("ss", t_ss))}
+        m = bench.VTH_MARGIN_STEPS
+        print(f"{t}fet |Vth| at Vsb 0 / 0.5 V: tt {t_tt[t]['vth'][m]:.4f} / {at['tt']:.4f}, "
+              f"ss {t_ss[t]['vth'][m]:.4f} / {at['ss']:.4f}")
         assert abs(at["tt"] - at["ss"]) > 1e-3
 
 

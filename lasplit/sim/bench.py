@@ -329,7 +329,7 @@ def vth_table(path: Path, kinds: dict[str, dict], vdd: float) -> dict[str, dict]
             raise LasplitError(f"{path}: the {t}fet threshold sweep is not {n} points of Vsb from "
                                f"below 0 to vdd ({vdd:g} V) with finite |Vth|")
         out[t] = {**kind, "vds": VTH_VDS, "vgs": vdd / 2,
-                  "vsb": [round(float(x), 9) for x in vsb], "vth": [float(x) for x in vth]}
+                  "vsb": [round(float(x), 9) + 0.0 for x in vsb], "vth": [float(x) for x in vth]}
     return out
 
 
