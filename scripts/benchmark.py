@@ -13,6 +13,8 @@ import sys
 import time
 from pathlib import Path
 
+from lasplit.spec import spec
+
 REPO = Path(__file__).resolve().parent.parent
 WORK = REPO / "work" / "bench"
 
@@ -37,6 +39,12 @@ def main() -> int:
         step(f"liberty {corner}", "lasplit", "lib", "--corner", corner, "--out", str(lib), "--build", str(b))
     step("sim tt 2n,20n,200n", "lasplit", "sim", "scrl_inv_1", "--corner", "tt", "--out", str(waves),
          "--build", str(b))
+    sweep = ",".join(f"{r:g}n" for r in spec()["waveform"]["energy_sweep_ns"])
+    step("sim tt energy sweep", "lasplit", "sim", "scrl_inv_1", "--corner", "tt", "--ramps", sweep,
+         "--out", str(waves), "--build", str(b))
+    step("block (flow + sign-off)", "lasplit.signoff.block", "--work", str(WORK / "block"),
+         "--lef", str(lib / "scrl_inv_1.lef"), "--lib", str(lib / "lasplit_tt.lib"),
+         "--gds", str(b / "scrl_inv_1" / "scrl_inv_1.gds"))
     return 0
 
 
