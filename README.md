@@ -65,6 +65,22 @@ large), drops labels, paths and mirroring, its routing grid has one layer per
 direction so the hd li1 tracks cannot hold diffusion contacts, it truncates
 wire half-widths off the 5 nm grid, and it is in maintenance mode.
 
+## What is signed off
+
+| gate | tool, what must hold |
+|---|---|
+| DRC | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid): zero on the cell between kit tap cells and in a 3 x 2 array (second row flipped) with kit inv_1 on each side |
+| LVS | Magic extraction against the hand schematic, netgen: unique match, no property, black-box or port errors |
+| extracted simulation | ngspice on the extracted netlist (C, and R where extresist works), tt and ss, 20 ns ramps: Y at the end of each flat top equals the Verilog model run in Icarus on the same stimulus, full swing |
+| rule audit | `lasplit rules`: no spark, squelch or fight on the good cell at 20 and 200 ns; planted faults raise them |
+| energy | the spec's sweep 2 ns to 1 us, every source, kit inv_1 in the same run; fitted exponent within the stated tolerance |
+| Liberty | OpenSTA reads every corner; committed = regenerated; every entry type against independent benches |
+| LEF, XOR | LEF = regenerated, pins on their layer inside their shapes; no kit cell equal in any orientation |
+| block | `scrl_pipe2` placed and routed by OpenROAD-flow-scripts: DRC zero in both tools, LVS unique, OpenSTA with the block SDC at tt/ss/ff with their RC corners |
+
+Figures are in `datasheets/`; what the spec asks and the project does not yet
+meet is in `UNMET.md`. `make bench` reports how long each step takes.
+
 ## Tree
 
     lasplit/        cli, spec (embedded copy of the spec), tech, layout/, cells/,
