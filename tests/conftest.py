@@ -24,3 +24,12 @@ def shared_spec_path() -> Path:
     path = SHARED / "spec" / "lasplit.toml"
     assert path.is_file(), f"the shared spec is missing: {path} (set LASPLIT_SHARED)"
     return path
+
+
+@pytest.fixture(scope="session")
+def cell_build(tmp_path_factory) -> Path:
+    """scrl_inv_1 built once per worker (GDS, CDL, LEF) into a session folder."""
+    from lasplit.signoff import extract
+    path = tmp_path_factory.mktemp("cell_build")
+    extract.cell_gds("scrl_inv_1", path)
+    return path

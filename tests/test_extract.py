@@ -23,10 +23,8 @@ DEV = spec()["devices"]
 
 
 @pytest.fixture(scope="session")
-def build_dir(tmp_path_factory) -> Path:
-    path = tmp_path_factory.mktemp("extract_build")
-    extract.cell_gds(CELL, path)
-    return path
+def build_dir(cell_build) -> Path:
+    return cell_build
 
 
 @pytest.fixture(scope="session")

@@ -26,11 +26,9 @@ CASES = REPO / "tests" / "cases"
 
 
 @pytest.fixture(scope="session")
-def built(tmp_path_factory) -> Path:
+def built(cell_build) -> Path:
     """scrl_inv_1 built once (GDS, CDL, LEF) into a session folder."""
-    build_dir = tmp_path_factory.mktemp("lvs_build")
-    extract.cell_gds(CELL, build_dir)
-    return build_dir
+    return cell_build
 
 
 @pytest.fixture(scope="session")
