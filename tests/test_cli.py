@@ -100,3 +100,16 @@ def test_write_fails_midway_keeps_good_view(tmp_path):
     with pytest.raises(UnicodeEncodeError):
         write_atomic(view, "x" * 10000 + "\ud800" + "y" * 10)
     assert _digest(tmp_path) == before
+
+
+@pytest.mark.parametrize("rows,code", [(0, 0), (1, 1)])
+def test_release_refuses_while_unmet_holds_a_row(tmp_path, rows, code):
+    import subprocess
+    import sys
+    head = (REPO / "UNMET.md").read_text().split("|---|")[0] + "|---|---|---|---|\n"
+    body = "| a figure | 1 | 0.5 | here |\n" * rows
+    (tmp_path / "UNMET.md").write_text(head + body)
+    proc = subprocess.run([sys.executable, str(REPO / "scripts" / "unmet.py"), "--refuse",
+                           str(tmp_path / "UNMET.md")], text=True, capture_output=True)
+    assert proc.returncode == code, proc.stdout
+    assert f"{rows} figure(s) not yet met" in proc.stdout
