@@ -626,11 +626,13 @@ def test_bench_q_from_the_table(bench_audits):
                   f"i_off {e.detail['i_off_na']:.4g} nA, dV {e.detail['dv']:.4g} V), {n} reported")
 
 
-def test_bench_restore_skipped_sparks(bench_audits):
-    rep = bench_audits["restore_skipped"]
-    r_pass = _switch_of(_side(rep), "xr", "v(y)")
+@pytest.mark.parametrize("fault,gate", [("restore_skipped", "xr"), ("early_handback", "xf")])
+def test_bench_fault_sparks_on_the_pass_gate(bench_audits, fault, gate):
+    """Restore skipped: R's pass gate turns on across a voltage; early hand-back: F's."""
+    rep = bench_audits[fault]
+    pass_gate = _switch_of(_side(rep), gate, "v(y)")
     for ramp in R["audit_ramps_ns"]:
-        assert any(e.rule == "S" and e.kind == "spark" and e.switch in r_pass and e.ramp_ns == ramp
+        assert any(e.rule == "S" and e.kind == "spark" and e.switch in pass_gate and e.ramp_ns == ramp
                    for e in rep.events), rules.summary(rep)
 
 
@@ -641,10 +643,3 @@ def test_bench_static_fight(bench_audits):
             assert any(e.rule == "H" and e.switch.startswith(clock + "[") and e.ramp_ns == ramp
                        for e in rep.events), rules.summary(rep)
 
-
-def test_bench_early_handback_sparks(bench_audits):
-    rep = bench_audits["early_handback"]
-    f_pass = _switch_of(_side(rep), "xf", "v(y)")
-    for ramp in R["audit_ramps_ns"]:
-        assert any(e.rule == "S" and e.kind == "spark" and e.switch in f_pass and e.ramp_ns == ramp
-                   for e in rep.events), rules.summary(rep)
