@@ -1,4 +1,4 @@
-"""Shared test plumbing: where the repo and the shared spec are, and how to run lasplit."""
+"""Shared test plumbing: where the repo is, and how to run lasplit."""
 from __future__ import annotations
 
 import os
@@ -9,7 +9,6 @@ from pathlib import Path
 import pytest
 
 REPO = Path(__file__).resolve().parent.parent
-SHARED = Path(os.environ.get("LASPLIT_SHARED", REPO.parent / "shared"))
 
 
 def run_lasplit(*args, env=None, cwd=None):
@@ -17,13 +16,6 @@ def run_lasplit(*args, env=None, cwd=None):
     full_env = {**os.environ, **(env or {})}
     return subprocess.run([sys.executable, "-m", "lasplit", *map(str, args)], cwd=cwd or REPO,
                           env=full_env, text=True, capture_output=True)
-
-
-@pytest.fixture(scope="session")
-def shared_spec_path() -> Path:
-    path = SHARED / "spec" / "lasplit.toml"
-    assert path.is_file(), f"the shared spec is missing: {path} (set LASPLIT_SHARED)"
-    return path
 
 
 @pytest.fixture(scope="session")

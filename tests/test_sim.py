@@ -321,3 +321,27 @@ def test_raw_refuses_a_cut_file(rc_raws, tmp_path, kind, where):
     bad.write_bytes(data[:cut])
     with pytest.raises(LasplitError, match="corrupt waveform file .*cut.raw"):
         raw.read_plots(bad)
+
+
+# gmin: every deck that loads the kit's models sets the spec's [sim] gmin_s -----------
+
+def test_header_sets_the_spec_gmin():
+    hdr = ngspice.header("tt")
+    assert f"gmin={spec()['sim']['gmin_s']:g}" in hdr
+    ngspice.check_gmin(hdr, "header")
+
+
+@pytest.mark.parametrize("edit,ok", [
+    (lambda h: h, True),
+    (lambda h: h.replace(f"gmin={ngspice.GMIN:g}", ""), False),                   # default 1e-12
+    (lambda h: h.replace(f"gmin={ngspice.GMIN:g}", "gmin=1e-12"), False),
+    (lambda h: h.replace(f"gmin={ngspice.GMIN:g}", "gmin=1.1e-15"), False),
+    (lambda h: h + ".options gmin=1e-15\n", False),                              # set twice
+])
+def test_a_deck_without_the_spec_gmin_is_refused(tmp_path, edit, ok):
+    deck = edit(ngspice.header("tt")) + rc_deck("print v(b)")
+    if ok:
+        ngspice.check_gmin(deck, "case")
+    else:
+        with pytest.raises(LasplitError, match="gmin"):
+            ngspice.run(deck, tmp_path, "nogmin")

@@ -1,18 +1,11 @@
-"""The project's figures are the spec's: the embedded copy equals ../shared/spec."""
-import tomllib
-
-from lasplit.spec import SPEC_PATH, corner, corner_names, parse_ramps, spec
+"""The embedded spec as the code reads it. That it equals ../shared/spec/lasplit.toml is
+checked by .ci/run (stage spec), so the tests pass in a clone with no ../shared beside it."""
+from lasplit.spec import corner, corner_names, parse_ramps
 
 import pytest
 from lasplit.errors import LasplitError
 
 pytestmark = pytest.mark.xdist_group("layout")   # one xdist worker, its session fixtures
-
-
-def test_embedded_spec_equals_shared(shared_spec_path):
-    with open(shared_spec_path, "rb") as f:
-        shared = tomllib.load(f)
-    assert spec() == shared, f"{SPEC_PATH} differs from {shared_spec_path}"
 
 
 def test_corners_from_spec():

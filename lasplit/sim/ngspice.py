@@ -11,14 +11,20 @@ from pathlib import Path
 
 from lasplit import tech
 from lasplit.errors import LasplitError
-from lasplit.spec import corner
+from lasplit.spec import corner, spec
 from lasplit.util import run_tool, write_atomic
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset skywaterpdk\n"
 
 # Tight tolerances: loose ones overstate ramped-charging energy by 25-200 %
 # (shared/notes/scrl-physics.md). maxstep is set per run from the ramp time.
-OPTIONS = ".options reltol=1e-6 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear"
+# gmin is the spec's [sim] gmin_s: ngspice's default (1e-12 S across every junction)
+# is a convergence aid that would be counted as energy and leakage.
+GMIN = float(spec()["sim"]["gmin_s"])
+OPTIONS = (f".options reltol=1e-6 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear "
+           f"gmin={GMIN:g}")
+_GMIN_OPT = re.compile(r"^\s*\.options?\b[^\n]*\bgmin\s*=\s*([^\s]+)", re.I | re.M)
+_MODELS = re.compile(r"^\s*\.lib\s+\S*sky130", re.I | re.M)
 
 # Any of these on a line (not a comment or a Note) refuses the run. "error" is a word
 # (ngspice writes "Error:", "ERROR:", "Error during 'write':", "Error on line ...");
@@ -58,6 +64,7 @@ def run(deck: str, folder: str | Path, name: str = "run") -> Result:
     Every run is checked: an abort, an error or a failed measure raises a
     LasplitError naming the run and the first offending line.
     """
+    check_gmin(deck, name)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_atomic(folder / ".spiceinit", SPICEINIT)
@@ -67,6 +74,21 @@ def run(deck: str, folder: str | Path, name: str = "run") -> Result:
     if proc.returncode != 0:
         raise LasplitError(f"ngspice exited {proc.returncode} on {cir} (see {name}.log)")
     return Result(proc.stdout, measures(proc.stdout), folder)
+
+
+def check_gmin(deck: str, what: str) -> None:
+    """A deck that loads the kit's models sets the spec's gmin, once (LasplitError if not)."""
+    if not _MODELS.search(deck):
+        return
+    found = _GMIN_OPT.findall(deck)
+    try:
+        values = [float(v) for v in found]
+    except ValueError:
+        values = []
+    if len(found) != 1 or len(values) != 1 or values[0] != GMIN:
+        raise LasplitError(f"ngspice deck {what}: loads the kit's models but sets gmin "
+                           f"{', '.join(found) or 'not at all'}; the spec's [sim] gmin_s is "
+                           f"{GMIN:g} (use ngspice.header)")
 
 
 def check(log: str, what: str) -> None:
