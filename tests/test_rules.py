@@ -188,20 +188,28 @@ def test_s_energy_scales_with_vdd(tmp_path, corner, factor):
 
 # ---------------------------------------------------------------- rule Q
 
-def q_case(i_off, corner="tt", v_rise=(110 * NS, 115 * NS), v_top=0.9, step=1 * NS):
-    """An nfet (vth 0.5) whose gate falls from vdd to 0 over 100..110 ns carries i_off
-    until 1 ns after it turns off; then V rises from 0 to v_top over v_rise."""
+def q_case(i_off, corner="tt", v_rise=None, v_top=0.9, step=1 * NS, edge=10 * NS):
+    """An nfet (vth 0.5) whose gate falls from vdd to 0 over 100 ns .. 100 ns + edge carries
+    i_off until 1 ns after it turns off; then V rises from 0 to v_top over v_rise (by
+    default over the 5 ns after the gate's edge). The gate passes the 10 % of vdd around
+    its value at the turn-off in edge / 10 on its straight edge: t_g = edge."""
     vdd = corner_vdd(corner)
-    gate_pts = [(0, vdd), (100 * NS, vdd), (110 * NS, 0), (T_END, 0)]
-    tc = 100 * NS + 10 * NS * (vdd - 0.5) / vdd
+    v_rise = v_rise or (100 * NS + edge, 105 * NS + edge)
+    gate_pts = [(0, vdd), (100 * NS, vdd), (100 * NS + edge, 0), (T_END, 0)]
+    tc = 100 * NS + edge * (vdd - 0.5) / vdd
     i_pts = [(0, i_off), (tc + 1 * NS, i_off), (tc + 2 * NS, 0), (T_END, 0)]
     v_pts = [(0, 0), (v_rise[0], 0), (v_rise[1], v_top), (T_END, v_top)]
     t = grid(*corner_times(gate_pts, v_pts), *[p[0] for p in i_pts[1:3]], step=step)
     return one_switch(t, pw(t, v_pts), pw(t, i_pts), gate=pw(t, gate_pts), corner=corner), tc, v_pts
 
 
-def stranded(i_off, ramp_ns, dv, vdd):
-    return 0.5 * (i_off * ramp_ns * NS / (vdd / 2)) * dv ** 2
+def stranded(i_off, t_off_ns, dv, vdd):
+    return 0.5 * (i_off * t_off_ns * NS / (vdd / 2)) * dv ** 2
+
+
+# The gates of q_case and vsb_case swing vdd in 10 ns, straight through the turn-off:
+# t_g = 10 ns, below the 20 ns (or 50 ns) ramp of their plots, so t_off = 10 ns.
+T_OFF_NS = 10.0
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -209,7 +217,7 @@ def stranded(i_off, ramp_ns, dv, vdd):
 def test_q_limit(tmp_path, corner, factor):
     vdd = corner_vdd(corner)
     es = energy_limit("stranded_energy_aj", corner) * factor
-    i_off = es / stranded(1.0, 20.0, 0.9, vdd)
+    i_off = es / stranded(1.0, T_OFF_NS, 0.9, vdd)
     plot, tc, _ = q_case(i_off, corner)
     rep = audit_one(tmp_path, plot, corner=corner)
     e = rep.largest("Q")
@@ -217,8 +225,85 @@ def test_q_limit(tmp_path, corner, factor):
     assert e.t_s == pytest.approx(tc, rel=1e-12)          # interpolated, not a grid point
     assert not np.any(np.isclose(plot["time"], tc, rtol=0, atol=1e-15))
     assert e.detail["i_off_na"] == pytest.approx(i_off * 1e9, rel=1e-9)
+    assert e.detail["t_g_ns"] == pytest.approx(T_OFF_NS, rel=1e-9)
+    assert e.detail["t_off_ns"] == pytest.approx(T_OFF_NS, rel=1e-9) and e.detail["fet"] == "m1"
     assert e.value == pytest.approx(es * 1e18, rel=1e-9)
     assert [x.rule for x in rep.events] == (["Q"] if factor > 1 else [])
+
+
+@pytest.mark.parametrize("edge_ns", [19.6, 20.4])
+def test_q_t_off_is_the_gate_edge_when_faster_than_the_ramp(tmp_path, edge_ns):
+    """t_off = min(T, t_g): a gate edge of 19.6 ns (t_g 19.6 ns, just below T = 20 ns)
+    strands 0.98 of what T would; one of 20.4 ns (t_g 20.4 ns, just above) strands the
+    full figure with T. The current is set so that T gives just past the limit."""
+    vdd = corner_vdd("tt")
+    es_T = energy_limit("stranded_energy_aj") * JUST[0]
+    i_off = es_T / stranded(1.0, 20.0, 0.9, vdd)
+    plot, tc, _ = q_case(i_off, edge=edge_ns * NS)
+    rep = audit_one(tmp_path, plot)
+    e = rep.largest("Q")
+    t_off = min(20.0, edge_ns)
+    assert e.t_s == pytest.approx(tc, rel=1e-12)
+    assert e.detail["t_g_ns"] == pytest.approx(edge_ns, rel=1e-9)
+    assert e.detail["t_off_ns"] == pytest.approx(t_off, rel=1e-9)
+    assert e.value == pytest.approx(stranded(i_off, t_off, 0.9, vdd) * 1e18, rel=1e-9)
+    assert [x.rule for x in rep.events] == (["Q"] if edge_ns > 20 else [])
+
+
+# The gate of gate_case falls at 0.18 V/ns (vdd in 10 ns) except where it holds; the
+# nfet turns off where it passes 0.5 V (vth 0.5 V, source at 0). The band around that
+# is 0.41 V .. 0.59 V; at 0.18 V/ns each half takes 0.5 ns.
+RATE = 1.8 / (10 * NS)
+
+
+def gate_case(gate_pts, tc, i_off=50e-9):
+    """One nfet with the given gate (crossing 0.5 V at tc) carrying i_off until 1 ns after
+    tc; V rises from 0 to 0.9 V over tc + 3 ns .. tc + 8 ns."""
+    i_pts = [(0, i_off), (tc + 1 * NS, i_off), (tc + 2 * NS, 0), (T_END, 0)]
+    v_pts = [(0, 0), (tc + 3 * NS, 0), (tc + 8 * NS, 0.9), (T_END, 0.9)]
+    t = grid(*corner_times(gate_pts, i_pts, v_pts))
+    return one_switch(t, pw(t, v_pts), pw(t, i_pts), gate=pw(t, gate_pts))
+
+
+def _after_hold(hold):
+    """Down to 0.45 V (inside the band) at 107.5 ns, held for `hold`, then down to 0:
+    0.41 V is reached hold + 0.5 ns after the turn-off."""
+    t1 = 107.5 * NS
+    return [(0, 1.8), (100 * NS, 1.8), (t1, 0.45), (t1 + hold, 0.45), (t1 + hold + 0.45 / RATE, 0),
+            (T_END, 0)], 100 * NS + 1.3 / RATE
+
+
+def _before_hold():
+    """Down to 0.54 V (inside the band) at 80 ns, held to 105 ns, then down to 0: 0.59 V
+    was last met 25.5 ns before the turn-off, 0.41 V is reached 0.5 ns after it."""
+    t0 = 80 * NS - 1.26 / RATE
+    return [(0, 1.8), (t0, 1.8), (80 * NS, 0.54), (105 * NS, 0.54), (105 * NS + 0.54 / RATE, 0),
+            (T_END, 0)], 105 * NS + 0.04 / RATE
+
+
+@pytest.mark.parametrize("case,t_g_ns", [
+    # one side beyond T: twice the other side's 0.5 ns, times 10
+    (lambda: _after_hold(25 * NS), 10.0),
+    (_before_hold, 10.0),
+    # 0.41 V reached 19.9 ns after (within T = 20 ns): both sides count, 10 * (0.5 + 19.9);
+    # 20.1 ns after (beyond T): one side
+    (lambda: _after_hold(19.4 * NS), 204.0),
+    (lambda: _after_hold(19.6 * NS), 10.0),
+    # 0.09 V takes 25 ns on either side (vdd over 500 ns): neither side, t_g = T
+    (lambda: ([(0, 1.8), (500 * NS, 0), (T_END, 0)], 1.3 / 1.8 * 500 * NS), 20.0),
+])
+def test_q_t_g_sides(tmp_path, case, t_g_ns):
+    """t_g from the gate's time through the 10 % of vdd around its value at the turn-off:
+    both sides when within T of it, twice the one side that is, T when neither is."""
+    gate_pts, tc = case()
+    i_off = 50e-9
+    rep = audit_one(tmp_path, gate_case(gate_pts, tc, i_off))
+    e = rep.largest("Q")
+    assert rep.plots[0].counts["Q"] == 1 and e.t_s == pytest.approx(tc, rel=1e-12)
+    assert e.detail["t_g_ns"] == pytest.approx(t_g_ns, rel=1e-9)
+    t_off = min(20.0, t_g_ns)
+    assert e.detail["t_off_ns"] == pytest.approx(t_off, rel=1e-9)
+    assert e.value == pytest.approx(stranded(i_off, t_off, 0.9, corner_vdd("tt")) * 1e18, rel=1e-9)
 
 
 def test_q_dv_over_the_plots_ramp(tmp_path):
@@ -230,26 +315,31 @@ def test_q_dv_over_the_plots_ramp(tmp_path):
     dv = np.interp(tc + 50 * NS, *zip(*v_pts)) - np.interp(tc, *zip(*v_pts))
     e = rep.largest("Q")
     assert e.detail["dv"] == pytest.approx(dv, rel=1e-9)
-    assert e.value == pytest.approx(stranded(i_off, 50.0, dv, vdd) * 1e18, rel=1e-9)
+    assert e.detail["t_off_ns"] == pytest.approx(T_OFF_NS, rel=1e-9)   # t_g, not T = 50 ns
+    assert e.value == pytest.approx(stranded(i_off, T_OFF_NS, dv, vdd) * 1e18, rel=1e-9)
 
 
-def test_q_two_fet_switch_turns_off_with_its_last_fet(tmp_path):
+@pytest.mark.parametrize("edge_ns", [20.0, 5.0])
+def test_q_two_fet_switch_turns_off_with_its_last_fet(tmp_path, edge_ns):
     """A transmission gate: the nfet turns off at 100 ns, the pfet (channel = the higher
-    node) only at 200 ns: one turn-off, at the pfet's crossing."""
-    t = grid()
+    node) only at 200 ns: one turn-off, at the pfet's crossing, and t_g is the pfet's
+    gate's (its edge; the nfet's gate, flat then, would give T)."""
+    t = grid(190 * NS + edge_ns * NS)
     vdd = corner_vdd("tt")
     va = np.full_like(t, 1.2)                 # channel 1.2 V (a) and 1.0 V (b)
     vb = np.full_like(t, 1.0)
     gn = pw(t, [(0, vdd), (90 * NS, vdd), (110 * NS, 0), (T_END, 0)])   # nfet off at 1.0+0.5
-    gp = pw(t, [(0, 0), (190 * NS, 0), (210 * NS, vdd), (T_END, vdd)])  # pfet off at 1.2-0.5
+    gp = pw(t, [(0, 0), (190 * NS, 0), (190 * NS + edge_ns * NS, vdd), (T_END, vdd)])  # off at 1.2-0.5
     plot = {"time": t, "v(a)": va, "v(b)": vb, "v(p)": gn, "v(p_b)": gp,
             "i(@m.mn[id])": np.full_like(t, 50e-9), "i(@m.mp[id])": np.full_like(t, 50e-9)}
     sw = [{"name": "tg", "a": "v(a)", "b": "v(b)",
            "fets": [fet("mn", "n", "v(p)"), fet("mp", "p", "v(p_b)")]}]
     rep = audit_one(tmp_path, plot, switches=sw)
     assert rep.plots[0].counts["Q"] == 1
-    assert rep.largest("Q").t_s == pytest.approx(190 * NS + 20 * NS * (0.7 / vdd), rel=1e-12)
-    assert rep.largest("Q").detail["i_off_na"] == pytest.approx(100.0)
+    e = rep.largest("Q")
+    assert e.t_s == pytest.approx(190 * NS + edge_ns * NS * (0.7 / vdd), rel=1e-12)
+    assert e.detail["i_off_na"] == pytest.approx(100.0)
+    assert e.detail["fet"] == "mp" and e.detail["t_g_ns"] == pytest.approx(edge_ns, rel=1e-9)
 
 
 # rule Q with a threshold that depends on Vsb: V0 + K * Vsb from the table
@@ -293,7 +383,7 @@ def test_q_threshold_from_the_table_at_vsb(tmp_path, typ, factor):
     past the limit would pass."""
     vdd = corner_vdd("tt")
     es = energy_limit("stranded_energy_aj") * factor
-    i_off = es / stranded(1.0, 20.0, 0.9, vdd)
+    i_off = es / stranded(1.0, T_OFF_NS, 0.9, vdd)
     plot, sw, tc = vsb_case(typ, i_off, V0 + K * 0.5)
     rep = audit_one(tmp_path, plot, switches=sw, vth_table=BODY_EFFECT)
     e = rep.largest("Q")
@@ -346,13 +436,15 @@ TICK = 20 * NS
 CLK = [(0, 0.9), (40 * NS, 0.9), (60 * NS, 1.8), (120 * NS, 1.8), (140 * NS, 0.9), (T_END, 0.9)]
 TOP = (60 * NS, 120 * NS)                       # the flat top: 3 ticks
 W0, W1 = 72 * NS, 108 * NS                      # its middle 60 %
+HV = 0.9                                        # V across the switch on the flat top
 
 
-def h_case(i_pts, extra_switch=None, clock_pts=CLK):
-    """A power-clock v(phi) with one switch (phi to x) carrying i_pts."""
+def h_case(i_pts, extra_switch=None, clock_pts=CLK, vx=HV):
+    """A power-clock v(phi) with one switch (phi to x) carrying i_pts; x held at vx (by
+    default the neutral level: HV across the switch on either flat top, 0 at rest)."""
     t = grid(*corner_times(i_pts, clock_pts), step=0.5 * NS)
     vclk = pw(t, clock_pts)
-    plot = {"time": t, "v(phi)": vclk, "v(x)": vclk, "v(g)": np.full_like(t, 0.0),
+    plot = {"time": t, "v(phi)": vclk, "v(x)": np.full_like(t, vx), "v(g)": np.full_like(t, 0.0),
             "i(@m.m1[id])": pw(t, i_pts)}
     sws = [{"name": "up", "a": "v(phi)", "b": "v(x)", "fets": [fet("m1", "p", "v(g)")]}]
     if extra_switch:
@@ -374,38 +466,55 @@ OUTER = [(61 * NS, 71 * NS), (109 * NS, 119 * NS)]   # inside the flat top, outs
 
 
 @pytest.mark.parametrize("factor", (1.01, 0.99))
-def test_h_limit(tmp_path, factor):
-    """10.1 nA held over the middle 60 % is a fight, 9.9 nA is not, whatever flows in
-    the outer 20 % at each end."""
-    level = R["hold_current_na"] * 1e-9 * factor
-    plot, sws = h_case(held(level, OUTER))
-    rep = audit_one(tmp_path, plot, switches=sws, clocks=["v(phi)"])
+def test_h_limit(tmp_path, factor, capsys):
+    """10.1 nW (a current held across HV) over the middle 60 % is a fight, 9.9 nW is
+    not, whatever flows in the outer 20 % at each end. The CLI and its JSON report say
+    power in nW."""
+    power = R["hold_power_nw"] * 1e-9 * factor
+    plot, sws = h_case(held(power / HV, OUTER))
+    path = write_case(tmp_path, "h", [plot], sws, ["v(phi)"])
+    rep = rules.audit(path)
     e = rep.largest("H")
-    assert rep.plots[0].counts["H"] == 1
+    assert rep.plots[0].counts["H"] == 1 and e.unit == "nW"
     assert e.t_s == pytest.approx(W0) and e.detail["t_end_ns"] == pytest.approx(W1 * 1e9)
-    assert e.value == pytest.approx(level * 1e9, rel=1e-9)
+    assert e.value == pytest.approx(power * 1e9, rel=1e-9)
+    assert rep.limits["hold_power_nw"] == R["hold_power_nw"]
     assert len(reported(rep, "H")) == (1 if factor > 1 else 0)
+    # (the current across HV through the clock's ramps is an S squelch too, as in a real fight)
+    out_json = tmp_path / "h_report.json"
+    cli.main(["rules", str(path), "--json", str(out_json)])
+    lines = [ln for ln in capsys.readouterr().out.splitlines() if ln.startswith("H ")]
+    got = json.loads(out_json.read_text())
+    assert got["units"]["H"] == "nW" and got["limits"]["hold_power_nw"] == R["hold_power_nw"]
+    assert got["plots"][0]["largest"]["H"]["unit"] == "nW"
+    if factor > 1:
+        (line,) = lines
+        assert line.startswith("H fight   v(phi)[up]  ramp 20 ns") and "power 10.1 nW (limit 10)" in line
+    else:
+        assert lines == []
 
 
 @pytest.mark.parametrize("inside", [True, False])
 def test_h_middle_window(tmp_path, inside):
-    """A 1 ns spike (0.5 fC) just inside the middle 60 % makes a fight; just outside, not."""
+    """A 1 ns spike (0.5 fC across HV) just inside the middle 60 % makes a fight; just
+    outside, not."""
     spike = (W0 + 0.2 * NS, W0 + 1.2 * NS) if inside else (W0 - 1.2 * NS, W0 - 0.2 * NS)
     plot, sws = h_case(held(1e-9, [spike]))
     rep = audit_one(tmp_path, plot, switches=sws, clocks=["v(phi)"])
-    want = 1e-9 + ((1e-6 - 1e-9) * 0.5 * NS / (W1 - W0) if inside else 0)
+    want = HV * (1e-9 + ((1e-6 - 1e-9) * 0.5 * NS / (W1 - W0) if inside else 0))
     assert rep.largest("H").value == pytest.approx(want * 1e9, rel=1e-9)
     assert len(reported(rep, "H")) == (1 if inside else 0)
 
 
 def test_h_sums_the_clocks_switches(tmp_path):
-    """Two switches on the clock, 5.05 nA each: 10.1 nA, a fight; a switch off the clock
-    carrying 1 uA does not count."""
-    plot, sws = h_case(held(5.05e-9), ("up2", "v(phi)", held(5.05e-9)))
+    """Two switches on the clock, 5.05 nW each: 10.1 nW, a fight; a switch off the clock
+    dissipating 0.9 uW does not count."""
+    each = 5.05e-9 / HV
+    plot, sws = h_case(held(each), ("up2", "v(phi)", held(each)))
     rep = audit_one(tmp_path, plot, switches=sws, clocks=["v(phi)"])
     assert rep.largest("H").value == pytest.approx(10.1, rel=1e-9)
     assert len(reported(rep, "H")) == 1
-    plot, sws = h_case(held(5.05e-9), ("other", "v(y)", held(1e-6)))
+    plot, sws = h_case(held(each), ("other", "v(y)", held(1e-6)))
     plot["v(y)"] = np.zeros_like(plot["time"])
     rep = audit_one(tmp_path, plot, switches=sws, clocks=["v(phi)"], name="other")
     assert rep.largest("H").value == pytest.approx(5.05, rel=1e-9)
@@ -413,14 +522,29 @@ def test_h_sums_the_clocks_switches(tmp_path):
 
 
 def test_h_flat_tops_at_zero_not_at_rest(tmp_path):
-    """A clock split to 0 has a flat top there; current at the neutral rest is no fight."""
+    """A clock split to 0 has a flat top there (x at 1.8 V: 20 nA dissipate 36 nW); the
+    1 uA across 0.9 V at the neutral rest is no fight, the rest being no flat top."""
     low = [(0, 0.9), (40 * NS, 0.9), (60 * NS, 0.0), (120 * NS, 0.0), (140 * NS, 0.9), (T_END, 0.9)]
     rest = [(0, 20e-9), (140 * NS, 20e-9), (141 * NS, 1e-6), (T_END, 1e-6)]
-    plot, sws = h_case(rest, clock_pts=low)
+    plot, sws = h_case(rest, clock_pts=low, vx=1.8)
     rep = audit_one(tmp_path, plot, switches=sws, clocks=["v(phi)"])
     (e,) = reported(rep, "H")
     assert e.detail["level"] == "0" and e.t_s == pytest.approx(W0)
+    assert e.value == pytest.approx(36.0, rel=1e-9)
     assert rep.plots[0].counts["H"] == 1
+
+
+@pytest.mark.parametrize("r_on", [0.0, 10e3])
+def test_h_displacement_current_is_no_fight(tmp_path, r_on):
+    """100 nA through a conducting switch (x follows the clock, V = I * r_on: 0 or 1 mV)
+    throughout the flat top, ten times what a mean current of 10 nA would allow:
+    0 or 0.1 nW, no fight (and no event of rule S)."""
+    i = 100e-9
+    plot, sws = h_case(held(i))
+    plot["v(x)"] = plot["v(phi)"] + i * r_on
+    rep = audit_one(tmp_path, plot, switches=sws, clocks=["v(phi)"])
+    assert rep.largest("H").value == pytest.approx(i * i * r_on * 1e9, rel=1e-9, abs=1e-12)
+    assert rep.events == [] and rep.plots[0].counts["H"] == 1
 
 
 def test_h_clocks_without_flat_top_are_refused(tmp_path):
@@ -435,6 +559,7 @@ def test_h_clocks_without_flat_top_are_refused(tmp_path):
     plot["v(rest)"] = np.full_like(plot["time"], 0.9)
     rep = audit_one(tmp_path, plot, switches=sws, clocks=["v(phi)", "v(rest)"], name="rest")
     assert rep.plots[0].counts["H"] == 1 and len(reported(rep, "H")) == 1
+    assert rep.largest("H").value == pytest.approx(20e-9 * HV * 1e9, rel=1e-9)
 
 
 # ---------------------------------------------------------------- validity, files, CLI
@@ -605,25 +730,33 @@ def _side(rep):
 
 
 def test_bench_good_cell_has_no_event(bench_audits):
+    """No event; rule H's largest mean power per ramp is printed."""
     rep = bench_audits["good"]
     assert [p.ramp_ns for p in rep.plots] == R["audit_ramps_ns"] and not rep.not_audited
     assert rep.events == [], "\n".join(e.line() for e in rep.events)
     for p in rep.plots:
         assert p.counts["Q"] > 0 and p.counts["H"] > 0    # the rules did look
+        h = p.largest["H"]
+        assert h.unit == "nW"
+        print(f"rule H good {p.ramp_ns:>4g} ns: largest {h.value:.4g} nW ({h.switch})")
 
 
 def test_bench_q_from_the_table(bench_audits):
     """Every run's sidecar carries the tt threshold table of the cell's two FET kinds (no
-    per-FET [vth] vector); rule Q's largest figure per case and ramp is printed."""
+    per-FET [vth] vector); rule Q's largest figure per case and ramp is printed. The
+    cell's gates are driven by power-clock ramps and SCRL nodes: t_g >= T, so t_off = T."""
     for name, rep in bench_audits.items():
         side = _side(rep)
         assert set(side["vth_table"]) == {"n", "p"}
         assert all("vth" not in f for s in side["switches"] for f in s["fets"])
         for ramp in R["audit_ramps_ns"]:
             e = rep.largest("Q", ramp)
-            n = sum(1 for x in rep.events if x.rule == "Q" and x.ramp_ns == ramp)
+            qs = [x for x in rep.events if x.rule == "Q" and x.ramp_ns == ramp]
+            for x in [e] + qs:
+                assert x.detail["t_off_ns"] == pytest.approx(ramp, rel=1e-9), x.line()
             print(f"rule Q {name:<16} {ramp:>4g} ns: largest {e.value:.4g} aJ ({e.switch}, "
-                  f"i_off {e.detail['i_off_na']:.4g} nA, dV {e.detail['dv']:.4g} V), {n} reported")
+                  f"i_off {e.detail['i_off_na']:.4g} nA, dV {e.detail['dv']:.4g} V, "
+                  f"t_g {e.detail['t_g_ns']:.4g} ns), {len(qs)} reported")
 
 
 @pytest.mark.parametrize("fault,gate", [("restore_skipped", "xr"), ("early_handback", "xf")])
@@ -637,9 +770,13 @@ def test_bench_fault_sparks_on_the_pass_gate(bench_audits, fault, gate):
 
 
 def test_bench_static_fight(bench_audits):
+    """A fight on both of F's clocks at every ramp; rule H's largest power is printed."""
     rep = bench_audits["static_fight"]
     for ramp in R["audit_ramps_ns"]:
         for clock in ("v(phi)", "v(phi_b)"):
-            assert any(e.rule == "H" and e.switch.startswith(clock + "[") and e.ramp_ns == ramp
-                       for e in rep.events), rules.summary(rep)
+            fights = [e for e in rep.events
+                      if e.rule == "H" and e.switch.startswith(clock + "[") and e.ramp_ns == ramp]
+            assert fights, rules.summary(rep)
+            e = max(fights, key=lambda x: x.value)
+            print(f"rule H static_fight {ramp:>4g} ns {clock}: largest {e.value:.4g} nW ({e.switch})")
 

@@ -58,7 +58,6 @@ from lasplit.sim import ngspice, pwl, raw, sequence
 from lasplit.spec import corner as corner_table
 from lasplit.util import write_atomic
 
-TICKS = sequence.TICKS
 WINDOW_CYCLES = 2          # energy window: the last two cycles (one 0 item, one 1 item)
 # Kit inverter input edge (0 to 100 %). 0.1 ns edges with these tight tolerances have
 # aborted with "Timestep too small" in the ring (shared/notes/scrl-ring.md); 0.3 ns ran
@@ -341,10 +340,10 @@ def _kit_pwl_points(bits: list[int], vdd: float, tick_s: float) -> list[tuple[fl
     prev = bits[-1] * vdd
     pts = [(0.0, prev)]
     for k, b in enumerate(bits):
-        tc = (k * TICKS + 0.5) * tick_s
+        tc = (k * sequence.TICKS + 0.5) * tick_s
         pts += [(tc - e / 2, prev), (tc + e / 2, b * vdd)]
         prev = b * vdd
-    pts.append((len(bits) * TICKS * tick_s, prev))
+    pts.append((len(bits) * sequence.TICKS * tick_s, prev))
     return pts
 
 
@@ -397,13 +396,13 @@ def build_deck(cell: str, corner: str, cell_path: Path, kit_path: Path, lev: dic
                     for n in _instance_map(sub, inst, pm).values() if "." in n})
     vecs = sorted(set(NODES.values()) | set(SUPPLIES.values()) | set(KIT_NODES.values()) | {"y"})
     vecs += inner + [f"{_src(n)}#branch" for n in energy_nodes.values()] + saves
-    n_ticks = len(bits) * TICKS
+    n_ticks = len(bits) * sequence.TICKS
     plan: dict[int, dict] = {}
     C = [".control", "set filetype=binary", "set appendwrite", "save " + " ".join(vecs)]
     for i, T_ns in enumerate(ramps_ns):
         T = T_ns * 1e-9
         tstop = n_ticks * T
-        w0, w1 = (len(bits) - WINDOW_CYCLES) * TICKS * T, tstop
+        w0, w1 = (len(bits) - WINDOW_CYCLES) * sequence.TICKS * T, tstop
         C.append(f"* ramp {i}: T = {T_ns:g} ns")
         for s, node in NODES.items():
             C.append(f"alter @{_src(node)}[pwl] = [ {_pwl_points(lev[s], T)} ]")
@@ -463,7 +462,7 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     lev = sequence.levels(bits, vdd)
     if edit is not None:
         edit(lev)
-        n = len(bits) * TICKS + 1
+        n = len(bits) * sequence.TICKS + 1
         if set(lev) != set(sequence.SOURCES) or any(len(v) != n for v in lev.values()):
             raise LasplitError(f"edit() must keep sources {sequence.SOURCES}, {n} levels each")
 
@@ -488,7 +487,7 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     table = vth_table(vth_raw, fet_kinds(sub), vdd)
 
     want_y = lv.expected_y(cell, bits)
-    n_bound = len(bits) * TICKS
+    n_bound = len(bits) * sequence.TICKS
     items = WINDOW_CYCLES
     rows = []
     for i, T_ns in enumerate(ramps_ns):
@@ -531,7 +530,7 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
         results["fit"] = {**f.as_dict(), "within": energy.within(f.n)}
     side = {"cell": cell, "corner": corner, "vdd": vdd,
             "plots": [{"ramp_ns": float(T_ns), "tick_s": T_ns * 1e-9, "cycles": len(bits),
-                       "ticks_per_cycle": TICKS} for T_ns in ramps_ns],
+                       "ticks_per_cycle": sequence.TICKS} for T_ns in ramps_ns],
             "power_clocks": POWER_CLOCKS, "switches": sw, "vth_table": table, "results": results}
     out_dir.mkdir(parents=True, exist_ok=True)
     if os.stat(raw_tmp).st_dev == os.stat(out_dir).st_dev:

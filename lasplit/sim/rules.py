@@ -27,18 +27,25 @@ V = |Va - Vb|.
   Vsb = Vch - Vbody for an nfet, Vbody - Vch for a pfet (Vch the source as above, the
   body a saved vector or a constant). A Vsb outside the table is refused, never
   extrapolated; so is a sidecar without the table of a type it uses. Es = 1/2 *
-  (I_off * T / (vdd/2)) * dV^2, I_off the switch current at the crossing, T the
+  (I_off * t_off / (vdd/2)) * dV^2, I_off the switch current at the crossing, T the
   plot's ramp time, dV = V(tc + T) - V(tc), not below 0 (the window is cut at the
-  plot's end). Reported above stranded_energy_aj.
+  plot's end), t_off = min(T, t_g). t_g is the time the gate of the FET that turns
+  off (the FET of the largest overdrive at tc, interpolated) would take to swing vdd
+  at its rate there: with tb the time since the gate was last 5 % of vdd away from
+  its value at tc and ta the time until it next is (above or below; interpolated;
+  each counted only when within T), t_g = 10 * (tb + ta), the time through 10 % of
+  vdd; 20 * the one counted when only one is; T when neither is. Reported above
+  stranded_energy_aj.
 - H, a fight: each flat top of each power-clock (the clock within FLAT_TOL * vdd of
   vdd or of 0 over a stretch of positive length; the neutral rest is no flat top);
-  the mean, over the flat top's middle 60 %, of the summed I of the switches that
-  have the clock as a channel node. Reported above hold_current_na. An audited plot
-  in which no power-clock has a flat top is refused (rule H would look at nothing).
+  the time average, over the flat top's middle 60 %, of the summed power I*V of the
+  switches that have the clock as a channel node (trapezoids of I*V on the time
+  points, as for S), in nW. Reported above hold_power_nw. An audited plot in which no
+  power-clock has a flat top is refused (rule H would look at nothing).
 
 Thresholds come from spec()["rules"]. The energy thresholds (S, Q) are multiplied by
 (vdd / vdd_ref)^2, vdd_ref the spec's [supply] vdd_v (1.8 V), vdd the sidecar's
-(checked against its corner); event_v, event_i and the hold current are not scaled.
+(checked against its corner); event_v, event_i and the hold power are not scaled.
 Only plots whose ramp lies within the audit's validity (the spec's "Valid for ramps
 from .. ns to .. ns", read from the spec text, its only statement) are audited;
 the others are listed as not audited.
@@ -59,7 +66,9 @@ from lasplit.spec import SPEC_PATH, spec
 
 FLAT_TOL = 1e-3        # fraction of vdd: a power-clock this close to vdd or 0 is on a flat top
 HOLD_MIDDLE = 0.6      # rule H averages over the middle 60 % of a flat top (spec)
+GATE_BAND = 0.1        # rule Q's t_g: the gate's time through 10 % of vdd, times 1 / GATE_BAND
 RULES = ("S", "Q", "H")
+UNITS = {"S": "aJ", "Q": "aJ", "H": "nW"}
 
 
 @dataclass
@@ -70,7 +79,7 @@ class Event:
     switch: str        # the switch (H: the power-clock and its switches)
     ramp_ns: float
     t_s: float         # S: interval start; Q: turn-off; H: start of the middle 60 %
-    value: float       # aJ (S, Q) or nA (H)
+    value: float       # aJ (S, Q) or nW (H)
     unit: str
     limit: float       # the threshold at this vdd, same unit
     cycle: int         # cycle of the plot holding t_s (the first is 0)
@@ -81,7 +90,7 @@ class Event:
         return self.value > self.limit
 
     def line(self) -> str:
-        what = "energy" if self.unit == "aJ" else "current"
+        what = "energy" if self.unit == "aJ" else "power"
         extra = "  ".join(f"{k} {v:.4g}" if isinstance(v, float) else f"{k} {v}"
                           for k, v in self.detail.items())
         return (f"{self.rule} {self.kind:<7} {self.switch}  ramp {self.ramp_ns:g} ns  "
@@ -129,7 +138,7 @@ class Report:
         def ev(e):
             return None if e is None else e.as_dict()
         return {"raw": self.raw, "cell": self.cell, "corner": self.corner, "vdd": self.vdd,
-                "limits": self.limits, "valid_ramps_ns": list(self.valid_ramps_ns),
+                "units": UNITS, "limits": self.limits, "valid_ramps_ns": list(self.valid_ramps_ns),
                 "not_audited_ramps_ns": self.not_audited,
                 "events": [ev(e) for e in self.events],
                 "plots": [{"ramp_ns": p.ramp_ns, "audited": p.audited, "counts": p.counts,
@@ -148,13 +157,14 @@ def valid_ramps_ns() -> tuple[float, float]:
 
 
 def limits(vdd: float) -> dict[str, float]:
-    """The spec's thresholds at this vdd (spec units); energies times (vdd/vdd_ref)^2."""
+    """The spec's thresholds at this vdd (spec units); energies times (vdd/vdd_ref)^2,
+    the hold power not scaled."""
     r = spec()["rules"]
     scale = (vdd / spec()["supply"]["vdd_v"]) ** 2
     return {"event_v": r["event_v"], "event_i_na": r["event_i_na"],
             "event_energy_aj": r["event_energy_aj"] * scale,
             "stranded_energy_aj": r["stranded_energy_aj"] * scale,
-            "hold_current_na": r["hold_current_na"], "energy_scale": scale}
+            "hold_power_nw": r["hold_power_nw"], "energy_scale": scale}
 
 
 # ---------------------------------------------------------------- numerics
@@ -209,6 +219,9 @@ class Switch:
     i: np.ndarray          # A, sum of |id|
     v: np.ndarray          # V, |Va - Vb|
     overdrive: np.ndarray  # V, the largest of its FETs'
+    fets: list[str]        # its FETs' names, the rows of the two below
+    fet_overdrive: np.ndarray  # V, each FET's
+    gates: np.ndarray      # V, each FET's gate
 
 
 def vth(table: dict, vsb: np.ndarray, fet: str, t: np.ndarray, ramp_ns: float) -> np.ndarray:
@@ -233,15 +246,18 @@ def switches(plot: dict[str, np.ndarray], side: dict, ramp_ns: float = 0.0) -> l
         vb = plot[sw["b"]] if sw["b"] else zero
         lo, hi = np.minimum(va, vb), np.maximum(va, vb)
         i = np.sum([np.abs(plot[f["id"]]) for f in sw["fets"]], axis=0)
-        od = []
+        od, gates = [], []
         for f in sw["fets"]:
+            gates.append(plot[f["gate"]])
             body = plot[f["body"]] if isinstance(f["body"], str) else np.full_like(t, f["body"])
             tab = side["vth_table"][f["type"]]
             if f["type"] == "n":
                 od.append(plot[f["gate"]] - lo - vth(tab, lo - body, f["name"], t, ramp_ns))
             else:
                 od.append(hi - plot[f["gate"]] - vth(tab, body - hi, f["name"], t, ramp_ns))
-        out.append(Switch(sw["name"], (sw["a"], sw["b"]), i, hi - lo, np.max(od, axis=0)))
+        od = np.array(od)
+        out.append(Switch(sw["name"], (sw["a"], sw["b"]), i, hi - lo, od.max(axis=0),
+                          [f["name"] for f in sw["fets"]], od, np.array(gates)))
     return out
 
 
@@ -264,9 +280,59 @@ def rule_s(t: np.ndarray, sw: Switch, lim: dict, ramp_ns: float, cycle) -> list[
     e_i = _cross(t, b, k, inner & (b[k + 1] <= 0), np.inf)
     t1 = np.where(inner, np.minimum(e_v, e_i), t[-1])
     energy = _Integral(t, sw.i * sw.v).between(t0, t1) * 1e18
-    return [Event("S", "spark" if sp else "squelch", sw.name, ramp_ns, float(ta), float(en), "aJ",
+    return [Event("S", "spark" if sp else "squelch", sw.name, ramp_ns, float(ta), float(en), UNITS["S"],
                   lim["event_energy_aj"], cycle(ta), {"t_end_ns": float(tb) * 1e9, "v_max": float(vm)})
             for ta, tb, en, sp, vm in zip(t0, t1, energy, spark, _run_max(sw.v, starts, ends))]
+
+
+def _at(t: np.ndarray, y: np.ndarray, k: np.ndarray, tc: np.ndarray) -> np.ndarray:
+    """y (rows over the time points) at tc, linear between points k and k+1."""
+    span = t[k + 1] - t[k]
+    frac = np.divide(tc - t[k], span, out=np.zeros_like(tc), where=span > 0)
+    return y[..., k] + (y[..., k + 1] - y[..., k]) * frac
+
+
+def _band_exit(t: np.ndarray, gates: np.ndarray, row: np.ndarray, tc: np.ndarray, k: np.ndarray,
+               half: float, horizon: float, forward: bool) -> np.ndarray:
+    """Per crossing (at tc, between points k and k+1; its gate gates[row]): the time until
+    (forward) or since the gate is `half` away from its value at tc, above or below,
+    interpolated; nan when that is not within `horizon` of tc."""
+    n, r = len(t), np.arange(len(tc))
+    if forward:
+        first, step = k + 1, 1
+        last = np.minimum(np.searchsorted(t, tc + horizon, side="left"), n - 1)
+    else:
+        first, step = k, -1
+        last = np.maximum(np.searchsorted(t, tc - horizon, side="right") - 1, 0)
+    length = np.abs(last - first) + 1         # up to the first point beyond the horizon
+    offs = np.arange(length.max())
+    idx = np.clip(first[:, None] + step * offs, 0, n - 1)
+    vc = _at(t, gates, k, tc)[row, r]
+    # each walk starts at tc itself: the first point out of the band has one before it
+    ts = np.column_stack((tc, t[idx]))
+    gs = np.column_stack((vc, gates[row[:, None], idx]))
+    d = gs - vc[:, None]
+    out = (np.abs(d) >= half) & np.column_stack((np.ones(len(tc), bool), offs < length[:, None]))
+    found = out.any(axis=1)
+    j = np.where(found, np.argmax(out, axis=1), 1)
+    ga, gb = gs[r, j - 1], gs[r, j]
+    frac = np.divide(vc + np.copysign(half, d[r, j]) - ga, gb - ga, out=np.zeros_like(ga), where=found)
+    dt = np.abs(ts[r, j - 1] + (ts[r, j] - ts[r, j - 1]) * frac - tc)
+    return np.where(found & (dt <= horizon), dt, np.nan)
+
+
+def gate_time(t: np.ndarray, sw: Switch, tc: np.ndarray, k: np.ndarray, T: float,
+              vdd: float) -> tuple[np.ndarray, np.ndarray]:
+    """t_g (s) of each turn-off (at tc, between points k and k+1) and the index of the FET
+    that turns off (the largest overdrive at tc) in sw.fets."""
+    which = np.argmax(_at(t, sw.fet_overdrive, k, tc), axis=0)
+    half = GATE_BAND / 2 * vdd
+    tb = _band_exit(t, sw.gates, which, tc, k, half, T, forward=False)
+    ta = _band_exit(t, sw.gates, which, tc, k, half, T, forward=True)
+    one = np.where(np.isnan(ta), tb, ta)
+    both = ~np.isnan(ta) & ~np.isnan(tb)
+    tg = np.where(np.isnan(one), T, np.where(both, tb + ta, 2 * one) / GATE_BAND)
+    return tg, which
 
 
 def rule_q(t: np.ndarray, sw: Switch, lim: dict, ramp_ns: float, vdd: float, cycle) -> list[Event]:
@@ -279,15 +345,22 @@ def rule_q(t: np.ndarray, sw: Switch, lim: dict, ramp_ns: float, vdd: float, cyc
     tc = _cross(t, od, k)
     i_off = np.interp(tc, t, sw.i)
     dv = np.maximum(np.interp(np.minimum(tc + T, t[-1]), t, sw.v) - np.interp(tc, t, sw.v), 0.0)
-    es = 0.5 * (i_off * T / (vdd / 2)) * dv ** 2 * 1e18
-    return [Event("Q", "squelch", sw.name, ramp_ns, float(a), float(e), "aJ", lim["stranded_energy_aj"],
-                  cycle(a), {"i_off_na": float(i) * 1e9, "dv": float(d)})
-            for a, e, i, d in zip(tc, es, i_off, dv)]
+    tg, which = gate_time(t, sw, tc, k, T, vdd)
+    t_off = np.minimum(T, tg)
+    es = 0.5 * (i_off * t_off / (vdd / 2)) * dv ** 2 * 1e18
+    return [Event("Q", "squelch", sw.name, ramp_ns, float(a), float(e), UNITS["Q"],
+                  lim["stranded_energy_aj"], cycle(a),
+                  {"i_off_na": float(i) * 1e9, "dv": float(d), "fet": sw.fets[f],
+                   "t_g_ns": float(g) * 1e9, "t_off_ns": float(o) * 1e9})
+            for a, e, i, d, f, g, o in zip(tc, es, i_off, dv, which, tg, t_off)]
 
 
 def rule_h(t: np.ndarray, clock: str, vclk: np.ndarray, sws: list[Switch], lim: dict, ramp_ns: float,
            vdd: float, cycle) -> list[Event]:
-    """The mean current of the clock's switches over the middle of each of its flat tops."""
+    """The mean power I*V of the clock's switches over the middle of each of its flat tops.
+
+    Power, not current: displacement current through a conducting switch (V near 0)
+    dissipates next to nothing and is no fight."""
     touching = [s for s in sws if clock in s.nodes]
     if not touching:
         return []
@@ -300,10 +373,10 @@ def rule_h(t: np.ndarray, clock: str, vclk: np.ndarray, sws: list[Switch], lim: 
         return []
     edge = (1 - HOLD_MIDDLE) / 2 * (te - ts)
     w0, w1 = ts + edge, te - edge
-    means = np.array([_Integral(t, s.i).between(w0, w1) / (w1 - w0) for s in touching]) * 1e9
+    means = np.array([_Integral(t, s.i * s.v).between(w0, w1) / (w1 - w0) for s in touching]) * 1e9
     names = "+".join(s.name for s in touching)
-    return [Event("H", "fight", f"{clock}[{names}]", ramp_ns, float(a), float(m), "nA",
-                  lim["hold_current_na"], cycle(a),
+    return [Event("H", "fight", f"{clock}[{names}]", ramp_ns, float(a), float(m), UNITS["H"],
+                  lim["hold_power_nw"], cycle(a),
                   {"level": "vdd" if np.interp(a, t, vclk) > vdd / 2 else "0",
                    "t_end_ns": float(b) * 1e9, "largest": touching[int(np.argmax(means[:, j]))].name})
             for j, (a, b, m) in enumerate(zip(w0, w1, means.sum(axis=0)))]
@@ -426,7 +499,7 @@ def load_sidecar(raw_path: str | Path) -> dict:
             f["body"] = body.lower() if isinstance(body, str) else float(body)
     nodes = {n for sw in sws for n in (sw["a"], sw["b"])}
     for c in side["power_clocks"]:
-        if c not in nodes:   # rule H would see no current at all
+        if c not in nodes:   # rule H would see no switch at all
             raise _bad(path, f"power-clock {c} is a channel node of no switch")
     table = _need(side, "vth_table", dict, path)
     for typ in sorted({f["type"] for sw in sws for f in sw["fets"]}):

@@ -4,38 +4,68 @@ The forward gate F (rails PHI/PHI_B, pass gate on while P is high) drives Y from
 the input A; the reverse gate R (a second copy of the cell: rails PSI/PSI_B, its
 pass gate on while P is low, so the hand-off is one swing of P) takes Y over
 while both agree and returns it to neutral. One cycle is TICKS ticks; a tick is
-one linear ramp time T. Levels at the tick boundaries 0..TICKS-1:
+one linear ramp time T. RAMPS names the tick of each source's two ramps; every
+other figure of the cycle is derived from it. Levels at the tick boundaries:
 
-    boundary   0  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15
-    A          .  v  v  v  v  v  v  v  v  v  v  v  v  v  v  v   valid (ramp in tick 0, back in 15)
-    PHI        .  .  S  S  S  S  S  S  S  S  S  S  S  .  .  .   F splits in tick 1, merges in 12
-    PSI        .  .  .  S  S  S  S  S  S  S  S  S  S  S  .  .   R splits in tick 2, merges in 13
-    P          H  H  H  H  H  H  H  H  H  H  H  H  L  L  L  H   hand-off F->R in tick 11, back in 14
-    Y          .  .  y  y  y  y  y  y  y  y  y  y  y  y  .  .   y = FUNCTION(A); . is neutral
+    boundary   0  1  2  3  4  5  6  7
+    A          .  v  v  v  v  v  v  v   valid (ramps in tick 0, back in 7)
+    PHI        .  .  S  S  S  .  .  .   F splits in tick 1, merges in 4
+    PSI        .  .  .  S  S  S  .  .   R splits in tick 2, merges in 5
+    P          H  H  H  H  L  L  L  H   hand-off F->R in tick 3, back in 6
+    Y          .  .  y  y  y  y  .  .   y = FUNCTION(A); . is neutral
 
     .  neutral vdd/2    S  split (PHI at vdd, PHI_B at 0)    H, L  vdd, 0
 
-Why flat tops of ten ramps: the adiabatic audit's rule H averages the current
-through the switches on a power-clock over the middle 60 % of each flat top, and
-whatever else moves during a flat top (R's split, the swing of P, F's merge)
-pushes displacement current through the conducting switches. Each flat top here
-has its other events in its first or last fifth: PHI's flat holds R's split in
-its first tick and the hand-off in its last; PSI's flat holds the hand-off and
-F's merge in its last two. With three-ramp flat tops the swing of P fell inside
-the averaged window and the good cell read 11 nA at 20 ns against the 10 nA limit.
-The input A (data, not a power-clock) returns to neutral in tick 15 and leaves
-for its next value in tick 0: it rests at neutral only at the cycle boundary.
-This is the one place the cycle is written; benches, the characterizer and the
-Verilog stimulus all take it from here.
+Each event has a tick of its own, in the order the cycle needs: A valid, F
+splits, R splits (its input is A), the hand-off (both drive Y to one level), F
+merges (its pass gate is off), R merges (returning Y to neutral), the pass gate
+returns; A leaves only after both gates have merged. Every flat top lasts at
+least the spec's flat_min_ramps. Eight ticks is the shortest cycle with an event
+in each tick; A's return in the tick of P's return (seven ticks) still passes the
+audit but strands charge as A leaves (rule Q: about half the limit at tt and ss)
+and costs more energy per item at every ramp. This is the one place the cycle is written;
+benches, the characterizer and the Verilog stimulus all take it from here.
 """
 from __future__ import annotations
 
-TICKS = 16
-SPLIT = {"PHI": (2, 12), "PSI": (3, 13)}    # first and last boundary at the split level
-PASS_LOW = (12, 14)                          # P low (R's pass gate on) at these boundaries
-INPUT_VALID = (1, 15)                        # A at its value at these boundaries
-OUT_VALID = (2, 13)                          # Y at FUNCTION(A) at these boundaries
+from lasplit.errors import LasplitError
+from lasplit.spec import spec
+
+# source -> (tick of its first ramp, tick of its ramp back): A to its value and back to
+# neutral, a power-clock pair splitting and merging, P falling (the hand-off) and rising.
+RAMPS = {"A": (0, 7), "PHI": (1, 4), "PSI": (2, 5), "P": (3, 6)}
+TICKS = 8
 SOURCES = ("A", "PHI", "PHI_B", "PSI", "PSI_B", "P", "P_B")
+
+
+def _derive(ramps: dict[str, tuple[int, int]], ticks: int) -> dict:
+    """The boundaries of the cycle (first and last boundary at the moved level) from the
+    ramps, refused when events are out of order or a flat top is shorter than the spec's."""
+    span = {s: (a + 1, b) for s, (a, b) in ramps.items()}
+    (a_in, a_back), (f_up, f_dn), (r_up, r_dn), (p_dn, p_up) = (
+        ramps[s] for s in ("A", "PHI", "PSI", "P"))
+    order = [("A valid", a_in), ("F splits", f_up), ("R splits", r_up), ("hand-off", p_dn),
+             ("F merges", f_dn), ("R merges", r_dn), ("pass gate back", p_up)]
+    for (x, tx), (y, ty) in zip(order, order[1:]):
+        if not tx < ty:
+            raise LasplitError(f"SCRL cycle: {x} (tick {tx}) must come before {y} (tick {ty})")
+    if not (r_dn < a_back < ticks and f_dn < a_back):
+        raise LasplitError(f"SCRL cycle: A leaves (tick {a_back}) before both gates merge or "
+                           f"after the cycle's {ticks} ticks")
+    flat = spec()["waveform"]["flat_min_ramps"]
+    for s, (first, last) in span.items():
+        if last - first < flat:
+            raise LasplitError(f"SCRL cycle: {s}'s flat lasts {last - first} ticks, less than "
+                               f"flat_min_ramps {flat}")
+    return {"SPLIT": {"PHI": span["PHI"], "PSI": span["PSI"]}, "PASS_LOW": span["P"],
+            "INPUT_VALID": span["A"], "OUT_VALID": (span["PHI"][0], span["PSI"][1])}
+
+
+_D = _derive(RAMPS, TICKS)
+SPLIT: dict[str, tuple[int, int]] = _D["SPLIT"]   # first and last boundary at the split level
+PASS_LOW: tuple[int, int] = _D["PASS_LOW"]         # P low (R's pass gate on) at these boundaries
+INPUT_VALID: tuple[int, int] = _D["INPUT_VALID"]   # A at its value at these boundaries
+OUT_VALID: tuple[int, int] = _D["OUT_VALID"]       # Y at FUNCTION(A) at these boundaries
 # Levels are read at the end of each flat (spec [levels]): the last boundary of each
 # power-clock's flat top, and the last boundary of the rest that all clocks share.
 READ = tuple(sorted({last for _, last in SPLIT.values()} |
