@@ -154,7 +154,7 @@ def test_unknown_top_is_refused(tmp_path):
 # --- the `lasplit signoff` command: every gate once, PASS/FAIL lines, exit 1 on a FAIL ---
 
 GATES = ["template", "drc magic taps", "drc klayout taps", "drc magic array",
-         "drc klayout array", "lvs netgen", "lef", "xor kit"]
+         "drc klayout array", "lvs netgen", "lvs row", "lef", "xor kit"]
 
 
 def _signoff(root, build):
@@ -181,3 +181,15 @@ def test_signoff_passes_the_cell_and_fails_a_damaged_copy(tmp_path):
     fail = {g for g, v in verdict.items() if v == "FAIL"}
     assert rc == 1 and fail == {g for g in GATES if g.startswith("drc")} | {"lef"}, verdict
     assert set(verdict.values()) == {"PASS", "FAIL"}
+
+
+@pytest.mark.xdist_group("signoff_rails")
+def test_signoff_fails_swapped_rails(tmp_path):
+    """VPWR's label on the bottom rail and VGND's on the top one pass DRC, the cell's own
+    LVS (its rails connect no device) and XOR: the template, the row LVS and the LEF fail it."""
+    gds = built(tmp_path)["gds"]
+    case = next(c for c in cases("lvs_rails.toml") if c["name"] == "rails_swapped")
+    damaged(gds, case["ops"], tmp_path / "bad" / CELL / f"{CELL}.gds")
+    rc, verdict = _signoff(tmp_path, tmp_path / "bad")
+    fail = {g for g, v in verdict.items() if v == "FAIL"}
+    assert rc == 1 and fail == {"template", "lvs row", "lef"}, verdict

@@ -11,7 +11,7 @@ from lasplit import tech
 from lasplit.cells import get
 from lasplit.views import lef
 
-from layout_cases import CELL, built, cases
+from layout_cases import CELL, built, cases, damaged
 
 pytestmark = pytest.mark.xdist_group("layout")   # one xdist worker, its session fixtures
 
@@ -34,27 +34,68 @@ def test_lef_pins_lie_on_their_shapes(views):
     assert lef.check(COMMITTED, views["gds"]) == []
 
 
+_RECT = re.compile(r"^ +RECT (\S+) (\S+) (\S+) (\S+) ;\n", re.M)
+
+
+def _size(text: str) -> tuple[int, int]:
+    m = re.search(r"^  SIZE (\S+) BY (\S+) ;", text, re.M)
+    return round(float(m.group(1)) * 1000), round(float(m.group(2)) * 1000)
+
+
+def _rect_line(text: str, case: dict) -> tuple[re.Match, re.Match]:
+    """(block, RECT line) a case edits: its pin's first RECT, or the OBS rect of layer
+    obs[0] nearest the side obs[1] (full-width rects, the template bands, left out
+    unless obs[2] is "bands")."""
+    if "pin" in case:
+        m = re.search(rf"^  PIN {case['pin']}\n.*?^  END {case['pin']}\n", text, re.S | re.M)
+        assert m, case["pin"]
+        return m, _RECT.search(text, m.start(), m.end())
+    layer, side, *bands = case["obs"]
+    m = re.search(rf"^  OBS\n(?:.*\n)*?      LAYER {layer} ;\n(?:        RECT .*\n)+", text, re.M)
+    assert m, case["obs"]
+    start = text.index(f"LAYER {layer} ;", m.start())
+    rects = [r for r in _RECT.finditer(text, start, m.end()) if bands
+             or (float(r.group(1)), round(float(r.group(3)) * 1000)) != (0, _size(text)[0])]
+    i, sign = {"left": (1, -1), "bottom": (2, -1), "right": (3, 1), "top": (4, 1)}[side]
+    return m, max(rects, key=lambda r: sign * float(r.group(i)))
+
+
 def _edit(text: str, case: dict) -> str:
-    pin = case["pin"]
-    m = re.search(rf"^  PIN {pin}\n.*?^  END {pin}\n", text, re.S | re.M)
-    assert m, pin
-    block = m.group(0)
+    """The LEF text with the case's edit: drop, layer, edge (nm added to x0 y0 x1 y1) or
+    reach ([side, inset]: that side of the rect inset nm inside SIZE, < 0 past it)."""
+    block, r = _rect_line(text, case)
     if case.get("drop"):
-        new = ""
-    elif "layer" in case:
-        new = re.sub(r"LAYER \S+ ;", f"LAYER {case['layer']} ;", block)
+        cut = block if "pin" in case else r
+        return text[:cut.start()] + text[cut.end():]
+    if "layer" in case:
+        new = re.sub(r"LAYER \S+ ;", f"LAYER {case['layer']} ;", block.group(0))
+        return text[:block.start()] + new + text[block.end():]
+    vals = [round(float(v) * 1000) for v in r.groups()]
+    if "edge" in case:
+        vals = [v + d for v, d in zip(vals, case["edge"])]
     else:
-        r = re.search(r"RECT (\S+) (\S+) (\S+) (\S+) ;", block)
-        vals = [round(float(v) * 1000) + d for v, d in zip(r.groups(), case["edge"])]
-        new = block.replace(r.group(0), "RECT " + " ".join(f"{v / 1000:.3f}" for v in vals) + " ;")
-    return text.replace(block, new)
+        side, inset = case["reach"]
+        w, h = _size(text)
+        i = ("left", "bottom", "right", "top").index(side)
+        vals[i] = inset if i < 2 else (w, h)[i - 2] - inset
+    indent = r.group(0)[:r.group(0).index("RECT")]
+    return text[:r.start()] + indent + "RECT " + " ".join(f"{v / 1000:.3f}" for v in vals) + " ;\n" + text[r.end():]
 
 
 @pytest.mark.parametrize("case", cases("lef_damage.toml"), ids=lambda c: c["name"])
 def test_damaged_lef_is_caught(case, views, tmp_path):
+    """A LEF edit, or a GDS damage (layout_cases ops) with the LEF made from it, or with
+    the intact LEF kept (keep_lef), checked by lef.check against that GDS."""
+    gds = views["gds"]
+    text = views["lef"].read_text()
+    if "gds" in case:
+        gds = damaged(gds, case["gds"], tmp_path / "gds" / f"{CELL}.gds")
+        text = text if case.get("keep_lef") else lef.text(gds, CELL)
+    if "pin" in case or "obs" in case:
+        text = _edit(text, case)
     bad = tmp_path / f"{CELL}.lef"
-    bad.write_text(_edit(views["lef"].read_text(), case))
-    found = lef.check(bad, views["gds"])
+    bad.write_text(text)
+    found = lef.check(bad, gds)
     if case["problem"]:
         assert any(case["problem"] in p for p in found), found
     else:

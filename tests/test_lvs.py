@@ -1,7 +1,9 @@
 """Gate 2, LVS: scrl_inv_1 extracted by Magic against its hand schematic, judged by netgen.
 
 netgen exits 0 whatever it finds; each damage below must fail the gate while the
-intact layout and the exact schematic pass.
+intact layout and the exact schematic pass. The rails connect no device of the
+cell, so the cell alone pairs them by name: the row gate (the cell between kit
+tap cells) sees which rail is which by what the taps tie it to.
 """
 from __future__ import annotations
 
@@ -16,7 +18,8 @@ from lasplit import tech
 from lasplit.cells import get, schematic
 from lasplit.errors import LasplitError
 from lasplit.signoff import extract
-from lasplit.signoff.lvs import kit_devices, lvs, lvs_cell
+from lasplit.signoff.lvs import ROW_NETS, kit_devices, lvs, lvs_cell, lvs_row
+from layout_cases import cases, damaged
 
 pytestmark = pytest.mark.xdist_group("lvs")   # one xdist worker, its session fixtures
 
@@ -84,6 +87,33 @@ def test_inner_node_strap_cut_fails(built, tmp_path):
     what, res = _damaged(built, tmp_path, damage.cut_inner_strap)
     assert not res.ok, what
     assert "nets count: layout 10, schematic 9" in res.reasons, res.reasons
+
+
+# --- the row: kit tap | cell | kit tap, against the row's schematic -----------------
+
+def test_row_lvs_matches_uniquely(built):
+    res = lvs_row(CELL, built)
+    assert res.ok, res.reasons
+    report = res.report.read_text()
+    assert "Final result: Circuits match uniquely." in report
+    assert "Property errors" not in report and "port errors" not in report
+    # the row's ports are the taps' rails; the cell's rail and well ports sit on them by role
+    sch = (res.report.parent / "row.spice").read_text()
+    conn = next(l for l in sch.splitlines() if l.startswith("X0 ")).split()[1:-1]
+    mod = get(CELL)
+    assert conn == [ROW_NETS.get(mod.ROLES[p], p) for p in mod.PORTS]
+    assert {ROW_NETS[mod.ROLES[p]] for p in ("VPWR", "VPB")} == {"VPWR"}
+    assert {ROW_NETS[mod.ROLES[p]] for p in ("VGND", "VNB")} == {"VGND"}
+
+
+@pytest.mark.parametrize("case", cases("lvs_rails.toml"), ids=lambda c: c["name"])
+def test_row_lvs_sees_which_rail_is_which(built, case, tmp_path):
+    damaged(extract.cell_gds(CELL, built), case["ops"], tmp_path / CELL / f"{CELL}.gds")
+    res = lvs_row(CELL, tmp_path)
+    if case["problem"]:
+        assert not res.ok and any(case["problem"] in r for r in res.reasons), res.reasons
+    else:
+        assert res.ok, res.reasons
 
 
 # --- (c) property, (d) black box, (e) port: damaged schematics ---------------------

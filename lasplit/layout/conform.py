@@ -3,7 +3,10 @@
 Checked from the GDS (klayout.db, nm): boundary and outline, rails, rail mcons on
 their x tracks, nwell and the edge bands, no taps and no hvtp, devices (W, L,
 pfet gates >= 0.36 um from the left/right edge), pins on their layers and
-tracks, drawn metal under every pin shape, labels. An empty list is good.
+tracks, drawn metal under every pin shape, labels, the rail and well pins on the
+template bands of their roles (VPWR the top rail, VGND the bottom one, VPB in
+the nwell, VNB below it), and only the template's own bands at the cell edge.
+An empty list is good.
 """
 from __future__ import annotations
 
@@ -14,7 +17,7 @@ import klayout.db as kdb
 from lasplit import tech
 from lasplit.layout import gdsread
 from lasplit.layout.grid import (NPC_Y, NSDM_Y, NWELL_OVERHANG, NWELL_Y, PIN_LAYERS, PSDM_Y,
-                                 RAIL, RAIL_LI_HALF, ROW, SITE, TRACKS, track)
+                                 RAIL, RAIL_LI_HALF, ROW, SITE, TRACKS, Canvas, HdTemplate, track)
 from lasplit.spec import spec
 
 PFET_GATE_EDGE = 360      # nm: std-Vt pfet gates beside kit hvt gates
@@ -24,6 +27,30 @@ PIN_LAYER = {"input": _T["signal_pin_layer"], "output": _T["signal_pin_layer"],
              "pass": _T["clock_pin_layer"], "pass_b": _T["clock_pin_layer"],
              "power": _T["rail_layer"], "ground": _T["rail_layer"],
              "nwell": "nwell", "pwell": "pwell"}
+
+
+def role_bands(w: int) -> dict:
+    """role -> (Box in nm, what) that the pin of a rail or well role must lie in, for width w.
+
+    VPWR is the met1 rail centred on the top edge, VGND the one on the bottom edge
+    (swapped, they short the supplies of the row); VPB lies in the template nwell,
+    VNB on the substrate in the cell's p half, below the nwell.
+    """
+    return {"power": (kdb.Box(0, ROW - RAIL // 2, w, ROW + RAIL // 2), f"top rail (y={ROW})"),
+            "ground": (kdb.Box(0, -RAIL // 2, w, RAIL // 2), "bottom rail (y=0)"),
+            "nwell": (kdb.Box(-NWELL_OVERHANG, NWELL_Y[0], w + NWELL_OVERHANG, NWELL_Y[1]), "nwell"),
+            "pwell": (kdb.Box(0, 0, w, NWELL_Y[0]), "p half below the nwell")}
+
+
+def template_shapes(sites: int) -> dict:
+    """(layer, datatype) -> Region (nm) of what HdTemplate.draw draws for a cell of `sites`."""
+    cv = Canvas("template")
+    HdTemplate(sites).draw(cv)
+    out: dict = {}
+    for p in cv.cell.polygons:
+        pts = [kdb.Point(round(x * 1000), round(y * 1000)) for x, y in p.points]
+        out.setdefault((p.layer, p.datatype), kdb.Region()).insert(kdb.Polygon(pts))
+    return {ld: r.merged() for ld, r in out.items()}
 
 
 def schematic_fets(cell: str) -> dict:
@@ -110,6 +137,23 @@ def problems(gds: Path, cell: str) -> list[str]:
         if not _reg(ly, top, name).is_empty():
             out.append(f"the cell must hold no {name}")
 
+    # the edge: only what HdTemplate.draw draws (boundary, nwell and its overhang,
+    # nsdm/psdm/npc bands, rails with their li1 and mcons, well pins) may touch or
+    # cross it. Any other part of a shape lies strictly inside 0 < x < W, 0 < y < ROW:
+    # at the top and bottom it may reach a rail's inner half only as part of the rail
+    # band itself. Touching the edge, it would touch (and merge with) its mirror image
+    # in an abutting or flipped neighbour: two power-clocks joined by clean metal.
+    bands, names = template_shapes(sites), {ld: n for n, ld in tech.LAYERS.items()}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        ld = (info.layer, info.datatype)
+        rest = kdb.Region(top.begin_shapes_rec(li)).merged() - bands.get(ld, kdb.Region())
+        for p in rest.each():
+            pb = p.bbox()
+            if not (pb.left > 0 and pb.bottom > 0 and pb.right < w and pb.top < ROW):
+                out.append(f"{names.get(ld, '%d/%d' % ld)} at {pb} reaches the cell edge: "
+                           "only template bands may touch or cross it")
+
     # devices
     poly, diff = _reg(ly, top, "poly"), _reg(ly, top, "diff")
     gates = (poly & diff).merged()
@@ -147,16 +191,22 @@ def problems(gds: Path, cell: str) -> list[str]:
             hit = [p for p in pins.each() if p.bbox().overlaps(pt) or p.bbox().touches(pt)]
             if not hit:
                 out.append(f"label {s.text_string} on {layer} lies on no pin shape")
-            found[s.text_string] = (layer, [p.bbox() for p in hit])
+            found[s.text_string] = (layer, [p.bbox() for p in hit], kdb.Point(s.text.x, s.text.y))
     tracks_used = set()
+    bands = role_bands(w)
     for port in mod.PORTS:
-        want = PIN_LAYER[mod.ROLES[port]]
+        role = mod.ROLES[port]
+        want = PIN_LAYER[role]
         if port not in found:
             out.append(f"pin {port}: no label")
             continue
-        layer, boxes = found[port]
+        layer, boxes, at = found[port]
         if layer != want:
             out.append(f"pin {port} on {layer}, want {want}")
+        if role in bands:
+            band, what = bands[role]
+            if not band.contains(at) or not all(pb.inside(band) for pb in boxes):
+                out.append(f"pin {port} ({role}) must lie on the {what}: {band} nm")
         if want == "met2":
             for pb in boxes:
                 cx = pb.center().x

@@ -73,14 +73,23 @@ def _place(lib: gdstk.Library, top: gdstk.Cell, cell: gdstk.Cell, x: float, y: f
     return w
 
 
-def tap_sandwich(cell_gds: Path, cell: str, out: Path) -> tuple[Path, str]:
-    """kit tap | cell | kit tap, written to out; returns (path, top cell name)."""
+def tap_sandwich(cell_gds: Path, cell: str, out: Path, ports: bool = False) -> tuple[Path, str]:
+    """kit tap | cell | kit tap, written to out; returns (path, top cell name).
+
+    ports: the left tap's own met1 pins (pin shapes and labels, VPWR and VGND) are
+    copied into the top, so that the row's ports are the rails as the kit names
+    them (an LVS of the row; the top is then tb_row_CELL).
+    """
     lib, ours = _load(cell_gds, cell)
     kit = _kit_cells()
-    top = lib.new_cell(f"tb_tap_{cell}")
+    top = lib.new_cell(f"tb_{'row' if ports else 'tap'}_{cell}")
     x = 0.0
     for c in (kit[tech.TAP_CELL], ours, kit[tech.TAP_CELL]):
         x += _place(lib, top, c, x, 0.0)
+    if ports:                # the left tap sits unmirrored at the origin
+        tap = kit[tech.TAP_CELL]
+        top.add(*[p.copy() for p in tap.polygons if (p.layer, p.datatype) == tech.LAYERS["met1_pin"]])
+        top.add(*[t.copy() for t in tap.labels if (t.layer, t.texttype) == tech.LAYERS["met1_label"]])
     write_atomic(out, gds_bytes(lib))
     return Path(out), top.name
 

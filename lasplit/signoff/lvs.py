@@ -18,6 +18,9 @@ from lasplit.util import run_tool, write_atomic
 
 TCL = Path(__file__).resolve().parent / "tcl"
 MATCH = "Circuits match uniquely."
+# The row net of each rail and well role: in an hd row the kit tap ties VPWR to the
+# nwell and VGND to the substrate (VPB and VNB of every cell in the row).
+ROW_NETS = {"power": "VPWR", "ground": "VGND", "nwell": "VPWR", "pwell": "VGND"}
 
 
 @dataclass
@@ -209,3 +212,48 @@ def lvs_cell(cell: str, build_dir: str | Path) -> LvsResult:
     work = build_dir / cell / "lvs"
     layout = extract.lvs_netlist(gds, cell, work)
     return lvs(layout, cell, schematic(cell), cell, work)
+
+
+def kit_subckt(name: str) -> str:
+    """The .subckt ... .ends text of a kit cell, from the kit SPICE."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*",
+                  tech.ref_file("spice", "spice").read_text(), re.M | re.S | re.I)
+    if not m:
+        raise LasplitError(f"kit cell '{name}' not found in the kit SPICE")
+    return m.group(0) + "\n"
+
+
+def row_schematic(cell: str, top: str, out: Path) -> Path:
+    """The schematic of kit tap | cell | kit tap: its ports are the tap's (VPWR, VGND),
+    the cell's rail and well ports go to their ROW_NETS, its other ports stay inside."""
+    from lasplit.cells import get
+    mod = get(cell)
+    tap = kit_subckt(tech.TAP_CELL)
+    tap_ports = tap.split("\n")[0].split()[2:]
+    if set(tap_ports) != set(ROW_NETS.values()):
+        raise LasplitError(f"kit {tech.TAP_CELL} has ports {tap_ports}, not {sorted(set(ROW_NETS.values()))}")
+    conn = " ".join(ROW_NETS.get(mod.ROLES[p], p) for p in mod.PORTS)
+    taps = " ".join(tap_ports)
+    head = f"* {top}: kit tap | {cell} | kit tap (the taps tie VPWR to the nwell, VGND to the substrate)\n"
+    body = (f".subckt {top} {taps}\nXT0 {taps} {tech.TAP_CELL}\nX0 {conn} {cell}\n"
+            f"XT1 {taps} {tech.TAP_CELL}\n.ends\n")
+    return write_atomic(out, head + tap + body)
+
+
+def lvs_row(cell: str, build_dir: str | Path) -> LvsResult:
+    """LVS of the built cell in a row between kit tap cells, against the row's schematic.
+
+    The rails connect no device of the cell, so lvs_cell pairs them by name alone.
+    In the row the kit taps tie the rail their VPWR pin is on to the nwell (VPB) and
+    the other to the substrate (VNB), and the row's ports are the taps' own pins: a
+    cell whose VPWR is not the rail over its nwell fails with misnamed ports.
+    """
+    from lasplit.cells import schematic
+    from lasplit.layout import testbeds
+    from lasplit.signoff import extract
+    build_dir = Path(build_dir)
+    work = build_dir / cell / "lvs_row"
+    gds, top = testbeds.tap_sandwich(extract.cell_gds(cell, build_dir), cell, work / "row.gds", ports=True)
+    layout = extract.lvs_netlist(gds, top, work)
+    return lvs(layout, top, row_schematic(cell, top, work / "row.spice"), top, work,
+               leaves=[schematic(cell)])

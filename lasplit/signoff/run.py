@@ -1,9 +1,12 @@
 """Sign-off of a built cell: every gate once, one line each, a short report.
 
-The hd template contract; DRC (Magic drc(full) and the kit's KLayout deck) on
-the cell between kit tap cells and in an abutment array with kit inv_1 on each
-side; LVS against the hand schematic; the LEF against the GDS (pins inside their
-shapes, and equal to the LEF regenerated from it); XOR against every kit cell.
+The hd template contract (rails and wells by role, nothing but template bands at
+the edge); DRC (Magic drc(full) and the kit's KLayout deck) on the cell between
+kit tap cells and in an abutment array with kit inv_1 on each side; LVS against
+the hand schematic, and of the row kit tap | cell | kit tap (which rail is which,
+by what the taps tie it to); the LEF against the GDS and the template (pins inside
+their shapes, rails on their bands, SIZE holding the rest, every drawn shape under
+an OBS, equal to the LEF regenerated from it); XOR against every kit cell.
 """
 from __future__ import annotations
 
@@ -44,13 +47,16 @@ def signoff(cell: str, build_dir: Path, lib_dir: Path = Path("lib")) -> bool:
         gate(f"drc klayout {bench_name}", k.clean, f"{k.count} errors {sorted(k.rules())}")
     r = lvs.lvs_cell(cell, build_dir)
     gate("lvs netgen", r.ok, "unique match" if r.ok else "; ".join(r.reasons))
+    r = lvs.lvs_row(cell, build_dir)
+    gate("lvs row", r.ok, "unique match between kit taps" if r.ok else "; ".join(r.reasons))
     try:
         problems = lef.check(lef_path, gds)
         if lef_path.read_text() != lef.text(gds, cell):
             problems.append(f"{lef_path} differs from the LEF regenerated from the GDS")
     except LasplitError as exc:           # a GDS the LEF cannot be made from
         problems = [str(exc)]
-    gate("lef", not problems, "; ".join(problems) or "every pin inside its shape; equal to the regenerated LEF")
+    gate("lef", not problems, "; ".join(problems)
+         or "pins inside their shapes, rails on their bands, OBS cover the GDS; equal to the regenerated LEF")
     equal = xor.equal_kit_cells(gds, cell)
     gate("xor kit", not equal, ", ".join(f"{c} {o}" for c, o in equal) or "no kit cell equal")
     write_atomic(work / "signoff.txt", "\n".join(lines) + "\n")

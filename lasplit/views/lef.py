@@ -4,7 +4,12 @@ write(gds, cell, path): MACRO with SIZE from the boundary (235/4), one PIN per
 pin label (xx/5 text on an xx/16 pin shape; VNB: 64/59 text on 122/16), direction
 and use from the cell's ROLES, OBS from the drawn li1/met1/met2 that is no pin.
 check(lef_path, gds_path) -> problems: each LEF pin rect must lie on the pin's
-layer, inside its pin shape and inside the drawn (xx/20) shape under it.
+layer, inside its pin shape and inside the drawn (xx/20) shape under it; the
+rail and well pins must be the hd template's bands (VPWR's RECTs the top rail,
+VGND's the bottom one, VPB in the nwell, VNB below it: checked against the
+template, since a LEF made from a swapped GDS agrees with that GDS); every other
+pin and OBS rect must lie within SIZE; every drawn li1/met1/met2 shape that is
+no pin shape must lie under an OBS or pin RECT of its layer.
 """
 from __future__ import annotations
 
@@ -174,27 +179,66 @@ def write(gds: Path, cell: str, path: Path) -> Path:
 
 
 _PIN_RE = re.compile(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\s*$", re.S | re.M)
+_OBS_RE = re.compile(r"^\s*OBS\s*$(.*?)^\s*END\s*$", re.S | re.M)
+
+
+def _rects(body: str, what: str) -> list:
+    """(layer, (x0, y0, x1, y1) in nm) of each RECT of a LEF PIN or OBS body."""
+    layer, rects = None, []
+    for line in body.splitlines():
+        tok = line.split()
+        if tok[:1] == ["LAYER"]:
+            layer = tok[1]
+        elif tok[:1] == ["RECT"]:
+            if layer is None or len(tok) < 5:
+                raise LasplitError(f"LEF {what}: malformed RECT '{line.strip()}'")
+            rects.append((layer, tuple(round(float(v) * 1000) for v in tok[1:5])))
+    return rects
 
 
 def parse(lef_text: str) -> dict:
     """pin -> list of (layer, (x0, y0, x1, y1) in nm) from a LEF macro."""
-    pins = {}
-    for m in _PIN_RE.finditer(lef_text):
-        layer, rects = None, []
-        for line in m.group(2).splitlines():
-            tok = line.split()
-            if tok[:1] == ["LAYER"]:
-                layer = tok[1]
-            elif tok[:1] == ["RECT"]:
-                if layer is None or len(tok) < 5:
-                    raise LasplitError(f"LEF pin {m.group(1)}: malformed RECT '{line.strip()}'")
-                rects.append((layer, tuple(round(float(v) * 1000) for v in tok[1:5])))
-        pins[m.group(1)] = rects
-    return pins
+    return {m.group(1): _rects(m.group(2), f"pin {m.group(1)}") for m in _PIN_RE.finditer(lef_text)}
+
+
+def obstructions(lef_text: str) -> list:
+    """(layer, (x0, y0, x1, y1) in nm) of each OBS rect of a LEF macro."""
+    m = _OBS_RE.search(lef_text)
+    return _rects(m.group(1), "OBS") if m else []
+
+
+def _template(pins: dict, obs: list, roles: dict, w: int, h: int) -> list[str]:
+    """Problems of the LEF's rects against the hd template, for a cell w x h nm."""
+    from lasplit.layout.conform import role_bands
+
+    out = []
+    bands = role_bands(w)
+    rail_li = [(0, y - grid.RAIL_LI_HALF, w, y + grid.RAIL_LI_HALF) for y in (0, grid.ROW)]
+
+    def inside(r):
+        return 0 <= r[0] and 0 <= r[1] and r[2] <= w and r[3] <= h
+
+    for name, rects in sorted(pins.items()):
+        role = roles.get(name)
+        if role in ("power", "ground"):       # SHAPE ABUTMENT: exactly the rail band
+            band, what = bands[role]
+            if (kdb.Region([kdb.Box(*r) for _, r in rects]) ^ kdb.Region(band)).count():
+                out.append(f"pin {name} ({role}): its RECTs are not the {what} band {band} nm")
+        elif role in bands:
+            band, what = bands[role]
+            out += [f"pin {name} ({role}): RECT {r} leaves the {what} {band} nm"
+                    for _, r in rects if not kdb.Box(*r).inside(band)]
+        else:
+            out += [f"pin {name}: RECT {r} lies outside SIZE {w} x {h} nm" for _, r in rects if not inside(r)]
+    out += [f"OBS {layer}: RECT {r} lies outside SIZE {w} x {h} nm" for layer, r in obs
+            if not inside(r) and not (layer == "li1" and r in rail_li)]
+    return out
 
 
 def check(lef_path: Path, gds_path: Path) -> list[str]:
-    """Problems of a LEF against its GDS; an empty list is good."""
+    """Problems of a LEF against its GDS and the hd template; an empty list is good."""
+    from lasplit.cells import get
+
     lef_path = Path(lef_path)
     if not lef_path.is_file():
         return [f"LEF missing: {lef_path}"]
@@ -203,9 +247,10 @@ def check(lef_path: Path, gds_path: Path) -> list[str]:
     if not m:
         return [f"{lef_path}: no MACRO"]
     cell = m.group(1)
+    roles = get(cell).ROLES
     ly, top = gdsread.top(gds_path, cell)
     problems = []
-    lef_pins = parse(txt)
+    lef_pins, obs = parse(txt), obstructions(txt)
     gds_pins = pins_from_gds(gds_path, cell)
     for name in sorted(set(gds_pins) - set(lef_pins)):
         problems.append(f"pin {name}: in the GDS, missing from the LEF")
@@ -231,6 +276,17 @@ def check(lef_path: Path, gds_path: Path) -> list[str]:
                 problems.append(f"pin {name}: RECT {r} leaves the drawn {glayer} ({drawn[0]}/{drawn[1]})")
     sm = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", txt, re.M)
     bbox = _region(ly, top, BOUNDARY).bbox()
-    if not sm or (round(float(sm.group(1)) * 1000), round(float(sm.group(2)) * 1000)) != (bbox.width(), bbox.height()):
+    size = (round(float(sm.group(1)) * 1000), round(float(sm.group(2)) * 1000)) if sm else None
+    if size != (bbox.width(), bbox.height()):
         problems.append(f"SIZE differs from the GDS boundary {bbox.width()} x {bbox.height()} nm")
+    problems += _template(lef_pins, obs, roles, *(size or (bbox.width(), bbox.height())))
+    # every drawn shape that is no pin shape is an obstruction the router must see
+    cover: dict = {}
+    for layer, r in obs + [x for rects in lef_pins.values() for x in rects]:
+        cover.setdefault(layer, kdb.Region()).insert(kdb.Box(*r))
+    for layer, ld in OBS_LAYERS.items():
+        pin_shapes = kdb.Region([b for glayer, boxes in gds_pins.values() if glayer == layer for b in boxes])
+        bare = (_region(ly, top, ld) - pin_shapes - cover.get(layer, kdb.Region())).merged()
+        problems += [f"{layer} at {p.bbox()} nm: drawn in the GDS, under no OBS or pin RECT of its layer"
+                     for p in bare.each()]
     return problems

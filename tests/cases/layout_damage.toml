@@ -45,3 +45,220 @@ problem = "no tap"
 name = "extra_nfet_gate"          # a poly line across the nfet strip by the Y contacts
 ops = [["add", "poly", 1040, 200, 1190, 820]]
 problem = "gates: 3 n, 2 p; the schematic has 2 n, 2 p"
+
+# --- which rail is which: the rail and well pins on the template bands of their roles
+# (ports named by role; VPWR top rail y 2.48..2.96, VGND bottom -0.24..0.24, VPB in the
+# nwell 1.305..2.91, VNB in the p half 0..1.305)
+
+[[case]]
+name = "rails_swapped"            # VPWR's label on the bottom rail, VGND's on the top one
+ops = [["swap", "power", "ground"]]
+problem = "pin VPWR (power) must lie on the top rail"
+
+[[case]]
+name = "power_label_on_rail_inner_edge"
+ops = [["label", "power", 0, -240]]
+problem = ""
+
+[[case]]
+name = "power_label_below_rail"
+ops = [["label", "power", 0, -245]]
+problem = "pin VPWR (power) must lie on the top rail"
+
+[[case]]
+name = "ground_label_on_rail_inner_edge"
+ops = [["label", "ground", 0, 240]]
+problem = ""
+
+[[case]]
+name = "ground_label_above_rail"
+ops = [["label", "ground", 0, 245]]
+problem = "pin VGND (ground) must lie on the bottom rail"
+
+[[case]]
+name = "power_pin_shape_shorter"  # inside the band: the LEF gate wants the whole band
+ops = [["pin", "power", "pin", 0, 5, 0, 0]]
+problem = ""
+
+[[case]]
+name = "power_pin_shape_down_5"
+ops = [["pin", "power", "pin", 0, -5, 0, -5]]
+problem = "pin VPWR (power) must lie on the top rail"
+
+[[case]]
+name = "ground_pin_shape_up_5"
+ops = [["pin", "ground", "pin", 0, 5, 0, 5]]
+problem = "pin VGND (ground) must lie on the bottom rail"
+
+[[case]]
+name = "nwell_label_on_nwell_top"
+ops = [["label", "nwell", 0, 190]]
+problem = ""
+
+[[case]]
+name = "nwell_label_above_nwell"
+ops = [["label", "nwell", 0, 195]]
+problem = "pin VPB (nwell) must lie on the nwell"
+
+[[case]]
+name = "nwell_pin_shape_past_nwell"
+ops = [["pin", "nwell", "pin", 0, 0, 0, 5]]
+problem = "pin VPB (nwell) must lie on the nwell"
+
+[[case]]
+name = "pwell_pin_up_to_nwell"    # moved up, off the side edges, its top on the nwell's bottom
+ops = [["label", "pwell", 0, 290], ["pin", "pwell", "pin", 5, 290, -5, 290]]
+problem = ""
+
+[[case]]
+name = "pwell_pin_into_nwell"
+ops = [["label", "pwell", 0, 295], ["pin", "pwell", "pin", 5, 295, -5, 295]]
+problem = "pin VNB (pwell) must lie on the p half below the nwell"
+
+[[case]]
+name = "pwell_pin_below_cell"
+ops = [["pin", "pwell", "pin", 5, -5, -5, -5]]
+problem = "pin VNB (pwell) must lie on the p half below the nwell"
+
+# --- the cell edge: outside the template's own bands, shapes lie strictly inside it
+# (a 170 nm square, its outer edge `inset` nm inside the edge: 5 passes, 0 touches, -5 crosses)
+
+[[case]]
+name = "met1_left_edge_in_5"
+ops = [["edge", "met1", "left", 5]]
+problem = ""
+
+[[case]]
+name = "met1_left_edge_touching"
+ops = [["edge", "met1", "left", 0]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "met1_left_edge_across"
+ops = [["edge", "met1", "left", -5]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "met1_right_edge_in_5"
+ops = [["edge", "met1", "right", 5]]
+problem = ""
+
+[[case]]
+name = "met1_right_edge_touching"
+ops = [["edge", "met1", "right", 0]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "met1_right_edge_across"
+ops = [["edge", "met1", "right", -5]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "met2_left_edge_in_5"
+ops = [["edge", "met2", "left", 5]]
+problem = ""
+
+[[case]]
+name = "met2_left_edge_touching"
+ops = [["edge", "met2", "left", 0]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "met2_left_edge_across"
+ops = [["edge", "met2", "left", -5]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "met2_right_edge_in_5"
+ops = [["edge", "met2", "right", 5]]
+problem = ""
+
+[[case]]
+name = "met2_right_edge_touching"
+ops = [["edge", "met2", "right", 0]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "met2_right_edge_across"
+ops = [["edge", "met2", "right", -5]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "li1_left_edge_in_5"
+ops = [["edge", "li1", "left", 5]]
+problem = ""
+
+[[case]]
+name = "li1_left_edge_touching"
+ops = [["edge", "li1", "left", 0]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "li1_left_edge_across"
+ops = [["edge", "li1", "left", -5]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "li1_right_edge_in_5"
+ops = [["edge", "li1", "right", 5]]
+problem = ""
+
+[[case]]
+name = "li1_right_edge_touching"
+ops = [["edge", "li1", "right", 0]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "li1_right_edge_across"
+ops = [["edge", "li1", "right", -5]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "met2_top_edge_in_5"
+ops = [["edge", "met2", "top", 5]]
+problem = ""
+
+[[case]]
+name = "met2_top_edge_touching"
+ops = [["edge", "met2", "top", 0]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "met2_bottom_edge_in_5"
+ops = [["edge", "met2", "bottom", 5]]
+problem = ""
+
+[[case]]
+name = "met2_bottom_edge_touching"
+ops = [["edge", "met2", "bottom", 0]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "poly_bottom_edge_in_5"
+ops = [["edge", "poly", "bottom", 5]]
+problem = ""
+
+[[case]]
+name = "poly_bottom_edge_touching"
+ops = [["edge", "poly", "bottom", 0]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "diff_top_edge_in_5"
+ops = [["edge", "diff", "top", 5]]
+problem = ""
+
+[[case]]
+name = "diff_top_edge_touching"
+ops = [["edge", "diff", "top", 0]]
+problem = "reaches the cell edge"
+
+[[case]]
+name = "met1_across_top_edge_on_rail"  # inside the VPWR rail band: part of the rail
+ops = [["edge", "met1", "top", -5]]
+problem = ""
+
+[[case]]
+name = "npc_outside_its_band_at_edge"
+ops = [["edge", "npc", "left", 0]]
+problem = "reaches the cell edge"
