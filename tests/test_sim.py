@@ -345,3 +345,19 @@ def test_a_deck_without_the_spec_gmin_is_refused(tmp_path, edit, ok):
     else:
         with pytest.raises(LasplitError, match="gmin"):
             ngspice.run(deck, tmp_path, "nogmin")
+
+
+def test_two_runs_of_one_cell_and_corner_do_not_collide(root, tt, tmp_path):
+    """Two `lasplit sim` of one cell and corner at once, on one build folder and one
+    output folder: each runs in a folder of its own, both finish, the waves are whole."""
+    import subprocess
+    import sys
+    args = [sys.executable, "-m", "lasplit", "sim", sc.CELL, "--corner", "tt", "--ramps", "20n",
+            "--out", str(tmp_path / "waves"), "--build", str(root / "build")]
+    procs = [subprocess.Popen(args, text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+             for _ in range(2)]
+    outs = [p.communicate() for p in procs]
+    assert [p.returncode for p in procs] == [0, 0], outs
+    side = json.loads((tmp_path / "waves" / f"{sc.CELL}_tt.json").read_text())
+    assert len(raw.read_plots(tmp_path / "waves" / f"{sc.CELL}_tt.raw")) == len(side["plots"]) == 1
+    assert not list((root / "build" / "sim").glob(f"{sc.CELL}_tt.*"))   # run folders removed

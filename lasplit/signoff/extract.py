@@ -7,6 +7,8 @@ it wrote.
 """
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import re
 import time
 from pathlib import Path
@@ -159,6 +161,19 @@ def with_ports(text: str, top: str, ports: list[str], what: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+@contextlib.contextmanager
+def _locked(folder: Path):
+    """Hold folder/.lock: runs that share a build folder (two `lasplit sim`, the corners of
+    `lasplit lib`, test workers) extract once, the others wait and read the result."""
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
 def cell_gds(cell: str, build_dir: str | Path) -> Path:
     """build_dir/CELL/CELL.gds, built with lasplit.layout.build when it is missing."""
     from lasplit.cells import get
@@ -190,13 +205,14 @@ def netlist(cell: str, kind: str, build_dir: str | Path) -> Path:
         out = build_dir / cell / "netlist" / f"{cell}.schematic.spice"
         text = f"* {cell} from the hand schematic {src}\n" + src.read_text()
         return write_atomic(out, with_ports(text, cell, list(mod.PORTS), f"schematic {src}"))
-    gds = cell_gds(cell, build_dir)
     work = build_dir / cell / "extract"
-    out = work / f"{cell}.spice"
-    if out.is_file() and out.stat().st_mtime >= gds.stat().st_mtime:
-        return out
-    pex = parasitic_netlist(gds, cell, work)
-    return write_atomic(out, with_ports(pex.read_text(), cell, list(mod.PORTS), f"extracted {pex}"))
+    with _locked(work):
+        gds = cell_gds(cell, build_dir)
+        out = work / f"{cell}.spice"
+        if out.is_file() and out.stat().st_mtime >= gds.stat().st_mtime:
+            return out
+        pex = parasitic_netlist(gds, cell, work)
+        return write_atomic(out, with_ports(pex.read_text(), cell, list(mod.PORTS), f"extracted {pex}"))
 
 
 def kit_ports(name: str) -> list[str]:
@@ -215,16 +231,16 @@ def kit_cell_netlist(name: str, build_dir: str | Path) -> Path:
     work = Path(build_dir).resolve() / "kit" / name
     out = work / f"{name}.spice"
     src = tech.ref_file("gds", "gds")
-    if out.is_file() and out.stat().st_mtime >= src.stat().st_mtime:
-        return out
-    lib = gdstk.read_gds(str(src))
-    cells = {c.name: c for c in lib.cells}
-    if name not in cells:
-        raise LasplitError(f"kit cell '{name}' not found in {src}")
-    one = gdstk.Library(name=lib.name, unit=lib.unit, precision=lib.precision)
-    one.add(cells[name], *cells[name].dependencies(True))
-    work.mkdir(parents=True, exist_ok=True)
-    gds = work / f"{name}.gds"
-    one.write_gds(str(gds))
-    pex = parasitic_netlist(gds, name, work, resistance=False)
-    return write_atomic(out, with_ports(pex.read_text(), name, ports, f"extracted kit {name}"))
+    with _locked(work):
+        if out.is_file() and out.stat().st_mtime >= src.stat().st_mtime:
+            return out
+        lib = gdstk.read_gds(str(src))
+        cells = {c.name: c for c in lib.cells}
+        if name not in cells:
+            raise LasplitError(f"kit cell '{name}' not found in {src}")
+        one = gdstk.Library(name=lib.name, unit=lib.unit, precision=lib.precision)
+        one.add(cells[name], *cells[name].dependencies(True))
+        gds = work / f"{name}.gds"
+        one.write_gds(str(gds))
+        pex = parasitic_netlist(gds, name, work, resistance=False)
+        return write_atomic(out, with_ports(pex.read_text(), name, ports, f"extracted kit {name}"))

@@ -43,6 +43,8 @@ from __future__ import annotations
 import json
 import os
 import re
+import shutil
+import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -453,8 +455,9 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
                            "alternate and start in the state it ends in")
     stem = name or f"{cell}_{corner}"
     out_dir, build_dir = Path(out_dir), Path(build_dir)
-    folder = (build_dir / "sim" / stem).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    # one run folder per run: two runs of one cell and corner never share a file
+    (build_dir / "sim").mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{stem}.", dir=build_dir / "sim")).resolve()
     kind = "schematic" if netlist == "schematic" else "extracted"
     cell_path = cell_netlist(cell, netlist, build_dir).resolve()
     kit_path = kit_netlist(kind, build_dir, folder).resolve()
@@ -538,6 +541,7 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     else:
         write_atomic(out_dir / f"{stem}.raw", raw_tmp.read_bytes())
     write_atomic(out_dir / f"{stem}.json", json.dumps(side, indent=1) + "\n")
+    shutil.rmtree(folder, ignore_errors=True)      # kept only when the run failed
     return results
 
 
