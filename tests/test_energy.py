@@ -8,12 +8,14 @@ synthetic data, a case just past each limit beside one just inside.
 """
 from __future__ import annotations
 
+import re
 import time
 
 import numpy as np
 import pytest
 
 import simcases as sc
+from conftest import REPO
 from lasplit.errors import LasplitError
 from lasplit.sim import energy
 from lasplit.spec import spec
@@ -107,3 +109,59 @@ def test_sweep_conventional_ratio(sweep):
     # the conventional figure does not depend on the SCRL ramp (same edge, same load)
     inv = [r["inv_e_item_fj"] for r in side["results"]["ramps"]]
     assert max(inv) / min(inv) < 1.1
+
+
+# The library's ratio goal (spec [energy] ratio_goal): met, or a row of UNMET.md --------
+
+GOALS = list(zip(spec()["energy"]["ratio_goal_ramps_ns"], spec()["energy"]["ratio_goal"]))
+
+
+def unmet_rows(text: str) -> list[list[str]]:
+    """The rows of UNMET.md's table (below its header and separator), as cells."""
+    table = [ln for ln in text.splitlines() if ln.startswith("|")]
+    return [[c.strip() for c in ln.strip("|").split("|")] for ln in table[2:]]
+
+
+def goal_problems(ratios: dict[float, float], unmet_text: str) -> list[str]:
+    """A goal met has no row in UNMET.md; a goal missed has one, naming its ramp and
+    holding the measured ratio (within 1 %)."""
+    out = []
+    rows = unmet_rows(unmet_text)
+    for ramp, goal in GOALS:
+        got = ratios[ramp]
+        mine = [r for r in rows if f"ratio at {ramp:g} ns" in r[0]]
+        if got >= goal and mine:
+            out.append(f"{ramp:g} ns: ratio {got:.4g} meets {goal}x, but UNMET.md still holds {mine[0]}")
+        elif got < goal:
+            shown = [float(x) for r in mine for x in re.findall(r"([\d.]+)\s*x", r[2])]
+            if not mine or not any(abs(x - got) <= 0.01 * got for x in shown):
+                out.append(f"{ramp:g} ns: ratio {got:.4g} misses {goal}x and UNMET.md has no row "
+                           f"'ratio at {ramp:g} ns' with the measured value")
+    return out
+
+
+@pytest.mark.xdist_group("sim_energy")
+def test_ratio_goal_met_or_unmet(sweep):
+    """kit inv_1 / scrl_inv_1 per item, extracted, tt, reference load, at the spec's goal
+    ramps: at least the goal, or a row of UNMET.md with the measured ratio."""
+    _, side = sweep
+    ratios = {r["ramp_ns"]: r["ratio"] for r in side["results"]["ramps"]}
+    for ramp, goal in GOALS:
+        print(f"ratio at {ramp:g} ns: {ratios[ramp]:.4g}x (goal {goal}x)")
+    assert goal_problems(ratios, (REPO / "UNMET.md").read_text()) == []
+
+
+HEAD = "| figure | target | measured | where |\n|---|---|---|---|\n"
+
+
+@pytest.mark.parametrize("ratios,rows,ok", [
+    ({20: 50.1, 200: 201.0}, "", True),                                   # just inside each
+    ({20: 49.9, 200: 201.0}, "", False),                                  # just past, no row
+    ({20: 50.1, 200: 199.0}, "", False),
+    ({20: 49.9, 200: 201.0}, "| energy ratio at 20 ns | >= 50x | 49.9x | x |\n", True),
+    ({20: 49.9, 200: 201.0}, "| energy ratio at 20 ns | >= 50x | 45.0x | x |\n", False),  # stale value
+    ({20: 50.1, 200: 201.0}, "| energy ratio at 20 ns | >= 50x | 49.9x | x |\n", False),  # met: row leaves
+])
+def test_ratio_goal_gate(ratios, rows, ok):
+    assert GOALS == [(20, 50), (200, 200)]
+    assert (goal_problems(ratios, HEAD + rows) == []) is ok
