@@ -17,7 +17,7 @@ from pathlib import Path
 from lasplit import tech
 from lasplit.cells import get
 from lasplit.errors import LasplitError
-from lasplit.sim import energy
+from lasplit.sim import energy, sequence
 from lasplit.spec import spec
 from lasplit.util import write_atomic
 from lasplit.views import liberty
@@ -73,11 +73,12 @@ def page(f: dict) -> str:
              f"| ratio | | {f['area_um2'] / f['kit_area_um2']:.3f} |", "",
              f"## Energy per cycle (one data item), tt, {W['reference_load_ff']:g} fF load", "",
              "All sources: power-clocks, pass-gate drives, input, rails; with the reverse gate that",
-             f"restores Y; {kit} on the same load and data (one transition per item) in the same run.", "",
+             f"restores Y; {kit} on the same load and data (one transition per item) in the same run.",
+             f"One item is the SCRL cycle of {sequence.TICKS} ramp times (lasplit/sim/sequence.py).", "",
              f"| ramp (ns) | {f['cell']} (fJ) | {kit} (fJ) | ratio |", "|---|---|---|---|"]
     for t, r in f["energy"].items():
         lines.append(f"| {t:g} | {r['e_item_fj']:.4g} | {r['inv_e_item_fj']:.4g} | {r['ratio']:.4g} |")
-    lines += ["", level_note(f["energy"]),
+    lines += ["", level_note(f["energy"]), "", goal_note(f["energy"]),
               "", "## Energy against ramp time", "",
               f"E(T) = a*T^n + b + c*T fitted over {', '.join(f'{t:g}' for t in W['energy_sweep_ns'])} ns:",
               f"n = {fit['n']:.3f} (target {energy.TARGET:g}, stated tolerance +-{f['tolerance']:g}: "
@@ -93,6 +94,14 @@ def page(f: dict) -> str:
             lines.append(f"| {c} | {t:g} | {d['cell_rise']:.4g} | {d['cell_fall']:.4g} | "
                          f"{d['rise_transition']:.4g} | {d['fall_transition']:.4g} |")
     return "\n".join(lines) + "\n"
+
+
+def goal_note(rows: dict) -> str:
+    """The library's ratio goal (spec [energy] ratio_goal) against the measured ratios."""
+    e = spec()["energy"]
+    parts = [f"{g:g}x at {t:g} ns ({rows[t]['ratio']:.4g}x: {'met' if rows[t]['ratio'] >= g else 'NOT MET'})"
+             for t, g in zip(e["ratio_goal_ramps_ns"], e["ratio_goal"])]
+    return "Goal against the kit cell (spec [energy] ratio_goal): " + ", ".join(parts) + "."
 
 
 def level_note(rows: dict) -> str:

@@ -20,8 +20,11 @@ ngspice, Icarus, OpenSTA, OpenROAD-flow-scripts and sky130A in `PDK_ROOT`):
     make test     # set up, then the whole test suite (what CI runs)
 
 Both set up what they need (`.ci/install`: Debian packages if missing, a venv
-in `.venv` with `pip install -e .[test]`). `make release` refuses while
-`UNMET.md` holds a row.
+in `.venv` with `pip install -e .[test]`). `make test` needs nothing beside the
+clone: the project reads its own copy of the spec (`lasplit/data/lasplit.toml`);
+CI (`.ci/run`) also checks, as a stage of its own, that this copy equals
+`../shared/spec/lasplit.toml`. `make release` refuses while `UNMET.md` holds a
+row.
 
 ## Everyday calls
 
@@ -43,10 +46,18 @@ leaves a half-written LEF or Liberty over a good one.
 
 - Models: `libs.tech/combined/sky130.lib.spice` everywhere (one model set; it
   loads several times faster than `libs.tech/ngspice` and gives other numbers).
-- The SCRL cycle (`lasplit/sim/sequence.py`) is written once: 12 ticks of one
-  ramp time T; the forward gate F splits its rails, hands its output over to the
-  reverse gate R (a second copy of the cell, its pass gate the complement) by one
-  swing of P, and R returns the output to vdd/2.
+- The SCRL cycle (`lasplit/sim/sequence.py`) is written once: 8 ticks of one
+  ramp time T, one event a tick: A takes its value, the forward gate F splits
+  its rails, the reverse gate R (a second copy of the cell, its pass gate the
+  complement) splits, F hands Y over to R by one swing of P, F merges, R merges
+  and returns Y to vdd/2, P swings back, A returns to vdd/2.
+- Every ngspice deck that loads the models sets the spec's gmin (1e-15 S);
+  ngspice's default (1e-12 S across every junction) is a convergence aid that
+  would be counted as energy and leakage. `lasplit.sim.ngspice.run` refuses a
+  deck without it.
+- Each `lasplit sim` run simulates in a folder of its own (removed when the run
+  succeeds), so runs of one cell and corner may share a build folder; the
+  extraction there is done once, under a lock.
 - Verilog model: 1'b0/1'b1 are the rails, 1'bx is the neutral level vdd/2, 1'bz
   a released output.
 - Liberty: PHI is the clock pin; arcs from the PHI split edge to Y. Delays run
