@@ -701,22 +701,40 @@ def early_handback(levels):
     _each_cycle(levels, sequence.PASS_LOW[1], P=vdd, P_B=0.0)
 
 
+def held(fraction):
+    """A weak fight: A held at `fraction` of vdd, never reaching a rail."""
+    def edit(levels):
+        vdd = max(levels["P"])
+        levels["A"][:] = [fraction * vdd] * len(levels["A"])
+    edit.__doc__ = f"A held at {fraction:.0%} of vdd: F's pfet and nfet both conduct, weakly."
+    return edit
+
+
 FAULTS = {"good": None, "restore_skipped": restore_skipped, "static_fight": static_fight,
+          "weak_fight_35": held(0.35), "weak_fight_65": held(0.65),
           "early_handback": early_handback}
+CORNERS = spec()["signoff"]["sim_corners"]          # tt and ss
 
 
 @pytest.fixture(scope="session")
 def bench_audits(tmp_path_factory):
-    """The bench at the spec's audit ramps, tt, good and with each planted fault."""
+    """The bench at the spec's audit ramps, tt and ss, good and with each planted fault:
+    {(corner, name): Report}. Three runs at a time, each in its own run folder."""
+    from concurrent.futures import ThreadPoolExecutor
+
     from lasplit.sim import bench
     build = tmp_path_factory.mktemp("rules_build")
     waves = tmp_path_factory.mktemp("rules_waves")
-    out = {}
-    for name, edit in FAULTS.items():
-        bench.simulate("scrl_inv_1", "tt", R["audit_ramps_ns"], waves, netlist=NETLIST,
-                       build_dir=build, edit=edit, name=f"rules_{name}")
-        out[name] = rules.audit(waves / f"rules_{name}.raw")
-    return out
+
+    def one(key):
+        corner, name = key
+        bench.simulate("scrl_inv_1", corner, R["audit_ramps_ns"], waves, netlist=NETLIST,
+                       build_dir=build, edit=FAULTS[name], name=f"rules_{corner}_{name}")
+        return rules.audit(waves / f"rules_{corner}_{name}.raw")
+
+    keys = [(c, n) for c in CORNERS for n in FAULTS]
+    with ThreadPoolExecutor(3) as pool:
+        return dict(zip(keys, pool.map(one, keys)))
 
 
 def _switch_of(rep_side, inst, node):
@@ -729,54 +747,65 @@ def _side(rep):
     return json.loads(rules.sidecar_path(rep.raw).read_text())
 
 
-def test_bench_good_cell_has_no_event(bench_audits):
+@pytest.mark.parametrize("corner", CORNERS)
+def test_bench_good_cell_has_no_event(bench_audits, corner):
     """No event; rule H's largest mean power per ramp is printed."""
-    rep = bench_audits["good"]
+    rep = bench_audits[corner, "good"]
     assert [p.ramp_ns for p in rep.plots] == R["audit_ramps_ns"] and not rep.not_audited
     assert rep.events == [], "\n".join(e.line() for e in rep.events)
     for p in rep.plots:
         assert p.counts["Q"] > 0 and p.counts["H"] > 0    # the rules did look
         h = p.largest["H"]
         assert h.unit == "nW"
-        print(f"rule H good {p.ramp_ns:>4g} ns: largest {h.value:.4g} nW ({h.switch})")
+        print(f"rule H good {corner} {p.ramp_ns:>4g} ns: largest {h.value:.4g} nW ({h.switch})")
 
 
 def test_bench_q_from_the_table(bench_audits):
-    """Every run's sidecar carries the tt threshold table of the cell's two FET kinds (no
-    per-FET [vth] vector); rule Q's largest figure per case and ramp is printed. The
+    """Every run's sidecar carries its corner's threshold table of the cell's two FET kinds
+    (no per-FET [vth] vector); rule Q's largest figure per case and ramp is printed. The
     cell's gates are driven by power-clock ramps and SCRL nodes: t_g >= T, so t_off = T."""
-    for name, rep in bench_audits.items():
+    for (corner, name), rep in bench_audits.items():
         side = _side(rep)
         assert set(side["vth_table"]) == {"n", "p"}
         assert all("vth" not in f for s in side["switches"] for f in s["fets"])
+        if name.startswith("weak_fight"):       # A held off the rails is not an SCRL node
+            continue
         for ramp in R["audit_ramps_ns"]:
             e = rep.largest("Q", ramp)
             qs = [x for x in rep.events if x.rule == "Q" and x.ramp_ns == ramp]
             for x in [e] + qs:
                 assert x.detail["t_off_ns"] == pytest.approx(ramp, rel=1e-9), x.line()
-            print(f"rule Q {name:<16} {ramp:>4g} ns: largest {e.value:.4g} aJ ({e.switch}, "
+            print(f"rule Q {corner} {name:<16} {ramp:>4g} ns: largest {e.value:.4g} aJ ({e.switch}, "
                   f"i_off {e.detail['i_off_na']:.4g} nA, dV {e.detail['dv']:.4g} V, "
                   f"t_g {e.detail['t_g_ns']:.4g} ns), {len(qs)} reported")
 
 
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("fault,gate", [("restore_skipped", "xr"), ("early_handback", "xf")])
-def test_bench_fault_sparks_on_the_pass_gate(bench_audits, fault, gate):
+def test_bench_fault_sparks_on_the_pass_gate(bench_audits, corner, fault, gate):
     """Restore skipped: R's pass gate turns on across a voltage; early hand-back: F's."""
-    rep = bench_audits[fault]
+    rep = bench_audits[corner, fault]
     pass_gate = _switch_of(_side(rep), gate, "v(y)")
     for ramp in R["audit_ramps_ns"]:
         assert any(e.rule == "S" and e.kind == "spark" and e.switch in pass_gate and e.ramp_ns == ramp
                    for e in rep.events), rules.summary(rep)
 
 
-def test_bench_static_fight(bench_audits):
-    """A fight on both of F's clocks at every ramp; rule H's largest power is printed."""
-    rep = bench_audits["static_fight"]
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("fault,clocks", [("static_fight", 2), ("weak_fight_35", 1),
+                                          ("weak_fight_65", 1)])
+def test_bench_fights(bench_audits, corner, fault, clocks):
+    """A fight (rule H) at every audit ramp: A at neutral drives F's pfet and nfet both on
+    (a fight read on both of F's clocks); A held at 35 % or 65 % of vdd fights mostly
+    across one of them (read on at least one clock). The largest powers are printed."""
+    rep = bench_audits[corner, fault]
     for ramp in R["audit_ramps_ns"]:
+        fought = {}
         for clock in ("v(phi)", "v(phi_b)"):
             fights = [e for e in rep.events
                       if e.rule == "H" and e.switch.startswith(clock + "[") and e.ramp_ns == ramp]
-            assert fights, rules.summary(rep)
-            e = max(fights, key=lambda x: x.value)
-            print(f"rule H static_fight {ramp:>4g} ns {clock}: largest {e.value:.4g} nW ({e.switch})")
-
+            if fights:
+                fought[clock] = max(fights, key=lambda x: x.value)
+        assert len(fought) >= clocks, rules.summary(rep)
+        for clock, e in fought.items():
+            print(f"rule H {fault} {corner} {ramp:>4g} ns {clock}: largest {e.value:.4g} nW ({e.switch})")
