@@ -224,6 +224,15 @@ def kit_ports(name: str) -> list[str]:
     raise LasplitError(f"kit cell '{name}' not found in the kit SPICE")
 
 
+def kit_subckt(name: str) -> str:
+    """The .subckt ... .ends text of a kit cell, from the kit SPICE."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*",
+                  tech.ref_file("spice", "spice").read_text(), re.M | re.S | re.I)
+    if not m:
+        raise LasplitError(f"kit cell '{name}' not found in the kit SPICE")
+    return m.group(0) + "\n"
+
+
 def kit_cell_netlist(name: str, build_dir: str | Path) -> Path:
     """The kit cell extracted with capacitance from the kit GDS, ports as in the kit SPICE."""
     import gdstk

@@ -214,21 +214,13 @@ def lvs_cell(cell: str, build_dir: str | Path) -> LvsResult:
     return lvs(layout, cell, schematic(cell), cell, work)
 
 
-def kit_subckt(name: str) -> str:
-    """The .subckt ... .ends text of a kit cell, from the kit SPICE."""
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*",
-                  tech.ref_file("spice", "spice").read_text(), re.M | re.S | re.I)
-    if not m:
-        raise LasplitError(f"kit cell '{name}' not found in the kit SPICE")
-    return m.group(0) + "\n"
-
-
 def row_schematic(cell: str, top: str, out: Path) -> Path:
     """The schematic of kit tap | cell | kit tap: its ports are the tap's (VPWR, VGND),
     the cell's rail and well ports go to their ROW_NETS, its other ports stay inside."""
     from lasplit.cells import get
+    from lasplit.signoff import extract
     mod = get(cell)
-    tap = kit_subckt(tech.TAP_CELL)
+    tap = extract.kit_subckt(tech.TAP_CELL)
     tap_ports = tap.split("\n")[0].split()[2:]
     if set(tap_ports) != set(ROW_NETS.values()):
         raise LasplitError(f"kit {tech.TAP_CELL} has ports {tap_ports}, not {sorted(set(ROW_NETS.values()))}")

@@ -42,7 +42,6 @@ from __future__ import annotations
 
 import json
 import os
-import re
 import shutil
 import tempfile
 import time
@@ -103,14 +102,10 @@ def cell_netlist(cell: str, netlist: str | Path, build_dir: Path) -> Path:
 
 def kit_netlist(kind: str, build_dir: Path, folder: Path) -> Path:
     """The kit inverter: extracted with C, or its subckt from the kit SPICE library."""
+    from lasplit.signoff.extract import kit_cell_netlist, kit_subckt
     if kind == "extracted":
-        from lasplit.signoff.extract import kit_cell_netlist
         return Path(kit_cell_netlist(tech.KIT_INV, Path(build_dir)))
-    text = tech.ref_file("spice", "spice").read_text()
-    m = re.search(rf"^\.subckt\s+{tech.KIT_INV}\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not m:
-        raise LasplitError(f"{tech.KIT_INV} not found in the kit SPICE library")
-    return write_atomic(folder / f"{tech.KIT_INV}.spice", m.group(0) + "\n")
+    return write_atomic(folder / f"{tech.KIT_INV}.spice", kit_subckt(tech.KIT_INV))
 
 
 @dataclass
