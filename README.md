@@ -80,13 +80,14 @@ wire half-widths off the 5 nm grid, and it is in maintenance mode.
 
 | gate | tool, what must hold |
 |---|---|
+| template | the GDS keeps the hd contract: rails, wells, implants, pins on their layers and tracks; VPWR on the top rail and VGND on the bottom, VPB in the nwell and VNB below it; nothing but the template's own bands touches or crosses the cell edge |
 | DRC | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid): zero on the cell between kit tap cells and in a 3 x 2 array (second row flipped) with kit inv_1 on each side |
-| LVS | Magic extraction against the hand schematic, netgen: unique match, no property, black-box or port errors |
+| LVS | Magic extraction against the hand schematic, netgen: unique match, no property, black-box or port errors; and the row kit tap / cell / kit tap against its schematic, so each rail is known by what the taps tie it to (the well it biases), not by its name |
 | extracted simulation | ngspice on the extracted netlist (C, and R where extresist works), tt and ss, 20 ns ramps: Y at the end of each flat top equals the Verilog model run in Icarus on the same stimulus, full swing |
-| rule audit | `lasplit rules`: no spark, squelch or fight on the good cell at 20 and 200 ns; planted faults raise them |
-| energy | the spec's sweep 2 ns to 1 us, every source, kit inv_1 in the same run; fitted exponent within the stated tolerance |
-| Liberty | OpenSTA reads every corner; committed = regenerated; every entry type against independent benches |
-| LEF, XOR | LEF = regenerated, pins on their layer inside their shapes; no kit cell equal in any orientation |
+| rule audit | `lasplit rules` (S energy, Q stranded energy, H power in a flat top): no spark, squelch or fight on the good cell at 20 and 200 ns, tt and ss; planted faults (restore skipped, early hand-back, static and weak fights) raise them |
+| energy | the spec's sweep 2 ns to 1 us, every source, kit inv_1 in the same run; fitted exponent within the stated tolerance; the ratio to inv_1 at the spec's goal ramps met, or a row of `UNMET.md` |
+| Liberty | OpenSTA reads every corner and reports the table's numbers; committed = regenerated; at every corner the first and last index point of every table, pin capacitance and leakage against independent benches; the function against a truth-table simulation of the extracted cell (neutral and released states too), the area against the GDS, each pg_pin's type against what it connects to |
+| LEF, XOR | LEF = regenerated; pins on their layer inside their shapes, the rails on their template bands, every pin and obstruction inside SIZE but the template's bands, every li1, met1 and met2 shape of the GDS under a pin or an obstruction; no kit cell equal in any orientation |
 | block | `scrl_pipe2` placed and routed by OpenROAD-flow-scripts: DRC zero in both tools, LVS unique, OpenSTA with the block SDC at tt/ss/ff with their RC corners |
 
 Figures are in `datasheets/`; what the spec asks and the project does not yet
