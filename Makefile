@@ -33,10 +33,8 @@ cells: setup
 signoff: cells
 	$(LASPLIT) signoff $(CELLS) --out build
 
-lib/lasplit_%.lib: setup cells
-	$(LASPLIT) lib --corner $* --out lib --build build
-
-corners: $(addprefix lib/lasplit_,$(addsuffix .lib,$(CORNERS)))   # tt also writes lib/CELL.v
+corners: setup cells            # one pool over every corner; tt also writes lib/CELL.v
+	$(LASPLIT) lib $(addprefix --corner ,$(CORNERS)) --out lib --build build
 
 sim: cells
 	$(LASPLIT) sim $(CELLS) --corner tt --ramps $(SWEEP) --out waves --build build

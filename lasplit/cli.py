@@ -6,6 +6,7 @@ a rule audit that finds events exits 1. Views are written whole or not at all.
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -50,11 +51,22 @@ def _parser() -> argparse.ArgumentParser:
     r.add_argument("raw", type=Path)
     r.add_argument("--json", type=Path, default=None, help="also write the events as JSON")
 
-    lb = sub.add_parser("lib", help="characterize and write the Liberty of a corner")
-    lb.add_argument("--corner", default="tt")
-    lb.add_argument("--cells", nargs="*", default=None)
-    lb.add_argument("--out", default="lib", type=Path)
-    lb.add_argument("--build", default="build", type=Path)
+    lb = sub.add_parser("lib", help="characterize and write the Liberty of corners, in one pool")
+    lb.add_argument("--corner", action="append", default=None,
+                    help=f"corner ({', '.join(spec()['corners'])}), repeated or a comma list "
+                         "(default: tt)")
+    lb.add_argument("--cells", nargs="*", default=None, help="cells (default: every cell)")
+    lb.add_argument("--out", default="lib", type=Path,
+                    help="folder of the Liberty files and the Verilog models (default: lib)")
+    lb.add_argument("--build", default="build", type=Path,
+                    help="folder of the cells' builds and the run folders (default: build)")
+    lb.add_argument("--jobs", type=int, default=None,
+                    help=f"ngspice runs at once on this machine, one core each "
+                         f"(default: the core count, {os.cpu_count()} here)")
+    lb.add_argument("--scheduler", default=None, metavar="ADDRESS",
+                    help="a Dask distributed scheduler (tcp://HOST:8786) whose workers run "
+                         "the pieces instead of a local pool; --jobs is then unused "
+                         "(default: none, the local pool)")
 
     d = sub.add_parser("datasheet", help="one page of figures per cell, from the views and the energy sweep")
     d.add_argument("cells", nargs="+")
@@ -100,11 +112,20 @@ def run(argv: list[str]) -> int:
         from lasplit.sim.rules import main as rules_main
         return rules_main(args.raw, args.json)
     if args.cmd == "lib":
-        corner(args.corner)
+        given = [c.strip() for a in args.corner or ["tt"] for c in a.split(",")]
+        corners = list(dict.fromkeys(given))          # in the order given, once each
+        for c in corners:
+            corner(c)
         from lasplit.cells import CELLS
         cells = _cells(args.cells or list(CELLS))
+        from lasplit.sim import pool
         from lasplit.sim.characterize import liberty
-        for path in liberty(args.corner, cells, args.out, build_dir=args.build):
+        with pool.executor(args.jobs, args.scheduler) as ex:
+            paths, data = liberty(corners, cells, args.out, args.build, ex)
+        for d in data:
+            print(f"time {d.cell} {d.corner}: {d.runs} runs, {d.seconds:.1f} s wall, "
+                  f"{d.cpu_seconds:.1f} s CPU")
+        for path in paths:
             print(f"{'liberty' if path.suffix == '.lib' else 'verilog'} {path}")
         return 0
     if args.cmd == "datasheet":

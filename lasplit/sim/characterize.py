@@ -1,4 +1,4 @@
-"""Liberty characterization of SCRL cells: one ngspice session per corner.
+"""Liberty characterization of SCRL cells: independent ngspice sessions in one pool.
 
 The bench is the cycle of lasplit.sim.sequence (taken from there, never written
 here): the cell F (rails PHI/PHI_B, pass gate on while P is high) and its reverse
@@ -47,10 +47,14 @@ before PHI's midpoint for which the PHI -> Y delay grows by no more than
 SETUP_PUSHOUT (10 %) over its value with A early (A's ramp ending where PHI's
 begins, as in the cycle): the conventional push-out criterion. Each point starts
 from rest (every node at its operating point with all sources at vdd/2, P on)
-and takes exactly 2 + SETUP_STEPS transients: A early (the reference), A
-starting where PHI ends (must exceed the limit), then a bisection of fixed count
-and a linear interpolation of the delay in the last bracket. A negative setup
-would mean A may arrive after PHI's midpoint. maxstep is the shorter ramp / 200.
+and takes exactly 2 + setup_steps(T_A, T_PHI) transients: A early (the reference), A
+starting where PHI ends (must exceed the limit), then a bisection of a count fixed by
+the two ramps, down to a bracket of at most T_A / SETUP_BRACKET (at least SETUP_STEPS
+halvings), and a linear interpolation of the delay in the last bracket: the delay
+bends over A's own ramp, so a bracket wide against T_A (a 2 ns A against a 200 ns
+PHI) would interpolate across the bend. A negative setup
+would mean A may arrive after PHI's midpoint. maxstep is the slower ramp of the pair
+/ 200.
 
 Pin capacitance (pF): the charge the pin's source delivers into F's pin during
 that pin's own ramp in the cycle (A's arrival, PHI/PHI_B's split and merge, P/P_B's
@@ -67,14 +71,19 @@ pass gate on (P = vdd, P_B = 0: F holds Y) or off (P = 0, P_B = vdd: R holds Y
 at vdd/2 from its rails at rest), bodies and VPWR at vdd, VNB and VGND at 0.
 One leakage_power per state; cell_leakage_power is the largest (worst) state.
 
-Runs are checked by ngspice.run (aborts, failed measures); the session lives in
-build_dir/liberty/CORNER/CELL/ with its own copy of the netlist, so the corners
-run in parallel.
+Runs: the figures of a cell at a corner come from the independent ngspice sessions
+of `pieces`, each in a run folder of its own (tempfile.mkdtemp under
+build_dir/liberty/CORNER/CELL/, with its own copy of the netlist), so the pieces of
+every cell and corner run as one pool (lasplit.sim.pool) and concurrent runs on one
+build folder never collide. Every run is checked by ngspice.run (aborts, failed
+measures).
 """
 from __future__ import annotations
 
-import fcntl
-import time
+import math
+import shutil
+import tempfile
+from concurrent.futures import Executor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -94,7 +103,8 @@ STEPS_PER_RAMP = 200          # maxstep = T/200 (shared/notes/scrl-physics.md)
 CYCLES = 6                    # alternating items 0,1,0,1,0,1
 RISE_ITEM, FALL_ITEM = 4, 5   # late items read: a 0 (Y rises) and the 1 after it
 SETUP_PUSHOUT = 0.10          # setup: PHI -> Y delay at most 10 % over A early
-SETUP_STEPS = 8               # bisection steps per setup point (a count, never a time)
+SETUP_STEPS = 8               # bisection steps per setup point, at least (a count, never a time)
+SETUP_BRACKET = 32            # ... and until the bracket is at most T_A / SETUP_BRACKET
 SETUP_SETTLE_NS = 5.0         # after A's latest arrival, for Y to cross its midpoint
 SLEW_DERATE = 0.6             # 20-80 % of a linear ramp is 0.6 T
 
@@ -104,6 +114,10 @@ SRC = {"A": "a", "PHI": "phi", "PHI_B": "phib", "PSI": "psi", "PSI_B": "psib",
 RAILS = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
 R_MAP = {"A": "A", "PHI": "PSI", "PHI_B": "PSI_B", "P": "P_B", "P_B": "P"}
 PIN_CAP_PINS = ("A", "P", "P_B", "PHI", "PHI_B")
+# The pieces of a cell at a corner, longest first: every run of the cycle (tables and
+# pin caps), the setup points of A rising, those of A falling and the leakage. A piece
+# is one ngspice session, and loading the models costs about what a few runs do.
+PIECES = ("cycle", "setup_r", "setup_f")
 
 
 @dataclass
@@ -117,7 +131,10 @@ class CellData:
     pin_cap: dict[str, dict[str, float]] = field(default_factory=dict)   # pin -> rise/fall/cap
     leakage: dict[str, float] = field(default_factory=dict)              # when -> nW
     netlist_kind: str = ""
-    seconds: float = 0.0
+    corner: str = ""
+    seconds: float = 0.0          # wall: first piece's start to last piece's end
+    cpu_seconds: float = 0.0      # of the pieces' ngspice processes
+    runs: int = 0                 # ngspice sessions
 
 
 def canonical(text: str) -> str:
@@ -158,20 +175,10 @@ def canonical(text: str) -> str:
 
 
 def netlist(cell: str, build_dir: Path) -> tuple[str, str]:
-    """The cell's SPICE text and its kind: the extracted layout (with parasitics).
-
-    Corners run in parallel on one build folder: the extraction (cached there) is
-    done under a lock, so one process extracts and the others read its result.
-    """
+    """The cell's SPICE text and its kind: the extracted layout (with parasitics),
+    extracted once per build folder (lasplit.signoff.extract holds its lock)."""
     from lasplit.signoff.extract import netlist as extract_netlist
-    lock_path = Path(build_dir) / cell / "extract.lock"
-    lock_path.parent.mkdir(parents=True, exist_ok=True)
-    with open(lock_path, "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        try:
-            return Path(extract_netlist(cell, "extracted", build_dir)).read_text(), "extracted"
-        finally:
-            fcntl.flock(lock, fcntl.LOCK_UN)
+    return Path(extract_netlist(cell, "extracted", build_dir)).read_text(), "extracted"
 
 
 # Deck pieces ---------------------------------------------------------------------
@@ -286,6 +293,11 @@ def _ramp_step(pin: str, tick: int, bit: int, vdd: float) -> float:
     return lv[tick + 1] - lv[tick]
 
 
+def setup_steps(ta: float, tp: float) -> int:
+    """Bisection steps of a setup point: the span (T_A + T_PHI) halved to T_A / SETUP_BRACKET."""
+    return max(SETUP_STEPS, math.ceil(math.log2((ta + tp) * SETUP_BRACKET / ta)))
+
+
 def _setup_block(tag: str, ta: float, tp: float, a_rises: bool, vdd: float) -> list[str]:
     """Bisection (fixed count) of A's latest arrival against PHI, in .control."""
     n = vdd / 2
@@ -295,7 +307,9 @@ def _setup_block(tag: str, ta: float, tp: float, a_rises: bool, vdd: float) -> l
     s_hi, s_lo = (ta + tp) / 2, -(ta + tp) / 2
     settle = SETUP_SETTLE_NS * 1e-9
     tend = tp0 + tp + ta + settle        # latest end of any run of the point
-    step = tmin / STEPS_PER_RAMP
+    # The slower ramp of the pair sets the cap: the window is hundreds of its ramp times
+    # long, and the truncation-error control still shortens the step on the faster ramp.
+    step = max(ta, tp) / STEPS_PER_RAMP
     y_meas = (f"targ v(y) val={_v(0.25 * vdd)} fall=1" if a_rises
               else f"targ v(y) val={_v(0.75 * vdd)} rise=1")
     trig = f"trig v(phi) val={_v(0.75 * vdd)} rise=1"
@@ -331,7 +345,7 @@ def _setup_block(tag: str, ta: float, tp: float, a_rises: bool, vdd: float) -> l
             f"let lim = {_v(1 + SETUP_PUSHOUT)} * dhi",
             f"let sref_{tag} = dhi", f"let slate_{tag} = dlo", f"let slim_{tag} = lim",
             f"print sref_{tag}", f"print slate_{tag}", f"print slim_{tag}",
-            f"repeat {SETUP_STEPS}",
+            f"repeat {setup_steps(ta, tp)}",
             "let mid = (lo + hi) / 2"]
     out += ["  " + x for x in sim("mid", "dm")]
     out += ["  if dm > lim", "    let lo = mid", "    let dlo = dm", "  else",
@@ -355,34 +369,74 @@ def leak_when(a: int, on: bool) -> str:
 def _leak_block(cell: str, vdd: float) -> list[str]:
     mod = get(cell)
     n = vdd / 2
+    # each state from the parsed circuit (reset drops the alters and any solution left by
+    # an earlier analysis): where nodes float at pW (ff) the operating point found
+    # depends on where Newton starts, and a state's figure must not depend on history
     out = ["* --- leakage: operating points, rails split"]
     net_of = {**SRC, **RAILS, "Y": "y"}
     p_f = " + ".join(f"v({net_of[p]})*i(vi{p.lower()})" for p in mod.PORTS)
     for a, on in LEAK_STATES:
         vals = {"A": vdd * a, "PHI": vdd, "PHI_B": 0.0, "PSI": n, "PSI_B": n,
                 "P": vdd if on else 0.0, "P_B": 0.0 if on else vdd}
-        out += [_const(s, v) for s, v in vals.items()]
+        out += ["reset"] + [_const(s, v) for s, v in vals.items()]
         out += ["op", f"let lk_{a}_{int(on)} = {p_f}", f"print lk_{a}_{int(on)}", "destroy all"]
     return out
 
 
-def deck(corner_name: str, cell: str, net: Path) -> str:
-    """The whole corner session: arcs and energies, pin charges, setup, leakage."""
-    _roles(cell)
+def deck(corner_name: str, cell: str, net: str, body: list[str]) -> str:
+    """A session of `body` (.control lines) on the bench of `cell`, netlist file `net`."""
     vdd = corner_table(corner_name)["vdd_v"]
-    body = ["set noaskquit", "set numdgt=10"]
-    for i, t in enumerate(RAMPS_NS):
-        for j, c in enumerate(LOADS_FF):
-            body += _cycle_block(f"{i}_{j}", t * 1e-9, c * 1e-15, vdd, pin_caps=False)
-    body += _cycle_block("pc", REF_RAMP_NS * 1e-9, 0.0, vdd, pin_caps=True)
-    for i, ta in enumerate(RAMPS_NS):
-        for j, tp in enumerate(RAMPS_NS):
-            for a_rises, e in ((True, "r"), (False, "f")):
-                body += _setup_block(f"{e}_{i}_{j}", ta * 1e-9, tp * 1e-9, a_rises, vdd)
-    body += _leak_block(cell, vdd)
-    body.append("quit")
+    body = ["set noaskquit", "set numdgt=10", *body, "quit"]
     return (ngspice.header(corner_name) + _circuit(cell, net, vdd)
             + ".control\n" + "\n".join(body) + "\n.endc\n.end\n")
+
+
+@dataclass(frozen=True)
+class Piece:
+    """One ngspice session of a cell at a corner; its deck includes the netlist by file
+    name, written beside it, so the text is the same wherever it runs."""
+    corner: str
+    cell: str
+    name: str
+    deck: str
+    net_name: str         # the file the deck includes
+    netlist: str          # its text (canonical)
+    folder: str           # run folders go under it
+
+
+def pieces(corner_name: str, cell: str, kind: str, net_text: str, build_dir: Path) -> list[Piece]:
+    """The corner's figures of `cell` as PIECES, independent sessions in a fixed order.
+
+    Every run sets the sources it uses and starts from its own operating point, so
+    no piece depends on another; the cut depends on the spec only (never on the
+    pool), so a figure is always computed by the same deck. The leakage operating
+    points (each from the parsed circuit) share the session of A falling's setups.
+    """
+    _roles(cell)
+    vdd = corner_table(corner_name)["vdd_v"]
+    net = f"{cell}.{kind}.spice"
+    folder = str(Path(build_dir) / "liberty" / corner_name / cell)
+    cycle = [x for i, t in enumerate(RAMPS_NS) for j, c in enumerate(LOADS_FF)
+             for x in _cycle_block(f"{i}_{j}", t * 1e-9, c * 1e-15, vdd, pin_caps=False)]
+    cycle += _cycle_block("pc", REF_RAMP_NS * 1e-9, 0.0, vdd, pin_caps=True)
+    setup = {e: [x for i, ta in enumerate(RAMPS_NS) for j, tp in enumerate(RAMPS_NS)
+                 for x in _setup_block(f"{e}_{i}_{j}", ta * 1e-9, tp * 1e-9, e == "r", vdd)]
+             for e in ("r", "f")}
+    body = {"cycle": cycle, "setup_r": setup["r"], "setup_f": setup["f"] + _leak_block(cell, vdd)}
+    return [Piece(corner_name, cell, name, deck(corner_name, cell, net, body[name]), net, net_text,
+                  folder) for name in PIECES]
+
+
+def run_piece(p: Piece) -> dict[str, float]:
+    """The measures of piece `p`, run in a new folder under p.folder (removed when the
+    run succeeds; a failed run keeps it, and ngspice.run's error names it)."""
+    parent = Path(p.folder)
+    parent.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{p.name}.", dir=parent))
+    write_atomic(folder / p.net_name, p.netlist)
+    m = ngspice.run(p.deck, folder, p.name).measures
+    shutil.rmtree(folder, ignore_errors=True)
+    return m
 
 
 def _get(meas: dict[str, float], name: str) -> float:
@@ -391,18 +445,12 @@ def _get(meas: dict[str, float], name: str) -> float:
     return meas[name]
 
 
-def characterize(corner_name: str, cell: str, build_dir: Path) -> CellData:
-    """Run the corner's session for one cell and read every figure from its log."""
+def _read(corner_name: str, cell: str, kind: str, m: dict[str, float]) -> CellData:
+    """Every figure of `cell` at the corner from the merged measures of its pieces."""
     vdd = corner_table(corner_name)["vdd_v"]
-    t0 = time.monotonic()
-    build_dir = Path(build_dir).resolve()          # the deck is run from its own folder
-    text, kind = netlist(cell, build_dir)
-    folder = Path(build_dir) / "liberty" / corner_name / cell
-    net = write_atomic(folder / f"{cell}.{kind}.spice", canonical(text))   # this run's own copy
-    res = ngspice.run(deck(corner_name, cell, net), folder, "char")
-    m = res.measures
     nr, nl = len(RAMPS_NS), len(LOADS_FF)
-    data = CellData(cell, RAMPS_NS, [c * 1e-3 for c in LOADS_FF], netlist_kind=kind)
+    data = CellData(cell, RAMPS_NS, [c * 1e-3 for c in LOADS_FF], netlist_kind=kind,
+                    corner=corner_name)
     ns = 1e9
     for key, name, scale in (("cell_rise", "dr", ns), ("cell_fall", "df", ns),
                              ("rise_transition", "sr", ns / SLEW_DERATE),
@@ -443,21 +491,52 @@ def characterize(corner_name: str, cell: str, build_dir: Path) -> CellData:
         data.pin_cap[pin] = caps
     for a, on in LEAK_STATES:
         data.leakage[leak_when(a, on)] = _get(m, f"lk_{a}_{int(on)}") * 1e9
-    data.seconds = time.monotonic() - t0
     return data
 
 
-def liberty(corner: str, cells: list[str], out_dir: Path, build_dir: Path) -> list[Path]:
-    """Characterize `cells` at `corner`; write out_dir/lasplit_CORNER.lib whole or not at
-    all, and at the Verilog corner the Verilog models (out_dir/CELL.v) whose delays it
-    holds. Returns the paths written."""
+def characterize(corners: list[str], cells: list[str], build_dir: Path,
+                 executor: Executor) -> list[CellData]:
+    """Every cell at every corner (corner-major order) from one pool of pieces on
+    `executor`. The netlists are extracted first, here; each cell's figures are read
+    from its pieces' measures merged in the pieces' order, so the result does not
+    depend on the executor, its workers or the order the pieces finish in."""
+    from lasplit.sim import pool
+    build_dir = Path(build_dir).resolve()
+    nets = {c: netlist(c, build_dir) for c in cells}
+    jobs = {(corner, c): pieces(corner, c, nets[c][1], canonical(nets[c][0]), build_dir)
+            for corner in corners for c in cells}
+    flat = [ps[k] for k in range(len(PIECES)) for ps in jobs.values()]   # longest kind first
+    done = dict(zip(flat, pool.run(run_piece, flat, executor)))
+    out = []
+    for (corner, c), ps in jobs.items():
+        results = [done[p] for p in ps]
+        m: dict[str, float] = {}
+        for r in results:
+            m.update(r.value)
+        data = _read(corner, c, nets[c][1], m)
+        data.seconds = max(r.end for r in results) - min(r.start for r in results)
+        data.cpu_seconds = sum(r.cpu_s for r in results)
+        data.runs = len(results)
+        out.append(data)
+    return out
+
+
+def liberty(corners: list[str], cells: list[str], out_dir: Path, build_dir: Path,
+            executor: Executor) -> tuple[list[Path], list[CellData]]:
+    """Characterize `cells` at `corners` in one pool; write out_dir/lasplit_CORNER.lib of
+    each corner, and at the Verilog corner the Verilog models (out_dir/CELL.v) whose
+    delays it holds. Nothing is written unless every piece succeeded, and each file
+    is written whole or not at all. Returns the paths written and the cells' data."""
     from lasplit.views.liberty import VERILOG_CORNER, library_name, write, write_verilog
-    corner_table(corner)
+    for corner in corners:
+        corner_table(corner)
     if not cells:
         raise LasplitError("no cells to characterize")
-    data = [characterize(corner, c, Path(build_dir)) for c in cells]
-    out = Path(out_dir) / f"{library_name(corner)}.lib"
-    paths = [write_atomic(out, write(corner, data))]
-    if corner == VERILOG_CORNER:
-        paths += write_verilog(out_dir)
-    return paths
+    data = characterize(corners, cells, build_dir, executor)
+    paths = []
+    for corner in corners:
+        out = Path(out_dir) / f"{library_name(corner)}.lib"
+        paths.append(write_atomic(out, write(corner, [d for d in data if d.corner == corner])))
+        if corner == VERILOG_CORNER:
+            paths += write_verilog(out_dir)
+    return paths, data
