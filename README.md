@@ -33,8 +33,9 @@ row.
     lasplit sim scrl_inv_1 --corner tt --ramps 2n,20n,200n
     lasplit rules waves/scrl_inv_1_tt.raw              # spark, squelch and fight audit
     lasplit lib --corner tt                            # lib/lasplit_tt.lib and the Verilog model lib/CELL.v
+    lasplit lib --corner tt,ss,ff --jobs 4             # several corners in one pool of 4 ngspice runs
     lasplit datasheet scrl_inv_1                       # datasheets/scrl_inv_1.md from lib/ and waves/
-    make corners                                       # Liberty at tt, ss, ff in parallel
+    make corners                                       # Liberty at tt, ss, ff: one lasplit lib, one pool
     make block                                         # the routed demonstration block
 
 Bad input (an unknown cell, corner or kit, a malformed ramp list, a missing or
@@ -55,9 +56,16 @@ leaves a half-written LEF or Liberty over a good one.
   ngspice's default (1e-12 S across every junction) is a convergence aid that
   would be counted as energy and leakage. `lasplit.sim.ngspice.run` refuses a
   deck without it.
-- Each `lasplit sim` run simulates in a folder of its own (removed when the run
-  succeeds), so runs of one cell and corner may share a build folder; the
-  extraction there is done once, under a lock.
+- Each `lasplit sim` run, and each piece of a `lasplit lib` run, simulates in a
+  folder of its own (removed when it succeeds), so runs of one cell and corner
+  may share a build folder; the extraction there is done once, under a lock.
+- `lasplit lib` cuts each cell and corner into a few independent ngspice sessions
+  and runs them all as one pool: a local process pool of `--jobs` workers (the
+  core count by default), or with `--scheduler tcp://HOST:8786` the workers of a
+  Dask distributed cluster (`pip install 'lasplit[dask]'`; its workers must
+  import lasplit, reach the kit and write under the build folder). The Liberty
+  is the same to the byte whatever runs it. `make bench` prints wall and CPU
+  seconds per cell and corner and the projected CI minutes on 2 cores.
 - Verilog model: 1'b0/1'b1 are the rails, 1'bx is the neutral level vdd/2, 1'bz
   a released output.
 - Liberty: PHI is the clock pin; arcs from the PHI split edge to Y. Delays run
