@@ -701,7 +701,7 @@ def early_handback(levels):
     _each_cycle(levels, sequence.PASS_LOW[1], P=vdd, P_B=0.0)
 
 
-def held(fraction):
+def a_held_at(fraction):
     """A weak fight: A held at `fraction` of vdd, never reaching a rail."""
     def edit(levels):
         vdd = max(levels["P"])
@@ -711,7 +711,7 @@ def held(fraction):
 
 
 FAULTS = {"good": None, "restore_skipped": restore_skipped, "static_fight": static_fight,
-          "weak_fight_35": held(0.35), "weak_fight_65": held(0.65),
+          "weak_fight_35": a_held_at(0.35), "weak_fight_65": a_held_at(0.65),
           "early_handback": early_handback}
 CORNERS = spec()["signoff"]["sim_corners"]          # tt and ss
 

@@ -188,6 +188,8 @@ def test_edit_plants_a_fault(root, tt):
 
 
 def test_refusals(root, tmp_path):
+    sims = root / "build" / "sim"
+    before = set(sims.glob("*"))
     def run(**kw):
         args = dict(cell=sc.CELL, corner="tt", ramps_ns=[RAMP], out_dir=tmp_path,
                     netlist="schematic", build_dir=root / "build")
@@ -215,6 +217,7 @@ def test_refusals(root, tmp_path):
     with pytest.raises(LasplitError, match="ports"):
         run(netlist=wrong)
     assert not list(tmp_path.glob("*.raw"))           # nothing half-written
+    assert set(sims.glob("*")) == before               # nor a run folder left
 
 
 def test_read_subckt_refuses_hierarchy(tmp_path):
@@ -354,10 +357,11 @@ def test_two_runs_of_one_cell_and_corner_do_not_collide(root, tt, tmp_path):
     import sys
     args = [sys.executable, "-m", "lasplit", "sim", sc.CELL, "--corner", "tt", "--ramps", "20n",
             "--out", str(tmp_path / "waves"), "--build", str(root / "build")]
+    before = set((root / "build" / "sim").glob(f"{sc.CELL}_tt.*"))
     procs = [subprocess.Popen(args, text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
              for _ in range(2)]
     outs = [p.communicate() for p in procs]
     assert [p.returncode for p in procs] == [0, 0], outs
     side = json.loads((tmp_path / "waves" / f"{sc.CELL}_tt.json").read_text())
     assert len(raw.read_plots(tmp_path / "waves" / f"{sc.CELL}_tt.raw")) == len(side["plots"]) == 1
-    assert not list((root / "build" / "sim").glob(f"{sc.CELL}_tt.*"))   # run folders removed
+    assert set((root / "build" / "sim").glob(f"{sc.CELL}_tt.*")) == before   # theirs removed

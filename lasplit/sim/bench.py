@@ -361,8 +361,6 @@ def build_deck(cell: str, corner: str, cell_path: Path, kit_path: Path, lev: dic
     vdd = corner_table(corner)["vdd_v"]
     kit = read_subckt(kit_path, tech.KIT_INV)
     sub = read_subckt(cell_path, mod.NAME)
-    if set(sub.ports) != set(mod.PORTS):
-        raise LasplitError(f"{cell_path}: ports {sub.ports} are not the cell's {mod.PORTS}")
     fmap, rmap = _cell_portmap(mod, F_MAP), _cell_portmap(mod, R_MAP)
     kmap = {"A": KIT_NODES["A"], "Y": KIT_NODES["Y"], "VPWR": KIT_NODES["VDD"],
             "VPB": KIT_NODES["VDD"], "VGND": KIT_NODES["VSS"], "VNB": KIT_NODES["VSS"]}
@@ -450,12 +448,8 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
                            "alternate and start in the state it ends in")
     stem = name or f"{cell}_{corner}"
     out_dir, build_dir = Path(out_dir), Path(build_dir)
-    # one run folder per run: two runs of one cell and corner never share a file
-    (build_dir / "sim").mkdir(parents=True, exist_ok=True)
-    folder = Path(tempfile.mkdtemp(prefix=f"{stem}.", dir=build_dir / "sim")).resolve()
     kind = "schematic" if netlist == "schematic" else "extracted"
     cell_path = cell_netlist(cell, netlist, build_dir).resolve()
-    kit_path = kit_netlist(kind, build_dir, folder).resolve()
 
     lev = sequence.levels(bits, vdd)
     if edit is not None:
@@ -465,6 +459,12 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
             raise LasplitError(f"edit() must keep sources {sequence.SOURCES}, {n} levels each")
 
     sub = read_subckt(cell_path, mod.NAME)
+    if set(sub.ports) != set(mod.PORTS):
+        raise LasplitError(f"{cell_path}: ports {sub.ports} are not the cell's {mod.PORTS}")
+    # one run folder per run: two runs of one cell and corner never share a file
+    (build_dir / "sim").mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{stem}.", dir=build_dir / "sim")).resolve()
+    kit_path = kit_netlist(kind, build_dir, folder).resolve()
     sw, saves = switches(sub, {"xf": _cell_portmap(mod, F_MAP), "xr": _cell_portmap(mod, R_MAP)})
     raw_tmp = folder / f"{stem}.raw"
     vth_raw = folder / f"{stem}_vth.raw"

@@ -16,25 +16,28 @@ split and the pass gate P/P_B is on. Figures from simulation of the extracted la
 
 All sources: power-clocks, pass-gate drives, input, rails; with the reverse gate that
 restores Y; sky130_fd_sc_hd__inv_1 on the same load and data (one transition per item) in the same run.
+One item is the SCRL cycle of 8 ramp times (lasplit/sim/sequence.py).
 
 | ramp (ns) | scrl_inv_1 (fJ) | sky130_fd_sc_hd__inv_1 (fJ) | ratio |
 |---|---|---|---|
-| 2 | 2.832 | 19.57 | 6.909 |
-| 5 | 1.288 | 19.57 | 15.19 |
-| 10 | 0.7052 | 19.57 | 27.75 |
-| 20 | 0.3959 | 19.57 | 49.43 |
-| 50 | 0.2082 | 19.57 | 94.03 |
-| 100 | 0.1613 | 19.58 | 121.3 |
-| 200 | 0.1748 | 19.58 | 112.1 |
-| 500 | 0.3068 | 19.61 | 63.9 |
-| 1000 | 0.5605 | 19.64 | 35.05 |
+| 2 | 2.831 | 19.57 | 6.911 |
+| 5 | 1.286 | 19.57 | 15.22 |
+| 10 | 0.7004 | 19.57 | 27.94 |
+| 20 | 0.3864 | 19.57 | 50.64 |
+| 50 | 0.1843 | 19.57 | 106.2 |
+| 100 | 0.1138 | 19.57 | 172 |
+| 200 | 0.07962 | 19.57 | 245.8 |
+| 500 | 0.06897 | 19.57 | 283.8 |
+| 1000 | 0.08498 | 19.58 | 230.4 |
 
 Y misses its levels (spec [levels], at the end of each flat top) at 2 ns (3 read boundaries): the figures there are not those of a working cell.
+
+Goal against the kit cell (spec [energy] ratio_goal): 50x at 20 ns (50.64x: met), 200x at 200 ns (245.8x: met).
 
 ## Energy against ramp time
 
 E(T) = a*T^n + b + c*T fitted over 2, 5, 10, 20, 50, 100, 200, 500, 1000 ns:
-n = -0.889 (target -1, stated tolerance +-0.15: met), a = 5.239 fJ ns^-n, b = 0.02092 fJ, c = 0.0005296 fJ/ns.
+n = -0.892 (target -1, stated tolerance +-0.15: met), a = 5.258 fJ ns^-n, b = 0.02259 fJ, c = 5.144e-05 fJ/ns.
 
 ## PHI split -> Y, 10 fF (Liberty)
 
@@ -45,10 +48,10 @@ Delay from the midpoint of PHI's swing to the midpoint of Y's own swing; transit
 |---|---|---|---|---|---|
 | tt | 2 | 0.4504 | 0.09467 | 1.584 | 1.689 |
 | tt | 20 | 0.4045 | 0.08804 | 19.08 | 19.79 |
-| tt | 200 | 0.3987 | 0.08772 | 199.1 | 199.8 |
+| tt | 200 | 0.3987 | 0.08771 | 199.1 | 199.8 |
 | ss | 2 | 0.7133 | 0.4306 | 1.3 | 1.02 |
-| ss | 20 | 0.6045 | 0.2662 | 18.17 | 17.61 |
+| ss | 20 | 0.6045 | 0.2662 | 18.16 | 17.61 |
 | ss | 200 | 0.5876 | 0.2615 | 198.4 | 198.1 |
 | ff | 2 | 0.3155 | 0.04614 | 1.79 | 1.934 |
-| ff | 20 | 0.2961 | 0.04532 | 19.62 | 19.94 |
-| ff | 200 | 0.2936 | 0.04524 | 199.6 | 199.9 |
+| ff | 20 | 0.2961 | 0.04531 | 19.62 | 19.94 |
+| ff | 200 | 0.2935 | 0.04524 | 199.6 | 199.9 |
