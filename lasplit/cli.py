@@ -6,12 +6,12 @@ a rule audit that finds events exits 1. Views are written whole or not at all.
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from lasplit import tech
 from lasplit.errors import LasplitError
+from lasplit.sim import pool
 from lasplit.spec import corner, parse_ramps, spec
 
 GRIDS = ("hd",)
@@ -62,7 +62,7 @@ def _parser() -> argparse.ArgumentParser:
                     help="folder of the cells' builds and the run folders (default: build)")
     lb.add_argument("--jobs", type=int, default=None,
                     help=f"ngspice runs at once on this machine, one core each "
-                         f"(default: the core count, {os.cpu_count()} here)")
+                         f"(default: the cores this process may use, {pool.cores()} here)")
     lb.add_argument("--scheduler", default=None, metavar="ADDRESS",
                     help="a Dask distributed scheduler (tcp://HOST:8786) whose workers run "
                          "the pieces instead of a local pool; --jobs is then unused "
@@ -118,7 +118,6 @@ def run(argv: list[str]) -> int:
             corner(c)
         from lasplit.cells import CELLS
         cells = _cells(args.cells or list(CELLS))
-        from lasplit.sim import pool
         from lasplit.sim.characterize import liberty
         with pool.executor(args.jobs, args.scheduler) as ex:
             paths, data = liberty(corners, cells, args.out, args.build, ex)

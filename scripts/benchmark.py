@@ -71,7 +71,7 @@ def main() -> int:
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
     b, lib, waves = WORK / "build", WORK / "lib", WORK / "waves"
-    print(f"lasplit benchmark, {os.cpu_count()} cores")
+    print(f"lasplit benchmark, {len(os.sched_getaffinity(0))} cores")
     step("build scrl_inv_1", "lasplit", "build", "scrl_inv_1", "--out", str(b), "--lib", str(lib))
     step("signoff scrl_inv_1", "lasplit", "signoff", "scrl_inv_1", "--out", str(b))
     corners = spec()["signoff"]["liberty_corners"]

@@ -64,7 +64,7 @@ RAMP, LOAD_FF = lv.VERILOG_POINT                      # 20 ns, 10 fF: the index 
 CAP_RAMP = float(spec()["signoff"]["model_check_ramps_ns"][0])   # pin capacitances
 INDEX_CORNER = "tt"
 # The pool: at most POOL processes at once (a count); at least 2, the machine's cores.
-POOL = max(2, int(os.environ.get("LASPLIT_TEST_JOBS") or os.cpu_count() or 2))
+POOL = max(2, int(os.environ.get("LASPLIT_TEST_JOBS") or len(os.sched_getaffinity(0))))
 LIB_JOBS = 3                 # the regeneration's own pool (one job of POOL): a count
 
 # Independent checks, (relative, absolute) per entry type, the larger wins. Each is

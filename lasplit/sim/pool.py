@@ -46,6 +46,11 @@ def timed(fn: Callable, arg) -> Done:
     return Done(value, _cpu() - c0, t0, time.time())
 
 
+def cores() -> int:
+    """The cores this process may run on (its affinity: taskset and cpusets count)."""
+    return len(os.sched_getaffinity(0))
+
+
 def run(fn: Callable, args: list, executor: Executor) -> list[Done]:
     """fn(arg) for every arg on `executor`, submitted in the order of `args` (a pool
     starts them in that order: put the longest first); the results in that order.
@@ -63,7 +68,7 @@ def run(fn: Callable, args: list, executor: Executor) -> list[Done]:
 
 @contextmanager
 def executor(jobs: int | None = None, scheduler: str | None = None) -> Iterator[Executor]:
-    """A local process pool of `jobs` workers (default os.cpu_count()), or, with
+    """A local process pool of `jobs` workers (default: cores()), or, with
     `scheduler` (a Dask distributed scheduler's address), that cluster's executor: its
     workers must import lasplit and run ngspice with the kit, and may write under the
     build folder's path (run folders)."""
@@ -73,7 +78,7 @@ def executor(jobs: int | None = None, scheduler: str | None = None) -> Iterator[
         # forkserver: workers start clean whatever threads the caller runs (a Dask
         # client, a test's cluster), where a fork could inherit a held lock
         ctx = multiprocessing.get_context("forkserver")
-        with futures.ProcessPoolExecutor(jobs or os.cpu_count() or 1, mp_context=ctx) as ex:
+        with futures.ProcessPoolExecutor(jobs or cores(), mp_context=ctx) as ex:
             try:
                 yield ex
             except BaseException:
