@@ -46,12 +46,17 @@ def check(layout_spice: Path, schem: Path, work: Path, top: str = CELL, leaves=(
 
 # --- the gate: intact layout against the hand schematic --------------------------
 
-def test_lvs_cell_matches_uniquely(built):
-    res = lvs_cell(CELL, built)
+def clean_match(res) -> str:
+    """The report of a passing LVS: a unique match with no property or port error."""
     assert res.ok, res.reasons
     report = res.report.read_text()
     assert "Final result: Circuits match uniquely." in report
     assert "Property errors" not in report and "port errors" not in report
+    return report
+
+
+def test_lvs_cell_matches_uniquely(built):
+    report = clean_match(lvs_cell(CELL, built))
     # the rails carry no device in this cell: they still pair, by name, as ports
     pins = re.findall(r"^(\S+)\s+\|(\S+)\s*$", report.split("Subcircuit pins:")[-1], re.M)
     assert {(a, b) for a, b in pins if a in get(CELL).PORTS} == {(p, p) for p in get(CELL).PORTS}
@@ -93,10 +98,7 @@ def test_inner_node_strap_cut_fails(built, tmp_path):
 
 def test_row_lvs_matches_uniquely(built):
     res = lvs_row(CELL, built)
-    assert res.ok, res.reasons
-    report = res.report.read_text()
-    assert "Final result: Circuits match uniquely." in report
-    assert "Property errors" not in report and "port errors" not in report
+    clean_match(res)
     # the row's ports are the taps' rails; the cell's rail and well ports sit on them by role
     sch = (res.report.parent / "row.spice").read_text()
     conn = next(l for l in sch.splitlines() if l.startswith("X0 ")).split()[1:-1]
