@@ -13,7 +13,7 @@ GATES = {
     "test_rules": "4 rule audit", "test_energy": "5 energy", "test_liberty": "6 Liberty",
     "test_lef": "7 LEF", "test_xor": "8 XOR", "test_block": "9 block",
     "test_datasheet": "datasheet", "test_layout": "layout template", "test_cli": "command line",
-    "test_spec": "spec",
+    "test_spec": "spec", "test_pool": "6 Liberty (pool)",
 }
 
 times, counts = defaultdict(float), defaultdict(int)
