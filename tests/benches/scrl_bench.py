@@ -231,7 +231,8 @@ def arc_and_setup(netlist: Path, corner: str, folder: Path, cell: str, a_ramp_ns
     # maxstep: the slower ramp / 300 (the library's search takes / 200). ngspice's
     # truncation-error control still shortens the step through the faster ramp; a step
     # of the faster ramp / 200 held over the slower one's window costs 50 times more
-    # at T_A 2 ns, T_PHI 200 ns and moves the setup by under 0.6 %.
+    # at T_A 2 ns, T_PHI 200 ns, and moves this bench's setups there by 0.003 % (A
+    # rising) and 0.28 % (A falling) at tt.
     step = max(ta, tp) / 300
     settle = 10e-9 + 0.05 * max(ta, tp)
     y_rises = not a_rises                     # an inverter: A falls -> Y rises
