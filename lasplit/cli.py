@@ -1,4 +1,4 @@
-"""The `lasplit` command: build, signoff, sim, rules, lib, datasheet.
+"""The `lasplit` command: cells, build, signoff, sim, rules, lib, datasheet.
 
 Every problem the user can fix ends in one line, 'lasplit: error: ...', and exit 2;
 a rule audit that finds events exits 1. Views are written whole or not at all.
@@ -26,6 +26,8 @@ def _parser() -> argparse.ArgumentParser:
     p = _Parser(prog="lasplit", description=__doc__.splitlines()[0])
     p.add_argument("--kit", default=None, help="process kit (sky130A only)")
     sub = p.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
+
+    sub.add_parser("cells", help="the registered cells, one a line (the Makefile's list)")
 
     b = sub.add_parser("build", help="layout (GDS), schematic (CDL) and LEF of cells")
     b.add_argument("cells", nargs="+")
@@ -86,6 +88,10 @@ def _cells(names):
 def run(argv: list[str]) -> int:
     args = _parser().parse_args(argv)
     tech.kit(args.kit)
+    if args.cmd == "cells":
+        from lasplit.cells import names
+        print("\n".join(names()))
+        return 0
     if args.cmd == "build":
         if args.grid not in GRIDS:
             raise LasplitError(f"unknown grid '{args.grid}': lasplit cells are drawn on {', '.join(GRIDS)}")
@@ -116,11 +122,11 @@ def run(argv: list[str]) -> int:
         corners = list(dict.fromkeys(given))          # in the order given, once each
         for c in corners:
             corner(c)
-        from lasplit.cells import CELLS
-        cells = _cells(args.cells or list(CELLS))
-        from lasplit.sim.characterize import liberty
+        from lasplit.cells import names
+        cells = _cells(args.cells or names())
+        from lasplit.views.liberty import write_corners
         with pool.executor(args.jobs, args.scheduler) as ex:
-            paths, data = liberty(corners, cells, args.out, args.build, ex)
+            paths, data = write_corners(corners, cells, args.out, args.build, ex)
         for d in data:
             print(f"time {d.cell} {d.corner}: {d.runs} runs, {d.seconds:.1f} s wall, "
                   f"{d.cpu_seconds:.1f} s CPU")

@@ -1,38 +1,35 @@
-"""The cell registry: one generator module per cell, looked up by name.
+"""The cell registry: one description module per cell (lasplit.cells.cell.Cell), by name.
 
-A cell module provides:
-  NAME      the cell name
-  PORTS     ports in the order of its hand-written schematic (schematics/NAME.cdl)
-  ROLES     port -> role: input, output, rail_hi (PHI), rail_lo (PHI_B), pass (P),
-            pass_b (P_B), power (VPWR), ground (VGND), nwell (VPB), pwell (VNB)
-  FUNCTION  Liberty function of the output while the rails are split, e.g. "!A"
-  SITES     width in hd sites
-  draw()    -> gdstk.Library holding the cell (top cell NAME)
+Everything that takes a cell list (the Makefile through `lasplit cells`, the CLI, the
+tests, CI) takes it from CELLS here, in this order.
 """
 from __future__ import annotations
 
 import importlib
 from pathlib import Path
-from types import ModuleType
 
+from lasplit.cells.cell import Cell
 from lasplit.errors import LasplitError
-from lasplit.tech import REPO
 
-CELLS = {
-    "scrl_inv_1": "lasplit.cells.scrl_inv_1",
-}
+CELLS = ("scrl_inv_1", "scrl_nand2_1")
 
 
-def get(name: str) -> ModuleType:
+def names() -> list[str]:
+    return list(CELLS)
+
+
+def get(name: str) -> Cell:
     if name not in CELLS:
         raise LasplitError(f"unknown cell '{name}': known cells are {', '.join(CELLS)}")
-    return importlib.import_module(CELLS[name])
+    cell = importlib.import_module(f"lasplit.cells.{name}").CELL
+    if cell.name != name:
+        raise LasplitError(f"lasplit/cells/{name}.py describes '{cell.name}'")
+    return cell
 
 
 def schematic(name: str) -> Path:
     """The hand-written CDL of a cell."""
-    get(name)
-    path = REPO / "schematics" / f"{name}.cdl"
+    path = get(name).schematic
     if not path.is_file():
         raise LasplitError(f"schematic missing for {name}: {path}")
     return path

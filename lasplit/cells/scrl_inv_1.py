@@ -5,16 +5,33 @@ a transmission gate (nfet gate P, pfet gate P_B) to the output Y.
 """
 from __future__ import annotations
 
-NAME = "scrl_inv_1"
-PORTS = ["A", "P", "P_B", "PHI", "PHI_B", "VGND", "VNB", "VPB", "VPWR", "Y"]
-ROLES = {"A": "input", "Y": "output", "PHI": "rail_hi", "PHI_B": "rail_lo",
-         "P": "pass", "P_B": "pass_b", "VPWR": "power", "VGND": "ground",
-         "VPB": "nwell", "VNB": "pwell"}
-FUNCTION = "!A"
+from lasplit import tech
+from lasplit.cells.cell import Cell
+
 SITES = 4  # four met2 tracks: PHI, PHI_B, P, P_B each on its own
 
 
-def draw():
+class _ByHand:          # interim: replaced by the stick rows
+    def sites(self, cell):
+        return SITES
+
+    def draw(self, cell):
+        return _draw_by_hand(cell)
+
+
+CELL = Cell(
+    name="scrl_inv_1",
+    summary="split-level charge-recovery inverter (Younis 1994, Fig. 4.1)",
+    roles={"A": "input", "Y": "output", "PHI": "rail_hi", "PHI_B": "rail_lo",
+           "P": "pass", "P_B": "pass_b", "VPWR": "power", "VGND": "ground",
+           "VPB": "nwell", "VNB": "pwell"},
+    functions={"Y": "!A"},
+    kit=tech.KIT_INV,
+    layout=_ByHand(),
+)
+
+
+def _draw_by_hand(cell):
     """The layout on the hd template (nm; notes/hd-template.md gives the rules).
 
     Two diffusion strips, columns C0 | A | C1 | P,P_B | C2:
@@ -29,7 +46,7 @@ def draw():
     from lasplit.spec import spec
 
     t = HdTemplate(SITES)
-    cv = Canvas(NAME)
+    cv = Canvas(cell.name)
     t.draw(cv)
 
     dev = spec()["devices"]

@@ -97,8 +97,8 @@ def problems(gds: Path, cell: str) -> list[str]:
         out.append(f"boundary {b} must start at the origin and be {ROW} nm high")
     if w % SITE:
         out.append(f"width {w} nm is not a whole number of {SITE} nm sites")
-    elif mod.SITES != w // SITE:
-        out.append(f"width {w // SITE} sites, the cell module says {mod.SITES}")
+    elif mod.sites != w // SITE:
+        out.append(f"width {w // SITE} sites, the cell module says {mod.sites}")
     sites = w // SITE
     if (_reg(ly, top, "outline") ^ _box(0, 0, w, ROW)).count():
         out.append("outline 236/0 differs from the boundary")
@@ -194,8 +194,8 @@ def problems(gds: Path, cell: str) -> list[str]:
             found[s.text_string] = (layer, [p.bbox() for p in hit], kdb.Point(s.text.x, s.text.y))
     tracks_used = set()
     bands = role_bands(w)
-    for port in mod.PORTS:
-        role = mod.ROLES[port]
+    for port in mod.ports:
+        role = mod.roles[port]
         want = PIN_LAYER[role]
         if port not in found:
             out.append(f"pin {port}: no label")

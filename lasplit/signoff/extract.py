@@ -204,7 +204,7 @@ def netlist(cell: str, kind: str, build_dir: str | Path) -> Path:
         src = schematic(cell)
         out = build_dir / cell / "netlist" / f"{cell}.schematic.spice"
         text = f"* {cell} from the hand schematic {src}\n" + src.read_text()
-        return write_atomic(out, with_ports(text, cell, list(mod.PORTS), f"schematic {src}"))
+        return write_atomic(out, with_ports(text, cell, list(mod.ports), f"schematic {src}"))
     work = build_dir / cell / "extract"
     with _locked(work):
         gds = cell_gds(cell, build_dir)
@@ -212,7 +212,7 @@ def netlist(cell: str, kind: str, build_dir: str | Path) -> Path:
         if out.is_file() and out.stat().st_mtime >= gds.stat().st_mtime:
             return out
         pex = parasitic_netlist(gds, cell, work)
-        return write_atomic(out, with_ports(pex.read_text(), cell, list(mod.PORTS), f"extracted {pex}"))
+        return write_atomic(out, with_ports(pex.read_text(), cell, list(mod.ports), f"extracted {pex}"))
 
 
 def kit_ports(name: str) -> list[str]:

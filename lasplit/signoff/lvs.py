@@ -224,7 +224,7 @@ def row_schematic(cell: str, top: str, out: Path) -> Path:
     tap_ports = tap.split("\n")[0].split()[2:]
     if set(tap_ports) != set(ROW_NETS.values()):
         raise LasplitError(f"kit {tech.TAP_CELL} has ports {tap_ports}, not {sorted(set(ROW_NETS.values()))}")
-    conn = " ".join(ROW_NETS.get(mod.ROLES[p], p) for p in mod.PORTS)
+    conn = " ".join(ROW_NETS.get(mod.roles[p], p) for p in mod.ports)
     taps = " ".join(tap_ports)
     head = f"* {top}: kit tap | {cell} | kit tap (the taps tie VPWR to the nwell, VGND to the substrate)\n"
     body = (f".subckt {top} {taps}\nXT0 {taps} {tech.TAP_CELL}\nX0 {conn} {cell}\n"

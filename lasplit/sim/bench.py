@@ -1,17 +1,20 @@
-"""The SCRL bench: a cell F with its reverse gate R on one loaded output, and the kit
-inverter beside it in the same deck, every ramp in one ngspice session per corner.
+"""The SCRL bench: a cell F with its reverse gate R on one loaded output, and the cell's
+kit counterpart beside it in the same deck, every ramp in one ngspice session per corner.
 
-F: A=A, PHI=PHI, PHI_B=PHI_B, P=P, P_B=P_B, Y=Y.  R: A=A, PHI=PSI, PHI_B=PSI_B,
-P=P_B, P_B=P, Y=Y (its pass gate conducts while P is low). Y carries load_ff.
-VPWR/VPB on a vdd source, VGND/VNB on a 0 V source. Every signal is a PWL source
-from sequence.levels through pwl.pwl; the cycle is sequence.py's and nowhere else.
+F and R are wired by sequence.wiring (the one place): F's inputs on their sources, its
+rails on PHI/PHI_B, its pass gate on P/P_B; R (scrl_inv_1) on PSI/PSI_B, its pass gate
+on P_B/P (it conducts while P is low), its input on the complement of Y (A itself for
+an inverter, the source AR for a NAND). Y carries load_ff. VPWR/VPB on a vdd source,
+VGND/VNB on a 0 V source. Every signal is a PWL source from sequence.levels through
+pwl.pwl; the cycle is sequence.py's and nowhere else.
 
-The conventional reference (spec kit.conventional_reference) gets the same data,
-one short edge per item at mid-tick 0, conventional 0/vdd levels, the same load,
-its own VPWR, VGND and input sources.
+The conventional reference (the cell's kit counterpart, Cell.kit) gets the same data,
+one short edge per input and item at mid-tick 0, conventional 0/vdd levels, the same
+load, its own VPWR, VGND and input sources.
 
-Energy of a source is the integral of -v*i over the last WINDOW_CYCLES cycles
-(alternating data: they start and end in the same state), per data item. It is
+Energy of a source is the integral of -v*i over the last period of the data (the last
+len(sequence.data(cell)) items: the output alternates and they start and end in the
+same state), per data item. It is
 measured by ngspice (.meas integ, every run checked by ngspice.run) and checked
 again from the raw file. One binary raw file holds one transient plot per ramp;
 the JSON beside it describes the plots, the power-clocks and the switches (the
@@ -59,7 +62,6 @@ from lasplit.sim import ngspice, pwl, raw, sequence
 from lasplit.spec import corner as corner_table
 from lasplit.util import write_atomic
 
-WINDOW_CYCLES = 2          # energy window: the last two cycles (one 0 item, one 1 item)
 # Kit inverter input edge (0 to 100 %). 0.1 ns edges with these tight tolerances have
 # aborted with "Timestep too small" in the ring (shared/notes/scrl-ring.md); 0.3 ns ran
 # everywhere. 0.3 ns (0.18 ns 20-80 %) is also the slew an hd gate gives into a few fF,
@@ -71,14 +73,21 @@ VTH_MARGIN_STEPS = 2       # table steps beyond 0 and beyond vdd
 VTH_VDS = 0.05             # |Vds| of the threshold test devices, V
 SIZE_KEYS = ("w", "l", "nf")   # the instance parameters that size a FET (scale 1u: um)
 
-# Bench nodes: sequence source -> (node, voltage source). Lower case, as ngspice writes them.
-NODES = {"A": "a", "PHI": "phi", "PHI_B": "phi_b", "PSI": "psi", "PSI_B": "psi_b",
-         "P": "p", "P_B": "p_b"}
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}            # cell wells/rails
-KIT_NODES = {"A": "ak", "Y": "yk", "VDD": "vddk", "VSS": "vssk"}
-F_MAP = {"A": "A", "PHI": "PHI", "PHI_B": "PHI_B", "P": "P", "P_B": "P_B"}
-R_MAP = {"A": "A", "PHI": "PSI", "PHI_B": "PSI_B", "P": "P_B", "P_B": "P"}
+SUPPLY_OF = {"power": "VDD", "nwell": "VDD", "ground": "VSS", "pwell": "VSS"}
+KIT_SUPPLIES = {"VDD": "vddk", "VSS": "vssk"}
+KIT_Y = "yk"
 POWER_CLOCKS = ["v(phi)", "v(phi_b)", "v(psi)", "v(psi_b)"]
+
+
+def nodes(cell) -> dict[str, str]:
+    """Bench node of each of the cycle's sources (lower case, as ngspice writes them)."""
+    return {s: s.lower() for s in sequence.sources(cell)}
+
+
+def kit_inputs(cell) -> dict[str, str]:
+    """Bench node of each input of the kit counterpart (its pins named as the cell's)."""
+    return {p: f"{p.lower()}k" for p in cell.inputs}
 
 
 def _src(node: str) -> str:
@@ -100,12 +109,12 @@ def cell_netlist(cell: str, netlist: str | Path, build_dir: Path) -> Path:
     return Path(extract_netlist(cell, netlist, Path(build_dir)))
 
 
-def kit_netlist(kind: str, build_dir: Path, folder: Path) -> Path:
-    """The kit inverter: extracted with C, or its subckt from the kit SPICE library."""
+def kit_netlist(name: str, kind: str, build_dir: Path, folder: Path) -> Path:
+    """A kit cell: extracted with C, or its subckt from the kit SPICE library."""
     from lasplit.signoff.extract import kit_cell_netlist, kit_subckt
     if kind == "extracted":
-        return Path(kit_cell_netlist(tech.KIT_INV, Path(build_dir)))
-    return write_atomic(folder / f"{tech.KIT_INV}.spice", kit_subckt(tech.KIT_INV))
+        return Path(kit_cell_netlist(name, Path(build_dir)))
+    return write_atomic(folder / f"{name}.spice", kit_subckt(name))
 
 
 @dataclass
@@ -201,15 +210,14 @@ def _instance_map(sub: Subckt, inst: str, portmap: dict[str, str]) -> dict[str, 
     return out
 
 
-def _cell_portmap(mod, inst_map: dict[str, str]) -> dict[str, str]:
-    m = {p: NODES[inst_map[p]] for p in inst_map}
-    m.update({"Y": "y"})
-    for p, role in mod.ROLES.items():
-        if role in ("power", "nwell"):
-            m[p] = SUPPLIES["VDD"]
-        elif role in ("ground", "pwell"):
-            m[p] = SUPPLIES["VSS"]
-    return m
+def portmaps(cell) -> dict[str, tuple[str, dict[str, str]]]:
+    """{"xf": (F's cell, port -> bench node), "xr": (R's cell, port -> bench node)}."""
+    src = nodes(cell)
+    out = {}
+    for inst, (name, nets) in zip(("xf", "xr"), sequence.wiring(cell).values()):
+        out[inst] = (name, {p: "y" if n == "Y" else SUPPLIES[SUPPLY_OF[n]] if n in SUPPLY_OF
+                            else src[n] for p, n in nets.items()})
+    return out
 
 
 def _vec(node: str) -> str | None:
@@ -221,13 +229,14 @@ def _dev(inst: str, model: str) -> str:
     return f"@m.{inst}.m{model}".lower()
 
 
-def switches(sub: Subckt, instances: dict[str, dict[str, str]]) -> tuple[list[dict], list[str]]:
+def switches(instances: dict[str, tuple[Subckt, dict[str, str]]]) -> tuple[list[dict], list[str]]:
     """FETs grouped by their unordered channel-node pair; and the device vectors to save.
 
-    Each FET: name, type, gate (vector), body (vector, or 0.0 for ground), id (vector)."""
+    instances: name -> (its subckt, port -> bench node). Each FET: name, type, gate
+    (vector), body (vector, or 0.0 for ground), id (vector)."""
     groups: dict[frozenset, dict] = {}
     saves: list[str] = []
-    for inst, portmap in instances.items():
+    for inst, (sub, portmap) in instances.items():
         nm = _instance_map(sub, inst, portmap)
         for f in sub.fets:
             dev = _dev(f"{inst}.{f['name']}", f["model"])
@@ -251,11 +260,12 @@ def switches(sub: Subckt, instances: dict[str, dict[str, str]]) -> tuple[list[di
 VT_DEV = {"n": "xvtn", "p": "xvtp"}    # the test device of each type
 
 
-def fet_kinds(sub: Subckt) -> dict[str, dict]:
-    """The FET kind of each type ('n', 'p') in the cell: its model and size, as its netlist
-    gives them. One kind per type (the table is per type): two of one type are refused."""
+def fet_kinds(*subs: Subckt) -> dict[str, dict]:
+    """The FET kind of each type ('n', 'p') in the cells: its model and size, as their
+    netlists give them. One kind per type (the table is per type): two of one type are
+    refused."""
     kinds: dict[str, dict] = {}
-    for f in sub.fets:
+    for sub, f in ((s, f) for s in subs for f in s.fets):
         try:
             size = {k: float(f["params"][k]) for k in SIZE_KEYS if k in f["params"]}
         except ValueError:
@@ -332,7 +342,7 @@ def vth_table(path: Path, kinds: dict[str, dict], vdd: float) -> dict[str, dict]
 # The deck --------------------------------------------------------------------------
 
 def _kit_pwl_points(bits: list[int], vdd: float, tick_s: float) -> list[tuple[float, float]]:
-    """Kit inverter input: the item's bit at 0/vdd, one edge of INV_EDGE_NS at mid-tick 0."""
+    """A kit input: the item's bit at 0/vdd, one edge of INV_EDGE_NS at mid-tick 0."""
     e = INV_EDGE_NS * 1e-9
     prev = bits[-1] * vdd
     pts = [(0.0, prev)]
@@ -352,63 +362,88 @@ def _pwl_points(levels: list[float], tick_s: float) -> str:
     return _fmt_pts(pwl.points(levels, tick_s))
 
 
-def build_deck(cell: str, corner: str, cell_path: Path, kit_path: Path, lev: dict[str, list[float]],
-               bits: list[int], ramps_ns: list[float], load_ff: float, raw_name: str,
-               saves: list[str], vth_raw: str) -> tuple[str, dict]:
+@dataclass
+class Netlists:
+    """The SPICE files of a bench: F's cell, R's cell (the same file when F is R's cell)
+    and the kit counterpart; their subckts as read."""
+    f: Path
+    r: Path
+    kit: Path
+    f_sub: Subckt
+    r_sub: Subckt
+    kit_sub: Subckt
+
+    def includes(self) -> list[Path]:
+        return list(dict.fromkeys([self.f, self.r, self.kit]))
+
+
+def build_deck(cell: str, corner: str, nets: Netlists, lev: dict[str, list[float]],
+               items: list[tuple[int, ...]], ramps_ns: list[float], load_ff: float,
+               raw_name: str, saves: list[str], vth_raw: str, window: int) -> tuple[str, dict]:
     """The deck text and the measure plan {ramp index: {source: (name, t0, t1)}}; after the
-    transients, the threshold sweep of the cell's FET kinds into vth_raw."""
+    transients, the threshold sweep of the cells' FET kinds into vth_raw."""
     mod = get(cell)
     vdd = corner_table(corner)["vdd_v"]
-    kit = read_subckt(kit_path, tech.KIT_INV)
-    sub = read_subckt(cell_path, mod.NAME)
-    fmap, rmap = _cell_portmap(mod, F_MAP), _cell_portmap(mod, R_MAP)
-    kmap = {"A": KIT_NODES["A"], "Y": KIT_NODES["Y"], "VPWR": KIT_NODES["VDD"],
-            "VPB": KIT_NODES["VDD"], "VGND": KIT_NODES["VSS"], "VNB": KIT_NODES["VSS"]}
+    src = nodes(mod)
+    maps = portmaps(mod)
+    kin = kit_inputs(mod)
+    kmap = {**kin, "Y": KIT_Y}
+    kit = nets.kit_sub
+    for p in kit.ports:
+        if p not in kmap:
+            role = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}.get(p)
+            if role is None:
+                raise LasplitError(f"{nets.kit}: {kit.name} port {p} is none of the cell's inputs "
+                                   f"{mod.inputs}, Y or a rail")
+            kmap[p] = KIT_SUPPLIES[role]
     if set(kit.ports) != set(kmap):
-        raise LasplitError(f"{kit_path}: {tech.KIT_INV} ports {kit.ports}, expected {sorted(kmap)}")
+        raise LasplitError(f"{nets.kit}: {kit.name} ports {kit.ports}, expected {sorted(kmap)}")
+    kit_bits = {p: [it[k] for it in items] for k, p in enumerate(mod.inputs)}
     t0 = ramps_ns[0] * 1e-9
-    L = [ngspice.header(corner, [cell_path, kit_path]).rstrip(),
-         f"* bench: {cell} F + reverse R, load {load_ff} fF; {tech.KIT_INV} beside it",
+    L = [ngspice.header(corner, nets.includes()).rstrip(),
+         f"* bench: {cell} F + reverse R ({maps['xr'][0]}), load {load_ff} fF; {kit.name} beside it",
          f"{_src(SUPPLIES['VDD'])} {SUPPLIES['VDD']} 0 DC {vdd}",
          f"{_src(SUPPLIES['VSS'])} {SUPPLIES['VSS']} 0 DC 0",
-         f"{_src(KIT_NODES['VDD'])} {KIT_NODES['VDD']} 0 DC {vdd}",
-         f"{_src(KIT_NODES['VSS'])} {KIT_NODES['VSS']} 0 DC 0"]
-    for s, node in NODES.items():
+         f"{_src(KIT_SUPPLIES['VDD'])} {KIT_SUPPLIES['VDD']} 0 DC {vdd}",
+         f"{_src(KIT_SUPPLIES['VSS'])} {KIT_SUPPLIES['VSS']} 0 DC 0"]
+    for s, node in src.items():
         L.append(f"{_src(node)} {node} 0 PWL({_pwl_points(lev[s], t0)})")
-    L.append(f"{_src(KIT_NODES['A'])} {KIT_NODES['A']} 0 "
-             f"PWL({_fmt_pts(_kit_pwl_points(bits, vdd, t0))})")
-    L.append(f"xf {' '.join(fmap[p] for p in sub.ports)} {sub.name}")
-    L.append(f"xr {' '.join(rmap[p] for p in sub.ports)} {sub.name}")
+    for p, node in kin.items():
+        L.append(f"{_src(node)} {node} 0 PWL({_fmt_pts(_kit_pwl_points(kit_bits[p], vdd, t0))})")
+    for inst, sub in (("xf", nets.f_sub), ("xr", nets.r_sub)):
+        L.append(f"{inst} {' '.join(maps[inst][1][p] for p in sub.ports)} {sub.name}")
     L.append(f"xk {' '.join(kmap[p] for p in kit.ports)} {kit.name}")
     L.append(f"cload y 0 {load_ff}f")
-    L.append(f"cloadk {KIT_NODES['Y']} 0 {load_ff}f")
-    kinds = fet_kinds(sub)
+    L.append(f"cloadk {KIT_Y} 0 {load_ff}f")
+    kinds = fet_kinds(nets.f_sub, nets.r_sub)
     L += vth_elements(kinds, vdd)
     # what is saved: every node (inner ones too), every source current, F/R device id
-    energy_nodes = {**NODES, **SUPPLIES,
-                    **{"KIT_" + k: v for k, v in KIT_NODES.items() if k != "Y"}}
-    inner = sorted({n for inst, pm in (("xf", fmap), ("xr", rmap))
-                    for n in _instance_map(sub, inst, pm).values() if "." in n})
-    vecs = sorted(set(NODES.values()) | set(SUPPLIES.values()) | set(KIT_NODES.values()) | {"y"})
+    energy_nodes = {**src, **SUPPLIES, **{"KIT_" + k: v for k, v in KIT_SUPPLIES.items()},
+                    **{"KIT_" + p: v for p, v in kin.items()}}
+    inner = sorted({n for inst, sub in (("xf", nets.f_sub), ("xr", nets.r_sub))
+                    for n in _instance_map(sub, inst, maps[inst][1]).values() if "." in n})
+    vecs = sorted(set(src.values()) | set(SUPPLIES.values()) | set(KIT_SUPPLIES.values())
+                  | set(kin.values()) | {"y", KIT_Y})
     vecs += inner + [f"{_src(n)}#branch" for n in energy_nodes.values()] + saves
-    n_ticks = len(bits) * sequence.TICKS
+    n_ticks = len(items) * sequence.TICKS
     plan: dict[int, dict] = {}
     C = [".control", "set filetype=binary", "set appendwrite", "save " + " ".join(vecs)]
     for i, T_ns in enumerate(ramps_ns):
         T = T_ns * 1e-9
         tstop = n_ticks * T
-        w0, w1 = (len(bits) - WINDOW_CYCLES) * sequence.TICKS * T, tstop
+        w0, w1 = (len(items) - window) * sequence.TICKS * T, tstop
         C.append(f"* ramp {i}: T = {T_ns:g} ns")
-        for s, node in NODES.items():
+        for s, node in src.items():
             C.append(f"alter @{_src(node)}[pwl] = [ {_pwl_points(lev[s], T)} ]")
-        C.append(f"alter @{_src(KIT_NODES['A'])}[pwl] = [ {_fmt_pts(_kit_pwl_points(bits, vdd, T))} ]")
+        for p, node in kin.items():
+            C.append(f"alter @{_src(node)}[pwl] = [ {_fmt_pts(_kit_pwl_points(kit_bits[p], vdd, T))} ]")
         C.append(f"tran {T / STEPS_PER_TICK:.6g} {tstop:.9g} 0 {T / STEPS_PER_TICK:.6g}")
         C.append(f"write {raw_name}")
         plan[i] = {}
         for key, node in energy_nodes.items():
             name = f"e{i}_{node}"
-            C.append(f"let p_{node} = -v({node})*i({_src(node)})")
-            C.append(f"meas tran {name} integ p_{node} from={w0:.9g} to={w1:.9g}")
+            C.append(f"let pow_{node} = -v({node})*i({_src(node)})")
+            C.append(f"meas tran {name} integ pow_{node} from={w0:.9g} to={w1:.9g}")
             plan[i][key] = (name, node, w0, w1)
         C.append("destroy all")
     C += vth_control(kinds, vdd, vth_raw)
@@ -418,16 +453,67 @@ def build_deck(cell: str, corner: str, cell_path: Path, kit_path: Path, lev: dic
 
 # Simulation ----------------------------------------------------------------------
 
+def window_problem(cell, items: list[tuple[int, ...]]) -> str | None:
+    """Why `items` give no energy basis (spec [energy]), or None: the window (the last
+    period of the cell's data) must have the output alternating item by item and start
+    in the state it ends in (the kit cell holds the last item's state)."""
+    mod = get(cell) if isinstance(cell, str) else cell
+    n = len(sequence.data(mod))
+    f = mod.function()
+    if len(items) < n + 1:
+        return f"at least {n + 1} items are needed, {len(items)} given"
+    ys = [f(it) for it in items[-n:]]
+    if any(a == b for a, b in zip(ys, ys[1:])):
+        return f"the output must alternate over the last {n} items, it reads {ys}"
+    if tuple(items[-n - 1]) != tuple(items[-1]):
+        return f"the item before the window {items[-n - 1]} is not the last {items[-1]}"
+    return None
+
+
+def _items(mod, bits, cycles: int | None) -> list[tuple[int, ...]]:
+    """Items as tuples of input bits: given (a bit per item for one input, or tuples),
+    or the cell's data repeated over `cycles` items (default three periods)."""
+    if bits is None:
+        period = sequence.data(mod)
+        n = cycles or 3 * len(period)
+        return [period[k % len(period)] for k in range(n)]
+    out = []
+    for b in bits:
+        it = tuple(int(x) for x in b) if isinstance(b, (tuple, list)) else (int(b),)
+        if len(it) != len(mod.inputs) or any(x not in (0, 1) for x in it):
+            raise LasplitError(f"bits must be 0/1 items of {len(mod.inputs)} input(s) "
+                               f"{mod.inputs}: {list(bits)}")
+        out.append(it)
+    return out
+
+
+def netlists(cell: str, netlist: str | Path, build_dir: Path, folder: Path) -> Netlists:
+    """F's netlist (kind or file), R's (the same file when F is R's cell, else R's cell of
+    the same kind, extracted for a given file) and the kit counterpart's."""
+    mod = get(cell)
+    kind = "schematic" if netlist == "schematic" else "extracted"
+    f = cell_netlist(cell, netlist, build_dir).resolve()
+    rev = sequence.wiring(mod)["R"][0]
+    r = f if rev == cell else cell_netlist(rev, kind, build_dir).resolve()
+    k = kit_netlist(mod.kit, kind, build_dir, folder).resolve()
+    f_sub = read_subckt(f, mod.name)
+    if set(f_sub.ports) != set(mod.ports):
+        raise LasplitError(f"{f}: ports {f_sub.ports} are not the cell's {mod.ports}")
+    return Netlists(f, r, k, f_sub, read_subckt(r, rev), read_subckt(k, mod.kit))
+
+
 def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
              load_ff: float = 10, netlist: str | Path = "extracted", build_dir: Path = Path("build"),
-             bits: list[int] | None = None, cycles: int = 6,
+             bits: list | None = None, cycles: int | None = None,
              edit: Callable[[dict[str, list[float]]], None] | None = None,
              name: str | None = None) -> dict:
     """Run the bench at every ramp (ns) in one ngspice session; write NAME.raw and NAME.json.
 
-    Returns the results: per ramp, energy per item (fJ) of the cell pair and of the
-    kit inverter, from every source, their ratio, and Y read at every tick boundary
-    against the SCRL cycle; with 4 ramps or more, the fit E(T) = a*T^n + b + c*T.
+    bits: the items (a bit per item for a one-input cell, or tuples of input bits);
+    default three periods of sequence.data(cell). Returns the results: per ramp, energy
+    per item (fJ) of the cell pair and of the kit counterpart, from every source, their
+    ratio, and Y read at every tick boundary against the SCRL cycle; with 4 ramps or
+    more, the fit E(T) = a*T^n + b + c*T.
     """
     from lasplit.sim import energy
     mod = get(cell)
@@ -437,41 +523,40 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
         raise LasplitError(f"ramps must be positive times in ns, got {ramps_ns}")
     if not load_ff > 0:
         raise LasplitError(f"load must be a positive capacitance in fF, got {load_ff}")
-    bits = [k % 2 for k in range(cycles)] if bits is None else [int(b) for b in bits]
-    if len(bits) < WINDOW_CYCLES + 1 or any(b not in (0, 1) for b in bits):
-        raise LasplitError(f"bits must be 0/1, at least {WINDOW_CYCLES + 1} cycles: {bits}")
-    # the energy basis (spec [energy]): alternating items, a whole number of them, the
-    # window starting in the state it ends in (the kit inverter holds the last bit)
-    window = bits[-WINDOW_CYCLES:]
-    if any(x == y for x, y in zip(window, window[1:])) or bits[-WINDOW_CYCLES - 1] != bits[-1]:
-        raise LasplitError(f"bits {bits}: the energy window (the last {WINDOW_CYCLES} items) must "
-                           "alternate and start in the state it ends in")
+    items = _items(mod, bits, cycles)
+    window = len(sequence.data(mod))
+    # the energy basis (spec [energy]): a whole period of data, the output alternating,
+    # the window starting in the state it ends in (the kit cell holds the last item)
+    why = window_problem(mod, items)
+    if why:
+        raise LasplitError(f"items {items}: no energy window: {why}")
     stem = name or f"{cell}_{corner}"
     out_dir, build_dir = Path(out_dir), Path(build_dir)
-    kind = "schematic" if netlist == "schematic" else "extracted"
-    cell_path = cell_netlist(cell, netlist, build_dir).resolve()
 
-    lev = sequence.levels(bits, vdd)
+    lev = sequence.levels(mod, items, vdd)
     if edit is not None:
         edit(lev)
-        n = len(bits) * sequence.TICKS + 1
-        if set(lev) != set(sequence.SOURCES) or any(len(v) != n for v in lev.values()):
-            raise LasplitError(f"edit() must keep sources {sequence.SOURCES}, {n} levels each")
+        n = len(items) * sequence.TICKS + 1
+        srcs = sequence.sources(mod)
+        if set(lev) != set(srcs) or any(len(v) != n for v in lev.values()):
+            raise LasplitError(f"edit() must keep sources {srcs}, {n} levels each")
 
-    sub = read_subckt(cell_path, mod.NAME)
-    if set(sub.ports) != set(mod.PORTS):
-        raise LasplitError(f"{cell_path}: ports {sub.ports} are not the cell's {mod.PORTS}")
     # one run folder per run: two runs of one cell and corner never share a file
     (build_dir / "sim").mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{stem}.", dir=build_dir / "sim")).resolve()
-    kit_path = kit_netlist(kind, build_dir, folder).resolve()
-    sw, saves = switches(sub, {"xf": _cell_portmap(mod, F_MAP), "xr": _cell_portmap(mod, R_MAP)})
+    try:
+        nets = netlists(cell, netlist, build_dir, folder)
+    except BaseException:
+        shutil.rmtree(folder, ignore_errors=True)
+        raise
+    maps = portmaps(mod)
+    sw, saves = switches({"xf": (nets.f_sub, maps["xf"][1]), "xr": (nets.r_sub, maps["xr"][1])})
     raw_tmp = folder / f"{stem}.raw"
     vth_raw = folder / f"{stem}_vth.raw"
     for f in (raw_tmp, vth_raw):
         f.unlink(missing_ok=True)            # appendwrite: never append to an old file
-    deck, plan = build_deck(cell, corner, cell_path, kit_path, lev, bits, ramps_ns, load_ff,
-                            raw_tmp.name, saves, vth_raw.name)
+    deck, plan = build_deck(cell, corner, nets, lev, items, ramps_ns, load_ff,
+                            raw_tmp.name, saves, vth_raw.name, window)
     t_start = time.monotonic()
     res = ngspice.run(deck, folder, stem)
     seconds = time.monotonic() - t_start
@@ -482,11 +567,10 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     missing = need - set(plots[0])
     if missing:
         raise LasplitError(f"{raw_tmp}: device vectors missing: {sorted(missing)[:3]}")
-    table = vth_table(vth_raw, fet_kinds(sub), vdd)
+    table = vth_table(vth_raw, fet_kinds(nets.f_sub, nets.r_sub), vdd)
 
-    want_y = lv.expected_y(cell, bits)
-    n_bound = len(bits) * sequence.TICKS
-    items = WINDOW_CYCLES
+    want_y = lv.expected_y(cell, items)
+    n_bound = len(items) * sequence.TICKS
     rows = []
     for i, T_ns in enumerate(ramps_ns):
         T = T_ns * 1e-9
@@ -506,28 +590,29 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
             if abs(e_meas - e_raw[key]) > 1e-3 * abs(e_raw[key]) + 1e-4 * scale:
                 raise LasplitError(f"ramp {T_ns} ns: {mname} = {e_meas:.6g} J by ngspice but "
                                    f"{e_raw[key]:.6g} J from the raw file")
-            e_src[key] = e_meas / items * 1e15
-        cell_keys = list(NODES) + list(SUPPLIES)
+            e_src[key] = e_meas / window * 1e15
         kit_keys = [k for k in e_src if k.startswith("KIT_")]
+        cell_keys = [k for k in e_src if k not in kit_keys]
         e_cell = sum(e_src[k] for k in cell_keys)
         e_inv = sum(e_src[k] for k in kit_keys)
         yv = lv.at_boundaries(p["time"], p["v(y)"], T, n_bound)
-        errs = lv.compare(yv, want_y, vdd, sequence.read_boundaries(len(bits)))
+        errs = lv.compare(yv, want_y, vdd, sequence.read_boundaries(len(items)))
         rows.append({"ramp_ns": T_ns, "e_item_fj": e_cell, "inv_e_item_fj": e_inv,
                      "ratio": e_inv / e_cell if e_cell > 0 else float("inf"),
                      "sources_fj": {k: e_src[k] for k in cell_keys},
                      "inv_sources_fj": {k[4:]: e_src[k] for k in kit_keys},
                      "levels_ok": not errs, "level_errors": errs[:12], "n_level_errors": len(errs),
                      "y_boundaries_v": [float(v) for v in yv]})
-    results = {"netlist": str(cell_path), "inv_netlist": str(kit_path), "load_ff": load_ff,
-               "bits": bits, "window_cycles": list(range(len(bits) - WINDOW_CYCLES, len(bits))),
-               "items": items, "inv_edge_ns": INV_EDGE_NS, "ngspice_s": round(seconds, 2),
+    results = {"netlist": str(nets.f), "reverse_netlist": str(nets.r), "inv_netlist": str(nets.kit),
+               "kit": mod.kit, "load_ff": load_ff, "bits": [list(it) for it in items],
+               "window_cycles": list(range(len(items) - window, len(items))),
+               "items": window, "inv_edge_ns": INV_EDGE_NS, "ngspice_s": round(seconds, 2),
                "ramps": rows, "fit": None}
     if len(ramps_ns) >= 4:
         f = energy.fit([r["ramp_ns"] for r in rows], [r["e_item_fj"] for r in rows])
         results["fit"] = {**f.as_dict(), "within": energy.within(f.n)}
     side = {"cell": cell, "corner": corner, "vdd": vdd,
-            "plots": [{"ramp_ns": float(T_ns), "tick_s": T_ns * 1e-9, "cycles": len(bits),
+            "plots": [{"ramp_ns": float(T_ns), "tick_s": T_ns * 1e-9, "cycles": len(items),
                        "ticks_per_cycle": sequence.TICKS} for T_ns in ramps_ns],
             "power_clocks": POWER_CLOCKS, "switches": sw, "vth_table": table, "results": results}
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -556,7 +641,7 @@ def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: fl
     from lasplit.sim import energy
     t0 = time.monotonic()
     r = simulate(cell, corner, ramps, out, load_ff=load_ff, netlist=netlist, build_dir=build_dir)
-    ref = tech.KIT_INV.replace("sky130_fd_sc_hd__", "")
+    ref = get(cell).kit.replace("sky130_fd_sc_hd__", "")
     print(f"{cell} at {corner}, {load_ff:g} fF, {r['netlist']}")
     print(f"{'ramp ns':>8} {'E/item fJ':>11} {ref + ' fJ':>11} {'ratio':>8}  levels")
     for row in r["ramps"]:

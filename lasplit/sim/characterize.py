@@ -2,10 +2,12 @@
 
 The bench is the cycle of lasplit.sim.sequence (taken from there, never written
 here): the cell F (rails PHI/PHI_B, pass gate on while P is high) and its reverse
-gate R (a second copy: rails PSI/PSI_B, pass gate P_B/P, input A) on one output Y
-with the load C. Every source is a PWL from sequence.levels through pwl.points;
-each tick is one linear ramp time T. F's ten ports sit behind 0 V sources
-(ammeters), so F's own pin charges and F's own static power are read apart from R's.
+gate R (sequence.wiring: an scrl_inv_1 on PSI/PSI_B, pass gate P_B/P, fed the
+complement of Y) on one output Y with the load C. Every source is a PWL from
+sequence.levels through pwl.points; each tick is one linear ramp time T. F's ports
+sit behind 0 V sources (ammeters), so F's own pin charges and F's own static power
+are read apart from R's. Arcs, states and stimuli come from the cell's function
+(lasplit.cells.logic), over any number of inputs.
 
 Thresholds (written into the library; they make the tables the spec's figures):
   Delay is from the midpoint of the related pin's own transition to the midpoint
@@ -20,62 +22,66 @@ Thresholds (written into the library; they make the tables the spec's figures):
   transition tables hold (20-80 % time of Y) / 0.6.
 
 Tables (index_1 the PHI ramp time T, index_2 the load on Y, spec waveform.load_ff):
-  PHI -> Y, rising_edge, non_unate: Y rises (from vdd/2 to vdd) when A = 0 and
-  falls (to 0) when A = 1, at PHI's split (PHI rising from vdd/2 to vdd).
-  cell_rise/cell_fall, rise_transition/fall_transition and the energies are read
-  from one run of CYCLES alternating items (0, 1, 0, 1, ...: the spec's energy
-  basis) on a late 0 item (Y rises) and the late 1 item after it (Y falls). The
-  pair's items repeat exactly (items 2 and 4 agree within 1e-4). Alternating data
-  is also the slowest history: at T = 2 ns a 0 item after a 1 rises 10 % later
-  (tt; 33 % at ss) than after a 0, a 1 after a 0 falls later than after a 1; from
-  T = 20 ns on the history changes the delay by less than 1e-4.
+  PHI -> Y, rising_edge, non_unate, one arc per input state (`when` the state): Y
+  rises (from vdd/2 to vdd) where the function is 1 and falls (to 0) where it is 0,
+  at PHI's split (PHI rising from vdd/2 to vdd): cell_rise and rise_transition, or
+  cell_fall and fall_transition. They are read from one run of CYCLES periods of the
+  cell's data (sequence.data: every state, the output alternating item by item, the
+  spec's energy basis), on the items of the last period; a state that occurs more
+  than once there takes the largest figure (the slowest history). An inverter's data
+  is 0, 1, 0, 1, 0, 1: its arcs are read on items 4 (A = 0, Y rises) and 5. The
+  items of a period repeat exactly (the inverter's items 2 and 4 agree within 1e-4).
+  Alternating output is also the slowest history: at T = 2 ns a 0 item after a 1
+  rises 10 % later (tt; 33 % at ss) than after a 0; from T = 20 ns on the history
+  changes the delay by less than 1e-4.
   internal_power of Y related to PHI: rise_power and fall_power both hold the
   energy per data item (the spec's basis): the integral of -v*i of every source
-  (A, PHI, PHI_B, PSI, PSI_B, P, P_B, VPWR, VGND, VPB, VNB) over the late pair of
-  items (a 0, where Y rises, and the 1 after it), F and R together, divided by two.
-  Only a whole number of items starts and ends in the same state: a single item's
-  window also holds energy it leaves on the nodes that float at rest, which the
-  next item takes back (tt, 20 ns, 10 fF: 0.90 fJ for the 0, -0.11 fJ for the 1),
-  so one item alone is no figure. For an adiabatic cell this energy includes what
-  the load costs: nothing is charged from a static supply, the power-clocks deliver
-  the load's charge and take it back.
+  (the inputs, AR, PHI, PHI_B, PSI, PSI_B, P, P_B, VPWR, VGND, VPB, VNB) over the
+  last period, F and R together, divided by its items. Only a whole period starts
+  and ends in the same state: a single item's window also holds energy it leaves on
+  the nodes that float at rest, which the next item takes back (inverter, tt, 20 ns,
+  10 fF: 0.90 fJ for the 0, -0.11 fJ for the 1), so one item alone is no figure.
+  For an adiabatic cell this energy includes what the load costs: nothing is charged
+  from a static supply, the power-clocks deliver the load's charge and take it back.
 
-Constraint of A against PHI (setup_rising; index_1 A's ramp, index_2 PHI's ramp,
-each in ramps_ns; load REF_LOAD_FF): rise_constraint for A rising to vdd,
-fall_constraint for A falling to 0. Setup is the latest arrival of A's midpoint
-before PHI's midpoint for which the PHI -> Y delay grows by no more than
-SETUP_PUSHOUT (10 %) over its value with A early (A's ramp ending where PHI's
-begins, as in the cycle): the conventional push-out criterion. Each point starts
-from rest (every node at its operating point with all sources at vdd/2, P on)
-and takes exactly 2 + setup_steps(T_A, T_PHI) transients: A early (the reference), A
-starting where PHI ends (must exceed the limit), then a bisection of a count fixed by
-the two ramps, down to a bracket of at most T_A / SETUP_BRACKET (at least SETUP_STEPS
-halvings), and a linear interpolation of the delay in the last bracket: the delay
-bends over A's own ramp, so a bracket wide against T_A (a 2 ns A against a 200 ns
-PHI) would interpolate across the bend. A negative setup
-would mean A may arrive after PHI's midpoint. maxstep is the slower ramp of the pair
-/ 200.
+Constraint of each input against PHI (setup_rising; index_1 the input's ramp, index_2
+PHI's ramp, each in ramps_ns; load REF_LOAD_FF), with the other inputs held at the
+first state (in counting order) that makes Y depend on it (a NAND's A with B = 1):
+rise_constraint for the input rising to vdd, fall_constraint for it falling to 0.
+Setup is the latest arrival of the input's midpoint before PHI's midpoint for which
+the PHI -> Y delay grows by no more than SETUP_PUSHOUT (10 %) over its value with the
+input early (its ramp ending where PHI's begins, as in the cycle): the conventional
+push-out criterion. Each point starts from rest (every node at its operating point
+with all sources at vdd/2, P on) and takes exactly 2 + setup_steps(T_in, T_PHI)
+transients: the input early (the reference), the input starting where PHI ends (must
+exceed the limit), then a bisection of a count fixed by the two ramps, down to a
+bracket of at most T_in / SETUP_BRACKET (at least SETUP_STEPS halvings), and a linear
+interpolation of the delay in the last bracket: the delay bends over the input's own
+ramp, so a bracket wide against T_in (a 2 ns input against a 200 ns PHI) would
+interpolate across the bend. A negative setup would mean the input may arrive after
+PHI's midpoint. maxstep is the slower ramp of the pair / 200.
 
 Pin capacitance (pF): the charge the pin's source delivers into F's pin during
-that pin's own ramp in the cycle (A's arrival, PHI/PHI_B's split and merge, P/P_B's
-hand-off and return), divided by the ramp's voltage step, at the ramp REF_RAMP_NS
-with no load on Y beyond R. rise_capacitance is the rising ramp's, fall the
-falling ramp's, each the larger over the two data values (a 0 and a 1 item);
-capacitance is the larger of the two. PHI's charge with A = 0 includes F's own
-YB and Y nodes, which the power-clock moves, and the coupling to PHI_B (moving the
-other way); the load on Y is left out (it is the arc's, in the energy tables).
+that pin's own ramp in the cycle (an input's arrival, PHI/PHI_B's split and merge,
+P/P_B's hand-off and return), divided by the ramp's voltage step, at the ramp
+REF_RAMP_NS with no load on Y beyond R. rise_capacitance is the rising ramp's, fall
+the falling ramp's, each the largest over the items of the last period; capacitance
+is the larger of the two. PHI's charge with Y rising includes F's own YB and Y
+nodes, which the power-clock moves, and the coupling to PHI_B (moving the other
+way); the load on Y is left out (it is the arc's, in the energy tables).
 
-Leakage (nW): the static power into F through its ten ports (sum of v*i, an
-operating point) with the rails split (PHI = vdd, PHI_B = 0), A = 0 or 1, and the
-pass gate on (P = vdd, P_B = 0: F holds Y) or off (P = 0, P_B = vdd: R holds Y
-at vdd/2 from its rails at rest), bodies and VPWR at vdd, VNB and VGND at 0.
-One leakage_power per state; cell_leakage_power is the largest (worst) state.
+Leakage (nW): the static power into F through its ports (sum of v*i, an operating
+point) with the rails split (PHI = vdd, PHI_B = 0), every input state, and the pass
+gate on (P = vdd, P_B = 0: F holds Y) or off (P = 0, P_B = vdd: R holds Y at vdd/2
+from its rails at rest), bodies and VPWR at vdd, VNB and VGND at 0. One
+leakage_power per state; cell_leakage_power is the largest (worst) state.
 
 Runs: the figures of a cell at a corner come from the independent ngspice sessions
-of `pieces`, each in a run folder of its own (tempfile.mkdtemp under
-build_dir/liberty/CORNER/CELL/, with its own copy of the netlist), so the pieces of
-every cell and corner run as one pool (lasplit.sim.pool) and concurrent runs on one
-build folder never collide. Every run is checked by ngspice.run (aborts, failed
+of `pieces` (the cycle runs, then the setups of each input and edge; the leakage
+shares the last), each in a run folder of its own (tempfile.mkdtemp under
+build_dir/liberty/CORNER/CELL/, with its own copies of the netlists), so the pieces
+of every cell and corner run as one pool (lasplit.sim.pool) and concurrent runs on
+one build folder never collide. Every run is checked by ngspice.run (aborts, failed
 measures).
 """
 from __future__ import annotations
@@ -100,24 +106,22 @@ LOADS_FF: list[float] = [float(c) for c in WAVE["load_ff"]]
 REF_LOAD_FF = float(WAVE["reference_load_ff"])
 REF_RAMP_NS = float(spec()["signoff"]["model_check_ramps_ns"][0])  # pin caps, Verilog model
 STEPS_PER_RAMP = 200          # maxstep = T/200 (shared/notes/scrl-physics.md)
-CYCLES = 6                    # alternating items 0,1,0,1,0,1
-RISE_ITEM, FALL_ITEM = 4, 5   # late items read: a 0 (Y rises) and the 1 after it
-SETUP_PUSHOUT = 0.10          # setup: PHI -> Y delay at most 10 % over A early
+PERIODS = 3                   # cycle runs: three periods of the data, the last one read
+SETUP_PUSHOUT = 0.10          # setup: PHI -> Y delay at most 10 % over the input early
 SETUP_STEPS = 8               # bisection steps per setup point, at least (a count, never a time)
-SETUP_BRACKET = 32            # ... and until the bracket is at most T_A / SETUP_BRACKET
-SETUP_SETTLE_NS = 5.0         # after A's latest arrival, for Y to cross its midpoint
+SETUP_BRACKET = 32            # ... and until the bracket is at most T_in / SETUP_BRACKET
+SETUP_SETTLE_NS = 5.0         # after the input's latest arrival, for Y to cross its midpoint
 SLEW_DERATE = 0.6             # 20-80 % of a linear ramp is 0.6 T
+TIME_KINDS = {1: ("cell_rise", "rise_transition"), 0: ("cell_fall", "fall_transition")}
 
-# Bench nodes (lower case) of the sequence's sources and of F's ports.
-SRC = {"A": "a", "PHI": "phi", "PHI_B": "phib", "PSI": "psi", "PSI_B": "psib",
-       "P": "p", "P_B": "pb"}
 RAILS = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
-R_MAP = {"A": "A", "PHI": "PSI", "PHI_B": "PSI_B", "P": "P_B", "P_B": "P"}
-PIN_CAP_PINS = ("A", "P", "P_B", "PHI", "PHI_B")
-# The pieces of a cell at a corner, longest first: every run of the cycle (tables and
-# pin caps), the setup points of A rising, those of A falling and the leakage. A piece
-# is one ngspice session, and loading the models costs about what a few runs do.
-PIECES = ("cycle", "setup_r", "setup_f")
+SUPPLY_RAIL = {"power": "VPWR", "ground": "VGND", "nwell": "VPB", "pwell": "VNB"}
+CONTROL_ROLES = ("pass", "pass_b", "rail_hi", "rail_lo")
+
+
+def nodes(cell) -> dict[str, str]:
+    """Bench node of each of the cycle's sources: lower case, no underscore."""
+    return {s: s.lower().replace("_", "") for s in sequence.sources(cell)}
 
 
 @dataclass
@@ -126,8 +130,10 @@ class CellData:
     cell: str
     ramps_ns: list[float]
     loads_pf: list[float]
-    tables: dict[str, list[list[float]]] = field(default_factory=dict)   # cell_rise, ...
-    setup: dict[str, list[list[float]]] = field(default_factory=dict)    # rise/fall_constraint
+    arcs: dict[tuple, dict[str, list[list[float]]]] = field(default_factory=dict)  # state -> kind -> table
+    power: list[list[float]] = field(default_factory=list)                # pJ per item
+    setup: dict[str, dict[str, list[list[float]]]] = field(default_factory=dict)  # pin -> kind -> table
+    setup_when: dict[str, tuple] = field(default_factory=dict)            # pin -> sensitizing state
     pin_cap: dict[str, dict[str, float]] = field(default_factory=dict)   # pin -> rise/fall/cap
     leakage: dict[str, float] = field(default_factory=dict)              # when -> nW
     netlist_kind: str = ""
@@ -174,11 +180,14 @@ def canonical(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def netlist(cell: str, build_dir: Path) -> tuple[str, str]:
-    """The cell's SPICE text and its kind: the extracted layout (with parasitics),
-    extracted once per build folder (lasplit.signoff.extract holds its lock)."""
+def netlists(cell: str, build_dir: Path) -> tuple[dict[str, str], str]:
+    """{cell: SPICE text} of F's cell and R's (sequence.wiring), and their kind: the
+    extracted layout (with parasitics), extracted once per build folder
+    (lasplit.signoff.extract holds its lock)."""
     from lasplit.signoff.extract import netlist as extract_netlist
-    return Path(extract_netlist(cell, "extracted", build_dir)).read_text(), "extracted"
+    names = dict.fromkeys(name for name, _ in sequence.wiring(get(cell)).values())
+    return ({n: Path(extract_netlist(n, "extracted", build_dir)).read_text() for n in names},
+            "extracted")
 
 
 # Deck pieces ---------------------------------------------------------------------
@@ -187,122 +196,145 @@ def _v(x: float) -> str:
     return f"{x:.9g}"
 
 
-def _roles(cell: str) -> dict[str, str]:
-    mod = get(cell)
-    by_role = {}
-    for port, role in mod.ROLES.items():
-        by_role.setdefault(role, []).append(port)
-    if len(by_role.get("input", [])) != 1 or mod.FUNCTION.replace(" ", "") not in ("!A", "!(A)"):
-        raise LasplitError(f"{cell}: the characterizer handles single-input inverting cells "
-                           f"(FUNCTION !A); this one has inputs {by_role.get('input')} "
-                           f"and FUNCTION {mod.FUNCTION}")
-    return mod.ROLES
+def _last_period(mod) -> tuple[list[tuple], int]:
+    """The items of a cycle run and the index of the first item of its last period."""
+    period = sequence.data(mod)
+    return [period[k % len(period)] for k in range(PERIODS * len(period))], \
+        (PERIODS - 1) * len(period)
 
 
-def _circuit(cell: str, net: Path, vdd: float) -> str:
-    """F behind ammeters, R beside it, the load CL, every source at rest."""
+def sensitizing(mod, pin: str) -> dict[str, int]:
+    """The other inputs' values in the first state (counting order) where Y depends on pin."""
+    f = mod.function()
+    k = mod.inputs.index(pin)
+    for s in f.states():
+        flipped = s[:k] + (1 - s[k],) + s[k + 1:]
+        if s[k] == 0 and f(s) != f(flipped):
+            return {p: b for p, b in zip(mod.inputs, s) if p != pin}
+    raise LasplitError(f"{mod.name}: Y does not depend on {pin}")
+
+
+def _circuit(cell: str, files: dict[str, str], vdd: float) -> str:
+    """F behind ammeters, R beside it, the load CL, every source at rest. Each input
+    has a B source in series with its PWL for the setup ramps (0 V unless a setup run
+    sets its advance): it places no breakpoint, where PWL corners at arbitrary times
+    have aborted ngspice ("Timestep too small" at the corner)."""
     mod = get(cell)
     n = vdd / 2
-    rest = {"A": n, "PHI": n, "PHI_B": n, "PSI": n, "PSI_B": n, "P": vdd, "P_B": 0.0}
+    src = nodes(mod)
+    rest = {s: n for s in src}
+    rest.update({"P": vdd, "P_B": 0.0})
     rails = {"VPWR": vdd, "VGND": 0.0, "VPB": vdd, "VNB": 0.0}
-    lines = [f".include {net}"]
-    for s, node in SRC.items():
-        top = f"{node}_pwl" if s == "A" else node
+    lines = [f".include {f}" for f in files.values()]
+    for s, node in src.items():
+        top = f"{node}_pwl" if s in mod.inputs else node
         lines.append(f"V{node} {top} 0 PWL(0 {_v(rest[s])} 1 {_v(rest[s])})")
-    # A's setup ramp: a B source in series with A's PWL (0 V unless a setup run sets
-    # adv). It places no breakpoint: PWL corners at arbitrary times have aborted
-    # ngspice ("Timestep too small" at the corner) where this ramp runs clean.
-    lines += ["BSETUP a a_pwl V = v(adv) * min(max((time - v(atsh)) / v(ata), 0), 1)",
-              "VADV adv 0 0", "VATSH atsh 0 0", "VATA ata 0 1"]
+    for pin in mod.inputs:
+        node = src[pin]
+        lines += [f"BSETUP{node} {node} {node}_pwl V = v(adv{node}) * "
+                  "min(max((time - v(atsh)) / v(ata), 0), 1)", f"VADV{node} adv{node} 0 0"]
+    lines += ["VATSH atsh 0 0", "VATA ata 0 1"]
     for r, node in RAILS.items():
         lines.append(f"V{node} {node} 0 {_v(rails[r])}")
-    net_of = {**SRC, **RAILS, "Y": "y"}
+    wiring = sequence.wiring(mod)
+
+    def net(n_: str) -> str:
+        return "y" if n_ == "Y" else RAILS[SUPPLY_RAIL[n_]] if n_ in SUPPLY_RAIL else src[n_]
+
+    fname, fnets = wiring["F"]
     fpins = []
-    for port in mod.PORTS:
-        node = net_of[port]
-        lines.append(f"VI{port.lower()} {node} f_{port.lower()} 0")
+    for port in mod.ports:
+        lines.append(f"VI{port.lower()} {net(fnets[port])} f_{port.lower()} 0")
         fpins.append(f"f_{port.lower()}")
-    rpins = [net_of[R_MAP.get(p, p)] for p in mod.PORTS]
-    lines.append(f"XF {' '.join(fpins)} {cell}")
-    lines.append(f"XR {' '.join(rpins)} {cell}")
+    rname, rnets = wiring["R"]
+    lines.append(f"XF {' '.join(fpins)} {fname}")
+    lines.append(f"XR {' '.join(net(rnets[p]) for p in get(rname).ports)} {rname}")
     lines.append(f"CL y 0 {_v(REF_LOAD_FF * 1e-15)}")
     return "\n".join(lines) + "\n"
 
 
-def _alter(source: str, pts: list[tuple[float, float]]) -> str:
+def _alter(node: str, pts: list[tuple[float, float]]) -> str:
     flat = " ".join(f"{_v(t)} {_v(v)}" for t, v in pts)
-    return f"alter @v{SRC[source]}[pwl] = [ {flat} ]"
+    return f"alter @v{node}[pwl] = [ {flat} ]"
 
 
-def _const(source: str, value: float) -> str:
-    return _alter(source, [(0.0, value), (1.0, value)])
+def _const(node: str, value: float) -> str:
+    return _alter(node, [(0.0, value), (1.0, value)])
 
 
-def _power_expr() -> str:
-    terms = [f"v({n})*i(v{n})" for n in list(SRC.values()) + list(RAILS.values())]
+def _power_expr(mod) -> str:
+    terms = [f"v({n})*i(v{n})" for n in list(nodes(mod).values()) + list(RAILS.values())]
     return "-(" + " + ".join(terms) + ")"
 
 
-def _cycle_block(tag: str, t_s: float, load_f: float, vdd: float, pin_caps: bool) -> list[str]:
-    """One alternating-data transient: delays, slews, energies (and pin charges)."""
-    bits = [k % 2 for k in range(CYCLES)]
-    lv = sequence.levels(bits, vdd)
+def _cycle_block(mod, tag: str, t_s: float, load_f: float, vdd: float, pin_caps: bool) -> list[str]:
+    """One run of PERIODS periods of data: delays, slews, energy (and pin charges) of
+    the items of the last period."""
+    items, first = _last_period(mod)
+    lv = sequence.levels(mod, items, vdd)
+    src = nodes(mod)
+    f = mod.function()
     cyc = sequence.TICKS * t_s
     out = [f"* --- cycle run {tag}: T {t_s * 1e9:g} ns, load {load_f * 1e15:g} fF",
            f"alter CL = {_v(max(load_f, 0.0))}"]
-    out += [_alter(s, pwl.points(lv[s], t_s)) for s in SRC]
-    out.append(f"tran {_v(t_s / STEPS_PER_RAMP)} {_v(CYCLES * cyc)} 0 {_v(t_s / STEPS_PER_RAMP)}")
+    out += [_alter(src[s], pwl.points(lv[s], t_s)) for s in src]
+    out.append(f"tran {_v(t_s / STEPS_PER_RAMP)} {_v(len(items) * cyc)} 0 {_v(t_s / STEPS_PER_RAMP)}")
     hi, lo, mid_r, mid_f = 0.9 * vdd, 0.1 * vdd, 0.75 * vdd, 0.25 * vdd
     split0 = sequence.SPLIT["PHI"][0] - 1          # the tick in which PHI splits
-    out.append(f"let ptot = {_power_expr()}")
-    for item, edge in ((RISE_ITEM, "r"), (FALL_ITEM, "f")):
-        t0 = item * cyc
+    out.append(f"let ptot = {_power_expr(mod)}")
+    for k in range(first, len(items)):
+        t0 = k * cyc
         td = t0 + split0 * t_s                     # PHI starts its split here
-        if edge == "r":
-            out.append(f"meas tran d{edge}_{tag} trig v(phi) val={_v(mid_r)} rise=1 td={_v(td)} "
+        j = k - first
+        if f(items[k]):
+            out.append(f"meas tran d{j}_{tag} trig v(phi) val={_v(mid_r)} rise=1 td={_v(td)} "
                        f"targ v(y) val={_v(mid_r)} rise=1 td={_v(td)}")
-            out.append(f"meas tran s{edge}_{tag} trig v(y) val={_v(0.6 * vdd)} rise=1 td={_v(td)} "
+            out.append(f"meas tran s{j}_{tag} trig v(y) val={_v(0.6 * vdd)} rise=1 td={_v(td)} "
                        f"targ v(y) val={_v(hi)} rise=1 td={_v(td)}")
         else:
-            out.append(f"meas tran d{edge}_{tag} trig v(phi) val={_v(mid_r)} rise=1 td={_v(td)} "
+            out.append(f"meas tran d{j}_{tag} trig v(phi) val={_v(mid_r)} rise=1 td={_v(td)} "
                        f"targ v(y) val={_v(mid_f)} fall=1 td={_v(td)}")
-            out.append(f"meas tran s{edge}_{tag} trig v(y) val={_v(0.4 * vdd)} fall=1 td={_v(td)} "
+            out.append(f"meas tran s{j}_{tag} trig v(y) val={_v(0.4 * vdd)} fall=1 td={_v(td)} "
                        f"targ v(y) val={_v(lo)} fall=1 td={_v(td)}")
-        out.append(f"meas tran e{edge}_{tag} integ ptot from={_v(t0)} to={_v(t0 + cyc)}")
         if pin_caps:
-            for pin, tick in _pin_ramps():
+            for pin, tick in pin_ramps(mod):
                 a, b = t0 + tick * t_s, t0 + (tick + 1) * t_s
-                out.append(f"meas tran q_{pin.lower()}_{tick}_{edge} integ i(vi{pin.lower()}) "
+                out.append(f"meas tran q_{pin.lower()}_{tick}_{j} integ i(vi{pin.lower()}) "
                            f"from={_v(a)} to={_v(b)}")
+    out.append(f"meas tran e_{tag} integ ptot from={_v(first * cyc)} to={_v(len(items) * cyc)}")
     out.append("destroy all")
     return out
 
 
-def _pin_ramps() -> list[tuple[str, int]]:
-    """(pin, tick) of each pin's own ramps within an item (from the sequence)."""
+def pin_ramps(mod) -> list[tuple[str, int]]:
+    """(F's port, tick) of each pin's own ramps within an item (from the sequence): an
+    input's arrival, the power-clocks' split and merge, the pass gate's hand-off and return."""
     a_tick = sequence.INPUT_VALID[0] - 1
     split, merge = sequence.SPLIT["PHI"][0] - 1, sequence.SPLIT["PHI"][1]
     p_fall, p_rise = sequence.PASS_LOW[0] - 1, sequence.PASS_LOW[1]
-    return [("A", a_tick), ("PHI", split), ("PHI", merge), ("PHI_B", split), ("PHI_B", merge),
-            ("P", p_fall), ("P", p_rise), ("P_B", p_fall), ("P_B", p_rise)]
+    ticks = {"rail_hi": (split, merge), "rail_lo": (split, merge),
+             "pass": (p_fall, p_rise), "pass_b": (p_fall, p_rise)}
+    return [(p, a_tick) for p in mod.inputs] + [
+        (mod.port(role), t) for role in ("rail_hi", "rail_lo", "pass", "pass_b") for t in ticks[role]]
 
 
-def _ramp_step(pin: str, tick: int, bit: int, vdd: float) -> float:
-    """The voltage step of `pin` in `tick` of an item with data `bit`."""
-    lv = sequence.levels([bit], vdd)[pin]
+def _ramp_step(mod, port: str, tick: int, item: tuple, vdd: float) -> float:
+    """The voltage step on F's `port` in `tick` of an item."""
+    lv = sequence.levels(mod, [item], vdd)[sequence.wiring(mod)["F"][1][port]]
     return lv[tick + 1] - lv[tick]
 
 
 def setup_steps(ta: float, tp: float) -> int:
-    """Bisection steps of a setup point: the span (T_A + T_PHI) halved to T_A / SETUP_BRACKET."""
+    """Bisection steps of a setup point: the span (T_in + T_PHI) halved to T_in / SETUP_BRACKET."""
     return max(SETUP_STEPS, math.ceil(math.log2((ta + tp) * SETUP_BRACKET / ta)))
 
 
-def _setup_block(tag: str, ta: float, tp: float, a_rises: bool, vdd: float) -> list[str]:
-    """Bisection (fixed count) of A's latest arrival against PHI, in .control."""
+def _setup_block(mod, pin: str, tag: str, ta: float, tp: float, rises: bool, vdd: float) -> list[str]:
+    """Bisection (fixed count) of the input's latest arrival against PHI, in .control."""
     n = vdd / 2
-    tmin = min(ta, tp)
-    tp0 = ta + tmin                      # PHI starts splitting; A early ends here
+    src = nodes(mod)
+    node = src[pin]
+    tp0 = ta + min(ta, tp)               # PHI starts splitting; the input early ends here
     tpm = tp0 + tp / 2
     s_hi, s_lo = (ta + tp) / 2, -(ta + tp) / 2
     settle = SETUP_SETTLE_NS * 1e-9
@@ -310,22 +342,27 @@ def _setup_block(tag: str, ta: float, tp: float, a_rises: bool, vdd: float) -> l
     # The slower ramp of the pair sets the cap: the window is hundreds of its ramp times
     # long, and the truncation-error control still shortens the step on the faster ramp.
     step = max(ta, tp) / STEPS_PER_RAMP
-    y_meas = (f"targ v(y) val={_v(0.25 * vdd)} fall=1" if a_rises
-              else f"targ v(y) val={_v(0.75 * vdd)} rise=1")
+    others = sensitizing(mod, pin)
+    y_rises = mod.function()({**others, pin: 1 if rises else 0}) == 1
+    y_meas = (f"targ v(y) val={_v(0.75 * vdd)} rise=1" if y_rises
+              else f"targ v(y) val={_v(0.25 * vdd)} fall=1")
     trig = f"trig v(phi) val={_v(0.75 * vdd)} rise=1"
-    out = [f"* --- setup {tag}: A {'rises' if a_rises else 'falls'}, T_A {ta * 1e9:g} ns, "
-           f"T_PHI {tp * 1e9:g} ns",
+    out = [f"* --- setup {tag}: {pin} {'rises' if rises else 'falls'} ({others}), "
+           f"T_in {ta * 1e9:g} ns, T_PHI {tp * 1e9:g} ns",
            "setplot const",
-           f"alter CL = {_v(REF_LOAD_FF * 1e-15)}",
-           _const("A", n), _const("PSI", n), _const("PSI_B", n), _const("P", vdd), _const("P_B", 0.0),
-           _alter("PHI", [(0, n), (tp0, n), (tp0 + tp, vdd), (tend + 1e-9, vdd)]),
-           _alter("PHI_B", [(0, n), (tp0, n), (tp0 + tp, 0.0), (tend + 1e-9, 0.0)]),
-           f"alter VATA = {_v(ta)}",
-           f"alter VADV = {_v((vdd if a_rises else 0.0) - n)}"]
+           f"alter CL = {_v(REF_LOAD_FF * 1e-15)}"]
+    out += [_const(src[p], n if p == pin else vdd * others[p]) for p in mod.inputs]
+    out += [_const(src[s], n) for s in src if s not in mod.inputs and s not in sequence.CLOCKS]
+    out += [_const(src["PSI"], n), _const(src["PSI_B"], n), _const(src["P"], vdd),
+            _const(src["P_B"], 0.0),
+            _alter(src["PHI"], [(0, n), (tp0, n), (tp0 + tp, vdd), (tend + 1e-9, vdd)]),
+            _alter(src["PHI_B"], [(0, n), (tp0, n), (tp0 + tp, 0.0), (tend + 1e-9, 0.0)]),
+            f"alter VATA = {_v(ta)}",
+            f"alter VADV{node} = {_v((vdd if rises else 0.0) - n)}"]
 
     def sim(s_expr: str, result: str) -> list[str]:
-        # A's ramp starts at ash; the run stops SETUP_SETTLE_NS after PHI's
-        # midpoint or A's end, the later
+        # the input's ramp starts at ash; the run stops SETUP_SETTLE_NS after PHI's
+        # midpoint or the input's end, the later
         return ["setplot const",
                 f"let ash = {_v(tpm - ta / 2)} - ({s_expr})",
                 "alter VATSH = ash",
@@ -352,79 +389,94 @@ def _setup_block(tag: str, ta: float, tp: float, a_rises: bool, vdd: float) -> l
             "    let hi = mid", "    let dhi = dm", "  end", "end",
             f"let su_{tag} = lo + (lim - dlo) * (hi - lo) / (dhi - dlo)",
             f"print su_{tag}",
-            "alter VADV = 0"]
+            f"alter VADV{node} = 0"]
     return out
 
 
-LEAK_STATES = [(a, on) for a in (0, 1) for on in (True, False)]
+def leak_states(mod) -> list[tuple[tuple, bool]]:
+    """(input state, pass gate on) of every leakage state, in a fixed order."""
+    return [(s, on) for s in mod.function().states() for on in (True, False)]
 
 
-def leak_when(a: int, on: bool) -> str:
+def leak_when(mod, state: tuple, on: bool) -> str:
     """Liberty `when` of a leakage state (rails split)."""
-    pa = "A" if a else "!A"
     pg = "P&!P_B" if on else "!P&P_B"
-    return f"{pa}&{pg}&PHI&!PHI_B"
+    return f"{mod.function().when(state)}&{pg}&PHI&!PHI_B"
 
 
-def _leak_block(cell: str, vdd: float) -> list[str]:
-    mod = get(cell)
+def _leak_tag(state: tuple, on: bool) -> str:
+    return f"lk_{''.join(map(str, state))}_{int(on)}"
+
+
+def _leak_block(mod, vdd: float) -> list[str]:
     n = vdd / 2
+    src = nodes(mod)
     # each state from the parsed circuit (reset drops the alters and any solution left by
     # an earlier analysis): where nodes float at pW (ff) the operating point found
     # depends on where Newton starts, and a state's figure must not depend on history
     out = ["* --- leakage: operating points, rails split"]
-    net_of = {**SRC, **RAILS, "Y": "y"}
-    p_f = " + ".join(f"v({net_of[p]})*i(vi{p.lower()})" for p in mod.PORTS)
-    for a, on in LEAK_STATES:
-        vals = {"A": vdd * a, "PHI": vdd, "PHI_B": 0.0, "PSI": n, "PSI_B": n,
-                "P": vdd if on else 0.0, "P_B": 0.0 if on else vdd}
-        out += ["reset"] + [_const(s, v) for s, v in vals.items()]
-        out += ["op", f"let lk_{a}_{int(on)} = {p_f}", f"print lk_{a}_{int(on)}", "destroy all"]
+    p_f = " + ".join(f"v(f_{p.lower()})*i(vi{p.lower()})" for p in mod.ports)
+    for state, on in leak_states(mod):
+        vals = {s: n for s in src}
+        vals.update({p: vdd * b for p, b in zip(mod.inputs, state)})
+        vals.update({"PHI": vdd, "PHI_B": 0.0, "P": vdd if on else 0.0, "P_B": 0.0 if on else vdd})
+        tag = _leak_tag(state, on)
+        out += ["reset"] + [_const(src[s], v) for s, v in vals.items()]
+        out += ["op", f"let {tag} = {p_f}", f"print {tag}", "destroy all"]
     return out
 
 
-def deck(corner_name: str, cell: str, net: str, body: list[str]) -> str:
-    """A session of `body` (.control lines) on the bench of `cell`, netlist file `net`."""
+def deck(corner_name: str, cell: str, files: dict[str, str], body: list[str]) -> str:
+    """A session of `body` (.control lines) on the bench of `cell`, netlist files `files`."""
     vdd = corner_table(corner_name)["vdd_v"]
     body = ["set noaskquit", "set numdgt=10", *body, "quit"]
-    return (ngspice.header(corner_name) + _circuit(cell, net, vdd)
+    return (ngspice.header(corner_name) + _circuit(cell, files, vdd)
             + ".control\n" + "\n".join(body) + "\n.endc\n.end\n")
 
 
 @dataclass(frozen=True)
 class Piece:
-    """One ngspice session of a cell at a corner; its deck includes the netlist by file
+    """One ngspice session of a cell at a corner; its deck includes the netlists by file
     name, written beside it, so the text is the same wherever it runs."""
     corner: str
     cell: str
     name: str
     deck: str
-    net_name: str         # the file the deck includes
-    netlist: str          # its text (canonical)
-    folder: str           # run folders go under it
+    netlists: tuple               # (file name, text) of each netlist the deck includes
+    folder: str                   # run folders go under it
 
 
-def pieces(corner_name: str, cell: str, kind: str, net_text: str, build_dir: Path) -> list[Piece]:
-    """The corner's figures of `cell` as PIECES, independent sessions in a fixed order.
+def piece_names(cell: str) -> list[str]:
+    """The pieces of a cell, longest first: the cycle runs (tables and pin caps), then
+    the setups of each input rising and falling (the leakage with the last)."""
+    return ["cycle"] + [f"setup_{p}_{e}" for p in get(cell).inputs for e in ("r", "f")]
+
+
+def pieces(corner_name: str, cell: str, kind: str, texts: dict[str, str], build_dir: Path) -> list[Piece]:
+    """The corner's figures of `cell` as piece_names, independent sessions in a fixed order.
 
     Every run sets the sources it uses and starts from its own operating point, so
-    no piece depends on another; the cut depends on the spec only (never on the
-    pool), so a figure is always computed by the same deck. The leakage operating
-    points (each from the parsed circuit) share the session of A falling's setups.
+    no piece depends on another; the cut depends on the cell and the spec only (never
+    on the pool), so a figure is always computed by the same deck.
     """
-    _roles(cell)
+    mod = get(cell)
     vdd = corner_table(corner_name)["vdd_v"]
-    net = f"{cell}.{kind}.spice"
+    files = {n: f"{n}.{kind}.spice" for n in texts}
     folder = str(Path(build_dir) / "liberty" / corner_name / cell)
-    cycle = [x for i, t in enumerate(RAMPS_NS) for j, c in enumerate(LOADS_FF)
-             for x in _cycle_block(f"{i}_{j}", t * 1e-9, c * 1e-15, vdd, pin_caps=False)]
-    cycle += _cycle_block("pc", REF_RAMP_NS * 1e-9, 0.0, vdd, pin_caps=True)
-    setup = {e: [x for i, ta in enumerate(RAMPS_NS) for j, tp in enumerate(RAMPS_NS)
-                 for x in _setup_block(f"{e}_{i}_{j}", ta * 1e-9, tp * 1e-9, e == "r", vdd)]
-             for e in ("r", "f")}
-    body = {"cycle": cycle, "setup_r": setup["r"], "setup_f": setup["f"] + _leak_block(cell, vdd)}
-    return [Piece(corner_name, cell, name, deck(corner_name, cell, net, body[name]), net, net_text,
-                  folder) for name in PIECES]
+    body = {"cycle": [x for i, t in enumerate(RAMPS_NS) for j, c in enumerate(LOADS_FF)
+                      for x in _cycle_block(mod, f"{i}_{j}", t * 1e-9, c * 1e-15, vdd, False)]
+            + _cycle_block(mod, "pc", REF_RAMP_NS * 1e-9, 0.0, vdd, pin_caps=True)}
+    for pin in mod.inputs:
+        for e in ("r", "f"):
+            body[f"setup_{pin}_{e}"] = [
+                x for i, ta in enumerate(RAMPS_NS) for j, tp in enumerate(RAMPS_NS)
+                for x in _setup_block(mod, pin, f"{pin.lower()}_{e}_{i}_{j}", ta * 1e-9, tp * 1e-9,
+                                      e == "r", vdd)]
+    names = piece_names(cell)
+    body[names[-1]] = body[names[-1]] + _leak_block(mod, vdd)
+    nets = tuple((files[n], texts[n]) for n in texts)
+    return [Piece(corner_name, cell, name, deck(corner_name, cell, files, body[name]), nets, folder)
+            for name in names]
 
 
 def run_piece(p: Piece) -> dict[str, float]:
@@ -433,7 +485,8 @@ def run_piece(p: Piece) -> dict[str, float]:
     parent = Path(p.folder)
     parent.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{p.name}.", dir=parent))
-    write_atomic(folder / p.net_name, p.netlist)
+    for name, text in p.netlists:
+        write_atomic(folder / name, text)
     m = ngspice.run(p.deck, folder, p.name).measures
     shutil.rmtree(folder, ignore_errors=True)
     return m
@@ -447,50 +500,59 @@ def _get(meas: dict[str, float], name: str) -> float:
 
 def _read(corner_name: str, cell: str, kind: str, m: dict[str, float]) -> CellData:
     """Every figure of `cell` at the corner from the merged measures of its pieces."""
+    mod = get(cell)
+    f = mod.function()
     vdd = corner_table(corner_name)["vdd_v"]
     nr, nl = len(RAMPS_NS), len(LOADS_FF)
+    items, first = _last_period(mod)
+    last = items[first:]
     data = CellData(cell, RAMPS_NS, [c * 1e-3 for c in LOADS_FF], netlist_kind=kind,
                     corner=corner_name)
     ns = 1e9
-    for key, name, scale in (("cell_rise", "dr", ns), ("cell_fall", "df", ns),
-                             ("rise_transition", "sr", ns / SLEW_DERATE),
-                             ("fall_transition", "sf", ns / SLEW_DERATE)):
-        data.tables[key] = [[_get(m, f"{name}_{i}_{j}") * scale for j in range(nl)]
-                            for i in range(nr)]
-    per_item = [[(_get(m, f"er_{i}_{j}") + _get(m, f"ef_{i}_{j}")) / 2 * 1e12 for j in range(nl)]
-                for i in range(nr)]                 # pJ: the pair of items over two
-    data.tables["rise_power"] = data.tables["fall_power"] = per_item
-    for key, e in (("rise_constraint", "r"), ("fall_constraint", "f")):
-        rows = []
-        for i in range(nr):
-            row = []
-            for j in range(nr):
-                tag = f"{e}_{i}_{j}"
-                if not _get(m, f"sref_{tag}") > 0:
-                    raise LasplitError(f"setup {tag}: the PHI -> Y delay with A early is "
-                                       f"{_get(m, f'sref_{tag}'):.3g} s, not positive")
-                if not _get(m, f"slate_{tag}") > _get(m, f"slim_{tag}"):
-                    raise LasplitError(f"setup {tag}: A arriving at PHI's end does not push "
-                                       "the delay past the limit; the bracket is wrong")
-                row.append(_get(m, f"su_{tag}") * ns)
-            rows.append(row)
-        data.setup[key] = rows
-    for pin in PIN_CAP_PINS:
+    for state in f.states():
+        at = [j for j, it in enumerate(last) if it == state]
+        delay, slew = TIME_KINDS[f(state)]
+        data.arcs[state] = {
+            delay: [[max(_get(m, f"d{j}_{i}_{k}") for j in at) * ns for k in range(nl)]
+                    for i in range(nr)],
+            slew: [[max(_get(m, f"s{j}_{i}_{k}") for j in at) * ns / SLEW_DERATE for k in range(nl)]
+                   for i in range(nr)]}
+    data.power = [[_get(m, f"e_{i}_{k}") / len(last) * 1e12 for k in range(nl)]
+                  for i in range(nr)]                 # pJ per item over the last period
+    for pin in mod.inputs:
+        data.setup[pin] = {}
+        data.setup_when[pin] = tuple(sorted(sensitizing(mod, pin).items()))
+        for key, e in (("rise_constraint", "r"), ("fall_constraint", "f")):
+            rows = []
+            for i in range(nr):
+                row = []
+                for j in range(nr):
+                    tag = f"{pin.lower()}_{e}_{i}_{j}"
+                    if not _get(m, f"sref_{tag}") > 0:
+                        raise LasplitError(f"setup {tag}: the PHI -> Y delay with {pin} early is "
+                                           f"{_get(m, f'sref_{tag}'):.3g} s, not positive")
+                    if not _get(m, f"slate_{tag}") > _get(m, f"slim_{tag}"):
+                        raise LasplitError(f"setup {tag}: {pin} arriving at PHI's end does not "
+                                           "push the delay past the limit; the bracket is wrong")
+                    row.append(_get(m, f"su_{tag}") * ns)
+                rows.append(row)
+            data.setup[pin][key] = rows
+    for pin in mod.inputs + [mod.port(r) for r in CONTROL_ROLES]:
         caps = {"rise": 0.0, "fall": 0.0}
-        for p, tick in _pin_ramps():
+        for p, tick in pin_ramps(mod):
             if p != pin:
                 continue
-            for item, e in ((RISE_ITEM, "r"), (FALL_ITEM, "f")):
-                dv = _ramp_step(pin, tick, item % 2, vdd)
+            for j, it in enumerate(last):
+                dv = _ramp_step(mod, pin, tick, it, vdd)
                 if dv == 0:
                     continue
-                c = _get(m, f"q_{pin.lower()}_{tick}_{e}") / dv * 1e12
+                c = _get(m, f"q_{pin.lower()}_{tick}_{j}") / dv * 1e12
                 key = "rise" if dv > 0 else "fall"
                 caps[key] = max(caps[key], c)
         caps["capacitance"] = max(caps["rise"], caps["fall"])
         data.pin_cap[pin] = caps
-    for a, on in LEAK_STATES:
-        data.leakage[leak_when(a, on)] = _get(m, f"lk_{a}_{int(on)}") * 1e9
+    for state, on in leak_states(mod):
+        data.leakage[leak_when(mod, state, on)] = _get(m, _leak_tag(state, on)) * 1e9
     return data
 
 
@@ -501,11 +563,17 @@ def characterize(corners: list[str], cells: list[str], build_dir: Path,
     from its pieces' measures merged in the pieces' order, so the result does not
     depend on the executor, its workers or the order the pieces finish in."""
     from lasplit.sim import pool
+    if not cells:
+        raise LasplitError("no cells to characterize")
     build_dir = Path(build_dir).resolve()
-    nets = {c: netlist(c, build_dir) for c in cells}
-    jobs = {(corner, c): pieces(corner, c, nets[c][1], canonical(nets[c][0]), build_dir)
+    nets = {}
+    for c in cells:
+        texts, kind = netlists(c, build_dir)
+        nets[c] = ({n: canonical(t) for n, t in texts.items()}, kind)
+    jobs = {(corner, c): pieces(corner, c, nets[c][1], nets[c][0], build_dir)
             for corner in corners for c in cells}
-    flat = [ps[k] for k in range(len(PIECES)) for ps in jobs.values()]   # longest kind first
+    longest = max(len(ps) for ps in jobs.values())
+    flat = [ps[k] for k in range(longest) for ps in jobs.values() if k < len(ps)]  # longest kind first
     done = dict(zip(flat, pool.run(run_piece, flat, executor)))
     out = []
     for (corner, c), ps in jobs.items():
@@ -519,24 +587,3 @@ def characterize(corners: list[str], cells: list[str], build_dir: Path,
         data.runs = len(results)
         out.append(data)
     return out
-
-
-def liberty(corners: list[str], cells: list[str], out_dir: Path, build_dir: Path,
-            executor: Executor) -> tuple[list[Path], list[CellData]]:
-    """Characterize `cells` at `corners` in one pool; write out_dir/lasplit_CORNER.lib of
-    each corner, and at the Verilog corner the Verilog models (out_dir/CELL.v) whose
-    delays it holds. Nothing is written unless every piece succeeded, and each file
-    is written whole or not at all. Returns the paths written and the cells' data."""
-    from lasplit.views.liberty import VERILOG_CORNER, library_name, write, write_verilog
-    for corner in corners:
-        corner_table(corner)
-    if not cells:
-        raise LasplitError("no cells to characterize")
-    data = characterize(corners, cells, build_dir, executor)
-    paths = []
-    for corner in corners:
-        out = Path(out_dir) / f"{library_name(corner)}.lib"
-        paths.append(write_atomic(out, write(corner, [d for d in data if d.corner == corner])))
-        if corner == VERILOG_CORNER:
-            paths += write_verilog(out_dir)
-    return paths, data

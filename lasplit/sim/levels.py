@@ -64,58 +64,56 @@ def compare(volts: list[float] | np.ndarray, want: list[str], vdd: float,
             for k in ks if not matches(volts[k], vdd, want[k])]
 
 
-def expected_y(cell: str, bits: list[int]) -> list[str]:
-    """Y of the SCRL cycle (sequence.expected_y) for every boundary of len(bits) cycles."""
-    func = one_input_function(cell)
+def expected_y(cell: str, items: list) -> list[str]:
+    """Y of the SCRL cycle (sequence.expected_y) for every boundary of len(items) cycles;
+    items are tuples of input bits (or bits of a one-input cell)."""
+    mod = get(cell)
     out: list[str] = []
-    for b in bits:
-        out += sequence.expected_y(b, func)
+    for it in items:
+        out += sequence.expected_y(mod, it if isinstance(it, (tuple, list)) else (it,))
     return out
-
-
-def one_input_function(cell: str):
-    """FUNCTION of a one-input cell as a Python function of A (the bench drives A only)."""
-    f = get(cell).FUNCTION.replace(" ", "")
-    table = {"!A": lambda a: 1 - a, "A": lambda a: a}
-    if f not in table:
-        raise LasplitError(f"{cell}: the SCRL bench drives one input A; FUNCTION '{f}' is not supported")
-    return table[f]
 
 
 # The Verilog model under the same stimulus ------------------------------------------
 
-def model_levels(cell: str, bits: list[int], tick_ns: float, folder: str | Path,
+def model_levels(cell: str, bits: list, tick_ns: float, folder: str | Path,
                  rise_ns: float = 1.0, fall_ns: float = 1.0, swap_pass: bool = False) -> list[str]:
-    """Y of the Verilog model (Icarus, -gspecify) of F and R, at every tick boundary.
+    """Y of the Verilog models of F and R (sequence.wiring), Icarus with -gspecify, at
+    every tick boundary.
 
-    The stimulus is sequence.cycle_symbols(bits) (N is 1'bx); each input changes at
-    mid-ramp, (k - 1/2)*T, and Y is sampled at k*T. swap_pass feeds P and P_B swapped
-    to both instances (a damaged stimulus for the tests). Returns '0', '1', 'x' or 'z'.
+    The stimulus is sequence.cycle_symbols (N is 1'bx); each input changes at mid-ramp,
+    (k - 1/2)*T, and Y is sampled at k*T. swap_pass feeds P and P_B swapped to both
+    instances (a damaged stimulus for the tests). Returns '0', '1', 'x' or 'z'.
     """
     from lasplit.views.verilog import model
     if max(rise_ns, fall_ns) >= tick_ns / 2:
         raise LasplitError(f"model delays {rise_ns}/{fall_ns} ns do not settle within half a tick ({tick_ns} ns)")
+    mod = get(cell)
     folder = Path(folder)
-    syms = sequence.cycle_symbols(bits)
-    n = len(syms["A"])
+    items = [b if isinstance(b, (tuple, list)) else (b,) for b in bits]
+    syms = sequence.cycle_symbols(mod, items)
+    srcs = list(syms)
+    n = len(syms[srcs[0]])
     lit = {"0": "1'b0", "1": "1'b1", "N": "1'bx"}
-    pa, pb = ("P_B", "P") if swap_pass else ("P", "P_B")
+    swap = {"P": "P_B", "P_B": "P"} if swap_pass else {}
     half = tick_ns / 2
     lines = ["`timescale 1ns/1ps", "module tb;",
-             "  reg A, PHI, PHI_B, PSI, PSI_B, P, P_B;", "  wire Y;",
-             f"  {cell} F (.A(A), .PHI(PHI), .PHI_B(PHI_B), .P({pa}), .P_B({pb}), .Y(Y));",
-             f"  {cell} R (.A(A), .PHI(PSI), .PHI_B(PSI_B), .P({pb}), .P_B({pa}), .Y(Y));",
-             "  initial begin"]
-    lines += [f"    {s} = {lit[syms[s][0]]};" for s in sequence.SOURCES]
+             f"  reg {', '.join(srcs)};", "  wire Y;"]
+    for inst, (name, nets) in zip(("F", "R"), sequence.wiring(mod).values()):
+        conn = ", ".join(f".{p}({swap.get(net, net)})" for p, net in nets.items()
+                         if net in srcs or net == "Y")
+        lines.append(f"  {name} {inst} ({conn});")
+    lines.append("  initial begin")
+    lines += [f"    {s} = {lit[syms[s][0]]};" for s in srcs]
     lines.append(f'    #{half:g} $display("Y %0d %b", 0, Y);')
     for k in range(1, n):
-        lines += [f"    {s} = {lit[syms[s][k]]};" for s in sequence.SOURCES
-                  if syms[s][k] != syms[s][k - 1]]
+        lines += [f"    {s} = {lit[syms[s][k]]};" for s in srcs if syms[s][k] != syms[s][k - 1]]
         lines.append(f'    #{half:g} $display("Y %0d %b", {k}, Y);')
         if k + 1 < n:
             lines.append(f"    #{half:g};")
     lines += ["    $finish;", "  end", "endmodule", ""]
-    write_atomic(folder / "model.v", model(cell, rise_ns, fall_ns))
+    models = sorted({name for name, _ in sequence.wiring(mod).values()})
+    write_atomic(folder / "model.v", "".join(model(m, rise_ns, fall_ns) for m in models))
     write_atomic(folder / "tb.v", "\n".join(lines))
     comp = run_tool(["iverilog", "-gspecify", "-o", "tb.vvp", "tb.v", "model.v"], cwd=folder,
                     log=folder / "iverilog.log")

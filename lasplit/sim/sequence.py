@@ -1,9 +1,12 @@
 """The SCRL cycle of one gate with its reverse gate (Younis 1994, 4.2 and 4.3).
 
 The forward gate F (rails PHI/PHI_B, pass gate on while P is high) drives Y from
-the input A; the reverse gate R (a second copy of the cell: rails PSI/PSI_B, its
-pass gate on while P is low, so the hand-off is one swing of P) takes Y over
-while both agree and returns it to neutral. One cycle is TICKS ticks; a tick is
+its inputs; the reverse gate R (rails PSI/PSI_B, its pass gate on while P is low, so
+the hand-off is one swing of P) takes Y over while both agree and returns it to
+neutral. R is an scrl_inv_1 fed the complement of Y (`reverse`): for an inverter that
+is its own input A, for a NAND a source of its own (AR) carrying A&B, as the next
+stage's inverse would in a pipeline (Younis 1994, 4.3). Every input of F follows the
+row A below; so does AR. One cycle is TICKS ticks; a tick is
 one linear ramp time T. RAMPS names the tick of each source's two ramps; every
 other figure of the cycle is derived from it. Levels at the tick boundaries:
 
@@ -24,7 +27,8 @@ least the spec's flat_min_ramps. Eight ticks is the shortest cycle with an event
 in each tick; A's return in the tick of P's return (seven ticks) still passes the
 audit but strands charge as A leaves (rule Q: about half the limit at tt and ss)
 and costs more energy per item at every ramp. This is the one place the cycle is written;
-benches, the characterizer and the Verilog stimulus all take it from here.
+benches, the characterizer and the Verilog stimulus all take it from here, and the
+reverse gate's wiring (`reverse`) and the data items (`data`) with it.
 """
 from __future__ import annotations
 
@@ -35,7 +39,7 @@ from lasplit.spec import spec
 # neutral, a power-clock pair splitting and merging, P falling (the hand-off) and rising.
 RAMPS = {"A": (0, 7), "PHI": (1, 4), "PSI": (2, 5), "P": (3, 6)}
 TICKS = 8
-SOURCES = ("A", "PHI", "PHI_B", "PSI", "PSI_B", "P", "P_B")
+CLOCKS = ("PHI", "PHI_B", "PSI", "PSI_B", "P", "P_B")
 
 
 def _derive(ramps: dict[str, tuple[int, int]], ticks: int) -> dict:
@@ -72,17 +76,101 @@ READ = tuple(sorted({last for _, last in SPLIT.values()} |
                     {min(first for first, _ in SPLIT.values()) - 1}))
 
 
+
+
 def _span(first_last: tuple[int, int], k: int) -> bool:
     return first_last[0] <= k <= first_last[1]
 
 
-def symbols(bit: int | None) -> dict[str, list[str]]:
-    """One cycle as symbols per boundary: '0', '1' (rails) or 'N' (neutral)."""
+# The reverse gate: written here once ---------------------------------------------------
+
+REVERSE_CELL = "scrl_inv_1"        # R of every cell: an SCRL inverter fed !Y
+REVERSE_INPUT = "AR"               # R's input source when no input of F carries !Y
+# the cycle's source on each control role of F and of R (R's pass gate is the complement)
+F_CONTROLS = {"rail_hi": "PHI", "rail_lo": "PHI_B", "pass": "P", "pass_b": "P_B"}
+R_CONTROLS = {"rail_hi": "PSI", "rail_lo": "PSI_B", "pass": "P_B", "pass_b": "P"}
+
+
+def reverse_input(cell) -> str:
+    """The source on R's input: the input of `cell` that always carries !Y, else AR."""
+    f = cell.function()
+    for k, pin in enumerate(cell.inputs):
+        if all(s[k] == 1 - y for s, y in f.table().items()):
+            return pin
+    return REVERSE_INPUT
+
+
+def wiring(cell) -> dict[str, tuple[str, dict[str, str]]]:
+    """{"F": (cell name, port -> net), "R": (reverse cell name, port -> net)}: nets are the
+    cycle's sources (inputs, AR, CLOCKS), "Y", or a supply role (power, ground, nwell, pwell)."""
+    from lasplit.cells import get
+    rev = get(REVERSE_CELL)
+
+    def nets(c, controls, inputs):
+        out = {}
+        for port, role in c.roles.items():
+            if role in controls:
+                out[port] = controls[role]
+            elif role == "input":
+                out[port] = inputs[port]
+            elif role == "output":
+                out[port] = "Y"
+            else:
+                out[port] = role
+        return out
+
+    return {"F": (cell.name, nets(cell, F_CONTROLS, {p: p for p in cell.inputs})),
+            "R": (rev.name, nets(rev, R_CONTROLS, {rev.inputs[0]: reverse_input(cell)}))}
+
+
+def sources(cell) -> tuple[str, ...]:
+    """The cycle's sources of a cell's bench: its inputs, AR when R needs it, the clocks."""
+    extra = (REVERSE_INPUT,) if reverse_input(cell) == REVERSE_INPUT else ()
+    return tuple(cell.inputs) + extra + CLOCKS
+
+
+# Data items ----------------------------------------------------------------------------
+
+def data(cell) -> list[tuple[int, ...]]:
+    """The input states of one period of the cell's data: every state once or more, the
+    output alternating item by item (one output transition an item, as alternating data
+    gives an inverter), so that the period starts and ends in the same state.
+
+    States of the rarer output value are repeated in turn: the inverter gives (0,), (1,);
+    the NAND2 (0,0), (1,1), (0,1), (1,1), (1,0), (1,1)."""
+    f = cell.function()
+    ones = [s for s, y in f.table().items() if y == 1]
+    zeros = [s for s, y in f.table().items() if y == 0]
+    if not ones or not zeros:
+        raise LasplitError(f"{cell.name}: a constant output cannot alternate")
+    n = max(len(ones), len(zeros))
+    out = []
+    for k in range(n):
+        out += [ones[k % len(ones)], zeros[k % len(zeros)]]
+    return out
+
+
+def _state(cell, item) -> dict[str, int] | None:
+    if item is None:
+        return None
+    item = tuple(int(b) for b in item)
+    if len(item) != len(cell.inputs) or any(b not in (0, 1) for b in item):
+        raise LasplitError(f"{cell.name}: an item is one bit per input {cell.inputs}, not {item}")
+    return dict(zip(cell.inputs, item))
+
+
+def symbols(cell, item) -> dict[str, list[str]]:
+    """One cycle as symbols per boundary: '0', '1' (rails) or 'N' (neutral); item is a
+    tuple of input bits (None: every input at rest)."""
     inv = {"1": "0", "0": "1"}
-    val = "N" if bit is None else str(int(bit))
-    out: dict[str, list[str]] = {s: [] for s in SOURCES}
+    state = _state(cell, item)
+    vals = {p: "N" if state is None else str(state[p]) for p in cell.inputs}
+    if reverse_input(cell) == REVERSE_INPUT:
+        vals[REVERSE_INPUT] = "N" if state is None else str(1 - cell.function()(state))
+    out: dict[str, list[str]] = {s: [] for s in sources(cell)}
     for k in range(TICKS):
-        out["A"].append(val if _span(INPUT_VALID, k) else "N")
+        for pin, val in vals.items():
+            out[pin].append(val if _span(INPUT_VALID, k) else "N")
         for rail, span in SPLIT.items():
             out[rail].append("1" if _span(span, k) else "N")
             out[rail + "_B"].append("0" if _span(span, k) else "N")
@@ -91,20 +179,20 @@ def symbols(bit: int | None) -> dict[str, list[str]]:
     return out
 
 
-def expected_y(bit: int | None, function=lambda a: 1 - a) -> list[str]:
-    """Y per boundary of one cycle: FUNCTION(A) while valid, else 'N'."""
-    y = "N" if bit is None else str(function(int(bit)))
+def expected_y(cell, item) -> list[str]:
+    """Y per boundary of one cycle: FUNCTION(inputs) while valid, else 'N'."""
+    y = "N" if item is None else str(cell.function()(_state(cell, item)))
     return [y if _span(OUT_VALID, k) else "N" for k in range(TICKS)]
 
 
-def levels(bits: list[int], vdd: float) -> dict[str, list[float]]:
-    """Voltages at every boundary of len(bits) cycles, plus the closing boundary."""
+def levels(cell, items: list, vdd: float) -> dict[str, list[float]]:
+    """Voltages at every boundary of len(items) cycles, plus the closing boundary."""
     volts = {"0": 0.0, "1": vdd, "N": vdd / 2}
-    out: dict[str, list[float]] = {s: [] for s in SOURCES}
-    for bit in bits:
-        for s, syms in symbols(bit).items():
+    out: dict[str, list[float]] = {s: [] for s in sources(cell)}
+    for item in items:
+        for s, syms in symbols(cell, item).items():
             out[s] += [volts[c] for c in syms]
-    for s in SOURCES:
+    for s in out:
         out[s].append(out[s][0])
     return out
 
@@ -114,10 +202,10 @@ def read_boundaries(cycles: int) -> list[int]:
     return [c * TICKS + k for c in range(cycles) for k in READ]
 
 
-def cycle_symbols(bits: list[int]) -> dict[str, list[str]]:
-    """Symbols at every boundary of len(bits) cycles (for the digital stimulus)."""
-    out: dict[str, list[str]] = {s: [] for s in SOURCES}
-    for bit in bits:
-        for s, syms in symbols(bit).items():
+def cycle_symbols(cell, items: list) -> dict[str, list[str]]:
+    """Symbols at every boundary of len(items) cycles (for the digital stimulus)."""
+    out: dict[str, list[str]] = {s: [] for s in sources(cell)}
+    for item in items:
+        for s, syms in symbols(cell, item).items():
             out[s] += syms
     return out

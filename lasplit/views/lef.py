@@ -132,8 +132,8 @@ def text(gds: Path, cell: str) -> str:
     if (box.left, box.bottom) != (0, 0):
         raise LasplitError(f"{cell}: boundary must start at the origin, not {box.p1}")
     pins = pins_from_gds(gds, cell)
-    missing = sorted(set(mod.PORTS) - set(pins))
-    extra = sorted(set(pins) - set(mod.PORTS))
+    missing = sorted(set(mod.ports) - set(pins))
+    extra = sorted(set(pins) - set(mod.ports))
     if missing or extra:
         raise LasplitError(f"{cell}: GDS pins differ from PORTS (missing {missing}, extra {extra})")
     out = ["VERSION 5.7 ;", '  DIVIDERCHAR "/" ;',
@@ -144,9 +144,9 @@ def text(gds: Path, cell: str) -> str:
     pin_regions = {}
     for name in sorted(pins):
         layer, boxes = pins[name]
-        direction, use, abut = ROLE_LEF[mod.ROLES[name]]
+        direction, use, abut = ROLE_LEF[mod.roles[name]]
         out += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        gate, sd = antenna(ly, top, layer, boxes) if mod.ROLES[name] in ANTENNA_ROLES else (0, 0)
+        gate, sd = antenna(ly, top, layer, boxes) if mod.roles[name] in ANTENNA_ROLES else (0, 0)
         if gate:
             out.append(f"    ANTENNAGATEAREA {gate:.6f} ;")
         if sd:
@@ -247,7 +247,7 @@ def check(lef_path: Path, gds_path: Path) -> list[str]:
     if not m:
         return [f"{lef_path}: no MACRO"]
     cell = m.group(1)
-    roles = get(cell).ROLES
+    roles = get(cell).roles
     ly, top = gdsread.top(gds_path, cell)
     problems = []
     lef_pins, obs = parse(txt), obstructions(txt)

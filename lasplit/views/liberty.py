@@ -144,62 +144,64 @@ def write(corner: str, cells: list) -> str:
          "    }"]
     for d in cells:
         mod = get(d.cell)
-        roles = mod.ROLES
-        pin_of = {r: p for p, r in roles.items()}
+        f = mod.function()
         i8 = " " * 8
+        clk, y = mod.port("rail_hi"), mod.output
+        power, ground = mod.port("power"), mod.port("ground")
         L.append(f"    cell (\"{d.cell}\") {{")
-        if getattr(mod, "SITES", None):
-            L.append(f"{i8}area : {_n(mod.SITES * tech.SITE_W * tech.ROW_H)};")
+        L.append(f"{i8}area : {_n(mod.sites * tech.SITE_W * tech.ROW_H)};")
         for when, value in d.leakage.items():
             L += [f"{i8}leakage_power () {{", f"{i8}    value : {_n(value)};",
                   f"{i8}    when : \"{when}\";", f"{i8}}}"]
         L.append(f"{i8}cell_leakage_power : {_n(max(d.leakage.values()))};")
         for pg, typ in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
                         ("VPWR", "primary_power")):
-            pg_pin = pin_of[{"VGND": "ground", "VNB": "pwell", "VPB": "nwell",
-                             "VPWR": "power"}[pg]]
+            pg_pin = mod.port({"VGND": "ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "power"}[pg])
             L += [f"{i8}pg_pin (\"{pg_pin}\") {{", f"{i8}    pg_type : \"{typ}\";",
                   f"{i8}    voltage_name : \"{pg}\";"]
             if typ in ("pwell", "nwell"):
                 L.append(f"{i8}    physical_connection : \"device_layer\";")
             L.append(f"{i8}}}")
-        clk, y = pin_of["rail_hi"], pin_of["output"]
-        for role in ("input", "pass", "pass_b", "rail_hi", "rail_lo"):
-            p = pin_of[role]
+        for p in mod.inputs + [mod.port(r) for r in ("pass", "pass_b", "rail_hi", "rail_lo")]:
             cap = d.pin_cap[p]
             L += [f"{i8}pin (\"{p}\") {{",
                   f"{i8}    direction : \"input\";",
-                  f"{i8}    clock : \"{'true' if role == 'rail_hi' else 'false'}\";",
+                  f"{i8}    clock : \"{'true' if p == clk else 'false'}\";",
                   f"{i8}    capacitance : {_n(cap['capacitance'])};",
                   f"{i8}    rise_capacitance : {_n(cap['rise'])};",
                   f"{i8}    fall_capacitance : {_n(cap['fall'])};",
-                  f"{i8}    related_power_pin : \"{pin_of['power']}\";",
-                  f"{i8}    related_ground_pin : \"{pin_of['ground']}\";"]
-            if role == "input":
+                  f"{i8}    related_power_pin : \"{power}\";",
+                  f"{i8}    related_ground_pin : \"{ground}\";"]
+            if p in d.setup:
                 L += [f"{i8}    timing () {{",
                       f"{i8}        related_pin : \"{clk}\";",
                       f"{i8}        timing_type : \"setup_rising\";"]
                 for kind in ("rise_constraint", "fall_constraint"):
-                    L += _table(kind, "scrl_setup", ramps, ramps, d.setup[kind], i8 + "        ")
+                    L += _table(kind, "scrl_setup", ramps, ramps, d.setup[p][kind], i8 + "        ")
                 L.append(f"{i8}    }}")
             L.append(f"{i8}}}")
         L += [f"{i8}pin (\"{y}\") {{",
               f"{i8}    direction : \"output\";",
-              f"{i8}    function : \"({mod.FUNCTION.replace(' ', '')})\";",
-              f"{i8}    related_power_pin : \"{pin_of['power']}\";",
-              f"{i8}    related_ground_pin : \"{pin_of['ground']}\";",
+              f"{i8}    function : \"{f.liberty()}\";",
+              f"{i8}    related_power_pin : \"{power}\";",
+              f"{i8}    related_ground_pin : \"{ground}\";",
               f"{i8}    max_capacitance : {_n(max(loads))};",
               f"{i8}    internal_power () {{",
               f"{i8}        related_pin : \"{clk}\";"]
         for kind in ("rise_power", "fall_power"):
-            L += _table(kind, "scrl_energy", ramps, loads, d.tables[kind], i8 + "        ")
-        L += [f"{i8}    }}", f"{i8}    timing () {{",
-              f"{i8}        related_pin : \"{clk}\";",
-              f"{i8}        timing_type : \"rising_edge\";",
-              f"{i8}        timing_sense : \"non_unate\";"]
-        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            L += _table(kind, "scrl_delay", ramps, loads, d.tables[kind], i8 + "        ")
-        L += [f"{i8}    }}", f"{i8}}}", "    }"]
+            L += _table(kind, "scrl_energy", ramps, loads, d.power, i8 + "        ")
+        L.append(f"{i8}    }}")
+        for state in f.states():           # one arc a state: Y rises where f is 1, falls where 0
+            L += [f"{i8}    timing () {{",
+                  f"{i8}        related_pin : \"{clk}\";",
+                  f"{i8}        timing_type : \"rising_edge\";",
+                  f"{i8}        timing_sense : \"non_unate\";",
+                  f"{i8}        when : \"{f.when(state)}\";",
+                  f"{i8}        sdf_cond : \"{f.when(state)}\";"]
+            for kind, table in d.arcs[state].items():
+                L += _table(kind, "scrl_delay", ramps, loads, table, i8 + "        ")
+            L.append(f"{i8}    }}")
+        L += [f"{i8}}}", "    }"]
     L.append("}")
     return "\n".join(L) + "\n"
 
@@ -420,24 +422,55 @@ def lookup(table: Group, x1: float, x2: float | None = None) -> float:
     return top * (1 - fa) + bot * fa
 
 
-def arc(lib: Group, cell: str, kind: str) -> Group:
-    """A PHI -> Y table (cell_rise, ..., rise_power) or an A constraint of `cell`."""
+DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def arcs(lib: Group, cell: str, kind: str) -> dict[str, Group]:
+    """The PHI -> Y tables of one kind (cell_rise, ..., rise_power) of `cell`, by the
+    `when` of their arc ("" for the energy, which has one)."""
     mod = get(cell)
-    pin_of = {r: p for p, r in mod.ROLES.items()}
-    c = lib.one("cell", cell)
-    if kind in ("rise_constraint", "fall_constraint"):
-        return c.one("pin", pin_of["input"]).one("timing").one(kind)
-    y = c.one("pin", pin_of["output"])
+    y = lib.one("cell", cell).one("pin", mod.output)
     if kind in ("rise_power", "fall_power"):
-        return y.one("internal_power").one(kind)
-    return y.one("timing").one(kind)
+        return {"": y.one("internal_power").one(kind)}
+    if kind not in DELAY_KINDS:
+        raise LasplitError(f"Liberty: no PHI -> Y table '{kind}'")
+    out = {}
+    for t in y.find("timing"):
+        if kind in {g.kind for g in t.groups}:
+            out[t.attr("when") if "when" in t.attrs else ""] = t.one(kind)
+    if not out:
+        raise LasplitError(f"Liberty: {cell} has no {kind} table")
+    return out
+
+
+def arc(lib: Group, cell: str, kind: str, when: str | None = None) -> Group:
+    """One PHI -> Y table: of the arc `when`, or the only one of its kind."""
+    found = arcs(lib, cell, kind)
+    if when is None:
+        if len(found) != 1:
+            raise LasplitError(f"Liberty: {cell} has {len(found)} {kind} arcs: name the state")
+        return next(iter(found.values()))
+    if when not in found:
+        raise LasplitError(f"Liberty: {cell} has no {kind} arc when {when}")
+    return found[when]
+
+
+def constraint(lib: Group, cell: str, pin: str, kind: str) -> Group:
+    """The setup table (rise_constraint, fall_constraint) of input `pin` against PHI."""
+    return lib.one("cell", cell).one("pin", pin).one("timing").one(kind)
+
+
+def worst(lib: Group, cell: str, kind: str, x1: float, x2: float) -> float:
+    """The largest value over the arcs of a kind at an index point (the slowest state)."""
+    return max(lookup(t, x1, x2) for t in arcs(lib, cell, kind).values())
 
 
 def delays_from_liberty(path: str | Path, cell: str, ramp_ns: float = VERILOG_POINT[0],
                         load_ff: float = VERILOG_POINT[1]) -> tuple[float, float]:
-    """(rise, fall) PHI -> Y delay in ns of `cell` at (ramp, load) from a Liberty file."""
+    """(rise, fall) PHI -> Y delay in ns of `cell` at (ramp, load) from a Liberty file:
+    the slowest state of each."""
     lib = read(path)
-    return tuple(lookup(arc(lib, cell, k), ramp_ns, load_ff * 1e-3) for k in ("cell_rise", "cell_fall"))
+    return tuple(worst(lib, cell, k, ramp_ns, load_ff * 1e-3) for k in ("cell_rise", "cell_fall"))
 
 
 def verilog_model(cell: str, lib_path: str | Path) -> str:
@@ -455,3 +488,25 @@ def write_verilog(lib_dir: str | Path) -> list[Path]:
     if not cells:
         raise LasplitError(f"{lib_path}: no cell in the library")
     return [write_atomic(lib_dir / f"{c}.v", verilog_model(c, lib_path)) for c in cells]
+
+
+def write_corners(corners: list[str], cells: list[str], out_dir: Path, build_dir: Path,
+                  executor) -> tuple[list[Path], list]:
+    """Characterize `cells` at `corners` in one pool (lasplit.sim.characterize); write
+    out_dir/lasplit_CORNER.lib of each corner, and at the Verilog corner the Verilog
+    models (out_dir/CELL.v) whose delays it holds. Nothing is written unless every
+    piece succeeded, and each file is written whole or not at all. Returns the paths
+    written and the cells' data."""
+    from lasplit.sim.characterize import characterize
+    for corner in corners:
+        corner_table(corner)
+    if not cells:
+        raise LasplitError("no cells to characterize")
+    data = characterize(corners, cells, build_dir, executor)
+    paths = []
+    for corner in corners:
+        out = Path(out_dir) / f"{library_name(corner)}.lib"
+        paths.append(write_atomic(out, write(corner, [d for d in data if d.corner == corner])))
+        if corner == VERILOG_CORNER:
+            paths += write_verilog(out_dir)
+    return paths, data

@@ -1,0 +1,103 @@
+"""A cell as a short description: its roles, its function per output, its kit counterpart
+and its transistor rows as stick columns (lasplit.layout.stick). The layout, the views,
+the benches and the tests follow from it.
+
+Roles (one table a cell, read by the bench, the characterizer, the Verilog writer, the
+LEF writer and the datasheet):
+  input     a data input (A, B, ...), an SCRL level: neutral vdd/2 at rest
+  output    the output Y, driven through the pass gate
+  rail_hi   PHI, the power-clock of the pull-up network (splits to vdd)
+  rail_lo   PHI_B, the power-clock of the pull-down network (splits to 0)
+  pass      P, the pass gate's nfet gate (on while high)
+  pass_b    P_B, the pass gate's pfet gate
+  power, ground   VPWR, VGND: the met1 rails (well bias only, through the kit taps)
+  nwell, pwell    VPB, VNB: the bodies
+The ports and their order are the hand schematic's (schematics/NAME.cdl): one place.
+"""
+from __future__ import annotations
+
+import functools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from lasplit.cells.logic import Function
+from lasplit.errors import LasplitError
+
+ROLES = ("input", "output", "rail_hi", "rail_lo", "pass", "pass_b",
+         "power", "ground", "nwell", "pwell")
+SUPPLY_ROLES = ("power", "ground", "nwell", "pwell")
+CONTROL_ROLES = ("rail_hi", "rail_lo", "pass", "pass_b")     # met2 tracks of their own
+SCHEMATICS = Path(__file__).resolve().parent.parent.parent / "schematics"
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    summary: str                       # one line: what the cell is (datasheet, README)
+    roles: dict[str, str]              # port -> role
+    functions: dict[str, str]          # output -> Liberty function while split and passed
+    kit: str                           # the kit cell of the same function (conventional reference)
+    layout: object = field(default=None, compare=False, repr=False)   # stick rows (layout.stick)
+
+    def __post_init__(self):
+        bad = sorted(r for r in self.roles.values() if r not in ROLES)
+        if bad:
+            raise LasplitError(f"{self.name}: unknown roles {bad}; roles are {', '.join(ROLES)}")
+        for role in ROLES:
+            if role != "input" and list(self.roles.values()).count(role) != 1:
+                raise LasplitError(f"{self.name}: one port of role '{role}' wanted, "
+                                   f"found {list(self.roles.values()).count(role)}")
+        if sorted(self.functions) != sorted(self.of("output")):
+            raise LasplitError(f"{self.name}: functions {sorted(self.functions)} are not those of "
+                               f"its outputs {self.of('output')}")
+
+    # --- ports and roles --------------------------------------------------------
+    @property
+    def schematic(self) -> Path:
+        return SCHEMATICS / f"{self.name}.cdl"
+
+    @functools.cached_property
+    def ports(self) -> list[str]:
+        """The ports in the order of the hand schematic's .subckt line."""
+        if not self.schematic.is_file():
+            raise LasplitError(f"schematic missing for {self.name}: {self.schematic}")
+        m = re.search(rf"^\.subckt\s+{re.escape(self.name)}\s+([^\n]*)$",
+                      self.schematic.read_text(), re.M | re.I)
+        if not m:
+            raise LasplitError(f"{self.schematic}: no .subckt {self.name}")
+        ports = [p for p in m.group(1).split() if "=" not in p]
+        if sorted(ports) != sorted(self.roles):
+            raise LasplitError(f"{self.schematic}: ports {ports} are not the roles' ports "
+                               f"{sorted(self.roles)}")
+        return ports
+
+    def of(self, role: str) -> list[str]:
+        """The ports of a role, in schematic order when the schematic is there."""
+        order = self.ports if self.schematic.is_file() else sorted(self.roles)
+        return [p for p in order if self.roles[p] == role]
+
+    def port(self, role: str) -> str:
+        """The one port of a role (every role but input has exactly one)."""
+        (p,) = self.of(role)
+        return p
+
+    @property
+    def inputs(self) -> list[str]:
+        return self.of("input")
+
+    @property
+    def output(self) -> str:
+        return self.port("output")
+
+    def function(self, output: str | None = None) -> Function:
+        return Function(self.functions[output or self.output], self.inputs)
+
+    # --- layout -------------------------------------------------------------------
+    @property
+    def sites(self) -> int:
+        return self.layout.sites(self)
+
+    def draw(self):
+        """The layout on the hd template: a gdstk.Library with the top cell NAME."""
+        return self.layout.draw(self)
