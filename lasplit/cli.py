@@ -46,6 +46,9 @@ def _parser() -> argparse.ArgumentParser:
     m.add_argument("--ramps", default=",".join(f"{r:g}n" for r in spec()["waveform"]["ramps_ns"]))
     m.add_argument("--load", type=float, default=spec()["waveform"]["reference_load_ff"], help="fF")
     m.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted")
+    m.add_argument("--without", default=None, metavar="DEVICE",
+                   help="leave out an optional device of the cell's schematic (e.g. XMPH of "
+                        "scrl_nand2_1): what it buys")
     m.add_argument("--out", default="waves", type=Path)
     m.add_argument("--build", default="build", type=Path)
 
@@ -112,7 +115,7 @@ def run(argv: list[str]) -> int:
         ramps = parse_ramps(args.ramps)
         from lasplit.sim.bench import sim
         sim(args.cell, args.corner, ramps, args.out, load_ff=args.load,
-            netlist=args.netlist, build_dir=args.build)
+            netlist=args.netlist, build_dir=args.build, drop=args.without)
         return 0
     if args.cmd == "rules":
         from lasplit.sim.rules import main as rules_main

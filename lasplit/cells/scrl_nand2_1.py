@@ -17,4 +17,6 @@ CELL = Cell(
            "VPB": "nwell", "VNB": "pwell"},
     functions={"Y": "!(A&B)"},
     kit="sky130_fd_sc_hd__nand2_1",
+    optional={"XMPH": "the hold pfet: S follows YB while B = 0, where the top nfet cannot pass "
+                      "YB's high level"},
 )

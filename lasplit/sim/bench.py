@@ -109,6 +109,40 @@ def cell_netlist(cell: str, netlist: str | Path, build_dir: Path) -> Path:
     return Path(extract_netlist(cell, netlist, Path(build_dir)))
 
 
+def without(cell: str, device: str, netlist: Path, out: Path) -> Path:
+    """A copy of the cell's netlist (extracted or schematic) without one device of its
+    hand schematic (Cell.optional), found by what it connects: its type, and its gate and
+    channel nets where they are ports (inner nets have other names after extraction). It
+    must be the only such device; the copy is written to `out`."""
+    mod = get(cell)
+    if device not in mod.optional:
+        raise LasplitError(f"{cell} has no optional device '{device}': "
+                           f"{', '.join(mod.optional) or 'it has none'}")
+    sch = read_subckt(mod.schematic, mod.name)
+    (want,) = [f for f in sch.fets if f["name"] == device]
+    sub = read_subckt(netlist, mod.name)
+    ports = set(mod.ports)
+
+    def sig(s: Subckt, f: dict) -> tuple:
+        nets = [s.net(f[k]) for k in ("g", "d", "s")]
+        named = [n if n in ports else "*" for n in nets]
+        return f["type"], named[0], tuple(sorted(named[1:]))
+
+    hits = [f for f in sub.fets if sig(sub, f) == sig(sch, want)]
+    if len(hits) != 1:
+        raise LasplitError(f"{netlist}: {len(hits)} devices look like {device} of the schematic "
+                           f"{sig(sch, want)}; one is needed to leave it out")
+    name = hits[0]["name"]
+    lines, drop = [], False
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+") and drop:
+            continue
+        drop = bool(line.split()) and line.split()[0] == name
+        if not drop:
+            lines.append(line)
+    return write_atomic(out, f"* {cell} without {device} ({name} of {netlist})\n" + "\n".join(lines) + "\n")
+
+
 def kit_netlist(name: str, kind: str, build_dir: Path, folder: Path) -> Path:
     """A kit cell: extracted with C, or its subckt from the kit SPICE library."""
     from lasplit.signoff.extract import kit_cell_netlist, kit_subckt
@@ -487,12 +521,17 @@ def _items(mod, bits, cycles: int | None) -> list[tuple[int, ...]]:
     return out
 
 
-def netlists(cell: str, netlist: str | Path, build_dir: Path, folder: Path) -> Netlists:
-    """F's netlist (kind or file), R's (the same file when F is R's cell, else R's cell of
-    the same kind, extracted for a given file) and the kit counterpart's."""
+def netlists(cell: str, netlist: str | Path, build_dir: Path, folder: Path,
+             drop: str | None = None) -> Netlists:
+    """F's netlist (kind or file; without the optional device `drop`), R's (the same file
+    when F is R's cell, else R's cell of the same kind, extracted for a given file) and
+    the kit counterpart's."""
     mod = get(cell)
     kind = "schematic" if netlist == "schematic" else "extracted"
     f = cell_netlist(cell, netlist, build_dir).resolve()
+    if drop:
+        out = Path(build_dir).resolve() / cell / "netlist" / f"{cell}_without_{drop}.{kind}.spice"
+        f = without(cell, drop, f, out).resolve()
     rev = sequence.wiring(mod)["R"][0]
     r = f if rev == cell else cell_netlist(rev, kind, build_dir).resolve()
     k = kit_netlist(mod.kit, kind, build_dir, folder).resolve()
@@ -506,8 +545,10 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
              load_ff: float = 10, netlist: str | Path = "extracted", build_dir: Path = Path("build"),
              bits: list | None = None, cycles: int | None = None,
              edit: Callable[[dict[str, list[float]]], None] | None = None,
-             name: str | None = None) -> dict:
+             name: str | None = None, drop: str | None = None) -> dict:
     """Run the bench at every ramp (ns) in one ngspice session; write NAME.raw and NAME.json.
+
+    drop: an optional device of the cell (Cell.optional) left out of F's netlist.
 
     bits: the items (a bit per item for a one-input cell, or tuples of input bits);
     default three periods of sequence.data(cell). Returns the results: per ramp, energy
@@ -530,7 +571,7 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     why = window_problem(mod, items)
     if why:
         raise LasplitError(f"items {items}: no energy window: {why}")
-    stem = name or f"{cell}_{corner}"
+    stem = name or f"{cell}_{corner}" + (f"_without_{drop}" if drop else "")
     out_dir, build_dir = Path(out_dir), Path(build_dir)
 
     lev = sequence.levels(mod, items, vdd)
@@ -545,7 +586,7 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     (build_dir / "sim").mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{stem}.", dir=build_dir / "sim")).resolve()
     try:
-        nets = netlists(cell, netlist, build_dir, folder)
+        nets = netlists(cell, netlist, build_dir, folder, drop)
     except BaseException:
         shutil.rmtree(folder, ignore_errors=True)
         raise
@@ -603,7 +644,7 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
                      "inv_sources_fj": {k[4:]: e_src[k] for k in kit_keys},
                      "levels_ok": not errs, "level_errors": errs[:12], "n_level_errors": len(errs),
                      "y_boundaries_v": [float(v) for v in yv]})
-    results = {"netlist": str(nets.f), "reverse_netlist": str(nets.r), "inv_netlist": str(nets.kit),
+    results = {"netlist": str(nets.f), "without": drop, "reverse_netlist": str(nets.r), "inv_netlist": str(nets.kit),
                "kit": mod.kit, "load_ff": load_ff, "bits": [list(it) for it in items],
                "window_cycles": list(range(len(items) - window, len(items))),
                "items": window, "inv_edge_ns": INV_EDGE_NS, "ngspice_s": round(seconds, 2),
@@ -636,13 +677,14 @@ def _integral(plot: dict, node: str, w0: float, w1: float) -> float:
 
 
 def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: float = 10,
-        netlist: str = "extracted", build_dir: Path = Path("build")) -> dict:
+        netlist: str = "extracted", build_dir: Path = Path("build"), drop: str | None = None) -> dict:
     """`lasplit sim`: simulate and print the table (and the fit with 4 ramps or more)."""
     from lasplit.sim import energy
     t0 = time.monotonic()
-    r = simulate(cell, corner, ramps, out, load_ff=load_ff, netlist=netlist, build_dir=build_dir)
+    r = simulate(cell, corner, ramps, out, load_ff=load_ff, netlist=netlist, build_dir=build_dir,
+                 drop=drop)
     ref = get(cell).kit.replace("sky130_fd_sc_hd__", "")
-    print(f"{cell} at {corner}, {load_ff:g} fF, {r['netlist']}")
+    print(f"{cell}{' without ' + drop if drop else ''} at {corner}, {load_ff:g} fF, {r['netlist']}")
     print(f"{'ramp ns':>8} {'E/item fJ':>11} {ref + ' fJ':>11} {'ratio':>8}  levels")
     for row in r["ramps"]:
         ok = "ok" if row["levels_ok"] else f"FAIL ({row['n_level_errors']})"
@@ -653,5 +695,6 @@ def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: fl
         print(f"fit E = a*T^n + b + c*T: n = {f['n']:.3f} (target {energy.TARGET:g} +- "
               f"{energy.TOLERANCE:g}: {'met' if f['within'] else 'NOT MET'}), a = {f['a']:.4g} fJ*ns^-n, "
               f"b = {f['b']:.4g} fJ, c = {f['c']:.4g} fJ/ns, rms log residual {f['residual']:.3g}")
-    print(f"waves: {Path(out) / (cell + '_' + corner)}.raw/.json ({time.monotonic() - t0:.1f} s)")
+    stem = f"{cell}_{corner}" + (f"_without_{drop}" if drop else "")
+    print(f"waves: {Path(out) / stem}.raw/.json ({time.monotonic() - t0:.1f} s)")
     return r
