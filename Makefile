@@ -36,8 +36,19 @@ signoff: cells
 corners: setup cells            # one pool over every corner; tt also writes lib/CELL.v
 	$(LASPLIT) lib $(addprefix --corner ,$(CORNERS)) --out lib --build build
 
-sim: cells
-	$(LASPLIT) sim $(CELLS) --corner tt --ramps $(SWEEP) --out waves --build build
+AUDIT   := $(shell python3 -c "import tomllib;print(','.join(f'{r:g}n' for r in tomllib.load(open('lasplit/data/lasplit.toml','rb'))['rules']['audit_ramps_ns']))")
+LIBCORNERS := $(shell python3 -c "import tomllib;print(','.join(tomllib.load(open('lasplit/data/lasplit.toml','rb'))['signoff']['liberty_corners']))")
+
+sim: cells                      # per cell: the energy sweep at tt; the audit ramps at every
+                                # Liberty corner, with and without each optional device
+	set -e; for c in $(CELLS); do \
+	  $(LASPLIT) sim $$c --corner tt --ramps $(SWEEP) --out waves --build build; \
+	  $(LASPLIT) sim $$c --corner $(LIBCORNERS) --ramps $(AUDIT) --tag audit --out waves --build build; \
+	  for d in $$($(LASPLIT) cells --optional $$c); do \
+	    $(LASPLIT) sim $$c --corner $(LIBCORNERS) --ramps $(AUDIT) --tag audit --without $$d \
+	      --out waves --build build; \
+	  done; \
+	done
 
 datasheets: sim                 # with the Liberty in lib/ (make corners)
 	$(LASPLIT) datasheet $(CELLS) --waves waves --lib lib --out datasheets

@@ -27,7 +27,9 @@ def _parser() -> argparse.ArgumentParser:
     p.add_argument("--kit", default=None, help="process kit (sky130A only)")
     sub = p.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
 
-    sub.add_parser("cells", help="the registered cells, one a line (the Makefile's list)")
+    c = sub.add_parser("cells", help="the registered cells, one a line (the Makefile's list)")
+    c.add_argument("--optional", metavar="CELL", default=None,
+                   help="list the optional devices of CELL's schematic instead")
 
     b = sub.add_parser("build", help="layout (GDS), schematic (CDL) and LEF of cells")
     b.add_argument("cells", nargs="+")
@@ -42,13 +44,15 @@ def _parser() -> argparse.ArgumentParser:
 
     m = sub.add_parser("sim", help="SCRL bench on the extracted cell: levels, energy, fit")
     m.add_argument("cell")
-    m.add_argument("--corner", default="tt")
+    m.add_argument("--corner", default="tt", help="corner, or a comma list run one after another")
     m.add_argument("--ramps", default=",".join(f"{r:g}n" for r in spec()["waveform"]["ramps_ns"]))
     m.add_argument("--load", type=float, default=spec()["waveform"]["reference_load_ff"], help="fF")
     m.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted")
     m.add_argument("--without", default=None, metavar="DEVICE",
                    help="leave out an optional device of the cell's schematic (e.g. XMPH of "
                         "scrl_nand2_1): what it buys")
+    m.add_argument("--tag", default=None, help="waves OUT/CELL_CORNER_TAG.raw/.json instead of "
+                                               "OUT/CELL_CORNER.raw/.json")
     m.add_argument("--out", default="waves", type=Path)
     m.add_argument("--build", default="build", type=Path)
 
@@ -92,8 +96,10 @@ def run(argv: list[str]) -> int:
     args = _parser().parse_args(argv)
     tech.kit(args.kit)
     if args.cmd == "cells":
-        from lasplit.cells import names
-        print("\n".join(names()))
+        from lasplit.cells import get, names
+        listed = list(get(args.optional).optional) if args.optional else names()
+        if listed:
+            print("\n".join(listed))
         return 0
     if args.cmd == "build":
         if args.grid not in GRIDS:
@@ -111,11 +117,16 @@ def run(argv: list[str]) -> int:
         return 0 if ok else 1
     if args.cmd == "sim":
         _cells([args.cell])
-        corner(args.corner)
+        corners = [c.strip() for c in args.corner.split(",")]
+        for c in corners:
+            corner(c)
         ramps = parse_ramps(args.ramps)
+        if args.tag is not None and not args.tag.replace("_", "").isalnum():
+            raise LasplitError(f"--tag '{args.tag}': letters, digits and _ only")
         from lasplit.sim.bench import sim
-        sim(args.cell, args.corner, ramps, args.out, load_ff=args.load,
-            netlist=args.netlist, build_dir=args.build, drop=args.without)
+        for c in corners:
+            sim(args.cell, c, ramps, args.out, load_ff=args.load, netlist=args.netlist,
+                build_dir=args.build, drop=args.without, tag=args.tag)
         return 0
     if args.cmd == "rules":
         from lasplit.sim.rules import main as rules_main

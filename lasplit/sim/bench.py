@@ -571,7 +571,7 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     why = window_problem(mod, items)
     if why:
         raise LasplitError(f"items {items}: no energy window: {why}")
-    stem = name or f"{cell}_{corner}" + (f"_without_{drop}" if drop else "")
+    stem = name or stem_of(cell, corner, drop)
     out_dir, build_dir = Path(out_dir), Path(build_dir)
 
     lev = sequence.levels(mod, items, vdd)
@@ -666,6 +666,11 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     return results
 
 
+def stem_of(cell: str, corner: str, drop: str | None = None, tag: str | None = None) -> str:
+    """The name of a run's waves: CELL_CORNER[_TAG][_without_DEVICE]."""
+    return f"{cell}_{corner}" + (f"_{tag}" if tag else "") + (f"_without_{drop}" if drop else "")
+
+
 def _integral(plot: dict, node: str, w0: float, w1: float) -> float:
     """integral of -v*i over [w0, w1] from the raw vectors (trapezoids, ends interpolated)."""
     t = plot["time"]
@@ -677,12 +682,14 @@ def _integral(plot: dict, node: str, w0: float, w1: float) -> float:
 
 
 def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: float = 10,
-        netlist: str = "extracted", build_dir: Path = Path("build"), drop: str | None = None) -> dict:
+        netlist: str = "extracted", build_dir: Path = Path("build"), drop: str | None = None,
+        tag: str | None = None) -> dict:
     """`lasplit sim`: simulate and print the table (and the fit with 4 ramps or more)."""
     from lasplit.sim import energy
     t0 = time.monotonic()
+    stem = stem_of(cell, corner, drop, tag)
     r = simulate(cell, corner, ramps, out, load_ff=load_ff, netlist=netlist, build_dir=build_dir,
-                 drop=drop)
+                 drop=drop, name=stem)
     ref = get(cell).kit.replace("sky130_fd_sc_hd__", "")
     print(f"{cell}{' without ' + drop if drop else ''} at {corner}, {load_ff:g} fF, {r['netlist']}")
     print(f"{'ramp ns':>8} {'E/item fJ':>11} {ref + ' fJ':>11} {'ratio':>8}  levels")
@@ -695,6 +702,5 @@ def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: fl
         print(f"fit E = a*T^n + b + c*T: n = {f['n']:.3f} (target {energy.TARGET:g} +- "
               f"{energy.TOLERANCE:g}: {'met' if f['within'] else 'NOT MET'}), a = {f['a']:.4g} fJ*ns^-n, "
               f"b = {f['b']:.4g} fJ, c = {f['c']:.4g} fJ/ns, rms log residual {f['residual']:.3g}")
-    stem = f"{cell}_{corner}" + (f"_without_{drop}" if drop else "")
     print(f"waves: {Path(out) / stem}.raw/.json ({time.monotonic() - t0:.1f} s)")
     return r

@@ -545,6 +545,35 @@ def load(raw_path: str | Path) -> tuple[dict, list[dict[str, np.ndarray]]]:
     return side, plots
 
 
+# ---------------------------------------------------------------- floating nodes
+
+def floating(raw_path: str | Path, instance: str = "xf", at: str = "PHI") -> list[dict]:
+    """The inner nodes of `instance` (F) that no switch conducts into at the end of each
+    flat top of `at`'s split: every switch with the node as a channel node has its
+    overdrive (as rule Q reads it) below 0 there. Not a rule of the spec and never
+    reported as one: a floating node while the rails are split is what an SCRL network
+    must not leave (the NAND's series node without its hold pfet). One dict per node
+    and read boundary: ramp_ns, cycle, node, v (V), overdrive (V, the largest)."""
+    from lasplit.sim import sequence
+    side, plots = load(raw_path)
+    prefix = f"v({instance}."
+    out = []
+    for k, plot in enumerate(plots):
+        meta = side["plots"][k]
+        ramp = float(meta["ramp_ns"])
+        t = plot["time"]
+        sws = switches(plot, side, ramp)
+        nodes = sorted({n for sw in sws for n in sw.nodes if n and n.startswith(prefix)})
+        for c in range(int(meta["cycles"])):
+            tq = (c * int(meta["ticks_per_cycle"]) + sequence.SPLIT[at][1]) * float(meta["tick_s"])
+            for node in nodes:
+                od = max(float(np.interp(tq, t, sw.overdrive)) for sw in sws if node in sw.nodes)
+                if od < 0:
+                    out.append({"ramp_ns": ramp, "cycle": c, "node": node,
+                                "v": float(np.interp(tq, t, plot[node])), "overdrive": od})
+    return out
+
+
 # ---------------------------------------------------------------- entry points
 
 def audit(raw_path: str | Path) -> Report:

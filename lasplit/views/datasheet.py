@@ -53,8 +53,10 @@ def figures(cell: str, waves: Path, lib_dir: Path) -> dict:
         lib = liberty.read(lib_dir / f"{liberty.library_name(c)}.lib")
         delays[c] = {t: {k: liberty.worst(lib, cell, k, t, load_pf) for k in liberty.DELAY_KINDS}
                      for t in W["ramps_ns"]}
+    from lasplit.sim import optional
+    studies = {d: optional.study(cell, d, Path(waves)) for d in mod.optional}
     return {"cell": cell, "kit": mod.kit, "summary": mod.summary, "function": mod.function().text,
-            "width_um": w, "height_um": h, "area_um2": w * h,
+            "inputs": mod.inputs, "optional": studies, "width_um": w, "height_um": h, "area_um2": w * h,
             "kit_area_um2": kw * kh, "energy": {t: rows[t] for t in W["energy_sweep_ns"]},
             "fit": res["fit"], "tolerance": energy.TOLERANCE, "delays": delays}
 
@@ -96,7 +98,51 @@ def page(f: dict) -> str:
         for t, d in by_t.items():
             lines.append(f"| {c} | {t:g} | {d['cell_rise']:.4g} | {d['cell_fall']:.4g} | "
                          f"{d['rise_transition']:.4g} | {d['fall_transition']:.4g} |")
+    for dev, st in f["optional"].items():
+        lines += optional_section(f, dev, st)
     return "\n".join(lines) + "\n"
+
+
+def optional_section(f: dict, dev: str, st: dict) -> list[str]:
+    """What an optional device buys and costs: energy, the rules' largest events, floating
+    nodes and the level of the node it holds, with and without it."""
+    from lasplit.sim.optional import CORNERS, RAMPS_NS
+    runs = st["runs"]
+    node = runs[(CORNERS[0], True)]["node"]
+    lines = ["", f"## What {dev} buys", "",
+             f"{dev}: {st['purpose']}. The cell without it (`lasplit sim {f['cell']} --without {dev}`),",
+             "same bench, at the audit ramps; energy per item, the largest rule S and Q candidates",
+             "(aJ; a squelch is reported above the spec's limits) and the inner nodes of F that no",
+             "conducting FET joins at the end of F's flat top (floating, read boundaries):", "",
+             "| corner | ramp (ns) | E/item with (fJ) | without (fJ) | S with / without (aJ) | "
+             "Q with / without (aJ) | reported with / without | floating with / without |",
+             "|---|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        g, b = runs[(c, True)], runs[(c, False)]
+        for t in RAMPS_NS:
+            fl = [sum(1 for x in r["floating"] if x["ramp_ns"] == t) for r in (g, b)]
+            lines.append(f"| {c} | {t:g} | {g['e_item_fj'][t]:.4g} | {b['e_item_fj'][t]:.4g} | "
+                         f"{g['largest']['S']:.4g} / {b['largest']['S']:.4g} | "
+                         f"{g['largest']['Q']:.4g} / {b['largest']['Q']:.4g} | "
+                         f"{len(g['reported'])} / {len(b['reported'])} | {fl[0]} / {fl[1]} |")
+    lines += ["", "(S and Q are the largest over both ramps.)", "",
+              f"The node it holds ({node} in the extracted netlist) at the end of F's flat top, "
+              f"{CORNERS[0]}, each input state ({', '.join(f['inputs'])}):", "",
+              "| state | ramp (ns) | with (V) | without (V) |", "|---|---|---|---|"]
+    g, b = runs[(CORNERS[0], True)]["node_levels"], runs[(CORNERS[0], False)]["node_levels"]
+    for t in RAMPS_NS:
+        for state in sorted(g[t]):
+            lines.append(f"| {''.join(map(str, state))} | {t:g} | {g[t][state]:.3f} | {b[t][state]:.3f} |")
+    cost = [runs[(c, True)]["e_item_fj"][t] / runs[(c, False)]["e_item_fj"][t] - 1
+             for c in CORNERS for t in RAMPS_NS]
+    floats = sum(len(runs[(c, False)]["floating"]) for c in CORNERS)
+    lines += ["", (f"Without {dev} the audit reports a squelch." if st["caught"] else
+                   f"Without {dev} the audit reports no squelch at any corner: rules S and Q do not "
+                   "separate it (UNMET.md holds the figure)."),
+              f"What it buys: {node} driven at every split ({floats} floating read boundaries "
+              f"without it). What it costs: {100 * min(cost):.0f} to {100 * max(cost):.0f} % more "
+              "energy per item over the corners and ramps above."]
+    return lines
 
 
 def goal_note(rows: dict) -> str:

@@ -1,0 +1,265 @@
+"""Every cell's network with its rails split, and what each optional device buys.
+
+- No static path from PHI to PHI_B for any input state (operating points of F alone,
+  its own deck here, at tt, ss and ff): the current PHI gives stays below the spec's
+  event_i (1 nA, "above off-state leakage"); inputs resting at vdd/2 while the rails
+  split (the planted static fight) must exceed it.
+- No inner node of F floats at the end of F's flat top (lasplit.sim.rules.floating)
+  in any input state, at tt, ss and ff, at the audit ramps; with an optional device
+  left out (the NAND's hold pfet) the node it holds floats.
+- The planted fault of the issue: the cell without its optional device must raise a
+  squelch in the audit at the spec's audit ramps and thresholds; where it does not,
+  UNMET.md holds a row with the largest rule S and Q energies of the cell with and
+  without it at each corner (measured here), and the datasheet says what it buys.
+"""
+from __future__ import annotations
+
+import json
+import re
+
+import numpy as np
+import pytest
+
+from conftest import REPO
+from lasplit.cells import get, names
+from lasplit.sim import ngspice, optional, raw, rules, sequence
+from lasplit.sim.bench import simulate
+from lasplit.spec import corner as corner_table
+from lasplit.spec import spec
+from lasplit.views import datasheet
+
+pytestmark = pytest.mark.xdist_group("optional")
+
+CORNERS = optional.CORNERS
+LIMIT_A = spec()["rules"]["event_i_na"] * 1e-9
+WITH_OPTIONAL = [c for c in names() if get(c).optional]
+DEVICES = [(c, d) for c in WITH_OPTIONAL for d in get(c).optional]
+
+
+@pytest.fixture(scope="module")
+def root(tmp_path_factory):
+    return tmp_path_factory.mktemp("optional")
+
+
+# --- no static path from PHI to PHI_B ----------------------------------------------------
+
+def static_currents(cell: str, corner: str, folder, build) -> dict:
+    """{state: current out of PHI (A)} of F alone, the rails split, the pass gate on;
+    the state "N" holds every input at vdd/2 (a static fight)."""
+    from lasplit.signoff.extract import netlist
+    mod = get(cell)
+    vdd = corner_table(corner)["vdd_v"]
+    net = netlist(cell, "extracted", build)
+    src = {p: f"in_{p.lower()}" for p in mod.inputs}
+    nodes = {**{p: src[p] for p in mod.inputs}, mod.port("rail_hi"): "phi",
+             mod.port("rail_lo"): "phib", mod.port("pass"): "p", mod.port("pass_b"): "pb",
+             mod.port("power"): "vp", mod.port("nwell"): "vp", mod.port("ground"): "0",
+             mod.port("pwell"): "0", mod.output: "y"}
+    deck = [ngspice.header(corner, [net]).rstrip(),
+            f"VPHI phi 0 {vdd}", "VPHIB phib 0 0", f"VP p 0 {vdd}", "VPB pb 0 0", f"VVP vp 0 {vdd}",
+            *[f"V{n} {n} 0 0" for n in src.values()],
+            f"XF {' '.join(nodes[p] for p in mod.ports)} {cell}", ".control"]
+    states = mod.function().states() + ["N"]
+    for k, st in enumerate(states):
+        vals = [vdd / 2] * len(mod.inputs) if st == "N" else [vdd * b for b in st]
+        deck += [f"alter V{src[p]} = {v}" for p, v in zip(mod.inputs, vals)]
+        deck += ["op", f"let iphi{k} = -i(vphi)", f"print iphi{k}", "destroy all"]
+    deck += ["quit", ".endc", ".end", ""]
+    res = ngspice.run("\n".join(deck), folder, "static")
+    return {st: res.measures[f"iphi{k}"] for k, st in enumerate(states)}
+
+
+def static_paths(currents: dict, limit: float = LIMIT_A) -> list:
+    """The states whose current from PHI exceeds the limit (either sign)."""
+    return [st for st, i in currents.items() if abs(i) > limit]
+
+
+@pytest.mark.parametrize("factor,n", [(0.99, 0), (1.01, 1)])
+def test_static_path_limit(factor, n):
+    assert len(static_paths({(0,): factor * LIMIT_A, (1,): -0.5 * LIMIT_A})) == n
+    assert len(static_paths({(0,): -factor * LIMIT_A})) == n
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", names())
+def test_no_static_path_for_any_input(cell, corner, root):
+    cur = static_currents(cell, corner, root / "static" / cell / corner, root / "build")
+    for st, i in cur.items():
+        print(f"{cell} {corner} inputs {st}: {i * 1e12:.4g} pA from PHI")
+    logic = {st: i for st, i in cur.items() if st != "N"}
+    assert static_paths(logic) == [], logic
+    assert static_paths({"N": cur["N"]}) == ["N"], cur["N"]      # the planted fight is caught
+
+
+# --- audit runs with and without each optional device -------------------------------------
+
+@pytest.fixture(scope="module")
+def waves(root):
+    """The audit runs of every cell at every corner, and of each cell without each of its
+    optional devices: the waves optional.study reads. Three at a time."""
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = [(c, corner, None) for c in names() for corner in CORNERS]
+    jobs += [(c, corner, d) for c, d in DEVICES for corner in CORNERS]
+
+    def one(job):
+        cell, corner, drop = job
+        from lasplit.sim.bench import stem_of
+        simulate(cell, corner, optional.RAMPS_NS, root / "waves", build_dir=root / "build",
+                 drop=drop, name=stem_of(cell, corner, drop, optional.TAG))
+    from lasplit.signoff.extract import netlist
+    for c in names():                           # extract once, before the pool
+        netlist(c, "extracted", root / "build")
+    with ThreadPoolExecutor(3) as pool:
+        list(pool.map(one, jobs))
+    return root / "waves"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", names())
+def test_no_inner_node_floats_while_split(cell, corner, waves):
+    from lasplit.sim.bench import stem_of
+    path = waves / f"{stem_of(cell, corner, None, optional.TAG)}.raw"
+    assert rules.floating(path) == []
+    assert rules.audit(path).events == []
+
+
+@pytest.fixture(scope="module")
+def studies(waves):
+    return {(c, d): optional.study(c, d, waves) for c, d in DEVICES}
+
+
+@pytest.mark.parametrize("cell,device", DEVICES)
+def test_without_the_device_its_node_floats(cell, device, studies):
+    st = studies[cell, device]
+    for c in CORNERS:
+        good, bad = st["runs"][(c, True)], st["runs"][(c, False)]
+        assert good["floating"] == []
+        assert bad["floating"], f"{cell} without {device} at {c}: no node floats"
+        assert {x["node"] for x in bad["floating"]} == {f"v(xf.{st['runs'][(c, True)]['node'].lower()})"}
+        print(f"{cell} {c}: without {device}: {len(bad['floating'])} floating read boundaries; "
+              f"E/item {bad['e_item_fj']} fJ against {good['e_item_fj']}")
+
+
+def unmet_row(text: str, cell: str, device: str) -> list[str] | None:
+    rows = [[x.strip() for x in ln.strip().strip("|").split("|")]
+            for ln in text.splitlines() if ln.startswith("|")][2:]
+    mine = [r for r in rows if f"{cell} without {device}" in r[0]]
+    return mine[0] if mine else None
+
+
+def unmet_problems(st: dict, text: str, rel: float = 0.03) -> list[str]:
+    """A fault caught has no row; a fault not caught has one whose measured column holds
+    the largest S and Q with and without the device at every corner (within rel or 1 aJ)."""
+    row = unmet_row(text, st["cell"], st["device"])
+    what = f"{st['cell']} without {st['device']}"
+    if st["caught"]:
+        return [f"{what} raises a squelch, but UNMET.md still holds {row}"] if row else []
+    if row is None:
+        return [f"{what} raises no squelch and UNMET.md has no row '{what}'"]
+    out = []
+    for rule in ("S", "Q"):
+        m = re.search(rf"\b{rule} with/without \(aJ\): ([^;|]*)", row[2])
+        got = dict((c, (float(a), float(b))) for c, a, b in
+                   re.findall(r"(\w+) ([\d.]+)/([\d.]+)", m.group(1))) if m else {}
+        for c in CORNERS:
+            want = (st["runs"][(c, True)]["largest"][rule], st["runs"][(c, False)]["largest"][rule])
+            have = got.get(c)
+            if have is None or any(abs(h - w) > max(rel * w, 1.0) for h, w in zip(have, want)):
+                out.append(f"{what}: UNMET.md's {rule} at {c} is {have}, measured "
+                           f"{want[0]:.4g}/{want[1]:.4g} aJ")
+    return out
+
+
+def unmet_text(st: dict) -> str:
+    """The row as UNMET.md should hold it (printed by the test, for a maintainer)."""
+    part = lambda rule: ", ".join(f"{c} {st['runs'][(c, True)]['largest'][rule]:.4g}/"
+                                  f"{st['runs'][(c, False)]['largest'][rule]:.4g}" for c in CORNERS)
+    return (f"| {st['cell']} without {st['device']} raises a squelch (the planted fault) | "
+            f"a rule S squelch or a rule Q event above the spec's limits at "
+            f"{', '.join(f'{r:g}' for r in optional.RAMPS_NS)} ns, {'/'.join(CORNERS)} | "
+            f"none; S with/without (aJ): {part('S')}; Q with/without (aJ): {part('Q')} | "
+            f"tests/test_optional.py, datasheets/{st['cell']}.md |")
+
+
+@pytest.mark.parametrize("cell,device", DEVICES)
+def test_planted_fault_is_caught_or_unmet(cell, device, studies):
+    st = studies[cell, device]
+    print(unmet_text(st))
+    assert unmet_problems(st, (REPO / "UNMET.md").read_text()) == []
+
+
+HEAD = "| figure | target | measured | where |\n|---|---|---|---|\n"
+
+
+def _fake(caught: bool, s=(100.0, 30.0), q=(40.0, 50.0)) -> dict:
+    run = lambda w: {"largest": {"S": s[0 if w else 1], "Q": q[0 if w else 1]}}
+    return {"cell": "c", "device": "D", "caught": caught,
+            "runs": {(c, w): run(w) for c in CORNERS for w in (True, False)}}
+
+
+@pytest.mark.parametrize("caught,row,ok", [
+    (False, None, False),                                   # not caught, no row
+    (False, "exact", True),
+    (False, "S off 4 %", False),                            # just past the 3 % a row may differ
+    (False, "S off 2 %", True),                             # just inside
+    (True, None, True),                                     # caught: no row
+    (True, "exact", False),                                 # caught: the row must leave
+])
+def test_unmet_gate(caught, row, ok):
+    st = _fake(caught)
+    text = HEAD
+    if row:
+        line = unmet_text(st)
+        if row.startswith("S off"):
+            f = 1 + float(row.split()[2]) / 100
+            line = line.replace(f"{CORNERS[0]} 100/30", f"{CORNERS[0]} {100 * f:.4g}/30", 1)
+        text += line + "\n"
+    assert (unmet_problems(st, text) == []) is ok
+
+
+@pytest.mark.parametrize("cell,device", DEVICES)
+def test_datasheet_says_what_it_buys(cell, device, studies):
+    """The committed datasheet's section equals the study here (regeneration tolerance)."""
+    st = studies[cell, device]
+    page = (REPO / "datasheets" / f"{cell}.md").read_text()
+    assert f"## What {device} buys" in page
+    rows = re.findall(r"^\| (\w+) \| ([\d.]+) \| ([\d.e-]+) \| ([\d.e-]+) \| ([\d.]+) / ([\d.]+) \| "
+                      r"([\d.]+) / ([\d.]+) \|", page, re.M)
+    assert len(rows) == len(CORNERS) * len(optional.RAMPS_NS), rows
+    rel = spec()["tolerances"]["liberty_regen_rel"]
+    for c, t, e_w, e_wo, s_w, s_wo, q_w, q_wo in rows:
+        g, b = st["runs"][(c, True)], st["runs"][(c, False)]
+        pairs = [(float(e_w), g["e_item_fj"][float(t)]), (float(e_wo), b["e_item_fj"][float(t)]),
+                 (float(s_w), g["largest"]["S"]), (float(s_wo), b["largest"]["S"]),
+                 (float(q_w), g["largest"]["Q"]), (float(q_wo), b["largest"]["Q"])]
+        for have, want in pairs:
+            assert abs(have - want) <= max(rel * abs(want), 0.5e-3 * abs(want) + 0.05), (c, t, have, want)
+
+
+# --- the floating reading itself: just inside and just past ------------------------------
+
+def _floating_case(folder, overdrive: float):
+    """One nfet switch from v(xf.n) (0.3 V) to ground, gate held so that its overdrive at the end
+    of F's first flat top is `overdrive` (table: |Vth| 0.5 V)."""
+    T = 20e-9
+    t = np.linspace(0, sequence.TICKS * T, 801)
+    vn = np.full_like(t, 0.3)
+    plot = {"time": t, "v(xf.n)": vn, "v(g)": np.full_like(t, 0.5 + overdrive),   # the channel's low side is ground
+            "i(@m.m1[id])": np.zeros_like(t)}
+    path = raw.write(folder / "fl.raw", [plot])
+    side = {"cell": "synthetic", "corner": "tt", "vdd": 1.8,
+            "plots": [{"ramp_ns": 20.0, "tick_s": T, "cycles": 1, "ticks_per_cycle": sequence.TICKS}],
+            "power_clocks": [], "results": {},
+            "switches": [{"name": "sw", "a": "v(xf.n)", "b": None,
+                          "fets": [{"name": "xf.m1", "type": "n", "gate": "v(g)", "body": 0.0,
+                                    "id": "i(@m.m1[id])"}]}],
+            "vth_table": {"n": {"vsb": [-0.5, 2.0], "vth": [0.5, 0.5]},
+                          "p": {"vsb": [-0.5, 2.0], "vth": [0.5, 0.5]}}}
+    (folder / "fl.json").write_text(json.dumps(side))
+    return path
+
+
+@pytest.mark.parametrize("overdrive,floats", [(1e-3, False), (-1e-3, True)])
+def test_floating_limit(tmp_path, overdrive, floats):
+    found = rules.floating(_floating_case(tmp_path, overdrive))
+    assert bool(found) is floats, found
