@@ -14,7 +14,7 @@ MACRO scrl_inv_1
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.845 0.345 1.735 ;
+        RECT 0.175 0.845 0.345 1.835 ;
     END
   END A
   PIN P
@@ -100,14 +100,14 @@ MACRO scrl_inv_1
       LAYER li1 ;
         RECT 0.000 -0.085 1.840 0.085 ;
         RECT 0.000 2.635 1.840 2.805 ;
-        RECT 0.175 0.255 0.345 0.675 ;
-        RECT 0.175 1.905 0.345 2.335 ;
+        RECT 0.175 0.345 0.345 0.675 ;
+        RECT 0.175 2.005 0.345 2.335 ;
         RECT 0.595 0.345 0.765 2.335 ;
-        RECT 1.355 1.035 1.685 1.285 ;
-        RECT 1.355 1.515 1.685 1.765 ;
+        RECT 1.355 1.075 1.685 1.245 ;
+        RECT 1.355 1.555 1.685 1.725 ;
       LAYER met1 ;
-        RECT 0.100 2.020 0.405 2.340 ;
-        RECT 0.115 0.395 0.850 0.680 ;
+        RECT 0.100 2.010 0.405 2.330 ;
+        RECT 0.115 0.395 0.850 0.670 ;
         RECT 0.990 1.510 1.665 1.770 ;
         RECT 1.375 1.000 1.740 1.320 ;
   END

@@ -20,8 +20,22 @@ def run_lasplit(*args, env=None, cwd=None):
 
 @pytest.fixture(scope="session")
 def cell_build(tmp_path_factory) -> Path:
-    """scrl_inv_1 built once per worker (GDS, CDL, LEF) into a session folder."""
+    """Every registered cell built once per worker (GDS, CDL, LEF) into one session folder:
+    build_dir/CELL/CELL.gds for each cell of lasplit.cells.names()."""
+    from lasplit.cells import names
     from lasplit.signoff import extract
     path = tmp_path_factory.mktemp("cell_build")
-    extract.cell_gds("scrl_inv_1", path)
+    for cell in names():
+        extract.cell_gds(cell, path)
     return path
+
+
+# The layout side's gates in the order they should fail: the quick checks (the stick rows
+# against the schematic, the template, determinism, LEF, XOR), then DRC, then LVS; every
+# other module after them, in its own order (simulation last).
+FIRST = ("test_stick", "test_layout", "test_lef", "test_xor", "test_drc", "test_lvs")
+
+
+def pytest_collection_modifyitems(config, items):
+    rank = {m: i for i, m in enumerate(FIRST)}
+    items.sort(key=lambda item: rank.get(item.module.__name__ if item.module else "", len(FIRST)))

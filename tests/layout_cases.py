@@ -1,19 +1,28 @@
-"""Shared work of the layout tests: the built cell once a session, damaged copies.
+"""Shared work of the layout tests: each registered cell built, damaged copies of it.
 
-A damage is a list of operations on the cell's GDS, in nm:
-  ["add", layer, x0, y0, x1, y1]            add a rectangle
-  ["move", layer, x0, y0, x1, y1, dx, dy]   move the shapes of layer that lie inside the box
+A damage is a list of operations on a cell's GDS. Each names a layer, a role (the port of
+that role in the cell: the first input for "input"), a net or a column of the cell's stick
+rows, never a box of one cell; the numbers are distances (steps, insets, spacings, nm):
   ["edge", layer, side, inset]              a 170 nm square of layer, centred along the cell's
                                             side (left, right, bottom, top), its outer edge
                                             inset nm inside that edge (0 touches, < 0 crosses)
+  ["band", layer, y0, y1]                   layer across the whole cell between two template y's
+  ["move_layer", layer, dx, dy]             every shape of layer moved
+  ["rail_mcon", role, k, dx]                the k-th mcon of the rail of role (power, ground) moved
   ["label", role, dx, dy]                   move the label of the port of that role
   ["swap", role_a, role_b]                  exchange the label positions of two ports
   ["pin", role, part, dx0, dy0, dx1, dy1]   move the edges of the port's pin shape (part "pin"),
                                             of the drawn shape under it ("drawn") or both
   ["pin_to", role, side, inset]             pin shape and drawn shape reach inset nm inside
                                             the cell's side edge (< 0: past it)
-Layers by kit name (lasplit.tech.LAYERS), ports by their role in the cell module's
-ROLES, so that the cases follow the cell and apply to future cells.
+  ["gate_to_edge", row, side, distance]     the gate line of the row's gate column nearest that
+                                            side (left, right) moved to `distance` nm from it
+  ["poly_across", row, role]                a gate-length poly line across the row at the
+                                            contact column of the port of role: one more FET
+  ["grow_toward", layer, role_a, role_b, space]   the layer's shape of the port of role_a
+                                            nearest that of role_b grown toward it, to `space`
+Shapes of a net are those the cell's stick rows draw for it (lasplit.layout.stick), so
+every case applies to every registered cell.
 """
 from __future__ import annotations
 
@@ -21,26 +30,46 @@ import tomllib
 from pathlib import Path
 
 import gdstk
+import pytest
 
 from lasplit import tech
-from lasplit.cells import get
+from lasplit.cells import get, names
 from lasplit.errors import LasplitError
+from lasplit.layout import stick
 from lasplit.layout.build import build, gds_bytes
 from lasplit.layout.conform import PIN_LAYER
-from lasplit.layout.grid import PIN_LAYERS
+from lasplit.layout.grid import PIN_LAYERS, diff_rows
 from lasplit.util import write_atomic
 
 CASES = Path(__file__).resolve().parent / "cases"
-CELL = "scrl_inv_1"
+CELLS = names()
 
 
-def built(root: Path) -> dict:
+def each_cell(argname: str = "cell"):
+    """pytest.mark.parametrize over the registered cells, ids their names."""
+    return pytest.mark.parametrize(argname, CELLS, ids=CELLS)
+
+
+def built(root: Path, cell: str) -> dict:
     """Build the cell into root (GDS, CDL under root/build, LEF under root/lib)."""
-    return build(CELL, root / "build", root / "lib")
+    return build(cell, root / "build", root / "lib")
 
 
 def cases(name: str) -> list[dict]:
     return tomllib.loads((CASES / name).read_text())["case"]
+
+
+def port(cell: str, role: str) -> str:
+    """The port of a role (the first in schematic order: the first input for "input")."""
+    return get(cell).of(role)[0]
+
+
+def net_shapes(cell: str, layer: str, net: str) -> list[tuple]:
+    """Boxes (nm) the stick rows draw on layer for net, pins included."""
+    mod = get(cell)
+    plan = mod.layout.plan(mod)
+    return [b for lay, b, n in plan.shapes if lay == layer and n == net] + \
+           [b for n, metal, b, _ in plan.pins if metal == layer and n == net]
 
 
 def _nm(pt) -> tuple:
@@ -64,11 +93,11 @@ def _inside(a: tuple, b: tuple) -> bool:
 
 def _port(top: gdstk.Cell, cell: str, role: str):
     """(label, pin shapes under it, drawn shapes under those) of the port of `role`."""
-    port = next(p for p, r in get(cell).ROLES.items() if r == role)
+    name = port(cell, role)
     lab, pin, drawn = PIN_LAYERS[PIN_LAYER[role]]
-    label = next(l for l in top.labels if l.text == port and (l.layer, l.texttype) == lab)
+    label = next(l for l in top.labels if l.text == name and (l.layer, l.texttype) == lab)
     pins = [p for p in top.polygons if (p.layer, p.datatype) == pin and _inside(_nm(label.origin), _box(p))]
-    assert pins, f"no pin shape under the label of {port}"
+    assert pins, f"no pin shape under the label of {name}"
     drawns = [p for p in top.polygons if drawn and (p.layer, p.datatype) == drawn
               and any(_inside(_box(q), _box(p)) for q in pins)]
     return label, pins, drawns
@@ -81,23 +110,50 @@ def _reshape(top: gdstk.Cell, polys: list, edit) -> None:
         top.add(_rect(edit(_box(p)), (p.layer, p.datatype)))
 
 
-def damaged(src: Path, ops: list, out: Path, cell: str = CELL) -> Path:
+def _grown(a: tuple, b: tuple, space: int) -> tuple:
+    """The box that grows a toward b (the side of a that faces b) to `space` from it."""
+    if b[1] >= a[3]:
+        return (a[0], a[3], a[2], b[1] - space)
+    if b[3] <= a[1]:
+        return (a[0], b[3] + space, a[2], a[1])
+    if b[0] >= a[2]:
+        return (a[2], a[1], b[0] - space, a[3])
+    return (b[2] + space, a[1], a[0], a[3])
+
+
+def _gap(a: tuple, b: tuple) -> int:
+    return max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
+
+
+def damaged(src: Path, ops: list, out: Path, cell: str) -> Path:
     """A copy of src with the operations applied to cell."""
     lib = gdstk.read_gds(str(src))
     top = {c.name: c for c in lib.cells}[cell]
+    sticks = get(cell).layout
     bnd = next(p for p in top.polygons if (p.layer, p.datatype) == tech.LAYERS["boundary"])
     w, h = _nm(bnd.bounding_box()[1])
     for op in ops:
-        kind, layer, *v = op
+        kind, what, *v = op
         if kind == "edge":
             side, inset = v
             s, cx, cy = 170, (w - 170) // 2 // 5 * 5, (h - 170) // 2 // 5 * 5
             x0, y0 = {"left": (inset, cy), "right": (w - inset - s, cy),
                       "bottom": (cx, inset), "top": (cx, h - inset - s)}[side]
-            top.add(_rect((x0, y0, x0 + s, y0 + s), tech.LAYERS[layer]))
-            continue
-        if kind in ("label", "swap", "pin", "pin_to"):
-            label, pins, drawns = _port(top, cell, layer)
+            top.add(_rect((x0, y0, x0 + s, y0 + s), tech.LAYERS[what]))
+        elif kind == "band":
+            top.add(_rect((0, v[0], w, v[1]), tech.LAYERS[what]))
+        elif kind == "move_layer":
+            for p in top.polygons:
+                if (p.layer, p.datatype) == tech.LAYERS[what]:
+                    p.translate(v[0] / 1000, v[1] / 1000)
+        elif kind == "rail_mcon":
+            k, dx = v
+            yc = h if what == "power" else 0
+            cuts = sorted((p for p in top.polygons if (p.layer, p.datatype) == tech.LAYERS["mcon"]
+                           and _box(p)[1] < yc < _box(p)[3]), key=lambda p: _box(p)[0])
+            cuts[k].translate(dx / 1000, 0)
+        elif kind in ("label", "swap", "pin", "pin_to"):
+            label, pins, drawns = _port(top, cell, what)
             if kind == "label":
                 label.origin = (label.origin[0] + v[0] / 1000, label.origin[1] + v[1] / 1000)
             elif kind == "swap":
@@ -112,20 +168,31 @@ def damaged(src: Path, ops: list, out: Path, cell: str = CELL) -> Path:
                 i, edge = {"left": (0, inset), "bottom": (1, inset),
                            "right": (2, w - inset), "top": (3, h - inset)}[side]
                 _reshape(top, pins + drawns, lambda b: b[:i] + (edge,) + b[i + 1:])
-            continue
-        lay, dt = tech.LAYERS[layer]
-        x0, y0, x1, y1 = (n / 1000 for n in v[:4])
-        if kind == "add":
-            top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=lay, datatype=dt))
-        elif kind == "move":
-            dx, dy = v[4] / 1000, v[5] / 1000
-            hit = [p for p in top.polygons if (p.layer, p.datatype) == (lay, dt)
-                   and x0 - 1e-9 <= p.bounding_box()[0][0] and p.bounding_box()[1][0] <= x1 + 1e-9
-                   and y0 - 1e-9 <= p.bounding_box()[0][1] and p.bounding_box()[1][1] <= y1 + 1e-9]
-            if not hit:
-                raise LasplitError(f"damage {op}: no {layer} shape inside the box")
-            for p in hit:
-                p.translate(dx, dy)
+        elif kind == "gate_to_edge":
+            side, dist = v
+            cols = [i for i in range(sticks.ncols - 1) if sticks.gate(what, i) != stick.EMPTY]
+            gx0, gx1 = stick.gate_x(cols[0] if side == "left" else cols[-1])
+            y0, y1 = diff_rows()[what]
+            dx = dist - gx0 if side == "left" else (w - dist) - gx1
+            lines = [p for p in top.polygons if (p.layer, p.datatype) == tech.LAYERS["poly"]
+                     and (_box(p)[0], _box(p)[2]) == (gx0, gx1) and _box(p)[1] < y0 and _box(p)[3] > y1]
+            if not lines:
+                raise LasplitError(f"damage {op}: no gate line at {gx0}..{gx1}")
+            for p in lines:
+                p.translate(dx / 1000, 0)
+        elif kind == "poly_across":
+            name = port(cell, v[0])
+            k = next(k for k in range(sticks.ncols) if sticks.net(what, k) == name)
+            x, half = stick.col_x(k), stick.gate_length() // 2
+            y0, y1 = diff_rows()[what]
+            cap = stick.R["poly.8"]
+            top.add(_rect((x - half, y0 - cap, x + half, y1 + cap), tech.LAYERS["poly"]))
+        elif kind == "grow_toward":
+            a_role, b_role, space = v
+            a_all = net_shapes(cell, what, port(cell, a_role))
+            b_all = net_shapes(cell, what, port(cell, b_role))
+            a, b = min(((a, b) for a in a_all for b in b_all), key=lambda ab: _gap(*ab))
+            top.add(_rect(_grown(a, b, space), tech.LAYERS[what]))
         else:
             raise LasplitError(f"unknown damage {kind}")
     return write_atomic(out, gds_bytes(lib))

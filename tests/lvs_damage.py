@@ -1,8 +1,9 @@
-"""Damaged copies of a cell's GDS for the LVS gate: a node's contacts removed, a strap cut.
+"""Damaged copies of a cell's GDS for the LVS gate: a node's contacts removed, a join cut.
 
-Shapes are found by what they connect (label, layer overlaps), not by coordinates,
-so the cases follow the layout when it moves. Each function writes a new GDS and
-returns a one-line description of what it removed.
+Shapes are found by what they connect (a label and layer overlaps) or by the net the
+cell's stick rows draw them for, never by coordinates, so the cases follow the layout
+and apply to every registered cell. Each function writes a new GDS and returns a
+one-line description of what it removed.
 """
 from __future__ import annotations
 
@@ -47,12 +48,6 @@ def _li1_nets(cell):
     return gdstk.boolean(_flat(cell, "li1"), [], "or", precision=1e-4)
 
 
-def _labelled(cell, shape) -> list[str]:
-    layer, ttype = LAYERS["li1_label"]
-    return [l.text for l in cell.get_labels()
-            if (l.layer, l.texttype) == (layer, ttype) and shape.contain(l.origin)]
-
-
 def remove_gate_contacts(gds: Path, top: str, port: str, out: Path) -> str:
     """Remove every licon joining the li1 of input `port` to poly: its gates float."""
     lib, cell = _load(gds, top)
@@ -67,55 +62,65 @@ def remove_gate_contacts(gds: Path, top: str, port: str, out: Path) -> str:
     return f"{len(gone)} licon(s) joining {port}'s li1 to poly removed"
 
 
-def inner_strap(cell):
-    """The li1 of the inner node: no label, no mcon, and on diffusion contacts of both types."""
-    diff, mcon, licon = _flat(cell, "diff"), _flat(cell, "mcon"), _own(cell, "licon")
-    nsdm, psdm = _flat(cell, "nsdm"), _flat(cell, "psdm")
-    found = []
-    for s in _li1_nets(cell):
-        if _labelled(cell, s) or _touch(s, mcon):
-            continue
-        cons = [c for c in licon if _touch(c, [s]) and _touch(c, diff)]
-        if any(_touch(c, nsdm) for c in cons) and any(_touch(c, psdm) for c in cons):
-            found.append((s, cons))
-    assert len(found) == 1, f"expected one inner li1 strap, found {len(found)}"
-    return found[0]
+def inner_net(cell: str) -> str:
+    """The inner node of a cell: the net the pass gate (the nfet gated by the port of role
+    pass) joins to the output (YB)."""
+    from lasplit.layout.stick import EMPTY
+    from lasplit.cells import get
+    mod = get(cell)
+    rows, gate, out = mod.layout, mod.port("pass"), mod.output
+    for i in range(rows.ncols - 1):
+        if rows.gate("n", i) == gate:
+            (net,) = {rows.net("n", i), rows.net("n", i + 1)} - {out, EMPTY}
+            return net
+    raise AssertionError(f"{cell}: no pass gate in the n row")
+
+
+def _drawn(cell: str, layers: tuple, net: str):
+    """(layer key, box in um) of each shape the stick rows draw for net on those layers."""
+    from lasplit.cells import get
+    mod = get(cell)
+    return [(lay, tuple(v / 1000 for v in box)) for lay, box, n in mod.layout.plan(mod).shapes
+            if lay in layers and n == net]
+
+
+def _own_at(cell_gds, key: str, box: tuple):
+    """The polygons of layer key in the cell whose bounding box is box (um)."""
+    return [q for q in _own(cell_gds, key)
+            if all(abs(a - b) < 1e-6 for a, b in zip((*q.bounding_box()[0], *q.bounding_box()[1]), box))]
 
 
 def remove_inner_ndiff_contacts(gds: Path, top: str, out: Path) -> str:
-    """Remove the licons joining the inner node's li1 to its n diffusion (the node splits)."""
+    """Remove the licons joining the inner node to its n diffusion (the node splits)."""
+    from lasplit.layout.grid import diff_rows
     lib, cell = _load(gds, top)
-    _, cons = inner_strap(cell)
-    gone = [c for c in cons if _touch(c, _flat(cell, "nsdm"))]
+    net = inner_net(top)
+    y0, y1 = (v / 1000 for v in diff_rows()["n"])
+    gone = [q for _, box in _drawn(top, ("licon",), net) if y0 < box[1] < box[3] < y1
+            for q in _own_at(cell, "licon", box)]
+    assert gone, f"no n diffusion contact of {net}"
     cell.remove(*gone)
     lib.write_gds(str(out))
-    return f"{len(gone)} licon(s) joining the inner node's li1 to n diffusion removed"
+    return f"{len(gone)} licon(s) joining {net} to n diffusion removed"
 
 
 def cut_inner_strap(gds: Path, top: str, out: Path, gap: float = 0.17) -> str:
-    """Cut the inner node's li1 strap in two, between its n and p diffusion contacts."""
+    """Cut the inner node's join between its n and p contacts (its li1 strap, or its met1
+    drop) by a gap midway between the two rows' contacts."""
+    from lasplit.layout.grid import diff_rows
     lib, cell = _load(gds, top)
-    strap, cons = inner_strap(cell)
-    nsdm = _flat(cell, "nsdm")
-    n = [c for c in cons if _touch(c, nsdm)]
-    p = [c for c in cons if c not in n]
-    (nx0, ny0), (nx1, ny1) = gdstk.Polygon(sum((list(c.points) for c in n), [])).bounding_box()
-    (px0, py0), (px1, py1) = gdstk.Polygon(sum((list(c.points) for c in p), [])).bounding_box()
-    (sx0, sy0), (sx1, sy1) = strap.bounding_box()
-    if py0 > ny1:      # p above n: cut horizontally between them
-        y = (ny1 + py0) / 2
-        band = gdstk.rectangle((sx0 - 1, y - gap / 2), (sx1 + 1, y + gap / 2))
-    elif ny0 > py1:
-        y = (py1 + ny0) / 2
-        band = gdstk.rectangle((sx0 - 1, y - gap / 2), (sx1 + 1, y + gap / 2))
-    else:              # side by side: cut vertically
-        x = (nx1 + px0) / 2 if px0 > nx1 else (px1 + nx0) / 2
-        band = gdstk.rectangle((x - gap / 2, sy0 - 1), (x + gap / 2, sy1 + 1))
-    layer, dtype = LAYERS["li1"]
-    hit = [q for q in _own(cell, "li1") if _touch(q, [strap]) and _touch(q, [band])]
-    assert hit, "the strap is not drawn in the top cell"
-    cell.remove(*hit)
-    for q in hit:
+    net = inner_net(top)
+    rows = diff_rows()
+    y = (sum(rows["n"]) + sum(rows["p"])) / 4000          # midway between the rows' contact centres
+    band = gdstk.rectangle((-1, y - gap / 2), (100, y + gap / 2))
+    hit = []
+    for lay, box in _drawn(top, ("li1", "met1"), net):
+        if box[1] < y - gap / 2 and box[3] > y + gap / 2:
+            hit += [(lay, q) for q in _own_at(cell, lay, box)]
+    assert hit, f"no li1 or met1 of {net} between its rows"
+    for lay, q in hit:
+        layer, dtype = LAYERS[lay]
+        cell.remove(q)
         cell.add(*gdstk.boolean(q, band, "not", layer=layer, datatype=dtype, precision=1e-4))
     lib.write_gds(str(out))
-    return f"the inner node's li1 strap cut by a {gap} um gap"
+    return f"{net}'s join between its rows cut by a {gap} um gap"

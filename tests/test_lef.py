@@ -1,4 +1,4 @@
-"""Gate 7: the LEF abstract, generated from the GDS pin shapes, and its check."""
+"""Gate 7: the LEF abstract of each registered cell, generated from its GDS pin shapes, and its check."""
 from __future__ import annotations
 
 import re
@@ -9,29 +9,36 @@ import pytest
 
 from lasplit import tech
 from lasplit.cells import get
+from lasplit.layout.conform import PIN_LAYER
+from lasplit.layout.stick import schematic_fets
 from lasplit.views import lef
 
-from layout_cases import CELL, built, cases, damaged
+from layout_cases import CELLS, built, cases, damaged, port
 
 pytestmark = pytest.mark.xdist_group("layout")   # one xdist worker, its session fixtures
 
 REPO = Path(__file__).resolve().parent.parent
-COMMITTED = REPO / "lib" / f"{CELL}.lef"
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def cell(request) -> str:
+    return request.param
 
 
 @pytest.fixture(scope="module")
-def views(tmp_path_factory):
-    return built(tmp_path_factory.mktemp("lef"))
+def views(cell, tmp_path_factory):
+    return built(tmp_path_factory.mktemp(f"lef_{cell}"), cell)
 
 
-def test_committed_lef_equals_regenerated(views):
-    assert COMMITTED.is_file(), "lib/scrl_inv_1.lef is not committed"
-    assert COMMITTED.read_bytes() == views["lef"].read_bytes()
+def test_committed_lef_equals_regenerated(cell, views):
+    committed = REPO / "lib" / f"{cell}.lef"
+    assert committed.is_file(), f"lib/{cell}.lef is not committed"
+    assert committed.read_bytes() == views["lef"].read_bytes()
 
 
-def test_lef_pins_lie_on_their_shapes(views):
+def test_lef_pins_lie_on_their_shapes(cell, views):
     assert lef.check(views["lef"], views["gds"]) == []
-    assert lef.check(COMMITTED, views["gds"]) == []
+    assert lef.check(REPO / "lib" / f"{cell}.lef", views["gds"]) == []
 
 
 _RECT = re.compile(r"^ +RECT (\S+) (\S+) (\S+) (\S+) ;\n", re.M)
@@ -43,9 +50,9 @@ def _size(text: str) -> tuple[int, int]:
 
 
 def _rect_line(text: str, case: dict) -> tuple[re.Match, re.Match]:
-    """(block, RECT line) a case edits: its pin's first RECT, or the OBS rect of layer
-    obs[0] nearest the side obs[1] (full-width rects, the template bands, left out
-    unless obs[2] is "bands")."""
+    """(block, RECT line) a case edits: the first RECT of the pin of its port, or the OBS
+    rect of layer obs[0] nearest the side obs[1] (full-width rects, the template bands,
+    left out unless obs[2] is "bands")."""
     if "pin" in case:
         m = re.search(rf"^  PIN {case['pin']}\n.*?^  END {case['pin']}\n", text, re.S | re.M)
         assert m, case["pin"]
@@ -83,17 +90,19 @@ def _edit(text: str, case: dict) -> str:
 
 
 @pytest.mark.parametrize("case", cases("lef_damage.toml"), ids=lambda c: c["name"])
-def test_damaged_lef_is_caught(case, views, tmp_path):
+def test_damaged_lef_is_caught(cell, case, views, tmp_path):
     """A LEF edit, or a GDS damage (layout_cases ops) with the LEF made from it, or with
     the intact LEF kept (keep_lef), checked by lef.check against that GDS."""
     gds = views["gds"]
     text = views["lef"].read_text()
+    if "role" in case:
+        case = {**case, "pin": port(cell, case["role"])}
     if "gds" in case:
-        gds = damaged(gds, case["gds"], tmp_path / "gds" / f"{CELL}.gds")
-        text = text if case.get("keep_lef") else lef.text(gds, CELL)
+        gds = damaged(gds, case["gds"], tmp_path / "gds" / f"{cell}.gds", cell)
+        text = text if case.get("keep_lef") else lef.text(gds, cell)
     if "pin" in case or "obs" in case:
         text = _edit(text, case)
-    bad = tmp_path / f"{CELL}.lef"
+    bad = tmp_path / f"{cell}.lef"
     bad.write_text(text)
     found = lef.check(bad, gds)
     if case["problem"]:
@@ -102,62 +111,67 @@ def test_damaged_lef_is_caught(case, views, tmp_path):
         assert found == []
 
 
-def test_lef_size_must_match_the_boundary(views, tmp_path):
-    bad = tmp_path / f"{CELL}.lef"
-    bad.write_text(views["lef"].read_text().replace("SIZE 1.840 BY", "SIZE 1.845 BY"))
+def test_lef_size_must_match_the_boundary(cell, views, tmp_path):
+    bad = tmp_path / f"{cell}.lef"
+    size = f"{get(cell).sites * tech.SITE_W:.3f}"
+    wider = f"{get(cell).sites * tech.SITE_W + 0.005:.3f}"
+    bad.write_text(views["lef"].read_text().replace(f"SIZE {size} BY", f"SIZE {wider} BY"))
     assert any("SIZE differs" in p for p in lef.check(bad, views["gds"]))
 
 
-def test_lef_fields(views):
+def test_lef_fields(cell, views):
     text = views["lef"].read_text()
-    mod = get(CELL)
-    for line in (f"MACRO {CELL}", "  CLASS CORE ;", f"  FOREIGN {CELL} ;", "  ORIGIN 0.000 0.000 ;",
-                 f"  SIZE {mod.SITES * tech.SITE_W:.3f} BY {tech.ROW_H:.3f} ;", "  SYMMETRY X Y ;",
+    mod = get(cell)
+    for line in (f"MACRO {cell}", "  CLASS CORE ;", f"  FOREIGN {cell} ;", "  ORIGIN 0.000 0.000 ;",
+                 f"  SIZE {mod.sites * tech.SITE_W:.3f} BY {tech.ROW_H:.3f} ;", "  SYMMETRY X Y ;",
                  f"  SITE {tech.SITE_NAME} ;", "END LIBRARY"):
         assert line in text.splitlines()
     pins = lef.parse(text)
-    assert set(pins) == set(mod.PORTS)
+    assert set(pins) == set(mod.ports)
     layers = {p: {layer for layer, _ in rects} for p, rects in pins.items()}
-    assert layers == {"A": {"li1"}, "Y": {"li1"}, "PHI": {"met2"}, "PHI_B": {"met2"},
-                      "P": {"met2"}, "P_B": {"met2"}, "VPWR": {"met1"}, "VGND": {"met1"},
-                      "VPB": {"nwell"}, "VNB": {"pwell"}}
+    assert layers == {p: {PIN_LAYER[mod.roles[p]]} for p in mod.ports}
+    assert {PIN_LAYER[r] for r in ("input", "output", "rail_hi", "rail_lo", "pass", "pass_b",
+                                   "power", "ground")} == {"li1", "met2", "met1"}
     blocks = {m.group(1): m.group(0) for m in
               re.finditer(r"^  PIN (\S+)\n.*?^  END \1\n", text, re.S | re.M)}
-    want = {"A": ("INPUT", "SIGNAL"), "Y": ("OUTPUT", "SIGNAL"), "PHI": ("INPUT", "CLOCK"),
-            "PHI_B": ("INPUT", "CLOCK"), "P": ("INPUT", "SIGNAL"), "P_B": ("INPUT", "SIGNAL"),
-            "VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND"),
-            "VPB": ("INOUT", "POWER"), "VNB": ("INOUT", "GROUND")}
-    for pin, (d, u) in want.items():
+    want = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"), "rail_hi": ("INPUT", "CLOCK"),
+            "rail_lo": ("INPUT", "CLOCK"), "pass": ("INPUT", "SIGNAL"), "pass_b": ("INPUT", "SIGNAL"),
+            "power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND"),
+            "nwell": ("INOUT", "POWER"), "pwell": ("INOUT", "GROUND")}
+    for pin in mod.ports:
+        d, u = want[mod.roles[pin]]
         assert f"DIRECTION {d} ;" in blocks[pin] and f"USE {u} ;" in blocks[pin]
     assert "SHAPE ABUTMENT" in blocks["VPWR"] and "SHAPE ABUTMENT" in blocks["VGND"]
     obs = text.split("  OBS\n")[1]
     assert "LAYER li1 ;" in obs and "LAYER met1 ;" in obs
 
 
-def test_antenna_areas_follow_the_devices(views):
+def test_antenna_areas_follow_the_devices(cell, views):
+    """Each gate pin's area is L times the W of the schematic's devices it gates."""
     from lasplit.spec import spec
 
-    d = spec()["devices"]
+    mod = get(cell)
+    lw = spec()["devices"]["l_um"]
     text = views["lef"].read_text()
     area = {}
     for m in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\n", text, re.S | re.M):
         a = re.search(r"ANTENNA(GATE|DIFF)AREA (\S+) ;", m.group(2))
         if a:
             area[m.group(1)] = (a.group(1), float(a.group(2)))
-    lw = d["l_um"]
-    assert area["A"] == ("GATE", pytest.approx(lw * (d["nfet_w_um"] + d["pfet_w_um"])))
-    assert area["P"] == ("GATE", pytest.approx(lw * d["nfet_w_um"]))
-    assert area["P_B"] == ("GATE", pytest.approx(lw * d["pfet_w_um"]))
-    for pin in ("Y", "PHI", "PHI_B"):
+    fets = schematic_fets(mod.schematic, cell)
+    for pin in mod.inputs + [mod.port("pass"), mod.port("pass_b")]:
+        want = lw * sum(f.w for f in fets if f.gate == pin) / 1000
+        assert want > 0 and area[pin] == ("GATE", pytest.approx(want)), pin
+    for pin in (mod.output, mod.port("rail_hi"), mod.port("rail_lo")):
         assert area[pin][0] == "DIFF" and area[pin][1] > 0
-    assert not {"VPWR", "VGND", "VPB", "VNB"} & set(area)
+    assert not {mod.port(r) for r in ("power", "ground", "nwell", "pwell")} & set(area)
 
 
-def test_openroad_reads_the_lef(views, tmp_path):
+def test_openroad_reads_the_lef(cell, views, tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(f"""read_lef {tech.kit_file(f'libs.ref/{tech.REF_LIB}/techlef/{tech.REF_LIB}__nom.tlef')}
 read_lef {views['lef']}
-set m [[ord::get_db] findMaster {CELL}]
+set m [[ord::get_db] findMaster {cell}]
 puts "MASTER [$m getWidth] [$m getHeight] [[$m getSite] getName]"
 foreach t [$m getMTerms] {{ puts "MTERM [$t getName] [$t getSigType] [$t getIoType]" }}
 """)
@@ -167,5 +181,5 @@ foreach t [$m getMTerms] {{ puts "MTERM [$t getName] [$t getSigType] [$t getIoTy
     assert proc.returncode == 0, out
     ours = [ln for ln in out.splitlines() if str(views["lef"]) in ln and ("WARN" in ln or "ERROR" in ln)]
     assert ours == [] and "ERROR" not in out, out
-    assert f"MASTER {round(get(CELL).SITES * tech.SITE_W * 1000)} {round(tech.ROW_H * 1000)} unithd" in out
+    assert f"MASTER {round(get(cell).sites * tech.SITE_W * 1000)} {round(tech.ROW_H * 1000)} unithd" in out
     assert "MTERM PHI CLOCK INPUT" in out and "MTERM Y SIGNAL OUTPUT" in out

@@ -1,9 +1,10 @@
-"""Gate 2, LVS: scrl_inv_1 extracted by Magic against its hand schematic, judged by netgen.
+"""Gate 2, LVS: each registered cell extracted by Magic against its hand schematic, judged by netgen.
 
 netgen exits 0 whatever it finds; each damage below must fail the gate while the
-intact layout and the exact schematic pass. The rails connect no device of the
-cell, so the cell alone pairs them by name: the row gate (the cell between kit
-tap cells) sees which rail is which by what the taps tie it to.
+intact layout and the exact schematic pass. The rails connect no device of a cell,
+so the cell alone pairs them by name: the row gate (the cell between kit tap cells)
+sees which rail is which by what the taps tie it to. Damaged schematics are made here
+from the cell's own, by an edit named by a device's role.
 """
 from __future__ import annotations
 
@@ -12,36 +13,113 @@ from pathlib import Path
 
 import pytest
 
-from conftest import REPO
 import lvs_damage as damage
 from lasplit import tech
 from lasplit.cells import get, schematic
 from lasplit.errors import LasplitError
 from lasplit.signoff import extract
 from lasplit.signoff.lvs import ROW_NETS, kit_devices, lvs, lvs_cell, lvs_row
-from layout_cases import cases, damaged
+from layout_cases import CELLS, cases, damaged, each_cell
 
 pytestmark = pytest.mark.xdist_group("lvs")   # one xdist worker, its session fixtures
-
-CELL = "scrl_inv_1"
-KIT_INV = tech.KIT_INV
-CASES = REPO / "tests" / "cases"
 
 
 @pytest.fixture(scope="session")
 def built(cell_build) -> Path:
-    """scrl_inv_1 built once (GDS, CDL, LEF) into a session folder."""
+    """Every registered cell built once (GDS, CDL, LEF) into a session folder."""
     return cell_build
 
 
-@pytest.fixture(scope="session")
-def layout(built) -> Path:
+@pytest.fixture(scope="module", params=CELLS)
+def cell(request) -> str:
+    return request.param
+
+
+@pytest.fixture(scope="module")
+def layout(built, cell) -> Path:
     """The LVS netlist of the intact layout."""
-    return extract.lvs_netlist(extract.cell_gds(CELL, built), CELL, built / "lvs_layout")
+    return extract.lvs_netlist(extract.cell_gds(cell, built), cell, built / cell / "lvs_layout")
 
 
-def check(layout_spice: Path, schem: Path, work: Path, top: str = CELL, leaves=()):
-    return lvs(layout_spice, CELL, schem, top, work, leaves=leaves)
+def check(cell: str, layout_spice: Path, schem: Path, work: Path, top: str | None = None, leaves=()):
+    return lvs(layout_spice, cell, schem, top or cell, work, leaves=leaves)
+
+
+# --- damaged schematics: the cell's own, one edit on a device named by its role ---------
+
+def _devices(cell: str) -> list[list[str]]:
+    return [l.split() for l in schematic(cell).read_text().splitlines() if l[:1] in "XxMm"]
+
+
+def _device(cell: str, kind: str, role: str) -> str:
+    """The name of the first device of kind (n, p) whose gate is a port of role."""
+    ports = get(cell).of(role)
+    return next(w[0] for w in _devices(cell)
+                if f"{kind}fet" in w[5] and w[2] in ports)
+
+
+def _set(cell: str, kind: str, role: str, key: str, value: str) -> str:
+    """The schematic with parameter key of that device set to value."""
+    name = _device(cell, kind, role)
+    return "\n".join(re.sub(rf"\b{key}=\S+", f"{key}={value}", l) if l.split()[:1] == [name] else l
+                     for l in schematic(cell).read_text().splitlines()) + "\n"
+
+
+def _model(cell: str, kind: str, role: str, suffix: str) -> str:
+    name = _device(cell, kind, role)
+    return "\n".join(re.sub(r"(sky130_fd_pr__\w+)", rf"\1{suffix}", l) if l.split()[:1] == [name] else l
+                     for l in schematic(cell).read_text().splitlines()) + "\n"
+
+
+def _subckt_line(cell: str, edit) -> str:
+    return "\n".join(edit(l) if l.lower().startswith(".subckt") else l
+                     for l in schematic(cell).read_text().splitlines()) + "\n"
+
+
+def _renamed(cell: str, old: str, new: str) -> str:
+    return "\n".join(l if l.startswith("*") else re.sub(rf"(?<=\s){re.escape(old)}(?=\s|$)", new, l)
+                     for l in schematic(cell).read_text().splitlines()) + "\n"
+
+
+def _tgate(cell: str) -> str:
+    """The pass gate's two devices replaced by a call of subcircuit scrl_tgate, defined nowhere."""
+    mod = get(cell)
+    pn, pp = _device(cell, "n", "pass"), _device(cell, "p", "pass_b")
+    w = next(w for w in _devices(cell) if w[0] == pn)
+    inner = w[1] if w[3] == mod.output else w[3]
+    lines, done = [], False
+    for l in schematic(cell).read_text().splitlines():
+        if l.split()[:1] in ([pn], [pp]):
+            if not done:
+                lines.append(f"XTG {inner} {mod.port('pass')} {mod.port('pass_b')} {mod.output} "
+                             f"{mod.port('pwell')} {mod.port('nwell')} scrl_tgate")
+                done = True
+            continue
+        lines.append(l)
+    return "\n".join(lines) + "\n"
+
+
+SCHEMATIC_DAMAGE = {
+    "lvs_prop_w0365": lambda c: _set(c, "n", "input", "w", "0.365"),    # +1.4 %: netgen's 1 % is past
+    "lvs_prop_w0355": lambda c: _set(c, "n", "input", "w", "0.355"),
+    "lvs_prop_pw0426": lambda c: _set(c, "p", "pass_b", "w", "0.426"),
+    "lvs_prop_l0152": lambda c: _set(c, "p", "input", "l", "0.152"),
+    "lvs_bb_device": lambda c: _model(c, "n", "pass", "_undefined"),
+    "lvs_port_extra": lambda c: _subckt_line(c, lambda l: l + " VX"),
+    "lvs_port_renamed": lambda c: _renamed(c, get(c).output, "Z"),
+    "lvs_bb_subckt": _tgate,
+}
+
+
+def _case(cell: str, name: str, tmp_path: Path) -> Path:
+    out = tmp_path / f"{name}.cdl"
+    out.write_text(SCHEMATIC_DAMAGE[name](cell))
+    return out
+
+
+def _device_nets(cell: str) -> int:
+    """The nets the schematic's devices connect (what netgen counts)."""
+    return len({n for w in _devices(cell) for n in w[1:5]})
 
 
 # --- the gate: intact layout against the hand schematic --------------------------
@@ -55,63 +133,67 @@ def clean_match(res) -> str:
     return report
 
 
-def test_lvs_cell_matches_uniquely(built):
-    report = clean_match(lvs_cell(CELL, built))
+def test_lvs_cell_matches_uniquely(built, cell):
+    report = clean_match(lvs_cell(cell, built))
     # the rails carry no device in this cell: they still pair, by name, as ports
     pins = re.findall(r"^(\S+)\s+\|(\S+)\s*$", report.split("Subcircuit pins:")[-1], re.M)
-    assert {(a, b) for a, b in pins if a in get(CELL).PORTS} == {(p, p) for p in get(CELL).PORTS}
+    assert {(a, b) for a, b in pins if a in get(cell).ports} == {(p, p) for p in get(cell).ports}
 
 
-def test_extracted_lvs_netlist_has_every_port(layout):
+def test_extracted_lvs_netlist_has_every_port(cell, layout):
     head = next(l for l in layout.read_text().splitlines() if l.startswith(".subckt"))
-    assert set(head.split()[2:]) == set(get(CELL).PORTS)
+    assert set(head.split()[2:]) == set(get(cell).ports)
 
 
 # --- (a) a node's contacts removed, (b) an inner node cut: only LVS sees these ----
 
-def _damaged(built, tmp_path, make, *args):
+def _damaged(cell, built, tmp_path, make, *args):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     out = tmp_path / "damaged.gds"
-    what = make(extract.cell_gds(CELL, built), CELL, *args, out)
-    net = extract.lvs_netlist(out, CELL, tmp_path / "ext")
-    return what, check(net, schematic(CELL), tmp_path / "lvs")
+    what = make(extract.cell_gds(cell, built), cell, *args, out)
+    net = extract.lvs_netlist(out, cell, tmp_path / "ext")
+    return what, check(cell, net, schematic(cell), tmp_path / "lvs")
 
 
-def test_input_gate_contact_removed_fails(built, tmp_path):
-    what, res = _damaged(built, tmp_path, damage.remove_gate_contacts, "A")
+def test_input_gate_contact_removed_fails(built, cell, tmp_path):
+    for port in get(cell).inputs:                       # each input's gates floating in turn
+        what, res = _damaged(cell, built, tmp_path / port, damage.remove_gate_contacts, port)
+        assert not res.ok, what
+        assert any("port" in r or "pin" in r for r in res.reasons), (port, res.reasons)
+
+
+def test_inner_node_diffusion_contact_removed_fails(built, cell, tmp_path):
+    what, res = _damaged(cell, built, tmp_path, damage.remove_inner_ndiff_contacts)
     assert not res.ok, what
-    assert any("port" in r or "pin" in r for r in res.reasons), res.reasons
+    n = _device_nets(cell)
+    assert f"nets count: layout {n + 1}, schematic {n}" in res.reasons, res.reasons
 
 
-def test_inner_node_diffusion_contact_removed_fails(built, tmp_path):
-    what, res = _damaged(built, tmp_path, damage.remove_inner_ndiff_contacts)
+def test_inner_node_strap_cut_fails(built, cell, tmp_path):
+    what, res = _damaged(cell, built, tmp_path, damage.cut_inner_strap)
     assert not res.ok, what
-    assert "nets count: layout 10, schematic 9" in res.reasons, res.reasons
-
-
-def test_inner_node_strap_cut_fails(built, tmp_path):
-    what, res = _damaged(built, tmp_path, damage.cut_inner_strap)
-    assert not res.ok, what
-    assert "nets count: layout 10, schematic 9" in res.reasons, res.reasons
+    n = _device_nets(cell)
+    assert f"nets count: layout {n + 1}, schematic {n}" in res.reasons, res.reasons
 
 
 # --- the row: kit tap | cell | kit tap, against the row's schematic -----------------
 
-def test_row_lvs_matches_uniquely(built):
-    res = lvs_row(CELL, built)
+def test_row_lvs_matches_uniquely(built, cell):
+    res = lvs_row(cell, built)
     clean_match(res)
     # the row's ports are the taps' rails; the cell's rail and well ports sit on them by role
     sch = (res.report.parent / "row.spice").read_text()
     conn = next(l for l in sch.splitlines() if l.startswith("X0 ")).split()[1:-1]
-    mod = get(CELL)
-    assert conn == [ROW_NETS.get(mod.ROLES[p], p) for p in mod.PORTS]
-    assert {ROW_NETS[mod.ROLES[p]] for p in ("VPWR", "VPB")} == {"VPWR"}
-    assert {ROW_NETS[mod.ROLES[p]] for p in ("VGND", "VNB")} == {"VGND"}
+    mod = get(cell)
+    assert conn == [ROW_NETS.get(mod.roles[p], p) for p in mod.ports]
+    assert {ROW_NETS[mod.roles[p]] for p in ("VPWR", "VPB")} == {"VPWR"}
+    assert {ROW_NETS[mod.roles[p]] for p in ("VGND", "VNB")} == {"VGND"}
 
 
 @pytest.mark.parametrize("case", cases("lvs_rails.toml"), ids=lambda c: c["name"])
-def test_row_lvs_sees_which_rail_is_which(built, case, tmp_path):
-    damaged(extract.cell_gds(CELL, built), case["ops"], tmp_path / CELL / f"{CELL}.gds")
-    res = lvs_row(CELL, tmp_path)
+def test_row_lvs_sees_which_rail_is_which(built, cell, case, tmp_path):
+    damaged(extract.cell_gds(cell, built), case["ops"], tmp_path / cell / f"{cell}.gds", cell)
+    res = lvs_row(cell, tmp_path)
     if case["problem"]:
         assert not res.ok and any(case["problem"] in r for r in res.reasons), res.reasons
     else:
@@ -120,109 +202,122 @@ def test_row_lvs_sees_which_rail_is_which(built, case, tmp_path):
 
 # --- (c) property, (d) black box, (e) port: damaged schematics ---------------------
 
-def _case(name: str) -> Path:
-    return CASES / f"{name}.cdl"
-
-
-def _body(path: Path) -> list[str]:
-    return [l for l in path.read_text().splitlines() if l.strip() and not l.startswith("*")]
+def _body(text: str) -> list[str]:
+    return [l for l in text.splitlines() if l.strip() and not l.startswith("*")]
 
 
 @pytest.mark.parametrize("name,lines", [
     ("lvs_prop_w0365", 2), ("lvs_prop_w0355", 2), ("lvs_prop_pw0426", 2), ("lvs_prop_l0152", 2),
     ("lvs_bb_device", 2), ("lvs_port_extra", 2), ("lvs_port_renamed", 6),
     ("lvs_bb_subckt", 3)])
-def test_cases_differ_from_the_schematic_as_described(name, lines):
+def test_cases_differ_from_the_schematic_as_described(cell, name, lines):
     """Each damaged schematic is the hand schematic with its one change (no stale case)."""
-    a, b = _body(schematic(CELL)), _body(_case(name))
+    a, b = _body(schematic(cell).read_text()), _body(SCHEMATIC_DAMAGE[name](cell))
     assert len(set(a) ^ set(b)) == lines, set(a) ^ set(b)
 
 
 @pytest.mark.parametrize("name,value", [
     ("lvs_prop_w0365", "0.365"), ("lvs_prop_w0355", "0.355"),
     ("lvs_prop_pw0426", "0.426"), ("lvs_prop_l0152", "0.152")])
-def test_property_error_just_past_fails(layout, tmp_path, name, value):
+def test_property_error_just_past_fails(cell, layout, tmp_path, name, value):
     """W or L 1.3-1.4 % off (netgen's kit tolerance is 1 %), each device kind, each side."""
-    res = check(layout, _case(name), tmp_path)
+    res = check(cell, layout, _case(cell, name, tmp_path), tmp_path)
     assert not res.ok
     assert any(r.startswith("property errors") and value in r for r in res.reasons), res.reasons
 
 
-def test_exact_schematic_just_inside_passes(layout, tmp_path):
-    res = check(layout, schematic(CELL), tmp_path)
+def test_exact_schematic_just_inside_passes(cell, layout, tmp_path):
+    res = check(cell, layout, schematic(cell), tmp_path)
     assert res.ok, res.reasons
 
 
-def test_undefined_device_is_a_black_box(layout, tmp_path):
-    res = check(layout, _case("lvs_bb_device"), tmp_path)
+def test_undefined_device_is_a_black_box(cell, layout, tmp_path):
+    res = check(cell, layout, _case(cell, "lvs_bb_device", tmp_path), tmp_path)
     assert not res.ok
     assert any("black box" in r and "special_nfet_01v8_undefined" in r for r in res.reasons), res.reasons
 
 
-def test_missing_subcircuit_is_a_black_box(layout, tmp_path):
-    res = check(layout, _case("lvs_bb_subckt"), tmp_path)
+def test_missing_subcircuit_is_a_black_box(cell, layout, tmp_path):
+    res = check(cell, layout, _case(cell, "lvs_bb_subckt", tmp_path), tmp_path)
     assert not res.ok
     assert any("black box" in r and "scrl_tgate" in r for r in res.reasons), res.reasons
 
 
-def test_extra_port_fails(layout, tmp_path):
-    res = check(layout, _case("lvs_port_extra"), tmp_path)
+def test_extra_port_fails(cell, layout, tmp_path):
+    res = check(cell, layout, _case(cell, "lvs_port_extra", tmp_path), tmp_path)
     assert not res.ok
     assert any("VX" in r for r in res.reasons), res.reasons
 
 
-def test_renamed_port_fails(layout, tmp_path):
-    res = check(layout, _case("lvs_port_renamed"), tmp_path)
+def test_renamed_port_fails(cell, layout, tmp_path):
+    res = check(cell, layout, _case(cell, "lvs_port_renamed", tmp_path), tmp_path)
     assert not res.ok
     assert any("port" in r for r in res.reasons), res.reasons
 
 
 # --- hierarchy: leaf SPICE on the schematic side (as the routed block uses it) -----
 
-def _layout_block(layout: Path, tmp_path: Path) -> Path:
-    """A two-instance layout netlist over the extracted cell, pins in Magic's order."""
-    text = layout.read_text()
-    ports = next(l for l in text.splitlines() if l.startswith(f".subckt {CELL} ")).split()[2:]
+def _chain(cell: str, ports: list[str]) -> str:
+    """Two instances of cell in a chain (X0's output is X1's first input), pins in `ports`' order."""
+    mod = get(cell)
+    a, y = mod.inputs[0], mod.output
     inst = []
-    for i, (a, y) in enumerate((("A", "MID"), ("MID", "Y"))):
-        conn = {**{p: p for p in ports}, "A": a, "Y": y}
-        inst.append(f"X{i} " + " ".join(conn[p] for p in ports) + f" {CELL}")
-    block = (".subckt lvs_block A Y P P_B PHI PHI_B VGND VNB VPB VPWR\n"
-             + "\n".join(inst) + "\n.ends\n")
-    out = tmp_path / "block_layout.spice"
-    out.write_text(text + block)
+    for i, (ai, yi) in enumerate(((a, "MID"), ("MID", y))):
+        conn = {**{p: p for p in ports}, a: ai, y: yi}
+        inst.append(f"X{i} " + " ".join(conn[p] for p in ports) + f" {cell}")
+    return f".subckt lvs_block {' '.join(mod.ports)}\n" + "\n".join(inst) + "\n.ends\n"
+
+
+def _schematic_block(cell: str, tmp_path: Path) -> Path:
+    """The block's schematic, the leaf cell not defined in it (passed as a leaf, or not)."""
+    out = tmp_path / "lvs_block.spice"
+    out.write_text(f"* lvs_block: two {cell} in a chain; {cell} is read from a leaf file\n"
+                   + _chain(cell, get(cell).ports))
     return out
 
 
-def test_block_with_leaf_spice_passes(layout, tmp_path):
-    res = lvs(_layout_block(layout, tmp_path), "lvs_block", CASES / "lvs_block.spice",
-              "lvs_block", tmp_path, leaves=[schematic(CELL)])
+def _layout_block(cell: str, layout: Path, tmp_path: Path) -> Path:
+    """The block over the extracted cell, pins in Magic's order."""
+    text = layout.read_text()
+    ports = next(l for l in text.splitlines() if l.startswith(f".subckt {cell} ")).split()[2:]
+    out = tmp_path / "block_layout.spice"
+    out.write_text(text + _chain(cell, ports))
+    return out
+
+
+def test_block_with_leaf_spice_passes(cell, layout, tmp_path):
+    res = lvs(_layout_block(cell, layout, tmp_path), "lvs_block", _schematic_block(cell, tmp_path),
+              "lvs_block", tmp_path, leaves=[schematic(cell)])
     assert res.ok, res.reasons
 
 
-def test_block_without_leaf_spice_fails(layout, tmp_path):
-    res = lvs(_layout_block(layout, tmp_path), "lvs_block", CASES / "lvs_block.spice",
+def test_block_without_leaf_spice_fails(cell, layout, tmp_path):
+    res = lvs(_layout_block(cell, layout, tmp_path), "lvs_block", _schematic_block(cell, tmp_path),
               "lvs_block", tmp_path)
     assert not res.ok
-    assert any("black box" in r and CELL in r for r in res.reasons), res.reasons
+    assert any("black box" in r and cell in r for r in res.reasons), res.reasons
 
 
-def test_black_boxes_on_both_sides_fail_although_netgen_matches(tmp_path):
+@each_cell()
+def test_black_boxes_on_both_sides_fail_although_netgen_matches(cell, tmp_path):
     """netgen pairs two undefined cells by their pins and calls it a unique match."""
+    sch = _schematic_block(cell, tmp_path)
     copy = tmp_path / "block_layout.spice"
-    copy.write_text((CASES / "lvs_block.spice").read_text())
-    res = lvs(copy, "lvs_block", CASES / "lvs_block.spice", "lvs_block", tmp_path)
+    copy.write_text(sch.read_text())
+    res = lvs(copy, "lvs_block", sch, "lvs_block", tmp_path)
     assert "Final result: Circuits match uniquely." in res.report.read_text()
     assert not res.ok
-    assert any("black box" in r and CELL in r for r in res.reasons), res.reasons
+    assert any("black box" in r and cell in r for r in res.reasons), res.reasons
 
 
 # --- the kit reference and bad input --------------------------------------------
 
-def test_kit_inv_extracted_matches_kit_spice(tmp_path):
-    gds = extract.kit_cell_netlist(KIT_INV, tmp_path).parent / f"{KIT_INV}.gds"
-    net = extract.lvs_netlist(gds, KIT_INV, tmp_path / "lvs")
-    res = lvs(net, KIT_INV, tech.ref_file("spice", "spice"), KIT_INV, tmp_path / "lvs")
+@pytest.mark.parametrize("kit", sorted({get(c).kit for c in CELLS}))
+def test_kit_inv_extracted_matches_kit_spice(kit, tmp_path):
+    """Each registered cell's kit counterpart, extracted from the kit GDS, against the kit SPICE."""
+    gds = extract.kit_cell_netlist(kit, tmp_path).parent / f"{kit}.gds"
+    net = extract.lvs_netlist(gds, kit, tmp_path / "lvs")
+    res = lvs(net, kit, tech.ref_file("spice", "spice"), kit, tmp_path / "lvs")
     assert res.ok, res.reasons
 
 
@@ -247,11 +342,11 @@ def test_kit_devices_come_from_the_netgen_setup():
     devs = kit_devices()
     assert {"sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__pfet_01v8",
             "sky130_fd_pr__nfet_01v8"} <= devs
-    assert CELL not in devs
+    assert not set(CELLS) & devs
 
 
-def test_missing_top_is_refused(layout, tmp_path):
+def test_missing_top_is_refused(cell, layout, tmp_path):
     with pytest.raises(LasplitError, match="defines no cell 'nope'"):
-        lvs(layout, CELL, schematic(CELL), "nope", tmp_path)
+        lvs(layout, cell, schematic(cell), "nope", tmp_path)
     with pytest.raises(LasplitError, match="netlist missing"):
-        lvs(tmp_path / "none.spice", CELL, schematic(CELL), CELL, tmp_path)
+        lvs(tmp_path / "none.spice", cell, schematic(cell), cell, tmp_path)

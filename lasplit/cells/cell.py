@@ -2,17 +2,8 @@
 and its transistor rows as stick columns (lasplit.layout.stick). The layout, the views,
 the benches and the tests follow from it.
 
-Roles (one table a cell, read by the bench, the characterizer, the Verilog writer, the
-LEF writer and the datasheet):
-  input     a data input (A, B, ...), an SCRL level: neutral vdd/2 at rest
-  output    the output Y, driven through the pass gate
-  rail_hi   PHI, the power-clock of the pull-up network (splits to vdd)
-  rail_lo   PHI_B, the power-clock of the pull-down network (splits to 0)
-  pass      P, the pass gate's nfet gate (on while high)
-  pass_b    P_B, the pass gate's pfet gate
-  power, ground   VPWR, VGND: the met1 rails (well bias only, through the kit taps)
-  nwell, pwell    VPB, VNB: the bodies
-The ports and their order are the hand schematic's (schematics/NAME.cdl): one place.
+Roles (lasplit.roles; one table a cell, read by the bench, the characterizer, the
+Verilog writer, the LEF writer and the datasheet). The ports and their order are the hand schematic's (schematics/NAME.cdl): one place.
 """
 from __future__ import annotations
 
@@ -24,10 +15,7 @@ from pathlib import Path
 from lasplit.cells.logic import Function
 from lasplit.errors import LasplitError
 
-ROLES = ("input", "output", "rail_hi", "rail_lo", "pass", "pass_b",
-         "power", "ground", "nwell", "pwell")
-SUPPLY_ROLES = ("power", "ground", "nwell", "pwell")
-CONTROL_ROLES = ("rail_hi", "rail_lo", "pass", "pass_b")     # met2 tracks of their own
+from lasplit.roles import CONTROL_ROLES, ROLES, SUPPLY_ROLES  # noqa: F401 (re-exported)
 SCHEMATICS = Path(__file__).resolve().parent.parent.parent / "schematics"
 
 
@@ -98,7 +86,7 @@ class Cell:
         return Function(self.functions[output or self.output], self.inputs)
 
     # --- layout -------------------------------------------------------------------
-    @property
+    @functools.cached_property
     def sites(self) -> int:
         return self.layout.sites(self)
 

@@ -8,6 +8,7 @@ extra transistor of the lecture notes: S follows YB while B = 0), and the pass g
 from __future__ import annotations
 
 from lasplit.cells.cell import Cell
+from lasplit.layout.stick import Route, Sticks
 
 CELL = Cell(
     name="scrl_nand2_1",
@@ -19,4 +20,16 @@ CELL = Cell(
     kit="sky130_fd_sc_hd__nand2_1",
     optional={"XMPH": "the hold pfet: S follows YB while B = 0, where the top nfet cannot pass "
                       "YB's high level"},
+    # The hold pfet left of the parallel pair, one B contact between its two B gates,
+    # A contacted on its gate (its neighbours are B and the pass gate), the pass gate
+    # as in scrl_inv_1. YB's two p contacts meet on li1 under PHI and its n contact
+    # comes up on met1 past A's contact; S crosses over PHI_B on met1.
+    layout=Sticks(
+        p=("S", "B", "YB", "B", "PHI", "A", "YB", "P_B", "Y"),
+        n=("-", "-", "PHI_B", "B", "S", "A", "YB", "P", "Y"),
+        gates={"B": "c1 mid", "A": "g2 mid", "P": "c5 mid", "P_B": "c5 upper"},
+        routes=(Route("YB", "li1", "upper", "p1 p3 n3:met1"),
+                Route("S", "met1", 3, "p0 n2")),
+        pins={"PHI_B": 1, "PHI": 2, "P_B": 4, "P": 5},
+    ),
 )

@@ -56,16 +56,10 @@ def template_shapes(sites: int) -> dict:
 def schematic_fets(cell: str) -> dict:
     """{"n": count, "p": count} of the FETs in the hand schematic of cell."""
     from lasplit.cells import schematic
+    from lasplit.layout.stick import schematic_fets as fets
 
-    n = {"n": 0, "p": 0}
-    for line in schematic(cell).read_text().splitlines():
-        w = line.split()
-        if w and w[0][0] in "XxMm":
-            model = next((x for x in w if "fet" in x and "=" not in x), "")
-            kind = "p" if "pfet" in model else "n" if "nfet" in model else None
-            if kind:
-                n[kind] += 1
-    return n
+    kinds = [f.kind for f in fets(schematic(cell), cell)]
+    return {"n": kinds.count("n"), "p": kinds.count("p")}
 
 
 def _reg(ly, top, name_or_ld) -> kdb.Region:

@@ -32,8 +32,9 @@ RULES = {
     "li.1": 170, "li.3": 170, "li.5": 80,
     "mcon": 170, "m1.4": 30, "m1.5": 60, "m1.2": 140,
     "via1": 150, "via1.m1": 55, "via1.m1a": 85, "via1.m2": 55, "via1.m2a": 85,
-    "diff.edge": 135, "poly.edge": 105, "li.edge": 85,
-    "sdm.enc": 125, "nwell.pdiff": 180, "nwell.ndiff": 340,
+    "diff.edge": 135, "poly.edge": 105, "li.edge": 85, "m1.edge": 70,
+    "sdm.enc": 125, "nwell.pdiff": 180, "nwell.ndiff": 340, "npc.2": 270,
+    "hvtp.4": 360,
 }
 
 # Template bands (nm), from the abutment contract
@@ -43,6 +44,13 @@ NSDM_Y = (-190, 1015)
 PSDM_Y = (1355, 2910)
 NPC_Y = (975, 1345)
 RAIL_LI_HALF = 85
+
+# Stick rows on the template (nm; lasplit.layout.stick). Two levels between the
+# diffusion rows hold gate contacts and routes: "mid", the centre of the npc band,
+# and "upper", one poly-contact pitch above it (pad, poly spacing, pad). The n row
+# is centred on li1 track 1, the p row starts licon.14p above an upper contact.
+LEVELS = {"mid": sum(NPC_Y) // 2}
+LEVELS["upper"] = LEVELS["mid"] + RULES["licon"] + 2 * RULES["licon.8"] + RULES["poly.2"]
 
 # Pin layers: label (xx/5), pin shape (xx/16), drawn shape under it (xx/20). VNB is
 # a 122/16 pin on the substrate, labelled on 64/59, with nothing drawn.
@@ -87,6 +95,17 @@ def on_track(name: str, v: int) -> int:
     if (v - off) % pitch:
         raise LasplitError(f"{v} nm is not on a {name} track ({off} + {pitch} k)")
     return v
+
+
+def diff_rows() -> dict:
+    """{"n": (y0, y1), "p": (y0, y1)}: the stick rows' diffusion strips (nm), W from the spec."""
+    from lasplit.spec import spec
+
+    dev = spec()["devices"]
+    wn, wp = nm(dev["nfet_w_um"]), nm(dev["pfet_w_um"])
+    n0 = track("li1_y", 1) - wn // 2
+    p0 = LEVELS["upper"] + RULES["licon"] // 2 + RULES["licon.14p"]
+    return {"n": (n0, n0 + wn), "p": (p0, p0 + wp)}
 
 
 def around(cx: int, cy: int, size: int, ex: int, ey: int) -> tuple:

@@ -115,3 +115,34 @@ def array(cell_gds: Path, cell: str, out: Path, cols: int = 3, rows: int = 2) ->
             x += _place(lib, top, c, round(x, 3), y, mx=mx, my=my)
     write_atomic(out, gds_bytes(lib))
     return Path(out), top.name
+
+
+def mixed(ours: list, kit: list, out: Path, rows: int = 2) -> tuple[Path, str]:
+    """Our cells abutting each other and kit cells, both ways: rows of
+    tap | kit[0] | each of ours | each of ours mirrored (MY) | kit[1:] | tap, odd rows flipped (MX).
+
+    ours: (cell name, GDS) pairs; kit: kit cell names. Returns (path, top cell name).
+    """
+    if not ours or not kit or rows < 2:
+        raise LasplitError("a mixed array needs cells of ours, kit cells and rows >= 2")
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    cells = []
+    for name, gds in ours:
+        src, cell = _load(gds, name)
+        for c in src.cells:
+            if c.name not in {x.name for x in lib.cells}:
+                lib.add(c)
+        cells.append(cell)
+    kits = _kit_cells()
+    missing = [k for k in kit if k not in kits]
+    if missing:
+        raise LasplitError(f"kit cells not in the kit GDS: {', '.join(missing)}")
+    top = lib.new_cell("tb_mixed")
+    row = [(kits[tech.TAP_CELL], False), (kits[kit[0]], False)] + [(c, False) for c in cells] \
+        + [(c, True) for c in cells] + [(kits[k], False) for k in kit[1:]] + [(kits[tech.TAP_CELL], False)]
+    for r in range(rows):
+        x = 0.0
+        for c, my in row:
+            x += _place(lib, top, c, round(x, 3), r * tech.ROW_H, mx=bool(r % 2), my=my)
+    write_atomic(out, gds_bytes(lib))
+    return Path(out), top.name

@@ -2,8 +2,9 @@
 
 The hd template contract (rails and wells by role, nothing but template bands at
 the edge); DRC (Magic drc(full) and the kit's KLayout deck) on the cell between
-kit tap cells and in an abutment array with kit inv_1 on each side; LVS against
-the hand schematic, and of the row kit tap | cell | kit tap (which rail is which,
+kit tap cells, in an abutment array with kit inv_1 on each side, and in a mixed
+array where every registered cell abuts the others and their kit counterparts, both
+ways; LVS against the hand schematic, and of the row kit tap | cell | kit tap (which rail is which,
 by what the taps tie it to); the LEF against the GDS and the template (pins inside
 their shapes, rails on their bands, SIZE holding the rest, every drawn shape under
 an OBS, equal to the LEF regenerated from it); XOR against every kit cell.
@@ -12,6 +13,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from lasplit.cells import get, names
 from lasplit.errors import LasplitError
 from lasplit.layout import conform, testbeds
 from lasplit.signoff import drc, lvs, xor
@@ -39,8 +41,13 @@ def signoff(cell: str, build_dir: Path, lib_dir: Path = Path("lib")) -> bool:
 
     problems = conform.problems(gds, cell)
     gate("template", not problems, "; ".join(problems) or "hd template contract kept")
-    for bench_name, make in (("taps", testbeds.tap_sandwich), ("array", testbeds.array)):
-        tb, top = make(gds, cell, work / f"{bench_name}.gds")
+    ours = [(c, gds if c == cell else cell_gds(c, build_dir)) for c in names()]
+    kits = list(dict.fromkeys(get(c).kit for c in names()))
+    benches = (("taps", lambda out: testbeds.tap_sandwich(gds, cell, out)),
+               ("array", lambda out: testbeds.array(gds, cell, out)),
+               ("mixed", lambda out: testbeds.mixed(ours, kits, out)))
+    for bench_name, make in benches:
+        tb, top = make(work / f"{bench_name}.gds")
         m = drc.magic_drc(tb, top, work / f"magic_{bench_name}")
         k = drc.klayout_drc(tb, work / f"klayout_{bench_name}", top=top)
         gate(f"drc magic {bench_name}", m.clean, f"{m.count} errors {sorted(m.rules())}")

@@ -163,9 +163,14 @@ def text(gds: Path, cell: str) -> str:
         for p in _region(ly, top, ld).each():
             if (kdb.Region(p) - pin_regions.get(layer, kdb.Region())).is_empty():
                 continue                      # drawn under a pin: the pin itself
-            if not p.is_box():
-                raise LasplitError(f"{cell}: {layer} obstruction is not a rectangle: {p}")
-            obs.append(p.bbox())
+            if p.is_box():
+                obs.append(p.bbox())
+                continue
+            # a Manhattan shape (a route with its drops): the rectangles of its horizontal slabs
+            for t in p.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
+                if not t.is_box():
+                    raise LasplitError(f"{cell}: {layer} obstruction is not Manhattan: {p}")
+                obs.append(t.bbox())
         if obs:
             out.append(f"      LAYER {layer} ;")
             out += [f"        {_rect(b)}" for b in sorted(obs, key=lambda b: (b.left, b.bottom))]

@@ -12,7 +12,7 @@ from __future__ import annotations
 import re
 
 from lasplit.cells import get
-from lasplit.cells.cell import SUPPLY_ROLES
+from lasplit.roles import SUPPLY_ROLES
 
 
 def model(cell: str, rise_ns: float, fall_ns: float) -> str:

@@ -1,28 +1,28 @@
-# Gate 1 cases: a spacing cut exactly at a rule that both Magic and the KLayout
-# deck check, and the same cut one grid step (5 nm) below it. Applied to the
-# built scrl_inv_1, checked between kit tap cells. Coordinates in nm.
+# Gate 1 cases: a spacing cut exactly at a rule that both Magic and the KLayout deck
+# check, and the same cut one grid step (5 nm) below it. Applied to every registered
+# cell (ops of tests/layout_cases.py), checked between kit tap cells.
 # magic: text in Magic's "why"; klayout: the deck's category. Empty: clean.
 
 [[case]]
-name = "li1_spacing_at_rule"      # P poly-contact li1 grown up to 0.170 from the P_B li1
-ops = [["add", "li1", 1355, 1285, 1685, 1345]]
+name = "li1_spacing_at_rule"      # the li1 of P grown toward the li1 of P_B, to 0.170
+ops = [["grow_toward", "li1", "pass", "pass_b", 170]]
 magic = ""
 klayout = ""
 
 [[case]]
 name = "li1_spacing_below_rule"   # 0.165: li.3
-ops = [["add", "li1", 1355, 1285, 1685, 1350]]
+ops = [["grow_toward", "li1", "pass", "pass_b", 165]]
 magic = "(li.3)"
 klayout = "li.3"
 
 [[case]]
-name = "met1_spacing_at_rule"     # P met1 grown up to 0.140 from the P_B met1
-ops = [["add", "met1", 1375, 1320, 1665, 1370]]
+name = "met1_spacing_at_rule"     # the met1 of P grown toward the met1 of P_B, to 0.140
+ops = [["grow_toward", "met1", "pass", "pass_b", 140]]
 magic = ""
 klayout = ""
 
 [[case]]
 name = "met1_spacing_below_rule"  # 0.135: met1.2 (m1.2 in the deck)
-ops = [["add", "met1", 1375, 1320, 1665, 1375]]
+ops = [["grow_toward", "met1", "pass", "pass_b", 135]]
 magic = "(met1.2)"
 klayout = "m1.2"

@@ -1,50 +1,51 @@
-# Template-contract cases for lasplit.layout.conform on the built scrl_inv_1 (nm).
+# Template-contract cases for lasplit.layout.conform, applied to every registered cell
+# (ops of tests/layout_cases.py: roles, columns and layers, no box of one cell; nm are steps).
 # problem: a text the problem list must hold; "" = the copy must keep the contract.
 
 [[case]]
-name = "pfet_gate_at_0.360"       # gate A (and its pad) moved left: 0.360 from the edge
-ops = [["move", "poly", 125, 200, 545, 2510, -35, 0]]
+name = "pfet_gate_at_0.360"       # the p row's first gate line moved left: 0.360 from the edge
+ops = [["gate_to_edge", "p", "left", 360]]
 problem = ""
 
 [[case]]
 name = "pfet_gate_at_0.355"
-ops = [["move", "poly", 125, 200, 545, 2510, -40, 0]]
+ops = [["gate_to_edge", "p", "left", 355]]
 problem = "nm from the cell edge"
 
 [[case]]
 name = "met2_pin_off_track"       # PHI pin shape 5 nm right of its track
-ops = [["move", "met2_pin", 100, 380, 360, 2340, 5, 0]]
+ops = [["pin", "rail_hi", "pin", 5, 0, 5, 0]]
 problem = "not on a met2 track"
 
 [[case]]
-name = "rail_mcon_off_track"
-ops = [["move", "mcon", 145, -85, 315, 85, 5, 0]]
+name = "rail_mcon_off_track"      # VGND's first rail mcon 5 nm right
+ops = [["rail_mcon", "ground", 0, 5]]
 problem = "rail mcons"
 
 [[case]]
 name = "nwell_overhang_short"
-ops = [["move", "nwell", -190, 1305, 2030, 2910, 5, 0]]
+ops = [["move_layer", "nwell", 5, 0]]
 problem = "nwell must be"
 
 [[case]]
-name = "pin_without_drawn_metal"  # A's li1 pin shape grown 5 nm past its drawn li1
-ops = [["add", "li1_pin", 175, 1735, 345, 1740]]
+name = "pin_without_drawn_metal"  # the first input's li1 pin shape grown 5 nm past its drawn li1
+ops = [["pin", "input", "pin", 0, 0, 0, 5]]
 problem = "has no drawn"
 
 [[case]]
-name = "hvtp_added"
-ops = [["add", "hvtp", 0, 1250, 1840, 2720]]
+name = "hvtp_added"               # the kit's hvtp band (y 1.25 to 2.72) across the cell
+ops = [["band", "hvtp", 1250, 2720]]
 problem = "no hvtp"
 
 [[case]]
 name = "tap_added"
-ops = [["add", "tap", 1300, 2000, 1470, 2340]]
+ops = [["edge", "tap", "top", 400]]
 problem = "no tap"
 
 [[case]]
-name = "extra_nfet_gate"          # a poly line across the nfet strip by the Y contacts
-ops = [["add", "poly", 1040, 200, 1190, 820]]
-problem = "gates: 3 n, 2 p; the schematic has 2 n, 2 p"
+name = "extra_nfet_gate"          # a poly line across the nfet strip at the Y contact
+ops = [["poly_across", "n", "output"]]
+problem = "; the schematic has"
 
 # --- which rail is which: the rail and well pins on the template bands of their roles
 # (ports named by role; VPWR top rail y 2.48..2.96, VGND bottom -0.24..0.24, VPB in the

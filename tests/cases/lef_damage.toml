@@ -1,5 +1,6 @@
-# Gate 7 cases: the LEF of scrl_inv_1 edited, checked against its GDS.
-# pin: the pin edited (its first RECT); obs: [layer, side], the OBS rect of that
+# Gate 7 cases: the LEF of every registered cell edited, checked against its GDS.
+# role: the pin edited, the port of that role (the first input for "input"; its first
+# RECT); obs: [layer, side], the OBS rect of that
 # layer nearest that side (full-width template bands left out unless a third
 # element "bands" is given);
 # edge: nm added to the RECT (x0 y0 x1 y1); reach: [side, inset], that side of the
@@ -11,73 +12,73 @@
 
 [[case]]
 name = "A_at_right_edge"           # A narrowed, its right side exactly on the shape's edge
-pin = "A"
+role = "input"
 edge = [5, 0, 0, 0]
 problem = ""
 
 [[case]]
 name = "A_right_one_step"
-pin = "A"
+role = "input"
 edge = [5, 0, 5, 0]
 problem = "leaves its li1 pin shape"
 
 [[case]]
 name = "A_left_one_step"
-pin = "A"
+role = "input"
 edge = [-5, 0, -5, 0]
 problem = "leaves its li1 pin shape"
 
 [[case]]
 name = "A_up_one_step"
-pin = "A"
+role = "input"
 edge = [0, 5, 0, 5]
 problem = "leaves its li1 pin shape"
 
 [[case]]
 name = "Y_down_one_step"
-pin = "Y"
+role = "output"
 edge = [0, -5, 0, -5]
 problem = "leaves its li1 pin shape"
 
 [[case]]
 name = "PHI_at_top_edge"            # PHI shortened, its top exactly on the shape's edge
-pin = "PHI"
+role = "rail_hi"
 edge = [0, 5, 0, 0]
 problem = ""
 
 [[case]]
 name = "PHI_right_one_step"
-pin = "PHI"
+role = "rail_hi"
 edge = [5, 0, 5, 0]
 problem = "leaves its met2 pin shape"
 
 [[case]]
 name = "VPWR_at_edge"
-pin = "VPWR"
+role = "power"
 edge = [0, 0, 0, 0]
 problem = ""
 
 [[case]]
 name = "VGND_down_one_step"
-pin = "VGND"
+role = "ground"
 edge = [0, -5, 0, -5]
 problem = "leaves its met1 pin shape"
 
 [[case]]
 name = "VPB_left_one_step"
-pin = "VPB"
+role = "nwell"
 edge = [-5, 0, -5, 0]
 problem = "leaves its nwell pin shape"
 
 [[case]]
 name = "P_B_on_met1"
-pin = "P_B"
+role = "pass_b"
 layer = "met1"
 problem = "GDS pin is on met2"
 
 [[case]]
 name = "PHI_B_dropped"
-pin = "PHI_B"
+role = "rail_lo"
 drop = true
 problem = "missing from the LEF"
 
@@ -86,13 +87,13 @@ problem = "missing from the LEF"
 
 [[case]]
 name = "VPWR_on_bottom_rail"
-pin = "VPWR"
+role = "power"
 edge = [0, -2720, 0, -2720]
 problem = "pin VPWR (power): its RECTs are not the top rail"
 
 [[case]]
 name = "VGND_on_top_rail"
-pin = "VGND"
+role = "ground"
 edge = [0, 2720, 0, 2720]
 problem = "pin VGND (ground): its RECTs are not the bottom rail"
 
@@ -103,31 +104,31 @@ problem = "pin VPWR (power): its RECTs are not the top rail"
 
 [[case]]
 name = "VPWR_top_5_short"           # inside its pin shape, short of the band
-pin = "VPWR"
+role = "power"
 edge = [0, 0, 0, -5]
 problem = "pin VPWR (power): its RECTs are not the top rail"
 
 [[case]]
 name = "VPWR_right_5_short"
-pin = "VPWR"
+role = "power"
 edge = [0, 0, -5, 0]
 problem = "pin VPWR (power): its RECTs are not the top rail"
 
 [[case]]
 name = "VGND_bottom_5_short"
-pin = "VGND"
+role = "ground"
 edge = [0, 5, 0, 0]
 problem = "pin VGND (ground): its RECTs are not the bottom rail"
 
 [[case]]
 name = "VGND_left_5_short"
-pin = "VGND"
+role = "ground"
 edge = [5, 0, 0, 0]
 problem = "pin VGND (ground): its RECTs are not the bottom rail"
 
 [[case]]
 name = "VPB_past_the_nwell"
-pin = "VPB"
+role = "nwell"
 edge = [0, 0, 0, 5]
 problem = "pin VPB (nwell): RECT"
 
@@ -191,7 +192,7 @@ problem = "pin P: RECT"
 
 [[case]]
 name = "A_past_left_edge"
-pin = "A"
+role = "input"
 reach = ["left", -5]
 problem = "lies outside SIZE"
 

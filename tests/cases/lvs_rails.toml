@@ -1,4 +1,4 @@
-# Row LVS cases (lasplit.signoff.lvs.lvs_row): scrl_inv_1 damaged with the ops of
+# Row LVS cases (lasplit.signoff.lvs.lvs_row): each registered cell damaged with the ops of
 # tests/layout_cases.py (ports by role), extracted between kit tap cells and compared
 # with the row's schematic. problem: a text one of the reasons must hold; "" = the
 # row must match uniquely with no port error. netgen itself calls some of the failing

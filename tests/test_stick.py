@@ -1,0 +1,318 @@
+"""The stick rows of every registered cell (lasplit.layout.stick): the quick checks first
+(rows against the hand schematic, x from the rules, y from the template, determinism),
+then each refusal: a case just past it, refused naming the column, beside one just
+inside it that is drawn.
+"""
+from __future__ import annotations
+
+import dataclasses
+import re
+import types
+from collections import Counter
+
+import pytest
+
+from lasplit.cells import get
+from lasplit.errors import LasplitError
+from lasplit.layout import grid, stick
+from lasplit.layout.build import gds_bytes
+from lasplit.layout.stick import EMPTY, Route, schematic_fets
+from lasplit.spec import spec
+
+from layout_cases import CELLS, each_cell
+
+pytestmark = pytest.mark.xdist_group("layout")
+
+
+def sticks(cell: str, **changes) -> stick.Sticks:
+    """The cell's stick rows, with fields replaced."""
+    return dataclasses.replace(get(cell).layout, **changes)
+
+
+def stand_in(cell: str, schematic=None):
+    """What a Sticks asks of a Cell, its schematic replaced by another file."""
+    mod = get(cell)
+    return types.SimpleNamespace(name=mod.name, schematic=schematic or mod.schematic,
+                                 roles=mod.roles, ports=mod.ports)
+
+
+def drawn(cell: str, rows: stick.Sticks, schematic=None) -> stick._Plan:
+    return rows.plan(stand_in(cell, schematic))
+
+
+# --- quick checks --------------------------------------------------------------------
+
+@each_cell()
+def test_rows_match_the_schematic(cell):
+    """The rows' transistors are the hand schematic's: kind, gate, channel nets, W."""
+    mod = get(cell)
+    ours, theirs = mod.layout.fets(), schematic_fets(mod.schematic, cell)
+    assert Counter(ours) == Counter(theirs) and len(ours) == len(theirs)
+    dev = spec()["devices"]
+    assert {f.w for f in ours if f.kind == "n"} == {grid.nm(dev["nfet_w_um"])}
+    assert {f.w for f in ours if f.kind == "p"} == {grid.nm(dev["pfet_w_um"])}
+    mod.layout.check_schematic(mod)
+
+
+def test_x_from_the_rules_y_from_the_template():
+    R = grid.RULES
+    assert stick.pitch() == R["licon"] + 2 * R["licon.11"] + stick.gate_length() == 420
+    assert stick.pitch() > R["poly.1a"] + R["poly.2"] and stick.pitch() > R["licon"] + R["licon.2"]
+    assert stick.col_x(0) - R["licon"] // 2 - R["licon.5a"] == R["diff.edge"]
+    gx0, gx1 = stick.gate_x(0)
+    assert gx0 - (stick.col_x(0) + R["licon"] // 2) == R["licon.11"] == stick.col_x(1) - R["licon"] // 2 - gx1
+    rows = grid.diff_rows()
+    assert (rows["n"][0] + rows["n"][1]) // 2 == grid.track("li1_y", 1)
+    assert rows["p"][0] - grid.LEVELS["upper"] - R["licon"] // 2 == R["licon.14p"]
+    assert grid.LEVELS["mid"] == sum(grid.NPC_Y) // 2
+    assert grid.LEVELS["upper"] - grid.LEVELS["mid"] == R["licon"] + 2 * R["licon.8"] + R["poly.2"]
+
+
+@each_cell()
+def test_layout_is_deterministic(cell):
+    mod = get(cell)
+    assert gds_bytes(mod.draw()) == gds_bytes(mod.draw())
+    assert mod.layout.plan(mod) == mod.layout.plan(mod)
+
+
+@each_cell()
+def test_width_is_the_fewest_sites(cell):
+    """The width holds every shape its margin from the right edge, every pfet gate hvtp.4
+    from both edges and every met2 track used, and one site less would not."""
+    mod = get(cell)
+    plan, R = mod.layout.plan(mod), grid.RULES
+    margin = {"diff": R["diff.edge"], "poly": R["poly.edge"], "li1": R["li.edge"], "met1": R["m1.edge"]}
+    need = [b[2] + margin.get(layer, 0) for layer, b, _ in plan.shapes]
+    need += [grid.site_x(t + 1) for t in mod.layout.pins.values()]
+    for i in range(mod.layout.ncols - 1):
+        if mod.layout.gate("p", i) != EMPTY:
+            assert stick.gate_x(i)[0] >= R["hvtp.4"]
+            need.append(stick.gate_x(i)[1] + R["hvtp.4"])
+    assert grid.site_x(plan.sites - 1) < max(need) <= grid.site_x(plan.sites) == grid.site_x(mod.sites)
+
+
+# --- refusals: rows that do not align or alternate -------------------------------------
+
+@each_cell()
+def test_rows_that_do_not_align_are_refused(cell):
+    rows = get(cell).layout
+    both = drawn(cell, sticks(cell, p=rows.p + (EMPTY, EMPTY), n=rows.n + (EMPTY, EMPTY)))
+    assert both.shapes == drawn(cell, rows).shapes               # just inside: an empty column each
+    k = rows.ncols
+    with pytest.raises(LasplitError, match=rf"rows do not align: .*columns g{k - 1}\.\.c{k} of the n row face nothing"):
+        drawn(cell, sticks(cell, n=rows.n + (EMPTY, EMPTY)))
+
+
+@each_cell()
+def test_rows_that_do_not_alternate_are_refused(cell):
+    rows = get(cell).layout
+    drawn(cell, rows)                                            # just inside: as described
+    i = next(i for i in range(rows.ncols - 1) if rows.gate("p", i) != EMPTY)
+    p = list(rows.p)
+    p[2 * i], p[2 * i + 1] = p[2 * i + 1], p[2 * i]              # gate and contact swapped
+    with pytest.raises(LasplitError, match=rf"the p row does not alternate: contact column c{i} "
+                                           rf"holds gate net {rows.gate('p', i)}"):
+        drawn(cell, sticks(cell, p=tuple(p)))
+    p = list(rows.p)
+    p[2 * i] = EMPTY                                             # the gate loses its left contact
+    with pytest.raises(LasplitError, match=rf"gate {rows.gate('p', i)} at g{i} has no diffusion on its left"):
+        drawn(cell, sticks(cell, p=tuple(p)))
+
+
+# --- refusals: a transistor list that differs from the hand schematic -------------------
+
+def _edit(cell: str, tmp_path, field: int | str | None, value: str | None = None):
+    """The hand schematic with its first device line edited: token `field` (2 gate, 3 source,
+    5 model) or parameter `field` (w) set to value; field None drops the line. Returns the
+    file and the line's tokens before the edit."""
+    lines = get(cell).schematic.read_text().splitlines()
+    j = next(j for j, l in enumerate(lines) if l[:1] in "XxMm")
+    w = lines[j].split()
+    if field is None:
+        del lines[j]
+    elif isinstance(field, int):
+        lines[j] = " ".join(w[:field] + [value] + w[field + 1:])
+    else:
+        lines[j] = re.sub(rf"\b{field}=\S+", f"{field}={value}", lines[j])
+    out = tmp_path / f"{cell}.cdl"
+    out.write_text("\n".join(lines) + "\n")
+    return out, w
+
+
+def _column(cell: str, tokens: list[str]) -> str:
+    """The column of the rows' FET that a schematic line (before its edit) describes."""
+    fet = next(f for f in schematic_fets(get(cell).schematic, cell) if f.where == tokens[0])
+    return next(f.where for f in get(cell).layout.fets() if f == fet)
+
+
+@each_cell()
+def test_schematic_renamed_and_reordered_is_just_inside(cell, tmp_path):
+    """Device names, their order and how W is written do not matter."""
+    lines = get(cell).schematic.read_text().splitlines()
+    devs = [l for l in lines if l[:1] in "XxMm"]
+    others = [l for l in lines if l[:1] not in "XxMm" and not l.startswith(".ends")]
+    renamed = [re.sub(r"^X(\S+)", r"XQ\1", re.sub(r"\bw=0\.(\d\d)\b", r"w=0.\g<1>0", l))
+               for l in reversed(devs)]
+    out = tmp_path / f"{cell}.cdl"
+    out.write_text("\n".join(others + renamed + [".ends"]) + "\n")
+    drawn(cell, get(cell).layout, out)
+
+
+@each_cell()
+@pytest.mark.parametrize("what", ["kind", "gate", "channel nets", "W"])
+def test_schematic_that_differs_is_refused_before_any_geometry(cell, what, tmp_path, monkeypatch):
+    """The first device with one attribute changed: its kind, its gate (the pass port), a
+    channel net (the output) or W 5 nm wider. The column is named and nothing is drawn."""
+    mod = get(cell)
+    first = next(l for l in mod.schematic.read_text().splitlines() if l[:1] in "XxMm").split()
+    if what == "kind":
+        swap = {"sky130_fd_pr__pfet_01v8": "sky130_fd_pr__special_nfet_01v8",
+                "sky130_fd_pr__special_nfet_01v8": "sky130_fd_pr__pfet_01v8"}
+        out, tokens = _edit(cell, tmp_path, 5, swap[first[5]])
+    elif what == "gate":
+        out, tokens = _edit(cell, tmp_path, 2, mod.port("pass"))
+    elif what == "channel nets":
+        out, tokens = _edit(cell, tmp_path, 3, mod.output)
+    else:
+        w = float(re.search(r"\bw=(\S+)", " ".join(first)).group(1))
+        out, tokens = _edit(cell, tmp_path, "w", f"{w + 0.005:.3f}")
+    assert mod.output not in first[1:4] and first[2] != mod.port("pass")
+    monkeypatch.setattr(stick.grid, "Canvas", lambda *a, **k: pytest.fail("geometry drawn"))
+    with pytest.raises(LasplitError, match=rf"column {re.escape(_column(cell, tokens))}: .*differs in {what}\)"):
+        mod.layout.draw(stand_in(cell, out))
+
+
+@each_cell()
+def test_schematic_with_a_device_less_is_refused(cell, tmp_path):
+    """The rows hold one FET the schematic has not: the counts, and its column, are named."""
+    out, tokens = _edit(cell, tmp_path, None)
+    with pytest.raises(LasplitError, match=rf"the rows hold \d+ nfets and \d+ pfets, the schematic .*"
+                                           rf"column {re.escape(_column(cell, tokens))}: .* is not in the schematic"):
+        drawn(cell, get(cell).layout, out)
+
+
+@each_cell()
+def test_schematic_with_a_device_more_is_refused(cell, tmp_path):
+    lines = get(cell).schematic.read_text().splitlines()
+    j = next(j for j, l in enumerate(lines) if l[:1] in "XxMm")
+    lines.insert(j + 1, re.sub(r"^(\S+)", r"\1X", lines[j]))      # a copy, renamed
+    out = tmp_path / f"{cell}.cdl"
+    out.write_text("\n".join(lines) + "\n")
+    with pytest.raises(LasplitError, match=r"the schematic's \S+X \(.*\) has no column in the rows"):
+        drawn(cell, get(cell).layout, out)
+
+
+# --- refusals: a diffusion contact on VPWR or VGND -----------------------------------------
+
+@each_cell()
+@pytest.mark.parametrize("row,role", [("p", "power"), ("n", "ground"), ("p", "nwell"), ("n", "pwell")])
+def test_diffusion_contact_on_a_supply_is_refused(cell, row, role):
+    rows = get(cell).layout
+    k = next(k for k in range(rows.ncols) if rows.net(row, k) != EMPTY)
+    entries = list(rows.row(row))
+    supply = get(cell).port(role)
+    drawn(cell, rows)                                            # just inside: a power-clock there
+    assert get(cell).roles.get(entries[2 * k]) not in ("power", "ground", "nwell", "pwell")
+    entries[2 * k] = supply
+    with pytest.raises(LasplitError, match=rf"the {row} row has a diffusion contact on {supply} at c{k}"):
+        drawn(cell, sticks(cell, **{row: tuple(entries)}))
+
+
+# --- refusals: a net in two columns that nothing joins ------------------------------------
+
+ROUTES = [(c, i) for c in CELLS for i in range(len(get(c).layout.routes))]
+
+
+@pytest.mark.parametrize("cell,i", ROUTES, ids=[f"{c}-{get(c).layout.routes[i].net}" for c, i in ROUTES])
+def test_net_that_nothing_joins_is_refused(cell, i):
+    """Each route of each cell left out: its net's columns are named."""
+    rows = get(cell).layout
+    drawn(cell, rows)                                            # just inside: every route there
+    route = rows.routes[i]
+    with pytest.raises(LasplitError, match=rf"net {route.net} at [pn]\d.* and [pn]\d.*: nothing joins them") as e:
+        drawn(cell, sticks(cell, routes=rows.routes[:i] + rows.routes[i + 1:]))
+    assert all(f"{r}{k}" in str(e.value) for r, k, _ in rows._terminals(route))
+
+
+@each_cell()
+def test_gate_that_its_contact_does_not_reach_is_refused(cell):
+    """An input's contact moved two contact columns right: a gate column lies between."""
+    rows = get(cell).layout
+    a = get(cell).inputs[0]
+    kind, idx, level = rows._contact(a)
+    far = f"c{idx + 2} {level}"
+    gi = min(i for i in range(rows.ncols - 1) if a in (rows.gate("p", i), rows.gate("n", i)))
+    with pytest.raises(LasplitError, match=rf"net {a} at g{gi} \(. row\) is joined by nothing: "
+                                           rf"its contact at c{idx + 2} lies past gate column g\d"):
+        drawn(cell, sticks(cell, gates={**rows.gates, a: far}))
+
+
+# --- refusals: two routes overlapping on one track ----------------------------------------
+
+def _two_routes(cell: str, tracks: tuple[int, int]) -> tuple:
+    """Met1 routes for the first two nets with contacts in two columns or more, on tracks."""
+    rows = get(cell).layout
+    nets = []
+    for net in [t for t in rows.p[::2] + rows.n[::2] if t != EMPTY]:
+        if net not in nets and sum(t == net for t in rows.p[::2] + rows.n[::2]) >= 2:
+            nets.append(net)
+    out = []
+    for net, t in zip(nets[:2], tracks):
+        ends = " ".join(f"{r}{k}" for r in ("p", "n") for k in range(rows.ncols) if rows.net(r, k) == net)
+        out.append(Route(net, "met1", t, ends))
+    return tuple(out)
+
+
+@each_cell()
+def test_routes_overlapping_on_one_track_are_refused(cell):
+    drawn(cell, sticks(cell, routes=_two_routes(cell, (3, 4))))   # just inside: tracks of their own
+    a, b = _two_routes(cell, (3, 3))
+    with pytest.raises(LasplitError, match=rf"routes of {a.net} \(c\d\.\.c\d\) and {b.net} \(c\d\.\.c\d\) "
+                                           r"overlap on the met1 track 3"):
+        drawn(cell, sticks(cell, routes=(a, b)))
+
+
+# --- refusals: gate contacts closer than the poly spacing ---------------------------------
+
+@each_cell()
+def test_gate_contacts_closer_than_poly_spacing_are_refused(cell, monkeypatch):
+    """Contacts packed to exactly poly.2 are drawn; the same contacts 5 nm closer than the
+    rule (poly.2 taken 5 nm wider) are refused, naming the contact's column."""
+    rows = get(cell).layout
+    drawn(cell, rows)
+    monkeypatch.setitem(grid.RULES, "poly.2", grid.RULES["poly.2"] + 5)
+    with pytest.raises(LasplitError, match=r"the gate contact of \S+ \(.*[cg]\d+ (mid|upper)\) is 210 nm "
+                                           r"from the (gate contact|gate) of \S+ \(.*\): poly.2 is 215"):
+        drawn(cell, rows)
+
+
+@each_cell()
+def test_upper_level_5_nm_lower_is_refused(cell, monkeypatch):
+    """The upper gate-contact level one grid step closer to the mid level than pad, poly.2, pad."""
+    rows = get(cell).layout
+    assert any(where.endswith(" upper") for where in rows.gates.values())
+    monkeypatch.setitem(grid.LEVELS, "upper", grid.LEVELS["upper"] - 5)
+    with pytest.raises(LasplitError, match=r"the gate contact of \S+ \(.*[cg]\d+ (mid|upper)\) is 205 nm "
+                                           r"from the (gate contact|gate) of \S+ \([cg]\d+.*\): poly.2 is 210"):
+        drawn(cell, rows)
+
+
+# --- the description's other refusals: a case each, beside the cell as described ---------
+
+@each_cell()
+@pytest.mark.parametrize("change,match", [
+    (lambda r, m: {"pins": {k: v for k, v in r.pins.items() if k != m.port("rail_hi")}},
+     r"control pin PHI has no met2 track"),
+    (lambda r, m: {"pins": {**r.pins, m.port("pass"): r.pins[m.port("pass_b")]}},
+     r"pins P_B and P on one met2 track|pins P and P_B on one met2 track"),
+    (lambda r, m: {"gates": {**r.gates, m.inputs[0]: "c0 lower"}}, r"is not 'cK LEVEL'"),
+    (lambda r, m: {"gates": {**r.gates, "X": "c0 mid"}}, r"a gate contact for X, which gates no column"),
+    (lambda r, m: {"routes": (Route(r.p[0], "li1", "upper", "p0"),)}, r"a route joins two contacts or more"),
+    (lambda r, m: {"routes": (Route(m.output, "li1", "upper", "p0 n0"),)}, r"holds .*, not Y"),
+], ids=["pin_without_track", "two_pins_one_track", "unknown_level", "contact_of_no_gate",
+        "route_of_one_contact", "route_on_another_net"])
+def test_other_description_faults_are_refused(cell, change, match):
+    rows, mod = get(cell).layout, get(cell)
+    drawn(cell, rows)
+    with pytest.raises(LasplitError, match=match):
+        drawn(cell, dataclasses.replace(rows, **change(rows, mod)))
