@@ -120,7 +120,7 @@ def test_no_inner_node_floats_while_split(cell, corner, waves):
     from lasplit.sim.bench import stem_of
     path = waves / f"{stem_of(cell, corner, None, optional.TAG)}.raw"
     assert rules.floating(path) == []
-    assert rules.audit(path).events == []
+    assert rules.audit(path, optional.FIRST_CYCLE).events == []
 
 
 @pytest.fixture(scope="module")

@@ -3,7 +3,8 @@
 The cell is run twice on the bench at the spec's audit ramps, at every corner of
 CORNERS, with the device and without it (`lasplit sim CELL --corner tt,ss,ff --ramps
 20n,200n --tag audit [--without DEVICE]`, waves CELL_C_audit[_without_DEVICE]); both
-are audited (rules S, Q, H), their inner nodes read for floating while split
+are audited (rules S, Q, H, from the second cycle on: the first starts from the
+operating point at rest), their inner nodes read for floating while split
 (rules.floating), and the node the device holds read at the end of F's flat top in
 every input state. study() gathers the figures; the datasheet and the tests read them.
 """
@@ -22,6 +23,7 @@ from lasplit.spec import spec
 CORNERS = list(spec()["signoff"]["liberty_corners"])     # tt, ss, ff
 RAMPS_NS = [float(r) for r in spec()["rules"]["audit_ramps_ns"]]
 TAG = "audit"
+FIRST_CYCLE = 1      # the audit from the second cycle on (rules.audit: the first starts at rest)
 
 
 def stems(cell: str, device: str) -> dict[tuple[str, bool], str]:
@@ -69,7 +71,7 @@ def study(cell: str, device: str, waves: Path) -> dict:
         if [r["ramp_ns"] for r in res["ramps"]] != RAMPS_NS:
             raise LasplitError(f"{side_path}: ramps {[r['ramp_ns'] for r in res['ramps']]} ns, "
                                f"not the audit's {RAMPS_NS}")
-        rep = rules.audit(path)
+        rep = rules.audit(path, FIRST_CYCLE)
         if w:        # named in the netlist with the device; the copy without it keeps the names
             node = held_node(cell, device, Path(res["netlist"]))
         levels = {}

@@ -382,8 +382,10 @@ def rule_h(t: np.ndarray, clock: str, vclk: np.ndarray, sws: list[Switch], lim: 
             for j, (a, b, m) in enumerate(zip(w0, w1, means.sum(axis=0)))]
 
 
-def audit_plot(plot: dict[str, np.ndarray], side: dict, index: int) -> PlotAudit:
-    """S, Q and H on one plot of the raw file (side: the checked sidecar)."""
+def audit_plot(plot: dict[str, np.ndarray], side: dict, index: int,
+               first_cycle: int = 0) -> PlotAudit:
+    """S, Q and H on one plot of the raw file (side: the checked sidecar), on the events
+    of cycles from first_cycle on."""
     meta = side["plots"][index]
     ramp = float(meta["ramp_ns"])
     lo, hi = valid_ramps_ns()
@@ -404,6 +406,7 @@ def audit_plot(plot: dict[str, np.ndarray], side: dict, index: int) -> PlotAudit
         found["Q"] += rule_q(t, sw, lim, ramp, vdd, cycle)
     for clock in side["power_clocks"]:
         found["H"] += rule_h(t, clock, plot[clock], sws, lim, ramp, vdd, cycle)
+    found = {r: [e for e in found[r] if e.cycle >= first_cycle] for r in RULES}
     if side["power_clocks"] and not found["H"]:   # rule H would have looked at nothing
         raise LasplitError(f"no power-clock ({', '.join(side['power_clocks'])}) has a flat top "
                            f"at 0 or {vdd:g} V in the {ramp:g} ns plot: not power-clocks of this vdd")
@@ -576,12 +579,16 @@ def floating(raw_path: str | Path, instance: str = "xf", at: str = "PHI") -> lis
 
 # ---------------------------------------------------------------- entry points
 
-def audit(raw_path: str | Path) -> Report:
-    """Audit every plot of a raw file (and its sidecar) against S, Q and H."""
+def audit(raw_path: str | Path, first_cycle: int = 0) -> Report:
+    """Audit every plot of a raw file (and its sidecar) against S, Q and H; with
+    first_cycle, only the events of cycles from it on (a bench's first cycle starts from
+    the operating point at rest, where at ff, -40 C, inner nodes sit off neutral by their
+    leakage balance, 0.39-0.43 V in scrl_inv_1 and scrl_nand2_1, and the first turn-on
+    sparks once: not an event of the cycle)."""
     side, plots = load(raw_path)
     vdd = float(side["vdd"])
     return Report(str(raw_path), side["cell"], side["corner"], vdd, limits(vdd), valid_ramps_ns(),
-                  [audit_plot(p, side, k) for k, p in enumerate(plots)])
+                  [audit_plot(p, side, k, first_cycle) for k, p in enumerate(plots)])
 
 
 def summary(rep: Report) -> str:

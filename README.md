@@ -7,8 +7,19 @@ hd block: our cells sit in hd rows (2.72 um high, 0.46 um sites, met1 rails that
 only bias the wells) beside the kit's tap cells, and take their power-clocks
 (PHI, PHI_B) and pass-gate controls (P, P_B) on met2 tracks of their own.
 
-This release holds one cell, `scrl_inv_1`, taken through every sign-off step;
-each step is a test that fails on a miss.
+This release holds two cells, each taken through every sign-off step (each step
+is a test that fails on a miss, run on every registered cell):
+
+| cell | function | sites | kit counterpart |
+|---|---|---|---|
+| `scrl_inv_1` | Y = !A (Younis 1994, Fig. 4.1) | 4 | `sky130_fd_sc_hd__inv_1` (3) |
+| `scrl_nand2_1` | Y = !(A&B), with a hold pfet on the series node | 6 | `sky130_fd_sc_hd__nand2_1` (3) |
+
+A cell is a short description in `lasplit/cells/CELL.py` (its roles, its function,
+its kit counterpart, its transistor rows as stick columns) beside its hand-written
+schematic `schematics/CELL.cdl`; the layout, the views, the benches and the tests
+follow from it. `lasplit cells` lists the registry (`lasplit/cells/__init__.py`),
+which the Makefile, the CLI, the tests and CI read.
 
 ## Set-up and the two commands
 
@@ -28,9 +39,12 @@ row.
 
 ## Everyday calls
 
-    lasplit build scrl_inv_1 --grid hd                 # GDS + CDL into build/, LEF into lib/
-    lasplit signoff scrl_inv_1                         # DRC (Magic, KLayout), LVS, template, LEF, XOR
+    lasplit cells                                      # the registered cells
+    lasplit build scrl_inv_1 scrl_nand2_1 --grid hd    # GDS + CDL into build/, LEF into lib/
+    lasplit signoff scrl_nand2_1                       # DRC (Magic, KLayout), LVS, template, LEF, XOR
     lasplit sim scrl_inv_1 --corner tt --ramps 2n,20n,200n
+    lasplit sim scrl_nand2_1 --corner tt,ss,ff --ramps 20n,200n --tag audit
+    lasplit sim scrl_nand2_1 --corner tt --ramps 20n,200n --without XMPH   # without its hold pfet
     lasplit rules waves/scrl_inv_1_tt.raw              # spark, squelch and fight audit
     lasplit lib --corner tt                            # lib/lasplit_tt.lib and the Verilog model lib/CELL.v
     lasplit lib --corner tt,ss,ff --jobs 4             # several corners in one pool of 4 ngspice runs
@@ -48,10 +62,17 @@ leaves a half-written LEF or Liberty over a good one.
 - Models: `libs.tech/combined/sky130.lib.spice` everywhere (one model set; it
   loads several times faster than `libs.tech/ngspice` and gives other numbers).
 - The SCRL cycle (`lasplit/sim/sequence.py`) is written once: 8 ticks of one
-  ramp time T, one event a tick: A takes its value, the forward gate F splits
-  its rails, the reverse gate R (a second copy of the cell, its pass gate the
-  complement) splits, F hands Y over to R by one swing of P, F merges, R merges
-  and returns Y to vdd/2, P swings back, A returns to vdd/2.
+  ramp time T, one event a tick: the inputs take their values, the forward gate
+  F splits its rails, the reverse gate R (its pass gate the complement) splits,
+  F hands Y over to R by one swing of P, F merges, R merges and returns Y to
+  vdd/2, P swings back, the inputs return to vdd/2.
+- The reverse gate's wiring is written there too (`sequence.wiring`): R is an
+  `scrl_inv_1` fed the complement of Y, the inverter's own A, or for a cell that
+  is not invertible (the NAND) a source of its own, AR, as the next stage's
+  inverse would in a pipeline (Younis 1994, 4.3). Data items come from each
+  cell's function (`sequence.data`): every input state, the output alternating
+  item by item (the NAND: 00, 11, 01, 11, 10, 11), so a period starts and ends
+  in the same state; energy is per item over a whole period.
 - Every ngspice deck that loads the models sets the spec's gmin (1e-15 S);
   ngspice's default (1e-12 S across every junction) is a convergence aid that
   would be counted as energy and leakage. `lasplit.sim.ngspice.run` refuses a
@@ -68,17 +89,38 @@ leaves a half-written LEF or Liberty over a good one.
   seconds per cell and corner and the projected CI minutes on 2 cores.
 - Verilog model: 1'b0/1'b1 are the rails, 1'bx is the neutral level vdd/2, 1'bz
   a released output.
-- Liberty: PHI is the clock pin; arcs from the PHI split edge to Y. Delays run
+- Liberty: PHI is the clock pin; one arc from the PHI split edge to Y for each
+  input state (`when` the state: cell_rise where Y rises, cell_fall where it
+  falls), derived from the function (`lasplit/cells/logic.py`); each input's setup
+  against PHI with the others at a state that makes Y depend on it. Delays run
   from the midpoint of each signal's own swing (75 % of vdd rising, 25 % falling,
   for split-level signals), slews 20-80 % of the own swing; the transition index
   is the ramp time (slew_derate_from_library 0.6). Energy is per data item from
   every source.
 
-## Layout: gdstk, not laygo2
+## Layout: stick rows on gdstk, not laygo2
 
-Cells are generated in Python with gdstk and a small grid-and-template module of
-our own (`lasplit/layout/grid.py`: placement sites, named tracks, helpers that
-refuse an off-grid point), in laygo2's spirit. laygo2 itself is not used: tried
+A cell module states its layout as stick rows (`lasplit/layout/stick.py`,
+librecell's two rows of columns and OpenRAM's gate pitch from the rules):
+
+    p=("S", "B", "YB", "B", "PHI", "A", "YB", "P_B", "Y"),     # net, gate, net, ...
+    n=("-", "-", "PHI_B", "B", "S", "A", "YB", "P", "Y"),      # "-": no diffusion
+    gates={"B": "c1 mid", "A": "g2 mid", "P": "c5 mid", "P_B": "c5 upper"},
+    routes=(Route("YB", "li1", "upper", "p1 p3 n3:met1"), Route("S", "met1", 3, "p0 n2")),
+    pins={"PHI_B": 1, "PHI": 2, "P_B": 4, "P": 5},             # met2 track of each control
+
+x follows from the column index (the contacted gate pitch, 420 nm, from
+`grid.RULES`), y from the template (`grid.diff_rows`, `grid.LEVELS`), the width in
+sites from what is drawn; every contact, strap and li1-to-met2 stack is drawn
+from it. Before any geometry, a description is refused, naming the column, when
+its rows do not align or alternate, its transistors differ from the hand
+schematic (count, kind, gate, channel nets, W), a diffusion contact lands on a
+supply, a net sits in two columns that nothing joins, two routes overlap on one
+track, or gate contacts come closer than poly.2.
+
+Cells are drawn with gdstk and a small grid-and-template module of our own
+(`lasplit/layout/grid.py`: placement sites, named tracks, helpers that refuse an
+off-grid point), in laygo2's spirit. laygo2 itself is not used: tried
 here (0.6.9), its GDS export ignores the scale (cells come out 1000 times too
 large), drops labels, paths and mirroring, its routing grid has one layer per
 direction so the hd li1 tracks cannot hold diffusion contacts, it truncates
@@ -89,11 +131,13 @@ wire half-widths off the 5 nm grid, and it is in maintenance mode.
 | gate | tool, what must hold |
 |---|---|
 | template | the GDS keeps the hd contract: rails, wells, implants, pins on their layers and tracks; VPWR on the top rail and VGND on the bottom, VPB in the nwell and VNB below it; nothing but the template's own bands touches or crosses the cell edge |
-| DRC | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid): zero on the cell between kit tap cells and in a 3 x 2 array (second row flipped) with kit inv_1 on each side |
+| stick rows | the rows against the hand schematic (count, kind, gate, channel nets, W), each refusal with a case just past and one just inside; the same description gives the same bytes |
+| DRC | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid): zero on the cell between kit tap cells, in a 3 x 2 array (second row flipped) with kit inv_1 on each side, and in a mixed array where every lasplit cell abuts the others and their kit counterparts both ways |
 | LVS | Magic extraction against the hand schematic, netgen: unique match, no property, black-box or port errors; and the row kit tap / cell / kit tap against its schematic, so each rail is known by what the taps tie it to (the well it biases), not by its name |
 | extracted simulation | ngspice on the extracted netlist (C, and R where extresist works), tt and ss, 20 ns ramps: Y at the end of each flat top equals the Verilog model run in Icarus on the same stimulus, full swing |
 | rule audit | `lasplit rules` (S energy, Q stranded energy, H power in a flat top): no spark, squelch or fight on the good cell at 20 and 200 ns, tt and ss; planted faults (restore skipped, early hand-back, static and weak fights) raise them |
-| energy | the spec's sweep 2 ns to 1 us, every source, kit inv_1 in the same run; fitted exponent within the stated tolerance; the ratio to inv_1 at the spec's goal ramps met, or a row of `UNMET.md` |
+| split network | at tt, ss and ff: no static path from PHI to PHI_B for any input state (below the spec's event_i; inputs resting at vdd/2 exceed it), no inner node of F floating at the end of a split flat top (every FET on it below threshold); a cell without its optional device (the NAND without its hold pfet) must raise a squelch, or UNMET.md holds its measured S and Q |
+| energy | the spec's sweep 2 ns to 1 us, every source, the kit counterpart on the same load and data in the same run; fitted exponent within the stated tolerance; the ratio of scrl_inv_1 to inv_1 at the spec's goal ramps met, or a row of `UNMET.md` |
 | Liberty | OpenSTA reads every corner and reports the table's numbers; committed = regenerated; at every corner the first and last index point of every table, pin capacitance and leakage against independent benches; the function against a truth-table simulation of the extracted cell (neutral and released states too), the area against the GDS, each pg_pin's type against what it connects to |
 | LEF, XOR | LEF = regenerated; pins on their layer inside their shapes, the rails on their template bands, every pin and obstruction inside SIZE but the template's bands, every li1, met1 and met2 shape of the GDS under a pin or an obstruction; no kit cell equal in any orientation |
 | block | `scrl_pipe2` placed and routed by OpenROAD-flow-scripts: DRC zero in both tools, LVS unique, OpenSTA with the block SDC at tt/ss/ff with their RC corners |
@@ -103,10 +147,12 @@ meet is in `UNMET.md`. `make bench` reports how long each step takes.
 
 ## Tree
 
-    lasplit/        cli, spec (embedded copy of the spec), tech, layout/, cells/,
-                    views/ (LEF, Liberty, Verilog, datasheet), sim/ (sequence,
-                    benches, energy fit, rules audit, characterizer), signoff/
-                    (DRC, extraction, LVS, XOR, block)
+    lasplit/        cli, spec (embedded copy of the spec), tech, roles; layout/ (grid,
+                    template check, stick rows, testbeds); cells/ (the registry, the
+                    Cell description, logic functions, one module a cell); sim/
+                    (sequence, benches, energy fit, rules audit, optional devices,
+                    characterizer); views/ (LEF, Liberty, Verilog, datasheet);
+                    signoff/ (DRC, extraction, LVS, XOR, block)
     schematics/     hand-written CDL, one a cell
     lib/            committed LEF, Liberty per corner, Verilog model
     datasheets/     one page a cell
