@@ -16,11 +16,15 @@ export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/scrl_pipe2.v
 export VERILOG_FILES = $(BLOCK_DIR)/scrl_pipe2.v
 export SDC_FILE = $(BLOCK_DIR)/flow.sdc
 
-# lasplit views (lasplit build / lasplit lib); lasplit.signoff.block may point elsewhere
-export LASPLIT_LEF ?= $(LASPLIT_REPO)/lib/scrl_inv_1.lef
+# lasplit views (lasplit build / lasplit lib) of every lasplit cell scrl_pipe2.v
+# instantiates: LASPLIT_CELLS equals lasplit.signoff.block.cells() (a test holds it).
+# lasplit.signoff.block sets the four variables on the make line (lists of LEF and
+# GDS, the tt Liberty); these defaults are the repo's lib/ and build/.
+export LASPLIT_CELLS ?= scrl_inv_1 scrl_nand2_1
+export LASPLIT_LEFS ?= $(foreach c,$(LASPLIT_CELLS),$(LASPLIT_REPO)/lib/$(c).lef)
+export LASPLIT_GDS ?= $(foreach c,$(LASPLIT_CELLS),$(LASPLIT_REPO)/build/$(c)/$(c).gds)
 export LASPLIT_LIB ?= $(LASPLIT_REPO)/lib/lasplit_tt.lib
-export LASPLIT_GDS ?= $(LASPLIT_REPO)/build/scrl_inv_1/scrl_inv_1.gds
-export ADDITIONAL_LEFS = $(LASPLIT_LEF)
+export ADDITIONAL_LEFS = $(LASPLIT_LEFS)
 export ADDITIONAL_LIBS = $(LASPLIT_LIB)
 export ADDITIONAL_GDS = $(LASPLIT_GDS)
 
@@ -43,7 +47,7 @@ export RECOVER_POWER = 0
 export GPL_TIMING_DRIVEN = 0
 export OR_SEED = 1
 
-# Antennas without diodes: A, P and P_B reach only gates (0.117 um2 a net); the
+# Antennas without diodes: A, B, P and P_B reach only gates (0.117 um2 a net); the
 # side-area ratio (400) allows about 27 um of met3 on them. With ports anywhere
 # P2/P2_B went to the far edge (met3 ratio 734). So every port sits on the left
 # edge, spaced 4 tracks (io.tcl), and global route may lift a long wire with a

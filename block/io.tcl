@@ -1,4 +1,6 @@
-# IO_CONSTRAINTS of scrl_pipe2: every port on the left edge (met3), spaced by
-# PLACE_PINS_ARGS, so the placer keeps the cells beside them and the nets that
-# reach only gates (A, P, P_B) stay short: no diode may hang on them (antennas).
+# IO_CONSTRAINTS of scrl_pipe2: every port (IN, IN2, RIN, OUT and the power-clock
+# and pass-gate controls) on the left edge (met3), spaced by PLACE_PINS_ARGS, so the
+# placer keeps the cells beside them and the nets that reach only gates (A, B, P,
+# P_B) stay short: no diode may hang on them (antennas). [get_ports *] takes a new
+# port with the others; lasplit.signoff.block checks every port's pins on that edge.
 set_io_pin_constraint -region left:* -pin_names [get_ports *]

@@ -2,8 +2,9 @@
 #   openroad -no_init -exit routed.tcl   with env LASPLIT_ODB, LASPLIT_OUT (folder).
 # Writes in LASPLIT_OUT:
 #   routed.txt      DIE, INST (name master physical-only), NET (name type dont_touch
-#                   routed), IT (net inst master pin), BT (net port), ANTENNA (nets
-#                   that break the antenna rules, check_antennas) lines
+#                   routed), IT (net inst master pin), BT (net port), BP (port layer
+#                   xmin ymin xmax ymax of each pin shape, um), ANTENNA (nets that
+#                   break the antenna rules, check_antennas) lines
 #   antennas.rpt    check_antennas' report
 #   routed_pwr.v    write_verilog -include_pwr_gnd (every cell, kit and ours)
 #   routed.v        write_verilog without physical-only cells (for OpenSTA)
@@ -40,6 +41,12 @@ foreach net [$block getNets] {
   }
   foreach bt [$net getBTerms] {
     puts $f "BT $name [$bt getName]"
+    foreach bp [$bt getBPins] {
+      foreach box [$bp getBoxes] {
+        puts $f "BP [$bt getName] [[$box getTechLayer] getName] [expr {[$box xMin] / double($dbu)}]\
+          [expr {[$box yMin] / double($dbu)}] [expr {[$box xMax] / double($dbu)}] [expr {[$box yMax] / double($dbu)}]"
+      }
+    }
   }
 }
 puts $f "ANTENNA [check_antennas -report_file $out/antennas.rpt]"

@@ -4,7 +4,7 @@
 # One tick = one ramp = 2 ns; 12 ticks a cycle.
 # Clock edges sit at the middle of their ramps (the Liberty's delay points).
 # PHIk/PSIk rise = split, fall = merge; PHIk_B/PSIk_B the complement; Pk high = pass on.
-# PHI0 and PHI3 are virtual: the neighbour stages that launch IN and RIN and read OUT.
+# PHI0 and PHI3 are virtual: the neighbour stages that launch IN, IN2 and RIN and read OUT.
 create_clock -name PHI1 -period 24 -waveform {1 11} [get_ports {PHI1}]
 create_clock -name PHI1_B -period 24 -waveform {11 25} [get_ports {PHI1_B}]
 create_clock -name PHI2 -period 24 -waveform {5 15} [get_ports {PHI2}]
@@ -25,6 +25,7 @@ set_timing_derate -late 1.05
 set_max_transition 2.5 [current_design]
 set_max_fanout 8 [current_design]
 set_input_delay 0 -clock PHI0 [get_ports {IN}]
+set_input_delay 0 -clock PHI0 [get_ports {IN2}]
 set_input_delay 0 -clock PHI3 [get_ports {RIN}]
 set_output_delay 0 -clock PHI3 [get_ports {OUT}]
 set_load 0.005 [get_ports {OUT}]

@@ -1,10 +1,11 @@
-"""Gate 9, the routed block: scrl_pipe2 (four scrl_inv_1) through OpenROAD-flow-scripts.
+"""Gate 9, the routed block: scrl_pipe2 (one scrl_nand2_1, three scrl_inv_1) through
+OpenROAD-flow-scripts.
 
-The flow runs once a session (about a minute); then each gate reads what the
-tools wrote: routed netlist untouched, Magic and KLayout DRC zero, netgen LVS a
-unique match, OpenSTA with every instance on a Liberty cell and its checks
-reported, and the committed constraints equal to the spec. Every gate has its
-case just past the limit that must fail.
+The flow runs once a session (about a minute), with the views of every lasplit cell
+the netlist instantiates; then each gate reads what the tools wrote: routed netlist
+untouched, Magic and KLayout DRC zero, netgen LVS a unique match, OpenSTA with every
+instance on a Liberty cell and its checks reported, and the committed constraints
+equal to the spec. Every gate has its case just past the limit that must fail.
 """
 from __future__ import annotations
 
@@ -19,6 +20,7 @@ import pytest
 
 from conftest import REPO
 from lasplit import tech
+from lasplit.cells import names
 from lasplit.errors import LasplitError
 from lasplit.layout.build import build
 from lasplit.signoff import block
@@ -29,18 +31,22 @@ from lasplit.spec import spec
 pytestmark = pytest.mark.xdist_group("block")   # one xdist worker, its session fixtures
 
 CASES = REPO / "tests" / "cases"
-LIB = REPO / "lib" / "lasplit_tt.lib"          # committed Liberty (`lasplit lib --corner tt`)
+LIBERTY = REPO / "lib"                         # committed Liberty (`lasplit lib --corner tt,ss,ff`)
 SDC_SPEC = spec()["block"]["sdc"]
+NAND, INV = "scrl_nand2_1", "scrl_inv_1"
+MASTERS = {NAND: 1, INV: 3}                    # the block as written: F1 the NAND, F2, R1, R2
 
 
 # --- the flow, once ---------------------------------------------------------------
 
 @pytest.fixture(scope="session")
 def run(tmp_path_factory) -> dict:
-    """scrl_inv_1 built (GDS, LEF) and the block run through the flow and every gate."""
+    """Every lasplit cell of the netlist built (GDS, LEF) and the block run through the
+    flow and every gate, with the committed Liberty."""
     tmp = tmp_path_factory.mktemp("block")
-    views = build(block.CELL, tmp / "build", tmp / "lib")
-    return block.signoff(tmp / "work", lef=views["lef"], lib=LIB, gds=views["gds"])
+    built = [build(c, tmp / "build", tmp / "lib") for c in block.cells()]
+    return block.signoff(tmp / "work", lefs=[v["lef"] for v in built],
+                         gds=[v["gds"] for v in built], liberty=LIBERTY)
 
 
 @pytest.fixture(scope="session")
@@ -49,14 +55,18 @@ def dump(run) -> dict:
 
 
 def test_flow_result(run):
-    """The flow ran (its time is in the report) and kept the block as written, on the
-    die config.mk asks for."""
+    """The flow ran (its time is in the report) with every cell's views, and kept the
+    block as written, master by master, on the die config.mk asks for."""
     n = run["netlist"]
     assert run["flow"]["seconds"] > 0
+    v = run["flow"]["views"]
+    assert v["cells"] == block.cells() == [INV, NAND]
+    assert sorted(v["lef"]) == sorted(v["gds"]) == sorted(MASTERS)
     die = re.search(r"^export DIE_AREA = (.+)$", block.CONFIG.read_text(), re.M).group(1)
     assert n["die"] == tuple(float(x) for x in die.split())
-    assert n["logical"] == 4 and n["masters"][block.CELL] == 4
-    assert set(n["masters"]) - {block.CELL} <= {tech.TAP_CELL} | {
+    assert n["logical"] == 4
+    assert {m: k for m, k in n["masters"].items() if m in names()} == MASTERS == block.masters()
+    assert set(n["masters"]) - set(MASTERS) <= {tech.TAP_CELL} | {
         f"{tech.REF_LIB}__fill_{k}" for k in (1, 2, 4, 8)}
     assert n["masters"][tech.TAP_CELL] > 0
     assert run["ok"], block.report(run)
@@ -68,6 +78,15 @@ def test_netlist_untouched(run):
     assert run["netlist"]["ok"], run["netlist"]["problems"]
     for port in ("PHI1", "PHI1_B", "PSI3", "P1", "P2_B"):
         assert run["netlist"]["controls"][port], port
+    assert {("F1", NAND, "P"), ("R1", INV, "P_B")} == set(run["netlist"]["controls"]["P1"])
+
+
+def test_ports_on_left_edge(dump):
+    """io.tcl: every port of the netlist, IN2 with the others, on the die's left edge."""
+    ports = block.netlist_ports()
+    assert "IN2" in ports and set(ports) <= set(dump["pins"])
+    for port in ports:
+        assert all(x0 == dump["die"][0] for _, x0, *_ in dump["pins"][port]), port
 
 
 def _buffered(d: dict) -> dict:
@@ -78,24 +97,49 @@ def _buffered(d: dict) -> dict:
     d["nets"]["clknet_0_PHI1"] = {"type": "CLOCK", "dont_touch": False, "routed": True,
                                   "ports": set(),
                                   "pins": {("clkbuf_0_PHI1", f"{tech.REF_LIB}__clkbuf_4", "X"),
-                                           ("F1", block.CELL, "PHI")}}
+                                           ("F1", NAND, "PHI")}}
     return d
 
 
-def _resized(d: dict) -> dict:
-    """F2 swapped for another master on the same nets."""
-    d = copy.deepcopy(d)
-    d["insts"]["F2"] = ("scrl_inv_2", False)
-    for net in d["nets"].values():
-        net["pins"] = {(i, "scrl_inv_2" if i == "F2" else m, p) for i, m, p in net["pins"]}
-    return d
+def _resize(inst: str, master: str):
+    def damage(d: dict) -> dict:
+        d = copy.deepcopy(d)
+        d["insts"][inst] = (master, False)
+        for net in d["nets"].values():
+            net["pins"] = {(i, master if i == inst else m, p) for i, m, p in net["pins"]}
+        return d
+    damage.__name__ = f"_resized_{inst}"
+    damage.__doc__ = f"{inst} swapped for {master} on the same nets."
+    return damage
 
 
 def _swapped(d: dict) -> dict:
     """R1's pass-gate controls exchanged."""
     d = copy.deepcopy(d)
-    d["nets"]["P1"]["pins"] = {("F1", block.CELL, "P"), ("R1", block.CELL, "P")}
-    d["nets"]["P1_B"]["pins"] = {("F1", block.CELL, "P_B"), ("R1", block.CELL, "P_B")}
+    d["nets"]["P1"]["pins"] = {("F1", NAND, "P"), ("R1", INV, "P")}
+    d["nets"]["P1_B"]["pins"] = {("F1", NAND, "P_B"), ("R1", INV, "P_B")}
+    return d
+
+
+def _nand_inputs_swapped(d: dict) -> dict:
+    """F1's A on IN2 and B on IN: the NAND's inputs are not interchangeable."""
+    d = copy.deepcopy(d)
+    d["nets"]["IN"]["pins"] = {("F1", NAND, "B")}
+    d["nets"]["IN2"]["pins"] = {("F1", NAND, "A")}
+    return d
+
+
+def _pin_on_top(d: dict) -> dict:
+    """IN2's pin moved from the left edge to the top edge."""
+    d = copy.deepcopy(d)
+    top = d["die"][3]
+    d["pins"]["IN2"] = [("met2", 30.0, top - 0.8, 30.3, top)]
+    return d
+
+
+def _pin_gone(d: dict) -> dict:
+    d = copy.deepcopy(d)
+    del d["pins"]["IN2"]
     return d
 
 
@@ -124,7 +168,9 @@ def test_no_antenna_violation(dump):
     assert dump["antenna"] == 0
 
 
-@pytest.mark.parametrize("damage", [_buffered, _resized, _swapped, _touchable, _diode, _antenna])
+@pytest.mark.parametrize("damage", [_buffered, _resize("F2", "scrl_inv_2"), _resize("F1", "scrl_nand2_2"),
+                                    _swapped, _nand_inputs_swapped, _touchable, _diode, _antenna,
+                                    _pin_on_top, _pin_gone], ids=lambda f: f.__name__.strip("_"))
 def test_netlist_damage_fails(dump, damage):
     assert block.netlist_check(dump)["ok"]
     result = block.netlist_check(damage(dump))
@@ -192,24 +238,43 @@ def lvs_files(run) -> dict:
     return {"layout": sign / "lvs" / f"{block.NAME}.lvs.spice", "pwr_v": sign / "routed_pwr.v"}
 
 
-def test_lvs_swapped_pass_gate_fails(lvs_files, tmp_path):
-    """R1 with P1 and P1_B exchanged in the schematic: netgen must not match."""
-    text = lvs_files["pwr_v"].read_text()
-    m = re.search(r"scrl_inv_1 R1 \(.*?\);", text, re.S)
-    inst = m.group(0)
-    swapped = inst.replace(".P(P1_B)", ".P(@@)").replace(".P_B(P1)", ".P_B(P1_B)").replace(".P(@@)", ".P(P1)")
-    assert swapped != inst
-    bad = tmp_path / "swapped.v"
-    bad.write_text(text.replace(inst, swapped))
+def _exchanged(text: str, master: str, inst: str, a: str, b: str) -> str:
+    """The routed Verilog with two pin connections of one instance exchanged (.a(x) .b(y)
+    -> .a(y) .b(x))."""
+    m = re.search(rf"{master} {inst} \(.*?\);", text, re.S)
+    body = m.group(0)
+    x = re.search(rf"\.{a}\((\w+)\)", body).group(1)
+    y = re.search(rf"\.{b}\((\w+)\)", body).group(1)
+    new = body.replace(f".{a}({x})", "@@").replace(f".{b}({y})", f".{b}({x})").replace("@@", f".{a}({y})")
+    assert new != body and x != y
+    return text.replace(body, new)
+
+
+@pytest.mark.parametrize("master,inst,a,b", [
+    (INV, "R1", "P", "P_B"),        # R1's pass-gate controls
+    (NAND, "F1", "A", "B"),         # the NAND's inputs: IN and IN2 exchanged
+], ids=["R1_pass_gate", "F1_nand_inputs"])
+def test_lvs_exchanged_pins_fail(lvs_files, tmp_path, master, inst, a, b):
+    """Two nets of one cell exchanged in the schematic: netgen must not match."""
+    bad = tmp_path / "exchanged.v"
+    bad.write_text(_exchanged(lvs_files["pwr_v"].read_text(), master, inst, a, b))
     result = netgen_lvs(lvs_files["layout"], block.NAME, bad, block.NAME, tmp_path / "lvs",
                         leaves=block.leaf_spice())
     assert not result.ok
 
 
-def test_lvs_missing_leaf_fails(lvs_files, tmp_path):
-    """Without scrl_inv_1's schematic the cell is a black box: never a pass."""
+def test_lvs_leaves_are_the_netlist_cells():
+    assert block.leaf_spice() == [tech.ref_file("spice", "spice"),
+                                  *(REPO / "schematics" / f"{c}.cdl" for c in (INV, NAND))]
+
+
+@pytest.mark.parametrize("cell", [INV, NAND])
+def test_lvs_missing_leaf_fails(lvs_files, tmp_path, cell):
+    """Without one cell's schematic that cell is a black box: never a pass."""
+    leaves = [p for p in block.leaf_spice() if p.stem != cell]
+    assert len(leaves) == len(block.leaf_spice()) - 1
     result = netgen_lvs(lvs_files["layout"], block.NAME, lvs_files["pwr_v"], block.NAME,
-                        tmp_path / "lvs", leaves=block.leaf_spice()[:1])
+                        tmp_path / "lvs", leaves=leaves)
     assert not result.ok
 
 
@@ -219,9 +284,10 @@ def test_lvs_missing_leaf_fails(lvs_files, tmp_path):
 def test_sta_checks_reported(run, corner):
     s = run["sta"][corner]
     assert s["ok"], s["problems"]
-    assert set(s["cells"]) == {"F1", "F2", "R1", "R2"}
-    assert all(lc == block.CELL for _, lc in s["cells"].values())
+    assert {i: lc for i, (_, lc) in s["cells"].items()} == block.instances() == {
+        "F1": NAND, "F2": INV, "R1": INV, "R2": INV}
     assert s["paths"] >= 2 and s["violated"] == 0
+    assert {"IN", "IN2", "RIN"} <= s["startpoints"]     # both NAND inputs are timed
     assert s["worst_max"] >= 0 and s["worst_min"] >= 0
 
 
@@ -340,7 +406,9 @@ def test_sdc_values():
     assert got["max_fanout"] == SDC_SPEC["max_fanout"]
     assert got["load"] == {"OUT": SDC_SPEC["output_load_pf"]}
     assert {p: d for p, (d, _) in got["input_delay"].items()} == {
-        "IN": SDC_SPEC["input_delay_ns"], "RIN": SDC_SPEC["input_delay_ns"]}
+        "IN": SDC_SPEC["input_delay_ns"], "IN2": SDC_SPEC["input_delay_ns"],
+        "RIN": SDC_SPEC["input_delay_ns"]}
+    assert got["input_delay"]["IN2"][1] == got["input_delay"]["IN"][1] == "PHI0"
     assert {p: d for p, (d, _) in got["output_delay"].items()} == {"OUT": SDC_SPEC["output_delay_ns"]}
     # the 6-phase scheme: PHI1 splits in tick 0, merges in tick 5; P1 falls in tick 4
     assert got["clocks"]["PHI1"]["wave"] == (0.5 * ramp, 5.5 * ramp)
@@ -360,7 +428,8 @@ def _sdc_just_past() -> list[tuple[str, str]]:
         ("set_max_transition {} ", s["max_transition_ns"], 0.01),
         ("set_max_fanout {} ", s["max_fanout"], 1),
         ("set_load {} ", s["output_load_pf"], 0.0001),
-        ("set_input_delay {} -clock PHI0", s["input_delay_ns"], 0.01),
+        ("set_input_delay {} -clock PHI0 [get_ports {{IN}}]", s["input_delay_ns"], 0.01),
+        ("set_input_delay {} -clock PHI0 [get_ports {{IN2}}]", s["input_delay_ns"], 0.01),
         ("set_input_delay {} -clock PHI3", s["input_delay_ns"], 0.01),
         ("set_output_delay {} -clock PHI3", s["output_delay_ns"], 0.01),
         ("set_clock_transition {} [get_clocks {{PHI1 ", ramp, 0.01),
@@ -373,8 +442,11 @@ def _sdc_just_past() -> list[tuple[str, str]]:
         wave = "-waveform {{{} {}}} [get_ports {{{}}}]"
         out.append((wave.format(n(w[0]), n(w[1]), name), wave.format(n(moved[0]), n(moved[1]), name)))
     in_delay = f"set_input_delay {n(s['input_delay_ns'])} -clock PHI0"
+    in2 = f"{in_delay} [get_ports {{IN2}}]"
     out += [
         (in_delay, in_delay.replace("PHI0", "PHI1")),             # launched by the wrong clock
+        (in2, in2.replace("PHI0", "PHI3")),                       # IN2 not launched with IN
+        (in2 + "\n", ""),                                          # IN2 unconstrained
         (" P2 P2_B}]", " P2}]"),                                   # one clock without transition
         ("[get_ports {PHI2_B}]", "[get_ports {PHI2}]"),            # a clock on the wrong port
         (f"set_load {n(s['output_load_pf'])} [get_ports {{OUT}}]\n", ""),   # no load
@@ -415,9 +487,133 @@ def test_main_refuses_missing_result(tmp_path):
     assert "no routed result" in proc.stderr
 
 
-def test_missing_view_is_refused(tmp_path):
-    lef, gds = tmp_path / "x.lef", tmp_path / "x.gds"
-    lef.write_text("")
-    gds.write_bytes(b"")
+# --- cells from the netlist, and their views ---------------------------------------
+
+def test_cells_from_netlist():
+    assert block.instances() == {"F1": NAND, "F2": INV, "R1": INV, "R2": INV}
+    assert block.masters() == MASTERS
+    assert block.cells() == [INV, NAND] == [c for c in names() if c in MASTERS]
+
+
+def _netlist(tmp_path, master: str) -> Path:
+    path = tmp_path / "n.v"
+    path.write_text(block.NETLIST.read_text().replace("scrl_inv_1   R2", f"{master} R2"))
+    assert path.read_text() != block.NETLIST.read_text()
+    return path
+
+
+def test_kit_master_accepted(tmp_path):
+    """A kit cell in the netlist brings its views with the platform: not a lasplit cell."""
+    assert block.cells(_netlist(tmp_path, f"{tech.REF_LIB}__inv_1")) == [INV, NAND]
+
+
+def test_unknown_master_refused(tmp_path):
+    with pytest.raises(LasplitError, match="scrl_xor2_1"):
+        block.cells(_netlist(tmp_path, "scrl_xor2_1"))
+
+
+def test_config_names_the_netlist_cells(tmp_path):
+    """config.mk's default cell list is the netlist's; one cell short fails."""
+    text = block.CONFIG.read_text()
+    assert block.check_config(text) == []
+    line = f"export LASPLIT_CELLS ?= {INV} {NAND}"
+    assert line in text
+    for bad in (f"export LASPLIT_CELLS ?= {INV}", f"export LASPLIT_CELLS ?= {INV} {NAND} scrl_xor2_1"):
+        assert block.check_config(text.replace(line, bad)) != []
+    assert block.check_config(text.replace("ADDITIONAL_GDS = $(LASPLIT_GDS)",
+                                           f"ADDITIONAL_GDS = $(LASPLIT_REPO)/build/{INV}/{INV}.gds")) != []
+
+
+def _make_value(var: str, *overrides: str) -> str:
+    """What make expands a variable of config.mk to (with command-line overrides)."""
+    proc = subprocess.run(["make", "-s", "-f", str(block.CONFIG), "--eval", f"show: ; @echo $({var})",
+                           "show", *overrides], text=True, capture_output=True, cwd=REPO)
+    assert proc.returncode == 0, proc.stderr
+    return proc.stdout.strip()
+
+
+def test_config_lists():
+    """ADDITIONAL_LEFS/GDS hold every cell's view by default; block.py's make line overrides them."""
+    assert _make_value("ADDITIONAL_LEFS").split() == [str(REPO / "lib" / f"{c}.lef") for c in (INV, NAND)]
+    assert _make_value("ADDITIONAL_GDS").split() == [
+        str(REPO / "build" / c / f"{c}.gds") for c in (INV, NAND)]
+    assert _make_value("ADDITIONAL_LEFS", "LASPLIT_LEFS=/x/a.lef /x/b.lef") == "/x/a.lef /x/b.lef"
+    assert _make_value("ADDITIONAL_GDS", "LASPLIT_CELLS=c1 c2") == \
+        f"{REPO}/build/c1/c1.gds {REPO}/build/c2/c2.gds"
+
+
+@pytest.fixture
+def stubs(tmp_path) -> dict:
+    """A LEF and a GDS per cell, and a Liberty folder: enough for views() to accept."""
+    lefs, gds = [], []
+    for c in (INV, NAND):
+        (tmp_path / f"{c}.lef").write_text(f"MACRO {c}\nEND {c}\nEND LIBRARY\n")
+        lib = gdstk.Library()
+        lib.new_cell(c).add(gdstk.rectangle((0, 0), (1, 1)))
+        lib.write_gds(str(tmp_path / f"{c}.gds"))
+        lefs.append(tmp_path / f"{c}.lef")
+        gds.append(tmp_path / f"{c}.gds")
+    folder = tmp_path / "liberty"
+    folder.mkdir()
+    (folder / "lasplit_tt.lib").write_text(f'library ("lasplit_tt") {{\n  cell ("{INV}") {{ }}\n'
+                                           f'  cell ("{NAND}") {{ }}\n}}\n')
+    return {"lefs": lefs, "gds": gds, "liberty": folder}
+
+
+def test_views_accepted(stubs):
+    v = block.views(stubs["lefs"], stubs["gds"], stubs["liberty"])
+    assert v["cells"] == [INV, NAND]
+    assert v["lef"] == {c: (stubs["liberty"].parent / f"{c}.lef").resolve() for c in (INV, NAND)}
+    assert v["gds"][NAND].name == f"{NAND}.gds"
+    assert v["liberty"] == {"tt": (stubs["liberty"] / "lasplit_tt.lib").resolve()}
+
+
+def test_missing_view_is_refused(stubs, tmp_path):
+    (tmp_path / "empty").mkdir()
     with pytest.raises(LasplitError, match="lasplit lib --corner tt"):
-        block.views(lef=lef, lib=tmp_path / "none.lib", gds=gds)
+        block.views(stubs["lefs"], stubs["gds"], tmp_path / "empty")
+    with pytest.raises(LasplitError, match="not a folder"):         # a Liberty file, not its folder
+        block.views(stubs["lefs"], stubs["gds"], stubs["liberty"] / "lasplit_tt.lib")
+    with pytest.raises(LasplitError, match="lasplit lib --corner ss"):
+        block.views(stubs["lefs"], stubs["gds"], stubs["liberty"], corners=["tt", "ss"])
+
+
+@pytest.mark.parametrize("case,match", [
+    ("no NAND LEF", f"0 lef views of {NAND}.*lasplit build {NAND}"),
+    ("two NAND GDS", f"2 gds views of {NAND}"),
+    ("stray LEF", "defines no cell"),
+    ("missing GDS file", f"gds view missing.*lasplit build {NAND}"),
+    ("Liberty without the NAND", f"no cell {NAND}"),
+])
+def test_views_refused(stubs, tmp_path, case, match):
+    lefs, gds = list(stubs["lefs"]), list(stubs["gds"])
+    if case == "no NAND LEF":
+        lefs = lefs[:1]
+    elif case == "two NAND GDS":
+        gds.append(tmp_path / "copy.gds")
+        (tmp_path / "copy.gds").write_bytes(gds[1].read_bytes())
+    elif case == "stray LEF":
+        (tmp_path / "kit.lef").write_text("MACRO sky130_fd_sc_hd__inv_1\nEND sky130_fd_sc_hd__inv_1\n")
+        lefs.append(tmp_path / "kit.lef")
+    elif case == "missing GDS file":
+        gds[1].unlink()
+    elif case == "Liberty without the NAND":
+        lib = stubs["liberty"] / "lasplit_tt.lib"
+        lib.write_text(lib.read_text().replace(f'cell ("{NAND}")', 'cell ("other")'))
+    with pytest.raises(LasplitError, match=match):
+        block.views(lefs, gds, stubs["liberty"])
+
+
+def test_flow_errors_named():
+    """A failed flow is reported by the tools' own error lines, not the make noise after them."""
+    log = ("[INFO DRT-0165] Start pin access.\n[ERROR DRT-0073] No access point for F1/A (scrl_nand2_1).\n"
+           "Error: global_route.tcl, 121 DRT-0073\nmake: *** [do-5_1_grt] Error 1\n")
+    assert block.flow_errors(log) == ["[ERROR DRT-0073] No access point for F1/A (scrl_nand2_1)."]
+    assert block.flow_errors(log.replace("[ERROR", "[WARNING")) == []
+
+
+def test_main_takes_lists(stubs):
+    """--lef and --gds repeated or as comma lists give the same list."""
+    assert block._paths([str(stubs["lefs"][0]), str(stubs["lefs"][1])]) == \
+        block._paths([",".join(map(str, stubs["lefs"]))]) == stubs["lefs"]
+    assert block._paths(None) is None

@@ -1,8 +1,9 @@
 """The routed demonstration block scrl_pipe2: constraints, flow, and its sign-off gates.
 
-scrl_pipe2 (block/scrl_pipe2.v) is a two-stage SCRL pipeline of scrl_inv_1 with its
-reverse gates, placed and routed by OpenROAD-flow-scripts (sky130hd) with the
-lasplit LEF, Liberty and GDS beside the kit cells. It is not the spec's [block]
+scrl_pipe2 (block/scrl_pipe2.v) is a two-stage SCRL pipeline with its reverse gates:
+an scrl_nand2_1 at the entry, scrl_inv_1 elsewhere. It is placed and routed by
+OpenROAD-flow-scripts (sky130hd) with the LEF, Liberty and GDS of every lasplit cell
+the netlist instantiates (cells()) beside the kit cells. It is not the spec's [block]
 (scrl_ring6, the 6-stage ring): it only uses that section's timing figures.
 
 Constraints (block/scrl_pipe2.sdc, block/corners.tcl) are generated here from the
@@ -12,8 +13,12 @@ itself reads block/flow.sdc, which defines no clock: with the power-clocks as
 clocks its CTS step builds a tree on them (here it died, signal 11), and every
 net is dont_touch anyway. scrl_pipe2.sdc is the sign-off SDC, read by OpenSTA.
 
+The cells are those the netlist instantiates (cells()): the flow reads each one's
+LEF and GDS (config.mk takes lists), STA its Liberty, LVS its hand schematic.
+
 Gates on the routed result, each returning parsed figures:
-  netlist_check  every power-clock / pass-gate net joins its port to cell pins only
+  netlist_check  every power-clock / pass-gate net joins its port to cell pins only;
+                 every port on the left edge of the die
   drc            Magic drc(full) and the kit's KLayout deck on the sign-off GDS
   lvs            Magic extraction of the sign-off GDS against write_verilog -include_pwr_gnd
   sta            OpenSTA with the Liberty, the SDC and a SPEF of the corner's RC rules,
@@ -39,13 +44,14 @@ from lasplit.spec import corner, corner_names, spec
 from lasplit.util import run_tool, write_atomic
 
 NAME = "scrl_pipe2"
-CELL = "scrl_inv_1"
 BLOCK_DIR = tech.REPO / "block"
 NETLIST = BLOCK_DIR / f"{NAME}.v"
 SDC = BLOCK_DIR / f"{NAME}.sdc"
 CORNERS_TCL = BLOCK_DIR / "corners.tcl"
 CONFIG = BLOCK_DIR / "config.mk"
 WORK = tech.REPO / "build" / "block"
+LIB_DIR = tech.REPO / "lib"        # default LEF (lasplit build --lib) and Liberty (lasplit lib --out)
+BUILD_DIR = tech.REPO / "build"    # default GDS: BUILD_DIR/CELL/CELL.gds (lasplit build --out)
 PLATFORM = "sky130hd"
 FLOW_CORES = 2                     # the machine is shared: at most 2 processes
 FLOW_CORNER = "tt"                 # the platform's kit Liberty is tt_025C_1v80: the flow reads lasplit_tt
@@ -62,12 +68,13 @@ RCX_DIR = "libs.tech/openlane"     # OpenRCX rules of each RC corner, under PDK_
 SCHEME = {"PHI": (0, 5), "PSI": (1, 6), "P": (10, 4)}
 
 # The block's port clocks (power-clocks and pass-gate controls, by kind and stage)
-# and the virtual clocks of its neighbour stages that launch IN and RIN and
+# and the virtual clocks of its neighbour stages that launch IN, IN2 and RIN and
 # capture OUT. Data ports: port -> (direction, clock).
 PORT_CLOCKS = {"PHI1": ("PHI", 1), "PHI2": ("PHI", 2), "PSI2": ("PSI", 2),
                "PSI3": ("PSI", 3), "P1": ("P", 1), "P2": ("P", 2)}
 VIRTUAL_CLOCKS = {"PHI0": ("PHI", 0), "PHI3": ("PHI", 3)}
-DATA_PORTS = {"IN": ("input", "PHI0"), "RIN": ("input", "PHI3"), "OUT": ("output", "PHI3")}
+DATA_PORTS = {"IN": ("input", "PHI0"), "IN2": ("input", "PHI0"), "RIN": ("input", "PHI3"),
+              "OUT": ("output", "PHI3")}
 
 
 def _b():
@@ -123,7 +130,7 @@ def sdc_text() -> str:
         f"# One tick = one ramp = {_num(b['ramp_ns'])} ns; {b['ticks_per_cycle']} ticks a cycle.",
         "# Clock edges sit at the middle of their ramps (the Liberty's delay points).",
         "# PHIk/PSIk rise = split, fall = merge; PHIk_B/PSIk_B the complement; Pk high = pass on.",
-        "# PHI0 and PHI3 are virtual: the neighbour stages that launch IN and RIN and read OUT.",
+        "# PHI0 and PHI3 are virtual: the neighbour stages that launch IN, IN2 and RIN and read OUT.",
     ]
     ports = []
     for name, c in clocks().items():
@@ -299,6 +306,22 @@ def check_corners(text: str) -> list[str]:
     return bad
 
 
+def check_config(text: str, netlist: Path = NETLIST) -> list[str]:
+    """Problems of a config.mk against the netlist; [] when it holds: its default cell
+    list (LASPLIT_CELLS) is cells(), and the flow's ADDITIONAL_LEFS/GDS/LIBS are the
+    lasplit lists block.py sets on the make line."""
+    bad = []
+    m = re.search(r"^export LASPLIT_CELLS \?= *(.*)$", text, re.M)
+    got = m.group(1).split() if m else None
+    if got != cells(netlist):
+        bad.append(f"config.mk: LASPLIT_CELLS {got} != the netlist's lasplit cells {cells(netlist)}")
+    for var, val in (("ADDITIONAL_LEFS", "$(LASPLIT_LEFS)"), ("ADDITIONAL_GDS", "$(LASPLIT_GDS)"),
+                     ("ADDITIONAL_LIBS", "$(LASPLIT_LIB)")):
+        if not re.search(rf"^export {var} = {re.escape(val)}$", text, re.M):
+            bad.append(f"config.mk: {var} is not {val}")
+    return bad
+
+
 def corner_rules_path(corner_name: str, corners_tcl: Path = CORNERS_TCL) -> Path:
     """The kit file of a corner's OpenRCX rules, as the committed corners.tcl names it."""
     got = parse_corners(Path(corners_tcl).read_text())
@@ -314,29 +337,125 @@ def results_dir(work: Path = WORK) -> Path:
     return Path(work) / "results" / PLATFORM / NAME / "base"
 
 
-def views(lef: Path | None = None, lib: Path | None = None, gds: Path | None = None) -> dict[str, Path]:
-    """The lasplit views the flow reads; a missing one is refused with the command that makes it."""
-    out = {"lef": Path(lef or tech.REPO / "lib" / f"{CELL}.lef"),
-           "lib": Path(lib or tech.REPO / "lib" / "lasplit_tt.lib"),
-           "gds": Path(gds or tech.REPO / "build" / CELL / f"{CELL}.gds")}
-    how = {"lef": f"lasplit build {CELL} --out build --lib lib",
-           "gds": f"lasplit build {CELL} --out build --lib lib",
-           "lib": "lasplit lib --corner tt"}
-    for kind, path in out.items():
-        if not path.is_file():
-            raise LasplitError(f"block: {kind} view missing: {path} (make it with `{how[kind]}`)")
-        out[kind] = path.resolve()
+def instances(netlist: Path = NETLIST) -> dict[str, str]:
+    """Instance -> master of the structural netlist, as written."""
+    return dict(sorted({(i, m) for pins in source_connections(netlist).values() for (i, m, _) in pins}))
+
+
+def masters(netlist: Path = NETLIST) -> dict[str, int]:
+    """Instances per master of the structural netlist, as written."""
+    out: dict[str, int] = {}
+    for master in instances(netlist).values():
+        out[master] = out.get(master, 0) + 1
     return out
 
 
-def run_flow(work: Path = WORK, lef: Path | None = None, lib: Path | None = None,
-             gds: Path | None = None) -> dict:
-    """OpenROAD-flow-scripts from the structural netlist to 6_final.gds, in a clean `work`.
+def cells(netlist: Path = NETLIST) -> list[str]:
+    """The lasplit cells the netlist instantiates, in registry order: the cells whose
+    LEF, GDS, Liberty and schematic the block needs. Any other master must be a kit
+    cell (the platform brings its views); a name that is neither is refused."""
+    from lasplit.cells import names
+    known = names()
+    used = masters(netlist)
+    other = sorted(m for m in used if m not in known and not m.startswith(f"{tech.REF_LIB}__"))
+    if other:
+        raise LasplitError(f"block: {Path(netlist).name} instantiates {', '.join(other)}: neither a "
+                           f"lasplit cell ({', '.join(known)}) nor a {tech.REF_LIB} cell")
+    out = [c for c in known if c in used]
+    if not out:
+        raise LasplitError(f"block: {Path(netlist).name} instantiates no lasplit cell")
+    return out
+
+
+def _lef_macros(path: Path) -> set[str]:
+    return set(re.findall(r"^\s*MACRO\s+(\S+)", path.read_text(errors="replace"), re.M))
+
+
+def _gds_tops(path: Path) -> set[str]:
+    import gdstk
+    raw = gdstk.read_rawcells(str(path))
+    used = {d.name for c in raw.values() for d in c.dependencies(False)}
+    return set(raw) - used
+
+
+def _liberty_cells(path: Path) -> set[str]:
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)", path.read_text(errors="replace"), re.M))
+
+
+def liberty_file(corner_name: str, liberty: Path | None = None) -> Path:
+    """lasplit's Liberty of a corner in the folder `liberty` (default LIB_DIR)."""
+    from lasplit.views.liberty import library_name
+    return Path(liberty or LIB_DIR) / f"{library_name(corner_name)}.lib"
+
+
+def views(lefs: list[Path] | None = None, gds: list[Path] | None = None,
+          liberty: Path | None = None, corners: list[str] | tuple = (FLOW_CORNER,),
+          netlist: Path = NETLIST, layout: bool = True) -> dict:
+    """The views of every lasplit cell the netlist instantiates (cells()).
+
+    lefs, gds: lists of files, each known by the cells it defines (LEF MACRO, GDS top
+    cell); by default LIB_DIR/CELL.lef and BUILD_DIR/CELL/CELL.gds of each cell.
+    liberty: the folder of lasplit_CORNER.lib (default LIB_DIR); the file of each of
+    `corners` must hold every cell. Returns {cells, lef: {cell: path}, gds: {cell: path},
+    liberty: {corner: path}}. Refused, with the command that makes what is missing: a
+    missing file, a cell without a view or with two, a file that defines no cell of the
+    netlist, a path with white space (make cannot hold it in a list). layout=False
+    checks the Liberty only (the gates of a routed result read no LEF or GDS).
+    """
+    names = cells(netlist)
+    build = {c: f"lasplit build {c} --out build --lib lib" for c in names}
+    given = {"lef": lefs, "gds": gds}
+    default = {"lef": lambda c: LIB_DIR / f"{c}.lef", "gds": lambda c: BUILD_DIR / c / f"{c}.gds"}
+    defines = {"lef": _lef_macros, "gds": _gds_tops}
+    out: dict = {"cells": names, "lef": {}, "gds": {}}
+    for kind in ("lef", "gds") if layout else ():
+        files = [Path(f) for f in given[kind]] if given[kind] else [default[kind](c) for c in names]
+        found: dict[str, list[Path]] = {c: [] for c in names}
+        for f in files:
+            if not f.is_file():
+                cell = next((c for c in names if f.stem == c), None)
+                how = build[cell] if cell else "lasplit build CELL"
+                raise LasplitError(f"block: {kind} view missing: {f} (make it with `{how}`)")
+            mine = sorted(defines[kind](f) & set(names))
+            if not mine:
+                raise LasplitError(f"block: {kind} {f} defines no cell of {Path(netlist).name} "
+                                   f"({', '.join(names)})")
+            for c in mine:
+                found[c].append(f.resolve())
+        for c, fs in found.items():
+            if len(fs) != 1:
+                raise LasplitError(f"block: {len(fs)} {kind} views of {c}"
+                                   + (f": {', '.join(map(str, fs))}" if fs else f" (make it with `{build[c]}`)"))
+        out[kind] = {c: fs[0] for c, fs in found.items()}
+    folder = Path(liberty or LIB_DIR)
+    if not folder.is_dir():
+        raise LasplitError(f"block: the Liberty folder {folder} is not a folder "
+                           "(give the folder of lasplit_CORNER.lib)")
+    out["liberty"] = {}
+    for c in dict.fromkeys(corners):
+        path = liberty_file(c, folder)
+        how = f"lasplit lib --corner {c} --out {folder}"
+        if not path.is_file():
+            raise LasplitError(f"block: lib view missing: {path} (make it with `{how}`)")
+        missing = [n for n in names if n not in _liberty_cells(path)]
+        if missing:
+            raise LasplitError(f"block: {path} has no cell {', '.join(missing)} (make it with `{how}`)")
+        out["liberty"][c] = path.resolve()
+    for path in [*out["lef"].values(), *out["gds"].values(), *out["liberty"].values()]:
+        if re.search(r"\s", str(path)):
+            raise LasplitError(f"block: make cannot hold a path with white space in a list: {path}")
+    return out
+
+
+def run_flow(work: Path = WORK, v: dict | None = None) -> dict:
+    """OpenROAD-flow-scripts from the structural netlist to 6_final.gds, in a clean `work`,
+    with the views `v` (views(); default views()): every cell's LEF and GDS, the Liberty
+    of FLOW_CORNER.
 
     Returns {seconds, results, gds, odb, log, views}. A failed make is a LasplitError
     naming the last lines of its log.
     """
-    v = views(lef, lib, gds)
+    v = v or views()
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     work = Path(work).resolve()
     if work.exists():
@@ -344,18 +463,27 @@ def run_flow(work: Path = WORK, lef: Path | None = None, lib: Path | None = None
     work.mkdir(parents=True)
     log = work / "flow.log"
     args = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
-            f"WORK_HOME={work}", f"NUM_CORES={FLOW_CORES}", f"LASPLIT_LEF={v['lef']}",
-            f"LASPLIT_LIB={v['lib']}", f"LASPLIT_GDS={v['gds']}"]
+            f"WORK_HOME={work}", f"NUM_CORES={FLOW_CORES}",
+            f"LASPLIT_CELLS={' '.join(v['cells'])}",
+            f"LASPLIT_LEFS={' '.join(str(v['lef'][c]) for c in v['cells'])}",
+            f"LASPLIT_GDS={' '.join(str(v['gds'][c]) for c in v['cells'])}",
+            f"LASPLIT_LIB={v['liberty'][FLOW_CORNER]}"]
     t0 = time.monotonic()
     proc = run_tool(args, cwd=work, log=log, env={"TMPDIR": "/tmp"})
     seconds = time.monotonic() - t0
     res = results_dir(work)
     gds_out, odb = res / "6_final.gds", res / "6_final.odb"
     if proc.returncode != 0 or not gds_out.is_file() or not odb.is_file():
-        tail = " | ".join(proc.stdout.strip().splitlines()[-5:])
-        raise LasplitError(f"block flow failed (exit {proc.returncode}; {log}): {tail}")
+        why = flow_errors(proc.stdout) or proc.stdout.strip().splitlines()[-5:]
+        raise LasplitError(f"block flow failed (exit {proc.returncode}; {log}): {' | '.join(why)}")
     return {"seconds": seconds, "work": work, "results": res, "gds": gds_out, "odb": odb,
             "log": log, "views": v}
+
+
+def flow_errors(log: str) -> list[str]:
+    """The tools' own error lines of a flow log ([ERROR TOOL-NNNN] ...), each once, in order
+    (a cell pin the router cannot reach: [ERROR DRT-0073] No access point for F1/A)."""
+    return list(dict.fromkeys(re.findall(r"^\[ERROR [A-Z]+-\d+\].*$", log, re.M)))
 
 
 def _openroad(script: str, workdir: Path, log: str, env: dict) -> str:
@@ -381,8 +509,9 @@ def export_routed(odb: Path, workdir: Path) -> dict[str, Path]:
 # Gate: the routed netlist is the netlist as written; power-clock nets untouched.
 
 def parse_routed(text: str) -> dict:
-    """routed.txt -> {die, insts: name -> (master, physical), nets: name -> {...}}."""
-    out: dict = {"die": None, "insts": {}, "nets": {}, "antenna": None}
+    """routed.txt -> {die, insts: name -> (master, physical), nets: name -> {...},
+    pins: port -> [(layer, xmin, ymin, xmax, ymax)], antenna}."""
+    out: dict = {"die": None, "insts": {}, "nets": {}, "pins": {}, "antenna": None}
     for line in text.splitlines():
         w = line.split()
         if not w:
@@ -398,6 +527,8 @@ def parse_routed(text: str) -> dict:
             out["nets"][w[1]]["pins"].add((w[2], w[3], w[4]))
         elif w[0] == "BT":
             out["nets"][w[1]]["ports"].add(w[2])
+        elif w[0] == "BP":
+            out["pins"].setdefault(w[1], []).append((w[2], *(float(x) for x in w[3:7])))
         elif w[0] == "ANTENNA":
             out["antenna"] = int(w[1])
     return out
@@ -422,7 +553,8 @@ def netlist_check(dump: dict, netlist: Path = NETLIST) -> dict:
     Power-clock and pass-gate nets (the port clocks) and the SCRL nodes must join
     their port (if any) to exactly the cell pins the netlist names; the only other
     instances are physical-only (taps, fills); every signal net is dont_touch and
-    routed; no net breaks the antenna rules (no diode was allowed to fix one).
+    routed; no net breaks the antenna rules (no diode was allowed to fix one); every
+    port has its pins on the left edge of the die (io.tcl: short nets, no diode).
     """
     src = source_connections(netlist)
     ports = netlist_ports(netlist)
@@ -450,6 +582,13 @@ def netlist_check(dump: dict, netlist: Path = NETLIST) -> dict:
             bad.append(f"net {name} has no routing")
     if dump.get("antenna") != 0:
         bad.append(f"antenna rules: {dump.get('antenna')} nets in violation (check_antennas)")
+    left = dump["die"][0] if dump.get("die") else None
+    for port in ports:
+        shapes = dump.get("pins", {}).get(port, [])
+        if not shapes:
+            bad.append(f"port {port} has no pin shape")
+        elif left is None or any(not _eq(x0, left) for _, x0, *_ in shapes):
+            bad.append(f"port {port} not on the left edge of the die: {shapes}")
     masters: dict[str, int] = {}
     for m, _ in dump["insts"].values():
         masters[m] = masters.get(m, 0) + 1
@@ -503,19 +642,20 @@ def drc(gds: Path, workdir: Path) -> dict:
 # ---------------------------------------------------------------------------
 # Gate: LVS of the final GDS (Magic extraction) against the routed Verilog.
 
-def leaf_spice() -> list[Path]:
-    """Leaf SPICE of every cell the block holds: the kit's SPICE (not CDL) and ours."""
+def leaf_spice(netlist: Path = NETLIST) -> list[Path]:
+    """Leaf SPICE of every cell the block holds: the kit's SPICE (not CDL), then the
+    hand schematic of each lasplit cell the netlist instantiates (cells())."""
     from lasplit.cells import schematic
-    return [tech.ref_file("spice", "spice"), schematic(CELL)]
+    return [tech.ref_file("spice", "spice"), *(schematic(c) for c in cells(netlist))]
 
 
-def lvs(gds: Path, pwr_verilog: Path, workdir: Path):
+def lvs(gds: Path, pwr_verilog: Path, workdir: Path, netlist: Path = NETLIST):
     """netgen LVS of the final GDS against write_verilog -include_pwr_gnd (an LvsResult)."""
     from lasplit.signoff import extract
     from lasplit.signoff import lvs as netgen
     workdir = Path(workdir).resolve()
     layout = extract.lvs_netlist(Path(gds).resolve(), NAME, workdir)
-    return netgen.lvs(layout, NAME, pwr_verilog, NAME, workdir, leaves=leaf_spice())
+    return netgen.lvs(layout, NAME, pwr_verilog, NAME, workdir, leaves=leaf_spice(netlist))
 
 
 # ---------------------------------------------------------------------------
@@ -625,15 +765,18 @@ def parse_sta(text: str) -> dict:
     for key in ("worst_max", "worst_min", "tns_max", "tns_min"):
         if key not in summary:
             bad.append(f"no {key} in the summary")
-    return {"ok": not bad, "problems": bad, "cells": cells, "paths": len(paths),
+    starts = set(re.findall(r"^Startpoint: (\S+)", rc, re.M))
+    return {"ok": not bad, "problems": bad, "cells": cells, "paths": len(paths), "startpoints": starts,
             "violated": sum(s == "VIOLATED" for _, s in paths), **summary}
 
 
 def sta(odb: Path, netlist: Path, workdir: Path, corner_name: str = "tt",
         lib: Path | None = None) -> dict:
-    """SPEF with the corner's RC rules, then OpenSTA with kit + lasplit Liberty and the SDC."""
+    """SPEF with the corner's RC rules, then OpenSTA with kit + lasplit Liberty and the SDC.
+
+    `lib`: lasplit's Liberty of the corner (default liberty_file(corner_name))."""
     workdir = Path(workdir).resolve()
-    lib = Path(lib or tech.REPO / "lib" / f"lasplit_{corner_name}.lib")
+    lib = Path(lib or liberty_file(corner_name))
     if not lib.is_file():
         raise LasplitError(f"block: Liberty missing: {lib} (make it with `lasplit lib --corner {corner_name}`)")
     spef, rules = write_spef(odb, corner_name, workdir / f"{NAME}.{corner_name}.spef")
@@ -653,18 +796,22 @@ def sta_corners() -> list[str]:
     return list(spec()["signoff"]["liberty_corners"])
 
 
-def signoff(work: Path = WORK, lef: Path | None = None, lib: Path | None = None,
-            gds: Path | None = None, corners: list[str] | None = None, flow: bool = True) -> dict:
+def signoff(work: Path = WORK, lefs: list[Path] | None = None, gds: list[Path] | None = None,
+            liberty: Path | None = None, corners: list[str] | None = None, flow: bool = True) -> dict:
     """Run the flow (or reuse `work` with flow=False) and every gate; {gate: result, ok}.
 
-    `lib` is the Liberty of FLOW_CORNER (the flow's); STA at each corner of
-    `corners` (default sta_corners()) reads lib/lasplit_CORNER.lib otherwise.
+    lefs, gds, liberty: the views (views(); defaults in lib/ and build/). The flow reads
+    the Liberty of FLOW_CORNER; STA at each corner of `corners` (default sta_corners())
+    reads that corner's file in the same folder. Every view is checked before the flow.
     """
     work = Path(work).resolve()
+    corners = corners or sta_corners()
     out: dict = {"constraints": {"sdc": check_sdc(SDC.read_text()),
-                                 "corners": check_corners(CORNERS_TCL.read_text())}}
+                                 "corners": check_corners(CORNERS_TCL.read_text()),
+                                 "config": check_config(CONFIG.read_text())}}
     if flow:
-        out["flow"] = run_flow(work, lef, lib, gds)
+        out["flow"] = run_flow(work, views(lefs, gds, liberty, [FLOW_CORNER, *corners]))
+        v = out["flow"]["views"]
     else:
         res = results_dir(work)
         out["flow"] = {"seconds": None, "work": work, "results": res,
@@ -672,16 +819,16 @@ def signoff(work: Path = WORK, lef: Path | None = None, lib: Path | None = None,
         for key in ("gds", "odb"):
             if not out["flow"][key].is_file():
                 raise LasplitError(f"block: no routed result {out['flow'][key]}: run the flow first")
+        v = views(liberty=liberty, corners=corners, layout=False)
     sign = work / "signoff"
     exp = export_routed(out["flow"]["odb"], sign)
     out["netlist"] = netlist_check(parse_routed(exp["dump"].read_text()))
     out["gds"] = pins_to_drawing(out["flow"]["gds"], sign / f"{NAME}.gds")
     out["drc"] = drc(out["gds"], sign / "drc")
     out["lvs"] = lvs(out["gds"], exp["pwr_v"], sign / "lvs")
-    out["sta"] = {c: sta(out["flow"]["odb"], exp["v"], sign / "sta", c,
-                         lib if c == FLOW_CORNER else None)
-                  for c in (corners or sta_corners())}
-    out["ok"] = (not out["constraints"]["sdc"] and not out["constraints"]["corners"]
+    out["sta"] = {c: sta(out["flow"]["odb"], exp["v"], sign / "sta", c, v["liberty"][c])
+                  for c in corners}
+    out["ok"] = (not any(out["constraints"].values())
                  and out["netlist"]["ok"] and all(r.clean for r in out["drc"].values())
                  and bool(out["lvs"]) and all(s["ok"] for s in out["sta"].values()))
     return out
@@ -695,10 +842,15 @@ def report(r: dict) -> str:
              f"({n['logical']} logical: " + ", ".join(f"{m} {c}" for m, c in sorted(n["masters"].items())) + ")"]
     if f.get("seconds") is not None:
         lines.append(f"flow: {f['seconds']:.0f} s ({f['results']})")
+        v = f["views"]
+        lines.append("views: " + "; ".join(f"{c} {v['lef'][c]}, {v['gds'][c]}" for c in v["cells"])
+                     + f"; Liberty {v['liberty'][FLOW_CORNER].parent}")
     lines.append(f"sign-off GDS: {r['gds']} (6_final.gds, IO pins drawn)")
-    cons = r["constraints"]["sdc"] + r["constraints"]["corners"]
-    lines.append("constraints: " + ("SDC and corner/RC pairs equal the spec" if not cons else "; ".join(cons)))
+    cons = [p for v in r["constraints"].values() for p in v]
+    lines.append("constraints: " + ("SDC and corner/RC pairs equal the spec, config.mk names the "
+                                    "netlist's cells" if not cons else "; ".join(cons)))
     lines.append("netlist: " + ("every net as written, power-clock/pass nets port -> cell pins only, "
+                                "every port on the left edge, "
                                 f"{n['antenna']} antenna violations"
                                 if n["ok"] else "; ".join(n["problems"])))
     for tool, d in r["drc"].items():
@@ -715,12 +867,24 @@ def report(r: dict) -> str:
     return "\n".join(lines)
 
 
+def _paths(values: list[str] | None) -> list[Path] | None:
+    """Repeated options, each a file or a comma list of files, as one list (None if none)."""
+    out = [Path(x.strip()) for v in values or [] for x in v.split(",") if x.strip()]
+    return out or None
+
+
 def main(argv: list[str] | None = None) -> int:
-    p = argparse.ArgumentParser(prog="python3 -m lasplit.signoff.block", description=__doc__.splitlines()[0])
+    p = argparse.ArgumentParser(prog="python3 -m lasplit.signoff.block", description=__doc__.splitlines()[0],
+                                allow_abbrev=False)
     p.add_argument("--work", type=Path, default=WORK, help="flow work folder (build/block)")
-    p.add_argument("--lef", type=Path, default=None)
-    p.add_argument("--lib", type=Path, default=None, help="Liberty of the flow corner (tt)")
-    p.add_argument("--gds", type=Path, default=None)
+    p.add_argument("--lef", action="append", metavar="FILE[,FILE]",
+                   help="LEF of the block's lasplit cells, repeated or a comma list, one a cell "
+                        "(default: lib/CELL.lef of every lasplit cell scrl_pipe2.v instantiates)")
+    p.add_argument("--gds", action="append", metavar="FILE[,FILE]",
+                   help="GDS of those cells, likewise (default: build/CELL/CELL.gds)")
+    p.add_argument("--liberty", type=Path, default=None, metavar="DIR",
+                   help="folder of lasplit_CORNER.lib (`lasplit lib --out`; default: lib): the flow "
+                        f"reads the {FLOW_CORNER} file, STA each corner's")
     p.add_argument("--corners", default=",".join(sta_corners()), help="STA corners (tt,ss,ff)")
     p.add_argument("--no-flow", action="store_true", help="check the routed result already in --work")
     p.add_argument("--write", action="store_true", help="regenerate block/scrl_pipe2.sdc and corners.tcl, then stop")
@@ -733,7 +897,7 @@ def main(argv: list[str] | None = None) -> int:
         corners = [c.strip() for c in a.corners.split(",") if c.strip()]
         for c in corners:
             corner(c)
-        r = signoff(a.work, a.lef, a.lib, a.gds, corners, flow=not a.no_flow)
+        r = signoff(a.work, _paths(a.lef), _paths(a.gds), a.liberty, corners, flow=not a.no_flow)
     except LasplitError as exc:
         print(f"lasplit: error: {exc}", file=sys.stderr)
         return 2
