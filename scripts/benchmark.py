@@ -21,6 +21,7 @@ import sys
 import time
 from pathlib import Path
 
+from lasplit.cells import names
 from lasplit.spec import spec
 
 REPO = Path(__file__).resolve().parent.parent
@@ -37,7 +38,7 @@ def step(name: str, *args: str) -> tuple[float, str]:
     proc = subprocess.run([sys.executable, "-m", *args], cwd=REPO, text=True, capture_output=True)
     dt = time.monotonic() - t0
     status = "ok" if proc.returncode == 0 else f"exit {proc.returncode}"
-    print(f"{name:<28} {dt:8.1f} s  {status}", flush=True)
+    print(f"{name:<36} {dt:8.1f} s  {status}", flush=True)
     return dt, proc.stdout
 
 
@@ -59,21 +60,25 @@ def projection(per: dict[tuple[str, str], tuple[float, float]], corners: list[st
     print(f"CI projection on {CI_CORES} cores: minutes = (cells x C + R) / {CI_CORES} / 60")
     print(f"  C = {cpu_cell:.0f} s: ngspice CPU of one cell's Liberty over {', '.join(corners)} "
           "(above)")
-    print(f"  R = {rest:.0f} s: every test but {LIB_TESTS} in {junit}, summed over workers"
+    print(f"  R = {rest:.0f} s: every test but {LIB_TESTS} in {junit}, summed over workers "
+          f"(for the {len(cells)} cells registered now)"
           if rest is not None else
           f"  R = 0: not measured, no {junit} (run `make test` first, or name a report)")
-    for n in PROJECT_CELLS:
+    for n in sorted({len(cells), *PROJECT_CELLS}):
+        now = "  <- the library now" if n == len(cells) else ""
         print(f"  {n:>3} cells: {(n * cpu_cell + (rest or 0.0)) / CI_CORES / 60:6.1f} min "
-              f"(of which Liberty {n * cpu_cell / CI_CORES / 60:.1f})")
+              f"(of which Liberty {n * cpu_cell / CI_CORES / 60:.1f}){now}")
 
 
 def main() -> int:
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
     b, lib, waves = WORK / "build", WORK / "lib", WORK / "waves"
-    print(f"lasplit benchmark, {len(os.sched_getaffinity(0))} cores")
-    step("build scrl_inv_1", "lasplit", "build", "scrl_inv_1", "--out", str(b), "--lib", str(lib))
-    step("signoff scrl_inv_1", "lasplit", "signoff", "scrl_inv_1", "--out", str(b))
+    cells = names()
+    print(f"lasplit benchmark, {len(os.sched_getaffinity(0))} cores, cells {', '.join(cells)}")
+    step("build (every cell)", "lasplit", "build", *cells, "--out", str(b), "--lib", str(lib))
+    for c in cells:
+        step(f"signoff {c}", "lasplit", "signoff", c, "--out", str(b), "--lib", str(lib))
     corners = spec()["signoff"]["liberty_corners"]
     _, out = step(f"liberty {','.join(corners)} (one pool)", "lasplit", "lib", "--corner",
                   ",".join(corners), "--out", str(lib), "--build", str(b))
@@ -82,14 +87,15 @@ def main() -> int:
         print(f"  {c} {k:<4} {w:8.1f} s wall {cpu:8.1f} s CPU (ngspice)", flush=True)
     if per:
         projection(per, corners, Path(sys.argv[1]) if len(sys.argv) > 1 else JUNIT)
-    step("sim tt 2n,20n,200n", "lasplit", "sim", "scrl_inv_1", "--corner", "tt", "--out", str(waves),
-         "--build", str(b))
     sweep = ",".join(f"{r:g}n" for r in spec()["waveform"]["energy_sweep_ns"])
-    step("sim tt energy sweep", "lasplit", "sim", "scrl_inv_1", "--corner", "tt", "--ramps", sweep,
-         "--out", str(waves), "--build", str(b))
+    for c in cells:
+        step(f"sim {c} tt 2n,20n,200n", "lasplit", "sim", c, "--corner", "tt", "--out", str(waves),
+             "--build", str(b))
+        step(f"sim {c} tt energy sweep", "lasplit", "sim", c, "--corner", "tt", "--ramps", sweep,
+             "--out", str(waves), "--build", str(b))
     step("block (flow + sign-off)", "lasplit.signoff.block", "--work", str(WORK / "block"),
-         "--lef", str(lib / "scrl_inv_1.lef"), "--lib", str(lib / "lasplit_tt.lib"),
-         "--gds", str(b / "scrl_inv_1" / "scrl_inv_1.gds"))
+         "--lef", ",".join(str(lib / f"{c}.lef") for c in cells), "--liberty", str(lib),
+         "--gds", ",".join(str(b / c / f"{c}.gds") for c in cells))
     return 0
 
 

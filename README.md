@@ -51,6 +51,7 @@ row.
     lasplit datasheet scrl_inv_1                       # datasheets/scrl_inv_1.md from lib/ and waves/
     make corners                                       # Liberty at tt, ss, ff: one lasplit lib, one pool
     make block                                         # the routed demonstration block
+    python -m lasplit.signoff.block --lef A.lef,B.lef --gds A.gds,B.gds --liberty DIR   # other views
 
 Bad input (an unknown cell, corner or kit, a malformed ramp list, a missing or
 corrupt waveform, a missing tool) ends in one line `lasplit: error: ...` and
@@ -140,7 +141,7 @@ wire half-widths off the 5 nm grid, and it is in maintenance mode.
 | energy | the spec's sweep 2 ns to 1 us, every source, the kit counterpart on the same load and data in the same run; fitted exponent within the stated tolerance; the ratio of scrl_inv_1 to inv_1 at the spec's goal ramps met, or a row of `UNMET.md` |
 | Liberty | OpenSTA reads every corner and reports the table's numbers; committed = regenerated; at every corner the first and last index point of every table, pin capacitance and leakage against independent benches; the function against a truth-table simulation of the extracted cell (neutral and released states too), the area against the GDS, each pg_pin's type against what it connects to |
 | LEF, XOR | LEF = regenerated; pins on their layer inside their shapes, the rails on their template bands, every pin and obstruction inside SIZE but the template's bands, every li1, met1 and met2 shape of the GDS under a pin or an obstruction; no kit cell equal in any orientation |
-| block | `scrl_pipe2` placed and routed by OpenROAD-flow-scripts: DRC zero in both tools, LVS unique, OpenSTA with the block SDC at tt/ss/ff with their RC corners |
+| block | `scrl_pipe2` (scrl_nand2_1 at the entry, three scrl_inv_1: OUT = IN & IN2) placed and routed by OpenROAD-flow-scripts: every power-clock and pass-gate net from its port to cell pins with nothing between, every port on the left edge; DRC zero in both tools on the merged GDS, LVS unique (every cell's schematic a leaf), OpenSTA with the block SDC at tt/ss/ff with their RC corners |
 
 Figures are in `datasheets/`; what the spec asks and the project does not yet
 meet is in `UNMET.md`. `make bench` reports how long each step takes.
