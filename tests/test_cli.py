@@ -1,10 +1,13 @@
-"""Bad input: one clear line naming the problem, a non-zero exit, and nothing lost."""
+"""Bad input: one clear line naming the problem, a non-zero exit, and nothing lost; the
+cell list the Makefile and CI read."""
 import hashlib
 from pathlib import Path
 
 import pytest
 
+import simcases as sc
 from conftest import REPO, run_lasplit
+from lasplit.cells import names
 
 pytestmark = pytest.mark.xdist_group("cli")   # one xdist worker, its session fixtures
 
@@ -18,22 +21,34 @@ def one_line_error(proc, *words):
     assert "Traceback" not in proc.stderr
 
 
+def test_cells_is_the_registry():
+    """`lasplit cells`: the registered cells, one a line, in the registry's order (the
+    Makefile's CELLS)."""
+    proc = run_lasplit("cells")
+    assert proc.returncode == 0 and proc.stderr == "", proc.stderr
+    assert proc.stdout.splitlines() == names() == sc.CELLS
+
+
 def test_unknown_cell():
-    one_line_error(run_lasplit("build", "scrl_nope_1"), "unknown cell", "scrl_nope_1")
+    proc = run_lasplit("build", "scrl_nope_1")
+    one_line_error(proc, "unknown cell", "scrl_nope_1", *names())   # the known ones named
 
 
 def test_unknown_cell_sim():
     one_line_error(run_lasplit("sim", "inv_9"), "unknown cell", "inv_9")
+    one_line_error(run_lasplit("lib", "--cells", "scrl_inv_1", "inv_9"), "unknown cell", "inv_9")
 
 
-def test_unknown_corner():
-    one_line_error(run_lasplit("sim", "scrl_inv_1", "--corner", "xx"), "unknown corner", "xx")
-    one_line_error(run_lasplit("lib", "--corner", "fs"), "unknown corner", "fs")
+@sc.each_cell()
+def test_unknown_corner(cell):
+    one_line_error(run_lasplit("sim", cell, "--corner", "xx"), "unknown corner", "xx")
+    one_line_error(run_lasplit("lib", "--corner", "fs", "--cells", cell), "unknown corner", "fs")
 
 
+@sc.each_cell()
 @pytest.mark.parametrize("ramps", ["2n,,20n", "fast", "-2n", "2n;20n"])
-def test_malformed_ramps(ramps):
-    one_line_error(run_lasplit("sim", "scrl_inv_1", f"--ramps={ramps}"), "malformed ramp list")
+def test_malformed_ramps(ramps, cell):
+    one_line_error(run_lasplit("sim", cell, f"--ramps={ramps}"), "malformed ramp list")
 
 
 def test_nokit():
@@ -55,11 +70,13 @@ def test_corrupt_waveform(tmp_path):
     one_line_error(run_lasplit("rules", bad), "bad.raw")
 
 
-def test_missing_tool(tmp_path):
-    """With no ngspice on PATH, sim says so by name."""
-    one_line_error(run_lasplit("sim", "scrl_inv_1", "--netlist", "schematic", "--out", tmp_path,
-                               env={"PATH": str(tmp_path)}), "missing tool", "ngspice")
-    one_line_error(run_lasplit("signoff", "scrl_inv_1", "--out", tmp_path / "b",
+@sc.each_cell()
+def test_missing_tool(tmp_path, cell):
+    """With no ngspice on PATH, sim says so by name; without Magic, signoff."""
+    one_line_error(run_lasplit("sim", cell, "--netlist", "schematic", "--out", tmp_path,
+                               "--build", tmp_path / "b", env={"PATH": str(tmp_path)}),
+                   "missing tool", "ngspice")
+    one_line_error(run_lasplit("signoff", cell, "--out", tmp_path / "b",
                                env={"PATH": str(tmp_path)}), "missing tool")
 
 

@@ -1,10 +1,12 @@
 """Gate 5: energy against ramp time, E(T) = a*T^n + b + c*T, and the conventional ratio.
 
-`lasplit sim` over the spec's energy_sweep_ns at tt, reference load, extracted
-netlist, every run checked; the fitted n within the tolerance the datasheet states
-(energy.TOLERANCE, never wider than the spec's exponent_tolerance_max); the kit
-inverter measured in the same run and the ratio reported. The fit is tested on
-synthetic data, a case just past each limit beside one just inside.
+`lasplit sim CELL` for every registered cell over the spec's energy_sweep_ns at tt,
+reference load, extracted netlist, every run checked; the fitted n within the
+tolerance the datasheet states (energy.TOLERANCE, never wider than the spec's
+exponent_tolerance_max); the cell's kit counterpart (inv_1, nand2_1) measured in the
+same run and the ratio reported. The library's ratio goal is scrl_inv_1's against
+inv_1 only. The fit is tested on synthetic data, a case just past each limit beside
+one just inside.
 """
 from __future__ import annotations
 
@@ -16,6 +18,7 @@ import pytest
 
 import simcases as sc
 from conftest import REPO
+from lasplit.cells import get
 from lasplit.errors import LasplitError
 from lasplit.sim import energy
 from lasplit.spec import spec
@@ -74,38 +77,44 @@ def test_fit_refuses_bad_input():
         energy.fit([1, 2, 2, 4], [1, 1, 1, 1])
 
 
-@pytest.fixture(scope="module")
-def sweep(tmp_path_factory):
+@pytest.fixture
+def sweep(tmp_path_factory, cell):
     t0 = time.monotonic()
-    out = sc.sweep(sc.base(tmp_path_factory))
+    out = sc.sweep(sc.base(tmp_path_factory), cell)
     print(out[0], f"sweep took {time.monotonic() - t0:.1f} s")
     return out
 
 
-@pytest.mark.xdist_group("sim_energy")
-def test_sweep_exponent(sweep):
+@sc.each_cell("sim_energy")
+def test_sweep_exponent(sweep, cell):
     out, side = sweep
     res = side["results"]
-    assert "schematic" not in res["netlist"]
+    assert side["cell"] == cell and "schematic" not in res["netlist"]
     assert [r["ramp_ns"] for r in res["ramps"]] == SWEEP
     assert [p["ramp_ns"] for p in side["plots"]] == SWEEP
     assert res["load_ff"] == spec()["waveform"]["reference_load_ff"]
     f = res["fit"]
     assert f is not None and "fit E = a*T^n + b + c*T" in out
     assert f["residual"] < 0.05, f
-    assert energy.within(f["n"]), (f"fitted exponent {f['n']:.3f} is not within "
+    assert energy.within(f["n"]), (f"{cell}: fitted exponent {f['n']:.3f} is not within "
                                    f"{energy.TOLERANCE} of {TARGET}: {f}")
     assert f["within"] is True
 
 
-@pytest.mark.xdist_group("sim_energy")
-def test_sweep_conventional_ratio(sweep):
+@sc.each_cell("sim_energy")
+def test_sweep_conventional_ratio(sweep, cell):
+    """The kit counterpart of the cell in the same run: the ratio per item at every ramp
+    is reported (printed and in `lasplit sim`'s table) and above 1."""
     out, side = sweep
+    kit = get(cell).kit
+    assert side["results"]["kit"] == kit and kit.replace("sky130_fd_sc_hd__", "") + " fJ" in out
     for row in side["results"]["ramps"]:
         assert row["inv_e_item_fj"] > 0 and row["e_item_fj"] > 0
         assert row["ratio"] == pytest.approx(row["inv_e_item_fj"] / row["e_item_fj"])
         assert row["ratio"] > 1, row
         assert f"{row['ramp_ns']:g}" in out
+        print(f"{cell} {row['ramp_ns']:>5g} ns: {row['e_item_fj']:.4g} fJ an item, {kit} "
+              f"{row['inv_e_item_fj']:.4g} fJ, ratio {row['ratio']:.4g}")
     # the conventional figure does not depend on the SCRL ramp (same edge, same load)
     inv = [r["inv_e_item_fj"] for r in side["results"]["ramps"]]
     assert max(inv) / min(inv) < 1.1
@@ -140,11 +149,13 @@ def goal_problems(ratios: dict[float, float], unmet_text: str) -> list[str]:
     return out
 
 
-@pytest.mark.xdist_group("sim_energy")
-def test_ratio_goal_met_or_unmet(sweep):
+@sc.each_cell("sim_energy", cells=[sc.CELL])
+def test_ratio_goal_met_or_unmet(sweep, cell):
     """kit inv_1 / scrl_inv_1 per item, extracted, tt, reference load, at the spec's goal
-    ramps: at least the goal, or a row of UNMET.md with the measured ratio."""
+    ramps: at least the goal, or a row of UNMET.md with the measured ratio. The goal is
+    the reference cell's only (spec [energy])."""
     _, side = sweep
+    assert (cell, side["results"]["kit"]) == ("scrl_inv_1", "sky130_fd_sc_hd__inv_1")
     ratios = {r["ramp_ns"]: r["ratio"] for r in side["results"]["ramps"]}
     for ramp, goal in GOALS:
         print(f"ratio at {ramp:g} ns: {ratios[ramp]:.4g}x (goal {goal}x)")

@@ -1,4 +1,5 @@
-"""Extraction: the netlists that simulations and LVS read, from Magic, checked as written."""
+"""Extraction of every registered cell: the netlists that simulations and LVS read, from
+Magic, checked as written; the kit counterparts' extractions beside them."""
 from __future__ import annotations
 
 import os
@@ -8,38 +9,45 @@ from pathlib import Path
 
 import pytest
 
+import simcases as sc
 from lasplit import tech
 from lasplit.cells import get
 from lasplit.errors import LasplitError
 from lasplit.signoff import extract
 from lasplit.sim import ngspice
+from lasplit.sim.bench import read_subckt
 from lasplit.spec import spec
 
 pytestmark = pytest.mark.xdist_group("lvs")   # one xdist worker, its session fixtures
 
 CELL = "scrl_inv_1"
-KIT_INV = tech.KIT_INV
 DEV = spec()["devices"]
+# The kit counterparts' mean propagation delay, A -> Y (the other inputs making Y depend
+# on A), 10 fF, 50 ps edges, tt: inv_1 79 ps (shared/notes/scrl-physics.md; the kit
+# Liberty: 62 / 90 ps fall / rise at 9.5 fF, 53 ps), nand2_1 the kit Liberty's 83 / 104 ps
+# at 9.1 fF, 53 ps. A window about each: wrong units of ad/as/pd/ps miss it by far.
+KIT_TPD_PS = {tech.KIT_INV: (60, 100), "sky130_fd_sc_hd__nand2_1": (70, 120)}
 
 
 @pytest.fixture(scope="session")
 def build_dir(cell_build) -> Path:
+    """The session's build folder; extract.cell_gds builds any cell missing from it."""
     return cell_build
 
 
-@pytest.fixture(scope="session")
-def extracted(build_dir) -> Path:
-    return extract.netlist(CELL, "extracted", build_dir)
+@pytest.fixture
+def extracted(build_dir, cell) -> Path:
+    return extract.netlist(cell, "extracted", build_dir)
 
 
-@pytest.fixture(scope="session")
-def schematic_net(build_dir) -> Path:
-    return extract.netlist(CELL, "schematic", build_dir)
+@pytest.fixture
+def schematic_net(build_dir, cell) -> Path:
+    return extract.netlist(cell, "schematic", build_dir)
 
 
-@pytest.fixture(scope="session")
-def kit_net(build_dir) -> Path:
-    return extract.kit_cell_netlist(KIT_INV, build_dir)
+@pytest.fixture
+def kit_net(build_dir, cell) -> Path:
+    return extract.kit_cell_netlist(get(cell).kit, build_dir)
 
 
 def devices(path: Path) -> list[dict]:
@@ -68,11 +76,14 @@ def subckt_ports(path: Path, top: str) -> list[str]:
 
 # --- the extracted cell -----------------------------------------------------------
 
-def test_extracted_has_the_four_devices(extracted):
+@sc.each_cell()
+def test_extracted_has_the_schematic_devices(extracted, schematic_net, cell):
+    """As many devices of each model as the hand schematic (the nfets at W 0.36 as the
+    kit's special_nfet), each at the spec's size, with areas and perimeters in um."""
     devs = devices(extracted)
-    assert len(devs) == 4, devs
-    kinds = Counter(d["model"] for d in devs)
-    assert kinds == {tech.PFET: 2, tech.NFET_SPECIAL: 2}
+    want = Counter(d["model"] for d in devices(schematic_net))
+    assert set(want) == {tech.PFET, tech.NFET_SPECIAL}
+    assert Counter(d["model"] for d in devs) == want, devs
     for d in devs:
         w = DEV["pfet_w_um"] if d["model"] == tech.PFET else DEV["nfet_w_um"]
         assert d["w"] == pytest.approx(w) and d["l"] == pytest.approx(DEV["l_um"])
@@ -83,25 +94,36 @@ def test_extracted_has_the_four_devices(extracted):
             assert 0 < d[k] < 2 * (d["w"] + 1.0), d
 
 
-def test_extracted_ports_in_schematic_order(extracted, schematic_net):
-    ports = list(get(CELL).PORTS)
-    assert subckt_ports(extracted, CELL) == ports
-    assert subckt_ports(schematic_net, CELL) == ports
+@sc.each_cell()
+def test_extracted_ports_in_schematic_order(extracted, schematic_net, cell):
+    ports = list(get(cell).ports)
+    assert subckt_ports(extracted, cell) == ports
+    assert subckt_ports(schematic_net, cell) == ports
 
 
-def test_extracted_has_parasitic_capacitance_and_resistance(extracted):
+@sc.each_cell()
+def test_extracted_has_parasitic_capacitance_and_resistance(extracted, cell):
     head = extracted.read_text().splitlines()[0]
     assert "resistance (extresist" in head and "FAILED" not in head, head
     cs = caps(extracted)
     assert len(cs) > 10 and sum(c for *_, c in cs) > 1e-15
     coupled = {n for a, b, _ in cs for n in (a, b)}
-    assert set(get(CELL).PORTS) <= {n.split(".")[0] for n in coupled}
+    assert set(get(cell).ports) <= {n.split(".")[0] for n in coupled}
     assert any(re.match(r"^R\S*\s", l) for l in extracted.read_text().splitlines())
 
 
-def test_capacitance_is_that_of_the_c_extraction(build_dir, extracted, tmp_path):
+@sc.each_cell()
+def test_extracted_inner_nets_are_the_schematics(extracted, schematic_net, cell):
+    """F's inner nets (YB; the NAND2's series node S) are there by what they connect,
+    as in the schematic (the simulations' inner-net check reads them so)."""
+    assert set(sc.inner_nets(cell, extracted)) == set(sc.inner_nets(cell, schematic_net))
+    assert len(read_subckt(extracted, cell).fets) == len(read_subckt(schematic_net, cell).fets)
+
+
+@sc.each_cell()
+def test_capacitance_is_that_of_the_c_extraction(build_dir, extracted, tmp_path, cell):
     """R+C keeps each net's capacitance as extracted (extresist's own C is not added)."""
-    conly = extract.parasitic_netlist(extract.cell_gds(CELL, build_dir), CELL, tmp_path, resistance=False)
+    conly = extract.parasitic_netlist(extract.cell_gds(cell, build_dir), cell, tmp_path, resistance=False)
 
     def per_net(path):
         tot = defaultdict(float)
@@ -116,75 +138,95 @@ def test_capacitance_is_that_of_the_c_extraction(build_dir, extracted, tmp_path)
         assert a[net] == pytest.approx(b[net], rel=1e-9, abs=1e-21), net
 
 
-def test_resistance_failure_falls_back_to_c_only(build_dir, tmp_path, monkeypatch):
+@sc.each_cell()
+def test_resistance_failure_falls_back_to_c_only(build_dir, schematic_net, tmp_path, monkeypatch, cell):
     def broken(*_):
         raise LasplitError("extresist wrote no resistor")
     monkeypatch.setattr(extract, "_merge_rc", broken)
-    net = extract.parasitic_netlist(extract.cell_gds(CELL, build_dir), CELL, tmp_path)
+    net = extract.parasitic_netlist(extract.cell_gds(cell, build_dir), cell, tmp_path)
     text = net.read_text()
     assert "resistance FAILED (extresist wrote no resistor)" in text.splitlines()[0]
     assert not any(re.match(r"^R\S*\s", l) for l in text.splitlines())
-    assert caps(net) and len(devices(net)) == 4
+    assert caps(net) and len(devices(net)) == len(devices(schematic_net))
 
 
-def test_extracted_netlist_is_cached_until_the_gds_changes(build_dir, extracted):
+@sc.each_cell()
+def test_extracted_netlist_is_cached_until_the_gds_changes(build_dir, extracted, cell):
     stamp = extracted.stat().st_mtime_ns
-    assert extract.netlist(CELL, "extracted", build_dir) == extracted
+    assert extract.netlist(cell, "extracted", build_dir) == extracted
     assert extracted.stat().st_mtime_ns == stamp
-    gds = extract.cell_gds(CELL, build_dir)
+    gds = extract.cell_gds(cell, build_dir)
     older = gds.stat().st_mtime_ns - 10**9          # as if the GDS were rebuilt since
     os.utime(extracted, ns=(older, older))
-    again = extract.netlist(CELL, "extracted", build_dir)
+    again = extract.netlist(cell, "extracted", build_dir)
     assert again.stat().st_mtime_ns > older
     assert devices(again) == devices(extracted)
 
 
 # --- every netlist simulates: one ngspice session --------------------------------
 
-def test_netlists_simulate(extracted, schematic_net, kit_net, tmp_path):
-    """Extracted and schematic scrl_inv_1 hold their outputs (DC split rails), and the
-    extracted kit inv_1 switches 10 fF at the notes' speed (units of ad/as/pd/ps)."""
+@sc.each_cell()
+def test_netlists_simulate(extracted, schematic_net, kit_net, tmp_path, cell):
+    """Extracted and schematic cell hold FUNCTION of every input state (DC split rails, P
+    on), and the extracted kit counterpart switches 10 fF from its first input at the
+    speed its kit Liberty states (units of ad/as/pd/ps)."""
+    mod = get(cell)
+    f = mod.function()
     sch = tmp_path / "sch.spice"      # the schematic under another name, beside the extracted
-    sch.write_text(schematic_net.read_text().replace(f".subckt {CELL} ", f".subckt {CELL}_sch "))
-    deck = ngspice.header("tt", [extracted, sch, kit_net]) + f"""
-Vhi hi 0 1.8
-* ports: A P P_B PHI PHI_B VGND VNB VPB VPWR Y; P on, PHI high, PHI_B low
-X0 0 hi 0 hi 0 0 0 hi hi ye0 {CELL}
-X1 hi hi 0 hi 0 0 0 hi hi ye1 {CELL}
-X2 0 hi 0 hi 0 0 0 hi hi ys0 {CELL}_sch
-X3 hi hi 0 hi 0 0 0 hi hi ys1 {CELL}_sch
-Xk a 0 0 hi hi yk {KIT_INV}
-Ck yk 0 10f
-Va a 0 PULSE(0 1.8 100p 50p 50p 1n 2n)
-.tran 1p 2.2n
-.control
-run
-meas tran ye0 find v(ye0) at=2n
-meas tran ye1 find v(ye1) at=2n
-meas tran ys0 find v(ys0) at=2n
-meas tran ys1 find v(ys1) at=2n
-meas tran tphl trig v(a) val=0.9 rise=1 targ v(yk) val=0.9 fall=1
-meas tran tplh trig v(a) val=0.9 fall=1 targ v(yk) val=0.9 rise=1
-quit
-.endc
-.end
-"""
+    sch.write_text(schematic_net.read_text().replace(f".subckt {cell} ", f".subckt {cell}_sch "))
+    fixed = {"P": "hi", "P_B": "0", "PHI": "hi", "PHI_B": "0"}
+    fixed = {mod.port(r): fixed[p] for r, p in (("pass", "P"), ("pass_b", "P_B"),
+                                                 ("rail_hi", "PHI"), ("rail_lo", "PHI_B"))}
+    fixed.update({mod.port("power"): "hi", mod.port("nwell"): "hi", mod.port("ground"): "0",
+                  mod.port("pwell"): "0"})
+    lines, meas = [], []
+    for k, state in enumerate(f.states()):
+        for tag, sub in (("e", cell), ("s", f"{cell}_sch")):
+            nets = {**fixed, **{p: "hi" if b else "0" for p, b in zip(mod.inputs, state)},
+                    mod.output: f"y{tag}{k}"}
+            lines.append(f"X{tag}{k} {' '.join(nets[p] for p in mod.ports)} {sub}")
+            meas.append(f"meas tran y{tag}{k} find v(y{tag}{k}) at=2n")
+    # the kit cell: its first input pulses, the others hold the state that makes Y depend on it
+    kit = mod.kit
+    other = sc.sensitized_items(cell, mod.inputs[0], 2)[0]
+    rises = f(other[:0] + (1,) + other[1:]) == 1          # Y rises with the input
+    kmap = {"VGND": "0", "VNB": "0", "VPB": "hi", "VPWR": "hi", "Y": "yk", mod.inputs[0]: "a",
+            **{p: "hi" if b else "0" for p, b in zip(mod.inputs[1:], other[1:])}}
+    lines.append(f"Xk {' '.join(kmap[p] for p in extract.kit_ports(kit))} {kit}")
+    up, dn = ("rise", "fall") if rises else ("fall", "rise")
+    deck = ngspice.header("tt", [extracted, sch, kit_net]) + "\n".join([
+        "Vhi hi 0 1.8", *lines, "Ck yk 0 10f", "Va a 0 PULSE(0 1.8 100p 50p 50p 1n 2n)",
+        ".tran 1p 2.2n", ".control", "run", *meas,
+        f"meas tran tpa trig v(a) val=0.9 rise=1 targ v(yk) val=0.9 {up}=1",
+        f"meas tran tpb trig v(a) val=0.9 fall=1 targ v(yk) val=0.9 {dn}=1",
+        "quit", ".endc", ".end", ""])
     m = ngspice.run(deck, tmp_path / "sim", "netlists").measures
     vdd = 1.8
-    for k in ("ye0", "ys0"):
-        assert m[k] > spec()["levels"]["high_min"] * vdd, m
-    for k in ("ye1", "ys1"):
-        assert m[k] < spec()["levels"]["low_max"] * vdd, m
-    tpd = (m["tphl"] + m["tplh"]) / 2
-    assert 60e-12 < tpd < 100e-12, tpd      # notes: 79 ps (combined models, tt)
+    for k, state in enumerate(f.states()):
+        for tag in "es":
+            v = m[f"y{tag}{k}"]
+            if f(state):
+                assert v > spec()["levels"]["high_min"] * vdd, (state, tag, m)
+            else:
+                assert v < spec()["levels"]["low_max"] * vdd, (state, tag, m)
+    tpd = (m["tpa"] + m["tpb"]) / 2
+    lo, hi = KIT_TPD_PS[kit]
+    print(f"{kit}: {mod.inputs[0]} -> Y {m['tpa'] * 1e12:.1f} / {m['tpb'] * 1e12:.1f} ps")
+    assert lo * 1e-12 < tpd < hi * 1e-12, tpd
 
 
 # --- the kit reference ---------------------------------------------------------------
 
-def test_kit_cell_ports_as_in_kit_spice(kit_net):
-    assert subckt_ports(kit_net, KIT_INV) == extract.kit_ports(KIT_INV) == \
-        ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    assert len(devices(kit_net)) == 2 and caps(kit_net)
+@sc.each_cell()
+def test_kit_cell_ports_as_in_kit_spice(kit_net, cell):
+    """The kit counterpart: its ports as the kit SPICE orders them, the cell's inputs and
+    Y among them; its devices as the kit SPICE has them; capacitance, no resistance."""
+    mod = get(cell)
+    kit = mod.kit
+    ports = extract.kit_ports(kit)
+    assert subckt_ports(kit_net, kit) == ports == sorted(mod.inputs) + ["VGND", "VNB", "VPB", "VPWR", "Y"]
+    kit_devs = [l for l in extract.kit_subckt(kit).splitlines() if l.startswith("X")]
+    assert len(devices(kit_net)) == len(kit_devs) and caps(kit_net)
     assert "no resistance" in kit_net.read_text().splitlines()[0]
 
 

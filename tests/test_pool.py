@@ -1,9 +1,9 @@
-"""The characterization pool (lasplit.sim.pool): the same Liberty whatever runs it.
+"""The characterization pool (lasplit.sim.pool): the same Liberty whatever runs it, per cell.
 
-- One corner through `lasplit lib` twice at once on one build folder: one run on the
-  local process pool, one on a Dask LocalCluster (two worker processes, one thread
-  each) through --scheduler. Both succeed, their Liberty and Verilog files are
-  byte-identical, and no run folder is left behind.
+- One corner of each registered cell through `lasplit lib` twice at once on one build
+  folder: one run on the local process pool, one on a Dask LocalCluster (two worker
+  processes, one thread each) through --scheduler. Both succeed, their Liberty and
+  Verilog files are byte-identical, and no run folder is left behind.
 - The pieces' measures of the local run replayed through a ThreadPoolExecutor of 1
   worker (finishing in order) and of as many as the pieces (finishing in reverse):
   the same Liberty to the byte.
@@ -12,6 +12,7 @@
 """
 from __future__ import annotations
 
+import functools
 import subprocess
 import sys
 import threading
@@ -24,23 +25,25 @@ import pytest
 from conftest import REPO, run_lasplit
 from lasplit import cli
 from lasplit.errors import LasplitError
+import simcases as sc
 from lasplit.sim import characterize, pool
+from lasplit.views import liberty
 
 pytestmark = pytest.mark.xdist_group("pool")
 
-CELL = "scrl_inv_1"
 CORNER = "tt"
-LOCAL_JOBS = 3                   # a count of processes, as many as a corner's pieces
+LOCAL_JOBS = 3                   # a count of processes: the inverter's pieces (the NAND2's five queue)
 
 
-@pytest.fixture(scope="module")
-def both(tmp_path_factory) -> dict:
+@functools.cache
+def _both(root: Path, cell: str) -> dict:
     """The corner on the local pool (in this process, its pieces recorded) and, at the
     same time, on a Dask LocalCluster through the CLI; one build folder."""
     from dask.distributed import LocalCluster
-    work = tmp_path_factory.mktemp("pool")
+    work = root / cell
+    work.mkdir()
     build = work / "build"
-    characterize.netlist(CELL, build)                # built and extracted before either run
+    characterize.netlists(cell, build)               # built and extracted before either run
     recorded: dict = {}
     real_run = pool.run
 
@@ -53,11 +56,11 @@ def both(tmp_path_factory) -> dict:
                       dashboard_address=None) as cluster, pytest.MonkeyPatch.context() as mp:
         with open(work / "dask.log", "w") as log:
             dask_run = subprocess.Popen(
-                [sys.executable, "-m", "lasplit", "lib", "--corner", CORNER, "--cells", CELL,
+                [sys.executable, "-m", "lasplit", "lib", "--corner", CORNER, "--cells", cell,
                  "--scheduler", cluster.scheduler_address, "--out", str(work / "dask"),
                  "--build", str(build)], cwd=REPO, stdout=log, stderr=subprocess.STDOUT)
             mp.setattr(pool, "run", recording_run)
-            local_rc = cli.main(["lib", "--corner", CORNER, "--cells", CELL,
+            local_rc = cli.main(["lib", "--corner", CORNER, "--cells", cell,
                                  "--jobs", str(LOCAL_JOBS), "--out", str(work / "local"),
                                  "--build", str(build)])
             dask_rc = dask_run.wait()
@@ -65,25 +68,37 @@ def both(tmp_path_factory) -> dict:
             "dask_log": (work / "dask.log").read_text(), "measures": recorded}
 
 
+@pytest.fixture(scope="session")
+def pool_root(tmp_path_factory) -> Path:
+    return tmp_path_factory.mktemp("pool")
+
+
+@pytest.fixture
+def both(pool_root, cell) -> dict:
+    return _both(pool_root, cell)
+
+
 def _views(folder: Path) -> dict[str, bytes]:
     return {p.name: p.read_bytes() for p in sorted(folder.iterdir())}
 
 
-def test_dask_and_local_pool_agree_side_by_side(both):
+@sc.each_cell("pool")
+def test_dask_and_local_pool_agree_side_by_side(both, cell):
     assert both["local_rc"] == 0
     assert both["dask_rc"] == 0, both["dask_log"][-3000:]
     local, dask = _views(both["work"] / "local"), _views(both["work"] / "dask")
-    assert set(local) == {f"lasplit_{CORNER}.lib", f"{CELL}.v"}
+    assert set(local) == {f"lasplit_{CORNER}.lib", f"{cell}.v"}
     assert dask == local
-    runs = both["build"] / "liberty" / CORNER / CELL
+    runs = both["build"] / "liberty" / CORNER / cell
     assert list(runs.iterdir()) == []                # every run folder removed on success
 
 
-def test_liberty_does_not_depend_on_finish_order(both, tmp_path, monkeypatch):
+@sc.each_cell("pool")
+def test_liberty_does_not_depend_on_finish_order(both, tmp_path, monkeypatch, cell):
     measures = both["measures"]
     order = list(measures)                           # the order of submission
     n = len(order)
-    assert n == len(characterize.PIECES)
+    assert [p.name for p in order] == characterize.piece_names(cell)
     finished: list[int] = []
     gates = [threading.Event() for _ in order]
 
@@ -103,7 +118,7 @@ def test_liberty_does_not_depend_on_finish_order(both, tmp_path, monkeypatch):
         monkeypatch.setattr(characterize, "run_piece", lambda p: replay(p, workers == n))
         out = tmp_path / str(workers)
         with ThreadPoolExecutor(workers) as ex:
-            characterize.liberty([CORNER], [CELL], out, both["build"], ex)
+            liberty.write_corners([CORNER], [cell], out, both["build"], ex)
         texts[workers], ends[workers] = _views(out), list(finished)
     assert ends == {1: list(range(n)), n: list(reversed(range(n)))}
     assert texts[1] == texts[n] == _views(both["work"] / "local")

@@ -4,17 +4,22 @@ Synthetic cases are piecewise-linear waveforms written with lasplit.sim.raw.writ
 a sidecar (with its threshold table: flat at 0.5 V unless a case needs a Vsb-dependent
 one), every corner on the time grid, so each figure has an exact expected value;
 every limit has a case just past it (reported) and one just inside (not). The
-integration cases (gate 4) run the bench on the extracted cell: the good cell at the
-spec's audit ramps shows no event, planted timing faults do.
+integration cases (gate 4) run the bench on the extracted netlist of every registered
+cell at the spec's audit ramps, tt and ss: the good cell shows no event; faults named
+by role and planted in any cell are caught (restore skipped, early hand-back, the
+inputs at rest while PHI splits, each input held at 35 % and 65 % of vdd).
 """
 from __future__ import annotations
 
+import functools
 import json
 
 import numpy as np
 import pytest
 
+import simcases as sc
 from lasplit import cli
+from lasplit.cells import get
 from lasplit.errors import LasplitError
 from lasplit.sim import raw, rules, sequence
 from lasplit.spec import spec
@@ -672,9 +677,11 @@ def test_cli_nothing_audited(tmp_path, capsys):
     one_line_error(capsys, cli.main(["rules", str(path)]), "nothing audited", "fast.raw")
 
 
-# ---------------------------------------------------------------- gate 4: the bench
+# ---------------------------------------------------------------- gate 4: the bench, per cell
 
 NETLIST = "extracted"
+CORNERS = spec()["signoff"]["sim_corners"]          # tt and ss
+WEAK = (0.35, 0.65)                                 # weak fights: an input held at these of vdd
 
 
 def _each_cycle(levels, boundary, **values):
@@ -690,9 +697,15 @@ def restore_skipped(levels):
         levels[src][:] = [levels[src][0]] * len(levels[src])
 
 
-def static_fight(levels):
-    """A rests at neutral while PHI splits: F's pfet and nfet conduct together."""
-    levels["A"][:] = [levels["A"][0]] * len(levels["A"])
+def static_fight(cell):
+    """Every input of F rests at neutral while PHI splits: F's pull-up and pull-down
+    networks conduct together."""
+    inputs = get(cell).inputs
+
+    def edit(levels):
+        for pin in inputs:
+            levels[pin][:] = [levels[pin][0]] * len(levels[pin])
+    return edit
 
 
 def early_handback(levels):
@@ -701,40 +714,58 @@ def early_handback(levels):
     _each_cycle(levels, sequence.PASS_LOW[1], P=vdd, P_B=0.0)
 
 
-def a_held_at(fraction):
-    """A weak fight: A held at `fraction` of vdd, never reaching a rail."""
+def held_at(pin, fraction):
+    """A weak fight: `pin` held at `fraction` of vdd, never reaching a rail (the other
+    inputs at the values that make Y depend on it: the run's items)."""
     def edit(levels):
         vdd = max(levels["P"])
-        levels["A"][:] = [fraction * vdd] * len(levels["A"])
-    edit.__doc__ = f"A held at {fraction:.0%} of vdd: F's pfet and nfet both conduct, weakly."
+        levels[pin][:] = [fraction * vdd] * len(levels[pin])
     return edit
 
 
-FAULTS = {"good": None, "restore_skipped": restore_skipped, "static_fight": static_fight,
-          "weak_fight_35": a_held_at(0.35), "weak_fight_65": a_held_at(0.65),
-          "early_handback": early_handback}
-CORNERS = spec()["signoff"]["sim_corners"]          # tt and ss
+def faults(cell: str) -> dict[str, tuple]:
+    """name -> (edit, items) of the good cell and each planted fault; items None: the
+    cell's data (three periods)."""
+    out = {"good": (None, None), "restore_skipped": (restore_skipped, None),
+           "static_fight": (static_fight(cell), None), "early_handback": (early_handback, None)}
+    for pin in get(cell).inputs:
+        for frac in WEAK:
+            out[f"weak_fight_{pin}_{frac * 100:.0f}"] = (held_at(pin, frac),
+                                                         sc.sensitized_items(cell, pin))
+    return out
 
 
 @pytest.fixture(scope="session")
-def bench_audits(tmp_path_factory):
+def audit_root(tmp_path_factory):
+    return tmp_path_factory.mktemp("rules_bench")
+
+
+@functools.cache
+def _audits(root, cell: str) -> dict:
     """The bench at the spec's audit ramps, tt and ss, good and with each planted fault:
     {(corner, name): Report}. Three runs at a time, each in its own run folder."""
     from concurrent.futures import ThreadPoolExecutor
 
     from lasplit.sim import bench
-    build = tmp_path_factory.mktemp("rules_build")
-    waves = tmp_path_factory.mktemp("rules_waves")
+    build, waves = root / "build", root / "waves"
+    cases = faults(cell)
 
     def one(key):
         corner, name = key
-        bench.simulate("scrl_inv_1", corner, R["audit_ramps_ns"], waves, netlist=NETLIST,
-                       build_dir=build, edit=FAULTS[name], name=f"rules_{corner}_{name}")
-        return rules.audit(waves / f"rules_{corner}_{name}.raw")
+        edit, items = cases[name]
+        stem = f"rules_{cell}_{corner}_{name}"
+        bench.simulate(cell, corner, R["audit_ramps_ns"], waves, netlist=NETLIST, build_dir=build,
+                       bits=items, edit=edit, name=stem)
+        return rules.audit(waves / f"{stem}.raw")
 
-    keys = [(c, n) for c in CORNERS for n in FAULTS]
+    keys = [(c, n) for c in CORNERS for n in cases]
     with ThreadPoolExecutor(3) as pool:
         return dict(zip(keys, pool.map(one, keys)))
+
+
+@pytest.fixture
+def bench_audits(audit_root, cell):
+    return _audits(audit_root, cell)
 
 
 def _switch_of(rep_side, inst, node):
@@ -747,65 +778,171 @@ def _side(rep):
     return json.loads(rules.sidecar_path(rep.raw).read_text())
 
 
+def test_faults_are_named_by_role():
+    """Every cell gets every fault: the weak fights name each input, none a cell."""
+    for cell in sc.CELLS:
+        mod = get(cell)
+        names = set(faults(cell))
+        assert names == {"good", "restore_skipped", "static_fight", "early_handback"} | {
+            f"weak_fight_{p}_{f}" for p in mod.inputs for f in ("35", "65")}
+        for pin in mod.inputs:
+            items = faults(cell)[f"weak_fight_{pin}_35"][1]
+            ys = [mod.function()(it) for it in items]
+            k = mod.inputs.index(pin)
+            # the pin alternates and Y follows it: the others sensitize it
+            assert [it[k] for it in items] == [1 - y for y in ys] or \
+                [it[k] for it in items] == ys
+            assert len({tuple(x for j, x in enumerate(it) if j != k) for it in items}) == 1
+
+
+@sc.each_cell("rules")
 @pytest.mark.parametrize("corner", CORNERS)
-def test_bench_good_cell_has_no_event(bench_audits, corner):
-    """No event; rule H's largest mean power per ramp is printed."""
+def test_bench_good_cell_has_no_event(bench_audits, cell, corner):
+    """No event; rule H's largest mean power and each rule's largest figure per ramp are
+    printed."""
     rep = bench_audits[corner, "good"]
+    assert rep.cell == cell
     assert [p.ramp_ns for p in rep.plots] == R["audit_ramps_ns"] and not rep.not_audited
     assert rep.events == [], "\n".join(e.line() for e in rep.events)
     for p in rep.plots:
         assert p.counts["Q"] > 0 and p.counts["H"] > 0    # the rules did look
         h = p.largest["H"]
         assert h.unit == "nW"
-        print(f"rule H good {corner} {p.ramp_ns:>4g} ns: largest {h.value:.4g} nW ({h.switch})")
+        figures = "  ".join(f"{r} {p.largest[r].value:.4g} {p.largest[r].unit} ({p.largest[r].switch})"
+                            for r in rules.RULES if p.largest.get(r))
+        print(f"rules good {cell} {corner} {p.ramp_ns:>4g} ns: largest {figures}")
 
 
-def test_bench_q_from_the_table(bench_audits):
-    """Every run's sidecar carries its corner's threshold table of the cell's two FET kinds
+@sc.each_cell("rules")
+def test_bench_q_from_the_table(bench_audits, cell):
+    """Every run's sidecar carries its corner's threshold table of the cells' two FET kinds
     (no per-FET [vth] vector); rule Q's largest figure per case and ramp is printed. The
     cell's gates are driven by power-clock ramps and SCRL nodes: t_g >= T, so t_off = T."""
     for (corner, name), rep in bench_audits.items():
         side = _side(rep)
-        assert set(side["vth_table"]) == {"n", "p"}
+        assert side["cell"] == cell and set(side["vth_table"]) == {"n", "p"}
         assert all("vth" not in f for s in side["switches"] for f in s["fets"])
-        if name.startswith("weak_fight"):       # A held off the rails is not an SCRL node
+        if name.startswith("weak_fight"):       # an input held off the rails is not an SCRL node
             continue
         for ramp in R["audit_ramps_ns"]:
             e = rep.largest("Q", ramp)
             qs = [x for x in rep.events if x.rule == "Q" and x.ramp_ns == ramp]
             for x in [e] + qs:
                 assert x.detail["t_off_ns"] == pytest.approx(ramp, rel=1e-9), x.line()
-            print(f"rule Q {corner} {name:<16} {ramp:>4g} ns: largest {e.value:.4g} aJ ({e.switch}, "
-                  f"i_off {e.detail['i_off_na']:.4g} nA, dV {e.detail['dv']:.4g} V, "
+            print(f"rule Q {cell} {corner} {name:<16} {ramp:>4g} ns: largest {e.value:.4g} aJ "
+                  f"({e.switch}, i_off {e.detail['i_off_na']:.4g} nA, dV {e.detail['dv']:.4g} V, "
                   f"t_g {e.detail['t_g_ns']:.4g} ns), {len(qs)} reported")
 
 
+@sc.each_cell("rules")
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("fault,gate", [("restore_skipped", "xr"), ("early_handback", "xf")])
-def test_bench_fault_sparks_on_the_pass_gate(bench_audits, corner, fault, gate):
+def test_bench_fault_sparks_on_the_pass_gate(bench_audits, cell, corner, fault, gate):
     """Restore skipped: R's pass gate turns on across a voltage; early hand-back: F's."""
     rep = bench_audits[corner, fault]
     pass_gate = _switch_of(_side(rep), gate, "v(y)")
+    assert len(pass_gate) == 1, pass_gate
     for ramp in R["audit_ramps_ns"]:
         assert any(e.rule == "S" and e.kind == "spark" and e.switch in pass_gate and e.ramp_ns == ramp
                    for e in rep.events), rules.summary(rep)
 
 
+def _fights(rep, ramp):
+    """F's power-clock -> its largest reported fight at this ramp."""
+    fought = {}
+    for clock in ("v(phi)", "v(phi_b)"):
+        fights = [e for e in rep.events
+                  if e.rule == "H" and e.switch.startswith(clock + "[") and e.ramp_ns == ramp]
+        if fights:
+            fought[clock] = max(fights, key=lambda x: x.value)
+    return fought
+
+
+@sc.each_cell("rules")
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("fault,clocks", [("static_fight", 2), ("weak_fight_35", 1),
-                                          ("weak_fight_65", 1)])
-def test_bench_fights(bench_audits, corner, fault, clocks):
-    """A fight (rule H) at every audit ramp: A at neutral drives F's pfet and nfet both on
-    (a fight read on both of F's clocks); A held at 35 % or 65 % of vdd fights mostly
-    across one of them (read on at least one clock). The largest powers are printed."""
-    rep = bench_audits[corner, fault]
+def test_bench_static_fight(bench_audits, cell, corner):
+    """The inputs at neutral drive F's pull-up and pull-down both on: a fight (rule H) read
+    on both of F's clocks at every audit ramp. The largest powers are printed."""
+    rep = bench_audits[corner, "static_fight"]
     for ramp in R["audit_ramps_ns"]:
-        fought = {}
-        for clock in ("v(phi)", "v(phi_b)"):
-            fights = [e for e in rep.events
-                      if e.rule == "H" and e.switch.startswith(clock + "[") and e.ramp_ns == ramp]
-            if fights:
-                fought[clock] = max(fights, key=lambda x: x.value)
-        assert len(fought) >= clocks, rules.summary(rep)
+        fought = _fights(rep, ramp)
+        assert len(fought) == 2, rules.summary(rep)
         for clock, e in fought.items():
-            print(f"rule H {fault} {corner} {ramp:>4g} ns {clock}: largest {e.value:.4g} nW ({e.switch})")
+            print(f"rule H static_fight {cell} {corner} {ramp:>4g} ns {clock}: largest "
+                  f"{e.value:.4g} nW ({e.switch})")
+
+
+def f_clock_power(rep, ramp) -> float:
+    """The largest rule H candidate (nW) on F's clocks at a ramp, reported or not."""
+    side, plots = rules.load(rep.raw)
+    k = [p["ramp_ns"] for p in side["plots"]].index(ramp)
+    plot, meta = plots[k], side["plots"][k]
+    t = plot["time"]
+    period = float(meta["tick_s"]) * int(meta["ticks_per_cycle"])
+    sws = rules.switches(plot, side, ramp)
+    lim = rules.limits(rep.vdd)
+    return max(e.value for clock in ("v(phi)", "v(phi_b)")
+               for e in rules.rule_h(t, clock, plot[clock], sws, lim, ramp, rep.vdd,
+                                     lambda x: int(x // period)))
+
+
+def fight_problems(what: str, fought: dict, caught: bool, f_power: dict, unmet: str,
+                   rel: float = 0.05) -> list[str]:
+    """A weak fight is read by rule H on one of F's clocks at every audit ramp; where it is
+    not, the run must still report the fault, and UNMET.md hold a row naming it (`what`)
+    with the largest power on F's clocks at each ramp (within rel)."""
+    missed = [r for r in R["audit_ramps_ns"] if not fought[r]]
+    rows = [ln for ln in unmet.splitlines() if ln.startswith("|") and what in ln]
+    if not missed:
+        return [f"{what} is read on F's clocks, but UNMET.md still holds {rows[0]}"] if rows else []
+    out = [] if caught else [f"{what}: no event reported at all"]
+    if not rows:
+        return out + [f"{what}: no fight on F's clocks at {missed} ns and no UNMET.md row '{what}'"]
+    shown = dict((float(r), float(v)) for v, r in
+                 __import__("re").findall(r"([\d.]+) nW at (\d+) ns", rows[0]))
+    for r in missed:
+        if r not in shown or abs(shown[r] - f_power[r]) > rel * f_power[r]:
+            out.append(f"{what}: UNMET.md says {shown.get(r)} nW at {r:g} ns, measured "
+                       f"{f_power[r]:.3g} nW")
+    return out
+
+
+@sc.cell_pins("rules")
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("frac", [f"{f * 100:.0f}" for f in WEAK])
+def test_bench_weak_fights(bench_audits, cell, pin, corner, frac):
+    """An input held at 35 % or 65 % of vdd (the others making Y depend on it) fights
+    mostly across one of F's networks: a fight (rule H) read on at least one of F's
+    clocks at every audit ramp, or, where rule H cannot see it there (the NAND's series
+    nfet YB-S carries the fight and touches no power-clock), the fault reported all the
+    same and a row of UNMET.md with the power on F's clocks. The largest powers are printed."""
+    from conftest import REPO
+    rep = bench_audits[corner, f"weak_fight_{pin}_{frac}"]
+    fought = {ramp: _fights(rep, ramp) for ramp in R["audit_ramps_ns"]}
+    for ramp, by_clock in fought.items():
+        for clock, e in by_clock.items():
+            print(f"rule H weak_fight {cell} {pin} {frac} % {corner} {ramp:>4g} ns {clock}: "
+                  f"largest {e.value:.4g} nW ({e.switch})")
+    what = f"{cell} weak fight {pin} {frac} % at {corner}"
+    power = {r: f_clock_power(rep, r) for r in R["audit_ramps_ns"] if not fought[r]}
+    if power:
+        print(f"| {what} read by rule H on F's clocks | a fight above {R['hold_power_nw']:g} nW on "
+              f"PHI or PHI_B at {', '.join(f'{r:g}' for r in R['audit_ramps_ns'])} ns | "
+              + ", ".join(f"{v:.3g} nW at {r:g} ns" for r, v in power.items())
+              + "; caught: " + rules.summary(rep) + " |")
+    assert fight_problems(what, fought, bool(rep.events), power,
+                          (REPO / "UNMET.md").read_text()) == []
+
+
+@pytest.mark.parametrize("fought,caught,row,ok", [
+    ({20.0: {"v(phi)": 1}, 200.0: {"v(phi)": 1}}, True, None, True),     # read on F: no row
+    ({20.0: {"v(phi)": 1}, 200.0: {"v(phi)": 1}}, True, "| x | 3 nW at 20 ns |", False),
+    ({20.0: {}, 200.0: {"v(phi)": 1}}, True, None, False),                 # missed, no row
+    ({20.0: {}, 200.0: {"v(phi)": 1}}, True, "| x | 3 nW at 20 ns |", True),
+    ({20.0: {}, 200.0: {"v(phi)": 1}}, True, "| x | 3.2 nW at 20 ns |", False),   # just past 5 %
+    ({20.0: {}, 200.0: {"v(phi)": 1}}, True, "| x | 3.1 nW at 20 ns |", True),    # just inside
+    ({20.0: {}, 200.0: {"v(phi)": 1}}, False, "| x | 3 nW at 20 ns |", False),    # not caught at all
+])
+def test_fight_gate(fought, caught, row, ok):
+    assert R["audit_ramps_ns"] == [20, 200]
+    assert (fight_problems("x", fought, caught, {20.0: 3.0}, row or "") == []) is ok

@@ -1,4 +1,5 @@
-"""The SCRL bench: its waveform files, its energy bookkeeping, its hooks and refusals."""
+"""The SCRL bench of every registered cell: its waveform files, its energy bookkeeping,
+its hooks and refusals."""
 from __future__ import annotations
 
 import json
@@ -8,14 +9,14 @@ import numpy as np
 import pytest
 
 import simcases as sc
+from lasplit.cells import get
 from lasplit.errors import LasplitError
 from lasplit.sim import bench, ngspice, raw, sequence
-from lasplit.sim.bench import read_subckt, simulate
+from lasplit.sim.bench import read_subckt, simulate, window_problem
 from lasplit.spec import spec
 
 pytestmark = pytest.mark.xdist_group("sim")
 RAMP = sc.MODEL_RAMP_NS[0]
-CELL_SOURCES = ["A", "PHI", "PHI_B", "PSI", "PSI_B", "P", "P_B", "VDD", "VSS"]
 
 
 @pytest.fixture(scope="module")
@@ -23,33 +24,50 @@ def root(tmp_path_factory):
     return sc.base(tmp_path_factory)
 
 
-@pytest.fixture(scope="module")
-def tt(root):
-    """tt at the model-check ramp, 6 cycles of MODEL_BITS: the very run test_model checks
-    (cached in simcases; both modules are in one xdist group)."""
-    res = sc.run(root, "tt", [RAMP], bits=sc.MODEL_BITS)
-    name = sc.stem("tt", [RAMP])
-    side = json.loads((root / "waves" / f"{name}.json").read_text())
-    plots = raw.read_plots(root / "waves" / f"{name}.raw")
+def _run(root, cell, corner):
+    """A cell at the model-check ramp on the model check's items: the very run test_model
+    checks (cached in simcases; both modules are in one xdist group)."""
+    res = sc.model_run(root, cell, corner)
+    side, plots = sc.waves(root, sc.stem(cell, corner, [RAMP]))
     return res, side, plots
 
 
-def test_sidecar_format(tt, root):
+@pytest.fixture
+def tt(root, cell):
+    return _run(root, cell, "tt")
+
+
+@sc.each_cell("sim")
+def test_sidecar_format(tt, cell):
+    """F and R (R of every cell an scrl_inv_1, its own extracted netlist), every device of
+    each once, bodies on the supplies, a switch per channel-node pair, both pass gates onto
+    Y, every inner node's voltage."""
     res, side, plots = tt
+    mod = get(cell)
     assert set(side) == {"cell", "corner", "vdd", "plots", "power_clocks", "switches", "vth_table",
                          "results"}
-    assert (side["cell"], side["corner"], side["vdd"]) == (sc.CELL, "tt", spec()["corners"]["tt"]["vdd_v"])
-    assert side["plots"] == [{"ramp_ns": RAMP, "tick_s": RAMP * 1e-9, "cycles": 6,
+    assert (side["cell"], side["corner"], side["vdd"]) == (cell, "tt", spec()["corners"]["tt"]["vdd_v"])
+    assert side["plots"] == [{"ramp_ns": RAMP, "tick_s": RAMP * 1e-9, "cycles": len(sc.model_items(cell)),
                               "ticks_per_cycle": sequence.TICKS}]
     assert len(plots) == 1
     assert side["power_clocks"] == ["v(phi)", "v(phi_b)", "v(psi)", "v(psi_b)"]
     p = plots[0]
     for v in side["power_clocks"]:
         assert v in p
-    sub = read_subckt(Path(res["netlist"]), sc.CELL)
+    rev = sequence.wiring(mod)["R"][0]
+    assert rev == sequence.REVERSE_CELL == "scrl_inv_1"
+    assert res["kit"] == mod.kit
+    subs = {"xf": read_subckt(Path(res["netlist"]), cell),
+            "xr": read_subckt(Path(res["reverse_netlist"]), rev)}
+    for path in (res["netlist"], res["reverse_netlist"]):
+        assert "schematic" not in Path(path).name
+    assert (res["reverse_netlist"] == res["netlist"]) == (cell == rev)
     fets = [f for s in side["switches"] for f in s["fets"]]
-    assert len(fets) == 2 * len(sub.fets)               # F and R, every device once
+    assert len(fets) == sum(len(s.fets) for s in subs.values())   # F and R, every device once
     assert len({f["name"] for f in fets}) == len(fets)
+    for inst, sub in subs.items():
+        assert sorted(f["name"] for f in fets if f["name"].startswith(inst + ".")) == \
+            sorted(f"{inst}.{x['name']}".lower() for x in sub.fets)
     for s in side["switches"]:
         assert set(s) == {"name", "a", "b", "fets"}
         for node in (s["a"], s["b"]):
@@ -60,29 +78,32 @@ def test_sidecar_format(tt, root):
             assert f["id"].startswith("i(@m.") and f["id"].endswith("[id])")
             # bodies: VNB on the 0 V source, VPB on the vdd source
             assert f["body"] == {"n": "v(vss)", "p": "v(vdd)"}[f["type"]] and f["body"] in p
-        # one switch = one unordered pair of channel nodes
+    # one switch = one unordered pair of channel nodes
     pairs = [frozenset((s["a"], s["b"])) for s in side["switches"]]
     assert len(pairs) == len(set(pairs))
     # the pass gates of F and R are each one switch of an nfet and a pfet, onto Y
     onto_y = [s for s in side["switches"] if "v(y)" in (s["a"], s["b"])]
     assert sorted(sorted(f["type"] for f in s["fets"]) for s in onto_y) == [["n", "p"], ["n", "p"]]
-    # every node voltage, inner nodes too
-    inner = {n for n in sub.nodes if n not in sub.ports}
-    for inst in ("xf", "xr"):
-        for n in inner:
-            assert f"v({inst}.{n.lower()})" in p, n
+    assert sorted({f["name"].split(".")[0] for s in onto_y for f in s["fets"]}) == ["xf", "xr"]
+    # every node voltage, inner nodes too, of F and of R
+    for inst, sub in subs.items():
+        for n in {n for n in sub.nodes if n not in sub.ports}:
+            assert f"v({inst}.{n.lower()})" in p, (inst, n)
     assert side["results"]["ramps"][0]["e_item_fj"] == res["ramps"][0]["e_item_fj"]
     # no per-device threshold is saved: rule Q reads the table
     assert not [v for v in p if "[vth]" in v]
 
 
-def _table_ok(table, corner, netlist):
-    """The table: one entry per FET type of the netlist, its model and size, Vsb from
-    below 0 to above vdd in even steps, |Vth| rising with Vsb (the body effect)."""
+def _table_ok(table, corner, netlists):
+    """The table: one entry per FET type of the netlists (F's and R's: one kind a type),
+    its model and size, Vsb from below 0 to above vdd in even steps, |Vth| rising with Vsb
+    (the body effect)."""
     vdd = spec()["corners"][corner]["vdd_v"]
-    sub = read_subckt(Path(netlist), sc.CELL)
-    kinds = {f["type"]: (f["model"], float(f["params"]["w"]), float(f["params"]["l"]))
-             for f in sub.fets}
+    kinds = {}
+    for path, name in netlists:
+        for f in read_subckt(Path(path), name).fets:
+            kind = (f["model"], float(f["params"]["w"]), float(f["params"]["l"]))
+            assert kinds.setdefault(f["type"], kind) == kind, (path, f)
     assert set(table) == set(kinds) == {"n", "p"}
     n = bench.VTH_STEPS + 2 * bench.VTH_MARGIN_STEPS + 1
     step = vdd / bench.VTH_STEPS
@@ -97,30 +118,41 @@ def _table_ok(table, corner, netlist):
     return table
 
 
-def test_vth_table(root, tt):
-    """The threshold table the bench measured in the run (spec [rules], rule Q), at tt and
-    at ss (100 C, 1.6 V: its own steps, its own thresholds)."""
+def _nets(res, cell):
+    return [(res["netlist"], cell), (res["reverse_netlist"], sequence.wiring(get(cell))["R"][0])]
+
+
+@sc.each_cell("sim")
+def test_vth_table(root, tt, cell):
+    """The threshold table the bench measured in the run (spec [rules], rule Q) from F's and
+    R's netlists, at tt and at ss (100 C, 1.6 V: its own steps, its own thresholds)."""
     res, side, _ = tt
-    t_tt = _table_ok(side["vth_table"], "tt", res["netlist"])
-    ss = sc.run(root, "ss", [RAMP], bits=sc.MODEL_BITS)
-    side_ss = json.loads((root / "waves" / f"{sc.stem('ss', [RAMP])}.json").read_text())
-    t_ss = _table_ok(side_ss["vth_table"], "ss", ss["netlist"])
+    t_tt = _table_ok(side["vth_table"], "tt", _nets(res, cell))
+    ss, side_ss, _ = _run(root, cell, "ss")
+    t_ss = _table_ok(side_ss["vth_table"], "ss", _nets(ss, cell))
     for t in "np":
         at = {c: np.interp(0.5, tab[t]["vsb"], tab[t]["vth"]) for c, tab in (("tt", t_tt), ("ss", t_ss))}
         m = bench.VTH_MARGIN_STEPS
-        print(f"{t}fet |Vth| at Vsb 0 / 0.5 V: tt {t_tt[t]['vth'][m]:.4f} / {at['tt']:.4f}, "
+        print(f"{cell} {t}fet |Vth| at Vsb 0 / 0.5 V: tt {t_tt[t]['vth'][m]:.4f} / {at['tt']:.4f}, "
               f"ss {t_ss[t]['vth'][m]:.4f} / {at['ss']:.4f}")
         assert abs(at["tt"] - at["ss"]) > 1e-3
 
 
 def test_fet_kinds_one_per_type(tmp_path):
-    """The table's kinds come from the netlist; two nfet sizes are refused, a FET without
-    a size too."""
+    """The table's kinds come from the netlists; two nfet sizes are refused, in one cell or
+    across F's and R's, a FET without a size too."""
     p = tmp_path / "k.spice"
     p.write_text(".subckt c A Y VSS\nX1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
                  "X2 Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1\n.ends\n")
     assert bench.fet_kinds(read_subckt(p, "c")) == {
         "n": {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15}}
+    q = tmp_path / "r.spice"
+    q.write_text(".subckt r A Y VSS\nX1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                 "X2 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n.ends\n")
+    assert set(bench.fet_kinds(read_subckt(p, "c"), read_subckt(q, "r"))) == {"n", "p"}
+    q.write_text(".subckt r A Y VSS\nX1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.36 l=0.15\n.ends\n")
+    with pytest.raises(LasplitError, match="nfets of two kinds"):
+        bench.fet_kinds(read_subckt(p, "c"), read_subckt(q, "r"))
     p.write_text(".subckt c A Y VSS\nX1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
                  "X2 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n.ends\n")
     with pytest.raises(LasplitError, match="nfets of two kinds"):
@@ -130,42 +162,61 @@ def test_fet_kinds_one_per_type(tmp_path):
         bench.fet_kinds(read_subckt(p, "c"))
 
 
-def test_waveforms_are_the_sequence(tt):
-    """The sources in the raw file are sequence.levels at every boundary."""
-    _, side, plots = tt
+@sc.each_cell("sim")
+def test_waveforms_are_the_sequence(tt, cell):
+    """The sources in the raw file are sequence.levels at every boundary, AR too (the
+    NAND2's R is fed !Y by a source of its own)."""
+    res, side, plots = tt
+    mod = get(cell)
     p = plots[0]
     T = side["plots"][0]["tick_s"]
-    lev = sequence.levels(list(sc.MODEL_BITS), side["vdd"])
-    for s, node in bench.NODES.items():
+    items = [tuple(it) for it in res["bits"]]
+    lev = sequence.levels(mod, items, side["vdd"])
+    assert set(bench.nodes(mod)) == set(lev) == set(sequence.sources(mod))
+    for s, node in bench.nodes(mod).items():
         got = np.interp(np.arange(len(lev[s])) * T, p["time"], p[f"v({node})"])
         assert np.allclose(got, lev[s], atol=1e-6), s
+    if sequence.reverse_input(mod) == sequence.REVERSE_INPUT:
+        valid = sequence.INPUT_VALID[1]
+        vdd = side["vdd"]
+        assert [lev["AR"][c * sequence.TICKS + valid] for c in range(len(items))] == \
+            [vdd * (1 - mod.function()(it)) for it in items]
 
 
-def test_energy_from_every_source(tt):
+@sc.each_cell("sim")
+def test_energy_from_every_source(tt, cell):
     res, _, _ = tt
+    mod = get(cell)
     (row,) = res["ramps"]
-    assert list(row["sources_fj"]) == CELL_SOURCES
+    assert list(row["sources_fj"]) == list(sequence.sources(mod)) + ["VDD", "VSS"]
     assert row["e_item_fj"] == pytest.approx(sum(row["sources_fj"].values()))
-    assert set(row["inv_sources_fj"]) == {"A", "VDD", "VSS"}
+    assert set(row["inv_sources_fj"]) == set(mod.inputs) | {"VDD", "VSS"}
     assert row["inv_e_item_fj"] == pytest.approx(sum(row["inv_sources_fj"].values()))
-    # the kit inverter: about C*V^2/2 of the load and its own capacitance per item
+    # the kit counterpart: about C*V^2/2 of the load and its own capacitance per item
     assert 0.5 < row["inv_e_item_fj"] / (10e-15 * 1.8 ** 2 * 1e15) < 1.5
     assert 0 < row["e_item_fj"] < row["inv_e_item_fj"] / 10
     assert row["ratio"] == pytest.approx(row["inv_e_item_fj"] / row["e_item_fj"])
-    assert res["window_cycles"] == [4, 5] and res["items"] == 2
+    n, w = len(res["bits"]), len(sequence.data(mod))
+    assert res["window_cycles"] == list(range(n - w, n)) and res["items"] == w
     assert row["levels_ok"], row["level_errors"]
+    print(f"{cell} tt {RAMP:g} ns: {row['e_item_fj']:.4g} fJ an item, {mod.kit} "
+          f"{row['inv_e_item_fj']:.4g} fJ, ratio {row['ratio']:.4g}")
 
 
-def test_energy_window_is_settled(root, tt):
-    """The same two items as cycles 2-3 of a 4-cycle run and 4-5 of the 6-cycle run give
-    the same energy per item."""
+@sc.each_cell("sim")
+def test_energy_window_is_settled(root, tt, cell):
+    """The same window (the last period of the data) after a shorter history (the last two
+    periods of the run's items) gives the same energy per item."""
     res, _, _ = tt
-    short = sc.run(root, "tt", [RAMP], bits=sc.MODEL_BITS[-4:], name="sim_tt_4cycles")
-    assert short["window_cycles"] == [2, 3]
+    w = len(sequence.data(get(cell)))
+    short_items = [tuple(it) for it in res["bits"][-2 * w:]]
+    short = sc.run(root, cell, "tt", [RAMP], short_items, name=f"sim_tt_short_{cell}")
+    assert short["window_cycles"] == list(range(w, 2 * w))
     assert short["ramps"][0]["e_item_fj"] == pytest.approx(res["ramps"][0]["e_item_fj"], rel=0.005)
 
 
-def test_edit_plants_a_fault(root, tt):
+@sc.each_cell("sim")
+def test_edit_plants_a_fault(root, tt, cell):
     """edit(): PSI never splits, so R's pass gate hands Y to a neutral inner node."""
     good, _, _ = tt
 
@@ -174,8 +225,9 @@ def test_edit_plants_a_fault(root, tt):
         lev["PSI"][:] = [lev["PSI"][0]] * n
         lev["PSI_B"][:] = [lev["PSI_B"][0]] * n
 
-    res = simulate(sc.CELL, "tt", [RAMP], root / "waves", netlist=sc.NETLIST,
-                   build_dir=root / "build", edit=no_psi, name="sim_fault_psi")
+    name = f"sim_fault_psi_{cell}"
+    res = simulate(cell, "tt", [RAMP], root / "waves", netlist=sc.NETLIST,
+                   build_dir=root / "build", edit=no_psi, name=name)
     (row,) = res["ramps"]
     assert not row["levels_ok"]
     handed = {k for k in range(sequence.TICKS)       # R drives Y while Y should be valid
@@ -183,15 +235,19 @@ def test_edit_plants_a_fault(root, tt):
               and sequence.OUT_VALID[0] <= k <= sequence.OUT_VALID[1]}
     assert handed and {e["boundary"] % sequence.TICKS for e in row["level_errors"]} >= handed
     assert row["e_item_fj"] > 3 * good["ramps"][0]["e_item_fj"]
-    side = json.loads((root / "waves" / "sim_fault_psi.json").read_text())
-    assert side["cell"] == sc.CELL and len(raw.read_plots(root / "waves" / "sim_fault_psi.raw")) == 1
+    side = json.loads((root / "waves" / f"{name}.json").read_text())
+    assert side["cell"] == cell and len(raw.read_plots(root / "waves" / f"{name}.raw")) == 1
 
 
-def test_refusals(root, tmp_path):
+@sc.each_cell("sim")
+def test_refusals(root, tmp_path, cell):
     sims = root / "build" / "sim"
+    sims.mkdir(parents=True, exist_ok=True)
     before = set(sims.glob("*"))
+    mod = get(cell)
+
     def run(**kw):
-        args = dict(cell=sc.CELL, corner="tt", ramps_ns=[RAMP], out_dir=tmp_path,
+        args = dict(cell=cell, corner="tt", ramps_ns=[RAMP], out_dir=tmp_path,
                     netlist="schematic", build_dir=root / "build")
         args.update(kw)
         return simulate(**args)
@@ -206,14 +262,22 @@ def test_refusals(root, tmp_path):
         run(corner="sf")
     with pytest.raises(LasplitError, match="unknown cell"):
         run(cell="scrl_nope_1")
-    with pytest.raises(LasplitError, match="bits"):
-        run(bits=[0, 2, 1])
+    good = [sequence.data(mod)[-1]] + sequence.data(mod)
+    assert window_problem(mod, good) is None              # just inside: accepted
+    width = len(mod.inputs)
+    for bad in ([(0,) * width, (2,) * width] + good,      # a bit that is no bit
+                [(0,) * (width + 1)] + good,              # one bit too many
+                [(0,) * (width - 1)] + good if width > 1 else [()] + good):   # one too few
+        with pytest.raises(LasplitError, match="bits"):
+            run(bits=bad)
     with pytest.raises(LasplitError, match="edit"):
         run(edit=lambda lev: lev.pop("P_B"))
+    with pytest.raises(LasplitError, match="edit"):
+        run(edit=lambda lev: lev[mod.inputs[-1]].pop())
     with pytest.raises(LasplitError, match="load"):
         run(load_ff=-1)
     wrong = tmp_path / "wrong.spice"
-    wrong.write_text(".subckt scrl_inv_1 A Y\nX1 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    wrong.write_text(f".subckt {cell} A Y\nX1 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
     with pytest.raises(LasplitError, match="ports"):
         run(netlist=wrong)
     assert not list(tmp_path.glob("*.raw"))           # nothing half-written
@@ -230,26 +294,42 @@ def test_read_subckt_refuses_hierarchy(tmp_path):
 
 
 def test_switches_join_resistor_subnodes(tmp_path):
-    """Extracted R splits a net: FETs on sub-nodes of one net still form one switch."""
+    """Extracted R splits a net: FETs on sub-nodes of one net still form one switch; two
+    instances keep their nodes apart."""
     p = tmp_path / "r.spice"
     p.write_text(".subckt c A Y VSS\nX1 YB.n1 A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n"
                  "X2 YB.n2 A Y VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n"
                  "X3 Y A YB VSS sky130_fd_pr__pfet_01v8 w=1 l=1\n"
                  "R1 YB.n1 YB 1\nR2 YB YB.n2 2\n.ends\n")
-    sw, saves = bench.switches(read_subckt(p, "c"), {"xf": {"A": "a", "Y": "y", "VSS": "vss"}})
+    sub = read_subckt(p, "c")
+    sw, saves = bench.switches({"xf": (sub, {"A": "a", "Y": "y", "VSS": "vss"})})
     assert sorted((s["a"], s["b"], len(s["fets"])) for s in sw) == [
         ("v(vss)", "v(xf.yb)", 1), ("v(xf.yb)", "v(y)", 2)]
     assert "@m.xf.x2.msky130_fd_pr__nfet_01v8[id]" in saves
+    sw2, saves2 = bench.switches({"xf": (sub, {"A": "a", "Y": "y", "VSS": "vss"}),
+                                  "xr": (sub, {"A": "ar", "Y": "y", "VSS": "vss"})})
+    assert len(sw2) == 4 and len(saves2) == 6
+    assert sorted((s["a"], s["b"]) for s in sw2 if "v(y)" in (s["a"], s["b"])) == [
+        ("v(xf.yb)", "v(y)"), ("v(xr.yb)", "v(y)")]
 
 
-def test_refuses_an_unbalanced_energy_window(root, tmp_path):
-    """The energy is per item over alternating items that end in the state they start in:
-    a window of two equal items, or one the kit inverter leaves in another state, is refused
-    before any run."""
-    for bits in ([0, 1, 0, 0], [1, 0, 1, 1], [0, 0, 1], [1, 1, 0]):
+@sc.each_cell("sim")
+def test_refuses_an_unbalanced_energy_window(root, tmp_path, cell):
+    """The energy is per item over a period of the data, the output alternating, that ends
+    in the state it starts in: one item short, two equal outputs in the window, or a window
+    the kit cell enters from another state, is refused before any run; a period with the
+    state it ends in before it is accepted."""
+    mod = get(cell)
+    data = sequence.data(mod)
+    assert window_problem(mod, [data[-1]] + data) is None
+    assert window_problem(mod, 2 * data) is None
+    twice = [data[-1], data[0], data[0]] + data[2:]        # the output stands still once
+    before = [data[-2]] + data                              # entered from another state
+    for items, why in ((data, "at least"), (twice, "alternate"), (before, "item before")):
+        assert window_problem(mod, items) and why in window_problem(mod, items), items
         with pytest.raises(LasplitError, match="energy window"):
-            simulate(sc.CELL, "tt", [RAMP], tmp_path, netlist="schematic", build_dir=root / "build",
-                     bits=bits)
+            simulate(cell, "tt", [RAMP], tmp_path, netlist="schematic", build_dir=root / "build",
+                     bits=items)
 
 
 # ngspice runs: every abort, error and failed measure is refused ---------------------
@@ -350,18 +430,20 @@ def test_a_deck_without_the_spec_gmin_is_refused(tmp_path, edit, ok):
             ngspice.run(deck, tmp_path, "nogmin")
 
 
-def test_two_runs_of_one_cell_and_corner_do_not_collide(root, tt, tmp_path):
+@sc.each_cell("sim")
+def test_two_runs_of_one_cell_and_corner_do_not_collide(root, tt, tmp_path, cell):
     """Two `lasplit sim` of one cell and corner at once, on one build folder and one
     output folder: each runs in a folder of its own, both finish, the waves are whole."""
     import subprocess
     import sys
-    args = [sys.executable, "-m", "lasplit", "sim", sc.CELL, "--corner", "tt", "--ramps", "20n",
+    args = [sys.executable, "-m", "lasplit", "sim", cell, "--corner", "tt", "--ramps", "20n",
             "--out", str(tmp_path / "waves"), "--build", str(root / "build")]
-    before = set((root / "build" / "sim").glob(f"{sc.CELL}_tt.*"))
+    before = set((root / "build" / "sim").glob(f"{cell}_tt.*"))
     procs = [subprocess.Popen(args, text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
              for _ in range(2)]
     outs = [p.communicate() for p in procs]
     assert [p.returncode for p in procs] == [0, 0], outs
-    side = json.loads((tmp_path / "waves" / f"{sc.CELL}_tt.json").read_text())
-    assert len(raw.read_plots(tmp_path / "waves" / f"{sc.CELL}_tt.raw")) == len(side["plots"]) == 1
-    assert set((root / "build" / "sim").glob(f"{sc.CELL}_tt.*")) == before   # theirs removed
+    side = json.loads((tmp_path / "waves" / f"{cell}_tt.json").read_text())
+    assert side["cell"] == cell
+    assert len(raw.read_plots(tmp_path / "waves" / f"{cell}_tt.raw")) == len(side["plots"]) == 1
+    assert set((root / "build" / "sim").glob(f"{cell}_tt.*")) == before   # theirs removed

@@ -88,8 +88,14 @@ class Cell:
     # --- layout -------------------------------------------------------------------
     @functools.cached_property
     def sites(self) -> int:
-        return self.layout.sites(self)
+        return self._layout().sites(self)
 
     def draw(self):
         """The layout on the hd template: a gdstk.Library with the top cell NAME."""
-        return self.layout.draw(self)
+        return self._layout().draw(self)
+
+    def _layout(self):
+        if self.layout is None:
+            raise LasplitError(f"{self.name} has no layout: describe its stick rows "
+                               f"(layout=Sticks(...)) in lasplit/cells/{self.name}.py")
+        return self.layout

@@ -70,8 +70,9 @@ def _parse(text: str) -> Node:
         if t == "(":
             take()
             inner = level(0)
-            if take() != ")":
+            if peek() != ")":
                 raise LasplitError(f"function '{text}': missing ')'")
+            take()
             return postfix(inner)
         if t in ("0", "1"):
             take()
@@ -79,7 +80,7 @@ def _parse(text: str) -> Node:
         if t is not None and re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", t):
             take()
             return postfix(Node("var", name=t))
-        raise LasplitError(f"function '{text}': unexpected {t!r}")
+        raise LasplitError(f"function '{text}': unexpected " + ("end" if t is None else repr(t)))
 
     def postfix(node: Node) -> Node:
         while peek() == "'":
@@ -144,6 +145,7 @@ def _verilog(n: Node) -> str:
     if n.op == "const":
         return f"1'b{n.name}"
     if n.op == "not":
-        return "~" + _verilog(n.args[0])          # a compound argument brings its parentheses
+        inner = _verilog(n.args[0])      # a compound argument brings its parentheses
+        return "~" + (f"({inner})" if n.args[0].op == "not" else inner)
     sym = {"and": " & ", "or": " | ", "xor": " ^ "}[n.op]
     return "(" + sym.join(_verilog(a) for a in n.args) + ")"

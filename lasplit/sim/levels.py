@@ -1,7 +1,8 @@
 """Reading waveforms as logic (spec [levels]) and the Verilog model at the same boundaries.
 
 A level is read at the end of each flat top (sequence.READ: the last boundary of
-each power-clock's flat top and of the rest all clocks share), t = k*T.
+each power-clock's flat top, of the rest all clocks share, and of P's high flat top
+while F is split, where F alone drives Y), t = k*T.
 A node reads 0 below low_max*vdd, 1 above high_min*vdd, N within neutral_band*vdd
 of vdd/2, '?' otherwise. Where a full-swing value is expected ('0' or '1') the node
 must end within (1 - full_swing_min)*vdd of its rail; where neutral is expected it

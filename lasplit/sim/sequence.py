@@ -71,8 +71,13 @@ PASS_LOW: tuple[int, int] = _D["PASS_LOW"]         # P low (R's pass gate on) at
 INPUT_VALID: tuple[int, int] = _D["INPUT_VALID"]   # A at its value at these boundaries
 OUT_VALID: tuple[int, int] = _D["OUT_VALID"]       # Y at FUNCTION(A) at these boundaries
 # Levels are read at the end of each flat (spec [levels]): the last boundary of each
-# power-clock's flat top, and the last boundary of the rest that all clocks share.
-READ = tuple(sorted({last for _, last in SPLIT.values()} |
+# power-clock's flat top, the last boundary of the rest that all clocks share, and the
+# end of P's high flat top while F is split (PASS_LOW[0] - 1), the last boundary at which
+# F alone drives Y: at the others R drives Y too, fed !Y by the bench, so a cell whose R
+# is another cell (the NAND's) would read right there with its own pass gate cut. The end
+# of P's low flat top (PASS_LOW[1]) is not read: R's return of Y to neutral is still under
+# way there at ss (0.706 V of 0.8 V at 20 ns, outside the neutral band); the rest reads it.
+READ = tuple(sorted({last for _, last in SPLIT.values()} | {PASS_LOW[0] - 1} |
                     {min(first for first, _ in SPLIT.values()) - 1}))
 
 

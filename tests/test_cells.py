@@ -1,0 +1,433 @@
+"""The cell registry and what follows from a cell's description, for every registered cell.
+
+lasplit.cells (names, get, the Cell's ports, roles and kit counterpart), the functions
+(lasplit.cells.logic: parsing, refusals, truth tables, Liberty and Verilog forms), the
+SCRL cycle's per-cell parts (lasplit.sim.sequence: data items, the reverse gate's wiring
+and input, sources, symbols) and the Verilog model of each cell (Icarus, every input
+state under every control condition). Every refusal has a case just inside it beside
+the one just past it. Quick checks: no simulation but Icarus.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import simcases as sc
+from lasplit import cells
+from lasplit.cells import get, names
+from lasplit.cells.cell import Cell
+from lasplit.cells.logic import Function
+from lasplit.errors import LasplitError
+from lasplit.roles import CONTROL_ROLES, ROLES, SUPPLY_ROLES
+from lasplit.signoff import extract
+from lasplit.sim import sequence
+from lasplit.spec import spec
+
+
+# --- the registry -------------------------------------------------------------------
+
+def test_registry_names():
+    """One list, in one order, no name twice; the reference cell first; names() a copy."""
+    got = names()
+    assert got == list(cells.CELLS) and len(set(got)) == len(got)
+    assert got[0] == sc.CELL == "scrl_inv_1"
+    got.append("scrl_nope_1")
+    assert "scrl_nope_1" not in names()
+    for name in names():
+        assert get(name).name == name
+        assert Path(f"{Path(cells.__file__).parent}/{name}.py").is_file()
+
+
+@pytest.mark.parametrize("name,ok", [("scrl_inv_1", True), ("scrl_inv_2", False),
+                                     ("SCRL_INV_1", False), ("", False)])
+def test_get_refuses_an_unknown_cell(name, ok):
+    if ok:
+        assert get(name).name == name
+    else:
+        with pytest.raises(LasplitError, match="unknown cell .* known cells are scrl_inv_1"):
+            get(name)
+
+
+@sc.each_cell()
+def test_cell_description(cell):
+    """Ports from the hand schematic's .subckt line, each with one role; every role but
+    input exactly once; one function per output, of the inputs only; a one-line summary."""
+    mod = get(cell)
+    text = cells.schematic(cell).read_text()
+    line = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I).group(1)
+    assert mod.ports == line.split()
+    assert sorted(mod.roles) == sorted(mod.ports)
+    assert set(mod.roles.values()) == set(ROLES)
+    for role in ROLES:
+        n = list(mod.roles.values()).count(role)
+        assert n >= 1 if role == "input" else n == 1, role
+        if role != "input":
+            assert mod.port(role) == mod.of(role)[0]
+    assert mod.inputs == [p for p in mod.ports if mod.roles[p] == "input"]
+    assert mod.output == "Y" and list(mod.functions) == [mod.output]
+    assert mod.function().inputs == tuple(mod.inputs)
+    assert mod.summary and "\n" not in mod.summary
+    # the hd pin names (sky130_fd_sc_hd: A, B, ..., Y, VPWR, VGND, VPB, VNB)
+    assert [mod.port(r) for r in SUPPLY_ROLES] == ["VPWR", "VGND", "VPB", "VNB"]
+    assert [mod.port(r) for r in CONTROL_ROLES] == ["PHI", "PHI_B", "P", "P_B"]
+
+
+@sc.each_cell()
+def test_kit_counterpart_has_the_same_function(cell):
+    """The kit counterpart exists in the kit SPICE with the cell's inputs and Y, and its
+    function in the kit's tt Liberty has the cell's truth table."""
+    from lasplit.signoff.block import kit_liberty
+    mod = get(cell)
+    assert mod.kit.startswith(spec()["kit"]["reference_library"] + "__")
+    assert set(mod.inputs) | {"Y"} <= set(extract.kit_ports(mod.kit))
+    text = kit_liberty("tt").read_text()
+    start = text.index(f'cell ("{mod.kit}")')
+    m = re.compile(r'function\s*:\s*"([^"]*)"').search(text, start)
+    kit_f = Function(m.group(1), mod.inputs)
+    assert kit_f.table() == mod.function().table(), (m.group(1), mod.function().text)
+
+
+ALL_ROLES = {"A": "input", "Y": "output", "PHI": "rail_hi", "PHI_B": "rail_lo", "P": "pass",
+             "P_B": "pass_b", "VPWR": "power", "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
+
+
+def synthetic(roles=None, functions=None, name="scrl_test_1") -> Cell:
+    """A cell description without a schematic (its ports then in sorted order)."""
+    return Cell(name=name, summary="a test cell", roles=dict(ALL_ROLES if roles is None else roles),
+                functions={"Y": "!A"} if functions is None else functions, kit="sky130_fd_sc_hd__inv_1")
+
+
+@pytest.mark.parametrize("edit,words", [
+    (lambda r: r, None),                                           # just inside: every role once
+    (lambda r: {**r, "B": "input"}, None),                         # two inputs
+    (lambda r: {**r, "Q": "inpt"}, "unknown roles"),
+    (lambda r: {k: v for k, v in r.items() if k != "P_B"}, "role 'pass_b' wanted, found 0"),
+    (lambda r: {**r, "P2": "pass"}, "role 'pass' wanted, found 2"),
+    (lambda r: {**r, "Y2": "output"}, "role 'output' wanted, found 2"),
+    (lambda r: {k: v for k, v in r.items() if k != "A"}, "names A, not inputs"),
+])
+def test_cell_refuses_a_bad_role_table(edit, words):
+    roles = edit(dict(ALL_ROLES))
+    if words is None:
+        c = synthetic(roles)
+        assert c.of("input") == sorted(p for p in roles if roles[p] == "input")
+        c.function()
+    else:
+        with pytest.raises(LasplitError, match=words):
+            synthetic(roles).function()
+
+
+@pytest.mark.parametrize("functions,ok", [({"Y": "!A"}, True), ({"Z": "!A"}, False),
+                                          ({"Y": "!A", "Z": "A"}, False), ({}, False)])
+def test_cell_wants_a_function_per_output(functions, ok):
+    if ok:
+        assert synthetic(functions=functions).function().table() == {(0,): 1, (1,): 0}
+    else:
+        with pytest.raises(LasplitError, match="are not those of its outputs"):
+            synthetic(functions=functions)
+
+
+def test_cell_ports_come_from_its_schematic():
+    """The schematic's ports must be the roles' ports: one port more among the roles (just
+    past) is refused; the registered description (just inside) reads; no schematic is
+    refused by name."""
+    inv = get("scrl_inv_1")
+    assert synthetic(name="scrl_inv_1").ports == inv.ports
+    with pytest.raises(LasplitError, match="are not the roles' ports"):
+        synthetic({**ALL_ROLES, "B": "input"}, name="scrl_inv_1").ports
+    with pytest.raises(LasplitError, match="schematic missing for scrl_nope_1"):
+        synthetic(name="scrl_nope_1").ports
+    with pytest.raises(LasplitError, match="unknown cell"):
+        cells.schematic("scrl_nope_1")
+
+
+# --- functions ----------------------------------------------------------------------
+
+TABLES = [   # text, inputs, the output in counting order (the first input most significant)
+    ("!A", "A", "10"),
+    ("A'", "A", "10"),
+    ("!!A", "A", "01"),
+    ("A''", "A", "01"),
+    ("!(A&B)", "AB", "1110"),
+    ("(!A) | (!B)", "AB", "1110"),                  # the kit's nand2_1
+    ("!(A*B)", "AB", "1110"),
+    ("A&B", "AB", "0001"),
+    ("A|B", "AB", "0111"),
+    ("A+B", "AB", "0111"),
+    ("A^B", "AB", "0110"),
+    ("!A&B", "AB", "0100"),                         # ! binds tighter than &
+    ("!(A)&B", "AB", "0100"),
+    ("A|B&C", "ABC", "00011111"),                   # & binds tighter than |
+    ("(A|B)&C", "ABC", "00010101"),
+    ("A^B&C", "ABC", "00011110"),                   # & tighter than ^
+    ("A|B^C", "ABC", "01101111"),                   # ^ tighter than |
+    ("A*B+!C", "ABC", "10101011"),
+    ("0|A", "A", "01"),
+    ("1&A", "A", "01"),
+    ("1", "", "1"),
+    ("!A", "AB", "1100"),                           # an input the function ignores
+]
+
+
+def _table(text, inputs, bits):
+    f = Function(text, list(inputs))
+    return f, "".join(str(f(s)) for s in f.states())
+
+
+@pytest.mark.parametrize("text,inputs,bits", TABLES, ids=[t[0] for t in TABLES])
+def test_function_tables(text, inputs, bits):
+    f, got = _table(text, inputs, bits)
+    assert got == bits
+    assert f.states() == sorted(f.states()) and len(f.states()) == 2 ** len(inputs)
+    assert f.table() == {s: int(b) for s, b in zip(f.states(), bits)}
+    assert f({p: s for p, s in zip(inputs, f.states()[-1])}) == int(bits[-1])   # a dict too
+    assert f.liberty() == f"({text.replace(' ', '')})"
+    assert Function(f.liberty(), list(inputs)).table() == f.table()             # reads back
+
+
+@pytest.mark.parametrize("text,inputs,words", [
+    ("(A&B)", "AB", None), ("(A&B", "AB", "missing '\\)'"),
+    ("(A)", "A", None), ("(A))", "A", "unexpected '\\)'"), ("A)", "A", "unexpected '\\)'"),
+    ("A&B", "AB", None), ("A B", "AB", "unexpected 'B'"),            # no juxtaposition
+    ("A&B", "AB", None), ("A&&B", "AB", "unexpected '&'"),
+    ("A&B", "AB", None), ("A&", "AB", "unexpected"),
+    ("A'", "A", None), ("'A", "A", "unexpected \"'\""),
+    ("A|B", "AB", None), ("A$B", "AB", "unexpected '\\$'"),
+    ("A", "A", None), ("", "A", "empty"), ("  ", "A", "empty"),
+    ("1", "A", None), ("2", "A", "unexpected '2'"),
+    ("A&B", "AB", None), ("A&B", "A", "names B, not inputs of the cell \\(A\\)"),
+    ("A", "A", None), ("a", "A", "names a"),                          # names are case-sensitive
+    ("A_1", ["A_1"], None), ("A-1", ["A"], "unexpected '-'"),
+])
+def test_function_refusals(text, inputs, words):
+    """Each refusal by name, a LasplitError; the case just inside it parses."""
+    if words is None:
+        Function(text, list(inputs))
+    else:
+        with pytest.raises(LasplitError, match=words):
+            Function(text, list(inputs))
+
+
+@pytest.mark.parametrize("state,when", [((0, 0), "!A&!B"), ((0, 1), "!A&B"), ((1, 0), "A&!B"),
+                                        ((1, 1), "A&B")])
+def test_function_when(state, when):
+    f = Function("!(A&B)", ["A", "B"])
+    assert f.when(state) == when == f.when(dict(zip("AB", state)))
+    assert Function(when, ["A", "B"]).table() == {s: int(s == state) for s in f.states()}
+
+
+VERILOG_CASES = [(t, list(i)) for t, i, _ in TABLES if i] + \
+    [(get(c).function().text, get(c).inputs) for c in names()]
+
+
+@pytest.mark.parametrize("text,inputs", VERILOG_CASES, ids=[t for t, _ in VERILOG_CASES])
+def test_function_verilog_evaluates_as_the_table(tmp_path, text, inputs):
+    """A function's Verilog form (the Verilog model is written from it), compiled by
+    Icarus and evaluated for every input state, gives the table."""
+    f = Function(text, inputs)
+    n = len(inputs)
+    lines = ["module tb;", f"  reg [{n - 1}:0] s;", f"  wire {', '.join(inputs)};"]
+    lines += [f"  assign {p} = s[{n - 1 - j}];" for j, p in enumerate(inputs)]
+    lines += [f"  wire y = {f.verilog()};", "  initial begin"]
+    for j in range(2 ** n):
+        lines += [f"    s = {j}; #1;", '    $display("%b", y);']
+    lines += ["  end", "endmodule", ""]
+    (tmp_path / "tb.v").write_text("\n".join(lines))
+    comp = subprocess.run(["iverilog", "-o", "tb.vvp", "tb.v"], cwd=tmp_path, text=True,
+                          capture_output=True)
+    assert comp.returncode == 0 and not comp.stderr, (f.verilog(), comp.stderr)
+    out = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, text=True, capture_output=True).stdout
+    assert [ln.strip() for ln in out.splitlines() if ln.strip()] == [str(f(s)) for s in f.states()]
+
+
+# --- the cycle's per-cell parts (lasplit.sim.sequence) -------------------------------
+
+DATA = {"scrl_inv_1": [(0,), (1,)],
+        "scrl_nand2_1": [(0, 0), (1, 1), (0, 1), (1, 1), (1, 0), (1, 1)]}
+
+
+@sc.each_cell()
+def test_data_items(cell):
+    """A period holds every state, the output alternating item by item, across the wrap
+    too (it starts and ends in the same state); the registered cells' periods as stated."""
+    mod = get(cell)
+    f = mod.function()
+    data = sequence.data(mod)
+    assert set(data) == set(f.states())
+    ys = [f(s) for s in data + data[:1]]
+    assert all(a != b for a, b in zip(ys, ys[1:]))
+    assert len(data) == 2 * max(sum(f.table().values()), len(f.states()) - sum(f.table().values()))
+    if cell in DATA:
+        assert data == DATA[cell]
+
+
+@pytest.mark.parametrize("function,data", [
+    ("A", [(1,), (0,)]),                             # just inside: a buffer alternates
+    ("A&!A", None), ("A|!A", None), ("1", None),     # constants cannot
+])
+def test_data_refuses_a_constant_output(function, data):
+    c = synthetic(functions={"Y": function})
+    if data is not None:
+        assert sequence.data(c) == data
+    else:
+        with pytest.raises(LasplitError, match="constant output cannot alternate"):
+            sequence.data(c)
+
+
+@pytest.mark.parametrize("function,extra,rin", [
+    ("!A", {}, "A"),                                 # the inverter's own input carries !Y
+    ("A", {}, "AR"),                                 # a buffer's does not
+    ("!(A&B)", {"B": "input"}, "AR"),
+    ("!A", {"B": "input"}, "A"),                     # B ignored: A still always !Y
+    ("!A&B", {"B": "input"}, "AR"),                  # just past: !Y differs from A where B = 0
+    ("!A|B&!B", {"B": "input"}, "A"),                # the same table as !A
+])
+def test_reverse_input(function, extra, rin):
+    c = synthetic({**ALL_ROLES, **extra}, {"Y": function})
+    assert sequence.reverse_input(c) == rin
+    assert sequence.sources(c) == tuple(c.inputs) + (("AR",) if rin == "AR" else ()) + sequence.CLOCKS
+
+
+@sc.each_cell()
+def test_wiring(cell):
+    """F: the cell, its inputs on their own sources, its controls on PHI/PHI_B/P/P_B, Y on
+    Y, its supplies by role. R: an scrl_inv_1 on PSI/PSI_B, its pass gate the complement
+    (P_B on its P), its input the source carrying !Y."""
+    mod = get(cell)
+    wire = sequence.wiring(mod)
+    assert list(wire) == ["F", "R"]
+    f_name, f_nets = wire["F"]
+    r_name, r_nets = wire["R"]
+    assert f_name == cell and r_name == sequence.REVERSE_CELL == "scrl_inv_1"
+    rev = get(r_name)
+    assert sorted(f_nets) == sorted(mod.ports) and sorted(r_nets) == sorted(rev.ports)
+    for c, nets, controls in ((mod, f_nets, sequence.F_CONTROLS), (rev, r_nets, sequence.R_CONTROLS)):
+        for port, role in c.roles.items():
+            if role in controls:
+                assert nets[port] == controls[role]
+            elif role in SUPPLY_ROLES:
+                assert nets[port] == role
+            elif role == "output":
+                assert nets[port] == "Y"
+    assert {p: f_nets[p] for p in mod.inputs} == {p: p for p in mod.inputs}
+    assert r_nets[rev.inputs[0]] == sequence.reverse_input(mod)
+    assert (r_nets["PHI"], r_nets["PHI_B"], r_nets["P"], r_nets["P_B"]) == ("PSI", "PSI_B", "P_B", "P")
+    srcs = sequence.sources(mod)
+    assert {n for n in list(f_nets.values()) + list(r_nets.values())
+            if n not in SUPPLY_ROLES and n != "Y"} == set(srcs)
+    assert srcs[:len(mod.inputs)] == tuple(mod.inputs) and srcs[-len(sequence.CLOCKS):] == sequence.CLOCKS
+
+
+@sc.each_cell()
+def test_symbols_of_every_state(cell):
+    """Each input at its bit while valid and neutral else; R's input at !Y while valid;
+    Y the function while valid; the clocks the cycle's, whatever the item."""
+    mod = get(cell)
+    f = mod.function()
+    rin = sequence.reverse_input(mod)
+    valid = range(sequence.INPUT_VALID[0], sequence.INPUT_VALID[1] + 1)
+    out = range(sequence.OUT_VALID[0], sequence.OUT_VALID[1] + 1)
+    rest = sequence.symbols(mod, None)
+    for state in f.states():
+        sym = sequence.symbols(mod, state)
+        assert list(sym) == list(sequence.sources(mod))
+        for pin, bit in zip(mod.inputs, state):
+            assert sym[pin] == [str(bit) if k in valid else "N" for k in range(sequence.TICKS)]
+        assert sym[rin] == [str(1 - f(state)) if k in valid else "N" for k in range(sequence.TICKS)]
+        assert sequence.expected_y(mod, state) == [str(f(state)) if k in out else "N"
+                                                   for k in range(sequence.TICKS)]
+        for clk in sequence.CLOCKS:
+            assert sym[clk] == rest[clk]
+    assert all(rest[p] == ["N"] * sequence.TICKS for p in mod.inputs)
+    assert sequence.expected_y(mod, None) == ["N"] * sequence.TICKS
+
+
+@sc.each_cell()
+def test_levels_and_cycle_symbols(cell):
+    mod = get(cell)
+    items = sequence.data(mod)
+    lev = sequence.levels(mod, items, 1.8)
+    syms = sequence.cycle_symbols(mod, items)
+    n = len(items) * sequence.TICKS
+    volts = {"0": 0.0, "1": 1.8, "N": 0.9}
+    for s in sequence.sources(mod):
+        assert len(lev[s]) == n + 1 and lev[s][-1] == lev[s][0]
+        assert lev[s][:-1] == [volts[c] for c in syms[s]]
+
+
+@sc.each_cell()
+def test_items_are_refused_unless_a_bit_per_input(cell):
+    """An item of one bit per input (just inside) is read; one bit more or less, or a bit
+    that is not 0/1, is refused by name."""
+    mod = get(cell)
+    n = len(mod.inputs)
+    sequence.symbols(mod, (1,) * n)
+    sequence.symbols(mod, [0] * n)
+    for bad in ((1,) * (n + 1), (1,) * (n - 1), (2,) + (0,) * (n - 1), (-1,) + (0,) * (n - 1)):
+        with pytest.raises(LasplitError, match=f"{cell}: an item is one bit per input"):
+            sequence.symbols(mod, bad)
+        with pytest.raises(LasplitError, match="one bit per input"):
+            sequence.expected_y(mod, bad)
+
+
+# --- the Verilog model of each cell ----------------------------------------------------
+
+CONDITIONS = {   # PHI, PHI_B, P, P_B -> Y, with F = the function of the inputs
+    "split, pass on": ("1", "0", "1", "0", "F"),
+    "rest, pass on": ("x", "x", "1", "0", "x"),
+    "split, pass off": ("1", "0", "0", "1", "z"),
+    "rest, pass off": ("x", "x", "0", "1", "z"),
+    "split, pass at rest": ("1", "0", "x", "x", "x"),
+    "half split, pass on": ("1", "x", "1", "0", "x"),
+    "rails swapped, pass on": ("0", "1", "1", "0", "x"),
+}
+
+
+@sc.each_cell()
+@pytest.mark.parametrize("power_pins", [False, True])
+def test_verilog_model(tmp_path, cell, power_pins):
+    """lasplit.views.verilog.model in Icarus: Y is the function while split and passed,
+    neutral (x) while passed at rest, released (z) while the pass gate is off, x for any
+    other control level; for every input state. The ports are the cell's signals in
+    schematic order, the supplies under USE_POWER_PINS."""
+    from lasplit.views.verilog import delays, model
+    mod = get(cell)
+    text = model(cell, 1.25, 0.75)
+    assert delays(text) == {"t_rise": 1.25, "t_fall": 0.75}
+    signals = [p for p in mod.ports if mod.roles[p] not in SUPPLY_ROLES]
+    supplies = [p for p in mod.ports if mod.roles[p] in SUPPLY_ROLES]
+    assert re.search(rf"module {cell} \({', '.join(signals)}\n", text)
+    assert f"  , {', '.join(supplies)}\n" in text
+    f = mod.function()
+    regs = [p for p in signals if p != mod.output]
+    lines = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(regs)};",
+             *[f"  wire {p} = 1'b{int(mod.roles[p] in ('power', 'nwell'))};" for p in supplies],
+             "  wire Y;",
+             f"  {cell} dut ({', '.join(f'.{p}({p})' for p in regs)}, .{mod.output}(Y)"
+             + ("".join(f", .{p}({p})" for p in supplies) if power_pins else "") + ");",
+             "  initial begin"]
+    want = []
+    for cname, (phi, phib, p, pb, y) in CONDITIONS.items():
+        for state in f.states():
+            sets = dict(zip(mod.inputs, map(str, state)))
+            sets.update({mod.port("rail_hi"): phi, mod.port("rail_lo"): phib,
+                         mod.port("pass"): p, mod.port("pass_b"): pb})
+            lines.append("    " + " ".join(f"{k} = 1'b{v};" for k, v in sets.items()) + " #5;")
+            lines.append(f'    $display("%b", Y);')
+            want.append((cname, state, str(f(state)) if y == "F" else y))
+    lines += ["  end", "endmodule", ""]
+    (tmp_path / "tb.v").write_text("\n".join(lines))
+    (tmp_path / "model.v").write_text(text)
+    cmd = ["iverilog", "-gspecify", "-o", "tb.vvp", "tb.v", "model.v"]
+    if power_pins:
+        cmd.insert(1, "-DUSE_POWER_PINS")
+    comp = subprocess.run(cmd, cwd=tmp_path, text=True, capture_output=True)
+    assert comp.returncode == 0 and "error" not in comp.stdout.lower(), comp.stdout + comp.stderr
+    out = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, text=True, capture_output=True).stdout
+    got = [ln.strip().lower() for ln in out.splitlines() if ln.strip()]
+    assert len(got) == len(want)
+    bad = [(c, s, w, g) for (c, s, w), g in zip(want, got) if g != w]
+    assert bad == [], bad
