@@ -229,3 +229,25 @@ def sweep(root: Path, cell: str = CELL) -> tuple[str, dict]:
                        "--out", root / "waves", "--build", root / "build")
     assert proc.returncode == 0, proc.stderr
     return proc.stdout, json.loads((root / "waves" / f"{cell}_tt.json").read_text())
+
+
+@functools.cache
+def audits(root: Path, cell: str) -> Path:
+    """The audit runs of a cell at every corner of lasplit.sim.optional, and without each
+    of its optional devices: the waves optional.study and the datasheet read (root/waves).
+    Shared by test_optional and test_datasheet (one xdist group a cell, group("sim_energy"))."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from lasplit.signoff.extract import netlist
+    from lasplit.sim import optional
+    from lasplit.sim.bench import stem_of
+    netlist(cell, NETLIST, root / "build")           # extract once, before the runs
+    jobs = [(corner, drop) for drop in (None, *get(cell).optional) for corner in optional.CORNERS]
+
+    def one(job):
+        corner, drop = job
+        simulate(cell, corner, optional.RAMPS_NS, root / "waves", build_dir=root / "build",
+                 drop=drop, name=stem_of(cell, corner, drop, optional.TAG))
+    with ThreadPoolExecutor(3) as pool:
+        list(pool.map(one, jobs))
+    return root / "waves"

@@ -1,15 +1,17 @@
-"""The datasheet: its figures equal the views and runs they come from, and each is
-held to an independent simulation (its own bench) tightly enough to catch a factor
-of 2. A damaged copy (an energy halved, a delay doubled, the area off) is caught.
+"""The datasheet of every registered cell: its figures equal the views and runs they
+come from, and each is held to an independent simulation (its own bench) tightly
+enough to catch a factor of 2. A damaged copy (an energy halved, a delay doubled, the
+area off) is caught on every cell.
 """
 from __future__ import annotations
 
+import functools
 import re
 
 import pytest
 
 import simcases as sc
-from benches.inv_bench import inv_energy_per_item
+from benches.kit_bench import kit_energy_per_item
 from conftest import REPO
 from lasplit.layout import gdsread
 from lasplit.signoff.extract import cell_gds
@@ -17,10 +19,7 @@ from lasplit.sim import sequence
 from lasplit.spec import spec
 from lasplit.views import datasheet, liberty
 
-pytestmark = pytest.mark.xdist_group("sim_energy")   # shares the energy sweep's run
-
 W = spec()["waveform"]
-COMMITTED = REPO / "datasheets" / f"{sc.CELL}.md"
 REGEN_REL = spec()["tolerances"]["liberty_regen_rel"]   # a regeneration repeats within 1 %
 INDEPENDENT_REL = 0.05                                  # a factor of 2 is far outside
 
@@ -30,17 +29,27 @@ def root(tmp_path_factory):
     return sc.base(tmp_path_factory)
 
 
-@pytest.fixture(scope="module")
-def regenerated(root):
-    sc.sweep(root)
-    path = datasheet.write(sc.CELL, root / "waves", REPO / "lib", root / "datasheets")
+def committed_path(cell: str):
+    return REPO / "datasheets" / f"{cell}.md"
+
+
+@functools.cache
+def regenerated(root, cell: str) -> dict:
+    """The page made again from this run's sweep and audits (simcases: shared with the
+    energy and optional-device gates in the cell's group) and the committed Liberty."""
+    sc.sweep(root, cell)
+    sc.audits(root, cell)
+    path = datasheet.write(cell, root / "waves", REPO / "lib", root / "datasheets")
     return datasheet.parse(path.read_text())
 
 
-@pytest.fixture(scope="module")
-def committed():
-    assert COMMITTED.is_file(), f"{COMMITTED} missing: run make datasheets"
-    return datasheet.parse(COMMITTED.read_text())
+def committed(cell: str) -> dict:
+    path = committed_path(cell)
+    assert path.is_file(), f"{path} missing: run make datasheets"
+    return datasheet.parse(path.read_text())
+
+
+each_cell = sc.each_cell("sim_energy")
 
 
 def close(a: float, b: float, rel: float) -> bool:
@@ -73,47 +82,57 @@ def differences(page: dict, ref: dict, rel: float) -> list[str]:
     return out
 
 
-def test_committed_equals_regenerated(committed, regenerated):
-    assert len(committed["energy"]) == len(W["energy_sweep_ns"])
-    assert set(committed["delays"]) == set(spec()["signoff"]["liberty_corners"])
-    assert differences(committed, regenerated, REGEN_REL) == []
+@each_cell
+def test_committed_equals_regenerated(cell, root):
+    page = committed(cell)
+    assert len(page["energy"]) == len(W["energy_sweep_ns"])
+    assert set(page["delays"]) == set(spec()["signoff"]["liberty_corners"])
+    assert differences(page, regenerated(root, cell), REGEN_REL) == []
 
 
-def test_levels_note_names_each_failing_ramp(root, regenerated):
+@each_cell
+def test_levels_note_names_each_failing_ramp(cell, root):
     """The page names exactly the sweep's ramps where Y missed its levels."""
     import json
-    rows = json.loads((root / "waves" / f"{sc.CELL}_tt.json").read_text())["results"]["ramps"]
-    assert regenerated["levels_missed"] == [r["ramp_ns"] for r in rows if not r["levels_ok"]]
+    regen = regenerated(root, cell)
+    rows = json.loads((root / "waves" / f"{cell}_tt.json").read_text())["results"]["ramps"]
+    assert regen["levels_missed"] == [r["ramp_ns"] for r in rows if not r["levels_ok"]]
     assert datasheet.parse(datasheet.level_note({2.0: {"levels_ok": False, "n_level_errors": 3},
                                                  20.0: {"levels_ok": True, "n_level_errors": 0}})
                            )["levels_missed"] == [2.0]
 
 
-def test_area_is_the_layout(root, committed):
+@each_cell
+def test_area_is_the_layout(cell, root):
     """Area against the drawn boundary of the built GDS (not the LEF it was read from)."""
-    ly, top = gdsread.top(cell_gds(sc.CELL, root / "build"), sc.CELL)
+    page = committed(cell)
+    ly, top = gdsread.top(cell_gds(cell, root / "build"), cell)
     box = top.dbbox()
     boundary = ly.layer(235, 4)
     b = top.dbbox_per_layer(boundary)
-    assert committed["area_um2"] == pytest.approx(b.width() * b.height(), rel=1e-6)
+    assert page["area_um2"] == pytest.approx(b.width() * b.height(), rel=1e-6)
     assert b.height() == pytest.approx(2.72) and box.height() > 0
 
 
-def test_energy_against_liberty(committed):
+@each_cell
+def test_energy_against_liberty(cell):
     """The datasheet's energy at the Liberty index ramps equals the tt Liberty's per-item
     energy at the reference load (the Liberty is held to an independent bench in
     test_liberty)."""
+    page = committed(cell)
     lib = liberty.read(REPO / "lib" / "lasplit_tt.lib")
     for t in W["ramps_ns"]:
-        e_lib = liberty.lookup(liberty.arc(lib, sc.CELL, "rise_power"), t, W["reference_load_ff"] * 1e-3)
-        assert close(committed["energy"][float(t)]["e_item_fj"], e_lib * 1e3, 0.02), t
+        e_lib = liberty.lookup(liberty.arc(lib, cell, "rise_power"), t, W["reference_load_ff"] * 1e-3)
+        assert close(page["energy"][float(t)]["e_item_fj"], e_lib * 1e3, 0.02), t
 
 
-def test_kit_energy_against_independent_bench(root, committed):
-    ref = committed["energy"][20.0]["inv_e_item_fj"]
-    period_ns = 2 * sequence.TICKS * 20          # two items of the 20 ns cycle, one toggle each
-    got = inv_energy_per_item("tt", W["reference_load_ff"], period_ns, 0.3, root / "build",
-                              root / "inv_bench")
+@each_cell
+def test_kit_energy_against_independent_bench(cell, root):
+    """The kit counterpart's energy per item (the datasheet's, from the bench's run) against
+    its own deck with the same data, one item a 20 ns cycle."""
+    ref = committed(cell)["energy"][20.0]["inv_e_item_fj"]
+    got = kit_energy_per_item(cell, "tt", W["reference_load_ff"], sequence.TICKS * 20, 0.3,
+                              root / "build", root / f"kit_bench_{cell}")
     assert close(got, ref, INDEPENDENT_REL), (got, ref)
 
 
@@ -135,9 +154,10 @@ DAMAGES = {
 }
 
 
+@each_cell
 @pytest.mark.parametrize("name", list(DAMAGES))
-def test_damaged_datasheet_is_caught(name, regenerated):
-    text = COMMITTED.read_text()
+def test_damaged_datasheet_is_caught(name, cell, root):
+    text = committed_path(cell).read_text()
     bad = DAMAGES[name](text)
     assert bad != text, name
-    assert differences(datasheet.parse(bad), regenerated, REGEN_REL), name
+    assert differences(datasheet.parse(bad), regenerated(root, cell), REGEN_REL), name

@@ -14,12 +14,14 @@
 """
 from __future__ import annotations
 
+import functools
 import json
 import re
 
 import numpy as np
 import pytest
 
+import simcases as sc
 from conftest import REPO
 from lasplit.cells import get, names
 from lasplit.sim import ngspice, optional, raw, rules, sequence
@@ -27,8 +29,6 @@ from lasplit.sim.bench import simulate
 from lasplit.spec import corner as corner_table
 from lasplit.spec import spec
 from lasplit.views import datasheet
-
-pytestmark = pytest.mark.xdist_group("optional")
 
 CORNERS = optional.CORNERS
 LIMIT_A = spec()["rules"]["event_i_na"] * 1e-9
@@ -38,7 +38,14 @@ DEVICES = [(c, d) for c in WITH_OPTIONAL for d in get(c).optional]
 
 @pytest.fixture(scope="module")
 def root(tmp_path_factory):
-    return tmp_path_factory.mktemp("optional")
+    return sc.base(tmp_path_factory)
+
+
+def each_device(fn):
+    """Parametrize over (cell, optional device), each in its cell's group (simcases.audits)."""
+    return pytest.mark.parametrize("cell,device", [
+        pytest.param(c, d, id=f"{c}-{d}", marks=pytest.mark.xdist_group(sc.group("sim_energy", c)))
+        for c, d in DEVICES])(fn)
 
 
 # --- no static path from PHI to PHI_B ----------------------------------------------------
@@ -81,7 +88,7 @@ def test_static_path_limit(factor, n):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", names())
+@sc.each_cell("static")
 def test_no_static_path_for_any_input(cell, corner, root):
     cur = static_currents(cell, corner, root / "static" / cell / corner, root / "build")
     for st, i in cur.items():
@@ -93,44 +100,23 @@ def test_no_static_path_for_any_input(cell, corner, root):
 
 # --- audit runs with and without each optional device -------------------------------------
 
-@pytest.fixture(scope="module")
-def waves(root):
-    """The audit runs of every cell at every corner, and of each cell without each of its
-    optional devices: the waves optional.study reads. Three at a time."""
-    from concurrent.futures import ThreadPoolExecutor
-    jobs = [(c, corner, None) for c in names() for corner in CORNERS]
-    jobs += [(c, corner, d) for c, d in DEVICES for corner in CORNERS]
-
-    def one(job):
-        cell, corner, drop = job
-        from lasplit.sim.bench import stem_of
-        simulate(cell, corner, optional.RAMPS_NS, root / "waves", build_dir=root / "build",
-                 drop=drop, name=stem_of(cell, corner, drop, optional.TAG))
-    from lasplit.signoff.extract import netlist
-    for c in names():                           # extract once, before the pool
-        netlist(c, "extracted", root / "build")
-    with ThreadPoolExecutor(3) as pool:
-        list(pool.map(one, jobs))
-    return root / "waves"
-
-
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", names())
-def test_no_inner_node_floats_while_split(cell, corner, waves):
+@sc.each_cell("sim_energy")
+def test_no_inner_node_floats_while_split(cell, corner, root):
     from lasplit.sim.bench import stem_of
-    path = waves / f"{stem_of(cell, corner, None, optional.TAG)}.raw"
+    path = sc.audits(root, cell) / f"{stem_of(cell, corner, None, optional.TAG)}.raw"
     assert rules.floating(path) == []
     assert rules.audit(path, optional.FIRST_CYCLE).events == []
 
 
-@pytest.fixture(scope="module")
-def studies(waves):
-    return {(c, d): optional.study(c, d, waves) for c, d in DEVICES}
+@functools.cache
+def study(root, cell: str, device: str) -> dict:
+    return optional.study(cell, device, sc.audits(root, cell))
 
 
-@pytest.mark.parametrize("cell,device", DEVICES)
-def test_without_the_device_its_node_floats(cell, device, studies):
-    st = studies[cell, device]
+@each_device
+def test_without_the_device_its_node_floats(cell, device, root):
+    st = study(root, cell, device)
     for c in CORNERS:
         good, bad = st["runs"][(c, True)], st["runs"][(c, False)]
         assert good["floating"] == []
@@ -181,9 +167,9 @@ def unmet_text(st: dict) -> str:
             f"tests/test_optional.py, datasheets/{st['cell']}.md |")
 
 
-@pytest.mark.parametrize("cell,device", DEVICES)
-def test_planted_fault_is_caught_or_unmet(cell, device, studies):
-    st = studies[cell, device]
+@each_device
+def test_planted_fault_is_caught_or_unmet(cell, device, root):
+    st = study(root, cell, device)
     print(unmet_text(st))
     assert unmet_problems(st, (REPO / "UNMET.md").read_text()) == []
 
@@ -217,10 +203,10 @@ def test_unmet_gate(caught, row, ok):
     assert (unmet_problems(st, text) == []) is ok
 
 
-@pytest.mark.parametrize("cell,device", DEVICES)
-def test_datasheet_says_what_it_buys(cell, device, studies):
+@each_device
+def test_datasheet_says_what_it_buys(cell, device, root):
     """The committed datasheet's section equals the study here (regeneration tolerance)."""
-    st = studies[cell, device]
+    st = study(root, cell, device)
     page = (REPO / "datasheets" / f"{cell}.md").read_text()
     assert f"## What {device} buys" in page
     rows = re.findall(r"^\| (\w+) \| ([\d.]+) \| ([\d.e-]+) \| ([\d.e-]+) \| ([\d.]+) / ([\d.]+) \| "

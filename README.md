@@ -41,7 +41,7 @@ row.
 
     lasplit cells                                      # the registered cells
     lasplit build scrl_inv_1 scrl_nand2_1 --grid hd    # GDS + CDL into build/, LEF into lib/
-    lasplit signoff scrl_nand2_1                       # DRC (Magic, KLayout), LVS, template, LEF, XOR
+    lasplit signoff scrl_nand2_1                       # DRC (Magic, KLayout), LVS, template, LEF, pin access, XOR
     lasplit sim scrl_inv_1 --corner tt --ramps 2n,20n,200n
     lasplit sim scrl_nand2_1 --corner tt,ss,ff --ramps 20n,200n --tag audit
     lasplit sim scrl_nand2_1 --corner tt --ramps 20n,200n --without XMPH   # without its hold pfet
@@ -107,17 +107,21 @@ librecell's two rows of columns and OpenRAM's gate pitch from the rules):
     p=("S", "B", "YB", "B", "PHI", "A", "YB", "P_B", "Y"),     # net, gate, net, ...
     n=("-", "-", "PHI_B", "B", "S", "A", "YB", "P", "Y"),      # "-": no diffusion
     gates={"B": "c1 mid", "A": "g2 mid", "P": "c5 mid", "P_B": "c5 upper"},
-    routes=(Route("YB", "li1", "upper", "p1 p3 n3:met1"), Route("S", "met1", 3, "p0 n2")),
-    pins={"PHI_B": 1, "PHI": 2, "P_B": 4, "P": 5},             # met2 track of each control
+    routes=(Route("YB", "li1", "upper", "p1 p3 n3:met2"), Route("S", "met1", 4, "p0 n2:met2")),
+    pins={"PHI_B": 0, "PHI": 1, "P_B": 4, "P": 5},             # met2 track of each control
 
 x follows from the column index (the contacted gate pitch, 420 nm, from
 `grid.RULES`), y from the template (`grid.diff_rows`, `grid.LEVELS`), the width in
 sites from what is drawn; every contact, strap and li1-to-met2 stack is drawn
-from it. Before any geometry, a description is refused, naming the column, when
-its rows do not align or alternate, its transistors differ from the hand
-schematic (count, kind, gate, channel nets, W), a diffusion contact lands on a
-supply, a net sits in two columns that nothing joins, two routes overlap on one
-track, or gate contacts come closer than poly.2.
+from it. A route's contact drops to it in its column on li1 or met1, or, marked
+`:met2`, is stacked where it stands and rises on met2 up its column to the route:
+the NAND's S and YB leave their n contacts that way, since A's gate contact lies
+210 nm from each and needs a met1 window for the router (pin access). Before any
+geometry, a description is refused, naming the column, when its rows do not align
+or alternate, its transistors differ from the hand schematic (count, kind, gate,
+channel nets, W), a diffusion contact lands on a supply, a net sits in two columns
+that nothing joins, two routes overlap on one track, gate contacts come closer than
+poly.2, or a met2 drop comes closer than m2.2 to a met2 pin or another drop.
 
 Cells are drawn with gdstk and a small grid-and-template module of our own
 (`lasplit/layout/grid.py`: placement sites, named tracks, helpers that refuse an
@@ -140,6 +144,7 @@ wire half-widths off the 5 nm grid, and it is in maintenance mode.
 | split network | at tt, ss and ff: no static path from PHI to PHI_B for any input state (below the spec's event_i; inputs resting at vdd/2 exceed it), no inner node of F floating at the end of a split flat top (every FET on it below threshold); a cell without its optional device (the NAND without its hold pfet) must raise a squelch, or UNMET.md holds its measured S and Q |
 | energy | the spec's sweep 2 ns to 1 us, every source, the kit counterpart on the same load and data in the same run; fitted exponent within the stated tolerance; the ratio of scrl_inv_1 to inv_1 at the spec's goal ramps met, or a row of `UNMET.md` |
 | Liberty | OpenSTA reads every corner and reports the table's numbers; committed = regenerated; at every corner the first and last index point of every table, pin capacitance and leakage against independent benches; the function against a truth-table simulation of the extracted cell (neutral and released states too), the area against the GDS, each pg_pin's type against what it connects to |
+| pin access | OpenROAD's own `pin_access` (the flow's step before global route) on the LEF over the kit's tech LEF: every input and output pin holds an access point in each orientation and met1 offset a row can give the cell; boxed-in pins fail by name; a met1 frame at exactly m1.2 around the router's pad (L1M1_PR) passes and 5 nm closer fails |
 | LEF, XOR | LEF = regenerated; pins on their layer inside their shapes, the rails on their template bands, every pin and obstruction inside SIZE but the template's bands, every li1, met1 and met2 shape of the GDS under a pin or an obstruction; no kit cell equal in any orientation |
 | block | `scrl_pipe2` (scrl_nand2_1 at the entry, three scrl_inv_1: OUT = IN & IN2) placed and routed by OpenROAD-flow-scripts: every power-clock and pass-gate net from its port to cell pins with nothing between, every port on the left edge; DRC zero in both tools on the merged GDS, LVS unique (every cell's schematic a leaf), OpenSTA with the block SDC at tt/ss/ff with their RC corners |
 
@@ -153,7 +158,7 @@ meet is in `UNMET.md`. `make bench` reports how long each step takes.
                     Cell description, logic functions, one module a cell); sim/
                     (sequence, benches, energy fit, rules audit, optional devices,
                     characterizer); views/ (LEF, Liberty, Verilog, datasheet);
-                    signoff/ (DRC, extraction, LVS, XOR, block)
+                    signoff/ (DRC, extraction, LVS, pin access, XOR, block)
     schematics/     hand-written CDL, one a cell
     lib/            committed LEF, Liberty per corner, Verilog model
     datasheets/     one page a cell
