@@ -37,7 +37,8 @@ def _parser() -> argparse.ArgumentParser:
     b.add_argument("--out", default="build", type=Path, help="folder for GDS and CDL")
     b.add_argument("--lib", default="lib", type=Path, help="folder for the LEF")
 
-    s = sub.add_parser("signoff", help="DRC (Magic, KLayout), LVS, LEF and XOR gates of built cells")
+    s = sub.add_parser("signoff", help="template, DRC (Magic, KLayout), LVS, LEF, pin access and XOR "
+                                                "gates of built cells")
     s.add_argument("cells", nargs="+")
     s.add_argument("--out", default="build", type=Path)
     s.add_argument("--lib", default="lib", type=Path, help="folder of the LEF to check")

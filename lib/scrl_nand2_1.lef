@@ -41,7 +41,7 @@ MACRO scrl_nand2_1
     ANTENNADIFFAREA 0.113400 ;
     PORT
       LAYER met2 ;
-        RECT 1.020 0.380 1.280 2.340 ;
+        RECT 0.560 0.380 0.820 2.340 ;
     END
   END PHI
   PIN PHI_B
@@ -50,7 +50,7 @@ MACRO scrl_nand2_1
     ANTENNADIFFAREA 0.093600 ;
     PORT
       LAYER met2 ;
-        RECT 0.560 0.380 0.820 2.340 ;
+        RECT 0.100 0.380 0.360 2.340 ;
     END
   END PHI_B
   PIN P_B
@@ -120,14 +120,20 @@ MACRO scrl_nand2_1
         RECT 2.195 1.075 2.525 1.245 ;
         RECT 2.195 1.555 2.525 1.725 ;
       LAYER met1 ;
-        RECT 0.115 1.075 1.245 1.305 ;
-        RECT 0.145 1.305 0.375 2.315 ;
-        RECT 0.535 0.380 0.825 0.700 ;
-        RECT 0.955 2.010 1.280 2.330 ;
-        RECT 0.985 0.380 1.215 1.075 ;
-        RECT 1.405 0.380 1.635 1.785 ;
+        RECT 0.070 0.395 0.825 0.670 ;
+        RECT 0.115 1.415 0.970 1.645 ;
+        RECT 0.145 1.645 0.375 2.315 ;
+        RECT 0.530 2.040 1.245 2.300 ;
+        RECT 0.970 0.380 1.230 0.700 ;
+        RECT 0.970 1.370 1.230 1.690 ;
+        RECT 1.230 1.415 1.245 1.645 ;
+        RECT 1.390 0.380 1.650 0.700 ;
+        RECT 1.390 1.480 1.650 1.800 ;
         RECT 1.910 1.510 2.505 1.770 ;
         RECT 2.215 1.000 2.660 1.320 ;
+      LAYER met2 ;
+        RECT 0.970 0.380 1.230 1.690 ;
+        RECT 1.390 0.380 1.650 1.800 ;
   END
 END scrl_nand2_1
 END LIBRARY

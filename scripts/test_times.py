@@ -13,7 +13,9 @@ GATES = {
     "test_rules": "4 rule audit", "test_energy": "5 energy", "test_liberty": "6 Liberty",
     "test_lef": "7 LEF", "test_xor": "8 XOR", "test_block": "9 block",
     "test_datasheet": "datasheet", "test_layout": "layout template", "test_cli": "command line",
-    "test_spec": "spec", "test_pool": "6 Liberty (pool)",
+    "test_spec": "spec", "test_pool": "6 Liberty (pool)", "test_cells": "cells (registry, functions)",
+    "test_stick": "layout stick rows", "test_access": "7 pin access",
+    "test_optional": "4 split network (static path, floating, optional devices)",
 }
 
 times, counts = defaultdict(float), defaultdict(int)

@@ -33,7 +33,8 @@ def cell_build(tmp_path_factory) -> Path:
 # The layout side's gates in the order they should fail: the quick checks (the stick rows
 # against the schematic, the template, determinism, LEF, XOR), then DRC, then LVS; every
 # other module after them, in its own order (simulation last).
-FIRST = ("test_cells", "test_stick", "test_layout", "test_lef", "test_xor", "test_drc", "test_lvs")
+FIRST = ("test_cells", "test_stick", "test_layout", "test_lef", "test_xor", "test_access",
+         "test_drc", "test_lvs")
 
 
 def pytest_collection_modifyitems(config, items):

@@ -106,7 +106,7 @@ def remove_inner_ndiff_contacts(gds: Path, top: str, out: Path) -> str:
 
 def cut_inner_strap(gds: Path, top: str, out: Path, gap: float = 0.17) -> str:
     """Cut the inner node's join between its n and p contacts (its li1 strap, or its met1
-    drop) by a gap midway between the two rows' contacts."""
+    or met2 drop) by a gap midway between the two rows' contacts."""
     from lasplit.layout.grid import diff_rows
     lib, cell = _load(gds, top)
     net = inner_net(top)
@@ -114,10 +114,10 @@ def cut_inner_strap(gds: Path, top: str, out: Path, gap: float = 0.17) -> str:
     y = (sum(rows["n"]) + sum(rows["p"])) / 4000          # midway between the rows' contact centres
     band = gdstk.rectangle((-1, y - gap / 2), (100, y + gap / 2))
     hit = []
-    for lay, box in _drawn(top, ("li1", "met1"), net):
+    for lay, box in _drawn(top, ("li1", "met1", "met2"), net):
         if box[1] < y - gap / 2 and box[3] > y + gap / 2:
             hit += [(lay, q) for q in _own_at(cell, lay, box)]
-    assert hit, f"no li1 or met1 of {net} between its rows"
+    assert hit, f"no li1, met1 or met2 of {net} between its rows"
     for lay, q in hit:
         layer, dtype = LAYERS[lay]
         cell.remove(q)

@@ -207,7 +207,7 @@ def test_unknown_top_is_refused(cell, tmp_path):
 
 GATES = ["template", "drc magic taps", "drc klayout taps", "drc magic array",
          "drc klayout array", "drc magic mixed", "drc klayout mixed", "lvs netgen", "lvs row",
-         "lef", "xor kit"]
+         "lef", "pin access", "xor kit"]
 
 
 def _signoff(cell, root, build):

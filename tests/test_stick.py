@@ -81,7 +81,8 @@ def test_width_is_the_fewest_sites(cell):
     from both edges and every met2 track used, and one site less would not."""
     mod = get(cell)
     plan, R = mod.layout.plan(mod), grid.RULES
-    margin = {"diff": R["diff.edge"], "poly": R["poly.edge"], "li1": R["li.edge"], "met1": R["m1.edge"]}
+    margin = {"diff": R["diff.edge"], "poly": R["poly.edge"], "li1": R["li.edge"], "met1": R["m1.edge"],
+              "met2": R["m2.edge"]}
     need = [b[2] + margin.get(layer, 0) for layer, b, _ in plan.shapes]
     need += [grid.site_x(t + 1) for t in mod.layout.pins.values()]
     for i in range(mod.layout.ncols - 1):
@@ -309,10 +310,111 @@ def test_upper_level_5_nm_lower_is_refused(cell, monkeypatch):
     (lambda r, m: {"gates": {**r.gates, "X": "c0 mid"}}, r"a gate contact for X, which gates no column"),
     (lambda r, m: {"routes": (Route(r.p[0], "li1", "upper", "p0"),)}, r"a route joins two contacts or more"),
     (lambda r, m: {"routes": (Route(m.output, "li1", "upper", "p0 n0"),)}, r"holds .*, not Y"),
+    (lambda r, m: {"routes": (Route(r.p[0], "li1", "upper", "p0 n0:met3"),)},
+     r"'n0:met3' is not a contact \(p3, n1:met1, n2:met2\)"),
 ], ids=["pin_without_track", "two_pins_one_track", "unknown_level", "contact_of_no_gate",
-        "route_of_one_contact", "route_on_another_net"])
+        "route_of_one_contact", "route_on_another_net", "drop_on_met3"])
 def test_other_description_faults_are_refused(cell, change, match):
     rows, mod = get(cell).layout, get(cell)
     drawn(cell, rows)
     with pytest.raises(LasplitError, match=match):
         drawn(cell, dataclasses.replace(rows, **change(rows, mod)))
+
+
+# --- met2 drops: a contact that rises on met2 in its column to its route ----------------
+
+DROPS = [(c, i, tok) for c in CELLS for i, rt in enumerate(get(c).layout.routes)
+         for tok in rt.joins.split() if tok.endswith(":met2")]
+DROP_IDS = [f"{c}-{get(c).layout.routes[i].net}-{tok}" for c, i, tok in DROPS]
+
+
+def _drop(cell: str, i: int, tok: str):
+    """(route, row, column, the drop's met2 box, the via1 and mcon centres) as drawn."""
+    rows = get(cell).layout
+    rt = rows.routes[i]
+    r, k = tok[0], int(tok[1:tok.index(":")])
+    plan = drawn(cell, rows)
+    x = stick.col_x(k)
+    (box,) = [b for lay, b, n in plan.shapes if lay == "met2" and n == rt.net and b[0] < x < b[2]]
+    cuts = {lay: sorted(((b[0] + b[2]) // 2, (b[1] + b[3]) // 2) for lay2, b, n in plan.shapes
+                        if lay2 == lay and n == rt.net and b[0] < x < b[2])
+            for lay in ("mcon", "via1")}
+    return rt, r, k, box, cuts, plan
+
+
+@pytest.mark.parametrize("cell,i,tok", DROPS, ids=DROP_IDS)
+def test_met2_drop_stacks_in_its_column(cell, i, tok):
+    """The contact's mcon and via1 one above the other in its column, on its li1 pad; met2 up
+    the column to the route's track; there a via1 (and on a li1 route an mcon) on the wire;
+    each met1 pad holding its cuts by m1.4/m1.5 and via1.m1/via1.m1a, met2 by via1.m2/m2a."""
+    R = grid.RULES
+    rows = get(cell).layout
+    rt, r, k, box, cuts, plan = _drop(cell, i, tok)
+    x, y = stick.col_x(k), rows._route_y(rt)
+    pad = rows._pad(r, k)
+    (vy,) = [cy for cx, cy in cuts["via1"] if cy != y]
+    assert (x, vy) in cuts["mcon"] and pad[1] + R["mcon"] // 2 <= vy <= pad[3] - R["mcon"] // 2
+    assert (x, y) in cuts["via1"] and ((x, y) in cuts["mcon"]) == (rt.layer == "li1")
+    v2 = R["via1"] // 2 + R["via1.m2a"]
+    assert box == (x - R["via1"] // 2 - R["via1.m2"], min(vy, y) - v2, x + R["via1"] // 2 + R["via1.m2"],
+                   max(vy, y) + v2)
+    assert grid.M2_BAND[0] <= box[1] and box[3] <= grid.M2_BAND[1]
+    met1 = [b for lay, b, n in plan.shapes if lay == "met1" and n == rt.net]
+    for cy in (vy, y):
+        held = [b for b in met1 if b[0] <= x - R["via1"] // 2 - R["via1.m1"] and x + R["via1"] // 2 + R["via1.m1"] <= b[2]
+                and b[1] <= cy - R["via1"] // 2 - R["via1.m1a"] and cy + R["via1"] // 2 + R["via1.m1a"] <= b[3]
+                and b[1] <= cy - R["mcon"] // 2 - R["m1.5"] and cy + R["mcon"] // 2 + R["m1.5"] <= b[3]]
+        assert held, (cy, met1)
+
+
+DROP_CELLS = sorted({c for c, _, _ in DROPS}, key=CELLS.index)
+
+
+@pytest.mark.parametrize("cell", DROP_CELLS)
+def test_met2_drop_closer_than_m2_spacing_is_refused(cell, monkeypatch):
+    """m2.2 taken as the cell's smallest gap between a met2 drop and a met2 pin or another
+    net's drop: drawn; 5 nm wider: refused, naming the drop's column and what it comes near."""
+    rows = get(cell).layout
+    plan = drawn(cell, rows)
+    drops = [(n, b) for lay, b, n in plan.shapes if lay == "met2"]
+    others = [(f"met2 pin {n}", n, b) for n, metal, b, _ in plan.pins if metal == "met2"]
+    others += [(f"met2 drop of {n}", n, b) for n, b in drops]
+    gaps = [(max(stick._box_gap(b, o)), net, what) for net, b in drops for what, o_net, o in others
+            if o_net != net]
+    gap = min(g for g, _, _ in gaps)
+    assert gap >= grid.RULES["m2.2"]
+    monkeypatch.setitem(grid.RULES, "m2.2", gap)
+    drawn(cell, rows)                                            # just inside: exactly at the rule
+    monkeypatch.setitem(grid.RULES, "m2.2", gap + 5)
+    with pytest.raises(LasplitError, match=rf"the met2 drop of (\S+) at [pn]\d+ \(c\d+\) is {gap} nm "
+                                           rf"from the (met2 (pin|drop of) \S+).*: m2.2 is {gap + 5}") as e:
+        drawn(cell, rows)
+    m = re.search(r"drop of (\S+) at .* from the (met2 (?:pin|drop of) \S+)", str(e.value))
+    assert (gap, m.group(1), m.group(2)) in gaps, str(e.value)
+
+
+@pytest.mark.parametrize("cell", DROP_CELLS)
+def test_met2_drop_without_room_on_its_contact_is_refused(cell, monkeypatch):
+    """A drop's via1 sits as low (n row) or high (p row) as the met2 pins' band lets it,
+    via1.m2a inside the band, its mcon on it. via1.m2a taken as far as the contact's li1 still
+    holds that mcon, for the cell's tightest drop: drawn; 5 nm more: refused, naming it."""
+    rows = get(cell).layout
+    R = grid.RULES
+    limits = []
+    for c, i, tok in DROPS:
+        if c != cell:
+            continue
+        rt, r, k, *_ = _drop(cell, i, tok)
+        pad = rows._pad(r, k)
+        if r == "n":                 # the via1 centre at the highest point the pad holds an mcon
+            limit = pad[3] - R["mcon"] // 2 - grid.M2_BAND[0] - R["via1"] // 2
+        else:                        # ... the lowest
+            limit = grid.M2_BAND[1] - R["via1"] // 2 - (pad[1] + R["mcon"] // 2)
+        limits.append((limit, f"route {rt.net}: the met2 drop at {r}{k}"))
+    limit = min(lim for lim, _ in limits)
+    monkeypatch.setitem(R, "via1.m2a", limit)
+    drawn(cell, rows)                                            # just inside
+    monkeypatch.setitem(R, "via1.m2a", limit + 5)
+    with pytest.raises(LasplitError, match=r"has no room for its stack on the contact's li1") as e:
+        drawn(cell, rows)
+    assert any(str(e.value).startswith(what) for lim, what in limits if lim == limit), str(e.value)

@@ -31,8 +31,8 @@ RULES = {
     "licon.8": 50, "licon.8a": 80, "licon.14": 190, "licon.14p": 235, "npc.licon": 100,
     "li.1": 170, "li.3": 170, "li.5": 80,
     "mcon": 170, "m1.4": 30, "m1.5": 60, "m1.2": 140,
-    "via1": 150, "via1.m1": 55, "via1.m1a": 85, "via1.m2": 55, "via1.m2a": 85,
-    "diff.edge": 135, "poly.edge": 105, "li.edge": 85, "m1.edge": 70,
+    "via1": 150, "via1.m1": 55, "via1.m1a": 85, "via1.m2": 55, "via1.m2a": 85, "m2.2": 140,
+    "diff.edge": 135, "poly.edge": 105, "li.edge": 85, "m1.edge": 70, "m2.edge": 70,
     "sdm.enc": 125, "nwell.pdiff": 180, "nwell.ndiff": 340, "npc.2": 270,
     "hvtp.4": 360,
 }
@@ -44,6 +44,9 @@ NSDM_Y = (-190, 1015)
 PSDM_Y = (1355, 2910)
 NPC_Y = (975, 1345)
 RAIL_LI_HALF = 85
+# met2 (pins and drops) keeps m1.2 from the rails' met1 band: a PDN via stack on a
+# rail never lands on it.
+M2_BAND = (RAIL // 2 + RULES["m1.2"], ROW - RAIL // 2 - RULES["m1.2"])
 
 # Stick rows on the template (nm; lasplit.layout.stick). Two levels between the
 # diffusion rows hold gate contacts and routes: "mid", the centre of the npc band,

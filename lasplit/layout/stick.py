@@ -11,6 +11,10 @@ A cell module states its layout as `Sticks`:
   routes  Route(net, layer, track, joins): a wire on a named track (a level, or k of the
           layer's y tracks) joining diffusion contacts "p1 p3 n3:met1"; each contact
           drops to it in its column, on the route's layer unless marked ":li1"/":met1".
+          A contact marked ":met2" is stacked where it stands (li1, mcon, met1, via1)
+          and rises on met2 up its column to the track, where a via1 (and on a li1
+          route an mcon) lands on the wire: the way past a gate contact whose input
+          must keep a met1 window (pin access) beside that column.
   pins    each control pin (PHI, PHI_B, P, P_B) -> its met2 track: every contact of the
           net is stacked li1 - mcon - met1 - via1 onto it.
 Inputs are pinned on li1 at their gate contact, grown along its column to li.3 from
@@ -23,7 +27,8 @@ drawn. A description that cannot be right is refused, naming the column, before
 anything is drawn: rows that do not align or alternate; a transistor list that differs
 from the hand schematic (checked before any geometry); a diffusion contact on a supply;
 a net in two columns that nothing joins; two routes overlapping on one track; gate
-contacts closer than poly.2.
+contacts closer than poly.2; a met2 drop closer than m2.2 to a met2 pin or another
+met2 drop.
 """
 from __future__ import annotations
 
@@ -41,6 +46,7 @@ from lasplit.layout.grid import RULES as R
 from lasplit.roles import CONTROL_ROLES, SUPPLY_ROLES
 EMPTY = "-"
 CUT = {"licon": R["licon"], "mcon": R["mcon"], "via1": R["via1"]}
+DROP_LAYERS = ("li1", "met1", "met2")
 
 
 def gate_length() -> int:
@@ -86,7 +92,7 @@ class Route:
     net: str
     layer: str
     track: str | int
-    joins: str                 # "p1 p3 n3:met1"
+    joins: str                 # "p1 p3 n3:met1", "p0 n2:met2"
 
 
 def schematic_fets(path: Path, cell: str) -> list[Fet]:
@@ -331,9 +337,9 @@ class Sticks:
         """(row, column, drop layer) of each contact a route joins."""
         out = []
         for tok in route.joins.split():
-            m = re.fullmatch(r"([pn])(\d+)(?::(li1|met1))?", tok)
+            m = re.fullmatch(rf"([pn])(\d+)(?::({'|'.join(DROP_LAYERS)}))?", tok)
             if not m:
-                raise LasplitError(f"route {route.net}: '{tok}' is not a contact (p3, n1:met1)")
+                raise LasplitError(f"route {route.net}: '{tok}' is not a contact (p3, n1:met1, n2:met2)")
             r, k = m.group(1), int(m.group(2))
             if self.net(r, k) != route.net:
                 raise LasplitError(f"route {route.net}: {r}{k} (the {r} row at c{k}) holds "
@@ -461,7 +467,8 @@ class Sticks:
         self._check_poly(poly)
         plan = _Plan()
         self._front_end(plan, contacts, poly)
-        li, met1, cuts, own = self._interconnect()
+        li, met1, met2, cuts, own = self._interconnect()
+        self._check_met2(cell, met2)
         self._stacks(plan, contacts, met1, cuts)
         for net, box in self._li1_pins(plan, cell, contacts, li, own):
             plan.add("li1", box, net)
@@ -469,6 +476,8 @@ class Sticks:
             plan.add(layer, grid.around(x, y, CUT[layer], 0, 0), net)
         for net, box in met1:
             plan.add("met1", box, net)
+        for net, box, _ in met2:
+            plan.add("met2", box, net)
         plan.sites = self._width(plan)
         return plan
 
@@ -553,12 +562,13 @@ class Sticks:
         for net, c in contacts.items():
             plan.add("licon", grid.around(c["x"], c["y"], R["licon"], 0, 0), net)
 
-    def _interconnect(self) -> tuple[list, list, list, dict]:
-        """li1 pads and straps, routes and their drops: (li1, met1, cuts, own) with li1 and met1
-        (net, box), cuts (layer, centre, net), own the output candidates (straps, li1 wires)."""
+    def _interconnect(self) -> tuple[list, list, list, list, dict]:
+        """li1 pads and straps, routes and their drops: (li1, met1, met2, cuts, own) with li1,
+        met1 and met2 (net, box), cuts (layer, centre, net), own the output candidates (straps,
+        li1 wires)."""
         _, rc = self._row_y()
         half, L = R["licon"] // 2, R["licon"]
-        li, met1, cuts, own = [], [], [], {}
+        li, met1, met2, cuts, own = [], [], [], [], {}
         strapped = set()
         for k in range(self.ncols):
             net = self.net("p", k)
@@ -581,6 +591,12 @@ class Sticks:
                 met1.append((rt.net, wire))
             for r, k, drop in terms:
                 x, pad = col_x(k), self._pad(r, k)
+                if drop == "met2":
+                    d1, d2, dc = self._met2_drop(rt, r, k, y)
+                    met1 += d1
+                    met2 += d2
+                    cuts += dc
+                    continue
                 if drop == "li1":
                     li.append((rt.net, (x - half, min(pad[1], y - half), x + half, max(pad[3], y + half))))
                     if rt.layer == "met1":
@@ -595,13 +611,55 @@ class Sticks:
                 else:
                     at_wire = (x - half - R["m1.4"], wire[1], x + half + R["m1.4"], wire[3])
                 met1.append((rt.net, grid.hull(at_pad, at_wire)))
-        return li, met1, cuts, own
+        return li, met1, met2, cuts, own
+
+    def _met2_drop(self, rt: Route, r: str, k: int, y: int) -> tuple[list, list, list]:
+        """A contact's met2 drop to a route at height y: (met1, met2, cuts). The contact is
+        stacked in its column, the mcon and via1 one above the other at the via's height (as
+        low as the met2 pins' band allows, on the pad); met2 rises to y; there a via1, and on a
+        li1 route an mcon, lands on the wire. Each met1 pad holds its mcon (m1.4, m1.5) and
+        via1 (via1.m1 across, via1.m1a along the column); met2 holds each via1 (via1.m2,
+        via1.m2a)."""
+        _, rc = self._row_y()
+        x, pad = col_x(k), self._pad(r, k)
+        vh, mh = R["via1"] // 2, R["mcon"] // 2
+        vy = min(max(rc[r], grid.M2_BAND[0] + R["via1.m2a"] + vh), grid.M2_BAND[1] - R["via1.m2a"] - vh)
+        if not pad[1] + mh <= vy <= pad[3] - mh:
+            raise LasplitError(f"route {rt.net}: the met2 drop at {r}{k} has no room for its stack on "
+                               f"the contact's li1 (via1 at y {vy} nm)")
+        ex = max(mh + R["m1.4"], vh + R["via1.m1"])
+        ey = max(mh + R["m1.5"], vh + R["via1.m1a"])
+        met1 = [(rt.net, (x - ex, vy - ey, x + ex, vy + ey)), (rt.net, (x - ex, y - ey, x + ex, y + ey))]
+        w2 = vh + R["via1.m2"]
+        met2 = [(rt.net, (x - w2, min(vy, y) - vh - R["via1.m2a"], x + w2, max(vy, y) + vh + R["via1.m2a"]),
+                 f"{r}{k}")]
+        cuts = [("mcon", (x, vy), rt.net), ("via1", (x, vy), rt.net), ("via1", (x, y), rt.net)]
+        if rt.layer == "li1":
+            cuts.append(("mcon", (x, y), rt.net))
+        return met1, met2, cuts
+
+    def _check_met2(self, cell, met2: list) -> None:
+        """Every met2 drop keeps m2.2 from the met2 pins and from the drops of other nets."""
+        pins = [(net, f"met2 pin {net} (track {t})", self._pin_met2(t)) for net, t in self.pins.items()]
+        drops = [(net, f"met2 drop of {net} at {at} (c{at[1:]})", box) for net, box, at in met2]
+        for i, (net, what, box) in enumerate(drops):
+            for o_net, o_what, o_box in pins + drops[i + 1:]:
+                if o_net != net and _closer(box, o_box, R["m2.2"]):
+                    dx, dy = _box_gap(box, o_box)
+                    raise LasplitError(f"{cell.name}: the {what} is {max(dx, dy)} nm from the {o_what}: "
+                                       f"m2.2 is {R['m2.2']}")
+
+    @staticmethod
+    def _pin_met2(t: int) -> tuple:
+        """The met2 of a control pin on track t: via1.m2 either side of a via1, the pins' band."""
+        x, w2 = grid.track("met2_x", t), R["via1"] // 2 + R["via1.m2"]
+        return (x - w2, grid.M2_BAND[0], x + w2, grid.M2_BAND[1])
 
     def _stacks(self, plan: _Plan, contacts: dict, met1: list, cuts: list) -> None:
         """Each contact of a control pin's net: mcon, met1, via1 onto the pin's met2 track, at the
         mcon's y as far as the pin (rail_clear from the rails) holds the via."""
         _, rc = self._row_y()
-        m2_lo, m2_hi = grid.RAIL // 2 + R["m1.2"], grid.ROW - grid.RAIL // 2 - R["m1.2"]
+        m2_lo, m2_hi = grid.M2_BAND
         vhalf = R["via1"] // 2
         for net, t in self.pins.items():
             vx = grid.track("met2_x", t)
@@ -617,8 +675,7 @@ class Sticks:
                 cuts += [("mcon", (mx, my), net), ("via1", (vx, vy), net)]
                 met1.append((net, grid.hull(m_box, grid.around(vx, vy, R["via1"], *e))))
                 label = label or (vx, vy)
-            w2 = vhalf + R["via1.m2"]
-            plan.pins.append((net, "met2", (vx - w2, m2_lo, vx + w2, m2_hi), label))
+            plan.pins.append((net, "met2", self._pin_met2(t), label))
 
     def _li1_pins(self, plan: _Plan, cell, contacts: dict, li: list, own: dict) -> list:
         """Pin each input on its gate contact's li1, grown along its column to li.3 from its
@@ -644,7 +701,8 @@ class Sticks:
     def _width(self, plan: _Plan) -> int:
         """The fewest sites that keep every shape its margin from the right edge, every pfet
         gate hvtp.4 from it, and hold every met2 track used."""
-        margin = {"diff": R["diff.edge"], "poly": R["poly.edge"], "li1": R["li.edge"], "met1": R["m1.edge"]}
+        margin = {"diff": R["diff.edge"], "poly": R["poly.edge"], "li1": R["li.edge"], "met1": R["m1.edge"],
+                  "met2": R["m2.edge"]}
         need = [box[2] + margin.get(layer, 0) for layer, box, _ in plan.shapes]
         need += [box[2] + R["li.edge"] for _, metal, box, _ in plan.pins if metal == "li1"]
         need += [grid.site_x(t + 1) for t in self.pins.values()]

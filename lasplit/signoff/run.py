@@ -7,7 +7,9 @@ array where every registered cell abuts the others and their kit counterparts, b
 ways; LVS against the hand schematic, and of the row kit tap | cell | kit tap (which rail is which,
 by what the taps tie it to); the LEF against the GDS and the template (pins inside
 their shapes, rails on their bands, SIZE holding the rest, every drawn shape under
-an OBS, equal to the LEF regenerated from it); XOR against every kit cell.
+an OBS, equal to the LEF regenerated from it); pin access (OpenROAD's detailed router
+reaches every input and output pin from the LEF, lasplit.signoff.access); XOR against
+every kit cell.
 """
 from __future__ import annotations
 
@@ -16,7 +18,7 @@ from pathlib import Path
 from lasplit.cells import get, names
 from lasplit.errors import LasplitError
 from lasplit.layout import conform, testbeds
-from lasplit.signoff import drc, lvs, xor
+from lasplit.signoff import access, drc, lvs, xor
 from lasplit.signoff.extract import cell_gds
 from lasplit.util import write_atomic
 from lasplit.views import lef
@@ -64,6 +66,8 @@ def signoff(cell: str, build_dir: Path, lib_dir: Path = Path("lib")) -> bool:
         problems = [str(exc)]
     gate("lef", not problems, "; ".join(problems)
          or "pins inside their shapes, rails on their bands, OBS cover the GDS; equal to the regenerated LEF")
+    pa = access.pin_access(lef_path, cell, work / "access")
+    gate("pin access", pa.ok, pa.summary())
     equal = xor.equal_kit_cells(gds, cell)
     gate("xor kit", not equal, ", ".join(f"{c} {o}" for c, o in equal) or "no kit cell equal")
     write_atomic(work / "signoff.txt", "\n".join(lines) + "\n")
