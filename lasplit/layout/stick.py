@@ -96,39 +96,16 @@ class Route:
 
 
 def schematic_fets(path: Path, cell: str) -> list[Fet]:
-    """The FETs of .subckt `cell` in a CDL/SPICE file (X or M lines with an nfet/pfet model)."""
-    lines: list[str] = []
-    for raw in Path(path).read_text().splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:]
-        else:
-            lines.append(s)
-    fets, inside, found = [], False, False
-    for s in lines:
-        tok = s.split()
-        if tok[0].lower() == ".subckt":
-            inside = len(tok) > 1 and tok[1] == cell
-            found |= inside
-            continue
-        if tok[0].lower() == ".ends":
-            inside = False
-        if not inside or tok[0][0] not in "XxMm" or len(tok) < 6:
-            continue
-        model = tok[5].lower()
-        kind = "p" if "pfet" in model else "n" if "nfet" in model else None
-        if kind is None:
-            continue
-        params = dict(t.lower().split("=", 1) for t in tok[6:] if "=" in t)
-        if "w" not in params:
-            raise LasplitError(f"{path}: {tok[0]} has no w=")
-        w = round(float(params["w"]) * 1000)
-        fets.append(Fet(kind, tok[2], tuple(sorted((tok[1], tok[3]))), w, tok[0]))
-    if not found:
-        raise LasplitError(f"{path}: no .subckt {cell}")
-    return fets
+    """The FETs of .subckt `cell` in a CDL/SPICE file (lasplit.netlist's reader)."""
+    from lasplit.netlist import read_subckt
+    return [Fet(f["type"], f["g"], tuple(sorted((f["d"], f["s"]))), _w_nm(path, f), f["name"])
+            for f in read_subckt(path, cell).fets]
+
+
+def _w_nm(path: Path, f: dict) -> int:
+    if "w" not in f["params"]:
+        raise LasplitError(f"{path}: {f['name']} has no w=")
+    return round(float(f["params"]["w"]) * 1000)
 
 
 def _unmatched(fets: list, others: list) -> list:

@@ -57,6 +57,7 @@ import numpy as np
 from lasplit import tech
 from lasplit.cells import get
 from lasplit.errors import LasplitError
+from lasplit.netlist import Subckt, like, read_subckt  # noqa: F401 (read_subckt re-exported)
 from lasplit.sim import levels as lv
 from lasplit.sim import ngspice, pwl, raw, sequence
 from lasplit.spec import corner as corner_table
@@ -118,21 +119,8 @@ def without(cell: str, device: str, netlist: Path, out: Path) -> Path:
     if device not in mod.optional:
         raise LasplitError(f"{cell} has no optional device '{device}': "
                            f"{', '.join(mod.optional) or 'it has none'}")
-    sch = read_subckt(mod.schematic, mod.name)
-    (want,) = [f for f in sch.fets if f["name"] == device]
-    sub = read_subckt(netlist, mod.name)
-    ports = set(mod.ports)
-
-    def sig(s: Subckt, f: dict) -> tuple:
-        nets = [s.net(f[k]) for k in ("g", "d", "s")]
-        named = [n if n in ports else "*" for n in nets]
-        return f["type"], named[0], tuple(sorted(named[1:]))
-
-    hits = [f for f in sub.fets if sig(sub, f) == sig(sch, want)]
-    if len(hits) != 1:
-        raise LasplitError(f"{netlist}: {len(hits)} devices look like {device} of the schematic "
-                           f"{sig(sch, want)}; one is needed to leave it out")
-    name = hits[0]["name"]
+    name = like(read_subckt(netlist, mod.name), read_subckt(mod.schematic, mod.name),
+                device, set(mod.ports))["name"]
     lines, drop = [], False
     for line in Path(netlist).read_text().splitlines():
         if line.startswith("+") and drop:
@@ -149,86 +137,6 @@ def kit_netlist(name: str, kind: str, build_dir: Path, folder: Path) -> Path:
     if kind == "extracted":
         return Path(kit_cell_netlist(name, Path(build_dir)))
     return write_atomic(folder / f"{name}.spice", kit_subckt(name))
-
-
-@dataclass
-class Subckt:
-    name: str
-    ports: list[str]
-    fets: list[dict]          # name, type, model, d, g, s, b (netlist node names)
-    nodes: set[str]           # every node named inside
-    resistors: list[tuple[str, str]]
-
-    def net(self, node: str) -> str:
-        """The node that names node's resistor network: a port if one is in it, else the
-        shortest name (extracted R splits a net into sub-nodes; a switch is per net)."""
-        if not hasattr(self, "_rep"):
-            parent = {n: n for n in self.nodes}
-
-            def find(n):
-                while parent[n] != n:
-                    parent[n] = parent[parent[n]]
-                    n = parent[n]
-                return n
-            for a, b in self.resistors:
-                parent[find(a)] = find(b)
-            groups: dict[str, list[str]] = {}
-            for n in self.nodes:
-                groups.setdefault(find(n), []).append(n)
-            self._rep = {}
-            for members in groups.values():
-                rep = min(members, key=lambda n: (n not in self.ports, len(n), n))
-                self._rep.update({n: rep for n in members})
-        return self._rep[node]
-
-
-def read_subckt(path: Path, name: str) -> Subckt:
-    """The .subckt NAME of a flat SPICE file: ports, FETs, nodes. Hierarchy is refused."""
-    lines: list[str] = []
-    for raw_line in Path(path).read_text().splitlines():
-        s = raw_line.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:]
-        else:
-            lines.append(s)
-    body, ports, inside = [], None, False
-    for s in lines:
-        tok = s.split()
-        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == name.lower():
-            ports, inside = [t for t in tok[2:] if "=" not in t], True
-            continue
-        if inside and tok[0].lower() == ".ends":
-            break
-        if inside:
-            body.append(tok)
-    if ports is None:
-        raise LasplitError(f"{path}: no .subckt {name}")
-    fets, nodes, res = [], set(ports), []
-    for tok in body:
-        kind = tok[0][0].lower()
-        if kind in "xm":
-            model = tok[5].lower() if len(tok) > 5 else ""
-            if "nfet" not in model and "pfet" not in model:
-                raise LasplitError(f"{path}: {name} calls {tok[0]} ({model or '?'}): "
-                                   "the bench reads flat netlists of FETs only")
-            d, g, s_, b = tok[1:5]
-            params = dict(t.lower().split("=", 1) for t in tok[6:] if "=" in t)
-            fets.append({"name": tok[0], "type": "n" if "nfet" in model else "p",
-                         "model": model, "d": d, "g": g, "s": s_, "b": b, "params": params})
-            nodes.update((d, g, s_, b))
-        elif kind in "crl":
-            nodes.update(tok[1:3])
-            if kind == "r":
-                res.append((tok[1], tok[2]))
-        elif kind == ".":
-            continue
-        else:
-            raise LasplitError(f"{path}: {name}: element {tok[0]} is not a FET, C, R or L")
-    if not fets:
-        raise LasplitError(f"{path}: {name} has no transistors")
-    return Subckt(name, ports, fets, nodes, res)
 
 
 def _instance_map(sub: Subckt, inst: str, portmap: dict[str, str]) -> dict[str, str]:

@@ -17,6 +17,7 @@ import numpy as np
 
 from lasplit.cells import get
 from lasplit.errors import LasplitError
+from lasplit.netlist import like, read_subckt
 from lasplit.sim import bench, raw, rules, sequence
 from lasplit.spec import spec
 
@@ -36,13 +37,9 @@ def held_node(cell: str, device: str, netlist: Path) -> str:
     """The net the device holds: its channel net that is no port and that no FET gated by
     the pass gate touches (the NAND's series node S), as named in `netlist`."""
     mod = get(cell)
-    sub = bench.read_subckt(netlist, mod.name)
-    sch = bench.read_subckt(mod.schematic, mod.name)
-    (want,) = [f for f in sch.fets if f["name"] == device]
+    sub = read_subckt(netlist, mod.name)
     ports = set(mod.ports)
-    key = lambda s, f: (f["type"], *[s.net(f[k]) if s.net(f[k]) in ports else "*" for k in "gds"])
-    (dev,) = [f for f in sub.fets if sorted(key(sub, f)[2:]) == sorted(key(sch, want)[2:])
-              and key(sub, f)[:2] == key(sch, want)[:2]]
+    dev = like(sub, read_subckt(mod.schematic, mod.name), device, ports)
     passed = {sub.net(f[k]) for f in sub.fets
               if sub.net(f["g"]) in (mod.port("pass"), mod.port("pass_b")) for k in "ds"}
     nets = {sub.net(dev[k]) for k in "ds"} - ports - passed
