@@ -53,7 +53,8 @@ def study(cell: str, device: str, waves: Path) -> dict:
     mod = get(cell)
     if device not in mod.optional:
         raise LasplitError(f"{cell} has no optional device '{device}'")
-    out: dict = {"cell": cell, "device": device, "purpose": mod.optional[device], "runs": {}}
+    out: dict = {"cell": cell, "device": device, "purpose": mod.optional[device], "runs": {},
+                 "net": held_node(cell, device, mod.schematic)}     # its name in the schematic
     node = None
     for (c, w), stem in stems(cell, device).items():      # with the device first
         path = Path(waves) / f"{stem}.raw"

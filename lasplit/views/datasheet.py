@@ -126,7 +126,7 @@ def optional_section(f: dict, dev: str, st: dict) -> list[str]:
                          f"{g['largest']['Q']:.4g} / {b['largest']['Q']:.4g} | "
                          f"{len(g['reported'])} / {len(b['reported'])} | {fl[0]} / {fl[1]} |")
     lines += ["", "(S and Q are the largest over both ramps.)", "",
-              f"The node it holds ({node} in the extracted netlist) at the end of F's flat top, "
+              f"The node it holds ({st['net']}, {node} in the extracted netlist) at the end of F's flat top, "
               f"{CORNERS[0]}, each input state ({', '.join(f['inputs'])}):", "",
               "| state | ramp (ns) | with (V) | without (V) |", "|---|---|---|---|"]
     g, b = runs[(CORNERS[0], True)]["node_levels"], runs[(CORNERS[0], False)]["node_levels"]
@@ -139,7 +139,7 @@ def optional_section(f: dict, dev: str, st: dict) -> list[str]:
     lines += ["", (f"Without {dev} the audit reports a squelch." if st["caught"] else
                    f"Without {dev} the audit reports no squelch at any corner: rules S and Q do not "
                    "separate it (UNMET.md holds the figure)."),
-              f"What it buys: {node} driven at every split ({floats} floating read boundaries "
+              f"What it buys: {st['net']} driven at every split ({floats} floating read boundaries "
               f"without it). What it costs: {100 * min(cost):.0f} to {100 * max(cost):.0f} % more "
               "energy per item over the corners and ramps above."]
     return lines
