@@ -1,46 +1,63 @@
-"""Gate 6: the Liberty of every corner and the Verilog model read from it.
+"""Gate 6: the Liberty of every corner and the Verilog models read from it, for every
+registered cell (lasplit.cells.names(): each test is parametrized over the cells, so a
+cell is tested the moment it is registered).
 
-- OpenSTA reads each corner's library, links a netlist of scrl_inv_1 and every
-  instance has a liberty cell (a black box only warns and exits 0: parsed here).
+- OpenSTA reads each corner's library, links a netlist of each cell (u1 -> u2 -> y,
+  tests/cases/lib_top*.v) and every instance has a liberty cell (a black box only
+  warns and exits 0: parsed here).
 - OpenSTA's numbers: with lasplit's Liberty read before the kit's, the PHI -> Y
-  arrival, Y's slew and the setup check of A against PHI that OpenSTA reports at
-  index corners and one inner point equal the table values there (lookup), at
-  every corner (tests/cases/lib_numbers.tcl).
+  arrival and Y's slew (the slowest arc), the delay and slew OpenSTA computes for each
+  input state's arc (by its `when`) and the setup check of each input against PHI
+  that OpenSTA reports at index corners and one inner point equal the table values
+  there (lookup), at every corner (tests/cases/lib_numbers.tcl).
 - The committed lib/lasplit_C.lib equals `lasplit lib --corner C` regenerated,
-  entry by entry (spec tolerances.liberty_regen_rel / _abs_ps).
+  entry by entry (spec tolerances.liberty_regen_rel / _abs_ps), cell by cell.
 - Independent benches (tests/benches/scrl_bench.py: own decks, own reading)
-  re-simulate at every corner the corner points of each table (first and last
-  ramp x first and last load; setup at first and last A ramp x first and last PHI
-  ramp), at tt also the index point, the pin capacitances and the leakage states,
-  and must agree; damaged copies of the library (a delay halved, one only at the
-  last ramp, rise and fall swapped, min for max ...) fail at every corner.
-- The function of Y from a truth-table simulation of the extracted cell (neutral
-  and released states too) against the Liberty function and the Verilog model run
-  in Icarus; the area against the GDS boundary; each pg_pin's type and voltage
-  against what it connects to (device bodies, the rail on the top or bottom edge).
-- lib/scrl_inv_1.v carries the tt cell_rise/cell_fall at VERILOG_POINT.
+  re-simulate at every corner the corner points of each table of every input state
+  (first and last ramp x first and last load; setup of each input at first and last
+  input ramp x first and last PHI ramp), at tt also the index point, the arcs from
+  rest, the pin capacitances and every leakage state, and must agree; damaged copies
+  of the library (a delay halved, one only at the last ramp, rise and fall swapped,
+  min for max, one arc's `when` swapped with another's, two inputs' setups or the
+  inputs themselves swapped, a leakage state moved ...) fail on every cell they apply
+  to, at every corner. Damages name a column (a table kind), a role (the rail_hi pin,
+  the first input) or a position (the first two arcs), never one cell's numbers.
+- The function of Y from a truth-table simulation of the extracted cell (every input
+  state, neutral and released states too) against the Liberty function and the
+  Verilog model run in Icarus; the area against the GDS boundary; each pg_pin's type
+  and voltage against what it connects to (device bodies, the rail on the top or
+  bottom edge).
+- lib/CELL.v carries the tt cell_rise/cell_fall of the slowest state at VERILOG_POINT.
 
-Every simulation of the module (the regeneration, one `lasplit lib` over every
-corner with its own pool of LIB_JOBS, and each bench run, each in its own folder)
-runs in one bounded pool of POOL jobs (fixture `runs`).
+Every simulation of the module (the regeneration, one `lasplit lib` over every corner
+and cell with its own pool of LIB_JOBS, and each bench run, each in its own folder)
+runs in one bounded pool of POOL process slots (fixture `runs`): the regeneration
+holds LIB_JOBS of them, so no more than POOL ngspice processes run at once.
 """
 from __future__ import annotations
 
 import json
+import math
 import os
+import pickle
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
+from typing import Callable
 
 import pytest
 
 from lasplit import tech
+from lasplit.cells import get, names
 from lasplit.errors import LasplitError
+from lasplit.sim import sequence
 from lasplit.spec import corner, spec
 from lasplit.views import liberty as lv
 from lasplit.views.verilog import delays as verilog_delays
@@ -53,8 +70,9 @@ pytestmark = pytest.mark.xdist_group("liberty")
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
 LIB = REPO / "lib"
-CELL = "scrl_inv_1"
+CELLS = names()
 CORNERS = spec()["signoff"]["liberty_corners"]
+CELL_CORNERS = [(cell, c) for cell in CELLS for c in CORNERS]
 TOLS = spec()["tolerances"]
 WAVE = spec()["waveform"]
 RAMPS = [float(r) for r in WAVE["ramps_ns"]]
@@ -63,22 +81,29 @@ REF_LOAD = float(WAVE["reference_load_ff"])
 RAMP, LOAD_FF = lv.VERILOG_POINT                      # 20 ns, 10 fF: the index point
 CAP_RAMP = float(spec()["signoff"]["model_check_ramps_ns"][0])   # pin capacitances
 INDEX_CORNER = "tt"
+CONTROL_ROLES = ("pass", "pass_b", "rail_hi", "rail_lo")         # P, P_B, PHI, PHI_B
+DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # The pool: at most POOL processes at once (a count); at least 2, the machine's cores.
 POOL = max(2, int(os.environ.get("LASPLIT_TEST_JOBS") or len(os.sched_getaffinity(0))))
-LIB_JOBS = 3                 # the regeneration's own pool (one job of POOL): a count
+LIB_JOBS = min(3, POOL)      # the regeneration's own pool: it holds that many of POOL's slots
 
 # Independent checks, (relative, absolute) per entry type, the larger wins. Each is
-# far inside a factor of 2 and inside half the measured rise/fall separation where a
-# swap is visible (test_tolerances_separate_rise_from_fall prints it point by point and
-# holds that every pair is visible somewhere at every corner): tt at the index point,
-# transitions 19.08 / 19.79 ns (3.7 % apart), setups 7.94 / 8.47 ns (6.6 %), A's
-# capacitance 1.061 / 1.077 fF (1.4 %). Too close for a swap to be visible: the
-# transitions at the last ramp (200 ns: 0.1-0.6 % apart at every corner; at ff also
-# 2 ns / 20 fF, 0.7 %) and at tt the setups at A 200 ns (3.6 %, 2.6 %); the swaps
-# are caught at the other points. Measured (tt, ss, ff): delays and transitions agree
-# within 1e-5, from rest within 2e-4, energies 0.33 % (tt, 200 ns, 2 fF: 0.2 aJ),
-# capacitances 1e-5, setups 0.25 % (2e-3 at ss and ff) where the library's search has
-# converged, leakage 3e-4 where the library's operating point has.
+# far inside a factor of 2 and inside half the measured separation where a swap is
+# visible (test_tolerances_separate_swapped_entries prints it point by point and holds
+# that every swapped pair is visible somewhere at every corner). The arcs are one per
+# input state, each of one kind (Y rises where the function is 1): a swap of cell_rise
+# and cell_fall, of the transitions or of two arcs of opposite sense leaves a state
+# without its table and is caught whatever the numbers. Visible by the numbers (tt):
+# inverter, A's setups rising/falling 7.94 / 8.48 ns at the index point (6.8 %), A's
+# capacitance 1.073 / 1.088 fF (1.4 %: the narrowest); NAND, A's and B's setups (their
+# timing groups swapped) 8.57 / 8.94 ns falling at the index point (4.4 %), 3.22 / 3.43
+# ns at 2 / 200 ns (6.4 %) while rising they stay within 3 % everywhere; A's and B's
+# capacitances 1.10 / 1.43 fF rising. Too close for a swap: at tt the setups at an
+# input ramp of 200 ns (inverter 2.6-3.6 %, NAND 0.1-0.6 %); the swaps are caught at the
+# other points.
+# Measured (every cell, tt, ss, ff, operating points converged): delays and transitions
+# agree within 2e-4, from rest within 1.3e-3, energies 0.03 %, capacitances 1e-5,
+# setups 0.25 %, leakage 0.2 % (NAND, tt, A&B with the pass gate on).
 TOL = {
     "cell_rise": (TOLS["resim_rel"], TOLS["resim_abs_ps"] * 1e-3),   # spec: 5 % or 2 ps
     "cell_fall": (TOLS["resim_rel"], TOLS["resim_abs_ps"] * 1e-3),
@@ -91,12 +116,10 @@ TOL = {
     "capacitance": (0.005, 0.0),
     "leakage": (0.01, 0.0),
 }
-# Rise/fall pairs a swap must be visible in (the energy is per data item, the same
-# figure in rise_power and fall_power, so a swap of those changes nothing).
-PAIRS = [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
-         ("rise_constraint", "fall_constraint")]
-PINS = ("A", "P", "P_B", "PHI", "PHI_B")
 STA_TOL = (1e-5, 2e-6)    # OpenSTA against the table: float32 (1e-7), 6 decimals (5e-7 ns)
+# OpenSTA's netlist of each cell: u1's inputs on ports of their lower-case names, u1's Y
+# into u2's first input, u2's Y on the port y (top module lib_top)
+STA_NETLISTS = {"scrl_inv_1": "lib_top.v", "scrl_nand2_1": "lib_top_nand2.v"}
 
 
 def within(kind: str, got: float, want: float) -> bool:
@@ -115,16 +138,31 @@ def arc_points(c: str) -> list[tuple[float, float]]:
 
 
 def setup_points(c: str) -> list[tuple[float, float]]:
-    """(A ramp, PHI ramp) of the setup tables checked at c."""
+    """(input ramp, PHI ramp) of the setup tables checked at c."""
     pts = [(ta, tp) for ta in ends(RAMPS) for tp in ends(RAMPS)]
     return pts + ([(RAMP, RAMP)] if c == INDEX_CORNER and (RAMP, RAMP) not in pts else [])
 
 
 def rest_ramps(c: str) -> list[float]:
-    """PHI ramps at which the arc from rest (A held) is compared with the tables: from
-    20 ns on, where the cycle's history moves the delay by less than 1e-4 (at 2 ns a
-    rise from rest takes 0.44 ns at tt, in the cycle 0.16 ns)."""
+    """PHI ramps at which the arcs from rest (inputs held) are compared with the tables:
+    from 20 ns on, where the cycle's history moves the delay by less than 1e-4 (at 2 ns
+    an inverter's rise from rest takes 0.44 ns at tt, in the cycle 0.16 ns)."""
     return sorted({tp for _, tp in setup_points(c) if tp >= RAMP})
+
+
+def states(cell: str) -> list[tuple[int, ...]]:
+    return scrl_bench.states(cell)
+
+
+def when_of(cell: str, state: tuple[int, ...]) -> str:
+    """The Liberty `when` of an input state: 'A&!B'."""
+    return "&".join(p if b else f"!{p}" for p, b in zip(get(cell).inputs, state))
+
+
+def pins_of(cell: str) -> list[str]:
+    """The input pins of the library cell: the data inputs, then P, P_B, PHI, PHI_B."""
+    mod = get(cell)
+    return mod.inputs + [mod.port(r) for r in CONTROL_ROLES]
 
 
 # Fixtures -------------------------------------------------------------------------
@@ -135,7 +173,7 @@ def work(tmp_path_factory) -> Path:
 
 
 def _regenerate(out: Path, build: Path, work: Path) -> dict[str, Path]:
-    """Every corner in one `lasplit lib` call: its own pool of LIB_JOBS processes."""
+    """Every corner and cell in one `lasplit lib` call: its own pool of LIB_JOBS processes."""
     with open(work / "lib.log", "w") as log:
         proc = subprocess.run([sys.executable, "-m", "lasplit", "lib", "--corner",
                                ",".join(CORNERS), "--jobs", str(LIB_JOBS), "--out", str(out),
@@ -157,49 +195,110 @@ class Runs(dict):
         return value
 
 
+class Slots:
+    """POOL process slots: a job takes its count of them before it runs."""
+
+    def __init__(self, n: int):
+        self.free, self.cv = n, threading.Condition()
+
+    @contextmanager
+    def take(self, k: int):
+        with self.cv:
+            self.cv.wait_for(lambda: self.free >= k)
+            self.free -= k
+        try:
+            yield
+        finally:
+            with self.cv:
+                self.free += k
+                self.cv.notify_all()
+
+
+def bench_nets(cell: str, build: Path) -> dict[str, Path]:
+    """{cell name: extracted netlist} of F and of its reverse gate R (sequence.wiring)."""
+    from lasplit.signoff.extract import netlist
+    cells = dict.fromkeys(name for name, _ in sequence.wiring(get(cell)).values())
+    return {n: netlist(n, "extracted", build) for n in cells}
+
+
+def bench_jobs(cell: str, nets: dict[str, Path], bdir: Path) -> list[tuple[tuple, Callable]]:
+    """Every bench run of a cell at every corner: (key, job)."""
+    mod = get(cell)
+    jobs = []
+    for c in CORNERS:
+        # the arcs from rest of every state, at each PHI ramp compared, ride with one setup
+        held_at = {tp: next(ta for ta, t in setup_points(c) if t == tp) for tp in rest_ramps(c)}
+        for ta, tp in setup_points(c):
+            for pin in mod.inputs:
+                for rises in (True, False):
+                    held = tuple(states(cell)) if (pin == mod.inputs[0] and rises
+                                                   and held_at.get(tp) == ta) else ()
+                    f = bdir / cell / c / f"setup_{pin}_{ta:g}_{tp:g}_{'r' if rises else 'f'}"
+                    jobs.append((("setup", cell, c, pin, ta, tp, rises),
+                                 partial(scrl_bench.arc_and_setup, nets, c, f, cell, pin, ta, tp,
+                                         rises, REF_LOAD, held)))
+        for r, l in arc_points(c):
+            jobs.append((("cycle", cell, c, r, l),
+                         partial(scrl_bench.cycle, nets, c, bdir / cell / c / f"cycle_{r:g}_{l:g}",
+                                 cell, r, l)))
+        jobs.append((("caps", cell, c), partial(scrl_bench.cycle, nets, c, bdir / cell / c / "caps",
+                                                cell, CAP_RAMP, 0.0)))
+        jobs.append((("leak", cell, c), partial(scrl_bench.leakage, nets, c,
+                                                bdir / cell / c / "leak", cell)))
+        jobs.append((("truth", cell, c), partial(scrl_bench.truth_table, nets, c,
+                                                 bdir / cell / c / "truth", cell)))
+    return jobs
+
+
+def _length(key: tuple) -> float:
+    """A rough cost for the order of the pool: a short ramp against a long one is a fine
+    step over a long run; a cycle run is 3 periods of its data."""
+    if key[0] == "setup":
+        ta, tp = key[4], key[5]
+        return max(ta, tp) / min(ta, tp)
+    if key[0] == "cycle":
+        return len(sequence.data(get(key[1])))
+    return 0.0
+
+
 @pytest.fixture(scope="session")
 def runs(work) -> dict:
-    """Every corner regenerated through the CLI and every bench run, in one pool of
-    POOL processes, the longest first; one build, extracted once before the pool."""
-    from lasplit.signoff.extract import netlist
+    """Every corner and cell regenerated through the CLI and every bench run, in one pool
+    of POOL slots, the longest first; one build, extracted once before the pool."""
     out, build, bdir = work / "lib", work / "build", work / "bench"
-    net = netlist(CELL, "extracted", build)          # the corners then read it from here
-    jobs: list[tuple[tuple, object]] = []
-    jobs.append((("lib",), partial(_regenerate, out, build, work)))
-    setups = []
-    for c in CORNERS:
-        for ta, tp in setup_points(c):
-            for a_rises in (True, False):
-                f = bdir / c / f"setup_{ta:g}_{tp:g}_{'r' if a_rises else 'f'}"
-                setups.append((("setup", c, ta, tp, a_rises),
-                               partial(scrl_bench.arc_and_setup, net, c, f, CELL, ta, tp, a_rises)))
-    # the longest first: a short ramp against a long one (a fine step over a long run)
-    jobs += sorted(setups, key=lambda j: -max(j[0][2], j[0][3]) / min(j[0][2], j[0][3]))
-    for c in CORNERS:
-        for r, l in arc_points(c):
-            jobs.append((("cycle", c, r, l), partial(scrl_bench.cycle, net, c,
-                                                     bdir / c / f"cycle_{r:g}_{l:g}", CELL, r, l)))
-        jobs.append((("caps", c), partial(scrl_bench.cycle, net, c, bdir / c / "caps", CELL,
-                                          CAP_RAMP, 0.0)))
-        jobs.append((("leak", c), partial(scrl_bench.leakage, net, c, bdir / c / "leak", CELL)))
-        jobs.append((("truth", c), partial(scrl_bench.truth_table, net, c, bdir / c / "truth", CELL)))
     res, times = Runs(), {}
-
-    def timed(key, fn):
-        t0 = time.monotonic()
+    jobs: list[tuple[tuple, Callable, int]] = [(("lib",), partial(_regenerate, out, build, work),
+                                                LIB_JOBS)]
+    benches = []
+    for cell in CELLS:
         try:
-            return fn()
-        except BaseException as exc:          # kept, raised where the result is read
-            return exc
-        finally:
-            times[key] = time.monotonic() - t0
+            nets = bench_nets(cell, build)      # the regeneration then reads them from here
+        except Exception as exc:                # kept, raised where a result is read
+            for key, _ in bench_jobs(cell, {}, bdir):
+                res[key] = exc
+            continue
+        benches += bench_jobs(cell, nets, bdir)
+    jobs += [(key, fn, 1) for key, fn in sorted(benches, key=lambda j: -_length(j[0]))]
+    slots = Slots(POOL)
+
+    def timed(key, fn, k):
+        with slots.take(k):
+            t0 = time.monotonic()
+            try:
+                return fn()
+            except BaseException as exc:          # kept, raised where the result is read
+                return exc
+            finally:
+                times[key] = time.monotonic() - t0
 
     t0 = time.monotonic()
     with ThreadPoolExecutor(POOL) as pool:
-        futures = {key: pool.submit(timed, key, fn) for key, fn in jobs}
+        futures = {key: pool.submit(timed, key, fn, k) for key, fn, k in jobs}
         for key, fut in futures.items():
             res[key] = fut.result()
     wall = time.monotonic() - t0
+    with open(work / "results.pkl", "wb") as f:            # for a look after the run
+        pickle.dump({k: v for k, v in res.items() if not isinstance(v, BaseException)}, f)
     (work / "times.json").write_text(json.dumps(
         {"pool": POOL, "wall": wall, **{" ".join(map(str, k)): v for k, v in times.items()}},
         indent=1))
@@ -213,38 +312,44 @@ def regenerated(runs, work) -> dict:
             "build": work / "build", "out": work / "lib"}
 
 
-def bench_of(runs: dict, c: str) -> dict:
-    """The bench results of corner c, by entry."""
-    b = {"cycle": {(r, l): runs[("cycle", c, r, l)] for r, l in arc_points(c)},
-         "setup": {}, "rest": {}}
+def bench_of(runs: dict, cell: str, c: str) -> dict:
+    """The bench results of a cell at corner c, by entry."""
+    mod = get(cell)
+    b = {"cycle": {(r, l): runs[("cycle", cell, c, r, l)] for r, l in arc_points(c)},
+         "setup": {}, "others": {}, "rest": {}}
     for ta, tp in setup_points(c):
-        for a_rises, kind in ((True, "rise_constraint"), (False, "fall_constraint")):
-            one = runs[("setup", c, ta, tp, a_rises)]
-            b["setup"][(kind, ta, tp)] = one[kind]
-            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                if k in one:                  # A held: the same arc whatever T_A
-                    b["rest"].setdefault((k, tp), one[k])
-    caps = runs[("caps", c)]["pin_cap"]
-    b["pin_cap"] = caps
-    b["leakage"] = runs[("leak", c)]
-    b["truth"] = runs[("truth", c)]
+        for pin in mod.inputs:
+            for rises, kind in ((True, "rise_constraint"), (False, "fall_constraint")):
+                one = runs[("setup", cell, c, pin, ta, tp, rises)]
+                b["setup"][(pin, kind, ta, tp)] = one[kind]
+                b["others"][pin] = one["others"]
+                for state, arcs in one["held"].items():
+                    for k, v in arcs.items():
+                        b["rest"][(state, k, tp)] = v
+    b["pin_cap"] = runs[("caps", cell, c)]["pin_cap"]
+    b["leakage"] = runs[("leak", cell, c)]
+    b["truth"] = runs[("truth", cell, c)]
     return b
 
 
 @pytest.fixture(scope="session")
 def bench(runs) -> dict:
-    """corner -> its bench results (a job's failure is raised by the test reading it)."""
-    return {c: _Lazy(runs, c) for c in CORNERS}
+    """(cell, corner) -> its bench results (a job's failure is raised by the test reading it)."""
+    return {(cell, c): _Lazy(runs, cell, c) for cell, c in CELL_CORNERS}
 
 
 class _Lazy:
-    def __init__(self, runs, c):
-        self.runs, self.c, self.value = runs, c, None
+    def __init__(self, runs, cell, c):
+        self.runs, self.cell, self.c, self.value = runs, cell, c, None
 
     def get(self) -> dict:
         if self.value is None:
-            self.value = bench_of(self.runs, self.c)
+            self.value = bench_of(self.runs, self.cell, self.c)
         return self.value
+
+    def truth(self) -> dict:
+        """The truth table alone (the function's tests need no other run)."""
+        return self.runs[("truth", self.cell, self.c)]
 
 
 @pytest.fixture(scope="session")
@@ -255,6 +360,58 @@ def committed_text() -> dict:
         assert path.is_file(), f"{path} is missing: run `lasplit lib --corner {c}`"
         out[c] = path.read_text()
     return out
+
+
+# Reading the library ------------------------------------------------------------------
+
+def _try(fn, *args) -> float:
+    """A number read from the library, or NaN when it is not there (a failing row)."""
+    try:
+        return float(fn(*args))
+    except (LasplitError, KeyError, ValueError, AttributeError, IndexError, TypeError):
+        return math.nan
+
+
+def y_arcs(lib: lv.Group, cell: str) -> tuple[dict, list[str]]:
+    """{(when, kind): table} of the PHI -> Y timing groups of the cell's output, and the
+    (when, kind) that occur more than once."""
+    out, twice = {}, []
+    try:
+        y = lib.one("cell", cell).one("pin", get(cell).output)
+    except LasplitError:
+        return out, twice
+    for t in y.find("timing"):
+        when = t.attr("when") if "when" in t.attrs else ""
+        for g in t.groups:
+            if g.kind in DELAY_KINDS:
+                if (when, g.kind) in out:
+                    twice.append(f"{g.kind} when {when}")
+                out[(when, g.kind)] = g
+    return out, twice
+
+
+def energy(lib: lv.Group, cell: str, kind: str) -> lv.Group:
+    return lib.one("cell", cell).one("pin", get(cell).output).one("internal_power").one(kind)
+
+
+def leakage_states(cell: str, when: str):
+    """(state, pass gate on) of a leakage `when`, or None if it names no such state."""
+    mod = get(cell)
+    terms = when.split("&")
+    state = []
+    for p in mod.inputs:
+        if (p in terms) == (f"!{p}" in terms):
+            return None
+        state.append(int(p in terms))
+    pg, pgb = mod.port("pass"), mod.port("pass_b")
+    rails = {mod.port("rail_hi"), f"!{mod.port('rail_lo')}"}
+    if not rails <= set(terms):
+        return None
+    if {pg, f"!{pgb}"} <= set(terms):
+        return tuple(state), True
+    if {f"!{pg}", pgb} <= set(terms):
+        return tuple(state), False
+    return None
 
 
 # Independent comparison ----------------------------------------------------------
@@ -269,7 +426,7 @@ class Row:
 
     @property
     def ok(self) -> bool:
-        return within(self.kind, self.lib, self.bench)
+        return within(self.kind, self.lib, self.bench)      # False where either is NaN
 
     @property
     def rel(self) -> float:
@@ -280,82 +437,146 @@ class Row:
                 f"({100 * self.rel:.3f} %)")
 
 
-def rows(lib: lv.Group, b: dict) -> list[Row]:
-    """Every compared entry of `lib` against the bench results `b` of its corner."""
+def rows(lib: lv.Group, b: dict, cell: str) -> list[Row]:
+    """Every compared entry of `cell` in `lib` against the bench results `b` of its corner.
+    An entry the library lacks, or holds where the bench has none, is a failing row (NaN)."""
+    mod = get(cell)
     out = []
+    arcs, twice = y_arcs(lib, cell)
+    out += [Row(f"{e} (twice)", "-", "cell_rise", math.nan, 0.0) for e in twice]
+    expected = set()
     for (r, l), one in b["cycle"].items():
-        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                  "rise_power", "fall_power"):
+        for state, kinds in one["arcs"].items():
+            w = when_of(cell, state)
+            for k, v in kinds.items():
+                expected.add((w, k))
+                out.append(Row(f"{k} when {w}", f"{r:g} ns, {l:g} fF", k,
+                               _try(lambda: lv.lookup(arcs[(w, k)], r, l * 1e-3)), v))
+        for k in ("rise_power", "fall_power"):
             out.append(Row(k, f"{r:g} ns, {l:g} fF", k,
-                           lv.lookup(lv.arc(lib, CELL, k), r, l * 1e-3), one[k]))
-    for (k, ta, tp), s in b["setup"].items():
-        out.append(Row(k, f"A {ta:g} ns, PHI {tp:g} ns", k, lv.lookup(lv.arc(lib, CELL, k), ta, tp), s))
-    for (k, tp), v in b["rest"].items():
+                           _try(lambda: lv.lookup(energy(lib, cell, k), r, l * 1e-3)), one["power"]))
+    for (w, k) in arcs:
+        if (w, k) not in expected:
+            out.append(Row(f"{k} when {w} (no such arc simulated)", "-", k, 1.0, math.nan))
+    for (pin, k, ta, tp), s in b["setup"].items():
+        out.append(Row(f"{pin} {k}", f"{pin} {ta:g} ns, PHI {tp:g} ns", k,
+                       _try(lambda: lv.lookup(lv.constraint(lib, cell, pin, k), ta, tp)), s))
+    for (state, k, tp), v in b["rest"].items():
         if tp >= RAMP:
-            out.append(Row(f"{k} (from rest)", f"{tp:g} ns, {REF_LOAD:g} fF", k,
-                           lv.lookup(lv.arc(lib, CELL, k), tp, REF_LOAD * 1e-3), v))
-    cell = lib.one("cell", CELL)
-    for pin in PINS:
-        p = cell.one("pin", pin)
+            w = when_of(cell, state)
+            out.append(Row(f"{k} when {w} (from rest)", f"{tp:g} ns, {REF_LOAD:g} fF", k,
+                           _try(lambda: lv.lookup(arcs[(w, k)], tp, REF_LOAD * 1e-3)), v))
+    try:
+        lcell = lib.one("cell", cell)
+    except LasplitError:
+        return out + [Row(f"cell {cell}", "-", "leakage", math.nan, 0.0)]
+    for pin in pins_of(cell):
         rise, fall = b["pin_cap"][(pin, "rise")], b["pin_cap"][(pin, "fall")]
         for attr, want in (("rise_capacitance", rise), ("fall_capacitance", fall),
                            ("capacitance", max(rise, fall))):
             out.append(Row(f"{pin} {attr}", f"{CAP_RAMP:g} ns", "capacitance",
-                           float(p.attr(attr)), want))
-    states = {}
-    for g in cell.find("leakage_power"):
-        terms = set(g.attr("when").split("&"))
-        key = (int("A" in terms), "P" in terms)
-        states[key] = float(g.attr("value"))
-        out.append(Row("leakage_power", g.attr("when"), "leakage", states[key], b["leakage"][key]))
+                           _try(lambda: lcell.one("pin", pin).attr(attr)), want))
+    seen = set()
+    for g in lcell.find("leakage_power"):
+        when = g.attr("when")
+        key = leakage_states(cell, when)
+        if key is None or key in seen:
+            out.append(Row(f"leakage_power when {when} ({'twice' if key else 'no such state'})",
+                           "-", "leakage", math.nan, 0.0))
+            continue
+        seen.add(key)
+        out.append(Row("leakage_power", when, "leakage", _try(g.attr, "value"), b["leakage"][key]))
+    for key in sorted(set(b["leakage"]) - seen):
+        out.append(Row("leakage_power (missing)", f"{key}", "leakage", math.nan, b["leakage"][key]))
     out.append(Row("cell_leakage_power", "worst state", "leakage",
-                   float(cell.attr("cell_leakage_power")), max(b["leakage"].values())))
-    if len(states) != 4:
-        out.append(Row(f"leakage_power states ({len(states)} of 4)", "-", "leakage", 0.0, 1.0))
+                   _try(lcell.attr, "cell_leakage_power"), max(b["leakage"].values())))
     return out
 
 
-def independent_failures(lib: lv.Group, b: dict) -> list[str]:
-    return [str(r) for r in rows(lib, b) if not r.ok]
+def independent_failures(lib: lv.Group, b: dict, cell: str) -> list[str]:
+    return [str(r) for r in rows(lib, b, cell) if not r.ok]
 
 
-def new_failures(damaged: lv.Group, good: lv.Group, b: dict) -> list[str]:
+def new_failure_rows(damaged: lv.Group, good: lv.Group, b: dict, cell: str) -> list[Row]:
     """Failures of `damaged` at entries where `good` passes: a damage is caught by what
     it breaks, not by a disagreement the good library already has."""
-    bad = {(r.entry, r.point) for r in rows(good, b) if not r.ok}
-    return [str(r) for r in rows(damaged, b) if not r.ok and (r.entry, r.point) not in bad]
+    bad = {(r.entry, r.point) for r in rows(good, b, cell) if not r.ok}
+    return [r for r in rows(damaged, b, cell) if not r.ok and (r.entry, r.point) not in bad]
+
+
+def new_failures(damaged: lv.Group, good: lv.Group, b: dict, cell: str) -> list[str]:
+    return [str(r) for r in new_failure_rows(damaged, good, b, cell)]
 
 
 # Damaged libraries -----------------------------------------------------------------
 
-def _values_block(text: str, group: str):
-    """(start, end) of the values string list of the first `group (...) {` in text."""
-    m = re.search(rf"\b{group} \(\"[^\"]*\"\) \{{.*?values \((.*?)\);", text, re.S)
-    assert m, f"no {group} table"
-    return m.start(1), m.end(1)
-
-
 NUMBER = r"-?\d+\.?\d*(?:[eE][-+]?\d+)?"
 
 
-def edit_table(text: str, group: str, fn) -> str:
-    """`text` with each value v at (row i, column j) of the first `group` table as fn(i, j, v)."""
-    a, b = _values_block(text, group)
-    body = text[a:b]
-    strings = list(re.finditer(r'"([^"]*)"', body))
-    out, last = [], 0
-    for i, s in enumerate(strings):
-        nums = [float(x) for x in s.group(1).split(",")]
-        row = ", ".join(repr(fn(i, j, v)) for j, v in enumerate(nums))
-        out += [body[last:s.start(1)], row]
-        last = s.end(1)
-    out.append(body[last:])
-    return text[:a] + "".join(out) + text[b:]
+def group_span(text: str, head: str, start: int = 0) -> tuple[int, int]:
+    """(start, end) of the group whose header `head` (e.g. 'cell ("x")') is found first
+    from `start`, through its closing brace."""
+    a = text.index(head, start)
+    k = text.index("{", a) + 1
+    depth = 1
+    while depth:
+        nxt = min(i for i in (text.find("{", k), text.find("}", k)) if i >= 0)
+        depth += 1 if text[nxt] == "{" else -1
+        k = nxt + 1
+    return a, k
 
 
-def scale_table(text: str, group: str, factor: float, row=None, col=None) -> str:
-    return edit_table(text, group, lambda i, j, v: v * factor
-                      if (row is None or i == row) and (col is None or j == col) else v)
+def in_cell(fn: Callable[[str, str], str]) -> Callable[[str, str], str]:
+    """A damage of one cell's group only (the library holds every cell)."""
+    def damage(text: str, cell: str) -> str:
+        a, b = group_span(text, f'cell ("{cell}")')
+        return text[:a] + fn(text[a:b], cell) + text[b:]
+    return damage
+
+
+def tables(text: str, group: str) -> list[tuple[int, int]]:
+    """(start, end) of the values string list of every `group ("...") {` table in text."""
+    return [(m.start(1), m.end(1)) for m in
+            re.finditer(rf"\b{group} \(\"[^\"]*\"\) \{{.*?values \((.*?)\);", text, re.S)]
+
+
+def edit_tables(text: str, group: str, fn, which: Callable[[int, int], bool] = lambda k, n: True) -> str:
+    """`text` with each value v at (row i, column j) of the `group` tables chosen by
+    which(k, count) as fn(i, j, v)."""
+    spans = tables(text, group)
+    assert spans, f"no {group} table"
+    for k, (a, b) in reversed(list(enumerate(spans))):
+        if not which(k, len(spans)):
+            continue
+        body = text[a:b]
+        out, last = [], 0
+        for i, s in enumerate(re.finditer(r'"([^"]*)"', body)):
+            nums = [float(x) for x in s.group(1).split(",")]
+            out += [body[last:s.start(1)], ", ".join(repr(fn(i, j, v)) for j, v in enumerate(nums))]
+            last = s.end(1)
+        out.append(body[last:])
+        text = text[:a] + "".join(out) + text[b:]
+    return text
+
+
+def scale_tables(text: str, group: str, factor: float, row=None, col=None,
+                 which: Callable[[int, int], bool] = lambda k, n: True) -> str:
+    return edit_tables(text, group, lambda i, j, v: v * factor
+                       if (row is None or i == row) and (col is None or j == col) else v, which)
+
+
+def upside_down(text: str, group: str) -> str:
+    """The rows of every `group` table in the reverse order of the ramp index."""
+    spans = tables(text, group)
+    for a, b in reversed(spans):
+        rows_ = re.findall(r'"[^"]*"', text[a:b])
+        body = text[a:b]
+        pos, out = 0, []
+        for old, new in zip(re.finditer(r'"[^"]*"', body), reversed(rows_)):
+            out += [body[pos:old.start()], new]
+            pos = old.end()
+        text = text[:a] + "".join(out) + body[pos:] + text[b:]
+    return text
 
 
 def swap_names(text: str, x: str, y: str) -> str:
@@ -369,19 +590,8 @@ def set_attr(text: str, pin: str | None, attr: str, fn) -> str:
     return text[:m.start(1)] + repr(fn(float(m.group(1)))) + text[m.end(1):]
 
 
-def min_leakage(text: str) -> str:
-    low = min(float(v) for v in re.findall(r"leakage_power \(\) \{\s*value : ([-\d.eE+]+);", text))
-    return set_attr(text, None, "cell_leakage_power", lambda v: low)
-
-
-def scale_worst_leakage(text: str, factor: float) -> str:
-    """The largest leakage_power state's value scaled (cell_leakage_power left alone)."""
-    found = list(re.finditer(r"leakage_power \(\) \{\s*value : ([-\d.eE+]+);", text))
-    m = max(found, key=lambda m: float(m.group(1)))
-    return text[:m.start(1)] + repr(float(m.group(1)) * factor) + text[m.end(1):]
-
-
 def pin_block(text: str, pin: str) -> tuple[int, int]:
+    """The pin's attributes before its timing groups (through related_ground_pin)."""
     a = text.index(f'pin ("{pin}")')
     return a, text.index("related_ground_pin", a)
 
@@ -399,45 +609,156 @@ def min_capacitance(text: str, pin: str) -> str:
     return text[:a] + block + text[b:]
 
 
-def upside_down(text: str, group: str) -> str:
-    """The rows of the `group` table in the reverse order of the ramp index."""
-    m = lv.arc(lv.parse(text), CELL, group).matrix()
-    return edit_table(text, group, lambda i, j, v: m[len(m) - 1 - i][j])
+LEAK = r"leakage_power \(\) \{\s*value : ([-\d.eE+]+);\s*when : \"([^\"]*)\";"
+
+
+def min_leakage(text: str) -> str:
+    low = min(float(v) for v, _ in re.findall(LEAK, text))
+    return set_attr(text, None, "cell_leakage_power", lambda v: low)
+
+
+def scale_worst_leakage(text: str, factor: float) -> str:
+    """The largest leakage_power state's value scaled (cell_leakage_power left alone)."""
+    m = max(re.finditer(LEAK, text), key=lambda m: float(m.group(1)))
+    return text[:m.start(1)] + repr(float(m.group(1)) * factor) + text[m.end(1):]
+
+
+def move_leakage(text: str) -> str:
+    """The `when` of the worst and of the least leakage state exchanged."""
+    found = list(re.finditer(LEAK, text))
+    hi = max(found, key=lambda m: float(m.group(1)))
+    lo = min(found, key=lambda m: float(m.group(1)))
+    for m, w in sorted(((hi, lo.group(2)), (lo, hi.group(2))), key=lambda x: -x[0].start(2)):
+        text = text[:m.start(2)] + w + text[m.end(2):]
+    return text
+
+
+def timing_spans(text: str, pin: str) -> list[tuple[int, int]]:
+    """(start, end) of every timing group of pin(`pin`) in text (a cell's group)."""
+    a, b = group_span(text, f'pin ("{pin}")')
+    out, k = [], a
+    while True:
+        k = text.find("timing () {", k, b)
+        if k < 0:
+            return out
+        out.append(group_span(text, "timing () {", k))
+        k = out[-1][1]
+
+
+def swap_arc_whens(text: str, cell: str, first: int, second: int) -> str:
+    """The `when` (and sdf_cond) of two PHI -> Y arcs (by their order) exchanged."""
+    spans = timing_spans(text, get(cell).output)
+    (a1, b1), (a2, b2) = spans[first], spans[second]
+    w1 = re.search(r'when : "([^"]*)"', text[a1:b1]).group(1)
+    w2 = re.search(r'when : "([^"]*)"', text[a2:b2]).group(1)
+
+    def put(block: str, w: str) -> str:
+        return re.sub(r'((?:when|sdf_cond) : ")[^"]*"', lambda m: f'{m.group(1)}{w}"', block)
+    return text[:a1] + put(text[a1:b1], w2) + text[b1:a2] + put(text[a2:b2], w1) + text[b2:]
+
+
+def swap_setups(text: str, cell: str) -> str:
+    """The setup timing groups of the first two inputs exchanged."""
+    x, y = get(cell).inputs[:2]
+    (a1, b1), = timing_spans(text, x)
+    (a2, b2), = timing_spans(text, y)
+    t1, t2 = text[a1:b1], text[a2:b2]
+    return text[:a1] + t2 + text[b1:a2] + t1 + text[b2:]
+
+
+def in_input_pin(k: int, fn: Callable[[str], str]) -> Callable[[str, str], str]:
+    """A damage of input k's pin group only (0 the first, -1 the last)."""
+    def damage(block: str, cell: str) -> str:
+        a, b = group_span(block, f'pin ("{get(cell).inputs[k]}")')
+        return block[:a] + fn(block[a:b]) + block[b:]
+    return damage
+
+
+def of_role(role: str, fn: Callable[[str, str], str]) -> Callable[[str, str], str]:
+    """A damage fn(block, pin) of the pin of a role."""
+    return lambda block, cell: fn(block, get(cell).port(role))
+
+
+@dataclass(frozen=True)
+class Damage:
+    name: str
+    fn: Callable[[str, str], str]                  # (the cell's group, cell) -> damaged group
+    applies: Callable[[str], bool] = lambda cell: True
+
+
+def two_inputs(cell: str) -> bool:
+    return len(get(cell).inputs) >= 2
 
 
 LAST_R, LAST_L = len(RAMPS) - 1, len(LOADS) - 1
-DAMAGES = {
-    "cell_rise halved": lambda t: scale_table(t, "cell_rise", 0.5),
-    "cell_fall doubled": lambda t: scale_table(t, "cell_fall", 2.0),
-    "cell_rise halved at the last ramp only": lambda t: scale_table(t, "cell_rise", 0.5, row=LAST_R),
-    "cell_fall doubled at the last load only": lambda t: scale_table(t, "cell_fall", 2.0, col=LAST_L),
-    "cell_rise ramp rows upside down": lambda t: upside_down(t, "cell_rise"),
-    "cell_rise and cell_fall swapped": lambda t: swap_names(t, "cell_rise", "cell_fall"),
-    "transitions swapped": lambda t: swap_names(t, "rise_transition", "fall_transition"),
-    "rise_transition doubled": lambda t: scale_table(t, "rise_transition", 2.0),
-    "fall_transition halved at the last ramp only": lambda t: scale_table(t, "fall_transition", 0.5,
-                                                                            row=LAST_R),
-    "constraints swapped": lambda t: swap_names(t, "rise_constraint", "fall_constraint"),
-    "setup halved": lambda t: scale_table(t, "fall_constraint", 0.5),
-    "setup halved at the last A ramp only": lambda t: scale_table(t, "rise_constraint", 0.5, row=LAST_R),
-    "setup doubled at the last PHI ramp only": lambda t: scale_table(t, "fall_constraint", 2.0,
-                                                                       col=LAST_R),
-    "rise energy doubled": lambda t: scale_table(t, "rise_power", 2.0),
-    "fall energy doubled": lambda t: scale_table(t, "fall_power", 2.0),
-    "energy doubled at the last load only": lambda t: scale_table(
-        scale_table(t, "rise_power", 2.0, col=LAST_L), "fall_power", 2.0, col=LAST_L),
-    "energy halved at the last ramp only": lambda t: scale_table(
-        scale_table(t, "rise_power", 0.5, row=LAST_R), "fall_power", 0.5, row=LAST_R),
-    "A rise/fall capacitance swapped": lambda t: swap_in_pin(t, "A", "rise_capacitance",
-                                                            "fall_capacitance"),
-    "PHI capacitance halved": lambda t: set_attr(t, "PHI", "capacitance", lambda v: v / 2),
-    "PHI capacitance the min of rise and fall": lambda t: min_capacitance(t, "PHI"),
-    "cell_leakage_power the min state": min_leakage,
-    "the worst leakage state doubled": lambda t: scale_worst_leakage(t, 2.0),
-}
+LAST = lambda k, n: k == n - 1                     # noqa: E731 - the last table of a kind
+DAMAGES = [
+    Damage("cell_rise halved", lambda t, c: scale_tables(t, "cell_rise", 0.5)),
+    Damage("cell_fall doubled", lambda t, c: scale_tables(t, "cell_fall", 2.0)),
+    Damage("cell_rise halved at the last ramp only", lambda t, c: scale_tables(t, "cell_rise", 0.5,
+                                                                                row=LAST_R)),
+    Damage("cell_fall doubled at the last load only", lambda t, c: scale_tables(t, "cell_fall", 2.0,
+                                                                                 col=LAST_L)),
+    Damage("cell_rise halved in the last arc that has one only",
+           lambda t, c: scale_tables(t, "cell_rise", 0.5, which=LAST)),
+    Damage("cell_rise ramp rows upside down", lambda t, c: upside_down(t, "cell_rise")),
+    Damage("cell_rise and cell_fall swapped", lambda t, c: swap_names(t, "cell_rise", "cell_fall")),
+    Damage("transitions swapped", lambda t, c: swap_names(t, "rise_transition", "fall_transition")),
+    Damage("rise_transition doubled", lambda t, c: scale_tables(t, "rise_transition", 2.0)),
+    Damage("fall_transition halved at the last ramp only",
+           lambda t, c: scale_tables(t, "fall_transition", 0.5, row=LAST_R)),
+    Damage("the first two arcs' when swapped", lambda t, c: swap_arc_whens(t, c, 0, 1)),
+    Damage("the last two arcs' when swapped", lambda t, c: swap_arc_whens(t, c, -2, -1)),
+    Damage("constraints swapped", lambda t, c: swap_names(t, "rise_constraint", "fall_constraint")),
+    Damage("the first input's fall_constraint halved",
+           in_input_pin(0, lambda t: scale_tables(t, "fall_constraint", 0.5))),
+    Damage("the last input's rise_constraint halved",
+           in_input_pin(-1, lambda t: scale_tables(t, "rise_constraint", 0.5))),
+    Damage("rise_constraint halved at the last input ramp only",
+           lambda t, c: scale_tables(t, "rise_constraint", 0.5, row=LAST_R)),
+    Damage("fall_constraint doubled at the last PHI ramp only",
+           lambda t, c: scale_tables(t, "fall_constraint", 2.0, col=LAST_R)),
+    Damage("the first two inputs' setup tables swapped", swap_setups, two_inputs),
+    Damage("the first two inputs swapped", lambda t, c: swap_names(t, *get(c).inputs[:2]), two_inputs),
+    Damage("rise energy doubled", lambda t, c: scale_tables(t, "rise_power", 2.0)),
+    Damage("fall energy doubled", lambda t, c: scale_tables(t, "fall_power", 2.0)),
+    Damage("energy doubled at the last load only", lambda t, c: scale_tables(
+        scale_tables(t, "rise_power", 2.0, col=LAST_L), "fall_power", 2.0, col=LAST_L)),
+    Damage("energy halved at the last ramp only", lambda t, c: scale_tables(
+        scale_tables(t, "rise_power", 0.5, row=LAST_R), "fall_power", 0.5, row=LAST_R)),
+    Damage("the first input's rise/fall capacitance swapped",
+           lambda t, c: swap_in_pin(t, get(c).inputs[0], "rise_capacitance", "fall_capacitance")),
+    Damage("the last input's capacitance halved",
+           lambda t, c: set_attr(t, get(c).inputs[-1], "capacitance", lambda v: v / 2)),
+    Damage("the rail_hi pin's capacitance halved",
+           of_role("rail_hi", lambda t, p: set_attr(t, p, "capacitance", lambda v: v / 2))),
+    Damage("the rail_hi pin's capacitance the min of rise and fall",
+           of_role("rail_hi", min_capacitance)),
+    Damage("the pass_b pin's rise/fall capacitance swapped",
+           of_role("pass_b", lambda t, p: swap_in_pin(t, p, "rise_capacitance", "fall_capacitance"))),
+    Damage("cell_leakage_power the min state", lambda t, c: min_leakage(t)),
+    Damage("the worst leakage state doubled", lambda t, c: scale_worst_leakage(t, 2.0)),
+    Damage("the worst and the least leakage states' when swapped", lambda t, c: move_leakage(t)),
+]
+DAMAGE = {d.name: d for d in DAMAGES}
+
+
+def damaged(text: str, cell: str, name: str) -> str:
+    """The library text with damage `name` done to `cell`'s group."""
+    return in_cell(DAMAGE[name].fn)(text, cell)
+
+
+DAMAGE_CASES = [(cell, c, d.name) for cell in CELLS for c in CORNERS for d in DAMAGES
+                if d.applies(cell)]
 
 
 # OpenSTA: link -------------------------------------------------------------------
+
+def sta_netlist(cell: str) -> Path:
+    assert cell in STA_NETLISTS, (f"{cell} has no OpenSTA netlist: add tests/cases/lib_top_*.v "
+                                  "(u1 -> n1 -> u2's first input -> y) to STA_NETLISTS")
+    return CASES / STA_NETLISTS[cell]
+
 
 def sta_run(script_text: str, work: Path, name: str) -> subprocess.CompletedProcess:
     script = work / f"{name}.tcl"
@@ -467,11 +788,11 @@ def sta_failures(res: dict, want: set[str]) -> list[str]:
     return fails
 
 
-@pytest.mark.parametrize("c", CORNERS)
-def test_sta_links_every_instance(c, committed_text, tmp_path):
-    res = sta_link(LIB / f"lasplit_{c}.lib", CASES / "lib_top.v", tmp_path)
+@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+def test_sta_links_every_instance(cell, c, committed_text, tmp_path):
+    res = sta_link(LIB / f"lasplit_{c}.lib", sta_netlist(cell), tmp_path)
     assert sta_failures(res, {"u1", "u2"}) == [], res["log"][-3000:]
-    assert res["linked"] == {"u1": CELL, "u2": CELL}
+    assert res["linked"] == {"u1": cell, "u2": cell}
     # the arcs are understood: PHI -> Y launches, A is checked against PHI
     assert "library setup time" in res["log"] and "u1/Y" in res["log"], res["log"][-3000:]
 
@@ -485,8 +806,8 @@ def test_sta_black_box_is_caught(committed_text, tmp_path):
 
 # OpenSTA: numbers ----------------------------------------------------------------
 
-# (PHI transition ns, A transition ns, load on Y pF): the four index corners of the
-# arc tables, paired so that the four (A, PHI) corners of the setup tables are met
+# (PHI transition ns, input transition ns, load on Y pF): the four index corners of the
+# arc tables, paired so that the four (input, PHI) corners of the setup tables are met
 # too, and one inner point (bilinear interpolation in both tables).
 STA_POINTS = [(RAMPS[0], RAMPS[0], LOADS[0] * 1e-3), (RAMPS[0], RAMPS[-1], LOADS[-1] * 1e-3),
               (RAMPS[-1], RAMPS[-1], LOADS[0] * 1e-3), (RAMPS[-1], RAMPS[0], LOADS[-1] * 1e-3),
@@ -497,13 +818,16 @@ def kit_liberty(c: str) -> Path:
     return tech.kit_file(f"libs.ref/{tech.REF_LIB}/lib/{corner(c)['kit_liberty']}.lib")
 
 
-def sta_numbers(libs: list[Path], work: Path, name: str) -> dict:
-    """OpenSTA's numbers per STA_POINTS point: arrival at y and library setup time of
-    u1/A (rise, fall), u2/Y's slews (rise, fall)."""
+def sta_numbers(libs: list[Path], cell: str, work: Path, name: str) -> dict:
+    """OpenSTA's numbers per STA_POINTS point: the arrival at y and u2/Y's slew of each
+    edge (the slowest arc); per arc of u2 (by its `when`) the delay and slew of each edge
+    it has; per input of u1 its library setup time (rise, fall)."""
+    mod = get(cell)
     pts = " ".join(f"{{{tp!r} {ta!r} {ld!r}}}" for tp, ta, ld in STA_POINTS)
     proc = sta_run(f"set libs {{{' '.join(str(p) for p in libs)}}}\n"
-                   f"set netlist {{{CASES / 'lib_top.v'}}}\nset top lib_top\n"
-                   f"set points {{{pts}}}\nsource {{{CASES / 'lib_numbers.tcl'}}}\n", work, name)
+                   f"set netlist {{{sta_netlist(cell)}}}\nset top lib_top\n"
+                   f"set points {{{pts}}}\nset inputs {{{' '.join(mod.inputs)}}}\n"
+                   f"source {{{CASES / 'lib_numbers.tcl'}}}\n", work, name)
     log = proc.stdout
     assert proc.returncode == 0 and "LASPLIT-DONE" in log, log[-3000:]
     problems = [l for l in log.splitlines() if re.match(r"^(Warning|Error)", l)]
@@ -512,74 +836,139 @@ def sta_numbers(libs: list[Path], work: Path, name: str) -> dict:
     chunks = log.split("LASPLIT-POINT ")[1:]
     assert len(chunks) == len(STA_POINTS), log[-3000:]
     for pt, chunk in zip(STA_POINTS, chunks):
-        got = {}
-        for tag, rf, body in re.findall(r"LASPLIT-(Y|A) (rise|fall)\n(.*?)(?=LASPLIT-)", chunk, re.S):
-            if tag == "Y":
-                edge = "^" if rf == "rise" else "v"
-                assert re.search(rf"{re.escape(edge)} u2/Y \(scrl_inv_1\)", body), body
-                got[f"arrival_{rf}"] = float(re.search(rf"({NUMBER})\s+data arrival time", body).group(1))
-            else:
-                got[f"setup_{rf}"] = -float(re.search(rf"({NUMBER})\s+{NUMBER}\s+library setup time",
-                                                      body).group(1))
+        chunk += "LASPLIT-END"
+        got = {"worst": {}, "arcs": {}, "setup": {}}
+        for rf, body in re.findall(r"LASPLIT-Y (rise|fall)\n(.*?)(?=LASPLIT-)", chunk, re.S):
+            edge = "^" if rf == "rise" else "v"
+            assert re.search(rf"{re.escape(edge)} u2/Y \({cell}\)", body), body
+            got["worst"][("arrival", rf)] = float(re.search(rf"({NUMBER})\s+data arrival time",
+                                                            body).group(1))
         sr, sf = re.search(rf"LASPLIT-SLEW ({NUMBER}) ({NUMBER})", chunk).groups()
-        got["slew_rise"], got["slew_fall"] = float(sr), float(sf)
+        got["worst"][("slew", "rise")], got["worst"][("slew", "fall")] = float(sr), float(sf)
+        # each edge (its condition the last word of its name, '*' for '&'), then OpenSTA's
+        # delay calculation of the same arcs in the same order: paired, and the pairing
+        # held by the delay each reports
+        edges = re.findall(rf"^LASPLIT-ARC \{{(.*)\}} ({NUMBER}) ({NUMBER})$", chunk, re.M)
+        dcalc = chunk.split("LASPLIT-DCALC", 1)[1].split("LASPLIT-", 1)[0]
+        calcs = [(m.group(1), float(m.group(2)), float(m.group(3))) for m in re.finditer(
+            rf"PHI \^ -> Y (\^|v)\n.*?Delay = ({NUMBER}).*?Slew = ({NUMBER})", dcalc, re.S)]
+        assert edges and len(calcs) == sum((float(r) != 0) + (float(f) != 0) for _, r, f in edges), \
+            dcalc
+        k = 0
+        for full, r, f in edges:
+            when = full.rsplit(" ", 1)[-1].replace("*", "&")
+            for rf, d in (("rise", float(r)), ("fall", float(f))):
+                if d == 0:
+                    continue
+                edge, delay, slew = calcs[k]
+                k += 1
+                assert edge == ("^" if rf == "rise" else "v") and abs(delay - d) <= 1e-6, (full, calcs)
+                assert (when, rf) not in got["arcs"], f"two {rf} arcs when {when}"
+                got["arcs"][(when, rf)] = (delay, slew)
+        for pin, rf, body in re.findall(r"LASPLIT-SETUP (\w+) (rise|fall)\n(.*?)(?=LASPLIT-)",
+                                        chunk, re.S):
+            m = re.search(rf"({NUMBER})\s+{NUMBER}\s+library setup time", body)
+            assert m, body
+            got["setup"][(pin, rf)] = -float(m.group(1))
         out[pt] = got
     return out
 
 
-def sta_table_rows(sta: dict, lib: lv.Group) -> list[tuple[str, float, float]]:
-    """(what, OpenSTA, table) per number: arrivals are cell_rise/cell_fall at (PHI
-    transition, load), slews rise/fall_transition there, the setup check of A rising
-    (falling) rise_constraint (fall_constraint) at (A transition, PHI transition)."""
+def sta_table_rows(sta: dict, lib: lv.Group, cell: str) -> list[tuple[str, float, float]]:
+    """(what, OpenSTA, table) per number: the arrival at y and u2/Y's slew of each edge are
+    the largest over the arcs of cell_rise / rise_transition (cell_fall /
+    fall_transition) at (PHI transition, load) (lv.worst); each arc's delay and slew, by
+    its `when`, its own table (cell_rise and rise_transition where Y rises in that state,
+    else cell_fall and fall_transition), and no arc of the other edge (NaN where OpenSTA
+    has one, or lacks the state's); the setup check of an input rising (falling) its
+    rise_constraint (fall_constraint) at (input transition, PHI transition)."""
+    mod = get(cell)
     out = []
     for (tp, ta, ld), got in sta.items():
-        where = f"PHI {tp:g} ns, A {ta:g} ns, {ld * 1e3:g} fF"
-        for key, kind, x1, x2 in (("arrival_rise", "cell_rise", tp, ld),
-                                  ("arrival_fall", "cell_fall", tp, ld),
-                                  ("slew_rise", "rise_transition", tp, ld),
-                                  ("slew_fall", "fall_transition", tp, ld),
-                                  ("setup_rise", "rise_constraint", ta, tp),
-                                  ("setup_fall", "fall_constraint", ta, tp)):
-            out.append((f"{key} ({kind}) at {where}", got[key], lv.lookup(lv.arc(lib, CELL, kind), x1, x2)))
+        where = f"PHI {tp:g} ns, input {ta:g} ns, {ld * 1e3:g} fF"
+        for (what, rf), v in got["worst"].items():
+            kind = {("arrival", "rise"): "cell_rise", ("arrival", "fall"): "cell_fall",
+                    ("slew", "rise"): "rise_transition", ("slew", "fall"): "fall_transition"}[(what, rf)]
+            out.append((f"y {what} {rf} ({kind}, the slowest arc) at {where}", v,
+                        _try(lv.worst, lib, cell, kind, tp, ld)))
+        seen = set()
+        for s in states(cell):
+            w = when_of(cell, s)
+            rf = "rise" if mod.function()(s) == 1 else "fall"
+            kind, slew = (("cell_rise", "rise_transition") if rf == "rise"
+                          else ("cell_fall", "fall_transition"))
+            delay_s, slew_s = got["arcs"].get((w, rf), (math.nan, math.nan))
+            seen.add((w, rf))
+            out.append((f"{w}: {kind} at {where}", delay_s,
+                        _try(lambda: lv.lookup(lv.arc(lib, cell, kind, w), tp, ld))))
+            out.append((f"{w}: {slew} at {where}", slew_s,
+                        _try(lambda: lv.lookup(lv.arc(lib, cell, slew, w), tp, ld))))
+        for (w, rf), (d, _) in got["arcs"].items():
+            if (w, rf) not in seen:
+                out.append((f"{w}: a {rf} arc no state has, at {where}", d, math.nan))
+        for pin in mod.inputs:
+            for rf in ("rise", "fall"):
+                kind = f"{rf}_constraint"
+                out.append((f"{pin} setup {rf} ({kind}) at {where}", got["setup"].get((pin, rf), math.nan),
+                            _try(lambda: lv.lookup(lv.constraint(lib, cell, pin, kind), ta, tp))))
     return out
 
 
-def sta_mismatches(sta: dict, lib: lv.Group) -> list[str]:
+def sta_agrees(s: float, t: float) -> bool:
     rel, ab = STA_TOL
-    return [f"{w}: OpenSTA {s:.7g}, table {t:.7g}" for w, s, t in sta_table_rows(sta, lib)
-            if abs(s - t) > max(rel * abs(t), ab)]
+    return abs(s - t) <= max(rel * abs(t), ab)          # False where either is NaN
 
 
-@pytest.mark.parametrize("c", CORNERS)
-def test_sta_numbers_equal_the_tables(c, committed_text, tmp_path):
+def sta_mismatches(sta: dict, lib: lv.Group, cell: str) -> list[str]:
+    return [f"{w}: OpenSTA {s:.7g}, table {t:.7g}" for w, s, t in sta_table_rows(sta, lib, cell)
+            if not sta_agrees(s, t)]
+
+
+@pytest.mark.parametrize("t,d,ok", [(100.0, 0.99e-3, True), (100.0, 1.01e-3, False),
+                                    (0.1, 1.99e-6, True), (0.1, 2.01e-6, False),
+                                    (0.1, math.nan, False)])
+def test_sta_tolerance(t, d, ok):
+    """OpenSTA against the table: 1e-5 relative or 2e-6 ns, the larger."""
+    assert sta_agrees(t + d, t) == ok and sta_agrees(t - d, t) == ok
+
+
+@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+def test_sta_numbers_equal_the_tables(cell, c, committed_text, tmp_path):
     """OpenSTA (ours read first) reports the table values: the arrival at y (clock edge
-    0, ideal clock) is cell_rise / cell_fall at (PHI transition, load), the library
-    setup time of u1/A rise_constraint / fall_constraint at (A transition, PHI
-    transition), and Y's slew at the driver u2/Y and at the port y is the table's
-    rise_transition / fall_transition itself (the derated 20-80 % figure), not half
-    of it. OpenSTA (3.1.0) converts a slew only where it passes between libraries of
-    other thresholds (slew x (upper-lower)/derate of the load's library over the
-    driver's, arrival + slew x (vth_load - vth_drvr)/(upper-lower)_drvr), and top-level
-    ports take the first library read: with the kit's first, y's slew shows 1.2 times
-    the table ((0.8-0.2)/1.0 over (0.9-0.6)/0.6), y's arrival moves by -0.83 times
-    the slew (-15.9 ns at 20 ns, 10 fF) and a's 2 ns transition reaches u1/A as 1.67 ns,
-    0.83 ns late (test_sta_numbers_catch_a_damaged_library)."""
-    sta = sta_numbers([LIB / f"lasplit_{c}.lib", kit_liberty(c)], tmp_path, f"numbers_{c}")
+    0, ideal clock) is the largest cell_rise / cell_fall over the arcs at (PHI
+    transition, load), each arc's delay (by its `when`) its own table's; the library
+    setup time of each u1 input its
+    rise_constraint / fall_constraint at (input transition, PHI transition), and Y's
+    slew at the driver u2/Y is the table's rise_transition / fall_transition itself (the
+    derated 20-80 % figure), not half of it. OpenSTA (3.1.0) converts a slew only where
+    it passes between libraries of other thresholds (slew x (upper-lower)/derate of the
+    load's library over the driver's, arrival + slew x (vth_load - vth_drvr)/
+    (upper-lower)_drvr), and top-level ports take the first library read: with the
+    kit's first, y's slew shows 1.2 times the table ((0.8-0.2)/1.0 over (0.9-0.6)/0.6),
+    y's arrival moves by -0.83 times the slew (-15.9 ns at 20 ns, 10 fF) and a's 2 ns
+    transition reaches u1/A as 1.67 ns, 0.83 ns late (test_sta_numbers_catch_a_damaged_library)."""
+    sta = sta_numbers([LIB / f"lasplit_{c}.lib", kit_liberty(c)], cell, tmp_path, f"numbers_{c}")
     lib = lv.parse(committed_text[c])
-    print(f"\nOpenSTA against the table, {c}:")
-    for w, s, t in sta_table_rows(sta, lib):
-        print(f"  {w:58s} {s:12.6f} {t:12.6f}")
-    assert sta_mismatches(sta, lib) == []
+    print(f"\nOpenSTA against the table, {cell}, {c}:")
+    for w, s, t in sta_table_rows(sta, lib, cell):
+        print(f"  {w:70s} {s:12.6f} {t:12.6f}")
+    assert sta_mismatches(sta, lib, cell) == []
 
 
-@pytest.mark.parametrize("damage", ["cell_rise halved", "setup template variables swapped",
-                                    "the kit's Liberty read first"])
-def test_sta_numbers_catch_a_damaged_library(damage, committed_text, tmp_path):
+STA_DAMAGES = ["cell_rise halved in the last arc that has one only", "constraints swapped",
+               "the first two arcs' when swapped", "the last input's rise_constraint halved",
+               "setup template variables swapped",
+               "the kit's Liberty read first"]
+
+
+@pytest.mark.parametrize("damage", STA_DAMAGES)
+@pytest.mark.parametrize("cell", CELLS)
+def test_sta_numbers_catch_a_damaged_library(cell, damage, committed_text, tmp_path):
     c = INDEX_CORNER
     text = committed_text[c]
     libs = [tmp_path / f"lasplit_{c}.lib", kit_liberty(c)]
-    if damage == "cell_rise halved":
-        text = DAMAGES["cell_rise halved"](text)
+    if damage in DAMAGE:
+        text = damaged(text, cell, damage)
     elif damage == "setup template variables swapped":
         text = re.sub(r'(lu_table_template \("scrl_setup"\) \{\s*variable_1 : ")(\w+)(";\s*'
                       r'variable_2 : ")(\w+)', r"\g<1>\g<4>\g<3>\g<2>", text)
@@ -587,28 +976,41 @@ def test_sta_numbers_catch_a_damaged_library(damage, committed_text, tmp_path):
         libs.reverse()
     assert damage == "the kit's Liberty read first" or text != committed_text[c]
     libs[libs.index(tmp_path / f"lasplit_{c}.lib")].write_text(text)
-    sta = sta_numbers(libs, tmp_path, "numbers_damaged")
-    assert sta_mismatches(sta, lv.parse(committed_text[c])), f"'{damage}' was not caught"
+    sta = sta_numbers(libs, cell, tmp_path, "numbers_damaged")
+    assert sta_mismatches(sta, lv.parse(committed_text[c]), cell), f"'{damage}' was not caught"
 
 
 # Regeneration ----------------------------------------------------------------------
 
+def regen_diffs(committed: str, regenerated_path: Path) -> list[str]:
+    return lv.compare(lv.parse(committed), lv.read(regenerated_path))
+
+
+@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+def test_regenerated_equals_committed(cell, c, regenerated, committed_text):
+    diffs = [d for d in regen_diffs(committed_text[c], regenerated["paths"][c]) if f"/cell({cell})" in d]
+    assert diffs == [], (f"{cell} in lib/lasplit_{c}.lib is not what `lasplit lib` writes now:\n"
+                         + "\n".join(diffs[:20]))
+
+
 @pytest.mark.parametrize("c", CORNERS)
-def test_regenerated_equals_committed(c, regenerated, committed_text):
-    diffs = lv.compare(lv.parse(committed_text[c]), lv.read(regenerated["paths"][c]))
-    assert diffs == [], f"lib/lasplit_{c}.lib is not what `lasplit lib` writes now:\n" + "\n".join(diffs[:20])
+def test_regenerated_library_level_equals_committed(c, regenerated, committed_text):
+    """The library's own entries (units, thresholds, templates) and its set of cells."""
+    diffs = [d for d in regen_diffs(committed_text[c], regenerated["paths"][c])
+             if "/cell(" not in d]
+    assert diffs == [], f"lib/lasplit_{c}.lib:\n" + "\n".join(diffs[:20])
+    assert [g.args[0] for g in lv.parse(committed_text[c]).find("cell")] == CELLS
 
 
 def _one_entry(text: str, group: str, factor: float, col: int = 0) -> str:
     """`text` with one number of the first `group` table scaled by `factor`."""
-    a, b = _values_block(text, group)
-    nums = list(re.finditer(NUMBER, text[a:b]))
-    m = nums[col]
+    a, b = tables(text, group)[0]
+    m = list(re.finditer(NUMBER, text[a:b]))[col]
     return text[:a + m.start()] + repr(float(m.group(0)) * factor) + text[a + m.end():]
 
 
 def _shift_entry(text: str, group: str, delta: float, col: int = 0) -> str:
-    a, b = _values_block(text, group)
+    a, b = tables(text, group)[0]
     m = list(re.finditer(NUMBER, text[a:b]))[col]
     return text[:a + m.start()] + repr(float(m.group(0)) + delta) + text[a + m.end():]
 
@@ -622,8 +1024,8 @@ def _shift_entry(text: str, group: str, delta: float, col: int = 0) -> str:
     (lambda t: _shift_entry(t, "cell_fall", 0.00055), False),   # 0.55 ps: past it
     (lambda t: _shift_entry(t, "cell_fall", -0.00055), False),
     (lambda t: _shift_entry(t, "fall_power", 4.5e-4), False),   # no 0.5 ps for energies
-    (lambda t: t.replace('timing_sense : "non_unate"', 'timing_sense : "negative_unate"'), False),
-    (lambda t: t.replace('clock : "true"', 'clock : "false"'), False),
+    (lambda t: t.replace('timing_sense : "non_unate"', 'timing_sense : "negative_unate"', 1), False),
+    (lambda t: t.replace('clock : "true"', 'clock : "false"', 1), False),
 ])
 def test_regeneration_tolerance(edit, ok, committed_text):
     base = committed_text["ff"]              # ff's cell_fall at 2 ns / 2 fF is ~10 ps
@@ -633,15 +1035,21 @@ def test_regeneration_tolerance(edit, ok, committed_text):
 
 # Independent benches -------------------------------------------------------------
 
-def test_resim_one_arc(bench, committed_text):
-    """cell_rise at (20 ns, 10 fF) re-simulated: within 5 % or 2 ps (spec), the larger."""
-    b = bench[INDEX_CORNER].get()["cycle"][(RAMP, LOAD_FF)]
-    lib = lv.parse(committed_text[INDEX_CORNER])
-    table = lv.lookup(lv.arc(lib, CELL, "cell_rise"), RAMP, LOAD_FF * 1e-3)
-    assert within("cell_rise", table, b["cell_rise"]), (table, b["cell_rise"])
-    halved = lv.parse(DAMAGES["cell_rise halved"](committed_text[INDEX_CORNER]))
-    t2 = lv.lookup(lv.arc(halved, CELL, "cell_rise"), RAMP, LOAD_FF * 1e-3)
-    assert not within("cell_rise", t2, b["cell_rise"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_resim_one_arc(cell, bench, committed_text):
+    """Each state's delay at (20 ns, 10 fF) re-simulated: within 5 % or 2 ps (spec), the
+    larger; halved, not."""
+    one = bench[(cell, INDEX_CORNER)].get()["cycle"][(RAMP, LOAD_FF)]
+    good = lv.parse(committed_text[INDEX_CORNER])
+    halved = lv.parse(damaged(damaged(committed_text[INDEX_CORNER], cell, "cell_rise halved"),
+                              cell, "cell_fall doubled"))
+    for state, kinds in one["arcs"].items():
+        kind = next(k for k in kinds if k.startswith("cell_"))
+        w = when_of(cell, state)
+        table = lv.lookup(lv.arc(good, cell, kind, w), RAMP, LOAD_FF * 1e-3)
+        assert within(kind, table, kinds[kind]), (w, kind, table, kinds[kind])
+        t2 = lv.lookup(lv.arc(halved, cell, kind, w), RAMP, LOAD_FF * 1e-3)
+        assert not within(kind, t2, kinds[kind]), (w, kind, t2, kinds[kind])
 
 
 @pytest.mark.parametrize("factor,ok", [(1.049, True), (0.951, True), (1.051, False), (0.949, False)])
@@ -652,103 +1060,146 @@ def test_resim_tolerance(factor, ok):
     assert within("cell_fall", want + 0.0019, want) and not within("cell_fall", want + 0.0021, want)
 
 
-@pytest.mark.parametrize("c", CORNERS)
-def test_independent_bench_agrees(c, bench, committed_text):
+@pytest.mark.parametrize("kind", list(TOL))
+def test_tolerance_edges(kind):
+    """Each entry type's own tolerance: a value just inside passes, one just past fails,
+    NaN (an entry missing) fails."""
+    rel, ab = TOL[kind]
+    want = 10.0 if rel * 10.0 >= ab else ab / 10
+    edge = max(rel * want, ab)
+    assert within(kind, want + 0.99 * edge, want) and within(kind, want - 0.99 * edge, want)
+    assert not within(kind, want + 1.01 * edge, want) and not within(kind, want - 1.01 * edge, want)
+    assert not within(kind, math.nan, want) and not within(kind, want, math.nan)
+
+
+@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+def test_independent_bench_agrees(cell, c, bench, committed_text):
     lib = lv.parse(committed_text[c])
-    got = rows(lib, bench[c].get())
+    got = rows(lib, bench[(cell, c)].get(), cell)
     worst: dict[str, Row] = {}
     for r in got:
-        key = r.kind if r.kind in ("capacitance", "leakage") else r.entry
-        if key not in worst or r.rel > worst[key].rel:
+        key = r.kind if r.kind in ("capacitance", "leakage") else \
+            r.kind + (" (from rest)" if "from rest" in r.entry else "")
+        if key not in worst or not r.rel <= worst[key].rel:
             worst[key] = r
-    print(f"\nLibrary against the independent benches, {c} (tolerance: rel, abs):")
+    print(f"\nLibrary against the independent benches, {cell}, {c}:")
     for r in got:
-        print(f"  {'ok  ' if r.ok else 'FAIL'} {r.entry:32s} {r.point:28s} "
+        print(f"  {'ok  ' if r.ok else 'FAIL'} {r.entry:40s} {r.point:28s} "
               f"{r.lib:12.6g} {r.bench:12.6g} {100 * r.rel:9.2g} %")
-    print(f"  largest relative difference per entry type, {c}:")
+    print(f"  largest relative difference per entry type, {cell}, {c}:")
     for k, r in worst.items():
-        print(f"    {k:32s} {100 * r.rel:9.2g} %  at {r.point}  (tolerance {TOL[r.kind]})")
+        print(f"    {k:32s} {100 * r.rel:9.2g} %  {r.entry} at {r.point}  (tolerance {TOL[r.kind]})")
     fails = [str(r) for r in got if not r.ok]
     assert fails == [], "\n".join(fails)
 
 
-@pytest.mark.parametrize("name", list(DAMAGES))
-@pytest.mark.parametrize("c", CORNERS)
-def test_damaged_library_is_caught(c, name, bench, committed_text):
+@pytest.mark.parametrize("cell,c,name", DAMAGE_CASES)
+def test_damaged_library_is_caught(cell, c, name, bench, committed_text):
     text = committed_text[c]
-    damaged = DAMAGES[name](text)
-    assert damaged != text
-    assert new_failures(lv.parse(damaged), lv.parse(text), bench[c].get()), \
-        f"'{name}' was not caught at {c}"
+    bad = damaged(text, cell, name)
+    assert bad != text
+    caught = new_failure_rows(lv.parse(bad), lv.parse(text), bench[(cell, c)].get(), cell)
+    kinds: dict[str, int] = {}
+    for r in caught:
+        kinds[r.kind] = kinds.get(r.kind, 0) + 1
+    print(f"\nLASPLIT-CAUGHT {cell} {c} '{name}': {len(caught)} entries "
+          f"({', '.join(f'{k} {n}' for k, n in kinds.items())}); first: {caught[0] if caught else '-'}")
+    assert caught, f"'{name}' was not caught on {cell} at {c}"
 
 
-def separation(b: dict) -> list[tuple[str, str, float, float, bool]]:
-    """(pair, point, rise, fall, visible) for every point where a rise/fall pair is
-    compared: a swap is visible there if the two differ by more than twice the
-    tolerance (each swapped value is then past the tolerance of the other)."""
+def separation(b: dict, cell: str) -> list[tuple[str, str, float, float, bool]]:
+    """(pair, point, x, y, visible) for the pairs of entries a swap damage exchanges and
+    only the numbers can tell apart: each input's rise and fall constraint; the first two
+    inputs' setups (both kinds: the damage swaps their timing groups whole) and their
+    capacitances; the first input's and the pass_b pin's rise and fall capacitance. A
+    swap is visible where the two differ by more than twice the tolerance (each swapped
+    value is then past the tolerance of the other)."""
+    mod = get(cell)
     out = []
-    for r, f in PAIRS:
-        rel, ab = TOL[r]
-        if r.startswith("cell") or r.endswith("transition"):
-            pts = [((r, f), f"{x:g} ns, {y:g} fF", b["cycle"][(x, y)][r], b["cycle"][(x, y)][f])
-                   for x, y in b["cycle"]]
-        else:
-            pts = [((r, f), f"A {ta:g} ns, PHI {tp:g} ns", b["setup"][(r, ta, tp)], b["setup"][(f, ta, tp)])
-                   for (k, ta, tp) in b["setup"] if k == r]
-        for pair, where, x, y in pts:
-            gap = abs(x - y)
-            out.append((f"{r}/{f}", where, x, y, gap > 2 * max(rel * max(abs(x), abs(y)), ab)))
+
+    def add(pair, where, x, y, kind):
+        rel, ab = TOL[kind]
+        out.append((pair, where, x, y, abs(x - y) > 2 * max(rel * max(abs(x), abs(y)), ab)))
+
+    for (pin, k, ta, tp), s in b["setup"].items():
+        where = f"{ta:g} ns, PHI {tp:g} ns"
+        if k == "rise_constraint":
+            add(f"{pin} rise/fall_constraint", where, s, b["setup"][(pin, "fall_constraint", ta, tp)], k)
+        if two_inputs(cell) and pin == mod.inputs[0]:       # the damage swaps both kinds
+            add(f"{mod.inputs[0]}/{mod.inputs[1]} setups", f"{k} {where}", s,
+                b["setup"][(mod.inputs[1], k, ta, tp)], k)
+    caps = b["pin_cap"]
+    p0 = mod.inputs[0]
+    add(f"{p0} rise/fall_capacitance", f"{CAP_RAMP:g} ns", caps[(p0, "rise")], caps[(p0, "fall")],
+        "capacitance")
+    pb = mod.port("pass_b")
+    add(f"{pb} rise/fall_capacitance", f"{CAP_RAMP:g} ns", caps[(pb, "rise")], caps[(pb, "fall")],
+        "capacitance")
+    if two_inputs(cell):
+        p1 = mod.inputs[1]
+        for e in ("rise", "fall"):                          # the damage swaps both
+            add(f"{p0}/{p1} capacitances", f"{e}, {CAP_RAMP:g} ns", caps[(p0, e)], caps[(p1, e)],
+                "capacitance")
     return out
 
 
-@pytest.mark.parametrize("c", CORNERS)
-def test_tolerances_separate_rise_from_fall(c, bench):
-    """A swap is only visible where rise and fall differ by more than twice the
-    tolerance. Each rise/fall pair must be visible at one compared point at least
-    (the swap damages of DAMAGES are caught there); where it is not, it is printed."""
-    b = bench[c].get()
-    sep = separation(b)
-    print(f"\nRise/fall separation, {c} (a swap is visible where marked):")
+@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+def test_tolerances_separate_swapped_entries(cell, c, bench):
+    """A swap of two entries of one kind is only visible where they differ by more than
+    twice the tolerance. Each pair must be visible at one compared point at least (the
+    swap damages of DAMAGES are caught there); where it is not, it is printed."""
+    b = bench[(cell, c)].get()
+    sep = separation(b, cell)
+    print(f"\nSeparation of swapped entries, {cell}, {c} (a swap is visible where marked):")
     for pair, where, x, y, vis in sep:
         print(f"  {pair:34s} {where:24s} {x:12.6g} {y:12.6g} {'visible' if vis else 'too close'}")
-    for pair in {p for p, *_ in sep}:
+    for pair in dict.fromkeys(p for p, *_ in sep):
         assert any(vis for p, *_, vis in sep if p == pair), f"{pair}: a swap is visible nowhere at {c}"
-    caps = b["pin_cap"]
-    for pin in PINS:
-        rise, fall = caps[(pin, "rise")], caps[(pin, "fall")]
-        if pin == "A":                       # the only capacitance swap tested (DAMAGES)
-            assert abs(rise - fall) > 2 * TOL["capacitance"][0] * max(rise, fall), (c, pin, rise, fall)
     leak = b["leakage"].values()
     assert max(leak) > (1 + 2 * TOL["leakage"][0]) * min(leak)
 
 
 # Function --------------------------------------------------------------------------
 
-def liberty_function(lib: lv.Group) -> str:
-    return lib.one("cell", CELL).one("pin", "Y").attr("function")
+def liberty_function(lib: lv.Group, cell: str) -> str:
+    return lib.one("cell", cell).one("pin", get(cell).output).attr("function")
 
 
-def eval_function(function: str, a: int) -> int:
-    """A Liberty function of A evaluated (! ' not; & * and; | + or; ^ xor)."""
-    expr = function.replace("!", " not ").replace("&", " and ").replace("*", " and ")
-    expr = expr.replace("|", " or ").replace("+", " or ").replace("^", " != ")
-    if not re.fullmatch(r"[\sA()notandor!=01]*", expr):
+def eval_function(function: str, env: dict[str, int]) -> int:
+    """A Liberty function of the inputs evaluated (! not, & * and, | + or, 0 1); anything
+    else (^, ', an unknown name) is refused."""
+    out = []
+    for tok in re.findall(r"[A-Za-z_]\w*|\S", function):
+        if tok in env:
+            out.append(f"({bool(env[tok])})")
+        elif tok in ("0", "1"):
+            out.append(f"({bool(int(tok))})")
+        else:
+            out.append({"!": " not ", "&": " and ", "*": " and ", "|": " or ", "+": " or ",
+                        "(": "(", ")": ")"}.get(tok) or "?")
+    expr = "".join(out)
+    if "?" in expr:
         raise AssertionError(f"cannot evaluate the function '{function}'")
-    return int(bool(eval(expr, {"__builtins__": {}}, {"A": bool(a)})))
+    return int(bool(eval(expr, {"__builtins__": {}}, {})))
 
 
-def verilog_states(model_text: str, folder: Path) -> dict:
-    """Y of the Verilog model (Icarus, -gspecify) in every scrl_bench.TRUTH_STATES state."""
+def verilog_states(model_text: str, folder: Path, cell: str) -> dict:
+    """Y of the Verilog model (Icarus, -gspecify) in every scrl_bench.truth_states state."""
+    mod = get(cell)
     folder.mkdir(parents=True, exist_ok=True)
+    hi, lo, pg, pgb = (mod.port(r) for r in ("rail_hi", "rail_lo", "pass", "pass_b"))
     lit = {"split": ("1'b1", "1'b0"), "rest": ("1'bx", "1'bx"),
            "on": ("1'b1", "1'b0"), "off": ("1'b0", "1'b1")}
-    lines = ["`timescale 1ns/1ps", "module tb;", "  reg A, P, P_B, PHI, PHI_B;", "  wire Y;",
-             f"  {CELL} dut (.A(A), .P(P), .P_B(P_B), .PHI(PHI), .PHI_B(PHI_B), .Y(Y));",
-             "  initial begin"]
-    for a, rails, gate in scrl_bench.TRUTH_STATES:
-        lines += [f"    A = 1'b{a}; PHI = {lit[rails][0]}; PHI_B = {lit[rails][1]};",
-                  f"    P = {lit[gate][0]}; P_B = {lit[gate][1]};",
-                  f'    #10 $display("LASPLIT-STATE {a} {rails} {gate} %b", Y);']
+    regs = mod.inputs + [pg, pgb, hi, lo]
+    conns = ", ".join(f".{p}({p})" for p in regs + [mod.output])
+    lines = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(regs)};", f"  wire {mod.output};",
+             f"  {cell} dut ({conns});", "  initial begin"]
+    for state, rails, gate in scrl_bench.truth_states(cell):
+        bits = "".join(map(str, state))
+        lines += ["    " + " ".join(f"{p} = 1'b{b};" for p, b in zip(mod.inputs, state)),
+                  f"    {hi} = {lit[rails][0]}; {lo} = {lit[rails][1]};",
+                  f"    {pg} = {lit[gate][0]}; {pgb} = {lit[gate][1]};",
+                  f'    #10 $display("LASPLIT-STATE {bits} {rails} {gate} %b", {mod.output});']
     lines += ["    $finish;", "  end", "endmodule", ""]
     (folder / "tb.v").write_text("\n".join(lines))
     (folder / "model.v").write_text(model_text)
@@ -757,69 +1208,107 @@ def verilog_states(model_text: str, folder: Path) -> dict:
     assert comp.returncode == 0 and "error" not in comp.stdout.lower(), comp.stdout
     sim = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=folder, text=True,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    got = {(int(a), r, g): y.lower() for a, r, g, y in
-           re.findall(r"^LASPLIT-STATE (\d) (\w+) (\w+) (\S+)", sim.stdout, re.M)}
-    assert len(got) == len(scrl_bench.TRUTH_STATES), sim.stdout
+    got = {(tuple(int(b) for b in s), r, g): y.lower() for s, r, g, y in
+           re.findall(r"^LASPLIT-STATE (\d+) (\w+) (\w+) (\S+)", sim.stdout, re.M)}
+    assert len(got) == len(scrl_bench.truth_states(cell)), sim.stdout
     return got
 
 
-def function_failures(truth: dict, function: str, model_states: dict) -> list[str]:
+def function_failures(truth: dict, function: str, model_states: dict, cell: str) -> list[str]:
     """The simulated states against the Liberty function (rails split, pass gate on)
     and the Verilog model (every state: 0/1 rails, x neutral, z released)."""
+    inputs = get(cell).inputs
     fails = []
-    for (a, rails, gate), (sym, volts) in truth.items():
-        where = f"A={a}, rails {rails}, pass gate {gate} (Y {', '.join(f'{v:.4g}' for v in volts)} V)"
+    for (state, rails, gate), (sym, volts) in truth.items():
+        env = dict(zip(inputs, state))
+        where = (f"{when_of(cell, state)}, rails {rails}, pass gate {gate} "
+                 f"(Y {', '.join(f'{v:.4g}' for v in volts)} V)")
         if sym == "?":
             fails.append(f"{where}: Y is neither driven to a level nor released")
-        if rails == "split" and gate == "on" and sym != str(eval_function(function, a)):
+        if rails == "split" and gate == "on" and sym != str(eval_function(function, env)):
             fails.append(f"{where}: simulated {sym}, Liberty function '{function}' gives "
-                         f"{eval_function(function, a)}")
-        if model_states[(a, rails, gate)] != sym:
-            fails.append(f"{where}: simulated {sym}, Verilog model {model_states[(a, rails, gate)]}")
+                         f"{eval_function(function, env)}")
+        if model_states[(state, rails, gate)] != sym:
+            fails.append(f"{where}: simulated {sym}, Verilog model {model_states[(state, rails, gate)]}")
     return fails
 
 
 @pytest.fixture(scope="module")
 def model_states(tmp_path_factory) -> dict:
-    return verilog_states((LIB / f"{CELL}.v").read_text(), tmp_path_factory.mktemp("verilog_states"))
+    """cell -> the committed Verilog model's Y in every truth state."""
+    return {cell: verilog_states((LIB / f"{cell}.v").read_text(),
+                                 tmp_path_factory.mktemp(f"verilog_states_{cell}"), cell)
+            for cell in CELLS if (LIB / f"{cell}.v").is_file()}
 
 
-@pytest.mark.parametrize("c", CORNERS)
-def test_function_from_truth_table(c, bench, committed_text, model_states):
-    truth = bench[c].get()["truth"]
-    function = liberty_function(lv.parse(committed_text[c]))
-    print(f"\nTruth table of the extracted cell, {c} (Y with the probe at "
+@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+def test_function_from_truth_table(cell, c, bench, committed_text, model_states):
+    assert cell in model_states, f"lib/{cell}.v missing: run `lasplit lib --corner tt`"
+    truth = bench[(cell, c)].truth()
+    function = liberty_function(lv.parse(committed_text[c]), cell)
+    ms = model_states[cell]
+    print(f"\nTruth table of the extracted {cell}, {c} (Y with the probe at "
           f"{scrl_bench.PROBE_LEVELS} vdd; Liberty '{function}'):")
-    for (a, rails, gate), (sym, volts) in truth.items():
-        print(f"  A={a} rails {rails:5s} pass {gate:3s}: {sym}  model {model_states[(a, rails, gate)]}"
-              f"  {', '.join(f'{v:.4f}' for v in volts)} V")
+    for (state, rails, gate), (sym, volts) in truth.items():
+        print(f"  {when_of(cell, state):8s} rails {rails:5s} pass {gate:3s}: {sym}  model "
+              f"{ms[(state, rails, gate)]}  {', '.join(f'{v:.4f}' for v in volts)} V")
     # every kind of state is met: both levels, neutral, released
     assert {s for s, _ in truth.values()} == {"0", "1", "x", "z"}, truth
-    assert function_failures(truth, function, model_states) == []
+    assert function_failures(truth, function, ms, cell) == []
 
 
-@pytest.mark.parametrize("damage", ["(A)", "(!A&A)", "(A|!A)"])
-def test_damaged_function_is_caught(damage, bench, committed_text, model_states):
-    text = committed_text[INDEX_CORNER].replace('function : "(!A)"', f'function : "{damage}"')
-    assert text != committed_text[INDEX_CORNER]
-    fn = liberty_function(lv.parse(text))
-    truth = bench[INDEX_CORNER].get()["truth"]
-    good = function_failures(truth, liberty_function(lv.parse(committed_text[INDEX_CORNER])),
-                             model_states)
-    assert set(function_failures(truth, fn, model_states)) - set(good)
+# Damaged functions: each names the function, so every cell gets it.
+FUNCTION_DAMAGES = {
+    "negated": lambda f, cell: f"(!{f})",
+    "and-ed with the first input": lambda f, cell: f"({get(cell).inputs[0]}&{f})",
+    "or-ed with the first input": lambda f, cell: f"({get(cell).inputs[0]}|{f})",
+    "the last input tied to 1": lambda f, cell: re.sub(rf"\b{get(cell).inputs[-1]}\b", "1", f),
+}
 
 
-@pytest.mark.parametrize("old,new", [("? ~A :", "? A :"),                 # inverts nothing
-                                     ("pass_off ? 1'bz", "pass_off ? 1'bx"),  # off: neutral
-                                     ("~A : 1'bx", "~A : 1'b0")])         # rest is a level
-def test_damaged_verilog_model_is_caught(old, new, bench, committed_text, tmp_path):
-    text = (LIB / f"{CELL}.v").read_text()
-    assert old in text
-    states = verilog_states(text.replace(old, new), tmp_path / "damaged")
-    fn = liberty_function(lv.parse(committed_text[INDEX_CORNER]))
-    truth = bench[INDEX_CORNER].get()["truth"]
-    good = function_failures(truth, fn, verilog_states(text, tmp_path / "good"))
-    assert set(function_failures(truth, fn, states)) - set(good)
+@pytest.mark.parametrize("damage", list(FUNCTION_DAMAGES))
+@pytest.mark.parametrize("cell", CELLS)
+def test_damaged_function_is_caught(cell, damage, bench, committed_text, model_states):
+    good_text = committed_text[INDEX_CORNER]
+    fn = liberty_function(lv.parse(good_text), cell)
+    bad = FUNCTION_DAMAGES[damage](fn, cell)
+    text = in_cell(lambda t, c: t.replace(f'function : "{fn}"', f'function : "{bad}"'))(good_text, cell)
+    assert text != good_text
+    truth = bench[(cell, INDEX_CORNER)].truth()
+    good = function_failures(truth, fn, model_states[cell], cell)
+    assert set(function_failures(truth, liberty_function(lv.parse(text), cell),
+                                 model_states[cell], cell)) - set(good)
+
+
+INNER = re.compile(r"(wire inner = split \? )(.*)( : 1'bx;)")
+VERILOG_DAMAGES = {
+    "the function inverted": lambda t: INNER.sub(lambda m: f"{m.group(1)}~({m.group(2)}){m.group(3)}", t),
+    "released as neutral": lambda t: t.replace("pass_off ? 1'bz", "pass_off ? 1'bx"),
+    "rest as a level": lambda t: INNER.sub(lambda m: f"{m.group(1)}{m.group(2)} : 1'b0;", t),
+}
+
+
+@pytest.mark.parametrize("damage", list(VERILOG_DAMAGES))
+@pytest.mark.parametrize("cell", CELLS)
+def test_damaged_verilog_model_is_caught(cell, damage, bench, committed_text, tmp_path):
+    text = (LIB / f"{cell}.v").read_text()
+    bad = VERILOG_DAMAGES[damage](text)
+    assert bad != text
+    states_ = verilog_states(bad, tmp_path / "damaged", cell)
+    fn = liberty_function(lv.parse(committed_text[INDEX_CORNER]), cell)
+    truth = bench[(cell, INDEX_CORNER)].truth()
+    good = function_failures(truth, fn, verilog_states(text, tmp_path / "good", cell), cell)
+    assert set(function_failures(truth, fn, states_, cell)) - set(good)
+
+
+def test_function_evaluator():
+    """The test's own evaluator: NAND and inverter truth, constants, refusals."""
+    assert [eval_function("(!(A&B))", {"A": a, "B": b}) for a in (0, 1) for b in (0, 1)] == [1, 1, 1, 0]
+    assert [eval_function("(!A)", {"A": a}) for a in (0, 1)] == [1, 0]
+    assert eval_function("(A|!A)", {"A": 0}) == 1 and eval_function("(!1)", {}) == 0
+    for bad in ("(A^B)", "(A')", "(C)"):
+        with pytest.raises(AssertionError, match="cannot evaluate"):
+            eval_function(bad, {"A": 1, "B": 0})
 
 
 # Area and pg_pins ------------------------------------------------------------------
@@ -853,7 +1342,7 @@ def gds_facts(gds: Path) -> dict:
     return {"area": boundary.area() * dbu * dbu, "height": box.height() * dbu, "rails": rails}
 
 
-def device_bodies(netlist_path: Path) -> dict:
+def device_bodies(netlist_path: Path, cell: str) -> dict:
     """kind (pfet, nfet) -> the set of ports that are the bodies of those devices, the
     nets joined through the extraction's resistors."""
     lines = []
@@ -875,7 +1364,7 @@ def device_bodies(netlist_path: Path) -> dict:
         w = line.split()
         if not w:
             continue
-        if w[0].lower() == ".subckt" and w[1] == CELL:
+        if w[0].lower() == ".subckt" and w[1] == cell:
             ports = [x for x in w[2:] if "=" not in x]
         elif w[0][0] in "Rr" and len(w) >= 4:
             parent[find(w[1])] = find(w[2])
@@ -892,32 +1381,49 @@ def device_bodies(netlist_path: Path) -> dict:
 
 
 @pytest.fixture(scope="module")
-def layout_facts(cell_build) -> dict:
-    """The GDS and the extracted netlist of the cell (conftest's build of the worker)."""
+def layout_facts(work) -> Callable[[str], dict]:
+    """cell -> the GDS facts and device bodies of its extracted netlist, from the build
+    folder the bench runs share (built and extracted once, under extract's lock)."""
     from lasplit.signoff.extract import cell_gds, netlist
-    return {"gds": gds_facts(cell_gds(CELL, cell_build)),
-            "bodies": device_bodies(netlist(CELL, "extracted", cell_build))}
+    cache: dict[str, dict] = {}
+
+    def facts(cell: str) -> dict:
+        if cell not in cache:
+            build = work / "build"
+            cache[cell] = {"gds": gds_facts(cell_gds(cell, build)),
+                           "bodies": device_bodies(netlist(cell, "extracted", build), cell)}
+        return cache[cell]
+    return facts
 
 
-def area_failures(lib: lv.Group, facts: dict) -> list[str]:
-    got = float(lib.one("cell", CELL).attr("area"))
+def area_failures(lib: lv.Group, facts: dict, cell: str) -> list[str]:
+    got = float(lib.one("cell", cell).attr("area"))
     want = facts["gds"]["area"]
     return [] if abs(got - want) <= 1e-6 * want else [f"area {got} um^2, GDS boundary {want:.6g} um^2"]
 
 
-@pytest.mark.parametrize("c", CORNERS)
-def test_area_is_the_gds_boundary(c, committed_text, layout_facts):
-    assert area_failures(lv.parse(committed_text[c]), layout_facts) == []
+@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+def test_area_is_the_gds_boundary(cell, c, committed_text, layout_facts):
+    assert area_failures(lv.parse(committed_text[c]), layout_facts(cell), cell) == []
 
 
-def test_damaged_area_is_caught(committed_text, layout_facts):
-    assert area_failures(lv.parse(committed_text[INDEX_CORNER]), layout_facts) == []
+@pytest.mark.parametrize("cell", CELLS)
+def test_damaged_area_is_caught(cell, committed_text, layout_facts):
+    text = committed_text[INDEX_CORNER]
+    assert area_failures(lv.parse(text), layout_facts(cell), cell) == []
     for f in (1.25, 0.75, 1.001):
-        text = set_attr(committed_text[INDEX_CORNER], None, "area", lambda v: v * f)
-        assert area_failures(lv.parse(text), layout_facts), f
+        bad = in_cell(lambda t, c: set_attr(t, None, "area", lambda v: v * f))(text, cell)
+        assert area_failures(lv.parse(bad), layout_facts(cell), cell), f
+    # one site more (the width of the cell next in size) is caught, 1e-7 relative is not
+    site = tech.SITE_W * tech.ROW_H
+    bad = in_cell(lambda t, c: set_attr(t, None, "area", lambda v: v + site))(text, cell)
+    assert area_failures(lv.parse(bad), layout_facts(cell), cell)
+    for f, caught in ((1 + 0.9e-6, False), (1 + 1.1e-6, True), (1 - 1.1e-6, True)):
+        edge = in_cell(lambda t, c: set_attr(t, None, "area", lambda v: v * f))(text, cell)
+        assert bool(area_failures(lv.parse(edge), layout_facts(cell), cell)) == caught, f
 
 
-def pg_failures(lib: lv.Group, facts: dict, c: str) -> list[str]:
+def pg_failures(lib: lv.Group, facts: dict, c: str, cell: str) -> list[str]:
     """pg_pin types from what each pin connects to, their voltages from the corner."""
     vdd = float(corner(c)["vdd_v"])
     rails, bodies = facts["gds"]["rails"], facts["bodies"]
@@ -926,10 +1432,10 @@ def pg_failures(lib: lv.Group, facts: dict, c: str) -> list[str]:
     volts = {"primary_power": vdd, "primary_ground": 0.0, "nwell": vdd, "pwell": 0.0}
     vm = lib.attrs.get("voltage_map", [])
     vmap = {vm[k]: float(vm[k + 1]) for k in range(0, len(vm) - 1, 2)}
-    cell = lib.one("cell", CELL)
+    lcell = lib.one("cell", cell)
     fails = [f"{k}: connects to {v}, not one pin" for k, v in want.items() if len(v) != 1]
     got = {}
-    for g in cell.find("pg_pin"):
+    for g in lcell.find("pg_pin"):
         typ, pin = g.attr("pg_type"), g.args[0]
         got.setdefault(typ, []).append(pin)
         name = g.attr("voltage_name")
@@ -944,7 +1450,7 @@ def pg_failures(lib: lv.Group, facts: dict, c: str) -> list[str]:
     for t in got:
         if t not in want:
             fails.append(f"unexpected pg_type {t}: {got[t]}")
-    for p in cell.find("pin"):
+    for p in lcell.find("pin"):
         if p.attrs.get("related_power_pin") != want["primary_power"][:1]:
             fails.append(f"pin {p.args[0]}: related_power_pin {p.attrs.get('related_power_pin')}")
         if p.attrs.get("related_ground_pin") != want["primary_ground"][:1]:
@@ -952,13 +1458,14 @@ def pg_failures(lib: lv.Group, facts: dict, c: str) -> list[str]:
     return fails
 
 
-@pytest.mark.parametrize("c", CORNERS)
-def test_pg_pins_from_what_they_connect_to(c, committed_text, layout_facts):
-    f = layout_facts
-    assert f["gds"]["rails"] == {"top": ["VPWR"], "bottom": ["VGND"]}, f["gds"]
+@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+def test_pg_pins_from_what_they_connect_to(cell, c, committed_text, layout_facts):
+    f = layout_facts(cell)
+    mod = get(cell)
+    assert f["gds"]["rails"] == {"top": [mod.port("power")], "bottom": [mod.port("ground")]}, f["gds"]
     assert abs(f["gds"]["height"] - tech.ROW_H) < 1e-9
-    assert f["bodies"] == {"pfet": {"VPB"}, "nfet": {"VNB"}}, f["bodies"]
-    assert pg_failures(lv.parse(committed_text[c]), layout_facts, c) == []
+    assert f["bodies"] == {"pfet": {mod.port("nwell")}, "nfet": {mod.port("pwell")}}, f["bodies"]
+    assert pg_failures(lv.parse(committed_text[c]), f, c, cell) == []
 
 
 def _swap_pg_types(text: str, a: str, b: str) -> str:
@@ -969,43 +1476,52 @@ def _swap_pg_types(text: str, a: str, b: str) -> str:
     return text
 
 
+# Damages of the cell's pg_pins (by role) and of the library's voltage_map.
 PG_DAMAGES = {
-    "VPB and VNB pg_types swapped": lambda t: _swap_pg_types(t, "VPB", "VNB"),
-    "VPWR and VGND pg_types swapped": lambda t: _swap_pg_types(t, "VPWR", "VGND"),
-    "VPWR's voltage_map 0": lambda t: re.sub(r'voltage_map \("VPWR", [\d.]+\)',
-                                             'voltage_map ("VPWR", 0.0)', t),
-    "VPWR's voltage_map 0.15 V high": lambda t: re.sub(
+    "nwell and pwell pg_types swapped": in_cell(
+        lambda t, c: _swap_pg_types(t, get(c).port("nwell"), get(c).port("pwell"))),
+    "power and ground pg_types swapped": in_cell(
+        lambda t, c: _swap_pg_types(t, get(c).port("power"), get(c).port("ground"))),
+    "VPWR's voltage_map 0": lambda t, c: re.sub(r'voltage_map \("VPWR", [\d.]+\)',
+                                                'voltage_map ("VPWR", 0.0)', t),
+    "VPWR's voltage_map 0.15 V high": lambda t, c: re.sub(
         r'voltage_map \("VPWR", ([\d.]+)\)', lambda m: f'voltage_map ("VPWR", {float(m.group(1)) + 0.15})', t),
 }
 
 
 @pytest.mark.parametrize("name", list(PG_DAMAGES))
-@pytest.mark.parametrize("c", CORNERS)
-def test_damaged_pg_pins_are_caught(c, name, committed_text, layout_facts):
-    text = PG_DAMAGES[name](committed_text[c])
+@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+def test_damaged_pg_pins_are_caught(cell, c, name, committed_text, layout_facts):
+    text = PG_DAMAGES[name](committed_text[c], cell)
     assert text != committed_text[c]
-    good = pg_failures(lv.parse(committed_text[c]), layout_facts, c)
-    assert set(pg_failures(lv.parse(text), layout_facts, c)) - set(good), \
-        f"'{name}' was not caught at {c}"
+    good = pg_failures(lv.parse(committed_text[c]), layout_facts(cell), c, cell)
+    assert set(pg_failures(lv.parse(text), layout_facts(cell), c, cell)) - set(good), \
+        f"'{name}' was not caught on {cell} at {c}"
 
 
 # Verilog model ---------------------------------------------------------------------
 
-def test_verilog_model_carries_liberty_delays(committed_text):
-    path = LIB / f"{CELL}.v"
+@pytest.mark.parametrize("cell", CELLS)
+def test_verilog_model_carries_liberty_delays(cell, committed_text):
+    path = LIB / f"{cell}.v"
     assert path.is_file(), f"{path} missing: run `lasplit lib --corner tt`"
     got = verilog_delays(path.read_text())
-    rise, fall = lv.delays_from_liberty(LIB / "lasplit_tt.lib", CELL, RAMP, LOAD_FF)
+    lib = lv.parse(committed_text["tt"])
+    # the slowest state of each edge, read here from every arc's table
+    arcs, _ = y_arcs(lib, cell)
+    rise = max(lv.lookup(t, RAMP, LOAD_FF * 1e-3) for (w, k), t in arcs.items() if k == "cell_rise")
+    fall = max(lv.lookup(t, RAMP, LOAD_FF * 1e-3) for (w, k), t in arcs.items() if k == "cell_fall")
     assert abs(got["t_rise"] - rise) <= 5e-5 and abs(got["t_fall"] - fall) <= 5e-5, (got, rise, fall)
-    assert path.read_text() == lv.verilog_model(CELL, LIB / "lasplit_tt.lib")
-    off = verilog_delays(model(CELL, rise + 1e-3, fall))            # 1 ps off: caught
+    assert path.read_text() == lv.verilog_model(cell, LIB / "lasplit_tt.lib")
+    off = verilog_delays(model(cell, rise + 1e-3, fall))            # 1 ps off: caught
     assert abs(off["t_rise"] - rise) > 5e-5
 
 
-def test_verilog_written_with_tt_liberty(regenerated, tmp_path):
+@pytest.mark.parametrize("cell", CELLS)
+def test_verilog_written_with_tt_liberty(cell, regenerated, tmp_path):
     """`lasplit lib --corner tt` wrote the model beside the Liberty, with its delays."""
-    got = verilog_delays((regenerated["out"] / f"{CELL}.v").read_text())
-    want = verilog_delays((LIB / f"{CELL}.v").read_text())
+    got = verilog_delays((regenerated["out"] / f"{cell}.v").read_text())
+    want = verilog_delays((LIB / f"{cell}.v").read_text())
     assert got == pytest.approx(want, abs=1e-3)
     with pytest.raises(LasplitError, match="Liberty file not found"):
         lv.write_verilog(tmp_path)
@@ -1016,10 +1532,14 @@ def test_verilog_written_with_tt_liberty(regenerated, tmp_path):
 def test_report_run_times(runs):
     """The pool's wall time and the longest jobs (printed for the record)."""
     times = runs["times"]
-    print(f"\nLiberty simulations: {len(times)} jobs in a pool of {POOL}, "
+    print(f"\nLiberty simulations: {len(times)} jobs in a pool of {POOL} slots, "
           f"{runs['wall']:.0f} s wall, {sum(times.values()):.0f} s summed; longest:")
-    for k, v in sorted(times.items(), key=lambda kv: -kv[1])[:8]:
-        print(f"  {' '.join(map(str, k)):40s} {v:7.1f} s")
+    for k, v in sorted(times.items(), key=lambda kv: -kv[1])[:12]:
+        print(f"  {' '.join(map(str, k)):50s} {v:7.1f} s")
+    by_cell: dict[str, float] = {}
+    for k, v in times.items():
+        by_cell[k[1] if len(k) > 1 else "lib"] = by_cell.get(k[1] if len(k) > 1 else "lib", 0.0) + v
+    print("  summed by cell: " + ", ".join(f"{k} {v:.0f} s" for k, v in by_cell.items()))
     assert times
 
 
@@ -1036,10 +1556,15 @@ def test_reader_refuses_broken_text(text, msg):
         lv.parse(text)
 
 
-def test_lookup_outside_the_index_is_refused(committed_text):
-    table = lv.arc(lv.parse(committed_text["tt"]), CELL, "cell_rise")
-    with pytest.raises(LasplitError, match="outside the table index"):
-        lv.lookup(table, 500.0, 0.01)
+@pytest.mark.parametrize("cell", CELLS)
+def test_lookup_outside_the_index_is_refused(cell, committed_text):
+    lib = lv.parse(committed_text["tt"])
+    for table in lv.arcs(lib, cell, "cell_rise").values():
+        with pytest.raises(LasplitError, match="outside the table index"):
+            lv.lookup(table, 500.0, 0.01)
+    if len(lv.arcs(lib, cell, "cell_rise")) > 1:
+        with pytest.raises(LasplitError, match="name the state"):
+            lv.arc(lib, cell, "cell_rise")
 
 
 def test_cli_refuses_unknown_corner():

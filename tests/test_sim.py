@@ -447,3 +447,22 @@ def test_two_runs_of_one_cell_and_corner_do_not_collide(root, tt, tmp_path, cell
     assert side["cell"] == cell
     assert len(raw.read_plots(tmp_path / "waves" / f"{cell}_tt.raw")) == len(side["plots"]) == 1
     assert set((root / "build" / "sim").glob(f"{cell}_tt.*")) == before   # theirs removed
+
+
+@pytest.mark.parametrize("line,fallback,ok", [
+    ("Warning: gmin stepping failed", False, False),
+    ("Warning: source stepping failed", False, False),
+    ("Warning: gmin stepping failed", True, True),       # a cycle run: its start is not read
+    ("Note: Starting dynamic gmin stepping", False, True),
+    ("Note: Transient op started", False, True),
+])
+def test_an_operating_point_by_fallback_is_refused(line, fallback, ok):
+    """ngspice finds an operating point it could not by Newton, gmin or source stepping
+    by a pseudo-transient, and says so only in these words: refused unless the run
+    reads nothing of its start."""
+    log = f"Circuit: x\n{line}\nDoing analysis at TEMP = 25.000000\n"
+    if ok:
+        ngspice.check(log, "case", fallback)
+    else:
+        with pytest.raises(LasplitError, match="operating point did not converge"):
+            ngspice.check(log, "case", fallback)

@@ -507,7 +507,7 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     deck, plan = build_deck(cell, corner, nets, lev, items, ramps_ns, load_ff,
                             raw_tmp.name, saves, vth_raw.name, window)
     t_start = time.monotonic()
-    res = ngspice.run(deck, folder, stem)
+    res = ngspice.run(deck, folder, stem, op_fallback=True)   # its energy is the last period's
     seconds = time.monotonic() - t_start
     plots = raw.read_plots(raw_tmp)
     if len(plots) != len(ramps_ns):

@@ -250,6 +250,14 @@ def _circuit(cell: str, files: dict[str, str], vdd: float) -> str:
     lines.append(f"XF {' '.join(fpins)} {fname}")
     lines.append(f"XR {' '.join(net(rnets[p]) for p in get(rname).ports)} {rname}")
     lines.append(f"CL y 0 {_v(REF_LOAD_FF * 1e-15)}")
+    # At rest Y and the inner nodes are held only by subthreshold leakage (every device at
+    # Vgs 0): from a cold start the operating point fails gmin and source stepping within
+    # ngspice's 100 iterations, and its fallback (a pseudo-transient) leaves Y tens of mV
+    # off (tt, inverter: 0.849 V for 0.900 V), which moved 2 ns setups by 5 % (tt) to 18 %
+    # (ff). Newton from Y at neutral with up to 10000 iterations converges (a census of every
+    # piece of both cells at tt, ss, ff: no fallback left but the first operating point of
+    # a session of cycle runs, whose first two periods are not read).
+    lines += [f".nodeset v(y)={_v(n)}", ".options itl1=10000"]
     return "\n".join(lines) + "\n"
 
 
@@ -487,7 +495,7 @@ def run_piece(p: Piece) -> dict[str, float]:
     folder = Path(tempfile.mkdtemp(prefix=f"{p.name}.", dir=parent))
     for name, text in p.netlists:
         write_atomic(folder / name, text)
-    m = ngspice.run(p.deck, folder, p.name).measures
+    m = ngspice.run(p.deck, folder, p.name, op_fallback=p.name == "cycle").measures
     shutil.rmtree(folder, ignore_errors=True)
     return m
 

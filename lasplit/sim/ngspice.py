@@ -34,6 +34,10 @@ _ABORT = re.compile(r"(timestep too small|simulation\(s\) aborted|singular matri
                     r"\berror\b|fatal|unknown subckt|could not find|no such vector|"
                     r"unable to find definition|too few nodes|cannot open|can't open|"
                     r"doanalyses: tran|is not available|solution failed)", re.I)
+# An operating point ngspice did not find by Newton, gmin or source stepping: it falls back
+# to a pseudo-transient without a word more and leaves nodes that only leakage holds tens of
+# mV off (scrl_inv_1 at tt from rest: Y 0.849 V for 0.900 V, 2 ns setups 5 % off).
+_OP_FAILED = re.compile(r"(gmin stepping failed|source stepping failed)", re.I)
 # A measure line: "failed", out of its interval, or a NaN (an empty or reversed
 # from/to window prints "from= nan" beside a value of 0).
 _FAILED = re.compile(r"(\bfailed\b|out of interval|not found|\bnan\b)", re.I)
@@ -58,11 +62,13 @@ class Result:
     folder: Path | None = None
 
 
-def run(deck: str, folder: str | Path, name: str = "run") -> Result:
+def run(deck: str, folder: str | Path, name: str = "run", op_fallback: bool = False) -> Result:
     """Run `deck` (with its .control block ending in quit) in `folder`, batch mode.
 
     Every run is checked: an abort, an error or a failed measure raises a
-    LasplitError naming the run and the first offending line.
+    LasplitError naming the run and the first offending line; so does an operating
+    point found by ngspice's fallback, unless op_fallback (a run that reads nothing of
+    its start: the cycle runs, whose first periods are not read).
     """
     check_gmin(deck, name)
     folder = Path(folder)
@@ -70,7 +76,7 @@ def run(deck: str, folder: str | Path, name: str = "run") -> Result:
     write_atomic(folder / ".spiceinit", SPICEINIT)
     cir = write_atomic(folder / f"{name}.cir", deck)
     proc = run_tool(["ngspice", "-b", cir.name], cwd=folder, log=folder / f"{name}.log")
-    check(proc.stdout, f"{folder / name}.cir")
+    check(proc.stdout, f"{folder / name}.cir", op_fallback)
     if proc.returncode != 0:
         raise LasplitError(f"ngspice exited {proc.returncode} on {cir} (see {name}.log)")
     return Result(proc.stdout, measures(proc.stdout), folder)
@@ -91,10 +97,13 @@ def check_gmin(deck: str, what: str) -> None:
                            f"{GMIN:g} (use ngspice.header)")
 
 
-def check(log: str, what: str) -> None:
-    """Refuse a log that shows an abort, an error or a failed measure (LasplitError)."""
+def check(log: str, what: str, op_fallback: bool = False) -> None:
+    """Refuse a log that shows an abort, an error, a failed measure or (unless op_fallback)
+    an operating point found by the fallback (LasplitError)."""
     for line in log.splitlines():
         low = line.strip()
+        if not op_fallback and _OP_FAILED.search(low):
+            raise LasplitError(f"ngspice run {what}: the operating point did not converge: {low}")
         if _FAILED.search(low) and ("meas" in low.lower() or "=" in low):
             raise LasplitError(f"ngspice run {what}: a measure failed: {low}")
         if _ABORT.search(low) and not low.startswith(("*", "Note:")):

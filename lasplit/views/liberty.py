@@ -84,7 +84,8 @@ def write(corner: str, cells: list) -> str:
          "   that a linear ramp of T ns has the transition T: every index is a ramp time.",
          "   Energies (internal_power, pJ = 1 pF x 1 V^2) are per data item, all sources of the",
          "   cell and its reverse gate, load included (nothing is charged from a static supply).",
-         "   Leakage in nW; setup (A against PHI's split) in ns. */",
+         "   Leakage in nW; setup (each input against PHI's split, the other inputs at the state",
+         "   its `when` names) in ns. */",
          f"library (\"{name}\") {{",
          "    technology (\"cmos\");",
          "    delay_model : \"table_lookup\";",
@@ -176,6 +177,9 @@ def write(corner: str, cells: list) -> str:
                 L += [f"{i8}    timing () {{",
                       f"{i8}        related_pin : \"{clk}\";",
                       f"{i8}        timing_type : \"setup_rising\";"]
+                if d.setup_when.get(p):           # the other inputs' sensitizing state
+                    cond = "&".join(q if b else f"!{q}" for q, b in d.setup_when[p])
+                    L += [f"{i8}        when : \"{cond}\";", f"{i8}        sdf_cond : \"{cond}\";"]
                 for kind in ("rise_constraint", "fall_constraint"):
                     L += _table(kind, "scrl_setup", ramps, ramps, d.setup[p][kind], i8 + "        ")
                 L.append(f"{i8}    }}")
