@@ -20,7 +20,7 @@ module scrl_inv_1 (A, P, P_B, PHI, PHI_B, Y
   wire inner = split ? ~A : 1'bx;
   assign Y = pass_on ? inner : (pass_off ? 1'bz : 1'bx);
   specify
-    specparam t_rise = 0.4045;
+    specparam t_rise = 0.4043;
     specparam t_fall = 0.0880;
     (PHI => Y) = (t_rise, t_fall);
   endspecify

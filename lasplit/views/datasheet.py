@@ -56,9 +56,17 @@ def figures(cell: str, waves: Path, lib_dir: Path) -> dict:
     from lasplit.sim import optional
     studies = {d: optional.study(cell, d, Path(waves)) for d in mod.optional}
     return {"cell": cell, "kit": mod.kit, "summary": mod.summary, "function": mod.function().text,
-            "inputs": mod.inputs, "optional": studies, "width_um": w, "height_um": h, "area_um2": w * h,
+            "inputs": mod.inputs, "optional": studies, "reverse": _reverse(mod),
+            "data": ", ".join("".join(map(str, it)) for it in sequence.data(mod)), "width_um": w, "height_um": h, "area_um2": w * h,
             "kit_area_um2": kw * kh, "energy": {t: rows[t] for t in W["energy_sweep_ns"]},
             "fit": res["fit"], "tolerance": energy.TOLERANCE, "delays": delays}
+
+
+def _reverse(mod) -> str:
+    """The reverse gate as the datasheet names it (sequence.wiring)."""
+    rev, nets = sequence.wiring(mod)["R"]
+    src = nets[get(rev).inputs[0]]
+    return f"{rev} fed {'its input ' + src if src in mod.inputs else '!Y from a source of the bench'}"
 
 
 def page(f: dict) -> str:
@@ -74,8 +82,9 @@ def page(f: dict) -> str:
              f"| {kit} | | {f['kit_area_um2']:.4f} |",
              f"| ratio | | {f['area_um2'] / f['kit_area_um2']:.3f} |", "",
              f"## Energy per cycle (one data item), tt, {W['reference_load_ff']:g} fF load", "",
-             "All sources: power-clocks, pass-gate drives, input, rails; with the reverse gate that",
-             f"restores Y; {kit} on the same load and data (one transition per item) in the same run.",
+             "All sources: power-clocks, pass-gate drives, inputs, rails; with the reverse gate that",
+             f"restores Y ({f['reverse']}); {kit} on the same load and data (one transition per item)",
+             f"in the same run. Data: {f['data']}, repeated (the output alternates item by item).",
              f"One item is the SCRL cycle of {sequence.TICKS} ramp times (lasplit/sim/sequence.py).", "",
              f"| ramp (ns) | {f['cell']} (fJ) | {kit} (fJ) | ratio |", "|---|---|---|---|"]
     for t, r in f["energy"].items():

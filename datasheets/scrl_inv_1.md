@@ -14,30 +14,31 @@ split and the pass gate P/P_B is on. Figures from simulation of the extracted la
 
 ## Energy per cycle (one data item), tt, 10 fF load
 
-All sources: power-clocks, pass-gate drives, input, rails; with the reverse gate that
-restores Y; sky130_fd_sc_hd__inv_1 on the same load and data (one transition per item) in the same run.
+All sources: power-clocks, pass-gate drives, inputs, rails; with the reverse gate that
+restores Y (scrl_inv_1 fed its input A); sky130_fd_sc_hd__inv_1 on the same load and data (one transition per item)
+in the same run. Data: 0, 1, repeated (the output alternates item by item).
 One item is the SCRL cycle of 8 ramp times (lasplit/sim/sequence.py).
 
 | ramp (ns) | scrl_inv_1 (fJ) | sky130_fd_sc_hd__inv_1 (fJ) | ratio |
 |---|---|---|---|
-| 2 | 2.831 | 19.57 | 6.911 |
-| 5 | 1.286 | 19.57 | 15.22 |
-| 10 | 0.7004 | 19.57 | 27.94 |
-| 20 | 0.3864 | 19.57 | 50.64 |
-| 50 | 0.1843 | 19.57 | 106.2 |
-| 100 | 0.1138 | 19.57 | 172 |
-| 200 | 0.07962 | 19.57 | 245.8 |
-| 500 | 0.06897 | 19.57 | 283.8 |
-| 1000 | 0.08498 | 19.58 | 230.4 |
+| 2 | 2.837 | 19.57 | 6.898 |
+| 5 | 1.29 | 19.57 | 15.17 |
+| 10 | 0.7039 | 19.57 | 27.8 |
+| 20 | 0.3894 | 19.57 | 50.25 |
+| 50 | 0.187 | 19.57 | 104.7 |
+| 100 | 0.1161 | 19.57 | 168.5 |
+| 200 | 0.08172 | 19.57 | 239.5 |
+| 500 | 0.07077 | 19.57 | 276.6 |
+| 1000 | 0.0866 | 19.58 | 226.1 |
 
-Y misses its levels (spec [levels], at the end of each flat top) at 2 ns (3 read boundaries): the figures there are not those of a working cell.
+Y misses its levels (spec [levels], at the end of each flat top) at 2 ns (4 read boundaries): the figures there are not those of a working cell.
 
-Goal against the kit cell (spec [energy] ratio_goal): 50x at 20 ns (50.64x: met), 200x at 200 ns (245.8x: met).
+Goal against the kit cell (spec [energy] ratio_goal): 50x at 20 ns (50.25x: met), 200x at 200 ns (239.5x: met).
 
 ## Energy against ramp time
 
 E(T) = a*T^n + b + c*T fitted over 2, 5, 10, 20, 50, 100, 200, 500, 1000 ns:
-n = -0.892 (target -1, stated tolerance +-0.15: met), a = 5.258 fJ ns^-n, b = 0.02259 fJ, c = 5.144e-05 fJ/ns.
+n = -0.891 (target -1, stated tolerance +-0.15: met), a = 5.258 fJ ns^-n, b = 0.02444 fJ, c = 5.109e-05 fJ/ns.
 
 ## PHI split -> Y, 10 fF (Liberty)
 
@@ -46,12 +47,12 @@ Delay from the midpoint of PHI's swing to the midpoint of Y's own swing; transit
 
 | corner | ramp (ns) | cell_rise (ns) | cell_fall (ns) | rise_transition (ns) | fall_transition (ns) |
 |---|---|---|---|---|---|
-| tt | 2 | 0.4504 | 0.09467 | 1.584 | 1.689 |
-| tt | 20 | 0.4045 | 0.08804 | 19.08 | 19.79 |
-| tt | 200 | 0.3987 | 0.08771 | 199.1 | 199.8 |
-| ss | 2 | 0.7133 | 0.4306 | 1.3 | 1.02 |
-| ss | 20 | 0.6045 | 0.2662 | 18.16 | 17.61 |
-| ss | 200 | 0.5876 | 0.2615 | 198.4 | 198.1 |
-| ff | 2 | 0.3155 | 0.04614 | 1.79 | 1.934 |
-| ff | 20 | 0.2961 | 0.04531 | 19.62 | 19.94 |
-| ff | 200 | 0.2935 | 0.04524 | 199.6 | 199.9 |
+| tt | 2 | 0.4503 | 0.09459 | 1.583 | 1.688 |
+| tt | 20 | 0.4043 | 0.08796 | 19.08 | 19.79 |
+| tt | 200 | 0.3985 | 0.08763 | 199.1 | 199.8 |
+| ss | 2 | 0.7134 | 0.4306 | 1.299 | 1.02 |
+| ss | 20 | 0.6042 | 0.266 | 18.16 | 17.61 |
+| ss | 200 | 0.5873 | 0.2612 | 198.4 | 198.1 |
+| ff | 2 | 0.3154 | 0.0461 | 1.789 | 1.934 |
+| ff | 20 | 0.296 | 0.04527 | 19.62 | 19.94 |
+| ff | 200 | 0.2934 | 0.0452 | 199.6 | 199.9 |
