@@ -450,16 +450,17 @@ def test_two_runs_of_one_cell_and_corner_do_not_collide(root, tt, tmp_path, cell
 
 
 @pytest.mark.parametrize("line,fallback,ok", [
-    ("Warning: gmin stepping failed", False, False),
     ("Warning: source stepping failed", False, False),
-    ("Warning: gmin stepping failed", True, True),       # a cycle run: its start is not read
-    ("Note: Starting dynamic gmin stepping", False, True),
-    ("Note: Transient op started", False, True),
+    ("Note: Transient op started", False, False),
+    ("Warning: source stepping failed", True, True),     # a cycle run: its start is not read
+    ("Warning: Dynamic gmin stepping failed", False, True),   # source stepping then mends it
+    ("Note: Starting source stepping", False, True),
 ])
 def test_an_operating_point_by_fallback_is_refused(line, fallback, ok):
     """ngspice finds an operating point it could not by Newton, gmin or source stepping
     by a pseudo-transient, and says so only in these words: refused unless the run
-    reads nothing of its start."""
+    reads nothing of its start; a gmin stepping that source stepping mends is a true
+    operating point."""
     log = f"Circuit: x\n{line}\nDoing analysis at TEMP = 25.000000\n"
     if ok:
         ngspice.check(log, "case", fallback)

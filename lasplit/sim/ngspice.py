@@ -35,9 +35,11 @@ _ABORT = re.compile(r"(timestep too small|simulation\(s\) aborted|singular matri
                     r"unable to find definition|too few nodes|cannot open|can't open|"
                     r"doanalyses: tran|is not available|solution failed)", re.I)
 # An operating point ngspice did not find by Newton, gmin or source stepping: it falls back
-# to a pseudo-transient without a word more and leaves nodes that only leakage holds tens of
-# mV off (scrl_inv_1 at tt from rest: Y 0.849 V for 0.900 V, 2 ns setups 5 % off).
-_OP_FAILED = re.compile(r"(gmin stepping failed|source stepping failed)", re.I)
+# to a pseudo-transient ("source stepping failed", then "Transient op started") without a
+# word more and leaves nodes that only leakage holds tens of mV off (scrl_inv_1 at tt from
+# rest: Y 0.849 V for 0.900 V, 2 ns setups 5 % off). A failed gmin stepping that source
+# stepping then mends is a true operating point.
+_OP_FAILED = re.compile(r"(source stepping failed|transient op started)", re.I)
 # A measure line: "failed", out of its interval, or a NaN (an empty or reversed
 # from/to window prints "from= nan" beside a value of 0).
 _FAILED = re.compile(r"(\bfailed\b|out of interval|not found|\bnan\b)", re.I)
@@ -100,14 +102,17 @@ def check_gmin(deck: str, what: str) -> None:
 def check(log: str, what: str, op_fallback: bool = False) -> None:
     """Refuse a log that shows an abort, an error, a failed measure or (unless op_fallback)
     an operating point found by the fallback (LasplitError)."""
+    fallback = None
     for line in log.splitlines():
         low = line.strip()
-        if not op_fallback and _OP_FAILED.search(low):
-            raise LasplitError(f"ngspice run {what}: the operating point did not converge: {low}")
+        if not op_fallback and fallback is None and _OP_FAILED.search(low):
+            fallback = low
         if _FAILED.search(low) and ("meas" in low.lower() or "=" in low):
             raise LasplitError(f"ngspice run {what}: a measure failed: {low}")
         if _ABORT.search(low) and not low.startswith(("*", "Note:")):
             raise LasplitError(f"ngspice run {what} aborted: {low}")
+    if fallback:
+        raise LasplitError(f"ngspice run {what}: the operating point did not converge: {fallback}")
 
 
 def measures(log: str) -> dict[str, float]:

@@ -179,7 +179,9 @@ def parse(text: str) -> dict:
     out: dict = {"energy": {}, "delays": {}}
     m = re.search(rf"^\| \S+ \| [\d.]+ x [\d.]+ \| {num} \|$", text, re.M)
     out["area_um2"] = float(m.group(1)) if m else None
-    for t, e, k, _ in re.findall(rf"^\| {num} \| {num} \| {num} \| {num} \|$", text, re.M):
+    energy = re.search(r"^## Energy per cycle.*?(?=^## )", text, re.M | re.S)
+    for t, e, k, _ in re.findall(rf"^\| {num} \| {num} \| {num} \| {num} \|$",
+                                 energy.group(0) if energy else "", re.M):
         out["energy"][float(t)] = {"e_item_fj": float(e), "inv_e_item_fj": float(k)}
     if "Y reads right" in text:
         out["levels_missed"] = []
