@@ -87,7 +87,9 @@ leaves a half-written LEF or Liberty over a good one.
   Dask distributed cluster (`pip install 'lasplit[dask]'`; its workers must
   import lasplit, reach the kit and write under the build folder). The Liberty
   is the same to the byte whatever runs it. `make bench` prints wall and CPU
-  seconds per cell and corner and the projected CI minutes on 2 cores.
+  seconds per cell and corner and the projected CI minutes on 2 cores (24 min for
+  the two cells). Measured: `make test` (1291 tests) takes 9 min on 8 cores and
+  28 min on 2 (`taskset -c 0,1 make test`).
 - Verilog model: 1'b0/1'b1 are the rails, 1'bx is the neutral level vdd/2, 1'bz
   a released output.
 - Liberty: PHI is the clock pin; one arc from the PHI split edge to Y for each
