@@ -414,11 +414,9 @@ def window_problem(cell, items: list[tuple[int, ...]]) -> str | None:
 
 def _items(mod, bits, cycles: int | None) -> list[tuple[int, ...]]:
     """Items as tuples of input bits: given (a bit per item for one input, or tuples),
-    or the cell's data repeated over `cycles` items (default three periods)."""
+    or `cycles` items of the cell's data (default sequence.PERIODS periods)."""
     if bits is None:
-        period = sequence.data(mod)
-        n = cycles or 3 * len(period)
-        return [period[k % len(period)] for k in range(n)]
+        return sequence.items(mod, cycles)
     out = []
     for b in bits:
         it = tuple(int(x) for x in b) if isinstance(b, (tuple, list)) else (int(b),)

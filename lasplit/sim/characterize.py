@@ -25,7 +25,7 @@ Tables (index_1 the PHI ramp time T, index_2 the load on Y, spec waveform.load_f
   PHI -> Y, rising_edge, non_unate, one arc per input state (`when` the state): Y
   rises (from vdd/2 to vdd) where the function is 1 and falls (to 0) where it is 0,
   at PHI's split (PHI rising from vdd/2 to vdd): cell_rise and rise_transition, or
-  cell_fall and fall_transition. They are read from one run of CYCLES periods of the
+  cell_fall and fall_transition. They are read from one run of sequence.PERIODS periods of the
   cell's data (sequence.data: every state, the output alternating item by item, the
   spec's energy basis), on the items of the last period; a state that occurs more
   than once there takes the largest figure (the slowest history). An inverter's data
@@ -106,7 +106,6 @@ LOADS_FF: list[float] = [float(c) for c in WAVE["load_ff"]]
 REF_LOAD_FF = float(WAVE["reference_load_ff"])
 REF_RAMP_NS = float(spec()["signoff"]["model_check_ramps_ns"][0])  # pin caps, Verilog model
 STEPS_PER_RAMP = 200          # maxstep = T/200 (shared/notes/scrl-physics.md)
-PERIODS = 3                   # cycle runs: three periods of the data, the last one read
 SETUP_PUSHOUT = 0.10          # setup: PHI -> Y delay at most 10 % over the input early
 SETUP_STEPS = 8               # bisection steps per setup point, at least (a count, never a time)
 SETUP_BRACKET = 32            # ... and until the bracket is at most T_in / SETUP_BRACKET
@@ -199,8 +198,7 @@ def _v(x: float) -> str:
 def _last_period(mod) -> tuple[list[tuple], int]:
     """The items of a cycle run and the index of the first item of its last period."""
     period = sequence.data(mod)
-    return [period[k % len(period)] for k in range(PERIODS * len(period))], \
-        (PERIODS - 1) * len(period)
+    return sequence.items(mod), (sequence.PERIODS - 1) * len(period)
 
 
 def sensitizing(mod, pin: str) -> dict[str, int]:
@@ -276,7 +274,7 @@ def _power_expr(mod) -> str:
 
 
 def _cycle_block(mod, tag: str, t_s: float, load_f: float, vdd: float, pin_caps: bool) -> list[str]:
-    """One run of PERIODS periods of data: delays, slews, energy (and pin charges) of
+    """One run of sequence.PERIODS periods of data: delays, slews, energy (and pin charges) of
     the items of the last period."""
     items, first = _last_period(mod)
     lv = sequence.levels(mod, items, vdd)

@@ -155,6 +155,15 @@ def data(cell) -> list[tuple[int, ...]]:
     return out
 
 
+PERIODS = 3      # a run of data: three periods, the last one read (the first two settle it)
+
+
+def items(cell, count: int | None = None) -> list[tuple[int, ...]]:
+    """`count` items of the cell's data, period after period (default PERIODS periods)."""
+    period = data(cell)
+    return [period[k % len(period)] for k in range(count or PERIODS * len(period))]
+
+
 def _state(cell, item) -> dict[str, int] | None:
     if item is None:
         return None
