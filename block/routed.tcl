@@ -4,7 +4,8 @@
 #   routed.txt      DIE, INST (name master physical-only), NET (name type dont_touch
 #                   routed), IT (net inst master pin), BT (net port), BP (port layer
 #                   xmin ymin xmax ymax of each pin shape, um), ANTENNA (nets that
-#                   break the antenna rules, check_antennas) lines
+#                   break the antenna rules, check_antennas; "none" in a design not
+#                   routed yet, e.g. 1_synth.odb, the reference of check_lasplit) lines
 #   antennas.rpt    check_antennas' report
 #   routed_pwr.v    write_verilog -include_pwr_gnd (every cell, kit and ours)
 #   routed.v        write_verilog without physical-only cells (for OpenSTA)
@@ -31,9 +32,11 @@ foreach inst [$block getInsts] {
   set m [[$inst getMaster] getName]
   puts $f "INST [$inst getName] $m [expr {[lsearch -exact $physical $m] >= 0}]"
 }
+set any_routed 0
 foreach net [$block getNets] {
   set name [$net getName]
   set routed [expr {[$net getWire] ne "NULL" || [llength [$net getSWires]] > 0}]
+  if {[$net getWire] ne "NULL"} { set any_routed 1 }
   puts $f "NET $name [$net getSigType] [$net isDoNotTouch] $routed"
   foreach it [$net getITerms] {
     set inst [$it getInst]
@@ -49,7 +52,11 @@ foreach net [$block getNets] {
     }
   }
 }
-puts $f "ANTENNA [check_antennas -report_file $out/antennas.rpt]"
+if {$any_routed} {
+  puts $f "ANTENNA [check_antennas -report_file $out/antennas.rpt]"
+} else {
+  puts $f "ANTENNA none"
+}
 close $f
 write_verilog -include_pwr_gnd $out/routed_pwr.v
 write_verilog -remove_cells $physical $out/routed.v

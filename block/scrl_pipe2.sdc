@@ -29,3 +29,8 @@ set_input_delay 0 -clock PHI0 [get_ports {IN2}]
 set_input_delay 0 -clock PHI3 [get_ports {RIN}]
 set_output_delay 0 -clock PHI3 [get_ports {OUT}]
 set_load 0.005 [get_ports {OUT}]
+# A reverse gate's split (PSIk rise) launches no new data: its pass gate is still
+# off, and after the hand-off it drives its node to the level the forward gate
+# left. Its node returns to vdd/2 at its merge, where the Liberty has no arc:
+# lasplit.signoff.block.node_holds() checks that return against every reader.
+set_false_path -hold -from [get_clocks {PSI2 PSI3}]

@@ -52,6 +52,6 @@ def parse_ramps(text: str) -> list[float]:
         except (ValueError, KeyError):
             raise LasplitError(f"malformed ramp list '{text}': '{item}' is not a time like 20n") from None
         if not value > 0 or value != value or value == float("inf"):
-            raise LasplitError(f"malformed ramp list '{text}': '{item}' must be a positive time")
+            raise LasplitError(f"malformed ramp list '{text}': '{item}' must be a positive time like 20n")
         out.append(value)
     return out

@@ -49,7 +49,7 @@ def kit(name: str | None = None) -> str:
     """The kit in use: lasplit knows sky130A only; anything else is refused by name."""
     name = name or os.environ.get("PDK") or KIT_DEFAULT
     if name != KIT_DEFAULT:
-        raise LasplitError(f"unknown kit '{name}': lasplit supports {KIT_DEFAULT} only")
+        raise LasplitError(f"unknown kit '{name}': lasplit supports {KIT_DEFAULT} only (--kit {KIT_DEFAULT}, or unset PDK)")
     return name
 
 

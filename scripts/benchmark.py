@@ -37,7 +37,7 @@ def step(name: str, *args: str) -> tuple[float, str]:
     t0 = time.monotonic()
     proc = subprocess.run([sys.executable, "-m", *args], cwd=REPO, text=True, capture_output=True)
     dt = time.monotonic() - t0
-    status = "ok" if proc.returncode == 0 else f"exit {proc.returncode}"
+    status = "ok" if proc.returncode == 0 else ("a figure missed" if proc.returncode == 1 else f"exit {proc.returncode}")
     print(f"{name:<36} {dt:8.1f} s  {status}", flush=True)
     return dt, proc.stdout
 

@@ -227,8 +227,13 @@ def sweep(root: Path, cell: str = CELL) -> tuple[str, dict]:
     proc = run_lasplit("sim", cell, "--corner", "tt", "--ramps", ramps,
                        "--load", spec()["waveform"]["reference_load_ff"],
                        "--out", root / "waves", "--build", root / "build")
-    assert proc.returncode == 0, proc.stderr
-    return proc.stdout, json.loads((root / "waves" / f"{cell}_tt.json").read_text())
+    # exit 1: a ramp missed its levels (both cells at 2 ns, said on their datasheets) or
+    # the fit is not met; the status must be the one its own sidecar calls for
+    assert proc.returncode in (0, 1), proc.stderr
+    side = json.loads((root / "waves" / f"{cell}_tt.json").read_text())
+    from lasplit.cli import sim_verdict
+    assert proc.returncode == sim_verdict(side["results"])[0], proc.stdout
+    return proc.stdout, side
 
 
 @functools.cache

@@ -59,6 +59,7 @@ def test_flow_result(run):
     block as written, master by master, on the die config.mk asks for."""
     n = run["netlist"]
     assert run["flow"]["seconds"] > 0
+    assert list(run["flow"]["stages"]) == list(block.STAGES.values())      # progress: a step a stage
     v = run["flow"]["views"]
     assert v["cells"] == block.cells() == [INV, NAND]
     assert sorted(v["lef"]) == sorted(v["gds"]) == sorted(MASTERS)
@@ -291,6 +292,59 @@ def test_sta_checks_reported(run, corner):
     assert s["worst_max"] >= 0 and s["worst_min"] >= 0
 
 
+def test_sta_hold_from_a_reverse_gate_is_no_data(run, tmp_path):
+    """Without the SDC's false path, OpenSTA takes R1's split (PSI2) as a launch on n1 and
+    finds F2/A's hold (the Liberty's) violated: the path the false path removes, and only
+    that one. R1 drives n1 to the level F1 left; node_holds() checks n1's real return."""
+    sign = run["flow"]["work"] / "signoff" / "sta"
+    sdc = tmp_path / "no_false_path.sdc"
+    sdc.write_text("".join(l for l in block.SDC.read_text().splitlines(True)
+                           if not l.startswith("set_false_path")))
+    text = block.run_sta(run["flow"]["work"] / "signoff" / "routed.v",
+                         [LIBERTY / "lasplit_tt.lib", block.kit_liberty("tt")], tmp_path,
+                         sign / f"{block.NAME}.tt.spef", sdc=sdc, tag="nofalse")
+    s = block.parse_sta(text)
+    assert not s["ok"] and s["worst_min"] < 0, s
+    viol = [re.match(r"Startpoint: (\S+) .*?clocked by (\S+)\)\nEndpoint: (\S+)", "Startpoint: " + p,
+                     re.S).groups() for p in text.split("Startpoint: ")[1:]
+            if "Path Type: min" in p and "(VIOLATED)" in p]
+    assert viol == [("R1", "PSI2", "F2")], viol
+
+
+# --- node holds: each SCRL node back to vdd/2 after its readers merge ----------------
+
+def test_node_holds_as_the_scheme_gives():
+    """n1 (F1, held by R1 on PSI2) is read by F2, which merges as R1 starts to merge: 0 ns
+    to spare, by the scheme's ticks; OUT (F2, held by R2 on PSI3) by R1: one tick."""
+    r = block.node_holds()
+    assert r["ok"], r["problems"]
+    ramp = spec()["block"]["ramp_ns"]
+    assert {(net, who): round(slack / ramp, 9) for net, who, _, _, slack in r["rows"]} == \
+        {("n1", "F2/A"): 0.0, ("OUT", "R1/A"): 1.0}
+
+
+@pytest.mark.parametrize("clock,edge,step,ok", [
+    ("PSI2", 1, 0.0, True), ("PSI2", 1, -0.01, False),      # R1 merges earlier: n1 back early
+    ("PHI2", 1, 0.0, True), ("PHI2", 1, 0.01, False),       # F2 merges later
+    ("PSI3", 1, -2.0, True), ("PSI3", 1, -2.01, False),     # R2 merges earlier: OUT, read by R1
+], ids=["PSI2_as", "PSI2_merge_early", "PHI2_as", "PHI2_merge_late", "PSI3_inside", "PSI3_past"])
+def test_node_holds_just_past(clock, edge, step, ok):
+    w = list(block.clocks()[clock]["wave"])
+    w[edge] += step
+    r = block.node_holds(waves={clock: tuple(w)})
+    assert r["ok"] is ok, r
+
+
+def test_node_without_its_reverse_gate_fails(tmp_path):
+    """Without R1, n1 goes back with F1's merge, long before F2 merges."""
+    text = block.NETLIST.read_text()
+    line = next(l for l in text.splitlines(True) if re.match(r"\s*scrl_inv_1\s+R1\b", l))
+    net = tmp_path / "no_r1.v"
+    net.write_text(text.replace(line, ""))
+    r = block.node_holds(net)
+    assert not r["ok"] and any("node n1" in p and "F2" in p for p in r["problems"]), r
+
+
 @pytest.mark.parametrize("corner", spec()["signoff"]["liberty_corners"])
 def test_sta_used_corner_rc(run, corner):
     """The SPEF came from the OpenRCX rules the spec pairs with the corner (the file
@@ -450,6 +504,8 @@ def _sdc_just_past() -> list[tuple[str, str]]:
         (" P2 P2_B}]", " P2}]"),                                   # one clock without transition
         ("[get_ports {PHI2_B}]", "[get_ports {PHI2}]"),            # a clock on the wrong port
         (f"set_load {n(s['output_load_pf'])} [get_ports {{OUT}}]\n", ""),   # no load
+        ("-hold -from [get_clocks {PSI2 PSI3}]", "-hold -from [get_clocks {PSI2}]"),       # one short
+        ("-hold -from [get_clocks {PSI2 PSI3}]", "-hold -from [get_clocks {PSI2 PSI3 PHI2}]"),  # a forward one
     ]
     return out
 
@@ -513,15 +569,20 @@ def test_unknown_master_refused(tmp_path):
 
 
 def test_config_names_the_netlist_cells(tmp_path):
-    """config.mk's default cell list is the netlist's; one cell short fails."""
+    """config.mk's default cell list is the netlist's, set before it includes
+    lib/lasplit.mk, which brings the views and hooks; one cell short, the list after the
+    include, no include, or a fragment's variable set here fails."""
     text = block.CONFIG.read_text()
     assert block.check_config(text) == []
     line = f"export LASPLIT_CELLS ?= {INV} {NAND}"
-    assert line in text
+    include = "include $(BLOCK_DIR)/../lib/lasplit.mk"
+    assert line in text and include in text
     for bad in (f"export LASPLIT_CELLS ?= {INV}", f"export LASPLIT_CELLS ?= {INV} {NAND} scrl_xor2_1"):
         assert block.check_config(text.replace(line, bad)) != []
-    assert block.check_config(text.replace("ADDITIONAL_GDS = $(LASPLIT_GDS)",
-                                           f"ADDITIONAL_GDS = $(LASPLIT_REPO)/build/{INV}/{INV}.gds")) != []
+    assert block.check_config(text.replace(include, "")) != []
+    assert block.check_config(text.replace(line + "\n", "").replace(include, include + "\n" + line)) != []
+    for var in block.FRAGMENT_SETS:
+        assert block.check_config(text + f"export {var} = $(BLOCK_DIR)/x\n") != [], var
 
 
 def _make_value(var: str, *overrides: str) -> str:
@@ -532,14 +593,18 @@ def _make_value(var: str, *overrides: str) -> str:
     return proc.stdout.strip()
 
 
-def test_config_lists():
-    """ADDITIONAL_LEFS/GDS hold every cell's view by default; block.py's make line overrides them."""
+def test_config_lists(tmp_path):
+    """Through lib/lasplit.mk, ADDITIONAL_LEFS/GDS hold every cell's view by default;
+    block.py's make line overrides them; the fragment's hook keeps the nets."""
     assert _make_value("ADDITIONAL_LEFS").split() == [str(REPO / "lib" / f"{c}.lef") for c in (INV, NAND)]
     assert _make_value("ADDITIONAL_GDS").split() == [
         str(REPO / "build" / c / f"{c}.gds") for c in (INV, NAND)]
-    assert _make_value("ADDITIONAL_LEFS", "LASPLIT_LEFS=/x/a.lef /x/b.lef") == "/x/a.lef /x/b.lef"
-    assert _make_value("ADDITIONAL_GDS", "LASPLIT_CELLS=c1 c2") == \
-        f"{REPO}/build/c1/c1.gds {REPO}/build/c2/c2.gds"
+    lefs = [tmp_path / f"{c}.lef" for c in (INV, NAND)]
+    for f in lefs:
+        f.write_text((REPO / "lib" / f.name).read_text())
+    assert _make_value("ADDITIONAL_LEFS", f"LASPLIT_LEFS={lefs[0]} {lefs[1]}").split() == list(map(str, lefs))
+    assert _make_value("ADDITIONAL_GDS", "LASPLIT_GDS=/x/a.gds /x/b.gds") == "/x/a.gds /x/b.gds"
+    assert _make_value("POST_SYNTH_TCL") == str(REPO / "block" / "dont_touch.tcl")
 
 
 @pytest.fixture
@@ -610,6 +675,66 @@ def test_flow_errors_named():
            "Error: global_route.tcl, 121 DRT-0073\nmake: *** [do-5_1_grt] Error 1\n")
     assert block.flow_errors(log) == ["[ERROR DRT-0073] No access point for F1/A (scrl_nand2_1)."]
     assert block.flow_errors(log.replace("[ERROR", "[WARNING")) == []
+
+
+def test_flow_stages_read_from_the_log():
+    """The step lines of an ORFS log, by stage number; anything else is no step."""
+    assert block.flow_stage("/opt/orfs/flow/scripts/flow.sh 3_4_place_resized resize") == 3
+    assert block.flow_stage("/opt/orfs/flow/scripts/synth.sh /opt/orfs/flow/scripts/synth.tcl "
+                            "/w/logs/sky130hd/d/base/1_2_yosys.log") == 1
+    assert block.flow_stage("Running resize.tcl, stage 3_4_place_resized") is None
+    assert block.flow_stage("[INFO DPL-0303] Running algorithm for global swaps.") is None
+
+
+FAKE_STEPS = ["1_synth synth_odb", "2_1_floorplan floorplan", "2_4_floorplan_pdn pdn", "3_3_place_gp global_place",
+              "4_1_cts cts", "5_1_grt global_route", "5_2_route detail_route", "6_1_fill density_fill"]
+
+
+def _fake_flow(tmp_path, monkeypatch, fail: str | None = None) -> Path:
+    """A FLOW_HOME whose Makefile prints the step lines of a flow (and fails at `fail`)."""
+    home = tmp_path / "flow"
+    home.mkdir()
+    lines = []
+    for step in FAKE_STEPS:
+        lines.append(f"\t@echo '{home}/scripts/flow.sh {step}'")
+        if fail and step.startswith(fail):
+            lines += ["\t@echo '[ERROR GRT-0116] Global routing finished with congestion.'", "\t@exit 1"]
+            break
+    (home / "Makefile").write_text("finish route:\n" + "\n".join(lines) + "\n")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    return home
+
+
+def test_flow_progress_a_line_a_stage(tmp_path, monkeypatch, capfd):
+    """run_orfs says each stage as the flow starts the next (one line each off a terminal)
+    and times them."""
+    _fake_flow(tmp_path, monkeypatch)
+    r = block.run_orfs(block.CONFIG, tmp_path / "work", target="finish", what="fake flow")
+    assert list(r["stages"]) == list(block.STAGES.values())
+    err = capfd.readouterr().err.splitlines()
+    assert err[0] == "fake flow: 6 stages"
+    assert [re.match(r"fake flow: (\d)/6 (\w+)", l).groups() for l in err[1:7]] == \
+        [(str(k), v) for k, v in block.STAGES.items()]
+    assert err[7].startswith("fake flow: 6/6 done in ")
+
+
+def test_flow_failure_names_its_stage(tmp_path, monkeypatch, capfd):
+    _fake_flow(tmp_path, monkeypatch, fail="5_1_grt")
+    with pytest.raises(LasplitError, match=r"fake flow failed in route .*\[ERROR GRT-0116\]"):
+        block.run_orfs(block.CONFIG, tmp_path / "work", target="finish", what="fake flow")
+    err = capfd.readouterr().err
+    assert "fake flow: 4/6 cts" in err and "fake flow: stopped at 4/6" in err
+    with pytest.raises(LasplitError, match="flow target 'lvs'"):
+        block.run_orfs(block.CONFIG, tmp_path / "work", target="lvs")
+
+
+def test_main_check_refuses(tmp_path):
+    """--check: one line and exit 2 for a missing odb, or --reference alone."""
+    for args in (["--check", str(tmp_path / "none.odb")], ["--reference", str(tmp_path / "none.odb")]):
+        proc = subprocess.run([sys.executable, "-m", "lasplit.signoff.block", *args], cwd=REPO,
+                              text=True, capture_output=True)
+        assert proc.returncode == 2
+        assert len(proc.stderr.strip().splitlines()) == 1 and proc.stderr.startswith("lasplit: error: ")
 
 
 def test_main_takes_lists(stubs):

@@ -392,15 +392,17 @@ def test_verilog_model(tmp_path, cell, power_pins):
     """lasplit.views.verilog.model in Icarus: Y is the function while split and passed,
     neutral (x) while passed at rest, released (z) while the pass gate is off, x for any
     other control level; for every input state. The ports are the cell's signals in
-    schematic order, the supplies under USE_POWER_PINS."""
+    schematic order, the supplies under USE_POWER_PINS in the kit's order."""
     from lasplit.views.verilog import delays, model
     mod = get(cell)
     text = model(cell, 1.25, 0.75)
     assert delays(text) == {"t_rise": 1.25, "t_fall": 0.75}
     signals = [p for p in mod.ports if mod.roles[p] not in SUPPLY_ROLES]
     supplies = [p for p in mod.ports if mod.roles[p] in SUPPLY_ROLES]
-    assert re.search(rf"module {cell} \({', '.join(signals)}\n", text)
-    assert f"  , {', '.join(supplies)}\n" in text
+    assert re.search(rf"module {cell} \(\n    {', '.join(signals)}\n", text)
+    kit_order = [mod.port(r) for r in ("power", "ground", "nwell", "pwell")]   # VPWR VGND VPB VNB
+    assert sorted(kit_order) == sorted(supplies)
+    assert f"    , {', '.join(kit_order)}\n" in text
     f = mod.function()
     regs = [p for p in signals if p != mod.output]
     lines = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(regs)};",

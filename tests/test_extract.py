@@ -263,3 +263,17 @@ def test_port_mismatch_is_refused():
     assert extract.with_ports(text, "c", ["VGND", "A", "Y"], "t").splitlines()[0] == ".subckt c VGND A Y"
     with pytest.raises(LasplitError, match=r"missing \['VPWR'\]"):
         extract.with_ports(text, "c", ["A", "Y", "VGND", "VPWR"], "t")
+
+
+def test_capacitors_in_one_order():
+    """Magic writes the same capacitors starting anywhere in its table: the netlist the
+    benches read is the same text whichever order they came in (energies summed in deck
+    order moved in their 4th digit)."""
+    from lasplit.signoff.extract import canonical_caps
+    head, tail = "* x\n.subckt c a y\nM0 y a 0 0 nfet\n", ".ends\n"
+    caps = ["C5 y 0 1.2f", "C9 a y 0.3f", "C2 0 a 0.7f"]
+    one = canonical_caps(head + "\n".join(caps) + "\n" + tail)
+    two = canonical_caps(head + "\n".join(caps[1:] + caps[:1]) + "\n" + tail)
+    assert one == two
+    assert "C0 0 a 0.7f" in one and "M0 y a 0 0 nfet" in one and one.endswith(".ends\n")
+    assert canonical_caps(head + "C1 y 0 2f\n" + tail) != canonical_caps(head + "C1 y 0 3f\n" + tail)

@@ -9,18 +9,21 @@ cell is tested the moment it is registered).
   arrival and Y's slew (the slowest arc), the delay and slew OpenSTA computes for each
   input state's arc (by its `when`) and the setup check of each input against PHI
   that OpenSTA reports at index corners and one inner point equal the table values
-  there (lookup), at every corner (tests/cases/lib_numbers.tcl).
+  there (lookup), at every corner (tests/cases/lib_numbers.tcl); so does each input's
+  hold check (STA_HOLD_TCL: the input rising is held to its hold_rising
+  rise_constraint, falling to its fall_constraint).
 - The committed lib/lasplit_C.lib equals `lasplit lib --corner C` regenerated,
   entry by entry (spec tolerances.liberty_regen_rel / _abs_ps), cell by cell.
 - Independent benches (tests/benches/scrl_bench.py: own decks, own reading)
   re-simulate at every corner the corner points of each table of every input state
-  (first and last ramp x first and last load; setup of each input at first and last
-  input ramp x first and last PHI ramp), at tt also the index point, the arcs from
-  rest, the pin capacitances and every leakage state, and must agree; damaged copies
-  of the library (a delay halved, one only at the last ramp, rise and fall swapped,
-  min for max, one arc's `when` swapped with another's, two inputs' setups or the
-  inputs themselves swapped, a leakage state moved ...) fail on every cell they apply
-  to, at every corner. Damages name a column (a table kind), a role (the rail_hi pin,
+  (first and last ramp x first and last load; setup and hold of each input at first
+  and last input ramp x first and last PHI ramp, the hold riding in the setup's
+  sessions), at tt also the index point, the arcs from rest, the pin capacitances and
+  every leakage state, and must agree; damaged copies of the library (a delay halved,
+  one only at the last ramp, rise and fall swapped, min for max, one arc's `when`
+  swapped with another's, two inputs' setups or the inputs themselves swapped, a hold
+  halved or its edges swapped, hold and setup swapped, a leakage state moved ...) fail
+  on every cell they apply to, at every corner. Damages name a column (a table kind), a role (the rail_hi pin,
   the first input) or a position (the first two arcs), never one cell's numbers.
 - The function of Y from a truth-table simulation of the extracted cell (every input
   state, neutral and released states too) against the Liberty function and the
@@ -87,6 +90,7 @@ DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POOL = max(2, int(os.environ.get("LASPLIT_TEST_JOBS") or len(os.sched_getaffinity(0))))
 LIB_JOBS = min(3, POOL)      # the regeneration's own pool: it holds that many of POOL's slots
 
+HOLD_ABS_NS = 0.05           # holds: an absolute part where a hold comes near 0 ns
 # Independent checks, (relative, absolute) per entry type, the larger wins. Each is
 # far inside a factor of 2 and inside half the measured separation where a swap is
 # visible (test_tolerances_separate_swapped_entries prints it point by point and holds
@@ -111,6 +115,7 @@ TOL = {
     "fall_transition": (0.01, 0.0),
     "rise_constraint": (0.02, 0.0),
     "fall_constraint": (0.02, 0.0),
+    "hold": (0.02, HOLD_ABS_NS),         # each input's hold, either edge (it crosses 0 ns)
     "rise_power": (0.02, 1e-6),          # pJ: 2 % or 1 aJ
     "fall_power": (0.02, 1e-6),
     "capacitance": (0.005, 0.0),
@@ -316,12 +321,14 @@ def bench_of(runs: dict, cell: str, c: str) -> dict:
     """The bench results of a cell at corner c, by entry."""
     mod = get(cell)
     b = {"cycle": {(r, l): runs[("cycle", cell, c, r, l)] for r, l in arc_points(c)},
-         "setup": {}, "others": {}, "rest": {}}
+         "setup": {}, "hold": {}, "others": {}, "rest": {}}
     for ta, tp in setup_points(c):
         for pin in mod.inputs:
             for rises, kind in ((True, "rise_constraint"), (False, "fall_constraint")):
                 one = runs[("setup", cell, c, pin, ta, tp, rises)]
                 b["setup"][(pin, kind, ta, tp)] = one[kind]
+                for hkind, h in one["hold"].items():       # the same input state, back
+                    b["hold"][(pin, hkind, ta, tp)] = h
                 b["others"][pin] = one["others"]
                 for state, arcs in one["held"].items():
                     for k, v in arcs.items():
@@ -461,6 +468,10 @@ def rows(lib: lv.Group, b: dict, cell: str) -> list[Row]:
     for (pin, k, ta, tp), s in b["setup"].items():
         out.append(Row(f"{pin} {k}", f"{pin} {ta:g} ns, PHI {tp:g} ns", k,
                        _try(lambda: lv.lookup(lv.constraint(lib, cell, pin, k), ta, tp)), s))
+    for (pin, k, ta, tp), h in b["hold"].items():
+        out.append(Row(f"{pin} hold {k}", f"{pin} {ta:g} ns, PHI {tp:g} ns", "hold",
+                       _try(lambda: lv.lookup(lv.constraint(lib, cell, pin, k, "hold_rising"),
+                                              ta, tp)), h))
     for (state, k, tp), v in b["rest"].items():
         if tp >= RAMP:
             w = when_of(cell, state)
@@ -657,13 +668,32 @@ def swap_arc_whens(text: str, cell: str, first: int, second: int) -> str:
     return text[:a1] + put(text[a1:b1], w2) + text[b1:a2] + put(text[a2:b2], w1) + text[b2:]
 
 
+def typed_spans(text: str, pin: str, timing_type: str) -> list[tuple[int, int]]:
+    """The timing groups of pin(`pin`) whose timing_type is `timing_type`."""
+    return [(a, b) for a, b in timing_spans(text, pin)
+            if f'timing_type : "{timing_type}";' in text[a:b]]
+
+
 def swap_setups(text: str, cell: str) -> str:
     """The setup timing groups of the first two inputs exchanged."""
     x, y = get(cell).inputs[:2]
-    (a1, b1), = timing_spans(text, x)
-    (a2, b2), = timing_spans(text, y)
+    (a1, b1), = typed_spans(text, x, "setup_rising")
+    (a2, b2), = typed_spans(text, y, "setup_rising")
     t1, t2 = text[a1:b1], text[a2:b2]
     return text[:a1] + t2 + text[b1:a2] + t1 + text[b2:]
+
+
+def in_constraint(timing_type: str, fn: Callable[[str], str],
+                  k: int | None = None) -> Callable[[str, str], str]:
+    """A damage fn(group) of the timing groups of `timing_type` of every input (of input
+    k only where given: 0 the first, -1 the last)."""
+    def damage(block: str, cell: str) -> str:
+        ins = get(cell).inputs
+        for pin in (ins if k is None else [ins[k]]):
+            for a, b in reversed(typed_spans(block, pin, timing_type)):
+                block = block[:a] + fn(block[a:b]) + block[b:]
+        return block
+    return damage
 
 
 def in_input_pin(k: int, fn: Callable[[str], str]) -> Callable[[str, str], str]:
@@ -719,6 +749,17 @@ DAMAGES = [
     Damage("fall_constraint doubled at the last PHI ramp only",
            lambda t, c: scale_tables(t, "fall_constraint", 2.0, col=LAST_R)),
     Damage("the first two inputs' setup tables swapped", swap_setups, two_inputs),
+    Damage("hold and setup swapped", lambda t, c: swap_names(t, "setup_rising", "hold_rising")),
+    Damage("hold edges swapped", in_constraint(
+        "hold_rising", lambda g: swap_names(g, "rise_constraint", "fall_constraint"))),
+    Damage("the first input's hold rise_constraint halved", in_constraint(
+        "hold_rising", lambda g: scale_tables(g, "rise_constraint", 0.5), 0)),
+    Damage("the last input's hold fall_constraint doubled", in_constraint(
+        "hold_rising", lambda g: scale_tables(g, "fall_constraint", 2.0), -1)),
+    Damage("hold rise_constraint doubled at the last input ramp only", in_constraint(
+        "hold_rising", lambda g: scale_tables(g, "rise_constraint", 2.0, row=LAST_R))),
+    Damage("hold fall_constraint halved at the first PHI ramp only", in_constraint(
+        "hold_rising", lambda g: scale_tables(g, "fall_constraint", 0.5, col=0))),
     Damage("the first two inputs swapped", lambda t, c: swap_names(t, *get(c).inputs[:2]), two_inputs),
     Damage("rise energy doubled", lambda t, c: scale_tables(t, "rise_power", 2.0)),
     Damage("fall energy doubled", lambda t, c: scale_tables(t, "fall_power", 2.0)),
@@ -980,6 +1021,111 @@ def test_sta_numbers_catch_a_damaged_library(cell, damage, committed_text, tmp_p
     assert sta_mismatches(sta, lv.parse(committed_text[c]), cell), f"'{damage}' was not caught"
 
 
+# OpenSTA: hold checks ---------------------------------------------------------------
+
+# Each point of STA_POINTS sets PHI's and the inputs' transitions; per input of u1 the
+# hold check of its rising and its falling edge against PHI (a min path ending at the pin)
+# between LASPLIT-HOLD markers. Variables: libs, netlist, top, points, inputs.
+STA_HOLD_TCL = """
+foreach l $libs { read_liberty $l }
+read_verilog $netlist
+link_design $top
+create_clock -name phi -period 2000 -waveform {0 1000} [get_ports phi]
+foreach pin $inputs { set_input_delay 0 -clock phi [get_ports [string tolower $pin]] }
+foreach pt $points {
+  lassign $pt tphi ta
+  set_clock_transition $tphi [get_clocks phi]
+  foreach pin $inputs { set_input_transition $ta [get_ports [string tolower $pin]] }
+  puts "LASPLIT-POINT $tphi $ta"
+  foreach pin $inputs {
+    foreach rf {rise fall} {
+      puts "LASPLIT-HOLD $pin $rf"
+      report_checks -path_delay min -${rf}_to [get_pins u1/$pin] -digits 6
+    }
+  }
+}
+puts LASPLIT-END
+puts LASPLIT-DONE
+"""
+
+
+def sta_holds(libs: list[Path], cell: str, work: Path, name: str) -> dict:
+    """OpenSTA's library hold time of each input of u1, rising and falling, per
+    (PHI transition, input transition) of STA_POINTS: {point: {(pin, rf): ns}}."""
+    mod = get(cell)
+    pts = list(dict.fromkeys((tp, ta) for tp, ta, _ in STA_POINTS))
+    proc = sta_run(f"set libs {{{' '.join(str(p) for p in libs)}}}\n"
+                   f"set netlist {{{sta_netlist(cell)}}}\nset top lib_top\n"
+                   f"set points {{{' '.join(f'{{{tp!r} {ta!r}}}' for tp, ta in pts)}}}\n"
+                   f"set inputs {{{' '.join(mod.inputs)}}}\n" + STA_HOLD_TCL, work, name)
+    log = proc.stdout
+    assert proc.returncode == 0 and "LASPLIT-DONE" in log, log[-3000:]
+    problems = [l for l in log.splitlines() if re.match(r"^(Warning|Error)", l)]
+    assert not problems, problems
+    chunks = log.split("LASPLIT-POINT ")[1:]
+    assert len(chunks) == len(pts), log[-3000:]
+    out = {}
+    for pt, chunk in zip(pts, chunks):
+        got = {}
+        for pin, rf, body in re.findall(r"LASPLIT-HOLD (\w+) (rise|fall)\n(.*?)(?=LASPLIT-)",
+                                        chunk + "LASPLIT-", re.S):
+            edge = re.escape("^" if rf == "rise" else "v")
+            assert re.search(rf"{edge} u1/{pin} \({cell}\)", body), body
+            m = re.search(rf"({NUMBER})\s+{NUMBER}\s+library hold time", body)
+            assert m, body
+            got[(pin, rf)] = float(m.group(1))
+        out[pt] = got
+    return out
+
+
+def sta_hold_rows(sta: dict, lib: lv.Group, cell: str) -> list[tuple[str, float, float]]:
+    """(what, OpenSTA, table): the hold check of an input rising (falling) is its
+    hold_rising rise_constraint (fall_constraint) at (input transition, PHI transition)."""
+    out = []
+    for (tp, ta), got in sta.items():
+        for pin in get(cell).inputs:
+            for rf in ("rise", "fall"):
+                kind = f"{rf}_constraint"
+                out.append((f"{pin} hold {rf} ({kind}) at PHI {tp:g} ns, input {ta:g} ns",
+                            got.get((pin, rf), math.nan),
+                            _try(lambda: lv.lookup(lv.constraint(lib, cell, pin, kind, "hold_rising"),
+                                                   ta, tp))))
+    return out
+
+
+def sta_hold_mismatches(sta: dict, lib: lv.Group, cell: str) -> list[str]:
+    return [f"{w}: OpenSTA {s:.7g}, table {t:.7g}" for w, s, t in sta_hold_rows(sta, lib, cell)
+            if not sta_agrees(s, t)]
+
+
+@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+def test_sta_hold_equals_the_table(cell, c, committed_text, tmp_path):
+    """OpenSTA (ours read first) holds each input's rising edge to the hold_rising
+    rise_constraint and its falling edge to the fall_constraint: the library's convention
+    (an input back from 0 rises: rise_constraint)."""
+    sta = sta_holds([LIB / f"lasplit_{c}.lib", kit_liberty(c)], cell, tmp_path, f"holds_{c}")
+    lib = lv.parse(committed_text[c])
+    print(f"\nOpenSTA's hold checks against the table, {cell}, {c}:")
+    for w, s, t in sta_hold_rows(sta, lib, cell):
+        print(f"  {w:60s} {s:12.6f} {t:12.6f}")
+    assert sta_hold_mismatches(sta, lib, cell) == []
+
+
+STA_HOLD_DAMAGES = ["hold edges swapped", "hold and setup swapped",
+                    "the last input's hold fall_constraint doubled"]
+
+
+@pytest.mark.parametrize("damage", STA_HOLD_DAMAGES)
+@pytest.mark.parametrize("cell", CELLS)
+def test_sta_hold_catches_a_damaged_library(cell, damage, committed_text, tmp_path):
+    c = INDEX_CORNER
+    text = damaged(committed_text[c], cell, damage)
+    assert text != committed_text[c]
+    (tmp_path / f"lasplit_{c}.lib").write_text(text)
+    sta = sta_holds([tmp_path / f"lasplit_{c}.lib", kit_liberty(c)], cell, tmp_path, "holds_damaged")
+    assert sta_hold_mismatches(sta, lv.parse(committed_text[c]), cell), f"'{damage}' was not caught"
+
+
 # Regeneration ----------------------------------------------------------------------
 
 def regen_diffs(committed: str, regenerated_path: Path) -> list[str]:
@@ -1109,9 +1255,11 @@ def test_damaged_library_is_caught(cell, c, name, bench, committed_text):
 
 def separation(b: dict, cell: str) -> list[tuple[str, str, float, float, bool]]:
     """(pair, point, x, y, visible) for the pairs of entries a swap damage exchanges and
-    only the numbers can tell apart: each input's rise and fall constraint; the first two
-    inputs' setups (both kinds: the damage swaps their timing groups whole) and their
-    capacitances; the first input's and the pass_b pin's rise and fall capacitance. A
+    only the numbers can tell apart: each input's rise and fall constraint, of its setup
+    and of its hold; each input's setup and hold (both kinds: the damage swaps the timing
+    types); the first two inputs' setups (both kinds: the damage swaps their timing groups
+    whole) and their capacitances; the first input's and the pass_b pin's rise and fall
+    capacitance. A
     swap is visible where the two differ by more than twice the tolerance (each swapped
     value is then past the tolerance of the other)."""
     mod = get(cell)
@@ -1128,6 +1276,11 @@ def separation(b: dict, cell: str) -> list[tuple[str, str, float, float, bool]]:
         if two_inputs(cell) and pin == mod.inputs[0]:       # the damage swaps both kinds
             add(f"{mod.inputs[0]}/{mod.inputs[1]} setups", f"{k} {where}", s,
                 b["setup"][(mod.inputs[1], k, ta, tp)], k)
+        h = b["hold"][(pin, k, ta, tp)]
+        if k == "rise_constraint":
+            add(f"{pin} hold rise/fall_constraint", where, h,
+                b["hold"][(pin, "fall_constraint", ta, tp)], "hold")
+        add(f"{pin} setup/hold", f"{k} {where}", s, h, "hold")   # the looser tolerance
     caps = b["pin_cap"]
     p0 = mod.inputs[0]
     add(f"{p0} rise/fall_capacitance", f"{CAP_RAMP:g} ns", caps[(p0, "rise")], caps[(p0, "fall")],
@@ -1554,6 +1707,39 @@ def test_report_run_times(runs):
 def test_reader_refuses_broken_text(text, msg):
     with pytest.raises(LasplitError, match=msg):
         lv.parse(text)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_constraint_reader_names_the_timing_type(cell, committed_text):
+    """Each input holds one setup_rising and one hold_rising group; the reader takes the
+    one named (setup by default) and refuses a type the pin lacks."""
+    lib = lv.parse(committed_text[INDEX_CORNER])
+    for pin in get(cell).inputs:
+        for kind in ("rise_constraint", "fall_constraint"):
+            setup = lv.constraint(lib, cell, pin, kind)
+            assert setup is lv.constraint(lib, cell, pin, kind, "setup_rising")
+            assert setup is not lv.constraint(lib, cell, pin, kind, "hold_rising")
+        with pytest.raises(LasplitError, match="0 hold_falling timing groups"):
+            lv.constraint(lib, cell, pin, "rise_constraint", "hold_falling")
+
+
+@pytest.mark.parametrize("ta,tp", [(a, b) for a in RAMPS for b in RAMPS])
+def test_hold_timeline_is_the_benchs(ta, tp):
+    """The characterizer's hold runs and the bench's put PHI's split, P's hand-off swing,
+    the read and the span of the search at the same times (each derived on its own from
+    the sequence); the bisection's count brackets to T_in / SETUP_BRACKET, never fewer
+    than SETUP_STEPS halvings."""
+    from lasplit.sim import characterize as ch
+    a, b = ch.hold_times(ta * 1e-9, tp * 1e-9), scrl_bench.hold_span(ta * 1e-9, tp * 1e-9)
+    pairs = [("g", "g"), ("tp0", "phi0"), ("tpm", "phi_mid"), ("tpf", "pass0"), ("tr", "read"),
+             ("lo", "early"), ("hi", "late")]
+    for x, y in pairs:
+        assert a[x] == pytest.approx(b[y], rel=1e-12, abs=1e-21), (x, a[x], b[y])
+    assert a["tr"] - a["tpf"] == pytest.approx(tp * 1e-9)             # one swing of P
+    n = ch.hold_steps(ta * 1e-9, tp * 1e-9)
+    span = a["hi"] - a["lo"]
+    assert n >= ch.SETUP_STEPS and span / 2 ** n <= ta * 1e-9 / ch.SETUP_BRACKET
+    assert n == ch.SETUP_STEPS or span / 2 ** (n - 1) > ta * 1e-9 / ch.SETUP_BRACKET
 
 
 @pytest.mark.parametrize("cell", CELLS)

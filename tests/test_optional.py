@@ -249,3 +249,77 @@ def _floating_case(folder, overdrive: float):
 def test_floating_limit(tmp_path, overdrive, floats):
     found = rules.floating(_floating_case(tmp_path, overdrive))
     assert bool(found) is floats, found
+
+
+# --- Y at the audit corners: every level right, or a row of UNMET.md ------------------------
+
+REST_TOL_V = 0.01                  # a row's voltage may differ from the measured by 10 mV
+
+
+def level_misses(waves, cell: str) -> dict[tuple[str, float], list[dict]]:
+    """{(corner, ramp): level errors} of the good cell's audit runs (simcases.audits)."""
+    from lasplit.sim.bench import stem_of
+    out = {}
+    for c in CORNERS:
+        side = json.loads((waves / f"{stem_of(cell, c, None, optional.TAG)}.json").read_text())
+        for r in side["results"]["ramps"]:
+            if r["level_errors"]:
+                out[(c, r["ramp_ns"])] = r["level_errors"]
+    return out
+
+
+def rest_row(text: str, cell: str) -> list[str] | None:
+    rows = [[x.strip() for x in ln.strip().strip("|").split("|")]
+            for ln in text.splitlines() if ln.startswith("|")][2:]
+    mine = [r for r in rows if r[0].startswith(f"{cell} Y neutral after the rest")]
+    return mine[0] if mine else None
+
+
+def rest_problems(misses: dict, text: str, cell: str) -> list[str]:
+    """No miss and no row; or a row whose measured column names each miss: 'CORNER RAMP ns:
+    V V at boundary K', within REST_TOL_V, and nothing else."""
+    row = rest_row(text, cell)
+    if not misses:
+        return [f"{cell}: every audit level right, but UNMET.md still holds {row[0]}"] if row else []
+    if row is None:
+        return [f"{cell}: levels missed at {sorted(misses)} and UNMET.md has no row "
+                f"'{cell} Y neutral after the rest ...'"]
+    got = {(c, float(t)): (float(v), int(k)) for c, t, v, k in
+           re.findall(r"(\w+) ([\d.]+) ns: ([\d.]+) V at boundary (\d+)", row[2])}
+    want = {key: (errs[0]["v"], errs[0]["boundary"]) for key, errs in misses.items()}
+    out = []
+    if set(got) != set(want):
+        out.append(f"{cell}: UNMET.md names misses at {sorted(got)}, measured at {sorted(want)}")
+    for key in set(got) & set(want):
+        (gv, gk), (wv, wk) = got[key], want[key]
+        if gk != wk or abs(gv - wv) > REST_TOL_V or len(misses[key]) != 1:
+            out.append(f"{cell} {key}: UNMET.md {gv} V at boundary {gk}, measured "
+                       f"{[(e['v'], e['boundary']) for e in misses[key]]}")
+    return out
+
+
+@sc.each_cell("sim_energy")
+def test_audit_levels_right_or_unmet(cell, root):
+    """Y reads right at every read of the audit runs at tt, ss and ff, or UNMET.md holds the
+    misses (after the DC rest that starts a run, at ff, Y has drifted off neutral)."""
+    misses = level_misses(sc.audits(root, cell), cell)
+    for key, errs in misses.items():
+        print(cell, key, [(round(e["v"], 4), e["boundary"]) for e in errs])
+    assert rest_problems(misses, (REPO / "UNMET.md").read_text(), cell) == []
+
+
+@pytest.mark.parametrize("measured,row,ok", [
+    ({}, None, True),
+    ({}, "ff 20 ns: 0.752 V at boundary 1", False),                  # met: the row must leave
+    ({("ff", 20.0): [{"v": 0.752, "boundary": 1}]}, None, False),   # missed, no row
+    ({("ff", 20.0): [{"v": 0.752, "boundary": 1}]}, "ff 20 ns: 0.752 V at boundary 1", True),
+    ({("ff", 20.0): [{"v": 0.7619, "boundary": 1}]}, "ff 20 ns: 0.752 V at boundary 1", True),
+    ({("ff", 20.0): [{"v": 0.7621, "boundary": 1}]}, "ff 20 ns: 0.752 V at boundary 1", False),
+    ({("ff", 20.0): [{"v": 0.752, "boundary": 9}]}, "ff 20 ns: 0.752 V at boundary 1", False),
+    ({("ff", 20.0): [{"v": 0.752, "boundary": 1}, {"v": 0.8, "boundary": 9}]},
+     "ff 20 ns: 0.752 V at boundary 1", False),                       # a second miss
+    ({("ss", 20.0): [{"v": 0.752, "boundary": 1}]}, "ff 20 ns: 0.752 V at boundary 1", False),
+])
+def test_rest_gate(measured, row, ok):
+    text = HEAD + (f"| c Y neutral after the rest | t | {row} | w |\n" if row else "")
+    assert (rest_problems(measured, text, "c") == []) == ok

@@ -1,14 +1,18 @@
-"""The characterization pool (lasplit.sim.pool): the same Liberty whatever runs it, per cell.
+"""The characterization pool (lasplit.sim.pool): the same Liberty whatever runs it.
 
-- One corner of each registered cell through `lasplit lib` twice at once on one build
-  folder: one run on the local process pool, one on a Dask LocalCluster (two worker
-  processes, one thread each) through --scheduler. Both succeed, their Liberty and
-  Verilog files are byte-identical, and no run folder is left behind.
+- One corner of one cell (POOL_CELLS: the pool's behaviour is no cell's; every cell's
+  Liberty is regenerated and checked by tests/test_liberty.py) through `lasplit lib`
+  twice at once on one build folder: one run on the local process pool, one on a Dask
+  LocalCluster (two worker processes, one thread each) through --scheduler. Both
+  succeed, their Liberty and Verilog files are byte-identical, and no run folder is
+  left behind.
 - The pieces' measures of the local run replayed through a ThreadPoolExecutor of 1
   worker (finishing in order) and of as many as the pieces (finishing in reverse):
   the same Liberty to the byte.
 - pool.run keeps the order of its arguments and raises the first failure; --jobs 0
   and --scheduler without Dask's package are one-line errors.
+- pool.Reporting (the progress of `lasplit lib`): a step for each job that finishes
+  well, none for a failed or cancelled one, every step shown before the last line.
 """
 from __future__ import annotations
 
@@ -32,7 +36,11 @@ from lasplit.views import liberty
 pytestmark = pytest.mark.xdist_group("pool")
 
 CORNER = "tt"
-LOCAL_JOBS = 3                   # a count of processes: the inverter's pieces (the NAND2's five queue)
+LOCAL_JOBS = 3                   # a count of processes: the pieces (5 of the inverter's) queue
+# the first registered cell: its pieces outnumber LOCAL_JOBS, so the local pool queues them
+# and finishes them out of submission order (each cell costs a corner's characterization
+# twice here: 4 CPU minutes the inverter, 11 the NAND2)
+POOL_CELLS = sc.CELLS[:1]
 
 
 @functools.cache
@@ -82,7 +90,7 @@ def _views(folder: Path) -> dict[str, bytes]:
     return {p.name: p.read_bytes() for p in sorted(folder.iterdir())}
 
 
-@sc.each_cell("pool")
+@sc.each_cell("pool", cells=POOL_CELLS)
 def test_dask_and_local_pool_agree_side_by_side(both, cell):
     assert both["local_rc"] == 0
     assert both["dask_rc"] == 0, both["dask_log"][-3000:]
@@ -93,7 +101,7 @@ def test_dask_and_local_pool_agree_side_by_side(both, cell):
     assert list(runs.iterdir()) == []                # every run folder removed on success
 
 
-@sc.each_cell("pool")
+@sc.each_cell("pool", cells=POOL_CELLS)
 def test_liberty_does_not_depend_on_finish_order(both, tmp_path, monkeypatch, cell):
     measures = both["measures"]
     order = list(measures)                           # the order of submission
@@ -169,3 +177,75 @@ def test_scheduler_without_dask_names_the_fix(tmp_path):
                        "--out", tmp_path, "--build", tmp_path / "b",
                        env={"PYTHONPATH": str(tmp_path)})
     _one_line_error(proc, "--scheduler", "pip install")
+
+
+# Progress of a pool (pool.Reporting: `lasplit lib` steps a Progress per finished job) ----
+
+class _Steps:
+    """A Progress stand-in: records what it is told."""
+
+    def __init__(self, gate: threading.Event | None = None):
+        self.calls: list[str] = []
+        self.gate = gate
+
+    def start(self):                   # once, like Progress.start
+        if "start" not in self.calls:
+            self.calls.append("start")
+        return self
+
+    def step(self, label=""):
+        if self.gate is not None:
+            assert self.gate.wait(60), "never let through"
+        self.calls.append(f"step {label}")
+
+
+def _piece(cell, corner, name):
+    from types import SimpleNamespace
+    return SimpleNamespace(cell=cell, corner=corner, name=name)
+
+
+def test_describe_names_a_piece():
+    assert pool.describe(_piece("scrl_inv_1", "tt", "setup_A_r")) == "scrl_inv_1 tt setup_A_r"
+    assert pool.describe(7) == "7"
+    assert pool.describe("x" * 60) == "x" * 60                       # just inside: whole
+    assert pool.describe("x" * 61) == "x" * 57 + "..."                # just past: cut
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_reporting_steps_each_finished_job(workers):
+    steps = _Steps()
+    with ThreadPoolExecutor(workers) as ex, pool.reporting(ex, steps) as rex:
+        done = pool.run(_square, list(range(6)), rex)
+    assert [d.value for d in done] == [x * x for x in range(6)]      # results as before
+    assert steps.calls[0] == "start"
+    assert sorted(steps.calls[1:]) == [f"step {x}" for x in range(6)]
+
+
+def test_reporting_does_not_step_a_failed_or_cancelled_job():
+    steps = _Steps()
+    with ThreadPoolExecutor(1) as ex, pool.reporting(ex, steps) as rex:
+        with pytest.raises(LasplitError, match="job 3 failed"):
+            pool.run(_fail_on_3, list(range(6)), rex)
+    # 0, 1, 2 finished; 3 failed; 4 and 5 were cancelled or finished before the cancel
+    stepped = [c for c in steps.calls if c.startswith("step")]
+    assert stepped[:3] == ["step 0", "step 1", "step 2"] and "step 3" not in stepped
+
+
+def test_reporting_settles_before_the_last_line():
+    """A future's waiters wake before its callbacks run: settle() waits for the step of
+    every finished job, so the progress's last line comes after every step."""
+    gate = threading.Event()
+    steps = _Steps(gate)
+    order: list[str] = []
+    with ThreadPoolExecutor(1) as ex:
+        rex = pool.Reporting(ex, steps)
+        fut = rex.submit(_square, 4)
+        while not fut.done():                  # the result is set; its callback waits
+            time.sleep(0.001)
+        settler = threading.Thread(target=lambda: (rex.settle(), order.append("settled")))
+        settler.start()
+        settler.join(0.05)                     # give it the chance to return too early
+        order.append("let through")
+        gate.set()
+        settler.join()
+    assert order == ["let through", "settled"] and steps.calls == ["start", "step 4"]

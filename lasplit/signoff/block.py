@@ -1,4 +1,5 @@
-"""The routed demonstration block scrl_pipe2: constraints, flow, and its sign-off gates.
+"""The routed demonstration block scrl_pipe2: constraints, flow, and its sign-off gates;
+and the gate on the lasplit nets of any routed ORFS result (check_lasplit).
 
 scrl_pipe2 (block/scrl_pipe2.v) is a two-stage SCRL pipeline with its reverse gates:
 an scrl_nand2_1 at the entry, scrl_inv_1 elsewhere. It is placed and routed by
@@ -6,35 +7,52 @@ OpenROAD-flow-scripts (sky130hd) with the LEF, Liberty and GDS of every lasplit 
 the netlist instantiates (cells()) beside the kit cells. It is not the spec's [block]
 (scrl_ring6, the 6-stage ring): it only uses that section's timing figures.
 
+block/config.mk includes lib/lasplit.mk, the fragment a user's ORFS design includes:
+the views, dont_use, and the hooks that keep every net reaching a lasplit signal pin
+free (block/dont_touch.tcl: dont_touch; block/cts_nets.tcl: no clock tree on them).
+What config.mk adds is the block's own: netlist, die, pins, antenna repair.
+
 Constraints (block/scrl_pipe2.sdc, block/corners.tcl) are generated here from the
 spec and the 6-phase tick scheme (shared notes scrl-ring.md) and committed; the
 tests parse the committed files and compare every value with the spec. The flow
-itself reads block/flow.sdc, which defines no clock: with the power-clocks as
-clocks its CTS step builds a tree on them (here it died, signal 11), and every
-net is dont_touch anyway. scrl_pipe2.sdc is the sign-off SDC, read by OpenSTA.
+itself reads block/flow.sdc, which defines no clock (every net of the block is a
+lasplit net: the flow has no timing work to do). scrl_pipe2.sdc is the sign-off SDC,
+read by OpenSTA.
 
 The cells are those the netlist instantiates (cells()): the flow reads each one's
-LEF and GDS (config.mk takes lists), STA its Liberty, LVS its hand schematic.
+LEF and GDS (the fragment takes lists), STA its Liberty, LVS its hand schematic.
 
 Gates on the routed result, each returning parsed figures:
-  netlist_check  every power-clock / pass-gate net joins its port to cell pins only;
-                 every port on the left edge of the die
+  check_lasplit  any routed design: every power-clock / pass-gate net joins one port
+                 to lasplit control pins only, nothing added to an SCRL node, against
+                 the design before the flow when given (`--check ODB`)
+  netlist_check  the block: check_lasplit against the netlist as written, every net
+                 as written, every port on the left edge of the die
   drc            Magic drc(full) and the kit's KLayout deck on the sign-off GDS
   lvs            Magic extraction of the sign-off GDS against write_verilog -include_pwr_gnd
   sta            OpenSTA with the Liberty, the SDC and a SPEF of the corner's RC rules,
-                 every net annotated
+                 every net annotated; setup and hold (a reverse gate's split launches
+                 no data: the SDC sets no hold path from its clocks)
+and on the netlist and the scheme before the flow:
+  node_holds     each SCRL node back to vdd/2 only after every gate reading it has merged
+                 (the hold the reverse gate's merge gives, where the Liberty has no arc)
 The sign-off GDS is 6_final.gds with its IO pins drawn (pins_to_drawing): every
-check reads that one file.
+check reads that one file. The flow (run_orfs) and the sign-off report their steps
+on stderr as they go (lasplit.progress).
 
-`python3 -m lasplit.signoff.block` runs everything and exits non-zero on any miss.
+`python3 -m lasplit.signoff.block` runs everything and exits non-zero on any miss;
+`python3 -m lasplit.signoff.block --check ODB` runs check_lasplit on a routed odb.
 """
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import shutil
+import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -49,6 +67,11 @@ NETLIST = BLOCK_DIR / f"{NAME}.v"
 SDC = BLOCK_DIR / f"{NAME}.sdc"
 CORNERS_TCL = BLOCK_DIR / "corners.tcl"
 CONFIG = BLOCK_DIR / "config.mk"
+FRAGMENT = tech.REPO / "lib" / "lasplit.mk"   # what a design's config.mk includes (the block's too)
+# the flow variables the fragment sets: views, dont_use, hooks (a design that sets them
+# after the include takes them away)
+FRAGMENT_SETS = ("ADDITIONAL_LEFS", "ADDITIONAL_LIBS", "ADDITIONAL_GDS", "DONT_USE_CELLS",
+                 "POST_SYNTH_TCL", "PRE_CTS_TCL")
 WORK = tech.REPO / "build" / "block"
 LIB_DIR = tech.REPO / "lib"        # default LEF (lasplit build --lib) and Liberty (lasplit lib --out)
 BUILD_DIR = tech.REPO / "build"    # default GDS: BUILD_DIR/CELL/CELL.gds (lasplit build --out)
@@ -151,7 +174,17 @@ def sdc_text() -> str:
         else:
             lines.append(f"set_output_delay {_num(s['output_delay_ns'])} -clock {clk} [get_ports {{{port}}}]")
             lines.append(f"set_load {_num(s['output_load_pf'])} [get_ports {{{port}}}]")
+    lines += ["# A reverse gate's split (PSIk rise) launches no new data: its pass gate is still",
+              "# off, and after the hand-off it drives its node to the level the forward gate",
+              "# left. Its node returns to vdd/2 at its merge, where the Liberty has no arc:",
+              "# lasplit.signoff.block.node_holds() checks that return against every reader.",
+              f"set_false_path -hold -from [get_clocks {{{' '.join(reverse_clocks())}}}]"]
     return "\n".join(lines) + "\n"
+
+
+def reverse_clocks() -> list[str]:
+    """The clocks on the reverse gates' PHI pins (PSIk): the only launches of their arcs."""
+    return [p for p, (kind, _) in PORT_CLOCKS.items() if kind == "PSI"]
 
 
 def rc_rules(corner_name: str) -> str:
@@ -188,7 +221,7 @@ def parse_sdc(text: str) -> dict:
     """The values of an SDC written in the form sdc_text() writes; unknown lines are kept."""
     out: dict = {"clocks": {}, "clock_transition": {}, "derate": {}, "max_transition": None,
                  "max_fanout": None, "load": {}, "input_delay": {}, "output_delay": {},
-                 "other": []}
+                 "false_hold_from": [], "other": []}
     for raw in text.splitlines():
         line = raw.strip()
         if not line or line.startswith("#"):
@@ -212,6 +245,9 @@ def parse_sdc(text: str) -> dict:
         if m := re.match(rf"^set_load\s+(\S+)\s+{_PORTS}$", line):
             for p in m.group(2).split():
                 out["load"][p] = float(m.group(1))
+            continue
+        if m := re.match(rf"^set_false_path\s+-hold\s+-from\s+{_PORTS}$", line):
+            out["false_hold_from"] += m.group(1).split()
             continue
         if m := re.match(rf"^set_(input|output)_delay\s+(\S+)\s+-clock\s+(\S+)\s+{_PORTS}$", line):
             for p in m.group(4).split():
@@ -268,6 +304,9 @@ def check_sdc(text: str, netlist: Path = NETLIST) -> list[str]:
         bad.append(f"max_transition {got['max_transition']} != {s['max_transition_ns']}")
     if not _eq(got["max_fanout"], s["max_fanout"]):
         bad.append(f"max_fanout {got['max_fanout']} != {s['max_fanout']}")
+    if sorted(got["false_hold_from"]) != sorted(reverse_clocks()):
+        bad.append(f"hold false paths from {sorted(got['false_hold_from'])} != the reverse gates' "
+                   f"clocks {sorted(reverse_clocks())}")
     for port, direction in ports.items():
         if port not in data:
             continue
@@ -308,17 +347,22 @@ def check_corners(text: str) -> list[str]:
 
 def check_config(text: str, netlist: Path = NETLIST) -> list[str]:
     """Problems of a config.mk against the netlist; [] when it holds: its default cell
-    list (LASPLIT_CELLS) is cells(), and the flow's ADDITIONAL_LEFS/GDS/LIBS are the
-    lasplit lists block.py sets on the make line."""
+    list (LASPLIT_CELLS, set before the include) is cells(), and the lasplit views,
+    hooks and dont_use list come from lib/lasplit.mk (FRAGMENT), which it includes and
+    does not override."""
     bad = []
     m = re.search(r"^export LASPLIT_CELLS \?= *(.*)$", text, re.M)
     got = m.group(1).split() if m else None
     if got != cells(netlist):
         bad.append(f"config.mk: LASPLIT_CELLS {got} != the netlist's lasplit cells {cells(netlist)}")
-    for var, val in (("ADDITIONAL_LEFS", "$(LASPLIT_LEFS)"), ("ADDITIONAL_GDS", "$(LASPLIT_GDS)"),
-                     ("ADDITIONAL_LIBS", "$(LASPLIT_LIB)")):
-        if not re.search(rf"^export {var} = {re.escape(val)}$", text, re.M):
-            bad.append(f"config.mk: {var} is not {val}")
+    inc = re.search(r"^include \$\(BLOCK_DIR\)/\.\./lib/lasplit\.mk\s*$", text, re.M)
+    if not inc:
+        bad.append("config.mk does not include $(BLOCK_DIR)/../lib/lasplit.mk")
+    elif m and m.start() > inc.start():
+        bad.append("config.mk sets LASPLIT_CELLS after including lib/lasplit.mk")
+    for var in FRAGMENT_SETS:
+        if re.search(rf"^\s*(?:export\s+)?{var}\s*[:?+]?=", text, re.M):
+            bad.append(f"config.mk sets {var}: lib/lasplit.mk's to set")
     return bad
 
 
@@ -447,37 +491,92 @@ def views(lefs: list[Path] | None = None, gds: list[Path] | None = None,
     return out
 
 
-def run_flow(work: Path = WORK, v: dict | None = None) -> dict:
-    """OpenROAD-flow-scripts from the structural netlist to 6_final.gds, in a clean `work`,
-    with the views `v` (views(); default views()): every cell's LEF and GDS, the Liberty
-    of FLOW_CORNER.
+# The flow's stages by the number its scripts carry (flow.sh 3_4_place_resized ...,
+# logs/.../1_2_yosys.log): make's targets of the same names.
+STAGES = {1: "synth", 2: "floorplan", 3: "place", 4: "cts", 5: "route", 6: "finish"}
 
-    Returns {seconds, results, gds, odb, log, views}. A failed make is a LasplitError
-    naming the last lines of its log.
+
+def flow_stage(line: str) -> int | None:
+    """The stage number of an ORFS log line that starts a step (flow.sh 4_1_cts cts,
+    synth.sh ... 1_2_yosys.log), else None."""
+    m = re.search(r"/scripts/flow\.sh\s+([1-6])_\w+", line) or \
+        re.search(r"/scripts/synth\.sh\s+\S+\s+\S*/([1-6])_\w+\.log", line)
+    return int(m.group(1)) if m else None
+
+
+def run_orfs(config: Path, work: Path, variables: dict[str, str] | None = None,
+             target: str = "finish", what: str = "flow") -> dict:
+    """OpenROAD-flow-scripts on a design config up to `target` (a stage of STAGES), in a
+    clean `work`, on FLOW_CORES cores, one make run (with SYNTH_NETLIST_FILES each target
+    of its own would redo the whole flow). Progress on stderr: one step a stage, read
+    from the log as the flow starts the next.
+
+    Returns {seconds, work, results, log, stages: {stage: seconds}}. A failed make is a
+    LasplitError naming the tools' error lines.
     """
-    v = v or views()
+    from lasplit.progress import Progress
+    if target not in STAGES.values():
+        raise LasplitError(f"flow target '{target}': one of {', '.join(STAGES.values())}")
+    last = next(k for k, v in STAGES.items() if v == target)
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     work = Path(work).resolve()
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
     log = work / "flow.log"
-    args = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
+    args = [tech.tool("make"), "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={Path(config).resolve()}",
             f"WORK_HOME={work}", f"NUM_CORES={FLOW_CORES}",
-            f"LASPLIT_CELLS={' '.join(v['cells'])}",
-            f"LASPLIT_LEFS={' '.join(str(v['lef'][c]) for c in v['cells'])}",
-            f"LASPLIT_GDS={' '.join(str(v['gds'][c]) for c in v['cells'])}",
-            f"LASPLIT_LIB={v['liberty'][FLOW_CORNER]}"]
-    t0 = time.monotonic()
-    proc = run_tool(args, cwd=work, log=log, env={"TMPDIR": "/tmp"})
-    seconds = time.monotonic() - t0
+            *(f"{k}={v}" for k, v in (variables or {}).items()), target]
+    env = {**os.environ, "OMP_NUM_THREADS": "1", "TMPDIR": "/tmp"}
+    stages: dict[str, float] = {}
+    with Progress(what, total=last, unit="stage") as prog, open(log, "w") as out:
+        t0 = time.monotonic()
+        mark, current = t0, 1
+        proc = subprocess.Popen(args, cwd=work, stdout=out, stderr=subprocess.STDOUT, text=True, env=env)
+        with open(log) as follow:
+            while True:
+                done = proc.poll() is not None
+                for line in follow.readlines():
+                    k = flow_stage(line)
+                    while k is not None and k > current:
+                        now = time.monotonic()
+                        stages[STAGES[current]] = now - mark
+                        prog.step(STAGES[current])
+                        mark, current = now, current + 1
+                if done:
+                    break
+                time.sleep(0.5)
+        seconds = time.monotonic() - t0
+        text = log.read_text()
+        if proc.returncode != 0:
+            why = flow_errors(text) or text.strip().splitlines()[-5:]
+            raise LasplitError(f"{what} failed in {STAGES[current]} (exit {proc.returncode}; {log}): "
+                               f"{' | '.join(why)}")
+        stages[STAGES[current]] = time.monotonic() - mark
+        prog.step(STAGES[current])
+    res = Path(work) / "results" / PLATFORM
+    return {"seconds": seconds, "work": work, "results": res, "log": log, "stages": stages}
+
+
+def run_flow(work: Path = WORK, v: dict | None = None) -> dict:
+    """OpenROAD-flow-scripts from the structural netlist to 6_final.gds, in a clean `work`,
+    with the views `v` (views(); default views()): every cell's LEF and GDS, the Liberty
+    of FLOW_CORNER, set on the make line over lib/lasplit.mk's defaults.
+
+    Returns {seconds, results, gds, odb, log, views, stages}. A failed make is a
+    LasplitError naming the tools' error lines.
+    """
+    v = v or views()
+    r = run_orfs(CONFIG, work, {
+        "LASPLIT_CELLS": " ".join(v["cells"]),
+        "LASPLIT_LEFS": " ".join(str(v["lef"][c]) for c in v["cells"]),
+        "LASPLIT_GDS": " ".join(str(v["gds"][c]) for c in v["cells"]),
+        "LASPLIT_LIB": str(v["liberty"][FLOW_CORNER])}, target="finish", what=f"block {NAME} flow")
     res = results_dir(work)
     gds_out, odb = res / "6_final.gds", res / "6_final.odb"
-    if proc.returncode != 0 or not gds_out.is_file() or not odb.is_file():
-        why = flow_errors(proc.stdout) or proc.stdout.strip().splitlines()[-5:]
-        raise LasplitError(f"block flow failed (exit {proc.returncode}; {log}): {' | '.join(why)}")
-    return {"seconds": seconds, "work": work, "results": res, "gds": gds_out, "odb": odb,
-            "log": log, "views": v}
+    if not gds_out.is_file() or not odb.is_file():
+        raise LasplitError(f"block flow wrote no {gds_out.name} or {odb.name} ({r['log']})")
+    return {**r, "results": res, "gds": gds_out, "odb": odb, "views": v}
 
 
 def flow_errors(log: str) -> list[str]:
@@ -510,7 +609,7 @@ def export_routed(odb: Path, workdir: Path) -> dict[str, Path]:
 
 def parse_routed(text: str) -> dict:
     """routed.txt -> {die, insts: name -> (master, physical), nets: name -> {...},
-    pins: port -> [(layer, xmin, ymin, xmax, ymax)], antenna}."""
+    pins: port -> [(layer, xmin, ymin, xmax, ymax)], antenna (None: not routed)}."""
     out: dict = {"die": None, "insts": {}, "nets": {}, "pins": {}, "antenna": None}
     for line in text.splitlines():
         w = line.split()
@@ -530,7 +629,7 @@ def parse_routed(text: str) -> dict:
         elif w[0] == "BP":
             out["pins"].setdefault(w[1], []).append((w[2], *(float(x) for x in w[3:7])))
         elif w[0] == "ANTENNA":
-            out["antenna"] = int(w[1])
+            out["antenna"] = None if w[1] == "none" else int(w[1])
     return out
 
 
@@ -547,35 +646,212 @@ def source_connections(path: Path = NETLIST) -> dict[str, set]:
     return nets
 
 
+def node_holds(netlist: Path = NETLIST, waves: dict | None = None) -> dict:
+    """Each SCRL node's return to vdd/2 against the hold of every lasplit gate reading it:
+    the check the SDC leaves to this function (set_false_path -hold from the reverse
+    gates' clocks), from the clock waveforms (clocks(); `waves` overrides some) and the
+    netlist as written.
+
+    A node is launched by the driver (a lasplit Y on it) whose split comes last at or
+    before the reader's split, and stays at its level until the last merge of its
+    drivers after that launch (the reverse gate's, where the node has one): it starts
+    back to vdd/2 half a ramp before that merge edge. The reader needs its input until
+    its own rails have merged, half a ramp after its merge edge: the SCRL cycle returns
+    an input only after the gates reading it have merged (lasplit/sim/sequence.py); it
+    has handed its Y over by then (a forward gate) or holds Y at vdd/2 (a reverse gate).
+    Inputs from block ports are the neighbour stages' and STA's (the Liberty's hold).
+    Returns {ok, problems, rows: [(net, reader/pin, need_ns, returns_ns, slack_ns)]}.
+    """
+    from lasplit.cells import get, names
+    waves = {name: c["wave"] for name, c in clocks().items()} | (waves or {})
+    per, half = period_ns(), _b()["ramp_ns"] / 2
+
+    def first_after(t: float, t0: float) -> float:      # t + k * per, the first > t0
+        return t + (math.floor((t0 - t) / per) + 1) * per
+
+    def latest_at(t: float, t0: float) -> float:        # t + k * per, the last <= t0
+        return t - math.ceil((t - t0) / per - 1e-12) * per
+
+    nets = source_connections(netlist)
+    gates: dict[str, dict[str, str]] = {}                # instance -> pin -> net
+    for net, pins in nets.items():
+        for inst, master, pin in pins:
+            if master in names():
+                gates.setdefault(inst, {"master": master})[pin] = net
+    bad: list[str] = []
+    rows = []
+
+    def rails(inst: str) -> tuple[float, float]:
+        g = gates[inst]
+        clk = g[get(g["master"]).port("rail_hi")]
+        if clk not in waves:
+            raise LasplitError(f"{inst}: its {get(g['master']).port('rail_hi')} pin is on {clk}, no clock")
+        return waves[clk]
+
+    for inst, g in sorted(gates.items()):
+        mod = get(g["master"])
+        split, merge = rails(inst)
+        for pin in mod.inputs:
+            net = g.get(pin)
+            drivers = sorted(i for i, _, p in nets.get(net, ()) if i in gates and p == get(gates[i]["master"]).output)
+            if not drivers:
+                continue                                  # a block port: STA's
+            launch = max(latest_at(rails(d)[0], split) for d in drivers)
+            end = max(first_after(rails(d)[1], launch) for d in drivers)
+            need = first_after(merge, split) + half
+            back = end - half
+            rows.append((net, f"{inst}/{pin}", need, back, back - need))
+            if back < need - 1e-9:
+                bad.append(f"node {net} starts back to vdd/2 at {back:g} ns, before {inst} "
+                           f"({g['master']}) has merged at {need:g} ns (drivers {', '.join(drivers)})")
+    return {"ok": not bad, "problems": bad, "rows": rows}
+
+
+def source_reference(netlist: Path = NETLIST) -> dict:
+    """A structural netlist as the routed dump would hold it before any flow step:
+    {insts: name -> (master, False), nets: name -> {pins, ports}} (a port's net bears its name)."""
+    src = source_connections(netlist)
+    ports = netlist_ports(netlist)
+    nets = {n: {"pins": set(pins), "ports": {n} if n in ports else set()} for n, pins in src.items()}
+    for p in ports:
+        nets.setdefault(p, {"pins": set(), "ports": {p}})
+    insts = {i: (m, False) for pins in src.values() for (i, m, _) in pins}
+    return {"insts": insts, "nets": nets}
+
+
+def _signal_pins(master: str) -> dict[str, str] | None:
+    """pin -> role of every signal pin of a lasplit master; None for any other master."""
+    from lasplit.cells import get, names
+    from lasplit.roles import SUPPLY_ROLES
+    if master not in names():
+        return None
+    return {p: r for p, r in get(master).roles.items() if r not in SUPPLY_ROLES}
+
+
+def lasplit_nets(dump: dict) -> dict[str, str]:
+    """Every net of a dump that reaches a signal pin of a lasplit cell: 'control' when
+    it reaches a power-clock or pass-gate pin (PHI, PHI_B, P, P_B), else 'node'."""
+    from lasplit.roles import CONTROL_ROLES
+    out: dict[str, str] = {}
+    for name, d in dump["nets"].items():
+        roles = [(_signal_pins(m) or {}).get(p) for _, m, p in d["pins"]]
+        if any(r in CONTROL_ROLES for r in roles):
+            out[name] = "control"
+        elif any(roles):
+            out[name] = "node"
+    return out
+
+
+def check_lasplit(dump: dict, reference: dict | None = None) -> dict:
+    """The gate on the lasplit cells of any routed result (a dump of block/routed.tcl,
+    parse_routed): nothing between a port and the lasplit pins of a power-clock or
+    pass-gate net, nothing added to an SCRL node.
+
+    - a control net (it reaches a PHI, PHI_B, P or P_B pin) joins one port to lasplit
+      power-clock and pass-gate pins only: a buffer, clock tree, diode or any other cell
+      on it fails;
+    - a node net (A, B, Y) holds lasplit pins, ports and, with a reference, only the
+      other pins the reference gives it (without one, none);
+    - every lasplit net is dont_touch (lib/lasplit.mk's hook) and, in a routed design,
+      routed; every signal pin of a lasplit cell is connected;
+    - with `reference` (the design before the flow: a dump of 1_synth.odb, or
+      source_reference() of a structural netlist): the same lasplit instances, masters
+      and pin-to-net connections (no resizing, cloning or rewiring), the same ports on
+      each lasplit net.
+    Kit-only nets are not looked at: buffers, trees and diodes there are the flow's.
+    Returns {ok, problems, nets: net -> kind, controls: net -> sorted pins}.
+    """
+    from lasplit.roles import CONTROL_ROLES
+    bad: list[str] = []
+    kinds = lasplit_nets(dump)
+    routed = dump.get("antenna") is not None       # a stage before routing: no wires asked
+    ours = {i: m for i, (m, _) in dump["insts"].items() if _signal_pins(m) is not None}
+    seen: dict[tuple[str, str], str] = {}
+    for name, d in dump["nets"].items():
+        for i, m, p in d["pins"]:
+            if i in ours and p in _signal_pins(m):
+                seen[(i, p)] = name
+    for i, m in sorted(ours.items()):
+        for p in sorted(set(_signal_pins(m)) - {q for (j, q) in seen if j == i}):
+            bad.append(f"{i} ({m}): pin {p} is not connected")
+    ref_nets = reference["nets"] if reference else {}
+    for name, kind in sorted(kinds.items()):
+        d = dump["nets"][name]
+        if not d["dont_touch"]:
+            bad.append(f"net {name} reaches lasplit pins and is not dont_touch (lib/lasplit.mk's "
+                       "POST_SYNTH_TCL not run?)")
+        if routed and not d["routed"] and len(d["pins"]) + len(d["ports"]) > 1:
+            bad.append(f"net {name} has no routing")
+        others = sorted((i, m, p) for i, m, p in d["pins"]
+                        if (_signal_pins(m) or {}).get(p) is None)
+        if kind == "control":
+            if len(d["ports"]) != 1:
+                bad.append(f"power-clock/pass net {name}: {len(d['ports'])} ports "
+                           f"{sorted(d['ports'])}, one wanted (its source)")
+            data = sorted((i, m, p) for i, m, p in d["pins"]
+                          if (_signal_pins(m) or {}).get(p) not in (None, *CONTROL_ROLES))
+            if others or data:
+                bad.append(f"power-clock/pass net {name}: {others + data} between its port "
+                           "and the lasplit control pins")
+        else:
+            allowed = ref_nets.get(name, {}).get("pins", set())
+            extra = [x for x in others if x not in allowed]
+            if extra:
+                bad.append(f"SCRL node {name}: {extra} on it" + (", not in the design" if reference else ""))
+        if reference is not None and d["ports"] != ref_nets.get(name, {}).get("ports", set()):
+            bad.append(f"net {name}: ports {sorted(d['ports'])} != the design's "
+                       f"{sorted(ref_nets.get(name, {}).get('ports', set()))}")
+    if reference is not None:
+        want = {i: m for i, (m, _) in reference["insts"].items() if _signal_pins(m) is not None}
+        gone = {i: m for i, (m, _) in reference["insts"].items() if i not in dump["insts"]}
+        changed = {i: (m, dump["insts"][i][0]) for i, m in want.items()
+                   if i in dump["insts"] and dump["insts"][i][0] != m}
+        added = sorted(set(ours) - set(want))
+        if changed:
+            bad.append(f"lasplit instances changed master: {changed}")
+        if {i: m for i, m in gone.items() if i in want}:
+            bad.append(f"lasplit instances gone: {sorted(i for i in gone if i in want)}")
+        if added:
+            bad.append(f"lasplit instances not in the design: {added}")
+        for name, d in sorted(ref_nets.items()):
+            for i, m, p in sorted(d["pins"]):
+                if i in want and p in (_signal_pins(m) or {}) and i in ours and \
+                        seen.get((i, p)) not in (None, name):
+                    bad.append(f"{i}/{p} on net {seen[(i, p)]}, the design has it on {name}")
+    controls = {n: sorted(dump["nets"][n]["pins"]) for n, k in sorted(kinds.items()) if k == "control"}
+    return {"ok": not bad, "problems": bad, "nets": kinds, "controls": controls}
+
+
 def netlist_check(dump: dict, netlist: Path = NETLIST) -> dict:
     """Every signal net of the routed block as written, with nothing added.
 
-    Power-clock and pass-gate nets (the port clocks) and the SCRL nodes must join
-    their port (if any) to exactly the cell pins the netlist names; the only other
-    instances are physical-only (taps, fills); every signal net is dont_touch and
-    routed; no net breaks the antenna rules (no diode was allowed to fix one); every
-    port has its pins on the left edge of the die (io.tcl: short nets, no diode).
+    check_lasplit() against the structural netlist (power-clock and pass-gate nets from
+    their port to lasplit pins only, SCRL nodes as written), and the block's own: the
+    only instances beside the netlist's are physical-only (taps, fills); every signal
+    net is the netlist's, dont_touch and routed; no net breaks the antenna rules (no
+    diode was allowed to fix one); every port has its pins on the left edge of the die
+    (io.tcl: short nets, no diode).
     """
-    src = source_connections(netlist)
+    ref = source_reference(netlist)
     ports = netlist_ports(netlist)
-    bad: list[str] = []
+    gate = check_lasplit(dump, ref)
+    bad: list[str] = list(gate["problems"])
     logical = {n: m for n, (m, phys) in dump["insts"].items() if not phys}
-    want_insts = {i: m for pins in src.values() for (i, m, _) in pins}
+    want_insts = {i: m for i, (m, _) in ref["insts"].items()}
     if logical != want_insts:
         extra = sorted(set(logical.items()) - set(want_insts.items()))
         missing = sorted(set(want_insts.items()) - set(logical.items()))
         bad.append(f"instances differ from the netlist: extra {extra}, missing {missing}")
     signal = {n: d for n, d in dump["nets"].items() if d["type"] not in ("POWER", "GROUND")}
-    if set(signal) != set(src) | set(ports):
-        bad.append(f"signal nets {sorted(signal)} != netlist nets {sorted(set(src) | set(ports))}")
+    if set(signal) != set(ref["nets"]):
+        bad.append(f"signal nets {sorted(signal)} != netlist nets {sorted(ref['nets'])}")
     controls = [c["port"] for c in clocks().values() if c["port"]]
     for name, d in sorted(signal.items()):
-        want_pins = src.get(name, set())
-        want_ports = {name} if name in ports else set()
-        if d["pins"] != want_pins:
-            bad.append(f"net {name}: pins {sorted(d['pins'])} != netlist {sorted(want_pins)}")
-        if d["ports"] != want_ports:
-            bad.append(f"net {name}: ports {sorted(d['ports'])} != {sorted(want_ports)}")
+        want = ref["nets"].get(name, {"pins": set(), "ports": set()})
+        if d["pins"] != want["pins"]:
+            bad.append(f"net {name}: pins {sorted(d['pins'])} != netlist {sorted(want['pins'])}")
+        if d["ports"] != want["ports"]:
+            bad.append(f"net {name}: ports {sorted(d['ports'])} != {sorted(want['ports'])}")
         if not d["dont_touch"]:
             bad.append(f"net {name} is not dont_touch")
         if not d["routed"]:
@@ -592,10 +868,43 @@ def netlist_check(dump: dict, netlist: Path = NETLIST) -> dict:
     masters: dict[str, int] = {}
     for m, _ in dump["insts"].values():
         masters[m] = masters.get(m, 0) + 1
-    return {"ok": not bad, "problems": bad, "die": dump["die"], "masters": masters,
+    return {"ok": not bad, "problems": list(dict.fromkeys(bad)), "die": dump["die"], "masters": masters,
             "antenna": dump.get("antenna"),
             "cells": len(dump["insts"]), "logical": len(logical),
-            "controls": {c: sorted(signal.get(c, {}).get("pins", ())) for c in controls}}
+            "controls": {c: sorted(signal.get(c, {}).get("pins", ())) for c in controls},
+            "lasplit": gate}
+
+
+def check_routed(odb: Path, workdir: Path, reference: Path | None = None) -> dict:
+    """check_lasplit() of any routed ORFS result (an .odb), against `reference` (the
+    design before the flow, e.g. RESULTS/1_synth.odb) when given. Adds the odb paths."""
+    for f in (odb, reference):
+        if f is not None and not Path(f).is_file():
+            raise LasplitError(f"no such odb: {f} (a routed ORFS result, e.g. "
+                               "results/sky130hd/DESIGN/base/6_final.odb)")
+    workdir = Path(workdir).resolve()
+    dump = parse_routed(export_routed(odb, workdir / "routed")["dump"].read_text())
+    ref = parse_routed(export_routed(reference, workdir / "reference")["dump"].read_text()) \
+        if reference is not None else None
+    if not lasplit_nets(ref or dump):
+        raise LasplitError(f"{reference or odb} holds no lasplit cell ({', '.join(_lasplit_names())})")
+    return {**check_lasplit(dump, ref), "odb": Path(odb), "reference": reference, "dump": dump}
+
+
+def _lasplit_names() -> list[str]:
+    from lasplit.cells import names
+    return names()
+
+
+def check_report(r: dict) -> str:
+    """check_routed()'s result, one line each."""
+    kinds = r["nets"]
+    head = (f"{r['odb']}: {sum(k == 'control' for k in kinds.values())} power-clock/pass nets, "
+            f"{sum(k == 'node' for k in kinds.values())} SCRL nodes"
+            + (f", against {r['reference']}" if r.get("reference") else ", no reference"))
+    if r["ok"]:
+        return head + "\nlasplit nets: PASS (each power-clock/pass net from its port to lasplit pins only)"
+    return "\n".join([head, *(f"  {p}" for p in r["problems"]), "lasplit nets: FAIL"])
 
 
 # ---------------------------------------------------------------------------
@@ -631,12 +940,21 @@ def pins_to_drawing(gds: Path, out: Path) -> Path:
     return out
 
 
+def drc_magic(gds: Path, workdir: Path):
+    """Magic drc(full) on the sign-off GDS (pins drawn)."""
+    from lasplit.signoff import drc as cell_drc
+    return cell_drc.magic_drc(gds, NAME, Path(workdir).resolve() / "magic")
+
+
+def drc_klayout(gds: Path, workdir: Path):
+    """The kit's KLayout deck on the sign-off GDS (pins drawn)."""
+    from lasplit.signoff import drc as cell_drc
+    return cell_drc.klayout_drc(gds, Path(workdir).resolve() / "klayout", top=NAME)
+
+
 def drc(gds: Path, workdir: Path) -> dict:
     """Magic drc(full) and the KLayout deck on the sign-off GDS (pins drawn)."""
-    from lasplit.signoff import drc as cell_drc
-    workdir = Path(workdir).resolve()
-    return {"magic": cell_drc.magic_drc(gds, NAME, workdir / "magic"),
-            "klayout": cell_drc.klayout_drc(gds, workdir / "klayout", top=NAME)}
+    return {"magic": drc_magic(gds, workdir), "klayout": drc_klayout(gds, workdir)}
 
 
 # ---------------------------------------------------------------------------
@@ -808,7 +1126,8 @@ def signoff(work: Path = WORK, lefs: list[Path] | None = None, gds: list[Path] |
     corners = corners or sta_corners()
     out: dict = {"constraints": {"sdc": check_sdc(SDC.read_text()),
                                  "corners": check_corners(CORNERS_TCL.read_text()),
-                                 "config": check_config(CONFIG.read_text())}}
+                                 "config": check_config(CONFIG.read_text())},
+                 "holds": node_holds()}
     if flow:
         out["flow"] = run_flow(work, views(lefs, gds, liberty, [FLOW_CORNER, *corners]))
         v = out["flow"]["views"]
@@ -820,15 +1139,24 @@ def signoff(work: Path = WORK, lefs: list[Path] | None = None, gds: list[Path] |
             if not out["flow"][key].is_file():
                 raise LasplitError(f"block: no routed result {out['flow'][key]}: run the flow first")
         v = views(liberty=liberty, corners=corners, layout=False)
+    from lasplit.progress import Progress
     sign = work / "signoff"
-    exp = export_routed(out["flow"]["odb"], sign)
-    out["netlist"] = netlist_check(parse_routed(exp["dump"].read_text()))
-    out["gds"] = pins_to_drawing(out["flow"]["gds"], sign / f"{NAME}.gds")
-    out["drc"] = drc(out["gds"], sign / "drc")
-    out["lvs"] = lvs(out["gds"], exp["pwr_v"], sign / "lvs")
-    out["sta"] = {c: sta(out["flow"]["odb"], exp["v"], sign / "sta", c, v["liberty"][c])
-                  for c in corners}
-    out["ok"] = (not any(out["constraints"].values())
+    with Progress(f"block {NAME} sign-off", total=4 + len(corners), unit="check") as prog:
+        exp = export_routed(out["flow"]["odb"], sign)
+        out["netlist"] = netlist_check(parse_routed(exp["dump"].read_text()))
+        prog.step("routed netlist")
+        out["gds"] = pins_to_drawing(out["flow"]["gds"], sign / f"{NAME}.gds")
+        out["drc"] = {}
+        for tool_name, gate in (("magic", drc_magic), ("klayout", drc_klayout)):
+            out["drc"][tool_name] = gate(out["gds"], sign / "drc")
+            prog.step(f"DRC {tool_name}")
+        out["lvs"] = lvs(out["gds"], exp["pwr_v"], sign / "lvs")
+        prog.step("LVS")
+        out["sta"] = {}
+        for c in corners:
+            out["sta"][c] = sta(out["flow"]["odb"], exp["v"], sign / "sta", c, v["liberty"][c])
+            prog.step(f"STA {c}")
+    out["ok"] = (not any(out["constraints"].values()) and out["holds"]["ok"]
                  and out["netlist"]["ok"] and all(r.clean for r in out["drc"].values())
                  and bool(out["lvs"]) and all(s["ok"] for s in out["sta"].values()))
     return out
@@ -849,6 +1177,10 @@ def report(r: dict) -> str:
     cons = [p for v in r["constraints"].values() for p in v]
     lines.append("constraints: " + ("SDC and corner/RC pairs equal the spec, config.mk names the "
                                     "netlist's cells" if not cons else "; ".join(cons)))
+    h = r["holds"]
+    lines.append("node holds: " + (f"every SCRL node stays until its readers merge, least slack "
+                                   f"{min(x[-1] for x in h['rows']):g} ns ({len(h['rows'])} inputs)"
+                                   if h["ok"] else "; ".join(h["problems"])))
     lines.append("netlist: " + ("every net as written, power-clock/pass nets port -> cell pins only, "
                                 "every port on the left edge, "
                                 f"{n['antenna']} antenna violations"
@@ -888,12 +1220,26 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--corners", default=",".join(sta_corners()), help="STA corners (tt,ss,ff)")
     p.add_argument("--no-flow", action="store_true", help="check the routed result already in --work")
     p.add_argument("--write", action="store_true", help="regenerate block/scrl_pipe2.sdc and corners.tcl, then stop")
+    p.add_argument("--check", type=Path, metavar="ODB",
+                   help="only the gate on the lasplit nets, on any routed ORFS result (e.g. "
+                        "results/sky130hd/DESIGN/base/6_final.odb of a design that includes lib/lasplit.mk)")
+    p.add_argument("--reference", type=Path, metavar="ODB",
+                   help="with --check: the design before the flow (default: 1_synth.odb beside ODB, "
+                        "if there)")
     a = p.parse_args(argv)
     try:
         if a.write:
             for path in write_constraints():
                 print(f"wrote {path}")
             return 0
+        if a.reference and not a.check:
+            raise LasplitError("--reference goes with --check ODB")
+        if a.check:
+            ref = a.reference or (a.check.parent / "1_synth.odb")
+            with tempfile.TemporaryDirectory(prefix="lasplit-check-") as tmp:
+                got = check_routed(a.check, Path(tmp), ref if (a.reference or ref.is_file()) else None)
+            print(check_report(got))
+            return 0 if got["ok"] else 1
         corners = [c.strip() for c in a.corners.split(",") if c.strip()]
         for c in corners:
             corner(c)

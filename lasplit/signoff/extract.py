@@ -57,6 +57,21 @@ def lvs_netlist(gds: str | Path, top: str, workdir: str | Path) -> Path:
     return out
 
 
+_CAP = re.compile(r"^C\S*\s")
+
+
+def canonical_caps(text: str) -> str:
+    """The capacitors in one order, named C0.. in it (Magic writes them from its table
+    starting anywhere, run to run; ngspice's sums follow the deck's order, so the
+    energies moved in their 4th digit from one extraction to the next)."""
+    lines = text.splitlines()
+    at = [i for i, l in enumerate(lines) if _CAP.match(l)]
+    caps = sorted(sorted(lines[i].split()[1:3]) + lines[i].split()[3:] for i in at)
+    for n, (i, w) in enumerate(zip(at, caps)):
+        lines[i] = " ".join([f"C{n}", *w])
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
 def parasitic_netlist(gds: str | Path, top: str, workdir: str | Path,
                       resistance: bool = True) -> Path:
     """Extract `top` flat with substrate and coupling capacitance (cthresh 0), and R.
@@ -86,7 +101,7 @@ def parasitic_netlist(gds: str | Path, top: str, workdir: str | Path,
     else:
         note += "; no resistance"
     note += f"\n* lasplit: extracted in {time.monotonic() - t0:.2f} s from {Path(gds).resolve()}\n"
-    return write_atomic(out, note + text)
+    return write_atomic(out, note + canonical_caps(text))
 
 
 def _merge_rc(rtext: str, ctext: str, res_ext: Path) -> str:

@@ -355,8 +355,8 @@ def build_deck(cell: str, corner: str, nets: Netlists, lev: dict[str, list[float
     for inst, sub in (("xf", nets.f_sub), ("xr", nets.r_sub)):
         L.append(f"{inst} {' '.join(maps[inst][1][p] for p in sub.ports)} {sub.name}")
     L.append(f"xk {' '.join(kmap[p] for p in kit.ports)} {kit.name}")
-    L.append(f"cload y 0 {load_ff}f")
-    L.append(f"cloadk {KIT_Y} 0 {load_ff}f")
+    L.append(f"cload y 0 {float(load_ff):.17g}f")
+    L.append(f"cloadk {KIT_Y} 0 {float(load_ff):.17g}f")
     kinds = fet_kinds(nets.f_sub, nets.r_sub)
     L += vth_elements(kinds, vdd)
     # what is saved: every node (inner ones too), every source current, F/R device id
@@ -589,24 +589,35 @@ def _integral(plot: dict, node: str, w0: float, w1: float) -> float:
 
 def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: float = 10,
         netlist: str = "extracted", build_dir: Path = Path("build"), drop: str | None = None,
-        tag: str | None = None) -> dict:
-    """`lasplit sim`: simulate and print the table (and the fit with 4 ramps or more)."""
+        tag: str | None = None, say: Callable[[str], None] | None = None) -> dict:
+    """`lasplit sim`: simulate and print the table (and the fit with 4 ramps or more),
+    each line flushed; a line says what runs before the one ngspice session starts.
+    A ramp that misses its levels says so in words, with a legend under the table
+    (the words and the exit status: lasplit.cli.level_words, sim_verdict)."""
+    from lasplit.cli import level_words, levels_legend
     from lasplit.sim import energy
+    if say is None:
+        def say(line: str) -> None:
+            print(line, flush=True)
     t0 = time.monotonic()
     stem = stem_of(cell, corner, drop, tag)
+    what = f"{cell}{' without ' + drop if drop else ''} at {corner}, {load_ff:g} fF"
+    say(f"{what}: running {len(ramps)} ramp{'s' if len(ramps) != 1 else ''} "
+        f"({', '.join(f'{t:g}' for t in ramps)} ns) in one ngspice session")
     r = simulate(cell, corner, ramps, out, load_ff=load_ff, netlist=netlist, build_dir=build_dir,
                  drop=drop, name=stem)
     ref = get(cell).kit.replace("sky130_fd_sc_hd__", "")
-    print(f"{cell}{' without ' + drop if drop else ''} at {corner}, {load_ff:g} fF, {r['netlist']}")
-    print(f"{'ramp ns':>8} {'E/item fJ':>11} {ref + ' fJ':>11} {'ratio':>8}  levels")
+    read = len(sequence.read_boundaries(len(r["bits"])))
+    say(f"{what}, {r['netlist']}")
+    say(f"{'ramp ns':>8} {'E/item fJ':>11} {ref + ' fJ':>11} {'ratio':>8}  levels")
     for row in r["ramps"]:
-        ok = "ok" if row["levels_ok"] else f"FAIL ({row['n_level_errors']})"
-        print(f"{row['ramp_ns']:>8g} {row['e_item_fj']:>11.4g} {row['inv_e_item_fj']:>11.4g} "
-              f"{row['ratio']:>8.4g}  {ok}")
+        say(f"{row['ramp_ns']:>8g} {row['e_item_fj']:>11.4g} {row['inv_e_item_fj']:>11.4g} "
+            f"{row['ratio']:>8.4g}  {level_words(row, read)}")
+    say(levels_legend())
     if r["fit"]:
         f = r["fit"]
-        print(f"fit E = a*T^n + b + c*T: n = {f['n']:.3f} (target {energy.TARGET:g} +- "
-              f"{energy.TOLERANCE:g}: {'met' if f['within'] else 'NOT MET'}), a = {f['a']:.4g} fJ*ns^-n, "
-              f"b = {f['b']:.4g} fJ, c = {f['c']:.4g} fJ/ns, rms log residual {f['residual']:.3g}")
-    print(f"waves: {Path(out) / stem}.raw/.json ({time.monotonic() - t0:.1f} s)")
+        say(f"fit E = a*T^n + b + c*T: n = {f['n']:.3f} (target {energy.TARGET:g} +- "
+            f"{energy.TOLERANCE:g}: {'met' if f['within'] else 'NOT MET'}), a = {f['a']:.4g} fJ*ns^-n, "
+            f"b = {f['b']:.4g} fJ, c = {f['c']:.4g} fJ/ns, rms log residual {f['residual']:.3g}")
+    say(f"waves: {Path(out) / stem}.raw/.json ({time.monotonic() - t0:.1f} s)")
     return r

@@ -61,6 +61,37 @@ ramp, so a bracket wide against T_in (a 2 ns input against a 200 ns PHI) would
 interpolate across the bend. A negative setup would mean the input may arrive after
 PHI's midpoint. maxstep is the slower ramp of the pair / 200.
 
+Hold of each input against PHI (hold_rising, the same `when`, indices and load as its
+setup; template scrl_hold). The input must stay at its rail until F has handed Y over:
+in the cycle R takes Y over by one swing of P (F's pass gate is off at its end,
+sequence.PASS_LOW[0]), and what R takes is what F left on Y. Hold is the earliest
+return of the input to vdd/2 (its trailing ramp of T_in, from its rail back to
+neutral) for which Y, read at the end of P's swing, still holds its level by the spec's
+[levels] margin (a full-swing value as levels.matches reads it: within
+(1 - full_swing_min) * vdd of its rail), stated as the time from PHI's split midpoint
+to the midpoint of that trailing ramp. The convention: an input that rose to vdd falls
+back, so its hold is the fall_constraint; an input that fell to 0 rises back: the
+rise_constraint (the direction of the constrained edge, as for a flop's data; OpenSTA
+holds a rising input to the rise_constraint). Each run is the cycle's first ticks with
+T_PHI the tick of every clock: from rest, the input's leading ramp over [g, g + T_in]
+(g = min(T_in, T_PHI)), PHI/PHI_B split over one tick from tp0 = g + 2 T_in, P falls
+and P_B rises over the tick HOLD_TICKS_TO_PASS ticks after tp0 (the cycle's gap from
+PHI's split to the hand-off), and Y is read at its end, HOLD_READ_TICKS ticks after
+tp0. R is parked (rails at rest, its pass gate held off by sources of its own, not
+P/P_B), so after the swing Y keeps what F handed over, on the load alone. The search
+spans the trailing ramp starting at the read (it cannot act: the late end, which must
+hold) to it ending where PHI's split begins (the early end, -(T_in + T_PHI)/2: the
+input back at neutral for the whole split). Where the early end holds (a neutral input
+still drives Y to its level through F: the inputs back from vdd at tt and ff, Y stays
+near 0) the point has no hold within the cycle and takes the early end, the floor.
+Otherwise a bisection of hold_steps(T_in, T_PHI) halvings (at least SETUP_STEPS, down
+to T_in / SETUP_BRACKET) and a linear interpolation of Y's margin in the last bracket.
+Two things the figure leaves out: F's static current while its input is at vdd/2 with
+the rails split (the split network's static path: the cycle keeps inputs valid until
+both gates have merged, and the energy audit counts it), and a clock scheme whose
+hand-off comes later after PHI's split than the sequence's (its hold is longer by the
+extra ticks).
+
 Pin capacitance (pF): the charge the pin's source delivers into F's pin during
 that pin's own ramp in the cycle (an input's arrival, PHI/PHI_B's split and merge,
 P/P_B's hand-off and return), divided by the ramp's voltage step, at the ramp
@@ -77,8 +108,8 @@ from its rails at rest), bodies and VPWR at vdd, VNB and VGND at 0. One
 leakage_power per state; cell_leakage_power is the largest (worst) state.
 
 Runs: the figures of a cell at a corner come from the independent ngspice sessions
-of `pieces` (the cycle runs, then the setups of each input and edge; the leakage
-shares the last), each in a run folder of its own (tempfile.mkdtemp under
+of `pieces` (the cycle runs, the holds of each input and edge, then its setups; the
+leakage shares the last setup), each in a run folder of its own (tempfile.mkdtemp under
 build_dir/liberty/CORNER/CELL/, with its own copies of the netlists), so the pieces
 of every cell and corner run as one pool (lasplit.sim.pool) and concurrent runs on
 one build folder never collide. Every run is checked by ngspice.run (aborts, failed
@@ -110,6 +141,11 @@ SETUP_PUSHOUT = 0.10          # setup: PHI -> Y delay at most 10 % over the inpu
 SETUP_STEPS = 8               # bisection steps per setup point, at least (a count, never a time)
 SETUP_BRACKET = 32            # ... and until the bracket is at most T_in / SETUP_BRACKET
 SETUP_SETTLE_NS = 5.0         # after the input's latest arrival, for Y to cross its midpoint
+# hold: ticks from PHI's split start to the start of P's hand-off swing, and to its end
+# (the read), from the cycle (the split in tick SPLIT[0] - 1, the swing in PASS_LOW[0] - 1)
+HOLD_TICKS_TO_PASS = (sequence.PASS_LOW[0] - 1) - (sequence.SPLIT["PHI"][0] - 1)
+HOLD_READ_TICKS = HOLD_TICKS_TO_PASS + 1
+HOLD_MARGIN = 1.0 - float(spec()["levels"]["full_swing_min"])   # of vdd, as levels.matches
 SLEW_DERATE = 0.6             # 20-80 % of a linear ramp is 0.6 T
 TIME_KINDS = {1: ("cell_rise", "rise_transition"), 0: ("cell_fall", "fall_transition")}
 
@@ -133,6 +169,7 @@ class CellData:
     power: list[list[float]] = field(default_factory=list)                # pJ per item
     setup: dict[str, dict[str, list[list[float]]]] = field(default_factory=dict)  # pin -> kind -> table
     setup_when: dict[str, tuple] = field(default_factory=dict)            # pin -> sensitizing state
+    hold: dict[str, dict[str, list[list[float]]]] = field(default_factory=dict)   # as setup (same when)
     pin_cap: dict[str, dict[str, float]] = field(default_factory=dict)   # pin -> rise/fall/cap
     leakage: dict[str, float] = field(default_factory=dict)              # when -> nW
     netlist_kind: str = ""
@@ -212,11 +249,16 @@ def sensitizing(mod, pin: str) -> dict[str, int]:
     raise LasplitError(f"{mod.name}: Y does not depend on {pin}")
 
 
-def _circuit(cell: str, files: dict[str, str], vdd: float) -> str:
+def _circuit(cell: str, files: dict[str, str], vdd: float, hold: bool = False) -> str:
     """F behind ammeters, R beside it, the load CL, every source at rest. Each input
     has a B source in series with its PWL for the setup ramps (0 V unless a setup run
     sets its advance): it places no breakpoint, where PWL corners at arbitrary times
-    have aborted ngspice ("Timestep too small" at the corner)."""
+    have aborted ngspice ("Timestep too small" at the corner).
+
+    hold: the bench of the hold pieces: each input's B source also takes the input
+    back by the same step from the time v(atback) on (its trailing ramp, same ramp
+    time), and R's pass gate sits on sources of its own that hold it off (R parked, so
+    P and P_B swing F's pass gate alone). Without it the text is the other pieces'."""
     mod = get(cell)
     n = vdd / 2
     src = nodes(mod)
@@ -227,11 +269,13 @@ def _circuit(cell: str, files: dict[str, str], vdd: float) -> str:
     for s, node in src.items():
         top = f"{node}_pwl" if s in mod.inputs else node
         lines.append(f"V{node} {top} 0 PWL(0 {_v(rest[s])} 1 {_v(rest[s])})")
+    back = " - min(max((time - v(atback)) / v(ata), 0), 1)" if hold else ""
     for pin in mod.inputs:
         node = src[pin]
         lines += [f"BSETUP{node} {node} {node}_pwl V = v(adv{node}) * "
-                  "min(max((time - v(atsh)) / v(ata), 0), 1)", f"VADV{node} adv{node} 0 0"]
-    lines += ["VATSH atsh 0 0", "VATA ata 0 1"]
+                  + (f"(min(max((time - v(atsh)) / v(ata), 0), 1){back})" if hold else
+                     "min(max((time - v(atsh)) / v(ata), 0), 1)"), f"VADV{node} adv{node} 0 0"]
+    lines += ["VATSH atsh 0 0", "VATA ata 0 1"] + (["VATBACK atback 0 1"] if hold else [])
     for r, node in RAILS.items():
         lines.append(f"V{node} {node} 0 {_v(rails[r])}")
     wiring = sequence.wiring(mod)
@@ -245,8 +289,12 @@ def _circuit(cell: str, files: dict[str, str], vdd: float) -> str:
         lines.append(f"VI{port.lower()} {net(fnets[port])} f_{port.lower()} 0")
         fpins.append(f"f_{port.lower()}")
     rname, rnets = wiring["R"]
+    rmod = get(rname)
+    parked = {rmod.port("pass"): "rpass", rmod.port("pass_b"): "rpassb"} if hold else {}
     lines.append(f"XF {' '.join(fpins)} {fname}")
-    lines.append(f"XR {' '.join(net(rnets[p]) for p in get(rname).ports)} {rname}")
+    lines.append(f"XR {' '.join(parked.get(p) or net(rnets[p]) for p in rmod.ports)} {rname}")
+    if hold:                       # R's pass gate off: its nfet's gate at 0, its pfet's at vdd
+        lines += ["VRPASS rpass 0 0", f"VRPASSB rpassb 0 {_v(vdd)}"]
     lines.append(f"CL y 0 {_v(REF_LOAD_FF * 1e-15)}")
     # At rest Y and the inner nodes are held only by subthreshold leakage (every device at
     # Vgs 0): from a cold start the operating point fails gmin and source stepping within
@@ -399,6 +447,88 @@ def _setup_block(mod, pin: str, tag: str, ta: float, tp: float, rises: bool, vdd
     return out
 
 
+def hold_steps(ta: float, tp: float) -> int:
+    """Bisection steps of a hold point: its span (HOLD_READ_TICKS T_PHI + T_in) halved to
+    T_in / SETUP_BRACKET, at least SETUP_STEPS."""
+    return max(SETUP_STEPS, math.ceil(math.log2((HOLD_READ_TICKS * tp + ta) * SETUP_BRACKET / ta)))
+
+
+def hold_times(ta: float, tp: float) -> dict[str, float]:
+    """The times of a hold run (s): the input's leading ramp start g, PHI's split start
+    tp0 and midpoint tpm, P's swing start tpf, the read tr; the span of the hold, lo
+    (the input back at neutral where PHI starts) to hi (its trailing ramp starting at
+    the read)."""
+    g = min(ta, tp)
+    tp0 = g + 2 * ta
+    tpm, tpf = tp0 + tp / 2, tp0 + HOLD_TICKS_TO_PASS * tp
+    tr = tpf + tp
+    return {"g": g, "tp0": tp0, "tpm": tpm, "tpf": tpf, "tr": tr,
+            "lo": -(ta + tp) / 2, "hi": tr + ta / 2 - tpm}
+
+
+def _hold_block(mod, pin: str, tag: str, ta: float, tp: float, rose: bool, vdd: float) -> list[str]:
+    """The hold of `pin` (back from vdd where rose, else from 0) against PHI, in .control
+    on the hold circuit (_circuit(hold=True)): the two ends of the span, then (where the
+    early end fails) a bisection of hold_steps(T_in, T_PHI) returns. Y's margin m is its
+    distance inside the level at the read (>= 0 holds)."""
+    n = vdd / 2
+    src = nodes(mod)
+    node = src[pin]
+    t = hold_times(ta, tp)
+    step = max(ta, tp) / STEPS_PER_RAMP
+    tstop = t["tr"] + step
+    others = sensitizing(mod, pin)
+    y_high = mod.function()({**others, pin: 1 if rose else 0}) == 1
+    margin = (f"($yrv) - {_v((1 - HOLD_MARGIN) * vdd)}" if y_high
+              else f"{_v(HOLD_MARGIN * vdd)} - ($yrv)")
+    out = [f"* --- hold {tag}: {pin} back from {'vdd' if rose else '0'} ({others}), Y "
+           f"{'1' if y_high else '0'}, T_in {ta * 1e9:g} ns, T_PHI {tp * 1e9:g} ns",
+           "setplot const",
+           f"alter CL = {_v(REF_LOAD_FF * 1e-15)}"]
+    out += [_const(src[p], n if p == pin else vdd * others[p]) for p in mod.inputs]
+    out += [_const(src[s], n) for s in src if s not in mod.inputs and s not in sequence.CLOCKS]
+    end = tstop + 1e-9
+    out += [_const(src["PSI"], n), _const(src["PSI_B"], n),
+            _alter(src["PHI"], [(0, n), (t["tp0"], n), (t["tp0"] + tp, vdd), (end, vdd)]),
+            _alter(src["PHI_B"], [(0, n), (t["tp0"], n), (t["tp0"] + tp, 0.0), (end, 0.0)]),
+            _alter(src["P"], [(0, vdd), (t["tpf"], vdd), (t["tr"], 0.0), (end, 0.0)]),
+            _alter(src["P_B"], [(0, 0.0), (t["tpf"], 0.0), (t["tr"], vdd), (end, vdd)]),
+            f"alter VATA = {_v(ta)}", f"alter VATSH = {_v(t['g'])}",
+            f"alter VADV{node} = {_v((vdd if rose else 0.0) - n)}"]
+
+    def sim(h_expr: str, result: str) -> list[str]:
+        # the trailing ramp starts at atb, its midpoint h after PHI's midpoint
+        return ["setplot const",
+                f"let atb = {_v(t['tpm'] - ta / 2)} + ({h_expr})",
+                "alter VATBACK = atb",
+                f"tran {_v(step)} {_v(tstop)} 0 {_v(step)}",
+                f"meas tran yr find v(y) at={_v(t['tr'])}",
+                'set yrv = "$&yr"',
+                "destroy all",
+                "setplot const",
+                f"let {result} = {margin}"]
+
+    out += [f"let hlo = {_v(t['lo'])}", f"let hhi = {_v(t['hi'])}"]
+    out += sim("hhi", "mhi")
+    out += sim("hlo", "mlo")
+    out += ["setplot const",
+            f"let href_{tag} = mhi", f"let hearly_{tag} = mlo",
+            f"print href_{tag}", f"print hearly_{tag}",
+            "if mlo < 0",
+            f"  repeat {hold_steps(ta, tp)}",
+            "    let hmid = (hlo + hhi) / 2"]
+    out += ["    " + x for x in sim("hmid", "mm")]
+    out += ["    if mm < 0", "      let hlo = hmid", "      let mlo = mm", "    else",
+            "      let hhi = hmid", "      let mhi = mm", "    end", "  end",
+            f"  let ho_{tag} = hlo + (0 - mlo) * (hhi - hlo) / (mhi - mlo)",
+            "else",
+            f"  let ho_{tag} = hlo",
+            "end",
+            f"print ho_{tag}",
+            f"alter VADV{node} = 0", "alter VATBACK = 1"]
+    return out
+
+
 def leak_states(mod) -> list[tuple[tuple, bool]]:
     """(input state, pass gate on) of every leakage state, in a fixed order."""
     return [(s, on) for s in mod.function().states() for on in (True, False)]
@@ -432,11 +562,13 @@ def _leak_block(mod, vdd: float) -> list[str]:
     return out
 
 
-def deck(corner_name: str, cell: str, files: dict[str, str], body: list[str]) -> str:
-    """A session of `body` (.control lines) on the bench of `cell`, netlist files `files`."""
+def deck(corner_name: str, cell: str, files: dict[str, str], body: list[str],
+         hold: bool = False) -> str:
+    """A session of `body` (.control lines) on the bench of `cell`, netlist files `files`
+    (the hold circuit where `hold`)."""
     vdd = corner_table(corner_name)["vdd_v"]
     body = ["set noaskquit", "set numdgt=10", *body, "quit"]
-    return (ngspice.header(corner_name) + _circuit(cell, files, vdd)
+    return (ngspice.header(corner_name) + _circuit(cell, files, vdd, hold)
             + ".control\n" + "\n".join(body) + "\n.endc\n.end\n")
 
 
@@ -453,9 +585,12 @@ class Piece:
 
 
 def piece_names(cell: str) -> list[str]:
-    """The pieces of a cell, longest first: the cycle runs (tables and pin caps), then
-    the setups of each input rising and falling (the leakage with the last)."""
-    return ["cycle"] + [f"setup_{p}_{e}" for p in get(cell).inputs for e in ("r", "f")]
+    """The pieces of a cell, longest first: the cycle runs (tables and pin caps), the
+    holds of each input back rising and falling (hold_A_r: its rise_constraint), then
+    the setups of each input rising and falling (the leakage with the last setup)."""
+    ins = get(cell).inputs
+    return (["cycle"] + [f"hold_{p}_{e}" for p in ins for e in ("r", "f")]
+            + [f"setup_{p}_{e}" for p in ins for e in ("r", "f")])
 
 
 def pieces(corner_name: str, cell: str, kind: str, texts: dict[str, str], build_dir: Path) -> list[Piece]:
@@ -478,11 +613,18 @@ def pieces(corner_name: str, cell: str, kind: str, texts: dict[str, str], build_
                 x for i, ta in enumerate(RAMPS_NS) for j, tp in enumerate(RAMPS_NS)
                 for x in _setup_block(mod, pin, f"{pin.lower()}_{e}_{i}_{j}", ta * 1e-9, tp * 1e-9,
                                       e == "r", vdd)]
-    names = piece_names(cell)
-    body[names[-1]] = body[names[-1]] + _leak_block(mod, vdd)
+            # hold_A_r: A back from 0 (rising: the rise_constraint), hold_A_f: back from vdd
+            body[f"hold_{pin}_{e}"] = [
+                x for i, ta in enumerate(RAMPS_NS) for j, tp in enumerate(RAMPS_NS)
+                for x in _hold_block(mod, pin, f"{pin.lower()}_{e}_{i}_{j}", ta * 1e-9, tp * 1e-9,
+                                     e == "f", vdd)]
+    last_setup = f"setup_{mod.inputs[-1]}_f"
+    body[last_setup] = body[last_setup] + _leak_block(mod, vdd)
     nets = tuple((files[n], texts[n]) for n in texts)
-    return [Piece(corner_name, cell, name, deck(corner_name, cell, files, body[name]), nets, folder)
-            for name in names]
+    return [Piece(corner_name, cell, name,
+                  deck(corner_name, cell, files, body[name], hold=name.startswith("hold_")),
+                  nets, folder)
+            for name in piece_names(cell)]
 
 
 def run_piece(p: Piece) -> dict[str, float]:
@@ -543,6 +685,20 @@ def _read(corner_name: str, cell: str, kind: str, m: dict[str, float]) -> CellDa
                     row.append(_get(m, f"su_{tag}") * ns)
                 rows.append(row)
             data.setup[pin][key] = rows
+        data.hold[pin] = {}
+        for key, e in (("rise_constraint", "r"), ("fall_constraint", "f")):
+            rows = []
+            for i in range(nr):
+                row = []
+                for j in range(nr):
+                    tag = f"{pin.lower()}_{e}_{i}_{j}"
+                    if not _get(m, f"href_{tag}") >= 0:
+                        raise LasplitError(
+                            f"hold {tag}: with {pin} held past the read Y misses its level by "
+                            f"{-_get(m, f'href_{tag}'):.3g} V: the cell fails without any hold")
+                    row.append(_get(m, f"ho_{tag}") * ns)
+                rows.append(row)
+            data.hold[pin][key] = rows
     for pin in mod.inputs + [mod.port(r) for r in CONTROL_ROLES]:
         caps = {"rise": 0.0, "fall": 0.0}
         for p, tick in pin_ramps(mod):

@@ -9,20 +9,28 @@ waited for (ngspice) and its start and end: exact where a worker runs one job at
 time (the local pool, Dask workers with one thread), since RUSAGE_CHILDREN is the
 worker process's. fn and its arguments travel to other processes: module-level
 functions and picklable values.
+
+reporting(executor, progress) wraps any executor so that every job it runs steps a
+lasplit.progress.Progress as it finishes (`lasplit lib`'s progress): the code that
+submits the jobs (liberty.write_corners -> characterize -> run) is not touched.
 """
 from __future__ import annotations
 
 import multiprocessing
 import os
 import resource
+import threading
 import time
 from concurrent import futures
 from concurrent.futures import Executor
 from contextlib import contextmanager
 from dataclasses import dataclass
-from typing import Any, Callable, Iterator
+from typing import TYPE_CHECKING, Any, Callable, Iterator
 
 from lasplit.errors import LasplitError
+
+if TYPE_CHECKING:
+    from lasplit.progress import Progress
 
 
 @dataclass
@@ -98,3 +106,69 @@ def executor(jobs: int | None = None, scheduler: str | None = None) -> Iterator[
         yield client.get_executor(pure=False)    # pure=False: every piece runs, none is shared
     finally:
         client.close()
+
+
+def describe(arg) -> str:
+    """A job's words in a progress line: a characterization piece as 'CELL CORNER NAME'
+    (scrl_inv_1 tt setup_A_r), anything else as its text, cut to 60 characters."""
+    if all(hasattr(arg, k) for k in ("cell", "corner", "name")):
+        return f"{arg.cell} {arg.corner} {arg.name}"
+    text = str(arg)
+    return text if len(text) <= 60 else text[:57] + "..."
+
+
+class Reporting(Executor):
+    """`inner` with a Progress stepped by each job that finishes well (a failed or
+    cancelled job is not a step), labelled describe(its last argument). The first
+    submit starts the progress (its header, its clock). settle() returns once the
+    steps of every job already finished are shown: a future's waiters wake before its
+    callbacks run, so without it a last step could follow the progress's last line."""
+
+    def __init__(self, inner: Executor, progress: "Progress",
+                 label: Callable[[Any], str] = describe):
+        self.inner = inner
+        self.progress = progress
+        self.label = label
+        self._stepped: list[tuple[futures.Future, threading.Event]] = []
+        self._lock = threading.Lock()
+
+    def submit(self, fn, /, *args, **kwargs):
+        self.progress.start()
+        what = self.label(args[-1]) if args else getattr(fn, "__name__", "")
+        fut = self.inner.submit(fn, *args, **kwargs)
+        shown = threading.Event()
+
+        def done(f):
+            try:
+                if not f.cancelled() and f.exception() is None:
+                    self.progress.step(what)
+            finally:
+                shown.set()
+        with self._lock:
+            self._stepped.append((fut, shown))
+        fut.add_done_callback(done)
+        return fut
+
+    def settle(self) -> None:
+        with self._lock:
+            pending = list(self._stepped)
+        for fut, shown in pending:
+            if fut.done():
+                shown.wait()
+
+    def shutdown(self, wait: bool = True, *, cancel_futures: bool = False) -> None:
+        if cancel_futures:
+            self.inner.shutdown(wait=wait, cancel_futures=True)
+        else:
+            self.inner.shutdown(wait=wait)
+
+
+@contextmanager
+def reporting(inner: Executor, progress: "Progress",
+              label: Callable[[Any], str] = describe) -> Iterator[Reporting]:
+    """Reporting(inner, progress) for a block; settled when the block ends."""
+    rex = Reporting(inner, progress, label)
+    try:
+        yield rex
+    finally:
+        rex.settle()

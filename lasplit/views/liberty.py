@@ -28,6 +28,8 @@ VERILOG_POINT = (float(spec()["signoff"]["model_check_ramps_ns"][0]),     # ramp
 TIME_GROUPS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                "rise_constraint", "fall_constraint")
 TOL = spec()["tolerances"]
+# each input's constraints against PHI: timing_type -> the template of its tables
+CONSTRAINT_TEMPLATE = {"setup_rising": "scrl_setup", "hold_rising": "scrl_hold"}
 
 
 def library_name(corner: str) -> str:
@@ -85,7 +87,10 @@ def write(corner: str, cells: list) -> str:
          "   Energies (internal_power, pJ = 1 pF x 1 V^2) are per data item, all sources of the",
          "   cell and its reverse gate, load included (nothing is charged from a static supply).",
          "   Leakage in nW; setup (each input against PHI's split, the other inputs at the state",
-         "   its `when` names) in ns. */",
+         "   its `when` names) in ns.",
+         "   Y is inout with three_state (released while the pass gate is off): a forward gate and",
+         "   its reverse gate drive one node by design. Every cell is dont_use: synthesis must",
+         "   never infer an SCRL cell from ordinary logic (they are instantiated by hand). */",
          f"library (\"{name}\") {{",
          "    technology (\"cmos\");",
          "    delay_model : \"table_lookup\";",
@@ -142,6 +147,12 @@ def write(corner: str, cells: list) -> str:
          "        variable_2 : \"related_pin_transition\";",
          f"        index_1 (\"{_row(ramps)}\");",
          f"        index_2 (\"{_row(ramps)}\");",
+         "    }",
+         "    lu_table_template (\"scrl_hold\") {",
+         "        variable_1 : \"constrained_pin_transition\";",
+         "        variable_2 : \"related_pin_transition\";",
+         f"        index_1 (\"{_row(ramps)}\");",
+         f"        index_2 (\"{_row(ramps)}\");",
          "    }"]
     for d in cells:
         mod = get(d.cell)
@@ -151,6 +162,10 @@ def write(corner: str, cells: list) -> str:
         power, ground = mod.port("power"), mod.port("ground")
         L.append(f"    cell (\"{d.cell}\") {{")
         L.append(f"{i8}area : {_n(mod.sites * tech.SITE_W * tech.ROW_H)};")
+        # the kit's footprint is the cell name without its drive (sky130_fd_sc_hd__inv);
+        # an SCRL cell's is its own, never a kit cell's (a resizer may swap within one)
+        L.append(f"{i8}cell_footprint : \"{re.sub(r'_[0-9]+$', '', d.cell)}\";")
+        L.append(f"{i8}dont_use : true;")
         for when, value in d.leakage.items():
             L += [f"{i8}leakage_power () {{", f"{i8}    value : {_n(value)};",
                   f"{i8}    when : \"{when}\";", f"{i8}}}"]
@@ -158,8 +173,11 @@ def write(corner: str, cells: list) -> str:
         for pg, typ in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
                         ("VPWR", "primary_power")):
             pg_pin = mod.port({"VGND": "ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "power"}[pg])
-            L += [f"{i8}pg_pin (\"{pg_pin}\") {{", f"{i8}    pg_type : \"{typ}\";",
-                  f"{i8}    voltage_name : \"{pg}\";"]
+            L += [f"{i8}pg_pin (\"{pg_pin}\") {{", f"{i8}    pg_type : \"{typ}\";"]
+            bias = {"primary_power": "nwell", "primary_ground": "pwell"}.get(typ)
+            if bias:                      # as the kit: VPWR biases through VPB, VGND through VNB
+                L.append(f"{i8}    related_bias_pin : \"{mod.port(bias)}\";")
+            L.append(f"{i8}    voltage_name : \"{pg}\";")
             if typ in ("pwell", "nwell"):
                 L.append(f"{i8}    physical_connection : \"device_layer\";")
             L.append(f"{i8}}}")
@@ -171,25 +189,42 @@ def write(corner: str, cells: list) -> str:
                   f"{i8}    capacitance : {_n(cap['capacitance'])};",
                   f"{i8}    rise_capacitance : {_n(cap['rise'])};",
                   f"{i8}    fall_capacitance : {_n(cap['fall'])};",
+                  f"{i8}    max_transition : {_n(max(ramps))};",        # the largest ramp characterized
                   f"{i8}    related_power_pin : \"{power}\";",
                   f"{i8}    related_ground_pin : \"{ground}\";"]
-            if p in d.setup:
+            # setup, then hold (rise_constraint: the input's rising edge, arriving for a
+            # setup, back from 0 for a hold), each against PHI with the same `when`
+            for ctype, tables in (("setup_rising", d.setup), ("hold_rising", d.hold)):
+                if p not in tables:
+                    continue
                 L += [f"{i8}    timing () {{",
                       f"{i8}        related_pin : \"{clk}\";",
-                      f"{i8}        timing_type : \"setup_rising\";"]
+                      f"{i8}        timing_type : \"{ctype}\";"]
                 if d.setup_when.get(p):           # the other inputs' sensitizing state
                     cond = "&".join(q if b else f"!{q}" for q, b in d.setup_when[p])
                     L += [f"{i8}        when : \"{cond}\";", f"{i8}        sdf_cond : \"{cond}\";"]
                 for kind in ("rise_constraint", "fall_constraint"):
-                    L += _table(kind, "scrl_setup", ramps, ramps, d.setup[p][kind], i8 + "        ")
+                    L += _table(kind, CONSTRAINT_TEMPLATE[ctype], ramps, ramps, tables[p][kind],
+                                i8 + "        ")
                 L.append(f"{i8}    }}")
             L.append(f"{i8}}}")
+        # Y's max_transition: the largest transition its tables hold (the kit's rule) or the
+        # largest ramp, the larger. Y follows PHI's ramp, which its pins allow up to the
+        # largest ramp; the tables alone stop 0.07 ns short of a 200 ns ramp, and OpenSTA
+        # then flags every node run at that ramp (a driver's slew read at a load below
+        # the index, a NAND's limit against its reverse inverter's slew).
+        y_slew_max = max([max(ramps)] + [v for tables in d.arcs.values()
+                                         for kind, table in tables.items()
+                                         if kind.endswith("_transition") for row in table for v in row])
         L += [f"{i8}pin (\"{y}\") {{",
-              f"{i8}    direction : \"output\";",
+              f"{i8}    direction : \"inout\";",
               f"{i8}    function : \"{f.liberty()}\";",
+              f"{i8}    three_state : \"(!{mod.port('pass')})\";",
+              f"{i8}    power_down_function : \"(!{power} + {ground})\";",
               f"{i8}    related_power_pin : \"{power}\";",
               f"{i8}    related_ground_pin : \"{ground}\";",
               f"{i8}    max_capacitance : {_n(max(loads))};",
+              f"{i8}    max_transition : {_n(y_slew_max)};",
               f"{i8}    internal_power () {{",
               f"{i8}        related_pin : \"{clk}\";"]
         for kind in ("rise_power", "fall_power"):
@@ -459,9 +494,16 @@ def arc(lib: Group, cell: str, kind: str, when: str | None = None) -> Group:
     return found[when]
 
 
-def constraint(lib: Group, cell: str, pin: str, kind: str) -> Group:
-    """The setup table (rise_constraint, fall_constraint) of input `pin` against PHI."""
-    return lib.one("cell", cell).one("pin", pin).one("timing").one(kind)
+def constraint(lib: Group, cell: str, pin: str, kind: str,
+               timing_type: str = "setup_rising") -> Group:
+    """The table `kind` (rise_constraint, fall_constraint) of input `pin` against PHI in
+    its one timing group of `timing_type` (setup_rising, hold_rising)."""
+    groups = [t for t in lib.one("cell", cell).one("pin", pin).find("timing")
+              if t.attrs.get("timing_type") == [timing_type]]
+    if len(groups) != 1:
+        raise LasplitError(f"Liberty: {cell} pin {pin} has {len(groups)} {timing_type} timing "
+                           "groups, not one")
+    return groups[0].one(kind)
 
 
 def worst(lib: Group, cell: str, kind: str, x1: float, x2: float) -> float:

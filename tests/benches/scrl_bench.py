@@ -306,24 +306,32 @@ def cycle(nets: dict[str, Path], corner: str, folder: Path, cell: str, ramp_ns: 
 # From rest: the arcs and the setup ----------------------------------------------------
 
 def _parked(cell: str, nets: dict[str, Path], header: str, vdd: float, load_ff: float,
-            ramp_pin: str, in_ramp: float, phi_ramp: float, t0: float) -> list[str]:
+            ramp_pin: str, in_ramp: float, phi_ramp: float, t0: float,
+            returns: bool = False) -> list[str]:
     """F (`ramp_pin` a B-source ramp, the other inputs DC sources VH_<pin>, P on), R parked
     (rails at rest, its pass gate off, any input of its own at rest), PHI/PHI_B splitting
-    at t0 over phi_ramp."""
+    at t0 over phi_ramp. `returns`: what a hold run moves besides: the ramped pin goes
+    back by its step over in_ramp from v(in_back) on (1 s: never), and F's pass gate is
+    on PWL sources (VPON, VPOFF: constant until a run alters them)."""
     mod = get(cell)
     n = vdd / 2
     end = t0 + phi_ramp
+    back = " - min(max((time - v(in_back)) / v(in_ramp), 0), 1)" if returns else ""
     lines = [header, _includes(nets, cell, True), _rails(vdd),
              f"BIN {_node(ramp_pin)} 0 V = {n} + v(in_step) * "
-             "min(max((time - v(in_at)) / v(in_ramp), 0), 1)",
+             + (f"(min(max((time - v(in_at)) / v(in_ramp), 0), 1){back})" if returns
+                else "min(max((time - v(in_at)) / v(in_ramp), 0), 1)"),
              "VINSTEP in_step 0 0", "VINAT in_at 0 -1", f"VINRAMP in_ramp 0 {in_ramp:.12g}"]
+    if returns:
+        lines.append("VINBACK in_back 0 1")
     lines += [f"VH_{p} {_node(p)} 0 {n}" for p in mod.inputs if p != ramp_pin]
     r_in = seq.wiring(mod)["R"][1][get(seq.wiring(mod)["R"][0]).inputs[0]]
     if r_in not in mod.inputs:
         lines.append(f"VRIN {_node(r_in)} 0 {n}")
     lines += [f"VPHI phi 0 PWL(0 {n} {t0:.12g} {n} {end:.12g} {vdd} 1 {vdd})",
               f"VPHIB phib 0 PWL(0 {n} {t0:.12g} {n} {end:.12g} 0 1 0)",
-              f"VPON p 0 {vdd}", "VPOFF pb 0 0",
+              *([f"VPON p 0 PWL(0 {vdd} 1 {vdd})", "VPOFF pb 0 PWL(0 0 1 0)"] if returns
+                else [f"VPON p 0 {vdd}", "VPOFF pb 0 0"]),
               f"VRRAIL r_rail 0 {n}", "VRP r_p 0 0", f"VRPB r_pb 0 {vdd}",
               # R: both rails at rest, its pass gate (the wiring's P_B on its nfet, P on
               # its pfet) held off by sources of its own
@@ -334,7 +342,7 @@ def _parked(cell: str, nets: dict[str, Path], header: str, vdd: float, load_ff: 
     return lines
 
 
-def _hold(cell: str, state: tuple[int, ...], ramp_pin: str, vdd: float) -> list[str]:
+def _held(cell: str, state: tuple[int, ...], ramp_pin: str, vdd: float) -> list[str]:
     """alter lines holding every input at `state` (the ramped pin through its B source)."""
     mod = get(cell)
     out = []
@@ -346,12 +354,29 @@ def _hold(cell: str, state: tuple[int, ...], ramp_pin: str, vdd: float) -> list[
     return out
 
 
+def hold_span(ta: float, tp: float) -> dict[str, float]:
+    """The times of a hold run (s), from the cycle's ticks with T_PHI as the tick: the
+    input arrives over [g, g + T_in] (g = min(T_in, T_PHI)), PHI splits over one tick
+    from g + 2 T_in, F's pass gate swings off over the tick that the cycle's hand-off
+    takes (P's first ramp, RAMPS["P"][0], counted from PHI's, RAMPS["PHI"][0]), and Y is
+    read at its end. The hold h (trailing midpoint minus PHI's midpoint) spans "early"
+    (the trailing ramp ending where PHI starts) to "late" (it starting at the read)."""
+    g = min(ta, tp)
+    phi0 = g + 2 * ta
+    pass0 = phi0 + (seq.RAMPS["P"][0] - seq.RAMPS["PHI"][0]) * tp
+    read = pass0 + tp
+    mid = phi0 + tp / 2
+    return {"g": g, "phi0": phi0, "pass0": pass0, "read": read, "phi_mid": mid,
+            "early": phi0 - ta / 2 - mid, "late": read + ta / 2 - mid}
+
+
 def arc_and_setup(nets: dict[str, Path], corner: str, folder: Path, cell: str, pin: str,
                   in_ramp_ns: float, phi_ramp_ns: float, rises: bool,
                   load_ff: float = REF_LOAD_FF, held: tuple = ()) -> dict:
     """The setup of input `pin` (rising to vdd or falling to 0) against PHI at (T_in,
-    T_PHI), the other inputs at sensitizing(cell, pin); and the arcs from rest at
-    (T_PHI, load) of the states in `held`.
+    T_PHI), the other inputs at sensitizing(cell, pin); the hold of the same input state
+    (the input back from vdd: its fall_constraint; back from 0: its rise_constraint); and
+    the arcs from rest at (T_PHI, load) of the states in `held`.
 
     Setup s is PHI's midpoint minus the input's midpoint (ns): the latest arrival whose
     PHI -> Y delay is within 1.1 times the delay with the input early (its ramp ending
@@ -363,13 +388,27 @@ def arc_and_setup(nets: dict[str, Path], corner: str, folder: Path, cell: str, p
     the span (tt, inverter, T_in 2 ns, T_PHI 200 ns, A rising: 2.5 times the reference
     at s = 0.79 ns, 1.04 at 1.18 ns, 1.0005 at 1.58 ns), so a bracket of the span's
     1/256 (0.79 ns) interpolated linearly lands 0.42 ns (37 %) late; T_in / 32 there is
-    within 0.3 % of T_in / 256. Each stage is one ngspice session in its own folder
-    (folder/stage_K); the grid runs stop 10 ns + 5 % of the longer ramp after the
-    input's end or PHI's midpoint, the later.
+    within 0.3 % of T_in / 256. The grid runs stop 10 ns + 5 % of the longer ramp after
+    the input's end or PHI's midpoint, the later.
+
+    Hold h is the midpoint of the input's return (a ramp of T_in back to vdd/2) minus
+    PHI's midpoint (ns), on the hold_span timeline: F's pass gate (P, P_B) swings off
+    in the cycle's hand-off tick, R stays parked, and Y, read where the swing ends, must
+    hold its level within (1 - full_swing_min) vdd of its rail (spec [levels]). Every
+    return after the latest failing one must hold: the grid spans early to late (late
+    must hold); each stage zooms on the bracket of the latest failure as for the setup,
+    down to T_in / SETUP_RESOLUTION, linear in Y's margin between its ends. Where no
+    return fails, not even the earliest (Y keeps its level with the input back at vdd/2
+    before PHI splits), the hold is the early end (the library's floor).
+
+    Each stage is one ngspice session in its own folder (folder/stage_K) holding the
+    held arcs (stage 0), then the setup runs, then the hold runs (which move PHI's and
+    F's pass gate's sources to their own timeline) that the stage needs.
 
     Returns {kind: setup ns (rise_constraint or fall_constraint), "others": the
     sensitizing state, "held": {state: {kind: ns}}, "reference", "limit", "sweep",
-    "stages"}.
+    "stages", "hold": {kind: hold ns}, "hold_sweep": [(h ns, Y's margin V)],
+    "hold_floor": no return failed}.
     """
     header, vdd = _supply(corner)
     mod = get(cell)
@@ -389,67 +428,132 @@ def arc_and_setup(nets: dict[str, Path], corner: str, folder: Path, cell: str, p
     final = base[:k_pin] + (1 if rises else 0,) + base[k_pin + 1:]
     y_rises = output(cell, final) == 1
     span = (ta + tp) / 2
+    hs = hold_span(ta, tp)
+    band = (1.0 - LEVELS["full_swing_min"]) * vdd          # Y's margin: >= 0 holds
 
-    def session(k: int, runs: list[tuple[str, object]]) -> dict:
-        """Transients in one session: (tag, s) a setup run, (tag, state) a held arc."""
+    def margin(y: float) -> float:
+        return y - (vdd - band) if y_rises else band - y
+
+    def hold_lines(h: float, sub: Path, tag: str) -> list[str]:
+        stop = hs["read"] + step
+        end = stop + 1e-9
+        lines = _held(cell, final, pin, vdd)
+        lines += [f"alter VINAT = {hs['g']:.12g}",
+                  f"alter VINBACK = {hs['phi_mid'] + h - ta / 2:.12g}",
+                  f"alter @VPHI[pwl] = [ 0 {n} {hs['phi0']:.12g} {n} {hs['phi0'] + tp:.12g} {vdd} "
+                  f"{end:.12g} {vdd} ]",
+                  f"alter @VPHIB[pwl] = [ 0 {n} {hs['phi0']:.12g} {n} {hs['phi0'] + tp:.12g} 0 "
+                  f"{end:.12g} 0 ]",
+                  f"alter @VPON[pwl] = [ 0 {vdd} {hs['pass0']:.12g} {vdd} {hs['read']:.12g} 0 "
+                  f"{end:.12g} 0 ]",
+                  f"alter @VPOFF[pwl] = [ 0 0 {hs['pass0']:.12g} 0 {hs['read']:.12g} {vdd} "
+                  f"{end:.12g} {vdd} ]",
+                  f"tran {step:.12g} {stop:.12g} 0 {step:.12g}",
+                  f"write {sub}/{tag}.raw v(y) v(p)", "destroy all"]
+        return lines
+
+    def session(k: int, runs: list[tuple[str, str, object]]) -> dict:
+        """Transients in one session, (tag, kind, what): a held arc (what its state), a
+        setup run (its s) or a hold run (its h); hold runs last."""
         sub = Path(folder) / f"stage_{k}"
-        deck = _parked(cell, nets, header, vdd, load_ff, pin, ta, tp, t0)
-        for tag, what in runs:
-            if isinstance(what, tuple):       # held: the whole edge, for its slew
-                deck += _hold(cell, what, pin, vdd)
+        deck = _parked(cell, nets, header, vdd, load_ff, pin, ta, tp, t0, returns=True)
+        for tag, kind, what in sorted(runs, key=lambda r: r[1] == "hold"):
+            if kind == "held":                # the whole edge, for its slew
+                deck += _held(cell, what, pin, vdd)
                 stop = t0 + tp + settle
-            else:
-                deck += _hold(cell, final, pin, vdd)
+            elif kind == "setup":
+                deck += _held(cell, final, pin, vdd)
                 deck.append(f"alter VINAT = {tmid - what - ta / 2:.12g}")
                 stop = max(tmid, tmid - what + ta / 2) + settle
+            else:
+                deck += hold_lines(what, sub, tag)
+                continue
             deck += [f"tran {step:.12g} {stop:.12g} 0 {step:.12g}",
                      f"write {sub}/{tag}.raw v(phi) v(y)", "destroy all"]
         deck += ["quit", ".endc", ".end"]
         _run("\n".join(deck) + "\n", sub, "setup")
         out = {}
-        for tag, what in runs:
+        for tag, kind, what in runs:
             d = raw.read(sub / f"{tag}.raw")
-            if isinstance(what, tuple):
+            if kind == "held":
                 out[tag] = _edge(d["time"], d["v(phi)"], d["v(y)"], vdd, output(cell, what) == 1, t0)
-            else:
+            elif kind == "setup":
                 tph = _crossing(d["time"], d["v(phi)"], 0.75 * vdd, True, t0)
                 ty = _crossing(d["time"], d["v(y)"], (0.75 if y_rises else 0.25) * vdd,
                                y_rises, t0)
                 out[tag] = (ty - tph) * 1e9
+            else:
+                t = d["time"]
+                assert t[-1] >= hs["read"] and abs(np.interp(hs["read"], t, d["v(p)"])) < 1e-6 * vdd, \
+                    f"{sub}/{tag}.raw: P not off at the read"
+                out[tag] = margin(float(np.interp(hs["read"], t, d["v(y)"])))
         return out
 
     what = (f"{cell} setup {corner} {pin} T_in {in_ramp_ns:g} T_PHI {phi_ramp_ns:g} "
             f"{'rises' if rises else 'falls'}")
     grid = list(np.linspace(-span, span, SETUP_POINTS))
+    hgrid = list(np.linspace(hs["early"], hs["late"], SETUP_POINTS))
     held = [tuple(s) for s in held]
-    res = session(0, [(f"h{j}", s) for j, s in enumerate(held)]
-                  + [(f"s{j}", s) for j, s in enumerate(grid)])
+    res = session(0, [(f"h{j}", "held", s) for j, s in enumerate(held)]
+                  + [(f"s{j}", "setup", s) for j, s in enumerate(grid)]
+                  + [(f"r{j}", "hold", h) for j, h in enumerate(hgrid)])
     arcs = {}
     for j, s in enumerate(held):
         dk, sk = arc_kinds(output(cell, s) == 1)
         arcs[s] = dict(zip((dk, sk), res[f"h{j}"]))
     sweep = {s: res[f"s{j}"] for j, s in enumerate(grid)}
+    hsweep = {h: res[f"r{j}"] for j, h in enumerate(hgrid)}
     ref = sweep[grid[-1]]                     # the input early
     limit = SETUP_PUSHOUT * ref
-    for k in range(1, SETUP_MAX_STAGES + 1):
+    assert hsweep[hgrid[-1]] >= 0, (f"{what}: Y misses its level ({hsweep[hgrid[-1]]:.4g} V) "
+                                    "with the input held past the read")
+
+    def setup_bracket():
         pts = sorted(sweep.items(), reverse=True)           # early (large s) to late
         hit = next((j for j, (_, dly) in enumerate(pts) if dly > limit), None)
         if hit is None or hit == 0:
             raise AssertionError(f"{what}: the sweep does not cross {limit:.4g} ns: {pts}")
-        (s_late, _), (s_early, _) = pts[hit], pts[hit - 1]
-        if s_early - s_late <= ta / SETUP_RESOLUTION * (1 + 1e-9):
+        return pts[hit][0], pts[hit - 1][0]                 # (late, early)
+
+    def hold_bracket():
+        """(latest failing h, next h) or None where no return fails."""
+        pts = sorted(hsweep.items())
+        fail = [j for j, (_, m) in enumerate(pts) if m < 0]
+        return None if not fail else (pts[fail[-1]][0], pts[fail[-1] + 1][0])
+
+    def narrow(b) -> bool:
+        return b is None or b[1] - b[0] <= ta / SETUP_RESOLUTION * (1 + 1e-9)
+
+    k = 0
+    for k in range(1, SETUP_MAX_STAGES + 2):
+        sb, hb = setup_bracket(), hold_bracket()
+        if narrow(sb) and narrow(hb):
             break
-        new = list(np.linspace(s_late, s_early, SETUP_POINTS))[1:-1]
-        res = session(k, [(f"s{j}", s) for j, s in enumerate(new)])
-        sweep.update({s: res[f"s{j}"] for j, s in enumerate(new)})
-    else:
-        raise AssertionError(f"{what}: bracket still {s_early - s_late:.3g} s after "
-                             f"{SETUP_MAX_STAGES} stages")
+        if k > SETUP_MAX_STAGES:
+            raise AssertionError(f"{what}: brackets {sb}, {hb} after {SETUP_MAX_STAGES} stages")
+        runs = []
+        new_s = [] if narrow(sb) else list(np.linspace(sb[0], sb[1], SETUP_POINTS))[1:-1]
+        new_h = [] if narrow(hb) else list(np.linspace(hb[0], hb[1], SETUP_POINTS))[1:-1]
+        runs = ([(f"s{j}", "setup", s) for j, s in enumerate(new_s)]
+                + [(f"r{j}", "hold", h) for j, h in enumerate(new_h)])
+        res = session(k, runs)
+        sweep.update({s: res[f"s{j}"] for j, s in enumerate(new_s)})
+        hsweep.update({h: res[f"r{j}"] for j, h in enumerate(new_h)})
+    s_late, s_early = setup_bracket()
     d_late, d_early = sweep[s_late], sweep[s_early]
     setup = s_late + (s_early - s_late) * (d_late - limit) / (d_late - d_early)
+    hb = hold_bracket()
+    if hb is None:
+        hold = hs["early"]
+    else:
+        m0, m1 = hsweep[hb[0]], hsweep[hb[1]]
+        hold = hb[0] + (hb[1] - hb[0]) * (0 - m0) / (m1 - m0)
     kind = "rise_constraint" if rises else "fall_constraint"
+    hkind = "fall_constraint" if rises else "rise_constraint"      # the input's return
     return {kind: setup * 1e9, "others": base, "held": arcs, "reference": ref, "limit": limit,
-            "sweep": sorted((s * 1e9, dly) for s, dly in sweep.items()), "stages": k}
+            "sweep": sorted((s * 1e9, dly) for s, dly in sweep.items()), "stages": k,
+            "hold": {hkind: hold * 1e9}, "hold_floor": hb is None,
+            "hold_sweep": sorted((h * 1e9, m) for h, m in hsweep.items())}
 
 
 def leakage(nets: dict[str, Path], corner: str, folder: Path, cell: str) -> dict:
@@ -462,7 +566,7 @@ def leakage(nets: dict[str, Path], corner: str, folder: Path, cell: str) -> dict
     for state in states(cell):
         for on in (True, False):
             name = f"lk_{''.join(map(str, state))}_{int(on)}"
-            deck += _hold(cell, state, ramp_pin, vdd)
+            deck += _held(cell, state, ramp_pin, vdd)
             deck += [f"alter @VPHI[pwl] = [ 0 {vdd} 1 {vdd} ]",
                      "alter @VPHIB[pwl] = [ 0 0 1 0 ]",
                      f"alter VPON = {vdd if on else 0}", f"alter VPOFF = {0 if on else vdd}",

@@ -1,0 +1,269 @@
+"""The true energy of a block's SCRL cells (lasplit.views.power, `lasplit energy`).
+
+- The routed block's netlist (block/scrl_pipe2.v), every corner and ramp of the index,
+  no SPEF: each node's figure, carried by its forward gate (the reverse gate none), is
+  the Liberty's internal_power of the forward cell at the reference load, read here
+  independently (liberty.lookup); the total their sum. A report that counts each
+  reverse gate again (every instance its own table, as report_power does) is off by a
+  factor of about 2 and caught; so is a Liberty whose energies are doubled.
+- Every registered cell's forward and reverse pair (sequence.wiring): one node, the cell's
+  own table.
+- With a SPEF: the load is what Y drives (the Liberty's pin capacitances) plus the
+  net's capacitance; a load below the table's index is extrapolated and said so.
+- OpenSTA's report_power on the same block, every node at the reference load, one
+  transition an item on every Y: it adds C V^2 / 2 a transition on Y for each of the
+  node's two drivers (16.2 fJ at tt), and counts the reverse gates' internal energy
+  again, which the forward gate's table already holds: printed, and held larger than
+  ours by at least the switching term. Its internal power of a gate is not the table's
+  either: with Y inout (what Yosys needs, tests/test_synth.py) OpenSTA reports 2.2 times
+  the table (with Y an output, measured, the table itself); printed.
+- Bad input: a missing netlist or Liberty, a ramp outside the index, two ramps.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from lasplit import cli, tech
+from lasplit.cells import get, names
+from lasplit.errors import LasplitError
+from lasplit.sim import sequence
+from lasplit.spec import corner, spec
+from lasplit.views import liberty as lv
+from lasplit.views import power
+
+REPO = Path(__file__).resolve().parent.parent
+LIB = REPO / "lib"
+BLOCK = REPO / "block" / "scrl_pipe2.v"
+CELLS = names()
+CORNERS = spec()["signoff"]["liberty_corners"]
+RAMPS = [float(r) for r in spec()["waveform"]["ramps_ns"]]
+REF_LOAD_FF = float(spec()["waveform"]["reference_load_ff"])
+REL = 1e-6                     # our figure against the table: the same interpolation
+
+
+def table_fj(lib: lv.Group, cell: str, ramp_ns: float, load_ff: float) -> float:
+    return lv.lookup(lv.arc(lib, cell, "rise_power"), ramp_ns, load_ff * 1e-3) * 1e3
+
+
+def lib_of(c: str) -> lv.Group:
+    path = LIB / f"{lv.library_name(c)}.lib"
+    assert path.is_file(), f"{path} missing: run `lasplit lib --corner {c}`"
+    return lv.read(path)
+
+
+def energy_problems(got: dict[str, float], want: dict[str, float]) -> list[str]:
+    bad = [f"{i}: {got.get(i)} fJ, the table {w:.6g} fJ" for i, w in want.items()
+           if i not in got or abs(got[i] - w) > REL * max(abs(w), 1e-9)]
+    return bad + [f"{i}: not an SCRL instance of the netlist" for i in got if i not in want]
+
+
+def block_want(lib: lv.Group, ramp: float, load_ff: float) -> dict[str, float]:
+    """The block as written (block/scrl_pipe2.v): F1 (NAND) and its reverse gate R1 on n1,
+    F2 and its reverse gate R2 on OUT."""
+    return {"F1": table_fj(lib, "scrl_nand2_1", ramp, load_ff), "R1": 0.0,
+            "F2": table_fj(lib, "scrl_inv_1", ramp, load_ff), "R2": 0.0}
+
+
+@pytest.mark.parametrize("c", CORNERS)
+@pytest.mark.parametrize("ramp", RAMPS)
+def test_block_energy_is_the_table_at_the_reference_load(c, ramp):
+    report = power.energy(BLOCK, c, ramp, LIB)
+    assert {(n.net, n.forward, n.reverse) for n in report.nodes} == {("n1", "F1", "R1"),
+                                                                      ("OUT", "F2", "R2")}
+    assert all(n.load_pf == pytest.approx(REF_LOAD_FF * 1e-3) for n in report.nodes)
+    want = block_want(lib_of(c), ramp, REF_LOAD_FF)
+    assert energy_problems(report.instance_fj(), want) == []
+    assert report.total_fj == pytest.approx(sum(want.values()), rel=REL)
+    assert any("reference load" in x for x in report.notes)
+
+
+def test_counting_the_reverse_gate_again_is_caught():
+    """report_power's view, each instance its own table: about twice ours."""
+    c, ramp = "tt", RAMPS[1]
+    lib = lib_of(c)
+    report = power.energy(BLOCK, c, ramp, LIB)
+    want = block_want(lib, ramp, REF_LOAD_FF)
+    naive = {i: table_fj(lib, m, ramp, REF_LOAD_FF)
+             for i, (m, _) in power.read_netlist(BLOCK).instances.items()}
+    assert energy_problems(naive, want)
+    ratio = sum(naive.values()) / report.total_fj
+    print(f"\nevery instance its own table: {sum(naive.values()):.4f} fJ against "
+          f"{report.total_fj:.4f} fJ ({ratio:.2f} x)")
+    assert 1.8 < ratio < 2.2
+
+
+@pytest.mark.parametrize("factor,ok", [(1 + 0.5 * REL, True), (1 + 2 * REL, False), (2.0, False)])
+def test_energy_tolerance(factor, ok):
+    assert (energy_problems({"F1": 0.4 * factor}, {"F1": 0.4}) == []) == ok
+
+
+def test_a_doubled_liberty_is_caught(tmp_path):
+    c, ramp = "tt", RAMPS[1]
+    text = (LIB / f"{lv.library_name(c)}.lib").read_text()
+
+    def double(m):
+        return m.group(1) + "".join(
+            f"{float(x) * 2:.10g}" if re.fullmatch(r"[\d.eE+-]+", x) else x
+            for x in re.split(r"([^\d.eE+-]+)", m.group(2))) + m.group(3)
+    bad = re.sub(r'((?:rise|fall)_power \("scrl_energy"\) \{.*?values \()(.*?)(\);)', double, text,
+                 flags=re.S)
+    assert bad != text
+    (tmp_path / f"{lv.library_name(c)}.lib").write_text(bad)
+    report = power.energy(BLOCK, c, ramp, tmp_path)
+    assert energy_problems(report.instance_fj(), block_want(lib_of(c), ramp, REF_LOAD_FF))
+
+
+def pair_netlist(cell: str) -> str:
+    """F and R of a cell on one node Y (sequence.wiring), as a gate-level netlist."""
+    nets, lines = set(), []
+    for role, (name, conns) in sequence.wiring(get(cell)).items():
+        pins = {p: n for p, n in conns.items() if n not in ("power", "ground", "nwell", "pwell")}
+        nets |= set(pins.values())
+        lines.append(f"  {name} {role} ({', '.join(f'.{p}({n})' for p, n in pins.items())});")
+    ports = sorted(nets)
+    decl = [f"  {'output' if n == 'Y' else 'input'} {n};" for n in ports]
+    return f"module pair ({', '.join(ports)});\n" + "\n".join(decl + lines) + "\nendmodule\n"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_each_cells_pair_is_its_table(cell, tmp_path):
+    path = tmp_path / "pair.v"
+    path.write_text(pair_netlist(cell))
+    report = power.energy(path, "tt", RAMPS[1], LIB)
+    assert [(n.net, n.forward, n.reverse, n.cell) for n in report.nodes] == [("Y", "F", "R", cell)]
+    assert energy_problems(report.instance_fj(),
+                           {"F": table_fj(lib_of("tt"), cell, RAMPS[1], REF_LOAD_FF), "R": 0.0}) == []
+
+
+def spef(wires_ff: dict[str, float]) -> str:
+    """A SPEF of the block's nodes: a name map and one lumped capacitance a net (fF)."""
+    names_ = {n: f"*{k + 1}" for k, n in enumerate(wires_ff)}
+    lines = ['*SPEF "IEEE 1481-1998"', '*DESIGN "scrl_pipe2"', "*T_UNIT 1 NS", "*C_UNIT 1 FF",
+             "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "", "*NAME_MAP"]
+    lines += [f"{k} {n}" for n, k in names_.items()] + [""]
+    for n, c in wires_ff.items():
+        lines += [f"*D_NET {names_[n]} {c:.4f}", "*CAP", f"1 {names_[n]}:1 {c:.4f}", "*END", ""]
+    return "\n".join(lines)
+
+
+def test_spef_loads(tmp_path):
+    c, ramp = "tt", RAMPS[1]
+    lib = lib_of(c)
+    (tmp_path / "b.spef").write_text(spef({"n1": 3.0, "OUT": 0.5}))
+    report = power.energy(BLOCK, c, ramp, LIB, tmp_path / "b.spef")
+    nodes = {n.net: n for n in report.nodes}
+    inv_a = float(lib.one("cell", "scrl_inv_1").one("pin", "A").attr("capacitance")) * 1e3
+    for net, wire in (("n1", 3.0), ("OUT", 0.5)):       # each drives one scrl_inv_1 A
+        assert nodes[net].pins_pf * 1e3 == pytest.approx(inv_a)
+        assert nodes[net].load_pf * 1e3 == pytest.approx(inv_a + wire)
+    n1 = nodes["n1"]
+    assert n1.energy_fj == pytest.approx(table_fj(lib, "scrl_nand2_1", ramp, inv_a + 3.0), rel=REL)
+    assert not n1.notes
+    assert any("extrapolated" in x for x in nodes["OUT"].notes), nodes["OUT"].notes
+    print("\n" + power.format_report(report))
+
+
+def namespace(**kw) -> argparse.Namespace:
+    """`lasplit energy NETLIST --KEY VALUE ...` as the command parses it."""
+    args = ["energy", str(kw.pop("netlist", BLOCK))]
+    for k, v in kw.items():
+        args += [f"--{k}", str(v)]
+    return cli._parser().parse_args(args)
+
+
+def test_run_prints_the_report(capsys):
+    assert power.run(namespace(ramp="20n", lib=LIB)) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"^total, 2 SCRL nodes: [\d.]+ fJ per data item", out, re.M), out
+    assert "F1 scrl_nand2_1" in out
+
+
+@pytest.mark.parametrize("kw,msg", [
+    ({"netlist": "nowhere.v", "ramp": "20n"}, "netlist not found"),
+    ({"ramp": "20n", "lib": "/nonexistent"}, "run `lasplit lib"),
+    ({"ramp": "1u"}, "outside the Liberty's ramps"),
+    ({"ramp": "2n,20n"}, "give one time"),
+    ({"ramp": "20n", "corner": "xx"}, "unknown corner"),
+    ({"ramp": "20n", "cycle": "10n"}, "shorter than the SCRL cycle"),
+])
+def test_bad_input_is_one_line(kw, msg):
+    kw.setdefault("lib", LIB)
+    with pytest.raises(LasplitError, match=re.escape(msg)):
+        power.run(namespace(**kw))
+
+
+# OpenSTA's report_power on the same block -------------------------------------------------
+
+def report_power(c: str, ramp: float, work: Path) -> dict[str, dict[str, float]]:
+    """OpenSTA: every power-clock and pass-gate port a clock of the SCRL cycle's period with
+    the ramp as its transition, every node (n1, OUT) at the reference load in all (pin
+    capacitances plus a wire), one transition per period on every net (an item per
+    cycle on Y). Per instance: internal, switching, leakage (W)."""
+    lib = lib_of(c)
+    net = power.read_netlist(BLOCK)
+    clocks = [p for p in net.ports if p not in ("IN", "IN2", "RIN", "OUT")]
+    period = sequence.TICKS * ramp
+    loads = {}
+    for name, pins in net.nets().items():
+        if name not in ("n1", "OUT"):
+            continue
+        pin_pf = sum(float(lib.one("cell", net.instances[i][0]).one("pin", p).attrs.get(
+            "capacitance", ["0"])[0]) for i, p in pins)
+        loads[name] = REF_LOAD_FF * 1e-3 - pin_pf
+    kit = tech.kit_file(f"libs.ref/{tech.REF_LIB}/lib/{corner(c)['kit_liberty']}.lib")
+    script = [f"read_liberty {LIB / f'{lv.library_name(c)}.lib'}", f"read_liberty {kit}",
+              f"read_verilog {BLOCK}", f"link_design {net.top}"]
+    script += [f"create_clock -name {p} -period {period:g} [get_ports {p}]" for p in clocks]
+    script += [f"set_clock_transition {ramp:g} [all_clocks]"]
+    script += [f"set_load {v:.9f} [get_nets {n}]" for n, v in loads.items()]
+    script += ["set_power_activity -global -activity 1 -duty 0.5",
+               "report_power -instances [get_cells *] -digits 6", "puts LASPLIT-DONE"]
+    (work / "power.tcl").write_text("\n".join(script) + "\n")
+    proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], cwd=work,
+                          text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    assert proc.returncode == 0 and "LASPLIT-DONE" in proc.stdout, proc.stdout
+    num = r"([\d.]+e[+-]\d+)"
+    rows = {m.group(5): {"internal": float(m.group(1)), "switching": float(m.group(2)),
+                         "leakage": float(m.group(3))}
+            for m in re.finditer(rf"^\s*{num}\s+{num}\s+{num}\s+{num}\s+(\S+)$", proc.stdout, re.M)}
+    assert set(rows) == set(net.instances), proc.stdout
+    return rows
+
+
+@pytest.mark.parametrize("c", CORNERS)
+def test_report_power_adds_the_switching_term(c, tmp_path):
+    ramp = RAMPS[1]
+    period_s = sequence.TICKS * ramp * 1e-9
+    rows = report_power(c, ramp, tmp_path)
+    ours = power.energy(BLOCK, c, ramp, LIB)
+    v = corner(c)["vdd_v"]
+    switching_fj = 0.5 * REF_LOAD_FF * v ** 2                   # C V^2 / 2 a transition
+    fj = {i: {k: w * period_s * 1e15 for k, w in r.items()} for i, r in rows.items()}
+    print(f"\n{c}, ramp {ramp:g} ns, {REF_LOAD_FF:g} fF a node, one item per {period_s * 1e9:g} ns "
+          f"(fJ an item): lasplit energy {ours.total_fj:.4f}; report_power:")
+    for i, r in sorted(fj.items()):
+        print(f"  {i}: internal {r['internal']:.4f}, switching {r['switching']:.4f}, "
+              f"leakage {r['leakage']:.5f}; ours {ours.instance_fj()[i]:.4f}")
+    total = sum(sum(r.values()) for r in fj.values())
+    print(f"  total {total:.4f} fJ, {total / ours.total_fj:.0f} x ours; C V^2/2 = {switching_fj:.3f} fJ")
+    for n in ours.nodes:
+        print(f"  {n.forward} internal {fj[n.forward]['internal'] / n.table_fj:.3f} x the table")
+        assert fj[n.forward]["internal"] >= n.table_fj * (1 - 1e-4)
+        for inst in (n.forward, n.reverse):          # each driver of the node: C V^2 / 2
+            assert fj[inst]["switching"] == pytest.approx(switching_fj, rel=1e-3)
+    assert total >= ours.total_fj + 2 * len(ours.nodes) * switching_fj
+
+
+def test_the_command(capsys):
+    """`lasplit energy` through the command: the report and exit 0; bad input one line
+    on stderr and exit 2."""
+    assert cli.main(["energy", str(BLOCK), "--ramp", "20n", "--lib", str(LIB)]) == 0
+    assert "total, 2 SCRL nodes" in capsys.readouterr().out
+    assert cli.main(["energy", "nowhere.v", "--ramp", "20n"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("lasplit: error: netlist not found"), err

@@ -24,39 +24,143 @@ which the Makefile, the CLI, the tests and CI read.
 ## Set-up and the two commands
 
 On a fresh machine of the project's kind (`chip`: Magic, netgen, KLayout,
-ngspice, Icarus, OpenSTA, OpenROAD-flow-scripts and sky130A in `PDK_ROOT`):
+ngspice, Icarus, Verilator, Yosys, OpenSTA, OpenROAD-flow-scripts and sky130A in
+`PDK_ROOT`), in the clone:
 
-    make          # set up (venv + pip), build and sign off the library, Liberty at
-                  # every corner, energy sweep, datasheets, the routed block
-    make test     # set up, then the whole test suite (what CI runs)
+```sh
+make          # set up, then the main job: build and sign off every cell, the Liberty
+              # at every corner, the energy sweep and audits, datasheets, the routed block
+make test     # set up, then the whole test suite (what CI runs)
+```
 
-Both set up what they need (`.ci/install`: Debian packages if missing, a venv
-in `.venv` with `pip install -e .[test]`). `make test` needs nothing beside the
-clone: the project reads its own copy of the spec (`lasplit/data/lasplit.toml`);
-CI (`.ci/run`) also checks, as a stage of its own, that this copy equals
-`../shared/spec/lasplit.toml`. `make release` refuses while `UNMET.md` holds a
-row.
+Both set up what they need (`.ci/install`: Debian packages if missing, a venv in
+`.venv` with `pip install -e .[test]`). `make test` needs nothing beside the clone:
+the project reads its own copy of the spec (`lasplit/data/lasplit.toml`); CI
+(`.ci/run`) also checks, as a stage of its own, that this copy equals
+`../shared/spec/lasplit.toml`. `make release` refuses while `UNMET.md` holds a row.
+
+Both use every core (`nproc`): `JOBS` sets how many processes run at once (pytest
+workers, ngspice runs of `lasplit lib`), e.g. `make JOBS=2` or `make test JOBS=2`.
+The flow of the block runs on 2 cores whatever `JOBS` says. Measured here: the main
+job takes about 20 min on 8 cores; `make test` 13 min on 8 cores and 40 on 2.
+
+## Reaching the command
+
+`make setup` makes the venv alone; the command is then `.venv/bin/lasplit`, or
+`lasplit` once the venv is active in your shell:
+
+```sh
+make setup                  # the venv (.venv), also made by make and make test
+. .venv/bin/activate        # lasplit on PATH in this shell (deactivate: `deactivate`)
+lasplit --help              # every command; `lasplit COMMAND --help`: its options, defaults, units
+lasplit cells               # the registered cells
+```
 
 ## Everyday calls
 
-    lasplit cells                                      # the registered cells
-    lasplit build scrl_inv_1 scrl_nand2_1 --grid hd    # GDS + CDL into build/, LEF into lib/
-    lasplit signoff scrl_nand2_1                       # DRC (Magic, KLayout), LVS, template, LEF, pin access, XOR
-    lasplit sim scrl_inv_1 --corner tt --ramps 2n,20n,200n
-    lasplit sim scrl_nand2_1 --corner tt,ss,ff --ramps 20n,200n --tag audit
-    lasplit sim scrl_nand2_1 --corner tt --ramps 20n,200n --without XMPH   # without its hold pfet
-    lasplit rules waves/scrl_inv_1_tt.raw              # spark, squelch and fight audit
-    lasplit lib --corner tt                            # lib/lasplit_tt.lib and the Verilog model lib/CELL.v
-    lasplit lib --corner tt,ss,ff --jobs 4             # several corners in one pool of 4 ngspice runs
-    lasplit datasheet scrl_inv_1                       # datasheets/scrl_inv_1.md from lib/ and waves/
-    make corners                                       # Liberty at tt, ss, ff: one lasplit lib, one pool
-    make block                                         # the routed demonstration block
-    python -m lasplit.signoff.block --lef A.lef,B.lef --gds A.gds,B.gds --liberty DIR   # other views
+Each writes into the folders it is given (here `try/`; the defaults are `build/`,
+`lib/`, `waves/`, `datasheets/`, where `make` keeps the library's own):
 
-Bad input (an unknown cell, corner or kit, a malformed ramp list, a missing or
-corrupt waveform, a missing tool) ends in one line `lasplit: error: ...` and
-exit 2; views are written to a temporary file and renamed, so a failed run never
-leaves a half-written LEF or Liberty over a good one.
+```sh
+lasplit build scrl_inv_1 scrl_nand2_1 --grid hd --out try --lib try   # GDS + CDL in try/CELL/, LEF in try/
+lasplit signoff scrl_inv_1 --out try --lib try    # template, DRC, LVS, LEF, pin access, XOR: PASS or FAIL each
+lasplit sim scrl_inv_1 --corner tt --ramps 2n,20n,200n --out try --build try   # exits 1: Y misses its levels at 2 ns
+lasplit rules try/scrl_inv_1_tt.raw                # spark, squelch and fight audit of those waves
+lasplit lib --corner tt --cells scrl_inv_1 --out try --build try   # try/lasplit_tt.lib and try/scrl_inv_1.v
+lasplit datasheet scrl_inv_1 --waves try --lib lib --out try   # exits 2: names the sim run it lacks
+lasplit energy block/scrl_pipe2.v --corner tt --ramp 20n       # a block's energy per data item
+lasplit --kit nokit cells                          # exits 2: one line, the problem and the fix
+```
+
+The library's own jobs are make targets (each sets up first; `make` runs them all):
+
+| target | what | measured, 8 cores |
+|---|---|---|
+| `make cells` | `lasplit build` of every cell: build/CELL/CELL.gds, .cdl; lib/CELL.lef | 10 s |
+| `make signoff` | `lasplit signoff` of every cell | 4 min |
+| `make corners` | `lasplit lib` at tt, ss, ff in one pool of `JOBS` runs: lib/lasplit_CORNER.lib, lib/CELL.v | 6 min |
+| `make sim` | the tt energy sweep (2 ns to 1 us) and the audits of every cell, in waves/ | 6 min |
+| `make datasheets` | datasheets/CELL.md and its pictures, from lib/ and waves/ | 10 s |
+| `make block` | scrl_pipe2 through OpenROAD-flow-scripts and its sign-off | 8 min |
+
+**Exit status** (every command): 0 all good; 1 a figure missed: `signoff` a gate
+failed, `sim` Y missed its levels at some ramp or the energy fit is not met (the
+table says which, in words, under a legend of what "levels" means), `rules` the
+audit found events; 2 bad input or a missing tool, kit or view, said in one line
+`lasplit: error: ...` that names the problem and the fix (the command that makes a
+missing view, say). Views are written to a temporary file and renamed: a failed run
+never leaves a half-written LEF, Liberty or datasheet over a good one.
+
+**Progress**: long runs (`lasplit lib`, `lasplit sim` over several corners, the
+block's flow and sign-off) say on stderr what runs, how far it is and an estimate of
+what is left: one rewritten line on a terminal, one line a step into a pipe or a log.
+stdout keeps what scripts read; `sim` prints its header before the run and each
+corner's table as it ends.
+
+**Datasheets** (`datasheets/CELL.md`): pins (role, layer, place, capacitance), the
+function with its neutral and released states, the power-clock sequence as a timing
+diagram, area, energy against ramp time beside the kit cell (table and plot), delays,
+setup and hold, leakage by state, the operating range and the interface rules; the
+pictures `CELL_layout.svg`, `CELL_timing.svg` and `CELL_energy.svg` beside the page
+are written by `lasplit datasheet` byte for byte the same from the same views.
+
+## Using the cells in your own flow
+
+**OpenROAD-flow-scripts.** Include `lib/lasplit.mk` from your design's `config.mk`,
+after your own settings (platform sky130hd), and instantiate the cells by name in
+your Verilog beside your RTL:
+
+```make
+export DESIGN_NAME = top
+export PLATFORM = sky130hd
+export VERILOG_FILES = top.v
+export SDC_FILE = top.sdc
+include /path/to/lasplit/lib/lasplit.mk
+```
+
+It adds the views (LEF and tt Liberty from lib/, GDS from build/: `make cells`),
+puts every lasplit cell in `DONT_USE_CELLS`, and hooks two steps: after synthesis
+every net that reaches a lasplit signal pin is `dont_touch` (so `buffer_ports`,
+`repair_design` and `repair_timing` leave the power-clocks, pass-gate controls and
+SCRL nodes alone and still buffer your own logic: no `DONT_BUFFER_PORTS`), and
+before CTS the clock trees are built on your own clocks only, never on a power-clock
+your SDC defines. The fragment's header says the rest: the smallest core the
+platform's power grid takes (63 sites by 11 rows), antenna repair, your own hooks.
+`make block` runs `block/config.mk`, which includes the same fragment. On the routed
+result, `python3 -m lasplit.signoff.block --check results/sky130hd/DESIGN/base/6_final.odb`
+checks that every power-clock and pass-gate net runs from its port to lasplit pins
+with nothing between and that nothing was added to an SCRL node (exit 1 names the
+net).
+
+**Synthesis.** A forward gate and its reverse gate drive one node by design: Y is
+`inout` with `three_state` in the Liberty and `inout` in the Verilog models, so
+Yosys's `check` takes the pair (two outputs would be "multiple conflicting
+drivers"). Every lasplit cell is `dont_use` in the Liberty: abc never infers one
+from ordinary RTL. The Verilog models follow the kit's: an include guard,
+`` `default_nettype none ``, `USE_POWER_PINS` (VPWR VGND VPB VNB) and `FUNCTIONAL`
+(no specify block, for Verilator):
+
+```sh
+yosys -q -p "read_liberty -lib lib/lasplit_tt.lib; read_verilog block/scrl_pipe2.v; hierarchy -check -top scrl_pipe2; check -assert"
+verilator --lint-only -Wall -DFUNCTIONAL lib/scrl_inv_1.v
+verilator --lint-only -Wall -DFUNCTIONAL -DUSE_POWER_PINS lib/scrl_nand2_1.v
+```
+
+**Liberty.** Beside the tables, as the kit's: `related_bias_pin` on VPWR and VGND,
+`power_down_function` on Y, `cell_footprint`, `max_transition` on every pin (the
+largest ramp on the inputs, the largest transition the tables hold on Y), and each
+input's setup and hold against PHI. **A kit cell may not take Y**: Y rests at vdd/2
+and its slew is the power-clock's ramp (19.8 ns at 20 ns ramps, tt, 10 fF), against
+the kit's `max_transition` of 1.5 ns on its inputs; OpenSTA reports it as a slew
+violation. Y drives lasplit inputs only (the datasheets' interface rules).
+
+**Energy.** `report_power` (OpenSTA, OpenROAD) adds to every output a CMOS switching
+energy, C V^2 / 2 a transition (about 16 fJ an item at 10 fF), to the Liberty's
+internal energy (0.39 fJ an item for scrl_inv_1 at 20 ns ramps), which already counts
+every source of the cell and its reverse gate, the load included: for lasplit cells
+its figure is wrong by a factor of about 40. `lasplit energy NETLIST --corner tt --ramp 20n
+[--spef ROUTED.spef]` reports the true energy per data item from the Liberty, node by
+node (each node once, by its forward gate), with the routed wire load when given.
 
 ## Conventions
 
@@ -91,11 +195,15 @@ leaves a half-written LEF or Liberty over a good one.
   the two cells). Measured: `make test` (1291 tests) takes 9 min on 8 cores and
   28 min on 2 (`taskset -c 0,1 make test`).
 - Verilog model: 1'b0/1'b1 are the rails, 1'bx is the neutral level vdd/2, 1'bz
-  a released output.
+  a released output; with `USE_POWER_PINS`, Y is 1'bx unless VPWR and VGND sit at
+  their rails (the Liberty's power_down_function).
 - Liberty: PHI is the clock pin; one arc from the PHI split edge to Y for each
   input state (`when` the state: cell_rise where Y rises, cell_fall where it
   falls), derived from the function (`lasplit/cells/logic.py`); each input's setup
-  against PHI with the others at a state that makes Y depend on it. Delays run
+  and hold against PHI with the others at a state that makes Y depend on it (the
+  hold: the earliest return of the input to vdd/2 after which Y, read when F has
+  handed it to R, still holds its level; rise_constraint for an input that rises
+  back from 0). Delays run
   from the midpoint of each signal's own swing (75 % of vdd rising, 25 % falling,
   for split-level signals), slews 20-80 % of the own swing; the transition index
   is the ramp time (slew_derate_from_library 0.6). Energy is per data item from
@@ -145,10 +253,14 @@ wire half-widths off the 5 nm grid, and it is in maintenance mode.
 | rule audit | `lasplit rules` (S energy, Q stranded energy, H power in a flat top): no spark, squelch or fight on the good cell at 20 and 200 ns, tt and ss; planted faults (restore skipped, early hand-back, static and weak fights) raise them |
 | split network | at tt, ss and ff: no static path from PHI to PHI_B for any input state (below the spec's event_i; inputs resting at vdd/2 exceed it), no inner node of F floating at the end of a split flat top (every FET on it below threshold); a cell without its optional device (the NAND without its hold pfet) must raise a squelch, or UNMET.md holds its measured S and Q |
 | energy | the spec's sweep 2 ns to 1 us, every source, the kit counterpart on the same load and data in the same run; fitted exponent within the stated tolerance; the ratio of scrl_inv_1 to inv_1 at the spec's goal ramps met, or a row of `UNMET.md` |
-| Liberty | OpenSTA reads every corner and reports the table's numbers; committed = regenerated; at every corner the first and last index point of every table, pin capacitance and leakage against independent benches; the function against a truth-table simulation of the extracted cell (neutral and released states too), the area against the GDS, each pg_pin's type against what it connects to |
+| Liberty | OpenSTA reads every corner without a warning and reports the table's numbers (delays, slews, setup and hold checks); committed = regenerated; at every corner the first and last index point of every table, pin capacitance and leakage against independent benches; the function against a truth-table simulation of the extracted cell (neutral and released states too), the area against the GDS, each pg_pin's type against what it connects to; the kit's attributes (related_bias_pin, power_down_function, cell_footprint, max_transition, dont_use) |
 | pin access | OpenROAD's own `pin_access` (the flow's step before global route) on the LEF over the kit's tech LEF: every input and output pin holds an access point in each orientation and met1 offset a row can give the cell; boxed-in pins fail by name; a met1 frame at exactly m1.2 around the router's pad (L1M1_PR) passes and 5 nm closer fails |
 | LEF, XOR | LEF = regenerated; pins on their layer inside their shapes, the rails on their template bands, every pin and obstruction inside SIZE but the template's bands, every li1, met1 and met2 shape of the GDS under a pin or an obstruction; no kit cell equal in any orientation |
-| block | `scrl_pipe2` (scrl_nand2_1 at the entry, three scrl_inv_1: OUT = IN & IN2) placed and routed by OpenROAD-flow-scripts: every power-clock and pass-gate net from its port to cell pins with nothing between, every port on the left edge; DRC zero in both tools on the merged GDS, LVS unique (every cell's schematic a leaf), OpenSTA with the block SDC at tt/ss/ff with their RC corners |
+| block | `scrl_pipe2` (scrl_nand2_1 at the entry, three scrl_inv_1: OUT = IN & IN2) placed and routed by OpenROAD-flow-scripts: every power-clock and pass-gate net from its port to cell pins with nothing between, every port on the left edge; DRC zero in both tools on the merged GDS, LVS unique (every cell's schematic a leaf), OpenSTA with the block SDC at tt/ss/ff with their RC corners, setup and hold (a reverse gate's split launches no data: no hold path from its clocks); each SCRL node goes back to vdd/2 only after every gate reading it has merged (`node_holds`, from the scheme's waveforms) |
+| user flow | `lib/lasplit.mk` in a user's ORFS design (`tests/cases/user_design`: RTL flops and a clock beside two SCRL stages, the power-clocks as SDC clocks) from stock synthesis to detailed route: no cell on any power-clock or pass-gate net, nothing added to an SCRL node (`--check`), the kit side still buffered and clocked; each hook beside the flow step without it (port buffers, CTS stopping on a power-clock); the platform PDN's smallest core |
+| synthesis | Yosys `check -assert` takes a forward and reverse pair of every cell from the Liberty and from the models (each define), ORFS's own `make synth` too; Y as an output fails it; abc maps RTL to kit cells only |
+| Verilog | `verilator --lint-only -Wall` clean on every model (FUNCTIONAL, with and without power pins); the kit's guard, nettype and pin order; Icarus runs the same truth table in every variant |
+| README | every `sh` block of this page as written, in a copy of the clone with an empty HOME and no venv on PATH (`make` and `make test` as `make -n`: CI runs `make test` itself) |
 
 Figures are in `datasheets/`; what the spec asks and the project does not yet
 meet is in `UNMET.md`. `make bench` reports how long each step takes.
@@ -159,11 +271,13 @@ meet is in `UNMET.md`. `make bench` reports how long each step takes.
                     template check, stick rows, testbeds); cells/ (the registry, the
                     Cell description, logic functions, one module a cell); sim/
                     (sequence, benches, energy fit, rules audit, optional devices,
-                    characterizer); views/ (LEF, Liberty, Verilog, datasheet);
+                    characterizer); views/ (LEF, Liberty, Verilog, datasheet,
+                    pictures, power);
                     signoff/ (DRC, extraction, LVS, pin access, XOR, block)
     schematics/     hand-written CDL, one a cell
-    lib/            committed LEF, Liberty per corner, Verilog model
-    datasheets/     one page a cell
-    block/          the routed block: Verilog, SDC, flow config
+    lib/            committed LEF, Liberty per corner, Verilog models, lasplit.mk (the
+                    ORFS fragment)
+    datasheets/     one page a cell, with its pictures
+    block/          the routed block: Verilog, SDC, flow config; the fragment's hooks
     tests/          the gates; tests/cases (inputs we write), tests/fixtures
     scripts/        benchmark (speed report), UNMET printer

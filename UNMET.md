@@ -10,3 +10,5 @@ threshold.
 | block scrl_ring6 (spec [block]: 6 stages, 16-bit sequence, seed 130) | routed, DRC/LVS clean, the sequence captured whole | not built: the routed block is scrl_pipe2 (scrl_nand2_1 and scrl_inv_1, 2 forward stages with their reverse gates, the spec's SDC figures); the ring needs the entry latch and the capture flop | block/, lasplit/signoff/block.py |
 | scrl_nand2_1 without XMPH raises a squelch (the planted fault) | a rule S squelch or a rule Q event above the spec's limits at 20, 200 ns, tt/ss/ff | none; S with/without (aJ): tt 44.72/44.44, ss 48.14/34.8, ff 52.52/52.22; Q with/without (aJ): tt 9.152/88.11, ss 8.229/8.224, ff 10.57/103.4 | tests/test_optional.py, datasheets/scrl_nand2_1.md |
 | scrl_nand2_1 weak fight A 35 % at ss read by rule H on F's clocks | a fight above 10 nW on PHI or PHI_B at 20, 200 ns (as scrl_inv_1's weak fights are read) | 2.76 nW at 20 ns, 5.2 nW at 200 ns: the fight's 57 nW is in the series nfet YB-S, which touches no power-clock; the fault is reported all the same (rule S sparks and rule H on R's PSI_B, 22 nW) | tests/test_rules.py |
+| scrl_inv_1 Y neutral after the rest that starts a run (spec [levels], audit runs) | within 5 % of vdd/2 (spec [levels] neutral_band) at every read of the audit runs, 20 and 200 ns, tt/ss/ff | ff 20 ns: 0.752 V at boundary 1 (band 0.878-1.073 V): the DC rest (every source at vdd/2) leaves Y at 0.597 V by leakage, and the input's tick does not bring it back; every later read right, and 200 ns right | tests/test_optional.py |
+| scrl_nand2_1 Y neutral after the rest that starts a run (spec [levels], audit runs) | within 5 % of vdd/2 (spec [levels] neutral_band) at every read of the audit runs, 20 and 200 ns, tt/ss/ff | ff 20 ns: 0.836 V at boundary 1 (band 0.878-1.073 V), as the inverter's; every later read right | tests/test_optional.py |
