@@ -42,7 +42,8 @@ the project reads its own copy of the spec (`lasplit/data/lasplit.toml`); CI
 Both use every core (`nproc`): `JOBS` sets how many processes run at once (pytest
 workers, ngspice runs of `lasplit lib`), e.g. `make JOBS=2` or `make test JOBS=2`.
 The flow of the block runs on 2 cores whatever `JOBS` says. Measured here: the main
-job takes about 20 min on 8 cores; `make test` 13 min on 8 cores and 40 on 2.
+job takes 15 min on 8 cores (the table below); `make test` 21 min on 8 cores and 25 on
+6 (`.ci/run` in a clean clone, `taskset -c 2-7`), TWO_CORES on 2.
 
 ## Reaching the command
 
@@ -76,12 +77,12 @@ The library's own jobs are make targets (each sets up first; `make` runs them al
 
 | target | what | measured, 8 cores |
 |---|---|---|
-| `make cells` | `lasplit build` of every cell: build/CELL/CELL.gds, .cdl; lib/CELL.lef | 10 s |
-| `make signoff` | `lasplit signoff` of every cell | 4 min |
-| `make corners` | `lasplit lib` at tt, ss, ff in one pool of `JOBS` runs: lib/lasplit_CORNER.lib, lib/CELL.v | 6 min |
-| `make sim` | the tt energy sweep (2 ns to 1 us) and the audits of every cell, in waves/ | 6 min |
-| `make datasheets` | datasheets/CELL.md and its pictures, from lib/ and waves/ | 10 s |
-| `make block` | scrl_pipe2 through OpenROAD-flow-scripts and its sign-off | 8 min |
+| `make cells` | `lasplit build` of every cell: build/CELL/CELL.gds, .cdl; lib/CELL.lef | 2 s |
+| `make signoff` | `lasplit signoff` of every cell | 1 min |
+| `make corners` | `lasplit lib` at tt, ss, ff in one pool of `JOBS` runs: lib/lasplit_CORNER.lib, lib/CELL.v (25 CPU minutes) | 3.5 min |
+| `make sim` | the tt energy sweep (2 ns to 1 us) and the audits of every cell, in waves/, one ngspice run at a time | 9 min |
+| `make datasheets` | `make sim`, then datasheets/CELL.md and its pictures from lib/ and waves/ (`lasplit datasheet` alone: 9 s) | 9 min |
+| `make block` | scrl_pipe2 through OpenROAD-flow-scripts (2 cores) and its sign-off | 2 min |
 
 **Exit status** (every command): 0 all good; 1 a figure missed: `signoff` a gate
 failed, `sim` Y missed its levels at some ramp or the energy fit is not met (the
@@ -191,9 +192,11 @@ node (each node once, by its forward gate), with the routed wire load when given
   Dask distributed cluster (`pip install 'lasplit[dask]'`; its workers must
   import lasplit, reach the kit and write under the build folder). The Liberty
   is the same to the byte whatever runs it. `make bench` prints wall and CPU
-  seconds per cell and corner and the projected CI minutes on 2 cores (24 min for
-  the two cells). Measured: `make test` (1291 tests) takes 9 min on 8 cores and
-  28 min on 2 (`taskset -c 0,1 make test`).
+  seconds per cell and corner and the projected CI minutes on 2 cores. Measured:
+  `make test` (1651 tests) takes 21 min on 8 cores, 25 on 6 and TWO_CORES on 2
+  (`.ci/run` in a clean clone under `taskset`); its longest single piece is the
+  regeneration of the Liberty at three corners (with each input's hold, 25 CPU
+  minutes).
 - Verilog model: 1'b0/1'b1 are the rails, 1'bx is the neutral level vdd/2, 1'bz
   a released output; with `USE_POWER_PINS`, Y is 1'bx unless VPWR and VGND sit at
   their rails (the Liberty's power_down_function).
