@@ -16,9 +16,9 @@ cell is tested the moment it is registered).
   entry by entry (spec tolerances.liberty_regen_rel / _abs_ps), cell by cell.
 - Independent benches (tests/benches/scrl_bench.py: own decks, own reading)
   re-simulate at every corner the corner points of each table of every input state
-  (first and last ramp x first and last load; setup of each input at first and last
-  input ramp x first and last PHI ramp, and at tt its hold there too, riding in the
-  setup's sessions: HOLD_CORNERS), at tt also the index point, the arcs from rest, the pin capacitances and
+  (first and last ramp x first and last load; setup and hold of each input at first
+  and last input ramp x first and last PHI ramp, the hold riding in the setup's
+  sessions), at tt also the index point, the arcs from rest, the pin capacitances and
   every leakage state, and must agree; damaged copies of the library (a delay halved,
   one only at the last ramp, rise and fall swapped, min for max, one arc's `when`
   swapped with another's, two inputs' setups or the inputs themselves swapped, a hold
@@ -89,11 +89,6 @@ DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # The pool: at most POOL processes at once (a count); at least 2, the machine's cores.
 POOL = max(2, int(os.environ.get("LASPLIT_TEST_JOBS") or len(os.sched_getaffinity(0))))
 LIB_JOBS = min(3, POOL)      # the regeneration's own pool: it holds that many of POOL's slots
-# The independent bench's holds: at the index corner. Each hold is a zoom over three PHI
-# ramps of returns, riding in its setup's sessions; at every corner they cost more than
-# the rest of this module (ss and ff holds stand on committed = regenerated, on OpenSTA's
-# hold checks and on the damages caught at tt).
-HOLD_CORNERS = (INDEX_CORNER,)
 
 HOLD_ABS_NS = 0.05           # holds: an absolute part where a hold comes near 0 ns
 # Independent checks, (relative, absolute) per entry type, the larger wins. Each is
@@ -246,7 +241,7 @@ def bench_jobs(cell: str, nets: dict[str, Path], bdir: Path) -> list[tuple[tuple
                     f = bdir / cell / c / f"setup_{pin}_{ta:g}_{tp:g}_{'r' if rises else 'f'}"
                     jobs.append((("setup", cell, c, pin, ta, tp, rises),
                                  partial(scrl_bench.arc_and_setup, nets, c, f, cell, pin, ta, tp,
-                                         rises, REF_LOAD, held, c in HOLD_CORNERS)))
+                                         rises, REF_LOAD, held)))
         for r, l in arc_points(c):
             jobs.append((("cycle", cell, c, r, l),
                          partial(scrl_bench.cycle, nets, c, bdir / cell / c / f"cycle_{r:g}_{l:g}",
@@ -719,7 +714,6 @@ class Damage:
     name: str
     fn: Callable[[str, str], str]                  # (the cell's group, cell) -> damaged group
     applies: Callable[[str], bool] = lambda cell: True
-    corners: tuple[str, ...] | None = None         # where the bench sees it (None: every corner)
 
 
 def two_inputs(cell: str) -> bool:
@@ -757,18 +751,15 @@ DAMAGES = [
     Damage("the first two inputs' setup tables swapped", swap_setups, two_inputs),
     Damage("hold and setup swapped", lambda t, c: swap_names(t, "setup_rising", "hold_rising")),
     Damage("hold edges swapped", in_constraint(
-        "hold_rising", lambda g: swap_names(g, "rise_constraint", "fall_constraint")),
-        corners=HOLD_CORNERS),
+        "hold_rising", lambda g: swap_names(g, "rise_constraint", "fall_constraint"))),
     Damage("the first input's hold rise_constraint halved", in_constraint(
-        "hold_rising", lambda g: scale_tables(g, "rise_constraint", 0.5), 0), corners=HOLD_CORNERS),
+        "hold_rising", lambda g: scale_tables(g, "rise_constraint", 0.5), 0)),
     Damage("the last input's hold fall_constraint doubled", in_constraint(
-        "hold_rising", lambda g: scale_tables(g, "fall_constraint", 2.0), -1), corners=HOLD_CORNERS),
+        "hold_rising", lambda g: scale_tables(g, "fall_constraint", 2.0), -1)),
     Damage("hold rise_constraint doubled at the last input ramp only", in_constraint(
-        "hold_rising", lambda g: scale_tables(g, "rise_constraint", 2.0, row=LAST_R)),
-        corners=HOLD_CORNERS),
+        "hold_rising", lambda g: scale_tables(g, "rise_constraint", 2.0, row=LAST_R))),
     Damage("hold fall_constraint halved at the first PHI ramp only", in_constraint(
-        "hold_rising", lambda g: scale_tables(g, "fall_constraint", 0.5, col=0)),
-        corners=HOLD_CORNERS),
+        "hold_rising", lambda g: scale_tables(g, "fall_constraint", 0.5, col=0))),
     Damage("the first two inputs swapped", lambda t, c: swap_names(t, *get(c).inputs[:2]), two_inputs),
     Damage("rise energy doubled", lambda t, c: scale_tables(t, "rise_power", 2.0)),
     Damage("fall energy doubled", lambda t, c: scale_tables(t, "fall_power", 2.0)),
@@ -799,7 +790,7 @@ def damaged(text: str, cell: str, name: str) -> str:
 
 
 DAMAGE_CASES = [(cell, c, d.name) for cell in CELLS for c in CORNERS for d in DAMAGES
-                if d.applies(cell) and c in (d.corners or CORNERS)]
+                if d.applies(cell)]
 
 
 # OpenSTA: link -------------------------------------------------------------------
@@ -1285,12 +1276,11 @@ def separation(b: dict, cell: str) -> list[tuple[str, str, float, float, bool]]:
         if two_inputs(cell) and pin == mod.inputs[0]:       # the damage swaps both kinds
             add(f"{mod.inputs[0]}/{mod.inputs[1]} setups", f"{k} {where}", s,
                 b["setup"][(mod.inputs[1], k, ta, tp)], k)
-        if (pin, k, ta, tp) in b["hold"]:                   # HOLD_CORNERS
-            h = b["hold"][(pin, k, ta, tp)]
-            if k == "rise_constraint":
-                add(f"{pin} hold rise/fall_constraint", where, h,
-                    b["hold"][(pin, "fall_constraint", ta, tp)], "hold")
-            add(f"{pin} setup/hold", f"{k} {where}", s, h, "hold")   # the looser tolerance
+        h = b["hold"][(pin, k, ta, tp)]
+        if k == "rise_constraint":
+            add(f"{pin} hold rise/fall_constraint", where, h,
+                b["hold"][(pin, "fall_constraint", ta, tp)], "hold")
+        add(f"{pin} setup/hold", f"{k} {where}", s, h, "hold")   # the looser tolerance
     caps = b["pin_cap"]
     p0 = mod.inputs[0]
     add(f"{p0} rise/fall_capacitance", f"{CAP_RAMP:g} ns", caps[(p0, "rise")], caps[(p0, "fall")],

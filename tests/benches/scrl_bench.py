@@ -372,12 +372,11 @@ def hold_span(ta: float, tp: float) -> dict[str, float]:
 
 def arc_and_setup(nets: dict[str, Path], corner: str, folder: Path, cell: str, pin: str,
                   in_ramp_ns: float, phi_ramp_ns: float, rises: bool,
-                  load_ff: float = REF_LOAD_FF, held: tuple = (), holds: bool = True) -> dict:
+                  load_ff: float = REF_LOAD_FF, held: tuple = ()) -> dict:
     """The setup of input `pin` (rising to vdd or falling to 0) against PHI at (T_in,
     T_PHI), the other inputs at sensitizing(cell, pin); the hold of the same input state
-    (the input back from vdd: its fall_constraint; back from 0: its rise_constraint),
-    unless `holds` is False ("hold" then {}); and the arcs from rest at (T_PHI, load) of
-    the states in `held`.
+    (the input back from vdd: its fall_constraint; back from 0: its rise_constraint); and
+    the arcs from rest at (T_PHI, load) of the states in `held`.
 
     Setup s is PHI's midpoint minus the input's midpoint (ns): the latest arrival whose
     PHI -> Y delay is within 1.1 times the delay with the input early (its ramp ending
@@ -493,7 +492,7 @@ def arc_and_setup(nets: dict[str, Path], corner: str, folder: Path, cell: str, p
     what = (f"{cell} setup {corner} {pin} T_in {in_ramp_ns:g} T_PHI {phi_ramp_ns:g} "
             f"{'rises' if rises else 'falls'}")
     grid = list(np.linspace(-span, span, SETUP_POINTS))
-    hgrid = list(np.linspace(hs["early"], hs["late"], SETUP_POINTS)) if holds else []
+    hgrid = list(np.linspace(hs["early"], hs["late"], SETUP_POINTS))
     held = [tuple(s) for s in held]
     res = session(0, [(f"h{j}", "held", s) for j, s in enumerate(held)]
                   + [(f"s{j}", "setup", s) for j, s in enumerate(grid)]
@@ -506,8 +505,8 @@ def arc_and_setup(nets: dict[str, Path], corner: str, folder: Path, cell: str, p
     hsweep = {h: res[f"r{j}"] for j, h in enumerate(hgrid)}
     ref = sweep[grid[-1]]                     # the input early
     limit = SETUP_PUSHOUT * ref
-    assert not holds or hsweep[hgrid[-1]] >= 0, (
-        f"{what}: Y misses its level ({hsweep[hgrid[-1]]:.4g} V) with the input held past the read")
+    assert hsweep[hgrid[-1]] >= 0, (f"{what}: Y misses its level ({hsweep[hgrid[-1]]:.4g} V) "
+                                    "with the input held past the read")
 
     def setup_bracket():
         pts = sorted(sweep.items(), reverse=True)           # early (large s) to late
@@ -553,7 +552,7 @@ def arc_and_setup(nets: dict[str, Path], corner: str, folder: Path, cell: str, p
     hkind = "fall_constraint" if rises else "rise_constraint"      # the input's return
     return {kind: setup * 1e9, "others": base, "held": arcs, "reference": ref, "limit": limit,
             "sweep": sorted((s * 1e9, dly) for s, dly in sweep.items()), "stages": k,
-            "hold": {hkind: hold * 1e9} if holds else {}, "hold_floor": hb is None if holds else None,
+            "hold": {hkind: hold * 1e9}, "hold_floor": hb is None,
             "hold_sweep": sorted((h * 1e9, m) for h, m in hsweep.items())}
 
 

@@ -42,8 +42,9 @@ the project reads its own copy of the spec (`lasplit/data/lasplit.toml`); CI
 Both use every core (`nproc`): `JOBS` sets how many processes run at once (pytest
 workers, ngspice runs of `lasplit lib`), e.g. `make JOBS=2` or `make test JOBS=2`.
 The flow of the block runs on 2 cores whatever `JOBS` says. Measured here: the main
-job takes 15 min on 8 cores (the table below); `make test` 21 min on 8 cores and 25 on
-6 (`.ci/run` in a clean clone, `taskset -c 2-7`), TWO_CORES on 2.
+job takes 16 min on 8 cores (the table below); `make test` 21 min on 8 cores, 25 to 31 on
+6 and 81 on 2 (`.ci/run` in clean clones under `taskset`, a 6-core and a 2-core run side
+by side): over the 60 minutes the project allows on 2 cores, a row of UNMET.md.
 
 ## Reaching the command
 
@@ -193,7 +194,7 @@ node (each node once, by its forward gate), with the routed wire load when given
   import lasplit, reach the kit and write under the build folder). The Liberty
   is the same to the byte whatever runs it. `make bench` prints wall and CPU
   seconds per cell and corner and the projected CI minutes on 2 cores. Measured:
-  `make test` (1651 tests) takes 21 min on 8 cores, 25 on 6 and TWO_CORES on 2
+  `make test` (1631 tests) takes 21 min on 8 cores, 25 to 31 on 6 and 81 on 2
   (`.ci/run` in a clean clone under `taskset`); its longest single piece is the
   regeneration of the Liberty at three corners (with each input's hold, 25 CPU
   minutes).
