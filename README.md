@@ -194,7 +194,7 @@ node (each node once, by its forward gate), with the routed wire load when given
   import lasplit, reach the kit and write under the build folder). The Liberty
   is the same to the byte whatever runs it. `make bench` prints wall and CPU
   seconds per cell and corner and the projected CI minutes on 2 cores. Measured:
-  `make test` (1631 tests) takes 21 min on 8 cores, 25 to 31 on 6 and 81 on 2
+  `make test` (1651 tests) takes 21 min on 8 cores, 25 to 31 on 6 and 81 on 2
   (`.ci/run` in a clean clone under `taskset`); its longest single piece is the
   regeneration of the Liberty at three corners (with each input's hold, 25 CPU
   minutes).
