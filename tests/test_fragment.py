@@ -426,7 +426,7 @@ def test_fragment_cell_subset(tmp_path):
 
 
 @pytest.mark.parametrize("override,words", [
-    ("PLATFORM=nangate45", r"set PLATFORM = sky130hd before the include \(it is 'nangate45'\)"),
+    ("PLATFORM=nokit", r"set PLATFORM = sky130hd before the include \(it is 'nokit'\)"),
     ("LASPLIT_CELLS=scrl_inv_1 scrl_xor2_1", r"unknown cell\(s\) scrl_xor2_1 in LASPLIT_CELLS: lasplit cells are"),
     ("LASPLIT_LIB=/nonexistent/lasplit_tt.lib", r"view\(s\) missing: /nonexistent/lasplit_tt.lib: .*`make corners`"),
     ("LASPLIT_LEFS=/nonexistent/scrl_inv_1.lef", r"view\(s\) missing: /nonexistent/scrl_inv_1.lef: .*`make cells`"),
