@@ -1,4 +1,6 @@
-* scrl_inv_1: split-level charge-recovery (SCRL) inverter, Younis 1994, Fig. 4.1.
+* scrl_inv_1: split-level charge-recovery (SCRL) inverter: S. G. Younis, Asymptotically
+* Zero Energy Computing Using Split-Level Charge Recovery Logic (MIT PhD thesis, 1994),
+* sec. 4.2, Fig. 4.1.
 * Hand-written; never derived from the layout.
 *   inverter: pull-up source PHI, pull-down source PHI_B, input A, output YB
 *   pass gate: YB to Y, nfet gate P, pfet gate P_B

@@ -1,5 +1,7 @@
-* scrl_nand2_1: split-level charge-recovery (SCRL) NAND2 (Younis 1994, 4.2; the
-* MIT lecture notes on SCRL: the extra transistor for partially conducting networks).
+* scrl_nand2_1: split-level charge-recovery (SCRL) NAND2 (S. G. Younis, Asymptotically
+* Zero Energy Computing Using Split-Level Charge Recovery Logic (MIT PhD thesis, 1994),
+* sec. 4.2; Lecture notes on SCRL, MIT reversible-computing course: the extra transistor
+* for partially conducting pull-down networks).
 * Hand-written; never derived from the layout.
 *   pull-up: two parallel pfets from YB to PHI, gates A and B
 *   pull-down: two series nfets from YB to PHI_B, A on top (at YB), B at PHI_B;

@@ -145,7 +145,7 @@ def test_release_refuses_while_unmet_holds_a_row(tmp_path, rows, code):
     assert f"{rows} figure(s) not yet met" in proc.stdout
 
 
-# Commands that explain themselves (issue 7, section 1) ----------------------------------
+# Commands that explain themselves -------------------------------------------------------
 
 UNITS = {("sim", "--load"): "fF", ("sim", "--ramps"): "ns", ("lib", "--jobs"): "cores",
          ("energy", "--ramp"): "ns", ("energy", "--spef"): "fF"}

@@ -23,9 +23,9 @@ pytestmark = pytest.mark.xdist_group("lvs")   # one xdist worker, its session fi
 CELL = "scrl_inv_1"
 DEV = spec()["devices"]
 # The kit counterparts' mean propagation delay, A -> Y (the other inputs making Y depend
-# on A), 10 fF, 50 ps edges, tt: inv_1 79 ps (shared/notes/scrl-physics.md; the kit
-# Liberty: 62 / 90 ps fall / rise at 9.5 fF, 53 ps), nand2_1 the kit Liberty's 83 / 104 ps
-# at 9.1 fF, 53 ps. A window about each: wrong units of ad/as/pd/ps miss it by far.
+# on A), 10 fF, 50 ps edges, tt, as the test below measures (and prints) it: a window
+# about the kit Liberty's figures (tt_025C_1v80), inv_1 62 / 90 ps fall / rise at 9.5 fF,
+# 53 ps, nand2_1 83 / 104 ps at 9.1 fF, 53 ps. Wrong units of ad/as/pd/ps miss it by far.
 KIT_TPD_PS = {tech.KIT_INV: (60, 100), "sky130_fd_sc_hd__nand2_1": (70, 120)}
 
 

@@ -1,4 +1,6 @@
-"""scrl_inv_1: the split-level charge-recovery inverter (Younis 1994, Fig. 4.1).
+"""scrl_inv_1: the split-level charge-recovery inverter (S. G. Younis, Asymptotically
+Zero Energy Computing Using Split-Level Charge Recovery Logic (MIT PhD thesis, 1994),
+sec. 4.2, Fig. 4.1).
 
 A CMOS inverter whose pull-up source is PHI and pull-down source PHI_B, followed by
 a transmission gate (nfet gate P, pfet gate P_B) to the output Y.
@@ -11,7 +13,8 @@ from lasplit.layout.stick import Sticks
 
 CELL = Cell(
     name="scrl_inv_1",
-    summary="split-level charge-recovery inverter (Younis 1994, Fig. 4.1)",
+    summary="split-level charge-recovery inverter (S. G. Younis, Asymptotically Zero Energy "
+            "Computing Using Split-Level Charge Recovery Logic (MIT PhD thesis, 1994), Fig. 4.1)",
     roles={"A": "input", "Y": "output", "PHI": "rail_hi", "PHI_B": "rail_lo",
            "P": "pass", "P_B": "pass_b", "VPWR": "power", "VGND": "ground",
            "VPB": "nwell", "VNB": "pwell"},

@@ -1,8 +1,10 @@
-"""scrl_nand2_1: the split-level charge-recovery NAND2 (Younis 1994, 4.2).
+"""scrl_nand2_1: the split-level charge-recovery NAND2 (S. G. Younis, Asymptotically Zero
+Energy Computing Using Split-Level Charge Recovery Logic (MIT PhD thesis, 1994), sec. 4.2).
 
 Two parallel pfets from the inner node YB to PHI, two series nfets to PHI_B (A at
 YB, B at PHI_B, the series node S between them), a hold pfet S-YB gated by B (the
-extra transistor of the lecture notes: S follows YB while B = 0), and the pass gate
+extra transistor for partially conducting pull-down networks of the Lecture notes on
+SCRL, MIT reversible-computing course: S follows YB while B = 0), and the pass gate
 (P, P_B) to Y. Its reverse gate is another cell (lasplit.sim.sequence.reverse).
 """
 from __future__ import annotations

@@ -3,7 +3,9 @@
 Coordinates are integer nanometres. Every point and size must lie on the 5 nm
 manufacturing grid; a point that does not is refused with LasplitError, never
 rounded. The template gives placement sites, named tracks and the edge bands
-that let a cell abut sky130_fd_sc_hd (see notes/hd-template.md).
+that let a cell abut sky130_fd_sc_hd: the template gate (lasplit.layout.conform)
+holds every cell to them, and the DRC gate checks it beside and between kit cells
+(README, What is signed off).
 """
 from __future__ import annotations
 
@@ -24,7 +26,8 @@ TRACKS = {
     "mcon_rail_x": (230, 460),
 }
 
-# Rule values the generator draws to (nm; Magic's names, notes/hd-template.md).
+# Rule values the generator draws to (nm; Magic's rule names): every cell drawn to them
+# passes the DRC gate, Magic and the kit's KLayout deck (README, What is signed off).
 RULES = {
     "poly.1a": 150, "poly.2": 210, "poly.4": 75, "poly.7": 250, "poly.8": 130,
     "licon": 170, "licon.2": 170, "licon.5a": 40, "licon.5c": 60, "licon.11": 50,

@@ -63,12 +63,12 @@ from lasplit.sim import ngspice, pwl, raw, sequence
 from lasplit.spec import corner as corner_table
 from lasplit.util import write_atomic
 
-# Kit inverter input edge (0 to 100 %). 0.1 ns edges with these tight tolerances have
-# aborted with "Timestep too small" in the ring (shared/notes/scrl-ring.md); 0.3 ns ran
-# everywhere. 0.3 ns (0.18 ns 20-80 %) is also the slew an hd gate gives into a few fF,
+# Kit inverter input edge (0 to 100 %). 0.1 ns edges with the tight tolerances of
+# lasplit.sim.ngspice have aborted with "Timestep too small" (README, Conventions: the
+# solver settings). 0.3 ns (0.18 ns 20-80 %) is also the slew an hd gate gives into a few fF,
 # and it gives the lower kit figure (0.1 ns: +1.8 % at tt), so the ratio is not flattered.
 INV_EDGE_NS = 0.3
-STEPS_PER_TICK = 200       # maxstep = T/200 (shared/notes/scrl-physics.md)
+STEPS_PER_TICK = 200       # maxstep = T/200 (README, Conventions: the solver settings)
 VTH_STEPS = 36             # Vsb steps from 0 to vdd in the threshold table (0.05 V at tt)
 VTH_MARGIN_STEPS = 2       # table steps beyond 0 and beyond vdd
 VTH_VDS = 0.05             # |Vds| of the threshold test devices, V

@@ -136,7 +136,7 @@ RAMPS_NS: list[float] = [float(r) for r in WAVE["ramps_ns"]]
 LOADS_FF: list[float] = [float(c) for c in WAVE["load_ff"]]
 REF_LOAD_FF = float(WAVE["reference_load_ff"])
 REF_RAMP_NS = float(spec()["signoff"]["model_check_ramps_ns"][0])  # pin caps, Verilog model
-STEPS_PER_RAMP = 200          # maxstep = T/200 (shared/notes/scrl-physics.md)
+STEPS_PER_RAMP = 200          # maxstep = T/200 (README, Conventions: the solver settings)
 SETUP_PUSHOUT = 0.10          # setup: PHI -> Y delay at most 10 % over the input early
 SETUP_STEPS = 8               # bisection steps per setup point, at least (a count, never a time)
 SETUP_BRACKET = 32            # ... and until the bracket is at most T_in / SETUP_BRACKET

@@ -16,8 +16,8 @@ from lasplit.util import run_tool, write_atomic
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset skywaterpdk\n"
 
-# Tight tolerances: loose ones overstate ramped-charging energy by 25-200 %
-# (shared/notes/scrl-physics.md). maxstep is set per run from the ramp time.
+# Tight tolerances: loose ones overstate ramped-charging energy (README, Conventions:
+# the solver settings, with what was measured). maxstep is set per run from the ramp time.
 # gmin is the spec's [sim] gmin_s: ngspice's default (1e-12 S across every junction)
 # is a convergence aid that would be counted as energy and leakage.
 GMIN = float(spec()["sim"]["gmin_s"])

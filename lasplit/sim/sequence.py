@@ -1,14 +1,17 @@
-"""The SCRL cycle of one gate with its reverse gate (Younis 1994, 4.2 and 4.3).
+"""The SCRL cycle of one gate with its reverse gate (S. G. Younis, Asymptotically Zero
+Energy Computing Using Split-Level Charge Recovery Logic (MIT PhD thesis, 1994), sec. 4.2
+and 4.3).
 
 The forward gate F (rails PHI/PHI_B, pass gate on while P is high) drives Y from
 its inputs; the reverse gate R (rails PSI/PSI_B, its pass gate on while P is low, so
 the hand-off is one swing of P) takes Y over while both agree and returns it to
 neutral. R is an scrl_inv_1 fed the complement of Y (`reverse`): for an inverter that
 is its own input A, for a NAND a source of its own (AR) carrying A&B, as the next
-stage's inverse would in a pipeline (Younis 1994, 4.3). Every input of F follows the
-row A below; so does AR. One cycle is TICKS ticks; a tick is
-one linear ramp time T. RAMPS names the tick of each source's two ramps; every
-other figure of the cycle is derived from it. Levels at the tick boundaries:
+stage's inverse would in a pipeline (Younis, Asymptotically Zero Energy Computing...,
+sec. 4.3). Every input of F follows the row A below; so does AR. One cycle is TICKS
+ticks; a tick is one linear ramp time T. RAMPS names the tick of each source's two
+ramps; every other figure of the cycle is derived from it. Levels at the tick
+boundaries:
 
     boundary   0  1  2  3  4  5  6  7
     A          .  v  v  v  v  v  v  v   valid (ramps in tick 0, back in 7)

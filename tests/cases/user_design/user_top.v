@@ -1,5 +1,7 @@
 // A user's design, written as a user would: kit logic in RTL clocked by CLK, and
-// beside it two SCRL stages of lasplit cells instantiated by name (Younis 1994, 4.3).
+// beside it two SCRL stages of lasplit cells instantiated by name (S. G. Younis,
+// Asymptotically Zero Energy Computing Using Split-Level Charge Recovery Logic (MIT PhD
+// thesis, 1994), sec. 4.3).
 // ORFS synthesizes it with its stock script; tests/test_fragment.py runs it to route.
 module user_top (
   input CLK, input D, output Q,

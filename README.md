@@ -1,18 +1,19 @@
 # lasplit
 
 Adiabatic standard cells for SkyWater SKY130 that abut `sky130_fd_sc_hd`:
-split-level charge-recovery logic (SCRL, Younis 1994) now, static adiabatic
-(S2LAL, 2LAL) later. A shuttle team drops an adiabatic pipeline into an ordinary
-hd block: our cells sit in hd rows (2.72 um high, 0.46 um sites, met1 rails that
-only bias the wells) beside the kit's tap cells, and take their power-clocks
-(PHI, PHI_B) and pass-gate controls (P, P_B) on met2 tracks of their own.
+split-level charge-recovery logic (SCRL: S. G. Younis, *Asymptotically Zero Energy
+Computing Using Split-Level Charge Recovery Logic* (MIT PhD thesis, 1994), ch. 4) now,
+static adiabatic (S2LAL, 2LAL) later. A shuttle team drops an adiabatic pipeline
+into an ordinary hd block: our cells sit in hd rows (2.72 um high, 0.46 um sites,
+met1 rails that only bias the wells) beside the kit's tap cells, and take their
+power-clocks (PHI, PHI_B) and pass-gate controls (P, P_B) on met2 tracks of their own.
 
 This release holds two cells, each taken through every sign-off step (each step
 is a test that fails on a miss, run on every registered cell):
 
 | cell | function | sites | kit counterpart |
 |---|---|---|---|
-| `scrl_inv_1` | Y = !A (Younis 1994, Fig. 4.1) | 4 | `sky130_fd_sc_hd__inv_1` (3) |
+| `scrl_inv_1` | Y = !A (Younis, *Asymptotically Zero Energy Computing...*, Fig. 4.1) | 4 | `sky130_fd_sc_hd__inv_1` (3) |
 | `scrl_nand2_1` | Y = !(A&B), with a hold pfet on the series node | 6 | `sky130_fd_sc_hd__nand2_1` (3) |
 
 A cell is a short description in `lasplit/cells/CELL.py` (its roles, its function,
@@ -20,6 +21,10 @@ its kit counterpart, its transistor rows as stick columns) beside its hand-writt
 schematic `schematics/CELL.cdl`; the layout, the views, the benches and the tests
 follow from it. `lasplit cells` lists the registry (`lasplit/cells/__init__.py`),
 which the Makefile, the CLI, the tests and CI read.
+
+The code and these pages cite documents by title and section; on the project's
+machines `../shared/reference/INDEX.md`, beside the clone, names each one's copy and
+where to look in it.
 
 ## Set-up and the two commands
 
@@ -176,10 +181,20 @@ node (each node once, by its forward gate), with the routed wire load when given
 - The reverse gate's wiring is written there too (`sequence.wiring`): R is an
   `scrl_inv_1` fed the complement of Y, the inverter's own A, or for a cell that
   is not invertible (the NAND) a source of its own, AR, as the next stage's
-  inverse would in a pipeline (Younis 1994, 4.3). Data items come from each
+  inverse would in a pipeline (Younis, *Asymptotically Zero Energy Computing...*,
+  sec. 4.3). Data items come from each
   cell's function (`sequence.data`): every input state, the output alternating
   item by item (the NAND: 00, 11, 01, 11, 10, 11), so a period starts and ends
   in the same state; energy is per item over a whole period.
+- Solver settings (`lasplit.sim.ngspice.OPTIONS`, every deck): reltol 1e-6, abstol
+  1e-14, vntol 1e-8, chgtol 1e-18, gear, and a largest step of T/200 for a ramp time
+  T. Measured on these machines in schematic-level ngspice runs before any layout:
+  looser settings overstated the energy of ramped charging by 25 to 200 %; with
+  these, an RC charged by a linear ramp matched the closed-form energy within 0.4 %.
+  They can abort ("Timestep too small"), and an aborted run can leave a wrong number
+  behind: `lasplit.sim.ngspice.run` refuses every run that aborted. The kit cell's
+  input edges in the energy bench are 0.3 ns (0 to 100 %): 0.1 ns edges aborted with these
+  settings in a schematic-level run of the 6-stage SCRL ring; 0.3 ns ran there.
 - Every ngspice deck that loads the models sets the spec's gmin (1e-15 S);
   ngspice's default (1e-12 S across every junction) is a convergence aid that
   would be counted as energy and leakage. `lasplit.sim.ngspice.run` refuses a
