@@ -1,17 +1,19 @@
-// scrl_pipe2: a two-stage forward SCRL pipeline with its reverse gates
-// (Younis 1994, 4.3), built of scrl_nand2_1 and scrl_inv_1. Structural; placed and
-// routed as written. OUT = IN & IN2.
+// scrl_pipe2: a two-stage forward SCRL pipeline with its reverse gates (S. G. Younis,
+// Asymptotically Zero Energy Computing Using Split-Level Charge Recovery Logic (MIT PhD
+// thesis, 1994), sec. 4.3), built of scrl_nand2_1 and scrl_inv_1. Structural; placed
+// and routed as written. OUT = IN & IN2.
 //
 //   F1: NAND(IN, IN2) -> n1  rails PHI1/PHI1_B, pass gate on while P1 is high
 //   F2: n1 -> OUT            rails PHI2/PHI2_B, pass gate on while P2 is high
 //   R1: OUT -> n1            restores n1 (= F2^-1): rails PSI2/PSI2_B, pass gate on while P1 is low
 //   R2: RIN -> OUT           restores OUT (= F3^-1 of a next stage): rails PSI3/PSI3_B, pass gate on while P2 is low
 //
-// Rail names follow the 6-phase scheme (shared notes scrl-ring.md): PSIk are the
+// Rail names follow the 6-phase, 12-tick scheme (block/README.md): PSIk are the
 // rails of the reverse gate that restores n(k-1). The NAND is not invertible: its
 // node n1 is restored by the next stage's inverse (R1), and its inputs IN, IN2 come
 // from outside and are not restored here. Reversibility is broken at the entry, as
-// at the end of the pipeline (thesis 4.3, 4.8): RIN comes from outside the block.
+// at the end of the pipeline (Younis, Asymptotically Zero Energy Computing...,
+// sec. 4.3 and 4.8): RIN comes from outside the block.
 // Every power-clock and pass-gate control is a block port; VPWR/VGND/VPB/VNB
 // (well bias only) are connected by the flow's power grid.
 module scrl_pipe2 (IN, IN2, RIN, OUT,

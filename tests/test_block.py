@@ -534,6 +534,75 @@ def test_corners_just_past_fails(name, key, value):
     assert block.check_corners(text.replace(line, bad_line)) != []
 
 
+# --- the clocking scheme and its page (block/README.md) -----------------------------
+
+def test_scheme_follows_its_rules():
+    """SCHEME: every rail pair the same trapezoid, each node's events in order, the ring
+    of [block] stages closing; a cycle of at least 2d + 6 ticks."""
+    assert block.scheme_problems() == []
+    b = spec()["block"]
+    d = b["ticks_per_cycle"] // b["stages"]
+    assert b["ticks_per_cycle"] >= 2 * d + 6 and b["stages"] * d == b["ticks_per_cycle"]
+    assert [t for t, _, _ in block.node_events()] == [0, 1, 2, 3, 4, 5, 6, 7, 8, 10, 12]
+
+
+@pytest.mark.parametrize("kind,ticks,ok", [
+    ("P", (10, 4), True), ("P", (10, 3), False),    # hand-off after R_k splits (tick 3)
+    ("P", (10, 5), False),                           # ... and before F_k merges (tick 5)
+    ("P", (9, 4), True), ("P", (8, 4), False),       # P back after R_k merges (tick 8)
+    ("P", (11, 4), True), ("P", (12, 4), False),     # ... and before the next split (tick 12)
+    ("PSI", (0, 5), False),                          # R_k splits with F_(k+1), not after it
+    ("PSI", (2, 7), False),                          # R_k splits with the hand-off
+    ("PHI", (0, 6), False),                          # PHI a tick longer than PSI
+], ids=["as", "handoff_early", "handoff_late", "p_back_9", "p_back_8", "p_back_11", "p_back_12",
+        "psi_early", "psi_late", "phi_longer"])
+def test_scheme_rules_just_past(kind, ticks, ok):
+    scheme = {**block.SCHEME, kind: ticks}
+    assert (block.scheme_problems(scheme) == []) is ok, block.scheme_problems(scheme)
+
+
+@pytest.mark.parametrize("ticks,ok", [(12, True), (13, False), (10, False)])
+def test_scheme_ring_closes(monkeypatch, ticks, ok):
+    """6 stages d = ticks // 6 apart close only if 6 d is the cycle."""
+    monkeypatch.setattr(block, "_b", lambda: {**spec()["block"], "ticks_per_cycle": ticks})
+    problems = block.scheme_problems()
+    assert (not any("does not close" in p for p in problems)) is ok, problems
+
+
+def test_sdc_refused_from_a_broken_scheme(monkeypatch):
+    monkeypatch.setattr(block, "SCHEME", {**block.SCHEME, "P": (10, 3)})
+    with pytest.raises(LasplitError, match="hand-off"):
+        block.sdc_text()
+
+
+def test_scheme_page_equals_the_scheme():
+    """block/README.md holds the tables SCHEME and the spec give: the tick table, node
+    n_k's events and the SDC's clocks (`python3 -m lasplit.signoff.block --write`)."""
+    text = block.SCHEME_PAGE.read_text()
+    assert block.page_with_tables(text) == text
+    assert "[block/README.md](block/README.md)" in (REPO / "README.md").read_text()
+
+
+@pytest.mark.parametrize("old,new", [
+    ("PSI2    .  .  .  /  S  S  S  S  \\  .  .  .", "PSI2    .  .  .  /  S  S  S  \\  .  .  .  ."),
+    ("| 4 | hand-off", "| 3 | hand-off"),
+    ("| P1 | P1 | 10 | 4 | {21 33} |", "| P1 | P1 | 10 | 4 | {21 34} |"),
+    ("| P2 | P2 | 0 | 6 | {1 13} | F2/P, R2/P_B |", "| P2 | P2 | 0 | 6 | {1 13} | F2/P |"),
+], ids=["tick_table", "events", "clock_wave", "clock_pins"])
+def test_scheme_page_damaged_fails(old, new):
+    text = block.SCHEME_PAGE.read_text()
+    assert text.count(old) == 1
+    bad = text.replace(old, new)
+    assert block.page_with_tables(bad) != bad
+
+
+@pytest.mark.parametrize("name", list(block.PAGE_TABLES))
+def test_scheme_page_without_a_table_fails(name):
+    text = block.SCHEME_PAGE.read_text().replace(f"<!-- end {name} -->", "")
+    with pytest.raises(LasplitError, match=name):
+        block.page_with_tables(text)
+
+
 # --- the command --------------------------------------------------------------------
 
 def test_main_refuses_missing_result(tmp_path):

@@ -13,7 +13,8 @@ free (block/dont_touch.tcl: dont_touch; block/cts_nets.tcl: no clock tree on the
 What config.mk adds is the block's own: netlist, die, pins, antenna repair.
 
 Constraints (block/scrl_pipe2.sdc, block/corners.tcl) are generated here from the
-spec and the 6-phase tick scheme (shared notes scrl-ring.md) and committed; the
+spec and the 6-phase tick scheme (SCHEME: block/README.md explains it, with the tables
+page_with_tables() writes there) and committed; the
 tests parse the committed files and compare every value with the spec. The flow
 itself reads block/flow.sdc, which defines no clock (every net of the block is a
 lasplit net: the flow has no timing work to do). scrl_pipe2.sdc is the sign-off SDC,
@@ -81,12 +82,12 @@ FLOW_CORNER = "tt"                 # the platform's kit Liberty is tt_025C_1v80:
 RCX_DIR = "libs.tech/openlane"     # OpenRCX rules of each RC corner, under PDK_ROOT/sky130A
 
 # ---------------------------------------------------------------------------
-# The 6-phase tick scheme (scrl-ring.md). Stage k's base tick is d*(k-1), with
-# d = ticks_per_cycle / stages (2). Per signal kind: (tick of its rising ramp,
-# tick of its falling ramp) after the base. PHIk splits at the base and merges
-# 5 ticks later (flat 4); PSIk, the rails of the reverse gate that restores
-# n(k-1), one tick after PHIk; Pk (F_k's pass gate on while high) falls at
-# base+4 (n_k handed to its reverse gate) and rises at base+10.
+# The 6-phase tick scheme (block/README.md: its tables, its rules, the SDC's clocks).
+# Stage k's base tick is d*(k-1), with d = ticks_per_cycle / stages (2). Per signal
+# kind: (tick of its rising ramp, tick of its falling ramp) after the base. PHIk
+# splits at the base and merges 5 ticks later (flat 4); PSIk, the rails of the
+# reverse gate that restores n(k-1), one tick after PHIk; Pk (F_k's pass gate on
+# while high) falls at base+4 (n_k handed to its reverse gate) and rises at base+10.
 # The _B signal of each is its complement (rises where the true one falls).
 SCHEME = {"PHI": (0, 5), "PSI": (1, 6), "P": (10, 4)}
 
@@ -109,14 +110,26 @@ def period_ns() -> float:
     return b["ticks_per_cycle"] * b["ramp_ns"]
 
 
+def _d() -> int:
+    """Ticks between the splits of one stage and the next: ticks_per_cycle / stages."""
+    b = _b()
+    return b["ticks_per_cycle"] // b["stages"]
+
+
+def ramp_ticks(kind: str, stage: int, inverted: bool = False) -> tuple[int, int]:
+    """(tick of the rising ramp, tick of the falling ramp) of a scheme signal within the
+    cycle, 0 to ticks_per_cycle - 1; its complement (inverted) swaps them. Stage 0 is the
+    last stage of the ring (the stage before stage 1)."""
+    ticks = _b()["ticks_per_cycle"]
+    rise, fall = ((_d() * (stage - 1) + t) % ticks for t in SCHEME[kind])
+    return (fall, rise) if inverted else (rise, fall)
+
+
 def waveform(kind: str, stage: int, inverted: bool = False) -> tuple[float, float]:
     """(rise, fall) in ns of a scheme signal: edges at the middle of their ramps."""
     b = _b()
     ticks, ramp = b["ticks_per_cycle"], b["ramp_ns"]
-    d = ticks // b["stages"]
-    rise, fall = ((d * (stage - 1) + t) % ticks for t in SCHEME[kind])
-    if inverted:
-        rise, fall = fall, rise
+    rise, fall = ramp_ticks(kind, stage, inverted)
     r = (rise + 0.5) * ramp
     f = (fall + 0.5) * ramp
     if f <= r:
@@ -124,15 +137,147 @@ def waveform(kind: str, stage: int, inverted: bool = False) -> tuple[float, floa
     return r, f
 
 
+def _clock_signals() -> list[tuple[str, str | None, str, int, bool]]:
+    """Every clock of the SDC as (name, port or None if virtual, kind, stage, inverted)."""
+    out = []
+    for port, (kind, stage) in PORT_CLOCKS.items():
+        out += [(port, port, kind, stage, False), (port + "_B", port + "_B", kind, stage, True)]
+    out += [(name, None, kind, stage, False) for name, (kind, stage) in VIRTUAL_CLOCKS.items()]
+    return out
+
+
 def clocks() -> dict[str, dict]:
     """Every clock of the SDC: name -> {port (None if virtual), wave (rise, fall) in ns}."""
-    out = {}
-    for port, (kind, stage) in PORT_CLOCKS.items():
-        for name, inv in ((port, False), (port + "_B", True)):
-            out[name] = {"port": name, "wave": waveform(kind, stage, inv)}
-    for name, (kind, stage) in VIRTUAL_CLOCKS.items():
-        out[name] = {"port": None, "wave": waveform(kind, stage)}
+    return {name: {"port": port, "wave": waveform(kind, stage, inv)}
+            for name, port, kind, stage, inv in _clock_signals()}
+
+
+# ---------------------------------------------------------------------------
+# The scheme written out: block/README.md shows these tables between markers
+# (`--write` rewrites them there; a test holds the page equal to them).
+
+TICK_MARKS = {"PHI": ("S", "."), "PSI": ("S", "."), "P": ("H", "L")}   # between the ramps: high, low
+
+
+def tick_row(kind: str, stage: int) -> list[str]:
+    """A scheme signal tick by tick: / its rising ramp, \\ its falling ramp, and its
+    level between them (TICK_MARKS: S split or . neutral for rails, H or L for P)."""
+    ticks = _b()["ticks_per_cycle"]
+    up, down = ramp_ticks(kind, stage)
+    high, low = TICK_MARKS[kind]
+    return ["/" if t == up else "\\" if t == down else
+            high if (t - up) % ticks < (down - up) % ticks else low for t in range(ticks)]
+
+
+def scheme_table() -> str:
+    """Every rail pair and pass-gate control of a ring of [block] stages, tick by tick."""
+    b = _b()
+    rows = [("tick", [str(t) for t in range(b["ticks_per_cycle"])])]
+    rows += [(f"{kind}{k}", tick_row(kind, k)) for k in range(1, b["stages"] + 1) for kind in ("PHI", "PSI")]
+    rows += [(f"P{k}", tick_row("P", k)) for k in range(1, b["stages"] + 1)]
+    lines = [f"{name:<6s}" + "".join(f"{c:>3s}" for c in cells) for name, cells in rows]
+    lines += ["", "/ ramp up (a split, or P rising)   \\ ramp down   S split   . neutral (vdd/2)   "
+                  "H, L  P high (F_k's pass gate on), low"]
+    return "\n".join(lines) + "\n"
+
+
+# What happens to node n_k in a cycle: F_k (rails PHIk) drives it, R_k = F_(k+1)^-1
+# (rails PSI(k+1), pass gate on while Pk is low) restores it; F_(k+1) and R_(k-1)
+# (rails PSIk) read it. Each: (key, kind, 0 its rising ramp or 1 its falling ramp,
+# stages after k, cycles after this one, words).
+NODE_EVENTS = [
+    ("F split", "PHI", 0, 0, 0, "F_k splits (PHIk): n_k takes its level"),
+    ("R- split", "PSI", 0, 0, 0, "R_(k-1) splits (PSIk): reads n_k"),
+    ("F+ split", "PHI", 0, 1, 0, "F_(k+1) splits (PHI(k+1)): reads n_k"),
+    ("R split", "PSI", 0, 1, 0, "R_k splits (PSI(k+1)): drives the level n_k holds"),
+    ("hand-off", "P", 1, 0, 0, "hand-off: Pk falls, n_k passes from F_k to R_k"),
+    ("F merge", "PHI", 1, 0, 0, "F_k merges (PHIk)"),
+    ("R- merge", "PSI", 1, 0, 0, "R_(k-1) merges (PSIk): done reading n_k"),
+    ("F+ merge", "PHI", 1, 1, 0, "F_(k+1) merges (PHI(k+1)): done reading n_k"),
+    ("R merge", "PSI", 1, 1, 0, "R_k merges (PSI(k+1)): n_k back to vdd/2"),
+    ("P back", "P", 0, 0, 0, "Pk rises: F_k's pass gate on, R_k's off"),
+    ("next split", "PHI", 0, 0, 1, "F_k splits on the next item"),
+]
+# Each pair (a, b): event a in an earlier tick than event b.
+EVENT_ORDER = [("F split", "F+ split"), ("F split", "R- split"), ("F+ split", "R split"),
+               ("R split", "hand-off"), ("hand-off", "F merge"), ("F merge", "P back"),
+               ("R- merge", "R merge"), ("F+ merge", "R merge"), ("R merge", "P back"),
+               ("P back", "next split")]
+
+
+def node_events(scheme: dict | None = None) -> list[tuple[int, str, str]]:
+    """NODE_EVENTS as (tick after F_k's split, key, words), by tick; `scheme` overrides
+    SCHEME."""
+    sch, d, ticks = scheme or SCHEME, _d(), _b()["ticks_per_cycle"]
+    return sorted(((sch[kind][edge] + d * stage + ticks * cycle, key, words)
+                   for key, kind, edge, stage, cycle, words in NODE_EVENTS), key=lambda e: e[0])
+
+
+def scheme_problems(scheme: dict | None = None) -> list[str]:
+    """The rules a scheme (SCHEME unless given) must follow (block/README.md): every rail
+    pair the same trapezoid, each node's events in order (EVENT_ORDER), the ring closing
+    ([block] stages, d ticks apart, a whole cycle). Empty if it does."""
+    sch, b = scheme or SCHEME, _b()
+    out = []
+    if sch["PHI"][1] - sch["PHI"][0] != sch["PSI"][1] - sch["PSI"][0]:
+        out.append(f"PHI {sch['PHI']} and PSI {sch['PSI']} are not the same trapezoid")
+    if _d() * b["stages"] != b["ticks_per_cycle"]:
+        out.append(f"a ring of {b['stages']} stages {_d()} ticks apart does not close in "
+                   f"{b['ticks_per_cycle']} ticks")
+    when = {key: (t, words) for t, key, words in node_events(sch)}
+    for a, z in EVENT_ORDER:
+        if not when[a][0] < when[z][0]:
+            out.append(f"{when[a][1]} (tick {when[a][0]}) must come before {when[z][1]} "
+                       f"(tick {when[z][0]})")
     return out
+
+
+def events_table() -> str:
+    """node_events() as a Markdown table."""
+    return "\n".join(["| tick | event |", "|---|---|"] +
+                     [f"| {t} | {w} |" for t, _, w in node_events()]) + "\n"
+
+
+def clock_table() -> str:
+    """Every clock of the SDC against the scheme: the ring signal it is, the ticks of its
+    ramps, its -waveform, and the pins of the netlist it drives (a virtual clock: the
+    data ports it launches or captures)."""
+    n = _b()["stages"]
+    data: dict[str, dict[str, list[str]]] = {}
+    for port, (direction, clk) in DATA_PORTS.items():
+        data.setdefault(clk, {}).setdefault("launches" if direction == "input" else "captures", []).append(port)
+    nets = source_connections()
+    lines = ["| SDC clock | ring signal | ramp up in tick | ramp down in tick | -waveform (ns) | drives |",
+             "|---|---|---|---|---|---|"]
+    for name, port, kind, stage, inv in _clock_signals():
+        up, down = ramp_ticks(kind, stage, inv)
+        r, f = waveform(kind, stage, inv)
+        ring = f"{kind}{(stage - 1) % n + 1}" + ("_B" if inv else "")
+        drives = (", ".join(f"{i}/{pin}" for i, _, pin in sorted(nets.get(port, ()))) if port else
+                  "virtual: " + "; ".join(f"{w} {', '.join(ps)}" for w, ps in data.get(name, {}).items()))
+        lines.append(f"| {name} | {ring} | {up} | {down} | {{{_num(r)} {_num(f)}}} | {drives} |")
+    return "\n".join(lines) + "\n"
+
+
+SCHEME_PAGE = BLOCK_DIR / "README.md"
+PAGE_TABLES = {"scheme_table": lambda: "```text\n" + scheme_table() + "```\n",
+               "events_table": events_table, "clock_table": clock_table}
+
+
+def _marker(name: str) -> re.Pattern:
+    return re.compile(rf"(<!-- {name}: [^\n]*-->\n)(.*?)(<!-- end {name} -->)", re.S)
+
+
+def page_with_tables(text: str) -> str:
+    """block/README.md with each generated table (PAGE_TABLES) rewritten between its
+    markers; a marker missing is refused."""
+    for name, make in PAGE_TABLES.items():
+        m = _marker(name)
+        if len(m.findall(text)) != 1:
+            raise LasplitError(f"{SCHEME_PAGE}: wants one '<!-- {name}: ... -->' ... "
+                               f"'<!-- end {name} -->' pair")
+        text = m.sub(lambda x: x.group(1) + make() + x.group(3), text)
+    return text
 
 
 def _num(x: float) -> str:
@@ -145,11 +290,14 @@ def sdc_text() -> str:
     if s["clock_transition"] != "ramp_ns" or s["period"] != "ticks_per_cycle * ramp_ns":
         raise LasplitError("spec [block.sdc]: clock_transition/period formulas changed; "
                            "update lasplit.signoff.block")
+    bad = scheme_problems()
+    if bad:
+        raise LasplitError("the tick scheme breaks its rules: " + "; ".join(bad))
     per = period_ns()
     lines = [
         f"# {NAME}: sign-off and flow constraints. Generated by lasplit.signoff.block from",
         "# lasplit/data/lasplit.toml [block] and [block.sdc] and the 6-phase tick scheme",
-        "# (shared notes scrl-ring.md); do not edit: run `python3 -m lasplit.signoff.block --write`.",
+        "# (block/README.md); do not edit: run `python3 -m lasplit.signoff.block --write`.",
         f"# One tick = one ramp = {_num(b['ramp_ns'])} ns; {b['ticks_per_cycle']} ticks a cycle.",
         "# Clock edges sit at the middle of their ramps (the Liberty's delay points).",
         "# PHIk/PSIk rise = split, fall = merge; PHIk_B/PSIk_B the complement; Pk high = pass on.",
@@ -206,7 +354,9 @@ def corners_text() -> str:
 
 
 def write_constraints() -> list[Path]:
-    return [write_atomic(SDC, sdc_text()), write_atomic(CORNERS_TCL, corners_text())]
+    """The SDC, corners.tcl and the scheme's tables in block/README.md, regenerated."""
+    return [write_atomic(SDC, sdc_text()), write_atomic(CORNERS_TCL, corners_text()),
+            write_atomic(SCHEME_PAGE, page_with_tables(SCHEME_PAGE.read_text()))]
 
 
 # ---------------------------------------------------------------------------
@@ -1219,7 +1369,9 @@ def main(argv: list[str] | None = None) -> int:
                         f"reads the {FLOW_CORNER} file, STA each corner's")
     p.add_argument("--corners", default=",".join(sta_corners()), help="STA corners (tt,ss,ff)")
     p.add_argument("--no-flow", action="store_true", help="check the routed result already in --work")
-    p.add_argument("--write", action="store_true", help="regenerate block/scrl_pipe2.sdc and corners.tcl, then stop")
+    p.add_argument("--write", action="store_true",
+                   help="regenerate block/scrl_pipe2.sdc, corners.tcl and the scheme's tables in "
+                        "block/README.md, then stop")
     p.add_argument("--check", type=Path, metavar="ODB",
                    help="only the gate on the lasplit nets, on any routed ORFS result (e.g. "
                         "results/sky130hd/DESIGN/base/6_final.odb of a design that includes lib/lasplit.mk)")

@@ -24,7 +24,8 @@ which the Makefile, the CLI, the tests and CI read.
 
 The code and these pages cite documents by title and section; on the project's
 machines `../shared/reference/INDEX.md`, beside the clone, names each one's copy and
-where to look in it.
+where to look in it. The routed block and the clocking scheme it runs on (6 phases,
+12 ticks) are explained in [block/README.md](block/README.md).
 
 ## Set-up and the two commands
 
@@ -88,7 +89,7 @@ The library's own jobs are make targets (each sets up first; `make` runs them al
 | `make corners` | `lasplit lib` at tt, ss, ff in one pool of `JOBS` runs: lib/lasplit_CORNER.lib, lib/CELL.v (25 CPU minutes) | 3.5 min |
 | `make sim` | the tt energy sweep (2 ns to 1 us) and the audits of every cell, in waves/, one ngspice run at a time | 9 min |
 | `make datasheets` | `make sim`, then datasheets/CELL.md and its pictures from lib/ and waves/ (`lasplit datasheet` alone: 9 s) | 9 min |
-| `make block` | scrl_pipe2 through OpenROAD-flow-scripts (2 cores) and its sign-off | 2 min |
+| `make block` | scrl_pipe2 through OpenROAD-flow-scripts (2 cores) and its sign-off ([block/README.md](block/README.md)) | 2 min |
 
 **Exit status** (every command): 0 all good; 1 a figure missed: `signoff` a gate
 failed, `sim` Y missed its levels at some ramp or the energy fit is not met (the
@@ -297,6 +298,7 @@ meet is in `UNMET.md`. `make bench` reports how long each step takes.
     lib/            committed LEF, Liberty per corner, Verilog models, lasplit.mk (the
                     ORFS fragment)
     datasheets/     one page a cell, with its pictures
-    block/          the routed block: Verilog, SDC, flow config; the fragment's hooks
+    block/          the routed block: Verilog, SDC, flow config; the fragment's hooks;
+                    README.md: the block and its clocking scheme
     tests/          the gates; tests/cases (inputs we write), tests/fixtures
     scripts/        benchmark (speed report), UNMET printer
