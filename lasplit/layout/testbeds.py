@@ -73,25 +73,52 @@ def _place(lib: gdstk.Library, top: gdstk.Cell, cell: gdstk.Cell, x: float, y: f
     return w
 
 
-def tap_sandwich(cell_gds: Path, cell: str, out: Path, ports: bool = False) -> tuple[Path, str]:
+def tap_sandwich(cell_gds: Path, cell: str, out: Path, ports: bool = False,
+                 signals: tuple[str, ...] | list[str] = ()) -> tuple[Path, str]:
     """kit tap | cell | kit tap, written to out; returns (path, top cell name).
 
     ports: the left tap's own met1 pins (pin shapes and labels, VPWR and VGND) are
     copied into the top, so that the row's ports are the rails as the kit names
     them (an LVS of the row; the top is then tb_row_CELL).
+    signals (with ports): the cell's own labels of these ports, and the pin shapes
+    under them, are copied into the top where the cell sits, so that they are ports
+    of the row too, named as the cell's GDS names them. A port whose label the cell
+    lacks is not copied: the row then lacks that port.
     """
+    if signals and not ports:
+        raise LasplitError("tap_sandwich: signals are ports of the row: pass ports=True")
     lib, ours = _load(cell_gds, cell)
     kit = _kit_cells()
     top = lib.new_cell(f"tb_{'row' if ports else 'tap'}_{cell}")
-    x = 0.0
+    x = cell_x = 0.0
     for c in (kit[tech.TAP_CELL], ours, kit[tech.TAP_CELL]):
+        cell_x = x if c is ours else cell_x
         x += _place(lib, top, c, x, 0.0)
     if ports:                # the left tap sits unmirrored at the origin
         tap = kit[tech.TAP_CELL]
         top.add(*[p.copy() for p in tap.polygons if (p.layer, p.datatype) == tech.LAYERS["met1_pin"]])
         top.add(*[t.copy() for t in tap.labels if (t.layer, t.texttype) == tech.LAYERS["met1_label"]])
+        top.add(*_pins(ours, set(signals), (cell_x, 0.0)))
     write_atomic(out, gds_bytes(lib))
     return Path(out), top.name
+
+
+def _pins(cell: gdstk.Cell, names: set[str], offset: tuple[float, float]) -> list:
+    """Copies, moved by offset, of the cell's own labels of the ports `names` on a pin
+    label layer and of the pin shapes (same layer's pin purpose) each label lies on."""
+    from lasplit.layout.grid import PIN_LAYERS
+    pin_of = {lab: pin for lab, pin, _ in PIN_LAYERS.values()}
+    out = []
+    for t in cell.labels:
+        key = (t.layer, t.texttype)
+        if t.text not in names or key not in pin_of:
+            continue
+        label = t.copy()
+        label.origin = (t.origin[0] + offset[0], t.origin[1] + offset[1])
+        out.append(label)
+        out += [p.copy().translate(*offset) for p in cell.polygons
+                if (p.layer, p.datatype) == pin_of[key] and p.contain(t.origin)]
+    return out
 
 
 def array(cell_gds: Path, cell: str, out: Path, cols: int = 3, rows: int = 2) -> tuple[Path, str]:

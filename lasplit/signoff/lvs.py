@@ -2,7 +2,15 @@
 
 netgen exits 0 whatever it finds, and "Circuits match uniquely." can come with
 property errors, port errors or black boxes. `lvs` reads the comparison report
-and its JSON and passes only when none of these is there.
+and its JSON and passes only when none of these is there (nor a row of netgen's pin
+table marked as a mismatch, unmatched, or a pin one side has only as an inner node).
+
+The gate of a cell is two runs: `lvs_cell`, the cell against its hand schematic (pins
+paired by name, W and L within the kit setup's tolerance), and `lvs_row`, the cell
+between kit tap cells against a schematic of the row, which sees what pairing by name
+hides: which rail is which (the taps tie VPWR to the nwell, VGND to the substrate) and
+the schematic's port order (the cell an instance by position in the order the views
+take, its signal ports ports of the row).
 """
 from __future__ import annotations
 
@@ -186,7 +194,8 @@ def judge(log: str, report: str, data: list | None, defined=frozenset()) -> list
 
 
 def _pin_mismatches(lines: list[str]) -> list[str]:
-    """Rows of the 'Subcircuit pins' tables that netgen marks as unmatched."""
+    """Rows of the 'Subcircuit pins' tables that netgen marks as unmatched: a pin with no
+    match, a mismatch, or a pin one side has only as an inner node ("(no pin, node is ...)")."""
     out = []
     in_pins = False
     for l in lines:
@@ -195,7 +204,8 @@ def _pin_mismatches(lines: list[str]) -> list[str]:
             continue
         if in_pins and (l.startswith("Cell pin lists") or not l.strip()):
             in_pins = False
-        if in_pins and "|" in l and ("no matching pin" in l or "**Mismatch**" in l):
+        if in_pins and "|" in l and ("no matching pin" in l or "**Mismatch**" in l
+                                     or "(no pin, node is" in l):
             left, right = (s.replace("**Mismatch**", "").strip() for s in l.split("|", 1))
             if left.isdigit() or right.isdigit():   # black-box proxy pins, reported above
                 continue
@@ -215,10 +225,14 @@ def lvs_cell(cell: str, build_dir: str | Path) -> LvsResult:
 
 
 def row_schematic(cell: str, top: str, out: Path) -> Path:
-    """The schematic of kit tap | cell | kit tap: its ports are the tap's (VPWR, VGND),
-    the cell's rail and well ports go to their ROW_NETS, its other ports stay inside."""
+    """The schematic of kit tap | cell | kit tap. Its ports are the tap's (VPWR, VGND)
+    and the cell's signal ports (every port but the supplies, lasplit.views.verilog.signals);
+    the cell is instantiated BY POSITION in the cell's port order (Cell.ports, the order
+    the Verilog model and the simulation netlists take), each rail and well port on its
+    ROW_NETS, each signal port on the row port of its name."""
     from lasplit.cells import get
     from lasplit.signoff import extract
+    from lasplit.views.verilog import signals
     mod = get(cell)
     tap = extract.kit_subckt(tech.TAP_CELL)
     tap_ports = tap.split("\n")[0].split()[2:]
@@ -226,26 +240,47 @@ def row_schematic(cell: str, top: str, out: Path) -> Path:
         raise LasplitError(f"kit {tech.TAP_CELL} has ports {tap_ports}, not {sorted(set(ROW_NETS.values()))}")
     conn = " ".join(ROW_NETS.get(mod.roles[p], p) for p in mod.ports)
     taps = " ".join(tap_ports)
-    head = f"* {top}: kit tap | {cell} | kit tap (the taps tie VPWR to the nwell, VGND to the substrate)\n"
-    body = (f".subckt {top} {taps}\nXT0 {taps} {tech.TAP_CELL}\nX0 {conn} {cell}\n"
-            f"XT1 {taps} {tech.TAP_CELL}\n.ends\n")
+    head = (f"* {top}: kit tap | {cell} | kit tap (the taps tie VPWR to the nwell, VGND to the "
+            f"substrate); {cell} by position in its port order\n")
+    body = (f".subckt {top} {taps} {' '.join(signals(cell))}\nXT0 {taps} {tech.TAP_CELL}\n"
+            f"X0 {conn} {cell}\nXT1 {taps} {tech.TAP_CELL}\n.ends\n")
     return write_atomic(out, head + tap + body)
 
 
-def lvs_row(cell: str, build_dir: str | Path) -> LvsResult:
+def lvs_row(cell: str, build_dir: str | Path, schematic: str | Path | None = None,
+            workdir: str | Path | None = None) -> LvsResult:
     """LVS of the built cell in a row between kit tap cells, against the row's schematic.
 
-    The rails connect no device of the cell, so lvs_cell pairs them by name alone.
-    In the row the kit taps tie the rail their VPWR pin is on to the nwell (VPB) and
-    the other to the substrate (VNB), and the row's ports are the taps' own pins: a
-    cell whose VPWR is not the rail over its nwell fails with misnamed ports.
+    `schematic`: the cell's schematic to read as the leaf (default schematics/CELL.cdl);
+    the work is done in `workdir` (default build_dir/CELL/lvs_row).
+
+    Two things the cell alone cannot see:
+    - which rail is which. The rails connect no device of the cell, so lvs_cell pairs
+      them by name alone. In the row the kit taps tie the rail their VPWR pin is on to
+      the nwell (VPB) and the other to the substrate (VNB), and the row's rail ports are
+      the taps' own pins: a cell whose VPWR is not the rail over its nwell fails with
+      misnamed ports.
+    - the schematic's port order. netgen pairs a top's pins by name, so a .subckt line
+      with two ports swapped matches the layout as a cell. In the row the cell is an
+      instance by position, in the port order the views take (row_schematic), and its
+      signal ports are ports of the row on both sides (on the layout, the cell's own
+      labels copied into the row's top): a schematic whose .subckt line orders them
+      otherwise wires other nets to those ports and fails. The order is the registry's
+      (Cell.ports, read from schematics/CELL.cdl, which the Verilog model and the
+      simulation netlists follow): a `schematic` whose .subckt line differs from it
+      fails; with the default schematic the file is its own reference, and a swap made
+      there moves the views' order with it (the committed lib/CELL.v then differs from
+      the model regenerated).
     """
-    from lasplit.cells import schematic
+    from lasplit.cells import schematic as hand_schematic
     from lasplit.layout import testbeds
     from lasplit.signoff import extract
+    from lasplit.views.verilog import signals
     build_dir = Path(build_dir)
-    work = build_dir / cell / "lvs_row"
-    gds, top = testbeds.tap_sandwich(extract.cell_gds(cell, build_dir), cell, work / "row.gds", ports=True)
+    work = Path(workdir) if workdir is not None else build_dir / cell / "lvs_row"
+    leaf = Path(schematic) if schematic is not None else hand_schematic(cell)
+    gds, top = testbeds.tap_sandwich(extract.cell_gds(cell, build_dir), cell, work / "row.gds",
+                                     ports=True, signals=signals(cell))
     layout = extract.lvs_netlist(gds, top, work)
     return lvs(layout, top, row_schematic(cell, top, work / "row.spice"), top, work,
-               leaves=[schematic(cell)])
+               leaves=[leaf])

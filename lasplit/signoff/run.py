@@ -4,12 +4,13 @@ The hd template contract (rails and wells by role, nothing but template bands at
 the edge); DRC (Magic drc(full) and the kit's KLayout deck) on the cell between
 kit tap cells, in an abutment array with kit inv_1 on each side, and in a mixed
 array where every registered cell abuts the others and their kit counterparts, both
-ways; LVS against the hand schematic, and of the row kit tap | cell | kit tap (which rail is which,
-by what the taps tie it to); the LEF against the GDS and the template (pins inside
-their shapes, rails on their bands, SIZE holding the rest, every drawn shape under
-an OBS, equal to the LEF regenerated from it); pin access (OpenROAD's detailed router
-reaches every input and output pin from the LEF, lasplit.signoff.access); XOR against
-every kit cell.
+ways; LVS against the hand schematic, and of the row kit tap | cell | kit tap (which
+rail is which, by what the taps tie it to; the schematic's port order, the cell being
+an instance by position in the order the views take, its signal ports ports of the
+row); the LEF against the GDS and the template (pins inside their shapes, rails on
+their bands, SIZE holding the rest, every drawn shape under an OBS, equal to the LEF
+regenerated from it); pin access (OpenROAD's detailed router reaches every input and
+output pin from the LEF, lasplit.signoff.access); XOR against every kit cell.
 """
 from __future__ import annotations
 
@@ -57,7 +58,8 @@ def signoff(cell: str, build_dir: Path, lib_dir: Path = Path("lib")) -> bool:
     r = lvs.lvs_cell(cell, build_dir)
     gate("lvs netgen", r.ok, "unique match" if r.ok else "; ".join(r.reasons))
     r = lvs.lvs_row(cell, build_dir)
-    gate("lvs row", r.ok, "unique match between kit taps" if r.ok else "; ".join(r.reasons))
+    gate("lvs row", r.ok, "unique match between kit taps, the cell by position"
+         if r.ok else "; ".join(r.reasons))
     try:
         problems = lef.check(lef_path, gds)
         if lef_path.read_text() != lef.text(gds, cell):

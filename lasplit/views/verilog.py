@@ -32,6 +32,14 @@ def guard(cell: str) -> str:
     return f"LASPLIT__{cell.upper()}_V"
 
 
+def signals(cell: str) -> list[str]:
+    """The module's signal ports (every port but the supplies) in its port order, which
+    is the cell's (Cell.ports: the hand schematic's .subckt line); the supplies follow
+    them in the kit's order (KIT_SUPPLY_ORDER)."""
+    mod = get(cell)
+    return [p for p in mod.ports if mod.roles[p] not in SUPPLY_ROLES]
+
+
 def model(cell: str, rise_ns: float, fall_ns: float) -> str:
     mod = get(cell)
     out = mod.output
@@ -39,8 +47,8 @@ def model(cell: str, rise_ns: float, fall_ns: float) -> str:
     supplies = [mod.port(r) for r in KIT_SUPPLY_ORDER]
     assert sorted(supplies) == sorted(p for p in mod.ports if mod.roles[p] in SUPPLY_ROLES)
     power, ground, nwell, pwell = supplies
-    signals = [p for p in mod.ports if mod.roles[p] not in SUPPLY_ROLES]
-    inputs = [p for p in signals if p != out]
+    sig = signals(cell)
+    inputs = [p for p in sig if p != out]
     func = mod.function()
     g = guard(cell)
     width = max(len(p) for p in mod.ports)
@@ -63,7 +71,7 @@ def model(cell: str, rise_ns: float, fall_ns: float) -> str:
 
 `celldefine
 module {cell} (
-    {", ".join(signals)}
+    {", ".join(sig)}
 `ifdef USE_POWER_PINS
     , {", ".join(supplies)}
 `endif
