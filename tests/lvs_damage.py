@@ -1,4 +1,5 @@
-"""Damaged copies of a cell's GDS for the LVS gate: a node's contacts removed, a join cut.
+"""Damaged copies of a cell's GDS for the LVS gate: a node's contacts removed, a join cut,
+a port's label removed.
 
 Shapes are found by what they connect (a label and layer overlaps) or by the net the
 cell's stick rows draw them for, never by coordinates, so the cases follow the layout
@@ -60,6 +61,16 @@ def remove_gate_contacts(gds: Path, top: str, port: str, out: Path) -> str:
     cell.remove(*gone)
     lib.write_gds(str(out))
     return f"{len(gone)} licon(s) joining {port}'s li1 to poly removed"
+
+
+def remove_label(gds: Path, top: str, port: str, out: Path) -> str:
+    """Remove every label of `port` drawn in the cell itself: the port has no name."""
+    lib, cell = _load(gds, top)
+    gone = [t for t in cell.labels if t.text == port]
+    assert gone, f"no label {port} in {top}"
+    cell.remove(*gone)
+    lib.write_gds(str(out))
+    return f"{len(gone)} label(s) of {port} removed"
 
 
 def inner_net(cell: str) -> str:

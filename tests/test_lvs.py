@@ -3,8 +3,13 @@
 netgen exits 0 whatever it finds; each damage below must fail the gate while the
 intact layout and the exact schematic pass. The rails connect no device of a cell,
 so the cell alone pairs them by name: the row gate (the cell between kit tap cells)
-sees which rail is which by what the taps tie it to. Damaged schematics are made here
-from the cell's own, by an edit named by a device's role.
+sees which rail is which by what the taps tie it to. netgen pairs a top's pins by
+name, so the cell alone does not see its schematic's port order either: in the row
+the cell is an instance by position in the order the views take, its signal ports
+ports of the row, and a .subckt line with two ports swapped fails there. Damaged
+schematics are made here from the cell's own, by an edit named by a device's or a
+port's role. W and L are checked just inside netgen's kit tolerance (1 % of the two
+values' mean) and just past it, each device kind, each parameter, each side.
 """
 from __future__ import annotations
 
@@ -17,8 +22,10 @@ import lvs_damage as damage
 from lasplit import tech
 from lasplit.cells import get, schematic
 from lasplit.errors import LasplitError
+from lasplit.layout import testbeds
 from lasplit.signoff import extract
-from lasplit.signoff.lvs import ROW_NETS, kit_devices, lvs, lvs_cell, lvs_row
+from lasplit.signoff.lvs import ROW_NETS, kit_devices, lvs, lvs_cell, lvs_row, row_schematic
+from lasplit.views.verilog import signals
 from layout_cases import CELLS, cases, damaged, each_cell
 
 pytestmark = pytest.mark.xdist_group("lvs")   # one xdist worker, its session fixtures
@@ -99,11 +106,65 @@ def _tgate(cell: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+# W and L around netgen's kit tolerance (the kit's netgen setup: tolerance {w 0.01} {l 0.01}
+# for both devices; netgen's delta is |a - b| over the two values' mean): name ->
+# (device kind, role of its gate, parameter, value). Each kind, parameter and side has
+# a case just past (1.3-1.5 %, must fail) and one just inside (0.8-0.85 %, must pass).
+PROPERTY_PAST = {
+    "lvs_prop_w0365": ("n", "input", "w", "0.365"),     # +1.4 %
+    "lvs_prop_w0355": ("n", "input", "w", "0.355"),     # -1.4 %
+    "lvs_prop_nl0152": ("n", "input", "l", "0.152"),
+    "lvs_prop_nl0148": ("n", "input", "l", "0.148"),
+    "lvs_prop_pw0426": ("p", "pass_b", "w", "0.426"),
+    "lvs_prop_pw0414": ("p", "pass_b", "w", "0.414"),
+    "lvs_prop_l0152": ("p", "input", "l", "0.152"),
+    "lvs_prop_pl0148": ("p", "input", "l", "0.148"),
+}
+PROPERTY_INSIDE = {
+    "lvs_prop_in_w0363": ("n", "input", "w", "0.363"),  # +0.83 %
+    "lvs_prop_in_w0357": ("n", "input", "w", "0.357"),  # -0.84 %
+    "lvs_prop_in_nl01512": ("n", "input", "l", "0.1512"),
+    "lvs_prop_in_nl01488": ("n", "input", "l", "0.1488"),
+    "lvs_prop_in_pw04235": ("p", "pass_b", "w", "0.4235"),
+    "lvs_prop_in_pw04165": ("p", "pass_b", "w", "0.4165"),
+    "lvs_prop_in_pl01512": ("p", "input", "l", "0.1512"),
+    "lvs_prop_in_pl01488": ("p", "input", "l", "0.1488"),
+}
+NETGEN_TOLERANCE = 0.01
+PROPERTY = {**PROPERTY_PAST, **PROPERTY_INSIDE}
+
+
+def _swapped(cell: str, a: str, b: str) -> str:
+    """The schematic with ports a and b exchanged on its .subckt line (the body unchanged)."""
+    def edit(line: str) -> str:
+        w = line.split()
+        i, j = w.index(a), w.index(b)
+        w[i], w[j] = w[j], w[i]
+        return " ".join(w)
+    return _subckt_line(cell, edit)
+
+
+# Two ports exchanged on the .subckt line: name -> the two ports, as (role, k-th port of it)
+SWAPS = {
+    "lvs_swap_output_input": (("output", 0), ("input", 0)),
+    "lvs_swap_rails": (("rail_hi", 0), ("rail_lo", 0)),
+    "lvs_swap_pass": (("pass", 0), ("pass_b", 0)),
+    "lvs_swap_inputs": (("input", 0), ("input", 1)),
+}
+
+
+def swap_ports(cell: str, name: str) -> tuple[str, str] | None:
+    """The two ports case `name` exchanges in cell, or None when the cell lacks one."""
+    mod = get(cell)
+    got = [mod.of(role)[k] if k < len(mod.of(role)) else None for role, k in SWAPS[name]]
+    return None if None in got else tuple(got)
+
+
+SWAP_CASES = [(c, n) for c in CELLS for n in SWAPS if swap_ports(c, n)]
+
 SCHEMATIC_DAMAGE = {
-    "lvs_prop_w0365": lambda c: _set(c, "n", "input", "w", "0.365"),    # +1.4 %: netgen's 1 % is past
-    "lvs_prop_w0355": lambda c: _set(c, "n", "input", "w", "0.355"),
-    "lvs_prop_pw0426": lambda c: _set(c, "p", "pass_b", "w", "0.426"),
-    "lvs_prop_l0152": lambda c: _set(c, "p", "input", "l", "0.152"),
+    **{n: (lambda c, k=k, r=r, p=p, v=v: _set(c, k, r, p, v)) for n, (k, r, p, v) in PROPERTY.items()},
+    **{n: (lambda c, n=n: _swapped(c, *swap_ports(c, n))) for n in SWAPS},
     "lvs_bb_device": lambda c: _model(c, "n", "pass", "_undefined"),
     "lvs_port_extra": lambda c: _subckt_line(c, lambda l: l + " VX"),
     "lvs_port_renamed": lambda c: _renamed(c, get(c).output, "Z"),
@@ -200,30 +261,161 @@ def test_row_lvs_sees_which_rail_is_which(built, cell, case, tmp_path):
         assert res.ok, res.reasons
 
 
+# --- the row sees the schematic's port order: the cell by position, its signal ports out ---
+
+def test_row_brings_out_every_signal_port_in_the_views_order(built, cell):
+    """The row's ports are the taps' rails and the cell's signal ports (the Verilog
+    model's, in its order); the cell's instance lists nets by position in Cell.ports."""
+    res = lvs_row(cell, built)
+    clean_match(res)
+    sch = (res.report.parent / "row.spice").read_text()
+    head = next(l for l in sch.splitlines() if l.startswith(".subckt tb_row_")).split()[2:]
+    assert head[2:] == signals(cell) == [p for p in get(cell).ports if get(cell).roles[p] not in ROW_NETS]
+    lay = next(l for l in (res.report.parent / f"tb_row_{cell}.lvs.spice").read_text().splitlines()
+               if l.startswith(".subckt tb_row_")).split()[2:]
+    assert sorted(lay) == sorted(head)
+
+
+@pytest.mark.parametrize("cell,name", SWAP_CASES, ids=[f"{c}-{n}" for c, n in SWAP_CASES])
+def test_row_lvs_fails_a_schematic_with_two_ports_swapped(built, cell, name, tmp_path):
+    """A .subckt line with two ports exchanged: the row wires the other port's net to each
+    and netgen's pin table pairs them crosswise ("A |Y **Mismatch**")."""
+    a, b = swap_ports(cell, name)
+    res = lvs_row(cell, built, schematic=_case(cell, name, tmp_path), workdir=tmp_path / "row")
+    assert not res.ok
+    report = res.report.read_text()
+    assert "Final result: Top level cell failed pin matching." in report
+    pins = next(r for r in res.reasons if r.startswith("pin mismatches: "))
+    assert {f"layout {a} / schematic {b}", f"layout {b} / schematic {a}"} <= set(
+        pins.removeprefix("pin mismatches: ").split("; ")), res.reasons
+
+
+def test_row_lvs_without_a_label_for_a_port_fails(built, cell, tmp_path):
+    """The row's layout made without the label of one signal port (each in turn): the
+    port is an inner node there, and the row fails naming it."""
+    gds = extract.cell_gds(cell, built)
+    for port in signals(cell):
+        work = tmp_path / port
+        row, top = testbeds.tap_sandwich(gds, cell, work / "row.gds", ports=True,
+                                         signals=[p for p in signals(cell) if p != port])
+        net = extract.lvs_netlist(row, top, work)
+        res = lvs(net, top, row_schematic(cell, top, work / "row.spice"), top, work,
+                  leaves=[schematic(cell)])
+        assert not res.ok, port
+        assert any(r.startswith("pin mismatches") and f"/ schematic {port}" in r
+                   for r in res.reasons), (port, res.reasons)
+
+
+def test_row_lvs_fails_when_the_cell_lost_a_label(built, cell, tmp_path):
+    """The cell's own label of its output removed: the row (its labels are the cell's)
+    has no such port either."""
+    out = get(cell).output
+    bad = tmp_path / "bad" / cell / f"{cell}.gds"
+    bad.parent.mkdir(parents=True)
+    damage.remove_label(extract.cell_gds(cell, built), cell, out, bad)
+    res = lvs_row(cell, tmp_path / "bad")
+    assert not res.ok
+    assert any(r.startswith("pin mismatches") and f"/ schematic {out}" in r for r in res.reasons), res.reasons
+
+
+def test_row_lvs_fails_a_short_subckt_line(built, cell, tmp_path):
+    """The schematic's .subckt line without its output: the row's instance has one net too many."""
+    out = get(cell).output
+    sch = tmp_path / "short.cdl"
+    sch.write_text(_subckt_line(cell, lambda l: " ".join(w for w in l.split() if w != out)))
+    res = lvs_row(cell, built, schematic=sch, workdir=tmp_path / "row")
+    assert not res.ok
+    assert any("port errors" in r for r in res.reasons), res.reasons
+
+
+def test_row_lvs_refuses_a_missing_schematic(built, cell, tmp_path):
+    with pytest.raises(LasplitError, match="netlist missing"):
+        lvs_row(cell, built, schematic=tmp_path / "none.cdl", workdir=tmp_path / "row")
+
+
 # --- (c) property, (d) black box, (e) port: damaged schematics ---------------------
 
 def _body(text: str) -> list[str]:
     return [l for l in text.splitlines() if l.strip() and not l.startswith("*")]
 
 
-@pytest.mark.parametrize("name,lines", [
-    ("lvs_prop_w0365", 2), ("lvs_prop_w0355", 2), ("lvs_prop_pw0426", 2), ("lvs_prop_l0152", 2),
-    ("lvs_bb_device", 2), ("lvs_port_extra", 2), ("lvs_port_renamed", 6),
-    ("lvs_bb_subckt", 3)])
-def test_cases_differ_from_the_schematic_as_described(cell, name, lines):
+_LINES = {**{n: 2 for n in PROPERTY}, **{n: 2 for n in SWAPS}, "lvs_bb_device": 2,
+          "lvs_port_extra": 2, "lvs_port_renamed": 6, "lvs_bb_subckt": 3}
+CASE_TABLE = [(c, n) for c in CELLS for n in SCHEMATIC_DAMAGE if n not in SWAPS] + SWAP_CASES
+
+
+def test_case_table_names_every_case():
+    assert set(_LINES) == set(SCHEMATIC_DAMAGE)
+    assert {n for _, n in CASE_TABLE} == set(SCHEMATIC_DAMAGE)
+
+
+@pytest.mark.parametrize("cell,name", CASE_TABLE, ids=[f"{c}-{n}" for c, n in CASE_TABLE])
+def test_cases_differ_from_the_schematic_as_described(cell, name):
     """Each damaged schematic is the hand schematic with its one change (no stale case)."""
-    a, b = _body(schematic(cell).read_text()), _body(SCHEMATIC_DAMAGE[name](cell))
-    assert len(set(a) ^ set(b)) == lines, set(a) ^ set(b)
+    text = schematic(cell).read_text()
+    a, b = _body(text), _body(SCHEMATIC_DAMAGE[name](cell))
+    assert len(set(a) ^ set(b)) == _LINES[name], set(a) ^ set(b)
+    if name in PROPERTY:               # the one device, its one parameter, at the value named
+        kind, role, key, value = PROPERTY[name]
+        dev = _device(cell, kind, role)
+        (new,) = [l for l in set(b) - set(a)]
+        assert new.split()[0] == dev and f" {key}={value}" in f" {new}", new
+    if name in SWAPS:                  # the .subckt line, the two ports exchanged, nothing else
+        x, y = swap_ports(cell, name)
+        old, new = (next(l.split() for l in t if l.lower().startswith(".subckt")) for t in (a, b))
+        assert [i for i, (u, v) in enumerate(zip(old, new)) if u != v] == sorted([old.index(x), old.index(y)])
+        assert new[old.index(x)] == y and new[old.index(y)] == x
 
 
-@pytest.mark.parametrize("name,value", [
-    ("lvs_prop_w0365", "0.365"), ("lvs_prop_w0355", "0.355"),
-    ("lvs_prop_pw0426", "0.426"), ("lvs_prop_l0152", "0.152")])
-def test_property_error_just_past_fails(cell, layout, tmp_path, name, value):
-    """W or L 1.3-1.4 % off (netgen's kit tolerance is 1 %), each device kind, each side."""
+def test_swap_cases_cover_every_pair_the_cells_have():
+    """Each swap applies to every cell that has both its ports; two inputs exist in some cell."""
+    for c in CELLS:
+        mod = get(c)
+        want = {"lvs_swap_output_input", "lvs_swap_rails", "lvs_swap_pass"}
+        want |= {"lvs_swap_inputs"} if len(mod.inputs) > 1 else set()
+        assert {n for cc, n in SWAP_CASES if cc == c} == want, c
+    assert any(n == "lvs_swap_inputs" for _, n in SWAP_CASES)
+
+
+def _delta(cell: str, name: str) -> float:
+    """netgen's relative difference of the case's value from the hand schematic's."""
+    kind, role, key, value = PROPERTY[name]
+    dev = _device(cell, kind, role)
+    line = next(w for w in _devices(cell) if w[0] == dev)
+    drawn = float(next(x.split("=")[1] for x in line if x.startswith(f"{key}=")))
+    return (float(value) - drawn) / ((float(value) + drawn) / 2)
+
+
+def test_property_cases_lie_on_each_side_of_the_tolerance(cell):
+    """Just past: 1.3-1.5 % off; just inside: 0.75-0.9 %; each of nfet and pfet, W and L,
+    up and down, in both sets (none of the 8 missing from either)."""
+    for table, lo, hi in ((PROPERTY_PAST, 0.013, 0.015), (PROPERTY_INSIDE, 0.0075, 0.009)):
+        seen = set()
+        for name, (kind, _, key, _) in table.items():
+            d = _delta(cell, name)
+            assert lo <= abs(d) <= hi, (name, d)
+            seen.add((kind, key, d > 0))
+        assert seen == {(k, p, up) for k in "np" for p in "wl" for up in (True, False)}, seen
+    assert all(abs(_delta(cell, n)) > NETGEN_TOLERANCE for n in PROPERTY_PAST)
+    assert all(abs(_delta(cell, n)) < NETGEN_TOLERANCE for n in PROPERTY_INSIDE)
+
+
+@pytest.mark.parametrize("name", list(PROPERTY_PAST))
+def test_property_error_just_past_fails(cell, layout, tmp_path, name):
+    """W or L 1.3-1.5 % off (netgen's kit tolerance is 1 %), each device kind, parameter, side."""
+    kind, role, key, value = PROPERTY_PAST[name]
     res = check(cell, layout, _case(cell, name, tmp_path), tmp_path)
     assert not res.ok
-    assert any(r.startswith("property errors") and value in r for r in res.reasons), res.reasons
+    assert any(r.startswith("property errors") and f" {key} " in r and f"schematic {value} " in r
+               for r in res.reasons), res.reasons
+
+
+@pytest.mark.parametrize("name", list(PROPERTY_INSIDE))
+def test_property_just_inside_passes(cell, layout, tmp_path, name):
+    """W or L 0.8-0.85 % off: inside netgen's 1 %, each device kind, parameter, side."""
+    res = check(cell, layout, _case(cell, name, tmp_path), tmp_path)
+    assert res.ok, res.reasons
+    assert "Property errors" not in res.report.read_text()
 
 
 def test_exact_schematic_just_inside_passes(cell, layout, tmp_path):

@@ -252,7 +252,7 @@ wire half-widths off the 5 nm grid, and it is in maintenance mode.
 | template | the GDS keeps the hd contract: rails, wells, implants, pins on their layers and tracks; VPWR on the top rail and VGND on the bottom, VPB in the nwell and VNB below it; nothing but the template's own bands touches or crosses the cell edge |
 | stick rows | the rows against the hand schematic (count, kind, gate, channel nets, W), each refusal with a case just past and one just inside; the same description gives the same bytes |
 | DRC | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid): zero on the cell between kit tap cells, in a 3 x 2 array (second row flipped) with kit inv_1 on each side, and in a mixed array where every lasplit cell abuts the others and their kit counterparts both ways |
-| LVS | Magic extraction against the hand schematic, netgen: unique match, no property, black-box or port errors; and the row kit tap / cell / kit tap against its schematic, so each rail is known by what the taps tie it to (the well it biases), not by its name |
+| LVS | Magic extraction against the hand schematic, netgen: unique match, no property, black-box or port errors; and the row kit tap / cell / kit tap against its schematic, so each rail is known by what the taps tie it to (the well it biases), not by its name, and the schematic's port order is seen (the row's schematic has the cell by position in the order the views take, its signal ports are the row's: a .subckt line with two ports swapped fails) |
 | extracted simulation | ngspice on the extracted netlist (C, and R where extresist works), tt and ss, 20 ns ramps: Y at the end of each flat top equals the Verilog model run in Icarus on the same stimulus, full swing |
 | rule audit | `lasplit rules` (S energy, Q stranded energy, H power in a flat top): no spark, squelch or fight on the good cell at 20 and 200 ns, tt and ss; planted faults (restore skipped, early hand-back, static and weak fights) raise them |
 | split network | at tt, ss and ff: no static path from PHI to PHI_B for any input state (below the spec's event_i; inputs resting at vdd/2 exceed it), no inner node of F floating at the end of a split flat top (every FET on it below threshold); a cell without its optional device (the NAND without its hold pfet) must raise a squelch, or UNMET.md holds its measured S and Q |
