@@ -95,7 +95,7 @@ ALL_ROLES = {"A": "input", "Y": "output", "PHI": "rail_hi", "PHI_B": "rail_lo", 
 
 
 def synthetic(roles=None, functions=None, name="scrl_test_1") -> Cell:
-    """A cell description without a schematic (its ports then in sorted order)."""
+    """A cell description (its ports in the order of `roles`)."""
     return Cell(name=name, summary="a test cell", roles=dict(ALL_ROLES if roles is None else roles),
                 functions={"Y": "!A"} if functions is None else functions, kit="sky130_fd_sc_hd__inv_1")
 
@@ -130,18 +130,27 @@ def test_cell_wants_a_function_per_output(functions, ok):
             synthetic(functions=functions)
 
 
-def test_cell_ports_come_from_its_schematic():
-    """The schematic's ports must be the roles' ports: one port more among the roles (just
-    past) is refused; the registered description (just inside) reads; no schematic is
-    refused by name."""
+def test_cell_ports_come_from_its_description():
+    """The ports and their order are the roles table's (the description), whatever the
+    schematic says; the schematic's own .subckt line is read as written (LVS compares the
+    two: tests/test_lvs.py); no schematic is refused by name."""
     inv = get("scrl_inv_1")
-    assert synthetic(name="scrl_inv_1").ports == inv.ports
-    with pytest.raises(LasplitError, match="are not the roles' ports"):
-        synthetic({**ALL_ROLES, "B": "input"}, name="scrl_inv_1").ports
+    assert inv.ports == list(inv.roles)
+    assert synthetic().ports == list(ALL_ROLES)
+    reordered = synthetic(dict(reversed(list(ALL_ROLES.items()))), name="scrl_inv_1")
+    assert reordered.ports == list(reversed(list(ALL_ROLES))) != inv.ports
+    assert reordered.schematic_ports() == inv.schematic_ports()
     with pytest.raises(LasplitError, match="schematic missing for scrl_nope_1"):
-        synthetic(name="scrl_nope_1").ports
+        synthetic(name="scrl_nope_1").schematic_ports()
     with pytest.raises(LasplitError, match="unknown cell"):
         cells.schematic("scrl_nope_1")
+
+
+@pytest.mark.parametrize("cell", names())
+def test_registered_schematic_names_the_described_ports(cell):
+    """Each hand schematic's .subckt line names the description's ports in its order (the
+    LVS row fails otherwise; this says so before any layout is built)."""
+    assert get(cell).schematic_ports() == get(cell).ports
 
 
 # --- functions ----------------------------------------------------------------------

@@ -279,7 +279,9 @@ def test_row_brings_out_every_signal_port_in_the_views_order(built, cell):
 @pytest.mark.parametrize("cell,name", SWAP_CASES, ids=[f"{c}-{n}" for c, n in SWAP_CASES])
 def test_row_lvs_fails_a_schematic_with_two_ports_swapped(built, cell, name, tmp_path):
     """A .subckt line with two ports exchanged: the row wires the other port's net to each
-    and netgen's pin table pairs them crosswise ("A |Y **Mismatch**")."""
+    and netgen's pin table pairs them crosswise ("A |Y **Mismatch**"). The row takes its
+    order from the cell description, never from the schematic it reads, so the same swap
+    made in schematics/CELL.cdl itself fails alike."""
     a, b = swap_ports(cell, name)
     res = lvs_row(cell, built, schematic=_case(cell, name, tmp_path), workdir=tmp_path / "row")
     assert not res.ok

@@ -3,7 +3,12 @@ and its transistor rows as stick columns (lasplit.layout.stick). The layout, the
 the benches and the tests follow from it.
 
 Roles (lasplit.roles; one table a cell, read by the bench, the characterizer, the
-Verilog writer, the LEF writer and the datasheet). The ports and their order are the hand schematic's (schematics/NAME.cdl): one place.
+Verilog writer, the LEF writer and the datasheet). The roles table also states the
+ports and their order: the order of the Verilog model's port list and of every
+instance by position (the simulation netlists, the LVS row). The hand schematic
+(schematics/NAME.cdl) is a view checked against it: its .subckt line must name the same
+ports in the same order, which the LVS row gate sees (lasplit.signoff.lvs.lvs_row: the
+cell an instance by position in this order).
 """
 from __future__ import annotations
 
@@ -49,25 +54,25 @@ class Cell:
     def schematic(self) -> Path:
         return SCHEMATICS / f"{self.name}.cdl"
 
-    @functools.cached_property
+    @property
     def ports(self) -> list[str]:
-        """The ports in the order of the hand schematic's .subckt line."""
+        """The ports in the cell's port order (the roles table's order)."""
+        return list(self.roles)
+
+    def schematic_ports(self) -> list[str]:
+        """The ports of the hand schematic's .subckt line, in its order (LasplitError if
+        the schematic or its .subckt line is missing). Compared with `ports` by LVS."""
         if not self.schematic.is_file():
             raise LasplitError(f"schematic missing for {self.name}: {self.schematic}")
         m = re.search(rf"^\.subckt\s+{re.escape(self.name)}\s+([^\n]*)$",
                       self.schematic.read_text(), re.M | re.I)
         if not m:
             raise LasplitError(f"{self.schematic}: no .subckt {self.name}")
-        ports = [p for p in m.group(1).split() if "=" not in p]
-        if sorted(ports) != sorted(self.roles):
-            raise LasplitError(f"{self.schematic}: ports {ports} are not the roles' ports "
-                               f"{sorted(self.roles)}")
-        return ports
+        return [p for p in m.group(1).split() if "=" not in p]
 
     def of(self, role: str) -> list[str]:
-        """The ports of a role, in schematic order when the schematic is there."""
-        order = self.ports if self.schematic.is_file() else sorted(self.roles)
-        return [p for p in order if self.roles[p] == role]
+        """The ports of a role, in port order."""
+        return [p for p in self.ports if self.roles[p] == role]
 
     def port(self, role: str) -> str:
         """The one port of a role (every role but input has exactly one)."""

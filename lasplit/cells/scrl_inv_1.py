@@ -15,9 +15,8 @@ CELL = Cell(
     name="scrl_inv_1",
     summary="split-level charge-recovery inverter (S. G. Younis, Asymptotically Zero Energy "
             "Computing Using Split-Level Charge Recovery Logic (MIT PhD thesis, 1994), Fig. 4.1)",
-    roles={"A": "input", "Y": "output", "PHI": "rail_hi", "PHI_B": "rail_lo",
-           "P": "pass", "P_B": "pass_b", "VPWR": "power", "VGND": "ground",
-           "VPB": "nwell", "VNB": "pwell"},
+    roles={"A": "input", "P": "pass", "P_B": "pass_b", "PHI": "rail_hi", "PHI_B": "rail_lo",
+           "VGND": "ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "power", "Y": "output"},
     functions={"Y": "!A"},
     kit=tech.KIT_INV,
     # A's poly shared and contacted left; P and P_B split, run past Y to contacts stacked

@@ -15,9 +15,9 @@ from lasplit.layout.stick import Route, Sticks
 CELL = Cell(
     name="scrl_nand2_1",
     summary="split-level charge-recovery NAND2 with a series-node hold pfet",
-    roles={"A": "input", "B": "input", "Y": "output", "PHI": "rail_hi", "PHI_B": "rail_lo",
-           "P": "pass", "P_B": "pass_b", "VPWR": "power", "VGND": "ground",
-           "VPB": "nwell", "VNB": "pwell"},
+    roles={"A": "input", "B": "input", "P": "pass", "P_B": "pass_b", "PHI": "rail_hi",
+           "PHI_B": "rail_lo", "VGND": "ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "power",
+           "Y": "output"},
     functions={"Y": "!(A&B)"},
     kit="sky130_fd_sc_hd__nand2_1",
     optional={"XMPH": "the hold pfet: S follows YB while B = 0, where the top nfet cannot pass "

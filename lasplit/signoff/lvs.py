@@ -265,12 +265,11 @@ def lvs_row(cell: str, build_dir: str | Path, schematic: str | Path | None = Non
       instance by position, in the port order the views take (row_schematic), and its
       signal ports are ports of the row on both sides (on the layout, the cell's own
       labels copied into the row's top): a schematic whose .subckt line orders them
-      otherwise wires other nets to those ports and fails. The order is the registry's
-      (Cell.ports, read from schematics/CELL.cdl, which the Verilog model and the
-      simulation netlists follow): a `schematic` whose .subckt line differs from it
-      fails; with the default schematic the file is its own reference, and a swap made
-      there moves the views' order with it (the committed lib/CELL.v then differs from
-      the model regenerated).
+      otherwise wires other nets to those ports and fails. The order is the cell
+      description's (Cell.ports, the roles table's order, which the Verilog model and
+      the simulation netlists follow), never the schematic's own: a schematic, the
+      hand-written one in schematics/ or a `schematic` given here, whose .subckt line
+      differs from it fails.
     """
     from lasplit.cells import schematic as hand_schematic
     from lasplit.layout import testbeds

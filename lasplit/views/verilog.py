@@ -34,7 +34,7 @@ def guard(cell: str) -> str:
 
 def signals(cell: str) -> list[str]:
     """The module's signal ports (every port but the supplies) in its port order, which
-    is the cell's (Cell.ports: the hand schematic's .subckt line); the supplies follow
+    is the cell's (Cell.ports: the cell description's order); the supplies follow
     them in the kit's order (KIT_SUPPLY_ORDER)."""
     mod = get(cell)
     return [p for p in mod.ports if mod.roles[p] not in SUPPLY_ROLES]
