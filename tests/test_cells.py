@@ -16,6 +16,7 @@ from pathlib import Path
 import pytest
 
 import simcases as sc
+from conftest import REPO
 from lasplit import cells
 from lasplit.cells import get, names
 from lasplit.cells.cell import Cell
@@ -442,3 +443,25 @@ def test_verilog_model(tmp_path, cell, power_pins):
     assert len(got) == len(want)
     bad = [(c, s, w, g) for (c, s, w), g in zip(want, got) if g != w]
     assert bad == [], bad
+
+
+# --- UNMET.md: a cell not built has a row; a registered cell has none ---------------
+
+def unbuilt_cells(text: str) -> list[str]:
+    """The cells UNMET.md's rows name as not built: "cell `NAME`" in a row's first column."""
+    rows = [l for l in text.splitlines() if l.startswith("|")][2:]
+    return [m.group(1) for l in rows
+            for m in [re.match(r"\|\s*cell `([a-z0-9_]+)`", l)] if m]
+
+
+def test_unmet_names_no_registered_cell():
+    """A cell leaves UNMET.md when it is registered (every gate then runs on it); the
+    first release's cells are there until then. Planted: a row naming a registered cell
+    is found, and a table without such rows names none."""
+    text = (REPO / "UNMET.md").read_text()
+    named = unbuilt_cells(text)
+    assert {"scrl_tgl_1", "s2lal_buf_1", "tspc_dff_1", "tspc_dffr_1"} <= set(named), named
+    assert not set(named) & set(names()), sorted(set(named) & set(names()))
+    planted = text + "| cell `scrl_inv_1` (planted) | - | - | - |\n"
+    assert set(unbuilt_cells(planted)) & set(names()) == {"scrl_inv_1"}
+    assert unbuilt_cells("| a | b |\n|---|---|\n| figure | x |\n") == []
