@@ -74,7 +74,8 @@ datasheets: sim                 # with the Liberty in lib/ (make corners)
 block: cells                    # with the LEF and Liberty in lib/
 	$(PYTHON) -m lasplit.signoff.block
 
-test: setup
+test: setup                     # build/ci/run.txt: the workers, for `make bench`'s projection
+	mkdir -p build/ci && echo "jobs $(JOBS) cores $$(nproc)" > build/ci/run.txt
 	LASPLIT_TEST_JOBS=$(JOBS) $(PYTHON) -m pytest -n $(JOBS) --dist loadgroup --durations=10 --junitxml=build/ci/junit.xml
 
 bench: setup
