@@ -6,6 +6,8 @@ from __future__ import annotations
 
 import os
 import shutil
+import stat
+import tempfile
 from pathlib import Path
 
 from lasplit.errors import LasplitError
@@ -28,6 +30,13 @@ DEV = spec()["devices"]
 NFET = DEV["nfet"]
 NFET_SPECIAL = "sky130_fd_pr__special_nfet_01v8"   # what W 0.36 under areaid.standardc is
 PFET = DEV["pfet"]
+PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"          # the hd cells' pfet (inv_1, nand2_1)
+
+# Every sky130_fd_pr device a lasplit deck instances: the cells' as drawn and as Magic
+# extracts them, their kit counterparts' as the kit SPICE and Magic name them. The model
+# library the decks load holds these and what they use (lasplit.sim.models); a deck
+# naming any other device fails in ngspice.
+MODEL_DEVICES = (NFET_SPECIAL, NFET, PFET, PFET_HVT)
 
 # sky130 GDS layers (layer, datatype)
 LAYERS = {
@@ -73,7 +82,36 @@ def kit_file(rel: str, name: str | None = None) -> Path:
 
 
 def models() -> Path:
+    """The kit's combined model library (every section); decks load the copy that
+    lasplit.sim.models.library cuts from it."""
     return kit_file(spec()["kit"]["models"])
+
+
+def cache_dir() -> Path:
+    """The one folder for files lasplit derives from the kit at run time (never in the
+    repository): $LASPLIT_CACHE, else lasplit-UID in the system temp folder ($TMPDIR,
+    else /tmp); HOME is never read. Made on first use, private to the user; refused
+    (LasplitError) when it is a symbolic link, belongs to another user, or its path
+    holds whitespace (an ngspice .lib line cannot name it)."""
+    env = os.environ.get("LASPLIT_CACHE")
+    path = Path(env) if env else Path(tempfile.gettempdir()) / f"lasplit-{os.getuid()}"
+    path = path.absolute()
+    if any(ch.isspace() for ch in str(path)):
+        raise LasplitError(f"cache folder '{path}' has whitespace in its path, which an "
+                           "ngspice .lib line cannot name: set LASPLIT_CACHE or TMPDIR")
+    try:
+        path.mkdir(mode=0o700, parents=True, exist_ok=True)
+    except OSError as e:
+        raise LasplitError(f"cache folder {path} cannot be made: {e.strerror} "
+                           "(set LASPLIT_CACHE or TMPDIR)") from None
+    st = os.lstat(path)
+    if stat.S_ISLNK(st.st_mode) or not stat.S_ISDIR(st.st_mode):
+        raise LasplitError(f"cache folder {path} is not a folder of its own (a link or a "
+                           "file): set LASPLIT_CACHE or TMPDIR")
+    if st.st_uid != os.getuid():
+        raise LasplitError(f"cache folder {path} belongs to another user (uid {st.st_uid}): "
+                           "set LASPLIT_CACHE or TMPDIR")
+    return path
 
 
 def ref_file(view: str, suffix: str) -> Path:

@@ -1,4 +1,5 @@
-"""ngspice runs: one run folder each, one thread, models loaded once per session.
+"""ngspice runs: one run folder each, one thread, models loaded once per session (the
+kit's, cut to the devices the decks use: lasplit.sim.models).
 
 ngspice exits 0 after an aborted transient or a failed .measure: `run` reads the
 log and refuses both, so no number from a broken run is ever used.
@@ -9,8 +10,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lasplit import tech
 from lasplit.errors import LasplitError
+from lasplit.sim import models
 from lasplit.spec import corner, spec
 from lasplit.util import run_tool, write_atomic
 
@@ -47,10 +48,11 @@ _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE
 
 
 def header(corner_name: str, extra_includes: list[str | Path] = ()) -> str:
-    """Title, models at the corner's process, temperature, tolerances, includes."""
+    """Title, models at the corner's process (models.library: the kit's section of that
+    name, cut to tech.MODEL_DEVICES), temperature, tolerances, includes."""
     c = corner(corner_name)
     lines = [f"* lasplit deck, corner {corner_name}",
-             f".lib {tech.models()} {c['process']}",
+             f".lib {models.library(c['process'])} {c['process']}",
              f".temp {c['temp_c']}",
              OPTIONS]
     lines += [f".include {p}" for p in extra_includes]
@@ -67,12 +69,14 @@ class Result:
 def run(deck: str, folder: str | Path, name: str = "run", op_fallback: bool = False) -> Result:
     """Run `deck` (with its .control block ending in quit) in `folder`, batch mode.
 
-    Every run is checked: an abort, an error or a failed measure raises a
-    LasplitError naming the run and the first offending line; so does an operating
-    point found by ngspice's fallback, unless op_fallback (a run that reads nothing of
-    its start: the cycle runs, whose first periods are not read).
+    The cut model file the deck loads is made first where it is missing (models.ensure:
+    a worker of another machine). Every run is checked: an abort, an error or a failed
+    measure raises a LasplitError naming the run and the first offending line; so does
+    an operating point found by ngspice's fallback, unless op_fallback (a run that reads
+    nothing of its start: the cycle runs, whose first periods are not read).
     """
     check_gmin(deck, name)
+    models.ensure(deck)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_atomic(folder / ".spiceinit", SPICEINIT)

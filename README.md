@@ -173,7 +173,12 @@ node (each node once, by its forward gate), with the routed wire load when given
 ## Conventions
 
 - Models: `libs.tech/combined/sky130.lib.spice` everywhere (one model set; it
-  loads several times faster than `libs.tech/ngspice` and gives other numbers).
+  loads several times faster than `libs.tech/ngspice` and gives other numbers). A
+  deck loads its corner's section of it, cut to the devices the decks use
+  (`lasplit/sim/models.py`): the same numbers to the digit, loaded in a small part of
+  the time. The cut file is made from the kit at run time, never committed, in
+  `$LASPLIT_CACHE` (default `lasplit-UID` in `$TMPDIR` or `/tmp`), and made again when
+  a kit file it came from changes.
 - The SCRL cycle (`lasplit/sim/sequence.py`) is written once: 8 ticks of one
   ramp time T, one event a tick: the inputs take their values, the forward gate
   F splits its rails, the reverse gate R (its pass gate the complement) splits,
@@ -207,7 +212,9 @@ node (each node once, by its forward gate), with the routed wire load when given
   and runs them all as one pool: a local process pool of `--jobs` workers (the
   core count by default), or with `--scheduler tcp://HOST:8786` the workers of a
   Dask distributed cluster (`pip install 'lasplit[dask]'`; its workers must
-  import lasplit, reach the kit and write under the build folder). The Liberty
+  import lasplit, reach the kit, write under the build folder and make the cut
+  model files where the client does: the same `$LASPLIT_CACHE`, or `$TMPDIR` and
+  user). The Liberty
   is the same to the byte whatever runs it. `make bench` prints wall and CPU
   seconds per cell and corner and the projected CI minutes on 2 cores. Measured:
   `make test` (1651 tests) takes 21 min on 8 cores, 25 to 31 on 6 and 81 on 2
