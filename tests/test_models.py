@@ -66,8 +66,8 @@ def test_one_section_cut_to_the_devices(process):
     have = _subckts(text)
     assert {d.lower() for d in tech.MODEL_DEVICES} <= have
     assert not have & set(UNUSED), have & set(UNUSED)
-    assert "sky130_fd_pr__nfet_01v8_lvt" in _subckts((KIT_LIB.parent / "continuous" / "models_fet.spice")
-                                                      .read_text(encoding="latin-1"))
+    fets = (KIT_LIB.parent / "continuous" / "models_fet.spice").read_text(encoding="latin-1")
+    assert set(UNUSED) <= _subckts(fets)
     # the section's own lines (its switches, then its includes) in the kit's order
     own = _kit_section(process)
     switches = [x for x in own if not x.lower().startswith(".include")]
@@ -118,7 +118,8 @@ def _bench(build_dir: Path, out: Path, process_corner: str):
 
 
 @pytest.mark.parametrize("corner_name", corner_names())
-def test_cut_library_gives_the_full_librarys_numbers(cell_build, tmp_path, monkeypatch, corner_name):
+def test_cut_library_gives_the_full_librarys_numbers(cell_build, tmp_path, monkeypatch,
+                                                     corner_name):
     """One bench session (scrl_inv_1's pair, extracted, and the kit inv_1 beside it, one
     2 ns ramp, every source's energy measure, Y at every boundary, the Vth table's
     operating points) with the cut file and with the kit's whole library: every
@@ -170,16 +171,20 @@ def test_each_device_of_the_set_runs(tmp_path, device):
     assert m["idd"] > 1e-5
 
 
-@pytest.mark.parametrize("line,device", [
-    ("x1 d d 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15", "sky130_fd_pr__nfet_01v8_lvt"),
-    ("m1 d d 0 0 sky130_fd_pr__nfet_01v8_lvt__model w=0.42 l=0.15", "sky130_fd_pr__nfet_01v8_lvt"),
-    ("x1 d d 0 0 sky130_fd_pr__nfet_01v8x w=0.42 l=0.15", "sky130_fd_pr__nfet_01v8x"),
+@pytest.mark.parametrize("line,says", [
+    ("x1 d d 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15",
+     "unknown subckt: x1 d d 0 0 sky130_fd_pr__nfet_01v8_lvt"),
+    ("m1 d d 0 0 sky130_fd_pr__nfet_01v8_lvt__model w=0.42 l=0.15",
+     "could not find a valid modelname"),
+    ("x1 d d 0 0 sky130_fd_pr__nfet_01v8x w=0.42 l=0.15",
+     "unknown subckt: x1 d d 0 0 sky130_fd_pr__nfet_01v8x"),
 ])
-def test_a_device_the_file_lacks_fails(tmp_path, line, device):
+def test_a_device_the_file_lacks_fails(tmp_path, line, says):
     """Just past: a kit device cut from the file (as a subckt, as a model) and a
-    garbled name: the run is refused."""
-    with pytest.raises(LasplitError, match=r"(?i)unknown subckt|could not find|unable to find|error on line"):
-        ngspice.run(_one_fet(device, line=line), tmp_path, "fet")
+    garbled name: the run is refused, ngspice's log saying why."""
+    with pytest.raises(LasplitError, match="aborted: Error"):
+        ngspice.run(_one_fet("", line=line), tmp_path, "fet")
+    assert says in (tmp_path / "fet.log").read_text()
 
 
 def test_the_cut_device_is_in_the_kit(tmp_path, monkeypatch):
@@ -218,8 +223,9 @@ def test_a_worker_makes_the_file_it_lacks(tmp_path, monkeypatch):
     assert path.is_file()
     path.unlink()
     monkeypatch.setenv("LASPLIT_CACHE", str(tmp_path / "elsewhere"))
-    with pytest.raises(LasplitError, match=rf"loads the model file {re.escape(str(path))}, which is "
-                                           rf"not on this machine; here it is {re.escape(str(tmp_path))}/elsewhere/"):
+    here = re.escape(str(tmp_path / "elsewhere"))
+    with pytest.raises(LasplitError, match=rf"loads the model file {re.escape(str(path))}, "
+                                           rf"which is not on this machine; here it is {here}/"):
         ngspice.run(deck, tmp_path / "other", "fet")
 
 
@@ -293,7 +299,8 @@ def test_a_broken_kit_is_refused(mirror):
     link = mirror / "corners"                      # holds tt.spice and the files it includes
     target = os.readlink(link)
     link.unlink()
-    with pytest.raises(LasplitError, match=r"corners/tt\.spice \(included by .*sky130\.lib\.spice\) is missing"):
+    with pytest.raises(LasplitError,
+                       match=r"corners/tt\.spice \(included by .*sky130\.lib\.spice\) is missing"):
         models.library("tt")
     link.symlink_to(target)
     assert models.library("tt").is_file()
@@ -313,7 +320,8 @@ def _worker(barrier, queue):
     barrier.wait()
     p = models.library("tt")
     data = p.read_bytes()
-    queue.put((str(p), hashlib.sha256(data).hexdigest(), data.endswith(f"{models.TAIL}\n".encode())))
+    whole = data.endswith(f"{models.TAIL}\n".encode())
+    queue.put((str(p), hashlib.sha256(data).hexdigest(), whole))
 
 
 def test_workers_starting_together_read_one_whole_file(tmp_path, monkeypatch):

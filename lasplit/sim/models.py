@@ -51,7 +51,8 @@ _MODEL = re.compile(r"^\s*\.model\s+(\S+)", re.I)
 _WORD = re.compile(r"[\w.#$]+")
 _BIN = re.compile(r"\.\d+$")
 _MAX_DEPTH = 20
-_CUT_LIB = re.compile(r"^\s*\.lib\s+(\S*/sky130_([^/\s]+)\.[0-9a-f]{16}\.lib\.spice)\s", re.I | re.M)
+_CUT_LIB = re.compile(r"^\s*\.lib\s+(\S*/sky130_([^/\s]+)\.[0-9a-f]{16}\.lib\.spice)\s",
+                      re.I | re.M)
 
 
 def library(process: str, devices: tuple[str, ...] = tech.MODEL_DEVICES) -> Path:
