@@ -23,19 +23,20 @@ its [id] vector) for the adiabatic audit. The kit inverter's devices are simulat
 but left out of the switches and the saved device currents: the audit is for the
 SCRL cells only.
 
-The threshold table of the audit's rule Q (spec [rules]: "|Vth| from a per-corner
-table of the model's threshold against the source-body voltage") is measured in the
-same session, after the transients (models loaded once, the corner's .temp): one
-test device of each FET kind the cell's netlist uses (its model and size, read from
-that netlist), in a DC sweep of Vsb from 0 to vdd in VTH_STEPS steps, VTH_MARGIN_STEPS
-more beyond each end (circuit nodes overshoot the rails by up to 0.6 mV through gate
-coupling, and the audit refuses a Vsb the table does not cover), |Vds| = VTH_VDS and
-the gate vdd/2 from the source. The value read is BSIM4's own threshold, the test
-device's @m...[vth], not a constant-current definition: the spec asks for the
-model's threshold, which the model states; a constant-current threshold moves with
-the current chosen. BSIM4's [vth] is a function of Vbs and Vds, not of Vgs (measured
-here: the nfet's is the same to 7 digits for |Vgs| of 0.5, 0.9 and 1.3 V, the pfet's
-moves 0.7 mV), so the gate bias only keeps the device near threshold (vdd/2 lies
+The threshold table of the audit's rule Q (spec [rules]: "|Vth| from a per-corner table
+of the model's threshold against the source-body voltage") is measured in the same
+session, after the transients (models loaded once, the corner's .temp), every source of
+the bench first set to 0 V (the sweep then solves the test devices alone: the bench's
+nodes sit at 0 V): one test device of each FET kind the cell's netlist uses (its model
+and size, read from that netlist), in a DC sweep of Vsb from 0 to vdd in VTH_STEPS
+steps, VTH_MARGIN_STEPS more beyond each end (circuit nodes overshoot the rails by up to
+0.6 mV through gate coupling, and the audit refuses a Vsb the table does not cover),
+|Vds| = VTH_VDS and the gate vdd/2 from the source. The value read is BSIM4's own
+threshold, the test device's @m...[vth], not a constant-current definition: the spec
+asks for the model's threshold, which the model states; a constant-current threshold
+moves with the current chosen. BSIM4's [vth] is a function of Vbs and Vds, not of Vgs
+(measured here: the nfet's is the same to 7 digits for |Vgs| of 0.5, 0.9 and 1.3 V, the
+pfet's moves 0.7 mV), so the gate bias only keeps the device near threshold (vdd/2 lies
 within the table's range of thresholds). The small |Vds| leaves out drain-induced
 barrier lowering, as a table against Vsb alone must. The sidecar carries the table
 as "vth_table": {"n"|"p": {model, w, l, vds, vgs, vsb: [..], vth: [..]}} (absolute
@@ -249,14 +250,21 @@ def vth_elements(kinds: dict[str, dict], vdd: float) -> list[str]:
     return L
 
 
-def vth_control(kinds: dict[str, dict], vdd: float, raw_name: str) -> list[str]:
-    """The DC sweep (after the transients) and its own raw file."""
+def vth_control(kinds: dict[str, dict], vdd: float, raw_name: str, pwl: list[str],
+                dc: list[str]) -> list[str]:
+    """The DC sweep (after the transients) and its own raw file.
+
+    The bench's sources (`pwl`: its PWL sources, `dc`: its supplies) are first set to
+    0 V: every node of the bench then sits at 0 V, which each point of the sweep finds at
+    once, so the sweep solves the test devices (their own sources hold every terminal of
+    theirs), not the bench at rest."""
     step = vdd / VTH_STEPS
     lo = -VTH_MARGIN_STEPS * step
     hi = vdd + (VTH_MARGIN_STEPS + 0.5) * step    # half a step past the last point: rounding keeps it
     vecs = " ".join(v[2:-1] if v.startswith("v(@") else v for v in _vth_vectors(kinds).values())
-    return ["* the threshold table", f"save {vecs}", f"dc vvt_sb {lo:.12g} {hi:.12g} {step:.12g}",
-            f"write {raw_name} {vecs}"]
+    rest = [f"alter @{v}[pwl] = [ 0 0 1 0 ]" for v in pwl] + [f"alter {v} = 0" for v in dc]
+    return ["* the threshold table", *rest, f"save {vecs}",
+            f"dc vvt_sb {lo:.12g} {hi:.12g} {step:.12g}", f"write {raw_name} {vecs}"]
 
 
 def vth_table(path: Path, kinds: dict[str, dict], vdd: float) -> dict[str, dict]:
@@ -388,7 +396,8 @@ def build_deck(cell: str, corner: str, nets: Netlists, lev: dict[str, list[float
             C.append(f"meas tran {name} integ pow_{node} from={w0:.9g} to={w1:.9g}")
             plan[i][key] = (name, node, w0, w1)
         C.append("destroy all")
-    C += vth_control(kinds, vdd, vth_raw)
+    C += vth_control(kinds, vdd, vth_raw, [_src(n) for n in [*src.values(), *kin.values()]],
+                     [_src(n) for n in [*SUPPLIES.values(), *KIT_SUPPLIES.values()]])
     C += ["quit", ".endc", ".end", ""]
     return "\n".join(L + C), plan
 
