@@ -1,6 +1,8 @@
 """Shared SCRL bench runs for the sim tests (test_sim, test_model, test_energy), per cell.
 
-Runs are cached per test process; the tests that share them are in one xdist group.
+Runs are cached per test process (functools.cache) and their ngspice sessions once per
+test run across xdist workers (simulate(): tests/simcache.py), so a test may read a run
+another xdist group or worker made.
 NETLIST is what the gates are held to: the extracted netlist. CELLS is the registry
 (lasplit.cells.names()); CELL is the library's reference cell (the ratio goal, the
 datasheet's sweep).
@@ -13,10 +15,11 @@ from pathlib import Path
 
 import pytest
 
+import simcache
 from lasplit.cells import get, names
 from lasplit.sim import levels as lv
-from lasplit.sim import raw, sequence
-from lasplit.sim.bench import read_subckt, simulate
+from lasplit.sim import bench, raw, sequence
+from lasplit.sim.bench import read_subckt
 from lasplit.spec import spec
 from lasplit.spec import vdd as corner_vdd
 
@@ -115,8 +118,16 @@ _BASE: list[Path] = []
 def base(tmp_path_factory) -> Path:
     """One folder per test process: build (layout, extraction), run folders and waves."""
     if not _BASE:
+        simcache.configure(tmp_path_factory)
         _BASE.append(tmp_path_factory.mktemp("sim"))
     return _BASE[0]
+
+
+def simulate(*args, **kwargs) -> dict:
+    """lasplit.sim.bench.simulate (its arguments, its files, its results), its ngspice
+    session made once per test run (simcache: the same deck, the same waves)."""
+    with simcache.shared():
+        return bench.simulate(*args, **kwargs)
 
 
 @functools.cache
@@ -239,8 +250,9 @@ def sweep(root: Path, cell: str = CELL) -> tuple[str, dict]:
 @functools.cache
 def audits(root: Path, cell: str) -> Path:
     """The audit runs of a cell at every corner of lasplit.sim.optional, and without each
-    of its optional devices: the waves optional.study and the datasheet read (root/waves).
-    Shared by test_optional and test_datasheet (one xdist group a cell, group("sim_energy"))."""
+    of its optional devices: the waves optional.study and the datasheet read (root/waves),
+    `make sim`'s runs. Read by test_optional, test_datasheet and (the good cell at tt and
+    ss) test_rules, each session made once per test run (simulate())."""
     from concurrent.futures import ThreadPoolExecutor
 
     from lasplit.signoff.extract import netlist
