@@ -5,9 +5,10 @@ a sidecar (with its threshold table: flat at 0.5 V unless a case needs a Vsb-dep
 one), every corner on the time grid, so each figure has an exact expected value;
 every limit has a case just past it (reported) and one just inside (not). The
 integration cases (gate 4) run the bench on the extracted netlist of every registered
-cell at the spec's audit ramps, tt and ss: the good cell shows no event; faults named
-by role and planted in any cell are caught (restore skipped, early hand-back, the
-inputs at rest while PHI splits, each input held at 35 % and 65 % of vdd).
+cell at the spec's audit ramps, tt and ss: the good cell (three periods of its data)
+shows no event; faults named by role and planted in every cycle of a lead item and one
+period are caught (restore skipped, early hand-back, the inputs at rest while PHI
+splits, each input held at 35 % and 65 % of vdd).
 """
 from __future__ import annotations
 
@@ -17,6 +18,7 @@ import json
 import numpy as np
 import pytest
 
+import simcache
 import simcases as sc
 from lasplit import cli
 from lasplit.cells import get
@@ -724,48 +726,58 @@ def held_at(pin, fraction):
 
 
 def faults(cell: str) -> dict[str, tuple]:
-    """name -> (edit, items) of the good cell and each planted fault; items None: the
-    cell's data (three periods)."""
-    out = {"good": (None, None), "restore_skipped": (restore_skipped, None),
-           "static_fight": (static_fight(cell), None), "early_handback": (early_handback, None)}
-    for pin in get(cell).inputs:
+    """name -> (edit, items) of the good cell and each planted fault. The good cell runs
+    the cell's data, three periods (items None: the bench's default; the audit run of
+    lasplit.sim.optional). Each fault, planted in every cycle, runs a lead item and one
+    period: the first len(data) + 1 items of its three periods (the data's, or the weak
+    fight's sensitized items)."""
+    mod = get(cell)
+    n = len(sequence.data(mod)) + 1
+    lead = sequence.items(mod)[:n]
+    out = {"good": (None, None), "restore_skipped": (restore_skipped, lead),
+           "static_fight": (static_fight(cell), lead), "early_handback": (early_handback, lead)}
+    for pin in mod.inputs:
         for frac in WEAK:
             out[f"weak_fight_{pin}_{frac * 100:.0f}"] = (held_at(pin, frac),
-                                                         sc.sensitized_items(cell, pin))
+                                                         sc.sensitized_items(cell, pin)[:n])
     return out
 
 
 @pytest.fixture(scope="session")
 def audit_root(tmp_path_factory):
+    simcache.configure(tmp_path_factory)
     return tmp_path_factory.mktemp("rules_bench")
 
 
 @functools.cache
-def _audits(root, cell: str) -> dict:
-    """The bench at the spec's audit ramps, tt and ss, good and with each planted fault:
-    {(corner, name): Report}. Three runs at a time, each in its own run folder."""
+def _audits(root, cell: str, corner: str) -> dict:
+    """The bench at the spec's audit ramps, extracted, at `corner`, the good cell and each
+    planted fault (faults()), audited: {name: Report}. Three runs at a time, each in its
+    own run folder, each ngspice session made once per test run (simcases.simulate): the
+    good cell's is the audit run of lasplit.sim.optional too."""
     from concurrent.futures import ThreadPoolExecutor
-
-    from lasplit.sim import bench
-    build, waves = root / "build", root / "waves"
     cases = faults(cell)
 
-    def one(key):
-        corner, name = key
+    def one(name):
         edit, items = cases[name]
         stem = f"rules_{cell}_{corner}_{name}"
-        bench.simulate(cell, corner, R["audit_ramps_ns"], waves, netlist=NETLIST, build_dir=build,
-                       bits=items, edit=edit, name=stem)
-        return rules.audit(waves / f"{stem}.raw")
+        sc.simulate(cell, corner, R["audit_ramps_ns"], root / "waves", netlist=NETLIST,
+                    build_dir=root / "build", bits=items, edit=edit, name=stem)
+        return rules.audit(root / "waves" / f"{stem}.raw")
 
-    keys = [(c, n) for c in CORNERS for n in cases]
     with ThreadPoolExecutor(3) as pool:
-        return dict(zip(keys, pool.map(one, keys)))
+        return dict(zip(cases, pool.map(one, cases)))
 
 
 @pytest.fixture
-def bench_audits(audit_root, cell):
-    return _audits(audit_root, cell)
+def bench_audits(audit_root, cell, corner):
+    return _audits(audit_root, cell, corner)
+
+
+# Each cell and corner is an xdist group of its own (the runs of a cell at a corner are
+# made by the first of its tests; the cell's mark and the module's join it).
+EACH_CORNER = pytest.mark.parametrize("corner", [
+    pytest.param(c, id=c, marks=pytest.mark.xdist_group(f"rules_{c}")) for c in CORNERS])
 
 
 def _switch_of(rep_side, inst, node):
@@ -779,12 +791,22 @@ def _side(rep):
 
 
 def test_faults_are_named_by_role():
-    """Every cell gets every fault: the weak fights name each input, none a cell."""
+    """Every cell gets every fault: the weak fights name each input, none a cell. The good
+    cell runs three periods of the data; each fault the first len(data) + 1 items of its
+    three periods, an energy basis the bench takes."""
+    from lasplit.sim.bench import window_problem
     for cell in sc.CELLS:
         mod = get(cell)
         names = set(faults(cell))
         assert names == {"good", "restore_skipped", "static_fight", "early_handback"} | {
             f"weak_fight_{p}_{f}" for p in mod.inputs for f in ("35", "65")}
+        n = len(sequence.data(mod)) + 1
+        assert faults(cell)["good"] == (None, None) and len(sequence.items(mod)) == 3 * (n - 1)
+        for name, (edit, items) in faults(cell).items():
+            if name != "good":
+                three = sc.sensitized_items(cell, name.split("_")[2]) if name.startswith("weak") \
+                    else sequence.items(mod)
+                assert items == three[:n] and window_problem(mod, items) is None, name
         for pin in mod.inputs:
             items = faults(cell)[f"weak_fight_{pin}_35"][1]
             ys = [mod.function()(it) for it in items]
@@ -796,11 +818,11 @@ def test_faults_are_named_by_role():
 
 
 @sc.each_cell("rules")
-@pytest.mark.parametrize("corner", CORNERS)
+@EACH_CORNER
 def test_bench_good_cell_has_no_event(bench_audits, cell, corner):
     """No event; rule H's largest mean power and each rule's largest figure per ramp are
     printed."""
-    rep = bench_audits[corner, "good"]
+    rep = bench_audits["good"]
     assert rep.cell == cell
     assert [p.ramp_ns for p in rep.plots] == R["audit_ramps_ns"] and not rep.not_audited
     assert rep.events == [], "\n".join(e.line() for e in rep.events)
@@ -814,11 +836,13 @@ def test_bench_good_cell_has_no_event(bench_audits, cell, corner):
 
 
 @sc.each_cell("rules")
-def test_bench_q_from_the_table(bench_audits, cell):
+@EACH_CORNER
+def test_bench_q_from_the_table(bench_audits, cell, corner):
     """Every run's sidecar carries its corner's threshold table of the cells' two FET kinds
     (no per-FET [vth] vector); rule Q's largest figure per case and ramp is printed. The
     cell's gates are driven by power-clock ramps and SCRL nodes: t_g >= T, so t_off = T."""
-    for (corner, name), rep in bench_audits.items():
+    assert list(bench_audits) == list(faults(cell))
+    for name, rep in bench_audits.items():
         side = _side(rep)
         assert side["cell"] == cell and set(side["vth_table"]) == {"n", "p"}
         assert all("vth" not in f for s in side["switches"] for f in s["fets"])
@@ -835,11 +859,11 @@ def test_bench_q_from_the_table(bench_audits, cell):
 
 
 @sc.each_cell("rules")
-@pytest.mark.parametrize("corner", CORNERS)
+@EACH_CORNER
 @pytest.mark.parametrize("fault,gate", [("restore_skipped", "xr"), ("early_handback", "xf")])
 def test_bench_fault_sparks_on_the_pass_gate(bench_audits, cell, corner, fault, gate):
     """Restore skipped: R's pass gate turns on across a voltage; early hand-back: F's."""
-    rep = bench_audits[corner, fault]
+    rep = bench_audits[fault]
     pass_gate = _switch_of(_side(rep), gate, "v(y)")
     assert len(pass_gate) == 1, pass_gate
     for ramp in R["audit_ramps_ns"]:
@@ -859,11 +883,11 @@ def _fights(rep, ramp):
 
 
 @sc.each_cell("rules")
-@pytest.mark.parametrize("corner", CORNERS)
+@EACH_CORNER
 def test_bench_static_fight(bench_audits, cell, corner):
     """The inputs at neutral drive F's pull-up and pull-down both on: a fight (rule H) read
     on both of F's clocks at every audit ramp. The largest powers are printed."""
-    rep = bench_audits[corner, "static_fight"]
+    rep = bench_audits["static_fight"]
     for ramp in R["audit_ramps_ns"]:
         fought = _fights(rep, ramp)
         assert len(fought) == 2, rules.summary(rep)
@@ -908,7 +932,7 @@ def fight_problems(what: str, fought: dict, caught: bool, f_power: dict, unmet: 
 
 
 @sc.cell_pins("rules")
-@pytest.mark.parametrize("corner", CORNERS)
+@EACH_CORNER
 @pytest.mark.parametrize("frac", [f"{f * 100:.0f}" for f in WEAK])
 def test_bench_weak_fights(bench_audits, cell, pin, corner, frac):
     """An input held at 35 % or 65 % of vdd (the others making Y depend on it) fights
@@ -917,7 +941,7 @@ def test_bench_weak_fights(bench_audits, cell, pin, corner, frac):
     nfet YB-S carries the fight and touches no power-clock), the fault reported all the
     same and a row of UNMET.md with the power on F's clocks. The largest powers are printed."""
     from conftest import REPO
-    rep = bench_audits[corner, f"weak_fight_{pin}_{frac}"]
+    rep = bench_audits[f"weak_fight_{pin}_{frac}"]
     fought = {ramp: _fights(rep, ramp) for ramp in R["audit_ramps_ns"]}
     for ramp, by_clock in fought.items():
         for clock, e in by_clock.items():
