@@ -49,8 +49,9 @@ def committed_path(cell: str, picture: str | None = None):
 
 @functools.cache
 def regenerated_dir(root, cell: str):
-    """The page and pictures made again from this run's sweep and audits (simcases: shared
-    with the energy and optional-device gates in the cell's group) and the committed Liberty."""
+    """The page and pictures made again from this run's sweep and audits (simcases: the
+    sweep shared with the energy gate in the cell's group, the audits with the
+    optional-device gates) and the committed Liberty."""
     sc.sweep(root, cell)
     sc.audits(root, cell)
     datasheet.write(cell, root / "waves", REPO / "lib", root / "datasheets")

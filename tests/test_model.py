@@ -31,7 +31,7 @@ from lasplit.sim import sequence
 from lasplit.sim.bench import cell_netlist, read_subckt
 from lasplit.spec import spec, vdd
 
-pytestmark = pytest.mark.xdist_group("sim")
+pytestmark = pytest.mark.xdist_group("model")
 L = spec()["levels"]
 RAMP = sc.MODEL_RAMP_NS[0]
 
@@ -51,7 +51,7 @@ def test_model_reads_where_f_alone_drives_y():
     assert sc.model_boundaries(2) == list(sc.MODEL_READ) + [sequence.TICKS + b for b in sc.MODEL_READ]
 
 
-@sc.each_cell("sim")
+@sc.each_cell("model")
 def test_model_items_hold_every_order(cell):
     """Every state after every state (itself too), the window last, preceded by the
     state it ends in: the bench accepts it as an energy basis."""
@@ -65,7 +65,7 @@ def test_model_items_hold_every_order(cell):
     assert items == sc.model_items(cell)                  # one fixed order
 
 
-@sc.each_cell("sim")
+@sc.each_cell("model")
 @pytest.mark.parametrize("corner", sc.MODEL_CORNERS)
 @pytest.mark.parametrize("ramp", sc.MODEL_RAMP_NS)
 def test_extracted_matches_model(root, cell, corner, ramp):
@@ -88,7 +88,7 @@ def inner_check(root, cell: str, corner: str, netlist, name: str | None = None) 
         vdd(corner), len(got["bits"]))
 
 
-@sc.each_cell("sim")
+@sc.each_cell("model")
 @pytest.mark.parametrize("corner", sc.MODEL_CORNERS)
 def test_inner_nets_match_the_schematic(root, cell, corner):
     """Where the hand schematic's inner net (YB; the NAND2's S too) is at full swing at
@@ -100,7 +100,7 @@ def test_inner_nets_match_the_schematic(root, cell, corner):
     assert bad == [], f"{cell} {corner}: {bad[:6]}"
 
 
-@sc.each_cell("sim")
+@sc.each_cell("model")
 def test_model_fed_swapped_pass_fails(root, cell):
     corner = sc.MODEL_CORNERS[0]
     res = sc.model_run(root, cell, corner)
@@ -131,7 +131,7 @@ def cut_pass_gate(cell: str, src: Path, dst: Path) -> Path:
     return dst
 
 
-@sc.each_cell("sim")
+@sc.each_cell("model")
 def test_cut_inner_node_fails(root, cell):
     corner = sc.MODEL_CORNERS[0]
     good = cell_netlist(cell, sc.NETLIST, root / "build")
@@ -168,7 +168,7 @@ def swap_inputs(cell: str, src: Path, dst: Path) -> Path:
     return dst
 
 
-@sc.each_cell("sim", cells=sc.multi_input_cells())
+@sc.each_cell("model", cells=sc.multi_input_cells())
 def test_swapped_inputs_fail(root, cell):
     """The first two inputs' gates exchanged in the extracted netlist: F's inner nets
     no longer match the schematic's (for the NAND2, S at the other rail in the A != B
@@ -237,7 +237,7 @@ def test_inner_mismatch_limits(corner):
     assert sc.inner_mismatches({}, at(0.0), v, 1) == [{"net": ("net",), "missing": True}]
 
 
-@sc.each_cell("sim")
+@sc.each_cell("model")
 def test_model_stimulus_is_the_sequence(tmp_path, cell):
     """The model under the SCRL cycle gives exactly sequence.expected_y, x for neutral,
     for every input state."""

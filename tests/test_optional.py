@@ -44,7 +44,7 @@ def root(tmp_path_factory):
 def each_device(fn):
     """Parametrize over (cell, optional device), each in its cell's group (simcases.audits)."""
     return pytest.mark.parametrize("cell,device", [
-        pytest.param(c, d, id=f"{c}-{d}", marks=pytest.mark.xdist_group(sc.group("sim_energy", c)))
+        pytest.param(c, d, id=f"{c}-{d}", marks=pytest.mark.xdist_group(sc.group("audits", c)))
         for c, d in DEVICES])(fn)
 
 
@@ -101,7 +101,7 @@ def test_no_static_path_for_any_input(cell, corner, root):
 # --- audit runs with and without each optional device -------------------------------------
 
 @pytest.mark.parametrize("corner", CORNERS)
-@sc.each_cell("sim_energy")
+@sc.each_cell("audits")
 def test_no_inner_node_floats_while_split(cell, corner, root):
     from lasplit.sim.bench import stem_of
     path = sc.audits(root, cell) / f"{stem_of(cell, corner, None, optional.TAG)}.raw"
@@ -298,7 +298,7 @@ def rest_problems(misses: dict, text: str, cell: str) -> list[str]:
     return out
 
 
-@sc.each_cell("sim_energy")
+@sc.each_cell("audits")
 def test_audit_levels_right_or_unmet(cell, root):
     """Y reads right at every read of the audit runs at tt, ss and ff, or UNMET.md holds the
     misses (after the DC rest that starts a run, at ff, Y has drifted off neutral)."""
