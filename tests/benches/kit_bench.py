@@ -5,7 +5,7 @@ Its own deck (not lasplit.sim.bench): the extracted kit cell, its inputs driven 
 cell's data (lasplit.sim.sequence.data: the output alternating item by item) at 0/vdd
 with short edges, one item a period, a load capacitor, every source integrated from the
 raw file. Energy per data item = one whole data period over its items, measured on the
-third repetition.
+third and last repetition of the data (the first two settle it).
 """
 from __future__ import annotations
 
@@ -26,7 +26,7 @@ def kit_energy_per_item(cell: str, corner_name: str, load_ff: float, item_ns: fl
     vdd = corner(corner_name)["vdd_v"]
     net = kit_cell_netlist(mod.kit, build_dir)
     period = sequence.data(mod)
-    reps = 4
+    reps = 3
     items = period * reps
     nodes = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "Y": "out",
              **{p: f"in_{p.lower()}" for p in mod.inputs}}
