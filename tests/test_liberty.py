@@ -19,7 +19,10 @@ cell is tested the moment it is registered).
   (first and last ramp x first and last load; setup and hold of each input at first
   and last input ramp x first and last PHI ramp, the hold riding in the setup's
   sessions), at tt also the index point, the arcs from rest, the pin capacitances and
-  every leakage state, and must agree; damaged copies of the library (a delay halved,
+  every leakage state, and must agree. Each setup and hold search starts at the
+  committed library's value (bench_seed): the figure is the bench's own crossing, and
+  a value that misses it by more than the seed's bracket gives the full search.
+  Damaged copies of the library (a delay halved,
   one only at the last ramp, rise and fall swapped, min for max, one arc's `when`
   swapped with another's, two inputs' setups or the inputs themselves swapped, a hold
   halved or its edges swapped, hold and setup swapped, a leakage state moved ...) fail
@@ -51,7 +54,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from dataclasses import dataclass
-from functools import partial
+from functools import cache, partial
 from pathlib import Path
 from typing import Callable
 
@@ -226,44 +229,77 @@ def bench_nets(cell: str, build: Path) -> dict[str, Path]:
     return {n: netlist(n, "extracted", build) for n in cells}
 
 
-def bench_jobs(cell: str, nets: dict[str, Path], bdir: Path) -> list[tuple[tuple, Callable]]:
-    """Every bench run of a cell at every corner: (key, job)."""
+@cache
+def _committed(c: str) -> lv.Group | None:
+    """The committed lib/lasplit_C.lib, read once (None where it is missing or unreadable:
+    every test of the committed library then fails on committed_text)."""
+    try:
+        return lv.read(LIB / f"lasplit_{c}.lib")
+    except LasplitError:
+        return None
+
+
+def bench_seed(cell: str, c: str, pin: str, ta: float, tp: float, rises: bool) -> dict:
+    """The committed library's setup of `pin` (rising: rise_constraint) and hold of the same
+    input state (back from vdd: hold_rising fall_constraint) at (ta, tp): the seeds of the
+    bench's searches (scrl_bench.arc_and_setup), NaN where the library lacks one (that
+    search is then the full one). The bench's figures never depend on them."""
+    lib = _committed(c)
+    kind, hkind = (("rise_constraint", "fall_constraint") if rises
+                   else ("fall_constraint", "rise_constraint"))
+    return {"setup": _try(lambda: lv.lookup(lv.constraint(lib, cell, pin, kind), ta, tp)),
+            "hold": _try(lambda: lv.lookup(lv.constraint(lib, cell, pin, hkind, "hold_rising"),
+                                           ta, tp))}
+
+
+def leak_job(cell: str, c: str) -> tuple:
+    """The key of the setup job whose first session carries the leakage states (the
+    first input's)."""
+    return ("setups", cell, c, get(cell).inputs[0])
+
+
+def cycle_points(c: str) -> list[tuple[float, float]]:
+    """(ramp ns, load fF) of the cycle runs at c, in one session: the arc points and the
+    pin capacitances' (CAP_RAMP, load 0)."""
+    return arc_points(c) + [(CAP_RAMP, 0.0)]
+
+
+def bench_jobs(cell: str, nets: dict[str, Path], bdir: Path,
+               seeded: bool = True) -> list[tuple[tuple, Callable]]:
+    """Every bench job of a cell at every corner: (key, job). Per input one job
+    (scrl_bench.setups: every setup point and edge of the input side by side in shared
+    sessions), each search starting at the committed library's values (bench_seed;
+    `seeded` False: the full search); the first input's carries the leakage states and
+    the arcs from rest; one job of every cycle run of the corner (scrl_bench.cycles:
+    one session); the truth table."""
     mod = get(cell)
     jobs = []
     for c in CORNERS:
         # the arcs from rest of every state, at each PHI ramp compared, ride with one setup
         held_at = {tp: next(ta for ta, t in setup_points(c) if t == tp) for tp in rest_ramps(c)}
-        for ta, tp in setup_points(c):
-            for pin in mod.inputs:
+        for pin in mod.inputs:
+            points = []
+            for ta, tp in setup_points(c):
                 for rises in (True, False):
                     held = tuple(states(cell)) if (pin == mod.inputs[0] and rises
                                                    and held_at.get(tp) == ta) else ()
-                    f = bdir / cell / c / f"setup_{pin}_{ta:g}_{tp:g}_{'r' if rises else 'f'}"
-                    jobs.append((("setup", cell, c, pin, ta, tp, rises),
-                                 partial(scrl_bench.arc_and_setup, nets, c, f, cell, pin, ta, tp,
-                                         rises, REF_LOAD, held)))
-        for r, l in arc_points(c):
-            jobs.append((("cycle", cell, c, r, l),
-                         partial(scrl_bench.cycle, nets, c, bdir / cell / c / f"cycle_{r:g}_{l:g}",
-                                 cell, r, l)))
-        jobs.append((("caps", cell, c), partial(scrl_bench.cycle, nets, c, bdir / cell / c / "caps",
-                                                cell, CAP_RAMP, 0.0)))
-        jobs.append((("leak", cell, c), partial(scrl_bench.leakage, nets, c,
-                                                bdir / cell / c / "leak", cell)))
+                    points.append({"in_ramp_ns": ta, "phi_ramp_ns": tp, "rises": rises, "held": held,
+                                   "seed": bench_seed(cell, c, pin, ta, tp, rises) if seeded else None})
+            key = ("setups", cell, c, pin)
+            jobs.append((key, partial(scrl_bench.setups, nets, c, bdir / cell / c / f"setups_{pin}",
+                                      cell, pin, points, REF_LOAD, key == leak_job(cell, c))))
+        jobs.append((("cycle", cell, c), partial(scrl_bench.cycles, nets, c, bdir / cell / c / "cycle",
+                                                 cell, cycle_points(c))))
         jobs.append((("truth", cell, c), partial(scrl_bench.truth_table, nets, c,
                                                  bdir / cell / c / "truth", cell)))
     return jobs
 
 
 def _length(key: tuple) -> float:
-    """A rough cost for the order of the pool: a short ramp against a long one is a fine
-    step over a long run; a cycle run is 3 periods of its data."""
-    if key[0] == "setup":
-        ta, tp = key[4], key[5]
-        return max(ta, tp) / min(ta, tp)
-    if key[0] == "cycle":
-        return len(sequence.data(get(key[1])))
-    return 0.0
+    """A rough cost for the order of the pool (the longest first): an input's setup
+    points (sessions of many runs), a corner's cycle runs (one session of every cycle
+    point), a truth table (operating points)."""
+    return {"setups": 2.0, "cycle": 1.0}.get(key[0], 0.0)
 
 
 @pytest.fixture(scope="session")
@@ -320,12 +356,13 @@ def regenerated(runs, work) -> dict:
 def bench_of(runs: dict, cell: str, c: str) -> dict:
     """The bench results of a cell at corner c, by entry."""
     mod = get(cell)
-    b = {"cycle": {(r, l): runs[("cycle", cell, c, r, l)] for r, l in arc_points(c)},
+    cyc = runs[("cycle", cell, c)]
+    b = {"cycle": {(r, l): cyc[(r, l)] for r, l in arc_points(c)},
          "setup": {}, "hold": {}, "others": {}, "rest": {}}
     for ta, tp in setup_points(c):
         for pin in mod.inputs:
             for rises, kind in ((True, "rise_constraint"), (False, "fall_constraint")):
-                one = runs[("setup", cell, c, pin, ta, tp, rises)]
+                one = runs[("setups", cell, c, pin)]["points"][(ta, tp, rises)]
                 b["setup"][(pin, kind, ta, tp)] = one[kind]
                 for hkind, h in one["hold"].items():       # the same input state, back
                     b["hold"][(pin, hkind, ta, tp)] = h
@@ -333,8 +370,8 @@ def bench_of(runs: dict, cell: str, c: str) -> dict:
                 for state, arcs in one["held"].items():
                     for k, v in arcs.items():
                         b["rest"][(state, k, tp)] = v
-    b["pin_cap"] = runs[("caps", cell, c)]["pin_cap"]
-    b["leakage"] = runs[("leak", cell, c)]
+    b["pin_cap"] = cyc[(CAP_RAMP, 0.0)]["pin_cap"]
+    b["leakage"] = runs[leak_job(cell, c)]["leakage"]
     b["truth"] = runs[("truth", cell, c)]
     return b
 
@@ -1310,6 +1347,112 @@ def test_tolerances_separate_swapped_entries(cell, c, bench):
         assert any(vis for p, *_, vis in sep if p == pair), f"{pair}: a swap is visible nowhere at {c}"
     leak = b["leakage"].values()
     assert max(leak) > (1 + 2 * TOL["leakage"][0]) * min(leak)
+
+
+# The benches' own searches and sessions ----------------------------------------------
+
+SEED_AGREE = 0.0012       # a seeded figure against the full search's (relative)
+SEED_CASE = (CELLS[0], INDEX_CORNER, get(CELLS[0]).inputs[0], RAMPS[-1], RAMPS[0], True)
+
+
+def test_seed_brackets():
+    """The seeded bracket: -/+ SEED_REL of the seed (a hold's at least SEED_HOLD_ABS_NS),
+    clipped to the span; no bracket (the full search) for a missing, non-numeric or
+    non-finite seed or one outside the span. The split: one part where the bracket is
+    narrow, else the fewest sessions of at most SEED_SPLIT parts, evenly."""
+    rel, floor = scrl_bench.SEED_REL, scrl_bench.SEED_HOLD_ABS_NS * 1e-9
+    (lo, hi), why = scrl_bench.seed_bracket(10.0, -100e-9, 100e-9, rel)
+    assert why == "" and lo == pytest.approx(9.8e-9) and hi == pytest.approx(10.2e-9)
+    (lo, hi), _ = scrl_bench.seed_bracket(-2.0, -2e-9, 6e-9, rel, floor)     # a hold at the floor
+    assert lo == -2e-9 and hi == pytest.approx(-1.95e-9)
+    (lo, hi), _ = scrl_bench.seed_bracket(0.5, -2e-9, 6e-9, rel, floor)      # near 0: the floor
+    assert lo == pytest.approx(0.45e-9) and hi == pytest.approx(0.55e-9)
+    for bad in (None, math.nan, math.inf, -math.inf, "3.1", True, [3.1]):
+        b, why = scrl_bench.seed_bracket(bad, -100e-9, 100e-9, rel)
+        assert b is None and why, bad
+    b, why = scrl_bench.seed_bracket(150.0, -100e-9, 100e-9, rel)
+    assert b is None and "outside" in why
+    split = scrl_bench.seed_split
+    assert split(1.0, 1.0) == 1 and split(0.5, 1.0) == 1 and split(4.0, 1.0) == 4
+    assert split(32.0, 1.0) == 32 and split(33.0, 1.0) == 6          # two sessions: 6 x 6 >= 33
+    assert split(277.0, 1.0) == 17 and split(2000.0, 1.0) == 13      # 17^2 >= 277, 13^3 >= 2000
+
+
+def test_seeded_search_is_the_full_search(runs, work):
+    """At one point (the first cell, the index corner, its first input rising, T_in 200 ns,
+    T_PHI 2 ns): the runs' search seeded by the committed library (in its input's shared
+    sessions) is what arc_and_setup of the point alone gives, and lands within
+    SEED_AGREE of the full search; a seed off by 5 % (past its bracket) falls back to
+    the full search and gives its very figures and runs; a garbled seed (NaN) or none
+    at all (no entry) runs the full search and says so."""
+    cell, c, pin, ta, tp, rises = SEED_CASE
+    assert (ta, tp) in setup_points(c)
+    seeded = runs[("setups", cell, c, pin)]["points"][(ta, tp, rises)]
+    kind, hkind = "rise_constraint", "fall_constraint"
+    nets = bench_nets(cell, work / "build")
+
+    def search(name, seed):
+        return scrl_bench.arc_and_setup(nets, c, work / "seed_case" / name, cell, pin, ta, tp, rises,
+                                        seed=seed)
+
+    seed = bench_seed(cell, c, pin, ta, tp, rises)
+    alone = search("alone", seed)
+    for k in (kind, "hold", "sweep", "hold_sweep", "reference", "search"):
+        assert alone[k] == seeded[k], (k, alone[k], seeded[k])
+    full = search("full", None)
+    assert full["search"] == {"setup": "full: no seed", "hold": "full: no seed"}
+    assert seeded["search"] == {"setup": "seeded", "hold": "seeded"}, seeded["search"]
+    assert abs(seeded[kind] - full[kind]) <= SEED_AGREE * abs(full[kind]), (seeded[kind], full[kind])
+    assert abs(seeded["hold"][hkind] - full["hold"][hkind]) <= SEED_AGREE * abs(full["hold"][hkind])
+    off = search("off", {"setup": seed["setup"] * 1.05,
+                         "hold": seed["hold"] + 2.5 * max(scrl_bench.SEED_REL * abs(seed["hold"]),
+                                                          scrl_bench.SEED_HOLD_ABS_NS)})
+    garbled = search("garbled", {"setup": math.nan})
+    assert off["search"]["setup"].startswith("full: the crossing lies outside the seed's bracket")
+    assert off["search"]["hold"].startswith("full: the crossing lies outside the seed's bracket")
+    assert garbled["search"] == {"setup": "full: the seed is not a finite number (nan)",
+                                 "hold": "full: no seed"}
+    for one in (off, garbled):
+        assert one[kind] == full[kind] and one["hold"] == full["hold"]
+        assert one["sweep"] == full["sweep"] and one["hold_sweep"] == full["hold_sweep"]
+    assert off["stages"] == full["stages"] + 1 and garbled["stages"] == full["stages"]
+
+
+def test_bench_runs_do_not_depend_on_their_session(runs, work):
+    """Each run of a session starts from a reset: a setup run of one point gives the same
+    delay first in a session of its own and after a hold run, a held arc, a leakage
+    state and a setup run of another point (T_in and T_PHI 200 ns) in that point's
+    deck; a hold run the same first and after a setup run; a leakage state the same
+    in the leakage job's session and after those runs (the last cell at ff, its first
+    input)."""
+    cell, c = CELLS[-1], "ff"
+    nets = bench_nets(cell, work / "build")
+    pin = get(cell).inputs[0]
+    ta, tp = RAMPS[0], RAMPS[0]
+    pt = scrl_bench.SetupPoint(nets, c, cell, pin, ta, tp, False)
+    other = scrl_bench.SetupPoint(nets, c, cell, pin, RAMPS[-1], RAMPS[-1], True)
+    seed = bench_seed(cell, c, pin, ta, tp, False)
+    s, h = seed["setup"] * 1e-9, seed["hold"] * 1e-9 + (pt.hs["late"] - pt.hs["early"]) / 4
+    state = states(cell)[-1]
+    lk = f"lk_{''.join(map(str, state))}_1"
+    mixed = scrl_bench.run_session(work / "history" / "mixed", [
+        (other, "r0", "hold", other.hs["late"]), (other, "h0", "held", state),
+        (other, lk, "leak", (state, True)), (other, "s1", "setup", 0.0),
+        (pt, "r1", "hold", h), (pt, "s0", "setup", s)])
+    first = pt.session(work / "history" / "first", [("s0", "setup", s), ("r1", "hold", h)])
+    assert mixed["s0"] == first["s0"] and mixed["r1"] == first["r1"], (mixed, first)
+    leak = runs[leak_job(cell, c)]["leakage"][(state, True)]
+    assert mixed[lk] * 1e9 == pytest.approx(leak, rel=1e-9, abs=0), (mixed[lk] * 1e9, leak)
+
+
+def test_cycle_session_does_not_move_a_point(runs, work):
+    """A corner's cycle runs share one session (scrl_bench.cycles), each from a reset: the
+    last of them (the pin capacitances' point) gives every figure as it does alone."""
+    cell, c = CELLS[0], INDEX_CORNER
+    pts = cycle_points(c)
+    merged = runs[("cycle", cell, c)][pts[-1]]
+    alone = scrl_bench.cycle(bench_nets(cell, work / "build"), c, work / "cycle_alone", cell, *pts[-1])
+    assert len(pts) > 1 and alone == merged, (alone, merged)
 
 
 # Function --------------------------------------------------------------------------

@@ -9,33 +9,43 @@ aborts and failed measures): their own deck text, their own reading (crossings,
 integrals and charges computed with numpy from raw files), their own sensitizing
 states and their own search for the setup. Every function takes any registered cell
 and runs at any corner (its name) and any index point, each ngspice session in a
-folder of its own (one folder a run), so the callers run them in parallel.
+folder of its own (one folder a run), so the callers run them in parallel. A setup
+search may start at a seed the caller gives (the library under test's value): the
+seed only chooses where the bench simulates first, the figure is the bench's own
+crossing, and a seed that misses it (or is missing or garbled) gives the full search
+(arc_and_setup).
 
 Every run starts from an operating point of its own (Y's nodeset at the neutral level);
 a run that reads its start is refused if ngspice found that point by its fallback
-(_supply says why). `nets` is {cell name: netlist file} holding the cell F and its
+(_supply says why). Runs that share an ngspice session (the models are loaded once a
+session) each start from a `reset`: the deck as written, with nothing left by the run
+before. `nets` is {cell name: netlist file} holding the cell F and its
 reverse gate R (sequence.wiring names R's cell: an scrl_inv_1 fed the complement of Y,
 for an inverter its own input, else a source AR of its own). A state is a tuple of
 input bits in the order of the cell's inputs.
 
-  cycle(): F and R through the SCRL cycle for three periods of the cell's data
-      (sequence.data), at one (ramp, load); the last period is read. Per state (the
+  cycle(): F and R through the SCRL cycle for one period of the cell's data
+      (sequence.data) after LEAD lead items (the period's last: the history a
+      periodic run gives its first item), at one (ramp, load); the period is read;
+      cycles() runs several (ramp, load) in one session. Per state (the
       largest over its items there): delay PHI 3/4 -> Y 3/4 (Y rises where the
       function is 1) or 1/4 (falls where 0), slew 60-90 % / 40-10 % of vdd divided
       by 0.6; energy per item over the period from every source; charges into F's
       pins during their own ramps (the pin capacitances, at load 0).
-  arc_and_setup(): F with its reverse gate R parked (rails at rest, pass gate off)
+  arc_and_setup(), setups(): F with its reverse gate R parked (rails at rest, pass gate off)
       on Y with the reference load, from rest, one input's setup with the other inputs
       at the first state (counting order) where Y depends on it. The setup: the
-      input's ramp (T_in, a B source) swept over arrivals on a grid that scales with
-      the ramps, zoomed in stages until the bracket is T_in / 32; the latest arrival
-      whose delay is within 1.1 times the delay with the input early, linear between
-      the last grid points. The arcs from rest: the inputs held (DC) at a state, PHI/
-      PHI_B split once with a linear ramp T_PHI, delay and slew as above (from rest,
-      without the history of the cycle, which moves the delay at 2 ns).
+      input's ramp (T_in, a B source) swept over arrivals, from the seed's bracket or
+      on a grid that scales with the ramps, zoomed until the bracket is T_in / 32; the
+      latest arrival whose delay is within 1.1 times the delay with the input early,
+      linear between the last bracket's points; the hold likewise. The arcs from rest:
+      the inputs held (DC) at a state, PHI/PHI_B split once with a linear ramp T_PHI,
+      delay and slew as above (from rest, without the history of the cycle, which
+      moves the delay at 2 ns).
   leakage(): operating points of F and R with every source DC, rails split, every
       input state with the pass gate on and off; F's power is the sum of v*i over F's
-      own ports (0 V sources in series).
+      own ports (0 V sources in series). They ride in an input's setup session
+      (setups' leak).
   truth_table(): F alone, Y on a weak probe (1 GOhm to 0.3 vdd, then 0.7 vdd),
       operating points: every input state with the rails split or at rest and the
       pass gate on or off. Y is driven if it does not follow the probe (then 0, 1 or
@@ -44,6 +54,7 @@ input bits in the order of the cell's inputs.
 from __future__ import annotations
 
 import itertools
+import math
 from pathlib import Path
 
 import numpy as np
@@ -56,11 +67,15 @@ from lasplit.spec import spec
 
 REF_LOAD_FF = float(spec()["waveform"]["reference_load_ff"])
 LEVELS = spec()["levels"]
-PERIODS = 3               # cycle: periods of the data run, the last one read
+LEAD = 1                  # cycle: items of the period's end run before the period read
 SETUP_POINTS = 9          # grid points a stage (the first stage spans every arrival)
 SETUP_RESOLUTION = 32     # zoom until the last bracket is at most T_in / 32
 SETUP_MAX_STAGES = 8      # a bound (a count): 8 ** 8 covers any span of the index
 SETUP_PUSHOUT = 1.1       # the delay limit: 1.1 times the delay with the input early
+SEED_REL = 0.02           # a seeded search first brackets its seed by -/+ 2 % of it ...
+SEED_HOLD_ABS_NS = 0.05   # ... a hold's by -/+ 0.05 ns at least (a hold comes near 0 ns)
+SEED_SPLIT = 32           # a seeded session splits its bracket into 32 parts at most
+RUN_MARK = "LASPLIT-RUN"  # echoed before each run of a session: the log split by run
 PROBE_R = 1e9             # truth table: the weak probe on Y (Ohm)
 PROBE_LEVELS = (0.3, 0.7)  # fractions of vdd
 # Y released: it moves with the probe by more than half the probe's step (at ss, 100 C,
@@ -127,8 +142,8 @@ def _repeated(res: ngspice.Result, name: str, floor: float) -> float:
 
 def _run(deck: str, folder: Path, name: str, start_read: bool = True) -> ngspice.Result:
     """ngspice.run, and (where the run reads its start: start_read) no operating point
-    found by a fallback. A cycle run reads its last period only, and its start is not
-    read; an operating point that is the figure is read by _op and checked by _repeated."""
+    found by a fallback. A cycle run reads its period after the lead item only, and its
+    start is not read; an operating point that is the figure is read by _op and checked by _repeated."""
     return ngspice.run(deck, folder, name, op_fallback=not start_read)
 
 
@@ -211,8 +226,9 @@ def arc_kinds(y_rises: bool) -> tuple[str, str]:
 
 # The cycle -------------------------------------------------------------------------
 
-def _valid_pwl(values: list[float], n: float, T: float, per: float) -> str:
-    """A PWL at vdd/2 that takes values[k] over item k while the inputs are valid."""
+def _valid_points(values: list[float], n: float, T: float, per: float) -> list[tuple[float, float]]:
+    """The (time, level) points of a PWL at vdd/2 that takes values[k] over item k while
+    the inputs are valid."""
     iv0, iv1 = seq.INPUT_VALID
     pts: list[tuple[float, float]] = []
     for item, v in enumerate(values):
@@ -222,58 +238,111 @@ def _valid_pwl(values: list[float], n: float, T: float, per: float) -> str:
             if not pts or t > pts[-1][0] + 1e-15:
                 pts.append((t, lvl))
     pts.append((len(values) * per + T, n))
-    return "PWL(" + " ".join(f"{t:.12g} {v}" for t, v in pts) + ")"
+    return pts
+
+
+def _cycle_sources(cell: str, vdd: float, T: float, items: list) -> dict[str, tuple[str, list]]:
+    """Every time-dependent source of the cycle bench at ramp T: {name: (node, (kind,
+    values))}, kind "pwl" (time, level pairs flattened) or "pulse" (ngspice's 7 values)."""
+    mod = get(cell)
+    n = vdd / 2
+    per = seq.TICKS * T
+    (ph0, ph1), (ps0, ps1) = seq.SPLIT["PHI"], seq.SPLIT["PSI"]
+    pl0, pl1 = seq.PASS_LOW
+
+    def pwl(values):
+        return ("pwl", [x for pt in _valid_points(values, n, T, per) for x in pt])
+
+    def pulse(lo, hi, a, b):            # at `hi` from boundary a to b
+        return ("pulse", [lo, hi, (a - 1) * T, T, T, (b - a) * T, per])
+
+    out = {f"VIN_{p}": (_node(p), pwl([vdd * s[k] for s in items]))
+           for k, p in enumerate(mod.inputs)}
+    r_input = seq.wiring(mod)["R"][1][get(seq.wiring(mod)["R"][0]).inputs[0]]
+    if r_input not in mod.inputs:        # R's own input: the complement of Y
+        out[f"VIN_{r_input}"] = (_node(r_input),
+                                 pwl([vdd * (1 - output(cell, s)) for s in items]))
+    out.update({"VPHI": ("phi", pulse(n, vdd, ph0, ph1)), "VPHIB": ("phib", pulse(n, 0, ph0, ph1)),
+                "VPSI": ("psi", pulse(n, vdd, ps0, ps1)), "VPSIB": ("psib", pulse(n, 0, ps0, ps1)),
+                "VP": ("p", pulse(vdd, 0, pl0, pl1)), "VPB": ("pb", pulse(0, vdd, pl0, pl1))})
+    return out
+
+
+def cycle_items(cell: str) -> tuple[list[tuple[int, ...]], int]:
+    """(the items of a cycle run, the index of the first one read): LEAD items of the
+    period's end (the history a periodic run gives the period's first item), then one
+    period of the cell's data (sequence.data), which is read."""
+    period = seq.data(get(cell))
+    return period[len(period) - LEAD:] + period, LEAD
+
+
+def cycles(nets: dict[str, Path], corner: str, folder: Path, cell: str,
+           points: list[tuple[float, float]]) -> dict:
+    """cycle() at each (ramp ns, load fF) of `points`, in one ngspice session (the models
+    loaded once): each point starts from a `reset` (the deck as written: no source, load
+    or solution left by the point before), alters every time-dependent source and the
+    load to its own, and runs from an operating point of its own. {point: cycle()'s
+    dict}; the raw file of each point is folder/cycle_RAMP_LOAD.raw."""
+    header, vdd = _supply(corner)
+    mod = get(cell)
+    items, first = cycle_items(cell)
+    srcs = {f"VIN_{p}": _node(p) for p in mod.inputs}
+    r0, l0 = points[0]
+    first_srcs = _cycle_sources(cell, vdd, r0 * 1e-9, items)
+    srcs.update({name: node for name, (node, _) in first_srcs.items()})
+    srcs.update({"VDDW": "vdd_w", "VSSW": "vss_w"})
+
+    def spice(kind, vals):
+        if kind == "pwl":
+            return "PWL(" + " ".join(f"{v:.12g}" for v in vals) + ")"
+        return "PULSE(" + " ".join(f"{v:.12g}" for v in vals) + ")"
+
+    deck = [header, _includes(nets, cell, True), _rails(vdd),
+            *[f"{name} {node} 0 {spice(*wave)}" for name, (node, wave) in first_srcs.items()],
+            _cells(cell), f"CLOAD y 0 {l0 * 1e-15:.12g}", ".control", "set noaskquit"]
+    vecs = " ".join([f"v({x})" for x in dict.fromkeys(srcs.values())]
+                    + [f"i({s.lower()})" for s in srcs]
+                    + [f"i(vm_{p.lower()})" for p in mod.ports] + ["v(y)"])
+    raws = {}
+    for ramp_ns, load_ff in points:
+        T = ramp_ns * 1e-9
+        per = seq.TICKS * T
+        raws[(ramp_ns, load_ff)] = folder / f"cycle_{ramp_ns:g}_{load_ff:g}.raw"
+        deck.append("reset")
+        for name, (_, (kind, vals)) in _cycle_sources(cell, vdd, T, items).items():
+            deck.append(f"alter @{name}[{kind}] = [ " + " ".join(f"{v:.12g}" for v in vals) + " ]")
+        deck += [f"alter CLOAD = {load_ff * 1e-15:.12g}",
+                 f"tran {T / 200:.12g} {len(items) * per:.12g} 0 {T / 200:.12g}",
+                 f"write {raws[(ramp_ns, load_ff)]} {vecs}", "destroy all"]
+    deck += ["quit", ".endc", ".end"]
+    _run("\n".join(deck) + "\n", folder, "cycle", start_read=False)
+    return {pt: _read_cycle(raws[pt], cell, vdd, pt[0] * 1e-9, items, first, srcs)
+            for pt in points}
 
 
 def cycle(nets: dict[str, Path], corner: str, folder: Path, cell: str, ramp_ns: float,
           load_ff: float) -> dict:
     """Per state the delay and transition, the energy per item, and F's pin charges, at
-    (ramp, load), read on the last of PERIODS periods of the cell's data.
+    (ramp, load), read on the period of the cell's data that follows LEAD lead items
+    (cycle_items).
 
     Returns {"arcs": {state: {kind: ns}}, "power": pJ per item, "pin_cap": {(pin,
-    "rise"|"fall"): pF}, "items": the last period's states}. The pin capacitances mean
-    what the library says only at load 0 (no load charge in PHI's).
+    "rise"|"fall"): pF}, "items": the period's states}. The pin capacitances mean what
+    the library says only at load 0 (no load charge in PHI's).
     """
-    header, vdd = _supply(corner)
+    return cycles(nets, corner, folder, cell, [(ramp_ns, load_ff)])[(ramp_ns, load_ff)]
+
+
+def _read_cycle(path: Path, cell: str, vdd: float, T: float, items: list, first: int,
+                srcs: dict[str, str]) -> dict:
+    """cycle()'s dict from the raw file of one cycle run."""
     mod = get(cell)
-    T = ramp_ns * 1e-9
     n = vdd / 2
     per = seq.TICKS * T
-    (ph0, ph1), (ps0, ps1) = seq.SPLIT["PHI"], seq.SPLIT["PSI"]
+    ph0, ph1 = seq.SPLIT["PHI"]
     pl0, pl1 = seq.PASS_LOW
     iv0 = seq.INPUT_VALID[0]
-    period = seq.data(mod)
-    items = period * PERIODS
-    first = (PERIODS - 1) * len(period)
-
-    def pulse(lo, hi, a, b):            # at `hi` from boundary a to b
-        return f"PULSE({lo} {hi} {(a - 1) * T:.12g} {T} {T} {(b - a) * T:.12g} {per:.12g})"
-
-    r_input = seq.wiring(mod)["R"][1][get(seq.wiring(mod)["R"][0]).inputs[0]]
-    srcs = {f"VIN_{p}": _node(p) for p in mod.inputs}
-    data_src = [f"VIN_{p} {_node(p)} 0 {_valid_pwl([vdd * s[k] for s in items], n, T, per)}"
-                for k, p in enumerate(mod.inputs)]
-    if r_input not in mod.inputs:        # R's own input: the complement of Y
-        srcs[f"VIN_{r_input}"] = _node(r_input)
-        data_src.append(f"VIN_{r_input} {_node(r_input)} 0 "
-                        f"{_valid_pwl([vdd * (1 - output(cell, s)) for s in items], n, T, per)}")
-    srcs.update({"VPHI": "phi", "VPHIB": "phib", "VPSI": "psi", "VPSIB": "psib",
-                 "VP": "p", "VPB": "pb", "VDDW": "vdd_w", "VSSW": "vss_w"})
-    deck = [header, _includes(nets, cell, True), _rails(vdd), *data_src,
-            f"VPHI phi 0 {pulse(n, vdd, ph0, ph1)}", f"VPHIB phib 0 {pulse(n, 0, ph0, ph1)}",
-            f"VPSI psi 0 {pulse(n, vdd, ps0, ps1)}", f"VPSIB psib 0 {pulse(n, 0, ps0, ps1)}",
-            f"VP p 0 {pulse(vdd, 0, pl0, pl1)}", f"VPB pb 0 {pulse(0, vdd, pl0, pl1)}",
-            _cells(cell),
-            f"CLOAD y 0 {load_ff * 1e-15:.12g}",
-            ".control", "set noaskquit"]
-    vecs = " ".join([f"v({x})" for x in dict.fromkeys(srcs.values())]
-                    + [f"i({s.lower()})" for s in srcs]
-                    + [f"i(vm_{p.lower()})" for p in mod.ports] + ["v(y)"])
-    deck += [f"tran {T / 200:.12g} {len(items) * per:.12g} 0 {T / 200:.12g}",
-             f"write {folder}/cycle.raw {vecs}", "destroy all",
-             "quit", ".endc", ".end"]
-    _run("\n".join(deck) + "\n", folder, "cycle", start_read=False)
-    d = raw.read(folder / "cycle.raw")
+    d = raw.read(path)
     t = d["time"]
     arcs: dict = {}
     for k in range(first, len(items)):
@@ -370,9 +439,372 @@ def hold_span(ta: float, tp: float) -> dict[str, float]:
             "early": phi0 - ta / 2 - mid, "late": read + ta / 2 - mid}
 
 
+def _finite(x) -> bool:
+    """A seed that is a number: an int or float (not a bool), finite."""
+    return isinstance(x, (int, float, np.floating)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def seed_bracket(seed, low: float, high: float, rel: float, floor: float = 0.0):
+    """The bracket (lo, hi) in s of a seeded search: the seed (ns) -/+ the larger of rel
+    times it and `floor` (s), clipped to [low, high]; or (None, why) where the seed is
+    missing, not a finite number, or its bracket lies outside [low, high]."""
+    if seed is None:
+        return None, "no seed"
+    if not _finite(seed):
+        return None, f"the seed is not a finite number ({seed!r})"
+    v = float(seed) * 1e-9
+    w = max(rel * abs(v), floor)
+    lo, hi = max(v - w, low), min(v + w, high)
+    if not lo < hi:
+        return None, f"the seed {seed!r} ns and its bracket lie outside {low * 1e9:g}..{high * 1e9:g} ns"
+    return (lo, hi), ""
+
+
+def seed_split(width: float, resolution: float) -> int:
+    """Parts a seeded session splits its bracket into: the fewest sessions that bring
+    `width` to `resolution` or less with SEED_SPLIT parts a session at most, then the
+    fewest parts a session that do it in that many (1 where `width` is already narrow)."""
+    ratio = width / resolution
+    if ratio <= 1 + 1e-9:
+        return 1
+    k = math.ceil(math.log(ratio) / math.log(SEED_SPLIT) - 1e-12)
+    return min(SEED_SPLIT, math.ceil(ratio ** (1 / k) * (1 - 1e-12)))
+
+
+def _inside(lo: float, hi: float, parts: int) -> list[float]:
+    """The points inside [lo, hi] that split it into `parts` equal brackets."""
+    return list(np.linspace(lo, hi, parts + 1))[1:-1]
+
+
+class SetupPoint:
+    """One setup point's bench: F with R parked on Y at (T_in, T_PHI, load), `pin` the
+    ramped input (a B source), the other inputs at sensitizing(cell, pin), F's pass gate
+    on PWL sources (_parked with returns). The points of one (cell, corner, pin, load)
+    share one deck but for the input's ramp (VINRAMP) and PHI's and PHI_B's PWL, which
+    every run sets from its reset (_lines): run_session runs the runs of any of them in
+    one ngspice session (the models loaded once), each from a `reset`, so no alter,
+    source or solution of a run before it is left, and a run's result does not depend
+    on what else its session holds or in which order."""
+
+    def __init__(self, nets: dict[str, Path], corner: str, cell: str, pin: str,
+                 in_ramp_ns: float, phi_ramp_ns: float, rises: bool,
+                 load_ff: float = REF_LOAD_FF):
+        self.header, self.vdd = _supply(corner)
+        self.nets, self.corner, self.cell, self.pin, self.load_ff = nets, corner, cell, pin, load_ff
+        self.deck_of = (corner, cell, pin, load_ff, tuple(sorted((k, str(v)) for k, v in nets.items())))
+        mod = get(cell)
+        ta, tp = in_ramp_ns * 1e-9, phi_ramp_ns * 1e-9
+        self.ta, self.tp, self.rises = ta, tp, rises
+        self.t0 = ta + min(ta, tp)             # PHI starts; the input early has ended by then
+        self.tmid = self.t0 + tp / 2
+        # maxstep: the slower ramp / 300 (the library's search takes / 200). ngspice's
+        # truncation-error control still shortens the step through the faster ramp; a
+        # step of the faster ramp / 200 held over the slower one's window costs 50 times
+        # more at T_in 2 ns, T_PHI 200 ns, and moves this bench's setups there by 0.003 %
+        # (rising) and 0.28 % (falling) at tt (inverter).
+        self.step = max(ta, tp) / 300
+        self.settle = 10e-9 + 0.05 * max(ta, tp)
+        self.base = sensitizing(cell, pin)
+        k_pin = mod.inputs.index(pin)
+        self.final = self.base[:k_pin] + (1 if rises else 0,) + self.base[k_pin + 1:]
+        self.y_rises = output(cell, self.final) == 1
+        self.span = (ta + tp) / 2
+        self.hs = hold_span(ta, tp)
+        self.band = (1.0 - LEVELS["full_swing_min"]) * self.vdd     # Y's margin: >= 0 holds
+
+    def margin(self, y: float) -> float:
+        return y - (self.vdd - self.band) if self.y_rises else self.band - y
+
+    def deck(self) -> list[str]:
+        return _parked(self.cell, self.nets, self.header, self.vdd, self.load_ff, self.pin,
+                       self.ta, self.tp, self.t0, returns=True)
+
+    def _lines(self, sub: Path, tag: str, kind: str, what) -> list[str]:
+        """The control lines of one run, from its reset and this point's ramps: a held arc
+        (what: its state), a setup run (its s), a hold run (its h) or a leakage state
+        (what: (state, pass gate on): operating points, _op)."""
+        cell, pin, vdd, hs, ta, tp = self.cell, self.pin, self.vdd, self.hs, self.ta, self.tp
+        n = vdd / 2
+        out = [f"echo {RUN_MARK} {tag}", "reset", f"alter VINRAMP = {ta:.12g}",
+               f"alter @VPHI[pwl] = [ 0 {n} {self.t0:.12g} {n} {self.t0 + tp:.12g} {vdd} 1 {vdd} ]",
+               f"alter @VPHIB[pwl] = [ 0 {n} {self.t0:.12g} {n} {self.t0 + tp:.12g} 0 1 0 ]"]
+        if kind == "leak":
+            state, on = what
+            out += _held(cell, state, pin, vdd)
+            out += [f"alter @VPHI[pwl] = [ 0 {vdd} 1 {vdd} ]", "alter @VPHIB[pwl] = [ 0 0 1 0 ]",
+                    f"alter @VPON[pwl] = [ 0 {vdd if on else 0} 1 {vdd if on else 0} ]",
+                    f"alter @VPOFF[pwl] = [ 0 {0 if on else vdd} 1 {0 if on else vdd} ]",
+                    f"alter VRP = {0 if on else vdd}", f"alter VRPB = {vdd if on else 0}",
+                    *_op(tag, " + ".join(f"v(fp_{p.lower()})*i(vm_{p.lower()})"
+                                         for p in get(cell).ports))]
+            return out
+        if kind == "hold":
+            stop = hs["read"] + self.step
+            end = stop + 1e-9
+            out += _held(cell, self.final, pin, vdd)
+            out += [f"alter VINAT = {hs['g']:.12g}",
+                    f"alter VINBACK = {hs['phi_mid'] + what - ta / 2:.12g}",
+                    f"alter @VPHI[pwl] = [ 0 {n} {hs['phi0']:.12g} {n} {hs['phi0'] + tp:.12g} {vdd} "
+                    f"{end:.12g} {vdd} ]",
+                    f"alter @VPHIB[pwl] = [ 0 {n} {hs['phi0']:.12g} {n} {hs['phi0'] + tp:.12g} 0 "
+                    f"{end:.12g} 0 ]",
+                    f"alter @VPON[pwl] = [ 0 {vdd} {hs['pass0']:.12g} {vdd} {hs['read']:.12g} 0 "
+                    f"{end:.12g} 0 ]",
+                    f"alter @VPOFF[pwl] = [ 0 0 {hs['pass0']:.12g} 0 {hs['read']:.12g} {vdd} "
+                    f"{end:.12g} {vdd} ]",
+                    f"tran {self.step:.12g} {stop:.12g} 0 {self.step:.12g}",
+                    f"write {sub}/{tag}.raw v(y) v(p)", "destroy all"]
+            return out
+        if kind == "held":                    # the whole edge, for its slew
+            out += _held(cell, what, pin, vdd)
+            stop = self.t0 + tp + self.settle
+        else:                                 # setup
+            out += _held(cell, self.final, pin, vdd)
+            out.append(f"alter VINAT = {self.tmid - what - ta / 2:.12g}")
+            stop = max(self.tmid, self.tmid - what + ta / 2) + self.settle
+        return out + [f"tran {self.step:.12g} {stop:.12g} 0 {self.step:.12g}",
+                      f"write {sub}/{tag}.raw v(phi) v(y)", "destroy all"]
+
+    def _read(self, sub: Path, tag: str, kind: str, what, res: ngspice.Result):
+        """One run's result (run_session)."""
+        vdd, hs = self.vdd, self.hs
+        if kind == "leak":
+            return _repeated(res, tag, 1e-21)
+        d = raw.read(sub / f"{tag}.raw")
+        if kind == "held":
+            return _edge(d["time"], d["v(phi)"], d["v(y)"], vdd, output(self.cell, what) == 1, self.t0)
+        if kind == "setup":
+            tph = _crossing(d["time"], d["v(phi)"], 0.75 * vdd, True, self.t0)
+            ty = _crossing(d["time"], d["v(y)"], (0.75 if self.y_rises else 0.25) * vdd,
+                           self.y_rises, self.t0)
+            return (ty - tph) * 1e9
+        t = d["time"]
+        assert t[-1] >= hs["read"] and abs(np.interp(hs["read"], t, d["v(p)"])) < 1e-6 * vdd, \
+            f"{sub}/{tag}.raw: P not off at the read"
+        return self.margin(float(np.interp(hs["read"], t, d["v(y)"])))
+
+    def session(self, sub: Path, runs: list[tuple[str, str, object]]) -> dict:
+        """run_session of this point's runs alone."""
+        return run_session(sub, [(self, tag, kind, what) for tag, kind, what in runs])
+
+
+def run_session(sub: Path, runs: list[tuple[SetupPoint, str, str, object]]) -> dict:
+    """Runs (point, tag, kind, what) of SetupPoints that share a deck (cell, corner, pin,
+    load, netlists) in one ngspice session in folder `sub`, each from a reset (kinds as
+    SetupPoint._lines). {tag: result}: a held arc's (delay, transition) ns, a setup run's
+    delay PHI -> Y ns, a hold run's margin of Y at the read (V), a leakage state's F power
+    (W, an operating point that repeats: _repeated). Every run but the leakage's reads its
+    start: the log of each is refused if ngspice found its operating point by its
+    fallback (leakage runs: their _op reads past it)."""
+    sub = Path(sub)
+    assert runs and len({pt.deck_of for pt, *_ in runs}) == 1, \
+        f"{sub}: runs of points of different decks ({sorted({pt.deck_of[:4] for pt, *_ in runs})})"
+    tags = [tag for _, tag, _, _ in runs]
+    assert len(set(tags)) == len(tags), f"{sub}: a tag twice"
+    deck = runs[0][0].deck()
+    for pt, tag, kind, what in runs:
+        deck += pt._lines(sub, tag, kind, what)
+    deck += ["quit", ".endc", ".end"]
+    leak = any(kind == "leak" for _, _, kind, _ in runs)
+    res = ngspice.run("\n".join(deck) + "\n", sub, "setup", op_fallback=leak)
+    logs = res.log.split(f"\n{RUN_MARK} ")
+    kinds = {tag: kind for _, tag, kind, _ in runs}
+    assert [part.split(None, 1)[0] for part in logs[1:]] == tags, \
+        f"{sub}/setup.log: the runs logged are not the runs asked"
+    for part in logs[1:]:
+        tag = part.split(None, 1)[0]
+        if kinds[tag] != "leak":              # a start that is read: no fallback
+            ngspice.check(part, f"{sub}/setup.cir run {tag}", op_fallback=False)
+    return {tag: pt._read(sub, tag, kind, what, res) for pt, tag, kind, what in runs}
+
+
+def _setup_bracket(sweep: dict, limit: float):
+    """(late s, early s) around the latest arrival within the limit: scanning the
+    arrivals from early (large s) to late, the first whose delay exceeds `limit` and the
+    one before it; None where none exceeds it (or the earliest does)."""
+    pts = sorted(sweep.items(), reverse=True)
+    hit = next((j for j, (_, dly) in enumerate(pts) if dly > limit), None)
+    return None if not hit else (pts[hit][0], pts[hit - 1][0])
+
+
+def _hold_bracket(hsweep: dict):
+    """(the latest failing h, the next h), or None where no return fails."""
+    pts = sorted(hsweep.items())
+    fail = [j for j, (_, m) in enumerate(pts) if m < 0]
+    return None if not fail else (pts[fail[-1]][0], pts[fail[-1] + 1][0])
+
+
+class _Search:
+    """The setup and hold searches of one SetupPoint, session by session (arc_and_setup's
+    contract): first() and then next() give the runs of its next session (tags prefixed
+    by `tag`), take() reads their results, result() gives arc_and_setup's dict."""
+
+    def __init__(self, pt: SetupPoint, held: tuple = (), seed: dict | None = None, tag: str = ""):
+        self.pt, self.tag = pt, tag
+        ta, span, hs = pt.ta, pt.span, pt.hs
+        self.resolution = ta / SETUP_RESOLUTION
+        self.what = (f"{pt.cell} setup {pt.corner} {pt.pin} T_in {ta * 1e9:g} T_PHI {pt.tp * 1e9:g} "
+                     f"{'rises' if pt.rises else 'falls'}")
+        seed = seed if isinstance(seed, dict) else {}
+        self.grid = list(np.linspace(-span, span, SETUP_POINTS))
+        self.hgrid = list(np.linspace(hs["early"], hs["late"], SETUP_POINTS))
+        self.ref_s, self.late_h = self.grid[-1], self.hgrid[-1]   # the input early; the latest return
+        sb, swhy = seed_bracket(seed.get("setup"), -span, span, SEED_REL)
+        hb, hwhy = seed_bracket(seed.get("hold"), hs["early"], hs["late"], SEED_REL,
+                                SEED_HOLD_ABS_NS * 1e-9)
+        self.seeded = {"setup": sb, "hold": hb}
+        self.search = {"setup": "seeded" if sb else f"full: {swhy}",
+                       "hold": "seeded" if hb else f"full: {hwhy}"}
+        self.held = [tuple(s) for s in held]
+        self.sweep: dict[float, float] = {}
+        self.hsweep: dict[float, float] = {}
+        self.zooms = {"setup": 0, "hold": 0}
+        self.sessions = 0
+        self.asked: list[tuple[str, str, object]] = []
+        self.arcs: dict = {}
+
+    def _ask(self, setups: list[float], holds: list[float], extra: list = ()) -> list:
+        self.asked = (list(extra) + [(f"{self.tag}s{j}", "setup", s) for j, s in enumerate(setups)]
+                      + [(f"{self.tag}r{j}", "hold", h) for j, h in enumerate(holds)])
+        if self.asked:
+            self.sessions += 1
+        return [(self.pt, *r) for r in self.asked]
+
+    def first(self) -> list:
+        def points(b) -> list[float]:
+            return [b[0], *_inside(b[0], b[1], seed_split(b[1] - b[0], self.resolution)), b[1]]
+
+        sb, hb = self.seeded["setup"], self.seeded["hold"]
+        setups = list(dict.fromkeys([self.ref_s] + (points(sb) if sb else self.grid)))
+        holds = list(dict.fromkeys((points(hb) if hb else self.hgrid) + [self.late_h]))
+        return self._ask(setups, holds, [(f"{self.tag}h{j}", "held", s) for j, s in enumerate(self.held)])
+
+    def take(self, res: dict) -> None:
+        first = not self.sweep
+        for tag, kind, what in self.asked:
+            if kind == "setup":
+                self.sweep[what] = res[tag]
+            elif kind == "hold":
+                self.hsweep[what] = res[tag]
+            elif kind == "held":
+                dk, sk = arc_kinds(output(self.pt.cell, what) == 1)
+                self.arcs[what] = dict(zip((dk, sk), res[tag]))
+        self.asked = []
+        if first:
+            self._first_taken()
+
+    def _first_taken(self) -> None:
+        """The reference and the limit; the latest return holds; a seeded bracket that
+        misses its crossing: the full search from its first grid."""
+        self.ref = self.sweep[self.ref_s]
+        self.limit = SETUP_PUSHOUT * self.ref
+        late = self.hsweep[self.late_h]
+        assert late >= 0, f"{self.what}: Y misses its level ({late:.4g} V) with the input held past the read"
+        sb, hb = self.seeded["setup"], self.seeded["hold"]
+        if sb:
+            b = _setup_bracket(self.sweep, self.limit)
+            if not (b and sb[0] <= b[0] and b[1] <= sb[1]):
+                self.search["setup"] = (f"full: the crossing lies outside the seed's bracket "
+                                        f"{sb[0] * 1e9:.6g}..{sb[1] * 1e9:.6g} ns")
+                self.seeded["setup"] = None
+                self.sweep = {self.ref_s: self.ref}
+        if hb:
+            b = _hold_bracket(self.hsweep)
+            if not ((b is None and hb[0] == self.pt.hs["early"]) or (b and b[1] <= hb[1])):
+                self.search["hold"] = (f"full: the crossing lies outside the seed's bracket "
+                                       f"{hb[0] * 1e9:.6g}..{hb[1] * 1e9:.6g} ns")
+                self.seeded["hold"] = None
+                self.hsweep = {self.late_h: late}
+
+    def _narrow(self, b) -> bool:
+        return b is None or b[1] - b[0] <= self.resolution * (1 + 1e-9)
+
+    def _todo(self, name: str, sweep: dict, grid: list, bracket) -> list[float]:
+        """The points a search needs next: its grid where it is not run, else the inside of
+        its bracket (seeded: seed_split; full: SETUP_POINTS a stage), else none."""
+        missing = [x for x in grid if x not in sweep]
+        if not self.seeded[name] and missing:
+            return missing
+        b = bracket()
+        if self._narrow(b):
+            return []
+        self.zooms[name] += 1
+        if self.zooms[name] > SETUP_MAX_STAGES:
+            raise AssertionError(f"{self.what}: the {name} bracket {b} after {SETUP_MAX_STAGES} stages")
+        parts = seed_split(b[1] - b[0], self.resolution) if self.seeded[name] else SETUP_POINTS - 1
+        return _inside(b[0], b[1], parts)
+
+    def setup_bracket(self):
+        b = _setup_bracket(self.sweep, self.limit)
+        if b is None:
+            raise AssertionError(f"{self.what}: the sweep does not cross {self.limit:.4g} ns: "
+                                 f"{sorted(self.sweep.items(), reverse=True)}")
+        return b
+
+    def next(self) -> list:
+        return self._ask(self._todo("setup", self.sweep, self.grid, self.setup_bracket),
+                         self._todo("hold", self.hsweep, self.hgrid, lambda: _hold_bracket(self.hsweep)))
+
+    def result(self) -> dict:
+        pt = self.pt
+        s_late, s_early = self.setup_bracket()
+        d_late, d_early = self.sweep[s_late], self.sweep[s_early]
+        setup = s_late + (s_early - s_late) * (d_late - self.limit) / (d_late - d_early)
+        hbk = _hold_bracket(self.hsweep)
+        if hbk is None:
+            hold = pt.hs["early"]
+        else:
+            m0, m1 = self.hsweep[hbk[0]], self.hsweep[hbk[1]]
+            hold = hbk[0] + (hbk[1] - hbk[0]) * (0 - m0) / (m1 - m0)
+        kind = "rise_constraint" if pt.rises else "fall_constraint"
+        hkind = "fall_constraint" if pt.rises else "rise_constraint"      # the input's return
+        return {kind: setup * 1e9, "others": pt.base, "held": self.arcs, "reference": self.ref,
+                "limit": self.limit, "sweep": sorted((s * 1e9, d) for s, d in self.sweep.items()),
+                "stages": self.sessions, "hold": {hkind: hold * 1e9}, "hold_floor": hbk is None,
+                "hold_sweep": sorted((h * 1e9, m) for h, m in self.hsweep.items()),
+                "search": dict(self.search),
+                "brackets": {"setup": (s_late * 1e9, s_early * 1e9),
+                             "hold": None if hbk is None else (hbk[0] * 1e9, hbk[1] * 1e9)}}
+
+
+def setups(nets: dict[str, Path], corner: str, folder: Path, cell: str, pin: str,
+           points: list[dict], load_ff: float = REF_LOAD_FF, leak: bool = False) -> dict:
+    """arc_and_setup at every point of `points` (each {"in_ramp_ns", "phi_ramp_ns",
+    "rises"} and optionally "held", "seed"), the searches run side by side: session K
+    (folder/stage_K, run_session) holds the runs every search still needs at its K-th
+    step, so an input's points take as many sessions as its slowest search. Each run
+    from a reset: every figure is what arc_and_setup of its point alone gives. `leak`:
+    leakage()'s states ride in the first session.
+
+    Returns {"points": {(in_ramp_ns, phi_ramp_ns, rises): arc_and_setup's dict},
+    "leakage": leakage()'s dict or None, "sessions": the sessions run}."""
+    searches = []
+    for j, p in enumerate(points):
+        pt = SetupPoint(nets, corner, cell, pin, p["in_ramp_ns"], p["phi_ramp_ns"], p["rises"], load_ff)
+        searches.append(((p["in_ramp_ns"], p["phi_ramp_ns"], p["rises"]),
+                         _Search(pt, p.get("held", ()), p.get("seed"), f"p{j}")))
+    assert searches and len({k for k, _ in searches}) == len(searches), f"{cell} {pin}: points {points}"
+    pt0 = searches[0][1].pt
+    leak_runs = [(pt0, f"lk_{''.join(map(str, s))}_{int(on)}", "leak", (s, on))
+                 for s in states(cell) for on in (True, False)] if leak else []
+    runs = leak_runs + [r for _, s in searches for r in s.first()]
+    sessions, leakage_nw = 0, None
+    while runs:
+        res = run_session(Path(folder) / f"stage_{sessions}", runs)
+        if sessions == 0 and leak:
+            leakage_nw = {what: res[tag] * 1e9 for _, tag, _, what in leak_runs}   # W -> nW
+        sessions += 1
+        for _, s in searches:
+            if s.asked:
+                s.take(res)
+        runs = [r for _, s in searches for r in s.next()]
+    return {"points": {k: s.result() for k, s in searches}, "leakage": leakage_nw,
+            "sessions": sessions}
+
+
 def arc_and_setup(nets: dict[str, Path], corner: str, folder: Path, cell: str, pin: str,
                   in_ramp_ns: float, phi_ramp_ns: float, rises: bool,
-                  load_ff: float = REF_LOAD_FF, held: tuple = ()) -> dict:
+                  load_ff: float = REF_LOAD_FF, held: tuple = (), seed: dict | None = None) -> dict:
     """The setup of input `pin` (rising to vdd or falling to 0) against PHI at (T_in,
     T_PHI), the other inputs at sensitizing(cell, pin); the hold of the same input state
     (the input back from vdd: its fall_constraint; back from 0: its rise_constraint); and
@@ -380,203 +812,76 @@ def arc_and_setup(nets: dict[str, Path], corner: str, folder: Path, cell: str, p
 
     Setup s is PHI's midpoint minus the input's midpoint (ns): the latest arrival whose
     PHI -> Y delay is within 1.1 times the delay with the input early (its ramp ending
-    where PHI's starts, s = (T_in + T_PHI)/2: the library's definition). The first grid
-    spans every arrival from early to the input starting where PHI ends (s = -(T_in +
-    T_PHI)/2, must be past the limit); each further stage puts SETUP_POINTS points on
-    the bracket of the latest crossing, until the bracket is at most T_in /
-    SETUP_RESOLUTION: the delay turns over on the scale of the input's own ramp, not of
-    the span (tt, inverter, T_in 2 ns, T_PHI 200 ns, A rising: 2.5 times the reference
-    at s = 0.79 ns, 1.04 at 1.18 ns, 1.0005 at 1.58 ns), so a bracket of the span's
-    1/256 (0.79 ns) interpolated linearly lands 0.42 ns (37 %) late; T_in / 32 there is
-    within 0.3 % of T_in / 256. The grid runs stop 10 ns + 5 % of the longer ramp after
-    the input's end or PHI's midpoint, the later.
+    where PHI's starts, s = (T_in + T_PHI)/2: the library's definition; "the
+    reference"), linear between the two points of the last bracket, which is at most
+    T_in / SETUP_RESOLUTION wide: the delay turns over on the scale of the input's own
+    ramp, not of the span (tt, inverter, T_in 2 ns, T_PHI 200 ns, A rising: 2.5 times
+    the reference at s = 0.79 ns, 1.04 at 1.18 ns, 1.0005 at 1.58 ns), so a bracket of
+    the span's 1/256 (0.79 ns) interpolated linearly lands 0.42 ns (37 %) late; T_in / 32
+    there is within 0.3 % of T_in / 256. The runs stop 10 ns + 5 % of the longer ramp
+    after the input's end or PHI's midpoint, the later.
 
     Hold h is the midpoint of the input's return (a ramp of T_in back to vdd/2) minus
     PHI's midpoint (ns), on the hold_span timeline: F's pass gate (P, P_B) swings off
     in the cycle's hand-off tick, R stays parked, and Y, read where the swing ends, must
     hold its level within (1 - full_swing_min) vdd of its rail (spec [levels]). Every
-    return after the latest failing one must hold: the grid spans early to late (late
-    must hold); each stage zooms on the bracket of the latest failure as for the setup,
-    down to T_in / SETUP_RESOLUTION, linear in Y's margin between its ends. Where no
-    return fails, not even the earliest (Y keeps its level with the input back at vdd/2
-    before PHI splits), the hold is the early end (the library's floor).
+    return after the latest failing one must hold; the latest return ("late") must hold;
+    the hold is linear in Y's margin between the two points of the last bracket of the
+    latest failure, at most T_in / SETUP_RESOLUTION wide. Where no return fails, not even
+    the earliest ("early": Y keeps its level with the input back at vdd/2 before PHI
+    splits), the hold is the early end (the library's floor).
 
-    Each stage is one ngspice session in its own folder (folder/stage_K) holding the
-    held arcs (stage 0), then the setup runs, then the hold runs (which move PHI's and
-    F's pass gate's sources to their own timeline) that the stage needs.
+    The search of each (setup, hold) is seeded or full:
+    - seeded (`seed` {"setup": ns, "hold": ns}, e.g. the library's values): its first
+      session holds the seed's bracket, the seed -/+ SEED_REL of it (a hold's -/+ at
+      least SEED_HOLD_ABS_NS), clipped to the span (a hold at the floor: its bracket
+      starts at the early end), split by seed_split. Where the crossing lies inside (the
+      setup: the bracket's early end within the limit and its late end past it; the
+      hold: its late end holding and its early end failing, or holding at the floor),
+      further sessions split the bracket of the crossing (seed_split) until it is at
+      most T_in / SETUP_RESOLUTION, as the full search's last stage. Where it lies
+      outside (a seed off by more than its bracket: a damaged or stale library), or the
+      seed is missing or not a finite number, the search is the full one: its seeded
+      points are dropped and the full search runs from its first grid, so the figure
+      never depends on the seed being right, and equals the unseeded search's.
+    - full: the first grid spans every arrival (SETUP_POINTS points from the input
+      early to it starting where PHI ends, s = -(T_in + T_PHI)/2, which must be past the
+      limit) or every return (early to late); each further stage puts SETUP_POINTS
+      points on the bracket of the crossing, until the bracket is at most T_in /
+      SETUP_RESOLUTION (at most SETUP_MAX_STAGES stages).
+    The first session holds the held arcs, the reference, the latest return and either
+    search's first points; each further session the points each search still needs.
+    Session K runs in folder/stage_K (run_session: each run from a reset, so the figures
+    do not depend on which runs share a session: setups() runs the points of one input
+    side by side in shared sessions and gives the same figures).
 
     Returns {kind: setup ns (rise_constraint or fall_constraint), "others": the
-    sensitizing state, "held": {state: {kind: ns}}, "reference", "limit", "sweep",
-    "stages", "hold": {kind: hold ns}, "hold_sweep": [(h ns, Y's margin V)],
-    "hold_floor": no return failed}.
+    sensitizing state, "held": {state: {kind: ns}}, "reference", "limit", "sweep":
+    [(s ns, delay ns)] of every setup run, "stages": the sessions run, "hold": {kind:
+    hold ns}, "hold_sweep": [(h ns, Y's margin V)] of every hold run, "hold_floor": no
+    return failed, "search": {"setup", "hold": "seeded" or "full: why"}, "brackets":
+    {"setup", "hold": (lo ns, hi ns) of the last bracket, None at the floor}}.
     """
-    header, vdd = _supply(corner)
-    mod = get(cell)
-    n = vdd / 2
-    ta, tp = in_ramp_ns * 1e-9, phi_ramp_ns * 1e-9
-    t0 = ta + min(ta, tp)                     # PHI starts; the input early has ended by then
-    tmid = t0 + tp / 2
-    # maxstep: the slower ramp / 300 (the library's search takes / 200). ngspice's
-    # truncation-error control still shortens the step through the faster ramp; a step
-    # of the faster ramp / 200 held over the slower one's window costs 50 times more
-    # at T_in 2 ns, T_PHI 200 ns, and moves this bench's setups there by 0.003 % (rising)
-    # and 0.28 % (falling) at tt (inverter).
-    step = max(ta, tp) / 300
-    settle = 10e-9 + 0.05 * max(ta, tp)
-    base = sensitizing(cell, pin)
-    k_pin = mod.inputs.index(pin)
-    final = base[:k_pin] + (1 if rises else 0,) + base[k_pin + 1:]
-    y_rises = output(cell, final) == 1
-    span = (ta + tp) / 2
-    hs = hold_span(ta, tp)
-    band = (1.0 - LEVELS["full_swing_min"]) * vdd          # Y's margin: >= 0 holds
-
-    def margin(y: float) -> float:
-        return y - (vdd - band) if y_rises else band - y
-
-    def hold_lines(h: float, sub: Path, tag: str) -> list[str]:
-        stop = hs["read"] + step
-        end = stop + 1e-9
-        lines = _held(cell, final, pin, vdd)
-        lines += [f"alter VINAT = {hs['g']:.12g}",
-                  f"alter VINBACK = {hs['phi_mid'] + h - ta / 2:.12g}",
-                  f"alter @VPHI[pwl] = [ 0 {n} {hs['phi0']:.12g} {n} {hs['phi0'] + tp:.12g} {vdd} "
-                  f"{end:.12g} {vdd} ]",
-                  f"alter @VPHIB[pwl] = [ 0 {n} {hs['phi0']:.12g} {n} {hs['phi0'] + tp:.12g} 0 "
-                  f"{end:.12g} 0 ]",
-                  f"alter @VPON[pwl] = [ 0 {vdd} {hs['pass0']:.12g} {vdd} {hs['read']:.12g} 0 "
-                  f"{end:.12g} 0 ]",
-                  f"alter @VPOFF[pwl] = [ 0 0 {hs['pass0']:.12g} 0 {hs['read']:.12g} {vdd} "
-                  f"{end:.12g} {vdd} ]",
-                  f"tran {step:.12g} {stop:.12g} 0 {step:.12g}",
-                  f"write {sub}/{tag}.raw v(y) v(p)", "destroy all"]
-        return lines
-
-    def session(k: int, runs: list[tuple[str, str, object]]) -> dict:
-        """Transients in one session, (tag, kind, what): a held arc (what its state), a
-        setup run (its s) or a hold run (its h); hold runs last."""
-        sub = Path(folder) / f"stage_{k}"
-        deck = _parked(cell, nets, header, vdd, load_ff, pin, ta, tp, t0, returns=True)
-        for tag, kind, what in sorted(runs, key=lambda r: r[1] == "hold"):
-            if kind == "held":                # the whole edge, for its slew
-                deck += _held(cell, what, pin, vdd)
-                stop = t0 + tp + settle
-            elif kind == "setup":
-                deck += _held(cell, final, pin, vdd)
-                deck.append(f"alter VINAT = {tmid - what - ta / 2:.12g}")
-                stop = max(tmid, tmid - what + ta / 2) + settle
-            else:
-                deck += hold_lines(what, sub, tag)
-                continue
-            deck += [f"tran {step:.12g} {stop:.12g} 0 {step:.12g}",
-                     f"write {sub}/{tag}.raw v(phi) v(y)", "destroy all"]
-        deck += ["quit", ".endc", ".end"]
-        _run("\n".join(deck) + "\n", sub, "setup")
-        out = {}
-        for tag, kind, what in runs:
-            d = raw.read(sub / f"{tag}.raw")
-            if kind == "held":
-                out[tag] = _edge(d["time"], d["v(phi)"], d["v(y)"], vdd, output(cell, what) == 1, t0)
-            elif kind == "setup":
-                tph = _crossing(d["time"], d["v(phi)"], 0.75 * vdd, True, t0)
-                ty = _crossing(d["time"], d["v(y)"], (0.75 if y_rises else 0.25) * vdd,
-                               y_rises, t0)
-                out[tag] = (ty - tph) * 1e9
-            else:
-                t = d["time"]
-                assert t[-1] >= hs["read"] and abs(np.interp(hs["read"], t, d["v(p)"])) < 1e-6 * vdd, \
-                    f"{sub}/{tag}.raw: P not off at the read"
-                out[tag] = margin(float(np.interp(hs["read"], t, d["v(y)"])))
-        return out
-
-    what = (f"{cell} setup {corner} {pin} T_in {in_ramp_ns:g} T_PHI {phi_ramp_ns:g} "
-            f"{'rises' if rises else 'falls'}")
-    grid = list(np.linspace(-span, span, SETUP_POINTS))
-    hgrid = list(np.linspace(hs["early"], hs["late"], SETUP_POINTS))
-    held = [tuple(s) for s in held]
-    res = session(0, [(f"h{j}", "held", s) for j, s in enumerate(held)]
-                  + [(f"s{j}", "setup", s) for j, s in enumerate(grid)]
-                  + [(f"r{j}", "hold", h) for j, h in enumerate(hgrid)])
-    arcs = {}
-    for j, s in enumerate(held):
-        dk, sk = arc_kinds(output(cell, s) == 1)
-        arcs[s] = dict(zip((dk, sk), res[f"h{j}"]))
-    sweep = {s: res[f"s{j}"] for j, s in enumerate(grid)}
-    hsweep = {h: res[f"r{j}"] for j, h in enumerate(hgrid)}
-    ref = sweep[grid[-1]]                     # the input early
-    limit = SETUP_PUSHOUT * ref
-    assert hsweep[hgrid[-1]] >= 0, (f"{what}: Y misses its level ({hsweep[hgrid[-1]]:.4g} V) "
-                                    "with the input held past the read")
-
-    def setup_bracket():
-        pts = sorted(sweep.items(), reverse=True)           # early (large s) to late
-        hit = next((j for j, (_, dly) in enumerate(pts) if dly > limit), None)
-        if hit is None or hit == 0:
-            raise AssertionError(f"{what}: the sweep does not cross {limit:.4g} ns: {pts}")
-        return pts[hit][0], pts[hit - 1][0]                 # (late, early)
-
-    def hold_bracket():
-        """(latest failing h, next h) or None where no return fails."""
-        pts = sorted(hsweep.items())
-        fail = [j for j, (_, m) in enumerate(pts) if m < 0]
-        return None if not fail else (pts[fail[-1]][0], pts[fail[-1] + 1][0])
-
-    def narrow(b) -> bool:
-        return b is None or b[1] - b[0] <= ta / SETUP_RESOLUTION * (1 + 1e-9)
-
-    k = 0
-    for k in range(1, SETUP_MAX_STAGES + 2):
-        sb, hb = setup_bracket(), hold_bracket()
-        if narrow(sb) and narrow(hb):
-            break
-        if k > SETUP_MAX_STAGES:
-            raise AssertionError(f"{what}: brackets {sb}, {hb} after {SETUP_MAX_STAGES} stages")
-        runs = []
-        new_s = [] if narrow(sb) else list(np.linspace(sb[0], sb[1], SETUP_POINTS))[1:-1]
-        new_h = [] if narrow(hb) else list(np.linspace(hb[0], hb[1], SETUP_POINTS))[1:-1]
-        runs = ([(f"s{j}", "setup", s) for j, s in enumerate(new_s)]
-                + [(f"r{j}", "hold", h) for j, h in enumerate(new_h)])
-        res = session(k, runs)
-        sweep.update({s: res[f"s{j}"] for j, s in enumerate(new_s)})
-        hsweep.update({h: res[f"r{j}"] for j, h in enumerate(new_h)})
-    s_late, s_early = setup_bracket()
-    d_late, d_early = sweep[s_late], sweep[s_early]
-    setup = s_late + (s_early - s_late) * (d_late - limit) / (d_late - d_early)
-    hb = hold_bracket()
-    if hb is None:
-        hold = hs["early"]
-    else:
-        m0, m1 = hsweep[hb[0]], hsweep[hb[1]]
-        hold = hb[0] + (hb[1] - hb[0]) * (0 - m0) / (m1 - m0)
-    kind = "rise_constraint" if rises else "fall_constraint"
-    hkind = "fall_constraint" if rises else "rise_constraint"      # the input's return
-    return {kind: setup * 1e9, "others": base, "held": arcs, "reference": ref, "limit": limit,
-            "sweep": sorted((s * 1e9, dly) for s, dly in sweep.items()), "stages": k,
-            "hold": {hkind: hold * 1e9}, "hold_floor": hb is None,
-            "hold_sweep": sorted((h * 1e9, m) for h, m in hsweep.items())}
+    pt = SetupPoint(nets, corner, cell, pin, in_ramp_ns, phi_ramp_ns, rises, load_ff)
+    search = _Search(pt, held, seed)
+    runs = search.first()
+    while runs:
+        search.take(run_session(Path(folder) / f"stage_{search.sessions - 1}", runs))
+        runs = search.next()
+    return search.result()
 
 
 def leakage(nets: dict[str, Path], corner: str, folder: Path, cell: str) -> dict:
-    """F's static power (nW) with the rails split, per (state, pass gate on)."""
-    header, vdd = _supply(corner)
-    mod = get(cell)
-    ramp_pin = mod.inputs[0]
-    deck = _parked(cell, nets, header, vdd, REF_LOAD_FF, ramp_pin, 1e-9, 1e-9, 1e-9)
-    leak = {}
-    for state in states(cell):
-        for on in (True, False):
-            name = f"lk_{''.join(map(str, state))}_{int(on)}"
-            deck += _held(cell, state, ramp_pin, vdd)
-            deck += [f"alter @VPHI[pwl] = [ 0 {vdd} 1 {vdd} ]",
-                     "alter @VPHIB[pwl] = [ 0 0 1 0 ]",
-                     f"alter VPON = {vdd if on else 0}", f"alter VPOFF = {0 if on else vdd}",
-                     f"alter VRP = {0 if on else vdd}", f"alter VRPB = {vdd if on else 0}",
-                     *_op(name, " + ".join(f"v(fp_{p.lower()})*i(vm_{p.lower()})"
-                                           for p in mod.ports))]
-            leak[(state, on)] = name
-    deck += ["quit", ".endc", ".end"]
-    res = _run("\n".join(deck) + "\n", folder, "leakage", start_read=False)
-    return {k: _repeated(res, v, 1e-21) * 1e9 for k, v in leak.items()}       # W: 1e-21 is 1e-12 nW
+    """F's static power (nW) with the rails split, per (state, pass gate on): operating
+    points of F and R (a SetupPoint's deck: the ramps do not enter an operating point)
+    with every source DC, R parked, every input state with F's pass gate on and off;
+    F's power is the sum of v*i over F's own ports (0 V sources in series). The same
+    runs ride in a setups() session (its leak)."""
+    pt = SetupPoint(nets, corner, cell, get(cell).inputs[0], 2.0, 2.0, True)
+    runs = [(f"lk_{''.join(map(str, s))}_{int(on)}", "leak", (s, on))
+            for s in states(cell) for on in (True, False)]
+    res = pt.session(Path(folder), runs)
+    return {what: res[tag] * 1e9 for tag, _, what in runs}           # W -> nW
 
 
 # Function ----------------------------------------------------------------------------
