@@ -177,17 +177,26 @@ def work(tmp_path_factory) -> Path:
     return tmp_path_factory.mktemp("liberty")
 
 
-def _regenerate(out: Path, build: Path, work: Path) -> dict[str, Path]:
-    """Every corner and cell in one `lasplit lib` call: its own pool of LIB_JOBS processes."""
-    with open(work / "lib.log", "w") as log:
-        proc = subprocess.run([sys.executable, "-m", "lasplit", "lib", "--corner",
-                               ",".join(CORNERS), "--jobs", str(LIB_JOBS), "--out", str(out),
-                               "--build", str(build)],
-                              cwd=REPO, stdout=log, stderr=subprocess.STDOUT)
-    if proc.returncode != 0:
-        raise AssertionError(f"lasplit lib --corner {','.join(CORNERS)} failed: "
-                             f"{(work / 'lib.log').read_text()[-2000:]}")
-    return {c: out / f"lasplit_{c}.lib" for c in CORNERS}
+def _regenerate(out: Path, build: Path, work: Path) -> dict:
+    """Every corner and cell in one characterization on its own pool of LIB_JOBS processes,
+    as the check of the committed library (characterize's `check`): each setup and hold
+    point simulated at its committed value -/+ the tolerance, the full search where the
+    crossing lies outside; every other figure regenerated in full. The Liberty of each
+    corner and the Verilog models written to `out` as `lasplit lib` writes them."""
+    from lasplit.sim import characterize, pool
+    check = {c: lv.read(LIB / f"lasplit_{c}.lib") for c in CORNERS}
+    with pool.executor(LIB_JOBS) as ex:
+        data = characterize.characterize(CORNERS, CELLS, build, ex, check=check)
+    out.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for c in CORNERS:
+        paths[c] = out / f"lasplit_{c}.lib"
+        paths[c].write_text(lv.write(c, [d for d in data if d.corner == c]))
+    lv.write_verilog(out)
+    (work / "lib.log").write_text("".join(
+        f"{d.cell} {d.corner}: {d.runs} runs, {d.cpu_seconds:.1f} s CPU, widened {d.widened}\n"
+        for d in data))
+    return {"paths": paths, "data": data}
 
 
 class Runs(dict):
@@ -313,7 +322,8 @@ def runs(work) -> dict:
 
 @pytest.fixture(scope="session")
 def regenerated(runs, work) -> dict:
-    return {"paths": runs[("lib",)], "time": runs["times"][("lib",)],
+    lib = runs[("lib",)]
+    return {"paths": lib["paths"], "data": lib["data"], "time": runs["times"][("lib",)],
             "build": work / "build", "out": work / "lib"}
 
 
@@ -1134,9 +1144,13 @@ def regen_diffs(committed: str, regenerated_path: Path) -> list[str]:
 
 @pytest.mark.parametrize("cell,c", CELL_CORNERS)
 def test_regenerated_equals_committed(cell, c, regenerated, committed_text):
+    """Each committed entry within the spec's tolerance of a fresh simulation: the setups
+    and holds checked at their committed values (a point whose crossing lies outside the
+    window is searched in full, and its fresh figure is what the difference names)."""
     diffs = [d for d in regen_diffs(committed_text[c], regenerated["paths"][c]) if f"/cell({cell})" in d]
-    assert diffs == [], (f"{cell} in lib/lasplit_{c}.lib is not what `lasplit lib` writes now:\n"
-                         + "\n".join(diffs[:20]))
+    widened = [w for d in regenerated["data"] if (d.cell, d.corner) == (cell, c) for w in d.widened]
+    assert diffs == [], (f"{cell} in lib/lasplit_{c}.lib is not what `lasplit lib` writes now "
+                         f"(searched in full: {widened}):\n" + "\n".join(diffs[:20]))
 
 
 @pytest.mark.parametrize("c", CORNERS)
@@ -1177,6 +1191,196 @@ def test_regeneration_tolerance(edit, ok, committed_text):
     base = committed_text["ff"]              # ff's cell_fall at 2 ns / 2 fF is ~10 ps
     diffs = lv.compare(lv.parse(base), lv.parse(edit(base)))
     assert (diffs == []) == ok, diffs
+
+
+def _entry_span(text: str, cell: str, p) -> tuple[int, int]:
+    """(start, end) of the number of point p (characterize.Point) in the library text."""
+    timing_type, kind = p.table
+    a, b = group_span(text, f'cell ("{cell}")')
+    (ta, tb), = [(a + x, a + y) for x, y in typed_spans(text[a:b], p.pin, timing_type)]
+    (va, vb), = [(ta + x, ta + y) for x, y in tables(text[ta:tb], kind)]
+    m = list(re.finditer(NUMBER, text[va:vb]))[p.i * len(RAMPS) + p.j]
+    return va + m.start(), va + m.end()
+
+
+def with_entry(text: str, cell: str, p, value_ns: float) -> str:
+    """`text` with point p's entry set to value_ns."""
+    a, b = _entry_span(text, cell, p)
+    return text[:a] + repr(value_ns) + text[b:]
+
+
+def entry(text: str, cell: str, p) -> float:
+    a, b = _entry_span(text, cell, p)
+    return float(text[a:b])
+
+
+def _session_blocks(deck: str) -> tuple[str, list[list[str]], str]:
+    """A deck's text before its first point, its points (each from its '* --- ' line),
+    and its end (quit onwards)."""
+    head, rest = deck.split("\n* --- ", 1)
+    body, end = ("* --- " + rest).rsplit("\nquit\n", 1)
+    blocks: list[list[str]] = []
+    for line in body.splitlines():
+        if line.startswith("* --- "):
+            blocks.append([])
+        blocks[-1].append(line)
+    return head + "\n", blocks, "quit\n" + end
+
+
+def _block(blocks: list[list[str]], start: str, tag: str, new_tag: str) -> list[str]:
+    """The block whose first line starts with `start`, its measures renamed tag -> new_tag."""
+    (b,), = [[x for x in blocks if x[0].startswith(start)]]
+    return [re.sub(rf"_{tag}\b", f"_{new_tag}", x) for x in b]
+
+
+HISTORY_CELL, HISTORY_CORNER = "scrl_nand2_1", "ff"     # where a point without reset moves
+
+
+def test_regeneration_point_does_not_depend_on_history(work):
+    """A point gives the same figures first in a session and after other runs: a setup
+    point (A falling, 2 / 2 ns) and a cycle run (2 ns, 2 fF) of the product's pieces, each
+    first, then again after the other, in one session, agree within 1e-6. A deliberate
+    test bug (the `reset` at the start of the second setup point removed, in a copy of the
+    session) moves it by more than that: the check has teeth."""
+    from lasplit.sim import characterize as ch
+    build = work / "build"
+    texts, kind = ch.netlists(HISTORY_CELL, build)
+    texts = {n: ch.canonical(t) for n, t in texts.items()}
+    ps = {p.name: p for p in ch.pieces(HISTORY_CORNER, HISTORY_CELL, kind, texts, build)}
+    head, cycle_blocks, end = _session_blocks(ps["cycle"].deck)
+    _, point_blocks, _ = _session_blocks(ps["points"].deck)
+    pin = get(HISTORY_CELL).inputs[0]
+    tag = f"{pin.lower()}_f_0_0"
+    setup = lambda new: _block(point_blocks, f"* --- setup {tag}:", tag, new)
+    cycle = lambda new: _block(cycle_blocks, "* --- cycle run 0_0:", "0_0", new)
+
+    def run(blocks: list[list[str]], name: str) -> dict:
+        deck = head + "\n".join(x for b in blocks for x in b) + "\n" + end
+        # the cycle piece's circuit and checks (a cycle run's operating point may fall back)
+        return ch.run_piece(ch.Piece(HISTORY_CORNER, HISTORY_CELL, "cycle", deck,
+                                     ps["cycle"].netlists, str(work / "history" / name)))
+
+    m = run([setup("first"), cycle("first"), setup("again"), cycle("again")], "reset")
+    assert m["su_first"] == pytest.approx(m["su_again"], rel=1e-6, abs=0), m
+    for k in [k for k in m if k.endswith("_first") and not k.startswith(("su_", "sref_", "slim_",
+                                                                           "slate_", "sn_"))]:
+        assert m[k] == pytest.approx(m[k[:-len("first")] + "again"], rel=1e-6, abs=1e-21), k
+    # the deliberate test bug: the second setup point without its reset
+    bug = setup("again")
+    bug.remove("reset")
+    m_bug = run([setup("first"), cycle("first"), bug], "no_reset")
+    assert m_bug["su_first"] == pytest.approx(m["su_first"], rel=1e-9)
+    assert abs(m_bug["su_again"] / m_bug["su_first"] - 1) > 1e-6, m_bug
+
+
+def _check_cases(cell: str, c: str, text: str) -> list[tuple[str, object, float, bool]]:
+    """(name, point, committed value ns, passes) of the regeneration check's edge cases
+    on one cell and corner: a setup point and a hold point (the first input rising, 2 / 2
+    ns: a crossing inside the span) and a hold at its floor (the input back from vdd)."""
+    from lasplit.sim import characterize as ch
+    pin = get(cell).inputs[0]
+    setup, hold, floor = (ch.Point("setup", pin, "r", 0, 0), ch.Point("hold", pin, "r", 0, 0),
+                          ch.Point("hold", pin, "f", 0, 0))
+    assert entry(text, cell, floor) == -(RAMPS[0] + RAMPS[0]) / 2, "no floor at 2 / 2 ns"
+    cases = []
+    for name, p in (("setup", setup), ("hold", hold), ("floor hold", floor)):
+        v = entry(text, cell, p)
+        for f, ok in ((1.0, True), (1.009, True), (0.991, True), (1.011, False), (0.989, False)):
+            cases.append((f"{name} x {f}", p, v * f, ok))
+    # a floor committed where the early end fails: the check runs the early end
+    cases.append(("hold at the floor where it fails", hold, entry(text, cell, floor), False))
+    return cases
+
+
+def test_regeneration_check_just_past(work, committed_text):
+    """The check through the real thing on one point each (one ngspice session): a copy of
+    the committed library with one setup (hold) entry moved 0.9 % either way passes, 1.1 %
+    either way fails (its crossing lies outside the window, so the point is searched in
+    full and compare names the fresh figure); a hold at its floor passes where the early
+    end holds, and a floor committed where it does not fails."""
+    from lasplit.sim import characterize as ch
+    cell, c = CELLS[0], INDEX_CORNER
+    text = committed_text[c]
+    cases = _check_cases(cell, c, text)
+    moved = [with_entry(text, cell, p, v) for _, p, v, _ in cases]
+    committed = [ch.committed_points(lv.parse(t), cell)[p] for t, (_, p, _, _) in zip(moved, cases)]
+    got = ch.run_points(c, cell, work / "build",
+                        [ch.Case(p, v) for (_, p, _, _), v in zip(cases, committed)])
+    fails = []
+    for (name, p, v, ok), t, (fresh, inside) in zip(cases, moved, got):
+        diffs = lv.compare(lv.parse(t), lv.parse(with_entry(t, cell, p, fresh * 1e9)))
+        if (diffs == []) != ok:
+            fails.append(f"{name}: {'passed' if ok else 'failed'} expected; {diffs}")
+        if not ok and inside and not name.startswith("floor"):  # a floor lies at the span's end
+            fails.append(f"{name}: the crossing lay inside the window of {v}")
+    assert fails == []
+
+
+BRACKET_CELL, BRACKET_CORNER = "scrl_nand2_1", "ff"   # the worst points of a bisection
+
+
+def test_regeneration_bracket_halved_once_more(work):
+    """On the worst points of the bisection (the first input's setup rising at T_in 20,
+    T_PHI 200 ns, where the delay bends sharply; its hold back from 0 at 20 / 2 ns, near 0
+    ns), halving the last bracket once more (the search's bracket_tol halved) moves no
+    figure by more than BRACKET_TOL of the regeneration tolerance. Just past: with a
+    bracket 16 times coarser (at most 4 tolerances, about T_in / 32 there), halving once
+    more moves the setup by more than that."""
+    from lasplit.sim import characterize as ch
+    pin = get(BRACKET_CELL).inputs[0]
+    setup, hold = ch.Point("setup", pin, "r", 1, 2), ch.Point("hold", pin, "r", 1, 0)
+    q = ch.BRACKET_TOL
+    assert (RAMPS[1], RAMPS[2], RAMPS[0]) == (20.0, 200.0, 2.0)
+    cases = [ch.Case(setup, None, q), ch.Case(setup, None, q / 2),
+             ch.Case(hold, None, q), ch.Case(hold, None, q / 2),
+             ch.Case(setup, None, 16 * q), ch.Case(setup, None, 8 * q)]
+    got = [v for v, _ in ch.run_points(BRACKET_CORNER, BRACKET_CELL, work / "build", cases)]
+
+    def moved(a: float, b: float) -> float:
+        """|b - a| in tolerances of a (the spec's, as compare reads it)."""
+        return abs(b - a) / max(ch.REGEN_REL * abs(a), ch.REGEN_ABS_S)
+
+    print(f"\nhalved once more (tolerances): setup {moved(got[0], got[1]):.3f}, "
+          f"hold {moved(got[2], got[3]):.3f}; 16x coarser: setup {moved(got[4], got[5]):.3f}")
+    assert moved(got[0], got[1]) <= q and moved(got[2], got[3]) <= q, got
+    assert moved(got[4], got[5]) > q, got
+
+
+def _damaged_for_check(text: str, cell: str, damage: str) -> str:
+    """The library text with the check's input of `cell` removed or garbled."""
+    from lasplit.sim import characterize as ch
+    pin = get(cell).inputs[0]
+    a, b = group_span(text, f'cell ("{cell}")')
+    inner = text[a:b]
+    if damage == "a setup group removed":
+        (x, y), = typed_spans(inner, pin, "setup_rising")
+        inner = inner[:x] + inner[y:]
+    elif damage == "a hold table renamed":
+        (x, y), = typed_spans(inner, pin, "hold_rising")
+        inner = inner[:x] + inner[x:y].replace("fall_constraint (", "fall_constraint_x (", 1) + inner[y:]
+    elif damage in ("a setup value nan", "a setup value garbled"):
+        x, y = _entry_span(inner, cell, ch.Point("setup", pin, "f", 1, 1))
+        inner = inner[:x] + ("nan" if damage.endswith("nan") else "1.0e") + inner[y:]
+    elif damage == "a hold index moved":
+        (x, y), = typed_spans(inner, pin, "hold_rising")
+        inner = inner[:x] + inner[x:y].replace('index_1 ("2.0,', 'index_1 ("3.0,', 1) + inner[y:]
+    elif damage == "the cell renamed":
+        inner = inner.replace(f'cell ("{cell}")', 'cell ("other")', 1)
+    assert inner != text[a:b], damage
+    return text[:a] + inner + text[b:]
+
+
+@pytest.mark.parametrize("damage", [
+    "a setup group removed", "a hold table renamed", "a setup value nan",
+    "a setup value garbled", "a hold index moved", "the cell renamed", "the corner missing"])
+def test_regeneration_check_cannot_run(damage, committed_text, tmp_path):
+    """A check that cannot read its committed value fails before any run, never passes."""
+    from lasplit.sim import characterize as ch
+    cell, c = CELLS[0], INDEX_CORNER
+    check = ({} if damage == "the corner missing"
+             else {c: lv.parse(_damaged_for_check(committed_text[c], cell, damage))})
+    with pytest.raises(LasplitError, match="committed Liberty"):
+        ch.characterize([c], [cell], tmp_path, None, check=check)
 
 
 # Independent benches -------------------------------------------------------------

@@ -36,10 +36,10 @@ from lasplit.views import liberty
 pytestmark = pytest.mark.xdist_group("pool")
 
 CORNER = "tt"
-LOCAL_JOBS = 3                   # a count of processes: the pieces (5 of the inverter's) queue
-# the first registered cell: its pieces outnumber LOCAL_JOBS, so the local pool queues them
-# and finishes them out of submission order (each cell costs a corner's characterization
-# twice here: 4 CPU minutes the inverter, 11 the NAND2)
+LOCAL_JOBS = 3                   # a count of processes: the cell's pieces (2) run at once
+# the first registered cell: its pieces run at once on the local pool, and the cycle runs,
+# submitted last, end first (out of submission order); each cell costs a corner's
+# characterization twice here
 POOL_CELLS = sc.CELLS[:1]
 
 

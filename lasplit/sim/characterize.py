@@ -25,22 +25,21 @@ Tables (index_1 the PHI ramp time T, index_2 the load on Y, spec waveform.load_f
   PHI -> Y, rising_edge, non_unate, one arc per input state (`when` the state): Y
   rises (from vdd/2 to vdd) where the function is 1 and falls (to 0) where it is 0,
   at PHI's split (PHI rising from vdd/2 to vdd): cell_rise and rise_transition, or
-  cell_fall and fall_transition. They are read from one run of sequence.PERIODS periods of the
-  cell's data (sequence.data: every state, the output alternating item by item, the
-  spec's energy basis), on the items of the last period; a state that occurs more
-  than once there takes the largest figure (the slowest history). An inverter's data
-  is 0, 1, 0, 1, 0, 1: its arcs are read on items 4 (A = 0, Y rises) and 5. The
-  items of a period repeat exactly (the inverter's items 2 and 4 agree within 1e-4).
-  Alternating output is also the slowest history: at T = 2 ns a 0 item after a 1
-  rises 10 % later (tt; 33 % at ss) than after a 0; from T = 20 ns on the history
-  changes the delay by less than 1e-4.
+  cell_fall and fall_transition. They are read from one cycle run of the cell's data
+  (sequence.data: every state, the output alternating item by item, the spec's energy
+  basis; sequence.lead_and_period: the period's last item as a lead, then the period),
+  on the items of the period; a state that occurs more than once there takes the
+  largest figure (the slowest history). An inverter's run is 1, 0, 1: its arcs are
+  read on items 1 (A = 0, Y rises) and 2. Alternating output is also the slowest
+  history: at T = 2 ns a 0 item after a 1 rises later than after a 0.
   internal_power of Y related to PHI: rise_power and fall_power both hold the
   energy per data item (the spec's basis): the integral of -v*i of every source
   (the inputs, AR, PHI, PHI_B, PSI, PSI_B, P, P_B, VPWR, VGND, VPB, VNB) over the
-  last period, F and R together, divided by its items. Only a whole period starts
-  and ends in the same state: a single item's window also holds energy it leaves on
-  the nodes that float at rest, which the next item takes back (inverter, tt, 20 ns,
-  10 fF: 0.90 fJ for the 0, -0.11 fJ for the 1), so one item alone is no figure.
+  period read, F and R together, divided by its items. Only a whole period starts and
+  ends in the same state (the lead, the period's last item, leaves the nodes as the
+  period leaves them): a single item's window also holds energy it leaves on the
+  nodes that float at rest, which the next item takes back, so one item alone is no
+  figure.
   For an adiabatic cell this energy includes what the load costs: nothing is charged
   from a static supply, the power-clocks deliver the load's charge and take it back.
 
@@ -52,14 +51,17 @@ Setup is the latest arrival of the input's midpoint before PHI's midpoint for wh
 the PHI -> Y delay grows by no more than SETUP_PUSHOUT (10 %) over its value with the
 input early (its ramp ending where PHI's begins, as in the cycle): the conventional
 push-out criterion. Each point starts from rest (every node at its operating point
-with all sources at vdd/2, P on) and takes exactly 2 + setup_steps(T_in, T_PHI)
-transients: the input early (the reference), the input starting where PHI ends (must
-exceed the limit), then a bisection of a count fixed by the two ramps, down to a
-bracket of at most T_in / SETUP_BRACKET (at least SETUP_STEPS halvings), and a linear
-interpolation of the delay in the last bracket: the delay bends over the input's own
-ramp, so a bracket wide against T_in (a 2 ns input against a 200 ns PHI) would
-interpolate across the bend. A negative setup would mean the input may arrive after
-PHI's midpoint. maxstep is the slower ramp of the pair / 200.
+with all sources at vdd/2, P on) and takes 2 transients and a bisection: the input
+early (the reference), the input starting where PHI ends (must exceed the limit), then
+halvings (_bisection) of at least setup_steps(T_in, T_PHI) (a bracket of at most
+T_in / SETUP_BRACKET, at least SETUP_STEPS) and until the bracket is at most
+BRACKET_TOL of the regeneration tolerance (spec liberty_regen_rel of the figure, or
+liberty_regen_abs_ps where larger), and a linear interpolation of the delay in the
+last bracket. The delay can bend sharply inside a bracket (a knee against the offset,
+at a 20 ns input against a 200 ns PHI): the figure and the crossing both lie in the
+last bracket, so the figure is within BRACKET_TOL of the tolerance whatever the curve
+does there. A negative setup would mean the input may arrive after PHI's midpoint.
+maxstep is the slower ramp of the pair / 200.
 
 Hold of each input against PHI (hold_rising, the same `when`, indices and load as its
 setup; template scrl_hold). The input must stay at its rail until F has handed Y over:
@@ -84,8 +86,9 @@ hold) to it ending where PHI's split begins (the early end, -(T_in + T_PHI)/2: t
 input back at neutral for the whole split). Where the early end holds (a neutral input
 still drives Y to its level through F: the inputs back from vdd at tt and ff, Y stays
 near 0) the point has no hold within the cycle and takes the early end, the floor.
-Otherwise a bisection of hold_steps(T_in, T_PHI) halvings (at least SETUP_STEPS, down
-to T_in / SETUP_BRACKET) and a linear interpolation of Y's margin in the last bracket.
+Otherwise a bisection (_bisection: at least hold_steps(T_in, T_PHI) halvings, down to
+T_in / SETUP_BRACKET, and until the bracket is at most BRACKET_TOL of the regeneration
+tolerance) and a linear interpolation of Y's margin in the last bracket.
 Two things the figure leaves out: F's static current while its input is at vdd/2 with
 the rails split (the split network's static path: the cycle keeps inputs valid until
 both gates have merged, and the energy audit counts it), and a clock scheme whose
@@ -96,7 +99,7 @@ Pin capacitance (pF): the charge the pin's source delivers into F's pin during
 that pin's own ramp in the cycle (an input's arrival, PHI/PHI_B's split and merge,
 P/P_B's hand-off and return), divided by the ramp's voltage step, at the ramp
 REF_RAMP_NS with no load on Y beyond R. rise_capacitance is the rising ramp's, fall
-the falling ramp's, each the largest over the items of the last period; capacitance
+the falling ramp's, each the largest over the items of the period read; capacitance
 is the larger of the two. PHI's charge with Y rising includes F's own YB and Y
 nodes, which the power-clock moves, and the coupling to PHI_B (moving the other
 way); the load on Y is left out (it is the arc's, in the energy tables).
@@ -104,16 +107,26 @@ way); the load on Y is left out (it is the arc's, in the energy tables).
 Leakage (nW): the static power into F through its ports (sum of v*i, an operating
 point) with the rails split (PHI = vdd, PHI_B = 0), every input state, and the pass
 gate on (P = vdd, P_B = 0: F holds Y) or off (P = 0, P_B = vdd: R holds Y at vdd/2
-from its rails at rest), bodies and VPWR at vdd, VNB and VGND at 0. One
-leakage_power per state; cell_leakage_power is the largest (worst) state.
+from its rails at rest; R's pass gate on), bodies and VPWR at vdd, VNB and VGND at 0.
+One leakage_power per state; cell_leakage_power is the largest (worst) state.
 
-Runs: the figures of a cell at a corner come from the independent ngspice sessions
-of `pieces` (the cycle runs, the holds of each input and edge, then its setups; the
-leakage shares the last setup), each in a run folder of its own (tempfile.mkdtemp under
-build_dir/liberty/CORNER/CELL/, with its own copies of the netlists), so the pieces
-of every cell and corner run as one pool (lasplit.sim.pool) and concurrent runs on
-one build folder never collide. Every run is checked by ngspice.run (aborts, failed
-measures).
+Runs: the figures of a cell at a corner come from the two independent ngspice sessions
+of `pieces`: "points" (every setup and hold point, then the leakage states, on the
+parked circuit) and "cycle" (the cycle runs), each in a run folder of its own
+(tempfile.mkdtemp under build_dir/liberty/CORNER/CELL/, with its own copies of the
+netlists), so the pieces of every cell and corner run as one pool (lasplit.sim.pool) and
+concurrent runs on one build folder never collide. Each point, cycle run and leakage
+state starts with `reset` (the parsed circuit, the sources set again), so no figure
+depends on what ran before it in its session. Every run is checked by ngspice.run
+(aborts, failed measures; an operating point by the fallback is refused but in the
+cycle runs, whose lead item is not read).
+
+The regeneration check (characterize's `check`, the committed library): every setup
+and hold point is simulated at the two ends of a window about its committed value
+(_window: the regeneration tolerance either side) and, where the crossing lies between
+them, takes their interpolation; elsewhere the full search. A hold committed at its
+floor is checked by the early end of the span: it must hold. Every other figure is
+characterized in full. `lasplit lib` always runs the full search.
 """
 from __future__ import annotations
 
@@ -140,7 +153,12 @@ STEPS_PER_RAMP = 200          # maxstep = T/200 (README, Conventions: the solver
 SETUP_PUSHOUT = 0.10          # setup: PHI -> Y delay at most 10 % over the input early
 SETUP_STEPS = 8               # bisection steps per setup point, at least (a count, never a time)
 SETUP_BRACKET = 32            # ... and until the bracket is at most T_in / SETUP_BRACKET
+BRACKET_TOL = 0.25            # ... and at most this part of the regeneration tolerance
+MAX_HALVINGS = 40             # a bound on the count (the bracket is far below a fs by then)
 SETUP_SETTLE_NS = 5.0         # after the input's latest arrival, for Y to cross its midpoint
+# the regeneration check's window about a committed setup or hold (spec tolerances)
+REGEN_REL = float(spec()["tolerances"]["liberty_regen_rel"])
+REGEN_ABS_S = float(spec()["tolerances"]["liberty_regen_abs_ps"]) * 1e-12
 # hold: ticks from PHI's split start to the start of P's hand-off swing, and to its end
 # (the read), from the cycle (the split in tick SPLIT[0] - 1, the swing in PASS_LOW[0] - 1)
 HOLD_TICKS_TO_PASS = (sequence.PASS_LOW[0] - 1) - (sequence.SPLIT["PHI"][0] - 1)
@@ -174,6 +192,7 @@ class CellData:
     leakage: dict[str, float] = field(default_factory=dict)              # when -> nW
     netlist_kind: str = ""
     corner: str = ""
+    widened: list[str] = field(default_factory=list)  # checked points outside their window
     seconds: float = 0.0          # wall: first piece's start to last piece's end
     cpu_seconds: float = 0.0      # of the pieces' ngspice processes
     runs: int = 0                 # ngspice sessions
@@ -233,9 +252,8 @@ def _v(x: float) -> str:
 
 
 def _last_period(mod) -> tuple[list[tuple], int]:
-    """The items of a cycle run and the index of the first item of its last period."""
-    period = sequence.data(mod)
-    return sequence.items(mod), (sequence.PERIODS - 1) * len(period)
+    """The items of a cycle run and the index of the first item read (the period)."""
+    return sequence.lead_and_period(mod)
 
 
 def sensitizing(mod, pin: str) -> dict[str, int]:
@@ -249,16 +267,18 @@ def sensitizing(mod, pin: str) -> dict[str, int]:
     raise LasplitError(f"{mod.name}: Y does not depend on {pin}")
 
 
-def _circuit(cell: str, files: dict[str, str], vdd: float, hold: bool = False) -> str:
+def _circuit(cell: str, files: dict[str, str], vdd: float, parked: bool = False) -> str:
     """F behind ammeters, R beside it, the load CL, every source at rest. Each input
     has a B source in series with its PWL for the setup ramps (0 V unless a setup run
     sets its advance): it places no breakpoint, where PWL corners at arbitrary times
     have aborted ngspice ("Timestep too small" at the corner).
 
-    hold: the bench of the hold pieces: each input's B source also takes the input
-    back by the same step from the time v(atback) on (its trailing ramp, same ramp
-    time), and R's pass gate sits on sources of its own that hold it off (R parked, so
-    P and P_B swing F's pass gate alone). Without it the text is the other pieces'."""
+    parked: the bench of the points session (setups, holds, leakage): each input's B
+    source also takes the input back by the same step from the time v(atback) on (its
+    trailing ramp, same ramp time; VATBACK at 1 s leaves it out), and R's pass gate sits
+    on sources of its own, VRPASS and VRPASSB, that hold it off unless a run alters them
+    (R parked, so P and P_B swing F's pass gate alone). With P at vdd and P_B at 0 (every
+    setup run) R's pass gate is off either way. Without it the text is the cycle's."""
     mod = get(cell)
     n = vdd / 2
     src = nodes(mod)
@@ -269,13 +289,13 @@ def _circuit(cell: str, files: dict[str, str], vdd: float, hold: bool = False) -
     for s, node in src.items():
         top = f"{node}_pwl" if s in mod.inputs else node
         lines.append(f"V{node} {top} 0 PWL(0 {_v(rest[s])} 1 {_v(rest[s])})")
-    back = " - min(max((time - v(atback)) / v(ata), 0), 1)" if hold else ""
+    back = " - min(max((time - v(atback)) / v(ata), 0), 1)" if parked else ""
     for pin in mod.inputs:
         node = src[pin]
         lines += [f"BSETUP{node} {node} {node}_pwl V = v(adv{node}) * "
-                  + (f"(min(max((time - v(atsh)) / v(ata), 0), 1){back})" if hold else
+                  + (f"(min(max((time - v(atsh)) / v(ata), 0), 1){back})" if parked else
                      "min(max((time - v(atsh)) / v(ata), 0), 1)"), f"VADV{node} adv{node} 0 0"]
-    lines += ["VATSH atsh 0 0", "VATA ata 0 1"] + (["VATBACK atback 0 1"] if hold else [])
+    lines += ["VATSH atsh 0 0", "VATA ata 0 1"] + (["VATBACK atback 0 1"] if parked else [])
     for r, node in RAILS.items():
         lines.append(f"V{node} {node} 0 {_v(rails[r])}")
     wiring = sequence.wiring(mod)
@@ -290,10 +310,10 @@ def _circuit(cell: str, files: dict[str, str], vdd: float, hold: bool = False) -
         fpins.append(f"f_{port.lower()}")
     rname, rnets = wiring["R"]
     rmod = get(rname)
-    parked = {rmod.port("pass"): "rpass", rmod.port("pass_b"): "rpassb"} if hold else {}
+    own = {rmod.port("pass"): "rpass", rmod.port("pass_b"): "rpassb"} if parked else {}
     lines.append(f"XF {' '.join(fpins)} {fname}")
-    lines.append(f"XR {' '.join(parked.get(p) or net(rnets[p]) for p in rmod.ports)} {rname}")
-    if hold:                       # R's pass gate off: its nfet's gate at 0, its pfet's at vdd
+    lines.append(f"XR {' '.join(own.get(p) or net(rnets[p]) for p in rmod.ports)} {rname}")
+    if parked:                     # R's pass gate off: its nfet's gate at 0, its pfet's at vdd
         lines += ["VRPASS rpass 0 0", f"VRPASSB rpassb 0 {_v(vdd)}"]
     lines.append(f"CL y 0 {_v(REF_LOAD_FF * 1e-15)}")
     # At rest Y and the inner nodes are held only by subthreshold leakage (every device at
@@ -322,14 +342,14 @@ def _power_expr(mod) -> str:
 
 
 def _cycle_block(mod, tag: str, t_s: float, load_f: float, vdd: float, pin_caps: bool) -> list[str]:
-    """One run of sequence.PERIODS periods of data: delays, slews, energy (and pin charges) of
-    the items of the last period."""
+    """One cycle run (sequence.lead_and_period: a lead item, then one period of data) from
+    the parsed circuit: delays, slews, energy (and pin charges) of the items of the period."""
     items, first = _last_period(mod)
     lv = sequence.levels(mod, items, vdd)
     src = nodes(mod)
     f = mod.function()
     cyc = sequence.TICKS * t_s
-    out = [f"* --- cycle run {tag}: T {t_s * 1e9:g} ns, load {load_f * 1e15:g} fF",
+    out = [f"* --- cycle run {tag}: T {t_s * 1e9:g} ns, load {load_f * 1e15:g} fF", "reset",
            f"alter CL = {_v(max(load_f, 0.0))}"]
     out += [_alter(src[s], pwl.points(lv[s], t_s)) for s in src]
     out.append(f"tran {_v(t_s / STEPS_PER_RAMP)} {_v(len(items) * cyc)} 0 {_v(t_s / STEPS_PER_RAMP)}")
@@ -378,13 +398,64 @@ def _ramp_step(mod, port: str, tick: int, item: tuple, vdd: float) -> float:
     return lv[tick + 1] - lv[tick]
 
 
+def _bisection(lo: str, hi: str, mid: str, sim_mid: list[str], fails: str, flo: str,
+               fhi: str, fm: str, n_min: int, count: str,
+               bracket_tol: float = BRACKET_TOL) -> list[str]:
+    """A bisection in .control of the bracket lo..hi (lo fails, hi passes: `fails` on the
+    trial's result fm), at least n_min halvings and until the bracket is at most
+    bracket_tol of the regeneration tolerance at its end nearer 0 (_window's: the larger
+    of REGEN_REL of it and REGEN_ABS_S; the abs part alone where the bracket holds 0), at
+    most MAX_HALVINGS; `count` ends as the number of halvings made. Each halving keeps
+    the trial's result with its end. The figure interpolated in the last bracket lies in
+    it, as the crossing does, so it is within bracket_tol of the tolerance of the
+    crossing whatever the curve does inside (a knee)."""
+    near = f"(abs({lo}) + abs({hi}) - abs(abs({lo}) - abs({hi}))) / 2"
+    return [f"let {count} = 0",
+            f"repeat {MAX_HALVINGS}",
+            f"  let bnear = {near}",
+            f"  if {lo} * {hi} <= 0", "    let bnear = 0", "  end",
+            f"  let bcrit = {_v(bracket_tol * REGEN_REL)} * bnear",
+            f"  if bcrit < {_v(bracket_tol * REGEN_ABS_S)}",
+            f"    let bcrit = {_v(bracket_tol * REGEN_ABS_S)}", "  end",
+            "  let bgo = 0",
+            f"  if {count} < {n_min}", "    let bgo = 1", "  end",
+            f"  if {hi} - {lo} > bcrit", "    let bgo = 1", "  end",
+            "  if bgo > 0.5",
+            f"    let {count} = {count} + 1",
+            f"    let {mid} = ({lo} + {hi}) / 2"] + _indent(sim_mid, "    ") + [
+            f"    if {fails}", f"      let {lo} = {mid}", f"      let {flo} = {fm}", "    else",
+            f"      let {hi} = {mid}", f"      let {fhi} = {fm}", "    end",
+            "  end",
+            "end"]
+
+
 def setup_steps(ta: float, tp: float) -> int:
     """Bisection steps of a setup point: the span (T_in + T_PHI) halved to T_in / SETUP_BRACKET."""
     return max(SETUP_STEPS, math.ceil(math.log2((ta + tp) * SETUP_BRACKET / ta)))
 
 
-def _setup_block(mod, pin: str, tag: str, ta: float, tp: float, rises: bool, vdd: float) -> list[str]:
-    """Bisection (fixed count) of the input's latest arrival against PHI, in .control."""
+def _window(committed: float, lo: float, hi: float) -> tuple[float, float]:
+    """The check's window about a committed setup or hold (s): committed -/+ the spec's
+    regeneration tolerance (liberty_regen_rel of it, or liberty_regen_abs_ps where that is
+    larger), inside the span lo..hi of the full search."""
+    d = max(REGEN_REL * abs(committed), REGEN_ABS_S)
+    return max(committed - d, lo), min(committed + d, hi)
+
+
+def _indent(lines: list[str], by: str = "  ") -> list[str]:
+    return [by + x for x in lines]
+
+
+def _setup_block(mod, pin: str, tag: str, ta: float, tp: float, rises: bool, vdd: float,
+                 committed: float | None = None, bracket_tol: float = BRACKET_TOL) -> list[str]:
+    """A setup point in .control: the reference (the input early), then the full search
+    (the input arriving at PHI's end, a _bisection of at least setup_steps(T_in, T_PHI)
+    halvings to bracket_tol, a linear interpolation in the last bracket; sn_TAG the
+    halvings); with `committed` (s) the check first: the
+    input at both ends of _window(committed) and, where the crossing lies between them,
+    their interpolation (sw_TAG 1), else the full search (sw_TAG 0). The point starts
+    with `reset` (from the parsed circuit, every source set here), so it does not depend
+    on what ran before it in the session."""
     n = vdd / 2
     src = nodes(mod)
     node = src[pin]
@@ -401,18 +472,15 @@ def _setup_block(mod, pin: str, tag: str, ta: float, tp: float, rises: bool, vdd
     y_meas = (f"targ v(y) val={_v(0.75 * vdd)} rise=1" if y_rises
               else f"targ v(y) val={_v(0.25 * vdd)} fall=1")
     trig = f"trig v(phi) val={_v(0.75 * vdd)} rise=1"
-    out = [f"* --- setup {tag}: {pin} {'rises' if rises else 'falls'} ({others}), "
-           f"T_in {ta * 1e9:g} ns, T_PHI {tp * 1e9:g} ns",
-           "setplot const",
-           f"alter CL = {_v(REF_LOAD_FF * 1e-15)}"]
-    out += [_const(src[p], n if p == pin else vdd * others[p]) for p in mod.inputs]
-    out += [_const(src[s], n) for s in src if s not in mod.inputs and s not in sequence.CLOCKS]
-    out += [_const(src["PSI"], n), _const(src["PSI_B"], n), _const(src["P"], vdd),
-            _const(src["P_B"], 0.0),
-            _alter(src["PHI"], [(0, n), (tp0, n), (tp0 + tp, vdd), (tend + 1e-9, vdd)]),
-            _alter(src["PHI_B"], [(0, n), (tp0, n), (tp0 + tp, 0.0), (tend + 1e-9, 0.0)]),
-            f"alter VATA = {_v(ta)}",
-            f"alter VADV{node} = {_v((vdd if rises else 0.0) - n)}"]
+    head = [f"alter CL = {_v(REF_LOAD_FF * 1e-15)}"]
+    head += [_const(src[p], n if p == pin else vdd * others[p]) for p in mod.inputs]
+    head += [_const(src[s], n) for s in src if s not in mod.inputs and s not in sequence.CLOCKS]
+    head += [_const(src["PSI"], n), _const(src["PSI_B"], n), _const(src["P"], vdd),
+             _const(src["P_B"], 0.0),
+             _alter(src["PHI"], [(0, n), (tp0, n), (tp0 + tp, vdd), (tend + 1e-9, vdd)]),
+             _alter(src["PHI_B"], [(0, n), (tp0, n), (tp0 + tp, 0.0), (tend + 1e-9, 0.0)]),
+             f"alter VATA = {_v(ta)}",
+             f"alter VADV{node} = {_v((vdd if rises else 0.0) - n)}"]
 
     def sim(s_expr: str, result: str) -> list[str]:
         # the input's ramp starts at ash; the run stops SETUP_SETTLE_NS after PHI's
@@ -429,22 +497,31 @@ def _setup_block(mod, pin: str, tag: str, ta: float, tp: float, rises: bool, vdd
                 "setplot const",
                 f"let {result} = $ddv"]
 
-    out += [f"let lo = {_v(s_lo)}", f"let hi = {_v(s_hi)}"]
+    out = [f"* --- setup {tag}: {pin} {'rises' if rises else 'falls'} ({others}), "
+           f"T_in {ta * 1e9:g} ns, T_PHI {tp * 1e9:g} ns"
+           + ("" if committed is None else f", check of {committed * 1e9:.10g} ns"),
+           "reset", *head, "setplot const", f"let lo = {_v(s_lo)}", f"let hi = {_v(s_hi)}"]
     out += sim("hi", "dhi")
-    out += sim("lo", "dlo")
     out += ["setplot const",
             f"let lim = {_v(1 + SETUP_PUSHOUT)} * dhi",
-            f"let sref_{tag} = dhi", f"let slate_{tag} = dlo", f"let slim_{tag} = lim",
-            f"print sref_{tag}", f"print slate_{tag}", f"print slim_{tag}",
-            f"repeat {setup_steps(ta, tp)}",
-            "let mid = (lo + hi) / 2"]
-    out += ["  " + x for x in sim("mid", "dm")]
-    out += ["  if dm > lim", "    let lo = mid", "    let dlo = dm", "  else",
-            "    let hi = mid", "    let dhi = dm", "  end", "end",
-            f"let su_{tag} = lo + (lim - dlo) * (hi - lo) / (dhi - dlo)",
-            f"print su_{tag}",
-            f"alter VADV{node} = 0"]
-    return out
+            f"let sref_{tag} = dhi", f"let slim_{tag} = lim",
+            f"print sref_{tag}", f"print slim_{tag}"]
+    search = sim("lo", "dlo")
+    search += ["setplot const", f"let slate_{tag} = dlo", f"print slate_{tag}"]
+    search += _bisection("lo", "hi", "mid", sim("mid", "dm"), "dm > lim", "dlo", "dhi", "dm",
+                         setup_steps(ta, tp), "halvings", bracket_tol)
+    search += [f"let su_{tag} = lo + (lim - dlo) * (hi - lo) / (dhi - dlo)",
+               f"let sn_{tag} = halvings", f"print sn_{tag}"]
+    if committed is None:
+        return out + search + [f"print su_{tag}"]
+    wlo, whi = _window(committed, s_lo, s_hi)
+    out += [f"let wlo = {_v(wlo)}", f"let whi = {_v(whi)}"]
+    out += sim("wlo", "dwl") + sim("whi", "dwh")
+    out += ["let inw = 0", "if dwl > lim", "  if dwh <= lim", "    let inw = 1",
+            f"    let su_{tag} = wlo + (lim - dwl) * (whi - wlo) / (dwh - dwl)",
+            "  end", "end", "if inw < 0.5"]
+    out += _indent(search)
+    return out + ["end", f"let sw_{tag} = inw", f"print sw_{tag}", f"print su_{tag}"]
 
 
 def hold_steps(ta: float, tp: float) -> int:
@@ -466,11 +543,17 @@ def hold_times(ta: float, tp: float) -> dict[str, float]:
             "lo": -(ta + tp) / 2, "hi": tr + ta / 2 - tpm}
 
 
-def _hold_block(mod, pin: str, tag: str, ta: float, tp: float, rose: bool, vdd: float) -> list[str]:
-    """The hold of `pin` (back from vdd where rose, else from 0) against PHI, in .control
-    on the hold circuit (_circuit(hold=True)): the two ends of the span, then (where the
-    early end fails) a bisection of hold_steps(T_in, T_PHI) returns. Y's margin m is its
-    distance inside the level at the read (>= 0 holds)."""
+def _hold_block(mod, pin: str, tag: str, ta: float, tp: float, rose: bool, vdd: float,
+                committed: float | None = None, bracket_tol: float = BRACKET_TOL) -> list[str]:
+    """A hold point of `pin` (back from vdd where rose, else from 0) against PHI, in
+    .control on the parked circuit (_circuit(parked=True)): the late end of the span (the
+    reference, must hold), then the full search: the early end, and where it fails a
+    _bisection of at least hold_steps(T_in, T_PHI) returns to bracket_tol (hn_TAG the
+    halvings). Y's margin m is its distance inside the
+    level at the read (>= 0 holds). With `committed` (s) the check first: the early end of
+    _window(committed) must fail and its late end hold (their interpolation, hw_TAG 1), or
+    where the window reaches the floor, the early end of the span holds (the floor, hw_TAG
+    1); else the full search (hw_TAG 0). The point starts with `reset`, as a setup's."""
     n = vdd / 2
     src = nodes(mod)
     node = src[pin]
@@ -481,20 +564,17 @@ def _hold_block(mod, pin: str, tag: str, ta: float, tp: float, rose: bool, vdd: 
     y_high = mod.function()({**others, pin: 1 if rose else 0}) == 1
     margin = (f"($yrv) - {_v((1 - HOLD_MARGIN) * vdd)}" if y_high
               else f"{_v(HOLD_MARGIN * vdd)} - ($yrv)")
-    out = [f"* --- hold {tag}: {pin} back from {'vdd' if rose else '0'} ({others}), Y "
-           f"{'1' if y_high else '0'}, T_in {ta * 1e9:g} ns, T_PHI {tp * 1e9:g} ns",
-           "setplot const",
-           f"alter CL = {_v(REF_LOAD_FF * 1e-15)}"]
-    out += [_const(src[p], n if p == pin else vdd * others[p]) for p in mod.inputs]
-    out += [_const(src[s], n) for s in src if s not in mod.inputs and s not in sequence.CLOCKS]
+    head = [f"alter CL = {_v(REF_LOAD_FF * 1e-15)}"]
+    head += [_const(src[p], n if p == pin else vdd * others[p]) for p in mod.inputs]
+    head += [_const(src[s], n) for s in src if s not in mod.inputs and s not in sequence.CLOCKS]
     end = tstop + 1e-9
-    out += [_const(src["PSI"], n), _const(src["PSI_B"], n),
-            _alter(src["PHI"], [(0, n), (t["tp0"], n), (t["tp0"] + tp, vdd), (end, vdd)]),
-            _alter(src["PHI_B"], [(0, n), (t["tp0"], n), (t["tp0"] + tp, 0.0), (end, 0.0)]),
-            _alter(src["P"], [(0, vdd), (t["tpf"], vdd), (t["tr"], 0.0), (end, 0.0)]),
-            _alter(src["P_B"], [(0, 0.0), (t["tpf"], 0.0), (t["tr"], vdd), (end, vdd)]),
-            f"alter VATA = {_v(ta)}", f"alter VATSH = {_v(t['g'])}",
-            f"alter VADV{node} = {_v((vdd if rose else 0.0) - n)}"]
+    head += [_const(src["PSI"], n), _const(src["PSI_B"], n),
+             _alter(src["PHI"], [(0, n), (t["tp0"], n), (t["tp0"] + tp, vdd), (end, vdd)]),
+             _alter(src["PHI_B"], [(0, n), (t["tp0"], n), (t["tp0"] + tp, 0.0), (end, 0.0)]),
+             _alter(src["P"], [(0, vdd), (t["tpf"], vdd), (t["tr"], 0.0), (end, 0.0)]),
+             _alter(src["P_B"], [(0, 0.0), (t["tpf"], 0.0), (t["tr"], vdd), (end, vdd)]),
+             f"alter VATA = {_v(ta)}", f"alter VATSH = {_v(t['g'])}",
+             f"alter VADV{node} = {_v((vdd if rose else 0.0) - n)}"]
 
     def sim(h_expr: str, result: str) -> list[str]:
         # the trailing ramp starts at atb, its midpoint h after PHI's midpoint
@@ -508,25 +588,36 @@ def _hold_block(mod, pin: str, tag: str, ta: float, tp: float, rose: bool, vdd: 
                 "setplot const",
                 f"let {result} = {margin}"]
 
-    out += [f"let hlo = {_v(t['lo'])}", f"let hhi = {_v(t['hi'])}"]
+    out = [f"* --- hold {tag}: {pin} back from {'vdd' if rose else '0'} ({others}), Y "
+           f"{'1' if y_high else '0'}, T_in {ta * 1e9:g} ns, T_PHI {tp * 1e9:g} ns"
+           + ("" if committed is None else f", check of {committed * 1e9:.10g} ns"),
+           "reset", *head, "setplot const", f"let hlo = {_v(t['lo'])}", f"let hhi = {_v(t['hi'])}"]
     out += sim("hhi", "mhi")
-    out += sim("hlo", "mlo")
-    out += ["setplot const",
-            f"let href_{tag} = mhi", f"let hearly_{tag} = mlo",
-            f"print href_{tag}", f"print hearly_{tag}",
-            "if mlo < 0",
-            f"  repeat {hold_steps(ta, tp)}",
-            "    let hmid = (hlo + hhi) / 2"]
-    out += ["    " + x for x in sim("hmid", "mm")]
-    out += ["    if mm < 0", "      let hlo = hmid", "      let mlo = mm", "    else",
-            "      let hhi = hmid", "      let mhi = mm", "    end", "  end",
-            f"  let ho_{tag} = hlo + (0 - mlo) * (hhi - hlo) / (mhi - mlo)",
-            "else",
-            f"  let ho_{tag} = hlo",
-            "end",
-            f"print ho_{tag}",
-            f"alter VADV{node} = 0", "alter VATBACK = 1"]
-    return out
+    out += ["setplot const", f"let href_{tag} = mhi", f"print href_{tag}"]
+    search = sim("hlo", "mlo")
+    search += ["setplot const", f"let hearly_{tag} = mlo", f"print hearly_{tag}",
+               "let halvings = 0", "if mlo < 0"]
+    search += _indent(_bisection("hlo", "hhi", "hmid", sim("hmid", "mm"), "mm < 0", "mlo", "mhi",
+                                 "mm", hold_steps(ta, tp), "halvings", bracket_tol))
+    search += [f"  let ho_{tag} = hlo + (0 - mlo) * (hhi - hlo) / (mhi - mlo)",
+               "else",
+               f"  let ho_{tag} = hlo",
+               "end",
+               f"let hn_{tag} = halvings", f"print hn_{tag}"]
+    if committed is None:
+        return out + search + [f"print ho_{tag}"]
+    wlo, whi = _window(committed, t["lo"], t["hi"])
+    out += [f"let wlo = {_v(wlo)}", f"let whi = {_v(whi)}"]
+    out += sim("wlo", "mwl")
+    out += ["let inw = 0", "if mwl < 0"]
+    out += _indent(sim("whi", "mwh"))
+    out += ["  if mwh >= 0", "    let inw = 1",
+            f"    let ho_{tag} = wlo + (0 - mwl) * (whi - wlo) / (mwh - mwl)", "  end"]
+    if wlo == t["lo"]:                 # the window reaches the floor: the early end holds
+        out += ["else", "  let inw = 1", f"  let ho_{tag} = wlo"]
+    out += ["end", "if inw < 0.5"]
+    out += _indent(search)
+    return out + ["end", f"let hw_{tag} = inw", f"print hw_{tag}", f"print ho_{tag}"]
 
 
 def leak_states(mod) -> list[tuple[tuple, bool]]:
@@ -549,7 +640,8 @@ def _leak_block(mod, vdd: float) -> list[str]:
     src = nodes(mod)
     # each state from the parsed circuit (reset drops the alters and any solution left by
     # an earlier analysis): where nodes float at pW (ff) the operating point found
-    # depends on where Newton starts, and a state's figure must not depend on history
+    # depends on where Newton starts, and a state's figure must not depend on history.
+    # On the parked circuit R's pass gate takes P_B's and P's levels from its own sources.
     out = ["* --- leakage: operating points, rails split"]
     p_f = " + ".join(f"v(f_{p.lower()})*i(vi{p.lower()})" for p in mod.ports)
     for state, on in leak_states(mod):
@@ -558,17 +650,102 @@ def _leak_block(mod, vdd: float) -> list[str]:
         vals.update({"PHI": vdd, "PHI_B": 0.0, "P": vdd if on else 0.0, "P_B": 0.0 if on else vdd})
         tag = _leak_tag(state, on)
         out += ["reset"] + [_const(src[s], v) for s, v in vals.items()]
+        out += [f"alter VRPASS = {_v(vals['P_B'])}", f"alter VRPASSB = {_v(vals['P'])}"]
         out += ["op", f"let {tag} = {p_f}", f"print {tag}", "destroy all"]
     return out
 
 
+@dataclass(frozen=True)
+class Point:
+    """A setup or hold point of an input: kind "setup" (setup_rising) or "hold"
+    (hold_rising), edge "r" (its rise_constraint) or "f" (fall_constraint), i and j the
+    indices of T_in and T_PHI in RAMPS_NS. A hold's edge is the edge the input returns
+    by (hold "r": back from 0)."""
+    kind: str
+    pin: str
+    edge: str
+    i: int
+    j: int
+
+    @property
+    def tag(self) -> str:
+        return f"{self.pin.lower()}_{self.edge}_{self.i}_{self.j}"
+
+    @property
+    def table(self) -> tuple[str, str]:
+        """(timing_type, table) of the point in the Liberty."""
+        return (f"{self.kind}_rising", "rise_constraint" if self.edge == "r" else "fall_constraint")
+
+    def __str__(self) -> str:
+        return (f"{self.kind} of {self.pin} {self.table[1]} at T_in {RAMPS_NS[self.i]:g} ns, "
+                f"T_PHI {RAMPS_NS[self.j]:g} ns")
+
+
+def constraint_points(cell: str) -> list[Point]:
+    """Every setup and hold point of a cell, in the session's order: the setups of each
+    input rising and falling, then the holds."""
+    ins = get(cell).inputs
+    n = range(len(RAMPS_NS))
+    return [Point(k, pin, e, i, j) for k in ("setup", "hold") for pin in ins for e in ("r", "f")
+            for i in n for j in n]
+
+
+@dataclass(frozen=True)
+class Case:
+    """A point to run on its own (run_points): with its committed value to check (s), or
+    None (the full search), and the search's last bracket as a part of the tolerance."""
+    point: Point
+    committed: float | None = None
+    bracket_tol: float = BRACKET_TOL
+
+
+def _point_block(mod, p: Point, vdd: float, committed: float | None = None,
+                 tag: str | None = None, bracket_tol: float = BRACKET_TOL) -> list[str]:
+    ta, tp = RAMPS_NS[p.i] * 1e-9, RAMPS_NS[p.j] * 1e-9
+    if p.kind == "setup":
+        return _setup_block(mod, p.pin, tag or p.tag, ta, tp, p.edge == "r", vdd, committed,
+                            bracket_tol)
+    # hold "r": the input back from 0 (rising), "f": back from vdd
+    return _hold_block(mod, p.pin, tag or p.tag, ta, tp, p.edge == "f", vdd, committed,
+                       bracket_tol)
+
+
+def committed_points(lib, cell: str) -> dict[Point, float]:
+    """The setups and holds of `cell` in a parsed Liberty (lasplit.views.liberty.parse), by
+    point, in s. LasplitError where the cell, a pin's timing group or table is missing, its
+    indices are not RAMPS_NS, or a value is not a finite number: a check that cannot read
+    its committed value cannot pass."""
+    from lasplit.views import liberty as lv
+    out: dict[Point, float] = {}
+    for p in constraint_points(cell):
+        timing_type, kind = p.table
+        where = f"committed Liberty, {cell} pin {p.pin} {timing_type} {kind}"
+        try:
+            table = lv.constraint(lib, cell, p.pin, kind, timing_type)
+            idx = (table.floats("index_1"), table.floats("index_2"))
+            rows = table.matrix()
+        except (LasplitError, KeyError, IndexError, ValueError, AttributeError) as exc:
+            raise LasplitError(f"{where}: cannot be read ({exc})") from None
+        for x in idx:
+            if len(x) != len(RAMPS_NS) or any(abs(a - b) > 1e-9 * b for a, b in zip(x, RAMPS_NS)):
+                raise LasplitError(f"{where}: index {x}, not the ramps {RAMPS_NS}")
+        if len(rows) != len(RAMPS_NS) or any(len(r) != len(RAMPS_NS) for r in rows):
+            raise LasplitError(f"{where}: values are not {len(RAMPS_NS)} x {len(RAMPS_NS)}")
+        v = rows[p.i][p.j]
+        if not isinstance(v, float) or not math.isfinite(v):
+            raise LasplitError(f"{where}: value {v!r} at T_in {RAMPS_NS[p.i]:g} ns, "
+                               f"T_PHI {RAMPS_NS[p.j]:g} ns is not a number")
+        out[p] = v * 1e-9
+    return out
+
+
 def deck(corner_name: str, cell: str, files: dict[str, str], body: list[str],
-         hold: bool = False) -> str:
+         parked: bool = False) -> str:
     """A session of `body` (.control lines) on the bench of `cell`, netlist files `files`
-    (the hold circuit where `hold`)."""
+    (R parked where `parked`: the points session)."""
     vdd = corner_table(corner_name)["vdd_v"]
     body = ["set noaskquit", "set numdgt=10", *body, "quit"]
-    return (ngspice.header(corner_name) + _circuit(cell, files, vdd, hold)
+    return (ngspice.header(corner_name) + _circuit(cell, files, vdd, parked)
             + ".control\n" + "\n".join(body) + "\n.endc\n.end\n")
 
 
@@ -585,20 +762,25 @@ class Piece:
 
 
 def piece_names(cell: str) -> list[str]:
-    """The pieces of a cell, longest first: the cycle runs (tables and pin caps), the
-    holds of each input back rising and falling (hold_A_r: its rise_constraint), then
-    the setups of each input rising and falling (the leakage with the last setup)."""
-    ins = get(cell).inputs
-    return (["cycle"] + [f"hold_{p}_{e}" for p in ins for e in ("r", "f")]
-            + [f"setup_{p}_{e}" for p in ins for e in ("r", "f")])
+    """The two sessions of a cell at a corner, longest first: "points" (on the parked
+    circuit: the setups of each input rising and falling, its holds back rising and
+    falling, the leakage states) and "cycle" (the cycle runs: tables, energy, pin caps)."""
+    get(cell)
+    return ["points", "cycle"]
 
 
-def pieces(corner_name: str, cell: str, kind: str, texts: dict[str, str], build_dir: Path) -> list[Piece]:
+def pieces(corner_name: str, cell: str, kind: str, texts: dict[str, str], build_dir: Path,
+           committed: dict[Point, float] | None = None) -> list[Piece]:
     """The corner's figures of `cell` as piece_names, independent sessions in a fixed order.
 
-    Every run sets the sources it uses and starts from its own operating point, so
-    no piece depends on another; the cut depends on the cell and the spec only (never
-    on the pool), so a figure is always computed by the same deck.
+    Every point (setup point, hold point, cycle run, leakage state) starts with `reset`:
+    from the parsed circuit, every source set by the point itself, so no figure depends
+    on what ran before it in its session (ngspice starts an operating point from the
+    last solution, and where nodes float the one it finds depends on that start). No
+    piece depends on another; the cut depends on the cell and the spec only (never on
+    the pool), so a figure is always computed by the same deck. With `committed` (s, by
+    point: committed_points) every setup and hold point is the check of its committed
+    value (_setup_block, _hold_block), the other figures as without.
     """
     mod = get(cell)
     vdd = corner_table(corner_name)["vdd_v"]
@@ -607,22 +789,12 @@ def pieces(corner_name: str, cell: str, kind: str, texts: dict[str, str], build_
     body = {"cycle": [x for i, t in enumerate(RAMPS_NS) for j, c in enumerate(LOADS_FF)
                       for x in _cycle_block(mod, f"{i}_{j}", t * 1e-9, c * 1e-15, vdd, False)]
             + _cycle_block(mod, "pc", REF_RAMP_NS * 1e-9, 0.0, vdd, pin_caps=True)}
-    for pin in mod.inputs:
-        for e in ("r", "f"):
-            body[f"setup_{pin}_{e}"] = [
-                x for i, ta in enumerate(RAMPS_NS) for j, tp in enumerate(RAMPS_NS)
-                for x in _setup_block(mod, pin, f"{pin.lower()}_{e}_{i}_{j}", ta * 1e-9, tp * 1e-9,
-                                      e == "r", vdd)]
-            # hold_A_r: A back from 0 (rising: the rise_constraint), hold_A_f: back from vdd
-            body[f"hold_{pin}_{e}"] = [
-                x for i, ta in enumerate(RAMPS_NS) for j, tp in enumerate(RAMPS_NS)
-                for x in _hold_block(mod, pin, f"{pin.lower()}_{e}_{i}_{j}", ta * 1e-9, tp * 1e-9,
-                                     e == "f", vdd)]
-    last_setup = f"setup_{mod.inputs[-1]}_f"
-    body[last_setup] = body[last_setup] + _leak_block(mod, vdd)
+    body["points"] = [x for p in constraint_points(cell)
+                      for x in _point_block(mod, p, vdd, None if committed is None else committed[p])]
+    body["points"] += _leak_block(mod, vdd)
     nets = tuple((files[n], texts[n]) for n in texts)
     return [Piece(corner_name, cell, name,
-                  deck(corner_name, cell, files, body[name], hold=name.startswith("hold_")),
+                  deck(corner_name, cell, files, body[name], parked=name == "points"),
                   nets, folder)
             for name in piece_names(cell)]
 
@@ -640,14 +812,59 @@ def run_piece(p: Piece) -> dict[str, float]:
     return m
 
 
+def run_points(corner_name: str, cell: str, build_dir: Path,
+               cases: list[Case]) -> list[tuple[float, bool]]:
+    """Setup and hold points of `cell` at a corner in one session of their own (the points
+    session's circuit and blocks, a run folder under build_dir/liberty/CORNER/CELL): for
+    each case in order its figure (s) and whether its crossing lay inside the check's
+    window (False without a committed value), as characterize reads them."""
+    mod = get(cell)
+    vdd = corner_table(corner_name)["vdd_v"]
+    build_dir = Path(build_dir).resolve()
+    texts, kind = netlists(cell, build_dir)
+    texts = {n: canonical(t) for n, t in texts.items()}
+    files = {n: f"{n}.{kind}.spice" for n in texts}
+    tags = [f"{c.point.tag}_{k}" for k, c in enumerate(cases)]
+    body = [x for c, tag in zip(cases, tags)
+            for x in _point_block(mod, c.point, vdd, c.committed, tag, c.bracket_tol)]
+    piece = Piece(corner_name, cell, "points", deck(corner_name, cell, files, body, parked=True),
+                  tuple((files[n], texts[n]) for n in texts),
+                  str(build_dir / "liberty" / corner_name / cell))
+    m = run_piece(piece)
+    return [_point_value(m, c.point, tag, c.committed is not None) for c, tag in zip(cases, tags)]
+
+
 def _get(meas: dict[str, float], name: str) -> float:
     if name not in meas:
         raise LasplitError(f"characterization: measure '{name}' missing from the ngspice log")
     return meas[name]
 
 
-def _read(corner_name: str, cell: str, kind: str, m: dict[str, float]) -> CellData:
-    """Every figure of `cell` at the corner from the merged measures of its pieces."""
+def _point_value(m: dict[str, float], p: Point, tag: str, checked: bool) -> tuple[float, bool]:
+    """A setup or hold point's figure (s) from its measures, and (where `checked`) whether
+    its crossing lay inside the check's window; LasplitError where a run shows the
+    search's premises broken (the reference delay not positive, the input at PHI's end
+    not past the limit, Y failing with the input held past the read)."""
+    if p.kind == "setup":
+        if not _get(m, f"sref_{tag}") > 0:
+            raise LasplitError(f"setup {tag}: the PHI -> Y delay with {p.pin} early is "
+                               f"{_get(m, f'sref_{tag}'):.3g} s, not positive")
+        inside = checked and _get(m, f"sw_{tag}") > 0.5
+        if not inside and not _get(m, f"slate_{tag}") > _get(m, f"slim_{tag}"):
+            raise LasplitError(f"setup {tag}: {p.pin} arriving at PHI's end does not "
+                               "push the delay past the limit; the bracket is wrong")
+        return _get(m, f"su_{tag}"), inside
+    if not _get(m, f"href_{tag}") >= 0:
+        raise LasplitError(f"hold {tag}: with {p.pin} held past the read Y misses its level by "
+                           f"{-_get(m, f'href_{tag}'):.3g} V: the cell fails without any hold")
+    return _get(m, f"ho_{tag}"), checked and _get(m, f"hw_{tag}") > 0.5
+
+
+def _read(corner_name: str, cell: str, kind: str, m: dict[str, float],
+          checked: bool = False) -> CellData:
+    """Every figure of `cell` at the corner from the merged measures of its pieces (the
+    setups and holds of a check where `checked`: CellData.widened names the points whose
+    crossing lay outside the window)."""
     mod = get(cell)
     f = mod.function()
     vdd = corner_table(corner_name)["vdd_v"]
@@ -666,39 +883,18 @@ def _read(corner_name: str, cell: str, kind: str, m: dict[str, float]) -> CellDa
             slew: [[max(_get(m, f"s{j}_{i}_{k}") for j in at) * ns / SLEW_DERATE for k in range(nl)]
                    for i in range(nr)]}
     data.power = [[_get(m, f"e_{i}_{k}") / len(last) * 1e12 for k in range(nl)]
-                  for i in range(nr)]                 # pJ per item over the last period
+                  for i in range(nr)]                 # pJ per item over the period read
     for pin in mod.inputs:
-        data.setup[pin] = {}
         data.setup_when[pin] = tuple(sorted(sensitizing(mod, pin).items()))
-        for key, e in (("rise_constraint", "r"), ("fall_constraint", "f")):
-            rows = []
-            for i in range(nr):
-                row = []
-                for j in range(nr):
-                    tag = f"{pin.lower()}_{e}_{i}_{j}"
-                    if not _get(m, f"sref_{tag}") > 0:
-                        raise LasplitError(f"setup {tag}: the PHI -> Y delay with {pin} early is "
-                                           f"{_get(m, f'sref_{tag}'):.3g} s, not positive")
-                    if not _get(m, f"slate_{tag}") > _get(m, f"slim_{tag}"):
-                        raise LasplitError(f"setup {tag}: {pin} arriving at PHI's end does not "
-                                           "push the delay past the limit; the bracket is wrong")
-                    row.append(_get(m, f"su_{tag}") * ns)
-                rows.append(row)
-            data.setup[pin][key] = rows
-        data.hold[pin] = {}
-        for key, e in (("rise_constraint", "r"), ("fall_constraint", "f")):
-            rows = []
-            for i in range(nr):
-                row = []
-                for j in range(nr):
-                    tag = f"{pin.lower()}_{e}_{i}_{j}"
-                    if not _get(m, f"href_{tag}") >= 0:
-                        raise LasplitError(
-                            f"hold {tag}: with {pin} held past the read Y misses its level by "
-                            f"{-_get(m, f'href_{tag}'):.3g} V: the cell fails without any hold")
-                    row.append(_get(m, f"ho_{tag}") * ns)
-                rows.append(row)
-            data.hold[pin][key] = rows
+        data.setup[pin] = {"rise_constraint": [[0.0] * nr for _ in range(nr)],
+                           "fall_constraint": [[0.0] * nr for _ in range(nr)]}
+        data.hold[pin] = {"rise_constraint": [[0.0] * nr for _ in range(nr)],
+                          "fall_constraint": [[0.0] * nr for _ in range(nr)]}
+    for p in constraint_points(cell):
+        value, inside = _point_value(m, p, p.tag, checked)
+        (data.setup if p.kind == "setup" else data.hold)[p.pin][p.table[1]][p.i][p.j] = value * ns
+        if checked and not inside:
+            data.widened.append(str(p))
     for pin in mod.inputs + [mod.port(r) for r in CONTROL_ROLES]:
         caps = {"rise": 0.0, "fall": 0.0}
         for p, tick in pin_ramps(mod):
@@ -719,20 +915,36 @@ def _read(corner_name: str, cell: str, kind: str, m: dict[str, float]) -> CellDa
 
 
 def characterize(corners: list[str], cells: list[str], build_dir: Path,
-                 executor: Executor) -> list[CellData]:
+                 executor: Executor, check: dict | None = None) -> list[CellData]:
     """Every cell at every corner (corner-major order) from one pool of pieces on
     `executor`. The netlists are extracted first, here; each cell's figures are read
     from its pieces' measures merged in the pieces' order, so the result does not
-    depend on the executor, its workers or the order the pieces finish in."""
+    depend on the executor, its workers or the order the pieces finish in.
+
+    check: {corner: parsed committed Liberty} (lasplit.views.liberty.parse): the
+    regeneration check. Every setup and hold point is simulated at the two ends of the
+    window about its committed value (committed_points; LasplitError where one cannot be
+    read); where the crossing lies inside, the point's figure is the interpolation
+    between them (so lasplit.views.liberty.compare finds it within tolerance of the
+    committed value), else the full search's (CellData.widened names it, and compare
+    reports the fresh figure). Every other figure is the full characterization's."""
     from lasplit.sim import pool
     if not cells:
         raise LasplitError("no cells to characterize")
     build_dir = Path(build_dir).resolve()
+    committed = {}
+    for corner in corners:
+        for c in cells:
+            if check is not None:
+                if corner not in check:
+                    raise LasplitError(f"check: no committed Liberty of corner {corner}")
+                committed[(corner, c)] = committed_points(check[corner], c)
     nets = {}
     for c in cells:
         texts, kind = netlists(c, build_dir)
         nets[c] = ({n: canonical(t) for n, t in texts.items()}, kind)
-    jobs = {(corner, c): pieces(corner, c, nets[c][1], nets[c][0], build_dir)
+    jobs = {(corner, c): pieces(corner, c, nets[c][1], nets[c][0], build_dir,
+                                committed.get((corner, c)))
             for corner in corners for c in cells}
     longest = max(len(ps) for ps in jobs.values())
     flat = [ps[k] for k in range(longest) for ps in jobs.values() if k < len(ps)]  # longest kind first
@@ -743,7 +955,7 @@ def characterize(corners: list[str], cells: list[str], build_dir: Path,
         m: dict[str, float] = {}
         for r in results:
             m.update(r.value)
-        data = _read(corner, c, nets[c][1], m)
+        data = _read(corner, c, nets[c][1], m, check is not None)
         data.seconds = max(r.end for r in results) - min(r.start for r in results)
         data.cpu_seconds = sum(r.cpu_s for r in results)
         data.runs = len(results)

@@ -31,7 +31,8 @@ in each tick; A's return in the tick of P's return (seven ticks) still passes th
 audit but strands charge as A leaves (rule Q: about half the limit at tt and ss)
 and costs more energy per item at every ramp. This is the one place the cycle is written;
 benches, the characterizer and the Verilog stimulus all take it from here, and the
-reverse gate's wiring (`reverse`) and the data items (`data`) with it.
+reverse gate's wiring (`reverse`), the data items (`data`) and the runs of data with
+it: `lasplit sim`'s (`items`, PERIODS periods) and the Liberty's (`lead_and_period`).
 """
 from __future__ import annotations
 
@@ -158,13 +159,24 @@ def data(cell) -> list[tuple[int, ...]]:
     return out
 
 
-PERIODS = 3      # a run of data: three periods, the last one read (the first two settle it)
+PERIODS = 3      # `lasplit sim`'s run of data (lasplit.sim.bench): three periods, the last read
 
 
 def items(cell, count: int | None = None) -> list[tuple[int, ...]]:
     """`count` items of the cell's data, period after period (default PERIODS periods)."""
     period = data(cell)
     return [period[k % len(period)] for k in range(count or PERIODS * len(period))]
+
+
+def lead_and_period(cell) -> tuple[list[tuple[int, ...]], int]:
+    """The Liberty's cycle run (lasplit.sim.characterize) and the index of its first item
+    read: one lead item, the period's last, then one period, read whole. The lead leaves
+    every node as the period's own end leaves it, so the period read starts in the state
+    it ends in (a window whose energy is the period's own: the energy basis) and every
+    item read has the history it has in a data stream; the lead itself, which starts
+    from rest, is not read."""
+    period = data(cell)
+    return [period[-1]] + period, 1
 
 
 def _state(cell, item) -> dict[str, int] | None:
