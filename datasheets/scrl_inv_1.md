@@ -108,42 +108,42 @@ Hold is the earliest return of the input (the midpoint of its trailing ramp, aft
 
 | kind | corner | input (others) | edge | input ramp (ns) | PHI 2 ns | PHI 20 ns | PHI 200 ns |
 |---|---|---|---|---|---|---|---|
-| setup | tt | A | rise | 2 | 1.034 | 0.9821 | 1.107 |
-| setup | tt | A | rise | 20 | 8.323 | 7.947 | 10.05 |
-| setup | tt | A | rise | 200 | 81.4 | 76.57 | 79.55 |
-| setup | tt | A | fall | 2 | 0.9743 | 2.456 | 3.173 |
-| setup | tt | A | fall | 20 | 8.052 | 8.468 | 9.829 |
-| setup | tt | A | fall | 200 | 78.53 | 78.98 | 81.71 |
+| setup | tt | A | rise | 2 | 1.034 | 0.9807 | 1.104 |
+| setup | tt | A | rise | 20 | 8.323 | 7.947 | 9.943 |
+| setup | tt | A | rise | 200 | 81.41 | 76.53 | 79.54 |
+| setup | tt | A | fall | 2 | 0.9743 | 2.456 | 3.172 |
+| setup | tt | A | fall | 20 | 8.052 | 8.468 | 9.817 |
+| setup | tt | A | fall | 200 | 78.53 | 78.96 | 81.7 |
 | setup | ss | A | rise | 2 | 1.014 | 2.317 | 2.552 |
-| setup | ss | A | rise | 20 | 8.817 | 9.177 | 9.601 |
-| setup | ss | A | rise | 200 | 87.82 | 87.41 | 88.37 |
+| setup | ss | A | rise | 20 | 8.817 | 9.174 | 9.727 |
+| setup | ss | A | rise | 200 | 87.82 | 87.4 | 88.35 |
 | setup | ss | A | fall | 2 | 0.781 | 3.327 | 4.359 |
-| setup | ss | A | fall | 20 | 7.551 | 9.252 | 9.78 |
-| setup | ss | A | fall | 200 | 74.92 | 82.35 | 83.47 |
-| setup | ff | A | rise | 2 | 0.7639 | 0.9807 | 1.078 |
-| setup | ff | A | rise | 20 | 6.919 | 7.244 | 10.07 |
-| setup | ff | A | rise | 200 | 68.67 | 67.66 | 72.35 |
-| setup | ff | A | fall | 2 | 1.052 | 1.897 | 2.442 |
-| setup | ff | A | fall | 20 | 8.178 | 7.948 | 9.869 |
-| setup | ff | A | fall | 200 | 79.38 | 75.84 | 79.35 |
+| setup | ss | A | fall | 20 | 7.551 | 9.253 | 9.75 |
+| setup | ss | A | fall | 200 | 74.92 | 82.36 | 83.47 |
+| setup | ff | A | rise | 2 | 0.7638 | 0.9781 | 1.075 |
+| setup | ff | A | rise | 20 | 6.92 | 7.243 | 9.975 |
+| setup | ff | A | rise | 200 | 68.67 | 67.69 | 72.34 |
+| setup | ff | A | fall | 2 | 1.052 | 1.897 | 2.441 |
+| setup | ff | A | fall | 20 | 8.178 | 7.948 | 9.871 |
+| setup | ff | A | fall | 200 | 79.38 | 75.86 | 79.34 |
 
 | kind | corner | input (others) | edge | input ramp (ns) | PHI 2 ns | PHI 20 ns | PHI 200 ns |
 |---|---|---|---|---|---|---|---|
 | hold | tt | A | rise | 2 | 3.097 | 40.98 | 432.6 |
-| hold | tt | A | rise | 20 | -2.6 | 34.86 | 426 |
-| hold | tt | A | rise | 200 | -56.98 | -19.33 | 370.6 |
+| hold | tt | A | rise | 20 | -2.601 | 34.85 | 426 |
+| hold | tt | A | rise | 200 | -56.98 | -19.34 | 370.6 |
 | hold | tt | A | fall | 2 | -2 | -11 | -101 |
 | hold | tt | A | fall | 20 | -11 | -20 | -110 |
 | hold | tt | A | fall | 200 | -101 | -110 | -200 |
 | hold | ss | A | rise | 2 | 1.701 | 38.79 | 425.9 |
 | hold | ss | A | rise | 20 | -5.219 | 30.82 | 418.6 |
-| hold | ss | A | rise | 200 | -73.75 | -52.21 | 339.7 |
+| hold | ss | A | rise | 200 | -73.76 | -52.21 | 339.7 |
 | hold | ss | A | fall | 2 | 2.52 | 38.53 | 415.9 |
-| hold | ss | A | fall | 20 | -4.67 | 31.15 | 408.7 |
-| hold | ss | A | fall | 200 | -68.3 | -43.09 | 333.3 |
+| hold | ss | A | fall | 20 | -4.673 | 31.15 | 408.7 |
+| hold | ss | A | fall | 200 | -68.31 | -43.1 | 333.3 |
 | hold | ff | A | rise | 2 | 3.465 | 42.62 | 443.3 |
-| hold | ff | A | rise | 20 | 0.1457 | 37.34 | 435.7 |
-| hold | ff | A | rise | 200 | -31.33 | 6.423 | 389.9 |
+| hold | ff | A | rise | 20 | 0.1451 | 37.34 | 435.7 |
+| hold | ff | A | rise | 200 | -31.33 | 6.416 | 389.9 |
 | hold | ff | A | fall | 2 | -2 | -11 | -101 |
 | hold | ff | A | fall | 20 | -11 | -20 | -110 |
 | hold | ff | A | fall | 200 | -101 | -110 | -200 |
@@ -180,7 +180,7 @@ Y's levels in the audit runs (`lasplit sim --tag audit`, every corner):
 
 ## Interface rules
 
-- **What may drive A**: another lasplit cell's Y in SCRL phase (the next stage splits while this Y is valid), or a source that follows the input timing: valid (at vdd or 0) at least the setup before PHI's split midpoint (tt 8.468 ns, ss 9.252 ns, ff 7.948 ns at 20 ns ramps, the worse input and edge; the table above for the others), held through the hold (tt 34.86 ns, ss 31.15 ns, ff 37.34 ns at 20 ns ramps), and resting at vdd/2 between items. A kit cell's output does not: it never rests at vdd/2 and switches in a fraction of a ramp.
+- **What may drive A**: another lasplit cell's Y in SCRL phase (the next stage splits while this Y is valid), or a source that follows the input timing: valid (at vdd or 0) at least the setup before PHI's split midpoint (tt 8.468 ns, ss 9.253 ns, ff 7.948 ns at 20 ns ramps, the worse input and edge; the table above for the others), held through the hold (tt 34.85 ns, ss 31.15 ns, ff 37.34 ns at 20 ns ramps), and resting at vdd/2 between items. A kit cell's output does not: it never rests at vdd/2 and switches in a fraction of a ramp.
 - **What Y may drive**: lasplit inputs (its reverse gate's and the next stage's). A kit cell input may NOT take Y: Y rests at vdd/2, where a CMOS input conducts from its supply to ground, and its slew is the ramp: the Liberty gives a transition of 19.79 ns at 20 ns ramps (tt, 10 fF) against the kit's max_transition of 1.5 ns on the inputs of sky130_fd_sc_hd__inv_1 (kit Liberty, tt, ss, ff).
 - **Tracks the cell blocks**: met2 over its 4 sites: m2.0 PHI; m2.1 PHI_B; m2.2 P_B; m2.3 P; none free. The power-clock and pass-gate pins run on met2 tracks of their own, each from its block port with nothing between (no buffer, no resizing, no clock tree); the met1 rails only bias the wells and join the kit rows' rails.
 - **The reverse gate is in the figures**: every delay, transition and energy of the Liberty (and of this page) is taken with Y's node driven by F and its reverse gate R (scrl_inv_1, sequence.wiring), plus the load index; the load is what else Y drives. The energy per item counts every source of both gates and the load.

@@ -109,78 +109,78 @@ Hold is the earliest return of the input (the midpoint of its trailing ramp, aft
 
 | kind | corner | input (others) | edge | input ramp (ns) | PHI 2 ns | PHI 20 ns | PHI 200 ns |
 |---|---|---|---|---|---|---|---|
-| setup | tt | A (B=1) | rise | 2 | 1.091 | 1.226 | 1.461 |
-| setup | tt | A (B=1) | rise | 20 | 8.235 | 7.399 | 10.09 |
-| setup | tt | A (B=1) | rise | 200 | 79.06 | 67.94 | 73.62 |
-| setup | tt | A (B=1) | fall | 2 | 0.9709 | 2.49 | 3.225 |
-| setup | tt | A (B=1) | fall | 20 | 8.057 | 8.552 | 9.842 |
-| setup | tt | A (B=1) | fall | 200 | 79.14 | 79.67 | 82.15 |
+| setup | tt | A (B=1) | rise | 2 | 1.091 | 1.225 | 1.459 |
+| setup | tt | A (B=1) | rise | 20 | 8.234 | 7.4 | 9.975 |
+| setup | tt | A (B=1) | rise | 200 | 79.04 | 67.93 | 73.62 |
+| setup | tt | A (B=1) | fall | 2 | 0.9708 | 2.489 | 3.224 |
+| setup | tt | A (B=1) | fall | 20 | 8.057 | 8.551 | 9.835 |
+| setup | tt | A (B=1) | fall | 200 | 79.14 | 79.67 | 82.14 |
 | setup | tt | B (A=1) | rise | 2 | 1.1 | 1.21 | 1.438 |
-| setup | tt | B (A=1) | rise | 20 | 8.205 | 7.362 | 9.92 |
-| setup | tt | B (A=1) | rise | 200 | 78.84 | 70.32 | 73.31 |
-| setup | tt | B (A=1) | fall | 2 | 0.9604 | 2.627 | 3.432 |
-| setup | tt | B (A=1) | fall | 20 | 8.06 | 8.929 | 10.16 |
-| setup | tt | B (A=1) | fall | 200 | 78.67 | 80.01 | 85.77 |
-| setup | ss | A (B=1) | rise | 2 | 0.7192 | 3.378 | 3.774 |
-| setup | ss | A (B=1) | rise | 20 | 7.819 | 9.992 | 9.953 |
-| setup | ss | A (B=1) | rise | 200 | 80.94 | 85.79 | 84.76 |
-| setup | ss | A (B=1) | fall | 2 | 0.7661 | 3.286 | 4.387 |
-| setup | ss | A (B=1) | fall | 20 | 7.413 | 9.255 | 9.804 |
-| setup | ss | A (B=1) | fall | 200 | 75.46 | 82.99 | 83.89 |
-| setup | ss | B (A=1) | rise | 2 | 0.8044 | 3.528 | 3.849 |
-| setup | ss | B (A=1) | rise | 20 | 7.825 | 10.05 | 9.747 |
-| setup | ss | B (A=1) | rise | 200 | 80.89 | 86.5 | 84.74 |
-| setup | ss | B (A=1) | fall | 2 | 0.7374 | 3.387 | 4.603 |
-| setup | ss | B (A=1) | fall | 20 | 7.31 | 9.494 | 10.22 |
-| setup | ss | B (A=1) | fall | 200 | 74.81 | 83.64 | 87.19 |
-| setup | ff | A (B=1) | rise | 2 | 0.8348 | 0.9955 | 1.148 |
-| setup | ff | A (B=1) | rise | 20 | 6.212 | 6.525 | 10.15 |
-| setup | ff | A (B=1) | rise | 200 | 60.35 | 56.74 | 65.08 |
-| setup | ff | A (B=1) | fall | 2 | 0.961 | 1.856 | 2.428 |
-| setup | ff | A (B=1) | fall | 20 | 7.83 | 8.075 | 9.878 |
-| setup | ff | A (B=1) | fall | 200 | 79.91 | 76.46 | 79.81 |
-| setup | ff | B (A=1) | rise | 2 | 0.8071 | 0.9611 | 1.111 |
-| setup | ff | B (A=1) | rise | 20 | 6.373 | 6.464 | 10.03 |
-| setup | ff | B (A=1) | rise | 200 | 62.59 | 60.05 | 64.49 |
-| setup | ff | B (A=1) | fall | 2 | 1 | 2.004 | 2.635 |
-| setup | ff | B (A=1) | fall | 20 | 7.97 | 8.474 | 10.14 |
-| setup | ff | B (A=1) | fall | 200 | 79.5 | 76.61 | 83.75 |
+| setup | tt | B (A=1) | rise | 20 | 8.201 | 7.362 | 9.896 |
+| setup | tt | B (A=1) | rise | 200 | 78.82 | 70.22 | 73.32 |
+| setup | tt | B (A=1) | fall | 2 | 0.9604 | 2.626 | 3.432 |
+| setup | tt | B (A=1) | fall | 20 | 8.06 | 8.929 | 10.12 |
+| setup | tt | B (A=1) | fall | 200 | 78.67 | 80.03 | 85.77 |
+| setup | ss | A (B=1) | rise | 2 | 0.7192 | 3.377 | 3.773 |
+| setup | ss | A (B=1) | rise | 20 | 7.819 | 9.991 | 9.933 |
+| setup | ss | A (B=1) | rise | 200 | 80.94 | 85.79 | 84.75 |
+| setup | ss | A (B=1) | fall | 2 | 0.7661 | 3.287 | 4.387 |
+| setup | ss | A (B=1) | fall | 20 | 7.413 | 9.257 | 9.786 |
+| setup | ss | A (B=1) | fall | 200 | 75.45 | 82.99 | 83.89 |
+| setup | ss | B (A=1) | rise | 2 | 0.8044 | 3.529 | 3.849 |
+| setup | ss | B (A=1) | rise | 20 | 7.825 | 10.04 | 9.731 |
+| setup | ss | B (A=1) | rise | 200 | 80.88 | 86.5 | 84.75 |
+| setup | ss | B (A=1) | fall | 2 | 0.7374 | 3.387 | 4.602 |
+| setup | ss | B (A=1) | fall | 20 | 7.31 | 9.492 | 10.2 |
+| setup | ss | B (A=1) | fall | 200 | 74.81 | 83.65 | 87.19 |
+| setup | ff | A (B=1) | rise | 2 | 0.8347 | 0.9943 | 1.145 |
+| setup | ff | A (B=1) | rise | 20 | 6.209 | 6.525 | 9.99 |
+| setup | ff | A (B=1) | rise | 200 | 60.35 | 56.75 | 65.07 |
+| setup | ff | A (B=1) | fall | 2 | 0.9609 | 1.856 | 2.427 |
+| setup | ff | A (B=1) | fall | 20 | 7.83 | 8.074 | 9.879 |
+| setup | ff | A (B=1) | fall | 200 | 79.91 | 76.52 | 79.81 |
+| setup | ff | B (A=1) | rise | 2 | 0.8068 | 0.9587 | 1.107 |
+| setup | ff | B (A=1) | rise | 20 | 6.373 | 6.463 | 9.952 |
+| setup | ff | B (A=1) | rise | 200 | 62.61 | 60.05 | 64.49 |
+| setup | ff | B (A=1) | fall | 2 | 1 | 2.003 | 2.634 |
+| setup | ff | B (A=1) | fall | 20 | 7.97 | 8.474 | 10.09 |
+| setup | ff | B (A=1) | fall | 200 | 79.5 | 76.59 | 83.74 |
 
 | kind | corner | input (others) | edge | input ramp (ns) | PHI 2 ns | PHI 20 ns | PHI 200 ns |
 |---|---|---|---|---|---|---|---|
 | hold | tt | A (B=1) | rise | 2 | 3.005 | 40.63 | 431.2 |
-| hold | tt | A (B=1) | rise | 20 | -2.859 | 34.49 | 424.6 |
+| hold | tt | A (B=1) | rise | 20 | -2.86 | 34.49 | 424.6 |
 | hold | tt | A (B=1) | rise | 200 | -58.42 | -20.98 | 367.4 |
 | hold | tt | A (B=1) | fall | 2 | -2 | -11 | -101 |
 | hold | tt | A (B=1) | fall | 20 | -11 | -20 | -110 |
 | hold | tt | A (B=1) | fall | 200 | -101 | -110 | -200 |
 | hold | tt | B (A=1) | rise | 2 | 2.895 | 40.58 | 431.5 |
 | hold | tt | B (A=1) | rise | 20 | -3.072 | 34.36 | 424.9 |
-| hold | tt | B (A=1) | rise | 200 | -57.79 | -20.68 | 367.8 |
+| hold | tt | B (A=1) | rise | 200 | -57.78 | -20.68 | 367.8 |
 | hold | tt | B (A=1) | fall | 2 | -2 | -11 | -101 |
 | hold | tt | B (A=1) | fall | 20 | -11 | -20 | -110 |
 | hold | tt | B (A=1) | fall | 200 | -101 | -110 | -200 |
 | hold | ss | A (B=1) | rise | 2 | 1.29 | 38.39 | 425.2 |
 | hold | ss | A (B=1) | rise | 20 | -5.11 | 30.43 | 417.9 |
-| hold | ss | A (B=1) | rise | 200 | -71.73 | -53.74 | 338.1 |
+| hold | ss | A (B=1) | rise | 200 | -71.74 | -53.75 | 338.1 |
 | hold | ss | A (B=1) | fall | 2 | 2.471 | 38.38 | 418.4 |
-| hold | ss | A (B=1) | fall | 20 | -4.09 | 31.08 | 411.1 |
-| hold | ss | A (B=1) | fall | 200 | -62.28 | -41.75 | 335.4 |
-| hold | ss | B (A=1) | rise | 2 | 0.7134 | 36.35 | 422.1 |
-| hold | ss | B (A=1) | rise | 20 | -4.961 | 28.42 | 414.8 |
-| hold | ss | B (A=1) | rise | 200 | -68.96 | -57.48 | 334.3 |
+| hold | ss | A (B=1) | fall | 20 | -4.091 | 31.08 | 411.1 |
+| hold | ss | A (B=1) | fall | 200 | -62.29 | -41.76 | 335.3 |
+| hold | ss | B (A=1) | rise | 2 | 0.7131 | 36.35 | 422.1 |
+| hold | ss | B (A=1) | rise | 20 | -4.958 | 28.42 | 414.8 |
+| hold | ss | B (A=1) | rise | 200 | -68.97 | -57.51 | 334.3 |
 | hold | ss | B (A=1) | fall | 2 | 2.387 | 38.34 | 423.5 |
-| hold | ss | B (A=1) | fall | 20 | -4.29 | 30.99 | 415.9 |
-| hold | ss | B (A=1) | fall | 200 | -64.04 | -42.83 | 338.6 |
+| hold | ss | B (A=1) | fall | 20 | -4.291 | 30.99 | 415.9 |
+| hold | ss | B (A=1) | fall | 200 | -64.04 | -42.84 | 338.5 |
 | hold | ff | A (B=1) | rise | 2 | 3.396 | 42.39 | 441.7 |
-| hold | ff | A (B=1) | rise | 20 | -0.0793 | 37 | 434 |
+| hold | ff | A (B=1) | rise | 20 | -0.08005 | 37 | 434 |
 | hold | ff | A (B=1) | rise | 200 | -33.25 | 4.771 | 386.8 |
 | hold | ff | A (B=1) | fall | 2 | -2 | -11 | -101 |
 | hold | ff | A (B=1) | fall | 20 | -11 | -20 | -110 |
 | hold | ff | A (B=1) | fall | 200 | -101 | -110 | -200 |
-| hold | ff | B (A=1) | rise | 2 | 3.355 | 42.39 | 441.9 |
-| hold | ff | B (A=1) | rise | 20 | -0.09 | 37.02 | 434.3 |
-| hold | ff | B (A=1) | rise | 200 | -32.53 | 5.507 | 387.7 |
+| hold | ff | B (A=1) | rise | 2 | 3.354 | 42.39 | 441.9 |
+| hold | ff | B (A=1) | rise | 20 | -0.09016 | 37.02 | 434.3 |
+| hold | ff | B (A=1) | rise | 200 | -32.53 | 5.504 | 387.7 |
 | hold | ff | B (A=1) | fall | 2 | -2 | -11 | -101 |
 | hold | ff | B (A=1) | fall | 20 | -11 | -20 | -110 |
 | hold | ff | B (A=1) | fall | 200 | -101 | -110 | -200 |
@@ -191,12 +191,12 @@ Power drawn from every source with the rails split and the inputs valid, by inpu
 
 | state (when) | inputs | pass gate | tt (pW) | ss (pW) | ff (pW) |
 |---|---|---|---|---|---|
-| `!A&!B&P&!P_B&PHI&!PHI_B` | A=0, B=0 | on | 0.09131 | 4.211 | 0.05336 |
-| `!A&!B&!P&P_B&PHI&!PHI_B` | A=0, B=0 | off | 2.832 | 45.82 | 0.1384 |
+| `!A&!B&P&!P_B&PHI&!PHI_B` | A=0, B=0 | on | 0.09132 | 4.211 | 0.0533 |
+| `!A&!B&!P&P_B&PHI&!PHI_B` | A=0, B=0 | off | 2.832 | 45.82 | 0.1385 |
 | `!A&B&P&!P_B&PHI&!PHI_B` | A=0, B=1 | on | 22.81 | 196.3 | 4.725 |
 | `!A&B&!P&P_B&PHI&!PHI_B` | A=0, B=1 | off | 25.55 | 237.9 | 4.81 |
-| `A&!B&P&!P_B&PHI&!PHI_B` | A=1, B=0 | on | 0.09127 | 4.212 | 0.05334 |
-| `A&!B&!P&P_B&PHI&!PHI_B` | A=1, B=0 | off | 2.832 | 45.82 | 0.1385 |
+| `A&!B&P&!P_B&PHI&!PHI_B` | A=1, B=0 | on | 0.09132 | 4.212 | 0.05333 |
+| `A&!B&!P&P_B&PHI&!PHI_B` | A=1, B=0 | off | 2.832 | 45.82 | 0.1384 |
 | `A&B&P&!P_B&PHI&!PHI_B` | A=1, B=1 | on | 49.61 | 390 | 15.34 |
 | `A&B&!P&P_B&PHI&!PHI_B` | A=1, B=1 | off | 51.69 | 390.9 | 18.32 |
 
@@ -221,7 +221,7 @@ Y's levels in the audit runs (`lasplit sim --tag audit`, every corner):
 
 ## Interface rules
 
-- **What may drive A/B**: another lasplit cell's Y in SCRL phase (the next stage splits while this Y is valid), or a source that follows the input timing: valid (at vdd or 0) at least the setup before PHI's split midpoint (tt 8.929 ns, ss 10.05 ns, ff 8.474 ns at 20 ns ramps, the worse input and edge; the table above for the others), held through the hold (tt 34.49 ns, ss 31.08 ns, ff 37.02 ns at 20 ns ramps), and resting at vdd/2 between items. A kit cell's output does not: it never rests at vdd/2 and switches in a fraction of a ramp.
+- **What may drive A/B**: another lasplit cell's Y in SCRL phase (the next stage splits while this Y is valid), or a source that follows the input timing: valid (at vdd or 0) at least the setup before PHI's split midpoint (tt 8.929 ns, ss 10.04 ns, ff 8.474 ns at 20 ns ramps, the worse input and edge; the table above for the others), held through the hold (tt 34.49 ns, ss 31.08 ns, ff 37.02 ns at 20 ns ramps), and resting at vdd/2 between items. A kit cell's output does not: it never rests at vdd/2 and switches in a fraction of a ramp.
 - **What Y may drive**: lasplit inputs (its reverse gate's and the next stage's). A kit cell input may NOT take Y: Y rests at vdd/2, where a CMOS input conducts from its supply to ground, and its slew is the ramp: the Liberty gives a transition of 19.65 ns at 20 ns ramps (tt, 10 fF) against the kit's max_transition of 1.5 ns on the inputs of sky130_fd_sc_hd__nand2_1 (kit Liberty, tt, ss, ff).
 - **Tracks the cell blocks**: met2 over its 6 sites: m2.0 PHI_B; m2.1 PHI; m2.2 OBS y 0.38 to 1.69; m2.3 OBS y 0.38 to 1.80; m2.4 P_B; m2.5 P; none free. The power-clock and pass-gate pins run on met2 tracks of their own, each from its block port with nothing between (no buffer, no resizing, no clock tree); the met1 rails only bias the wells and join the kit rows' rails.
 - **The reverse gate is in the figures**: every delay, transition and energy of the Liberty (and of this page) is taken with Y's node driven by F and its reverse gate R (scrl_inv_1, sequence.wiring), plus the load index; the load is what else Y drives. The energy per item counts every source of both gates and the load.
