@@ -12,8 +12,11 @@ cell is tested the moment it is registered).
   there (lookup), at every corner (tests/cases/lib_numbers.tcl); so does each input's
   hold check (STA_HOLD_TCL: the input rising is held to its hold_rising
   rise_constraint, falling to its fall_constraint).
-- The committed lib/lasplit_C.lib equals `lasplit lib --corner C` regenerated,
-  entry by entry (spec tolerances.liberty_regen_rel / _abs_ps), cell by cell.
+- The committed lib/lasplit_C.lib equals a fresh characterization, entry by entry (spec
+  tolerances.liberty_regen_rel / _abs_ps), cell by cell: every delay, transition,
+  energy, capacitance and leakage regenerated in full as `lasplit lib` does; each setup
+  and hold simulated at its committed value -/+ the tolerance (characterize's `check`),
+  with the full search where the crossing lies outside, so a miss reports the fresh value.
 - Independent benches (tests/benches/scrl_bench.py: own decks, own reading)
   re-simulate at every corner the corner points of each table of every input state
   (first and last ramp x first and last load; setup and hold of each input at first
@@ -35,7 +38,7 @@ cell is tested the moment it is registered).
   bottom edge).
 - lib/CELL.v carries the tt cell_rise/cell_fall of the slowest state at VERILOG_POINT.
 
-Every simulation of the module (the regeneration, one `lasplit lib` over every corner
+Every simulation of the module (the regeneration, one characterization over every corner
 and cell with its own pool of LIB_JOBS, and each bench run, each in its own folder)
 runs in one bounded pool of POOL process slots (fixture `runs`): the regeneration
 holds LIB_JOBS of them, so no more than POOL ngspice processes run at once.
