@@ -30,6 +30,13 @@ def cell_build(tmp_path_factory) -> Path:
     return path
 
 
+@pytest.fixture(scope="session")
+def run_cache(tmp_path_factory) -> Path:
+    """This pytest run's folder of shared tool runs (tests/runcache.py), one for every worker."""
+    import runcache
+    return runcache.folder(tmp_path_factory)
+
+
 # The layout side's gates in the order they should fail: the quick checks (the stick rows
 # against the schematic, the template, determinism, LEF, XOR), then DRC, then LVS; every
 # other module after them, in its own order (simulation last).

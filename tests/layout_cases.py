@@ -1,4 +1,5 @@
-"""Shared work of the layout tests: each registered cell built, damaged copies of it.
+"""Shared work of the layout tests: each registered cell built, damaged copies of it, and
+DRC runs made once in a pytest run for every test that runs the same (tests/runcache.py).
 
 A damage is a list of operations on a cell's GDS. Each names a layer, a role (the port of
 that role in the cell: the first input for "input"), a net or a column of the cell's stick
@@ -39,7 +40,10 @@ from lasplit.layout import stick
 from lasplit.layout.build import build, gds_bytes
 from lasplit.layout.conform import PIN_LAYER
 from lasplit.layout.grid import PIN_LAYERS, diff_rows
+from lasplit.signoff import drc
 from lasplit.util import write_atomic
+
+import runcache
 
 CASES = Path(__file__).resolve().parent / "cases"
 CELLS = names()
@@ -53,6 +57,26 @@ def each_cell(argname: str = "cell"):
 def built(root: Path, cell: str) -> dict:
     """Build the cell into root (GDS, CDL under root/build, LEF under root/lib)."""
     return build(cell, root / "build", root / "lib")
+
+
+# the product's own runs, as imported (a test may put magic_drc and klayout_drc_each below
+# in their place in lasplit.signoff.drc)
+_MAGIC_DRC, _KLAYOUT_DRC_EACH = drc.magic_drc, drc.klayout_drc_each
+
+
+def magic_drc(cache: Path, gds: Path, top: str, workdir: Path) -> drc.DrcResult:
+    """drc.magic_drc, run once in this pytest run for the same script, GDS bytes and top
+    (runcache; the result names the log of the run that made it)."""
+    k = runcache.key("magic_drc", drc.TCL / "drc.tcl", tech.magicrc(), Path(gds), top)
+    return runcache.shared(cache, k, lambda: _MAGIC_DRC(gds, top, workdir))
+
+
+def klayout_drc_each(cache: Path, jobs: list[tuple]) -> list:
+    """drc.klayout_drc_each, each job run once in this pytest run for the same deck,
+    GDS bytes and top; the jobs no earlier run made run together, in one KLayout."""
+    keys = [runcache.key("klayout_drc", drc.EACH, tech.klayout_drc_deck(), Path(gds), top or "")
+            for gds, _, top in jobs]
+    return runcache.shared_each(cache, keys, lambda todo: _KLAYOUT_DRC_EACH([jobs[i] for i in todo]))
 
 
 def cases(name: str) -> list[dict]:

@@ -3,39 +3,47 @@
 Each registered cell is checked between kit tap cells and in a two-row array beside
 kit inv_1 cells; all of them together in a mixed array with their kit counterparts.
 A spacing one grid step below a rule must fail in both tools, the same spacing exactly
-at the rule must pass. All runs of a cell are made once, two at a time.
+at the rule must pass. The runs of a cell are made two at a time (the KLayout deck on
+all its testbeds in one KLayout process); a run of the same script on the same GDS bytes
+and top is made once in a pytest run (tests/runcache.py): `lasplit signoff` of the intact
+cell reads the runs of these testbeds, whichever test made them first.
 """
 from __future__ import annotations
 
-import subprocess
-import sys
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from lasplit import tech
+from lasplit import cli, tech
 from lasplit.cells import get
 from lasplit.errors import LasplitError
 from lasplit.layout import testbeds
 from lasplit.signoff import drc
 from lasplit.util import run_tool
 
-from layout_cases import CASES, CELLS, built, cases, damaged, each_cell
+from layout_cases import CASES, CELLS, built, cases, damaged, each_cell, klayout_drc_each, magic_drc
 
 pytestmark = pytest.mark.xdist_group("drc")   # one xdist worker, its session fixtures
 
 DAMAGE = cases("drc_spacing.toml")
 
 
-def _run(benches: dict, root) -> dict:
-    """Magic and KLayout on each (path, top) of benches, two runs at a time."""
-    jobs = {}
+def _run(benches: dict, root, cache) -> dict:
+    """Magic and KLayout on each (path, top) of benches, two runs at a time: the KLayout
+    deck on every bench in one KLayout process beside Magic on one bench after another.
+    A run made before in this pytest run (the same script, GDS bytes and top: the
+    signoff's own testbeds) is read, not run again (layout_cases.magic_drc, klayout_drc_each)."""
+    work = {name: root / "run" / name for name in benches}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        for name, (path, top) in benches.items():
-            work = root / "run" / name
-            jobs[name, "magic"] = pool.submit(drc.magic_drc, path, top, work)
-            jobs[name, "klayout"] = pool.submit(drc.klayout_drc, path, work, top)
-        return {k: f.result() for k, f in jobs.items()}
+        k = pool.submit(klayout_drc_each, cache, [(p, work[n], t) for n, (p, t) in benches.items()])
+        m = {n: pool.submit(magic_drc, cache, p, t, work[n]) for n, (p, t) in benches.items()}
+        out = {}
+        for (name, _), r in zip(benches.items(), k.result()):
+            if isinstance(r, LasplitError):
+                raise r
+            out[name, "magic"], out[name, "klayout"] = m[name].result(), r
+        return out
 
 
 @pytest.fixture(scope="module", params=CELLS)
@@ -44,7 +52,7 @@ def cell(request) -> str:
 
 
 @pytest.fixture(scope="module")
-def results(cell, tmp_path_factory):
+def results(cell, tmp_path_factory, run_cache):
     root = tmp_path_factory.mktemp(f"drc_{cell}")
     gds = built(root, cell)["gds"]
     benches = {"tap": testbeds.tap_sandwich(gds, cell, root / "tap.gds"),
@@ -52,16 +60,16 @@ def results(cell, tmp_path_factory):
     for case in DAMAGE:
         bad = damaged(gds, case["ops"], root / case["name"] / f"{cell}.gds", cell)
         benches[case["name"]] = testbeds.tap_sandwich(bad, cell, root / case["name"] / "tap.gds")
-    return _run(benches, root)
+    return _run(benches, root, run_cache)
 
 
 @pytest.fixture(scope="module")
-def mixed(tmp_path_factory):
+def mixed(tmp_path_factory, run_cache):
     """Every registered cell, both ways round, beside each other and their kit counterparts."""
     root = tmp_path_factory.mktemp("drc_mixed")
     ours = [(c, built(root, c)["gds"]) for c in CELLS]
     kits = list(dict.fromkeys(get(c).kit for c in CELLS))
-    return _run({"mixed": testbeds.mixed(ours, kits, root / "mixed.gds")}, root)
+    return _run({"mixed": testbeds.mixed(ours, kits, root / "mixed.gds")}, root, run_cache)
 
 
 @pytest.mark.parametrize("bench", ["tap", "array"])
@@ -137,6 +145,42 @@ def test_klayout_without_report_is_refused(cell, tmp_path, monkeypatch):
         drc.klayout_drc(gds, tmp_path / "k", cell)
 
 
+def test_klayout_jobs_of_one_process_fail_alone(tmp_path, monkeypatch):
+    """klayout_drc_each: a job whose deck raises (a top cell the layout lacks), a missing
+    GDS, and KLayout ending in a job each refuse their own job (and those after the end)
+    and leave every other job its result."""
+    cell = CELLS[0]
+    gds = built(tmp_path, cell)["gds"]
+    monkeypatch.setattr(drc.tech, "klayout_drc_deck", lambda: CASES / "drc_jobs.drc")
+    tops = [cell, "scrl_inv_9", cell, cell, "die_here", cell]
+    files = [gds, gds, tmp_path / "none.gds", gds, gds, gds]
+    got = drc.klayout_drc_each([(f, tmp_path / str(n), t) for n, (f, t) in enumerate(zip(files, tops))])
+    assert [type(r).__name__ for r in got] == ["DrcResult", "LasplitError", "LasplitError",
+                                               "DrcResult", "LasplitError", "LasplitError"], got
+    assert got[0].top == got[3].top == cell and got[0].clean and got[3].clean
+    assert re.search(r"KLayout DRC of scrl_inv_9 failed on .*: .*scrl_inv_9", str(got[1])), got[1]
+    assert "GDS missing" in str(got[2])
+    assert all(re.search(r"KLayout DRC exited 3 before it finished", str(r)) for r in got[4:]), got[4:]
+
+
+def test_klayout_job_reports_as_a_run_of_its_own(cell, results, tmp_path):
+    """A testbed's report from the fixture's one KLayout process (every testbed of the
+    cell) holds the items of the deck run alone on it (the kit's command line, its
+    default threads): li1 one step below li.3 between kit taps."""
+    gds = built(tmp_path, cell)["gds"]
+    case = next(c for c in DAMAGE if c["name"] == "li1_spacing_below_rule")
+    bad = damaged(gds, case["ops"], tmp_path / "bad" / f"{cell}.gds", cell)
+    tb, top = testbeds.tap_sandwich(bad, cell, tmp_path / "tap.gds")
+    report = tmp_path / "alone.lyrdb"
+    run_tool(["klayout", "-b", "-r", str(tech.klayout_drc_deck()), "-rd", f"input={tb}",
+              "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+              "-rd", f"top_cell={top}"], cwd=tmp_path, log=tmp_path / "alone.log")
+    alone = drc._lyrdb(report, top, top=top)
+    shared = results[case["name"], "klayout"]
+    assert alone.count > 0 and "li.3" in alone.rules()
+    assert (shared.top, shared.count, sorted(shared.items)) == (alone.top, alone.count, sorted(alone.items))
+
+
 def test_klayout_report_of_a_partial_run_is_refused(cell, results, tmp_path):
     """The deck run without its FEOL section checks no device rule and writes a clean report."""
     gds = built(tmp_path, cell)["gds"]
@@ -210,28 +254,37 @@ GATES = ["template", "drc magic taps", "drc klayout taps", "drc magic array",
          "lef", "pin access", "xor kit"]
 
 
-def _signoff(cell, root, build):
-    proc = subprocess.run([sys.executable, "-m", "lasplit", "signoff", cell, "--out", str(build),
-                           "--lib", str(root / "lib")], capture_output=True, text=True, cwd=root)
+def _signoff(cell, root, build, cache, capsys):
+    """`lasplit signoff CELL --out build --lib root/lib` (cli.main, in this process, from
+    root): its exit status and {gate: PASS or FAIL}. Its DRC runs are read where this
+    pytest run made the same ones before (the testbeds of the module's fixtures, the
+    same bytes), the others made and kept for the tests after it."""
+    capsys.readouterr()
+    with pytest.MonkeyPatch.context() as mp:
+        mp.chdir(root)
+        mp.setattr(drc, "magic_drc", lambda gds, top, work: magic_drc(cache, gds, top, work))
+        mp.setattr(drc, "klayout_drc_each", lambda jobs: klayout_drc_each(cache, jobs))
+        rc = cli.main(["signoff", cell, "--out", str(build), "--lib", str(root / "lib")])
+    out, err = capsys.readouterr()
     verdict = {}
-    for line in proc.stdout.splitlines():
+    for line in out.splitlines():
         name, _, rest = line.removeprefix(f"{cell}: ").partition("  ")
         verdict[name.strip()] = rest.split()[0] if rest.split() else ""
-    assert list(verdict) == GATES, proc.stdout + proc.stderr
-    return proc.returncode, verdict
+    assert list(verdict) == GATES, out + err
+    return rc, verdict
 
 
 @pytest.mark.xdist_group("signoff")
 @each_cell()
-def test_signoff_passes_the_cell_and_fails_a_damaged_copy(cell, tmp_path):
+def test_signoff_passes_the_cell_and_fails_a_damaged_copy(cell, tmp_path, run_cache, capsys):
     """The intact cell passes every gate (exit 0); li1 one grid step too close fails
     DRC in both tools and all three testbeds, and its LEF no longer matches (exit 1)."""
     gds = built(tmp_path, cell)["gds"]
-    rc, verdict = _signoff(cell, tmp_path, tmp_path / "build")
+    rc, verdict = _signoff(cell, tmp_path, tmp_path / "build", run_cache, capsys)
     assert rc == 0 and set(verdict.values()) == {"PASS"}, verdict
     case = next(c for c in DAMAGE if c["name"] == "li1_spacing_below_rule")
     damaged(gds, case["ops"], tmp_path / "bad" / cell / f"{cell}.gds", cell)
-    rc, verdict = _signoff(cell, tmp_path, tmp_path / "bad")
+    rc, verdict = _signoff(cell, tmp_path, tmp_path / "bad", run_cache, capsys)
     fail = {g for g, v in verdict.items() if v == "FAIL"}
     assert rc == 1 and fail == {g for g in GATES if g.startswith("drc")} | {"lef"}, verdict
     assert set(verdict.values()) == {"PASS", "FAIL"}
@@ -239,12 +292,12 @@ def test_signoff_passes_the_cell_and_fails_a_damaged_copy(cell, tmp_path):
 
 @pytest.mark.xdist_group("signoff_rails")
 @each_cell()
-def test_signoff_fails_swapped_rails(cell, tmp_path):
+def test_signoff_fails_swapped_rails(cell, tmp_path, run_cache, capsys):
     """VPWR's label on the bottom rail and VGND's on the top one pass DRC, the cell's own
     LVS (its rails connect no device) and XOR: the template, the row LVS and the LEF fail it."""
     gds = built(tmp_path, cell)["gds"]
     case = next(c for c in cases("lvs_rails.toml") if c["name"] == "rails_swapped")
     damaged(gds, case["ops"], tmp_path / "bad" / cell / f"{cell}.gds", cell)
-    rc, verdict = _signoff(cell, tmp_path, tmp_path / "bad")
+    rc, verdict = _signoff(cell, tmp_path, tmp_path / "bad", run_cache, capsys)
     fail = {g for g, v in verdict.items() if v == "FAIL"}
     assert rc == 1 and fail == {"template", "lvs row", "lef"}, verdict

@@ -4,11 +4,15 @@ Both tools exit 0 with violations, so each result is parsed from what the tool
 wrote: Magic's own count line (missing, or drc(full) not set -> LasplitError),
 KLayout's report database (missing, of another top cell, or without the rules of
 its FEOL, BEOL and OFFGRID sections -> LasplitError: the deck checked nothing).
-Generic: any GDS, any top cell.
+Generic: any GDS, any top cell. Several layouts can share one KLayout process
+(klayout_drc_each: the deck run on each as a run of its own would, its own report):
+KLayout's start costs about as much as the deck on a cell's testbed. KLayout runs
+the deck on one thread (its `thr`), as every tool here runs.
 """
 from __future__ import annotations
 
 import re
+import tempfile
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -18,6 +22,7 @@ from lasplit.errors import LasplitError
 from lasplit.util import run_tool
 
 TCL = Path(__file__).resolve().parent / "tcl"
+EACH = Path(__file__).resolve().parent / "klayout" / "drc_each.rb"
 # one rule of each section of the kit deck: its category is in every report of a
 # run that checked that section (categories are listed even when they hold no item)
 DECK_SECTIONS = {"feol": "poly.1a", "beol": "m1.1", "offgrid": "poly_OFFGRID"}
@@ -75,24 +80,73 @@ def magic_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
 
 def klayout_drc(gds: Path, workdir: Path, top: str | None = None) -> DrcResult:
     """The kit's sky130A_mr.drc (feol, beol, offgrid) on gds; count = items of the report."""
-    gds = _gds(gds)
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    name = top or gds.stem
-    report = workdir / f"klayout_drc_{name}.lyrdb"
-    report.unlink(missing_ok=True)
-    log = workdir / f"klayout_drc_{name}.log"
-    args = ["klayout", "-b", "-r", str(tech.klayout_drc_deck()),
-            "-rd", f"input={gds}", "-rd", f"report={report}",
-            *(a for s in DECK_SECTIONS for a in ("-rd", f"{s}=1"))]
-    if top:
-        args += ["-rd", f"top_cell={top}"]
-    proc = run_tool(args, cwd=workdir, log=log)
-    if not report.is_file():
-        raise LasplitError(f"KLayout DRC wrote no report {report} (see {log})")
-    if proc.returncode != 0:
-        raise LasplitError(f"KLayout DRC exited {proc.returncode} on {gds} (see {log})")
-    return _lyrdb(report, name, log, top)
+    got = klayout_drc_each([(gds, workdir, top)])[0]
+    if isinstance(got, LasplitError):
+        raise got
+    return got
+
+
+def klayout_drc_each(jobs: list[tuple[Path, Path, str | None]]) -> list[DrcResult | LasplitError]:
+    """The kit's deck (feol, beol, offgrid) on each (gds, workdir, top) of jobs, in one
+    KLayout process: each job as klayout_drc alone would run it (the deck's own
+    variables, its report workdir/klayout_drc_TOP.lyrdb, its part of KLayout's output in
+    workdir/klayout_drc_TOP.log). Returns, in the order of jobs, each job's DrcResult or
+    the LasplitError that refuses it (a missing GDS, no report, a deck that raised,
+    KLayout ended before the job finished, a report that checked nothing)."""
+    out: list[DrcResult | LasplitError | None] = [None] * len(jobs)
+    runs = []
+    for n, (gds, workdir, top) in enumerate(jobs):
+        try:
+            gds = _gds(gds)
+        except LasplitError as exc:
+            out[n] = exc
+            continue
+        workdir = Path(workdir).resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        name = top or gds.stem
+        report = workdir / f"klayout_drc_{name}.lyrdb"
+        report.unlink(missing_ok=True)
+        runs.append((n, gds, report, workdir / f"klayout_drc_{name}.log", name, top))
+    if not runs:
+        return out
+    cwd = runs[0][3].parent
+    with tempfile.TemporaryDirectory(prefix="lasplit-klayout-") as tmp:
+        listing = Path(tmp) / "jobs"
+        listing.write_text("".join(f"{g}\t{r}\t{t or ''}\n" for _, g, r, _, _, t in runs))
+        args = ["klayout", "-b", "-r", str(EACH), "-rd", f"deck={tech.klayout_drc_deck()}",
+                "-rd", f"jobs={listing}", *(a for s in DECK_SECTIONS for a in ("-rd", f"{s}=1")),
+                "-rd", "thr=1"]
+        proc = run_tool(args, cwd=cwd)
+    parts = _job_parts(proc.stdout)
+    for k, (n, gds, report, log, name, top) in enumerate(runs):
+        text = parts.get(k, "")
+        log.write_text(text if k in parts else proc.stdout)
+        failed = re.search(r"^LASPLIT_KLAYOUT_FAILED \d+ (.*)$", text, re.M)
+        if failed:
+            out[n] = LasplitError(f"KLayout DRC of {name} failed on {gds}: {failed.group(1)} (see {log})")
+        elif not re.search(rf"^LASPLIT_KLAYOUT_DONE {k}\s*$", text, re.M):
+            out[n] = LasplitError(f"KLayout DRC exited {proc.returncode} before it finished {gds} (see {log})")
+        elif not report.is_file():
+            out[n] = LasplitError(f"KLayout DRC wrote no report {report} (see {log})")
+        else:
+            try:
+                out[n] = _lyrdb(report, name, log, top)
+            except LasplitError as exc:
+                out[n] = exc
+    return out
+
+
+def _job_parts(stdout: str) -> dict[int, str]:
+    """KLayout's output of klayout/drc_each.rb cut at its job lines: {job: its lines}."""
+    parts: dict[int, list[str]] = {}
+    job = None
+    for line in stdout.splitlines(keepends=True):
+        m = re.match(r"^LASPLIT_KLAYOUT_JOB (\d+)\s*$", line)
+        if m:
+            job = int(m.group(1))
+        if job is not None:
+            parts.setdefault(job, []).append(line)
+    return {k: "".join(v) for k, v in parts.items()}
 
 
 def _lyrdb(report: Path, name: str, log: Path | None = None, top: str | None = None) -> DrcResult:

@@ -4,7 +4,8 @@ The hd template contract (rails and wells by role, nothing but template bands at
 the edge); DRC (Magic drc(full) and the kit's KLayout deck) on the cell between
 kit tap cells, in an abutment array with kit inv_1 on each side, and in a mixed
 array where every registered cell abuts the others and their kit counterparts, both
-ways; LVS against the hand schematic, and of the row kit tap | cell | kit tap (which
+ways (KLayout's deck on the three in one KLayout process, lasplit.signoff.drc.klayout_drc_each);
+LVS against the hand schematic, and of the row kit tap | cell | kit tap (which
 rail is which, by what the taps tie it to; the schematic's port order, the cell being
 an instance by position in the order the views take, its signal ports ports of the
 row); the LEF against the GDS and the template (pins inside their shapes, rails on
@@ -49,10 +50,12 @@ def signoff(cell: str, build_dir: Path, lib_dir: Path = Path("lib")) -> bool:
     benches = (("taps", lambda out: testbeds.tap_sandwich(gds, cell, out)),
                ("array", lambda out: testbeds.array(gds, cell, out)),
                ("mixed", lambda out: testbeds.mixed(ours, kits, out)))
-    for bench_name, make in benches:
-        tb, top = make(work / f"{bench_name}.gds")
+    made = {name: make(work / f"{name}.gds") for name, make in benches}
+    klayout = drc.klayout_drc_each([(tb, work / f"klayout_{name}", top) for name, (tb, top) in made.items()])
+    for (bench_name, (tb, top)), k in zip(made.items(), klayout):
         m = drc.magic_drc(tb, top, work / f"magic_{bench_name}")
-        k = drc.klayout_drc(tb, work / f"klayout_{bench_name}", top=top)
+        if isinstance(k, LasplitError):
+            raise k
         gate(f"drc magic {bench_name}", m.clean, f"{m.count} errors {sorted(m.rules())}")
         gate(f"drc klayout {bench_name}", k.clean, f"{k.count} errors {sorted(k.rules())}")
     r = lvs.lvs_cell(cell, build_dir)
