@@ -474,14 +474,18 @@ def test_fragment_states_the_pdn_minimum():
 
 
 @pytest.mark.parametrize("less", [(0, 0), (1, 0), (0, 1)], ids=["minimum", "one_site_less", "one_row_less"])
-def test_pdn_smallest_core(tmp_path, cell_build, less):
+def test_pdn_smallest_core(tmp_path, cell_build, flow, less):
     """The user design's floorplan on the smallest core passes the PDN; one site or one
-    row less stops it (PDN-0185)."""
+    row less stops it (PDN-0185). The floorplan reads the session flow's own synthesized
+    netlist (ORFS's SYNTH_NETLIST_FILES), not a synthesis of its own: ORFS's synthesis
+    erases every variable that is not of its stage, so the die and core areas set here
+    leave it as the flow's."""
     sites, rows = pdn_minimum()
     x0, y0 = 6 * tech.SITE_W, tech.ROW_H
     x1, y1 = x0 + (sites - less[0]) * tech.SITE_W, y0 + (rows - less[1]) * tech.ROW_H
     area = {"DIE_AREA": f"0 0 {x1 + x0:.2f} {y1 + y0:.2f}",
-            "CORE_AREA": f"{x0:.2f} {y0:.2f} {x1:.2f} {y1:.2f}", "LASPLIT_GDS_DIR": str(cell_build)}
+            "CORE_AREA": f"{x0:.2f} {y0:.2f} {x1:.2f} {y1:.2f}", "LASPLIT_GDS_DIR": str(cell_build),
+            "SYNTH_NETLIST_FILES": str(flow["res"] / "1_2_yosys.v")}
     if less == (0, 0):
         r = block.run_orfs(CONFIG, tmp_path / "work", area, target="floorplan", what="pdn minimum")
         assert (r["results"] / "user_top" / "base" / "2_floorplan.odb").is_file()
