@@ -34,13 +34,13 @@ import gdstk
 import pytest
 
 from lasplit import tech
-from lasplit.cells import get, names
+from lasplit.cells import get, names, schematic
 from lasplit.errors import LasplitError
 from lasplit.layout import stick
 from lasplit.layout.build import build, gds_bytes
 from lasplit.layout.conform import PIN_LAYER
 from lasplit.layout.grid import PIN_LAYERS, diff_rows
-from lasplit.signoff import drc
+from lasplit.signoff import access, drc, extract, lvs
 from lasplit.util import write_atomic
 
 import runcache
@@ -59,9 +59,10 @@ def built(root: Path, cell: str) -> dict:
     return build(cell, root / "build", root / "lib")
 
 
-# the product's own runs, as imported (a test may put magic_drc and klayout_drc_each below
-# in their place in lasplit.signoff.drc)
+# the product's own runs, as imported (a test may put the functions below in their place
+# in lasplit.signoff)
 _MAGIC_DRC, _KLAYOUT_DRC_EACH = drc.magic_drc, drc.klayout_drc_each
+_PIN_ACCESS, _LVS_CELL, _LVS_ROW = access.pin_access, lvs.lvs_cell, lvs.lvs_row
 
 
 def magic_drc(cache: Path, gds: Path, top: str, workdir: Path) -> drc.DrcResult:
@@ -77,6 +78,36 @@ def klayout_drc_each(cache: Path, jobs: list[tuple]) -> list:
     keys = [runcache.key("klayout_drc", drc.EACH, tech.klayout_drc_deck(), Path(gds), top or "")
             for gds, _, top in jobs]
     return runcache.shared_each(cache, keys, lambda todo: _KLAYOUT_DRC_EACH([jobs[i] for i in todo]))
+
+
+def pin_access(cache: Path, lef: Path, cell: str, work: Path, pins: list[str] | None = None):
+    """access.pin_access, run once in this pytest run for the same LEF bytes, cell and pins."""
+    if not Path(lef).is_file():
+        return _PIN_ACCESS(lef, cell, work, pins=pins)
+    k = runcache.key("pin_access", Path(access.__file__), Path(lef), cell, " ".join(pins or ["-"]))
+    return runcache.shared(cache, k, lambda: _PIN_ACCESS(lef, cell, work, pins=pins))
+
+
+def lvs_cell(cache: Path, cell: str, build_dir: Path):
+    """lvs.lvs_cell, run once in this pytest run for the same GDS bytes of the cell (its
+    hand schematic is the repository's); the result names the report of the run that made it."""
+    gds = Path(build_dir) / cell / f"{cell}.gds"
+    if not gds.is_file():
+        return _LVS_CELL(cell, build_dir)
+    k = runcache.key("lvs_cell", Path(lvs.__file__), Path(extract.__file__), gds, cell, schematic(cell))
+    return runcache.shared(cache, k, lambda: _LVS_CELL(cell, build_dir))
+
+
+def lvs_row(cache: Path, cell: str, build_dir: Path, schematic_path: Path | None = None,
+            workdir: Path | None = None):
+    """lvs.lvs_row, run once in this pytest run for the same GDS bytes of the cell and
+    the same schematic bytes; the result names the report of the run that made it."""
+    gds = Path(build_dir) / cell / f"{cell}.gds"
+    leaf = Path(schematic_path) if schematic_path is not None else schematic(cell)
+    if not gds.is_file() or not leaf.is_file():
+        return _LVS_ROW(cell, build_dir, schematic=schematic_path, workdir=workdir)
+    k = runcache.key("lvs_row", Path(lvs.__file__), Path(extract.__file__), gds, cell, leaf)
+    return runcache.shared(cache, k, lambda: _LVS_ROW(cell, build_dir, schematic=schematic_path, workdir=workdir))
 
 
 def cases(name: str) -> list[dict]:

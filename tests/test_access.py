@@ -23,6 +23,7 @@ from lasplit.signoff import access
 from lasplit.views import lef
 
 from layout_cases import CELLS, built, port
+from layout_cases import pin_access as cached_pin_access
 
 pytestmark = pytest.mark.xdist_group("access")    # one xdist worker, its module fixtures
 
@@ -40,8 +41,10 @@ def views(cell, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def intact(cell, views, tmp_path_factory):
-    return access.pin_access(views["lef"], cell, tmp_path_factory.mktemp(f"pa_{cell}"))
+def intact(cell, views, tmp_path_factory, run_cache):
+    """Pin access on the intact LEF: made once in this pytest run for the same LEF bytes
+    (`lasplit signoff` of the cell in tests/test_drc.py runs the same)."""
+    return cached_pin_access(run_cache, views["lef"], cell, tmp_path_factory.mktemp(f"pa_{cell}"))
 
 
 def _run(cell, text: str, path: Path, pins=None) -> access.Result:

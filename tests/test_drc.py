@@ -19,10 +19,11 @@ from lasplit import cli, tech
 from lasplit.cells import get
 from lasplit.errors import LasplitError
 from lasplit.layout import testbeds
-from lasplit.signoff import drc
+from lasplit.signoff import access, drc, lvs
 from lasplit.util import run_tool
 
-from layout_cases import CASES, CELLS, built, cases, damaged, each_cell, klayout_drc_each, magic_drc
+from layout_cases import (CASES, CELLS, built, cases, damaged, each_cell, klayout_drc_each, lvs_cell,
+                          lvs_row, magic_drc, pin_access)
 
 pytestmark = pytest.mark.xdist_group("drc")   # one xdist worker, its session fixtures
 
@@ -256,14 +257,18 @@ GATES = ["template", "drc magic taps", "drc klayout taps", "drc magic array",
 
 def _signoff(cell, root, build, cache, capsys):
     """`lasplit signoff CELL --out build --lib root/lib` (cli.main, in this process, from
-    root): its exit status and {gate: PASS or FAIL}. Its DRC runs are read where this
-    pytest run made the same ones before (the testbeds of the module's fixtures, the
-    same bytes), the others made and kept for the tests after it."""
+    root): its exit status and {gate: PASS or FAIL}. Its DRC, LVS and pin access runs are
+    read where this pytest run made the same ones before (the same bytes: the testbeds of
+    the module's fixtures, the intact cell's LVS and LEF in tests/test_lvs.py and
+    tests/test_access.py, the LEF each signoff here reads), the others made and kept."""
     capsys.readouterr()
     with pytest.MonkeyPatch.context() as mp:
         mp.chdir(root)
         mp.setattr(drc, "magic_drc", lambda gds, top, work: magic_drc(cache, gds, top, work))
         mp.setattr(drc, "klayout_drc_each", lambda jobs: klayout_drc_each(cache, jobs))
+        mp.setattr(access, "pin_access", lambda lef, c, work: pin_access(cache, lef, c, work))
+        mp.setattr(lvs, "lvs_cell", lambda c, build_dir: lvs_cell(cache, c, build_dir))
+        mp.setattr(lvs, "lvs_row", lambda c, build_dir: lvs_row(cache, c, build_dir))
         rc = cli.main(["signoff", cell, "--out", str(build), "--lib", str(root / "lib")])
     out, err = capsys.readouterr()
     verdict = {}

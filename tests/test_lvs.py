@@ -24,8 +24,9 @@ from lasplit.cells import get, schematic
 from lasplit.errors import LasplitError
 from lasplit.layout import testbeds
 from lasplit.signoff import extract
-from lasplit.signoff.lvs import ROW_NETS, kit_devices, lvs, lvs_cell, lvs_row, row_schematic
+from lasplit.signoff.lvs import ROW_NETS, kit_devices, lvs, lvs_row, row_schematic
 from lasplit.views.verilog import signals
+import layout_cases as cached                   # the runs shared in a pytest run (tests/runcache.py)
 from layout_cases import CELLS, cases, damaged, each_cell
 
 pytestmark = pytest.mark.xdist_group("lvs")   # one xdist worker, its session fixtures
@@ -194,8 +195,8 @@ def clean_match(res) -> str:
     return report
 
 
-def test_lvs_cell_matches_uniquely(built, cell):
-    report = clean_match(lvs_cell(cell, built))
+def test_lvs_cell_matches_uniquely(built, cell, run_cache):
+    report = clean_match(cached.lvs_cell(run_cache, cell, built))
     # the rails carry no device in this cell: they still pair, by name, as ports
     pins = re.findall(r"^(\S+)\s+\|(\S+)\s*$", report.split("Subcircuit pins:")[-1], re.M)
     assert {(a, b) for a, b in pins if a in get(cell).ports} == {(p, p) for p in get(cell).ports}
@@ -239,8 +240,8 @@ def test_inner_node_strap_cut_fails(built, cell, tmp_path):
 
 # --- the row: kit tap | cell | kit tap, against the row's schematic -----------------
 
-def test_row_lvs_matches_uniquely(built, cell):
-    res = lvs_row(cell, built)
+def test_row_lvs_matches_uniquely(built, cell, run_cache):
+    res = cached.lvs_row(run_cache, cell, built)
     clean_match(res)
     # the row's ports are the taps' rails; the cell's rail and well ports sit on them by role
     sch = (res.report.parent / "row.spice").read_text()
@@ -252,9 +253,9 @@ def test_row_lvs_matches_uniquely(built, cell):
 
 
 @pytest.mark.parametrize("case", cases("lvs_rails.toml"), ids=lambda c: c["name"])
-def test_row_lvs_sees_which_rail_is_which(built, cell, case, tmp_path):
+def test_row_lvs_sees_which_rail_is_which(built, cell, case, tmp_path, run_cache):
     damaged(extract.cell_gds(cell, built), case["ops"], tmp_path / cell / f"{cell}.gds", cell)
-    res = lvs_row(cell, tmp_path)
+    res = cached.lvs_row(run_cache, cell, tmp_path)
     if case["problem"]:
         assert not res.ok and any(case["problem"] in r for r in res.reasons), res.reasons
     else:
@@ -263,10 +264,10 @@ def test_row_lvs_sees_which_rail_is_which(built, cell, case, tmp_path):
 
 # --- the row sees the schematic's port order: the cell by position, its signal ports out ---
 
-def test_row_brings_out_every_signal_port_in_the_views_order(built, cell):
+def test_row_brings_out_every_signal_port_in_the_views_order(built, cell, run_cache):
     """The row's ports are the taps' rails and the cell's signal ports (the Verilog
     model's, in its order); the cell's instance lists nets by position in Cell.ports."""
-    res = lvs_row(cell, built)
+    res = cached.lvs_row(run_cache, cell, built)
     clean_match(res)
     sch = (res.report.parent / "row.spice").read_text()
     head = next(l for l in sch.splitlines() if l.startswith(".subckt tb_row_")).split()[2:]
