@@ -28,6 +28,7 @@ from pathlib import Path
 
 import pytest
 
+import runcache
 from conftest import REPO
 from lasplit import tech
 from lasplit.cells import get, names
@@ -252,7 +253,15 @@ def test_control_net_needs_its_port(cell, pin):
 # --- each hook, one flow step on the run's odb ------------------------------------------
 
 def probe(flow, tmp: Path, odb: str, step: str, hook: Path | None, clear: bool = False,
-          sdc: Path | None = None, env: dict | None = None) -> tuple[subprocess.CompletedProcess, Path]:
+          sdc: Path | None = None, env: dict | None = None,
+          cache: Path | None = None) -> tuple[subprocess.CompletedProcess, Path]:
+    """One flow step (hook_probe.tcl) on the flow's odb; with `cache` (the run_cache
+    fixture), made once in this pytest run for the same script, odb, step, hook, SDC and
+    variables, every other caller reading that run's output and odb."""
+    if cache is not None:
+        k = runcache.key("probe", PROBE, flow["res"] / odb, step, str(hook or ""), hook or b"", clear,
+                         sdc or flow["res"] / "3_place.sdc", sorted((env or {}).items()))
+        return runcache.shared(cache, k, lambda: probe(flow, tmp, odb, step, hook, clear, sdc, env))
     out = tmp / f"{step}.odb"
     full = {**os.environ, "OMP_NUM_THREADS": "1", "FLOW_HOME": str(FLOW_HOME),
             "LASPLIT_CELLS": " ".join(names()),
@@ -270,14 +279,15 @@ def probe_dump(out: Path, tmp: Path) -> dict:
 
 
 @pytest.mark.parametrize("hook", [False, True], ids=["without_hook", "with_hook"])
-def test_post_synth_hook_keeps_buffer_ports_off(flow, tmp_path, hook):
+def test_post_synth_hook_keeps_buffer_ports_off(flow, tmp_path, hook, run_cache):
     """buffer_ports (global_place.tcl) on the floorplan with every dont_touch taken off:
     it buffers the lasplit data ports (the power-clocks are clocks here, which it skips
     anyway) and the gate fails; after the hook it buffers D and Q only. The SCRL outputs
     OUT and OUT2 get none either way: their drivers are Y pins, inout in our Liberty
     (tests/test_synth.py), and buffer_ports buffers an output port's driver only when
     it is an output pin."""
-    proc, out = probe(flow, tmp_path, "2_floorplan.odb", "ports", POST_SYNTH if hook else None, clear=True)
+    proc, out = probe(flow, tmp_path, "2_floorplan.odb", "ports", POST_SYNTH if hook else None, clear=True,
+                      cache=run_cache)
     assert "PROBE-DONE" in proc.stdout, proc.stdout[-2000:]
     d = probe_dump(out, tmp_path)
     assert block.check_lasplit(d, flow["ref"])["ok"] is hook
@@ -287,7 +297,7 @@ def test_post_synth_hook_keeps_buffer_ports_off(flow, tmp_path, hook):
     assert buffered == ({"D", "Q"} if hook else {"D", "Q", "IN", "IN2", "IN3"}), (buffered, buffers)
 
 
-def test_main_check(flow, tmp_path):
+def test_main_check(flow, tmp_path, run_cache):
     """`python3 -m lasplit.signoff.block --check ODB`, the gate for a user's own routed
     design: PASS and exit 0 on the routed run (against 1_synth.odb beside it); FAIL,
     exit 1 and the nets named on the floorplan buffered without the hook."""
@@ -297,7 +307,7 @@ def test_main_check(flow, tmp_path):
     good = check(flow["res"] / "5_route.odb")
     assert good.returncode == 0 and "lasplit nets: PASS" in good.stdout, good.stdout + good.stderr
     assert f"against {flow['res'] / '1_synth.odb'}" in good.stdout
-    _, out = probe(flow, tmp_path, "2_floorplan.odb", "ports", None, clear=True)
+    _, out = probe(flow, tmp_path, "2_floorplan.odb", "ports", None, clear=True, cache=run_cache)
     bad = check(out, "--reference", flow["res"] / "1_synth.odb")
     assert bad.returncode == 1 and "lasplit nets: FAIL" in bad.stdout
     assert re.search(r"SCRL node IN: .*clkdlybuf4s50_1", bad.stdout) or "u_scrl.F1/A on net" in bad.stdout, bad.stdout
