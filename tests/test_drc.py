@@ -3,10 +3,11 @@
 Each registered cell is checked between kit tap cells and in a two-row array beside
 kit inv_1 cells; all of them together in a mixed array with their kit counterparts.
 A spacing one grid step below a rule must fail in both tools, the same spacing exactly
-at the rule must pass. The runs of a cell are made two at a time (the KLayout deck on
-all its testbeds in one KLayout process); a run of the same script on the same GDS bytes
-and top is made once in a pytest run (tests/runcache.py): `lasplit signoff` of the intact
-cell reads the runs of these testbeds, whichever test made them first.
+at the rule must pass. The runs are made two at a time (the KLayout deck on every
+testbed in one KLayout process, beside Magic on one testbed after another); a run of
+the same script on the same GDS bytes and top is made once in a pytest run
+(tests/runcache.py): `lasplit signoff` of the intact cell reads the runs of these
+testbeds, whichever test made them first.
 """
 from __future__ import annotations
 
@@ -47,30 +48,43 @@ def _run(benches: dict, root, cache) -> dict:
         return out
 
 
+@pytest.fixture(scope="module")
+def benches(tmp_path_factory, run_cache) -> dict:
+    """Every testbed of the module, run once: each registered cell between kit taps and in
+    its array, each DAMAGE case of it between kit taps, and the mixed array of every cell
+    (the KLayout deck on all of them in one KLayout process):
+    {(cell or "mixed", bench, tool): result}."""
+    root = tmp_path_factory.mktemp("drc")
+    made = {}
+    for cell in CELLS:
+        gds = built(root / cell, cell)["gds"]
+        made[cell, "tap"] = testbeds.tap_sandwich(gds, cell, root / cell / "tap.gds")
+        made[cell, "array"] = testbeds.array(gds, cell, root / cell / "array.gds", cols=3, rows=2)
+        for case in DAMAGE:
+            bad = damaged(gds, case["ops"], root / cell / case["name"] / f"{cell}.gds", cell)
+            made[cell, case["name"]] = testbeds.tap_sandwich(bad, cell, root / cell / case["name"] / "tap.gds")
+    ours = [(c, built(root / c, c)["gds"]) for c in CELLS]
+    kits = list(dict.fromkeys(get(c).kit for c in CELLS))
+    made["mixed", "mixed"] = testbeds.mixed(ours, kits, root / "mixed.gds")
+    got = _run({f"{a}/{b}": v for (a, b), v in made.items()}, root, run_cache)
+    return {(*name.split("/"), tool): r for (name, tool), r in got.items()}
+
+
 @pytest.fixture(scope="module", params=CELLS)
 def cell(request) -> str:
     return request.param
 
 
 @pytest.fixture(scope="module")
-def results(cell, tmp_path_factory, run_cache):
-    root = tmp_path_factory.mktemp(f"drc_{cell}")
-    gds = built(root, cell)["gds"]
-    benches = {"tap": testbeds.tap_sandwich(gds, cell, root / "tap.gds"),
-               "array": testbeds.array(gds, cell, root / "array.gds", cols=3, rows=2)}
-    for case in DAMAGE:
-        bad = damaged(gds, case["ops"], root / case["name"] / f"{cell}.gds", cell)
-        benches[case["name"]] = testbeds.tap_sandwich(bad, cell, root / case["name"] / "tap.gds")
-    return _run(benches, root, run_cache)
+def results(cell, benches) -> dict:
+    """The cell's testbeds: {(bench, tool): result}."""
+    return {(b, tool): r for (c, b, tool), r in benches.items() if c == cell}
 
 
 @pytest.fixture(scope="module")
-def mixed(tmp_path_factory, run_cache):
+def mixed(benches) -> dict:
     """Every registered cell, both ways round, beside each other and their kit counterparts."""
-    root = tmp_path_factory.mktemp("drc_mixed")
-    ours = [(c, built(root, c)["gds"]) for c in CELLS]
-    kits = list(dict.fromkeys(get(c).kit for c in CELLS))
-    return _run({"mixed": testbeds.mixed(ours, kits, root / "mixed.gds")}, root, run_cache)
+    return {(b, tool): r for (c, b, tool), r in benches.items() if c == "mixed"}
 
 
 @pytest.mark.parametrize("bench", ["tap", "array"])
