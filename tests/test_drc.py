@@ -179,9 +179,10 @@ def test_klayout_jobs_of_one_process_fail_alone(tmp_path, monkeypatch):
 
 
 def test_klayout_job_reports_as_a_run_of_its_own(cell, results, tmp_path):
-    """A testbed's report from the fixture's one KLayout process (every testbed of the
-    cell) holds the items of the deck run alone on it (the kit's command line, its
-    default threads): li1 one step below li.3 between kit taps."""
+    """A testbed's report from the fixture's one KLayout process (every testbed, the
+    deck's per-operation statistics left off, one thread) holds the items of the deck run
+    alone on it (the kit's command line: its statistics, its default threads): li1 one
+    step below li.3 between kit taps."""
     gds = built(tmp_path, cell)["gds"]
     case = next(c for c in DAMAGE if c["name"] == "li1_spacing_below_rule")
     bad = damaged(gds, case["ops"], tmp_path / "bad" / f"{cell}.gds", cell)

@@ -7,7 +7,9 @@ its FEOL, BEOL and OFFGRID sections -> LasplitError: the deck checked nothing).
 Generic: any GDS, any top cell. Several layouts can share one KLayout process
 (klayout_drc_each: the deck run on each as a run of its own would, its own report):
 KLayout's start costs about as much as the deck on a cell's testbed. KLayout runs
-the deck on one thread (its `thr`), as every tool here runs.
+the deck on one thread (its `thr`), as every tool here runs, and without the deck's
+statistics of each operation's result in its log (the deck's verbose: no check
+reads them).
 """
 from __future__ import annotations
 

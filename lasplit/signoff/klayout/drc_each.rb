@@ -6,7 +6,10 @@
 # Each job runs the deck as `klayout -b -r DECK -rd input=... -rd report=...
 # -rd top_cell=...` does (KLayout's own DRC runner: a new DRC engine, the deck's text
 # evaluated in it, the report written when it finishes): the same deck, input and
-# top give the same report.
+# top give the same report. One thing is left out: the deck's verbose(true), KLayout's
+# statistics of every operation's result in the log (it counts each result's shapes,
+# about a third of the deck's time on a cell's testbed); no check and no report item
+# depends on it.
 # Output, each line on its own: "LASPLIT_KLAYOUT_JOB n" before job n (0-based),
 # "LASPLIT_KLAYOUT_FAILED n message" when its deck raised, "LASPLIT_KLAYOUT_DONE n"
 # after it, "LASPLIT_KLAYOUT_END" after the last.
@@ -20,6 +23,7 @@ File.readlines($jobs, chomp: true).each_with_index do |line, n|
   $top_cell = (top.nil? || top.empty?) ? nil : top
   STDOUT.puts "LASPLIT_KLAYOUT_JOB #{n}"
   drc = DRC::DRCEngine::new
+  drc.define_singleton_method(:verbose) { |f = true| nil }
   drc._generator = "drc: script='#{deck}'"
   drc._start("DRC: " + deck)
   begin
