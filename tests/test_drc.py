@@ -162,20 +162,24 @@ def test_klayout_without_report_is_refused(cell, tmp_path, monkeypatch):
 
 def test_klayout_jobs_of_one_process_fail_alone(tmp_path, monkeypatch):
     """klayout_drc_each: a job whose deck raises (a top cell the layout lacks), a missing
-    GDS, and KLayout ending in a job each refuse their own job (and those after the end)
-    and leave every other job its result."""
+    GDS, a job that would write an earlier job's report, a path holding a tab, and KLayout
+    ending in a job each refuse their own job (and those after the end) and leave every
+    other job its result."""
     cell = CELLS[0]
     gds = built(tmp_path, cell)["gds"]
     monkeypatch.setattr(drc.tech, "klayout_drc_deck", lambda: CASES / "drc_jobs.drc")
-    tops = [cell, "scrl_inv_9", cell, cell, "die_here", cell]
-    files = [gds, gds, tmp_path / "none.gds", gds, gds, gds]
-    got = drc.klayout_drc_each([(f, tmp_path / str(n), t) for n, (f, t) in enumerate(zip(files, tops))])
-    assert [type(r).__name__ for r in got] == ["DrcResult", "LasplitError", "LasplitError",
-                                               "DrcResult", "LasplitError", "LasplitError"], got
-    assert got[0].top == got[3].top == cell and got[0].clean and got[3].clean
+    jobs = [(gds, tmp_path / "0", cell), (gds, tmp_path / "1", "scrl_inv_9"),
+            (tmp_path / "none.gds", tmp_path / "2", cell), (gds, tmp_path / "0", cell),
+            (gds, tmp_path / "4\tx", cell), (gds, tmp_path / "5", cell),
+            (gds, tmp_path / "6", "die_here"), (gds, tmp_path / "7", cell)]
+    got = drc.klayout_drc_each(jobs)
+    assert [type(r).__name__ for r in got] == ["DrcResult", "LasplitError", "LasplitError", "LasplitError",
+                                               "LasplitError", "DrcResult", "LasplitError", "LasplitError"], got
+    assert got[0].top == got[5].top == cell and got[0].clean and got[5].clean
     assert re.search(r"KLayout DRC of scrl_inv_9 failed on .*: .*scrl_inv_9", str(got[1])), got[1]
     assert "GDS missing" in str(got[2])
-    assert all(re.search(r"KLayout DRC exited 3 before it finished", str(r)) for r in got[4:]), got[4:]
+    assert "two jobs would write one report" in str(got[3]) and "a tab or line break" in str(got[4])
+    assert all(re.search(r"KLayout DRC exited 3 before it finished", str(r)) for r in got[6:]), got[6:]
 
 
 def test_klayout_job_reports_as_a_run_of_its_own(cell, results, tmp_path):

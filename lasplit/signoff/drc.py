@@ -93,8 +93,9 @@ def klayout_drc_each(jobs: list[tuple[Path, Path, str | None]]) -> list[DrcResul
     KLayout process: each job as klayout_drc alone would run it (the deck's own
     variables, its report workdir/klayout_drc_TOP.lyrdb, its part of KLayout's output in
     workdir/klayout_drc_TOP.log). Returns, in the order of jobs, each job's DrcResult or
-    the LasplitError that refuses it (a missing GDS, no report, a deck that raised,
-    KLayout ended before the job finished, a report that checked nothing)."""
+    the LasplitError that refuses it (a missing GDS, a path with a tab or a line break,
+    the report of an earlier job, no report, a deck that raised, KLayout ended before the
+    job finished, a report that checked nothing)."""
     out: list[DrcResult | LasplitError | None] = [None] * len(jobs)
     runs = []
     for n, (gds, workdir, top) in enumerate(jobs):
@@ -104,9 +105,15 @@ def klayout_drc_each(jobs: list[tuple[Path, Path, str | None]]) -> list[DrcResul
             out[n] = exc
             continue
         workdir = Path(workdir).resolve()
-        workdir.mkdir(parents=True, exist_ok=True)
         name = top or gds.stem
         report = workdir / f"klayout_drc_{name}.lyrdb"
+        if re.search(r"[\t\n\r]", f"{gds}{report}"):
+            out[n] = LasplitError(f"KLayout DRC: a tab or line break in {gds} or {report}")
+            continue
+        if any(r[2] == report for r in runs):
+            out[n] = LasplitError(f"KLayout DRC: two jobs would write one report {report}")
+            continue
+        workdir.mkdir(parents=True, exist_ok=True)
         report.unlink(missing_ok=True)
         runs.append((n, gds, report, workdir / f"klayout_drc_{name}.log", name, top))
     if not runs:
