@@ -15,6 +15,7 @@ import fcntl
 import hashlib
 import os
 import pickle
+import threading
 from pathlib import Path
 
 
@@ -51,8 +52,15 @@ def _read(root: Path, k: str):
 
 
 def _write(root: Path, k: str, ok: bool, value) -> None:
-    tmp = root / f".{k}.{os.getpid()}"
-    tmp.write_bytes(pickle.dumps((ok, value)))
+    try:
+        data = pickle.dumps((ok, value))
+    except Exception:
+        if ok:
+            raise
+        # an exception that does not pickle still fails every reader, by its text
+        data = pickle.dumps((False, RuntimeError(f"{type(value).__name__}: {value}")))
+    tmp = root / f".{k}.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_bytes(data)
     os.replace(tmp, root / f"{k}.pickle")
 
 

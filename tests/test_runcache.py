@@ -34,6 +34,18 @@ def test_a_key_runs_once_and_a_failure_fails_every_reader(tmp_path):
     assert calls == [1, 2]
 
 
+def test_a_failure_that_does_not_pickle_fails_every_reader_by_its_text(tmp_path):
+    class Local(Exception):                  # a class of a function's own: pickle refuses it
+        pass
+
+    def fail():
+        raise Local("half a report")
+    with pytest.raises(Local, match="half a report"):
+        runcache.shared(tmp_path, "k", fail)
+    with pytest.raises(RuntimeError, match="Local: half a report"):
+        runcache.shared(tmp_path, "k", lambda: 1)
+
+
 def test_each_runs_the_missing_keys_together(tmp_path):
     asked = []
 
