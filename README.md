@@ -85,7 +85,7 @@ The library's own jobs are make targets (each sets up first; `make` runs them al
 | target | what | measured, 8 cores |
 |---|---|---|
 | `make cells` | `lasplit build` of every cell: build/CELL/CELL.gds, .cdl; lib/CELL.lef | 2 s |
-| `make signoff` | `lasplit signoff` of every cell | 1 min |
+| `make signoff` | `lasplit signoff` of every cell | 25 s |
 | `make corners` | `lasplit lib` at tt, ss, ff in one pool of `JOBS` runs: lib/lasplit_CORNER.lib, lib/CELL.v (25 CPU minutes) | 3.5 min |
 | `make sim` | the tt energy sweep (2 ns to 1 us) and the audits of every cell, in waves/, one ngspice run at a time | 9 min |
 | `make datasheets` | `make sim`, then datasheets/CELL.md and its pictures from lib/ and waves/ (`lasplit datasheet` alone: 9 s) | 9 min |
