@@ -292,8 +292,9 @@ def run(argv: list[str]) -> int:
     if args.cmd == "signoff":
         from lasplit.signoff.run import signoff
         ok = True
+        checked: dict = {}                       # testbeds' DRC, shared by the cells' sign-offs
         for c in _cells(args.cells):
-            ok &= signoff(c, args.out, args.lib)
+            ok &= signoff(c, args.out, args.lib, checked)
         return 0 if ok else 1
     if args.cmd == "sim":
         return _sim(args)

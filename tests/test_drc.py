@@ -314,6 +314,38 @@ def test_signoff_passes_the_cell_and_fails_a_damaged_copy(cell, tmp_path, run_ca
     assert set(verdict.values()) == {"PASS", "FAIL"}
 
 
+@pytest.mark.xdist_group("signoff")
+def test_signoff_of_every_cell_checks_the_mixed_array_once(tmp_path, run_cache, capsys):
+    """`lasplit signoff` of every cell in one command: each cell's gates, its mixed-array
+    lines as the first cell's, and the mixed array (one testbed, the same bytes for every
+    cell) run once in each tool; each cell's own testbeds run for it."""
+    for c in CELLS:
+        built(tmp_path, c)
+    runs = []
+    with pytest.MonkeyPatch.context() as mp:
+        mp.chdir(tmp_path)
+        mp.setattr(drc, "magic_drc", lambda gds, top, work: runs.append(("magic", top))
+                   or magic_drc(run_cache, gds, top, work))
+        mp.setattr(drc, "klayout_drc_each", lambda jobs: runs.extend(("klayout", t) for _, _, t in jobs)
+                   or klayout_drc_each(run_cache, jobs))
+        mp.setattr(access, "pin_access", lambda lef, c, work: pin_access(run_cache, lef, c, work))
+        mp.setattr(lvs, "lvs_cell", lambda c, build_dir: lvs_cell(run_cache, c, build_dir))
+        mp.setattr(lvs, "lvs_row", lambda c, build_dir: lvs_row(run_cache, c, build_dir))
+        capsys.readouterr()
+        rc = cli.main(["signoff", *CELLS, "--out", str(tmp_path / "build"), "--lib", str(tmp_path / "lib")])
+    out = capsys.readouterr().out
+    assert rc == 0, out
+    for c in CELLS:
+        mine = [l.removeprefix(f"{c}: ") for l in out.splitlines() if l.startswith(f"{c}: ")]
+        assert [l.partition("  ")[0].strip() for l in mine] == GATES and all(" PASS " in l for l in mine), out
+    mixed = [l.split(": ", 1)[1] for l in out.splitlines() if "drc magic mixed" in l or "drc klayout mixed" in l]
+    assert len(mixed) == 2 * len(CELLS) and mixed[:2] * len(CELLS) == mixed, mixed
+    for tool in ("magic", "klayout"):
+        assert runs.count((tool, "tb_mixed")) == 1, runs
+        for c in CELLS:
+            assert runs.count((tool, f"tb_tap_{c}")) == runs.count((tool, f"tb_array_{c}")) == 1, runs
+
+
 @pytest.mark.xdist_group("signoff_rails")
 @each_cell()
 def test_signoff_fails_swapped_rails(cell, tmp_path, run_cache, capsys):

@@ -4,7 +4,8 @@ The hd template contract (rails and wells by role, nothing but template bands at
 the edge); DRC (Magic drc(full) and the kit's KLayout deck) on the cell between
 kit tap cells, in an abutment array with kit inv_1 on each side, and in a mixed
 array where every registered cell abuts the others and their kit counterparts, both
-ways (KLayout's deck on the three in one KLayout process, lasplit.signoff.drc.klayout_drc_each);
+ways (KLayout's deck on the three in one KLayout process, lasplit.signoff.drc.klayout_drc_each;
+the mixed array once for every cell of one command);
 LVS against the hand schematic, and of the row kit tap | cell | kit tap (which
 rail is which, by what the taps tie it to; the schematic's port order, the cell being
 an instance by position in the order the views take, its signal ports ports of the
@@ -15,6 +16,7 @@ output pin from the LEF, lasplit.signoff.access); XOR against every kit cell.
 """
 from __future__ import annotations
 
+import hashlib
 from pathlib import Path
 
 from lasplit.cells import get, names
@@ -26,7 +28,13 @@ from lasplit.util import write_atomic
 from lasplit.views import lef
 
 
-def signoff(cell: str, build_dir: Path, lib_dir: Path = Path("lib")) -> bool:
+def signoff(cell: str, build_dir: Path, lib_dir: Path = Path("lib"), checked: dict | None = None) -> bool:
+    """Every gate of `cell` (built in build_dir, its LEF in lib_dir), a line each; True when
+    all pass. checked: the DRC of testbeds already run by the same command, by their bytes
+    and top cell, added to as this runs (the mixed array is one testbed for every cell:
+    `lasplit signoff` of several cells checks it once; its logs are under the first
+    cell's signoff folder)."""
+    checked = {} if checked is None else checked
     build_dir = Path(build_dir)
     gds = cell_gds(cell, build_dir)
     lef_path = Path(lib_dir) / f"{cell}.lef"
@@ -51,11 +59,16 @@ def signoff(cell: str, build_dir: Path, lib_dir: Path = Path("lib")) -> bool:
                ("array", lambda out: testbeds.array(gds, cell, out)),
                ("mixed", lambda out: testbeds.mixed(ours, kits, out)))
     made = {name: make(work / f"{name}.gds") for name, make in benches}
-    klayout = drc.klayout_drc_each([(tb, work / f"klayout_{name}", top) for name, (tb, top) in made.items()])
-    for (bench_name, (tb, top)), k in zip(made.items(), klayout):
-        m = drc.magic_drc(tb, top, work / f"magic_{bench_name}")
+    key = {name: (hashlib.sha256(tb.read_bytes()).hexdigest(), top) for name, (tb, top) in made.items()}
+    todo = [name for name in made if key[name] not in checked]
+    klayout = drc.klayout_drc_each([(made[n][0], work / f"klayout_{n}", made[n][1]) for n in todo])
+    for name, k in zip(todo, klayout):
         if isinstance(k, LasplitError):
             raise k
+        tb, top = made[name]
+        checked[key[name]] = {"magic": drc.magic_drc(tb, top, work / f"magic_{name}"), "klayout": k}
+    for bench_name in made:
+        m, k = checked[key[bench_name]]["magic"], checked[key[bench_name]]["klayout"]
         gate(f"drc magic {bench_name}", m.clean, f"{m.count} errors {sorted(m.rules())}")
         gate(f"drc klayout {bench_name}", k.clean, f"{k.count} errors {sorted(k.rules())}")
     r = lvs.lvs_cell(cell, build_dir)
