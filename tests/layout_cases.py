@@ -1,4 +1,5 @@
-"""Shared work of the layout tests: each registered cell built, damaged copies of it.
+"""Shared work of the layout tests: each registered cell built, damaged copies of it, and
+DRC runs made once in a pytest run for every test that runs the same (tests/runcache.py).
 
 A damage is a list of operations on a cell's GDS. Each names a layer, a role (the port of
 that role in the cell: the first input for "input"), a net or a column of the cell's stick
@@ -33,13 +34,16 @@ import gdstk
 import pytest
 
 from lasplit import tech
-from lasplit.cells import get, names
+from lasplit.cells import get, names, schematic
 from lasplit.errors import LasplitError
 from lasplit.layout import stick
 from lasplit.layout.build import build, gds_bytes
 from lasplit.layout.conform import PIN_LAYER
 from lasplit.layout.grid import PIN_LAYERS, diff_rows
+from lasplit.signoff import access, drc, extract, lvs
 from lasplit.util import write_atomic
+
+import runcache
 
 CASES = Path(__file__).resolve().parent / "cases"
 CELLS = names()
@@ -53,6 +57,57 @@ def each_cell(argname: str = "cell"):
 def built(root: Path, cell: str) -> dict:
     """Build the cell into root (GDS, CDL under root/build, LEF under root/lib)."""
     return build(cell, root / "build", root / "lib")
+
+
+# the product's own runs, as imported (a test may put the functions below in their place
+# in lasplit.signoff)
+_MAGIC_DRC, _KLAYOUT_DRC_EACH = drc.magic_drc, drc.klayout_drc_each
+_PIN_ACCESS, _LVS_CELL, _LVS_ROW = access.pin_access, lvs.lvs_cell, lvs.lvs_row
+
+
+def magic_drc(cache: Path, gds: Path, top: str, workdir: Path) -> drc.DrcResult:
+    """drc.magic_drc, run once in this pytest run for the same script, GDS bytes and top
+    (runcache; the result names the log of the run that made it)."""
+    k = runcache.key("magic_drc", drc.TCL / "drc.tcl", tech.magicrc(), Path(gds), top)
+    return runcache.shared(cache, k, lambda: _MAGIC_DRC(gds, top, workdir))
+
+
+def klayout_drc_each(cache: Path, jobs: list[tuple]) -> list:
+    """drc.klayout_drc_each, each job run once in this pytest run for the same deck,
+    GDS bytes and top; the jobs no earlier run made run together, in one KLayout."""
+    keys = [runcache.key("klayout_drc", drc.EACH, tech.klayout_drc_deck(), Path(gds), top or "")
+            for gds, _, top in jobs]
+    return runcache.shared_each(cache, keys, lambda todo: _KLAYOUT_DRC_EACH([jobs[i] for i in todo]))
+
+
+def pin_access(cache: Path, lef: Path, cell: str, work: Path, pins: list[str] | None = None):
+    """access.pin_access, run once in this pytest run for the same LEF bytes, cell and pins."""
+    if not Path(lef).is_file():
+        return _PIN_ACCESS(lef, cell, work, pins=pins)
+    k = runcache.key("pin_access", Path(access.__file__), Path(lef), cell, " ".join(pins or ["-"]))
+    return runcache.shared(cache, k, lambda: _PIN_ACCESS(lef, cell, work, pins=pins))
+
+
+def lvs_cell(cache: Path, cell: str, build_dir: Path):
+    """lvs.lvs_cell, run once in this pytest run for the same GDS bytes of the cell (its
+    hand schematic is the repository's); the result names the report of the run that made it."""
+    gds = Path(build_dir) / cell / f"{cell}.gds"
+    if not gds.is_file():
+        return _LVS_CELL(cell, build_dir)
+    k = runcache.key("lvs_cell", Path(lvs.__file__), Path(extract.__file__), gds, cell, schematic(cell))
+    return runcache.shared(cache, k, lambda: _LVS_CELL(cell, build_dir))
+
+
+def lvs_row(cache: Path, cell: str, build_dir: Path, schematic_path: Path | None = None,
+            workdir: Path | None = None):
+    """lvs.lvs_row, run once in this pytest run for the same GDS bytes of the cell and
+    the same schematic bytes; the result names the report of the run that made it."""
+    gds = Path(build_dir) / cell / f"{cell}.gds"
+    leaf = Path(schematic_path) if schematic_path is not None else schematic(cell)
+    if not gds.is_file() or not leaf.is_file():
+        return _LVS_ROW(cell, build_dir, schematic=schematic_path, workdir=workdir)
+    k = runcache.key("lvs_row", Path(lvs.__file__), Path(extract.__file__), gds, cell, leaf)
+    return runcache.shared(cache, k, lambda: _LVS_ROW(cell, build_dir, schematic=schematic_path, workdir=workdir))
 
 
 def cases(name: str) -> list[dict]:
