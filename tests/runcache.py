@@ -37,7 +37,7 @@ def key(*parts) -> str:
 
 
 @contextlib.contextmanager
-def _locked(root: Path, keys: list[str]):
+def locked(root: Path, keys: list[str]):
     """Hold the locks of keys, taken in sorted order (no two holders wait on each other)."""
     with contextlib.ExitStack() as stack:
         for k in sorted(set(keys)):
@@ -73,7 +73,7 @@ def _give(entry):
 
 def shared(root: Path, k: str, run):
     """run() once for key k in this pytest run; its value (or its exception) for every caller."""
-    with _locked(root, [k]):
+    with locked(root, [k]):
         entry = _read(root, k)
         if entry is None:
             try:
@@ -89,7 +89,7 @@ def shared_each(root: Path, keys: list[str], run_missing) -> list:
     run_missing(indices) runs, in one go, the keys no earlier run holds and returns a
     list in the order of indices (a value, or an exception for a run that failed); if it
     raises, that exception is the result of each of them."""
-    with _locked(root, keys):
+    with locked(root, keys):
         entries = [_read(root, k) for k in keys]
         todo = [i for i, e in enumerate(entries) if e is None]
         if todo:

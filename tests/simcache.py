@@ -20,9 +20,8 @@ it always does, only the ngspice session itself is shared:
   run of the same deck writes. A run that failed fails every caller with the first
   run's error; a run stopped by anything but a LasplitError keeps nothing, so the
   next caller runs it again.
-- The store is a folder of the session's base temp: under xdist, the controller's
-  base temp, which its workers' base temps lie in (one per test run, removed by
-  pytest's own rotation); without xdist, the process's own base temp.
+- The store is a folder in tests/runcache.py's folder of the test run (shared by its
+  xdist workers, one per test run), and a key's lock is runcache's (runcache.locked).
 
 Only the runs made on a thread inside shared() use the store (simcases.simulate);
 every other call of bench.simulate in the process, and every `lasplit` child process,
@@ -31,7 +30,6 @@ runs ngspice as a user's does.
 from __future__ import annotations
 
 import contextlib
-import fcntl
 import hashlib
 import json
 import os
@@ -40,6 +38,7 @@ import shutil
 import threading
 from pathlib import Path
 
+import runcache
 from lasplit.errors import LasplitError
 from lasplit.sim import bench, ngspice
 from lasplit.util import write_atomic
@@ -52,11 +51,10 @@ _STORE: list[Path] = []
 
 
 def configure(tmp_path_factory) -> Path:
-    """The store of this test run (made once per process; see the module's words)."""
+    """The store of this test run (made once per process; see the module's words): a
+    folder in runcache's folder of the test run."""
     if not _STORE:
-        base = tmp_path_factory.getbasetemp()
-        shared = base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
-        path = shared / "ngspice_store"
+        path = runcache.folder(tmp_path_factory) / "ngspice_store"
         path.mkdir(parents=True, exist_ok=True)
         _STORE.append(path)
     return _STORE[0]
@@ -95,16 +93,6 @@ def key(deck: str, name: str, op_fallback: bool) -> str:
     return hashlib.sha256(blob.encode()).hexdigest()[:32]
 
 
-@contextlib.contextmanager
-def _locked(path: Path):
-    with open(path, "a") as fh:
-        fcntl.flock(fh, fcntl.LOCK_EX)
-        try:
-            yield
-        finally:
-            fcntl.flock(fh, fcntl.LOCK_UN)
-
-
 def run(deck: str, folder: str | Path, name: str = "run", op_fallback: bool = False) -> ngspice.Result:
     """ngspice.run's contract (the same files in `folder`, the same Result, the same
     refusals), the session made once per key in the test run."""
@@ -115,7 +103,7 @@ def run(deck: str, folder: str | Path, name: str = "run", op_fallback: bool = Fa
     folder.mkdir(parents=True, exist_ok=True)
     k = key(deck, name, op_fallback)
     entry = _STORE[0] / k
-    with _locked(_STORE[0] / f"{k}.lock"):
+    with runcache.locked(_STORE[0], [k]):
         if not (entry / "outcome.json").is_file():
             return _first(deck, folder, name, op_fallback, entry)
     return _replay(entry, deck, folder, name, op_fallback)
