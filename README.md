@@ -48,9 +48,11 @@ the project reads its own copy of the spec (`lasplit/data/lasplit.toml`); CI
 Both use every core (`nproc`): `JOBS` sets how many processes run at once (pytest
 workers, ngspice runs of `lasplit lib`), e.g. `make JOBS=2` or `make test JOBS=2`.
 The flow of the block runs on 2 cores whatever `JOBS` says. Measured here: the main
-job takes 16 min on 8 cores (the table below); `make test` 21 min on 8 cores, 25 to 31 on
-6 and 81 on 2 (`.ci/run` in clean clones under `taskset`, a 6-core and a 2-core run side
-by side): over the 60 minutes the project allows on 2 cores, a row of UNMET.md.
+job takes about 7 min on 8 cores (the table below); `make test` (1806 tests) 5.7 min on 6
+cores and 14.0 min on 2 (`.ci/run` of commit 31feec6 in clean clones with an empty HOME,
+`taskset -c 2-7` and `taskset -c 0,1` started together), within the 17 minutes set for
+2 cores; `make bench` projects 28.6 min on 2 cores for 5 cells and the ring, 98.6 min
+for 20 cells (from that 2-core run's JUnit report; `scripts/benchmark.py` says how).
 
 ## Reaching the command
 
@@ -82,14 +84,14 @@ lasplit --kit nokit cells                          # exits 2: one line, the prob
 
 The library's own jobs are make targets (each sets up first; `make` runs them all):
 
-| target | what | measured, 8 cores |
+| target | what | measured, 8 cores (commit 31feec6, a clean clone, each target alone) |
 |---|---|---|
-| `make cells` | `lasplit build` of every cell: build/CELL/CELL.gds, .cdl; lib/CELL.lef | 2 s |
-| `make signoff` | `lasplit signoff` of every cell | 25 s |
-| `make corners` | `lasplit lib` at tt, ss, ff in one pool of `JOBS` runs: lib/lasplit_CORNER.lib, lib/CELL.v (25 CPU minutes) | 3.5 min |
-| `make sim` | the tt energy sweep (2 ns to 1 us) and the audits of every cell, in waves/, one ngspice run at a time | 9 min |
-| `make datasheets` | `make sim`, then datasheets/CELL.md and its pictures from lib/ and waves/ (`lasplit datasheet` alone: 9 s) | 9 min |
-| `make block` | scrl_pipe2 through OpenROAD-flow-scripts (2 cores) and its sign-off ([block/README.md](block/README.md)) | 2 min |
+| `make cells` | `lasplit build` of every cell: build/CELL/CELL.gds, .cdl; lib/CELL.lef | 1 s |
+| `make signoff` | `lasplit signoff` of every cell | 26 s |
+| `make corners` | `lasplit lib` at tt, ss, ff in one pool of `JOBS` runs: lib/lasplit_CORNER.lib, lib/CELL.v (two ngspice sessions a cell and corner, 620 CPU-s in all) | 2.6 min |
+| `make sim` | the tt energy sweep (2 ns to 1 us) and the audits of every cell, in waves/, one ngspice run at a time | 3.3 min |
+| `make datasheets` | `make sim`, then datasheets/CELL.md and its pictures from lib/ and waves/ (`lasplit datasheet` alone: 9 s) | 3.1 min |
+| `make block` | scrl_pipe2 through OpenROAD-flow-scripts (2 cores) and its sign-off ([block/README.md](block/README.md)) | 46 s |
 
 **Exit status** (every command): 0 all good; 1 a figure missed: `signoff` a gate
 failed, `sim` Y missed its levels at some ramp or the energy fit is not met (the
@@ -216,11 +218,11 @@ node (each node once, by its forward gate), with the routed wire load when given
   model files where the client does: the same `$LASPLIT_CACHE`, or `$TMPDIR` and
   user). The Liberty
   is the same to the byte whatever runs it. `make bench` prints wall and CPU
-  seconds per cell and corner and the projected CI minutes on 2 cores. Measured:
-  `make test` (1651 tests) takes 21 min on 8 cores, 25 to 31 on 6 and 81 on 2
-  (`.ci/run` in a clean clone under `taskset`); its longest single piece is the
-  regeneration of the Liberty at three corners (with each input's hold, 25 CPU
-  minutes).
+  seconds per cell and corner and the projected CI minutes on 2 cores. In the 2-core
+  run above, the longest single piece is the Liberty gate's fixture (339 s): the check
+  of the committed library at three corners (each setup and hold simulated at its
+  committed value -/+ the tolerance, every other figure regenerated) and the
+  independent benches, whose setup and hold searches start at the library's value.
 - Verilog model: 1'b0/1'b1 are the rails, 1'bx is the neutral level vdd/2, 1'bz
   a released output; with `USE_POWER_PINS`, Y is 1'bx unless VPWR and VGND sit at
   their rails (the Liberty's power_down_function).

@@ -35,4 +35,3 @@ registered, and every gate runs on every registered cell).
 | scrl_nand2_1 weak fight A 35 % at ss read by rule H on F's clocks | a fight above 10 nW on PHI or PHI_B at 20, 200 ns (as scrl_inv_1's weak fights are read) | 2.76 nW at 20 ns, 5.2 nW at 200 ns: the fight's 57 nW is in the series nfet YB-S, which touches no power-clock; the fault is reported all the same (rule S sparks and rule H on R's PSI_B, 22 nW) | tests/test_rules.py |
 | scrl_inv_1 Y neutral after the rest that starts a run (spec [levels], audit runs) | within 5 % of vdd/2 (spec [levels] neutral_band) at every read of the audit runs, 20 and 200 ns, tt/ss/ff | ff 20 ns: 0.752 V at boundary 1 (band 0.878-1.073 V): the DC rest (every source at vdd/2) leaves Y at 0.597 V by leakage, and the input's tick does not bring it back; every later read right, and 200 ns right | tests/test_optional.py |
 | scrl_nand2_1 Y neutral after the rest that starts a run (spec [levels], audit runs) | within 5 % of vdd/2 (spec [levels] neutral_band) at every read of the audit runs, 20 and 200 ns, tt/ss/ff | ff 20 ns: 0.836 V at boundary 1 (band 0.878-1.073 V), as the inverter's; every later read right | tests/test_optional.py |
-| CI on a machine of 2 cores (the project's rules: `.ci/run` ends within 60 min, aim 30) | `.ci/run` in a clean clone within 60 min on 2 cores | 81 min (4851 s, 1631 tests passed; `taskset -c 0,1`, beside a 6-core run on the other cores); on 6 cores 25-31 min. The long pole is the Liberty gate's one fixture: the regeneration at tt, ss, ff (25 CPU min, holds included) and the independent benches' setup sessions (about 75 slot-min at 6 slots), which only 2 cores run for most of the suite | tests/test_liberty.py, tests/benches/scrl_bench.py |
