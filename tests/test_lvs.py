@@ -5,7 +5,7 @@ intact layout and the exact schematic pass. The rails connect no device of a cel
 so the cell alone pairs them by name: the row gate (the cell between kit tap cells)
 sees which rail is which by what the taps tie it to. netgen pairs a top's pins by
 name, so the cell alone does not see its schematic's port order either: in the row
-the cell is an instance by position in the order the views take, its signal ports
+the cell is an instance by position in the description's port order, its signal ports
 ports of the row, and a .subckt line with two ports swapped fails there. Damaged
 schematics are made here from the cell's own, by an edit named by a device's or a
 port's role. W and L are checked just inside netgen's kit tolerance (1 % of the two

@@ -262,7 +262,7 @@ def lvs_row(cell: str, build_dir: str | Path, schematic: str | Path | None = Non
       misnamed ports.
     - the schematic's port order. netgen pairs a top's pins by name, so a .subckt line
       with two ports swapped matches the layout as a cell. In the row the cell is an
-      instance by position, in the port order the views take (row_schematic), and its
+      instance by position, in the cell description's port order (row_schematic), and its
       signal ports are ports of the row on both sides (on the layout, the cell's own
       labels copied into the row's top): a schematic whose .subckt line orders them
       otherwise wires other nets to those ports and fails. The order is the cell

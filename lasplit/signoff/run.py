@@ -8,7 +8,7 @@ ways (KLayout's deck on the three in one KLayout process, lasplit.signoff.drc.kl
 the mixed array once for every cell of one command);
 LVS against the hand schematic, and of the row kit tap | cell | kit tap (which
 rail is which, by what the taps tie it to; the schematic's port order, the cell being
-an instance by position in the order the views take, its signal ports ports of the
+an instance by position in the cell description's port order, its signal ports ports of the
 row); the LEF against the GDS and the template (pins inside their shapes, rails on
 their bands, SIZE holding the rest, every drawn shape under an OBS, equal to the LEF
 regenerated from it); pin access (OpenROAD's detailed router reaches every input and
