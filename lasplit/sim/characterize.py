@@ -251,11 +251,6 @@ def _v(x: float) -> str:
     return f"{x:.9g}"
 
 
-def _last_period(mod) -> tuple[list[tuple], int]:
-    """The items of a cycle run and the index of the first item read (the period)."""
-    return sequence.lead_and_period(mod)
-
-
 def sensitizing(mod, pin: str) -> dict[str, int]:
     """The other inputs' values in the first state (counting order) where Y depends on pin."""
     f = mod.function()
@@ -344,7 +339,7 @@ def _power_expr(mod) -> str:
 def _cycle_block(mod, tag: str, t_s: float, load_f: float, vdd: float, pin_caps: bool) -> list[str]:
     """One cycle run (sequence.lead_and_period: a lead item, then one period of data) from
     the parsed circuit: delays, slews, energy (and pin charges) of the items of the period."""
-    items, first = _last_period(mod)
+    items, first = sequence.lead_and_period(mod)
     lv = sequence.levels(mod, items, vdd)
     src = nodes(mod)
     f = mod.function()
@@ -869,7 +864,7 @@ def _read(corner_name: str, cell: str, kind: str, m: dict[str, float],
     f = mod.function()
     vdd = corner_table(corner_name)["vdd_v"]
     nr, nl = len(RAMPS_NS), len(LOADS_FF)
-    items, first = _last_period(mod)
+    items, first = sequence.lead_and_period(mod)
     last = items[first:]
     data = CellData(cell, RAMPS_NS, [c * 1e-3 for c in LOADS_FF], netlist_kind=kind,
                     corner=corner_name)
