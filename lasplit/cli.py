@@ -225,8 +225,9 @@ def _sim(args) -> int:
         raise LasplitError(f"--load {args.load:g}: a positive capacitance in fF, like 10")
     if args.tag is not None and not args.tag.replace("_", "").isalnum():
         raise LasplitError(f"--tag '{args.tag}': letters, digits and _ only")
+    from lasplit.cells import get
     from lasplit.progress import Progress
-    from lasplit.sim.bench import sim
+    sim = get(args.cell).module("bench").sim
     missed: list[str] = []
     # one corner: its own lines say what runs; several: a progress over the corners
     # (lazy: a run that fails at once ends in its one error line)
@@ -256,9 +257,9 @@ def _lib(args) -> int:
         raise LasplitError("--cells needs at least one cell (lasplit cells lists them)")
     cells = _cells(args.cells or names())
     from lasplit.progress import Progress
-    from lasplit.sim.characterize import piece_names
+    from lasplit.cells import get
     from lasplit.views.liberty import write_corners
-    total = len(corners) * sum(len(piece_names(c)) for c in cells)
+    total = len(corners) * sum(len(get(c).module("characterize").piece_names(c)) for c in cells)
     # the header when the pool starts (after the extraction), a line as each ngspice
     # run finishes, the last when the Liberty is written
     with Progress(f"lib {','.join(corners)}", total=total, unit="ngspice run", lazy=True) as prog, \
@@ -304,8 +305,9 @@ def run(argv: list[str]) -> int:
     if args.cmd == "lib":
         return _lib(args)
     if args.cmd == "datasheet":
-        from lasplit.views.datasheet import write
+        from lasplit.cells import get
         for c in _cells(args.cells):
+            write = get(c).module("datasheet").write
             print(f"datasheet {write(c, args.waves, args.lib, args.out)}")
         return 0
     if args.cmd == "energy":

@@ -54,26 +54,36 @@ def test_get_refuses_an_unknown_cell(name, ok):
 
 @sc.each_cell()
 def test_cell_description(cell):
-    """Ports from the hand schematic's .subckt line, each with one role; every role but
-    input exactly once; one function per output, of the inputs only; a one-line summary."""
+    """Ports from the hand schematic's .subckt line, each with one role of its family, as
+    many of each as the family allows; one function per output, of the inputs (or the
+    family's state) only; a one-line summary; the pin names of its family."""
     mod = get(cell)
     text = cells.schematic(cell).read_text()
     line = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I).group(1)
     assert mod.ports == line.split()
     assert sorted(mod.roles) == sorted(mod.ports)
-    assert set(mod.roles.values()) == set(ROLES)
-    for role in ROLES:
+    assert set(mod.roles.values()) == set(mod.kind.roles)
+    for role, (least, most) in mod.kind.roles.items():
         n = list(mod.roles.values()).count(role)
-        assert n >= 1 if role == "input" else n == 1, role
-        if role != "input":
+        assert n >= least and (most is None or n <= most), role
+        if most == 1:
             assert mod.port(role) == mod.of(role)[0]
     assert mod.inputs == [p for p in mod.ports if mod.roles[p] == "input"]
     assert mod.output == "Y" and list(mod.functions) == [mod.output]
     assert mod.function().inputs == tuple(mod.inputs)
     assert mod.summary and "\n" not in mod.summary
-    # the hd pin names (sky130_fd_sc_hd: A, B, ..., Y, VPWR, VGND, VPB, VNB)
+    # the hd pin names (sky130_fd_sc_hd: A, B, ..., Y, VPWR, VGND, VPB, VNB), and each
+    # family's names of its controls and data
     assert [mod.port(r) for r in SUPPLY_ROLES] == ["VPWR", "VGND", "VPB", "VNB"]
-    assert [mod.port(r) for r in CONTROL_ROLES] == ["PHI", "PHI_B", "P", "P_B"]
+    assert {r: mod.port(r) for r in mod.kind.roles if r in PIN_NAMES} == {
+        r: PIN_NAMES[r] for r in mod.kind.roles if r in PIN_NAMES}
+    assert [r for r in CONTROL_ROLES if r in mod.kind.roles], "a cell with no control pin"
+
+
+# each role's pin name in every family that has it (input: A, B, ... by the kit's names)
+PIN_NAMES = {"rail_hi": "PHI", "rail_lo": "PHI_B", "pass": "P", "pass_b": "P_B",
+             "fwd_data": "AF", "rev_data": "AR", "fwd_gate": "F", "fwd_gate_b": "F_B",
+             "rev_gate": "R", "rev_gate_b": "R_B"}
 
 
 @sc.each_cell()
@@ -95,9 +105,10 @@ ALL_ROLES = {"A": "input", "Y": "output", "PHI": "rail_hi", "PHI_B": "rail_lo", 
              "P_B": "pass_b", "VPWR": "power", "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
 
 
-def synthetic(roles=None, functions=None, name="scrl_test_1") -> Cell:
+def synthetic(roles=None, functions=None, name="scrl_test_1", family="scrl_gate") -> Cell:
     """A cell description (its ports in the order of `roles`)."""
-    return Cell(name=name, summary="a test cell", roles=dict(ALL_ROLES if roles is None else roles),
+    return Cell(name=name, summary="a test cell", family=family,
+                roles=dict(ALL_ROLES if roles is None else roles),
                 functions={"Y": "!A"} if functions is None else functions, kit="sky130_fd_sc_hd__inv_1")
 
 
@@ -109,6 +120,8 @@ def synthetic(roles=None, functions=None, name="scrl_test_1") -> Cell:
     (lambda r: {**r, "P2": "pass"}, "role 'pass' wanted, found 2"),
     (lambda r: {**r, "Y2": "output"}, "role 'output' wanted, found 2"),
     (lambda r: {k: v for k, v in r.items() if k != "A"}, "names A, not inputs"),
+    (lambda r: {k: v for k, v in r.items() if k != "A"} | {"AF": "fwd_data"},
+     "roles \\['fwd_data'\\] are not of family scrl_gate"),          # a latch role in a gate
 ])
 def test_cell_refuses_a_bad_role_table(edit, words):
     roles = edit(dict(ALL_ROLES))
@@ -465,3 +478,46 @@ def test_unmet_names_no_registered_cell():
     planted = text + "| cell `scrl_inv_1` (planted) | - | - | - |\n"
     assert set(unbuilt_cells(planted)) & set(names()) == {"scrl_inv_1"}
     assert unbuilt_cells("| a | b |\n|---|---|\n| figure | x |\n") == []
+
+
+LATCH_ROLES = {"AF": "fwd_data", "AR": "rev_data", "F": "fwd_gate", "F_B": "fwd_gate_b",
+               "R": "rev_gate", "R_B": "rev_gate_b", "VGND": "ground", "VNB": "pwell", "VPB": "nwell",
+               "VPWR": "power", "Y": "output"}
+
+
+@pytest.mark.parametrize("edit,functions,words", [
+    (lambda r: r, {"Y": "IQ"}, None),                                  # just inside
+    (lambda r: {k: v for k, v in r.items() if k != "R_B"}, {"Y": "IQ"},
+     "1 port\\(s\\) of role 'rev_gate_b' wanted, found 0 \\(family scrl_latch\\)"),
+    (lambda r: {**r, "AF2": "fwd_data"}, {"Y": "IQ"}, "role 'fwd_data' wanted, found 2"),
+    (lambda r: {**r, "A": "input"}, {"Y": "IQ"}, "roles \\['input'\\] are not of family scrl_latch"),
+    (lambda r: {**r, "PHI": "rail_hi"}, {"Y": "IQ"}, "roles \\['rail_hi'\\] are not of family"),
+    (lambda r: r, {"Y": "IQX"}, "names IQX, not inputs of the cell \\(none\\) nor its state \\(IQ, IQN\\)"),
+])
+def test_latch_family_refuses_a_bad_role_table(edit, functions, words):
+    """The latch family's roles (one port of each), and its functions of its state only."""
+    def make():
+        return synthetic(edit(dict(LATCH_ROLES)), functions, name="scrl_tgl_9", family="scrl_latch")
+    if words is None:
+        c = make()
+        assert c.function().stateful and c.output == "Y" and c.inputs == []
+    else:
+        with pytest.raises(LasplitError, match=words):
+            make().function()
+
+
+def test_a_cell_names_a_known_family():
+    with pytest.raises(LasplitError, match="unknown cell family 'scrl_nope': families are scrl_gate, scrl_latch"):
+        synthetic(family="scrl_nope")
+
+
+def test_each_family_names_a_module_for_every_procedure():
+    """Every family's procedures are modules that import; a family missing one is refused."""
+    from lasplit.cells.family import FAMILIES, PROCEDURES, Family
+    for fam in FAMILIES.values():
+        for proc in PROCEDURES:
+            assert fam.module(proc).__name__ == fam.modules[proc]
+    with pytest.raises(LasplitError, match="wanted one for each of cycle"):
+        Family("x", "x", {"output": (1, 1)}, {"cycle": "lasplit.sim.sequence"})
+    with pytest.raises(LasplitError, match="unknown roles \\['inpt'\\]"):
+        Family("x", "x", {"inpt": (1, 1)}, {p: "lasplit.sim.sequence" for p in PROCEDURES})

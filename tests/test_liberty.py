@@ -2015,7 +2015,7 @@ def test_verilog_model_carries_liberty_delays(cell, committed_text):
     rise = max(lv.lookup(t, RAMP, LOAD_FF * 1e-3) for (w, k), t in arcs.items() if k == "cell_rise")
     fall = max(lv.lookup(t, RAMP, LOAD_FF * 1e-3) for (w, k), t in arcs.items() if k == "cell_fall")
     assert abs(got["t_rise"] - rise) <= 5e-5 and abs(got["t_fall"] - fall) <= 5e-5, (got, rise, fall)
-    assert path.read_text() == lv.verilog_model(cell, LIB / "lasplit_tt.lib")
+    assert path.read_text() == get(cell).module("verilog").from_liberty(cell, LIB / "lasplit_tt.lib")
     off = verilog_delays(model(cell, rise + 1e-3, fall))            # 1 ps off: caught
     assert abs(off["t_rise"] - rise) > 5e-5
 

@@ -2,9 +2,13 @@
 and its transistor rows as stick columns (lasplit.layout.stick). The layout, the views,
 the benches and the tests follow from it.
 
-Roles (lasplit.roles; one table a cell, read by the bench, the characterizer, the
-Verilog writer, the LEF writer and the datasheet). The roles table also states the
-ports and their order: the order of the Verilog model's port list and of every
+Family (lasplit.cells.family): what kind of cell it is. The family says which roles the
+cell's ports may take and how many of each, and which modules run its cycle, its
+characterization and its views; a cell that breaks its family's role counts is refused.
+
+Roles (lasplit.roles, the one table of what each role is; a roles dict a cell, read by
+the bench, the characterizer, the Verilog writer, the LEF writer and the datasheet). The
+roles dict also states the ports and their order: the order of the Verilog model's port list and of every
 instance by position (the simulation netlists, the LVS row). The hand schematic
 (schematics/NAME.cdl) is a view checked against it: its .subckt line must name the same
 ports in the same order, which the LVS row gate sees (lasplit.signoff.lvs.lvs_row: the
@@ -20,6 +24,7 @@ from pathlib import Path
 from lasplit.cells.logic import Function
 from lasplit.errors import LasplitError
 
+from lasplit.cells import family as families
 from lasplit.roles import CONTROL_ROLES, ROLES, SUPPLY_ROLES  # noqa: F401 (re-exported)
 SCHEMATICS = Path(__file__).resolve().parent.parent.parent / "schematics"
 
@@ -28,8 +33,10 @@ SCHEMATICS = Path(__file__).resolve().parent.parent.parent / "schematics"
 class Cell:
     name: str
     summary: str                       # one line: what the cell is (datasheet, README)
+    family: str                        # lasplit.cells.family.FAMILIES: roles, cycle, views
     roles: dict[str, str]              # port -> role
-    functions: dict[str, str]          # output -> Liberty function while split and passed
+    functions: dict[str, str]          # output -> Liberty function (of inputs, or the
+                                       # family's state: a latch's IQ)
     kit: str                           # the kit cell of the same function (conventional reference)
     layout: object = field(default=None, compare=False, repr=False)   # stick rows (layout.stick)
     # devices of the schematic the function does not need, by instance name -> what each
@@ -41,10 +48,7 @@ class Cell:
         bad = sorted(r for r in self.roles.values() if r not in ROLES)
         if bad:
             raise LasplitError(f"{self.name}: unknown roles {bad}; roles are {', '.join(ROLES)}")
-        for role in ROLES:
-            if role != "input" and list(self.roles.values()).count(role) != 1:
-                raise LasplitError(f"{self.name}: one port of role '{role}' wanted, "
-                                   f"found {list(self.roles.values()).count(role)}")
+        self.kind.check(self)
         if sorted(self.functions) != sorted(self.of("output")):
             raise LasplitError(f"{self.name}: functions {sorted(self.functions)} are not those of "
                                f"its outputs {self.of('output')}")
@@ -88,7 +92,16 @@ class Cell:
         return self.port("output")
 
     def function(self, output: str | None = None) -> Function:
-        return Function(self.functions[output or self.output], self.inputs)
+        return Function(self.functions[output or self.output], self.inputs, self.kind.state)
+
+    @property
+    def kind(self) -> families.Family:
+        """The cell's family (its roles, cycle, characterization and view templates)."""
+        return families.get(self.family)
+
+    def module(self, procedure: str):
+        """The module of the cell's family that carries out a procedure (family.PROCEDURES)."""
+        return self.kind.module(procedure)
 
     # --- layout -------------------------------------------------------------------
     @functools.cached_property

@@ -103,16 +103,26 @@ def _vars(node: Node) -> list[str]:
 
 
 class Function:
-    """One output's function of named inputs."""
+    """One output's function of named inputs, and of state variables (a latch's IQ, IQN:
+    the Liberty `latch` group's): a function that names state is evaluated with the
+    state in the environment, as an input."""
 
-    def __init__(self, text: str, inputs: list[str] | tuple[str, ...]):
+    def __init__(self, text: str, inputs: list[str] | tuple[str, ...],
+                 state: list[str] | tuple[str, ...] = ()):
         self.text = text.replace(" ", "")
         self.tree = _parse(text)
         self.inputs = tuple(inputs)
-        unknown = sorted(set(_vars(self.tree)) - set(self.inputs))
+        self.state = tuple(state)
+        unknown = sorted(set(_vars(self.tree)) - set(self.inputs) - set(self.state))
         if unknown:
             raise LasplitError(f"function '{text}' names {', '.join(unknown)}, not inputs "
-                               f"of the cell ({', '.join(self.inputs) or 'none'})")
+                               f"of the cell ({', '.join(self.inputs) or 'none'})"
+                               + (f" nor its state ({', '.join(self.state)})" if self.state else ""))
+
+    @property
+    def stateful(self) -> bool:
+        """Whether the function names a state variable."""
+        return bool(set(_vars(self.tree)) & set(self.state))
 
     def __call__(self, state) -> int:
         """The output for a state: a tuple of bits in the order of `inputs`, or a dict."""

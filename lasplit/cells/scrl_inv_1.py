@@ -15,6 +15,7 @@ CELL = Cell(
     name="scrl_inv_1",
     summary="split-level charge-recovery inverter (S. G. Younis, Asymptotically Zero Energy "
             "Computing Using Split-Level Charge Recovery Logic (MIT PhD thesis, 1994), Fig. 4.1)",
+    family="scrl_gate",
     roles={"A": "input", "P": "pass", "P_B": "pass_b", "PHI": "rail_hi", "PHI_B": "rail_lo",
            "VGND": "ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "power", "Y": "output"},
     functions={"Y": "!A"},

@@ -15,6 +15,7 @@ from lasplit.layout.stick import Route, Sticks
 CELL = Cell(
     name="scrl_nand2_1",
     summary="split-level charge-recovery NAND2 with a series-node hold pfet",
+    family="scrl_gate",
     roles={"A": "input", "B": "input", "P": "pass", "P_B": "pass_b", "PHI": "rail_hi",
            "PHI_B": "rail_lo", "VGND": "ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "power",
            "Y": "output"},

@@ -43,10 +43,17 @@ from lasplit.errors import LasplitError
 from lasplit.layout import grid
 from lasplit.layout.grid import RULES as R
 
-from lasplit.roles import CONTROL_ROLES, SUPPLY_ROLES
+from lasplit.roles import CONTROL_ROLES, ROLE, SUPPLY_ROLES
 EMPTY = "-"
 CUT = {"licon": R["licon"], "mcon": R["mcon"], "via1": R["via1"]}
 DROP_LAYERS = ("li1", "met1", "met2")
+
+
+def _pin(cell, net: str) -> str | None:
+    """Where the role of a port is pinned (lasplit.roles: gate, strap, met2, rail); None
+    for an inner net."""
+    role = cell.roles.get(net)
+    return ROLE[role].pin if role else None
 
 
 def gate_length() -> int:
@@ -659,17 +666,17 @@ class Sticks:
         neighbours, and the output on its strap (or li1 wire, or pad); the li1 left to draw."""
         rail_li = [(0, -grid.RAIL_LI_HALF, 10 ** 7, grid.RAIL_LI_HALF),
                    (0, grid.ROW - grid.RAIL_LI_HALF, 10 ** 7, grid.ROW + grid.RAIL_LI_HALF)]
-        li = li + [(net, c["li"]) for net, c in contacts.items() if cell.roles.get(net) != "input"]
+        li = li + [(net, c["li"]) for net, c in contacts.items() if _pin(cell, net) != "gate"]
         for port in cell.ports:
             role = cell.roles[port]
-            if role == "input":
+            if ROLE[role].pin == "gate":
                 box = contacts[port]["li"]
                 if contacts[port]["grow"]:
                     others = [b for n, b in li if n != port] + rail_li
                     others += [c["li"] for n, c in contacts.items() if n != port]
                     box = _grow(box, others, R["li.3"])
                 plan.pins.append((port, "li1", box, None))
-            elif role == "output":
+            elif ROLE[role].pin == "strap":
                 box = (own.get(port) or [b for n, b in li if n == port])[0]
                 li = [(n, b) for n, b in li if (n, b) != (port, box)]
                 plan.pins.append((port, "li1", box, None))

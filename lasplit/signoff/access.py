@@ -32,9 +32,9 @@ from pathlib import Path
 from lasplit import tech
 from lasplit.errors import LasplitError
 from lasplit.layout import grid
+from lasplit.roles import SIGNAL_ROLES
 from lasplit.util import run_tool, write_atomic
 
-SIGNAL_ROLES = ("input", "output")
 ORIENTS = ("R0", "MX", "MY", "R180")     # MX and R180 sit in the flipped rows
 PHASES = 17                              # sites (460) against met1 tracks (340): 340 / gcd = 17
 GAP_SITES = 2                            # empty sites between two instances

@@ -236,11 +236,13 @@ def canonical(text: str) -> str:
 
 
 def netlists(cell: str, build_dir: Path) -> tuple[dict[str, str], str]:
-    """{cell: SPICE text} of F's cell and R's (sequence.wiring), and their kind: the
-    extracted layout (with parasitics), extracted once per build folder
-    (lasplit.signoff.extract holds its lock)."""
+    """{cell: SPICE text} of every cell on the bench of `cell` (its family's cycle:
+    bench_cells; an SCRL gate's are F's and R's), and their kind: the extracted layout
+    (with parasitics), extracted once per build folder (lasplit.signoff.extract holds its
+    lock)."""
     from lasplit.signoff.extract import netlist as extract_netlist
-    names = dict.fromkeys(name for name, _ in sequence.wiring(get(cell)).values())
+    mod = get(cell)
+    names = mod.module("cycle").bench_cells(mod)
     return ({n: Path(extract_netlist(n, "extracted", build_dir)).read_text() for n in names},
             "extracted")
 
@@ -855,8 +857,8 @@ def _point_value(m: dict[str, float], p: Point, tag: str, checked: bool) -> tupl
     return _get(m, f"ho_{tag}"), checked and _get(m, f"hw_{tag}") > 0.5
 
 
-def _read(corner_name: str, cell: str, kind: str, m: dict[str, float],
-          checked: bool = False) -> CellData:
+def read(corner_name: str, cell: str, kind: str, m: dict[str, float],
+         checked: bool = False) -> CellData:
     """Every figure of `cell` at the corner from the merged measures of its pieces (the
     setups and holds of a check where `checked`: CellData.widened names the points whose
     crossing lay outside the window)."""
@@ -912,7 +914,9 @@ def _read(corner_name: str, cell: str, kind: str, m: dict[str, float],
 def characterize(corners: list[str], cells: list[str], build_dir: Path,
                  executor: Executor, check: dict | None = None) -> list[CellData]:
     """Every cell at every corner (corner-major order) from one pool of pieces on
-    `executor`. The netlists are extracted first, here; each cell's figures are read
+    `executor`, each cell's pieces and reading those of its family's characterize module
+    (lasplit.cells.family: piece_names, pieces, committed_points, read; this module is
+    the SCRL gates'). The netlists are extracted first, here; each cell's figures are read
     from its pieces' measures merged in the pieces' order, so the result does not
     depend on the executor, its workers or the order the pieces finish in.
 
@@ -927,19 +931,20 @@ def characterize(corners: list[str], cells: list[str], build_dir: Path,
     if not cells:
         raise LasplitError("no cells to characterize")
     build_dir = Path(build_dir).resolve()
+    fam = {c: get(c).module("characterize") for c in cells}      # each cell's family's procedure
     committed = {}
     for corner in corners:
         for c in cells:
             if check is not None:
                 if corner not in check:
                     raise LasplitError(f"check: no committed Liberty of corner {corner}")
-                committed[(corner, c)] = committed_points(check[corner], c)
+                committed[(corner, c)] = fam[c].committed_points(check[corner], c)
     nets = {}
     for c in cells:
         texts, kind = netlists(c, build_dir)
         nets[c] = ({n: canonical(t) for n, t in texts.items()}, kind)
-    jobs = {(corner, c): pieces(corner, c, nets[c][1], nets[c][0], build_dir,
-                                committed.get((corner, c)))
+    jobs = {(corner, c): fam[c].pieces(corner, c, nets[c][1], nets[c][0], build_dir,
+                                       committed.get((corner, c)))
             for corner in corners for c in cells}
     longest = max(len(ps) for ps in jobs.values())
     flat = [ps[k] for k in range(longest) for ps in jobs.values() if k < len(ps)]  # longest kind first
@@ -950,7 +955,7 @@ def characterize(corners: list[str], cells: list[str], build_dir: Path,
         m: dict[str, float] = {}
         for r in results:
             m.update(r.value)
-        data = _read(corner, c, nets[c][1], m, check is not None)
+        data = fam[c].read(corner, c, nets[c][1], m, check is not None)
         data.seconds = max(r.end for r in results) - min(r.start for r in results)
         data.cpu_seconds = sum(r.cpu_s for r in results)
         data.runs = len(results)

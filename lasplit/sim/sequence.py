@@ -132,6 +132,11 @@ def wiring(cell) -> dict[str, tuple[str, dict[str, str]]]:
             "R": (rev.name, nets(rev, R_CONTROLS, {rev.inputs[0]: reverse_input(cell)}))}
 
 
+def bench_cells(cell) -> list[str]:
+    """The cells on the bench of `cell`, each once: F's and R's (wiring)."""
+    return list(dict.fromkeys(name for name, _ in wiring(cell).values()))
+
+
 def sources(cell) -> tuple[str, ...]:
     """The cycle's sources of a cell's bench: its inputs, AR when R needs it, the clocks."""
     extra = (REVERSE_INPUT,) if reverse_input(cell) == REVERSE_INPUT else ()

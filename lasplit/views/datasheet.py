@@ -38,7 +38,7 @@ from lasplit.cells import get
 from lasplit.errors import LasplitError
 from lasplit.layout import grid
 from lasplit.netlist import read_subckt
-from lasplit.roles import CONTROL_ROLES
+from lasplit.roles import CONTROL_ROLES, ROLE
 from lasplit.sim import energy, sequence
 from lasplit.spec import corner as corner_table
 from lasplit.spec import spec
@@ -52,19 +52,8 @@ PICTURES = ("layout", "timing", "energy")
 CONSTRAINT_TYPES = {"setup_rising": "setup", "hold_rising": "hold",
                     "setup_falling": "setup", "hold_falling": "hold"}
 
-# what a port of each role is, in a word (lasplit/roles.py)
-ROLE_TEXT = {
-    "input": "an SCRL level, vdd/2 at rest",
-    "output": "through the pass gate, vdd/2 at rest, released while it is off",
-    "rail_hi": "the pull-up's power-clock, vdd/2 at rest, splits to vdd",
-    "rail_lo": "the pull-down's power-clock, vdd/2 at rest, splits to 0",
-    "pass": "the pass gate's nfet gate, on while high",
-    "pass_b": "the pass gate's pfet gate, on while low",
-    "power": "well bias only",
-    "ground": "well bias only",
-    "nwell": "the pfets' body",
-    "pwell": "the nfets' body",
-}
+# what a port of each role is, in a word (lasplit.roles)
+ROLE_TEXT = {r: x.words for r, x in ROLE.items()}
 RAIL_TIES = {"power": "nwell", "ground": "pwell"}      # what the kit's taps tie each rail to
 
 
@@ -251,7 +240,7 @@ def liberty_figures(lib: liberty.Group, cell: str, path: Path) -> dict:
         raise LasplitError(f"{path}: time_unit is not 1ns")
     op = lib.one("operating_conditions")
     pins = {}
-    for p in mod.inputs + [mod.port(r) for r in CONTROL_ROLES]:
+    for p in mod.inputs + [mod.port(r) for r in CONTROL_ROLES if r in mod.kind.roles]:
         g = c.one("pin", p)
         pins[p] = {k: float(g.attr(a)) * cap for k, a in
                    (("rise", "rise_capacitance"), ("fall", "fall_capacitance"))}

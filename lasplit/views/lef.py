@@ -21,27 +21,16 @@ import klayout.db as kdb
 from lasplit import tech
 from lasplit.errors import LasplitError
 from lasplit.layout import gdsread, grid
+from lasplit.roles import ROLE
 from lasplit.util import write_atomic
 
 # LEF layer -> (label layer, pin layer, drawn layer or None)
 PIN_LAYERS = grid.PIN_LAYERS
 OBS_LAYERS = {n: tech.LAYERS[n] for n in ("li1", "met1", "met2")}
 BOUNDARY = tech.LAYERS["boundary"]
-ANTENNA_ROLES = ("input", "output", "rail_hi", "rail_lo", "pass", "pass_b")
-
-# cell role -> (DIRECTION, USE, abutment shape)
-ROLE_LEF = {
-    "input": ("INPUT", "SIGNAL", False),
-    "output": ("OUTPUT", "SIGNAL", False),
-    "rail_hi": ("INPUT", "CLOCK", False),    # power-clocks: as the kit's CLK pins
-    "rail_lo": ("INPUT", "CLOCK", False),
-    "pass": ("INPUT", "SIGNAL", False),
-    "pass_b": ("INPUT", "SIGNAL", False),
-    "power": ("INOUT", "POWER", True),
-    "ground": ("INOUT", "GROUND", True),
-    "nwell": ("INOUT", "POWER", False),
-    "pwell": ("INOUT", "GROUND", False),
-}
+# cell role -> (DIRECTION, USE, abutment shape), from the one role table (lasplit.roles):
+# power-clocks and transmission-gate enables are CLOCK, as the kit's CLK and GATE pins
+ROLE_LEF = {r: (x.direction, x.use, x.abut) for r, x in ROLE.items()}
 
 
 def _region(ly, top, ld) -> kdb.Region:
@@ -146,7 +135,7 @@ def text(gds: Path, cell: str) -> str:
         layer, boxes = pins[name]
         direction, use, abut = ROLE_LEF[mod.roles[name]]
         out += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        gate, sd = antenna(ly, top, layer, boxes) if mod.roles[name] in ANTENNA_ROLES else (0, 0)
+        gate, sd = antenna(ly, top, layer, boxes) if ROLE[mod.roles[name]].antenna else (0, 0)
         if gate:
             out.append(f"    ANTENNAGATEAREA {gate:.6f} ;")
         if sd:

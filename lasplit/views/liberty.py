@@ -155,94 +155,104 @@ def write(corner: str, cells: list) -> str:
          f"        index_2 (\"{_row(ramps)}\");",
          "    }"]
     for d in cells:
-        mod = get(d.cell)
-        f = mod.function()
-        i8 = " " * 8
-        clk, y = mod.port("rail_hi"), mod.output
-        power, ground = mod.port("power"), mod.port("ground")
-        L.append(f"    cell (\"{d.cell}\") {{")
-        L.append(f"{i8}area : {_n(mod.sites * tech.SITE_W * tech.ROW_H)};")
-        # the kit's footprint is the cell name without its drive (sky130_fd_sc_hd__inv);
-        # an SCRL cell's is its own, never a kit cell's (a resizer may swap within one)
-        L.append(f"{i8}cell_footprint : \"{re.sub(r'_[0-9]+$', '', d.cell)}\";")
-        L.append(f"{i8}dont_use : true;")
-        for when, value in d.leakage.items():
-            L += [f"{i8}leakage_power () {{", f"{i8}    value : {_n(value)};",
-                  f"{i8}    when : \"{when}\";", f"{i8}}}"]
-        L.append(f"{i8}cell_leakage_power : {_n(max(d.leakage.values()))};")
-        for pg, typ in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
-                        ("VPWR", "primary_power")):
-            pg_pin = mod.port({"VGND": "ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "power"}[pg])
-            L += [f"{i8}pg_pin (\"{pg_pin}\") {{", f"{i8}    pg_type : \"{typ}\";"]
-            bias = {"primary_power": "nwell", "primary_ground": "pwell"}.get(typ)
-            if bias:                      # as the kit: VPWR biases through VPB, VGND through VNB
-                L.append(f"{i8}    related_bias_pin : \"{mod.port(bias)}\";")
-            L.append(f"{i8}    voltage_name : \"{pg}\";")
-            if typ in ("pwell", "nwell"):
-                L.append(f"{i8}    physical_connection : \"device_layer\";")
-            L.append(f"{i8}}}")
-        for p in mod.inputs + [mod.port(r) for r in ("pass", "pass_b", "rail_hi", "rail_lo")]:
-            cap = d.pin_cap[p]
-            L += [f"{i8}pin (\"{p}\") {{",
-                  f"{i8}    direction : \"input\";",
-                  f"{i8}    clock : \"{'true' if p == clk else 'false'}\";",
-                  f"{i8}    capacitance : {_n(cap['capacitance'])};",
-                  f"{i8}    rise_capacitance : {_n(cap['rise'])};",
-                  f"{i8}    fall_capacitance : {_n(cap['fall'])};",
-                  f"{i8}    max_transition : {_n(max(ramps))};",        # the largest ramp characterized
-                  f"{i8}    related_power_pin : \"{power}\";",
-                  f"{i8}    related_ground_pin : \"{ground}\";"]
-            # setup, then hold (rise_constraint: the input's rising edge, arriving for a
-            # setup, back from 0 for a hold), each against PHI with the same `when`
-            for ctype, tables in (("setup_rising", d.setup), ("hold_rising", d.hold)):
-                if p not in tables:
-                    continue
-                L += [f"{i8}    timing () {{",
-                      f"{i8}        related_pin : \"{clk}\";",
-                      f"{i8}        timing_type : \"{ctype}\";"]
-                if d.setup_when.get(p):           # the other inputs' sensitizing state
-                    cond = "&".join(q if b else f"!{q}" for q, b in d.setup_when[p])
-                    L += [f"{i8}        when : \"{cond}\";", f"{i8}        sdf_cond : \"{cond}\";"]
-                for kind in ("rise_constraint", "fall_constraint"):
-                    L += _table(kind, CONSTRAINT_TEMPLATE[ctype], ramps, ramps, tables[p][kind],
-                                i8 + "        ")
-                L.append(f"{i8}    }}")
-            L.append(f"{i8}}}")
-        # Y's max_transition: the largest transition its tables hold (the kit's rule) or the
-        # largest ramp, the larger. Y follows PHI's ramp, which its pins allow up to the
-        # largest ramp; the tables alone stop 0.07 ns short of a 200 ns ramp, and OpenSTA
-        # then flags every node run at that ramp (a driver's slew read at a load below
-        # the index, a NAND's limit against its reverse inverter's slew).
-        y_slew_max = max([max(ramps)] + [v for tables in d.arcs.values()
-                                         for kind, table in tables.items()
-                                         if kind.endswith("_transition") for row in table for v in row])
-        L += [f"{i8}pin (\"{y}\") {{",
-              f"{i8}    direction : \"inout\";",
-              f"{i8}    function : \"{f.liberty()}\";",
-              f"{i8}    three_state : \"(!{mod.port('pass')})\";",
-              f"{i8}    power_down_function : \"(!{power} + {ground})\";",
-              f"{i8}    related_power_pin : \"{power}\";",
-              f"{i8}    related_ground_pin : \"{ground}\";",
-              f"{i8}    max_capacitance : {_n(max(loads))};",
-              f"{i8}    max_transition : {_n(y_slew_max)};",
-              f"{i8}    internal_power () {{",
-              f"{i8}        related_pin : \"{clk}\";"]
-        for kind in ("rise_power", "fall_power"):
-            L += _table(kind, "scrl_energy", ramps, loads, d.power, i8 + "        ")
-        L.append(f"{i8}    }}")
-        for state in f.states():           # one arc a state: Y rises where f is 1, falls where 0
-            L += [f"{i8}    timing () {{",
-                  f"{i8}        related_pin : \"{clk}\";",
-                  f"{i8}        timing_type : \"rising_edge\";",
-                  f"{i8}        timing_sense : \"non_unate\";",
-                  f"{i8}        when : \"{f.when(state)}\";",
-                  f"{i8}        sdf_cond : \"{f.when(state)}\";"]
-            for kind, table in d.arcs[state].items():
-                L += _table(kind, "scrl_delay", ramps, loads, table, i8 + "        ")
-            L.append(f"{i8}    }}")
-        L += [f"{i8}}}", "    }"]
+        L += get(d.cell).module("liberty").cell_group(d)
     L.append("}")
     return "\n".join(L) + "\n"
+
+
+def cell_group(d) -> list[str]:
+    """The Liberty lines of one SCRL gate (family scrl_gate) from its characterized data
+    (lasplit.sim.characterize.CellData), indented as a cell group of the library."""
+    from lasplit import tech
+    mod = get(d.cell)
+    ramps, loads = d.ramps_ns, d.loads_pf
+    f = mod.function()
+    i8 = " " * 8
+    L: list[str] = []
+    clk, y = mod.port("rail_hi"), mod.output
+    power, ground = mod.port("power"), mod.port("ground")
+    L.append(f"    cell (\"{d.cell}\") {{")
+    L.append(f"{i8}area : {_n(mod.sites * tech.SITE_W * tech.ROW_H)};")
+    # the kit's footprint is the cell name without its drive (sky130_fd_sc_hd__inv);
+    # an SCRL cell's is its own, never a kit cell's (a resizer may swap within one)
+    L.append(f"{i8}cell_footprint : \"{re.sub(r'_[0-9]+$', '', d.cell)}\";")
+    L.append(f"{i8}dont_use : true;")
+    for when, value in d.leakage.items():
+        L += [f"{i8}leakage_power () {{", f"{i8}    value : {_n(value)};",
+              f"{i8}    when : \"{when}\";", f"{i8}}}"]
+    L.append(f"{i8}cell_leakage_power : {_n(max(d.leakage.values()))};")
+    for pg, typ in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
+                    ("VPWR", "primary_power")):
+        pg_pin = mod.port({"VGND": "ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "power"}[pg])
+        L += [f"{i8}pg_pin (\"{pg_pin}\") {{", f"{i8}    pg_type : \"{typ}\";"]
+        bias = {"primary_power": "nwell", "primary_ground": "pwell"}.get(typ)
+        if bias:                      # as the kit: VPWR biases through VPB, VGND through VNB
+            L.append(f"{i8}    related_bias_pin : \"{mod.port(bias)}\";")
+        L.append(f"{i8}    voltage_name : \"{pg}\";")
+        if typ in ("pwell", "nwell"):
+            L.append(f"{i8}    physical_connection : \"device_layer\";")
+        L.append(f"{i8}}}")
+    for p in mod.inputs + [mod.port(r) for r in ("pass", "pass_b", "rail_hi", "rail_lo")]:
+        cap = d.pin_cap[p]
+        L += [f"{i8}pin (\"{p}\") {{",
+              f"{i8}    direction : \"input\";",
+              f"{i8}    clock : \"{'true' if p == clk else 'false'}\";",
+              f"{i8}    capacitance : {_n(cap['capacitance'])};",
+              f"{i8}    rise_capacitance : {_n(cap['rise'])};",
+              f"{i8}    fall_capacitance : {_n(cap['fall'])};",
+              f"{i8}    max_transition : {_n(max(ramps))};",        # the largest ramp characterized
+              f"{i8}    related_power_pin : \"{power}\";",
+              f"{i8}    related_ground_pin : \"{ground}\";"]
+        # setup, then hold (rise_constraint: the input's rising edge, arriving for a
+        # setup, back from 0 for a hold), each against PHI with the same `when`
+        for ctype, tables in (("setup_rising", d.setup), ("hold_rising", d.hold)):
+            if p not in tables:
+                continue
+            L += [f"{i8}    timing () {{",
+                  f"{i8}        related_pin : \"{clk}\";",
+                  f"{i8}        timing_type : \"{ctype}\";"]
+            if d.setup_when.get(p):           # the other inputs' sensitizing state
+                cond = "&".join(q if b else f"!{q}" for q, b in d.setup_when[p])
+                L += [f"{i8}        when : \"{cond}\";", f"{i8}        sdf_cond : \"{cond}\";"]
+            for kind in ("rise_constraint", "fall_constraint"):
+                L += _table(kind, CONSTRAINT_TEMPLATE[ctype], ramps, ramps, tables[p][kind],
+                            i8 + "        ")
+            L.append(f"{i8}    }}")
+        L.append(f"{i8}}}")
+    # Y's max_transition: the largest transition its tables hold (the kit's rule) or the
+    # largest ramp, the larger. Y follows PHI's ramp, which its pins allow up to the
+    # largest ramp; the tables alone stop 0.07 ns short of a 200 ns ramp, and OpenSTA
+    # then flags every node run at that ramp (a driver's slew read at a load below
+    # the index, a NAND's limit against its reverse inverter's slew).
+    y_slew_max = max([max(ramps)] + [v for tables in d.arcs.values()
+                                     for kind, table in tables.items()
+                                     if kind.endswith("_transition") for row in table for v in row])
+    L += [f"{i8}pin (\"{y}\") {{",
+          f"{i8}    direction : \"inout\";",
+          f"{i8}    function : \"{f.liberty()}\";",
+          f"{i8}    three_state : \"(!{mod.port('pass')})\";",
+          f"{i8}    power_down_function : \"(!{power} + {ground})\";",
+          f"{i8}    related_power_pin : \"{power}\";",
+          f"{i8}    related_ground_pin : \"{ground}\";",
+          f"{i8}    max_capacitance : {_n(max(loads))};",
+          f"{i8}    max_transition : {_n(y_slew_max)};",
+          f"{i8}    internal_power () {{",
+          f"{i8}        related_pin : \"{clk}\";"]
+    for kind in ("rise_power", "fall_power"):
+        L += _table(kind, "scrl_energy", ramps, loads, d.power, i8 + "        ")
+    L.append(f"{i8}    }}")
+    for state in f.states():           # one arc a state: Y rises where f is 1, falls where 0
+        L += [f"{i8}    timing () {{",
+              f"{i8}        related_pin : \"{clk}\";",
+              f"{i8}        timing_type : \"rising_edge\";",
+              f"{i8}        timing_sense : \"non_unate\";",
+              f"{i8}        when : \"{f.when(state)}\";",
+              f"{i8}        sdf_cond : \"{f.when(state)}\";"]
+        for kind, table in d.arcs[state].items():
+            L += _table(kind, "scrl_delay", ramps, loads, table, i8 + "        ")
+        L.append(f"{i8}    }}")
+    L += [f"{i8}}}", "    }"]
+    return L
 
 
 # Reader ----------------------------------------------------------------------------
@@ -519,13 +529,6 @@ def delays_from_liberty(path: str | Path, cell: str, ramp_ns: float = VERILOG_PO
     return tuple(worst(lib, cell, k, ramp_ns, load_ff * 1e-3) for k in ("cell_rise", "cell_fall"))
 
 
-def verilog_model(cell: str, lib_path: str | Path) -> str:
-    """lasplit.views.verilog.model with t_rise/t_fall read from the Liberty file."""
-    from lasplit.views.verilog import model
-    rise, fall = delays_from_liberty(lib_path, cell)
-    return model(cell, rise, fall)
-
-
 def write_verilog(lib_dir: str | Path) -> list[Path]:
     """lib_dir/CELL.v for every cell of lib_dir/lasplit_tt.lib."""
     lib_dir = Path(lib_dir)
@@ -533,7 +536,8 @@ def write_verilog(lib_dir: str | Path) -> list[Path]:
     cells = [c.args[0] for c in read(lib_path).find("cell")]
     if not cells:
         raise LasplitError(f"{lib_path}: no cell in the library")
-    return [write_atomic(lib_dir / f"{c}.v", verilog_model(c, lib_path)) for c in cells]
+    return [write_atomic(lib_dir / f"{c}.v", get(c).module("verilog").from_liberty(c, lib_path))
+            for c in cells]
 
 
 def write_corners(corners: list[str], cells: list[str], out_dir: Path, build_dir: Path,

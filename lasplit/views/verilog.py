@@ -40,6 +40,14 @@ def signals(cell: str) -> list[str]:
     return [p for p in mod.ports if mod.roles[p] not in SUPPLY_ROLES]
 
 
+def from_liberty(cell: str, lib_path) -> str:
+    """The model with the PHI -> Y delays read from the Liberty file at lib_path
+    (lasplit.views.liberty.delays_from_liberty)."""
+    from lasplit.views.liberty import delays_from_liberty
+    rise, fall = delays_from_liberty(lib_path, cell)
+    return model(cell, rise, fall)
+
+
 def model(cell: str, rise_ns: float, fall_ns: float) -> str:
     mod = get(cell)
     out = mod.output
