@@ -119,7 +119,9 @@ def synthetic(roles=None, functions=None, name="scrl_test_1", family="scrl_gate"
     (lambda r: {k: v for k, v in r.items() if k != "P_B"}, "role 'pass_b' wanted, found 0"),
     (lambda r: {**r, "P2": "pass"}, "role 'pass' wanted, found 2"),
     (lambda r: {**r, "Y2": "output"}, "role 'output' wanted, found 2"),
-    (lambda r: {k: v for k, v in r.items() if k != "A"}, "names A, not inputs"),
+    (lambda r: {k: v for k, v in r.items() if k != "A"},
+     "1 or more port\\(s\\) of role 'input' wanted, found 0 \\(family scrl_gate\\)"),
+    (lambda r: {k: ("input" if k == "A" else v) for k, v in r.items()} | {"B": "input"}, None),
     (lambda r: {k: v for k, v in r.items() if k != "A"} | {"AF": "fwd_data"},
      "roles \\['fwd_data'\\] are not of family scrl_gate"),          # a latch role in a gate
 ])
@@ -132,6 +134,11 @@ def test_cell_refuses_a_bad_role_table(edit, words):
     else:
         with pytest.raises(LasplitError, match=words):
             synthetic(roles).function()
+
+
+def test_a_function_names_only_inputs():
+    with pytest.raises(LasplitError, match="names B, not inputs of the cell \\(A\\)$"):
+        synthetic(functions={"Y": "!B"}).function()
 
 
 @pytest.mark.parametrize("functions,ok", [({"Y": "!A"}, True), ({"Z": "!A"}, False),
