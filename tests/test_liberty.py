@@ -82,6 +82,13 @@ LIB = REPO / "lib"
 CELLS = names()
 CORNERS = spec()["signoff"]["liberty_corners"]
 CELL_CORNERS = [(cell, c) for cell in CELLS for c in CORNERS]
+# The SCRL gates (family scrl_gate): the benches, damages, OpenSTA netlists, truth tables and
+# Verilog delays below are theirs (PHI -> Y arcs, setups against PHI). The latch (family
+# scrl_latch) has its own: tests/test_latch_liberty.py, tests/test_latch_sta.py and
+# tests/test_latch_verilog.py. The regeneration, the library's cell list, the area and the
+# pg_pins hold for every registered cell.
+GATES = [cell for cell in CELLS if get(cell).family == "scrl_gate"]
+GATE_CORNERS = [(cell, c) for cell in GATES for c in CORNERS]
 TOLS = spec()["tolerances"]
 WAVE = spec()["waveform"]
 RAMPS = [float(r) for r in WAVE["ramps_ns"]]
@@ -323,7 +330,7 @@ def runs(work) -> dict:
     jobs: list[tuple[tuple, Callable, int]] = [(("lib",), partial(_regenerate, out, build, work),
                                                 LIB_JOBS)]
     benches = []
-    for cell in CELLS:
+    for cell in GATES:
         try:
             nets = bench_nets(cell, build)      # the regeneration then reads them from here
         except Exception as exc:                # kept, raised where a result is read
@@ -392,7 +399,7 @@ def bench_of(runs: dict, cell: str, c: str) -> dict:
 @pytest.fixture(scope="session")
 def bench(runs) -> dict:
     """(cell, corner) -> its bench results (a job's failure is raised by the test reading it)."""
-    return {(cell, c): _Lazy(runs, cell, c) for cell, c in CELL_CORNERS}
+    return {(cell, c): _Lazy(runs, cell, c) for cell, c in GATE_CORNERS}
 
 
 class _Lazy:
@@ -839,7 +846,7 @@ def damaged(text: str, cell: str, name: str) -> str:
     return in_cell(DAMAGE[name].fn)(text, cell)
 
 
-DAMAGE_CASES = [(cell, c, d.name) for cell in CELLS for c in CORNERS for d in DAMAGES
+DAMAGE_CASES = [(cell, c, d.name) for cell in GATES for c in CORNERS for d in DAMAGES
                 if d.applies(cell)]
 
 
@@ -879,7 +886,7 @@ def sta_failures(res: dict, want: set[str]) -> list[str]:
     return fails
 
 
-@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+@pytest.mark.parametrize("cell,c", GATE_CORNERS)
 def test_sta_links_every_instance(cell, c, committed_text, tmp_path):
     res = sta_link(LIB / f"lasplit_{c}.lib", sta_netlist(cell), tmp_path)
     assert sta_failures(res, {"u1", "u2"}) == [], res["log"][-3000:]
@@ -1023,7 +1030,7 @@ def test_sta_tolerance(t, d, ok):
     assert sta_agrees(t + d, t) == ok and sta_agrees(t - d, t) == ok
 
 
-@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+@pytest.mark.parametrize("cell,c", GATE_CORNERS)
 def test_sta_numbers_equal_the_tables(cell, c, committed_text, tmp_path):
     """OpenSTA (ours read first) reports the table values: the arrival at y (clock edge
     0, ideal clock) is the largest cell_rise / cell_fall over the arcs at (PHI
@@ -1053,7 +1060,7 @@ STA_DAMAGES = ["cell_rise halved in the last arc that has one only", "constraint
 
 
 @pytest.mark.parametrize("damage", STA_DAMAGES)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", GATES)
 def test_sta_numbers_catch_a_damaged_library(cell, damage, committed_text, tmp_path):
     c = INDEX_CORNER
     text = committed_text[c]
@@ -1148,7 +1155,7 @@ def sta_hold_mismatches(sta: dict, lib: lv.Group, cell: str) -> list[str]:
             if not sta_agrees(s, t)]
 
 
-@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+@pytest.mark.parametrize("cell,c", GATE_CORNERS)
 def test_sta_hold_equals_the_table(cell, c, committed_text, tmp_path):
     """OpenSTA (ours read first) holds each input's rising edge to the hold_rising
     rise_constraint and its falling edge to the fall_constraint: the library's convention
@@ -1166,7 +1173,7 @@ STA_HOLD_DAMAGES = ["hold edges swapped", "hold and setup swapped",
 
 
 @pytest.mark.parametrize("damage", STA_HOLD_DAMAGES)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", GATES)
 def test_sta_hold_catches_a_damaged_library(cell, damage, committed_text, tmp_path):
     c = INDEX_CORNER
     text = damaged(committed_text[c], cell, damage)
@@ -1339,7 +1346,7 @@ def test_regeneration_check_just_past(work, committed_text):
     full and compare names the fresh figure); a hold at its floor passes where the early
     end holds, and a floor committed where it does not fails."""
     from lasplit.sim import characterize as ch
-    cell, c = CELLS[0], INDEX_CORNER
+    cell, c = GATES[0], INDEX_CORNER
     text = committed_text[c]
     cases = _check_cases(cell, c, text)
     moved = [with_entry(text, cell, p, v) for _, p, v, _ in cases]
@@ -1416,7 +1423,7 @@ def _damaged_for_check(text: str, cell: str, damage: str) -> str:
 def test_regeneration_check_cannot_run(damage, committed_text, tmp_path):
     """A check that cannot read its committed value fails before any run, never passes."""
     from lasplit.sim import characterize as ch
-    cell, c = CELLS[0], INDEX_CORNER
+    cell, c = GATES[0], INDEX_CORNER
     check = ({} if damage == "the corner missing"
              else {c: lv.parse(_damaged_for_check(committed_text[c], cell, damage))})
     with pytest.raises(LasplitError, match="committed Liberty"):
@@ -1425,7 +1432,7 @@ def test_regeneration_check_cannot_run(damage, committed_text, tmp_path):
 
 # Independent benches -------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", GATES)
 def test_resim_one_arc(cell, bench, committed_text):
     """Each state's delay at (20 ns, 10 fF) re-simulated: within 5 % or 2 ps (spec), the
     larger; halved, not."""
@@ -1462,7 +1469,7 @@ def test_tolerance_edges(kind):
     assert not within(kind, math.nan, want) and not within(kind, want, math.nan)
 
 
-@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+@pytest.mark.parametrize("cell,c", GATE_CORNERS)
 def test_independent_bench_agrees(cell, c, bench, committed_text):
     lib = lv.parse(committed_text[c])
     got = rows(lib, bench[(cell, c)].get(), cell)
@@ -1540,7 +1547,7 @@ def separation(b: dict, cell: str) -> list[tuple[str, str, float, float, bool]]:
     return out
 
 
-@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+@pytest.mark.parametrize("cell,c", GATE_CORNERS)
 def test_tolerances_separate_swapped_entries(cell, c, bench):
     """A swap of two entries of one kind is only visible where they differ by more than
     twice the tolerance. Each pair must be visible at one compared point at least (the
@@ -1559,7 +1566,7 @@ def test_tolerances_separate_swapped_entries(cell, c, bench):
 # The benches' own searches and sessions ----------------------------------------------
 
 SEED_AGREE = 0.0012       # a seeded figure against the full search's (relative)
-SEED_CASE = (CELLS[0], INDEX_CORNER, get(CELLS[0]).inputs[0], RAMPS[-1], RAMPS[0], True)
+SEED_CASE = (GATES[0], INDEX_CORNER, get(GATES[0]).inputs[0], RAMPS[-1], RAMPS[0], True)
 
 
 def test_seed_brackets():
@@ -1632,7 +1639,7 @@ def test_bench_runs_do_not_depend_on_their_session(runs, work):
     deck; a hold run the same first and after a setup run; a leakage state the same
     in the leakage job's session and after those runs (the last cell at ff, its first
     input)."""
-    cell, c = CELLS[-1], "ff"
+    cell, c = GATES[-1], "ff"
     nets = bench_nets(cell, work / "build")
     pin = get(cell).inputs[0]
     ta, tp = RAMPS[0], RAMPS[0]
@@ -1655,7 +1662,7 @@ def test_bench_runs_do_not_depend_on_their_session(runs, work):
 def test_cycle_session_does_not_move_a_point(runs, work):
     """A corner's cycle runs share one session (scrl_bench.cycles), each from a reset: the
     last of them (the pin capacitances' point) gives every figure as it does alone."""
-    cell, c = CELLS[0], INDEX_CORNER
+    cell, c = GATES[0], INDEX_CORNER
     pts = cycle_points(c)
     merged = runs[("cycle", cell, c)][pts[-1]]
     alone = scrl_bench.cycle(bench_nets(cell, work / "build"), c, work / "cycle_alone", cell, *pts[-1])
@@ -1741,10 +1748,10 @@ def model_states(tmp_path_factory) -> dict:
     """cell -> the committed Verilog model's Y in every truth state."""
     return {cell: verilog_states((LIB / f"{cell}.v").read_text(),
                                  tmp_path_factory.mktemp(f"verilog_states_{cell}"), cell)
-            for cell in CELLS if (LIB / f"{cell}.v").is_file()}
+            for cell in GATES if (LIB / f"{cell}.v").is_file()}
 
 
-@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+@pytest.mark.parametrize("cell,c", GATE_CORNERS)
 def test_function_from_truth_table(cell, c, bench, committed_text, model_states):
     assert cell in model_states, f"lib/{cell}.v missing: run `lasplit lib --corner tt`"
     truth = bench[(cell, c)].truth()
@@ -1770,7 +1777,7 @@ FUNCTION_DAMAGES = {
 
 
 @pytest.mark.parametrize("damage", list(FUNCTION_DAMAGES))
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", GATES)
 def test_damaged_function_is_caught(cell, damage, bench, committed_text, model_states):
     good_text = committed_text[INDEX_CORNER]
     fn = liberty_function(lv.parse(good_text), cell)
@@ -1792,7 +1799,7 @@ VERILOG_DAMAGES = {
 
 
 @pytest.mark.parametrize("damage", list(VERILOG_DAMAGES))
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", GATES)
 def test_damaged_verilog_model_is_caught(cell, damage, bench, committed_text, tmp_path):
     text = (LIB / f"{cell}.v").read_text()
     bad = VERILOG_DAMAGES[damage](text)
@@ -2004,7 +2011,7 @@ def test_damaged_pg_pins_are_caught(cell, c, name, committed_text, layout_facts)
 
 # Verilog model ---------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", GATES)
 def test_verilog_model_carries_liberty_delays(cell, committed_text):
     path = LIB / f"{cell}.v"
     assert path.is_file(), f"{path} missing: run `lasplit lib --corner tt`"
@@ -2022,10 +2029,12 @@ def test_verilog_model_carries_liberty_delays(cell, committed_text):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_verilog_written_with_tt_liberty(cell, regenerated, tmp_path):
-    """`lasplit lib --corner tt` wrote the model beside the Liberty, with its delays."""
-    got = verilog_delays((regenerated["out"] / f"{cell}.v").read_text())
-    want = verilog_delays((LIB / f"{cell}.v").read_text())
-    assert got == pytest.approx(want, abs=1e-3)
+    """`lasplit lib --corner tt` wrote the model beside the Liberty, with its delays (the
+    specparams its family's Verilog module writes)."""
+    delays = get(cell).module("verilog").delays
+    got = delays((regenerated["out"] / f"{cell}.v").read_text())
+    want = delays((LIB / f"{cell}.v").read_text())
+    assert want and got == pytest.approx(want, abs=1e-3)
     with pytest.raises(LasplitError, match="Liberty file not found"):
         lv.write_verilog(tmp_path)
 
@@ -2059,7 +2068,7 @@ def test_reader_refuses_broken_text(text, msg):
         lv.parse(text)
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", GATES)
 def test_constraint_reader_names_the_timing_type(cell, committed_text):
     """Each input holds one setup_rising and one hold_rising group; the reader takes the
     one named (setup by default) and refuses a type the pin lacks."""
@@ -2092,7 +2101,7 @@ def test_hold_timeline_is_the_benchs(ta, tp):
     assert n == ch.SETUP_STEPS or span / 2 ** (n - 1) > ta * 1e-9 / ch.SETUP_BRACKET
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", GATES)
 def test_lookup_outside_the_index_is_refused(cell, committed_text):
     lib = lv.parse(committed_text["tt"])
     for table in lv.arcs(lib, cell, "cell_rise").values():

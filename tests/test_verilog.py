@@ -35,13 +35,27 @@ from lasplit.views import verilog
 REPO = Path(__file__).resolve().parent.parent
 LIB = REPO / "lib"
 CELLS = names()
+# The SCRL gates (family scrl_gate): the truth-state semantics and the writer's delays below
+# are theirs; the latch's are held by tests/test_latch_verilog.py.
+GATES = [cell for cell in CELLS if get(cell).family == "scrl_gate"]
 SUPPLY_NAMES = ("VPWR", "VGND", "VPB", "VNB")
-# Verilator -Wall on the timing variant (the specify block): what it says, and only that
-TIMING_WARNINGS = {("SPECIFYIGN", None), ("UNUSEDSIGNAL", "t_rise"), ("UNUSEDSIGNAL", "t_fall")}
+
+
+def timing_warnings(cell: str, text: str) -> set:
+    """Verilator -Wall on the timing variant (the specify block): what it says, and only
+    that: the block ignored and each of its specparams unread (its family's Verilog
+    module reads them: t_rise and t_fall for a gate)."""
+    names_ = get(cell).module("verilog").delays(text)
+    assert names_, f"{cell}: no specparam in its model"
+    return {("SPECIFYIGN", None)} | {("UNUSEDSIGNAL", n) for n in names_}
 
 
 def each_cell(f):
     return pytest.mark.parametrize("cell", CELLS)(f)
+
+
+def each_gate(f):
+    return pytest.mark.parametrize("cell", GATES)(f)
 
 
 def model_text(cell: str) -> str:
@@ -187,7 +201,8 @@ def test_verilator_on_the_timing_variant(cell, defines, tmp_path):
     specparams unread, and says nothing else."""
     rc, found, log = verilator(model_text(cell), cell, tmp_path, defines)
     print(f"\n{cell} {' '.join(defines) or 'timing'}: verilator -Wall says {sorted(set(found), key=str)}")
-    assert rc != 0 and set(found) == TIMING_WARNINGS and len(found) == len(TIMING_WARNINGS), log
+    want = timing_warnings(cell, model_text(cell))
+    assert rc != 0 and set(found) == want and len(found) == len(want), log
 
 
 # Power pins ----------------------------------------------------------------------------
@@ -264,7 +279,7 @@ def want_states(cell: str) -> dict:
             for s, r, g in scrl_bench.truth_states(cell)}
 
 
-@each_cell
+@each_gate
 @pytest.mark.parametrize("defines", [(), ("FUNCTIONAL",)], ids=["timing", "functional"])
 def test_variants_keep_the_semantics(cell, defines, tmp_path):
     assert model_states(cell, tmp_path / "plain", defines) == want_states(cell)
@@ -272,7 +287,7 @@ def test_variants_keep_the_semantics(cell, defines, tmp_path):
     assert powered == want_states(cell)
 
 
-@each_cell
+@each_gate
 @pytest.mark.parametrize("power", [("1'b0", "1'b0"), ("1'b1", "1'b1"), ("1'bx", "1'b0")],
                          ids=["vpwr-low", "vgnd-high", "vpwr-x"])
 def test_power_pins_gate_the_output(cell, power, tmp_path):
@@ -286,7 +301,7 @@ def test_power_pins_gate_the_output(cell, power, tmp_path):
     assert got == want_states(cell)
 
 
-@each_cell
+@each_gate
 def test_model_written_by_the_writer(cell):
     """lib/CELL.v is verilog.model's text with its own delays (no hand edit)."""
     text = model_text(cell)

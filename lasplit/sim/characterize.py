@@ -53,7 +53,7 @@ input early (its ramp ending where PHI's begins, as in the cycle): the conventio
 push-out criterion. Each point starts from rest (every node at its operating point
 with all sources at vdd/2, P on) and takes 2 transients and a bisection: the input
 early (the reference), the input starting where PHI ends (must exceed the limit), then
-halvings (_bisection) of at least setup_steps(T_in, T_PHI) (a bracket of at most
+halvings (bisection) of at least setup_steps(T_in, T_PHI) (a bracket of at most
 T_in / SETUP_BRACKET, at least SETUP_STEPS) and until the bracket is at most
 BRACKET_TOL of the regeneration tolerance (spec liberty_regen_rel of the figure, or
 liberty_regen_abs_ps where larger), and a linear interpolation of the delay in the
@@ -86,7 +86,7 @@ hold) to it ending where PHI's split begins (the early end, -(T_in + T_PHI)/2: t
 input back at neutral for the whole split). Where the early end holds (a neutral input
 still drives Y to its level through F: the inputs back from vdd at tt and ff, Y stays
 near 0) the point has no hold within the cycle and takes the early end, the floor.
-Otherwise a bisection (_bisection: at least hold_steps(T_in, T_PHI) halvings, down to
+Otherwise a bisection (bisection: at least hold_steps(T_in, T_PHI) halvings, down to
 T_in / SETUP_BRACKET, and until the bracket is at most BRACKET_TOL of the regeneration
 tolerance) and a linear interpolation of Y's margin in the last bracket.
 Two things the figure leaves out: F's static current while its input is at vdd/2 with
@@ -123,7 +123,7 @@ cycle runs, whose lead item is not read).
 
 The regeneration check (characterize's `check`, the committed library): every setup
 and hold point is simulated at the two ends of a window about its committed value
-(_window: the regeneration tolerance either side) and, where the crossing lies between
+(window: the regeneration tolerance either side) and, where the crossing lies between
 them, takes their interpolation; elsewhere the full search. A hold committed at its
 floor is checked by the early end of the span: it must hold. Every other figure is
 characterized in full. `lasplit lib` always runs the full search.
@@ -395,12 +395,12 @@ def _ramp_step(mod, port: str, tick: int, item: tuple, vdd: float) -> float:
     return lv[tick + 1] - lv[tick]
 
 
-def _bisection(lo: str, hi: str, mid: str, sim_mid: list[str], fails: str, flo: str,
+def bisection(lo: str, hi: str, mid: str, sim_mid: list[str], fails: str, flo: str,
                fhi: str, fm: str, n_min: int, count: str,
                bracket_tol: float = BRACKET_TOL) -> list[str]:
     """A bisection in .control of the bracket lo..hi (lo fails, hi passes: `fails` on the
     trial's result fm), at least n_min halvings and until the bracket is at most
-    bracket_tol of the regeneration tolerance at its end nearer 0 (_window's: the larger
+    bracket_tol of the regeneration tolerance at its end nearer 0 (window's: the larger
     of REGEN_REL of it and REGEN_ABS_S; the abs part alone where the bracket holds 0), at
     most MAX_HALVINGS; `count` ends as the number of halvings made. Each halving keeps
     the trial's result with its end. The figure interpolated in the last bracket lies in
@@ -431,7 +431,7 @@ def setup_steps(ta: float, tp: float) -> int:
     return max(SETUP_STEPS, math.ceil(math.log2((ta + tp) * SETUP_BRACKET / ta)))
 
 
-def _window(committed: float, lo: float, hi: float) -> tuple[float, float]:
+def window(committed: float, lo: float, hi: float) -> tuple[float, float]:
     """The check's window about a committed setup or hold (s): committed -/+ the spec's
     regeneration tolerance (liberty_regen_rel of it, or liberty_regen_abs_ps where that is
     larger), inside the span lo..hi of the full search."""
@@ -446,10 +446,10 @@ def _indent(lines: list[str], by: str = "  ") -> list[str]:
 def _setup_block(mod, pin: str, tag: str, ta: float, tp: float, rises: bool, vdd: float,
                  committed: float | None = None, bracket_tol: float = BRACKET_TOL) -> list[str]:
     """A setup point in .control: the reference (the input early), then the full search
-    (the input arriving at PHI's end, a _bisection of at least setup_steps(T_in, T_PHI)
+    (the input arriving at PHI's end, a bisection of at least setup_steps(T_in, T_PHI)
     halvings to bracket_tol, a linear interpolation in the last bracket; sn_TAG the
     halvings); with `committed` (s) the check first: the
-    input at both ends of _window(committed) and, where the crossing lies between them,
+    input at both ends of window(committed) and, where the crossing lies between them,
     their interpolation (sw_TAG 1), else the full search (sw_TAG 0). The point starts
     with `reset` (from the parsed circuit, every source set here), so it does not depend
     on what ran before it in the session."""
@@ -505,13 +505,13 @@ def _setup_block(mod, pin: str, tag: str, ta: float, tp: float, rises: bool, vdd
             f"print sref_{tag}", f"print slim_{tag}"]
     search = sim("lo", "dlo")
     search += ["setplot const", f"let slate_{tag} = dlo", f"print slate_{tag}"]
-    search += _bisection("lo", "hi", "mid", sim("mid", "dm"), "dm > lim", "dlo", "dhi", "dm",
+    search += bisection("lo", "hi", "mid", sim("mid", "dm"), "dm > lim", "dlo", "dhi", "dm",
                          setup_steps(ta, tp), "halvings", bracket_tol)
     search += [f"let su_{tag} = lo + (lim - dlo) * (hi - lo) / (dhi - dlo)",
                f"let sn_{tag} = halvings", f"print sn_{tag}"]
     if committed is None:
         return out + search + [f"print su_{tag}"]
-    wlo, whi = _window(committed, s_lo, s_hi)
+    wlo, whi = window(committed, s_lo, s_hi)
     out += [f"let wlo = {_v(wlo)}", f"let whi = {_v(whi)}"]
     out += sim("wlo", "dwl") + sim("whi", "dwh")
     out += ["let inw = 0", "if dwl > lim", "  if dwh <= lim", "    let inw = 1",
@@ -545,10 +545,10 @@ def _hold_block(mod, pin: str, tag: str, ta: float, tp: float, rose: bool, vdd: 
     """A hold point of `pin` (back from vdd where rose, else from 0) against PHI, in
     .control on the parked circuit (_circuit(parked=True)): the late end of the span (the
     reference, must hold), then the full search: the early end, and where it fails a
-    _bisection of at least hold_steps(T_in, T_PHI) returns to bracket_tol (hn_TAG the
+    bisection of at least hold_steps(T_in, T_PHI) returns to bracket_tol (hn_TAG the
     halvings). Y's margin m is its distance inside the
     level at the read (>= 0 holds). With `committed` (s) the check first: the early end of
-    _window(committed) must fail and its late end hold (their interpolation, hw_TAG 1), or
+    window(committed) must fail and its late end hold (their interpolation, hw_TAG 1), or
     where the window reaches the floor, the early end of the span holds (the floor, hw_TAG
     1); else the full search (hw_TAG 0). The point starts with `reset`, as a setup's."""
     n = vdd / 2
@@ -594,7 +594,7 @@ def _hold_block(mod, pin: str, tag: str, ta: float, tp: float, rose: bool, vdd: 
     search = sim("hlo", "mlo")
     search += ["setplot const", f"let hearly_{tag} = mlo", f"print hearly_{tag}",
                "let halvings = 0", "if mlo < 0"]
-    search += _indent(_bisection("hlo", "hhi", "hmid", sim("hmid", "mm"), "mm < 0", "mlo", "mhi",
+    search += _indent(bisection("hlo", "hhi", "hmid", sim("hmid", "mm"), "mm < 0", "mlo", "mhi",
                                  "mm", hold_steps(ta, tp), "halvings", bracket_tol))
     search += [f"  let ho_{tag} = hlo + (0 - mlo) * (hhi - hlo) / (mhi - mlo)",
                "else",
@@ -603,7 +603,7 @@ def _hold_block(mod, pin: str, tag: str, ta: float, tp: float, rose: bool, vdd: 
                f"let hn_{tag} = halvings", f"print hn_{tag}"]
     if committed is None:
         return out + search + [f"print ho_{tag}"]
-    wlo, whi = _window(committed, t["lo"], t["hi"])
+    wlo, whi = window(committed, t["lo"], t["hi"])
     out += [f"let wlo = {_v(wlo)}", f"let whi = {_v(whi)}"]
     out += sim("wlo", "mwl")
     out += ["let inw = 0", "if mwl < 0"]
