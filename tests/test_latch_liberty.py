@@ -22,6 +22,10 @@ factor of 2, an edge or sense swapped, min for max, two tables or pins swapped, 
 every entry type) must each fail at every corner; a worst value (capacitance,
 cell_leakage_power) is taken over unequal inputs in both orders.
 
+The regeneration check of the latch's committed setups and holds (lasplit.sim.latch_characterize
+with committed values, as the driver runs it): an entry moved 0.9 % either way passes, 1.1 %
+fails, and a library whose committed values cannot be read is refused before any run.
+
 The bench runs on the netlist kind the latch's Liberty group says it was characterized on.
 """
 from __future__ import annotations
@@ -481,3 +485,82 @@ def test_worst_entries_have_unequal_inputs(c, bench):
     assert any(abs(x["rise"] - x["fall"]) > 2 * rel * max(x["rise"], x["fall"]) for x in caps.values()), caps
     leak = bench[c]["held"]["leakage"]
     assert max(leak.values()) > (1 + 2 * TOL["leakage"][0]) * min(leak.values()), leak
+
+
+# The regeneration check (lasplit.sim.latch_characterize with committed values) -----------------
+
+def _entry_span(text: str, p) -> tuple[int, int]:
+    """(start, end) of point p's number (latch_characterize.Point) in the library text."""
+    timing_type, kind = p.table
+    a, b = group_span(text, f'cell ("{CELL}")')
+    (ta, tb), = [(a + x, a + y) for x, y in timings(text[a:b], p.pin)
+                 if f'timing_type : "{timing_type}";' in text[a + x:a + y]]
+    m = re.search(rf"\b{kind} \(\"[^\"]*\"\) \{{.*?values \((.*?)\);", text[ta:tb], re.S)
+    va = ta + m.start(1)
+    num = list(re.finditer(NUMBER, m.group(1)))[p.i * len(RAMPS) + p.j]
+    return va + num.start(), va + num.end()
+
+
+def with_entry(text: str, p, value_ns: float) -> str:
+    a, b = _entry_span(text, p)
+    return text[:a] + repr(value_ns) + text[b:]
+
+
+def entry(text: str, p) -> float:
+    a, b = _entry_span(text, p)
+    return float(text[a:b])
+
+
+def test_regeneration_check_just_past(committed_text, tmp_path):
+    """The latch's check of its committed setups and holds (one session): an entry moved
+    0.9 % either way passes (its crossing lies inside the window about it), 1.1 % either
+    way fails (the point is searched in full and compare names the fresh figure); on a
+    setup and a hold of each data pin."""
+    from lasplit.sim import characterize as ch
+    from lasplit.sim import latch_characterize as lc
+    c = INDEX_CORNER
+    text = committed_text[c]
+    pts = [lc.Point("setup", "AF", "r", 1, 1), lc.Point("hold", "AF", "f", 0, 2),
+           lc.Point("setup", "AR", "f", 2, 0), lc.Point("hold", "AR", "r", 2, 2)]
+    cases = [(p, entry(text, p) * f, ok) for p in pts
+             for f, ok in ((1.0, True), (1.009, True), (0.991, True), (1.011, False), (0.989, False))]
+    moved = [with_entry(text, p, v) for p, v, _ in cases]
+    committed = [lc.committed_points(lv.parse(t), CELL)[p] for t, (p, _, _) in zip(moved, cases)]
+    got = lc.run_points(c, CELL, tmp_path, [ch.Case(p, v) for (p, _, _), v in zip(cases, committed)],
+                        latch_kind(text))
+    fails = []
+    for (p, v, ok), t, (fresh, inside) in zip(cases, moved, got):
+        diffs = lv.compare(lv.parse(t), lv.parse(with_entry(t, p, fresh * 1e9)))
+        print(f"  {p}: committed {v:.6g} ns, checked {fresh * 1e9:.6g} ns, inside {inside}, diffs {len(diffs)}")
+        if (diffs == []) != ok:
+            fails.append(f"{p} at {v:.6g}: {'passed' if ok else 'failed'} expected; {diffs}")
+        if not ok and inside:
+            fails.append(f"{p} at {v:.6g}: the crossing lay inside the window")
+    assert fails == []
+
+
+@pytest.mark.parametrize("damage", ["a setup group removed", "a hold table renamed", "a value nan",
+                                    "an index moved", "the cell renamed"])
+def test_committed_points_refuse_a_garbled_library(damage, committed_text):
+    """A check that cannot read its committed value fails before any run."""
+    from lasplit.sim import latch_characterize as lc
+    text = committed_text[INDEX_CORNER]
+    a, b = group_span(text, f'cell ("{CELL}")')
+    inner = text[a:b]
+    if damage == "a setup group removed":
+        (x, y), = [(x, y) for x, y in timings(inner, "AR") if 'setup_falling' in inner[x:y]]
+        inner = inner[:x] + inner[y:]
+    elif damage == "a hold table renamed":
+        (x, y), = [(x, y) for x, y in timings(inner, "AF") if 'hold_falling' in inner[x:y]]
+        inner = inner[:x] + inner[x:y].replace("rise_constraint (", "rise_constraint_x (", 1) + inner[y:]
+    elif damage == "a value nan":
+        x, y = _entry_span(inner, lc.Point("setup", "AF", "f", 1, 1))
+        inner = inner[:x] + "nan" + inner[y:]
+    elif damage == "an index moved":
+        (x, y), = [(x, y) for x, y in timings(inner, "AR") if 'hold_falling' in inner[x:y]]
+        inner = inner[:x] + inner[x:y].replace('index_2 ("2.0,', 'index_2 ("3.0,', 1) + inner[y:]
+    else:
+        inner = inner.replace(f'cell ("{CELL}")', 'cell ("other")', 1)
+    assert inner != text[a:b], damage
+    with pytest.raises(LasplitError, match="committed Liberty"):
+        lc.committed_points(lv.parse(text[:a] + inner + text[b:]), CELL)

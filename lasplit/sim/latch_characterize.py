@@ -588,6 +588,33 @@ def committed_points(lib, cell: str) -> dict[Point, float]:
     return out
 
 
+def run_points(corner_name: str, cell: str, build_dir: Path, cases: list[ch.Case],
+               kind: str | None = None) -> list[tuple[float, bool]]:
+    """Setup and hold points of the latch (cases of characterize.Case over this module's
+    Points) in one session of their own, the points piece's circuit and blocks: for each
+    case its figure (s) and whether its crossing lay inside the check's window. The
+    netlist is the driver's (characterize.netlists: the extracted layout), or the kind
+    named (lasplit.signoff.extract.netlist: "schematic" while the cell has no layout)."""
+    from lasplit.signoff.extract import netlist
+    mod = get(cell)
+    vdd = corner_table(corner_name)["vdd_v"]
+    build_dir = Path(build_dir).resolve()
+    if kind is None:
+        texts, kind = ch.netlists(cell, build_dir)
+    else:
+        texts = {cell: Path(netlist(cell, kind, build_dir)).read_text()}
+    texts = {n: ch.canonical(t) for n, t in texts.items()}
+    files = {n: f"{n}.{kind}.spice" for n in texts}
+    tags = [f"{c.point.tag}_{k}" for k, c in enumerate(cases)]
+    body = [x for c, tag in zip(cases, tags)
+            for x in _point_block(mod, c.point, vdd, c.committed, tag, c.bracket_tol)]
+    piece = ch.Piece(corner_name, cell, "points", deck(corner_name, cell, files, body),
+                     tuple((files[n], texts[n]) for n in texts),
+                     str(build_dir / "liberty" / corner_name / cell))
+    m = ch.run_piece(piece)
+    return [_point_value(m, c.point, tag, c.committed is not None) for c, tag in zip(cases, tags)]
+
+
 # Pieces and reading --------------------------------------------------------------------
 
 def piece_names(cell: str) -> list[str]:
