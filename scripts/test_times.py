@@ -15,7 +15,8 @@ GATES = {
     "test_datasheet": "datasheet", "test_layout": "layout template", "test_cli": "command line",
     "test_spec": "spec", "test_pool": "6 Liberty (pool)", "test_cells": "cells (registry, functions)",
     "test_stick": "layout stick rows", "test_access": "7 pin access",
-    "test_optional": "4 split network (static path, floating, optional devices)",
+    "test_optional": "4 split network (static path, floating, the hold pfet cut by a patch)",
+    "test_patches": "deliberate test bugs (the patch applier)",
 }
 
 times, counts = defaultdict(float), defaultdict(int)
