@@ -18,6 +18,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+import patches
 from conftest import REPO
 from lasplit import tech
 from lasplit.cells import names
@@ -323,16 +324,31 @@ def test_node_holds_as_the_scheme_gives():
         {("n1", "F2/A"): 0.0, ("OUT", "R1/A"): 1.0}
 
 
-@pytest.mark.parametrize("clock,edge,step,ok", [
-    ("PSI2", 1, 0.0, True), ("PSI2", 1, -0.01, False),      # R1 merges earlier: n1 back early
-    ("PHI2", 1, 0.0, True), ("PHI2", 1, 0.01, False),       # F2 merges later
-    ("PSI3", 1, -2.0, True), ("PSI3", 1, -2.01, False),     # R2 merges earlier: OUT, read by R1
-], ids=["PSI2_as", "PSI2_merge_early", "PHI2_as", "PHI2_merge_late", "PSI3_inside", "PSI3_past"])
-def test_node_holds_just_past(clock, edge, step, ok):
-    w = list(block.clocks()[clock]["wave"])
-    w[edge] += step
-    r = block.node_holds(waves={clock: tuple(w)})
+@pytest.mark.parametrize("patch,ok,slack", [
+    (None, True, {("n1", "F2/A"): 0.0, ("OUT", "R1/A"): 2.0}),     # the SDC as committed
+    ("psi2_merge_early", False, {("n1", "F2/A"): -0.01}),        # R1 merges earlier: n1 back early
+    ("phi2_merge_late", False, {("n1", "F2/A"): -0.01}),         # F2 merges later
+    ("psi3_merge_inside", True, {("OUT", "R1/A"): 0.0}),         # R2 merges a tick earlier: OUT in time
+    ("psi3_merge_past", False, {("OUT", "R1/A"): -0.01}),        # and 0.01 ns more: too early
+])
+def test_node_holds_just_past(tmp_path, patch, ok, slack):
+    """node_holds on a copy of the SDC with one clock edge moved by a deliberate test bug
+    (tests/patches/sdc): just inside and just past each side of a node's hold."""
+    sdc = block.SDC if patch is None else patches.apply(patches.path(f"sdc/{patch}.patch"), block.SDC,
+                                                        tmp_path / "scrl_pipe2.sdc")
+    r = block.node_holds(sdc=sdc)
     assert r["ok"] is ok, r
+    got = {(net, who): s for net, who, _, _, s in r["rows"]}
+    assert all(got[k] == pytest.approx(v, abs=1e-9) for k, v in slack.items()), r["rows"]
+
+
+def test_node_holds_without_its_input(tmp_path):
+    """The SDC missing, or without R1's power-clock (a deliberate test bug): refused, named."""
+    with pytest.raises(LasplitError, match="SDC not found"):
+        block.node_holds(sdc=tmp_path / "none.sdc")
+    sdc = patches.apply(patches.path("sdc/no_psi2.patch"), block.SDC, tmp_path / "scrl_pipe2.sdc")
+    with pytest.raises(LasplitError, match=r"R1: its PHI pin is on PSI2, no clock of .*scrl_pipe2\.sdc"):
+        block.node_holds(sdc=sdc)
 
 
 def test_node_without_its_reverse_gate_fails(tmp_path):

@@ -34,7 +34,7 @@ Gates on the routed result, each returning parsed figures:
   sta            OpenSTA with the Liberty, the SDC and a SPEF of the corner's RC rules,
                  every net annotated; setup and hold (a reverse gate's split launches
                  no data: the SDC sets no hold path from its clocks)
-and on the netlist and the scheme before the flow:
+and on the netlist and the SDC before the flow:
   node_holds     each SCRL node back to vdd/2 only after every gate reading it has merged
                  (the hold the reverse gate's merge gives, where the Liberty has no arc)
 The sign-off GDS is 6_final.gds with its IO pins drawn (pins_to_drawing): every
@@ -796,11 +796,13 @@ def source_connections(path: Path = NETLIST) -> dict[str, set]:
     return nets
 
 
-def node_holds(netlist: Path = NETLIST, waves: dict | None = None) -> dict:
+def node_holds(netlist: Path = NETLIST, sdc: Path = SDC) -> dict:
     """Each SCRL node's return to vdd/2 against the hold of every lasplit gate reading it:
     the check the SDC leaves to this function (set_false_path -hold from the reverse
-    gates' clocks), from the clock waveforms (clocks(); `waves` overrides some) and the
-    netlist as written.
+    gates' clocks), from the clock waveforms of the SDC (its create_clock lines, as
+    parse_sdc reads them; the committed one is sdc_text(), the scheme's clocks()) and the
+    netlist as written. A missing SDC, or a gate's power-clock that is no clock of it, is
+    a LasplitError naming it.
 
     A node is launched by the driver (a lasplit Y on it) whose split comes last at or
     before the reader's split, and stays at its level until the last merge of its
@@ -813,7 +815,9 @@ def node_holds(netlist: Path = NETLIST, waves: dict | None = None) -> dict:
     Returns {ok, problems, rows: [(net, reader/pin, need_ns, returns_ns, slack_ns)]}.
     """
     from lasplit.cells import get, names
-    waves = {name: c["wave"] for name, c in clocks().items()} | (waves or {})
+    if not Path(sdc).is_file():
+        raise LasplitError(f"SDC not found: {sdc}; run `python3 -m lasplit.signoff.block --write`")
+    waves = {name: c["wave"] for name, c in parse_sdc(Path(sdc).read_text())["clocks"].items()}
     per, half = period_ns(), _b()["ramp_ns"] / 2
 
     def first_after(t: float, t0: float) -> float:      # t + k * per, the first > t0
@@ -835,7 +839,8 @@ def node_holds(netlist: Path = NETLIST, waves: dict | None = None) -> dict:
         g = gates[inst]
         clk = g[get(g["master"]).port("rail_hi")]
         if clk not in waves:
-            raise LasplitError(f"{inst}: its {get(g['master']).port('rail_hi')} pin is on {clk}, no clock")
+            raise LasplitError(f"{inst}: its {get(g['master']).port('rail_hi')} pin is on {clk}, "
+                               f"no clock of {sdc}")
         return waves[clk]
 
     for inst, g in sorted(gates.items()):
