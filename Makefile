@@ -57,19 +57,16 @@ LIBCORNERS := $(shell python3 -c "import tomllib;print(','.join(tomllib.load(ope
 MISSED_OK := || [ $$? -eq 1 ]
 
 sim: cells                      # per cell: the energy sweep at tt; the audit ramps at every
-                                # Liberty corner, with and without each optional device
+                                # Liberty corner
 	set -e; for c in $(CELLS); do \
 	  $(LASPLIT) sim $$c --corner tt --ramps $(SWEEP) --out waves --build build $(MISSED_OK); \
 	  $(LASPLIT) sim $$c --corner $(LIBCORNERS) --ramps $(AUDIT) --tag audit --out waves \
 	    --build build $(MISSED_OK); \
-	  for d in $$($(LASPLIT) cells --optional $$c); do \
-	    $(LASPLIT) sim $$c --corner $(LIBCORNERS) --ramps $(AUDIT) --tag audit --without $$d \
-	      --out waves --build build $(MISSED_OK); \
-	  done; \
 	done
 
-datasheets: sim                 # with the Liberty in lib/ (make corners)
-	$(LASPLIT) datasheet $(CELLS) --waves waves --lib lib --out datasheets
+datasheets: sim                 # with the Liberty in lib/ (make corners) and the committed
+                                # reports/ (what a device buys, measured by tests/test_optional.py)
+	$(LASPLIT) datasheet $(CELLS) --waves waves --lib lib --reports reports --out datasheets
 
 block: cells                    # with the LEF and Liberty in lib/
 	$(PYTHON) -m lasplit.signoff.block

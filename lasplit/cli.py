@@ -64,10 +64,7 @@ def _parser() -> argparse.ArgumentParser:
         _kit(c, argparse.SUPPRESS)
         return c
 
-    c = command("cells", "the registered cells, one a line (the Makefile's list)")
-    c.add_argument("--optional", metavar="CELL", default=None,
-                   help="list the optional devices of CELL's schematic instead "
-                        "(default: none, list the cells)")
+    command("cells", "the registered cells, one a line (the Makefile's list)")
 
     b = command("build", "layout (GDS), schematic (CDL) and LEF of cells")
     b.add_argument("cells", nargs="+", metavar="CELL", help="cells to build (lasplit cells lists them)")
@@ -109,10 +106,6 @@ def _parser() -> argparse.ArgumentParser:
     m.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted",
                    help="the cell's netlist: extracted from the layout (C, and R where "
                         "extresist works) or the hand schematic (default: %(default)s)")
-    m.add_argument("--without", default=None, metavar="DEVICE",
-                   help="leave out an optional device of the cell's schematic (e.g. XMPH of "
-                        "scrl_nand2_1; lasplit cells --optional CELL lists them): what it buys "
-                        "(default: none, the whole cell)")
     m.add_argument("--tag", default=None,
                    help="waves OUT/CELL_CORNER_TAG.raw/.json instead of OUT/CELL_CORNER.raw/"
                         ".json; letters, digits and _ (default: none)")
@@ -148,7 +141,8 @@ def _parser() -> argparse.ArgumentParser:
                          "(default: none, the local pool)")
 
     d = command("datasheet", "one page per cell (OUT/CELL.md) with its pictures CELL_layout.svg, "
-                            "CELL_timing.svg, CELL_energy.svg, from the views and make sim's runs")
+                            "CELL_timing.svg, CELL_energy.svg, from the views, make sim's runs "
+                            "and the committed device reports")
     d.add_argument("cells", nargs="+", metavar="CELL", help="cells (lasplit cells lists them)")
     d.add_argument("--waves", default="waves", type=Path, metavar="DIR",
                    help="folder of the tt energy sweep and the audit runs, made by make sim "
@@ -157,6 +151,10 @@ def _parser() -> argparse.ArgumentParser:
                    help="folder of the LEF and Liberty (default: %(default)s)")
     d.add_argument("--out", default="datasheets", type=Path, metavar="DIR",
                    help="folder for the pages, DIR/CELL.md (default: %(default)s)")
+    d.add_argument("--reports", default="reports", type=Path, metavar="DIR",
+                   help="folder of the committed reports of what a device of a cell buys, "
+                        "DIR/CELL_without_DEVICE.json, measured by the test run each names "
+                        "(default: %(default)s)")
     from lasplit.views import power
     e = command("energy", power.HELP,
                 "exit status: 0 the report written, 2 bad input (a netlist, Liberty or SPEF "
@@ -236,7 +234,7 @@ def _sim(args) -> int:
             prog.write(line, to=sys.stdout)
         for c in corners:
             r = sim(args.cell, c, ramps, args.out, load_ff=args.load, netlist=args.netlist,
-                    build_dir=args.build, drop=args.without, tag=args.tag, say=say)
+                    build_dir=args.build, tag=args.tag, say=say)
             missed += [f"{c} {m}" for m in sim_verdict(r)[1]]
             if len(corners) > 1:
                 prog.step(c)
@@ -276,10 +274,8 @@ def run(argv: list[str]) -> int:
     args = _parser().parse_args(argv)
     tech.kit(args.kit)
     if args.cmd == "cells":
-        from lasplit.cells import get, names
-        listed = list(get(args.optional).optional) if args.optional else names()
-        if listed:
-            print("\n".join(listed))
+        from lasplit.cells import names
+        print("\n".join(names()))
         return 0
     if args.cmd == "build":
         if args.grid not in GRIDS:
@@ -306,7 +302,7 @@ def run(argv: list[str]) -> int:
     if args.cmd == "datasheet":
         from lasplit.views.datasheet import write
         for c in _cells(args.cells):
-            print(f"datasheet {write(c, args.waves, args.lib, args.out)}")
+            print(f"datasheet {write(c, args.waves, args.lib, args.out, args.reports)}")
         return 0
     if args.cmd == "energy":
         from lasplit.views import power

@@ -249,22 +249,26 @@ def sweep(root: Path, cell: str = CELL) -> tuple[str, dict]:
 
 @functools.cache
 def audits(root: Path, cell: str) -> Path:
-    """The audit runs of a cell at every corner of lasplit.sim.optional, and without each
-    of its optional devices: the waves optional.study and the datasheet read (root/waves),
-    `make sim`'s runs. Read by test_optional, test_datasheet and (the good cell at tt and
-    ss) test_rules, each session made once per test run (simulate())."""
+    """The audit runs of a cell at every corner of device_study, and for each device of
+    device_study.DEVICES the same runs from a copy of the extracted netlist that the
+    device's patch (a deliberate test bug) has cut it from: the waves device_study.study
+    reads (root/waves), the good cell's `make sim`'s audit runs. Read by test_optional,
+    test_datasheet and (the good cell at tt and ss) test_rules, each session made once
+    per test run (simulate())."""
     from concurrent.futures import ThreadPoolExecutor
 
+    import device_study as ds
     from lasplit.signoff.extract import netlist
-    from lasplit.sim import optional
-    from lasplit.sim.bench import stem_of
-    netlist(cell, NETLIST, root / "build")           # extract once, before the runs
-    jobs = [(corner, drop) for drop in (None, *get(cell).optional) for corner in optional.CORNERS]
+    whole = Path(netlist(cell, NETLIST, root / "build"))      # extract once, before the runs
+    jobs = [(corner, None, NETLIST) for corner in ds.CORNERS]
+    for dev in ds.of(cell):
+        cut = ds.cut_copy(dev, whole, root / "patched" / f"{cell}_without_{dev.device}.spice")
+        jobs += [(corner, dev.device, cut) for corner in ds.CORNERS]
 
     def one(job):
-        corner, drop = job
-        simulate(cell, corner, optional.RAMPS_NS, root / "waves", build_dir=root / "build",
-                 drop=drop, name=stem_of(cell, corner, drop, optional.TAG))
+        corner, device, net = job
+        simulate(cell, corner, ds.RAMPS_NS, root / "waves", netlist=net, build_dir=root / "build",
+                 name=ds.stem(cell, corner, device))
     with ThreadPoolExecutor(3) as pool:
         list(pool.map(one, jobs))
     return root / "waves"

@@ -554,4 +554,4 @@ def test_make_sim_passes_a_missed_figure_and_stops_on_bad_input(rc, stops, tmp_p
         assert proc.returncode != 0 and len(calls) == 1, proc.stdout
     else:
         assert proc.returncode == 0, proc.stderr
-        assert len(calls) == sum(2 + len(get(c).optional) for c in names())
+        assert len(calls) == 2 * len(names())

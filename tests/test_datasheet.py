@@ -50,8 +50,8 @@ def committed_path(cell: str, picture: str | None = None):
 @functools.cache
 def regenerated_dir(root, cell: str):
     """The page and pictures made again from this run's sweep and audits (simcases: the
-    sweep shared with the energy gate in the cell's group, the audits with the
-    optional-device gates) and the committed Liberty."""
+    sweep shared with the energy gate in the cell's group, the audits with
+    test_optional's), the committed Liberty and the committed device reports."""
     sc.sweep(root, cell)
     sc.audits(root, cell)
     datasheet.write(cell, root / "waves", REPO / "lib", root / "datasheets")
@@ -551,11 +551,13 @@ def test_damaged_datasheet_is_caught(name, cell, root):
 # --- bad input: one line, the file and the command that makes it, exit 2 -------------------
 
 def _inputs(root, cell: str, tmp_path):
-    """A lib folder (a copy of the committed one) and a waves folder (links to this run's
-    sweep and audits) that make the page."""
+    """A lib folder (a copy of the committed one), a reports folder beside it (a copy of
+    the committed one) and a waves folder (links to this run's sweep and audits) that make
+    the page."""
     regenerated_dir(root, cell)
     lib = tmp_path / "lib"
     shutil.copytree(REPO / "lib", lib)
+    shutil.copytree(datasheet.REPORTS, tmp_path / "reports")
     waves = tmp_path / "waves"
     waves.mkdir()
     for p in (root / "waves").iterdir():
@@ -580,9 +582,15 @@ def _three_ramps(path) -> None:
     _replace(path, json.dumps(side))
 
 
+def _drop_corner(path) -> None:
+    report = json.loads(path.read_text())
+    del report["runs"][CORNERS[-1]]
+    _replace(path, json.dumps(report))
+
+
 def bad_inputs(cell: str) -> dict:
-    """case -> (damage(lib, waves), the file named, the command named)."""
-    mod = get(cell)
+    """case -> (damage(lib, waves), the file named, the command named); a report's damage
+    is to the reports folder beside lib (_inputs)."""
     sweep = ",".join(f"{r:g}n" for r in W["energy_sweep_ns"])
     audit = (f"lasplit sim {cell} --corner {','.join(CORNERS)} --ramps "
              f"{','.join(f'{r:g}n' for r in spec()['rules']['audit_ramps_ns'])} --tag audit")
@@ -602,13 +610,12 @@ def bad_inputs(cell: str) -> dict:
         "an audit sidecar missing": (lambda lib, w: (w / f"{cell}_ss_audit.json").unlink(),
                                      f"{cell}_ss_audit.json", audit),
     }
-    for d in mod.optional:
-        cases[f"the audit without {d} cut"] = (
-            lambda lib, w, d=d: _cut(w / f"{cell}_tt_audit_without_{d}.json"),
-            f"{cell}_tt_audit_without_{d}.json", (audit, f"--without {d}"))
-        cases[f"the waves without {d} cut"] = (
-            lambda lib, w, d=d: _replace(w / f"{cell}_ss_audit_without_{d}.raw", "Title: cut\n"),
-            f"{cell}_ss_audit_without_{d}.raw", (audit, f"--without {d}"))
+    for path in sorted(datasheet.REPORTS.glob(f"{cell}_without_*.json")):
+        report = "tests/test_optional.py"
+        cases[f"the report {path.name} cut"] = (
+            lambda lib, w, n=path.name: _cut(lib.parent / "reports" / n), path.name, report)
+        cases[f"the report {path.name} without a corner"] = (
+            lambda lib, w, n=path.name: _drop_corner(lib.parent / "reports" / n), path.name, report)
     return cases
 
 
@@ -623,7 +630,8 @@ def test_bad_input_is_one_line(cell, case, root, tmp_path, capsys):
     out = tmp_path / "out"
     damage, named, command = bad_inputs(cell)[case]
     damage(lib, waves)
-    rc = cli.main(["datasheet", cell, "--waves", str(waves), "--lib", str(lib), "--out", str(out)])
+    rc = cli.main(["datasheet", cell, "--waves", str(waves), "--lib", str(lib), "--out", str(out),
+                   "--reports", str(tmp_path / "reports")])
     err = capsys.readouterr().err
     assert rc == 2, err
     assert err.startswith("lasplit: error: ") and err.count("\n") == 1, err
@@ -638,9 +646,24 @@ def test_whole_inputs_make_the_page(cell, root, tmp_path, capsys):
     pictures (exit 0), the same bytes as from the run's own folder."""
     lib, waves = _inputs(root, cell, tmp_path)
     out = tmp_path / "out"
-    assert cli.main(["datasheet", cell, "--waves", str(waves), "--lib", str(lib), "--out", str(out)]) == 0
+    assert cli.main(["datasheet", cell, "--waves", str(waves), "--lib", str(lib), "--out", str(out),
+                     "--reports", str(tmp_path / "reports")]) == 0
     for n in [f"{cell}.md"] + [f"{cell}_{p}.svg" for p in datasheet.PICTURES]:
         assert (out / n).read_bytes() == (regenerated_dir(root, cell) / n).read_bytes(), n
+
+
+@each_cell
+def test_a_report_removed_leaves_the_committed_page(cell, root, tmp_path):
+    """What a device buys is on the page only from its committed report: with the reports
+    folder emptied the page lacks the section, and differs from the committed page where
+    the cell has a report (a report removed is caught by the byte-for-byte test)."""
+    regenerated_dir(root, cell)
+    (tmp_path / "reports").mkdir()
+    page = datasheet.write(cell, root / "waves", REPO / "lib", tmp_path / "out",
+                           tmp_path / "reports").read_text()
+    assert "## What " not in page and "buys" not in page
+    has = bool(list(datasheet.REPORTS.glob(f"{cell}_without_*.json")))
+    assert (page != committed_path(cell).read_text()) is has
 
 
 def test_page_and_pictures_written_together(tmp_path, monkeypatch):

@@ -1,39 +1,48 @@
-"""Every cell's network with its rails split, and what each optional device buys.
+"""Every cell's network with its rails split, and what a device removed by a deliberate
+test bug costs.
 
 - No static path from PHI to PHI_B for any input state (operating points of F alone,
   its own deck here, at tt, ss and ff): the current PHI gives stays below the spec's
   event_i (1 nA, "above off-state leakage"); inputs resting at vdd/2 while the rails
   split (the planted static fight) must exceed it.
 - No inner node of F floats at the end of F's flat top (lasplit.sim.rules.floating)
-  in any input state, at tt, ss and ff, at the audit ramps; with an optional device
-  left out (the NAND's hold pfet) the node it holds floats.
-- The planted fault of the issue: the cell without its optional device must raise a
-  squelch in the audit at the spec's audit ramps and thresholds; where it does not,
-  UNMET.md holds a row with the largest rule S and Q energies of the cell with and
-  without it at each corner (measured here), and the datasheet says what it buys.
+  in any input state, at tt, ss and ff, at the audit ramps; with a device cut from a
+  copy of the extracted netlist by its patch (device_study.DEVICES: the NAND's hold
+  pfet, tests/patches/netlist) the node it holds floats.
+- The planted fault of the issue: the cell without that device must raise a squelch in
+  the audit at the spec's audit ramps and thresholds; where it does not, UNMET.md holds
+  a row with the largest rule S and Q energies of the cell with and without it at each
+  corner (measured here).
+- What the device buys is on the datasheet only as the figures of the committed report
+  (reports/CELL_without_DEVICE.json, naming the test run that made it): this run's
+  study must equal it (the spec's regeneration tolerance), and writes its own report for
+  a maintainer to commit when the figures move.
 """
 from __future__ import annotations
 
 import functools
 import json
 import re
+import subprocess
 
 import numpy as np
 import pytest
 
+import device_study as ds
 import simcases as sc
 from conftest import REPO
-from lasplit.cells import get, names
-from lasplit.sim import ngspice, optional, raw, rules, sequence
-from lasplit.sim.bench import simulate
+from lasplit.cells import get
+from lasplit.errors import LasplitError
+from lasplit.sim import ngspice, raw, rules, sequence
 from lasplit.spec import corner as corner_table
 from lasplit.spec import spec
 from lasplit.views import datasheet
 
-CORNERS = optional.CORNERS
+CORNERS = ds.CORNERS
 LIMIT_A = spec()["rules"]["event_i_na"] * 1e-9
-WITH_OPTIONAL = [c for c in names() if get(c).optional]
-DEVICES = [(c, d) for c in WITH_OPTIONAL for d in get(c).optional]
+DEVICES = [(d.cell, d.device) for d in ds.DEVICES]
+REPORT_REL = spec()["tolerances"]["liberty_regen_rel"]   # a report's figure against this run's
+REPORT_LEVEL_V = 0.005                                    # a held node's level against this run's
 
 
 @pytest.fixture(scope="module")
@@ -42,7 +51,8 @@ def root(tmp_path_factory):
 
 
 def each_device(fn):
-    """Parametrize over (cell, optional device), each in its cell's group (simcases.audits)."""
+    """Parametrize over (cell, device) of device_study.DEVICES, each in its cell's group
+    (simcases.audits)."""
     return pytest.mark.parametrize("cell,device", [
         pytest.param(c, d, id=f"{c}-{d}", marks=pytest.mark.xdist_group(sc.group("audits", c)))
         for c, d in DEVICES])(fn)
@@ -98,20 +108,31 @@ def test_no_static_path_for_any_input(cell, corner, root):
     assert static_paths({"N": cur["N"]}) == ["N"], cur["N"]      # the planted fight is caught
 
 
-# --- audit runs with and without each optional device -------------------------------------
+# --- audit runs with and without each device of device_study ----------------------------
 
 @pytest.mark.parametrize("corner", CORNERS)
 @sc.each_cell("audits")
 def test_no_inner_node_floats_while_split(cell, corner, root):
-    from lasplit.sim.bench import stem_of
-    path = sc.audits(root, cell) / f"{stem_of(cell, corner, None, optional.TAG)}.raw"
+    path = sc.audits(root, cell) / f"{ds.stem(cell, corner)}.raw"
     assert rules.floating(path) == []
-    assert rules.audit(path, optional.FIRST_CYCLE).events == []
+    assert rules.audit(path, ds.FIRST_CYCLE).events == []
 
 
 @functools.cache
 def study(root, cell: str, device: str) -> dict:
-    return optional.study(cell, device, sc.audits(root, cell))
+    return ds.study(ds.find(cell, device), sc.audits(root, cell))
+
+
+@each_device
+def test_the_patch_cuts_the_device(cell, device, root):
+    """The run without the device ran the patched copy (device_study.cut_copy held it to be
+    the extraction less that one FET); the run with it, the extraction itself."""
+    waves = sc.audits(root, cell)
+    for c in CORNERS:
+        with_it = json.loads((waves / f"{ds.stem(cell, c)}.json").read_text())["results"]["netlist"]
+        without = json.loads((waves / f"{ds.stem(cell, c, device)}.json").read_text())["results"]["netlist"]
+        assert without == str((root / "patched" / f"{cell}_without_{device}.spice").resolve())
+        assert with_it.endswith(f"/extract/{cell}.spice") and with_it != without
 
 
 @each_device
@@ -162,7 +183,7 @@ def unmet_text(st: dict) -> str:
                                   f"{st['runs'][(c, False)]['largest'][rule]:.4g}" for c in CORNERS)
     return (f"| {st['cell']} without {st['device']} raises a squelch (the planted fault) | "
             f"a rule S squelch or a rule Q event above the spec's limits at "
-            f"{', '.join(f'{r:g}' for r in optional.RAMPS_NS)} ns, {'/'.join(CORNERS)} | "
+            f"{', '.join(f'{r:g}' for r in ds.RAMPS_NS)} ns, {'/'.join(CORNERS)} | "
             f"none; S with/without (aJ): {part('S')}; Q with/without (aJ): {part('Q')} | "
             f"tests/test_optional.py, datasheets/{st['cell']}.md |")
 
@@ -211,7 +232,7 @@ def test_datasheet_says_what_it_buys(cell, device, root):
     assert f"## What {device} buys" in page
     rows = re.findall(r"^\| (\w+) \| ([\d.]+) \| ([\d.e-]+) \| ([\d.e-]+) \| ([\d.]+) / ([\d.]+) \| "
                       r"([\d.]+) / ([\d.]+) \|", page, re.M)
-    assert len(rows) == len(CORNERS) * len(optional.RAMPS_NS), rows
+    assert len(rows) == len(CORNERS) * len(ds.RAMPS_NS), rows
     rel = spec()["tolerances"]["liberty_regen_rel"]
     for c, t, e_w, e_wo, s_w, s_wo, q_w, q_wo in rows:
         g, b = st["runs"][(c, True)], st["runs"][(c, False)]
@@ -220,6 +241,115 @@ def test_datasheet_says_what_it_buys(cell, device, root):
                  (float(q_w), g["largest"]["Q"]), (float(q_wo), b["largest"]["Q"])]
         for have, want in pairs:
             assert abs(have - want) <= max(rel * abs(want), 0.5e-3 * abs(want) + 0.05), (c, t, have, want)
+
+
+# --- the committed report the datasheet reads ----------------------------------------------
+
+def _commit() -> str:
+    git = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, text=True,
+                         capture_output=True)
+    return git.stdout.strip() if git.returncode == 0 and git.stdout.strip() else "no commit"
+
+
+def report_problems(have: dict, want: dict, rel: float = REPORT_REL,
+                    level_v: float = REPORT_LEVEL_V) -> list[str]:
+    """A committed report (`have`) against this run's (`want`): the same device, patch,
+    nodes, verdict and counts; each energy and rule figure within rel of this run's, each
+    node level within level_v. The run that made it is not compared: it names that run."""
+    out = [f"{k}: {have.get(k)!r} against {want[k]!r}" for k in
+           ("cell", "device", "purpose", "patch", "net", "node", "caught", "corners", "ramps_ns")
+           if have.get(k) != want[k]]
+    for c in want["corners"]:
+        for side in ("with", "without"):
+            h, w = have.get("runs", {}).get(c, {}).get(side), want["runs"][c][side]
+            if h is None:
+                out.append(f"{c} {side}: missing")
+                continue
+            pairs = [(f"E/item {t}", h["e_item_fj"].get(t), v) for t, v in w["e_item_fj"].items()]
+            pairs += [(f"largest {k}", h["largest"].get(k), v) for k, v in w["largest"].items()]
+            for what, a, b in pairs:
+                if a is None or abs(a - b) > rel * abs(b):
+                    out.append(f"{c} {side} {what}: {a} against {b}")
+            if h["reported"] != w["reported"] or h["floating"] != w["floating"]:
+                out.append(f"{c} {side}: reported {h['reported']}, floating {h['floating']} against "
+                           f"{w['reported']}, {w['floating']}")
+            for t, by_state in w["node_levels"].items():
+                for st, v in by_state.items():
+                    a = h["node_levels"].get(t, {}).get(st)
+                    if a is None or abs(a - v) > level_v:
+                        out.append(f"{c} {side} node level {st} at {t} ns: {a} against {v}")
+    return out
+
+
+@each_device
+def test_report_is_the_measured(cell, device, root):
+    """The committed report (reports/CELL_without_DEVICE.json, read whole by the datasheet's
+    reader) equals this run's study; this run's report is written beside its waves (the
+    file to commit when the figures move, naming this run)."""
+    dev = ds.find(cell, device)
+    fresh = ds.report(dev, study(root, cell, device), f"tests/test_optional.py at commit {_commit()}")
+    path = root / "reports" / dev.report_name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(fresh, indent=1) + "\n")
+    committed = datasheet.REPORTS / dev.report_name
+    have = datasheet.device_report(committed, cell, "(its test)")
+    assert report_problems(have, fresh) == [], f"this run's report: {path}"
+    print(f"{cell} without {device}: the committed report ({have['run']}) is this run's; "
+          f"this run's in {path}")
+
+
+def _report(e=1.0, s=40.0, q=9.0, level=1.8, floating=6) -> dict:
+    side = lambda k: {"e_item_fj": {"20": e * k}, "largest": {"S": s * k, "Q": q * k}, "reported": 0,
+                      "floating": {"20": floating}, "node_levels": {"20": {"0": level, "1": 0.0}}}
+    return {"cell": "c", "device": "D", "purpose": "p", "patch": "x.patch", "net": "S", "node": "n",
+            "caught": False, "corners": ["tt"], "ramps_ns": [20.0], "run": "r",
+            "runs": {"tt": {"with": side(1.0), "without": side(0.5)}}}
+
+
+@pytest.mark.parametrize("case,ok", [
+    ("same", True),
+    ("E 0.99 rel", True), ("E 1.01 rel", False),           # just inside, just past each side
+    ("E -0.99 rel", True), ("E -1.01 rel", False),
+    ("S 1.01 rel", False), ("Q -1.01 rel", False),
+    ("level +4 mV", True), ("level +6 mV", False), ("level -6 mV", False),
+    ("a floating count", False), ("caught", False), ("another patch", False),
+    ("without removed", False), ("a level removed", False),
+])
+def test_report_gate(case, ok):
+    want, have = _report(), _report()
+    r = REPORT_REL
+    if case.startswith(("E", "S", "Q")):
+        k, f = case.split()[0].lower(), float(case.split()[1])
+        have = _report(**{k: {"e": 1.0, "s": 40.0, "q": 9.0}[k] * (1 + f * r)})
+    elif case.startswith("level"):
+        have = _report(level=1.8 + float(case.split()[1]) * 1e-3)
+    elif case == "a floating count":
+        have = _report(floating=5)
+    elif case == "caught":
+        have["caught"] = True
+    elif case == "another patch":
+        have["patch"] = "y.patch"
+    elif case == "without removed":
+        del have["runs"]["tt"]["without"]
+    elif case == "a level removed":
+        del have["runs"]["tt"]["with"]["node_levels"]["20"]["0"]
+    assert (report_problems(have, want) == []) is ok, report_problems(have, want)
+
+
+def test_report_reader_refuses_a_garbled_report(tmp_path):
+    """The datasheet's reader refuses a report cut short, one of another cell, or one that
+    lacks a corner, naming the file and what makes it."""
+    good = (datasheet.REPORTS / ds.DEVICES[0].report_name).read_text()
+    cell = ds.DEVICES[0].cell
+    path = tmp_path / ds.DEVICES[0].report_name
+    path.write_text(good)
+    assert datasheet.device_report(path, cell, "`x`")["device"] == ds.DEVICES[0].device   # whole: read
+    d = json.loads(good)
+    del d["runs"][CORNERS[-1]]
+    for text in (good[: len(good) // 2], json.dumps({**json.loads(good), "cell": "scrl_inv_1"}), json.dumps(d)):
+        path.write_text(text)
+        with pytest.raises(LasplitError, match=re.escape(str(path))):
+            datasheet.device_report(path, cell, "`x`")
 
 
 # --- the floating reading itself: just inside and just past ------------------------------
@@ -258,10 +388,9 @@ REST_TOL_V = 0.01                  # a row's voltage may differ from the measure
 
 def level_misses(waves, cell: str) -> dict[tuple[str, float], list[dict]]:
     """{(corner, ramp): level errors} of the good cell's audit runs (simcases.audits)."""
-    from lasplit.sim.bench import stem_of
     out = {}
     for c in CORNERS:
-        side = json.loads((waves / f"{stem_of(cell, c, None, optional.TAG)}.json").read_text())
+        side = json.loads((waves / f"{ds.stem(cell, c)}.json").read_text())
         for r in side["results"]["ramps"]:
             if r["level_errors"]:
                 out[(c, r["ramp_ns"])] = r["level_errors"]

@@ -8,22 +8,26 @@ integration cases (gate 4) run the bench on the extracted netlist of every regis
 cell at the spec's audit ramps, tt and ss: the good cell (three periods of its data)
 shows no event; faults named by role and planted in every cycle of a lead item and one
 period are caught (restore skipped, early hand-back, the inputs at rest while PHI
-splits, each input held at 35 % and 65 % of vdd).
+splits, each input held at 35 % and 65 % of vdd). Each fault is a deliberate test bug:
+a patch under tests/patches/stimulus applied to a copy of the stimulus the bench writes
+(lasplit.sim.bench.write_stimulus), run by the bench from that copy.
 """
 from __future__ import annotations
 
 import functools
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+import patches
 import simcache
 import simcases as sc
 from lasplit import cli
 from lasplit.cells import get
 from lasplit.errors import LasplitError
-from lasplit.sim import raw, rules, sequence
+from lasplit.sim import bench, raw, rules, sequence
 from lasplit.spec import spec
 from lasplit.spec import vdd as corner_vdd
 
@@ -686,61 +690,32 @@ CORNERS = spec()["signoff"]["sim_corners"]          # tt and ss
 WEAK = (0.35, 0.65)                                 # weak fights: an input held at these of vdd
 
 
-def _each_cycle(levels, boundary, **values):
-    n = sequence.TICKS
-    for c in range((len(levels["P"]) - 1) // n):
-        for src, v in values.items():
-            levels[src][c * n + boundary] = v
-
-
-def restore_skipped(levels):
-    """F1: PSI and PSI_B stay neutral: R's pass gate connects a neutral node to Y."""
-    for src in ("PSI", "PSI_B"):
-        levels[src][:] = [levels[src][0]] * len(levels[src])
-
-
-def static_fight(cell):
-    """Every input of F rests at neutral while PHI splits: F's pull-up and pull-down
-    networks conduct together."""
-    inputs = get(cell).inputs
-
-    def edit(levels):
-        for pin in inputs:
-            levels[pin][:] = [levels[pin][0]] * len(levels[pin])
-    return edit
-
-
-def early_handback(levels):
-    """P rises while PSI merges (one tick early): F's pass gate reconnects a neutral YB to Y."""
-    vdd = max(levels["P"])
-    _each_cycle(levels, sequence.PASS_LOW[1], P=vdd, P_B=0.0)
-
-
-def held_at(pin, fraction):
-    """A weak fight: `pin` held at `fraction` of vdd, never reaching a rail (the other
-    inputs at the values that make Y depend on it: the run's items)."""
-    def edit(levels):
-        vdd = max(levels["P"])
-        levels[pin][:] = [fraction * vdd] * len(levels[pin])
-    return edit
-
-
 def faults(cell: str) -> dict[str, tuple]:
-    """name -> (edit, items) of the good cell and each planted fault. The good cell runs
-    the cell's data, three periods (items None: the bench's default; the audit run of
-    lasplit.sim.optional). Each fault, planted in every cycle, runs a lead item and one
-    period: the first len(data) + 1 items of its three periods (the data's, or the weak
-    fight's sensitized items)."""
+    """name -> (patch, items) of the good cell and each planted fault. The good cell runs
+    the cell's data, three periods (patch and items None: the bench's default; the audit
+    run of tests/device_study.py). Each fault is a deliberate test bug, a patch under
+    tests/patches/stimulus (its first lines say what it plants, in every cycle), applied
+    to a copy of the stimulus bench.write_stimulus writes for its items: a lead item and
+    one period, the first len(data) + 1 items of its three periods (the data's, or the
+    weak fight's sensitized items: the pin alternates, the others make Y depend on it)."""
     mod = get(cell)
     n = len(sequence.data(mod)) + 1
     lead = sequence.items(mod)[:n]
-    out = {"good": (None, None), "restore_skipped": (restore_skipped, lead),
-           "static_fight": (static_fight(cell), lead), "early_handback": (early_handback, lead)}
+    out = {"good": (None, None)}
+    for name in ("restore_skipped", "static_fight", "early_handback"):
+        out[name] = (f"stimulus/{cell}_{name}.patch", lead)
     for pin in mod.inputs:
         for frac in WEAK:
-            out[f"weak_fight_{pin}_{frac * 100:.0f}"] = (held_at(pin, frac),
-                                                         sc.sensitized_items(cell, pin)[:n])
+            name = f"weak_fight_{pin}_{frac * 100:.0f}"
+            out[name] = (f"stimulus/{cell}_{name}.patch", sc.sensitized_items(cell, pin)[:n])
     return out
+
+
+def stimulus_with(root, cell: str, name: str, patch: str, items) -> Path:
+    """The fault's stimulus: the patch applied to a copy of what the bench writes for `items`."""
+    folder = root / "stimulus"
+    clean = bench.write_stimulus(cell, folder / f"{cell}_{name}_clean.stim", bits=items)
+    return patches.apply(patches.path(patch), clean, folder / f"{cell}_{name}.stim")
 
 
 @pytest.fixture(scope="session")
@@ -752,17 +727,18 @@ def audit_root(tmp_path_factory):
 @functools.cache
 def _audits(root, cell: str, corner: str) -> dict:
     """The bench at the spec's audit ramps, extracted, at `corner`, the good cell and each
-    planted fault (faults()), audited: {name: Report}. Three runs at a time, each in its
-    own run folder, each ngspice session made once per test run (simcases.simulate): the
-    good cell's is the audit run of lasplit.sim.optional too."""
+    planted fault (faults(): its patched stimulus), audited: {name: Report}. Three runs at
+    a time, each in its own run folder, each ngspice session made once per test run
+    (simcases.simulate): the good cell's is the audit run of tests/device_study.py too."""
     from concurrent.futures import ThreadPoolExecutor
     cases = faults(cell)
+    stims = {name: stimulus_with(root, cell, name, patch, items)
+             for name, (patch, items) in cases.items() if patch}
 
     def one(name):
-        edit, items = cases[name]
         stem = f"rules_{cell}_{corner}_{name}"
         sc.simulate(cell, corner, R["audit_ramps_ns"], root / "waves", netlist=NETLIST,
-                    build_dir=root / "build", bits=items, edit=edit, name=stem)
+                    build_dir=root / "build", stimulus=stims.get(name), name=stem)
         return rules.audit(root / "waves" / f"{stem}.raw")
 
     with ThreadPoolExecutor(3) as pool:
@@ -802,11 +778,12 @@ def test_faults_are_named_by_role():
             f"weak_fight_{p}_{f}" for p in mod.inputs for f in ("35", "65")}
         n = len(sequence.data(mod)) + 1
         assert faults(cell)["good"] == (None, None) and len(sequence.items(mod)) == 3 * (n - 1)
-        for name, (edit, items) in faults(cell).items():
+        for name, (patch, items) in faults(cell).items():
             if name != "good":
                 three = sc.sensitized_items(cell, name.split("_")[2]) if name.startswith("weak") \
                     else sequence.items(mod)
                 assert items == three[:n] and window_problem(mod, items) is None, name
+                assert patches.header(patches.path(patch))      # a deliberate test bug, said so
         for pin in mod.inputs:
             items = faults(cell)[f"weak_fight_{pin}_35"][1]
             ys = [mod.function()(it) for it in items]

@@ -3,11 +3,13 @@ its hooks and refusals."""
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import patches
 import simcases as sc
 from lasplit.cells import get
 from lasplit.errors import LasplitError
@@ -215,19 +217,49 @@ def test_energy_window_is_settled(root, tt, cell):
     assert short["ramps"][0]["e_item_fj"] == pytest.approx(res["ramps"][0]["e_item_fj"], rel=0.005)
 
 
+def _patched_stimulus(folder, cell: str, fault: str) -> Path:
+    """A deliberate test bug (tests/patches/stimulus/CELL_FAULT.patch) applied to a copy of
+    the stimulus the bench writes for its default items."""
+    clean = bench.write_stimulus(cell, folder / f"{cell}_clean.stim")
+    return patches.apply(patches.path(f"stimulus/{cell}_{fault}.patch"), clean,
+                         folder / f"{cell}_{fault}.stim")
+
+
 @sc.each_cell("sim")
-def test_edit_plants_a_fault(root, tt, cell):
-    """edit(): PSI never splits, so R's pass gate hands Y to a neutral inner node."""
+def test_stimulus_file_is_the_run(tmp_path, monkeypatch, cell):
+    """The stimulus the bench writes reads back as the items and sequence.levels (units of
+    vdd) it runs by default; run from that file, the bench makes the default run's deck
+    (the decks kept as ngspice would be handed them, not run)."""
+    mod = get(cell)
+    path = bench.write_stimulus(cell, tmp_path / "s.stim")
+    items, units = bench.read_stimulus(cell, path)
+    assert items == sequence.items(mod)
+    assert units == sequence.levels(mod, items, 1.0)
+    vdd = spec()["corners"]["tt"]["vdd_v"]
+    volts = sequence.levels(mod, items, vdd)
+    assert all([u * vdd for u in units[s]] == volts[s] for s in units)     # to the bit
+    decks = []
+
+    def keep(deck, folder, name="run", op_fallback=False):
+        decks.append(deck.replace(str(folder), "RUN_FOLDER"))      # each run's own folder
+        raise LasplitError("deck kept, not run")
+    monkeypatch.setattr(bench.ngspice, "run", keep)
+    for kw in ({}, {"stimulus": path}):
+        with pytest.raises(LasplitError, match="deck kept"):
+            simulate(cell, "tt", [RAMP], tmp_path / "w", netlist="schematic",
+                     build_dir=tmp_path / "build", name="same", **kw)
+    assert len(decks) == 2 and decks[0] == decks[1]
+
+
+@sc.each_cell("sim")
+def test_patched_stimulus_plants_a_fault(root, tt, cell):
+    """The deliberate test bug tests/patches/stimulus/CELL_no_psi.patch: PSI never splits,
+    so R's pass gate hands Y to a neutral inner node."""
     good, _, _ = tt
-
-    def no_psi(lev):
-        n = len(lev["PSI"])
-        lev["PSI"][:] = [lev["PSI"][0]] * n
-        lev["PSI_B"][:] = [lev["PSI_B"][0]] * n
-
     name = f"sim_fault_psi_{cell}"
+    stim = _patched_stimulus(root / "stimulus", cell, "no_psi")
     res = simulate(cell, "tt", [RAMP], root / "waves", netlist=sc.NETLIST,
-                   build_dir=root / "build", edit=no_psi, name=name)
+                   build_dir=root / "build", stimulus=stim, name=name)
     (row,) = res["ramps"]
     assert not row["levels_ok"]
     handed = {k for k in range(sequence.TICKS)       # R drives Y while Y should be valid
@@ -237,6 +269,9 @@ def test_edit_plants_a_fault(root, tt, cell):
     assert row["e_item_fj"] > 3 * good["ramps"][0]["e_item_fj"]
     side = json.loads((root / "waves" / f"{name}.json").read_text())
     assert side["cell"] == cell and len(raw.read_plots(root / "waves" / f"{name}.raw")) == 1
+    assert side["results"]["stimulus"] == str(stim)
+    print(f"{cell} tt {RAMP:g} ns, PSI never split: {row['e_item_fj']:.4g} fJ an item against "
+          f"{good['ramps'][0]['e_item_fj']:.4g}, {row['n_level_errors']} level errors")
 
 
 @sc.each_cell("sim")
@@ -270,10 +305,23 @@ def test_refusals(root, tmp_path, cell):
                 [(0,) * (width - 1)] + good if width > 1 else [()] + good):   # one too few
         with pytest.raises(LasplitError, match="bits"):
             run(bits=bad)
-    with pytest.raises(LasplitError, match="edit"):
-        run(edit=lambda lev: lev.pop("P_B"))
-    with pytest.raises(LasplitError, match="edit"):
-        run(edit=lambda lev: lev[mod.inputs[-1]].pop())
+    stims = tmp_path / "stimulus"
+    whole = bench.write_stimulus(cell, stims / "whole.stim")
+    with pytest.raises(LasplitError, match="bits or cycles"):
+        run(stimulus=whole, cycles=3)                         # a file holds its items
+    for fault, words in (("no_P_B", "sources"), (f"{mod.inputs[-1]}_short", "levels, ")):
+        bad = _patched_stimulus(stims, cell, fault)
+        with pytest.raises(LasplitError, match=f"stimulus {re.escape(str(bad))}: .*{words}"):
+            run(stimulus=bad)
+    with pytest.raises(LasplitError, match="stimulus file not found"):
+        run(stimulus=stims / "none.stim")
+    lines = whole.read_text().splitlines()
+    for garbled in ([lines[0].replace(cell, "scrl_nope_1")] + lines[1:],      # another cell's
+                    [lines[0], lines[1].replace("items ", "items 2")] + lines[2:],   # no bit
+                    lines[:2] + [lines[2].replace(" 0.5", " 1.5", 1)] + lines[3:]):   # past vdd
+        (stims / "garbled.stim").write_text("\n".join(garbled) + "\n")
+        with pytest.raises(LasplitError, match="stimulus|bits"):
+            run(stimulus=stims / "garbled.stim")
     with pytest.raises(LasplitError, match="load"):
         run(load_ff=-1)
     wrong = tmp_path / "wrong.spice"

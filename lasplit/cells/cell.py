@@ -32,10 +32,6 @@ class Cell:
     functions: dict[str, str]          # output -> Liberty function while split and passed
     kit: str                           # the kit cell of the same function (conventional reference)
     layout: object = field(default=None, compare=False, repr=False)   # stick rows (layout.stick)
-    # devices of the schematic the function does not need, by instance name -> what each
-    # is for; the bench can leave one out (`lasplit sim --without`), the datasheet says
-    # what it buys and costs
-    optional: dict[str, str] = field(default_factory=dict)
 
     def __post_init__(self):
         bad = sorted(r for r in self.roles.values() if r not in ROLES)

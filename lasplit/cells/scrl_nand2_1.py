@@ -20,8 +20,6 @@ CELL = Cell(
            "Y": "output"},
     functions={"Y": "!(A&B)"},
     kit="sky130_fd_sc_hd__nand2_1",
-    optional={"XMPH": "the hold pfet: S follows YB while B = 0, where the top nfet cannot pass "
-                      "YB's high level"},
     # The hold pfet left of the parallel pair, one B contact between its two B gates,
     # A contacted on its gate (its neighbours are B and the pass gate), the pass gate
     # as in scrl_inv_1. A's contact sits 210 nm from S's and YB's n contacts: neither

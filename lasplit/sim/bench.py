@@ -6,7 +6,9 @@ rails on PHI/PHI_B, its pass gate on P/P_B; R (scrl_inv_1) on PSI/PSI_B, its pas
 on P_B/P (it conducts while P is low), its input on the complement of Y (A itself for
 an inverter, the source AR for a NAND). Y carries load_ff. VPWR/VPB on a vdd source,
 VGND/VNB on a 0 V source. Every signal is a PWL source from sequence.levels through
-pwl.pwl; the cycle is sequence.py's and nowhere else.
+pwl.pwl; the cycle is sequence.py's and nowhere else. The levels can also be written to
+a stimulus file (write_stimulus: the items and each source's level at every tick
+boundary, in units of vdd) and a run made from such a file (simulate(stimulus=FILE)).
 
 The conventional reference (the cell's kit counterpart, Cell.kit) gets the same data,
 one short edge per input and item at mid-tick 0, conventional 0/vdd levels, the same
@@ -58,7 +60,7 @@ import numpy as np
 from lasplit import tech
 from lasplit.cells import get
 from lasplit.errors import LasplitError
-from lasplit.netlist import Subckt, like, read_subckt  # noqa: F401 (read_subckt re-exported)
+from lasplit.netlist import Subckt, read_subckt  # noqa: F401 (read_subckt re-exported)
 from lasplit.sim import levels as lv
 from lasplit.sim import ngspice, pwl, raw, sequence
 from lasplit.spec import corner as corner_table
@@ -109,27 +111,6 @@ def cell_netlist(cell: str, netlist: str | Path, build_dir: Path) -> Path:
         raise LasplitError(f"unknown netlist kind '{netlist}': extracted or schematic")
     from lasplit.signoff.extract import netlist as extract_netlist
     return Path(extract_netlist(cell, netlist, Path(build_dir)))
-
-
-def without(cell: str, device: str, netlist: Path, out: Path) -> Path:
-    """A copy of the cell's netlist (extracted or schematic) without one device of its
-    hand schematic (Cell.optional), found by what it connects: its type, and its gate and
-    channel nets where they are ports (inner nets have other names after extraction). It
-    must be the only such device; the copy is written to `out`."""
-    mod = get(cell)
-    if device not in mod.optional:
-        raise LasplitError(f"{cell} has no optional device '{device}': "
-                           f"{', '.join(mod.optional) or 'it has none'}")
-    name = like(read_subckt(netlist, mod.name), read_subckt(mod.schematic, mod.name),
-                device, set(mod.ports))["name"]
-    lines, drop = [], False
-    for line in Path(netlist).read_text().splitlines():
-        if line.startswith("+") and drop:
-            continue
-        drop = bool(line.split()) and line.split()[0] == name
-        if not drop:
-            lines.append(line)
-    return write_atomic(out, f"* {cell} without {device} ({name} of {netlist})\n" + "\n".join(lines) + "\n")
 
 
 def kit_netlist(name: str, kind: str, build_dir: Path, folder: Path) -> Path:
@@ -436,17 +417,12 @@ def _items(mod, bits, cycles: int | None) -> list[tuple[int, ...]]:
     return out
 
 
-def netlists(cell: str, netlist: str | Path, build_dir: Path, folder: Path,
-             drop: str | None = None) -> Netlists:
-    """F's netlist (kind or file; without the optional device `drop`), R's (the same file
-    when F is R's cell, else R's cell of the same kind, extracted for a given file) and
-    the kit counterpart's."""
+def netlists(cell: str, netlist: str | Path, build_dir: Path, folder: Path) -> Netlists:
+    """F's netlist (kind or file), R's (the same file when F is R's cell, else R's cell of
+    the same kind, extracted for a given file) and the kit counterpart's."""
     mod = get(cell)
     kind = "schematic" if netlist == "schematic" else "extracted"
     f = cell_netlist(cell, netlist, build_dir).resolve()
-    if drop:
-        out = Path(build_dir).resolve() / cell / "netlist" / f"{cell}_without_{drop}.{kind}.spice"
-        f = without(cell, drop, f, out).resolve()
     rev = sequence.wiring(mod)["R"][0]
     r = f if rev == cell else cell_netlist(rev, kind, build_dir).resolve()
     k = kit_netlist(mod.kit, kind, build_dir, folder).resolve()
@@ -456,17 +432,87 @@ def netlists(cell: str, netlist: str | Path, build_dir: Path, folder: Path,
     return Netlists(f, r, k, f_sub, read_subckt(r, rev), read_subckt(k, mod.kit))
 
 
+# The stimulus ----------------------------------------------------------------------
+
+STIMULUS_TITLE = "* lasplit stimulus"
+
+
+def _level(x: float) -> str:
+    """A level as the shortest text that reads back as the same float."""
+    s = repr(float(x))
+    return s[:-2] if s.endswith(".0") else s
+
+
+def stimulus(cell: str, bits: list | None = None, cycles: int | None = None) -> str:
+    """The bench's stimulus as text: its items (bits and cycles as simulate() takes them),
+    then every source of the cycle (sequence.sources) on a line of its own, its level at
+    every tick boundary of the run (sequence.levels) in units of vdd: the same at every
+    corner. simulate(stimulus=FILE) runs a file of this form."""
+    mod = get(cell)
+    items = _items(mod, bits, cycles)
+    lev = sequence.levels(mod, items, 1.0)
+    lines = [f"{STIMULUS_TITLE}: {mod.name}, {len(items)} items of {sequence.TICKS} ticks; each "
+             f"source's level (units of vdd) at its {len(items) * sequence.TICKS + 1} tick boundaries",
+             "items " + " ".join("".join(map(str, it)) for it in items)]
+    lines += [f"{s} " + " ".join(_level(v) for v in lev[s]) for s in sequence.sources(mod)]
+    return "\n".join(lines) + "\n"
+
+
+def write_stimulus(cell: str, path: str | Path, bits: list | None = None,
+                   cycles: int | None = None) -> Path:
+    """stimulus() written to `path` (whole or not at all)."""
+    return write_atomic(Path(path), stimulus(cell, bits, cycles))
+
+
+def read_stimulus(cell: str, path: str | Path) -> tuple[list[tuple[int, ...]], dict[str, list[float]]]:
+    """The items and the levels (units of vdd) of a stimulus file, refused unless it is one
+    of `cell`'s: its title, one items line of the cell's inputs, every source of the cycle
+    once and no other, len(items) * sequence.TICKS + 1 levels each, each from 0 to 1."""
+    mod = get(cell)
+    path = Path(path)
+    if not path.is_file():
+        raise LasplitError(f"stimulus file not found: {path}")
+    lines = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
+    head = path.read_text().splitlines()[:1]
+    if not head or not head[0].startswith(f"{STIMULUS_TITLE}: {mod.name},"):
+        raise LasplitError(f"stimulus {path}: no '{STIMULUS_TITLE}: {mod.name}, ...' title line "
+                           "(bench.write_stimulus writes one)")
+    rows = lines[1:]
+    if not rows or rows[0][0] != "items":
+        raise LasplitError(f"stimulus {path}: the line after the title must be 'items ...'")
+    if not all(w.isdigit() for w in rows[0][1:]):
+        raise LasplitError(f"stimulus {path}: items are words of 0/1 bits, one bit an input")
+    items = _items(mod, [tuple(int(b) for b in w) for w in rows[0][1:]], None)
+    srcs = sequence.sources(mod)
+    names = [r[0] for r in rows[1:]]
+    n = len(items) * sequence.TICKS + 1
+    if sorted(names) != sorted(srcs):
+        raise LasplitError(f"stimulus {path}: sources {names}, wanted {srcs} once each")
+    out: dict[str, list[float]] = {}
+    for r in rows[1:]:
+        try:
+            vals = [float(x) for x in r[1:]]
+        except ValueError:
+            raise LasplitError(f"stimulus {path}: {r[0]}: levels must be numbers") from None
+        if len(vals) != n:
+            raise LasplitError(f"stimulus {path}: {r[0]} has {len(vals)} levels, {n} wanted "
+                               f"({len(items)} items of {sequence.TICKS} ticks and the closing boundary)")
+        if not all(0.0 <= v <= 1.0 for v in vals):
+            raise LasplitError(f"stimulus {path}: {r[0]}: levels are in units of vdd, from 0 to 1")
+        out[r[0]] = vals
+    return items, {s: out[s] for s in srcs}
+
+
 def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
              load_ff: float = 10, netlist: str | Path = "extracted", build_dir: Path = Path("build"),
              bits: list | None = None, cycles: int | None = None,
-             edit: Callable[[dict[str, list[float]]], None] | None = None,
-             name: str | None = None, drop: str | None = None) -> dict:
+             stimulus: str | Path | None = None, name: str | None = None) -> dict:
     """Run the bench at every ramp (ns) in one ngspice session; write NAME.raw and NAME.json.
 
-    drop: an optional device of the cell (Cell.optional) left out of F's netlist.
-
     bits: the items (a bit per item for a one-input cell, or tuples of input bits);
-    default three periods of sequence.data(cell). Returns the results: per ramp, energy
+    default three periods of sequence.data(cell). stimulus: a stimulus file
+    (write_stimulus's form, read_stimulus's checks) whose items and levels the bench runs
+    instead; bits and cycles are then not given. Returns the results: per ramp, energy
     per item (fJ) of the cell pair and of the kit counterpart, from every source, their
     ratio, and Y read at every tick boundary against the SCRL cycle; with 4 ramps or
     more, the fit E(T) = a*T^n + b + c*T.
@@ -479,29 +525,28 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
         raise LasplitError(f"ramps must be positive times in ns, got {ramps_ns}")
     if not load_ff > 0:
         raise LasplitError(f"load must be a positive capacitance in fF, got {load_ff}")
-    items = _items(mod, bits, cycles)
+    if stimulus is not None and (bits is not None or cycles is not None):
+        raise LasplitError(f"a stimulus file ({stimulus}) holds its items: give no bits or cycles")
+    if stimulus is None:
+        items = _items(mod, bits, cycles)
+        units = sequence.levels(mod, items, 1.0)
+    else:
+        items, units = read_stimulus(cell, stimulus)
     window = len(sequence.data(mod))
     # the energy basis (spec [energy]): a whole period of data, the output alternating,
     # the window starting in the state it ends in (the kit cell holds the last item)
     why = window_problem(mod, items)
     if why:
         raise LasplitError(f"items {items}: no energy window: {why}")
-    stem = name or stem_of(cell, corner, drop)
+    stem = name or stem_of(cell, corner)
     out_dir, build_dir = Path(out_dir), Path(build_dir)
-
-    lev = sequence.levels(mod, items, vdd)
-    if edit is not None:
-        edit(lev)
-        n = len(items) * sequence.TICKS + 1
-        srcs = sequence.sources(mod)
-        if set(lev) != set(srcs) or any(len(v) != n for v in lev.values()):
-            raise LasplitError(f"edit() must keep sources {srcs}, {n} levels each")
+    lev = {s: [u * vdd for u in v] for s, v in units.items()}
 
     # one run folder per run: two runs of one cell and corner never share a file
     (build_dir / "sim").mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{stem}.", dir=build_dir / "sim")).resolve()
     try:
-        nets = netlists(cell, netlist, build_dir, folder, drop)
+        nets = netlists(cell, netlist, build_dir, folder)
     except BaseException:
         shutil.rmtree(folder, ignore_errors=True)
         raise
@@ -559,7 +604,8 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
                      "inv_sources_fj": {k[4:]: e_src[k] for k in kit_keys},
                      "levels_ok": not errs, "level_errors": errs[:12], "n_level_errors": len(errs),
                      "y_boundaries_v": [float(v) for v in yv]})
-    results = {"netlist": str(nets.f), "without": drop, "reverse_netlist": str(nets.r), "inv_netlist": str(nets.kit),
+    results = {"netlist": str(nets.f), "stimulus": None if stimulus is None else str(stimulus),
+               "reverse_netlist": str(nets.r), "inv_netlist": str(nets.kit),
                "kit": mod.kit, "load_ff": load_ff, "bits": [list(it) for it in items],
                "window_cycles": list(range(len(items) - window, len(items))),
                "items": window, "inv_edge_ns": INV_EDGE_NS, "ngspice_s": round(seconds, 2),
@@ -581,9 +627,9 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     return results
 
 
-def stem_of(cell: str, corner: str, drop: str | None = None, tag: str | None = None) -> str:
-    """The name of a run's waves: CELL_CORNER[_TAG][_without_DEVICE]."""
-    return f"{cell}_{corner}" + (f"_{tag}" if tag else "") + (f"_without_{drop}" if drop else "")
+def stem_of(cell: str, corner: str, tag: str | None = None) -> str:
+    """The name of a run's waves: CELL_CORNER[_TAG]."""
+    return f"{cell}_{corner}" + (f"_{tag}" if tag else "")
 
 
 def _integral(plot: dict, node: str, w0: float, w1: float) -> float:
@@ -597,8 +643,8 @@ def _integral(plot: dict, node: str, w0: float, w1: float) -> float:
 
 
 def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: float = 10,
-        netlist: str = "extracted", build_dir: Path = Path("build"), drop: str | None = None,
-        tag: str | None = None, say: Callable[[str], None] | None = None) -> dict:
+        netlist: str = "extracted", build_dir: Path = Path("build"), tag: str | None = None,
+        say: Callable[[str], None] | None = None) -> dict:
     """`lasplit sim`: simulate and print the table (and the fit with 4 ramps or more),
     each line flushed; a line says what runs before the one ngspice session starts.
     A ramp that misses its levels says so in words, with a legend under the table
@@ -609,12 +655,12 @@ def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: fl
         def say(line: str) -> None:
             print(line, flush=True)
     t0 = time.monotonic()
-    stem = stem_of(cell, corner, drop, tag)
-    what = f"{cell}{' without ' + drop if drop else ''} at {corner}, {load_ff:g} fF"
+    stem = stem_of(cell, corner, tag)
+    what = f"{cell} at {corner}, {load_ff:g} fF"
     say(f"{what}: running {len(ramps)} ramp{'s' if len(ramps) != 1 else ''} "
         f"({', '.join(f'{t:g}' for t in ramps)} ns) in one ngspice session")
     r = simulate(cell, corner, ramps, out, load_ff=load_ff, netlist=netlist, build_dir=build_dir,
-                 drop=drop, name=stem)
+                 name=stem)
     ref = get(cell).kit.replace("sky130_fd_sc_hd__", "")
     read = len(sequence.read_boundaries(len(r["bits"])))
     say(f"{what}, {r['netlist']}")

@@ -6,8 +6,10 @@ run that holds it (no simulation here).
                                hold, operating conditions, the characterized ranges
   waves/CELL_tt.json           the energy sweep (extracted netlist, tt, reference load, the kit
                                counterpart in the same run) and its fit
-  waves/CELL_C_audit*.json     the audit runs at every Liberty corner: Y's levels there, and
-                               what an optional device buys (lasplit.sim.optional)
+  waves/CELL_C_audit.json      the audit runs at every Liberty corner: Y's levels there
+  reports/CELL_without_D.json  what device D of the cell buys, where a committed report holds
+                               it: figures measured by the test run the report names (a copy
+                               of the netlist without D, a deliberate test bug of the tests)
   lasplit.cells.get(CELL)      roles, function, schematic, drawing; lasplit/sim/sequence.py
                                the cycle; the kit's LEF and Liberty its counterpart's figures
 
@@ -48,6 +50,8 @@ W = spec()["waveform"]
 CORNERS = list(spec()["signoff"]["liberty_corners"])
 AUDIT_RAMPS = [float(r) for r in spec()["rules"]["audit_ramps_ns"]]
 AUDIT_TAG = "audit"
+REPORTS = tech.REPO / "reports"          # committed reports of what a device buys
+REPORT_TEST = ".venv/bin/python -m pytest tests/test_optional.py -k report_is_the_measured"   # writes one
 PICTURES = ("layout", "timing", "energy")
 CONSTRAINT_TYPES = {"setup_rising": "setup", "hold_rising": "hold",
                     "setup_falling": "setup", "hold_falling": "hold"}
@@ -80,9 +84,8 @@ def commands(cell: str, waves: Path, lib_dir: Path) -> dict[str, str]:
     out = {"lef": f"lasplit build {cell} --grid hd --out build --lib {lib_dir}` (make cells)",
            "liberty": f"lasplit lib --corner {','.join(CORNERS)} --out {lib_dir}` (make corners)",
            "sweep": f"lasplit sim {cell} --corner tt --ramps {sweep_ramps()} --out {waves}` (make sim)",
-           "audit": f"{audit}` (make sim)"}
-    for dev in mod.optional:
-        out[f"audit_without_{dev}"] = f"{audit} --without {dev}` (make sim)"
+           "audit": f"{audit}` (make sim)",
+           "report": f"{REPORT_TEST}` and commit the report it writes"}
     return {k: "`" + v for k, v in out.items()}
 
 
@@ -337,8 +340,10 @@ def _audit_levels(cell: str, waves: Path, cmd: str) -> dict:
     return out
 
 
-def figures(cell: str, waves: Path, lib_dir: Path) -> dict:
-    """Every figure of the datasheet, from the views (no simulation here)."""
+def figures(cell: str, waves: Path, lib_dir: Path, reports: Path | None = None) -> dict:
+    """Every figure of the datasheet, from the views, the runs and the committed device
+    reports (REPORTS unless `reports` is given; no simulation here)."""
+    reports = REPORTS if reports is None else Path(reports)
     mod = get(cell)
     waves, lib_dir = Path(waves), Path(lib_dir)
     cmd = commands(cell, waves, lib_dir)
@@ -372,23 +377,12 @@ def figures(cell: str, waves: Path, lib_dir: Path) -> dict:
         with _reading(path, cmd["liberty"], "Liberty"):
             libs[c] = liberty_figures(lib, cell, path)
     audits = _audit_levels(cell, waves, cmd["audit"])
-    from lasplit.sim import optional
-    studies = {}
-    for d in mod.optional:
-        for c in CORNERS:
-            sidecar(waves / f"{cell}_{c}_{AUDIT_TAG}_without_{d}.json", cmd[f"audit_without_{d}"])
-        try:
-            studies[d] = optional.study(cell, d, waves)
-        except LasplitError as exc:         # a damaged run: name the command that makes it again
-            text = str(exc)
-            if "run `" not in text:
-                named = sorted(((len(stem), w) for (_, w), stem in optional.stems(cell, d).items()
-                                if f"{stem}." in text), reverse=True)      # the longest stem named
-                again = (cmd["audit"] if named[0][1] else cmd[f"audit_without_{d}"]) if named else "`make sim`"
-                text += f"; run {again}"
-            raise LasplitError(text) from None
+    devices = {}
+    for path in sorted(Path(reports).glob(f"{cell}_without_*.json")):
+        r = device_report(path, cell, cmd["report"])
+        devices[r["device"]] = r
     return {"cell": cell, "kit": mod.kit, "summary": mod.summary, "function": mod.function().text,
-            "inputs": mod.inputs, "optional": studies, "reverse": _reverse(mod),
+            "inputs": mod.inputs, "devices": devices, "reverse": _reverse(mod),
             "data": ", ".join("".join(map(str, it)) for it in sequence.data(mod)),
             "width_um": w, "height_um": h, "area_um2": w * h, "kit_area_um2": kw * kh,
             "energy": {t: rows[t] for t in W["energy_sweep_ns"]},
@@ -437,8 +431,8 @@ def page(f: dict) -> str:
     lines += leakage_section(f)
     lines += range_section(f)
     lines += interface_section(f)
-    for dev, st in f["optional"].items():
-        lines += optional_section(f, dev, st)
+    for dev, r in f["devices"].items():
+        lines += device_section(f, dev, r)
     return "\n".join(lines) + "\n"
 
 
@@ -730,44 +724,79 @@ def _lookup_constraint(e: dict, t: float) -> float:
     return max(vals)
 
 
-def optional_section(f: dict, dev: str, st: dict) -> list[str]:
-    """What an optional device buys and costs: energy, the rules' largest events, floating
-    nodes and the level of the node it holds, with and without it."""
-    from lasplit.sim.optional import CORNERS as OC
-    from lasplit.sim.optional import RAMPS_NS
-    runs = st["runs"]
-    node = runs[(OC[0], True)]["node"]
+def device_report(path: Path, cell: str, command: str) -> dict:
+    """A committed report of what a device of `cell` buys (REPORTS/CELL_without_DEVICE.json:
+    cell, device, purpose, run, patch, net, node, caught, corners, ramps_ns, and per corner
+    "with" and "without": e_item_fj and floating per ramp, largest S and Q, reported, and
+    node_levels per ramp and input state), refused whole unless every figure is there for
+    every Liberty corner and audit ramp. Figures, never a simulation: the report names the
+    test run that measured them."""
+    text = _text_of(path, command, "device report")
+    with _reading(path, command, "device report"):
+        r = json.loads(text)
+        if r["cell"] != cell or path.name != f"{cell}_without_{r['device']}.json":
+            raise LasplitError(f"a report of {r['cell']} without {r['device']}, not of {cell} by its name")
+        if r["corners"] != CORNERS or [float(t) for t in r["ramps_ns"]] != AUDIT_RAMPS:
+            raise LasplitError(f"corners {r['corners']} and ramps {r['ramps_ns']} ns, not the audit's "
+                               f"{CORNERS} and {AUDIT_RAMPS}")
+        for k in ("device", "purpose", "run", "patch", "net", "node"):
+            if not isinstance(r[k], str) or not r[k]:
+                raise LasplitError(f"'{k}' is no text")
+        if not isinstance(r["caught"], bool):
+            raise LasplitError("'caught' is not true or false")
+        states = ["".join(map(str, s)) for s in get(cell).function().states()]
+        for c in CORNERS:
+            for side in ("with", "without"):
+                x = r["runs"][c][side]
+                for t in AUDIT_RAMPS:
+                    float(x["e_item_fj"][f"{t:g}"]), int(x["floating"][f"{t:g}"])
+                    if sorted(x["node_levels"][f"{t:g}"]) != sorted(states):
+                        raise LasplitError(f"{c} {side}: node levels at {t:g} ns for states "
+                                           f"{sorted(x['node_levels'][f'{t:g}'])}, not {sorted(states)}")
+                    [float(v) for v in x["node_levels"][f"{t:g}"].values()]
+                float(x["largest"]["S"]), float(x["largest"]["Q"]), int(x["reported"])
+        return r
+
+
+def device_section(f: dict, dev: str, r: dict) -> list[str]:
+    """What a device buys and costs, from its committed report: energy, the rules' largest
+    events, floating nodes and the level of the node it holds, with and without it."""
+    runs = r["runs"]
+    oc = CORNERS[0]
     lines = ["", f"## What {dev} buys", "",
-             f"{dev}: {st['purpose']}. The cell without it (`lasplit sim {f['cell']} --without {dev}`),",
+             f"{dev}: {r['purpose']}. Measured by {r['run']} (the report "
+             f"reports/{f['cell']}_without_{dev}.json): the cell as built and the cell without it,",
+             f"cut from a copy of the extracted netlist by the deliberate test bug {r['patch']};",
              "same bench, at the audit ramps; energy per item, the largest rule S and Q candidates",
              "(aJ; a squelch is reported above the spec's limits) and the inner nodes of F that no",
              "conducting FET joins at the end of F's flat top (floating, read boundaries):", "",
              "| corner | ramp (ns) | E/item with (fJ) | without (fJ) | S with / without (aJ) | "
              "Q with / without (aJ) | reported with / without | floating with / without |",
              "|---|---|---|---|---|---|---|---|"]
-    for c in OC:
-        g, b = runs[(c, True)], runs[(c, False)]
-        for t in RAMPS_NS:
-            fl = [sum(1 for x in r["floating"] if x["ramp_ns"] == t) for r in (g, b)]
-            lines.append(f"| {c} | {t:g} | {g['e_item_fj'][t]:.4g} | {b['e_item_fj'][t]:.4g} | "
+    for c in CORNERS:
+        g, b = runs[c]["with"], runs[c]["without"]
+        for t in AUDIT_RAMPS:
+            k = f"{t:g}"
+            lines.append(f"| {c} | {k} | {g['e_item_fj'][k]:.4g} | {b['e_item_fj'][k]:.4g} | "
                          f"{g['largest']['S']:.4g} / {b['largest']['S']:.4g} | "
                          f"{g['largest']['Q']:.4g} / {b['largest']['Q']:.4g} | "
-                         f"{len(g['reported'])} / {len(b['reported'])} | {fl[0]} / {fl[1]} |")
+                         f"{g['reported']} / {b['reported']} | {g['floating'][k]} / {b['floating'][k]} |")
     lines += ["", "(S and Q are the largest over both ramps.)", "",
-              f"The node it holds ({st['net']}, {node} in the extracted netlist) at the end of F's flat top, "
-              f"{OC[0]}, each input state ({', '.join(f['inputs'])}):", "",
+              f"The node it holds ({r['net']}, {r['node']} in the extracted netlist) at the end of F's flat top, "
+              f"{oc}, each input state ({', '.join(f['inputs'])}):", "",
               "| state | ramp (ns) | with (V) | without (V) |", "|---|---|---|---|"]
-    g, b = runs[(OC[0], True)]["node_levels"], runs[(OC[0], False)]["node_levels"]
-    for t in RAMPS_NS:
-        for state in sorted(g[t]):
-            lines.append(f"| {''.join(map(str, state))} | {t:g} | {g[t][state]:.3f} | {b[t][state]:.3f} |")
-    cost = [runs[(c, True)]["e_item_fj"][t] / runs[(c, False)]["e_item_fj"][t] - 1
-            for c in OC for t in RAMPS_NS]
-    floats = sum(len(runs[(c, False)]["floating"]) for c in OC)
-    lines += ["", (f"Without {dev} the audit reports a squelch." if st["caught"] else
+    g, b = runs[oc]["with"]["node_levels"], runs[oc]["without"]["node_levels"]
+    for t in AUDIT_RAMPS:
+        k = f"{t:g}"
+        for state in sorted(g[k]):
+            lines.append(f"| {state} | {k} | {g[k][state]:.3f} | {b[k][state]:.3f} |")
+    cost = [runs[c]["with"]["e_item_fj"][f"{t:g}"] / runs[c]["without"]["e_item_fj"][f"{t:g}"] - 1
+            for c in CORNERS for t in AUDIT_RAMPS]
+    floats = sum(runs[c]["without"]["floating"][f"{t:g}"] for c in CORNERS for t in AUDIT_RAMPS)
+    lines += ["", (f"Without {dev} the audit reports a squelch." if r["caught"] else
                    f"Without {dev} the audit reports no squelch at any corner: rules S and Q do not "
                    "separate it (UNMET.md holds the figure)."),
-              f"What it buys: {st['net']} driven at every split ({floats} floating read boundaries "
+              f"What it buys: {r['net']} driven at every split ({floats} floating read boundaries "
               f"without it). What it costs: {100 * min(cost):.0f} to {100 * max(cost):.0f} % more "
               "energy per item over the corners and ramps above."]
     return lines
@@ -897,9 +926,10 @@ def _write_together(files: dict[Path, str]) -> None:
         raise
 
 
-def write(cell: str, waves: Path, lib_dir: Path, out: Path) -> Path:
-    """out/CELL.md and its pictures out/CELL_{layout,timing,energy}.svg, together."""
-    f = figures(cell, Path(waves), Path(lib_dir))
+def write(cell: str, waves: Path, lib_dir: Path, out: Path, reports: Path | None = None) -> Path:
+    """out/CELL.md and its pictures out/CELL_{layout,timing,energy}.svg, together (the
+    device reports from REPORTS unless `reports` is given)."""
+    f = figures(cell, Path(waves), Path(lib_dir), reports)
     text = page(f)
     pics = pictures_of(cell, f)
     out = Path(out)

@@ -110,8 +110,9 @@ corner's table as it ends.
 **Datasheets** (`datasheets/CELL.md`): pins (role, layer, place, capacitance), the
 function with its neutral and released states, the power-clock sequence as a timing
 diagram, area, energy against ramp time beside the kit cell (table and plot), delays,
-setup and hold, leakage by state, the operating range and the interface rules; the
-pictures `CELL_layout.svg`, `CELL_timing.svg` and `CELL_energy.svg` beside the page
+setup and hold, leakage by state, the operating range and the interface rules, and what
+a device buys where a committed report holds it (reports/, figures of the test run it
+names); the pictures `CELL_layout.svg`, `CELL_timing.svg` and `CELL_energy.svg` beside the page
 are written by `lasplit datasheet` byte for byte the same from the same views.
 
 ## Using the cells in your own flow
@@ -279,13 +280,13 @@ wire half-widths off the 5 nm grid, and it is in maintenance mode.
 | DRC | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid): zero on the cell between kit tap cells, in a 3 x 2 array (second row flipped) with kit inv_1 on each side, and in a mixed array where every lasplit cell abuts the others and their kit counterparts both ways |
 | LVS | Magic extraction against the hand schematic, netgen: unique match, no property, black-box or port errors; and the row kit tap / cell / kit tap against its schematic, so each rail is known by what the taps tie it to (the well it biases), not by its name, and the schematic's port order is seen (the row's schematic has the cell by position in the cell description's port order, which the Verilog model takes, and its signal ports are the row's: a .subckt line with two ports swapped fails); W and L just inside netgen's 1 % pass and just past it fail, each device kind and side |
 | extracted simulation | ngspice on the extracted netlist (C, and R where extresist works), tt and ss, 20 ns ramps: Y at the end of each flat top equals the Verilog model run in Icarus on the same stimulus, full swing |
-| rule audit | `lasplit rules` (S energy, Q stranded energy, H power in a flat top): no spark, squelch or fight on the good cell at 20 and 200 ns, tt and ss; planted faults (restore skipped, early hand-back, static and weak fights) raise them |
-| split network | at tt, ss and ff: no static path from PHI to PHI_B for any input state (below the spec's event_i; inputs resting at vdd/2 exceed it), no inner node of F floating at the end of a split flat top (every FET on it below threshold); a cell without its optional device (the NAND without its hold pfet) must raise a squelch, or UNMET.md holds its measured S and Q |
+| rule audit | `lasplit rules` (S energy, Q stranded energy, H power in a flat top): no spark, squelch or fight on the good cell at 20 and 200 ns, tt and ss; planted faults (restore skipped, early hand-back, static and weak fights), each a patch of tests/patches applied to a copy of the bench's stimulus file, raise them |
+| split network | at tt, ss and ff: no static path from PHI to PHI_B for any input state (below the spec's event_i; inputs resting at vdd/2 exceed it), no inner node of F floating at the end of a split flat top (every FET on it below threshold); the NAND without its hold pfet (a patch of tests/patches that cuts it from a copy of the extracted netlist) must raise a squelch, or UNMET.md holds its measured S and Q; the committed report of what it buys (reports/), which the datasheet shows, equals the run's |
 | energy | the spec's sweep 2 ns to 1 us, every source, the kit counterpart on the same load and data in the same run; fitted exponent within the stated tolerance; the ratio of scrl_inv_1 to inv_1 at the spec's goal ramps met, or a row of `UNMET.md` |
 | Liberty | OpenSTA reads every corner without a warning and reports the table's numbers (delays, slews, setup and hold checks); committed = regenerated (every delay, transition, energy, capacitance and leakage in full; each setup and hold simulated at its committed value -/+ the tolerance, the full search where the crossing lies outside); at every corner the first and last index point of every table, pin capacitance and leakage against independent benches; the function against a truth-table simulation of the extracted cell (neutral and released states too), the area against the GDS, each pg_pin's type against what it connects to; the kit's attributes (related_bias_pin, power_down_function, cell_footprint, max_transition, dont_use) |
 | pin access | OpenROAD's own `pin_access` (the flow's step before global route) on the LEF over the kit's tech LEF: every input and output pin holds an access point in each orientation and met1 offset a row can give the cell; boxed-in pins fail by name; a met1 frame at exactly m1.2 around the router's pad (L1M1_PR) passes and 5 nm closer fails |
 | LEF, XOR | LEF = regenerated; pins on their layer inside their shapes, the rails on their template bands, every pin and obstruction inside SIZE but the template's bands, every li1, met1 and met2 shape of the GDS under a pin or an obstruction; no kit cell equal in any orientation |
-| block | `scrl_pipe2` (scrl_nand2_1 at the entry, three scrl_inv_1: OUT = IN & IN2) placed and routed by OpenROAD-flow-scripts: every power-clock and pass-gate net from its port to cell pins with nothing between, every port on the left edge; DRC zero in both tools on the merged GDS, LVS unique (every cell's schematic a leaf), OpenSTA with the block SDC at tt/ss/ff with their RC corners, setup and hold (a reverse gate's split launches no data: no hold path from its clocks); each SCRL node goes back to vdd/2 only after every gate reading it has merged (`node_holds`, from the scheme's waveforms) |
+| block | `scrl_pipe2` (scrl_nand2_1 at the entry, three scrl_inv_1: OUT = IN & IN2) placed and routed by OpenROAD-flow-scripts: every power-clock and pass-gate net from its port to cell pins with nothing between, every port on the left edge; DRC zero in both tools on the merged GDS, LVS unique (every cell's schematic a leaf), OpenSTA with the block SDC at tt/ss/ff with their RC corners, setup and hold (a reverse gate's split launches no data: no hold path from its clocks); each SCRL node goes back to vdd/2 only after every gate reading it has merged (`node_holds`, from the SDC's waveforms) |
 | user flow | `lib/lasplit.mk` in a user's ORFS design (`tests/cases/user_design`: RTL flops and a clock beside two SCRL stages, the power-clocks as SDC clocks) from stock synthesis to detailed route: no cell on any power-clock or pass-gate net, nothing added to an SCRL node (`--check`), the kit side still buffered and clocked; each hook beside the flow step without it (port buffers, CTS stopping on a power-clock); the platform PDN's smallest core |
 | synthesis | Yosys `check -assert` takes a forward and reverse pair of every cell from the Liberty and from the models (each define), ORFS's own `make synth` too; Y as an output fails it; abc maps RTL to kit cells only |
 | Verilog | `verilator --lint-only -Wall` clean on every model (FUNCTIONAL, with and without power pins); the kit's guard, nettype and pin order; Icarus runs the same truth table in every variant |
@@ -299,15 +300,17 @@ meet is in `UNMET.md`. `make bench` reports how long each step takes.
     lasplit/        cli, spec (embedded copy of the spec), tech, roles; layout/ (grid,
                     template check, stick rows, testbeds); cells/ (the registry, the
                     Cell description, logic functions, one module a cell); sim/
-                    (sequence, benches, energy fit, rules audit, optional devices,
-                    characterizer); views/ (LEF, Liberty, Verilog, datasheet,
+                    (sequence, benches, energy fit, rules audit, characterizer); views/ (LEF, Liberty, Verilog, datasheet,
                     pictures, power);
                     signoff/ (DRC, extraction, LVS, pin access, XOR, block)
     schematics/     hand-written CDL, one a cell
     lib/            committed LEF, Liberty per corner, Verilog models, lasplit.mk (the
                     ORFS fragment)
     datasheets/     one page a cell, with its pictures
+    reports/        what a device of a cell buys, measured by the test run each names
+                    (the datasheet's section of it)
     block/          the routed block: Verilog, SDC, flow config; the fragment's hooks;
                     README.md: the block and its clocking scheme
-    tests/          the gates; tests/cases (inputs we write), tests/fixtures
+    tests/          the gates; tests/cases (inputs we write), tests/fixtures; tests/patches
+                    (deliberate test bugs: each a patch a test applies to a copy)
     scripts/        benchmark (speed report), UNMET printer
