@@ -230,7 +230,8 @@ Y's levels in the audit runs (`lasplit sim --tag audit`, every corner):
 
 ## What XMPH buys
 
-XMPH: the hold pfet: S follows YB while B = 0, where the top nfet cannot pass YB's high level. The cell without it (`lasplit sim scrl_nand2_1 --without XMPH`),
+XMPH: the hold pfet: S follows YB while B = 0, where the top nfet cannot pass YB's high level. Measured by tests/test_optional.py at commit 0e219a3 (the report reports/scrl_nand2_1_without_XMPH.json): the cell as built and the cell without it,
+cut from a copy of the extracted netlist by the deliberate test bug tests/patches/netlist/scrl_nand2_1_without_XMPH.patch;
 same bench, at the audit ramps; energy per item, the largest rule S and Q candidates
 (aJ; a squelch is reported above the spec's limits) and the inner nodes of F that no
 conducting FET joins at the end of F's flat top (floating, read boundaries):
