@@ -78,7 +78,7 @@ def sweep_ramps() -> str:
 
 def commands(cell: str, waves: Path, lib_dir: Path) -> dict[str, str]:
     """The command that makes each input of the page (the Makefile's, with these folders)."""
-    mod = get(cell)
+    get(cell)                                       # an unknown cell is refused here
     audit = (f"lasplit sim {cell} --corner {','.join(CORNERS)} --ramps "
              f"{','.join(f'{r:g}n' for r in AUDIT_RAMPS)} --tag {AUDIT_TAG} --out {waves}")
     out = {"lef": f"lasplit build {cell} --grid hd --out build --lib {lib_dir}` (make cells)",
