@@ -3,7 +3,9 @@ DRC runs made once in a pytest run for every test that runs the same (tests/runc
 
 A damage is a list of operations on a cell's GDS. Each names a layer, a role (the port of
 that role in the cell: the first input for "input"), a net or a column of the cell's stick
-rows, never a box of one cell; the numbers are distances (steps, insets, spacings, nm):
+rows, never a box of one cell; the numbers are distances (steps, insets, spacings, nm).
+A role may name alternatives, "input|fwd_data": the first role the cell has, for a case
+whose role one family lacks (the case file says what it applies to in each family).
   ["edge", layer, side, inset]              a 170 nm square of layer, centred along the cell's
                                             side (left, right, bottom, top), its outer edge
                                             inset nm inside that edge (0 touches, < 0 crosses)
@@ -17,7 +19,11 @@ rows, never a box of one cell; the numbers are distances (steps, insets, spacing
   ["pin_to", role, side, inset]             pin shape and drawn shape reach inset nm inside
                                             the cell's side edge (< 0: past it)
   ["gate_to_edge", row, side, distance]     the gate line of the row's gate column nearest that
-                                            side (left, right) moved to `distance` nm from it
+                                            side (left, right) moved to `distance` nm from it;
+                                            where the row's diffusion does not reach it there
+                                            (gate contacts past the rows on that side), the
+                                            diffusion strip is stretched under it, as far past
+                                            the moved line as it was past the line before
   ["poly_across", row, role]                a gate-length poly line across the row at the
                                             contact column of the port of role: one more FET
   ["grow_toward", layer, role_a, role_b, space]   the layer's shape of the port of role_a
@@ -114,9 +120,19 @@ def cases(name: str) -> list[dict]:
     return tomllib.loads((CASES / name).read_text())["case"]
 
 
+def role_of(cell: str, role: str) -> str:
+    """The role a case means in cell: of alternatives "a|b", the first the cell has."""
+    mod = get(cell)
+    for r in role.split("|"):
+        if mod.of(r):
+            return r
+    raise LasplitError(f"{cell} has no port of role {' or '.join(role.split('|'))}")
+
+
 def port(cell: str, role: str) -> str:
-    """The port of a role (the first in schematic order: the first input for "input")."""
-    return get(cell).of(role)[0]
+    """The port of a role (the first in schematic order: the first input for "input"; of
+    alternatives "a|b", the first role the cell has)."""
+    return get(cell).of(role_of(cell, role))[0]
 
 
 def net_shapes(cell: str, layer: str, net: str) -> list[tuple]:
@@ -149,7 +165,7 @@ def _inside(a: tuple, b: tuple) -> bool:
 def _port(top: gdstk.Cell, cell: str, role: str):
     """(label, pin shapes under it, drawn shapes under those) of the port of `role`."""
     name = port(cell, role)
-    lab, pin, drawn = PIN_LAYERS[PIN_LAYER[role]]
+    lab, pin, drawn = PIN_LAYERS[PIN_LAYER[role_of(cell, role)]]
     label = next(l for l in top.labels if l.text == name and (l.layer, l.texttype) == lab)
     pins = [p for p in top.polygons if (p.layer, p.datatype) == pin and _inside(_nm(label.origin), _box(p))]
     assert pins, f"no pin shape under the label of {name}"
@@ -226,7 +242,7 @@ def damaged(src: Path, ops: list, out: Path, cell: str) -> Path:
         elif kind == "gate_to_edge":
             side, dist = v
             cols = [i for i in range(sticks.ncols - 1) if sticks.gate(what, i) != stick.EMPTY]
-            gx0, gx1 = stick.gate_x(cols[0] if side == "left" else cols[-1])
+            gx0, gx1 = sticks.gate_x(cols[0] if side == "left" else cols[-1])
             y0, y1 = diff_rows()[what]
             dx = dist - gx0 if side == "left" else (w - dist) - gx1
             lines = [p for p in top.polygons if (p.layer, p.datatype) == tech.LAYERS["poly"]
@@ -235,10 +251,18 @@ def damaged(src: Path, ops: list, out: Path, cell: str) -> Path:
                 raise LasplitError(f"damage {op}: no gate line at {gx0}..{gx1}")
             for p in lines:
                 p.translate(dx / 1000, 0)
+            strip = [p for p in top.polygons if (p.layer, p.datatype) == tech.LAYERS["diff"]
+                     and _box(p)[1] == y0 and _box(p)[3] == y1 and _box(p)[0] < gx1 and _box(p)[2] > gx0]
+            for p in strip:                # the strip under the line, stretched to stay under it
+                b = _box(p)
+                if side == "left" and b[0] > gx0 + dx:
+                    _reshape(top, [p], lambda b: (b[0] + dx,) + b[1:])
+                elif side == "right" and b[2] < gx1 + dx:
+                    _reshape(top, [p], lambda b: b[:2] + (b[2] + dx, b[3]))
         elif kind == "poly_across":
             name = port(cell, v[0])
             k = next(k for k in range(sticks.ncols) if sticks.net(what, k) == name)
-            x, half = stick.col_x(k), stick.gate_length() // 2
+            x, half = sticks.col_x(k), stick.gate_length() // 2
             y0, y1 = diff_rows()[what]
             cap = stick.R["poly.8"]
             top.add(_rect((x - half, y0 - cap, x + half, y1 + cap), tech.LAYERS["poly"]))

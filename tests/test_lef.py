@@ -11,6 +11,7 @@ from lasplit import tech
 from lasplit.cells import get
 from lasplit.layout.conform import PIN_LAYER
 from lasplit.layout.stick import schematic_fets
+from lasplit.roles import ROLE
 from lasplit.views import lef
 
 from layout_cases import CELLS, built, cases, damaged, port
@@ -130,12 +131,19 @@ def test_lef_fields(cell, views):
     assert set(pins) == set(mod.ports)
     layers = {p: {layer for layer, _ in rects} for p, rects in pins.items()}
     assert layers == {p: {PIN_LAYER[mod.roles[p]]} for p in mod.ports}
-    assert {PIN_LAYER[r] for r in ("input", "output", "rail_hi", "rail_lo", "pass", "pass_b",
-                                   "power", "ground")} == {"li1", "met2", "met1"}
+    assert {PIN_LAYER[r] for r in ("input", "output", "fwd_data", "rev_data")} == {"li1"}
+    assert {PIN_LAYER[r] for r in ("rail_hi", "rail_lo", "pass", "pass_b", "fwd_gate", "fwd_gate_b",
+                                   "rev_gate", "rev_gate_b")} == {"met2"}
+    assert {PIN_LAYER[r] for r in ("power", "ground")} == {"met1"}
     blocks = {m.group(1): m.group(0) for m in
               re.finditer(r"^  PIN (\S+)\n.*?^  END \1\n", text, re.S | re.M)}
+    # the latch's gates are CLOCK as the kit latch's GATE (sky130_fd_sc_hd__dlxtp_1), its
+    # data INPUT SIGNAL as its D
     want = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"), "rail_hi": ("INPUT", "CLOCK"),
             "rail_lo": ("INPUT", "CLOCK"), "pass": ("INPUT", "SIGNAL"), "pass_b": ("INPUT", "SIGNAL"),
+            "fwd_data": ("INPUT", "SIGNAL"), "rev_data": ("INPUT", "SIGNAL"),
+            "fwd_gate": ("INPUT", "CLOCK"), "fwd_gate_b": ("INPUT", "CLOCK"),
+            "rev_gate": ("INPUT", "CLOCK"), "rev_gate_b": ("INPUT", "CLOCK"),
             "power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND"),
             "nwell": ("INOUT", "POWER"), "pwell": ("INOUT", "GROUND")}
     for pin in mod.ports:
@@ -147,7 +155,9 @@ def test_lef_fields(cell, views):
 
 
 def test_antenna_areas_follow_the_devices(cell, views):
-    """Each gate pin's area is L times the W of the schematic's devices it gates."""
+    """Each pin that gates a device of the schematic has the area L times the W of the
+    devices it gates; every other pin that is no supply (on diffusion: the output, the
+    power-clocks, the latch's data) a diffusion area; the supplies none."""
     from lasplit.spec import spec
 
     mod = get(cell)
@@ -159,12 +169,17 @@ def test_antenna_areas_follow_the_devices(cell, views):
         if a:
             area[m.group(1)] = (a.group(1), float(a.group(2)))
     fets = schematic_fets(mod.schematic, cell)
-    for pin in mod.inputs + [mod.port("pass"), mod.port("pass_b")]:
+    gating = [p for p in mod.ports if any(f.gate == p for f in fets)]
+    assert set(mod.inputs) <= set(gating) and len(gating) >= 2
+    for pin in gating:
         want = lw * sum(f.w for f in fets if f.gate == pin) / 1000
         assert want > 0 and area[pin] == ("GATE", pytest.approx(want)), pin
-    for pin in (mod.output, mod.port("rail_hi"), mod.port("rail_lo")):
+    supplies = {mod.port(r) for r in ("power", "ground", "nwell", "pwell")}
+    on_diffusion = [p for p in mod.ports if p not in gating and p not in supplies]
+    assert mod.output in on_diffusion
+    for pin in on_diffusion:
         assert area[pin][0] == "DIFF" and area[pin][1] > 0
-    assert not {mod.port(r) for r in ("power", "ground", "nwell", "pwell")} & set(area)
+    assert not supplies & set(area)
 
 
 def test_openroad_reads_the_lef(cell, views, tmp_path):
@@ -182,4 +197,8 @@ foreach t [$m getMTerms] {{ puts "MTERM [$t getName] [$t getSigType] [$t getIoTy
     ours = [ln for ln in out.splitlines() if str(views["lef"]) in ln and ("WARN" in ln or "ERROR" in ln)]
     assert ours == [] and "ERROR" not in out, out
     assert f"MASTER {round(get(cell).sites * tech.SITE_W * 1000)} {round(tech.ROW_H * 1000)} unithd" in out
-    assert "MTERM PHI CLOCK INPUT" in out and "MTERM Y SIGNAL OUTPUT" in out
+    mod = get(cell)
+    for p in mod.ports:                 # OpenROAD's signal and io types: the LEF's USE, DIRECTION
+        role = ROLE[mod.roles[p]]
+        assert f"MTERM {p} {role.use} {role.direction}" in out, (p, out)
+    assert "MTERM Y SIGNAL OUTPUT" in out

@@ -15,6 +15,7 @@ it reads a gate's Y.
 from __future__ import annotations
 
 from lasplit.cells.cell import Cell
+from lasplit.layout.stick import Sticks
 
 CELL = Cell(
     name="scrl_tgl_1",
@@ -25,4 +26,16 @@ CELL = Cell(
            "Y": "output"},
     functions={"Y": "IQ"},
     kit="sky130_fd_sc_hd__dlxtp_1",
+    # The two transmission gates share Y's diffusion: AF, Y and AR strapped on li1 (their
+    # pins). Each gate column is split (F under F_B, R under R_B), its two contacts past
+    # the rows on its own side, reached by poly runs at mid and upper (F's and R's runs
+    # at mid, F_B's and R_B's at upper): two split gate columns cannot both run to one
+    # side. Each contact stacked onto its met2 track, the forward gate's on the left two,
+    # the reverse gate's on the right two.
+    layout=Sticks(
+        p=("AF", "F_B", "Y", "R_B", "AR"),
+        n=("AF", "F", "Y", "R", "AR"),
+        gates={"F": "left mid", "F_B": "left upper", "R": "right mid", "R_B": "right upper"},
+        pins={"F": 0, "F_B": 1, "R_B": 3, "R": 4},
+    ),
 )

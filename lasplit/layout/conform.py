@@ -18,15 +18,15 @@ from lasplit import tech
 from lasplit.layout import gdsread
 from lasplit.layout.grid import (NPC_Y, NSDM_Y, NWELL_OVERHANG, NWELL_Y, PIN_LAYERS, PSDM_Y,
                                  RAIL, RAIL_LI_HALF, ROW, SITE, TRACKS, Canvas, HdTemplate, track)
+from lasplit.roles import ROLE, ROLES
 from lasplit.spec import spec
 
 PFET_GATE_EDGE = 360      # nm: std-Vt pfet gates beside kit hvt gates
 _T = spec()["template"]
-PIN_LAYER = {"input": _T["signal_pin_layer"], "output": _T["signal_pin_layer"],
-             "rail_hi": _T["clock_pin_layer"], "rail_lo": _T["clock_pin_layer"],
-             "pass": _T["clock_pin_layer"], "pass_b": _T["clock_pin_layer"],
-             "power": _T["rail_layer"], "ground": _T["rail_layer"],
-             "nwell": "nwell", "pwell": "pwell"}
+# role -> the layer of its pin (lasplit.roles): a signal on the spec's signal pin layer, a
+# control on its clock pin layer, the rails on the rail layer, the wells on themselves
+PIN_LAYER = {r: {"signal": _T["signal_pin_layer"], "control": _T["clock_pin_layer"]}.get(
+                 ROLE[r].kind, _T["rail_layer"] if r in ("power", "ground") else r) for r in ROLES}
 
 
 def role_bands(w: int) -> dict:

@@ -5,9 +5,14 @@ A cell module states its layout as `Sticks`:
   p, n    the pfet and the nfet row, one entry a column: net, gate, net, gate, ..., net,
           "-" where the row has no diffusion. Entry 2k is contact column ck, entry 2k+1
           gate column gk; both rows have the same number of entries.
-  gates   gate net -> where its one contact goes: "c3 mid" over contact column 3 or
-          "g2 upper" on gate column 2, at a level of the template (grid.LEVELS). A
-          contact past the rows' diffusion is reached by a poly run at its level.
+  gates   gate net -> where its one contact goes, at a level of the template
+          (grid.LEVELS): "c3 mid" over contact column 3, "g2 upper" on gate column 2, or
+          "left mid" / "right upper" past the rows' diffusion on that side, as near the
+          outer diffusion column as li.3 from its li1 lets it (at mid the contact's li1
+          runs along the poly run, li.5 in x; at upper along the column, li.5 in y, which
+          keeps li.3 from a mid contact's li1 below it). A contact past the rows'
+          diffusion (a side, or a contact column with diffusion in neither row) is
+          reached by a poly run at its level, across no other gate column.
   routes  Route(net, layer, track, joins): a wire on a named track (a level, or k of the
           layer's y tracks) joining diffusion contacts "p1 p3 n3:met1"; each contact
           drops to it in its column, on the route's layer unless marked ":li1"/":met1".
@@ -15,20 +20,26 @@ A cell module states its layout as `Sticks`:
           and rises on met2 up its column to the track, where a via1 (and on a li1
           route an mcon) lands on the wire: the way past a gate contact whose input
           must keep a met1 window (pin access) beside that column.
-  pins    each control pin (PHI, PHI_B, P, P_B) -> its met2 track: every contact of the
-          net is stacked li1 - mcon - met1 - via1 onto it.
+  pins    each control pin (a port of a control role of lasplit.roles: PHI, PHI_B, P,
+          P_B, F, F_B, R, R_B) -> its met2 track: every contact of the net is stacked
+          li1 - mcon - met1 - via1 onto it.
 Inputs are pinned on li1 at their gate contact, grown along its column to li.3 from
-their neighbours; the output on its strap. A column whose two rows hold one net is
-strapped on li1, unless a route joins its two contacts.
+their neighbours; a port whose role pins it on its strap (the output, a latch's data)
+on its strap. A column whose two rows hold one net is strapped on li1, unless a route
+joins its two contacts.
 
-x follows from the column index (`pitch`: the contacted gate pitch from grid.RULES), y
-from the template (grid.diff_rows, grid.LEVELS), the width in sites from what is
-drawn. A description that cannot be right is refused, naming the column, before
-anything is drawn: rows that do not align or alternate; a transistor list that differs
-from the hand schematic (checked before any geometry); a diffusion contact on a supply;
-a net in two columns that nothing joins; two routes overlapping on one track; gate
-contacts closer than poly.2; a met2 drop closer than m2.2 to a met2 pin or another
-met2 drop.
+x follows from the column index (`pitch`: the contacted gate pitch from grid.RULES) and
+the cell's origin: column 0 as far left as keeps the first diffusion diff.edge from the
+left edge and every gate contact its margin (poly.edge, li.edge, and npc.2 / 2 for npc
+past the template's band); y from the template (grid.diff_rows, grid.LEVELS); the width
+in sites from what is drawn, each shape its margin from the right edge. A description
+that cannot be right is refused, naming the column, before anything is drawn: rows that
+do not align or alternate; a transistor list that differs from the hand schematic
+(checked before any geometry); a diffusion contact on a supply; a net in two columns
+that nothing joins; a gate column its contact does not reach (another gate column in
+between); two routes overlapping on one track; gate contacts closer than poly.2; a gate
+contact's li1 closer than li.3 to the li1 of another net (a strap, a pad, a wire, another
+contact); a met2 drop closer than m2.2 to a met2 pin or another met2 drop.
 """
 from __future__ import annotations
 
@@ -69,15 +80,37 @@ def pitch() -> int:
                R["licon"] + R["licon.2"])
 
 
-def col_x(k: int) -> int:
-    """Centre x (nm) of contact column k: column 0 keeps its diffusion diff.edge from the cell edge."""
-    return R["diff.edge"] + R["licon.5a"] + R["licon"] // 2 + k * pitch()
+def first_col() -> int:
+    """Centre x (nm) of a contact column whose diffusion keeps diff.edge from the left edge."""
+    return R["diff.edge"] + R["licon.5a"] + R["licon"] // 2
 
 
-def gate_x(i: int) -> tuple[int, int]:
+def col_x(k: int, x0: int | None = None) -> int:
+    """Centre x (nm) of contact column k, column 0 at x0 (default: first_col(), its
+    diffusion diff.edge from the cell edge; a cell's own origin is Sticks.origin)."""
+    return (first_col() if x0 is None else x0) + k * pitch()
+
+
+def gate_x(i: int, x0: int | None = None) -> tuple[int, int]:
     """(left, right) x (nm) of the gate poly of gate column i, licon.11 from contact column i."""
-    x0 = col_x(i) + R["licon"] // 2 + R["licon.11"]
-    return x0, x0 + gate_length()
+    left = col_x(i, x0) + R["licon"] // 2 + R["licon.11"]
+    return left, left + gate_length()
+
+
+SIDES = ("left", "right")
+
+
+def margins() -> dict:
+    """layer -> the least distance (nm) of its shapes from a side edge of the cell: half
+    the layer's spacing (or the kit's edge figure), so that two cells abut in any
+    orientation. npc's applies to npc past the template's band (protrudes())."""
+    return {"diff": R["diff.edge"], "poly": R["poly.edge"], "li1": R["li.edge"], "met1": R["m1.edge"],
+            "met2": R["m2.edge"], "npc": R["npc.2"] // 2}
+
+
+def protrudes(box: tuple) -> bool:
+    """An npc box reaches past the template's npc band (grid.NPC_Y), which spans the cell."""
+    return box[1] < grid.NPC_Y[0] or box[3] > grid.NPC_Y[1]
 
 
 @dataclass(frozen=True)
@@ -283,26 +316,40 @@ class Sticks:
         tracks: dict = {}
         for net, t in self.pins.items():
             if roles.get(net) not in CONTROL_ROLES:
-                raise LasplitError(f"{cell.name}: pins lists {net}, not a control pin (PHI, PHI_B, P, P_B)")
+                raise LasplitError(f"{cell.name}: pins lists {net}, not a control pin (a port of role "
+                                   f"{', '.join(CONTROL_ROLES)})")
             if t in tracks:
                 raise LasplitError(f"{cell.name}: pins {tracks[t]} and {net} on one met2 track {t}")
             tracks[t] = net
 
     def _contact(self, net: str) -> tuple[str, int, str]:
-        """(kind "c"/"g", column index, level) of the gate contact of net."""
+        """(kind "c"/"g"/"left"/"right", column index, level) of the gate contact of net; on a
+        side, the index is the outer contact column with diffusion on that side."""
         spec = self.gates.get(net)
-        m = re.fullmatch(r"([cg])(\d+) (\w+)", spec or "")
-        if not m or m.group(3) not in grid.LEVELS:
-            raise LasplitError(f"gate contact of {net}: {spec!r} is not 'cK LEVEL' or 'gK LEVEL' "
-                               f"with LEVEL one of {', '.join(grid.LEVELS)}")
+        m = re.fullmatch(r"(?:([cg])(\d+)|(left|right)) (\w+)", spec or "")
+        if not m or m.group(4) not in grid.LEVELS:
+            raise LasplitError(f"gate contact of {net}: {spec!r} is not 'cK LEVEL', 'gK LEVEL', "
+                               f"'left LEVEL' or 'right LEVEL' with LEVEL one of {', '.join(grid.LEVELS)}")
+        level = m.group(4)
+        if m.group(3):
+            cols = [k for k in range(self.ncols) if not self._beyond(k)]
+            if not cols:
+                raise LasplitError("both rows are empty")
+            return m.group(3), cols[0] if m.group(3) == "left" else cols[-1], level
         kind, idx = m.group(1), int(m.group(2))
         if kind == "g" and (idx >= self.ncols - 1 or net not in (self.gate("p", idx), self.gate("n", idx))):
             raise LasplitError(f"gate contact of {net} on g{idx}: gate column g{idx} holds no gate {net}")
-        return kind, idx, m.group(3)
+        return kind, idx, level
 
     def _reaches(self, net: str, i: int) -> str:
         """'' if the contact of net reaches gate column i, else why not."""
         kind, k, _ = self._contact(net)
+        if kind in SIDES:
+            between = reversed(range(i)) if kind == "left" else range(i + 1, self.ncols - 1)
+            for j in between:
+                if self.gate("p", j) != EMPTY or self.gate("n", j) != EMPTY:
+                    return f"its contact on the {kind} lies past gate column g{j}"
+            return ""
         if kind == "g":
             return "" if k == i else f"its contact is on g{k}"
         if k in (i, i + 1):
@@ -413,15 +460,14 @@ class Sticks:
                         raise LasplitError(f"route of {a.net} ({ca}) overlaps the gate contact of {net} "
                                            f"({c['at']}) on the li1 track {a.track}")
 
-    @staticmethod
-    def _wire(rt: Route, y: int, k0: int, k1: int) -> tuple:
+    def _wire(self, rt: Route, y: int, k0: int, k1: int) -> tuple:
         """A route's wire from column k0 to k1: li1 as wide as a contact; met1 holding an mcon
         at each column (m1.5 past the end ones, m1.4 across)."""
         if rt.layer == "li1":
             h = R["licon"] // 2
-            return (col_x(k0) - h, y - h, col_x(k1) + h, y + h)
+            return (self.col_x(k0) - h, y - h, self.col_x(k1) + h, y + h)
         h = R["mcon"] // 2
-        return (col_x(k0) - h - R["m1.5"], y - h - R["m1.4"], col_x(k1) + h + R["m1.5"], y + h + R["m1.4"])
+        return (self.col_x(k0) - h - R["m1.5"], y - h - R["m1.4"], self.col_x(k1) + h + R["m1.5"], y + h + R["m1.4"])
 
     def _check_poly(self, poly: list) -> None:
         """Gate contacts (pads and runs) keep poly.2 from every poly of another net."""
@@ -452,6 +498,7 @@ class Sticks:
         plan = _Plan()
         self._front_end(plan, contacts, poly)
         li, met1, met2, cuts, own = self._interconnect()
+        self._check_li1(cell, contacts, li)
         self._check_met2(cell, met2)
         self._stacks(plan, contacts, met1, cuts)
         for net, box in self._li1_pins(plan, cell, contacts, li, own):
@@ -473,21 +520,56 @@ class Sticks:
 
     def _pad(self, r: str, k: int) -> tuple:
         """The li1 over the diffusion contact of row r at column k (li.5 along the column)."""
-        return grid.around(col_x(k), self._row_y()[1][r], R["licon"], 0, R["li.5"])
+        return grid.around(self.col_x(k), self._row_y()[1][r], R["licon"], 0, R["li.5"])
 
-    def _contacts(self) -> dict:
-        """net -> its gate contact: licon centre, poly pad, li1, npc and where it is. In a row
-        the pad's licon.8a and the li1's li.5 go along the gate (y); past the rows' diffusion,
-        along the poly run (x)."""
+    def origin(self) -> int:
+        """x (nm) of column 0's centre in the drawn cell: the least that keeps the first
+        column with diffusion diff.edge from the left edge, and every gate contact its
+        margins (margins(): its poly pad, its li1, its npc past the template's band)."""
+        cols = [k for k in range(self.ncols) if not self._beyond(k)]
+        if not cols:
+            raise LasplitError("both rows are empty")
+        m = margins()
+        need = [first_col() - cols[0] * pitch()]
+        for c in self._contacts(0).values():
+            need += [m["poly"] - c["pad"][0], m["li1"] - c["li"][0]]
+            if protrudes(c["npc"]):
+                need.append(m["npc"] - c["npc"][0])
+        return max(need)
+
+    def col_x(self, k: int) -> int:
+        """Centre x (nm) of contact column k in the drawn cell."""
+        return col_x(k, self.origin())
+
+    def gate_x(self, i: int) -> tuple[int, int]:
+        """(left, right) x (nm) of the gate poly of gate column i in the drawn cell."""
+        return gate_x(i, self.origin())
+
+    def _contacts(self, x0: int | None = None) -> dict:
+        """net -> its gate contact: licon centre, poly pad, li1, npc and where it is, column 0
+        at x0 (default: the origin). In a row the pad's licon.8a and the li1's li.5 go along
+        the gate (y); past the rows' diffusion the pad's along the poly run (x), and so does
+        the li1's, but for a side contact at upper (along the column, y: module docstring)."""
+        x0 = self.origin() if x0 is None else x0
         out = {}
         half, npc = R["licon"] // 2, R["npc.licon"] + R["licon"] // 2
         for net in self.gates:
             kind, idx, level = self._contact(net)
-            x, y = (col_x(idx) if kind == "c" else sum(gate_x(idx)) // 2), grid.LEVELS[level]
-            beyond = kind == "c" and self._beyond(idx)
+            y = grid.LEVELS[level]
+            if kind in SIDES:
+                along_x = level == "mid"
+                off = R["licon"] + R["li.3"] + (R["li.5"] if along_x else 0)
+                x = col_x(idx, x0) + (-off if kind == "left" else off)
+                at = f"{kind} {level}"
+                beyond = True
+                lx, ly = (R["li.5"], 0) if along_x else (0, R["li.5"])
+            else:
+                x = col_x(idx, x0) if kind == "c" else sum(gate_x(idx, x0)) // 2
+                at = f"{kind}{idx} {level}"
+                beyond = kind == "c" and self._beyond(idx)
+                lx, ly = (R["li.5"], 0) if beyond else (0, R["li.5"])
             ex, ey = (R["licon.8a"], R["licon.8"]) if beyond else (R["licon.8"], R["licon.8a"])
-            lx, ly = (R["li.5"], 0) if beyond else (0, R["li.5"])
-            out[net] = {"x": x, "y": y, "at": f"{kind}{idx} {level}", "grow": not beyond,
+            out[net] = {"x": x, "y": y, "at": at, "grow": not beyond,
                         "pad": grid.around(x, y, 2 * half, ex, ey), "li": grid.around(x, y, 2 * half, lx, ly),
                         "npc": (x - npc, min(grid.NPC_Y[0], y - npc), x + npc, max(grid.NPC_Y[1], y + npc))}
         return out
@@ -499,7 +581,7 @@ class Sticks:
         cap = R["poly.8"]
         poly = []
         for i in range(self.ncols - 1):
-            gx0, gx1 = gate_x(i)
+            gx0, gx1 = self.gate_x(i)
             gp, gn = self.gate("p", i), self.gate("n", i)
             if gp == gn != EMPTY:
                 lines = [(gp, (gx0, rows["n"][0] - cap, gx1, rows["p"][1] + cap))]
@@ -533,16 +615,16 @@ class Sticks:
                 k1 = k
                 while k1 + 1 < self.ncols and self.gate(r, k1) != EMPTY:
                     k1 += 1
-                plan.add("diff", (col_x(k) - edge, rows[r][0], col_x(k1) + edge, rows[r][1]))
+                plan.add("diff", (self.col_x(k) - edge, rows[r][0], self.col_x(k1) + edge, rows[r][1]))
                 k = k1 + 1
         for net, box, _, _ in poly:
             plan.add("poly", box, net)
-        for box in _merged([c["npc"] for c in contacts.values()], R["npc.2"]):
+        for box in _npc([c["npc"] for c in contacts.values()]):
             plan.add("npc", box)
         for r in ("p", "n"):
             for k in range(self.ncols):
                 if self.net(r, k) != EMPTY:
-                    plan.add("licon", grid.around(col_x(k), rc[r], R["licon"], 0, 0), self.net(r, k))
+                    plan.add("licon", grid.around(self.col_x(k), rc[r], R["licon"], 0, 0), self.net(r, k))
         for net, c in contacts.items():
             plan.add("licon", grid.around(c["x"], c["y"], R["licon"], 0, 0), net)
 
@@ -557,7 +639,7 @@ class Sticks:
         for k in range(self.ncols):
             net = self.net("p", k)
             if net == self.net("n", k) != EMPTY and not self._routed(k):
-                box = (col_x(k) - half, self._pad("n", k)[1], col_x(k) + half, self._pad("p", k)[3])
+                box = (self.col_x(k) - half, self._pad("n", k)[1], self.col_x(k) + half, self._pad("p", k)[3])
                 own.setdefault(net, []).append(box)
                 strapped.add(k)
         li += [(self.net(r, k), self._pad(r, k)) for r in ("p", "n") for k in range(self.ncols)
@@ -574,7 +656,7 @@ class Sticks:
             else:
                 met1.append((rt.net, wire))
             for r, k, drop in terms:
-                x, pad = col_x(k), self._pad(r, k)
+                x, pad = self.col_x(k), self._pad(r, k)
                 if drop == "met2":
                     d1, d2, dc = self._met2_drop(rt, r, k, y)
                     met1 += d1
@@ -605,7 +687,7 @@ class Sticks:
         via1 (via1.m1 across, via1.m1a along the column); met2 holds each via1 (via1.m2,
         via1.m2a)."""
         _, rc = self._row_y()
-        x, pad = col_x(k), self._pad(r, k)
+        x, pad = self.col_x(k), self._pad(r, k)
         vh, mh = R["via1"] // 2, R["mcon"] // 2
         vy = min(max(rc[r], grid.M2_BAND[0] + R["via1.m2a"] + vh), grid.M2_BAND[1] - R["via1.m2a"] - vh)
         if not pad[1] + mh <= vy <= pad[3] - mh:
@@ -621,6 +703,29 @@ class Sticks:
         if rt.layer == "li1":
             cuts.append(("mcon", (x, y), rt.net))
         return met1, met2, cuts
+
+    def _check_li1(self, cell, contacts: dict, li: list) -> None:
+        """Every gate contact's li1 keeps li.3 from the li1 of other nets: the diffusion
+        contacts' pads and straps, li1 wires and drops, the other gate contacts, the rails."""
+        rails = [("VGND rail", (0, -grid.RAIL_LI_HALF, 10 ** 7, grid.RAIL_LI_HALF)),
+                 ("VPWR rail", (0, grid.ROW - grid.RAIL_LI_HALF, 10 ** 7, grid.ROW + grid.RAIL_LI_HALF))]
+        others = [(net, f"the li1 of {net} at {self._columns(box)}", box) for net, box in li]
+        others += [(net, f"the gate contact of {net} ({c['at']})", c["li"]) for net, c in contacts.items()]
+        others += [("", f"the li1 of the {what}", box) for what, box in rails]
+        for net, c in contacts.items():
+            for o_net, o_what, o_box in others:
+                if o_net != net and _closer(c["li"], o_box, R["li.3"]):
+                    gap = max(_box_gap(c["li"], o_box))
+                    raise LasplitError(f"{cell.name}: the li1 of the gate contact of {net} ({c['at']}) is "
+                                       f"{gap} nm from {o_what}: li.3 is {R['li.3']}")
+
+    def _columns(self, box: tuple) -> str:
+        """The contact columns a box spans ("c2", "c1..c3"), or the nearest one."""
+        ks = [k for k in range(self.ncols) if box[0] <= self.col_x(k) <= box[2]]
+        if not ks:
+            mid = (box[0] + box[2]) // 2
+            ks = [min(range(self.ncols), key=lambda k: abs(self.col_x(k) - mid))]
+        return f"c{ks[0]}" if len(ks) == 1 else f"c{ks[0]}..c{ks[-1]}"
 
     def _check_met2(self, cell, met2: list) -> None:
         """Every met2 drop keeps m2.2 from the met2 pins and from the drops of other nets."""
@@ -647,7 +752,7 @@ class Sticks:
         vhalf = R["via1"] // 2
         for net, t in self.pins.items():
             vx = grid.track("met2_x", t)
-            ends = [(col_x(k), rc[r]) for r in ("p", "n") for k in range(self.ncols) if self.net(r, k) == net]
+            ends = [(self.col_x(k), rc[r]) for r in ("p", "n") for k in range(self.ncols) if self.net(r, k) == net]
             if net in contacts:
                 ends.append((contacts[net]["x"], contacts[net]["y"]))
             label = None
@@ -683,16 +788,17 @@ class Sticks:
         return li
 
     def _width(self, plan: _Plan) -> int:
-        """The fewest sites that keep every shape its margin from the right edge, every pfet
-        gate hvtp.4 from it, and hold every met2 track used."""
-        margin = {"diff": R["diff.edge"], "poly": R["poly.edge"], "li1": R["li.edge"], "met1": R["m1.edge"],
-                  "met2": R["m2.edge"]}
-        need = [box[2] + margin.get(layer, 0) for layer, box, _ in plan.shapes]
+        """The fewest sites that keep every shape its margin from the right edge (margins(); npc
+        where it reaches past the template's band), every pfet gate hvtp.4 from it, and hold
+        every met2 track used."""
+        margin = margins()
+        need = [box[2] + margin.get(layer, 0) for layer, box, _ in plan.shapes
+                if layer != "npc" or protrudes(box)]
         need += [box[2] + R["li.edge"] for _, metal, box, _ in plan.pins if metal == "li1"]
         need += [grid.site_x(t + 1) for t in self.pins.values()]
         for i in range(self.ncols - 1):
             if self.gate("p", i) != EMPTY:
-                need.append(gate_x(i)[1] + R["hvtp.4"])
+                need.append(self.gate_x(i)[1] + R["hvtp.4"])
         return -(-max(need) // grid.SITE)
 
     # --- what a Cell asks of its layout ---------------------------------------------
@@ -711,21 +817,30 @@ class Sticks:
         return cv.lib
 
 
-def _merged(boxes: list, space: int) -> list:
-    """boxes, each pair closer than `space` replaced by their hull (no npc notch below npc.2)."""
-    out = list(boxes)
+def _npc(boxes: list) -> list:
+    """The gate contacts' npc: a box within the template's band (which spans the cell) is
+    dropped where another box holds it; two boxes closer than npc.2 are replaced by their
+    hull (no npc notch below npc.2), unless one reaches past the band and the other does
+    not (the band already joins them: their hull would only widen what reaches past it)."""
+    out = [b for i, b in enumerate(boxes)
+           if protrudes(b) or not any(j != i and o != b and _inside(b, o) for j, o in enumerate(boxes))]
     merged = True
     while merged:
         merged = False
         for i in range(len(out)):
             for j in range(i + 1, len(out)):
-                if _closer(out[i], out[j], space):
+                if protrudes(out[i]) == protrudes(out[j]) and _closer(out[i], out[j], R["npc.2"]):
                     out[i] = grid.hull(out[i], out.pop(j))
                     merged = True
                     break
             if merged:
                 break
     return out
+
+
+def _inside(a: tuple, b: tuple) -> bool:
+    """Box a within box b."""
+    return b[0] <= a[0] and b[1] <= a[1] and a[2] <= b[2] and a[3] <= b[3]
 
 
 def _grow(box: tuple, others: list, space: int) -> tuple:

@@ -1,9 +1,12 @@
 # Template-contract cases for lasplit.layout.conform, applied to every registered cell
 # (ops of tests/layout_cases.py: roles, columns and layers, no box of one cell; nm are steps).
 # problem: a text the problem list must hold; "" = the copy must keep the contract.
+# A role "a|b" is a for a cell that has it, else b: an SCRL gate's PHI and first input
+# A are the latch's F (its forward gate's nfet gate) and AF (its forward data).
 
 [[case]]
 name = "pfet_gate_at_0.360"       # the p row's first gate line moved left: 0.360 from the edge
+# (the latch's gate contacts stand left of its diffusion: its p strip is stretched under the line)
 ops = [["gate_to_edge", "p", "left", 360]]
 problem = ""
 
@@ -13,8 +16,8 @@ ops = [["gate_to_edge", "p", "left", 355]]
 problem = "nm from the cell edge"
 
 [[case]]
-name = "met2_pin_off_track"       # PHI pin shape 5 nm right of its track
-ops = [["pin", "rail_hi", "pin", 5, 0, 5, 0]]
+name = "met2_pin_off_track"       # PHI's (the latch's F's) pin shape 5 nm right of its track
+ops = [["pin", "rail_hi|fwd_gate", "pin", 5, 0, 5, 0]]
 problem = "not on a met2 track"
 
 [[case]]
@@ -28,8 +31,8 @@ ops = [["move_layer", "nwell", 5, 0]]
 problem = "nwell must be"
 
 [[case]]
-name = "pin_without_drawn_metal"  # the first input's li1 pin shape grown 5 nm past its drawn li1
-ops = [["pin", "input", "pin", 0, 0, 0, 5]]
+name = "pin_without_drawn_metal"  # the first input's (AF's) li1 pin shape grown 5 nm past its drawn li1
+ops = [["pin", "input|fwd_data", "pin", 0, 0, 0, 5]]
 problem = "has no drawn"
 
 [[case]]

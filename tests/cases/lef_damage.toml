@@ -9,28 +9,31 @@
 # gds: damage ops on the GDS first (tests/layout_cases.py), the LEF then made from
 # it, or kept intact with keep_lef = true.
 # problem: a text the problem list must hold; "" = the LEF must pass.
+# A role "a|b" is a for a cell that has it, else b: for the latch, the first input A is
+# AF (its forward data), PHI is F, PHI_B is R, P_B is F_B, and P (the gate's rightmost
+# met2 pin) is R (the latch's rightmost).
 
 [[case]]
 name = "A_at_right_edge"           # A narrowed, its right side exactly on the shape's edge
-role = "input"
+role = "input|fwd_data"
 edge = [5, 0, 0, 0]
 problem = ""
 
 [[case]]
 name = "A_right_one_step"
-role = "input"
+role = "input|fwd_data"
 edge = [5, 0, 5, 0]
 problem = "leaves its li1 pin shape"
 
 [[case]]
 name = "A_left_one_step"
-role = "input"
+role = "input|fwd_data"
 edge = [-5, 0, -5, 0]
 problem = "leaves its li1 pin shape"
 
 [[case]]
 name = "A_up_one_step"
-role = "input"
+role = "input|fwd_data"
 edge = [0, 5, 0, 5]
 problem = "leaves its li1 pin shape"
 
@@ -42,13 +45,13 @@ problem = "leaves its li1 pin shape"
 
 [[case]]
 name = "PHI_at_top_edge"            # PHI shortened, its top exactly on the shape's edge
-role = "rail_hi"
+role = "rail_hi|fwd_gate"
 edge = [0, 5, 0, 0]
 problem = ""
 
 [[case]]
 name = "PHI_right_one_step"
-role = "rail_hi"
+role = "rail_hi|fwd_gate"
 edge = [5, 0, 5, 0]
 problem = "leaves its met2 pin shape"
 
@@ -72,13 +75,13 @@ problem = "leaves its nwell pin shape"
 
 [[case]]
 name = "P_B_on_met1"
-role = "pass_b"
+role = "pass_b|fwd_gate_b"
 layer = "met1"
 problem = "GDS pin is on met2"
 
 [[case]]
 name = "PHI_B_dropped"
-role = "rail_lo"
+role = "rail_lo|rev_gate"
 drop = true
 problem = "missing from the LEF"
 
@@ -182,17 +185,17 @@ problem = "OBS li1: RECT"
 
 [[case]]
 name = "P_pin_reaching_right_edge"  # GDS pin shape and metal widened to the edge, LEF made from it
-gds = [["pin_to", "pass", "right", 0]]
+gds = [["pin_to", "pass|rev_gate", "right", 0]]
 problem = ""
 
 [[case]]
 name = "P_pin_past_right_edge"
-gds = [["pin_to", "pass", "right", -5]]
-problem = "pin P: RECT"
+gds = [["pin_to", "pass|rev_gate", "right", -5]]
+problem = "lies outside SIZE"
 
 [[case]]
 name = "A_past_left_edge"
-role = "input"
+role = "input|fwd_data"
 reach = ["left", -5]
 problem = "lies outside SIZE"
 
@@ -243,11 +246,11 @@ problem = "under no OBS or pin RECT"
 
 [[case]]
 name = "met2_past_its_pin_no_OBS"   # P's met2 drawn 60 nm past its pin shape, old LEF kept
-gds = [["pin", "pass", "drawn", 0, 0, 0, 60]]
+gds = [["pin", "pass|rev_gate", "drawn", 0, 0, 0, 60]]
 keep_lef = true
 problem = "met2 at"
 
 [[case]]
 name = "met2_past_its_pin_with_OBS" # the same GDS, the LEF made from it: an OBS covers it
-gds = [["pin", "pass", "drawn", 0, 0, 0, 60]]
+gds = [["pin", "pass|rev_gate", "drawn", 0, 0, 0, 60]]
 problem = ""
