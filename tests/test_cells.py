@@ -88,14 +88,29 @@ PIN_NAMES = {"rail_hi": "PHI", "rail_lo": "PHI_B", "pass": "P", "pass_b": "P_B",
 
 @sc.each_cell()
 def test_kit_counterpart_has_the_same_function(cell):
-    """The kit counterpart exists in the kit SPICE with the cell's inputs and Y, and its
-    function in the kit's tt Liberty has the cell's truth table."""
+    """The kit counterpart exists in the kit SPICE and its tt Liberty. A gate's counterpart
+    has the cell's inputs and Y, and its function the cell's truth table. A cell whose
+    function is of its family's state (a latch's IQ) is a latch of the kit: its group holds
+    a latch of that state (enable and data in) and an output pin of the cell's function
+    (the kit latch's D, GATE, Q are the pins of one data input and one enable: the cell's
+    own pin names are its family's, lasplit/cells/scrl_tgl_1.py)."""
     from lasplit.signoff.block import kit_liberty
     mod = get(cell)
     assert mod.kit.startswith(spec()["kit"]["reference_library"] + "__")
-    assert set(mod.inputs) | {"Y"} <= set(extract.kit_ports(mod.kit))
+    ports = extract.kit_ports(mod.kit)
     text = kit_liberty("tt").read_text()
     start = text.index(f'cell ("{mod.kit}")')
+    group = text[start:text.find('\n    cell (', start + 1)]
+    if mod.function().stateful:
+        latch = re.search(r'latch\s*\(\s*"(\w+)"\s*,\s*"(\w+)"\s*\)\s*\{([^}]*)\}', group)
+        assert latch and latch.group(1) in mod.kind.state, group[:400]
+        assert re.search(r'enable\s*:', latch.group(3)) and re.search(r'data_in\s*:', latch.group(3))
+        outs = re.findall(r'pin \("(\w+)"\)\s*\{[^{}]*?direction\s*:\s*"output"\s*;[^{}]*?function\s*:\s*"([^"]*)"',
+                          group)
+        assert (mod.functions[mod.output] in [f for _, f in outs] and
+                {p for p, _ in outs} <= set(ports)), outs
+        return
+    assert set(mod.inputs) | {"Y"} <= set(ports)
     m = re.compile(r'function\s*:\s*"([^"]*)"').search(text, start)
     kit_f = Function(m.group(1), mod.inputs)
     assert kit_f.table() == mod.function().table(), (m.group(1), mod.function().text)
@@ -249,8 +264,10 @@ def test_function_when(state, when):
     assert Function(when, ["A", "B"]).table() == {s: int(s == state) for s in f.states()}
 
 
+# the registered cells' functions of their inputs (a latch's function of its state has
+# its own Verilog model, its family's verilog module)
 VERILOG_CASES = [(t, list(i)) for t, i, _ in TABLES if i] + \
-    [(get(c).function().text, get(c).inputs) for c in names()]
+    [(get(c).function().text, get(c).inputs) for c in names() if not get(c).function().stateful]
 
 
 @pytest.mark.parametrize("text,inputs", VERILOG_CASES, ids=[t for t, _ in VERILOG_CASES])
@@ -275,11 +292,18 @@ def test_function_verilog_evaluates_as_the_table(tmp_path, text, inputs):
 
 # --- the cycle's per-cell parts (lasplit.sim.sequence) -------------------------------
 
+# The cells whose family runs this cycle and this Verilog writer (lasplit.cells.family:
+# the SCRL gates); another family's cycle and model are its own modules' (the latch's
+# lasplit.sim.latch, lasplit.views.verilog_latch), tested with them.
+SEQUENCE_CELLS = [c for c in names() if get(c).kind.modules["cycle"] == sequence.__name__]
+VERILOG_CELLS = [c for c in names() if get(c).kind.modules["verilog"] == "lasplit.views.verilog"]
+assert "scrl_inv_1" in SEQUENCE_CELLS and "scrl_nand2_1" in VERILOG_CELLS
+
 DATA = {"scrl_inv_1": [(0,), (1,)],
         "scrl_nand2_1": [(0, 0), (1, 1), (0, 1), (1, 1), (1, 0), (1, 1)]}
 
 
-@sc.each_cell()
+@sc.each_cell(cells=SEQUENCE_CELLS)
 def test_data_items(cell):
     """A period holds every state, the output alternating item by item, across the wrap
     too (it starts and ends in the same state); the registered cells' periods as stated."""
@@ -321,7 +345,7 @@ def test_reverse_input(function, extra, rin):
     assert sequence.sources(c) == tuple(c.inputs) + (("AR",) if rin == "AR" else ()) + sequence.CLOCKS
 
 
-@sc.each_cell()
+@sc.each_cell(cells=SEQUENCE_CELLS)
 def test_wiring(cell):
     """F: the cell, its inputs on their own sources, its controls on PHI/PHI_B/P/P_B, Y on
     Y, its supplies by role. R: an scrl_inv_1 on PSI/PSI_B, its pass gate the complement
@@ -351,7 +375,7 @@ def test_wiring(cell):
     assert srcs[:len(mod.inputs)] == tuple(mod.inputs) and srcs[-len(sequence.CLOCKS):] == sequence.CLOCKS
 
 
-@sc.each_cell()
+@sc.each_cell(cells=SEQUENCE_CELLS)
 def test_symbols_of_every_state(cell):
     """Each input at its bit while valid and neutral else; R's input at !Y while valid;
     Y the function while valid; the clocks the cycle's, whatever the item."""
@@ -375,7 +399,7 @@ def test_symbols_of_every_state(cell):
     assert sequence.expected_y(mod, None) == ["N"] * sequence.TICKS
 
 
-@sc.each_cell()
+@sc.each_cell(cells=SEQUENCE_CELLS)
 def test_levels_and_cycle_symbols(cell):
     mod = get(cell)
     items = sequence.data(mod)
@@ -388,7 +412,7 @@ def test_levels_and_cycle_symbols(cell):
         assert lev[s][:-1] == [volts[c] for c in syms[s]]
 
 
-@sc.each_cell()
+@sc.each_cell(cells=SEQUENCE_CELLS)
 def test_items_are_refused_unless_a_bit_per_input(cell):
     """An item of one bit per input (just inside) is read; one bit more or less, or a bit
     that is not 0/1, is refused by name."""
@@ -416,7 +440,7 @@ CONDITIONS = {   # PHI, PHI_B, P, P_B -> Y, with F = the function of the inputs
 }
 
 
-@sc.each_cell()
+@sc.each_cell(cells=VERILOG_CELLS)
 @pytest.mark.parametrize("power_pins", [False, True])
 def test_verilog_model(tmp_path, cell, power_pins):
     """lasplit.views.verilog.model in Icarus: Y is the function while split and passed,
