@@ -4,7 +4,10 @@ a port's label removed.
 Shapes are found by what they connect (a label and layer overlaps) or by the net the
 cell's stick rows draw them for, never by coordinates, so the cases follow the layout
 and apply to every registered cell. Each function writes a new GDS and returns a
-one-line description of what it removed.
+one-line description of what it removed. The inner node is a gate's YB, the node its
+pass gate joins to Y; the latch has none (its two transmission gates meet at Y, between
+AF and AR), so its cases take its held node Y: Y's n diffusion contact removed, Y's strap
+between the rows cut.
 """
 from __future__ import annotations
 
@@ -50,14 +53,13 @@ def _li1_nets(cell):
 
 
 def remove_gate_contacts(gds: Path, top: str, port: str, out: Path) -> str:
-    """Remove every licon joining the li1 of input `port` to poly: its gates float."""
+    """Remove every licon joining the li1 of gate net `port` to poly (those the cell's stick
+    rows draw for the net that lie on poly): the gates it drives float."""
     lib, cell = _load(gds, top)
-    at = _label(cell, port, "li1_label")
-    li = [s for s in _li1_nets(cell) if s.contain(at)]
-    assert len(li) == 1, f"li1 of {port} not found"
     poly = _flat(cell, "poly")
-    gone = [c for c in _own(cell, "licon") if _touch(c, li) and _touch(c, poly)]
-    assert gone, f"no poly contact on the li1 of {port}"
+    gone = [q for _, box in _drawn(top, ("licon",), port) for q in _own_at(cell, "licon", box)
+            if _touch(q, poly)]
+    assert gone, f"no poly contact of {port}"
     cell.remove(*gone)
     lib.write_gds(str(out))
     return f"{len(gone)} licon(s) joining {port}'s li1 to poly removed"
@@ -75,11 +77,14 @@ def remove_label(gds: Path, top: str, port: str, out: Path) -> str:
 
 def inner_net(cell: str) -> str:
     """The inner node of a cell: the net the pass gate (the nfet gated by the port of role
-    pass) joins to the output (YB)."""
+    pass) joins to the output (YB); for a cell with no pass gate (the latch), its output."""
     from lasplit.layout.stick import EMPTY
     from lasplit.cells import get
     mod = get(cell)
-    rows, gate, out = mod.layout, mod.port("pass"), mod.output
+    rows, out = mod.layout, mod.output
+    if not mod.of("pass"):
+        return out
+    gate = mod.port("pass")
     for i in range(rows.ncols - 1):
         if rows.gate("n", i) == gate:
             (net,) = {rows.net("n", i), rows.net("n", i + 1)} - {out, EMPTY}
@@ -88,11 +93,15 @@ def inner_net(cell: str) -> str:
 
 
 def _drawn(cell: str, layers: tuple, net: str):
-    """(layer key, box in um) of each shape the stick rows draw for net on those layers."""
+    """(layer key, box in um) of each shape the stick rows draw for net on those layers,
+    the metal under its pin shapes too."""
     from lasplit.cells import get
     mod = get(cell)
-    return [(lay, tuple(v / 1000 for v in box)) for lay, box, n in mod.layout.plan(mod).shapes
-            if lay in layers and n == net]
+    plan = mod.layout.plan(mod)
+    return [(lay, tuple(v / 1000 for v in box)) for lay, box, n in plan.shapes
+            if lay in layers and n == net] + \
+           [(metal, tuple(v / 1000 for v in box)) for n, metal, box, _ in plan.pins
+            if metal in layers and n == net]
 
 
 def _own_at(cell_gds, key: str, box: tuple):
@@ -117,21 +126,27 @@ def remove_inner_ndiff_contacts(gds: Path, top: str, out: Path) -> str:
 
 def cut_inner_strap(gds: Path, top: str, out: Path, gap: float = 0.17) -> str:
     """Cut the inner node's join between its n and p contacts (its li1 strap, or its met1
-    or met2 drop) by a gap midway between the two rows' contacts."""
+    or met2 drop, and a pin shape over it) by a gap midway between the two rows' contacts;
+    where the net's label stands in that gap (the latch's Y on its strap), midway between
+    the n row's contact and that point instead, so that the labelled part keeps its label."""
     from lasplit.layout.grid import diff_rows
     lib, cell = _load(gds, top)
     net = inner_net(top)
     rows = diff_rows()
     y = (sum(rows["n"]) + sum(rows["p"])) / 4000          # midway between the rows' contact centres
+    labels = [l.origin[1] for l in cell.get_labels() if l.text == net]
+    if any(abs(ly - y) < gap for ly in labels):
+        y = (sum(rows["n"]) / 2000 + y) / 2
+    assert not any(abs(ly - y) < gap for ly in labels), f"{net}'s label in the cut at y {y}"
     band = gdstk.rectangle((-1, y - gap / 2), (100, y + gap / 2))
     hit = []
     for lay, box in _drawn(top, ("li1", "met1", "met2"), net):
         if box[1] < y - gap / 2 and box[3] > y + gap / 2:
-            hit += [(lay, q) for q in _own_at(cell, lay, box)]
+            hit += [(key, q) for key in (lay, f"{lay}_pin") for q in _own_at(cell, key, box)]
     assert hit, f"no li1, met1 or met2 of {net} between its rows"
-    for lay, q in hit:
-        layer, dtype = LAYERS[lay]
+    for key, q in hit:
+        layer, dtype = LAYERS[key]
         cell.remove(q)
         cell.add(*gdstk.boolean(q, band, "not", layer=layer, datatype=dtype, precision=1e-4))
     lib.write_gds(str(out))
-    return f"{net}'s join between its rows cut by a {gap} um gap"
+    return f"{net}'s join between its rows cut by a {gap} um gap at y {y:.3f} um"

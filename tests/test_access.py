@@ -19,6 +19,7 @@ from lasplit.cells import get
 from lasplit.errors import LasplitError
 from lasplit.layout import grid
 from lasplit.layout.build import gds_bytes
+from lasplit.roles import ROLE, SIGNAL_ROLES
 from lasplit.signoff import access
 from lasplit.views import lef
 
@@ -99,10 +100,12 @@ def test_placements_cover_every_orientation_and_met1_offset(cell):
 
 
 def test_every_signal_pin_is_reached(cell, intact, views):
+    """Every signal pin (lasplit.roles: a gate's inputs and Y, the latch's AF, AR and Y)."""
     mod = get(cell)
     assert intact.ok, intact.summary()
-    assert [p.pin for p in intact.pins] == [p for p in mod.ports if mod.roles[p] in ("input", "output")]
-    assert set(mod.inputs + [mod.output]) == {p.pin for p in intact.pins}
+    assert [p.pin for p in intact.pins] == [p for p in mod.ports if mod.roles[p] in SIGNAL_ROLES]
+    assert set(mod.inputs + [mod.output]) <= {p.pin for p in intact.pins}
+    assert {r for r in SIGNAL_ROLES if ROLE[r].pin in ("gate", "strap")} == set(SIGNAL_ROLES)
     pins = lef.parse(views["lef"].read_text())
     names = [n for n, _, _, _ in access.placements(mod.sites)]
     for p in intact.pins:
@@ -114,7 +117,12 @@ def test_every_signal_pin_is_reached(cell, intact, views):
 
 # --- a pin boxed in -------------------------------------------------------------------
 
-@pytest.mark.parametrize("role", ["input", "output"])
+# the pins of the damage cases, by role: a gate's first input (the latch's AF) and the
+# output (every signal pin, the latch's AR too, is reached in test_every_signal_pin_is_reached)
+ROLES = ["input|fwd_data", "output"]
+
+
+@pytest.mark.parametrize("role", ROLES)
 def test_pin_under_an_obs_is_named(cell, role, intact, views, tmp_path):
     """An OBS met1 grown over the pin of a role (the pin's own li1 rects): no mcon can land
     on it without its pad touching met1. That pin fails, by name; the others pass."""
@@ -126,7 +134,7 @@ def test_pin_under_an_obs_is_named(cell, role, intact, views, tmp_path):
     assert "no access point (OpenROAD DRT-0073" in next(p.detail for p in found.pins if p.pin == pin)
 
 
-@pytest.mark.parametrize("role", ["input", "output"])
+@pytest.mark.parametrize("role", ROLES)
 def test_met1_drawn_over_a_pin_passes_the_lef_gate_and_fails_pin_access(cell, role, views, tmp_path):
     """met1 drawn in the GDS over the pin of a role, the LEF made from that GDS: the LEF gate
     finds it faithful (an OBS covers the met1), pin access names the pin."""
@@ -150,7 +158,7 @@ def test_met1_drawn_over_a_pin_passes_the_lef_gate_and_fails_pin_access(cell, ro
 
 # --- the limit: the router's pad at m1.2 ----------------------------------------------
 
-@pytest.mark.parametrize("role", ["input", "output"])
+@pytest.mark.parametrize("role", ROLES)
 def test_pad_window_at_m12_passes_and_5_nm_closer_fails(cell, role, intact, views, tmp_path):
     """met1 framing the pad of L1M1_PR at the access point the router chose: exactly m1.2
     below and above it (and on the side away from the exit) passes; the frame's south or
@@ -210,7 +218,7 @@ def test_tech_lef_via_pad_is_the_smallest(cell):
 def test_report_without_an_access_point_or_an_instance_fails(cell, views, tmp_path):
     """The report of a run that ends, edited: an instance listed with no preferred access
     point fails the pin, naming the instance; an instance missing from it is refused."""
-    pin = port(cell, "input")
+    pin = port(cell, "input|fwd_data")
     assert access.pin_access(views["lef"], cell, tmp_path, pins=[pin]).ok
     text = (tmp_path / pin / "pa.log").read_text()
     size = access._size(views["lef"].read_text(), cell)

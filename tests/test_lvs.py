@@ -27,7 +27,7 @@ from lasplit.signoff import extract
 from lasplit.signoff.lvs import ROW_NETS, kit_devices, lvs, lvs_row, row_schematic
 from lasplit.views.verilog import signals
 import layout_cases as cached                   # the runs shared in a pytest run (tests/runcache.py)
-from layout_cases import CELLS, cases, damaged, each_cell
+from layout_cases import CELLS, cases, damaged, each_cell, port
 
 pytestmark = pytest.mark.xdist_group("lvs")   # one xdist worker, its session fixtures
 
@@ -60,10 +60,15 @@ def _devices(cell: str) -> list[list[str]]:
 
 
 def _device(cell: str, kind: str, role: str) -> str:
-    """The name of the first device of kind (n, p) whose gate is a port of role."""
-    ports = get(cell).of(role)
-    return next(w[0] for w in _devices(cell)
-                if f"{kind}fet" in w[5] and w[2] in ports)
+    """The name of the first device of kind (n, p) whose gate is a port of role; of
+    alternatives "a|b", of the first role whose ports gate a device of that kind (a
+    gate's input A is the latch's F for an nfet, R_B for a pfet)."""
+    for r in role.split("|"):
+        ports = get(cell).of(r)
+        dev = next((w[0] for w in _devices(cell) if f"{kind}fet" in w[5] and w[2] in ports), None)
+        if dev:
+            return dev
+    raise AssertionError(f"{cell}: no {kind}fet gated by a port of role {role}")
 
 
 def _set(cell: str, kind: str, role: str, key: str, value: str) -> str:
@@ -90,16 +95,18 @@ def _renamed(cell: str, old: str, new: str) -> str:
 
 
 def _tgate(cell: str) -> str:
-    """The pass gate's two devices replaced by a call of subcircuit scrl_tgate, defined nowhere."""
+    """The pass gate's two devices (the latch's forward transmission gate) replaced by a
+    call of subcircuit scrl_tgate, defined nowhere."""
     mod = get(cell)
-    pn, pp = _device(cell, "n", "pass"), _device(cell, "p", "pass_b")
+    pn, pp = _device(cell, "n", "pass|fwd_gate"), _device(cell, "p", "pass_b|fwd_gate_b")
     w = next(w for w in _devices(cell) if w[0] == pn)
+    wp = next(w for w in _devices(cell) if w[0] == pp)
     inner = w[1] if w[3] == mod.output else w[3]
     lines, done = [], False
     for l in schematic(cell).read_text().splitlines():
         if l.split()[:1] in ([pn], [pp]):
             if not done:
-                lines.append(f"XTG {inner} {mod.port('pass')} {mod.port('pass_b')} {mod.output} "
+                lines.append(f"XTG {inner} {w[2]} {wp[2]} {mod.output} "
                              f"{mod.port('pwell')} {mod.port('nwell')} scrl_tgate")
                 done = True
             continue
@@ -111,25 +118,28 @@ def _tgate(cell: str) -> str:
 # for both devices; netgen's delta is |a - b| over the two values' mean): name ->
 # (device kind, role of its gate, parameter, value). Each kind, parameter and side has
 # a case just past (1.3-1.5 %, must fail) and one just inside (0.8-0.85 %, must pass).
+# A role "a|b": a gate's device of role a, the latch's of role b (_device): the input's
+# nfet is the latch's forward nfet (gate F), the input's pfet its reverse pfet (R_B), the
+# pass gate's pfet (P_B) its forward pfet (F_B).
 PROPERTY_PAST = {
-    "lvs_prop_w0365": ("n", "input", "w", "0.365"),     # +1.4 %
-    "lvs_prop_w0355": ("n", "input", "w", "0.355"),     # -1.4 %
-    "lvs_prop_nl0152": ("n", "input", "l", "0.152"),
-    "lvs_prop_nl0148": ("n", "input", "l", "0.148"),
-    "lvs_prop_pw0426": ("p", "pass_b", "w", "0.426"),
-    "lvs_prop_pw0414": ("p", "pass_b", "w", "0.414"),
-    "lvs_prop_l0152": ("p", "input", "l", "0.152"),
-    "lvs_prop_pl0148": ("p", "input", "l", "0.148"),
+    "lvs_prop_w0365": ("n", "input|fwd_gate", "w", "0.365"),     # +1.4 %
+    "lvs_prop_w0355": ("n", "input|fwd_gate", "w", "0.355"),     # -1.4 %
+    "lvs_prop_nl0152": ("n", "input|fwd_gate", "l", "0.152"),
+    "lvs_prop_nl0148": ("n", "input|fwd_gate", "l", "0.148"),
+    "lvs_prop_pw0426": ("p", "pass_b|fwd_gate_b", "w", "0.426"),
+    "lvs_prop_pw0414": ("p", "pass_b|fwd_gate_b", "w", "0.414"),
+    "lvs_prop_l0152": ("p", "input|rev_gate_b", "l", "0.152"),
+    "lvs_prop_pl0148": ("p", "input|rev_gate_b", "l", "0.148"),
 }
 PROPERTY_INSIDE = {
-    "lvs_prop_in_w0363": ("n", "input", "w", "0.363"),  # +0.83 %
-    "lvs_prop_in_w0357": ("n", "input", "w", "0.357"),  # -0.84 %
-    "lvs_prop_in_nl01512": ("n", "input", "l", "0.1512"),
-    "lvs_prop_in_nl01488": ("n", "input", "l", "0.1488"),
-    "lvs_prop_in_pw04235": ("p", "pass_b", "w", "0.4235"),
-    "lvs_prop_in_pw04165": ("p", "pass_b", "w", "0.4165"),
-    "lvs_prop_in_pl01512": ("p", "input", "l", "0.1512"),
-    "lvs_prop_in_pl01488": ("p", "input", "l", "0.1488"),
+    "lvs_prop_in_w0363": ("n", "input|fwd_gate", "w", "0.363"),  # +0.83 %
+    "lvs_prop_in_w0357": ("n", "input|fwd_gate", "w", "0.357"),  # -0.84 %
+    "lvs_prop_in_nl01512": ("n", "input|fwd_gate", "l", "0.1512"),
+    "lvs_prop_in_nl01488": ("n", "input|fwd_gate", "l", "0.1488"),
+    "lvs_prop_in_pw04235": ("p", "pass_b|fwd_gate_b", "w", "0.4235"),
+    "lvs_prop_in_pw04165": ("p", "pass_b|fwd_gate_b", "w", "0.4165"),
+    "lvs_prop_in_pl01512": ("p", "input|rev_gate_b", "l", "0.1512"),
+    "lvs_prop_in_pl01488": ("p", "input|rev_gate_b", "l", "0.1488"),
 }
 NETGEN_TOLERANCE = 0.01
 PROPERTY = {**PROPERTY_PAST, **PROPERTY_INSIDE}
@@ -145,19 +155,32 @@ def _swapped(cell: str, a: str, b: str) -> str:
     return _subckt_line(cell, edit)
 
 
-# Two ports exchanged on the .subckt line: name -> the two ports, as (role, k-th port of it)
+# Two ports exchanged on the .subckt line: name -> the two ports, each "role[k]" (the k-th
+# port of the role, k 0 if left out), of alternatives "a|b" the first the cell has. In the
+# latch: Y and AF; its two nfet gates F and R (a gate's two power-clocks); its forward
+# gate's F and F_B (a gate's P and P_B); its two data AF and AR (a gate's two inputs).
 SWAPS = {
-    "lvs_swap_output_input": (("output", 0), ("input", 0)),
-    "lvs_swap_rails": (("rail_hi", 0), ("rail_lo", 0)),
-    "lvs_swap_pass": (("pass", 0), ("pass_b", 0)),
-    "lvs_swap_inputs": (("input", 0), ("input", 1)),
+    "lvs_swap_output_input": ("output", "input|fwd_data"),
+    "lvs_swap_rails": ("rail_hi|fwd_gate", "rail_lo|rev_gate"),
+    "lvs_swap_pass": ("pass|fwd_gate", "pass_b|fwd_gate_b"),
+    "lvs_swap_inputs": ("input[0]|fwd_data", "input[1]|rev_data"),
 }
+
+
+def _swap_port(cell: str, spec: str) -> str | None:
+    """The port of a swap's "role[k]|role[k]", or None when the cell has none of them."""
+    mod = get(cell)
+    for alt in spec.split("|"):
+        m = re.fullmatch(r"(\w+?)(?:\[(\d+)\])?", alt)
+        role, k = m.group(1), int(m.group(2) or 0)
+        if k < len(mod.of(role)):
+            return mod.of(role)[k]
+    return None
 
 
 def swap_ports(cell: str, name: str) -> tuple[str, str] | None:
     """The two ports case `name` exchanges in cell, or None when the cell lacks one."""
-    mod = get(cell)
-    got = [mod.of(role)[k] if k < len(mod.of(role)) else None for role, k in SWAPS[name]]
+    got = [_swap_port(cell, spec) for spec in SWAPS[name]]
     return None if None in got else tuple(got)
 
 
@@ -166,7 +189,7 @@ SWAP_CASES = [(c, n) for c in CELLS for n in SWAPS if swap_ports(c, n)]
 SCHEMATIC_DAMAGE = {
     **{n: (lambda c, k=k, r=r, p=p, v=v: _set(c, k, r, p, v)) for n, (k, r, p, v) in PROPERTY.items()},
     **{n: (lambda c, n=n: _swapped(c, *swap_ports(c, n))) for n in SWAPS},
-    "lvs_bb_device": lambda c: _model(c, "n", "pass", "_undefined"),
+    "lvs_bb_device": lambda c: _model(c, "n", "pass|fwd_gate", "_undefined"),
     "lvs_port_extra": lambda c: _subckt_line(c, lambda l: l + " VX"),
     "lvs_port_renamed": lambda c: _renamed(c, get(c).output, "Z"),
     "lvs_bb_subckt": _tgate,
@@ -217,8 +240,19 @@ def _damaged(cell, built, tmp_path, make, *args):
     return what, check(cell, net, schematic(cell), tmp_path / "lvs")
 
 
+def gating_ports(cell: str) -> list[str]:
+    """The ports that gate a device of the schematic, in port order: a gate's inputs and
+    its pass gate's P and P_B, the latch's F, F_B, R and R_B."""
+    gates = {w[2] for w in _devices(cell)}
+    return [p for p in get(cell).ports if p in gates]
+
+
 def test_input_gate_contact_removed_fails(built, cell, tmp_path):
-    for port in get(cell).inputs:                       # each input's gates floating in turn
+    """The one gate contact of each port that gates a device removed in turn: its gates
+    float."""
+    ports = gating_ports(cell)
+    assert set(get(cell).inputs) <= set(ports) and len(ports) >= 2
+    for port in ports:
         what, res = _damaged(cell, built, tmp_path / port, damage.remove_gate_contacts, port)
         assert not res.ok, what
         assert any("port" in r or "pin" in r for r in res.reasons), (port, res.reasons)
@@ -343,8 +377,16 @@ def _body(text: str) -> list[str]:
 
 
 _LINES = {**{n: 2 for n in PROPERTY}, **{n: 2 for n in SWAPS}, "lvs_bb_device": 2,
-          "lvs_port_extra": 2, "lvs_port_renamed": 6, "lvs_bb_subckt": 3}
+          "lvs_port_extra": 2, "lvs_port_renamed": None, "lvs_bb_subckt": 3}
 CASE_TABLE = [(c, n) for c in CELLS for n in SCHEMATIC_DAMAGE if n not in SWAPS] + SWAP_CASES
+
+
+def _lines(cell: str, name: str) -> int:
+    """The lines a case changes, old and new: a renamed output changes the .subckt line and
+    every device line on the output (3 in a gate, 5 in the latch)."""
+    if name == "lvs_port_renamed":
+        return 2 * sum(1 for l in _body(schematic(cell).read_text()) if get(cell).output in l.split())
+    return _LINES[name]
 
 
 def test_case_table_names_every_case():
@@ -357,7 +399,7 @@ def test_cases_differ_from_the_schematic_as_described(cell, name):
     """Each damaged schematic is the hand schematic with its one change (no stale case)."""
     text = schematic(cell).read_text()
     a, b = _body(text), _body(SCHEMATIC_DAMAGE[name](cell))
-    assert len(set(a) ^ set(b)) == _LINES[name], set(a) ^ set(b)
+    assert len(set(a) ^ set(b)) == _lines(cell, name), set(a) ^ set(b)
     if name in PROPERTY:               # the one device, its one parameter, at the value named
         kind, role, key, value = PROPERTY[name]
         dev = _device(cell, kind, role)
@@ -375,7 +417,7 @@ def test_swap_cases_cover_every_pair_the_cells_have():
     for c in CELLS:
         mod = get(c)
         want = {"lvs_swap_output_input", "lvs_swap_rails", "lvs_swap_pass"}
-        want |= {"lvs_swap_inputs"} if len(mod.inputs) > 1 else set()
+        want |= {"lvs_swap_inputs"} if len(mod.inputs) > 1 or mod.of("rev_data") else set()
         assert {n for cc, n in SWAP_CASES if cc == c} == want, c
     assert any(n == "lvs_swap_inputs" for _, n in SWAP_CASES)
 
@@ -453,9 +495,10 @@ def test_renamed_port_fails(cell, layout, tmp_path):
 # --- hierarchy: leaf SPICE on the schematic side (as the routed block uses it) -----
 
 def _chain(cell: str, ports: list[str]) -> str:
-    """Two instances of cell in a chain (X0's output is X1's first input), pins in `ports`' order."""
+    """Two instances of cell in a chain (X0's output is X1's first input, the latch's AF),
+    pins in `ports`' order."""
     mod = get(cell)
-    a, y = mod.inputs[0], mod.output
+    a, y = port(cell, "input|fwd_data"), mod.output
     inst = []
     for i, (ai, yi) in enumerate(((a, "MID"), ("MID", y))):
         conn = {**{p: p for p in ports}, a: ai, y: yi}
