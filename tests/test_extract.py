@@ -27,6 +27,28 @@ DEV = spec()["devices"]
 # about the kit Liberty's figures (tt_025C_1v80), inv_1 62 / 90 ps fall / rise at 9.5 fF,
 # 53 ps, nand2_1 83 / 104 ps at 9.1 fF, 53 ps. Wrong units of ad/as/pd/ps miss it by far.
 KIT_TPD_PS = {tech.KIT_INV: (60, 100), "sky130_fd_sc_hd__nand2_1": (70, 120)}
+# The kit latch (the latch's counterpart) D -> Q while transparent (GATE high), 10 fF, 50
+# ps edges, tt, as test_latch_netlists_simulate measures (and prints) it: about the kit
+# Liberty's figures (tt_025C_1v80) D -> Q 252 / 365 ps fall / rise at 9 fF, 53 ps.
+KIT_LATCH_TPD_PS = {"sky130_fd_sc_hd__dlxtp_1": (250, 380)}
+GATE_CELLS = [c for c in sc.CELLS if not get(c).function().stateful]     # a function of the inputs
+LATCH_CELLS = [c for c in sc.CELLS if get(c).function().stateful]        # of its state (IQ)
+
+
+def kit_latch(kit: str) -> tuple[str, str, str]:
+    """(data input, enable, output) of a kit latch, from its group in the kit's tt Liberty
+    (its latch group's data_in and enable; the output pin whose function is its state)."""
+    from lasplit.signoff.block import kit_liberty
+    text = kit_liberty("tt").read_text()
+    start = text.index(f'cell ("{kit}")')
+    group = text[start:text.find("\n    cell (", start + 1)]
+    latch = re.search(r'latch\s*\(\s*"(\w+)"[^{]*\{([^}]*)\}', group)
+    assert latch, f"{kit} holds no latch group"
+    data = re.search(r'data_in\s*:\s*"(\w+)"', latch.group(2)).group(1)
+    enable = re.search(r'enable\s*:\s*"(\w+)"', latch.group(2)).group(1)
+    (out,) = [p for p, f in re.findall(r'pin \("(\w+)"\)\s*\{[^{}]*?direction\s*:\s*"output"\s*;[^{}]*?'
+                                      r'function\s*:\s*"([^"]*)"', group) if f == latch.group(1)]
+    return data, enable, out
 
 
 @pytest.fixture(scope="session")
@@ -165,7 +187,7 @@ def test_extracted_netlist_is_cached_until_the_gds_changes(build_dir, extracted,
 
 # --- every netlist simulates: one ngspice session --------------------------------
 
-@sc.each_cell()
+@sc.each_cell(cells=GATE_CELLS)
 def test_netlists_simulate(extracted, schematic_net, kit_net, tmp_path, cell):
     """Extracted and schematic cell hold FUNCTION of every input state (DC split rails, P
     on), and the extracted kit counterpart switches 10 fF from its first input at the
@@ -215,16 +237,69 @@ def test_netlists_simulate(extracted, schematic_net, kit_net, tmp_path, cell):
     assert lo * 1e-12 < tpd < hi * 1e-12, tpd
 
 
+@sc.each_cell(cells=LATCH_CELLS)
+def test_latch_netlists_simulate(extracted, schematic_net, kit_net, tmp_path, cell):
+    """Extracted and schematic latch pass each data input's level to Y while its gate is
+    on (nfet gate at vdd, pfet gate at 0) and the other gate off, the other data input at
+    the other level, both levels (DC); and the extracted kit latch, transparent (its enable
+    high), switches 10 fF from its data input at the speed its kit Liberty states (units
+    of ad/as/pd/ps)."""
+    mod = get(cell)
+    sch = tmp_path / "sch.spice"      # the schematic under another name, beside the extracted
+    sch.write_text(schematic_net.read_text().replace(f".subckt {cell} ", f".subckt {cell}_sch "))
+    supplies = {mod.port("power"): "hi", mod.port("nwell"): "hi", mod.port("ground"): "0",
+                mod.port("pwell"): "0"}
+    sides = {"fwd": ("fwd_data", "fwd_gate", "fwd_gate_b"), "rev": ("rev_data", "rev_gate", "rev_gate_b")}
+    lines, meas, want = [], [], {}
+    for side, (data, gate, gate_b) in sides.items():
+        other = next(v for k, v in sides.items() if k != side)
+        for bit in (0, 1):
+            for tag, sub in (("e", cell), ("s", f"{cell}_sch")):
+                name = f"y{tag}{side}{bit}"
+                nets = {**supplies, mod.port(data): "hi" if bit else "0", mod.port(gate): "hi",
+                        mod.port(gate_b): "0", mod.port(other[0]): "0" if bit else "hi",
+                        mod.port(other[1]): "0", mod.port(other[2]): "hi", mod.output: name}
+                lines.append(f"X{name} {' '.join(nets[p] for p in mod.ports)} {sub}")
+                meas.append(f"meas tran {name} find v({name}) at=2n")
+                want[name] = bit
+    kit = mod.kit
+    data, enable, out = kit_latch(kit)
+    kmap = {"VGND": "0", "VNB": "0", "VPB": "hi", "VPWR": "hi", data: "a", enable: "hi", out: "yk"}
+    lines.append(f"Xk {' '.join(kmap[p] for p in extract.kit_ports(kit))} {kit}")
+    deck = ngspice.header("tt", [extracted, sch, kit_net]) + "\n".join([
+        "Vhi hi 0 1.8", *lines, "Ck yk 0 10f", "Va a 0 PULSE(0 1.8 100p 50p 50p 1n 2n)",
+        ".tran 1p 2.2n", ".control", "run", *meas,
+        "meas tran tpa trig v(a) val=0.9 rise=1 targ v(yk) val=0.9 rise=1",
+        "meas tran tpb trig v(a) val=0.9 fall=1 targ v(yk) val=0.9 fall=1",
+        "quit", ".endc", ".end", ""])
+    m = ngspice.run(deck, tmp_path / "sim", "netlists").measures
+    vdd = 1.8
+    for name, bit in want.items():
+        if bit:
+            assert m[name] > spec()["levels"]["high_min"] * vdd, (name, m)
+        else:
+            assert m[name] < spec()["levels"]["low_max"] * vdd, (name, m)
+    tpd = (m["tpa"] + m["tpb"]) / 2
+    lo, hi = KIT_LATCH_TPD_PS[kit]
+    print(f"{kit}: {data} -> {out} ({enable} high) {m['tpa'] * 1e12:.1f} / {m['tpb'] * 1e12:.1f} ps")
+    assert lo * 1e-12 < tpd < hi * 1e-12, tpd
+
+
 # --- the kit reference ---------------------------------------------------------------
 
 @sc.each_cell()
 def test_kit_cell_ports_as_in_kit_spice(kit_net, cell):
     """The kit counterpart: its ports as the kit SPICE orders them, the cell's inputs and
-    Y among them; its devices as the kit SPICE has them; capacitance, no resistance."""
+    Y among them (a kit latch's data input, enable and output); its devices as the kit
+    SPICE has them; capacitance, no resistance."""
     mod = get(cell)
     kit = mod.kit
     ports = extract.kit_ports(kit)
-    assert subckt_ports(kit_net, kit) == ports == sorted(mod.inputs) + ["VGND", "VNB", "VPB", "VPWR", "Y"]
+    if mod.function().stateful:       # a kit latch: its data input and enable, its output Q
+        data, enable, out = kit_latch(kit)
+        assert subckt_ports(kit_net, kit) == ports == sorted([data, enable]) + ["VGND", "VNB", "VPB", "VPWR", out]
+    else:
+        assert subckt_ports(kit_net, kit) == ports == sorted(mod.inputs) + ["VGND", "VNB", "VPB", "VPWR", "Y"]
     kit_devs = [l for l in extract.kit_subckt(kit).splitlines() if l.startswith("X")]
     assert len(devices(kit_net)) == len(kit_devs) and caps(kit_net)
     assert "no resistance" in kit_net.read_text().splitlines()[0]
