@@ -30,8 +30,9 @@ CELL = Cell(
     # pins). Each gate column is split (F under F_B, R under R_B), its two contacts past
     # the rows on its own side, reached by poly runs at mid and upper (F's and R's runs
     # at mid, F_B's and R_B's at upper): two split gate columns cannot both run to one
-    # side. Each contact stacked onto its met2 track, the forward gate's on the left two,
-    # the reverse gate's on the right two.
+    # side. Each contact stacked onto its met2 track, the forward gate's on tracks 0 and
+    # 1, the reverse gate's on 3 and 4 (track 2, over Y, free). Five sites: the contacts
+    # outside the three diffusion columns, not the four tracks, set the width.
     layout=Sticks(
         p=("AF", "F_B", "Y", "R_B", "AR"),
         n=("AF", "F", "Y", "R", "AR"),

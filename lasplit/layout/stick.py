@@ -102,8 +102,9 @@ SIDES = ("left", "right")
 
 def margins() -> dict:
     """layer -> the least distance (nm) of its shapes from a side edge of the cell: half
-    the layer's spacing (or the kit's edge figure), so that two cells abut in any
-    orientation. npc's applies to npc past the template's band (protrudes())."""
+    the layer's spacing, so that two cells abut in any orientation. npc's applies to npc
+    past the template's band (protrudes()); inside the band the band joins it across the
+    edge."""
     return {"diff": R["diff.edge"], "poly": R["poly.edge"], "li1": R["li.edge"], "met1": R["m1.edge"],
             "met2": R["m2.edge"], "npc": R["npc.2"] // 2}
 
