@@ -1,8 +1,9 @@
 """One ngspice session per deck in a test run, shared by every pytest-xdist worker.
 
-The bench's runs (lasplit.sim.bench.simulate) that several tests read (the audits, the
-rule audits' good cell, the model check's runs) are made once per test run, whichever
-test, module, xdist group or worker asks first. simcases.simulate calls the product's
+The benches' runs (lasplit.sim.bench.simulate and lasplit.sim.latch_bench.simulate)
+that several tests read (the audits, the rule audits' good cell, the model check's runs,
+the latch's proof) are made once per test run, whichever test, module, xdist group or
+worker asks first. simcases.simulate calls the product's
 bench with its ngspice session made by run() below; bench builds and reads the run as
 it always does, only the ngspice session itself is shared:
 
@@ -23,9 +24,9 @@ it always does, only the ngspice session itself is shared:
 - The store is a folder in tests/runcache.py's folder of the test run (shared by its
   xdist workers, one per test run), and a key's lock is runcache's (runcache.locked).
 
-Only the runs made on a thread inside shared() use the store (simcases.simulate);
-every other call of bench.simulate in the process, and every `lasplit` child process,
-runs ngspice as a user's does.
+Only the runs made on a thread inside shared() use the store (simcases.simulate,
+test_latch's runs); every other call of a bench's simulate in the process, and every
+`lasplit` child process, runs ngspice as a user's does.
 """
 from __future__ import annotations
 
@@ -40,7 +41,7 @@ from pathlib import Path
 
 import runcache
 from lasplit.errors import LasplitError
-from lasplit.sim import bench, ngspice
+from lasplit.sim import bench, latch_bench, ngspice
 from lasplit.util import write_atomic
 
 PLACEHOLDER = "@run@"
@@ -155,8 +156,9 @@ def _replay(entry: Path, deck: str, folder: Path, name: str, op_fallback: bool) 
 
 
 class _BenchNgspice:
-    """lasplit.sim.ngspice as bench sees it in a test process: run() through the store on
-    a thread inside shared(), the module's own run() everywhere else."""
+    """lasplit.sim.ngspice as the benches (bench, latch_bench) see it in a test process:
+    run() through the store on a thread inside shared(), the module's own run() everywhere
+    else."""
 
     def __getattr__(self, attr):
         return getattr(ngspice, attr)
@@ -168,5 +170,6 @@ class _BenchNgspice:
         return ngspice.run(deck, folder, name, op_fallback)
 
 
-if not isinstance(bench.ngspice, _BenchNgspice):
-    bench.ngspice = _BenchNgspice()
+for _bench in (bench, latch_bench):
+    if not isinstance(_bench.ngspice, _BenchNgspice):
+        _bench.ngspice = _BenchNgspice()

@@ -11,7 +11,7 @@ from pathlib import Path
 from lasplit.cells.cell import Cell
 from lasplit.errors import LasplitError
 
-CELLS = ("scrl_inv_1", "scrl_nand2_1")
+CELLS = ("scrl_inv_1", "scrl_nand2_1", "scrl_tgl_1")
 
 
 def names() -> list[str]:

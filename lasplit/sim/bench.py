@@ -291,16 +291,18 @@ def vth_table(path: Path, kinds: dict[str, dict], vdd: float) -> dict[str, dict]
 
 # The deck --------------------------------------------------------------------------
 
-def _kit_pwl_points(bits: list[int], vdd: float, tick_s: float) -> list[tuple[float, float]]:
-    """A kit input: the item's bit at 0/vdd, one edge of INV_EDGE_NS at mid-tick 0."""
+def _kit_pwl_points(bits: list[int], vdd: float, tick_s: float,
+                    ticks: int = sequence.TICKS) -> list[tuple[float, float]]:
+    """A kit input: the item's bit at 0/vdd, one edge of INV_EDGE_NS at mid-tick 0 of each
+    item of `ticks` ticks (the SCRL gate cycle's by default)."""
     e = INV_EDGE_NS * 1e-9
     prev = bits[-1] * vdd
     pts = [(0.0, prev)]
     for k, b in enumerate(bits):
-        tc = (k * sequence.TICKS + 0.5) * tick_s
+        tc = (k * ticks + 0.5) * tick_s
         pts += [(tc - e / 2, prev), (tc + e / 2, b * vdd)]
         prev = b * vdd
-    pts.append((len(bits) * sequence.TICKS * tick_s, prev))
+    pts.append((len(bits) * ticks * tick_s, prev))
     return pts
 
 

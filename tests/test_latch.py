@@ -1,0 +1,388 @@
+"""The transient proof of the SCRL latch scrl_tgl_1 on its bench (lasplit.sim.latch_bench):
+the extracted cell at tt, ss and ff at the spec's audit ramps (20 and 200 ns), the planted
+faults its verdict must catch, and its energy against the kit's latch.
+
+A run's verdict (verdict()) has five terms, each the list of what missed:
+- data: the run passes both data, 1 and 0, forward;
+- cycle: at every read boundary each gate (F, F_B, R, R_B) stands where the cycle puts
+  it (latch.symbols): both gates off at the rest that starts a cycle and at the end of
+  the hold (Y held with both gates off), F on at the end of its flat, R on at the end of
+  its (Y taken over by AR and returned to vdd/2);
+- levels: Y at every read boundary (latch.read_boundaries) against latch.expected_y in
+  the spec's [levels] bands;
+- turn_on: the voltage across each transmission gate as its gate starts to turn on
+  (|AF - Y| for F, |AR - Y| for R), every cycle, within the spec's [rules] event_v;
+- audit: lasplit.sim.rules.audit of the same waves from the second cycle on (FIRST_CYCLE:
+  the first starts from the operating point at rest, as the gates' audit does): no spark,
+  squelch or fight reported.
+
+The planted faults are patches under tests/patches/netlist/ (their first lines say what
+each breaks), applied by apply_patch (here; strict: the hunks must stand in the source at
+their lines) to a copy of the cell's schematic netlist and run at tt: each must fail the
+levels, the turn-on voltage and the audit. The unpatched copy, run the same way, passes
+every term: the faults fail by their patches.
+
+Every run is made once per test run (tests/simcache.py: the same deck, one ngspice
+session, whichever worker asks first); each test process has its own folder.
+"""
+from __future__ import annotations
+
+import functools
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import simcache
+from conftest import run_lasplit
+from lasplit.cells import get
+from lasplit.errors import LasplitError
+from lasplit.sim import energy, latch, latch_bench, raw, rules
+from lasplit.sim import levels as lv
+from lasplit.spec import spec
+from lasplit.spec import vdd as corner_vdd
+
+CELL = "scrl_tgl_1"
+NETLIST = "extracted"
+CORNERS = list(spec()["signoff"]["liberty_corners"])            # tt, ss, ff
+RAMPS = [float(r) for r in spec()["rules"]["audit_ramps_ns"]]     # 20, 200
+FIRST_CYCLE = 1
+EVENT_V = spec()["rules"]["event_v"]
+TERMS = ("data", "cycle", "levels", "turn_on", "audit")
+PATCHES = Path(__file__).resolve().parent / "patches" / "netlist"
+FAULTS = {"f_r_swapped": "scrl_tgl_1_f_r_swapped.patch",
+          "f_fb_swapped": "scrl_tgl_1_f_fb_swapped.patch"}
+FAULT_CORNER = "tt"
+
+
+@pytest.fixture(scope="module")
+def root(tmp_path_factory):
+    """This test process's folder (build, run folders, waves)."""
+    simcache.configure(tmp_path_factory)
+    return tmp_path_factory.mktemp("latch")
+
+
+# --- planted faults: a small strict applier of one-file unified diffs ------------------
+
+_HUNK = re.compile(r"^@@ -(\d+)(?:,(\d+))? \+(\d+)(?:,(\d+))? @@")
+
+
+class PatchError(Exception):
+    """A patch that is no deliberate test bug of one file, or does not apply."""
+
+
+def apply_patch(patch: Path, src: Path, dst: Path) -> Path:
+    """Write `src` with `patch` applied to `dst` (src is only read). The patch's first
+    lines are comments, the first '# Deliberate test bug: ...'; then one file's unified
+    diff whose every hunk's old lines (context and removed) stand in `src` at the hunk's
+    line, its @@ counts matching its body. Anything else is a PatchError."""
+    lines = Path(patch).read_text().splitlines()
+    k = next((i for i, ln in enumerate(lines) if ln.startswith("--- ")), None)
+    if (k is None or k == 0 or not lines[0].startswith("# Deliberate test bug: ")
+            or not all(ln.startswith("#") for ln in lines[:k])):
+        raise PatchError(f"{patch}: its first lines must be comments, the first "
+                         "'# Deliberate test bug: ...', before the diff")
+    if k + 1 >= len(lines) or not lines[k + 1].startswith("+++ "):
+        raise PatchError(f"{patch}: '---' is not followed by '+++'")
+    text = Path(src).read_text().splitlines()
+    out, pos, i = [], 0, k + 2
+    while i < len(lines):
+        m = _HUNK.match(lines[i])
+        if not m:
+            raise PatchError(f"{patch}: line {i + 1} is no hunk header: {lines[i][:60]!r}")
+        start = int(m.group(1)) - 1
+        n_old = 1 if m.group(2) is None else int(m.group(2))
+        n_new = 1 if m.group(4) is None else int(m.group(4))
+        old, new = [], []
+        i += 1
+        while i < len(lines) and not lines[i].startswith("@@"):
+            tag, body = lines[i][:1], lines[i][1:]
+            if tag not in " -+":
+                raise PatchError(f"{patch}: line {i + 1} is no diff line: {lines[i][:60]!r}")
+            if tag in " -":
+                old.append(body)
+            if tag in " +":
+                new.append(body)
+            i += 1
+        if (len(old), len(new)) != (n_old, n_new):
+            raise PatchError(f"{patch}: a hunk at line {start + 1} holds {len(old)}/{len(new)} "
+                             f"lines, its header says {n_old}/{n_new}")
+        if start < pos or text[start:start + n_old] != old:
+            raise PatchError(f"{patch}: the hunk at line {start + 1} does not stand in {src}")
+        out += text[pos:start] + new
+        pos = start + n_old
+    if pos == 0 and not out:
+        raise PatchError(f"{patch}: no hunk")
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(out + text[pos:]) + "\n")
+    return dst
+
+
+# --- runs ---------------------------------------------------------------------------
+
+@functools.cache
+def _run(root: Path, corner: str, netlist, name: str) -> tuple[dict, rules.Report, rules.Report]:
+    """The latch's bench at RAMPS (its ngspice session once per test run), and the audit
+    of its waves from FIRST_CYCLE on and from the first cycle (for the report)."""
+    with simcache.shared():
+        res = latch_bench.simulate(CELL, corner, RAMPS, root / "waves", netlist=netlist,
+                                   build_dir=root / "build", name=name)
+    path = root / "waves" / f"{name}.raw"
+    return res, rules.audit(path, FIRST_CYCLE), rules.audit(path)
+
+
+def proof_run(root: Path, corner: str):
+    return _run(root, corner, NETLIST, f"latch_{CELL}_{corner}")
+
+
+def schematic_copy(root: Path, fault: str | None) -> Path:
+    """A copy of the cell's schematic netlist, the fault's patch applied (None: unpatched)."""
+    from lasplit.signoff.extract import netlist
+    src = netlist(CELL, "schematic", root / "build")
+    dst = root / "faults" / (fault or "good") / src.name
+    if fault is None:
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        dst.write_text(src.read_text())
+        return dst
+    return apply_patch(PATCHES / FAULTS[fault], src, dst)
+
+
+def fault_run(root: Path, fault: str | None):
+    path = schematic_copy(root, fault)
+    return _run(root, FAULT_CORNER, path, f"latch_{CELL}_{FAULT_CORNER}_{fault or 'good'}")
+
+
+# --- the verdict ----------------------------------------------------------------------
+
+def cycle_misses(res: dict, plots: list[dict], vdd: float) -> list[str]:
+    """Each gate's level at every read boundary against the cycle's symbols."""
+    mod = get(CELL)
+    items = [tuple(b) for b in res["bits"]]
+    src = latch_bench.nodes(mod)
+    out = []
+    for row, p in zip(res["ramps"], plots):
+        T = row["ramp_ns"] * 1e-9
+        for c, it in enumerate(items):
+            syms = latch.symbols(mod, it)
+            for k in latch.READ:
+                for g in latch.GATES:
+                    port = mod.port({"F": "fwd_gate", "F_B": "fwd_gate_b", "R": "rev_gate",
+                                     "R_B": "rev_gate_b"}[g])
+                    v = float(np.interp((c * latch.TICKS + k) * T, p["time"], p[f"v({src[port]})"]))
+                    if not lv.matches(v, vdd, syms[port][k]):
+                        out.append(f"{row['ramp_ns']:g} ns: {port} reads {v:.3g} V at cycle {c} "
+                                   f"boundary {k}, want {syms[port][k]}")
+    return out
+
+
+def verdict(res: dict, rep: rules.Report, plots: list[dict], vdd: float) -> dict[str, list[str]]:
+    """The run's misses per term (TERMS): an empty list is a term met."""
+    out: dict[str, list[str]] = {t: [] for t in TERMS}
+    bits = {b for (b,) in res["bits"]}
+    if bits != {0, 1}:
+        out["data"].append(f"the run passes {sorted(bits)}, not both 0 and 1")
+    if len(res["ramps"]) != len(RAMPS) or len(plots) != len(RAMPS):
+        out["data"].append(f"{len(res['ramps'])} ramps read, {len(RAMPS)} wanted")
+    out["cycle"] = cycle_misses(res, plots, vdd)
+    for row in res["ramps"]:
+        if not row["levels_ok"] or row["n_level_errors"]:
+            out["levels"] += [f"{row['ramp_ns']:g} ns: Y {e['v']:.3g} V at boundary {e['boundary']}, "
+                              f"want {e['want']}" for e in row["level_errors"]]
+        bad = latch_bench.turn_on_problems(row["turn_ons"], EVENT_V)
+        out["turn_on"] += [f"{row['ramp_ns']:g} ns: {x['gate']} turns on across {x['v']:.3g} V "
+                           f"in cycle {x['cycle']}" if x.get("gate") else x["problem"] for x in bad]
+    audited = [p.ramp_ns for p in rep.plots if p.audited]
+    if sorted(audited) != sorted(RAMPS):
+        out["audit"].append(f"audited ramps {audited}, wanted {RAMPS}")
+    out["audit"] += [e.line() for e in rep.events]
+    return out
+
+
+def figures(res: dict, rep: rules.Report, rep0: rules.Report) -> list[str]:
+    """Every figure of a run, in lines: per ramp, Y at each read boundary of each bit
+    (the range over the cycles that pass it), the largest turn-on voltage of each gate,
+    the energies, and the audit's largest S, Q and H (from FIRST_CYCLE on, and from the
+    first cycle)."""
+    lines = []
+    bits = [b for (b,) in res["bits"]]
+    for row in res["ramps"]:
+        y = row["y_boundaries_v"]
+        reads = []
+        for bit in (1, 0):
+            for k in latch.READ:
+                vs = [y[c * latch.TICKS + k] for c, b in enumerate(bits) if b == bit]
+                reads.append(f"{bit}@{k} {min(vs):.4f}..{max(vs):.4f}")
+        lines.append(f"  {row['ramp_ns']:g} ns  Y V: " + ", ".join(reads))
+        lines.append(f"  {row['ramp_ns']:g} ns  turn-on mV: "
+                     + ", ".join(f"{g} {v * 1e3:.2f}" for g, v in row["turn_on_max_v"].items())
+                     + f"  E/item {row['e_item_fj']:.4g} fJ, kit {row['inv_e_item_fj']:.4g} fJ, "
+                       f"ratio {row['ratio']:.4g}")
+        for name, r in (("from cycle 1", rep), ("from cycle 0", rep0)):
+            parts = []
+            for rule in rules.RULES:
+                e = r.largest(rule, row["ramp_ns"])
+                parts.append(f"{rule} {e.value:.4g} {e.unit} ({e.switch})" if e else f"{rule} none")
+            lines.append(f"  {row['ramp_ns']:g} ns  audit {name}: " + "; ".join(parts)
+                         + f"; {len([e for e in r.events if e.ramp_ns == row['ramp_ns']])} reported")
+    return lines
+
+
+# --- unit cases (no simulation) ---------------------------------------------------------
+
+def _plot(delta_f: float, cycles: int = 1, T: float = 1e-9) -> dict:
+    t = np.linspace(0, cycles * latch.TICKS * T, cycles * latch.TICKS * 10 + 1)
+    return {"time": t, "v(y)": np.full_like(t, 0.9), "v(af)": np.full_like(t, 0.9 + delta_f),
+            "v(ar)": np.full_like(t, 0.9)}
+
+
+def test_turn_on_limit_both_sides_and_garbled():
+    """A turn-on just inside event_v passes, just past it (or NaN) fails; waves without Y
+    are refused; no turn-on read at all is a miss."""
+    mod = get(CELL)
+    inside = latch_bench.turn_on_volts(mod, _plot(EVENT_V * 0.999), 1e-9, 1)
+    assert [x["gate"] for x in inside] == ["F", "R"]
+    assert inside[0]["v"] == pytest.approx(EVENT_V * 0.999) and inside[1]["v"] == pytest.approx(0)
+    assert latch_bench.turn_on_problems(inside, EVENT_V) == []
+    for d in (EVENT_V * 1.001, -EVENT_V * 1.001):
+        past = latch_bench.turn_on_volts(mod, _plot(d), 1e-9, 1)
+        assert [x["gate"] for x in latch_bench.turn_on_problems(past, EVENT_V)] == ["F"]
+    with pytest.raises(LasplitError, match="finite"):
+        latch_bench.turn_on_volts(mod, _plot(float("nan")), 1e-9, 1)
+    nan = [{"gate": "F", "v": float("nan"), "cycle": 0}]
+    assert latch_bench.turn_on_problems(nan, EVENT_V) == nan
+    assert latch_bench.turn_on_problems([], EVENT_V)
+    garbled = _plot(0.0)
+    del garbled["v(y)"]
+    with pytest.raises(LasplitError, match="v\\(y\\)"):
+        latch_bench.turn_on_volts(mod, garbled, 1e-9, 1)
+    with pytest.raises(LasplitError, match="before"):
+        latch_bench.turn_on_volts(mod, _plot(0.0), 1e-9, 2)     # waves shorter than 2 cycles
+
+
+def test_items_and_window():
+    """The default run: three periods of 1, 0; a window that does not alternate, or does
+    not follow its last item, or is too short, is refused."""
+    mod = get(CELL)
+    items = latch_bench.items_of(mod)
+    assert items == [(1,), (0,)] * 3 and latch_bench.window_problem(mod, items) is None
+    assert "alternate" in latch_bench.window_problem(mod, [(0,), (1,), (1,)])
+    assert "not the last" in latch_bench.window_problem(mod, [(1,), (1,), (0,)])
+    assert "needed" in latch_bench.window_problem(mod, [(1,), (0,)])
+    with pytest.raises(LasplitError):
+        latch_bench.items_of(mod, [(1, 0)])
+    with pytest.raises(LasplitError, match="not a latch"):
+        latch_bench.simulate("scrl_inv_1", "tt", RAMPS, Path("/nonexistent"))
+
+
+def test_patch_applier_is_strict(tmp_path):
+    """A fault's patch applies only where its hunks stand; a patch that does not say it is
+    a deliberate test bug, or whose source moved, is refused."""
+    src = tmp_path / "src.spice"
+    src.write_text("a\nb\nc\n")
+    good = tmp_path / "good.patch"
+    good.write_text("# Deliberate test bug: b to B\n--- a/x\n+++ b/x\n@@ -1,3 +1,3 @@\n a\n-b\n+B\n c\n")
+    assert apply_patch(good, src, tmp_path / "out").read_text() == "a\nB\nc\n"
+    assert src.read_text() == "a\nb\nc\n"
+    bare = tmp_path / "bare.patch"
+    bare.write_text("--- a/x\n+++ b/x\n@@ -1,3 +1,3 @@\n a\n-b\n+B\n c\n")
+    with pytest.raises(PatchError, match="Deliberate"):
+        apply_patch(bare, src, tmp_path / "out2")
+    src.write_text("a\nx\nc\n")
+    with pytest.raises(PatchError, match="does not stand"):
+        apply_patch(good, src, tmp_path / "out3")
+    for name in FAULTS.values():
+        head = (PATCHES / name).read_text().splitlines()[0]
+        assert head.startswith("# Deliberate test bug: "), name
+
+
+# --- the transient proof -----------------------------------------------------------------
+
+EACH_CORNER = pytest.mark.parametrize("corner", [
+    pytest.param(c, id=c, marks=pytest.mark.xdist_group(f"latch_{c}")) for c in CORNERS])
+
+
+@EACH_CORNER
+def test_proof(root, corner):
+    """The extracted latch at `corner`, 20 and 200 ns: every term of the verdict met."""
+    res, rep, rep0 = proof_run(root, corner)
+    side, plots = _waves(root, f"latch_{CELL}_{corner}")
+    print(f"\n{CELL} {corner} ({res['netlist']}):")
+    print("\n".join(figures(res, rep, rep0)))
+    assert "schematic" not in Path(res["netlist"]).name
+    got = verdict(res, rep, plots, corner_vdd(corner))
+    assert got == {t: [] for t in TERMS}, {t: m[:4] for t, m in got.items() if m}
+
+
+def _waves(root: Path, name: str) -> tuple[dict, list[dict]]:
+    return (json.loads((root / "waves" / f"{name}.json").read_text()),
+            raw.read_plots(root / "waves" / f"{name}.raw"))
+
+
+@pytest.mark.xdist_group("latch_tt")
+def test_sidecar_is_the_latch(root):
+    """The audit's switches are the two transmission gates (an nfet and a pfet each, AF to
+    Y and AR to Y, bodies on the 0 V and vdd sources); the power-clocks are AF and AR;
+    `lasplit rules` audits the waves (exit 0) as the test's audit does."""
+    res, rep, _ = proof_run(root, "tt")
+    side, plots = _waves(root, f"latch_{CELL}_tt")
+    assert side["power_clocks"] == ["v(af)", "v(ar)"]
+    assert side["plots"] == [{"ramp_ns": r, "tick_s": r * 1e-9, "cycles": len(res["bits"]),
+                              "ticks_per_cycle": latch.TICKS} for r in RAMPS]
+    got = sorted((tuple(sorted((s["a"], s["b"]))), tuple(sorted(f["type"] for f in s["fets"])))
+                 for s in side["switches"])
+    assert got == [(("v(af)", "v(y)"), ("n", "p")), (("v(ar)", "v(y)"), ("n", "p"))]
+    for s in side["switches"]:
+        for f in s["fets"]:
+            assert f["body"] == {"n": "v(vss)", "p": "v(vdd)"}[f["type"]]
+            assert f["gate"] in plots[0] and f["id"] in plots[0]
+    proc = run_lasplit("rules", root / "waves" / f"latch_{CELL}_tt.raw")
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert "0 event(s) reported" in proc.stdout
+
+
+# --- the planted faults ----------------------------------------------------------------
+
+@pytest.mark.xdist_group("latch_faults")
+@pytest.mark.parametrize("fault", [None, *FAULTS], ids=["unpatched", *FAULTS])
+def test_planted_fault_fails_the_verdict(root, fault):
+    """Each fault (a patch applied to a copy of the schematic netlist) fails the verdict's
+    levels, turn-on and audit terms at tt; the unpatched copy meets every term."""
+    res, rep, rep0 = fault_run(root, fault)
+    side, plots = _waves(root, f"latch_{CELL}_{FAULT_CORNER}_{fault or 'good'}")
+    got = verdict(res, rep, plots, corner_vdd(FAULT_CORNER))
+    print(f"\n{CELL} {FAULT_CORNER} {fault or 'unpatched'} copy of the schematic:")
+    print("\n".join(figures(res, rep, rep0)))
+    print("  failed terms: " + (", ".join(f"{t} ({len(m)})" for t, m in got.items() if m) or "none"))
+    if fault is None:
+        assert got == {t: [] for t in TERMS}, {t: m[:4] for t, m in got.items() if m}
+    else:
+        assert [t for t in TERMS if got[t]] == ["levels", "turn_on", "audit"], got
+
+
+# --- energy --------------------------------------------------------------------------
+
+@pytest.mark.xdist_group("latch_energy")
+def test_energy_sweep(root):
+    """`lasplit sim scrl_tgl_1` over the spec's energy sweep at tt and the reference load,
+    extracted: the exit status its results call for, the fit's exponent within the stated
+    tolerance, and at the audit ramps the latch below the kit's latch per item."""
+    from lasplit.cli import sim_verdict
+    ramps = spec()["waveform"]["energy_sweep_ns"]
+    load = spec()["waveform"]["reference_load_ff"]
+    out = root / "sweep"
+    proc = run_lasplit("sim", CELL, "--corner", "tt", "--ramps", ",".join(f"{r:g}n" for r in ramps),
+                       "--load", load, "--out", out, "--build", root / "build")
+    print("\n" + proc.stdout)
+    assert proc.returncode in (0, 1), proc.stderr
+    side = json.loads((out / f"{CELL}_tt.json").read_text())
+    res = side["results"]
+    assert proc.returncode == sim_verdict(res)[0], proc.stdout
+    assert [r["ramp_ns"] for r in res["ramps"]] == ramps and res["load_ff"] == load
+    fit = res["fit"]
+    assert fit is not None and fit["within"] and energy.within(fit["n"]), fit
+    for row in res["ramps"]:
+        if row["ramp_ns"] in RAMPS:
+            assert row["levels_ok"] and row["turn_on_ok"], row["ramp_ns"]
+            assert 0 < row["e_item_fj"] < row["inv_e_item_fj"], row
