@@ -12,9 +12,10 @@ A run's verdict (verdict()) has five terms, each the list of what missed:
   the spec's [levels] bands;
 - turn_on: the voltage across each transmission gate as its gate starts to turn on
   (|AF - Y| for F, |AR - Y| for R), every cycle, within the spec's [rules] event_v;
-- audit: lasplit.sim.rules.audit of the same waves from the second cycle on (FIRST_CYCLE:
-  the first starts from the operating point at rest, as the gates' audit does): no spark,
-  squelch or fight reported.
+- audit: lasplit.sim.rules.audit of the same waves from the first data cycle on
+  (FIRST_CYCLE: the bench's lead rest cycle starts from the operating point, as the
+  gates' audit starts from their second cycle): no spark, squelch or fight reported.
+Every term reads the data cycles (the bench reads nothing of its lead).
 
 The planted faults are patches under tests/patches/netlist/ (their first lines say what
 each breaks), applied by apply_patch (here; strict: the hunks must stand in the source at
@@ -48,7 +49,7 @@ CELL = "scrl_tgl_1"
 NETLIST = "extracted"
 CORNERS = list(spec()["signoff"]["liberty_corners"])            # tt, ss, ff
 RAMPS = [float(r) for r in spec()["rules"]["audit_ramps_ns"]]     # 20, 200
-FIRST_CYCLE = 1
+FIRST_CYCLE = latch_bench.LEAD      # the first data cycle: the bench's lead cycles are at rest
 EVENT_V = spec()["rules"]["event_v"]
 TERMS = ("data", "cycle", "levels", "turn_on", "audit")
 PATCHES = Path(__file__).resolve().parent / "patches" / "netlist"
@@ -160,11 +161,12 @@ def cycle_misses(res: dict, plots: list[dict], vdd: float) -> list[str]:
     """Each gate's level at every read boundary against the cycle's symbols."""
     mod = get(CELL)
     items = [tuple(b) for b in res["bits"]]
+    lead = res["lead_cycles"]
     src = latch_bench.nodes(mod)
     out = []
     for row, p in zip(res["ramps"], plots):
         T = row["ramp_ns"] * 1e-9
-        for c, it in enumerate(items):
+        for c, it in enumerate(items, start=lead):
             syms = latch.symbols(mod, it)
             for k in latch.READ:
                 for g in latch.GATES:
@@ -204,22 +206,23 @@ def figures(res: dict, rep: rules.Report, rep0: rules.Report) -> list[str]:
     """Every figure of a run, in lines: per ramp, Y at each read boundary of each bit
     (the range over the cycles that pass it), the largest turn-on voltage of each gate,
     the energies, and the audit's largest S, Q and H (from FIRST_CYCLE on, and from the
-    first cycle)."""
+    lead cycle)."""
     lines = []
     bits = [b for (b,) in res["bits"]]
+    lead = res["lead_cycles"]
     for row in res["ramps"]:
         y = row["y_boundaries_v"]
         reads = []
         for bit in (1, 0):
             for k in latch.READ:
-                vs = [y[c * latch.TICKS + k] for c, b in enumerate(bits) if b == bit]
+                vs = [y[c * latch.TICKS + k] for c, b in enumerate(bits, start=lead) if b == bit]
                 reads.append(f"{bit}@{k} {min(vs):.4f}..{max(vs):.4f}")
         lines.append(f"  {row['ramp_ns']:g} ns  Y V: " + ", ".join(reads))
         lines.append(f"  {row['ramp_ns']:g} ns  turn-on mV: "
                      + ", ".join(f"{g} {v * 1e3:.2f}" for g, v in row["turn_on_max_v"].items())
                      + f"  E/item {row['e_item_fj']:.4g} fJ, kit {row['inv_e_item_fj']:.4g} fJ, "
                        f"ratio {row['ratio']:.4g}")
-        for name, r in (("from cycle 1", rep), ("from cycle 0", rep0)):
+        for name, r in ((f"from cycle {FIRST_CYCLE}", rep), ("from cycle 0", rep0)):
             parts = []
             for rule in rules.RULES:
                 e = r.largest(rule, row["ramp_ns"])
@@ -328,7 +331,7 @@ def test_sidecar_is_the_latch(root):
     res, rep, _ = proof_run(root, "tt")
     side, plots = _waves(root, f"latch_{CELL}_tt")
     assert side["power_clocks"] == ["v(af)", "v(ar)"]
-    assert side["plots"] == [{"ramp_ns": r, "tick_s": r * 1e-9, "cycles": len(res["bits"]),
+    assert side["plots"] == [{"ramp_ns": r, "tick_s": r * 1e-9, "cycles": len(res["bits"]) + FIRST_CYCLE,
                               "ticks_per_cycle": latch.TICKS} for r in RAMPS]
     got = sorted((tuple(sorted((s["a"], s["b"]))), tuple(sorted(f["type"] for f in s["fets"])))
                  for s in side["switches"])

@@ -3,11 +3,18 @@ the kit's latch beside it in the same deck, every ramp in one ngspice session pe
 
 The latch's ports AF, AR, F, F_B, R, R_B are PWL sources from lasplit.sim.latch.levels
 through pwl.points (the cycle is latch.py's and nowhere else); Y carries load_ff;
-VPWR/VPB on a vdd source, VGND/VNB on a 0 V source. Every transient starts with Y at
-rest, vdd/2 (.ic), as the reverse path of a cycle before leaves it: at rest both gates
-are off and only leakage would set Y's operating point, a balance of currents below the
-solver's absolute current tolerance, which leaves Y anywhere in a wide range. The
-deck's header and solver settings are lasplit.sim.ngspice's (models, .temp, tolerances,
+VPWR/VPB on a vdd source, VGND/VNB on a 0 V source.
+
+At rest both gates are off and only leakage would set Y's operating point, a balance of
+currents below the solver's absolute current tolerance, which leaves Y anywhere in a
+wide range; where ngspice finds no operating point by Newton it takes one from its
+pseudo-transient, which keeps no initial condition. So every run starts with LEAD rest
+cycles (latch.symbols of item None: AF and AR at vdd/2, both gates cycling), which put Y
+at rest through the cell's own gates, as the cycles before it in a pipeline would; Y
+also starts each transient at vdd/2 (.ic) where the operating point is found. Nothing
+of the lead is read (levels, turn-ons, energy); the audit of the tests starts after it
+(the sidecar's cycles count it). The kit latch's lead items carry the last data item's
+bit, so that it too starts the data in the state the window ends in. The deck's header and solver settings are lasplit.sim.ngspice's (models, .temp, tolerances,
 the spec's gmin); each transient's maximum step is T / bench.STEPS_PER_TICK, as on the
 gate bench.
 
@@ -71,6 +78,7 @@ from lasplit.spec import corner as corner_table
 from lasplit.util import write_atomic
 
 PERIODS = 3                # `lasplit sim`'s run of data: three periods of latch.data, the last read
+LEAD = 1                   # rest cycles (item None) before the data: none of them is read
 KIT_PINS = {"D": "dk", "GATE": "gatek", "Q": "qk"}   # the kit latch's pins -> bench nodes
 KIT_GATE_TICKS = (1, 3)    # GATE rises at mid-tick 1 and falls at mid-tick 3 of every item
 KIT_RAILS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
@@ -213,11 +221,16 @@ def gate_points(n_items: int, vdd: float, tick_s: float) -> list[tuple[float, fl
     return pts
 
 
-def _kit_sources(items: list[tuple[int]], vdd: float, tick_s: float) -> dict[str, str]:
-    """Bench node -> PWL points text of the kit latch's D and GATE."""
-    bits = [it[0] for it in items]
+def run_of(items: list[tuple[int]]) -> tuple[list, list[int]]:
+    """The cycles of a run: LEAD rest items (None) then the data items; and the kit
+    latch's bit of each (the lead's the last data item's)."""
+    return [None] * LEAD + list(items), [items[-1][0]] * LEAD + [it[0] for it in items]
+
+
+def _kit_sources(bits: list[int], vdd: float, tick_s: float) -> dict[str, str]:
+    """Bench node -> PWL points text of the kit latch's D and GATE (one item a bit)."""
     return {KIT_PINS["D"]: bench._fmt_pts(bench._kit_pwl_points(bits, vdd, tick_s, latch.TICKS)),
-            KIT_PINS["GATE"]: bench._fmt_pts(gate_points(len(items), vdd, tick_s))}
+            KIT_PINS["GATE"]: bench._fmt_pts(gate_points(len(bits), vdd, tick_s))}
 
 
 def _pts(levels: list[float], tick_s: float) -> str:
@@ -225,10 +238,12 @@ def _pts(levels: list[float], tick_s: float) -> str:
 
 
 def build_deck(cell: str, corner: str, nets: Netlists, lev: dict[str, list[float]],
-               items: list[tuple[int]], ramps_ns: list[float], load_ff: float,
+               kit_bits: list[int], ramps_ns: list[float], load_ff: float,
                raw_name: str, saves: list[str], vth_raw: str, window: int) -> tuple[str, dict]:
     """The deck text and the measure plan {ramp index: {source: (measure, node, t0, t1)}};
-    after the transients, the threshold sweep of the latch's FET kinds into vth_raw."""
+    after the transients, the threshold sweep of the latch's FET kinds into vth_raw.
+    lev: the latch's sources over the run's cycles; kit_bits: the kit latch's bit of each
+    cycle; the energy window is the last `window` cycles."""
     mod = get(cell)
     vdd = corner_table(corner)["vdd_v"]
     src = nodes(mod)
@@ -243,7 +258,7 @@ def build_deck(cell: str, corner: str, nets: Netlists, lev: dict[str, list[float
          f"{v(K['VDD'])} {K['VDD']} 0 DC {vdd}", f"{v(K['VSS'])} {K['VSS']} 0 DC 0"]
     for s, node in src.items():
         L.append(f"{v(node)} {node} 0 PWL({_pts(lev[s], t0)})")
-    for node, pts in _kit_sources(items, vdd, t0).items():
+    for node, pts in _kit_sources(kit_bits, vdd, t0).items():
         L.append(f"{v(node)} {node} 0 PWL({pts})")
     L.append(f"xf {' '.join(pmap[p] for p in nets.f_sub.ports)} {nets.f_sub.name}")
     L.append(f"xk {' '.join(kmap[p] for p in nets.kit_sub.ports)} {nets.kit_sub.name}")
@@ -259,17 +274,17 @@ def build_deck(cell: str, corner: str, nets: Netlists, lev: dict[str, list[float
     vecs = sorted(set(src.values()) | set(S.values()) | set(K.values()) | set(kit_in)
                   | {Y_NODE, KIT_PINS["Q"]})
     vecs += inner + [f"{v(n)}#branch" for n in energy_nodes.values()] + saves
-    n_ticks = len(items) * latch.TICKS
+    n_ticks = len(kit_bits) * latch.TICKS
     plan: dict[int, dict] = {}
     C = [".control", "set filetype=binary", "set appendwrite", "save " + " ".join(vecs)]
     for i, T_ns in enumerate(ramps_ns):
         T = T_ns * 1e-9
         tstop = n_ticks * T
-        w0, w1 = (len(items) - window) * latch.TICKS * T, tstop
+        w0, w1 = (len(kit_bits) - window) * latch.TICKS * T, tstop
         C.append(f"* ramp {i}: T = {T_ns:g} ns")
         for s, node in src.items():
             C.append(f"alter @{v(node)}[pwl] = [ {_pts(lev[s], T)} ]")
-        for node, pts in _kit_sources(items, vdd, T).items():
+        for node, pts in _kit_sources(kit_bits, vdd, T).items():
             C.append(f"alter @{v(node)}[pwl] = [ {pts} ]")
         step = T / bench.STEPS_PER_TICK
         C.append(f"tran {step:.6g} {tstop:.9g} 0 {step:.6g}")
@@ -289,10 +304,11 @@ def build_deck(cell: str, corner: str, nets: Netlists, lev: dict[str, list[float
 
 # Reading -------------------------------------------------------------------------
 
-def turn_on_volts(cell, plot: dict[str, np.ndarray], tick_s: float, cycles: int) -> list[dict]:
+def turn_on_volts(cell, plot: dict[str, np.ndarray], tick_s: float, cycles: int,
+                  first: int = 0) -> list[dict]:
     """The voltage across each transmission gate where its gate's ramp starts
-    (latch.turn_ons), every cycle: one dict per gate and cycle (gate, data port, cycle,
-    boundary, t_s, v: |V(data) - V(Y)|)."""
+    (latch.turn_ons), every cycle from `first` to `cycles`: one dict per gate and cycle
+    (gate, data port, cycle, boundary, t_s, v: |V(data) - V(Y)|)."""
     mod = get(cell) if isinstance(cell, str) else cell
     src = nodes(mod)
     want = ["time", f"v({Y_NODE})"] + [f"v({src[d]})" for _, d, _ in latch.turn_ons(mod).values()]
@@ -301,7 +317,7 @@ def turn_on_volts(cell, plot: dict[str, np.ndarray], tick_s: float, cycles: int)
         raise LasplitError(f"the waves lack {', '.join(missing)}: no turn-on can be read")
     t = plot["time"]
     out = []
-    for c in range(cycles):
+    for c in range(first, cycles):
         for gate, (tick, data, _) in latch.turn_ons(mod).items():
             b = c * latch.TICKS + tick
             tq = b * tick_s
@@ -324,18 +340,17 @@ def turn_on_problems(turn_ons: list[dict], limit: float) -> list[dict]:
     return [x for x in turn_ons if not x["v"] <= limit]
 
 
-def kit_q(plot: dict[str, np.ndarray], items: list[tuple[int]], vdd: float, tick_s: float) -> list[float]:
-    """The kit latch's Q at the last boundary of each item; LasplitError unless each
-    holds the item's bit at full swing (spec [levels])."""
-    n = len(items) * latch.TICKS
+def kit_q(plot: dict[str, np.ndarray], bits: list[int], vdd: float, tick_s: float) -> list[float]:
+    """The kit latch's Q at the last boundary of each cycle; LasplitError unless each
+    holds the cycle's bit at full swing (spec [levels])."""
+    n = len(bits) * latch.TICKS
     q = lv.at_boundaries(plot["time"], plot[f"v({KIT_PINS['Q']})"], tick_s, n)
-    out = [float(q[k * latch.TICKS + latch.TICKS - 1]) for k in range(len(items))]
-    bad = [(k, it[0], x) for k, (it, x) in enumerate(zip(items, out))
-           if not lv.matches(x, vdd, str(it[0]))]
+    out = [float(q[k * latch.TICKS + latch.TICKS - 1]) for k in range(len(bits))]
+    bad = [(k, b, x) for k, (b, x) in enumerate(zip(bits, out)) if not lv.matches(x, vdd, str(b))]
     if bad:
         k, b, x = bad[0]
         raise LasplitError(f"the reference latch did not take its data: Q reads {x:.3g} V at the "
-                           f"end of item {k} (bit {b}); {len(bad)} of {len(items)} items missed")
+                           f"end of cycle {k} (bit {b}); {len(bad)} of {len(bits)} cycles missed")
     return out
 
 
@@ -349,9 +364,9 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     """Run the latch's bench at every ramp (ns) in one ngspice session; write NAME.raw and
     NAME.json in out_dir.
 
-    bits: the items (the bit passed, one an item); default PERIODS periods of latch.data.
-    edit(levels) may change the cycle's source levels in place (a damaged stimulus for the
-    tests). drop: an optional device of the cell (Cell.optional) left out. Returns the
+    bits: the items (the bit passed, one an item); default PERIODS periods of latch.data;
+    the run is LEAD rest cycles, then the items. edit(levels) may change the sources'
+    levels over the run in place (a damaged stimulus for the tests). drop: an optional device of the cell (Cell.optional) left out. Returns the
     results (the module's words)."""
     from lasplit.sim import energy
     from lasplit.sim.rules import limits
@@ -373,10 +388,11 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     out_dir, build_dir = Path(out_dir), Path(build_dir)
     event_v = limits(vdd)["event_v"]
 
-    lev = latch.levels(mod, items, vdd)
+    run, kit_bits = run_of(items)
+    lev = latch.levels(mod, run, vdd)
     if edit is not None:
         edit(lev)
-        n = len(items) * latch.TICKS + 1
+        n = len(run) * latch.TICKS + 1
         srcs = latch.sources(mod)
         if set(lev) != set(srcs) or any(len(x) != n for x in lev.values()):
             raise LasplitError(f"edit() must keep sources {srcs}, {n} levels each")
@@ -393,7 +409,7 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     vth_raw = folder / f"{stem}_vth.raw"
     for f in (raw_tmp, vth_raw):
         f.unlink(missing_ok=True)            # appendwrite: never append to an old file
-    deck, plan = build_deck(cell, corner, nets, lev, items, ramps_ns, load_ff,
+    deck, plan = build_deck(cell, corner, nets, lev, kit_bits, ramps_ns, load_ff,
                             raw_tmp.name, saves, vth_raw.name, window)
     t_start = time.monotonic()
     res = ngspice.run(deck, folder, stem, op_fallback=True)   # its energy is the last period's
@@ -407,9 +423,9 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
         raise LasplitError(f"{raw_tmp}: device vectors missing: {sorted(missing)[:3]}")
     table = bench.vth_table(vth_raw, bench.fet_kinds(nets.f_sub), vdd)
 
-    want_y = expected_y(mod, items)
-    n_bound = len(items) * latch.TICKS
-    read = latch.read_boundaries(len(items))
+    want_y = expected_y(mod, run)
+    n_bound = len(run) * latch.TICKS
+    read = [b for b in latch.read_boundaries(len(run)) if b >= LEAD * latch.TICKS]
     rows = []
     for i, T_ns in enumerate(ramps_ns):
         T = T_ns * 1e-9
@@ -435,7 +451,7 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
         e_kit = sum(e_src[k] for k in kit_keys)
         yv = lv.at_boundaries(p["time"], p[f"v({Y_NODE})"], T, n_bound)
         errs = lv.compare(yv, want_y, vdd, read)
-        ons = turn_on_volts(mod, p, T, len(items))
+        ons = turn_on_volts(mod, p, T, len(run), first=LEAD)
         rows.append({"ramp_ns": T_ns, "e_item_fj": e_cell, "inv_e_item_fj": e_kit,
                      "ratio": e_kit / e_cell if e_cell > 0 else float("inf"),
                      "sources_fj": {k: e_src[k] for k in cell_keys},
@@ -446,10 +462,10 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
                      "turn_on_max_v": {g: max(x["v"] for x in ons if x["gate"] == g)
                                        for g in latch.turn_ons(mod)},
                      "turn_on_ok": not turn_on_problems(ons, event_v),
-                     "kit_q_v": kit_q(p, items, vdd, T)})
+                     "kit_q_v": kit_q(p, kit_bits, vdd, T)})
     results = {"netlist": str(nets.f), "without": drop, "inv_netlist": str(nets.kit),
                "kit": mod.kit, "load_ff": load_ff, "bits": [list(it) for it in items],
-               "window_cycles": list(range(len(items) - window, len(items))),
+               "lead_cycles": LEAD, "window_cycles": list(range(len(run) - window, len(run))),
                "items": window, "inv_edge_ns": bench.INV_EDGE_NS, "kit_gate_ticks": list(KIT_GATE_TICKS),
                "event_v": event_v, "read_boundaries": read, "ngspice_s": round(seconds, 2),
                "ramps": rows, "fit": None}
@@ -457,7 +473,7 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
         f = energy.fit([r["ramp_ns"] for r in rows], [r["e_item_fj"] for r in rows])
         results["fit"] = {**f.as_dict(), "within": energy.within(f.n)}
     side = {"cell": cell, "corner": corner, "vdd": vdd,
-            "plots": [{"ramp_ns": float(T_ns), "tick_s": T_ns * 1e-9, "cycles": len(items),
+            "plots": [{"ramp_ns": float(T_ns), "tick_s": T_ns * 1e-9, "cycles": len(run),
                        "ticks_per_cycle": latch.TICKS} for T_ns in ramps_ns],
             "power_clocks": power_clocks(mod), "switches": sw, "vth_table": table, "results": results}
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -500,10 +516,10 @@ def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: fl
     ref = get(cell).kit.replace("sky130_fd_sc_hd__", "")
     read = len(r["read_boundaries"])
     say(f"{what}, {r['netlist']}")
-    say(f"{'ramp ns':>8} {'E/item fJ':>11} {ref + ' fJ':>11} {'ratio':>8}  {'turn-on':<24}  levels")
+    say(f"{'ramp ns':>8} {'E/item fJ':>11} {ref + ' fJ':>11} {'ratio':>8}  {'turn-on':<30}  levels")
     for row in r["ramps"]:
         say(f"{row['ramp_ns']:>8g} {row['e_item_fj']:>11.4g} {row['inv_e_item_fj']:>11.4g} "
-            f"{row['ratio']:>8.4g}  {turn_on_words(row, r['event_v']):<24}  {level_words(row, read)}")
+            f"{row['ratio']:>8.4g}  {turn_on_words(row, r['event_v']):<30}  {level_words(row, read)}")
     say(f"turn-on: the voltage across each transmission gate as its gate starts to turn on "
         f"(|AF - Y| for F, |AR - Y| for R), the largest over the cycles, against the spec's "
         f"[rules] event_v {r['event_v']:g} V")
