@@ -264,6 +264,62 @@ def test_turn_on_limit_both_sides_and_garbled():
         latch_bench.turn_on_volts(mod, _plot(0.0), 1e-9, 2)     # waves shorter than 2 cycles
 
 
+def _ideal(bits: list[int], vdd: float, T: float, gate_edit=None) -> tuple[dict, list[dict]]:
+    """A run's results and plot with every source and Y at the cycle's own levels (the
+    lead, then `bits`); gate_edit(levels) may move a gate's levels first."""
+    mod = get(CELL)
+    run, kit_bits = latch_bench.run_of([(b,) for b in bits])
+    lev = latch.levels(mod, run, vdd)
+    if gate_edit:
+        gate_edit(lev)
+    n = len(run) * latch.TICKS
+    t = np.linspace(0, n * T, n * 20 + 1)
+    kb = np.arange(n + 1) * T
+    plot = {"time": t, **{f"v({s.lower()})": np.interp(t, kb, v) for s, v in lev.items()}}
+    syms = latch_bench.expected_y(mod, run) + ["N"]
+    plot["v(y)"] = np.interp(t, kb, [{"0": 0.0, "1": vdd, "N": vdd / 2}[x] for x in syms])
+    plot["v(qk)"] = np.interp(t, kb, np.repeat([b * vdd for b in kit_bits] + [kit_bits[-1] * vdd],
+                                               [latch.TICKS] * len(kit_bits) + [1]))
+    res = {"bits": [[b] for b in bits], "lead_cycles": latch_bench.LEAD,
+           "ramps": [{"ramp_ns": T * 1e9}]}
+    return res, [plot]
+
+
+def test_cycle_term_and_kit_reference_both_sides():
+    """The verdict's cycle term: the ideal cycle meets it; a gate just inside the full
+    swing band at a read boundary passes, just past it misses, a missing gate vector
+    fails. The kit latch's Q: its bits pass, a Q just past the band at an item's end is
+    refused (no comparison against a latch that did not latch)."""
+    vdd, T, bits = 1.8, 20e-9, [1, 0, 1, 0]
+    res, plots = _ideal(bits, vdd, T)
+    assert cycle_misses(res, plots, vdd) == []
+    swing = (1 - spec()["levels"]["full_swing_min"]) * vdd
+    k = (latch_bench.LEAD + 1) * latch.TICKS + latch.HELD[1]   # both gates off: F at 0
+
+    def moved(by):
+        def edit(lev):
+            lev["F"][k] = by
+        return edit
+    assert cycle_misses(*_ideal(bits, vdd, T, moved(swing * 0.99)), vdd) == []
+    miss = cycle_misses(*_ideal(bits, vdd, T, moved(swing * 1.01)), vdd)
+    assert len(miss) == 1 and "F reads" in miss[0]
+    del plots[0]["v(r_b)"]
+    with pytest.raises(KeyError):
+        cycle_misses(res, plots, vdd)
+    _, (plot,) = _ideal(bits, vdd, T)
+    run, kit_bits = latch_bench.run_of([(b,) for b in bits])
+    assert latch_bench.kit_q(plot, kit_bits, vdd, T) == pytest.approx([b * vdd for b in kit_bits])
+    end = (latch_bench.LEAD + 1) * latch.TICKS + latch.TICKS - 1      # the end of item 1 (a 0)
+    for by, ok in ((swing * 0.99, True), (swing * 1.01, False)):
+        q = plot["v(qk)"].copy()
+        q[np.argmin(np.abs(plot["time"] - end * T))] = by
+        if ok:
+            latch_bench.kit_q({**plot, "v(qk)": q}, kit_bits, vdd, T)
+        else:
+            with pytest.raises(LasplitError, match="did not take its data"):
+                latch_bench.kit_q({**plot, "v(qk)": q}, kit_bits, vdd, T)
+
+
 def test_items_and_window():
     """The default run: three periods of 1, 0; a window that does not alternate, or does
     not follow its last item, or is too short, is refused."""
