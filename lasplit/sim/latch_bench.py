@@ -14,9 +14,11 @@ at rest through the cell's own gates, as the cycles before it in a pipeline woul
 also starts each transient at vdd/2 (.ic) where the operating point is found. Nothing
 of the lead is read (levels, turn-ons, energy); the audit of the tests starts after it
 (the sidecar's cycles count it). The kit latch's lead items carry the last data item's
-bit, so that it too starts the data in the state the window ends in. The deck's header and solver settings are lasplit.sim.ngspice's (models, .temp, tolerances,
-the spec's gmin); each transient's maximum step is T / bench.STEPS_PER_TICK, as on the
-gate bench.
+bit, so that it too starts the data in the state the window ends in.
+
+The deck's header and solver settings are lasplit.sim.ngspice's (models, .temp,
+tolerances, the spec's gmin); each transient's maximum step is T / bench.STEPS_PER_TICK,
+as on the gate bench.
 
 The conventional reference is the cell's kit counterpart (Cell.kit, a latch with pins D,
 GATE and Q: KIT_PINS) on the same load, with its own VPWR/VPB, VGND/VNB, D and GATE
@@ -27,13 +29,13 @@ that Q takes the item's bit: with alternating data, one Q transition per item. Q
 at the last boundary of each item; a reference that did not take its bit there is
 refused (LasplitError): no comparison is made against a latch that did not latch.
 
-Read per ramp:
+Read per ramp, over the data cycles:
 - Y at every read boundary (latch.read_boundaries: the rest that starts a cycle, the end
   of F's on flat, the end of the hold with both gates off, the end of R's on flat)
   against latch.expected_y, with levels.compare (spec [levels]);
 - the voltage across each transmission gate as it starts to turn on (latch.turn_ons:
   |V(AF) - V(Y)| at the boundary where F's ramp starts, |V(AR) - V(Y)| where R's does),
-  every cycle, against the spec's [rules] event_v;
+  every data cycle, against the spec's [rules] event_v;
 - the energy per item of every source (the latch's AF, AR, F, F_B, R, R_B and rails;
   the kit latch's D, GATE and rails): the integral of -v*i over the last period of the
   data (the last len(latch.data(cell)) items, which start and end in one state: the
@@ -54,7 +56,9 @@ switches and the saved device currents: the audit is for the SCRL cell only.
 The results keep the gate bench's contract (lasplit.sim.bench.simulate: per ramp
 e_item_fj, inv_e_item_fj (the kit counterpart's), ratio, sources_fj, inv_sources_fj,
 levels_ok, level_errors, n_level_errors, y_boundaries_v; "fit" with 4 ramps or more) and
-add per ramp turn_ons, turn_on_max_v, turn_on_ok and kit_q_v.
+add per ramp turn_ons, turn_on_max_v, turn_on_ok and kit_q_v (the kit latch's Q at the
+end of every cycle), and lead_cycles, window_cycles (counted with the lead) and
+read_boundaries.
 """
 from __future__ import annotations
 
