@@ -18,7 +18,7 @@ A run's verdict (verdict()) has five terms, each the list of what missed:
 Every term reads the data cycles (the bench reads nothing of its lead).
 
 The planted faults are patches under tests/patches/netlist/ (their first lines say what
-each breaks), applied by apply_patch (here; strict: the hunks must stand in the source at
+each breaks), applied by tests/patches.py (strict: the hunks must stand in the source at
 their lines) to a copy of the cell's schematic netlist and run at tt: each must fail the
 levels, the turn-on voltage and the audit. The unpatched copy, run the same way, passes
 every term: the faults fail by their patches.
@@ -36,6 +36,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import patches
 import simcache
 from conftest import run_lasplit
 from lasplit.cells import get
@@ -65,62 +66,6 @@ def root(tmp_path_factory):
     return tmp_path_factory.mktemp("latch")
 
 
-# --- planted faults: a small strict applier of one-file unified diffs ------------------
-
-_HUNK = re.compile(r"^@@ -(\d+)(?:,(\d+))? \+(\d+)(?:,(\d+))? @@")
-
-
-class PatchError(Exception):
-    """A patch that is no deliberate test bug of one file, or does not apply."""
-
-
-def apply_patch(patch: Path, src: Path, dst: Path) -> Path:
-    """Write `src` with `patch` applied to `dst` (src is only read). The patch's first
-    lines are comments, the first '# Deliberate test bug: ...'; then one file's unified
-    diff whose every hunk's old lines (context and removed) stand in `src` at the hunk's
-    line, its @@ counts matching its body. Anything else is a PatchError."""
-    lines = Path(patch).read_text().splitlines()
-    k = next((i for i, ln in enumerate(lines) if ln.startswith("--- ")), None)
-    if (k is None or k == 0 or not lines[0].startswith("# Deliberate test bug: ")
-            or not all(ln.startswith("#") for ln in lines[:k])):
-        raise PatchError(f"{patch}: its first lines must be comments, the first "
-                         "'# Deliberate test bug: ...', before the diff")
-    if k + 1 >= len(lines) or not lines[k + 1].startswith("+++ "):
-        raise PatchError(f"{patch}: '---' is not followed by '+++'")
-    text = Path(src).read_text().splitlines()
-    out, pos, i = [], 0, k + 2
-    while i < len(lines):
-        m = _HUNK.match(lines[i])
-        if not m:
-            raise PatchError(f"{patch}: line {i + 1} is no hunk header: {lines[i][:60]!r}")
-        start = int(m.group(1)) - 1
-        n_old = 1 if m.group(2) is None else int(m.group(2))
-        n_new = 1 if m.group(4) is None else int(m.group(4))
-        old, new = [], []
-        i += 1
-        while i < len(lines) and not lines[i].startswith("@@"):
-            tag, body = lines[i][:1], lines[i][1:]
-            if tag not in " -+":
-                raise PatchError(f"{patch}: line {i + 1} is no diff line: {lines[i][:60]!r}")
-            if tag in " -":
-                old.append(body)
-            if tag in " +":
-                new.append(body)
-            i += 1
-        if (len(old), len(new)) != (n_old, n_new):
-            raise PatchError(f"{patch}: a hunk at line {start + 1} holds {len(old)}/{len(new)} "
-                             f"lines, its header says {n_old}/{n_new}")
-        if start < pos or text[start:start + n_old] != old:
-            raise PatchError(f"{patch}: the hunk at line {start + 1} does not stand in {src}")
-        out += text[pos:start] + new
-        pos = start + n_old
-    if pos == 0 and not out:
-        raise PatchError(f"{patch}: no hunk")
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    dst.write_text("\n".join(out + text[pos:]) + "\n")
-    return dst
-
-
 # --- runs ---------------------------------------------------------------------------
 
 @functools.cache
@@ -147,7 +92,7 @@ def schematic_copy(root: Path, fault: str | None) -> Path:
         dst.parent.mkdir(parents=True, exist_ok=True)
         dst.write_text(src.read_text())
         return dst
-    return apply_patch(PATCHES / FAULTS[fault], src, dst)
+    return patches.apply(PATCHES / FAULTS[fault], src, dst)
 
 
 def fault_run(root: Path, fault: str | None):
@@ -335,25 +280,12 @@ def test_items_and_window():
         latch_bench.simulate("scrl_inv_1", "tt", RAMPS, Path("/nonexistent"))
 
 
-def test_patch_applier_is_strict(tmp_path):
-    """A fault's patch applies only where its hunks stand; a patch that does not say it is
-    a deliberate test bug, or whose source moved, is refused."""
-    src = tmp_path / "src.spice"
-    src.write_text("a\nb\nc\n")
-    good = tmp_path / "good.patch"
-    good.write_text("# Deliberate test bug: b to B\n--- a/x\n+++ b/x\n@@ -1,3 +1,3 @@\n a\n-b\n+B\n c\n")
-    assert apply_patch(good, src, tmp_path / "out").read_text() == "a\nB\nc\n"
-    assert src.read_text() == "a\nb\nc\n"
-    bare = tmp_path / "bare.patch"
-    bare.write_text("--- a/x\n+++ b/x\n@@ -1,3 +1,3 @@\n a\n-b\n+B\n c\n")
-    with pytest.raises(PatchError, match="Deliberate"):
-        apply_patch(bare, src, tmp_path / "out2")
-    src.write_text("a\nx\nc\n")
-    with pytest.raises(PatchError, match="does not stand"):
-        apply_patch(good, src, tmp_path / "out3")
+def test_fault_patches_say_they_are_test_bugs():
+    """Each fault's patch is a deliberate test bug of one file (tests/patches.py reads its
+    header and hunks; tests/test_patches.py holds the applier strict)."""
     for name in FAULTS.values():
-        head = (PATCHES / name).read_text().splitlines()[0]
-        assert head.startswith("# Deliberate test bug: "), name
+        assert patches.header(PATCHES / name)[0].startswith("# Deliberate test bug: "), name
+        assert patches.hunks(PATCHES / name), name
 
 
 # --- the transient proof -----------------------------------------------------------------

@@ -193,16 +193,12 @@ class Netlists:
         return [self.f, self.kit]
 
 
-def netlists(cell: str, netlist: str | Path, build_dir: Path, folder: Path,
-             drop: str | None = None) -> Netlists:
-    """The cell's netlist (kind or file; without the optional device `drop`) and the kit
-    counterpart's (extracted, or its kit subckt for a schematic run)."""
+def netlists(cell: str, netlist: str | Path, build_dir: Path, folder: Path) -> Netlists:
+    """The cell's netlist (kind or file) and the kit counterpart's (extracted, or its kit
+    subckt for a schematic run)."""
     mod = get(cell)
     kind = "schematic" if netlist == "schematic" else "extracted"
     f = bench.cell_netlist(cell, netlist, build_dir).resolve()
-    if drop:
-        out = Path(build_dir).resolve() / cell / "netlist" / f"{cell}_without_{drop}.{kind}.spice"
-        f = bench.without(cell, drop, f, out).resolve()
     k = bench.kit_netlist(mod.kit, kind, build_dir, folder).resolve()
     f_sub = read_subckt(f, mod.name)
     if set(f_sub.ports) != set(mod.ports):
@@ -363,15 +359,13 @@ def kit_q(plot: dict[str, np.ndarray], bits: list[int], vdd: float, tick_s: floa
 def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
              load_ff: float = 10, netlist: str | Path = "extracted", build_dir: Path = Path("build"),
              bits: list | None = None, cycles: int | None = None,
-             edit: Callable[[dict[str, list[float]]], None] | None = None,
-             name: str | None = None, drop: str | None = None) -> dict:
+             name: str | None = None) -> dict:
     """Run the latch's bench at every ramp (ns) in one ngspice session; write NAME.raw and
     NAME.json in out_dir.
 
     bits: the items (the bit passed, one an item); default PERIODS periods of latch.data;
-    the run is LEAD rest cycles, then the items. edit(levels) may change the sources'
-    levels over the run in place (a damaged stimulus for the tests). drop: an optional device of the cell (Cell.optional) left out. Returns the
-    results (the module's words)."""
+    the run is LEAD rest cycles, then the items. Returns the results (the module's
+    words)."""
     from lasplit.sim import energy
     from lasplit.sim.rules import limits
     mod = get(cell)
@@ -388,23 +382,17 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     why = window_problem(mod, items)
     if why:
         raise LasplitError(f"items {items}: no energy window: {why}")
-    stem = name or bench.stem_of(cell, corner, drop)
+    stem = name or bench.stem_of(cell, corner)
     out_dir, build_dir = Path(out_dir), Path(build_dir)
     event_v = limits(vdd)["event_v"]
 
     run, kit_bits = run_of(items)
     lev = latch.levels(mod, run, vdd)
-    if edit is not None:
-        edit(lev)
-        n = len(run) * latch.TICKS + 1
-        srcs = latch.sources(mod)
-        if set(lev) != set(srcs) or any(len(x) != n for x in lev.values()):
-            raise LasplitError(f"edit() must keep sources {srcs}, {n} levels each")
 
     (build_dir / "sim").mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{stem}.", dir=build_dir / "sim")).resolve()
     try:
-        nets = netlists(cell, netlist, build_dir, folder, drop)
+        nets = netlists(cell, netlist, build_dir, folder)
     except BaseException:
         shutil.rmtree(folder, ignore_errors=True)
         raise
@@ -467,7 +455,7 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
                                        for g in latch.turn_ons(mod)},
                      "turn_on_ok": not turn_on_problems(ons, event_v),
                      "kit_q_v": kit_q(p, kit_bits, vdd, T)})
-    results = {"netlist": str(nets.f), "without": drop, "inv_netlist": str(nets.kit),
+    results = {"netlist": str(nets.f), "inv_netlist": str(nets.kit),
                "kit": mod.kit, "load_ff": load_ff, "bits": [list(it) for it in items],
                "lead_cycles": LEAD, "window_cycles": list(range(len(run) - window, len(run))),
                "items": window, "inv_edge_ns": bench.INV_EDGE_NS, "kit_gate_ticks": list(KIT_GATE_TICKS),
@@ -498,7 +486,7 @@ def turn_on_words(row: dict, event_v: float) -> str:
 
 
 def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: float = 10,
-        netlist: str = "extracted", build_dir: Path = Path("build"), drop: str | None = None,
+        netlist: str = "extracted", build_dir: Path = Path("build"),
         tag: str | None = None, say: Callable[[str], None] | None = None) -> dict:
     """`lasplit sim` of a latch: simulate and print the table (and the fit with 4 ramps or
     more), each line flushed; a line says what runs before the one ngspice session
@@ -511,12 +499,12 @@ def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: fl
         def say(line: str) -> None:
             print(line, flush=True)
     t0 = time.monotonic()
-    stem = bench.stem_of(cell, corner, drop, tag)
-    what = f"{cell}{' without ' + drop if drop else ''} at {corner}, {load_ff:g} fF"
+    stem = bench.stem_of(cell, corner, tag)
+    what = f"{cell} at {corner}, {load_ff:g} fF"
     say(f"{what}: running {len(ramps)} ramp{'s' if len(ramps) != 1 else ''} "
         f"({', '.join(f'{t:g}' for t in ramps)} ns) in one ngspice session")
     r = simulate(cell, corner, ramps, out, load_ff=load_ff, netlist=netlist, build_dir=build_dir,
-                 drop=drop, name=stem)
+                 name=stem)
     ref = get(cell).kit.replace("sky130_fd_sc_hd__", "")
     read = len(r["read_boundaries"])
     say(f"{what}, {r['netlist']}")
