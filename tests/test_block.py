@@ -26,7 +26,9 @@ from lasplit.layout.build import build
 from lasplit.signoff import block
 from lasplit.signoff import drc as cell_drc
 from lasplit.signoff.lvs import lvs as netgen_lvs
+from lasplit.sim import characterize
 from lasplit.spec import spec
+from lasplit.views import power
 
 pytestmark = pytest.mark.xdist_group("block")   # one xdist worker, its session fixtures
 
@@ -353,6 +355,50 @@ def test_sta_used_corner_rc(run, corner):
     assert s["rules"] == spec()["rc"][spec()["corners"][corner]["rc"]]
     assert "*D_NET" in s["spef"].read_text()
     assert "Found 0 unannotated drivers." in (s["spef"].parent / f"sta_{corner}.log").read_text()
+
+
+def node_loads_ff(run, corner: str, spef: Path | None = None) -> dict[str, float]:
+    """fF of each SCRL node of the routed block at `corner` (lasplit.views.power.energy on
+    routed.v): the Liberty capacitances of the lasplit pins the node drives plus its wire,
+    the D_NET total of the corner's SPEF (or `spef`); the port load the SDC sets on OUT is
+    left out, so the figure is the least load the node can present. LasplitError where a
+    node is not in the SPEF or the SPEF cannot be read."""
+    s = run["sta"][corner]
+    rep = power.energy(run["flow"]["work"] / "signoff" / "routed.v", corner,
+                       characterize.RAMPS_NS[0], s["liberty"].parent, spef or s["spef"])
+    missing = [n.net for n in rep.nodes if n.wire_pf is None]
+    if missing:
+        raise LasplitError(f"SCRL nodes not in the SPEF: {', '.join(missing)}")
+    return {n.net: n.load_pf * 1e3 for n in rep.nodes}
+
+
+@pytest.mark.parametrize("corner", spec()["signoff"]["liberty_corners"])
+def test_routed_nodes_within_the_load_index(run, corner):
+    """Every routed SCRL node's load lies within the Liberty's load index (no figure of the
+    block is extrapolated), and the project's point below the spec's loads
+    (characterize.LOAD_BELOW_SPEC_FF) lies below the least of them. Measured by the block's
+    sign-off run of branch h-loads (python3 -m lasplit.signoff.block, the committed
+    Liberty): n1 4.24 / 4.50 / 4.82 fF and OUT 5.41 / 5.73 / 6.12 fF at ff / tt / ss (the
+    port's 5 fF aside)."""
+    loads = node_loads_ff(run, corner)
+    print(f"\nrouted SCRL node loads at {corner}: "
+          + ", ".join(f"{n} {c:.4g} fF" for n, c in sorted(loads.items())))
+    assert set(loads) == {"n1", "OUT"}, loads
+    assert characterize.loads_outside(loads) == []
+    assert characterize.LOAD_BELOW_SPEC_FF < min(loads.values())
+
+
+def test_routed_node_loads_need_the_spef(run, tmp_path):
+    """A SPEF without n1's D_NET, or without its capacitance unit, cannot give the loads."""
+    text = run["sta"]["tt"]["spef"].read_text()
+    num = re.search(r"^(\*\d+) n1\s*$", text, re.M).group(1)      # *NAME_MAP entry
+    cut = re.sub(rf"^\*D_NET {re.escape(num)} .*?^\*END\s*$", "", text, count=1, flags=re.S | re.M)
+    nounit = re.sub(r"^\*C_UNIT .*$", "", text, count=1, flags=re.M)
+    assert cut != text and nounit != text
+    for name, bad, msg in (("cut", cut, "not in the SPEF: n1"), ("nounit", nounit, "no \\*C_UNIT")):
+        (tmp_path / f"{name}.spef").write_text(bad)
+        with pytest.raises(LasplitError, match=msg):
+            node_loads_ff(run, "tt", tmp_path / f"{name}.spef")
 
 
 def test_sta_black_box_fails(run, tmp_path):

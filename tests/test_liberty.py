@@ -19,13 +19,14 @@ cell is tested the moment it is registered).
   with the full search where the crossing lies outside, so a miss reports the fresh value.
 - Independent benches (tests/benches/scrl_bench.py: own decks, own reading)
   re-simulate at every corner the corner points of each table of every input state
-  (first and last ramp x first and last load; setup and hold of each input at first
-  and last input ramp x first and last PHI ramp, the hold riding in the setup's
-  sessions), at tt also the index point, the arcs from rest, the pin capacitances and
-  every leakage state, and must agree. Each setup and hold search starts at the
-  committed library's value (bench_seed): the figure is the bench's own crossing, and
-  a value that misses it by more than the seed's bracket gives the full search.
-  Damaged copies of the library (a delay halved,
+  (first and last ramp x the first, second and last load, BENCH_LOADS: the first
+  column the project's point below the spec's loads, the second the spec's first;
+  setup and hold of each input at first and last input ramp x first and last PHI
+  ramp, the hold riding in the setup's sessions), at tt also the index point, the
+  arcs from rest, the pin capacitances and every leakage state, and must agree. Each
+  setup and hold search starts at the committed library's value (bench_seed): the
+  figure is the bench's own crossing, and a value that misses it by more than the
+  seed's bracket gives the full search. Damaged copies of the library (a delay halved,
   one only at the last ramp, rise and fall swapped, min for max, one arc's `when`
   swapped with another's, two inputs' setups or the inputs themselves swapped, a hold
   halved or its edges swapped, hold and setup swapped, a leakage state moved ...) fail
@@ -66,7 +67,7 @@ import pytest
 from lasplit import tech
 from lasplit.cells import get, names
 from lasplit.errors import LasplitError
-from lasplit.sim import sequence
+from lasplit.sim import characterize, sequence
 from lasplit.spec import corner, spec
 from lasplit.views import liberty as lv
 from lasplit.views.verilog import delays as verilog_delays
@@ -85,7 +86,9 @@ CELL_CORNERS = [(cell, c) for cell in CELLS for c in CORNERS]
 TOLS = spec()["tolerances"]
 WAVE = spec()["waveform"]
 RAMPS = [float(r) for r in WAVE["ramps_ns"]]
-LOADS = [float(c) for c in WAVE["load_ff"]]
+LOADS = characterize.LOADS_FF          # the spec's load_ff and the project's point below it
+# the load columns the benches re-simulate: the index's ends and the spec's first point
+BENCH_LOADS = [LOADS[0], LOADS[1], LOADS[-1]]
 REF_LOAD = float(WAVE["reference_load_ff"])
 RAMP, LOAD_FF = lv.VERILOG_POINT                      # 20 ns, 10 fF: the index point
 CAP_RAMP = float(spec()["signoff"]["model_check_ramps_ns"][0])   # pin capacitances
@@ -144,7 +147,7 @@ def ends(xs: list[float]) -> list[float]:
 
 def arc_points(c: str) -> list[tuple[float, float]]:
     """(ramp ns, load fF) of the delay, transition and energy tables checked at c."""
-    pts = [(r, l) for r in ends(RAMPS) for l in ends(LOADS)]
+    pts = [(r, l) for r in ends(RAMPS) for l in BENCH_LOADS]
     return pts + ([(RAMP, LOAD_FF)] if c == INDEX_CORNER and (RAMP, LOAD_FF) not in pts else [])
 
 
@@ -779,6 +782,8 @@ DAMAGES = [
                                                                                 row=LAST_R)),
     Damage("cell_fall doubled at the last load only", lambda t, c: scale_tables(t, "cell_fall", 2.0,
                                                                                  col=LAST_L)),
+    Damage("cell_rise halved at the first load only (the project's point below the spec's)",
+           lambda t, c: scale_tables(t, "cell_rise", 0.5, col=0)),
     Damage("cell_rise halved in the last arc that has one only",
            lambda t, c: scale_tables(t, "cell_rise", 0.5, which=LAST)),
     Damage("cell_rise ramp rows upside down", lambda t, c: upside_down(t, "cell_rise")),
@@ -815,6 +820,8 @@ DAMAGES = [
     Damage("fall energy doubled", lambda t, c: scale_tables(t, "fall_power", 2.0)),
     Damage("energy doubled at the last load only", lambda t, c: scale_tables(
         scale_tables(t, "rise_power", 2.0, col=LAST_L), "fall_power", 2.0, col=LAST_L)),
+    Damage("energy halved at the first load only", lambda t, c: scale_tables(
+        scale_tables(t, "rise_power", 0.5, col=0), "fall_power", 0.5, col=0)),
     Damage("energy halved at the last ramp only", lambda t, c: scale_tables(
         scale_tables(t, "rise_power", 0.5, row=LAST_R), "fall_power", 0.5, row=LAST_R)),
     Damage("the first input's rise/fall capacitance swapped",
@@ -1278,10 +1285,10 @@ HISTORY_CELL, HISTORY_CORNER = "scrl_nand2_1", "ff"     # where a point without 
 
 def test_regeneration_point_does_not_depend_on_history(work):
     """A point gives the same figures first in a session and after other runs: a setup
-    point (A falling, 2 / 2 ns) and a cycle run (2 ns, 2 fF) of the product's pieces, each
-    first, then again after the other, in one session, agree within 1e-6. A deliberate
-    test bug (the `reset` at the start of the second setup point removed, in a copy of the
-    session) moves it by more than that: the check has teeth."""
+    point (A falling, 2 / 2 ns) and a cycle run (2 ns, the first load) of the product's
+    pieces, each first, then again after the other, in one session, agree within 1e-6.
+    A deliberate test bug (the `reset` at the start of the second setup point removed, in
+    a copy of the session) moves it by more than that: the check has teeth."""
     from lasplit.sim import characterize as ch
     build = work / "build"
     texts, kind = ch.netlists(HISTORY_CELL, build)

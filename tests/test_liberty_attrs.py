@@ -26,6 +26,13 @@ warns, and fails the same check).
 What Y may drive: OpenSTA reports a max_transition violation where a lasplit Y drives a
 kit flop's D directly (the kit's limit 1.5 ns against Y's slew, about the PHI ramp);
 the same Y into a lasplit input is within its limit.
+
+The load index (lasplit.sim.characterize.LOADS_FF, index_2 of every delay, transition
+and energy table): the spec's waveform.load_ff with the project's one point below it
+(LOAD_BELOW_SPEC_FF), ascending, in every corner's library; and that point lies at or
+below the least capacitance (capacitance, rise_ or fall_capacitance) of every lasplit
+input at every corner: an SCRL node drives one input at least, so a node of one reader
+and no wire lies within the index. (The routed block's nodes: tests/test_block.py.)
 """
 from __future__ import annotations
 
@@ -37,6 +44,8 @@ import pytest
 
 from lasplit import tech
 from lasplit.cells import get, names
+from lasplit.errors import LasplitError
+from lasplit.sim import characterize as ch
 from lasplit.spec import corner, spec
 from lasplit.views import liberty as lv
 
@@ -315,3 +324,106 @@ def test_a_kit_flop_takes_no_lasplit_output(cell, tmp_path):
     assert set(viol) == {"ff/D"}, log
     limit = _num(pins(kit_cell("tt", KIT_FLOP))["D"].attr("max_transition"))
     assert viol["ff/D"][0] == pytest.approx(limit) and viol["ff/D"][1] > 10 * limit, viol
+
+
+# The load index ---------------------------------------------------------------------
+
+SPEC_LOADS = spec()["waveform"]["load_ff"]
+
+
+def test_load_index_is_the_specs_and_one_point_below():
+    """LOADS_FF is the spec's load_ff (read here from the spec) with LOAD_BELOW_SPEC_FF
+    before it, strictly ascending, the added point positive and below the spec's first."""
+    pts = [float(c) for c in SPEC_LOADS]
+    assert ch.LOADS_FF == [ch.LOAD_BELOW_SPEC_FF] + pts
+    assert all(a < b for a, b in zip(ch.LOADS_FF, ch.LOADS_FF[1:])), ch.LOADS_FF
+    assert 0 < ch.LOAD_BELOW_SPEC_FF < pts[0]
+    assert ch.load_index(SPEC_LOADS, ch.LOAD_BELOW_SPEC_FF) == ch.LOADS_FF
+
+
+@pytest.mark.parametrize("pts,below,ok", [
+    (SPEC_LOADS, SPEC_LOADS[0] * (1 - 1e-6), True),   # just below the spec's first point
+    (SPEC_LOADS, SPEC_LOADS[0], False),               # on it
+    (SPEC_LOADS, SPEC_LOADS[0] * (1 + 1e-6), False),  # just above it
+    (SPEC_LOADS, 1e-6, True),                         # just above 0
+    (SPEC_LOADS, 0.0, False),
+    (SPEC_LOADS, -0.5, False),
+    ([5, 2, 10, 20], 0.5, False),                     # the spec's points out of order
+    ([2, 2, 10, 20], 0.5, False),                     # ... or one twice
+    ([], 0.5, False),                                 # removed
+    (["x", 5, 10, 20], 0.5, False),                   # garbled
+    (SPEC_LOADS, "nan", False),
+    (SPEC_LOADS, None, False)])
+def test_load_index_just_past(pts, below, ok):
+    if ok:
+        assert ch.load_index(pts, below) == [float(below)] + [float(c) for c in pts]
+    else:
+        with pytest.raises(LasplitError, match="load index"):
+            ch.load_index(pts, below)
+
+
+@pytest.mark.parametrize("c", CORNERS)
+def test_every_table_carries_the_load_index(c):
+    """The delay and energy templates and every table of Y (arcs and internal_power) of
+    every cell have index_2 = LOADS_FF (pF)."""
+    lib = lv.read(ours_path(c))
+    want = [x * 1e-3 for x in ch.LOADS_FF]
+    got = {"lu_table_template scrl_delay": lib.one("lu_table_template", "scrl_delay"),
+           "power_lut_template scrl_energy": lib.one("power_lut_template", "scrl_energy")}
+    for cell in CELLS:
+        y = lib.one("cell", cell).one("pin", get(cell).output)
+        for k, g in enumerate(y.find("timing")):
+            for tab in g.groups:
+                got[f"{cell} timing {k} {tab.kind}"] = tab
+        for tab in y.one("internal_power").groups:
+            got[f"{cell} internal_power {tab.kind}"] = tab
+    bad = {k: g.floats("index_2") for k, g in got.items()
+           if len(g.floats("index_2")) != len(want)
+           or any(abs(a - b) > 1e-12 for a, b in zip(g.floats("index_2"), want))}
+    assert len(got) > 2 and bad == {}, (want, bad)
+
+
+def input_caps_ff(lib: lv.Group, cell: str) -> dict[str, float]:
+    """fF of every capacitance (capacitance, rise_ and fall_capacitance) of the cell's
+    inputs in a library (LasplitError where one is missing)."""
+    cellg = lib.one("cell", cell)
+    return {f"{cell} {p} {k}": float(cellg.one("pin", p).attr(k)) * 1e3
+            for p in get(cell).inputs for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
+
+
+@pytest.mark.parametrize("cell,c", CELL_CORNERS)
+def test_every_input_lies_within_the_load_index(cell, c):
+    """The least load of an SCRL node, one lasplit input and no wire, lies within the
+    index: every capacitance of every input of the committed library at or above its
+    first point. The least, in the library `lasplit lib --corner tt --corner ss --corner
+    ff` wrote on branch h-loads: scrl_inv_1 A's rise_capacitance at ss, 0.993 fF (a
+    first point of 1 fF would leave it outside)."""
+    caps = input_caps_ff(lv.read(ours_path(c)), cell)
+    print(f"\n{cell} {c}: least input capacitance {min(caps.values()):.4g} fF "
+          f"({min(caps, key=caps.get)}), the index from {ch.LOADS_FF[0]:g} fF")
+    assert ch.loads_outside(caps) == []
+
+
+@pytest.mark.parametrize("loads,ok", [
+    ({"n": ch.LOADS_FF[0]}, True),                            # on the first point
+    ({"n": ch.LOADS_FF[0] * (1 - 1e-6)}, False),              # just below it
+    ({"n": ch.LOADS_FF[-1]}, True),                           # on the last point
+    ({"n": ch.LOADS_FF[-1] * (1 + 1e-6)}, False),             # just above it
+    ({"n": 1.0, "m": ch.LOADS_FF[0] / 2}, False),             # one of two outside
+    ({}, False),                                              # nothing read
+    ({"n": float("nan")}, False),
+    ({"n": "1.0"}, False)])
+def test_loads_outside_just_past(loads, ok):
+    assert (ch.loads_outside(loads) == []) == ok, ch.loads_outside(loads)
+
+
+def test_input_caps_of_a_garbled_library_fail():
+    """A library whose input has lost its rise_capacitance cannot be read for the check."""
+    cell = CELLS[0]
+    pin = get(cell).inputs[0]
+    text = ours_path("tt").read_text()
+    k = text.index(f'pin ("{pin}")', text.index(f'cell ("{cell}")'))
+    a = text.index("rise_capacitance", k)
+    bad = text[:a] + text[text.index("\n", a) + 1:]
+    with pytest.raises(LasplitError, match="rise_capacitance"):
+        input_caps_ff(lv.parse(bad), cell)

@@ -9,7 +9,9 @@
 - Every registered cell's forward and reverse pair (sequence.wiring): one node, the cell's
   own table.
 - With a SPEF: the load is what Y drives (the Liberty's pin capacitances) plus the
-  net's capacitance; a load below the table's index is extrapolated and said so.
+  net's capacitance; a load outside the table's index is extrapolated and said so (one
+  above it: the index starts below the least load a node can present, one lasplit input
+  and no wire, tests/test_liberty_attrs.py).
 - OpenSTA's report_power on the same block, every node at the reference load, one
   transition an item on every Y: it adds C V^2 / 2 a transition on Y for each of the
   node's two drivers (16.2 fJ at tt), and counts the reverse gates' internal energy
@@ -154,11 +156,11 @@ def spef(wires_ff: dict[str, float]) -> str:
 def test_spef_loads(tmp_path):
     c, ramp = "tt", RAMPS[1]
     lib = lib_of(c)
-    (tmp_path / "b.spef").write_text(spef({"n1": 3.0, "OUT": 0.5}))
+    (tmp_path / "b.spef").write_text(spef({"n1": 3.0, "OUT": 20.0}))
     report = power.energy(BLOCK, c, ramp, LIB, tmp_path / "b.spef")
     nodes = {n.net: n for n in report.nodes}
     inv_a = float(lib.one("cell", "scrl_inv_1").one("pin", "A").attr("capacitance")) * 1e3
-    for net, wire in (("n1", 3.0), ("OUT", 0.5)):       # each drives one scrl_inv_1 A
+    for net, wire in (("n1", 3.0), ("OUT", 20.0)):      # each drives one scrl_inv_1 A
         assert nodes[net].pins_pf * 1e3 == pytest.approx(inv_a)
         assert nodes[net].load_pf * 1e3 == pytest.approx(inv_a + wire)
     n1 = nodes["n1"]

@@ -21,7 +21,8 @@ Thresholds (written into the library; they make the tables the spec's figures):
   the index of every table is the ramp time (spec waveform.ramps_ns), and the
   transition tables hold (20-80 % time of Y) / 0.6.
 
-Tables (index_1 the PHI ramp time T, index_2 the load on Y, spec waveform.load_ff):
+Tables (index_1 the PHI ramp time T, index_2 the load on Y, LOADS_FF: spec
+waveform.load_ff and the project's one point below it, LOAD_BELOW_SPEC_FF):
   PHI -> Y, rising_edge, non_unate, one arc per input state (`when` the state): Y
   rises (from vdd/2 to vdd) where the function is 1 and falls (to 0) where it is 0,
   at PHI's split (PHI rising from vdd/2 to vdd): cell_rise and rise_transition, or
@@ -146,7 +147,60 @@ from lasplit.util import write_atomic
 
 WAVE = spec()["waveform"]
 RAMPS_NS: list[float] = [float(r) for r in WAVE["ramps_ns"]]
-LOADS_FF: list[float] = [float(c) for c in WAVE["load_ff"]]
+# The Liberty load index (index_2 of every delay, transition and energy table, every cell):
+# the spec's waveform.load_ff and one point below its first, LOAD_BELOW_SPEC_FF, added by
+# the project (the spec file is not changed). Why: an SCRL node's load is what it drives,
+# at least one lasplit input, plus its wire; the spec's index starts above that least
+# load, so the figures of a short node would be extrapolated. The point lies at or below
+# the least capacitance (capacitance, rise_ or fall_capacitance) of any lasplit input at
+# any corner, so a node of one reader and no wire lies within the index (the committed
+# library: tests/test_liberty_attrs.py), and below the least routed SCRL node load of the
+# block, scrl_pipe2: its pins plus its wire in the SPEF of each corner (the routed run:
+# tests/test_block.py).
+LOAD_BELOW_SPEC_FF = 0.5
+
+
+def load_index(spec_loads_ff: list, below_ff: float) -> list[float]:
+    """The Liberty load index in fF: `below_ff` and then the spec's points, ascending.
+    LasplitError where the spec's points are not finite, positive and strictly ascending,
+    or `below_ff` is not a finite positive figure below the spec's first point."""
+    try:
+        pts = [float(c) for c in spec_loads_ff]
+        below = float(below_ff)
+    except (TypeError, ValueError):
+        raise LasplitError(f"load index: {spec_loads_ff!r} and {below_ff!r} are not loads "
+                           "in fF") from None
+    if not pts or not all(math.isfinite(c) and c > 0 for c in pts + [below]):
+        raise LasplitError(f"load index: {spec_loads_ff!r} and {below_ff!r}: not positive "
+                           "loads in fF")
+    if any(b <= a for a, b in zip(pts, pts[1:])):
+        raise LasplitError(f"load index: the spec's load_ff {pts} is not strictly ascending")
+    if not below < pts[0]:
+        raise LasplitError(f"load index: {below:g} fF is not below the spec's first load "
+                           f"{pts[0]:g} fF")
+    return [below] + pts
+
+
+def loads_outside(loads_ff: dict[str, float], index_ff: list[float] | None = None) -> list[str]:
+    """What lies outside the load index (default LOADS_FF; bounds included): one line per
+    load below its first point or above its last, or not a number; a line where there is
+    no load at all (nothing read is no pass)."""
+    index_ff = LOADS_FF if index_ff is None else index_ff
+    lo, hi = index_ff[0], index_ff[-1]
+    if not loads_ff:
+        return ["no load read"]
+    out = []
+    for name, c in loads_ff.items():
+        if not (isinstance(c, (int, float)) and math.isfinite(c)):
+            out.append(f"{name}: load {c!r} is not a number")
+        elif c < lo:
+            out.append(f"{name}: {c:.4g} fF below the load index's first point {lo:g} fF")
+        elif c > hi:
+            out.append(f"{name}: {c:.4g} fF above the load index's last point {hi:g} fF")
+    return out
+
+
+LOADS_FF: list[float] = load_index(WAVE["load_ff"], LOAD_BELOW_SPEC_FF)
 REF_LOAD_FF = float(WAVE["reference_load_ff"])
 REF_RAMP_NS = float(spec()["signoff"]["model_check_ramps_ns"][0])  # pin caps, Verilog model
 STEPS_PER_RAMP = 200          # maxstep = T/200 (README, Conventions: the solver settings)
