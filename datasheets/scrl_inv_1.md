@@ -167,7 +167,7 @@ Power drawn from every source with the rails split and the inputs valid, by inpu
 | ss | ss_100C_1v60 | 1.6 | 100 |
 | ff | ff_n40C_1v95 | 1.95 | -40 |
 
-Characterized (Liberty index): input and PHI ramps 2 to 200 ns, Y loads 2 to 20 fF.
+Characterized (Liberty index): input and PHI ramps 2 to 200 ns, Y loads 0.5 to 20 fF.
 Y reads right (spec [levels]) in the tt energy sweep at 5, 10, 20, 50, 100, 200, 500, 1000 ns; it misses its levels at 2 ns.
 
 Y's levels in the audit runs (`lasplit sim --tag audit`, every corner):
