@@ -1226,7 +1226,7 @@ def _shift_entry(text: str, group: str, delta: float, col: int = 0) -> str:
     (lambda t: _one_entry(t, "rise_power", 1.009), True),       # 0.9 %: inside 1 %
     (lambda t: _one_entry(t, "rise_power", 1.011), False),      # 1.1 %: past it
     (lambda t: _one_entry(t, "rise_power", 0.989), False),
-    (lambda t: _one_entry(t, "cell_rise", 1.011), False),       # 1.1 % of ~100 ps > 0.5 ps
+    (lambda t: _one_entry(t, "cell_rise", 1.011), False),       # 1.1 % of ~74 ps > 0.5 ps
     (lambda t: _shift_entry(t, "cell_fall", 0.00045), True),    # 0.45 ps: inside 0.5 ps
     (lambda t: _shift_entry(t, "cell_fall", 0.00055), False),   # 0.55 ps: past it
     (lambda t: _shift_entry(t, "cell_fall", -0.00055), False),
@@ -1235,7 +1235,7 @@ def _shift_entry(text: str, group: str, delta: float, col: int = 0) -> str:
     (lambda t: t.replace('clock : "true"', 'clock : "false"', 1), False),
 ])
 def test_regeneration_tolerance(edit, ok, committed_text):
-    base = committed_text["ff"]              # ff's cell_fall at 2 ns / 2 fF is ~10 ps
+    base = committed_text["ff"]              # ff's cell_fall at 2 ns / 0.5 fF is ~11 ps
     diffs = lv.compare(lv.parse(base), lv.parse(edit(base)))
     assert (diffs == []) == ok, diffs
 
