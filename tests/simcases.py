@@ -4,7 +4,9 @@ Runs are cached per test process (functools.cache) and their ngspice sessions on
 test run across xdist workers (simulate(): tests/simcache.py), so a test may read a run
 another xdist group or worker made.
 NETLIST is what the gates are held to: the extracted netlist. CELLS is the registry
-(lasplit.cells.names()); CELL is the library's reference cell (the ratio goal, the
+(lasplit.cells.names()); GATES its cells of family scrl_gate, the cells of the bench these
+runs use (lasplit.sim.bench: F with its reverse gate; the latch's bench has its own tests,
+tests/test_latch.py); CELL is the library's reference cell (the ratio goal, the
 datasheet's sweep).
 """
 from __future__ import annotations
@@ -24,6 +26,7 @@ from lasplit.spec import spec
 from lasplit.spec import vdd as corner_vdd
 
 CELLS = names()
+GATES = [c for c in CELLS if get(c).family == "scrl_gate"]
 CELL = "scrl_inv_1"
 NETLIST = "extracted"
 MODEL_RAMP_NS = spec()["signoff"]["model_check_ramps_ns"]
@@ -42,23 +45,24 @@ def group(base: str, cell: str) -> str:
 
 
 def each_cell(base: str | None = None, argname: str = "cell", cells=None):
-    """pytest.mark.parametrize over the registered cells (or `cells`), ids their names;
-    with `base`, each in its xdist group (group())."""
+    """pytest.mark.parametrize over the SCRL gates (GATES: the cells of lasplit.sim.bench)
+    or `cells` (CELLS for a test of every registered cell), ids their names; with `base`,
+    each in its xdist group (group())."""
     return pytest.mark.parametrize(argname, [
         pytest.param(c, id=c, marks=[pytest.mark.xdist_group(group(base, c))] if base else [])
-        for c in (CELLS if cells is None else cells)])
+        for c in (GATES if cells is None else cells)])
 
 
 def multi_input_cells() -> list[str]:
-    return [c for c in CELLS if len(get(c).inputs) >= 2]
+    return [c for c in GATES if len(get(c).inputs) >= 2]
 
 
 def cell_pins(base: str | None = None):
-    """pytest.mark.parametrize of (cell, input) over every input of every cell."""
+    """pytest.mark.parametrize of (cell, input) over every input of every SCRL gate."""
     return pytest.mark.parametrize("cell,pin", [
         pytest.param(c, p, id=f"{c}-{p}",
                      marks=[pytest.mark.xdist_group(group(base, c))] if base else [])
-        for c in CELLS for p in get(c).inputs])
+        for c in GATES for p in get(c).inputs])
 
 
 # Items ---------------------------------------------------------------------------

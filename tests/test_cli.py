@@ -52,13 +52,13 @@ def test_unknown_cell_sim():
     one_line_error(run_lasplit("lib", "--cells", "scrl_inv_1", "inv_9"), "unknown cell", "inv_9")
 
 
-@sc.each_cell()
+@sc.each_cell(cells=sc.CELLS)
 def test_unknown_corner(cell):
     one_line_error(run_lasplit("sim", cell, "--corner", "xx"), "unknown corner", "xx")
     one_line_error(run_lasplit("lib", "--corner", "fs", "--cells", cell), "unknown corner", "fs")
 
 
-@sc.each_cell()
+@sc.each_cell(cells=sc.CELLS)
 @pytest.mark.parametrize("ramps", ["2n,,20n", "fast", "-2n", "2n;20n"])
 def test_malformed_ramps(ramps, cell):
     one_line_error(run_lasplit("sim", cell, f"--ramps={ramps}"), "malformed ramp list")
@@ -83,7 +83,7 @@ def test_corrupt_waveform(tmp_path):
     one_line_error(run_lasplit("rules", bad), "bad.raw")
 
 
-@sc.each_cell()
+@sc.each_cell(cells=sc.CELLS)
 def test_missing_tool(tmp_path, cell):
     """With no ngspice on PATH, sim says so by name; without Magic, signoff."""
     one_line_error(run_lasplit("sim", cell, "--netlist", "schematic", "--out", tmp_path,
@@ -248,7 +248,7 @@ def test_kit_after_the_subcommand(argv, code):
         assert proc.returncode == 0 and proc.stdout.splitlines() == names(), proc.stderr
 
 
-@sc.each_cell()
+@sc.each_cell(cells=sc.CELLS)
 @pytest.mark.parametrize("form", ["apart", "joined"])
 def test_negative_ramp_reaches_our_parser(cell, form):
     """--ramps -5n (apart, where argparse took -5n for an option) and --ramps=-5n: both
@@ -370,7 +370,7 @@ def test_lazy_progress_says_nothing_until_it_starts():
 
 # `lasplit lib`: a progress line as each piece finishes ---------------------------------
 
-@sc.each_cell()
+@sc.each_cell(cells=sc.CELLS)
 def test_lib_reports_each_piece(cell, tmp_path, monkeypatch, capsys):
     """cli hands write_corners an executor that steps the progress as each job ends:
     one line a piece, labelled CELL CORNER PIECE, on stderr; stdout as before."""
@@ -459,7 +459,7 @@ def test_level_words():
     assert f"within {lv['neutral_band']:.0%} of vdd of vdd/2" in cli.levels_legend()
 
 
-@sc.each_cell()
+@sc.each_cell(cells=sc.CELLS)
 @pytest.mark.parametrize("misses,code", [((), 0), ((2.0,), 1)])
 def test_sim_prints_words_and_exits_by_them(cell, misses, code, tmp_path, monkeypatch, capsys):
     """`lasplit sim` (its simulation replaced): the header before the run, each row's

@@ -31,8 +31,8 @@ KIT_TPD_PS = {tech.KIT_INV: (60, 100), "sky130_fd_sc_hd__nand2_1": (70, 120)}
 # ps edges, tt, as test_latch_netlists_simulate measures (and prints) it: about the kit
 # Liberty's figures (tt_025C_1v80) D -> Q 252 / 365 ps fall / rise at 9 fF, 53 ps.
 KIT_LATCH_TPD_PS = {"sky130_fd_sc_hd__dlxtp_1": (250, 380)}
-GATE_CELLS = [c for c in sc.CELLS if not get(c).function().stateful]     # a function of the inputs
-LATCH_CELLS = [c for c in sc.CELLS if get(c).function().stateful]        # of its state (IQ)
+GATE_CELLS = sc.GATES                                                    # a function of the inputs
+LATCH_CELLS = [c for c in sc.CELLS if get(c).family == "scrl_latch"]     # of its state (IQ)
 
 
 def kit_latch(kit: str) -> tuple[str, str, str]:
@@ -98,7 +98,7 @@ def subckt_ports(path: Path, top: str) -> list[str]:
 
 # --- the extracted cell -----------------------------------------------------------
 
-@sc.each_cell()
+@sc.each_cell(cells=sc.CELLS)
 def test_extracted_has_the_schematic_devices(extracted, schematic_net, cell):
     """As many devices of each model as the hand schematic (the nfets at W 0.36 as the
     kit's special_nfet), each at the spec's size, with areas and perimeters in um."""
@@ -116,14 +116,14 @@ def test_extracted_has_the_schematic_devices(extracted, schematic_net, cell):
             assert 0 < d[k] < 2 * (d["w"] + 1.0), d
 
 
-@sc.each_cell()
+@sc.each_cell(cells=sc.CELLS)
 def test_extracted_ports_in_schematic_order(extracted, schematic_net, cell):
     ports = list(get(cell).ports)
     assert subckt_ports(extracted, cell) == ports
     assert subckt_ports(schematic_net, cell) == ports
 
 
-@sc.each_cell()
+@sc.each_cell(cells=sc.CELLS)
 def test_extracted_has_parasitic_capacitance_and_resistance(extracted, cell):
     head = extracted.read_text().splitlines()[0]
     assert "resistance (extresist" in head and "FAILED" not in head, head
@@ -134,7 +134,7 @@ def test_extracted_has_parasitic_capacitance_and_resistance(extracted, cell):
     assert any(re.match(r"^R\S*\s", l) for l in extracted.read_text().splitlines())
 
 
-@sc.each_cell()
+@sc.each_cell(cells=sc.CELLS)
 def test_extracted_inner_nets_are_the_schematics(extracted, schematic_net, cell):
     """F's inner nets (YB; the NAND2's series node S) are there by what they connect,
     as in the schematic (the simulations' inner-net check reads them so)."""
@@ -142,7 +142,7 @@ def test_extracted_inner_nets_are_the_schematics(extracted, schematic_net, cell)
     assert len(read_subckt(extracted, cell).fets) == len(read_subckt(schematic_net, cell).fets)
 
 
-@sc.each_cell()
+@sc.each_cell(cells=sc.CELLS)
 def test_capacitance_is_that_of_the_c_extraction(build_dir, extracted, tmp_path, cell):
     """R+C keeps each net's capacitance as extracted (extresist's own C is not added)."""
     conly = extract.parasitic_netlist(extract.cell_gds(cell, build_dir), cell, tmp_path, resistance=False)
@@ -160,7 +160,7 @@ def test_capacitance_is_that_of_the_c_extraction(build_dir, extracted, tmp_path,
         assert a[net] == pytest.approx(b[net], rel=1e-9, abs=1e-21), net
 
 
-@sc.each_cell()
+@sc.each_cell(cells=sc.CELLS)
 def test_resistance_failure_falls_back_to_c_only(build_dir, schematic_net, tmp_path, monkeypatch, cell):
     def broken(*_):
         raise LasplitError("extresist wrote no resistor")
@@ -172,7 +172,7 @@ def test_resistance_failure_falls_back_to_c_only(build_dir, schematic_net, tmp_p
     assert caps(net) and len(devices(net)) == len(devices(schematic_net))
 
 
-@sc.each_cell()
+@sc.each_cell(cells=sc.CELLS)
 def test_extracted_netlist_is_cached_until_the_gds_changes(build_dir, extracted, cell):
     stamp = extracted.stat().st_mtime_ns
     assert extract.netlist(cell, "extracted", build_dir) == extracted
@@ -287,7 +287,7 @@ def test_latch_netlists_simulate(extracted, schematic_net, kit_net, tmp_path, ce
 
 # --- the kit reference ---------------------------------------------------------------
 
-@sc.each_cell()
+@sc.each_cell(cells=sc.CELLS)
 def test_kit_cell_ports_as_in_kit_spice(kit_net, cell):
     """The kit counterpart: its ports as the kit SPICE orders them, the cell's inputs and
     Y among them (a kit latch's data input, enable and output); its devices as the kit

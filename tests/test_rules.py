@@ -767,11 +767,11 @@ def _side(rep):
 
 
 def test_faults_are_named_by_role():
-    """Every cell gets every fault: the weak fights name each input, none a cell. The good
+    """Every SCRL gate gets every fault: the weak fights name each input, none a cell. The good
     cell runs three periods of the data; each fault the first len(data) + 1 items of its
     three periods, an energy basis the bench takes."""
     from lasplit.sim.bench import window_problem
-    for cell in sc.CELLS:
+    for cell in sc.GATES:
         mod = get(cell)
         names = set(faults(cell))
         assert names == {"good", "restore_skipped", "static_fight", "early_handback"} | {
