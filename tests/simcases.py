@@ -4,7 +4,9 @@ Runs are cached per test process (functools.cache) and their ngspice sessions on
 test run across xdist workers (simulate(): tests/simcache.py), so a test may read a run
 another xdist group or worker made.
 NETLIST is what the gates are held to: the extracted netlist. CELLS is the registry
-(lasplit.cells.names()); CELL is the library's reference cell (the ratio goal, the
+(lasplit.cells.names()); GATES its cells of family scrl_gate, the cells of the bench these
+runs use (lasplit.sim.bench: F with its reverse gate; the latch's bench has its own tests,
+tests/test_latch.py); CELL is the library's reference cell (the ratio goal, the
 datasheet's sweep).
 """
 from __future__ import annotations
@@ -24,6 +26,7 @@ from lasplit.spec import spec
 from lasplit.spec import vdd as corner_vdd
 
 CELLS = names()
+GATES = [c for c in CELLS if get(c).family == "scrl_gate"]
 CELL = "scrl_inv_1"
 NETLIST = "extracted"
 MODEL_RAMP_NS = spec()["signoff"]["model_check_ramps_ns"]
@@ -42,23 +45,24 @@ def group(base: str, cell: str) -> str:
 
 
 def each_cell(base: str | None = None, argname: str = "cell", cells=None):
-    """pytest.mark.parametrize over the registered cells (or `cells`), ids their names;
-    with `base`, each in its xdist group (group())."""
+    """pytest.mark.parametrize over the SCRL gates (GATES: the cells of lasplit.sim.bench)
+    or `cells` (CELLS for a test of every registered cell), ids their names; with `base`,
+    each in its xdist group (group())."""
     return pytest.mark.parametrize(argname, [
         pytest.param(c, id=c, marks=[pytest.mark.xdist_group(group(base, c))] if base else [])
-        for c in (CELLS if cells is None else cells)])
+        for c in (GATES if cells is None else cells)])
 
 
 def multi_input_cells() -> list[str]:
-    return [c for c in CELLS if len(get(c).inputs) >= 2]
+    return [c for c in GATES if len(get(c).inputs) >= 2]
 
 
 def cell_pins(base: str | None = None):
-    """pytest.mark.parametrize of (cell, input) over every input of every cell."""
+    """pytest.mark.parametrize of (cell, input) over every input of every SCRL gate."""
     return pytest.mark.parametrize("cell,pin", [
         pytest.param(c, p, id=f"{c}-{p}",
                      marks=[pytest.mark.xdist_group(group(base, c))] if base else [])
-        for c in CELLS for p in get(c).inputs])
+        for c in GATES for p in get(c).inputs])
 
 
 # Items ---------------------------------------------------------------------------
@@ -249,22 +253,26 @@ def sweep(root: Path, cell: str = CELL) -> tuple[str, dict]:
 
 @functools.cache
 def audits(root: Path, cell: str) -> Path:
-    """The audit runs of a cell at every corner of lasplit.sim.optional, and without each
-    of its optional devices: the waves optional.study and the datasheet read (root/waves),
-    `make sim`'s runs. Read by test_optional, test_datasheet and (the good cell at tt and
-    ss) test_rules, each session made once per test run (simulate())."""
+    """The audit runs of a cell at every corner of device_study, and for each device of
+    device_study.DEVICES the same runs from a copy of the extracted netlist that the
+    device's patch (a deliberate test bug) has cut it from: the waves device_study.study
+    reads (root/waves), the good cell's `make sim`'s audit runs. Read by test_optional,
+    test_datasheet and (the good cell at tt and ss) test_rules, each session made once
+    per test run (simulate())."""
     from concurrent.futures import ThreadPoolExecutor
 
+    import device_study as ds
     from lasplit.signoff.extract import netlist
-    from lasplit.sim import optional
-    from lasplit.sim.bench import stem_of
-    netlist(cell, NETLIST, root / "build")           # extract once, before the runs
-    jobs = [(corner, drop) for drop in (None, *get(cell).optional) for corner in optional.CORNERS]
+    whole = Path(netlist(cell, NETLIST, root / "build"))      # extract once, before the runs
+    jobs = [(corner, None, NETLIST) for corner in ds.CORNERS]
+    for dev in ds.of(cell):
+        cut = ds.cut_copy(dev, whole, root / "patched" / f"{cell}_without_{dev.device}.spice")
+        jobs += [(corner, dev.device, cut) for corner in ds.CORNERS]
 
     def one(job):
-        corner, drop = job
-        simulate(cell, corner, optional.RAMPS_NS, root / "waves", build_dir=root / "build",
-                 drop=drop, name=stem_of(cell, corner, drop, optional.TAG))
+        corner, device, net = job
+        simulate(cell, corner, ds.RAMPS_NS, root / "waves", netlist=net, build_dir=root / "build",
+                 name=ds.stem(cell, corner, device))
     with ThreadPoolExecutor(3) as pool:
         list(pool.map(one, jobs))
     return root / "waves"
