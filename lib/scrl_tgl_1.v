@@ -63,14 +63,14 @@ module scrl_tgl_1 (
 
 `ifndef FUNCTIONAL
     specify
-        specparam t_af_rise = 0.1615;
-        specparam t_af_fall = 0.0345;
-        specparam t_ar_rise = 0.1615;
-        specparam t_ar_fall = 0.0345;
-        specparam t_f_rise = 0.2443;
-        specparam t_f_fall = 0.0000;   // the Liberty's -0.9875 ns: no negative path delay
-        specparam t_r_rise = 0.2443;
-        specparam t_r_fall = 0.0000;   // the Liberty's -0.9875 ns: no negative path delay
+        specparam t_af_rise = 0.1866;
+        specparam t_af_fall = 0.0414;
+        specparam t_ar_rise = 0.1866;
+        specparam t_ar_fall = 0.0414;
+        specparam t_f_rise = 0.3422;
+        specparam t_f_fall = 0.0000;   // the Liberty's -0.9678 ns: no negative path delay
+        specparam t_r_rise = 0.3407;
+        specparam t_r_fall = 0.0000;   // the Liberty's -0.9669 ns: no negative path delay
         (AF => Y) = (t_af_rise, t_af_fall);
         (AR => Y) = (t_ar_rise, t_ar_fall);
         (F => Y) = (t_f_rise, t_f_fall);

@@ -1,10 +1,11 @@
 """The latch's Liberty (scrl_tgl_1 in lib/lasplit_C.lib) against its own independent bench
-(tests/benches/latch_bench.py: own decks, own timelines, own search), every entry type at
+(tests/benches/latch_liberty_bench.py: own decks, own timelines, own search), every entry type at
 every corner:
 
   - AF -> Y and AR -> Y (combinational), F -> Y (rising_edge) and R -> Y (three_state_enable):
-    cell_rise, cell_fall, rise_transition, fall_transition at the corners of the index
-    (first and last ramp x first and last load), at tt also the index point (20 ns, 10 fF);
+    cell_rise, cell_fall, rise_transition, fall_transition at the first and last ramp x
+    the load index's ends and the spec's first load, at tt also the index point (20 ns,
+    10 fF);
   - R -> Y three_state_disable: cell_rise (0 -> Z), cell_fall (1 -> Z) at the first and last
     ramp (tt: also 20 ns);
   - internal_power (rise_power, fall_power: the energy per item) at the arcs' points;
@@ -39,8 +40,9 @@ from typing import Callable
 
 import pytest
 
-from benches import latch_bench as lb
+from benches import latch_liberty_bench as lb
 from lasplit.errors import LasplitError
+from lasplit.sim import characterize
 from lasplit.spec import corner, spec
 from lasplit.views import liberty as lv
 
@@ -53,7 +55,8 @@ CORNERS = spec()["signoff"]["liberty_corners"]
 TOLS = spec()["tolerances"]
 WAVE = spec()["waveform"]
 RAMPS = [float(r) for r in WAVE["ramps_ns"]]
-LOADS = [float(x) for x in WAVE["load_ff"]]
+LOADS = characterize.LOADS_FF          # the spec's load_ff and the project's point below it
+BENCH_LOADS = [LOADS[0], LOADS[1], LOADS[-1]]   # the index's ends and the spec's first point
 RAMP, LOAD_FF = lv.VERILOG_POINT
 CAP_RAMP = float(spec()["signoff"]["model_check_ramps_ns"][0])
 INDEX_CORNER = "tt"
@@ -84,7 +87,7 @@ def ends(xs):
 
 
 def arc_points(c: str) -> list[tuple[float, float]]:
-    pts = [(r, x) for r in ends(RAMPS) for x in ends(LOADS)]
+    pts = [(r, x) for r in ends(RAMPS) for x in BENCH_LOADS]
     return pts + ([(RAMP, LOAD_FF)] if c == INDEX_CORNER else [])
 
 

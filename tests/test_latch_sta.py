@@ -31,8 +31,10 @@ read from its reports (sta_figures) are compared
     holds the figure with its measured values (unmet_problems; a figure met leaves it).
     The arrivals and the borrowed time (u1's delay plus the spacing of PHI1 and F) are
     printed and held through the delays; so is the held Y one tick after u2's split, where
-    u2's input kicks the floating node. P2 is high from the start of every simulation (no
-    Liberty arc reads it) so that PHI2 can be moved early.
+    u2's input kicks the floating node. Where PHI2 is moved early, P2 rises a tick before
+    it at the latest (no Liberty arc reads P2). Each simulation runs a lead cycle
+    of the same item first (OFFSET), which nothing reads: its operating point may be
+    ngspice's fallback's.
 Netlists: the gates' extracted, the latch's the kind its Liberty group says it was
 characterized on.
 
@@ -49,7 +51,6 @@ from pathlib import Path
 
 import pytest
 
-from lasplit.cells import get
 from lasplit.netlist import read_subckt
 from lasplit.sim import ngspice
 from lasplit.spec import corner, spec
@@ -258,18 +259,21 @@ def agrees(got: float, want: float, tol: tuple[float, float], scale: float = 0.0
 
 # The independent simulation ---------------------------------------------------------------
 
-OFFSET = -TICK             # simulation time = SDC time + OFFSET: it starts with F open (its
-                           # ramp in tick 0) on u1's Y at rest, so no node floats in the
-                           # operating point; a is at its level from the start (tick -1)
+# simulation time = SDC time + OFFSET: a lead cycle of the same item, not read, brings every
+# node to where the scheme leaves it (a node that floats at rest, such as y while u2's
+# rails rest, has no operating point of its own at ff: ngspice's fallback finds one, and
+# the lead cycle's own splits, merges and restores set it); it starts with F open (its
+# ramp in tick 0); a is at its level from the start
+OFFSET = PERIOD - TICK
 END_TICK = 6               # SDC tick at whose start the base run ends
 
 
 def levels(port: str, vdd: float) -> tuple[float, float]:
-    """(low, high) of a clock port as the SDC's clock: a rail pair's PHI splits from vdd/2 to
-    vdd (high = split), its _B from vdd/2 to 0 (high = at rest); P, F, R and their _B
-    swing between 0 and vdd."""
+    """(low, high) of a clock port as the SDC's clock: a rail pair's PHI (or PSI) splits
+    from vdd/2 to vdd (high = split), its _B from vdd/2 to 0 (high = at rest); P, F, R and
+    their _B swing between 0 and vdd."""
     n = vdd / 2
-    if port.startswith("phi"):
+    if port.startswith(("phi", "psi")):
         return (0.0, n) if port.endswith("_b") else (n, vdd)
     return 0.0, vdd
 
@@ -281,7 +285,7 @@ def clock_points(port: str, rise: int, fall: int, vdd: float, t_end: float,
     ramp's midpoint (SDC ns) in place of the scheme's: {"rise": t} or {"fall": t}."""
     lo, hi = levels(port, vdd)
     mids = []
-    for k in range(-3, math.ceil(t_end / TICK) + 2):
+    for k in range(math.floor(-OFFSET / TICK) - 3, math.ceil((t_end - OFFSET) / TICK) + 2):
         tick = k % TICKS
         if tick == rise:
             mids.append((edge(k), hi))
@@ -322,8 +326,8 @@ def _ramps(pts) -> str:
 
 def path_deck(c: str, nets: dict[str, Path], bit: int, t_end: float,
               moved: dict | None = None) -> str:
-    """The three cells on one deck: every port of latch_path.v on a source (a at its level
-    and ar at vdd/2 throughout, P2 high from the start), y loaded by LOAD_PF, supplies at the corner's vdd; a transient
+    """The five cells on one deck: every port of latch_path.v on a source (a and rin at
+    their levels, ar at vdd/2 throughout), y loaded by LOAD_PF, supplies at the corner's vdd; a transient
     to t_end (SDC ns) saving every node."""
     vdd = corner(c)["vdd_v"]
     n = vdd / 2
@@ -337,10 +341,7 @@ def path_deck(c: str, nets: dict[str, Path], bit: int, t_end: float,
     for name, (port, rise, fall) in CLOCKS.items():
         if port is None:
             continue
-        if port in ("p2", "p2_b"):
-            pts = [(0.0, vdd if port == "p2" else 0.0)]
-        else:
-            pts = clock_points(port, rise, fall, vdd, t_sim, (moved or {}).get(name))
+        pts = clock_points(port, rise, fall, vdd, t_sim, (moved or {}).get(name))
         lines.append(f"B{port} {port} 0 V = {_ramps(pts)}")
     conns = {"u1": {"A": "a", "P": "p1", "P_B": "p1_b", "PHI": "phi1", "PHI_B": "phi1_b", "Y": "n1"},
              "u1r": {"A": "a", "P": "p1_b", "P_B": "p1", "PHI": "psi1", "PHI_B": "psi1_b", "Y": "n1"},
@@ -374,7 +375,7 @@ def simulate(c: str, nets: dict, bit: int, t_end: float, meas: dict[str, str], w
     body = [f"meas tran {k} {v}" for k, v in meas.items()]
     deck += "\n" + "\n".join(body) + "\nquit\n.endc\n.end\n"
     folder = Path(tempfile.mkdtemp(prefix="path.", dir=work))
-    m = ngspice.run(deck, folder, "path").measures
+    m = ngspice.run(deck, folder, "path", op_fallback=True).measures     # the lead cycle
     for k in meas:
         assert k.lower() in m, f"measure {k} missing ({folder})"
     return {k: m[k.lower()] for k in meas}
@@ -424,9 +425,12 @@ def sim_figures(c: str, nets: dict, work: Path) -> dict[str, dict[str, float]]:
         f["latch_setup"] = t_close - base["t_n1"]
 
         def u2_delay(m_split: float) -> float:
+            # u2's pass gate on a tick before its split at the latest
+            p_on = min(edge(CLOCKS["P2"][1]), m_split - 2 * TICK)
             r = simulate(c, nets, bit, m_split + 2 * TICK,
                          {"t_y": _cross("y", lo if rises else hi, not rises, m_split - TICK / 2)},
-                         work, {"PHI2": {"rise": m_split}, "PHI2_B": {"fall": m_split}})
+                         work, {"PHI2": {"rise": m_split}, "PHI2_B": {"fall": m_split},
+                                "P2": {"rise": p_on}, "P2_B": {"fall": p_on}})
             return sdc_ns(r["t_y"]) - m_split
 
         ref = f["u2_delay"]

@@ -18,8 +18,11 @@ forms:
   tables alone stop 0.07 ns short of a 200 ns ramp, and OpenSTA then flags every node
   run at that ramp).
 Beside them, what the kit's Liberty does not say and ours must: every cell dont_use
-(synthesis never infers one: tests/test_synth.py), Y inout with three_state naming
-the pass pin (two drivers on one node).
+(synthesis never infers one: tests/test_synth.py); an SCRL gate's Y inout with
+three_state naming the pass pin (two drivers on one node); the latch's Y an output
+without three_state (its own two gates drive it, and its reverse gate's release is the
+R -> Y three_state arcs: a three_state attribute makes OpenSTA time F as data,
+lasplit.views.liberty_latch).
 OpenSTA reads every corner without a warning (a library whose dont_use is no boolean
 warns, and fails the same check).
 
@@ -54,6 +57,7 @@ LIB = REPO / "lib"
 CELLS = names()
 CORNERS = spec()["signoff"]["liberty_corners"]
 CELL_CORNERS = [(cell, c) for cell in CELLS for c in CORNERS]
+GATES = [cell for cell in CELLS if get(cell).family == "scrl_gate"]
 SUPPLY_ROLES = ("power", "ground", "nwell", "pwell")
 KIT_FLOP = f"{tech.REF_LIB}__dfxtp_1"
 
@@ -143,6 +147,15 @@ def test_kit_rules_as_read(cell, c):
 
 # Ours against them ----------------------------------------------------------------------
 
+def y_form(cell: str) -> tuple[str, str | None]:
+    """(direction, three_state) of Y by the cell's family: a gate's inout, released while
+    its pass gate is off; the latch's an output without three_state."""
+    mod = get(cell)
+    if mod.family == "scrl_gate":
+        return "inout", f"(!{mod.port('pass')})"
+    return "output", None
+
+
 def attribute_problems(lib: lv.Group, c: str, cell: str) -> list[str]:
     """What our cell lacks or holds otherwise than the kit's rules (and our own guards)."""
     mod = get(cell)
@@ -174,10 +187,11 @@ def attribute_problems(lib: lv.Group, c: str, cell: str) -> list[str]:
     if {y.attrs.get("power_down_function", [None])[0]} != rules["power_down_function"]:
         bad.append(f"{mod.output} power_down_function {y.attrs.get('power_down_function')}, "
                    f"the kit's {rules['power_down_function']}")
-    if y.attrs.get("direction") != ["inout"]:
-        bad.append(f"{mod.output} direction {y.attrs.get('direction')}, not inout")
-    if y.attrs.get("three_state") != [f"(!{mod.port('pass')})"]:
-        bad.append(f"{mod.output} three_state {y.attrs.get('three_state')}, not (!{mod.port('pass')})")
+    direction, three_state = y_form(cell)
+    if y.attrs.get("direction") != [direction]:
+        bad.append(f"{mod.output} direction {y.attrs.get('direction')}, not {direction}")
+    if y.attrs.get("three_state", [None]) != [three_state]:
+        bad.append(f"{mod.output} three_state {y.attrs.get('three_state')}, not {three_state}")
     ramps = lib.one("lu_table_template", "scrl_delay").floats("index_1")
     limit = _num(lib.attr("default_max_transition"))
     if limit != max(ramps):
@@ -236,6 +250,10 @@ DAMAGES = {
     "Y an output": lambda t, cell: in_cell(t, cell, 'direction : "inout"', 'direction : "output"'),
     "three_state on P_B": lambda t, cell: in_cell(t, cell, 'three_state : "(!P)"',
                                                   'three_state : "(!P_B)"'),
+    "the latch's Y an inout": lambda t, cell: in_cell(t, cell, 'direction : "output"',
+                                                      'direction : "inout"'),
+    "a three_state on the latch's Y": lambda t, cell: in_cell(
+        t, cell, 'function : "IQ";', 'function : "IQ";\n            three_state : "(!R)";'),
     "an input's max_transition halved": lambda t, cell: in_cell(
         t, cell, "max_transition : 200.0;", "max_transition : 100.0;"),
     "Y's max_transition the tables' only": lambda t, cell: re.sub(
@@ -244,8 +262,13 @@ DAMAGES = {
 }
 
 
-@pytest.mark.parametrize("damage", list(DAMAGES))
-@pytest.mark.parametrize("cell", CELLS)
+# the damages that apply to one family only (the form of Y)
+FAMILY_DAMAGES = {"Y an output": "scrl_gate", "three_state on P_B": "scrl_gate",
+                  "the latch's Y an inout": "scrl_latch", "a three_state on the latch's Y": "scrl_latch"}
+
+
+@pytest.mark.parametrize("cell,damage", [(cell, d) for cell in CELLS for d in DAMAGES
+                                         if FAMILY_DAMAGES.get(d, get(cell).family) == get(cell).family])
 def test_damaged_attributes_are_caught(cell, damage, texts):
     c = "tt"
     bad = DAMAGES[damage](texts[c], cell)
@@ -300,7 +323,7 @@ def flop_top(cell: str) -> str:
 RAMP = float(spec()["signoff"]["model_check_ramps_ns"][0])
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", GATES)
 def test_a_kit_flop_takes_no_lasplit_output(cell, tmp_path):
     """Y -> kit dfxtp D: OpenSTA reports D's max_transition (the kit's 1.5 ns) violated;
     Y -> a lasplit input: within its limit."""
@@ -383,12 +406,21 @@ def test_every_table_carries_the_load_index(c):
     assert len(got) > 2 and bad == {}, (want, bad)
 
 
+def signal_inputs(cell: str) -> list[str]:
+    """The cell's inputs an SCRL node drives: its signal pins of direction INPUT
+    (lasplit.roles: a gate's A, B, ...; the latch's AF and AR)."""
+    from lasplit.roles import ROLE
+    mod = get(cell)
+    return [p for p in mod.ports if ROLE[mod.roles[p]].kind == "signal"
+            and ROLE[mod.roles[p]].direction == "INPUT"]
+
+
 def input_caps_ff(lib: lv.Group, cell: str) -> dict[str, float]:
     """fF of every capacitance (capacitance, rise_ and fall_capacitance) of the cell's
-    inputs in a library (LasplitError where one is missing)."""
+    signal inputs in a library (LasplitError where one is missing)."""
     cellg = lib.one("cell", cell)
     return {f"{cell} {p} {k}": float(cellg.one("pin", p).attr(k)) * 1e3
-            for p in get(cell).inputs for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
+            for p in signal_inputs(cell) for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
 
 
 @pytest.mark.parametrize("cell,c", CELL_CORNERS)

@@ -27,8 +27,9 @@ Tables (index_1 the related pin's ramp, index_2 the load on Y, unless said):
     departure. In the latch's own cycle AR moves while R is on only to return Y to
     vdd/2, which the thresholds cannot time (a return never reaches vdd*3/4 or vdd/4).
   F -> Y (rising_edge, non_unate) and R -> Y (three_state_enable, positive_unate): from
-    rest, the data pin ramps to its level (tick 1) while its gate is off and Y rests at
-    vdd/2, then the gate opens (tick 3): from the gate's midpoint to Y's. Not the
+    rest, Y at vdd/2 (the other gate on with its data pin at vdd/2, closing in tick 0), the
+    data pin ramps to its level (tick 1) while its gate is off, then the gate opens (tick
+    3): from the gate's midpoint to Y's. Not the
     cycle's order (there a gate opens with no voltage across it, and Y follows its data
     pin): a gate opening on a data pin already at its level is what a timer's path from
     the opening edge means.
@@ -37,7 +38,7 @@ Tables (index_1 the related pin's ramp, index_2 the load on Y, unless said):
     from R's midpoint to the time the current through the reverse gate falls to
     DISABLE_FRACTION of its value with R fully on (the gate released). Y held by a
     source, the figure does not depend on the load: each column holds the same value.
-    Transitions: scalar 0 (the kit's form for a disable).
+    Transitions: 0 (the kit's for a disable), over the library's index.
   internal_power of Y related to F: rise_power and fall_power both hold the energy per
     data item of the cycle run (index_1 the ramp T of every tick), every source (AF,
     AR, F, F_B, R, R_B, VPWR, VGND, VPB, VNB) over the period read, divided by its items
@@ -112,7 +113,6 @@ DISABLE_OFFSET = 0.25         # AR this part of vdd inside Y's rail during the d
 ROLES = ("fwd_data", "rev_data", "fwd_gate", "fwd_gate_b", "rev_gate", "rev_gate_b")
 RAILS = ch.RAILS
 SUPPLY_RAIL = ch.SUPPLY_RAIL
-KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def _v(x: float) -> str:
@@ -334,18 +334,23 @@ def _cycle_block(mod, tag: str, t_s: float, load_f: float, vdd: float,
 
 def _edge_block(mod, tag: str, data: str, t_s: float, load_f: float, vdd: float,
                 rises: bool) -> list[str]:
-    """From rest: `data` ramps to its level in tick 1 while its gate is off, the gate opens
-    in tick 3; the gate's midpoint -> Y's midpoint, Y's slew."""
+    """From rest: Y at vdd/2, held there by the other gate on its data pin at vdd/2 and
+    released in tick 0 (a floating node's own operating point is where its junction leakage
+    settles it, far from vdd/2 at ss); `data` ramps to its level in tick 1 while its gate is
+    off, the gate opens in tick 3; the gate's midpoint -> Y's midpoint, Y's slew."""
     src = nodes(mod)
     gate, gate_b = pairs(mod)[data]
+    other, other_b = next(g for d, g in pairs(mod).items() if d != data)
     lvl = vdd if rises else 0.0
     n = vdd / 2
     end = 6 * t_s
     out = [f"* --- edge {tag}: {gate} opens on {data} at {'vdd' if rises else '0'}, "
            f"T {t_s * 1e9:g} ns, load {load_f * 1e15:g} fF", "reset",
            f"alter CL = {_v(max(load_f, 0.0))}"]
-    out += _rest(mod, vdd, (data, gate, gate_b))
-    out += [_alter(src[data], [(0, n), (t_s, n), (2 * t_s, lvl), (end, lvl)]),
+    out += _rest(mod, vdd, (data, gate, gate_b, other, other_b))
+    out += [_alter(src[other], [(0, vdd), (t_s, 0.0), (end, 0.0)]),
+            _alter(src[other_b], [(0, 0.0), (t_s, vdd), (end, vdd)]),
+            _alter(src[data], [(0, n), (t_s, n), (2 * t_s, lvl), (end, lvl)]),
             _alter(src[gate], [(0, 0.0), (3 * t_s, 0.0), (4 * t_s, vdd), (end, vdd)]),
             _alter(src[gate_b], [(0, vdd), (3 * t_s, vdd), (4 * t_s, 0.0), (end, 0.0)]),
             f"tran {_v(t_s / ch.STEPS_PER_RAMP)} {_v(end)} 0 {_v(t_s / ch.STEPS_PER_RAMP)}"]

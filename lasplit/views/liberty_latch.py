@@ -41,9 +41,10 @@ def _words(d) -> list[str]:
         "   AR -> Y: the same cycle with the gates' roles exchanged, AR leaving vdd/2 while R is",
         "   open (in the cycle AR moves while R is open only to return Y to vdd/2).",
         "   F -> Y and R -> Y (enable): the gate opening on its data pin already at its level,",
-        "   Y at vdd/2 (not the cycle's order, where a gate opens with no voltage across it).",
+        "   Y left at vdd/2 by the other gate (not the cycle's order, where a gate opens with no",
+        "   voltage across it).",
         "   R -> Y (disable): Y held at a rail, from R's midpoint until the reverse gate's current",
-        "   falls to 1 % of its value with R open; the same for every load.",
+        "   falls to 1 % of its value with R open; the same for every load; its transition 0.",
         "   Setup and hold against the gate's closing edge: AF's level (its departure, then its",
         "   return) at full swing on Y; AR's return to vdd/2, then its next departure, with Y",
         "   left in the neutral band. Energy per item over the latch's cycle, every source.",
@@ -75,10 +76,6 @@ def _timing(related: str, timing_type: str, sense: str | None, tables: dict, tem
     for kind, table in tables.items():
         out += lv._table(kind, template, d.ramps_ns, idx2, table, ind + "    ")
     return out + [f"{ind}}}"]
-
-
-def _scalar_zero(kind: str, ind: str) -> list[str]:
-    return [f"{ind}{kind} (\"scalar\") {{", f"{ind}    values (\"0.0000000000\");", f"{ind}}}"]
 
 
 def cell_group(d) -> list[str]:
@@ -145,9 +142,10 @@ def cell_group(d) -> list[str]:
                  d.loads_pf, d, i12)
     L += _timing(r, "three_state_enable", "positive_unate", order(d.arcs["R_enable"]),
                  "scrl_delay", d.loads_pf, d, i12)
-    dis = _timing(r, "three_state_disable", "positive_unate", order(d.arcs["R_disable"]),
-                  "scrl_delay", d.loads_pf, d, i12)
-    L += dis[:-1] + _scalar_zero("rise_transition", i12 + "    ") \
-        + _scalar_zero("fall_transition", i12 + "    ") + dis[-1:]
+    # a disable's transition: 0, as the kit's (its scalar 0), over the library's index
+    zero = [[0.0] * len(d.loads_pf) for _ in d.ramps_ns]
+    dis = {**d.arcs["R_disable"], "rise_transition": zero, "fall_transition": zero}
+    L += _timing(r, "three_state_disable", "positive_unate", order(dis), "scrl_delay", d.loads_pf,
+                 d, i12)
     L += [f"{i8}}}", "    }"]
     return L

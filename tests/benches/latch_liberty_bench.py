@@ -17,9 +17,10 @@ here from scratch:
       60-90 % / 40-10 % time over 0.6, and the energy of the two items from every source,
       per item; `exchanged`: the forward and reverse roles swapped (AR -> Y); at load 0
       the charge into each pin over each of its ramps (pin capacitances).
-  edges(): from rest, a data pin to its level in tick 1, its gate opening in tick 3 (part of
-      the definition: Y floats for that one tick, and drifts more in a longer wait): the
-      gate's vdd/2 to Y's midpoint, Y's slew.
+  edges(): Y left at vdd/2 by the other gate (on, its data pin at vdd/2, off in tick 0), a
+      data pin to its level in tick 1, its gate opening in tick 3 (part of the definition: Y
+      floats for those ticks, and drifts more in a longer wait): the gate's vdd/2 to Y's
+      midpoint, Y's slew.
   held(): Y on a source. The disable: Y at a rail, AR a quarter of vdd inside it, R closing
       in tick 2 (the characterizer's in tick 1): R's midpoint to the reverse gate's current at 1 % of its value at R's
       ramp start. The leakage: operating points, both gates off, AF and AR at vdd/2, Y at
@@ -269,6 +270,9 @@ def edges(c: str, net: Path, cell: str, work: Path, points: list[tuple[float, fl
                 tags[(ramp, load, gate, bit)] = tag
                 lvl = vdd if bit else 0.0
                 s.reset(load * 1e-15)
+                other = "R" if gate == "F" else "F"       # holds Y at vdd/2, off in tick 0
+                s.pwl(other, [(0, vdd), (t, 0.0), (7 * t, 0.0)])
+                s.pwl(other + "_B", [(0, 0.0), (t, vdd), (7 * t, vdd)])
                 s.pwl(data, [(0, n), (t, n), (2 * t, lvl), (7 * t, lvl)])
                 s.pwl(gate, [(0, 0.0), (3 * t, 0.0), (4 * t, vdd), (7 * t, vdd)])
                 s.pwl(gate + "_B", [(0, vdd), (3 * t, vdd), (4 * t, 0.0), (7 * t, 0.0)])

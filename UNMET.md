@@ -35,5 +35,6 @@ registered, and every gate runs on every registered cell).
 | scrl_nand2_1 weak fight A 35 % at ss read by rule H on F's clocks | a fight above 10 nW on PHI or PHI_B at 20, 200 ns (as scrl_inv_1's weak fights are read) | 2.76 nW at 20 ns, 5.2 nW at 200 ns: the fight's 57 nW is in the series nfet YB-S, which touches no power-clock; the fault is reported all the same (rule S sparks and rule H on R's PSI_B, 22 nW) | tests/test_rules.py |
 | scrl_inv_1 Y neutral after the rest that starts a run (spec [levels], audit runs) | within 5 % of vdd/2 (spec [levels] neutral_band) at every read of the audit runs, 20 and 200 ns, tt/ss/ff | ff 20 ns: 0.752 V at boundary 1 (band 0.878-1.073 V): the DC rest (every source at vdd/2) leaves Y at 0.597 V by leakage, and the input's tick does not bring it back; every later read right, and 200 ns right | tests/test_optional.py |
 | scrl_nand2_1 Y neutral after the rest that starts a run (spec [levels], audit runs) | within 5 % of vdd/2 (spec [levels] neutral_band) at every read of the audit runs, 20 and 200 ns, tt/ss/ff | ff 20 ns: 0.836 V at boundary 1 (band 0.878-1.073 V), as the inverter's; every later read right | tests/test_optional.py |
-| OpenSTA against ngspice on the latch path: a stage's delay into the open latch (u1 scrl_inv_1 -> scrl_tgl_1 AF -> u2 scrl_inv_1, 20 ns ticks, committed Liberty) | OpenSTA's u1 PHI -> Y delay within the spec's resim_rel 5 % or resim_abs_ps 2 ps of an independent ngspice simulation of the path | tt rise u1_delay: OpenSTA 0.1267 ns, ngspice 0.157 ns; tt fall u1_delay: OpenSTA 0.02608 ns, ngspice 0.03273 ns; ss rise u1_delay: OpenSTA 0.1885 ns, ngspice 0.2337 ns; ss fall u1_delay: OpenSTA 0.07854 ns, ngspice 0.09904 ns; ff rise u1_delay: OpenSTA 0.09287 ns, ngspice 0.1153 ns; ff fall u1_delay: OpenSTA 0.01323 ns, ngspice 0.01662 ns (19-21 % short): OpenSTA loads u1 with AF's pin capacitance (the latch's own node); through the open forward gate u1 also drives u2's input, which no Liberty attribute of AF can carry | tests/test_latch_sta.py, lasplit/sim/latch_characterize.py |
-| OpenSTA against ngspice on the latch path: the latch's setup of AF against F's closing edge (the same path) | OpenSTA's library setup time within resim_rel 5 % or resim_abs_ps 2 ps of the simulated one (the latest F closing with Y at full swing) | tt rise latch_setup: OpenSTA 7.411 ns, ngspice 6.004 ns; tt fall latch_setup: OpenSTA 6.714 ns, ngspice 5.528 ns; ss rise latch_setup: OpenSTA 7.249 ns, ngspice 5.191 ns; ss fall latch_setup: OpenSTA 8.404 ns, ngspice 6.922 ns; ff rise latch_setup: OpenSTA 7.505 ns, ngspice 6.53 ns; ff fall latch_setup: OpenSTA 5.491 ns, ngspice 4.517 ns (15-40 % long, on the safe side): the Liberty's setups are at the reference load on Y (10 fF), the path's Y carries u2's input alone; the characterizer's own search at 1 fF gives 5.98 / 5.42 ns (tt) and 5.26 / 6.86 ns (ss). A constraint indexed by Y's load needs a template the library header does not have | tests/test_latch_sta.py, lasplit/sim/latch_characterize.py |
+| OpenSTA against ngspice on the latch path: a stage's delay into the open latch (u1 scrl_inv_1 -> scrl_tgl_1 AF -> u2 scrl_inv_1, each stage with its reverse gate, 20 ns ticks, the committed Liberty of every corner) | OpenSTA's u1 PHI -> Y delay within the spec's resim_rel 5 % or resim_abs_ps 2 ps of an independent ngspice simulation of the path | tt rise u1_delay: OpenSTA 0.1578 ns, ngspice 0.1862 ns; tt fall u1_delay: OpenSTA 0.03296 ns, ngspice 0.0398 ns; ss rise u1_delay: OpenSTA 0.2383 ns, ngspice 0.2823 ns; ss fall u1_delay: OpenSTA 0.1009 ns, ngspice 0.1197 ns; ff rise u1_delay: OpenSTA 0.1141 ns, ngspice 0.1322 ns; ff fall u1_delay: OpenSTA 0.01652 ns, ngspice 0.0201 ns (14-18 % short): OpenSTA loads u1 with AF's pin capacitance (the latch's own node); through the open forward gate u1 also drives u2's input, which no Liberty attribute of AF can carry | tests/test_latch_sta.py, lasplit/sim/latch_characterize.py |
+| OpenSTA against ngspice on the latch path: the latch's AF -> Y delay (the same path) | within resim_rel 5 % or resim_abs_ps 2 ps | tt rise latch_delay: OpenSTA 0.03831 ns, ngspice 0.036 ns; ff rise latch_delay: OpenSTA 0.02932 ns, ngspice 0.0258 ns (2.3 and 3.5 ps long; the other corners and edges within): the table is of a linear AF ramp at the load on Y, the path's AF is u1's own waveform | tests/test_latch_sta.py |
+| OpenSTA against ngspice on the latch path: the latch's setup of AF against F's closing edge (the same path) | OpenSTA's library setup time within resim_rel 5 % or resim_abs_ps 2 ps of the simulated one (the latest F closing with Y at full swing) | tt rise latch_setup: OpenSTA 7.427 ns, ngspice 6.055 ns; tt fall latch_setup: OpenSTA 6.741 ns, ngspice 5.804 ns; ss rise latch_setup: OpenSTA 7.263 ns, ngspice 5.48 ns; ss fall latch_setup: OpenSTA 8.381 ns, ngspice 7.176 ns; ff rise latch_setup: OpenSTA 7.52 ns, ngspice 6.539 ns; ff fall latch_setup: OpenSTA 5.511 ns, ngspice 4.691 ns (15-33 % long, on the safe side): the Liberty's setups are at the reference load on Y (10 fF), the path's Y carries u2's input alone; a constraint indexed by Y's load needs a template the library header does not have | tests/test_latch_sta.py, lasplit/sim/latch_characterize.py |
