@@ -552,3 +552,29 @@ def test_each_family_names_a_module_for_every_procedure():
         Family("x", "x", {"output": (1, 1)}, {"cycle": "lasplit.sim.sequence"})
     with pytest.raises(LasplitError, match="unknown roles \\['inpt'\\]"):
         Family("x", "x", {"inpt": (1, 1)}, {p: "lasplit.sim.sequence" for p in PROCEDURES})
+
+
+# The test modules that carry each family's gates beyond the layout side (which runs on
+# every registered cell): the bench, the extracted cell's behaviour, the rule audit, the
+# Liberty against an independent bench, the Verilog model, the datasheet.
+FAMILY_TESTS = {
+    "scrl_gate": ("test_sim", "test_model", "test_rules", "test_optional", "test_energy",
+                  "test_liberty", "test_verilog", "test_datasheet"),
+    "scrl_latch": ("test_latch", "test_latch_liberty", "test_latch_sta", "test_latch_verilog",
+                   "test_datasheet"),
+}
+
+
+def test_every_family_of_a_registered_cell_has_its_tests():
+    """A registered cell's family names the test modules that take its cells through the
+    simulation side, and each module exists: a cell of a family with no tests is refused
+    (the gate tests run over simcases.GATES, a family's own modules over its cells)."""
+    from pathlib import Path
+    from lasplit.cells.family import FAMILIES
+    here = Path(__file__).resolve().parent
+    assert sorted(FAMILY_TESTS) == sorted(FAMILIES)
+    for c in names():
+        fam = get(c).family
+        assert FAMILY_TESTS.get(fam), f"{c}: family {fam} names no test module"
+        for m in FAMILY_TESTS[fam]:
+            assert (here / f"{m}.py").is_file(), f"{c}: family {fam}'s tests {m}.py missing"

@@ -185,7 +185,8 @@ def unmet_text(st: dict) -> str:
             f"a rule S squelch or a rule Q event above the spec's limits at "
             f"{', '.join(f'{r:g}' for r in ds.RAMPS_NS)} ns, {'/'.join(CORNERS)} | "
             f"none; S with/without (aJ): {part('S')}; Q with/without (aJ): {part('Q')} | "
-            f"tests/test_optional.py, datasheets/{st['cell']}.md |")
+            f"tests/test_optional.py, reports/{st['cell']}_without_{st['device']}.json, "
+            f"datasheets/{st['cell']}.md |")
 
 
 @each_device

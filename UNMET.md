@@ -31,7 +31,7 @@ registered, and every gate runs on every registered cell).
 | cells: a 2-level multiplying full adder in the style of the SCRL-1 8x8 multiplier (next release; Younis, Asymptotically Zero Energy Computing Using Split-Level Charge Recovery Logic, ch. 5), _1 and _2 | built, registered and through every gate | not built: no multi-level SCRL cell | lasplit/cells |
 | cells: a single-phase pulsed latch (next release), _1 and _2 | built, registered and through every gate | not built | lasplit/cells |
 | cell `tspc_dffr_1` (next release): the boundary flop with reset | built, registered and through every gate, with flop Liberty | not built: tspc_dff_1 comes first | lasplit/cells |
-| scrl_nand2_1 without XMPH raises a squelch (the planted fault) | a rule S squelch or a rule Q event above the spec's limits at 20, 200 ns, tt/ss/ff | none; S with/without (aJ): tt 44.72/44.44, ss 48.14/34.8, ff 52.52/52.22; Q with/without (aJ): tt 9.152/88.11, ss 8.229/8.224, ff 10.57/103.4 | tests/test_optional.py, datasheets/scrl_nand2_1.md |
+| scrl_nand2_1 without XMPH raises a squelch (the planted fault) | a rule S squelch or a rule Q event above the spec's limits at 20, 200 ns, tt/ss/ff | none; S with/without (aJ): tt 44.72/44.44, ss 48.14/34.8, ff 52.52/52.22; Q with/without (aJ): tt 9.152/88.11, ss 8.229/8.224, ff 10.57/103.4 | tests/test_optional.py, reports/scrl_nand2_1_without_XMPH.json, datasheets/scrl_nand2_1.md |
 | scrl_nand2_1 weak fight A 35 % at ss read by rule H on F's clocks | a fight above 10 nW on PHI or PHI_B at 20, 200 ns (as scrl_inv_1's weak fights are read) | 2.76 nW at 20 ns, 5.2 nW at 200 ns: the fight's 57 nW is in the series nfet YB-S, which touches no power-clock; the fault is reported all the same (rule S sparks and rule H on R's PSI_B, 22 nW) | tests/test_rules.py |
 | scrl_inv_1 Y neutral after the rest that starts a run (spec [levels], audit runs) | within 5 % of vdd/2 (spec [levels] neutral_band) at every read of the audit runs, 20 and 200 ns, tt/ss/ff | ff 20 ns: 0.752 V at boundary 1 (band 0.878-1.073 V): the DC rest (every source at vdd/2) leaves Y at 0.597 V by leakage, and the input's tick does not bring it back; every later read right, and 200 ns right | tests/test_optional.py |
 | scrl_nand2_1 Y neutral after the rest that starts a run (spec [levels], audit runs) | within 5 % of vdd/2 (spec [levels] neutral_band) at every read of the audit runs, 20 and 200 ns, tt/ss/ff | ff 20 ns: 0.836 V at boundary 1 (band 0.878-1.073 V), as the inverter's; every later read right | tests/test_optional.py |
