@@ -329,13 +329,12 @@ def _audit_levels(cell: str, waves: Path, cmd: str) -> dict:
     return out
 
 
-def figures(cell: str, waves: Path, lib_dir: Path, reports: Path | None = None) -> dict:
-    """Every figure of the datasheet, from the views, the runs and the committed device
-    reports (REPORTS unless `reports` is given; no simulation here)."""
-    reports = REPORTS if reports is None else Path(reports)
+def lef_figures(cell: str, lib_dir: Path, cmd: dict[str, str]) -> tuple:
+    """(width, height (um), pins (lef_pins), obstructions, the kit counterpart's width and
+    height) from lib_dir/CELL.lef and the kit's LEF; a missing folder, file or pin is one
+    LasplitError naming the command that makes it (cmd: commands())."""
     mod = get(cell)
-    waves, lib_dir = Path(waves), Path(lib_dir)
-    cmd = commands(cell, waves, lib_dir)
+    lib_dir = Path(lib_dir)
     if not lib_dir.is_dir():
         raise LasplitError(f"lib folder missing: {lib_dir}; run {cmd['lef']} and {cmd['liberty']}")
     lef_path = lib_dir / f"{cell}.lef"
@@ -349,7 +348,13 @@ def figures(cell: str, waves: Path, lib_dir: Path, reports: Path | None = None) 
         if missing:
             raise LasplitError(f"no pin {', '.join(missing)}")
     kw, kh = lef_size(tech.ref_file("lef", "lef").read_text(), mod.kit)
-    side = waves / f"{cell}_tt.json"
+    return w, h, pins, obs, kw, kh
+
+
+def sweep_figures(cell: str, waves: Path, cmd: dict[str, str]) -> tuple[dict, dict]:
+    """(ramp -> row, results) of the tt energy sweep's sidecar (WAVES/CELL_tt.json), refused
+    unless it holds the reference load, every ramp of the spec's sweep and the fit."""
+    side = Path(waves) / f"{cell}_tt.json"
     res = sidecar(side, cmd["sweep"])
     if res.get("load_ff") != W["reference_load_ff"]:
         raise LasplitError(f"{side}: load {res.get('load_ff')} fF, not the reference "
@@ -359,6 +364,18 @@ def figures(cell: str, waves: Path, lib_dir: Path, reports: Path | None = None) 
     if missing or not res.get("fit"):
         raise LasplitError(f"{side}: not the whole energy sweep (missing "
                            f"{', '.join(f'{t:g}' for t in missing) or 'the fit'} ns); run {cmd['sweep']}")
+    return rows, res
+
+
+def figures(cell: str, waves: Path, lib_dir: Path, reports: Path | None = None) -> dict:
+    """Every figure of the datasheet, from the views, the runs and the committed device
+    reports (REPORTS unless `reports` is given; no simulation here)."""
+    reports = REPORTS if reports is None else Path(reports)
+    mod = get(cell)
+    waves, lib_dir = Path(waves), Path(lib_dir)
+    cmd = commands(cell, waves, lib_dir)
+    w, h, pins, obs, kw, kh = lef_figures(cell, lib_dir, cmd)
+    rows, res = sweep_figures(cell, waves, cmd)
     libs = {}
     for c in CORNERS:
         path = lib_dir / f"{liberty.library_name(c)}.lib"
@@ -425,7 +442,10 @@ def page(f: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def pins_section(f: dict) -> list[str]:
+def pins_section(f: dict, words: dict[str, str] = ROLE_TEXT,
+                 beside: str = " beside its reverse gate") -> list[str]:
+    """The pins table (words: what a port of each role is; beside: what else is on Y's
+    node, said after its largest load)."""
     mod = get(f["cell"])
     lines = ["## Pins", "",
              "Layer and place from the LEF (met2 track k is centred on x = "
@@ -449,12 +469,12 @@ def pins_section(f: dict) -> list[str]:
         for c in CORNERS:
             pc = f["libs"][c]["pins"].get(p)
             caps.append(f"{_g(pc['rise'])} / {_g(pc['fall'])}" if pc else "-")
-        lines.append(f"| {p} | {role} ({ROLE_TEXT[role]}) | {lp['direction'].lower()} "
+        lines.append(f"| {p} | {role} ({words[role]}) | {lp['direction'].lower()} "
                      f"({lp['use'].lower()}) | {layer} | {place} | " + " | ".join(caps) +
                      f" | {f['links'][p]} |")
     out_max = f["libs"][CORNERS[0]]["max_capacitance_ff"]
     lines += ["", f"{mod.output} drives at most {_g(out_max)} fF (Liberty max_capacitance, the "
-                  "largest characterized load) beside its reverse gate." if out_max else "", ""]
+                  f"largest characterized load){beside}." if out_max else "", ""]
     return lines
 
 

@@ -9,6 +9,9 @@ a reader sees to the figures it came from.
   timing_svg(cell)      one SCRL cycle (lasplit/sim/sequence.py): each source's level at
                         every tick boundary from sequence.symbols and expected_y over every
                         input state, straight ramps between them, the read points marked
+  latch_timing_svg(cell)  the same for a latch (family scrl_latch): one cycle of
+                        lasplit/sim/latch.py, latch.symbols and expected_y over its data
+                        items, latch.READ marked, the hold with both gates off shaded
   energy_svg(...)       energy per data item against ramp time, log-log: the cell's sweep,
                         its kit counterpart's (same run) and the fitted E(T) = a*T^n + b + c*T
 
@@ -269,6 +272,84 @@ def timing_svg(cell: str) -> str:
     return _svg(width, height, f"{cell} SCRL cycle", body, "#ffffff")
 
 
+# the words of each latch source's two ramps (latch.RAMPS), to name the events by tick
+LATCH_EVENTS = {"F": ("F on", "F off"), "AF": ("AF valid, Y follows", "AF back, Y held"),
+                "AR": ("AR to Y's level", "AR back, Y follows"), "R": ("R on", "R off")}
+
+
+def latch_timing_rows(cell: str) -> list[tuple[str, str, list[tuple[str, ...]]]]:
+    """(label, what it is, its distinct traces over the latch's data items) for each row of
+    a latch's diagram: a trace is the level at each boundary of one cycle and the closing
+    one (latch.symbols, latch.expected_y)."""
+    from lasplit.sim import latch
+    mod = get(cell)
+    items = latch.data(mod)
+    per = {it: latch.symbols(mod, it) for it in items}
+
+    def traces(get_syms) -> list[tuple[str, ...]]:
+        out = []
+        for it in items:
+            t = list(get_syms(it))
+            t = tuple(t + [t[0]])
+            if t not in out:
+                out.append(t)
+        return sorted(out)
+
+    af, ar, f, fb, r, rb = latch.sources(mod)
+    what = {f: "forward gate (nfet)", fb: "forward gate (pfet)", af: "forward data",
+            ar: "reverse data", r: "reverse gate (nfet)", rb: "reverse gate (pfet)"}
+    rows = [(s, what[s], traces(lambda it, s=s: per[it][s])) for s in (f, fb, af, ar, r, rb)]
+    rows.append((mod.output, "the held node", traces(lambda it: latch.expected_y(mod, it))))
+    return rows
+
+
+def latch_timing_svg(cell: str) -> str:
+    """One cycle of a latch (lasplit/sim/latch.py): the levels of its tables, the read
+    boundaries dashed, the hold with both gates off shaded."""
+    from lasplit.sim import latch
+    rows = latch_timing_rows(cell)
+    n = latch.TICKS
+    width = T_LEFT + n * TICK_PX + 30
+    bottom = T_TOP + ROW_PX * len(rows)
+    height = bottom + 40 + 14 * len(latch.RAMPS)
+    body = [_text(8, 18, f"{cell}: one latch cycle of {n} ramp times T (lasplit/sim/latch.py)", size=12),
+            _text(8, 34, "green: the item's bit, 1 and 0; dashed: vdd/2; grey: held, both gates off",
+                  size=10, fill="#444444")]
+    h0, h1 = latch.HELD
+    body.append(f'<rect class="held" x="{_n(T_LEFT + h0 * TICK_PX)}" y="{_n(T_TOP - 4)}" '
+                f'width="{_n((h1 - h0) * TICK_PX)}" height="{_n(bottom - T_TOP + 4)}" fill="#eeeeee"/>')
+    for k in range(n + 1):
+        x = T_LEFT + k * TICK_PX
+        body.append(f'<line x1="{_n(x)}" y1="{_n(T_TOP - 8)}" x2="{_n(x)}" y2="{_n(bottom)}" '
+                    f'stroke="#dddddd" stroke-width="1"/>')
+        body.append(_text(x, T_TOP - 10, str(k), "boundary", "middle", "#666666", 9))
+    for k in latch.READ:
+        x = T_LEFT + k * TICK_PX
+        body.append(f'<line class="read" x1="{_n(x)}" y1="{_n(T_TOP - 4)}" x2="{_n(x)}" y2="{_n(bottom)}" '
+                    f'stroke="#d62728" stroke-width="1.5" stroke-dasharray="5 3"/>')
+        body.append(_text(x + 3, bottom + 12, "read", "read", "start", "#d62728", 9))
+    for i, (name, what, traces) in enumerate(rows):
+        mid = T_TOP + ROW_PX * i + ROW_PX / 2
+        body.append(_text(8, mid + 4, name, "sig", "start", "#000000", 12, ' font-weight="bold"'))
+        body.append(_text(T_LEFT - 8, mid + 4, what, "what", "end", "#555555", 9))
+        body.append(f'<line x1="{_n(T_LEFT)}" y1="{_n(mid)}" x2="{_n(T_LEFT + n * TICK_PX)}" '
+                    f'y2="{_n(mid)}" stroke="#999999" stroke-width="0.5" stroke-dasharray="2 2"/>')
+        colour = "#1f77b4" if len(traces) == 1 else "#2ca02c"
+        for t in traces:
+            pts = " ".join(f"{_n(T_LEFT + k * TICK_PX)},{_n(mid + TRACE[c] * SWING_PX)}"
+                           for k, c in enumerate(t))
+            body.append(f'<polyline class="wave" points="{pts}" fill="none" stroke="{colour}" '
+                        f'stroke-width="1.8"/>')
+    for j, (src, (a, b)) in enumerate(sorted(latch.RAMPS.items(), key=lambda kv: kv[1])):
+        words = LATCH_EVENTS.get(src, (f"{src} ramps", f"{src} ramps back"))
+        y = bottom + 30 + 14 * j
+        for tick, word in ((a, words[0]), (b, words[1])):
+            body.append(_text(T_LEFT + (tick + 0.5) * TICK_PX, y, f"{tick}: {word}", "event",
+                              "middle", "#333333", 9))
+    body.append(_text(8, bottom + 30, "ticks:", fill="#333333", size=9))
+    return _svg(width, height, f"{cell} latch cycle", body, "#ffffff")
+
+
 _ATTR = r'(\w[\w-]*)="([^"]*)"'
 
 
@@ -325,9 +406,11 @@ def _ticks(lo: float, hi: float) -> list[tuple[float, bool]]:
             for m in (1, 2, 5) if lo <= math.log10(m * 10.0 ** d) <= hi]
 
 
-def energy_svg(cell: str, kit: str, rows: dict, fit: dict, corner: str, load_ff: float) -> str:
+def energy_svg(cell: str, kit: str, rows: dict, fit: dict, corner: str, load_ff: float,
+               sources: str = "all sources, reverse gate included") -> str:
     """log-log energy per item against ramp time: the cell's sweep (a hollow marker where Y
-    missed its levels), the kit counterpart's, and the fitted curve over the sweep."""
+    missed its levels), the kit counterpart's, and the fitted curve over the sweep;
+    `sources` says in the legend what the cell's energy counts."""
     ramps = sorted(rows)
     cell_e = [rows[t]["e_item_fj"] for t in ramps]
     kit_e = [rows[t]["inv_e_item_fj"] for t in ramps]
@@ -379,7 +462,7 @@ def energy_svg(cell: str, kit: str, rows: dict, fit: dict, corner: str, load_ff:
     lx, ly = E_LEFT + 12, E_TOP + E_H + 56
     missed = [t for t in ramps if not rows[t]["levels_ok"]]
     legend = [(f'<circle cx="{_n(lx)}" cy="{_n(ly)}" r="3.5" fill="#1f77b4"/>',
-               f"{cell}, energy per item (all sources, reverse gate included)"),
+               f"{cell}, energy per item ({sources})"),
               (f'<path d="M{_n(lx - 8)} {_n(ly)} H{_n(lx + 8)}" stroke="#1f77b4" stroke-dasharray="4 2"/>',
                f"fit E(T) = a*T^n + b + c*T, n = {fit['n']:.3f}"),
               (f'<rect x="{_n(lx - 3.5)}" y="{_n(ly - 3.5)}" width="7.0" height="7.0" fill="#ff7f0e"/>',
