@@ -1,11 +1,13 @@
-"""The datasheet of every registered cell: its figures equal the views and runs they
-come from, and each is held to an independent simulation (its own bench) tightly
-enough to catch a factor of 2. The committed page and its pictures are the bytes
+"""The datasheets of the SCRL gates (simcases.GATES, lasplit.views.datasheet): their
+figures equal the views and runs they come from, and each is held to an independent
+simulation (its own bench) tightly enough to catch a factor of 2. The committed page and its pictures are the bytes
 `lasplit datasheet` writes again from this run's sweep and audits. A damaged copy (an
 energy halved, a delay doubled, the area off, a capacitance halved, a leakage swapped
 between states, a setup doubled, the timing diagram with P and P_B swapped, ...) is
 caught on every cell; a missing or damaged input is one line naming the file and the
-command that makes it, exit 2.
+command that makes it, exit 2. The layout picture's test is every registered cell's (its
+writer is generic); the latch's page (lasplit.views.datasheet_latch, its own runs and
+inputs) is tests/test_datasheet_latch.py's.
 """
 from __future__ import annotations
 
@@ -621,7 +623,7 @@ def bad_inputs(cell: str) -> dict:
 
 def _bad_cases():
     return [pytest.param(c, k, id=f"{c}-{k}", marks=pytest.mark.xdist_group(sc.group("sim_energy", c)))
-            for c in sc.CELLS for k in bad_inputs(c)]
+            for c in sc.GATES for k in bad_inputs(c)]
 
 
 @pytest.mark.parametrize("cell,case", _bad_cases())
