@@ -65,7 +65,8 @@ sim: cells                      # per cell: the energy sweep at tt; the audit ra
 	done
 
 datasheets: sim                 # with the Liberty in lib/ (make corners) and the committed
-                                # reports/ (what a device buys, measured by tests/test_optional.py)
+                                # reports/ (what a device buys, measured by tests/test_optional.py);
+                                # one cell's page again: make datasheets CELLS=scrl_tgl_1
 	$(LASPLIT) datasheet $(CELLS) --waves waves --lib lib --reports reports --out datasheets
 
 block: cells                    # with the LEF and Liberty in lib/
