@@ -519,9 +519,9 @@ def liberty_section(f: dict) -> list[str]:
              f"AF, AR and {mod.output} are timed at the midpoint of their own swing (75 % rising, 25 % "
              "falling), the gates at vdd/2; transitions are 20-80 % of the own swing over 0.6. "
              f"{p['fwd_gate']} -> {mod.output} and the enable: the gate opening on its data pin "
-             f"already at its level ({mod.output} at vdd/2), not the cycle's order; the disable: "
-             f"{mod.output} held at a rail, to the reverse gate's current at 1 % (no transition: "
-             "the Liberty's scalar 0). A negative delay: the gate's ramp is slow enough that "
+             f"already at its level ({mod.output} left at vdd/2 by the other gate), not the cycle's "
+             f"order; the disable: {mod.output} held at a rail, to the reverse gate's current at 1 % "
+             "(no transition: the Liberty's 0). A negative delay: the gate's ramp is slow enough that "
              f"{mod.output} crosses its midpoint before the gate does.", "",
              f"| corner | arc | timing_type | cell_rise (ns) | cell_fall (ns) | rise_transition (ns) | "
              "fall_transition (ns) |", "|---|---|---|---|---|---|---|"]
