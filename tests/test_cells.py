@@ -504,7 +504,8 @@ def test_unmet_names_no_registered_cell():
     is found, and a table without such rows names none."""
     text = (REPO / "UNMET.md").read_text()
     named = unbuilt_cells(text)
-    assert {"scrl_tgl_1", "s2lal_buf_1", "tspc_dff_1", "tspc_dffr_1"} <= set(named), named
+    first_release = {"scrl_tgl_1", "s2lal_buf_1", "tspc_dff_1", "tspc_dffr_1"}
+    assert first_release - set(names()) <= set(named), named
     assert not set(named) & set(names()), sorted(set(named) & set(names()))
     planted = text + "| cell `scrl_inv_1` (planted) | - | - | - |\n"
     assert set(unbuilt_cells(planted)) & set(names()) == {"scrl_inv_1"}

@@ -13,7 +13,6 @@ registered, and every gate runs on every registered cell).
 | figure | target | measured | where |
 |---|---|---|---|
 | block scrl_ring6 (spec [block]: 6 stages, 16-bit sequence, seed 130) | routed, DRC/LVS clean, the sequence captured whole | not built: the routed block is scrl_pipe2 (scrl_nand2_1 and scrl_inv_1, 2 forward stages with their reverse gates, the spec's SDC figures); the ring needs the entry latch and the capture flop | block/, lasplit/signoff/block.py |
-| cell `scrl_tgl_1` (first release): the bidirectional latch, forward and reverse transmission gates onto one held node | built, registered and through every gate (layout, DRC, LVS, extraction, Liberty, LEF, Verilog, datasheet) | not built: `Cell` takes only the inverting gate's ten roles, one pass gate and one output; the characterizer, sequence and view writers name PHI, PSI and P directly | lasplit/cells |
 | cell `s2lal_buf_1` (first release): the six-transistor unlatched static adiabatic buffer (Frank et al., Reversible Computing with Fast, Fully Static, Fully Adiabatic CMOS, III.C) | built, registered and through every gate | not built: no static adiabatic family (roles, cycle, characterization) yet | lasplit/cells |
 | cell `tspc_dff_1` (first release): the boundary flop that captures an SCRL node | built, registered and through every gate, with flop Liberty | not built: no conventional-flop family (clock pin, setup/hold of a flop) yet | lasplit/cells |
 | fault: scrl_ring6 with the entry latch's forward and reverse controls swapped (the ring's planted fault) | the ring fails to reproduce its input sequence | not built: the ring is not built (row above) | block/, tests/test_block.py |
