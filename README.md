@@ -8,19 +8,34 @@ into an ordinary hd block: our cells sit in hd rows (2.72 um high, 0.46 um sites
 met1 rails that only bias the wells) beside the kit's tap cells, and take their
 power-clocks (PHI, PHI_B) and pass-gate controls (P, P_B) on met2 tracks of their own.
 
-This release holds two cells, each taken through every sign-off step (each step
-is a test that fails on a miss, run on every registered cell):
+This release holds three cells, each taken through every sign-off step (each step
+is a test that fails on a miss, run on every registered cell, or on every cell of the
+family whose bench it tests):
 
-| cell | function | sites | kit counterpart |
-|---|---|---|---|
-| `scrl_inv_1` | Y = !A (Younis, *Asymptotically Zero Energy Computing...*, Fig. 4.1) | 4 | `sky130_fd_sc_hd__inv_1` (3) |
-| `scrl_nand2_1` | Y = !(A&B), with a hold pfet on the series node | 6 | `sky130_fd_sc_hd__nand2_1` (3) |
+| cell | family | function | sites | kit counterpart |
+|---|---|---|---|---|
+| `scrl_inv_1` | `scrl_gate` | Y = !A (Younis, *Asymptotically Zero Energy Computing...*, Fig. 4.1) | 4 | `sky130_fd_sc_hd__inv_1` (3) |
+| `scrl_nand2_1` | `scrl_gate` | Y = !(A&B), with a hold pfet on the series node | 6 | `sky130_fd_sc_hd__nand2_1` (3) |
+| `scrl_tgl_1` | `scrl_latch` | the bidirectional latch: Y takes AF while F is on, holds while F and R are off, is returned to vdd/2 by AR while R is on (Lecture notes on SCRL, the bidirectional latch; Younis, sec. 4.3) | 5 | `sky130_fd_sc_hd__dlxtp_1` (12) |
 
-A cell is a short description in `lasplit/cells/CELL.py` (its roles, its function,
-its kit counterpart, its transistor rows as stick columns) beside its hand-written
-schematic `schematics/CELL.cdl`; the layout, the views, the benches and the tests
-follow from it. `lasplit cells` lists the registry (`lasplit/cells/__init__.py`),
-which the Makefile, the CLI, the tests and CI read.
+A cell is a short description in `lasplit/cells/CELL.py` (its family, its roles, its
+function, its kit counterpart, its transistor rows as stick columns) beside its
+hand-written schematic `schematics/CELL.cdl`; the layout, the views, the benches and
+the tests follow from it. `lasplit cells` lists the registry
+(`lasplit/cells/__init__.py`), which the Makefile, the CLI, the tests and CI read.
+
+A cell's family (`lasplit/cells/family.py`) selects which roles its ports take and
+how many of each (the one role table, `lasplit/roles.py`, says what each role is: its
+pin layer, LEF direction and use, its words on the datasheet), and the modules of its
+cycle, bench, characterization, Liberty group, Verilog model and datasheet; the CLI,
+the Liberty writer and the characterizer's pool ask the family, never the cell's pins.
+`scrl_gate` is the inverting gate with its pass gate (`lasplit/sim/sequence.py`,
+`bench.py`, `characterize.py`, `views/liberty.py`, `verilog.py`, `datasheet.py`);
+`scrl_latch` the bidirectional latch (`lasplit/sim/latch.py`, `latch_bench.py`,
+`latch_characterize.py`, `views/liberty_latch.py`, `verilog_latch.py`,
+`datasheet_latch.py`). The GDS, LEF and schematic of the two gates came out of this
+machinery byte for byte as before it (`tests/cases/view_digests.toml`, held by
+`tests/test_digests.py`).
 
 The code and these pages cite documents by title and section; on the project's
 machines `../shared/reference/INDEX.md`, beside the clone, names each one's copy and
@@ -72,7 +87,7 @@ Each writes into the folders it is given (here `try/`; the defaults are `build/`
 `lib/`, `waves/`, `datasheets/`, where `make` keeps the library's own):
 
 ```sh
-lasplit build scrl_inv_1 scrl_nand2_1 --grid hd --out try --lib try   # GDS + CDL in try/CELL/, LEF in try/
+lasplit build scrl_inv_1 scrl_nand2_1 scrl_tgl_1 --grid hd --out try --lib try   # GDS + CDL in try/CELL/, LEF in try/
 lasplit signoff scrl_inv_1 --out try --lib try    # template, DRC, LVS, LEF, pin access, XOR: PASS or FAIL each
 lasplit sim scrl_inv_1 --corner tt --ramps 2n,20n,200n --out try --build try   # exits 1: Y misses its levels at 2 ns
 lasplit rules try/scrl_inv_1_tt.raw                # spark, squelch and fight audit of those waves
@@ -238,6 +253,23 @@ node (each node once, by its forward gate), with the routed wire load when given
   for split-level signals), slews 20-80 % of the own swing; the transition index
   is the ramp time (slew_derate_from_library 0.6). Energy is per data item from
   every source.
+- The latch's cycle (`lasplit/sim/latch.py`) is written once too: 8 ticks, one event a
+  tick: F turns on while AF and Y rest at vdd/2, AF takes the item's level and Y with
+  it, F turns off, AF returns while Y holds (both gates off), AR takes Y's level, R
+  turns on, AR returns to vdd/2 taking Y with it, R turns off. Its bench
+  (`lasplit sim scrl_tgl_1`) reads Y at the end of F's flat, of the hold and of R's
+  flat, the voltage across each gate as it turns on (against the spec's event_v), and
+  the energy per item beside `sky130_fd_sc_hd__dlxtp_1` on the same load and data.
+  The static mode (Y always joined to one input) is stated on its datasheet, not run.
+- The latch's Liberty is in the kit's latch style, the form OpenSTA times as a
+  level-sensitive latch with time borrowed: one `latch` group (enable F, data_in AF,
+  Y's function IQ), AF -> Y and F -> Y arcs, AR -> Y with R -> Y three_state enable and
+  disable arcs, setup and hold of AF against F's closing edge and of AR against R's,
+  F and R clock pins.
+- Planted faults are patches (`tests/patches/`, applied by `tests/patches.py` to a
+  copy of a schematic, netlist, stimulus file or SDC; each says in its first line that
+  it is a deliberate test bug). The product keeps no switch that removes a device or
+  injects a fault.
 
 ## Layout: stick rows on gdstk, not laygo2
 
@@ -282,6 +314,8 @@ wire half-widths off the 5 nm grid, and it is in maintenance mode.
 | extracted simulation | ngspice on the extracted netlist (C, and R where extresist works), tt and ss, 20 ns ramps: Y at the end of each flat top equals the Verilog model run in Icarus on the same stimulus, full swing |
 | rule audit | `lasplit rules` (S energy, Q stranded energy, H power in a flat top): no spark, squelch or fight on the good cell at 20 and 200 ns, tt and ss; planted faults (restore skipped, early hand-back, static and weak fights), each a patch of tests/patches applied to a copy of the bench's stimulus file, raise them |
 | split network | at tt, ss and ff: no static path from PHI to PHI_B for any input state (below the spec's event_i; inputs resting at vdd/2 exceed it), no inner node of F floating at the end of a split flat top (every FET on it below threshold); the NAND without its hold pfet (a patch of tests/patches that cuts it from a copy of the extracted netlist) must raise a squelch, or UNMET.md holds its measured S and Q; the committed report of what it buys (reports/), which the datasheet shows, equals the run's |
+| latch proof | `scrl_tgl_1` on its extracted netlist at tt, ss and ff, 20 and 200 ns (`tests/test_latch.py`): a 1 and a 0 passed forward, held with both gates off, taken over and returned to vdd/2 by the reverse path; Y within the spec's bands at every read; at each gate's turn-on the two sides within the spec's event_v; the rule audit of the same runs without a spark, squelch or fight. Planted faults (F and R swapped; F with F_B swapped), each a patch of a copy of the netlist, fail the levels, the turn-on and the audit |
+| latch timing | the latch's Liberty against its own independent bench (`tests/benches/latch_liberty_bench.py`) for every entry type at every corner, damaged libraries caught; OpenSTA on an SCRL stage -> latch -> SCRL stage path against the tables and an independent ngspice simulation of the path (`tests/test_latch_sta.py`; what it misses is in `UNMET.md`); the Verilog model over the latch's cycle in Icarus |
 | energy | the spec's sweep 2 ns to 1 us, every source, the kit counterpart on the same load and data in the same run; fitted exponent within the stated tolerance; the ratio of scrl_inv_1 to inv_1 at the spec's goal ramps met, or a row of `UNMET.md` |
 | Liberty | OpenSTA reads every corner without a warning and reports the table's numbers (delays, slews, setup and hold checks); committed = regenerated (every delay, transition, energy, capacitance and leakage in full; each setup and hold simulated at its committed value -/+ the tolerance, the full search where the crossing lies outside); at every corner the first and last index point of every table, pin capacitance and leakage against independent benches; the function against a truth-table simulation of the extracted cell (neutral and released states too), the area against the GDS, each pg_pin's type against what it connects to; the kit's attributes (related_bias_pin, power_down_function, cell_footprint, max_transition, dont_use) |
 | pin access | OpenROAD's own `pin_access` (the flow's step before global route) on the LEF over the kit's tech LEF: every input and output pin holds an access point in each orientation and met1 offset a row can give the cell; boxed-in pins fail by name; a met1 frame at exactly m1.2 around the router's pad (L1M1_PR) passes and 5 nm closer fails |
