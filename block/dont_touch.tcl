@@ -2,8 +2,9 @@
 # among them): set_dont_touch on every net that reaches a signal pin of a lasplit
 # cell, so that no later step (buffer_ports, repair_design, repair_timing, CTS,
 # gate cloning, pin swapping) puts a cell on it or resizes a cell on it. Power-clocks
-# (PHI, PHI_B), pass-gate controls (P, P_B) and SCRL nodes (A, B, Y) rest at vdd/2
-# and swing as ramps: a buffer passes none of them. The user's own logic is left free.
+# (PHI, PHI_B), pass-gate controls (P, P_B), a latch's gate controls (F, F_B, R, R_B)
+# and SCRL nodes (A, B, AF, AR, Y) rest at vdd/2 or swing as ramps: a buffer passes
+# none of them. The user's own logic is left free.
 # Never dont_touch the instances: their VPWR/VGND would be left unconnected.
 #
 # Env: LASPLIT_CELLS (the lasplit masters), LASPLIT_USER_POST_SYNTH_TCL (the design's

@@ -15,7 +15,8 @@
 #   and LASPLIT_GDS take other files.
 # - DONT_USE_CELLS += every lasplit cell: abc and the resizer never pick one.
 # - POST_SYNTH_TCL (block/dont_touch.tcl): set_dont_touch on every net that reaches a
-#   signal pin of a lasplit cell (power-clocks, pass-gate controls, inputs, output).
+#   signal pin of a lasplit cell (power-clocks, pass-gate and latch-gate controls,
+#   inputs, outputs).
 #   buffer_ports, repair_design and repair_timing leave those nets and their cells
 #   alone and still buffer, size and repair the design's own logic, so
 #   DONT_BUFFER_PORTS=1 (no port buffer in the whole design) is not needed. Without
@@ -43,7 +44,7 @@
 LASPLIT_HOME := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 
 # every lasplit cell: the registry, lasplit/cells/__init__.py (tests/test_fragment.py holds them equal)
-LASPLIT_ALL_CELLS := scrl_inv_1 scrl_nand2_1
+LASPLIT_ALL_CELLS := scrl_inv_1 scrl_nand2_1 scrl_tgl_1
 
 ifneq ($(PLATFORM),sky130hd)
   $(error lasplit.mk: lasplit cells sit in sky130_fd_sc_hd rows: set PLATFORM = sky130hd before the include (it is '$(PLATFORM)'))

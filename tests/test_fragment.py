@@ -3,7 +3,8 @@ safely, and the gate on the lasplit nets of any routed result (block.check_laspl
 
 tests/cases/user_design is a user's design: RTL kit logic clocked by CLK (flops, a
 clock tree and port buffers to do) beside two SCRL stages of lasplit cells instantiated
-by name, whose power-clocks and pass-gate controls its SDC defines as clocks. ORFS's
+by name and a bidirectional latch holding one of their outputs (every registered cell),
+whose power-clocks, pass-gate and latch-gate controls its SDC defines as clocks. ORFS's
 stock synthesis and flow run it once a session on 2 cores to detailed route (finish
 only merges the GDS, which the gate does not read). Asserted: it routes without a DRC
 miss; no cell on a power-clock or pass-gate net and nothing added to an SCRL node; the
@@ -46,10 +47,12 @@ POST_SYNTH = REPO / "block" / "dont_touch.tcl"
 PRE_CTS = REPO / "block" / "cts_nets.tcl"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM_DIR = FLOW_HOME / "platforms" / "sky130hd"
-NAND, INV = "scrl_nand2_1", "scrl_inv_1"
+NAND, INV, LATCH = "scrl_nand2_1", "scrl_inv_1", "scrl_tgl_1"
 # the design as written (user_top.v, flattened by synthesis)
-LASPLIT_INSTS = {"u_scrl.F1": NAND, "u_scrl.G1": INV, "u_scrl.F2": INV, "u_scrl.G2": INV}
-CONTROL_PORTS = ("PHI1", "PHI1_B", "P1", "P1_B", "PHI2", "PHI2_B", "P2", "P2_B")
+LASPLIT_INSTS = {"u_scrl.F1": NAND, "u_scrl.G1": INV, "u_scrl.F2": INV, "u_scrl.G2": INV,
+                 "u_scrl.L3": LATCH}
+LATCH_PORTS = ("F3", "F3_B", "R3", "R3_B")          # a pin each: the latch's gates
+CONTROL_PORTS = ("PHI1", "PHI1_B", "P1", "P1_B", "PHI2", "PHI2_B", "P2", "P2_B", *LATCH_PORTS)
 BUF = f"{tech.REF_LIB}__buf_1"
 DIODE = f"{tech.REF_LIB}__diode_2"
 
@@ -105,7 +108,8 @@ def test_lasplit_nets_free(flow):
         net = flow["dump"]["nets"][port]
         assert net["ports"] == {port} and net["dont_touch"]
         assert {(i, m) for i, m, _ in net["pins"]} <= set(LASPLIT_INSTS.items())
-        assert len(net["pins"]) == 2, (port, net["pins"])        # two gates a stage
+        want = 1 if port in LATCH_PORTS else 2                    # two gates a stage, one latch
+        assert len(net["pins"]) == want, (port, net["pins"])
 
 
 def test_hooks_ran(flow):
@@ -176,6 +180,9 @@ DAMAGE = {
         d, "u_scrl.n1", [p for p in d["nets"]["u_scrl.n1"]["pins"] if p[2] == "A"]),
     "buffer_on_OUT": lambda d: buffered(d, "OUT", set()),
     "diode_on_P1": lambda d: with_diode(d, "P1"),
+    "buffer_on_F3": lambda d: buffered(d, "F3"),
+    "diode_on_R3_B": lambda d: with_diode(d, "R3_B"),
+    "buffer_on_HOLD": lambda d: buffered(d, "HOLD", set()),
     "PHI2_B_not_dont_touch": lambda d: touchable(d, "PHI2_B"),
     "G1_resized_to_kit_inv": lambda d: resized(d, "u_scrl.G1", tech.KIT_INV),
 }
@@ -281,11 +288,12 @@ def probe_dump(out: Path, tmp: Path) -> dict:
 @pytest.mark.parametrize("hook", [False, True], ids=["without_hook", "with_hook"])
 def test_post_synth_hook_keeps_buffer_ports_off(flow, tmp_path, hook, run_cache):
     """buffer_ports (global_place.tcl) on the floorplan with every dont_touch taken off:
-    it buffers the lasplit data ports (the power-clocks are clocks here, which it skips
-    anyway) and the gate fails; after the hook it buffers D and Q only. The SCRL outputs
-    OUT and OUT2 get none either way: their drivers are Y pins, inout in our Liberty
-    (tests/test_synth.py), and buffer_ports buffers an output port's driver only when
-    it is an output pin."""
+    it buffers the lasplit data ports (the power-clocks and latch gates are clocks here,
+    which it skips anyway) and the gate fails; after the hook it buffers D and Q only.
+    The SCRL outputs OUT and OUT2 get none either way: their drivers are Y pins, inout in
+    our Liberty (tests/test_synth.py), and buffer_ports buffers an output port's driver
+    only when it is an output pin. The latch's held node HOLD is one (its Y an output,
+    the Liberty's latch form): without the hook it gets a buffer."""
     proc, out = probe(flow, tmp_path, "2_floorplan.odb", "ports", POST_SYNTH if hook else None, clear=True,
                       cache=run_cache)
     assert "PROBE-DONE" in proc.stdout, proc.stdout[-2000:]
@@ -294,7 +302,8 @@ def test_post_synth_hook_keeps_buffer_ports_off(flow, tmp_path, hook, run_cache)
     buffers = {i for i, (m, _) in d["insts"].items() if i not in flow["ref"]["insts"] and "buf" in m}
     buffered = {p for p, net in d["nets"].items() if p in net["ports"]
                 and any(i in buffers for i, _, _ in net["pins"])}
-    assert buffered == ({"D", "Q"} if hook else {"D", "Q", "IN", "IN2", "IN3"}), (buffered, buffers)
+    assert buffered == ({"D", "Q"} if hook else {"D", "Q", "IN", "IN2", "IN3", "RHOLD", "HOLD"}), \
+        (buffered, buffers)
 
 
 def test_main_check(flow, tmp_path, run_cache):
