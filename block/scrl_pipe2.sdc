@@ -4,7 +4,9 @@
 # One tick = one ramp = 2 ns; 12 ticks a cycle.
 # Clock edges sit at the middle of their ramps (the Liberty's delay points).
 # PHIk/PSIk rise = split, fall = merge; PHIk_B/PSIk_B the complement; Pk high = pass on.
-# PHI0 and PHI3 are virtual: the neighbour stages that launch IN, IN2 and RIN and read OUT.
+# Fk/Rk high = the latch's forward/reverse gate on; Fk_B/Rk_B the complement.
+# PHI0, PHI3 and PHI4 are virtual: the neighbour stages that launch IN, IN2, RIN and
+# RHOLD and read OUT; HOLD, the latch's held node, is read on PSI3's phase.
 create_clock -name PHI1 -period 24 -waveform {1 11} [get_ports {PHI1}]
 create_clock -name PHI1_B -period 24 -waveform {11 25} [get_ports {PHI1_B}]
 create_clock -name PHI2 -period 24 -waveform {5 15} [get_ports {PHI2}]
@@ -17,9 +19,14 @@ create_clock -name P1 -period 24 -waveform {21 33} [get_ports {P1}]
 create_clock -name P1_B -period 24 -waveform {9 21} [get_ports {P1_B}]
 create_clock -name P2 -period 24 -waveform {1 13} [get_ports {P2}]
 create_clock -name P2_B -period 24 -waveform {13 25} [get_ports {P2_B}]
+create_clock -name F3 -period 24 -waveform {3 9} [get_ports {F3}]
+create_clock -name F3_B -period 24 -waveform {9 27} [get_ports {F3_B}]
+create_clock -name R3 -period 24 -waveform {15 27} [get_ports {R3}]
+create_clock -name R3_B -period 24 -waveform {3 15} [get_ports {R3_B}]
 create_clock -name PHI0 -period 24 -waveform {21 31}
 create_clock -name PHI3 -period 24 -waveform {9 19}
-set_clock_transition 2 [get_clocks {PHI1 PHI1_B PHI2 PHI2_B PSI2 PSI2_B PSI3 PSI3_B P1 P1_B P2 P2_B}]
+create_clock -name PHI4 -period 24 -waveform {13 23}
+set_clock_transition 2 [get_clocks {PHI1 PHI1_B PHI2 PHI2_B PSI2 PSI2_B PSI3 PSI3_B P1 P1_B P2 P2_B F3 F3_B R3 R3_B}]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 set_max_transition 2.5 [current_design]
@@ -27,8 +34,13 @@ set_max_fanout 8 [current_design]
 set_input_delay 0 -clock PHI0 [get_ports {IN}]
 set_input_delay 0 -clock PHI0 [get_ports {IN2}]
 set_input_delay 0 -clock PHI3 [get_ports {RIN}]
+set_input_delay 0 -clock PHI4 [get_ports {RHOLD}]
+set_input_delay 0 -clock PHI4 -clock_fall -add_delay [get_ports {RHOLD}]
 set_output_delay 0 -clock PHI3 [get_ports {OUT}]
 set_load 0.005 [get_ports {OUT}]
+set_output_delay 0 -clock PSI3 [get_ports {HOLD}]
+set_load 0.005 [get_ports {HOLD}]
+set_input_transition 2 [get_ports {IN IN2 RIN RHOLD}]
 # A reverse gate's split (PSIk rise) launches no new data: its pass gate is still
 # off, and after the hand-off it drives its node to the level the forward gate
 # left. Its node returns to vdd/2 at its merge, where the Liberty has no arc:

@@ -1,10 +1,11 @@
-"""Gate 9, the routed block: scrl_pipe2 (one scrl_nand2_1, three scrl_inv_1) through
-OpenROAD-flow-scripts.
+"""Gate 9, the routed block: scrl_pipe2 (one scrl_nand2_1, three scrl_inv_1, the latch
+scrl_tgl_1 holding OUT on HOLD) through OpenROAD-flow-scripts.
 
 The flow runs once a session (about a minute), with the views of every lasplit cell
 the netlist instantiates; then each gate reads what the tools wrote: routed netlist
 untouched, Magic and KLayout DRC zero, netgen LVS a unique match, OpenSTA with every
-instance on a Liberty cell and its checks reported, and the committed constraints
+instance on a Liberty cell and its checks reported (the latch's time borrowed), each
+node's hold and each latch turn from the SDC's waveforms, and the committed constraints
 equal to the spec. Every gate has its case just past the limit that must fail.
 """
 from __future__ import annotations
@@ -21,7 +22,7 @@ import pytest
 import patches
 from conftest import REPO
 from lasplit import tech
-from lasplit.cells import names
+from lasplit.cells import get, names
 from lasplit.errors import LasplitError
 from lasplit.layout.build import build
 from lasplit.signoff import block
@@ -29,6 +30,7 @@ from lasplit.signoff import drc as cell_drc
 from lasplit.signoff.lvs import lvs as netgen_lvs
 from lasplit.sim import characterize
 from lasplit.spec import spec
+from lasplit.views import liberty as lv
 from lasplit.views import power
 
 pytestmark = pytest.mark.xdist_group("block")   # one xdist worker, its session fixtures
@@ -36,8 +38,10 @@ pytestmark = pytest.mark.xdist_group("block")   # one xdist worker, its session 
 CASES = REPO / "tests" / "cases"
 LIBERTY = REPO / "lib"                         # committed Liberty (`lasplit lib --corner tt,ss,ff`)
 SDC_SPEC = spec()["block"]["sdc"]
-NAND, INV = "scrl_nand2_1", "scrl_inv_1"
-MASTERS = {NAND: 1, INV: 3}                    # the block as written: F1 the NAND, F2, R1, R2
+NAND, INV, LATCH = "scrl_nand2_1", "scrl_inv_1", "scrl_tgl_1"
+MASTERS = {NAND: 1, INV: 3, LATCH: 1}          # the block as written: F1 the NAND, F2, R1, R2, L3
+INSTANCES = {"F1": NAND, "F2": INV, "R1": INV, "R2": INV, "L3": LATCH}
+LATCH_CONTROLS = ("F3", "F3_B", "R3", "R3_B")
 
 
 # --- the flow, once ---------------------------------------------------------------
@@ -64,11 +68,11 @@ def test_flow_result(run):
     assert run["flow"]["seconds"] > 0
     assert list(run["flow"]["stages"]) == list(block.STAGES.values())      # progress: a step a stage
     v = run["flow"]["views"]
-    assert v["cells"] == block.cells() == [INV, NAND]
+    assert v["cells"] == block.cells() == [INV, NAND, LATCH]
     assert sorted(v["lef"]) == sorted(v["gds"]) == sorted(MASTERS)
     die = re.search(r"^export DIE_AREA = (.+)$", block.CONFIG.read_text(), re.M).group(1)
     assert n["die"] == tuple(float(x) for x in die.split())
-    assert n["logical"] == 4
+    assert n["logical"] == 5
     assert {m: k for m, k in n["masters"].items() if m in names()} == MASTERS == block.masters()
     assert set(n["masters"]) - set(MASTERS) <= {tech.TAP_CELL} | {
         f"{tech.REF_LIB}__fill_{k}" for k in (1, 2, 4, 8)}
@@ -79,16 +83,22 @@ def test_flow_result(run):
 # --- routed netlist: power-clock and pass nets untouched --------------------------
 
 def test_netlist_untouched(run):
+    """Every control net from its port to its cell pins as written: a latch gate's to its
+    one pin (each on a port of its own)."""
     assert run["netlist"]["ok"], run["netlist"]["problems"]
-    for port in ("PHI1", "PHI1_B", "PSI3", "P1", "P2_B"):
+    for port in ("PHI1", "PHI1_B", "PSI3", "P1", "P2_B", *LATCH_CONTROLS):
         assert run["netlist"]["controls"][port], port
     assert {("F1", NAND, "P"), ("R1", INV, "P_B")} == set(run["netlist"]["controls"]["P1"])
+    for port, pin in zip(LATCH_CONTROLS, ("F", "F_B", "R", "R_B")):
+        assert run["netlist"]["controls"][port] == [("L3", LATCH, pin)], port
+    assert run["netlist"]["lasplit"]["nets"]["HOLD"] == "node"
 
 
 def test_ports_on_left_edge(dump):
-    """io.tcl: every port of the netlist, IN2 with the others, on the die's left edge."""
+    """io.tcl: every port of the netlist, IN2 and the latch's with the others, on the
+    die's left edge."""
     ports = block.netlist_ports()
-    assert "IN2" in ports and set(ports) <= set(dump["pins"])
+    assert {"IN2", "HOLD", "RHOLD", *LATCH_CONTROLS} <= set(ports) and set(ports) <= set(dump["pins"])
     for port in ports:
         assert all(x0 == dump["die"][0] for _, x0, *_ in dump["pins"][port]), port
 
@@ -168,17 +178,65 @@ def _antenna(d: dict) -> dict:
     return d
 
 
+def _latch_gates_swapped(d: dict) -> dict:
+    """L3's forward and reverse gates exchanged (F3 on L3/R, R3 on L3/F)."""
+    d = copy.deepcopy(d)
+    d["nets"]["F3"]["pins"] = {("L3", LATCH, "R")}
+    d["nets"]["R3"]["pins"] = {("L3", LATCH, "F")}
+    return d
+
+
+def _latch_gate_on_a_rail(d: dict) -> dict:
+    """L3's F on PHI2 (F2's rail) and port F3 left on nothing: a latch gate sharing a rail."""
+    d = copy.deepcopy(d)
+    d["nets"]["PHI2"]["pins"].add(("L3", LATCH, "F"))
+    d["nets"]["F3"]["pins"] = set()
+    return d
+
+
+def _latch_gates_shared(d: dict) -> dict:
+    """L3's R on F3's net and port R3 left on nothing: one control for both gates."""
+    d = copy.deepcopy(d)
+    d["nets"]["F3"]["pins"].add(("L3", LATCH, "R"))
+    d["nets"]["R3"]["pins"] = set()
+    return d
+
+
+def _buffer_on_hold(d: dict) -> dict:
+    """A buffer between L3's held node and the port HOLD."""
+    d = copy.deepcopy(d)
+    buf = f"{tech.REF_LIB}__buf_1"
+    d["insts"]["hold_buf"] = (buf, False)
+    d["nets"]["HOLD"]["pins"] = {("L3", LATCH, "Y"), ("hold_buf", buf, "A")}
+    d["nets"]["HOLD"]["ports"] = set()
+    d["nets"]["hold_buf_X"] = {"type": "SIGNAL", "dont_touch": False, "routed": True,
+                               "ports": {"HOLD"}, "pins": {("hold_buf", buf, "X")}}
+    return d
+
+
 def test_no_antenna_violation(dump):
     assert dump["antenna"] == 0
 
 
 @pytest.mark.parametrize("damage", [_buffered, _resize("F2", "scrl_inv_2"), _resize("F1", "scrl_nand2_2"),
-                                    _swapped, _nand_inputs_swapped, _touchable, _diode, _antenna,
+                                    _resize("L3", f"{tech.REF_LIB}__dlxtp_1"), _swapped, _nand_inputs_swapped,
+                                    _latch_gates_swapped, _latch_gate_on_a_rail, _latch_gates_shared,
+                                    _buffer_on_hold, _touchable, _diode, _antenna,
                                     _pin_on_top, _pin_gone], ids=lambda f: f.__name__.strip("_"))
 def test_netlist_damage_fails(dump, damage):
     assert block.netlist_check(dump)["ok"]
     result = block.netlist_check(damage(dump))
     assert not result["ok"] and result["problems"]
+
+
+@pytest.mark.parametrize("damage", [_latch_gate_on_a_rail, _latch_gates_shared],
+                         ids=lambda f: f.__name__.strip("_"))
+def test_latch_gate_net_of_its_own(dump, damage):
+    """check_lasplit alone, without the design (any routed result): a latch gate's net
+    shared with a rail or another control fails, named."""
+    assert block.check_lasplit(dump)["ok"]
+    result = block.check_lasplit(damage(dump))
+    assert not result["ok"] and any(p.startswith("latch-gate net") for p in result["problems"]), result
 
 
 # --- DRC of the merged final GDS --------------------------------------------------
@@ -257,7 +315,10 @@ def _exchanged(text: str, master: str, inst: str, a: str, b: str) -> str:
 @pytest.mark.parametrize("master,inst,a,b", [
     (INV, "R1", "P", "P_B"),        # R1's pass-gate controls
     (NAND, "F1", "A", "B"),         # the NAND's inputs: IN and IN2 exchanged
-], ids=["R1_pass_gate", "F1_nand_inputs"])
+    (LATCH, "L3", "F", "R"),        # the latch's forward and reverse gates
+    (LATCH, "L3", "F", "F_B"),      # the forward gate's nfet and pfet controls
+    (LATCH, "L3", "AF", "AR"),      # the latch's forward and reverse data
+], ids=["R1_pass_gate", "F1_nand_inputs", "L3_gates", "L3_forward_gate_b", "L3_data"])
 def test_lvs_exchanged_pins_fail(lvs_files, tmp_path, master, inst, a, b):
     """Two nets of one cell exchanged in the schematic: netgen must not match."""
     bad = tmp_path / "exchanged.v"
@@ -269,10 +330,10 @@ def test_lvs_exchanged_pins_fail(lvs_files, tmp_path, master, inst, a, b):
 
 def test_lvs_leaves_are_the_netlist_cells():
     assert block.leaf_spice() == [tech.ref_file("spice", "spice"),
-                                  *(REPO / "schematics" / f"{c}.cdl" for c in (INV, NAND))]
+                                  *(REPO / "schematics" / f"{c}.cdl" for c in (INV, NAND, LATCH))]
 
 
-@pytest.mark.parametrize("cell", [INV, NAND])
+@pytest.mark.parametrize("cell", [INV, NAND, LATCH])
 def test_lvs_missing_leaf_fails(lvs_files, tmp_path, cell):
     """Without one cell's schematic that cell is a black box: never a pass."""
     leaves = [p for p in block.leaf_spice() if p.stem != cell]
@@ -288,11 +349,51 @@ def test_lvs_missing_leaf_fails(lvs_files, tmp_path, cell):
 def test_sta_checks_reported(run, corner):
     s = run["sta"][corner]
     assert s["ok"], s["problems"]
-    assert {i: lc for i, (_, lc) in s["cells"].items()} == block.instances() == {
-        "F1": NAND, "F2": INV, "R1": INV, "R2": INV}
+    assert {i: lc for i, (_, lc) in s["cells"].items()} == block.instances() == INSTANCES
     assert s["paths"] >= 2 and s["violated"] == 0
-    assert {"IN", "IN2", "RIN"} <= s["startpoints"]     # both NAND inputs are timed
+    assert {"IN", "IN2", "RIN", "RHOLD", "L3"} <= s["startpoints"]     # both NAND inputs are timed
     assert s["worst_max"] >= 0 and s["worst_min"] >= 0
+
+
+def _latch_checks(s: dict) -> dict[tuple[str, str, str], dict]:
+    return {(c["type"], c["start"], c["end"]): c for c in s["checks"]}
+
+
+@pytest.mark.parametrize("corner", spec()["signoff"]["liberty_corners"])
+def test_sta_times_the_latch(run, corner):
+    """OpenSTA times OUT -> L3 as a level-sensitive latch on F3: OUT arrives while F3 is
+    open, the path borrows time from F3's opening edge, within what AF's setup against
+    F3's closing edge allows (margin >= 0); L3 -> HOLD from the borrowed time, captured
+    at PSI3's rise; RHOLD's return against R3's closing edge (AR's setup and hold), the
+    figures printed."""
+    s = run["sta"][corner]
+    c = _latch_checks(s)
+    into = c[("max", "F2", "L3")]
+    assert "level-sensitive latch clocked by F3" in into["end_kind"]
+    assert 0 < into["borrow"] <= into["max_borrow"] and into["margin"] >= 0 and into["slack"] >= 0
+    out = c[("max", "L3", "HOLD")]
+    assert "clocked by PSI3" in out["end_kind"] and out["slack"] >= 0
+    for kind in ("max", "min"):
+        ar = c[(kind, "RHOLD", "L3")]
+        assert "edge-triggered flip-flop clocked by R3" in ar["end_kind"] and ar["slack"] >= 0
+    assert c[("min", "F2", "L3")]["slack"] >= 0
+    print(f"\nSTA {corner}: OUT -> L3 borrows {into['borrow']:g} of {into['max_borrow']:g} ns "
+          f"(margin {into['margin']:.3f} ns at F3's closing edge); L3 -> HOLD slack {out['slack']:g} ns; "
+          f"RHOLD -> L3 (R3) setup {c[('max', 'RHOLD', 'L3')]['slack']:g}, hold "
+          f"{c[('min', 'RHOLD', 'L3')]['slack']:g} ns; AF hold {c[('min', 'F2', 'L3')]['slack']:g} ns")
+
+
+@pytest.mark.parametrize("patch", ["f3_close_early", "r3_close_early"])
+def test_sta_latch_just_past_fails(run, tmp_path, patch):
+    """A copy of the SDC with F3 closing before OUT can arrive (AF's setup), or R3
+    closing a tick after RHOLD's return (AR's setup: more than a ramp at these ramps),
+    by a deliberate test bug (tests/patches/sdc): OpenSTA reports the violation, exits 0,
+    and the gate fails."""
+    sdc = patches.apply(patches.path(f"sdc/{patch}.patch"), block.SDC, tmp_path / "scrl_pipe2.sdc")
+    got = _sta_tt(run, tmp_path, sdc=sdc)
+    assert not got["ok"] and got["violated"] > 0, got["problems"]
+    end = {"f3_close_early": ("F2", "L3"), "r3_close_early": ("RHOLD", "L3")}[patch]
+    assert _latch_checks(got)[("max", *end)]["slack"] < 0
 
 
 def test_sta_hold_from_a_reverse_gate_is_no_data(run, tmp_path):
@@ -316,25 +417,50 @@ def test_sta_hold_from_a_reverse_gate_is_no_data(run, tmp_path):
 
 # --- node holds: each SCRL node back to vdd/2 after its readers merge ----------------
 
+NODE_ROWS = {("n1", "F2/A"): 0.0, ("OUT", "R1/A"): 1.0, ("OUT", "L3/AF"): 5.0,
+             ("OUT", "port OUT (PHI3)"): 0.0, ("HOLD", "port HOLD (PSI3)"): 0.0}
+LATCH_TURNS = {"F3 fully open before OUT leaves vdd/2": 0.0,
+               "OUT back at vdd/2 before F3 opens": 2.0,
+               "HOLD back at vdd/2 (with RHOLD) before F3 opens": 1.0,
+               "OUT at its level before F3 closes": 1.0,
+               "F3 closed before R3 opens": 2.0,
+               "RHOLD at HOLD's level before R3 opens": 0.0,
+               "R3 fully open before RHOLD starts back": 3.0,
+               "RHOLD back at vdd/2 before R3 closes": 1.0,
+               "R3 closed before OUT leaves vdd/2 again": 0.0,
+               "R3 closed before RHOLD leaves vdd/2 again": 4.0}
+
+
 def test_node_holds_as_the_scheme_gives():
-    """n1 (F1, held by R1 on PSI2) is read by F2, which merges as R1 starts to merge: 0 ns
-    to spare, by the scheme's ticks; OUT (F2, held by R2 on PSI3) by R1: one tick."""
+    """Slack in ticks, by the scheme: n1 (F1, held by R1 on PSI2) is read by F2, which
+    merges as R1 starts to merge: 0; OUT (F2, held by R2 on PSI3) by R1: one tick; by the
+    latch L3 until F3 has closed (tick 4): five; by the stage outside on PHI3: 0; HOLD
+    (L3, back with RHOLD in R3's turn) by the stage on PSI3's phase: 0. Each of L3's turns,
+    each ramp whole: F3 opens in the tick before OUT leaves, RHOLD takes HOLD's level in
+    the tick before R3 opens, R3 closes in the tick before OUT leaves again: nothing to
+    spare there."""
     r = block.node_holds()
     assert r["ok"], r["problems"]
     ramp = spec()["block"]["ramp_ns"]
-    assert {(net, who): round(slack / ramp, 9) for net, who, _, _, slack in r["rows"]} == \
-        {("n1", "F2/A"): 0.0, ("OUT", "R1/A"): 1.0}
+    assert {(net, who): round(slack / ramp, 9) for net, who, _, _, slack in r["rows"]} == NODE_ROWS
+    assert {(inst, turn): round(slack / ramp, 9) for inst, turn, slack in r["turns"]} == \
+        {("L3", turn): s for turn, s in LATCH_TURNS.items()}
+    print("\nnode holds (ns): " + "; ".join(f"{n} <- {w}: need {a:g}, back {b:g}, slack {s:g}"
+                                            for n, w, a, b, s in r["rows"]))
 
 
 @pytest.mark.parametrize("patch,ok,slack", [
-    (None, True, {("n1", "F2/A"): 0.0, ("OUT", "R1/A"): 2.0}),     # the SDC as committed
+    (None, True, {("n1", "F2/A"): 0.0, ("OUT", "R1/A"): 2.0, ("OUT", "L3/AF"): 10.0}),   # as committed
     ("psi2_merge_early", False, {("n1", "F2/A"): -0.01}),        # R1 merges earlier: n1 back early
     ("phi2_merge_late", False, {("n1", "F2/A"): -0.01}),         # F2 merges later
-    ("psi3_merge_inside", True, {("OUT", "R1/A"): 0.0}),         # R2 merges a tick earlier: OUT in time
+    ("psi3_merge_inside", True, {("OUT", "R1/A"): 0.0, ("OUT", "port OUT (PHI3)"): 0.0}),  # R2 a tick earlier
     ("psi3_merge_past", False, {("OUT", "R1/A"): -0.01}),        # and 0.01 ns more: too early
+    ("f3_close_inside", True, {("OUT", "L3/AF"): 0.0}),          # F3 closed as OUT starts back
+    ("f3_close_past", False, {("OUT", "L3/AF"): -0.01}),         # F3 closing while OUT moves
+    ("phi4_return_early", False, {("HOLD", "port HOLD (PSI3)"): -0.01}),   # HOLD back before its reader merged
 ])
 def test_node_holds_just_past(tmp_path, patch, ok, slack):
-    """node_holds on a copy of the SDC with one clock edge moved by a deliberate test bug
+    """node_holds on a copy of the SDC with clock edges moved by a deliberate test bug
     (tests/patches/sdc): just inside and just past each side of a node's hold."""
     sdc = block.SDC if patch is None else patches.apply(patches.path(f"sdc/{patch}.patch"), block.SDC,
                                                         tmp_path / "scrl_pipe2.sdc")
@@ -344,13 +470,49 @@ def test_node_holds_just_past(tmp_path, patch, ok, slack):
     assert all(got[k] == pytest.approx(v, abs=1e-9) for k, v in slack.items()), r["rows"]
 
 
+@pytest.mark.parametrize("patch,ok,turns", [
+    (None, True, {"F3 fully open before OUT leaves vdd/2": 0.0}),
+    ("f3_open_past", False, {"F3 fully open before OUT leaves vdd/2": -0.01}),   # F3 opening as OUT moves
+    ("f3_close_inside", True, {"F3 closed before R3 opens": 0.0}),
+    ("f3_close_past", False, {"F3 closed before R3 opens": -0.01}),
+])
+def test_latch_turns_just_past(tmp_path, patch, ok, turns):
+    """The latch's turns on a copy of the SDC (tests/patches/sdc): F3 opening 0.01 ns late
+    opens it while OUT already moves; F3 closing in tick 9 is closed just as OUT starts
+    back, 0.01 ns later still closing (and R3, opening in tick 10, opens before it is
+    closed); each refused, named."""
+    sdc = block.SDC if patch is None else patches.apply(patches.path(f"sdc/{patch}.patch"), block.SDC,
+                                                        tmp_path / "scrl_pipe2.sdc")
+    r = block.node_holds(sdc=sdc)
+    assert r["ok"] is ok, r
+    got = {turn: s for inst, turn, s in r["turns"] if inst == "L3"}
+    assert all(got[k] == pytest.approx(v, abs=1e-9) for k, v in turns.items()), r["turns"]
+    if not ok:
+        assert any(p.startswith("latch L3 (scrl_tgl_1): ") and k in p for k in turns for p in r["problems"])
+
+
 def test_node_holds_without_its_input(tmp_path):
-    """The SDC missing, or without R1's power-clock (a deliberate test bug): refused, named."""
+    """The SDC missing, or without R1's power-clock or L3's F3 (deliberate test bugs):
+    refused, named."""
     with pytest.raises(LasplitError, match="SDC not found"):
         block.node_holds(sdc=tmp_path / "none.sdc")
     sdc = patches.apply(patches.path("sdc/no_psi2.patch"), block.SDC, tmp_path / "scrl_pipe2.sdc")
     with pytest.raises(LasplitError, match=r"R1: its PHI pin is on PSI2, no clock of .*scrl_pipe2\.sdc"):
         block.node_holds(sdc=sdc)
+    sdc = patches.apply(patches.path("sdc/no_f3.patch"), block.SDC, tmp_path / "no_f3" / "scrl_pipe2.sdc")
+    with pytest.raises(LasplitError, match=r"L3: its F pin is on F3, no clock of .*scrl_pipe2\.sdc"):
+        block.node_holds(sdc=sdc)
+
+
+def test_node_holds_latch_data_from_a_port(tmp_path):
+    """A latch whose AF comes from a block port: when AF leaves and returns is not known
+    here: refused, named (no check that cannot run passes)."""
+    text = block.NETLIST.read_text().replace(".AF(OUT)", ".AF(RIN)")
+    assert text != block.NETLIST.read_text()
+    net = tmp_path / "af_port.v"
+    net.write_text(text)
+    with pytest.raises(LasplitError, match="L3: its forward data RIN has no lasplit driver"):
+        block.node_holds(net)
 
 
 def test_node_without_its_reverse_gate_fails(tmp_path):
@@ -373,35 +535,104 @@ def test_sta_used_corner_rc(run, corner):
     assert "Found 0 unannotated drivers." in (s["spef"].parent / f"sta_{corner}.log").read_text()
 
 
-def node_loads_ff(run, corner: str, spef: Path | None = None) -> dict[str, float]:
-    """fF of each SCRL node of the routed block at `corner` (lasplit.views.power.energy on
-    routed.v): the Liberty capacitances of the lasplit pins the node drives plus its wire,
-    the D_NET total of the corner's SPEF (or `spef`); the port load the SDC sets on OUT is
-    left out, so the figure is the least load the node can present. LasplitError where a
-    node is not in the SPEF or the SPEF cannot be read."""
+def node_report(run, corner: str, spef: Path | None = None) -> power.Report:
+    """lasplit.views.power.energy on the routed block's routed.v at `corner`, with the
+    corner's SPEF (or `spef`). LasplitError where a node is not in the SPEF or the SPEF
+    cannot be read."""
     s = run["sta"][corner]
     rep = power.energy(run["flow"]["work"] / "signoff" / "routed.v", corner,
                        characterize.RAMPS_NS[0], s["liberty"].parent, spef or s["spef"])
     missing = [n.net for n in rep.nodes if n.wire_pf is None]
     if missing:
         raise LasplitError(f"SCRL nodes not in the SPEF: {', '.join(missing)}")
-    return {n.net: n.load_pf * 1e3 for n in rep.nodes}
+    return rep
+
+
+def node_loads_ff(run, corner: str, spef: Path | None = None) -> dict[str, float]:
+    """fF of each SCRL node of the routed block at `corner` (node_report): the Liberty
+    capacitances of the lasplit pins the node drives plus its wire, the D_NET total of
+    the corner's SPEF (or `spef`); the port load the SDC sets on OUT and HOLD is left out,
+    and so is what a node drives through a latch's open gate, so the figure is the least
+    load the node can present. Besides the nodes the block's cells drive, RHOLD, the
+    latch's reverse data (its AR pin and its wire), which the stage restoring HOLD drives."""
+    rep = node_report(run, corner, spef)
+    out = {n.net: (n.pins_pf + n.wire_pf) * 1e3 for n in rep.nodes}
+    lib = lv.read(run["sta"][corner]["liberty"])
+    ar = float(lib.one("cell", LATCH).one("pin", "AR").attr("capacitance"))
+    out["RHOLD"] = (ar + power.read_spef(spef or run["sta"][corner]["spef"])["RHOLD"]) * 1e3
+    return out
+
+
+def load_index_ff(lib: lv.Group, cell: str) -> list[float]:
+    """The load index (fF) of the tables a cell's output is read from: its energy table's."""
+    y = lib.one("cell", cell).one("pin", get(cell).output)
+    return [x * 1e3 for x in y.one("internal_power").one("rise_power").floats("index_2")]
+
+
+UNMET_LOADS = "Routed block scrl_pipe2: the latch's held node HOLD within scrl_tgl_1's load index"
+UNMET_LOAD_ENTRY = re.compile(r"(\w+) (\w+): ([\d.]+) fF")
+
+
+def unmet_load_problems(outside: dict[tuple[str, str], float], within: list[tuple[str, str]],
+                        text: str) -> list[str]:
+    """Each load outside its index held in UNMET.md's row UNMET_LOADS as "NODE CORNER: x fF"
+    with x within 1 % of the load measured; a node within its index not named there."""
+    rows = [r for r in (re.split(r"\s*\|\s*", l.strip().strip("|").strip()) for l in text.splitlines()
+                        if l.startswith("|")) if r and r[0].startswith(UNMET_LOADS)]
+    held = {(n, c): float(x) for r in rows for n, c, x in UNMET_LOAD_ENTRY.findall(r[2] if len(r) > 2 else "")}
+    out = [f"{n} {c}: {x:.4g} fF outside its table's load index, and UNMET.md's row '{UNMET_LOADS}' "
+           f"does not hold it (it holds {held.get((n, c))})"
+           for (n, c), x in outside.items() if (n, c) not in held or abs(held[(n, c)] - x) > 0.01 * x]
+    out += [f"{n} {c} lies within its load index but UNMET.md still names it" for n, c in within if (n, c) in held]
+    return out
 
 
 @pytest.mark.parametrize("corner", spec()["signoff"]["liberty_corners"])
 def test_routed_nodes_within_the_load_index(run, corner):
-    """Every routed SCRL node's load lies within the Liberty's load index (no figure of the
-    block is extrapolated), and the project's point below the spec's loads
-    (characterize.LOAD_BELOW_SPEC_FF) lies below the least of them. Measured by the block's
-    sign-off run of branch h-loads (python3 -m lasplit.signoff.block, the committed
-    Liberty): n1 4.24 / 4.50 / 4.82 fF and OUT 5.41 / 5.73 / 6.12 fF at ff / tt / ss (the
-    port's 5 fF aside)."""
+    """Every routed SCRL node's least load lies within the load index of the tables that
+    read it (no figure of the block extrapolated): n1, OUT and RHOLD (read by the SCRL
+    gates' tables, whose index starts at the project's point below the spec's loads,
+    characterize.LOAD_BELOW_SPEC_FF), HOLD (the latch's own tables), and the loads
+    `lasplit energy` reads the figures at (OUT's with HOLD's added) within them too. The
+    project's point lies below the least of them. Where a node lies outside, UNMET.md
+    holds it with its measured load (unmet_load_problems): HOLD, which nothing in the
+    block reads, is its wire alone, below the latch's first load point (2 fF; the
+    latch's Liberty lacks the 0.5 fF point the gates' have). Measured by the block's
+    sign-off run of branch h-block (the committed Liberty): n1 3.50 / 3.72 / 3.98 fF,
+    OUT 7.55 / 7.91 / 8.39 fF, HOLD 1.28 / 1.37 / 1.47 fF and RHOLD 2.23 / 2.27 / 2.32 fF
+    at ff / tt / ss (the ports' 5 fF aside)."""
     loads = node_loads_ff(run, corner)
+    lib = lv.read(run["sta"][corner]["liberty"])
+    rep = node_report(run, corner)
+    reader = {n.net: n.cell for n in rep.nodes} | {"RHOLD": INV}     # RHOLD: a gate outside
     print(f"\nrouted SCRL node loads at {corner}: "
-          + ", ".join(f"{n} {c:.4g} fF" for n, c in sorted(loads.items())))
-    assert set(loads) == {"n1", "OUT"}, loads
-    assert characterize.loads_outside(loads) == []
+          + ", ".join(f"{n} {c:.4g} fF (index from {load_index_ff(lib, reader[n])[0]:g})"
+                      for n, c in sorted(loads.items())))
+    assert set(loads) == {"n1", "OUT", "HOLD", "RHOLD"}, loads
+    outside, within = {}, []
+    for n, c in loads.items():
+        index = load_index_ff(lib, reader[n])
+        if characterize.loads_outside({n: c}, index):
+            outside[(n, corner)] = c
+        else:
+            within.append((n, corner))
+    assert unmet_load_problems(outside, within, (REPO / "UNMET.md").read_text()) == []
+    assert set(outside) <= {("HOLD", corner)}, outside
+    for n in rep.nodes:       # the loads the energy is read at: OUT's carries HOLD's
+        assert characterize.loads_outside({n.net: n.load_pf * 1e3}, load_index_ff(lib, n.cell)) == [] \
+            or (n.net, corner) in outside, (n.net, n.load_pf)
     assert characterize.LOAD_BELOW_SPEC_FF < min(loads.values())
+
+
+def test_unmet_loads_just_past():
+    """The UNMET.md check of the loads: a load held within 1 % passes, 2 % off fails, a
+    load outside and not held fails, a load within and still held fails."""
+    text = f"| {UNMET_LOADS} | x | HOLD tt: 1.373 fF; HOLD ss: 1.473 fF | y |\n"
+    assert unmet_load_problems({("HOLD", "tt"): 1.373 * 1.009}, [], text) == []
+    assert unmet_load_problems({("HOLD", "tt"): 1.373 * 1.02}, [], text) != []
+    assert unmet_load_problems({("HOLD", "ff"): 1.282}, [], text) != []
+    assert unmet_load_problems({}, [("HOLD", "ss")], text) != []
+    assert unmet_load_problems({("HOLD", "tt"): 1.373}, [], text.replace(UNMET_LOADS, "other")) != []
 
 
 def test_routed_node_loads_need_the_spef(run, tmp_path):
@@ -514,21 +745,30 @@ def test_sdc_values():
     got = block.parse_sdc(block.SDC.read_text())
     ramp, ticks = spec()["block"]["ramp_ns"], spec()["block"]["ticks_per_cycle"]
     ports = [c for c in got["clocks"] if got["clocks"][c]["port"]]
-    assert len(ports) == 12
+    assert len(ports) == 16
     assert all(got["clocks"][c]["period"] == ticks * ramp for c in got["clocks"])
     assert all(got["clock_transition"][c] == ramp for c in ports)
     assert got["derate"] == {"early": SDC_SPEC["derate_early"], "late": SDC_SPEC["derate_late"]}
     assert got["max_transition"] == SDC_SPEC["max_transition_ns"]
     assert got["max_fanout"] == SDC_SPEC["max_fanout"]
-    assert got["load"] == {"OUT": SDC_SPEC["output_load_pf"]}
+    assert got["load"] == {"OUT": SDC_SPEC["output_load_pf"], "HOLD": SDC_SPEC["output_load_pf"]}
     assert {p: d for p, (d, _) in got["input_delay"].items()} == {
         "IN": SDC_SPEC["input_delay_ns"], "IN2": SDC_SPEC["input_delay_ns"],
-        "RIN": SDC_SPEC["input_delay_ns"]}
+        "RIN": SDC_SPEC["input_delay_ns"], "RHOLD": SDC_SPEC["input_delay_ns"]}
     assert got["input_delay"]["IN2"][1] == got["input_delay"]["IN"][1] == "PHI0"
-    assert {p: d for p, (d, _) in got["output_delay"].items()} == {"OUT": SDC_SPEC["output_delay_ns"]}
-    # the 6-phase scheme: PHI1 splits in tick 0, merges in tick 5; P1 falls in tick 4
+    assert got["input_delay"]["RHOLD"][1] == "PHI4"
+    assert got["input_delay_fall"] == {"RHOLD": (SDC_SPEC["input_delay_ns"], "PHI4")}   # its return
+    assert got["input_transition"] == {p: ramp for p in ("IN", "IN2", "RIN", "RHOLD")}
+    assert {p: d for p, (d, _) in got["output_delay"].items()} == {
+        "OUT": SDC_SPEC["output_delay_ns"], "HOLD": SDC_SPEC["output_delay_ns"]}
+    assert got["output_delay"]["HOLD"][1] == "PSI3"
+    # the 6-phase scheme: PHI1 splits in tick 0, merges in tick 5; P1 falls in tick 4;
+    # the latch: F3 opens in tick 1, closes in tick 4; R3 opens in tick 7, closes in tick 1
     assert got["clocks"]["PHI1"]["wave"] == (0.5 * ramp, 5.5 * ramp)
     assert got["clocks"]["P1_B"]["wave"] == (4.5 * ramp, 10.5 * ramp)
+    assert got["clocks"]["F3"]["wave"] == (1.5 * ramp, 4.5 * ramp)
+    assert got["clocks"]["R3"]["wave"] == (7.5 * ramp, 13.5 * ramp)
+    assert got["clocks"]["R3_B"]["wave"] == (1.5 * ramp, 7.5 * ramp)
 
 
 def _sdc_just_past() -> list[tuple[str, str]]:
@@ -548,11 +788,16 @@ def _sdc_just_past() -> list[tuple[str, str]]:
         ("set_input_delay {} -clock PHI0 [get_ports {{IN2}}]", s["input_delay_ns"], 0.01),
         ("set_input_delay {} -clock PHI3", s["input_delay_ns"], 0.01),
         ("set_output_delay {} -clock PHI3", s["output_delay_ns"], 0.01),
+        ("set_input_delay {} -clock PHI4 [get_ports {{RHOLD}}]", s["input_delay_ns"], 0.01),
+        ("set_input_delay {} -clock PHI4 -clock_fall", s["input_delay_ns"], 0.01),
+        ("set_output_delay {} -clock PSI3", s["output_delay_ns"], 0.01),
+        ("set_load {} [get_ports {{HOLD}}]", s["output_load_pf"], 0.0001),
+        ("set_input_transition {} [get_ports", ramp, 0.01),
         ("set_clock_transition {} [get_clocks {{PHI1 ", ramp, 0.01),
         ("-name PHI1 -period {} ", per, 0.01),
     ]:
         out += [(fmt.format(n(value)), fmt.format(n(value + d))) for d in (step, -step)]
-    for name, edge, d in (("PSI2", 0, 0.01), ("P1", 1, -0.01)):
+    for name, edge, d in (("PSI2", 0, 0.01), ("P1", 1, -0.01), ("F3", 1, 0.01), ("R3_B", 0, -0.01)):
         w = block.clocks()[name]["wave"]
         moved = tuple(x + d * (i == edge) for i, x in enumerate(w))
         wave = "-waveform {{{} {}}} [get_ports {{{}}}]"
@@ -563,11 +808,18 @@ def _sdc_just_past() -> list[tuple[str, str]]:
         (in_delay, in_delay.replace("PHI0", "PHI1")),             # launched by the wrong clock
         (in2, in2.replace("PHI0", "PHI3")),                       # IN2 not launched with IN
         (in2 + "\n", ""),                                          # IN2 unconstrained
-        (" P2 P2_B}]", " P2}]"),                                   # one clock without transition
+        (" P2 P2_B F3", " P2 F3"),                                 # one clock without transition
+        (" R3 R3_B}]", " R3}]"),                                   # a latch gate's, likewise
         ("[get_ports {PHI2_B}]", "[get_ports {PHI2}]"),            # a clock on the wrong port
+        ("-waveform {3 9} [get_ports {F3}]", "-waveform {3 9} [get_ports {R3}]"),   # F3 on R3's port
         (f"set_load {n(s['output_load_pf'])} [get_ports {{OUT}}]\n", ""),   # no load
         ("-hold -from [get_clocks {PSI2 PSI3}]", "-hold -from [get_clocks {PSI2}]"),       # one short
         ("-hold -from [get_clocks {PSI2 PSI3}]", "-hold -from [get_clocks {PSI2 PSI3 PHI2}]"),  # a forward one
+        ("-clock PSI3 [get_ports {HOLD}]", "-clock PHI3 [get_ports {HOLD}]"),      # HOLD read by another stage
+        ("set_input_delay 0 -clock PHI4 -clock_fall -add_delay [get_ports {RHOLD}]\n", ""),   # its return untimed
+        ("-clock_fall -add_delay [get_ports {RHOLD}]", "-clock_fall -add_delay [get_ports {RIN}]"),  # another's
+        ("[get_ports {IN IN2 RIN RHOLD}]", "[get_ports {IN IN2 RIN}]"),            # RHOLD at slew 0
+        ("[get_ports {IN IN2 RIN RHOLD}]", "[get_ports {IN IN2 RIN RHOLD F3}]"),   # a control's slew set
     ]
     return out
 
@@ -623,6 +875,49 @@ def test_scheme_rules_just_past(kind, ticks, ok):
     assert (block.scheme_problems(scheme) == []) is ok, block.scheme_problems(scheme)
 
 
+def test_latch_in_the_scheme():
+    """L3's events, ticks after F2's split (OUT valid): F3 closes in tick 2, R3 opens in 5,
+    OUT goes back in 8 while HOLD holds, RHOLD returns in 9, R3 closes in 11 with F3's
+    opening for the next item; the latch's own events one a tick but R3's closing and
+    F3's opening; the neighbours of HOLD and RHOLD as the SDC's clocks of those ports."""
+    ev = {key: tick for tick, key, _ in block.latch_events()}
+    assert ev == {"AF valid": 0, "F off": 2, "Y read": 3, "AR valid": 4, "R on": 5, "AF back": 8,
+                  "Y done": 8, "AR back": 9, "R off": 11, "F on": 11, "next AF": 12}
+    own = [ev[k] for k in block.LATCH_OWN]
+    assert len(set(own)) == len(own) - 1 and ev["R off"] == ev["F on"]
+    assert block.SHARED_TICK == ("R off", "F on")
+    assert [(k, ev[k] + 2) for k in ("F off", "R on", "AR back")] == [("F off", 4), ("R on", 7),
+                                                                       ("AR back", 11)]   # block ticks
+    clocks = {**block.PORT_CLOCKS, **block.VIRTUAL_CLOCKS}
+    (_, k), = [c for c in block.latch_gates() if c[0] == "F"]
+    assert clocks[block.DATA_PORTS["HOLD"][1]] == (block.LATCH_NEIGHBOURS["reader"][0],
+                                                   k + block.LATCH_NEIGHBOURS["reader"][1])
+    assert clocks[block.DATA_PORTS["RHOLD"][1]] == (block.LATCH_NEIGHBOURS["restorer"][0],
+                                                    k + block.LATCH_NEIGHBOURS["restorer"][1])
+    assert block.RETURN_PORTS == ("RHOLD",)
+
+
+@pytest.mark.parametrize("latch,ok,words", [
+    ({"F": (9, 0), "R": (3, 9)}, True, None),                  # as committed
+    ({"F": (9, 5), "R": (6, 9)}, True, None),                  # F3 closes the tick before OUT starts back
+    ({"F": (9, 6), "R": (6, 9)}, False, "Fk falls"),           # ... in the tick OUT starts back
+    ({"F": (10, 0), "R": (3, 9)}, False, "Fk rises for the next item"),   # F3 opens as OUT moves
+    ({"F": (8, 0), "R": (3, 8)}, True, None),                  # F3 a tick earlier, R3 too
+    ({"F": (9, 0), "R": (3, 10)}, False, "Rk falls"),          # R3 closes as OUT moves
+    ({"F": (9, 0), "R": (3, 7)}, False, "Rk falls"),           # R3 closes while RHOLD returns
+    ({"F": (9, 0), "R": (2, 9)}, False, "Rk rises"),           # R3 opens as RHOLD moves
+    ({"F": (9, 2), "R": (2, 9)}, False, "Fk falls"),           # R3 opens with F3's closing
+], ids=["as", "f_close_9", "f_close_10", "f_open_2", "earlier", "r_close_2", "r_close_11",
+        "r_open_6", "f_r_together"])
+def test_latch_scheme_just_past(latch, ok, words):
+    """scheme_problems on the latch's ticks (block ticks in the ids): a latch whose gate
+    opens across a voltage or closes while its input moves is refused, naming the event."""
+    got = block.scheme_problems({**block.SCHEME, **latch})
+    assert (got == []) is ok, got
+    if words:
+        assert any(p.startswith("latch: ") and words in p for p in got), got
+
+
 @pytest.mark.parametrize("ticks,ok", [(12, True), (13, False), (10, False)])
 def test_scheme_ring_closes(monkeypatch, ticks, ok):
     """6 stages d = ticks // 6 apart close only if 6 d is the cycle."""
@@ -650,7 +945,10 @@ def test_scheme_page_equals_the_scheme():
     ("| 4 | hand-off", "| 3 | hand-off"),
     ("| P1 | P1 | 10 | 4 | {21 33} |", "| P1 | P1 | 10 | 4 | {21 34} |"),
     ("| P2 | P2 | 0 | 6 | {1 13} | F2/P, R2/P_B |", "| P2 | P2 | 0 | 6 | {1 13} | F2/P |"),
-], ids=["tick_table", "events", "clock_wave", "clock_pins"])
+    ("F3      L  /  H  H  \\  L", "F3      L  /  H  H  H  \\"),
+    ("| 9 | 11 | AR back", "| 9 | 0 | AR back"),
+    ("| R3 | R3 | 7 | 1 | {15 27} | L3/R |", "| R3 | R3 | 7 | 0 | {15 25} | L3/R |"),
+], ids=["tick_table", "events", "clock_wave", "clock_pins", "latch_ticks", "latch_events", "latch_clock"])
 def test_scheme_page_damaged_fails(old, new):
     text = block.SCHEME_PAGE.read_text()
     assert text.count(old) == 1
@@ -677,9 +975,10 @@ def test_main_refuses_missing_result(tmp_path):
 # --- cells from the netlist, and their views ---------------------------------------
 
 def test_cells_from_netlist():
-    assert block.instances() == {"F1": NAND, "F2": INV, "R1": INV, "R2": INV}
+    assert block.instances() == INSTANCES
     assert block.masters() == MASTERS
-    assert block.cells() == [INV, NAND] == [c for c in names() if c in MASTERS]
+    assert block.cells() == [INV, NAND, LATCH] == [c for c in names() if c in MASTERS]
+    assert block.instances_of_family("scrl_latch") == ["L3"]
 
 
 def _netlist(tmp_path, master: str) -> Path:
@@ -691,7 +990,7 @@ def _netlist(tmp_path, master: str) -> Path:
 
 def test_kit_master_accepted(tmp_path):
     """A kit cell in the netlist brings its views with the platform: not a lasplit cell."""
-    assert block.cells(_netlist(tmp_path, f"{tech.REF_LIB}__inv_1")) == [INV, NAND]
+    assert block.cells(_netlist(tmp_path, f"{tech.REF_LIB}__inv_1")) == [INV, NAND, LATCH]
 
 
 def test_unknown_master_refused(tmp_path):
@@ -705,10 +1004,10 @@ def test_config_names_the_netlist_cells(tmp_path):
     include, no include, or a fragment's variable set here fails."""
     text = block.CONFIG.read_text()
     assert block.check_config(text) == []
-    line = f"export LASPLIT_CELLS ?= {INV} {NAND}"
+    line = f"export LASPLIT_CELLS ?= {INV} {NAND} {LATCH}"
     include = "include $(BLOCK_DIR)/../lib/lasplit.mk"
     assert line in text and include in text
-    for bad in (f"export LASPLIT_CELLS ?= {INV}", f"export LASPLIT_CELLS ?= {INV} {NAND} scrl_xor2_1"):
+    for bad in (f"export LASPLIT_CELLS ?= {INV} {NAND}", f"export LASPLIT_CELLS ?= {INV} {NAND} {LATCH} scrl_xor2_1"):
         assert block.check_config(text.replace(line, bad)) != []
     assert block.check_config(text.replace(include, "")) != []
     assert block.check_config(text.replace(line + "\n", "").replace(include, include + "\n" + line)) != []
@@ -727,9 +1026,9 @@ def _make_value(var: str, *overrides: str) -> str:
 def test_config_lists(tmp_path):
     """Through lib/lasplit.mk, ADDITIONAL_LEFS/GDS hold every cell's view by default;
     block.py's make line overrides them; the fragment's hook keeps the nets."""
-    assert _make_value("ADDITIONAL_LEFS").split() == [str(REPO / "lib" / f"{c}.lef") for c in (INV, NAND)]
+    assert _make_value("ADDITIONAL_LEFS").split() == [str(REPO / "lib" / f"{c}.lef") for c in (INV, NAND, LATCH)]
     assert _make_value("ADDITIONAL_GDS").split() == [
-        str(REPO / "build" / c / f"{c}.gds") for c in (INV, NAND)]
+        str(REPO / "build" / c / f"{c}.gds") for c in (INV, NAND, LATCH)]
     lefs = [tmp_path / f"{c}.lef" for c in (INV, NAND)]
     for f in lefs:
         f.write_text((REPO / "lib" / f.name).read_text())
@@ -742,7 +1041,7 @@ def test_config_lists(tmp_path):
 def stubs(tmp_path) -> dict:
     """A LEF and a GDS per cell, and a Liberty folder: enough for views() to accept."""
     lefs, gds = [], []
-    for c in (INV, NAND):
+    for c in (INV, NAND, LATCH):
         (tmp_path / f"{c}.lef").write_text(f"MACRO {c}\nEND {c}\nEND LIBRARY\n")
         lib = gdstk.Library()
         lib.new_cell(c).add(gdstk.rectangle((0, 0), (1, 1)))
@@ -752,14 +1051,14 @@ def stubs(tmp_path) -> dict:
     folder = tmp_path / "liberty"
     folder.mkdir()
     (folder / "lasplit_tt.lib").write_text(f'library ("lasplit_tt") {{\n  cell ("{INV}") {{ }}\n'
-                                           f'  cell ("{NAND}") {{ }}\n}}\n')
+                                           f'  cell ("{NAND}") {{ }}\n  cell ("{LATCH}") {{ }}\n}}\n')
     return {"lefs": lefs, "gds": gds, "liberty": folder}
 
 
 def test_views_accepted(stubs):
     v = block.views(stubs["lefs"], stubs["gds"], stubs["liberty"])
-    assert v["cells"] == [INV, NAND]
-    assert v["lef"] == {c: (stubs["liberty"].parent / f"{c}.lef").resolve() for c in (INV, NAND)}
+    assert v["cells"] == [INV, NAND, LATCH]
+    assert v["lef"] == {c: (stubs["liberty"].parent / f"{c}.lef").resolve() for c in (INV, NAND, LATCH)}
     assert v["gds"][NAND].name == f"{NAND}.gds"
     assert v["liberty"] == {"tt": (stubs["liberty"] / "lasplit_tt.lib").resolve()}
 
@@ -780,6 +1079,7 @@ def test_missing_view_is_refused(stubs, tmp_path):
     ("stray LEF", "defines no cell"),
     ("missing GDS file", f"gds view missing.*lasplit build {NAND}"),
     ("Liberty without the NAND", f"no cell {NAND}"),
+    ("Liberty without the latch", f"no cell {LATCH}"),
 ])
 def test_views_refused(stubs, tmp_path, case, match):
     lefs, gds = list(stubs["lefs"]), list(stubs["gds"])
@@ -796,6 +1096,9 @@ def test_views_refused(stubs, tmp_path, case, match):
     elif case == "Liberty without the NAND":
         lib = stubs["liberty"] / "lasplit_tt.lib"
         lib.write_text(lib.read_text().replace(f'cell ("{NAND}")', 'cell ("other")'))
+    elif case == "Liberty without the latch":
+        lib = stubs["liberty"] / "lasplit_tt.lib"
+        lib.write_text(lib.read_text().replace(f'cell ("{LATCH}")', 'cell ("other")'))
     with pytest.raises(LasplitError, match=match):
         block.views(lefs, gds, stubs["liberty"])
 
@@ -870,6 +1173,6 @@ def test_main_check_refuses(tmp_path):
 
 def test_main_takes_lists(stubs):
     """--lef and --gds repeated or as comma lists give the same list."""
-    assert block._paths([str(stubs["lefs"][0]), str(stubs["lefs"][1])]) == \
+    assert block._paths([str(f) for f in stubs["lefs"]]) == \
         block._paths([",".join(map(str, stubs["lefs"]))]) == stubs["lefs"]
     assert block._paths(None) is None

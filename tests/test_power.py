@@ -3,11 +3,16 @@
 - The routed block's netlist (block/scrl_pipe2.v), every corner and ramp of the index,
   no SPEF: each node's figure, carried by its forward gate (the reverse gate none), is
   the Liberty's internal_power of the forward cell at the reference load, read here
-  independently (liberty.lookup); the total their sum. A report that counts each
-  reverse gate again (every instance its own table, as report_power does) is off by a
-  factor of about 2 and caught; so is a Liberty whose energies are doubled.
-- Every registered cell's forward and reverse pair (sequence.wiring): one node, the cell's
-  own table.
+  independently (liberty.lookup); the latch's held node HOLD is the latch's own table
+  (no reverse gate), and OUT, which drives HOLD through the latch's open forward gate,
+  is read with HOLD's load added (a bound); the total their sum. A report that counts
+  each reverse gate again (every instance its own table, as report_power does) is off
+  by a factor of about 2 on the gate pairs and caught; so is a Liberty whose energies
+  are doubled.
+- Every registered cell, by its family: an SCRL gate's forward and reverse pair
+  (sequence.wiring): one node, the cell's own table; a latch alone: its held node, its
+  own table, no reverse gate and no note of one; a latch whose AF a gate pair drives:
+  that node read with the held node's load added, said so.
 - With a SPEF: the load is what Y drives (the Liberty's pin capacitances) plus the
   net's capacitance; a load outside the table's index is extrapolated and said so (one
   above it: the index starts below the least load a node can present, one lasplit input
@@ -18,7 +23,9 @@
   again, which the forward gate's table already holds: printed, and held larger than
   ours by at least the switching term. Its internal power of a gate is not the table's
   either: with Y inout (what Yosys needs, tests/test_synth.py) OpenSTA reports 2.2 times
-  the table (with Y an output, measured, the table itself); printed.
+  the table (with Y an output, measured, the table itself); printed. The latch's Y is
+  an output: OpenSTA's internal power of it is its table, with C V^2 / 2 added (its one
+  driver).
 - Bad input: a missing netlist or Liberty, a ramp outside the index, two ramps.
 """
 from __future__ import annotations
@@ -66,9 +73,11 @@ def energy_problems(got: dict[str, float], want: dict[str, float]) -> list[str]:
 
 def block_want(lib: lv.Group, ramp: float, load_ff: float) -> dict[str, float]:
     """The block as written (block/scrl_pipe2.v): F1 (NAND) and its reverse gate R1 on n1,
-    F2 and its reverse gate R2 on OUT."""
+    F2 and its reverse gate R2 on OUT, read with the load of HOLD added (OUT drives it
+    through L3's forward gate), the latch L3 on HOLD; every node at `load_ff`."""
     return {"F1": table_fj(lib, "scrl_nand2_1", ramp, load_ff), "R1": 0.0,
-            "F2": table_fj(lib, "scrl_inv_1", ramp, load_ff), "R2": 0.0}
+            "F2": table_fj(lib, "scrl_inv_1", ramp, 2 * load_ff), "R2": 0.0,
+            "L3": table_fj(lib, "scrl_tgl_1", ramp, load_ff)}
 
 
 @pytest.mark.parametrize("c", CORNERS)
@@ -76,22 +85,39 @@ def block_want(lib: lv.Group, ramp: float, load_ff: float) -> dict[str, float]:
 def test_block_energy_is_the_table_at_the_reference_load(c, ramp):
     report = power.energy(BLOCK, c, ramp, LIB)
     assert {(n.net, n.forward, n.reverse) for n in report.nodes} == {("n1", "F1", "R1"),
-                                                                      ("OUT", "F2", "R2")}
-    assert all(n.load_pf == pytest.approx(REF_LOAD_FF * 1e-3) for n in report.nodes)
+                                                                      ("OUT", "F2", "R2"),
+                                                                      ("HOLD", "L3", None)}
+    ref = REF_LOAD_FF * 1e-3
+    assert {n.net: n.load_pf for n in report.nodes} == pytest.approx({"n1": ref, "OUT": 2 * ref, "HOLD": ref})
+    assert {n.net: n.through_pf for n in report.nodes} == pytest.approx({"n1": 0.0, "OUT": ref, "HOLD": 0.0})
+    hold = next(n for n in report.nodes if n.net == "HOLD")
+    assert not any("reverse gate" in x for x in hold.notes), hold.notes
     want = block_want(lib_of(c), ramp, REF_LOAD_FF)
     assert energy_problems(report.instance_fj(), want) == []
     assert report.total_fj == pytest.approx(sum(want.values()), rel=REL)
     assert any("reference load" in x for x in report.notes)
 
 
-def test_counting_the_reverse_gate_again_is_caught():
-    """report_power's view, each instance its own table: about twice ours."""
+def gates_only(tmp_path: Path) -> Path:
+    """The block's netlist without its latch L3: its SCRL gate pairs alone."""
+    text = BLOCK.read_text()
+    line = next(l for l in text.splitlines(True) if re.match(r"\s*scrl_tgl_1\s+L3\b", l))
+    path = tmp_path / "gates.v"
+    path.write_text(text.replace(line, ""))
+    return path
+
+
+def test_counting_the_reverse_gate_again_is_caught(tmp_path):
+    """report_power's view, each instance its own table: about twice ours, on the block's
+    gate pairs (the latch left out: it has no reverse gate to count again)."""
     c, ramp = "tt", RAMPS[1]
     lib = lib_of(c)
-    report = power.energy(BLOCK, c, ramp, LIB)
-    want = block_want(lib, ramp, REF_LOAD_FF)
+    net = gates_only(tmp_path)
+    report = power.energy(net, c, ramp, LIB)
+    want = {i: v for i, v in block_want(lib, ramp, REF_LOAD_FF).items() if i != "L3"}
+    want["F2"] = table_fj(lib, "scrl_inv_1", ramp, REF_LOAD_FF)      # no latch: OUT alone
     naive = {i: table_fj(lib, m, ramp, REF_LOAD_FF)
-             for i, (m, _) in power.read_netlist(BLOCK).instances.items()}
+             for i, (m, _) in power.read_netlist(net).instances.items()}
     assert energy_problems(naive, want)
     ratio = sum(naive.values()) / report.total_fj
     print(f"\nevery instance its own table: {sum(naive.values()):.4f} fJ against "
@@ -121,7 +147,7 @@ def test_a_doubled_liberty_is_caught(tmp_path):
 
 
 def pair_netlist(cell: str) -> str:
-    """F and R of a cell on one node Y (sequence.wiring), as a gate-level netlist."""
+    """F and R of an SCRL gate on one node Y (sequence.wiring), as a gate-level netlist."""
     nets, lines = set(), []
     for role, (name, conns) in sequence.wiring(get(cell)).items():
         pins = {p: n for p, n in conns.items() if n not in ("power", "ground", "nwell", "pwell")}
@@ -132,14 +158,73 @@ def pair_netlist(cell: str) -> str:
     return f"module pair ({', '.join(ports)});\n" + "\n".join(decl + lines) + "\nendmodule\n"
 
 
+def latch_netlist(cell: str, driven: bool = False) -> str:
+    """A latch alone, every pin a port (its held node Y an output); `driven`: its AF
+    driven by an scrl_inv_1 pair (F on rails PHI, R on PSI) from port A."""
+    c = get(cell)
+    pins = {p: (p if r != "output" else "Y") for p, r in c.roles.items()
+            if r not in ("power", "ground", "nwell", "pwell")}
+    lines = []
+    if driven:
+        pins[c.port("fwd_data")] = "n"
+        lines += ["  scrl_inv_1 G (.A(A), .Y(n), .PHI(PHI), .PHI_B(PHI_B), .P(P), .P_B(P_B));",
+                  "  scrl_inv_1 GR (.A(AR2), .Y(n), .PHI(PSI), .PHI_B(PSI_B), .P(P_B), .P_B(P));"]
+    lines.append(f"  {cell} L ({', '.join(f'.{p}({n})' for p, n in pins.items())});")
+    ports = sorted({n for n in pins.values() if n != "n"} | ({"A", "AR2", "PHI", "PHI_B", "PSI", "PSI_B",
+                                                             "P", "P_B"} if driven else set()))
+    decl = [f"  {'output' if n == 'Y' else 'input'} {n};" for n in ports] + (["  wire n;"] if driven else [])
+    return f"module latch_top ({', '.join(ports)});\n" + "\n".join(decl + lines) + "\nendmodule\n"
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_each_cells_pair_is_its_table(cell, tmp_path):
+    """By family: an SCRL gate's F and R on one node, the cell's table carried by F; a
+    latch alone, its held node its own table, no reverse gate (and no note saying one is
+    missing)."""
     path = tmp_path / "pair.v"
-    path.write_text(pair_netlist(cell))
+    latch = get(cell).family == "scrl_latch"
+    path.write_text(latch_netlist(cell) if latch else pair_netlist(cell))
     report = power.energy(path, "tt", RAMPS[1], LIB)
+    want = table_fj(lib_of("tt"), cell, RAMPS[1], REF_LOAD_FF)
+    if latch:
+        assert [(n.net, n.forward, n.reverse, n.cell) for n in report.nodes] == [("Y", "L", None, cell)]
+        assert energy_problems(report.instance_fj(), {"L": want}) == []
+        assert not any("reverse gate" in x for x in report.nodes[0].notes), report.nodes[0].notes
+        return
     assert [(n.net, n.forward, n.reverse, n.cell) for n in report.nodes] == [("Y", "F", "R", cell)]
-    assert energy_problems(report.instance_fj(),
-                           {"F": table_fj(lib_of("tt"), cell, RAMPS[1], REF_LOAD_FF), "R": 0.0}) == []
+    assert energy_problems(report.instance_fj(), {"F": want, "R": 0.0}) == []
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if get(c).family == "scrl_latch"])
+def test_latch_data_node_carries_the_held_load(cell, tmp_path):
+    """A gate pair drives the latch's AF: their node n is read at its own load plus the
+    held node's (through the open forward gate), said in a note; the held node at its
+    own. With a SPEF: n's pins (the latch's AF) and wire, plus Y's wire."""
+    path = tmp_path / "driven.v"
+    path.write_text(latch_netlist(cell, driven=True))
+    lib = lib_of("tt")
+    report = power.energy(path, "tt", RAMPS[1], LIB)
+    nodes = {n.net: n for n in report.nodes}
+    assert set(nodes) == {"n", "Y"}
+    assert nodes["n"].through_pf == pytest.approx(REF_LOAD_FF * 1e-3)
+    assert nodes["n"].energy_fj == pytest.approx(table_fj(lib, "scrl_inv_1", RAMPS[1], 2 * REF_LOAD_FF), rel=REL)
+    assert any("through L's forward gate" in x for x in nodes["n"].notes), nodes["n"].notes
+    (tmp_path / "d.spef").write_text(spef({"n": 3.0, "Y": 4.0}))
+    report = power.energy(path, "tt", RAMPS[1], LIB, tmp_path / "d.spef")
+    nodes = {n.net: n for n in report.nodes}
+    af = float(lib.one("cell", cell).one("pin", get(cell).port("fwd_data")).attr("capacitance")) * 1e3
+    assert nodes["n"].pins_pf * 1e3 == pytest.approx(af)
+    assert nodes["n"].load_pf * 1e3 == pytest.approx(af + 3.0 + 4.0)
+    assert nodes["Y"].load_pf * 1e3 == pytest.approx(4.0)
+    assert nodes["Y"].energy_fj == pytest.approx(table_fj(lib, cell, RAMPS[1], 4.0), rel=REL)
+
+
+def test_latch_node_with_another_driver_is_refused(tmp_path):
+    """A latch's held node with a gate's output on it too: refused, one line naming both."""
+    text = latch_netlist("scrl_tgl_1", driven=True).replace(".Y(n), .PHI(PSI)", ".Y(Y), .PHI(PSI)")
+    (tmp_path / "bad.v").write_text(text)
+    with pytest.raises(LasplitError, match=r"net Y: the held node of latch L has another lasplit output on it \(GR\)"):
+        power.energy(tmp_path / "bad.v", "tt", RAMPS[1], LIB)
 
 
 def spef(wires_ff: dict[str, float]) -> str:
@@ -154,19 +239,27 @@ def spef(wires_ff: dict[str, float]) -> str:
 
 
 def test_spef_loads(tmp_path):
+    """With a SPEF: n1 drives R1's A, OUT R1's A and L3's AF and, through L3's open forward
+    gate, HOLD (its wire): each load its pins plus its wire; OUT's over the table's index
+    is extrapolated, said so, and so is HOLD's below the latch's (whose tables start at
+    2 fF)."""
     c, ramp = "tt", RAMPS[1]
     lib = lib_of(c)
-    (tmp_path / "b.spef").write_text(spef({"n1": 3.0, "OUT": 20.0}))
+    (tmp_path / "b.spef").write_text(spef({"n1": 3.0, "OUT": 20.0, "HOLD": 1.5}))
     report = power.energy(BLOCK, c, ramp, LIB, tmp_path / "b.spef")
     nodes = {n.net: n for n in report.nodes}
     inv_a = float(lib.one("cell", "scrl_inv_1").one("pin", "A").attr("capacitance")) * 1e3
-    for net, wire in (("n1", 3.0), ("OUT", 20.0)):      # each drives one scrl_inv_1 A
-        assert nodes[net].pins_pf * 1e3 == pytest.approx(inv_a)
-        assert nodes[net].load_pf * 1e3 == pytest.approx(inv_a + wire)
+    af = float(lib.one("cell", "scrl_tgl_1").one("pin", "AF").attr("capacitance")) * 1e3
+    for net, pins, wire, through in (("n1", inv_a, 3.0, 0.0), ("OUT", inv_a + af, 20.0, 1.5),
+                                     ("HOLD", 0.0, 1.5, 0.0)):
+        assert nodes[net].pins_pf * 1e3 == pytest.approx(pins)
+        assert nodes[net].through_pf * 1e3 == pytest.approx(through)
+        assert nodes[net].load_pf * 1e3 == pytest.approx(pins + wire + through)
     n1 = nodes["n1"]
     assert n1.energy_fj == pytest.approx(table_fj(lib, "scrl_nand2_1", ramp, inv_a + 3.0), rel=REL)
     assert not n1.notes
     assert any("extrapolated" in x for x in nodes["OUT"].notes), nodes["OUT"].notes
+    assert any("extrapolated" in x for x in nodes["HOLD"].notes), nodes["HOLD"].notes
     print("\n" + power.format_report(report))
 
 
@@ -181,7 +274,7 @@ def namespace(**kw) -> argparse.Namespace:
 def test_run_prints_the_report(capsys):
     assert power.run(namespace(ramp="20n", lib=LIB)) == 0
     out = capsys.readouterr().out
-    assert re.search(r"^total, 2 SCRL nodes: [\d.]+ fJ per data item", out, re.M), out
+    assert re.search(r"^total, 3 SCRL nodes: [\d.]+ fJ per data item", out, re.M), out
     assert "F1 scrl_nand2_1" in out
 
 
@@ -201,21 +294,35 @@ def test_bad_input_is_one_line(kw, msg):
 
 # OpenSTA's report_power on the same block -------------------------------------------------
 
+DATA_PORTS = ("IN", "IN2", "RIN", "RHOLD", "OUT", "HOLD")
+
+
+def switching_cap(pins: list[lv.Group]) -> float:
+    """The pin capacitance (pF) of a net as OpenSTA's switching power takes it: the larger
+    of the sums of its pins' rise_ and fall_capacitance (each its capacitance where the
+    Liberty gives no such figure). The latch's AF is larger rising, the inverter's A
+    falling (1.346 against 1.223 fF, 1.073 against 1.088 fF at tt): on OUT neither
+    sum is that of the pins' capacitances."""
+    def total(kind: str) -> float:
+        return sum(float(p.attrs.get(f"{kind}_capacitance", p.attrs.get("capacitance", ["0"]))[0]) for p in pins)
+    return max(total("rise"), total("fall"))
+NODES = ("n1", "OUT", "HOLD")
+
+
 def report_power(c: str, ramp: float, work: Path) -> dict[str, dict[str, float]]:
-    """OpenSTA: every power-clock and pass-gate port a clock of the SCRL cycle's period with
-    the ramp as its transition, every node (n1, OUT) at the reference load in all (pin
-    capacitances plus a wire), one transition per period on every net (an item per
-    cycle on Y). Per instance: internal, switching, leakage (W)."""
+    """OpenSTA: every power-clock, pass-gate and latch-gate port a clock of the SCRL
+    cycle's period with the ramp as its transition, every node (n1, OUT, HOLD) at the
+    reference load in all (pin capacitances plus a wire), one transition per period on
+    every net (an item per cycle on Y). Per instance: internal, switching, leakage (W)."""
     lib = lib_of(c)
     net = power.read_netlist(BLOCK)
-    clocks = [p for p in net.ports if p not in ("IN", "IN2", "RIN", "OUT")]
+    clocks = [p for p in net.ports if p not in DATA_PORTS]
     period = sequence.TICKS * ramp
     loads = {}
     for name, pins in net.nets().items():
-        if name not in ("n1", "OUT"):
+        if name not in NODES:
             continue
-        pin_pf = sum(float(lib.one("cell", net.instances[i][0]).one("pin", p).attrs.get(
-            "capacitance", ["0"])[0]) for i, p in pins)
+        pin_pf = switching_cap([lib.one("cell", net.instances[i][0]).one("pin", p) for i, p in pins])
         loads[name] = REF_LOAD_FF * 1e-3 - pin_pf
     kit = tech.kit_file(f"libs.ref/{tech.REF_LIB}/lib/{corner(c)['kit_liberty']}.lib")
     script = [f"read_liberty {LIB / f'{lv.library_name(c)}.lib'}", f"read_liberty {kit}",
@@ -229,7 +336,7 @@ def report_power(c: str, ramp: float, work: Path) -> dict[str, dict[str, float]]
     proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], cwd=work,
                           text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     assert proc.returncode == 0 and "LASPLIT-DONE" in proc.stdout, proc.stdout
-    num = r"([\d.]+e[+-]\d+)"
+    num = r"(-?[\d.]+e[+-]\d+)"
     rows = {m.group(5): {"internal": float(m.group(1)), "switching": float(m.group(2)),
                          "leakage": float(m.group(3))}
             for m in re.finditer(rf"^\s*{num}\s+{num}\s+{num}\s+{num}\s+(\S+)$", proc.stdout, re.M)}
@@ -253,19 +360,29 @@ def test_report_power_adds_the_switching_term(c, tmp_path):
               f"leakage {r['leakage']:.5f}; ours {ours.instance_fj()[i]:.4f}")
     total = sum(sum(r.values()) for r in fj.values())
     print(f"  total {total:.4f} fJ, {total / ours.total_fj:.0f} x ours; C V^2/2 = {switching_fj:.3f} fJ")
-    for n in ours.nodes:
-        print(f"  {n.forward} internal {fj[n.forward]['internal'] / n.table_fj:.3f} x the table")
-        assert fj[n.forward]["internal"] >= n.table_fj * (1 - 1e-4)
+    lib = lib_of(c)
+    pairs = [n for n in ours.nodes if n.reverse]
+    for n in pairs:                                  # the gates: OpenSTA at the node's own load
+        table = table_fj(lib, n.cell, ramp, REF_LOAD_FF)
+        print(f"  {n.forward} internal {fj[n.forward]['internal'] / table:.3f} x the table")
+        assert fj[n.forward]["internal"] >= table * (1 - 1e-4)
         for inst in (n.forward, n.reverse):          # each driver of the node: C V^2 / 2
             assert fj[inst]["switching"] == pytest.approx(switching_fj, rel=1e-3)
-    assert total >= ours.total_fj + 2 * len(ours.nodes) * switching_fj
+    latches = [n for n in ours.nodes if not n.reverse]
+    for n in latches:         # the latch (Y an output): its table, and C V^2 / 2 on top
+        print(f"  {n.forward} ({n.cell}): OpenSTA internal {fj[n.forward]['internal']:.4f} fJ, "
+              f"switching {fj[n.forward]['switching']:.4f} fJ; its table {n.table_fj:.4f} fJ")
+        assert fj[n.forward]["internal"] == pytest.approx(n.table_fj, rel=1e-3)
+        assert fj[n.forward]["switching"] == pytest.approx(switching_fj, rel=1e-3)
+    assert {n.net for n in ours.nodes} == set(NODES) and len(pairs) == 2 and len(latches) == 1
+    assert total >= ours.total_fj + (2 * len(pairs) + len(latches)) * switching_fj
 
 
 def test_the_command(capsys):
     """`lasplit energy` through the command: the report and exit 0; bad input one line
     on stderr and exit 2."""
     assert cli.main(["energy", str(BLOCK), "--ramp", "20n", "--lib", str(LIB)]) == 0
-    assert "total, 2 SCRL nodes" in capsys.readouterr().out
+    assert "total, 3 SCRL nodes" in capsys.readouterr().out
     assert cli.main(["energy", "nowhere.v", "--ramp", "20n"]) == 2
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and err[0].startswith("lasplit: error: netlist not found"), err

@@ -2,7 +2,8 @@
 and the gate on the lasplit nets of any routed ORFS result (check_lasplit).
 
 scrl_pipe2 (block/scrl_pipe2.v) is a two-stage SCRL pipeline with its reverse gates:
-an scrl_nand2_1 at the entry, scrl_inv_1 elsewhere. It is placed and routed by
+an scrl_nand2_1 at the entry, scrl_inv_1 elsewhere, and the bidirectional latch
+scrl_tgl_1 holding its output (L3: AF = OUT, Y = HOLD). It is placed and routed by
 OpenROAD-flow-scripts (sky130hd) with the LEF, Liberty and GDS of every lasplit cell
 the netlist instantiates (cells()) beside the kit cells. It is not the spec's [block]
 (scrl_ring6, the 6-stage ring): it only uses that section's timing figures.
@@ -24,19 +25,24 @@ The cells are those the netlist instantiates (cells()): the flow reads each one'
 LEF and GDS (the fragment takes lists), STA its Liberty, LVS its hand schematic.
 
 Gates on the routed result, each returning parsed figures:
-  check_lasplit  any routed design: every power-clock / pass-gate net joins one port
-                 to lasplit control pins only, nothing added to an SCRL node, against
-                 the design before the flow when given (`--check ODB`)
+  check_lasplit  any routed design: every power-clock, pass-gate and latch-gate net
+                 joins one port to lasplit control pins only (a latch gate's of one
+                 role), nothing added to an SCRL node, against the design before the
+                 flow when given (`--check ODB`)
   netlist_check  the block: check_lasplit against the netlist as written, every net
                  as written, every port on the left edge of the die
   drc            Magic drc(full) and the kit's KLayout deck on the sign-off GDS
   lvs            Magic extraction of the sign-off GDS against write_verilog -include_pwr_gnd
   sta            OpenSTA with the Liberty, the SDC and a SPEF of the corner's RC rules,
                  every net annotated; setup and hold (a reverse gate's split launches
-                 no data: the SDC sets no hold path from its clocks)
+                 no data: the SDC sets no hold path from its clocks), the latch as a
+                 level-sensitive latch (time borrowed, its margin at the closing edge)
 and on the netlist and the SDC before the flow:
-  node_holds     each SCRL node back to vdd/2 only after every gate reading it has merged
-                 (the hold the reverse gate's merge gives, where the Liberty has no arc)
+  node_holds     each SCRL node back to vdd/2 only after everything reading it has
+                 finished (the hold the reverse gate's merge gives, where the Liberty
+                 has no arc; a latch reads its AF until its forward gate has closed,
+                 and holds its Y until its reverse gate's turn), and each latch gate
+                 turning with no voltage across it, closing while its input holds still
 The sign-off GDS is 6_final.gds with its IO pins drawn (pins_to_drawing): every
 check reads that one file. The flow (run_orfs) and the sign-off report their steps
 on stderr as they go (lasplit.progress).
@@ -88,17 +94,32 @@ RCX_DIR = "libs.tech/openlane"     # OpenRCX rules of each RC corner, under PDK_
 # splits at the base and merges 5 ticks later (flat 4); PSIk, the rails of the
 # reverse gate that restores n(k-1), one tick after PHIk; Pk (F_k's pass gate on
 # while high) falls at base+4 (n_k handed to its reverse gate) and rises at base+10.
+# Fk and Rk are the gates of the bidirectional latch L_k that holds n(k-1) (its AF)
+# on its node Y (LATCH_EVENTS): Fk (forward gate on while high) rises at base+9, the
+# tick before n(k-1) takes its level (base-2), and falls at the base; Rk (reverse
+# gate on while high) rises at base+3 and falls at base+9, with Fk's rise: two ticks
+# after AR's return (base+7), which the Liberty's setup of AR against R's closing
+# edge needs at the block's ramps (more than one ramp: block/README.md), and before
+# n(k-1) leaves vdd/2 again.
 # The _B signal of each is its complement (rises where the true one falls).
-SCHEME = {"PHI": (0, 5), "PSI": (1, 6), "P": (10, 4)}
+SCHEME = {"PHI": (0, 5), "PSI": (1, 6), "P": (10, 4), "F": (9, 0), "R": (3, 9)}
+GATE_KINDS = ("PHI", "PSI", "P")   # the SCRL gates' signals; "F" and "R" are the latch's
 
-# The block's port clocks (power-clocks and pass-gate controls, by kind and stage)
-# and the virtual clocks of its neighbour stages that launch IN, IN2 and RIN and
-# capture OUT. Data ports: port -> (direction, clock).
+# The block's port clocks (power-clocks, pass-gate and latch controls, by kind and
+# stage) and the virtual clocks of its neighbour stages that launch IN, IN2, RIN and
+# RHOLD and capture OUT. Data ports: port -> (direction, clock). HOLD, the latch's
+# held node, is read by a stage on PSI3's phase (LATCH_NEIGHBOURS): its output delay
+# is on the port clock PSI3 itself.
 PORT_CLOCKS = {"PHI1": ("PHI", 1), "PHI2": ("PHI", 2), "PSI2": ("PSI", 2),
-               "PSI3": ("PSI", 3), "P1": ("P", 1), "P2": ("P", 2)}
-VIRTUAL_CLOCKS = {"PHI0": ("PHI", 0), "PHI3": ("PHI", 3)}
+               "PSI3": ("PSI", 3), "P1": ("P", 1), "P2": ("P", 2), "F3": ("F", 3), "R3": ("R", 3)}
+VIRTUAL_CLOCKS = {"PHI0": ("PHI", 0), "PHI3": ("PHI", 3), "PHI4": ("PHI", 4)}
 DATA_PORTS = {"IN": ("input", "PHI0"), "IN2": ("input", "PHI0"), "RIN": ("input", "PHI3"),
-              "OUT": ("output", "PHI3")}
+              "RHOLD": ("input", "PHI4"), "OUT": ("output", "PHI3"), "HOLD": ("output", "PSI3")}
+# Input ports whose return to vdd/2 is timed too, at their clock's fall (set_input_delay
+# -clock_fall -add_delay): the latch's reverse data, whose setup and hold against R's
+# closing edge in the Liberty are of that return (lasplit.views.liberty_latch). Every
+# data input ramps like a rail: its transition is the ramp (set_input_transition).
+RETURN_PORTS = ("RHOLD",)
 
 
 def _b():
@@ -156,7 +177,8 @@ def clocks() -> dict[str, dict]:
 # The scheme written out: block/README.md shows these tables between markers
 # (`--write` rewrites them there; a test holds the page equal to them).
 
-TICK_MARKS = {"PHI": ("S", "."), "PSI": ("S", "."), "P": ("H", "L")}   # between the ramps: high, low
+TICK_MARKS = {"PHI": ("S", "."), "PSI": ("S", "."), "P": ("H", "L"),   # between the ramps: high, low
+              "F": ("H", "L"), "R": ("H", "L")}
 
 
 def tick_row(kind: str, stage: int) -> list[str]:
@@ -175,10 +197,16 @@ def scheme_table() -> str:
     rows = [("tick", [str(t) for t in range(b["ticks_per_cycle"])])]
     rows += [(f"{kind}{k}", tick_row(kind, k)) for k in range(1, b["stages"] + 1) for kind in ("PHI", "PSI")]
     rows += [(f"P{k}", tick_row("P", k)) for k in range(1, b["stages"] + 1)]
+    rows += [(f"{kind}{k}", tick_row(kind, k)) for kind, k in latch_gates()]
     lines = [f"{name:<6s}" + "".join(f"{c:>3s}" for c in cells) for name, cells in rows]
-    lines += ["", "/ ramp up (a split, or P rising)   \\ ramp down   S split   . neutral (vdd/2)   "
-                  "H, L  P high (F_k's pass gate on), low"]
+    lines += ["", "/ ramp up (a split, or P, F, R rising)   \\ ramp down   S split   . neutral (vdd/2)",
+              "H, L  P high (F_k's pass gate on), low; F, R high (the latch's forward, reverse gate on), low"]
     return "\n".join(lines) + "\n"
+
+
+def latch_gates() -> list[tuple[str, int]]:
+    """The latch gates of the block (PORT_CLOCKS of kind F and R) as (kind, stage)."""
+    return [(kind, k) for kind, k in PORT_CLOCKS.values() if kind in ("F", "R")]
 
 
 # What happens to node n_k in a cycle: F_k (rails PHIk) drives it, R_k = F_(k+1)^-1
@@ -205,6 +233,62 @@ EVENT_ORDER = [("F split", "F+ split"), ("F split", "R- split"), ("F+ split", "R
                ("P back", "next split")]
 
 
+# The bidirectional latch L_k (gates Fk, Rk; block/scrl_pipe2.v's L3) in a cycle: its
+# forward data AF is node n_(k-1), its held node Y is read by a stage on PSIk's phase
+# and restored through its reverse data AR by a stage on PHI(k+1)'s phase (the block's
+# HOLD and RHOLD ports, DATA_PORTS). Each: (key, kind, 0 its rising ramp or 1 its
+# falling ramp, stages after k-1, words); its tick is taken after F_(k-1)'s split (AF
+# valid, tick 0), within the cycle: "F on" is Fk's rise for the next item (tick 1 to 12),
+# "next AF" the next item's split (tick 12), every other event in ticks 0 to 11.
+LATCH_EVENTS = [
+    ("AF valid", "PHI", 0, 0, "F_(k-1) splits (PHI(k-1)): AF = n_(k-1) takes its level, Y with it through Fk"),
+    ("F off", "F", 1, 1, "Fk falls: the forward gate closes on AF's level, Y held"),
+    ("Y read", "PSI", 0, 1, "the stage reading Y splits (PSIk's phase)"),
+    ("AR valid", "PHI", 0, 2, "AR takes Y's level (the stage restoring Y, PHI(k+1)'s phase)"),
+    ("R on", "R", 0, 1, "Rk rises: the reverse gate opens, AR and Y at one level"),
+    ("AF back", "PSI", 1, 1, "R_(k-1) merges (PSIk): AF back to vdd/2, Y held"),
+    ("Y done", "PSI", 1, 1, "the stage reading Y merges"),
+    ("AR back", "PHI", 1, 2, "AR back to vdd/2, Y with it through Rk"),
+    ("R off", "R", 1, 1, "Rk falls: the reverse gate closes, Y at vdd/2"),
+    ("F on", "F", 0, 1, "Fk rises for the next item: AF and Y at vdd/2"),
+    ("next AF", "PHI", 0, 0, "F_(k-1) splits on the next item: AF leaves vdd/2"),
+]
+# The latch's own events (the cycle lasplit.sim.latch characterizes); in SCHEME each in a
+# tick of its own but "R off" and "F on" (SHARED_TICK).
+LATCH_OWN = ("F on", "AF valid", "F off", "AF back", "AR valid", "R on", "AR back", "R off")
+SHARED_TICK = ("R off", "F on")
+# The latch's neighbours in the block, (kind, stages after k): the stage reading Y and
+# the one restoring it (DATA_PORTS: the clocks of HOLD and RHOLD).
+LATCH_NEIGHBOURS = {"reader": ("PSI", 0), "restorer": ("PHI", 1)}
+# Each pair (a, b): event a in an earlier tick than event b. A gate turns with no voltage
+# across it and closes while its input holds still; the two gates are never both open
+# while AF, AR or Y moves.
+LATCH_ORDER = [("AF valid", "F off"), ("F off", "AF back"),             # F closes on AF's level
+               ("F off", "R on"),                                        # Y held between
+               ("AF valid", "Y read"), ("Y done", "AR back"),            # Y read while valid
+               ("Y read", "AR valid"), ("AR valid", "R on"),            # R opens on Y's level
+               ("R on", "AR back"), ("AR back", "R off"),                # R closes once AR is back
+               ("R off", "next AF"),                                     # ... and before AF leaves
+               ("AR back", "F on"), ("AF back", "F on"),                # F opens on vdd/2 ...
+               ("F on", "next AF")]                                      # ... before AF leaves it
+
+
+def latch_events(scheme: dict | None = None) -> list[tuple[int, str, str]]:
+    """LATCH_EVENTS as (tick after F_(k-1)'s split, key, words), by tick; `scheme`
+    overrides SCHEME."""
+    sch, d, ticks = scheme or SCHEME, _d(), _b()["ticks_per_cycle"]
+    raw = {key: sch[kind][edge] + d * stage for key, kind, edge, stage, _ in LATCH_EVENTS}
+    out = []
+    for key, _, _, _, words in LATCH_EVENTS:
+        t = (raw[key] - raw["AF valid"]) % ticks
+        if key == "F on":
+            t = t or ticks                                # Fk's rise for the next item: 1 to 12
+        elif key == "next AF":
+            t = ticks
+        out.append((t, key, words))
+    return sorted(out, key=lambda e: e[0])
+
+
 def node_events(scheme: dict | None = None) -> list[tuple[int, str, str]]:
     """NODE_EVENTS as (tick after F_k's split, key, words), by tick; `scheme` overrides
     SCHEME."""
@@ -229,6 +313,12 @@ def scheme_problems(scheme: dict | None = None) -> list[str]:
         if not when[a][0] < when[z][0]:
             out.append(f"{when[a][1]} (tick {when[a][0]}) must come before {when[z][1]} "
                        f"(tick {when[z][0]})")
+    if "F" in sch or "R" in sch:
+        when = {key: (t, words) for t, key, words in latch_events(sch)}
+        for a, z in LATCH_ORDER:
+            if not when[a][0] < when[z][0]:
+                out.append(f"latch: {when[a][1]} (tick {when[a][0]}) must come before "
+                           f"{when[z][1]} (tick {when[z][0]})")
     return out
 
 
@@ -236,6 +326,20 @@ def events_table() -> str:
     """node_events() as a Markdown table."""
     return "\n".join(["| tick | event |", "|---|---|"] +
                      [f"| {t} | {w} |" for t, _, w in node_events()]) + "\n"
+
+
+def latch_table() -> str:
+    """latch_events() as a Markdown table, with the tick of the block's cycle of each
+    latch of the block (PORT_CLOCKS of kind F: L_k of stage k, AF = n_(k-1))."""
+    ticks = _b()["ticks_per_cycle"]
+    stages = sorted({k for kind, k in latch_gates() if kind == "F"})
+    head = "| tick | " + " | ".join(f"block tick (L{k})" for k in stages) + " | event |"
+    lines = [head, "|---|" + "---|" * len(stages) + "---|"]
+    for t, key, w in latch_events():
+        own = "" if key in LATCH_OWN else " (not the latch's)"
+        block_ticks = " | ".join(str((t + _d() * (k - 2)) % ticks) for k in stages)
+        lines.append(f"| {t} | {block_ticks} | {w}{own} |")
+    return "\n".join(lines) + "\n"
 
 
 def clock_table() -> str:
@@ -252,16 +356,17 @@ def clock_table() -> str:
     for name, port, kind, stage, inv in _clock_signals():
         up, down = ramp_ticks(kind, stage, inv)
         r, f = waveform(kind, stage, inv)
-        ring = f"{kind}{(stage - 1) % n + 1}" + ("_B" if inv else "")
-        drives = (", ".join(f"{i}/{pin}" for i, _, pin in sorted(nets.get(port, ()))) if port else
-                  "virtual: " + "; ".join(f"{w} {', '.join(ps)}" for w, ps in data.get(name, {}).items()))
+        ring = (f"{kind}{(stage - 1) % n + 1}" if kind in GATE_KINDS else f"{kind}{stage}") + ("_B" if inv else "")
+        timed = "; ".join(f"{w} {', '.join(ps)}" for w, ps in data.get(name, {}).items())
+        drives = (", ".join(f"{i}/{pin}" for i, _, pin in sorted(nets.get(port, ())))
+                  + (f"; {timed}" if timed else "") if port else "virtual: " + timed)
         lines.append(f"| {name} | {ring} | {up} | {down} | {{{_num(r)} {_num(f)}}} | {drives} |")
     return "\n".join(lines) + "\n"
 
 
 SCHEME_PAGE = BLOCK_DIR / "README.md"
 PAGE_TABLES = {"scheme_table": lambda: "```text\n" + scheme_table() + "```\n",
-               "events_table": events_table, "clock_table": clock_table}
+               "events_table": events_table, "latch_table": latch_table, "clock_table": clock_table}
 
 
 def _marker(name: str) -> re.Pattern:
@@ -301,7 +406,9 @@ def sdc_text() -> str:
         f"# One tick = one ramp = {_num(b['ramp_ns'])} ns; {b['ticks_per_cycle']} ticks a cycle.",
         "# Clock edges sit at the middle of their ramps (the Liberty's delay points).",
         "# PHIk/PSIk rise = split, fall = merge; PHIk_B/PSIk_B the complement; Pk high = pass on.",
-        "# PHI0 and PHI3 are virtual: the neighbour stages that launch IN, IN2 and RIN and read OUT.",
+        "# Fk/Rk high = the latch's forward/reverse gate on; Fk_B/Rk_B the complement.",
+        "# PHI0, PHI3 and PHI4 are virtual: the neighbour stages that launch IN, IN2, RIN and",
+        "# RHOLD and read OUT; HOLD, the latch's held node, is read on PSI3's phase.",
     ]
     ports = []
     for name, c in clocks().items():
@@ -319,9 +426,14 @@ def sdc_text() -> str:
     for port, (direction, clk) in DATA_PORTS.items():
         if direction == "input":
             lines.append(f"set_input_delay {_num(s['input_delay_ns'])} -clock {clk} [get_ports {{{port}}}]")
+            if port in RETURN_PORTS:
+                lines.append(f"set_input_delay {_num(s['input_delay_ns'])} -clock {clk} -clock_fall "
+                             f"-add_delay [get_ports {{{port}}}]")
         else:
             lines.append(f"set_output_delay {_num(s['output_delay_ns'])} -clock {clk} [get_ports {{{port}}}]")
             lines.append(f"set_load {_num(s['output_load_pf'])} [get_ports {{{port}}}]")
+    inputs = " ".join(p for p, (direction, _) in DATA_PORTS.items() if direction == "input")
+    lines.append(f"set_input_transition {_num(b['ramp_ns'])} [get_ports {{{inputs}}}]")
     lines += ["# A reverse gate's split (PSIk rise) launches no new data: its pass gate is still",
               "# off, and after the hand-off it drives its node to the level the forward gate",
               "# left. Its node returns to vdd/2 at its merge, where the Liberty has no arc:",
@@ -371,7 +483,7 @@ def parse_sdc(text: str) -> dict:
     """The values of an SDC written in the form sdc_text() writes; unknown lines are kept."""
     out: dict = {"clocks": {}, "clock_transition": {}, "derate": {}, "max_transition": None,
                  "max_fanout": None, "load": {}, "input_delay": {}, "output_delay": {},
-                 "false_hold_from": [], "other": []}
+                 "input_delay_fall": {}, "input_transition": {}, "false_hold_from": [], "other": []}
     for raw in text.splitlines():
         line = raw.strip()
         if not line or line.startswith("#"):
@@ -398,6 +510,15 @@ def parse_sdc(text: str) -> dict:
             continue
         if m := re.match(rf"^set_false_path\s+-hold\s+-from\s+{_PORTS}$", line):
             out["false_hold_from"] += m.group(1).split()
+            continue
+        if m := re.match(rf"^set_input_transition\s+(\S+)\s+{_PORTS}$", line):
+            for p in m.group(2).split():
+                out["input_transition"][p] = float(m.group(1))
+            continue
+        if m := re.match(rf"^set_input_delay\s+(\S+)\s+-clock\s+(\S+)\s+-clock_fall\s+-add_delay\s+{_PORTS}$",
+                         line):
+            for p in m.group(3).split():
+                out["input_delay_fall"][p] = (float(m.group(1)), m.group(2))
             continue
         if m := re.match(rf"^set_(input|output)_delay\s+(\S+)\s+-clock\s+(\S+)\s+{_PORTS}$", line):
             for p in m.group(4).split():
@@ -470,6 +591,17 @@ def check_sdc(text: str, netlist: Path = NETLIST) -> list[str]:
             bad.append(f"{key} on {port}: {d and d[0]} != {val}")
         elif d[1] != DATA_PORTS[port][1]:
             bad.append(f"{key} on {port}: clock {d[1]} != {DATA_PORTS[port][1]}")
+        if direction == "input" and not _eq(got["input_transition"].get(port), b["ramp_ns"]):
+            bad.append(f"input transition on {port}: {got['input_transition'].get(port)} != "
+                       f"ramp_ns {b['ramp_ns']}")
+    for port in sorted(set(got["input_transition"]) - {p for p, d in ports.items() if d == "input" and p in data}):
+        bad.append(f"input transition on {port}: no data input port")
+    falls = {p: (s["input_delay_ns"], DATA_PORTS[p][1]) for p in RETURN_PORTS}
+    for port in sorted(set(falls) | set(got["input_delay_fall"])):
+        g, w = got["input_delay_fall"].get(port), falls.get(port)
+        if g is None or w is None or not _eq(g[0], w[0]) or g[1] != w[1]:
+            bad.append(f"input_delay -clock_fall on {port}: {g} != {w} (its return timed: "
+                       f"{', '.join(RETURN_PORTS)})")
     return bad
 
 
@@ -542,6 +674,12 @@ def masters(netlist: Path = NETLIST) -> dict[str, int]:
     for master in instances(netlist).values():
         out[master] = out.get(master, 0) + 1
     return out
+
+
+def instances_of_family(family: str, netlist: Path = NETLIST) -> list[str]:
+    """The instances of the netlist whose master is a lasplit cell of `family`."""
+    from lasplit.cells import get, names
+    return sorted(i for i, m in instances(netlist).items() if m in names() and get(m).family == family)
 
 
 def cells(netlist: Path = NETLIST) -> list[str]:
@@ -797,27 +935,52 @@ def source_connections(path: Path = NETLIST) -> dict[str, set]:
 
 
 def node_holds(netlist: Path = NETLIST, sdc: Path = SDC) -> dict:
-    """Each SCRL node's return to vdd/2 against the hold of every lasplit gate reading it:
-    the check the SDC leaves to this function (set_false_path -hold from the reverse
-    gates' clocks), from the clock waveforms of the SDC (its create_clock lines, as
+    """Each SCRL node's return to vdd/2 against the hold of everything reading it, and
+    the turns of every latch's gates against the nodes they join: the checks the SDC
+    leaves to this function (set_false_path -hold from the reverse gates' clocks), from
+    the clock waveforms of the SDC (its create_clock and set_output_delay lines, as
     parse_sdc reads them; the committed one is sdc_text(), the scheme's clocks()) and the
-    netlist as written. A missing SDC, or a gate's power-clock that is no clock of it, is
-    a LasplitError naming it.
+    netlist as written. A missing SDC, a gate's power-clock or a latch's gate that is no
+    clock of it, or an output port read by no clock of it, is a LasplitError naming it.
 
-    A node is launched by the driver (a lasplit Y on it) whose split comes last at or
-    before the reader's split, and stays at its level until the last merge of its
-    drivers after that launch (the reverse gate's, where the node has one): it starts
-    back to vdd/2 half a ramp before that merge edge. The reader needs its input until
-    its own rails have merged, half a ramp after its merge edge: the SCRL cycle returns
-    an input only after the gates reading it have merged (lasplit/sim/sequence.py); it
-    has handed its Y over by then (a forward gate) or holds Y at vdd/2 (a reverse gate).
-    Inputs from block ports are the neighbour stages' and STA's (the Liberty's hold).
-    Returns {ok, problems, rows: [(net, reader/pin, need_ns, returns_ns, slack_ns)]}.
+    A ramp lasts one [block] ramp_ns; a clock edge is its middle (half a ramp in).
+
+    Holds (rows). A node is launched by the driver whose launch comes last at or before
+    the reader takes it, and stays at its level until the last return of its drivers
+    after that launch: it starts back to vdd/2 half a ramp before that edge. An SCRL gate
+    (rails rail_hi) launches at its split and returns at its merge; the reverse gate's
+    merge is the node's return where the node has one. A latch (scrl_latch) launches its
+    held node Y at its forward gate's opening and holds it until its reverse gate's turn:
+    Y returns with its reverse data AR, the first return of AR's drivers after the
+    reverse gate opens; AR from a block input port is driven by the stage restoring Y,
+    from the rise to the fall of the port's set_input_delay clock. Readers: an SCRL gate
+    needs its inputs until its rails have merged, half a ramp after its merge edge (the
+    SCRL cycle returns an input only after the gates reading it have merged,
+    lasplit/sim/sequence.py); it takes the value at its split. A latch needs its forward
+    data AF until its forward gate has closed, half a ramp after the closing edge; it
+    takes the value there at its closing. A block output port is read by the stage on its
+    set_output_delay clock, from that clock's rise to its fall, like a gate. Other inputs
+    from block ports are the neighbour stages' and STA's (the Liberty's hold); a latch's
+    AF from a port is refused (when it leaves and returns is not known here).
+
+    Turns (turns), of each latch L with forward gate F (open at F's rise, closed at its
+    fall), reverse gate R, data AF and AR, held node Y: a gate turns with no voltage
+    across it and closes while its input holds still, each ramp whole: F fully open
+    before AF leaves vdd/2, after AF and Y are back; AF at its level before F starts to
+    close (STA times the same with the Liberty's setup); F closed before R opens; AR at
+    Y's level before R opens, and R fully open before AR starts back; AR back before R
+    starts to close; R closed before AF leaves again (F may open while R closes: AF, AR
+    and Y all at vdd/2) and before AR leaves again. (F closed before AF starts back is
+    L/AF's hold row.)
+
+    Returns {ok, problems, rows: [(net, reader, need_ns, returns_ns, slack_ns)],
+    turns: [(latch, turn, slack_ns)]}; a reader is INST/PIN or "port PORT (CLOCK)".
     """
     from lasplit.cells import get, names
     if not Path(sdc).is_file():
         raise LasplitError(f"SDC not found: {sdc}; run `python3 -m lasplit.signoff.block --write`")
-    waves = {name: c["wave"] for name, c in parse_sdc(Path(sdc).read_text())["clocks"].items()}
+    parsed = parse_sdc(Path(sdc).read_text())
+    waves = {name: c["wave"] for name, c in parsed["clocks"].items()}
     per, half = period_ns(), _b()["ramp_ns"] / 2
 
     def first_after(t: float, t0: float) -> float:      # t + k * per, the first > t0
@@ -832,34 +995,117 @@ def node_holds(netlist: Path = NETLIST, sdc: Path = SDC) -> dict:
         for inst, master, pin in pins:
             if master in names():
                 gates.setdefault(inst, {"master": master})[pin] = net
+    ports = netlist_ports(netlist)
     bad: list[str] = []
-    rows = []
+    rows, turns = [], []
 
-    def rails(inst: str) -> tuple[float, float]:
+    def is_latch(inst: str) -> bool:
+        return "fwd_gate" in get(gates[inst]["master"]).roles.values()
+
+    def clock_of(inst: str, role: str) -> tuple[float, float]:
         g = gates[inst]
-        clk = g[get(g["master"]).port("rail_hi")]
+        pin = get(g["master"]).port(role)
+        clk = g.get(pin)
         if clk not in waves:
-            raise LasplitError(f"{inst}: its {get(g['master']).port('rail_hi')} pin is on {clk}, "
-                               f"no clock of {sdc}")
+            raise LasplitError(f"{inst}: its {pin} pin is on {clk}, no clock of {sdc}")
         return waves[clk]
+
+    def drivers(net: str) -> list[str]:
+        return sorted(i for i, _, p in nets.get(net, ()) if i in gates and p == get(gates[i]["master"]).output)
+
+    def item(net: str, ref: float, restorer: bool = False) -> tuple[float, float] | None:
+        """(launch, return) edges of the value a reader takes from `net` at `ref`; for a
+        net without a lasplit driver, None, or with `restorer` (a latch's AR from a block
+        input port: the stage restoring the latch's node drives it, from its split to its
+        merge) the rise and fall of the port's set_input_delay clock."""
+        ds = drivers(net)
+        if not ds:
+            clk = parsed["input_delay"].get(net, (None, None))[1]
+            if not restorer:
+                return None
+            if net not in ports or clk not in waves:
+                raise LasplitError(f"{net}: a latch's reverse data with no lasplit driver and no "
+                                   f"input clock in {sdc}")
+            rise, fall = waves[clk]
+            launch = latest_at(rise, ref)
+            return launch, first_after(fall, launch)
+        launches = {d: latch_launch(d, ref) if is_latch(d) else latest_at(clock_of(d, "rail_hi")[0], ref)
+                    for d in ds}
+        launch = max(launches.values())
+        end = max(latch_return(d, launch) if is_latch(d) else first_after(clock_of(d, "rail_hi")[1], launch)
+                  for d in ds)
+        return launch, end
+
+    def latch_launch(inst: str, ref: float) -> float:
+        return latest_at(clock_of(inst, "fwd_gate")[0], ref)
+
+    def latch_return(inst: str, launch: float) -> float:
+        """Y of a latch launched at `launch` (its F opening): back with AR in R's turn."""
+        r_open = first_after(clock_of(inst, "rev_gate")[0], launch)
+        ar = gates[inst][get(gates[inst]["master"]).port("rev_data")]
+        return item(ar, r_open, restorer=True)[1]
+
+    def hold(net: str, reader: str, start: float, stop: float, ref: float) -> None:
+        got = item(net, ref)
+        if got is None:
+            return                                        # a block port: STA's
+        need = first_after(stop, start) + half
+        back = got[1] - half
+        rows.append((net, reader, need, back, back - need))
+        if back < need - 1e-9:
+            bad.append(f"node {net} starts back to vdd/2 at {back:g} ns, before {reader} has "
+                       f"finished reading it at {need:g} ns (drivers {', '.join(drivers(net)) or 'a port'})")
+
+    def latch_turns(inst: str) -> None:
+        g, mod = gates[inst], get(gates[inst]["master"])
+        f, r = g[mod.port("fwd_gate")], g[mod.port("rev_gate")]
+        af, ar, y = g[mod.port("fwd_data")], g[mod.port("rev_data")], g[mod.port("output")]
+        fo, fc = clock_of(inst, "fwd_gate")
+        ro, rc = clock_of(inst, "rev_gate")
+        t_o = fo
+        t_c = first_after(fc, t_o)
+        t_ro = first_after(ro, t_o)
+        t_rc = first_after(rc, t_ro)
+        if item(af, t_c) is None:
+            raise LasplitError(f"{inst}: its forward data {af} has no lasplit driver: when it "
+                               "leaves and returns to vdd/2 is not known here")
+        (af_go, af_back), (ar_go, ar_back) = item(af, t_c), item(ar, t_ro, restorer=True)
+        for turn, slack in (
+                (f"{f} fully open before {af} leaves vdd/2", (af_go - half) - (t_o + half)),
+                (f"{af} back at vdd/2 before {f} opens", (t_o - half) - (af_back - per + half)),
+                (f"{y} back at vdd/2 (with {ar}) before {f} opens", (t_o - half) - (ar_back - per + half)),
+                (f"{af} at its level before {f} closes", (t_c - half) - (af_go + half)),
+                (f"{f} closed before {r} opens", (t_ro - half) - (t_c + half)),
+                (f"{ar} at {y}'s level before {r} opens", (t_ro - half) - (ar_go + half)),
+                (f"{r} fully open before {ar} starts back", (ar_back - half) - (t_ro + half)),
+                (f"{ar} back at vdd/2 before {r} closes", (t_rc - half) - (ar_back + half)),
+                (f"{r} closed before {af} leaves vdd/2 again", (af_go + per - half) - (t_rc + half)),
+                (f"{r} closed before {ar} leaves vdd/2 again", (ar_go + per - half) - (t_rc + half))):
+            turns.append((inst, turn, slack))
+            if slack < -1e-9:
+                bad.append(f"latch {inst} ({g['master']}): {turn}: {-slack:g} ns short")
 
     for inst, g in sorted(gates.items()):
         mod = get(g["master"])
-        split, merge = rails(inst)
+        if is_latch(inst):
+            opened, closed = clock_of(inst, "fwd_gate")
+            hold(g[mod.port("fwd_data")], f"{inst}/{mod.port('fwd_data')}", opened, closed,
+                 first_after(closed, opened))
+            latch_turns(inst)
+            continue
+        split, merge = clock_of(inst, "rail_hi")
         for pin in mod.inputs:
-            net = g.get(pin)
-            drivers = sorted(i for i, _, p in nets.get(net, ()) if i in gates and p == get(gates[i]["master"]).output)
-            if not drivers:
-                continue                                  # a block port: STA's
-            launch = max(latest_at(rails(d)[0], split) for d in drivers)
-            end = max(first_after(rails(d)[1], launch) for d in drivers)
-            need = first_after(merge, split) + half
-            back = end - half
-            rows.append((net, f"{inst}/{pin}", need, back, back - need))
-            if back < need - 1e-9:
-                bad.append(f"node {net} starts back to vdd/2 at {back:g} ns, before {inst} "
-                           f"({g['master']}) has merged at {need:g} ns (drivers {', '.join(drivers)})")
-    return {"ok": not bad, "problems": bad, "rows": rows}
+            hold(g.get(pin), f"{inst}/{pin}", split, merge, split)
+    for port, direction in sorted(ports.items()):
+        if direction != "output" or not drivers(port):
+            continue
+        clk = parsed["output_delay"].get(port, (None, None))[1]
+        if clk not in waves:
+            raise LasplitError(f"output port {port}: read by no clock of {sdc} (set_output_delay)")
+        rise, fall = waves[clk]
+        hold(port, f"port {port} ({clk})", rise, fall, rise)
+
+    return {"ok": not bad, "problems": bad, "rows": rows, "turns": turns}
 
 
 def source_reference(netlist: Path = NETLIST) -> dict:
@@ -883,9 +1129,13 @@ def _signal_pins(master: str) -> dict[str, str] | None:
     return {p: r for p, r in get(master).roles.items() if r not in SUPPLY_ROLES}
 
 
+LATCH_GATE_ROLES = ("fwd_gate", "fwd_gate_b", "rev_gate", "rev_gate_b")
+
+
 def lasplit_nets(dump: dict) -> dict[str, str]:
     """Every net of a dump that reaches a signal pin of a lasplit cell: 'control' when
-    it reaches a power-clock or pass-gate pin (PHI, PHI_B, P, P_B), else 'node'."""
+    it reaches a control pin (lasplit.roles.CONTROL_ROLES: PHI, PHI_B, P, P_B, a latch's
+    F, F_B, R, R_B), else 'node'."""
     from lasplit.roles import CONTROL_ROLES
     out: dict[str, str] = {}
     for name, d in dump["nets"].items():
@@ -902,9 +1152,10 @@ def check_lasplit(dump: dict, reference: dict | None = None) -> dict:
     parse_routed): nothing between a port and the lasplit pins of a power-clock or
     pass-gate net, nothing added to an SCRL node.
 
-    - a control net (it reaches a PHI, PHI_B, P or P_B pin) joins one port to lasplit
-      power-clock and pass-gate pins only: a buffer, clock tree, diode or any other cell
-      on it fails;
+    - a control net (it reaches a PHI, PHI_B, P or P_B pin, or a latch's F, F_B, R or
+      R_B) joins one port to lasplit control pins only: a buffer, clock tree, diode or
+      any other cell on it fails; a latch gate's net holds latch gate pins of that one
+      role only (no rail, pass gate or other control on it);
     - a node net (A, B, Y) holds lasplit pins, ports and, with a reference, only the
       other pins the reference gives it (without one, none);
     - every lasplit net is dont_touch (lib/lasplit.mk's hook) and, in a routed design,
@@ -948,6 +1199,11 @@ def check_lasplit(dump: dict, reference: dict | None = None) -> dict:
             if others or data:
                 bad.append(f"power-clock/pass net {name}: {others + data} between its port "
                            "and the lasplit control pins")
+            roles = {(_signal_pins(m) or {}).get(p) for _, m, p in d["pins"]} - {None}
+            if roles & set(LATCH_GATE_ROLES) and len(roles) > 1:
+                bad.append(f"latch-gate net {name}: pins of roles {', '.join(sorted(roles))}: a "
+                           "latch's gate control has a net of its own, shared with no rail, pass "
+                           "gate or other latch control")
         else:
             allowed = ref_nets.get(name, {}).get("pins", set())
             extra = [x for x in others if x not in allowed]
@@ -1239,8 +1495,36 @@ def parse_sta(text: str) -> dict:
         if key not in summary:
             bad.append(f"no {key} in the summary")
     starts = set(re.findall(r"^Startpoint: (\S+)", rc, re.M))
+    checks = sta_paths(rc)
+    for c in checks:
+        if "borrow" in c and c["borrow"] > c["max_borrow"] + 1e-9:
+            bad.append(f"latch {c['end']}: {c['borrow']:g} ns borrowed, {c['max_borrow']:g} ns allowed")
     return {"ok": not bad, "problems": bad, "cells": cells, "paths": len(paths), "startpoints": starts,
+            "checks": checks,
             "violated": sum(s == "VIOLATED" for _, s in paths), **summary}
+
+
+def sta_paths(report: str) -> list[dict]:
+    """The paths of report_checks' text, each {start, start_kind, end, end_kind, type (max,
+    min), slack}; a path into a level-sensitive latch that borrows time adds borrow and
+    max_borrow (ns: its Time Borrowing Information) and margin (max_borrow - borrow: the
+    setup slack against the latch's closing edge)."""
+    out = []
+    for part in re.split(r"^(?=Startpoint: )", report, flags=re.M)[1:]:
+        m = re.match(r"Startpoint: (\S+) \((.*?)\)\nEndpoint: (\S+) \((.*?)\)\n", part)
+        kind = re.search(r"^Path Type:\s*(\w+)", part, re.M)
+        slack = re.search(r"^\s*(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", part, re.M)
+        if not (m and kind and slack):
+            continue
+        row = {"start": m.group(1), "start_kind": m.group(2), "end": m.group(3), "end_kind": m.group(4),
+               "type": kind.group(1), "slack": float(slack.group(1))}
+        most = re.search(r"^max time borrow\s+(-?[\d.]+)", part, re.M)
+        took = re.search(r"^actual time borrow\s+(-?[\d.]+)", part, re.M)
+        if most and took:
+            row.update(borrow=float(took.group(1)), max_borrow=float(most.group(1)),
+                       margin=float(most.group(1)) - float(took.group(1)))
+        out.append(row)
+    return out
 
 
 def sta(odb: Path, netlist: Path, workdir: Path, corner_name: str = "tt",
@@ -1334,9 +1618,14 @@ def report(r: dict) -> str:
                                     "netlist's cells" if not cons else "; ".join(cons)))
     h = r["holds"]
     lines.append("node holds: " + (f"every SCRL node stays until its readers merge, least slack "
-                                   f"{min(x[-1] for x in h['rows']):g} ns ({len(h['rows'])} inputs)"
+                                   f"{min(x[-1] for x in h['rows']):g} ns ({len(h['rows'])} readers)"
+                                   + (f"; latch turns whole, least slack {min(x[-1] for x in h['turns']):g} ns "
+                                      f"({len(h['turns'])} turns)" if h["turns"] else "")
                                    if h["ok"] else "; ".join(h["problems"])))
-    lines.append("netlist: " + ("every net as written, power-clock/pass nets port -> cell pins only, "
+    lines += [f"  hold {net} <- {who}: needed to {need:g} ns, starts back at {back:g} ns, slack {s:g} ns"
+              for net, who, need, back, s in h["rows"]]
+    lines += [f"  turn {inst}: {what}: slack {s:g} ns" for inst, what, s in h["turns"]]
+    lines.append("netlist: " + ("every net as written, power-clock/pass/latch-gate nets port -> cell pins only, "
                                 "every port on the left edge, "
                                 f"{n['antenna']} antenna violations"
                                 if n["ok"] else "; ".join(n["problems"])))
@@ -1345,11 +1634,20 @@ def report(r: dict) -> str:
         lines.append(f"drc {tool}: {d.count} errors" + (f" ({', '.join(rules[:6])})" if rules else ""))
     lv = r["lvs"]
     lines.append("lvs: " + ("unique match" if lv else "FAIL: " + "; ".join(lv.reasons[:4])) + f" ({lv.report})")
+    from lasplit.cells import get
+    latches = set(instances_of_family("scrl_latch"))    # and the ports on a latch's pins but AF
+    latches |= {net for net, pins in source_connections().items() if net in netlist_ports()
+                and any(i in latches and get(m).roles[pin] != "fwd_data" for i, m, pin in pins)}
     for s in r["sta"].values():
         lines.append(f"sta {s['corner']} ({s['rules']}): {len(s['cells'])} instances with Liberty, "
                      f"{s['paths']} paths, worst setup slack {s.get('worst_max')} ns, "
                      f"worst hold slack {s.get('worst_min')} ns, tns {s.get('tns_max')} ns"
                      + ("" if s["ok"] else "; FAIL: " + "; ".join(s["problems"][:4])))
+        for c in s.get("checks", []):
+            if {c["start"], c["end"]} & latches:
+                lines.append(f"  {c['type']:3s} {c['start']} -> {c['end']} ({c['end_kind']}): slack {c['slack']:g} ns"
+                             + (f", {c['borrow']:g} ns borrowed of {c['max_borrow']:g} (margin "
+                                f"{c['margin']:.3f} ns at the closing edge)" if "borrow" in c else ""))
     lines.append("block: " + ("PASS" if r["ok"] else "FAIL"))
     return "\n".join(lines)
 

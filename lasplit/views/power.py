@@ -23,9 +23,17 @@ Here the energy per data item of each SCRL node is read from that table:
   given (OpenRCX's D_NET total, wires and couplings). Without a SPEF the wires are
   unknown and the reference load of the spec is used (noted). A load outside the
   table's index is extrapolated linearly (noted); a ramp outside it is refused.
-- Leakage: the table's period (sequence.TICKS ramps) already integrates every static
-  current; a cycle longer than that (--cycle) adds the cells' cell_leakage_power (the
-  worst state, a bound) over the rest.
+- A latch (family scrl_latch, scrl_tgl_1) has no reverse gate: the node it drives is
+  its held node Y, its figure the latch's own internal_power of Y (the energy per item
+  of the latch's cycle, every source: the charge of Y's load comes in through the
+  forward gate from AF and goes back through the reverse gate to AR) at Y's load. The
+  node on its AF (or AR) also charges Y's load while the gate is open: its driver's
+  figure is read with Y's load added, a bound (that charge leaves by the other side).
+  A held node with another lasplit output on it is refused.
+- Leakage: the table's period (the cycle module's TICKS ramps of each family) already
+  integrates every static current; a cycle longer than that (--cycle) adds the cells'
+  cell_leakage_power (the worst state, a bound; a gate's and its reverse gate's, a
+  latch's own) over the rest.
 - Kit cells are not adiabatic: they are listed apart, for report_power.
 """
 from __future__ import annotations
@@ -45,6 +53,7 @@ from lasplit.views import liberty as lv
 
 REF_LOAD_FF = float(spec()["waveform"]["reference_load_ff"])
 KIT_NOTE = "not adiabatic: use report_power"
+LATCH_FAMILY = "scrl_latch"
 
 
 # Structural Verilog -------------------------------------------------------------------
@@ -206,6 +215,12 @@ def _interp(table: lv.Group, ramp_ns: float, load_pf: float) -> tuple[float, boo
     return row[0] * (1 - fb) + row[1] * fb, not i2[0] <= load_pf <= i2[-1]
 
 
+def cycle_ticks() -> int:
+    """Ramps of the longest cycle a lasplit table is read over (every family's cycle
+    module's TICKS: the SCRL gates' sequence, the latch's)."""
+    return max(get(c).module("cycle").TICKS for c in names())
+
+
 # The report -------------------------------------------------------------------------------
 
 @dataclass
@@ -220,6 +235,7 @@ class Node:
     table_fj: float                   # internal_power at (ramp, load), per item
     leak_fj: float                    # leakage over the cycle beyond the table's period
     notes: list[str] = field(default_factory=list)
+    through_pf: float = 0.0           # a latch's held node driven through its open gate (in load_pf)
 
     @property
     def energy_fj(self) -> float:
@@ -282,11 +298,11 @@ def energy(netlist: str | Path, corner_name: str, ramp_ns: float, lib_dir: str |
            spef: str | Path | None = None, cycle_ns: float | None = None) -> Report:
     """The energy per data item of every SCRL node of a gate-level netlist (see the module)."""
     corner_table(corner_name)
-    period = sequence.TICKS * ramp_ns
+    period = cycle_ticks() * ramp_ns
     cycle = period if cycle_ns is None else cycle_ns
     if cycle < period:
         raise LasplitError(f"cycle {cycle:g} ns shorter than the SCRL cycle at {ramp_ns:g} ns "
-                           f"({sequence.TICKS} ramps, {period:g} ns): give a longer --cycle")
+                           f"({cycle_ticks()} ramps, {period:g} ns): give a longer --cycle")
     lib_path = Path(lib_dir) / f"{lv.library_name(corner_name)}.lib"
     if not lib_path.is_file():
         raise LasplitError(f"Liberty not found: {lib_path}: run `lasplit lib --corner {corner_name}` "
@@ -318,12 +334,23 @@ def energy(netlist: str | Path, corner_name: str, ramp_ns: float, lib_dir: str |
         if master not in lasplit_masters:
             report.kit.setdefault(master, []).append(inst)
     reverse = sequence.REVERSE_CELL
-    for name, pins in sorted(net.nets().items()):
+    nets = net.nets()
+
+    def is_latch(inst: str) -> bool:
+        return get(net.instances[inst][0]).family == LATCH_FAMILY
+
+    nodes: dict[str, dict] = {}
+    for name, pins in sorted(nets.items()):
         drivers = [(i, p) for i, p in pins if net.instances[i][0] in lasplit_masters
                    and p == get(net.instances[i][0]).output]
         if not drivers:
             continue
         notes = []
+        latches = [i for i, _ in drivers if is_latch(i)]
+        if latches and len(drivers) > 1:
+            raise LasplitError(f"net {name}: the held node of latch {latches[0]} has another lasplit "
+                               f"output on it ({', '.join(i for i, _ in drivers if i != latches[0])}): "
+                               "a latch's node has its latch alone")
         if len(drivers) > 2:
             raise LasplitError(f"net {name}: {len(drivers)} lasplit outputs "
                                f"({', '.join(i for i, _ in drivers)}): a node has a forward and "
@@ -331,7 +358,9 @@ def energy(netlist: str | Path, corner_name: str, ramp_ns: float, lib_dir: str |
         drivers.sort(key=lambda d: (net.instances[d[0]][0] == reverse, d[0]))
         fwd, rev = drivers[0][0], (drivers[1][0] if len(drivers) == 2 else None)
         cell = net.instances[fwd][0]
-        if rev is None:
+        if latches:
+            pass                                          # its figure is its own: no reverse gate
+        elif rev is None:
             notes.append(f"no reverse gate on {name} in the netlist: the figure holds one "
                          f"({reverse})")
         elif net.instances[rev][0] != reverse:
@@ -355,6 +384,27 @@ def energy(netlist: str | Path, corner_name: str, ramp_ns: float, lib_dir: str |
             if wire is None:
                 notes.append(f"{name} is not in the SPEF: wire 0 fF")
             load = pin_pf + (wire or 0.0)
+        nodes[name] = {"fwd": fwd, "rev": rev, "cell": cell, "pin_pf": pin_pf, "wire": wire,
+                       "load": load, "notes": notes, "through": 0.0}
+    # A node on a latch's forward or reverse data drives the latch's held node too, through
+    # the gate while it is open: read with that node's load added (a bound: the held
+    # node's charge comes from one side and goes back through the other).
+    for inst, (master, conns) in sorted(net.instances.items()):
+        if master not in lasplit_masters or not is_latch(inst):
+            continue
+        c = get(master)
+        held = conns.get(c.output)
+        for role in ("fwd_data", "rev_data"):
+            data = conns.get(c.port(role))
+            if data in nodes and held in nodes:
+                nodes[data]["through"] += nodes[held]["load"]
+                nodes[data]["notes"].append(
+                    f"drives {held} through {inst}'s {'forward' if role == 'fwd_data' else 'reverse'} "
+                    f"gate while it is open: {held}'s {nodes[held]['load'] * 1e3:.3g} fF added (a "
+                    "bound: that charge goes back through the latch's other side)")
+    for name, n in nodes.items():
+        cell, notes = n["cell"], n["notes"]
+        load = n["load"] + n["through"]
         y = ours_cells[cell].one("pin", get(cell).output)
         table = y.one("internal_power").one("rise_power")
         e_pj, outside = _interp(table, ramp_ns, load)
@@ -363,9 +413,12 @@ def energy(netlist: str | Path, corner_name: str, ramp_ns: float, lib_dir: str |
             notes.append(f"load {load * 1e3:.3g} fF outside the table's {idx[0] * 1e3:g}-"
                          f"{idx[-1] * 1e3:g} fF: extrapolated")
         leak_nw = float(ours_cells[cell].attr("cell_leakage_power"))
-        leak_nw += float(ours_cells[reverse].attr("cell_leakage_power")) if reverse in ours_cells else 0.0
-        leak_fj = leak_nw * 1e-9 * (cycle - period) * 1e-9 * 1e15
-        report.nodes.append(Node(name, fwd, cell, rev, pin_pf, wire, load, e_pj * 1e3, leak_fj, notes))
+        if not is_latch(n["fwd"]):
+            leak_nw += float(ours_cells[reverse].attr("cell_leakage_power")) if reverse in ours_cells else 0.0
+        table_period = get(cell).module("cycle").TICKS * ramp_ns
+        leak_fj = leak_nw * 1e-9 * (cycle - table_period) * 1e-9 * 1e15
+        report.nodes.append(Node(name, n["fwd"], cell, n["rev"], n["pin_pf"], n["wire"], load,
+                                 e_pj * 1e3, leak_fj, notes, n["through"]))
     if not report.nodes:
         report.notes.append(f"no lasplit cell in {net.top}")
     return report
@@ -385,8 +438,8 @@ def format_report(r: Report) -> str:
     lines.append(f"total, {len(r.nodes)} SCRL nodes: {r.total_fj:.4f} fJ per data item "
                  f"({r.total_fj * 1e-15 / (r.cycle_ns * 1e-9) * 1e9:.4g} nW at one item per "
                  f"{r.cycle_ns:g} ns)")
-    if r.cycle_ns > sequence.TICKS * r.ramp_ns:
-        lines.append(f"  leakage beyond the table's {sequence.TICKS * r.ramp_ns:g} ns: "
+    if r.cycle_ns > cycle_ticks() * r.ramp_ns:
+        lines.append(f"  leakage beyond the table's {cycle_ticks() * r.ramp_ns:g} ns: "
                      f"{sum(n.leak_fj for n in r.nodes):.4g} fJ (cell_leakage_power, worst state)")
     if r.kit:
         lines.append(f"kit cells ({KIT_NOTE}; report_power's switching term C V^2/2 a "
@@ -415,7 +468,7 @@ def add_arguments(p: argparse.ArgumentParser) -> argparse.ArgumentParser:
                    help="SPEF of the routed block: each node's wire capacitance "
                         f"(default: none, every node at the reference load {REF_LOAD_FF:g} fF)")
     p.add_argument("--cycle", default=None,
-                   help=f"time per data item when longer than the SCRL cycle ({sequence.TICKS} "
+                   help=f"time per data item when longer than the SCRL cycle ({cycle_ticks()} "
                         "ramps): leakage over the rest is added (default: the SCRL cycle)")
     p.add_argument("--lib", type=Path, default=Path("lib"),
                    help="folder of lasplit_CORNER.lib (default: lib)")

@@ -286,7 +286,7 @@ wire half-widths off the 5 nm grid, and it is in maintenance mode.
 | Liberty | OpenSTA reads every corner without a warning and reports the table's numbers (delays, slews, setup and hold checks); committed = regenerated (every delay, transition, energy, capacitance and leakage in full; each setup and hold simulated at its committed value -/+ the tolerance, the full search where the crossing lies outside); at every corner the first and last index point of every table, pin capacitance and leakage against independent benches; the function against a truth-table simulation of the extracted cell (neutral and released states too), the area against the GDS, each pg_pin's type against what it connects to; the kit's attributes (related_bias_pin, power_down_function, cell_footprint, max_transition, dont_use) |
 | pin access | OpenROAD's own `pin_access` (the flow's step before global route) on the LEF over the kit's tech LEF: every input and output pin holds an access point in each orientation and met1 offset a row can give the cell; boxed-in pins fail by name; a met1 frame at exactly m1.2 around the router's pad (L1M1_PR) passes and 5 nm closer fails |
 | LEF, XOR | LEF = regenerated; pins on their layer inside their shapes, the rails on their template bands, every pin and obstruction inside SIZE but the template's bands, every li1, met1 and met2 shape of the GDS under a pin or an obstruction; no kit cell equal in any orientation |
-| block | `scrl_pipe2` (scrl_nand2_1 at the entry, three scrl_inv_1: OUT = IN & IN2) placed and routed by OpenROAD-flow-scripts: every power-clock and pass-gate net from its port to cell pins with nothing between, every port on the left edge; DRC zero in both tools on the merged GDS, LVS unique (every cell's schematic a leaf), OpenSTA with the block SDC at tt/ss/ff with their RC corners, setup and hold (a reverse gate's split launches no data: no hold path from its clocks); each SCRL node goes back to vdd/2 only after every gate reading it has merged (`node_holds`, from the SDC's waveforms) |
+| block | `scrl_pipe2` (scrl_nand2_1 at the entry, three scrl_inv_1: OUT = IN & IN2; the latch scrl_tgl_1 holds OUT on HOLD) placed and routed by OpenROAD-flow-scripts: every power-clock, pass-gate and latch-gate net from its port to cell pins with nothing between, every port on the left edge; DRC zero in both tools on the merged GDS, LVS unique (every cell's schematic a leaf), OpenSTA with the block SDC at tt/ss/ff with their RC corners, setup and hold (a reverse gate's split launches no data: no hold path from its clocks), OUT into the open latch with time borrowed against F3's closing edge; each SCRL node goes back to vdd/2 only after everything reading it has finished, and each of the latch's gates turns with no voltage across it and closes while its input holds still (`node_holds`, from the SDC's waveforms) |
 | user flow | `lib/lasplit.mk` in a user's ORFS design (`tests/cases/user_design`: RTL flops and a clock beside two SCRL stages, the power-clocks as SDC clocks) from stock synthesis to detailed route: no cell on any power-clock or pass-gate net, nothing added to an SCRL node (`--check`), the kit side still buffered and clocked; each hook beside the flow step without it (port buffers, CTS stopping on a power-clock); the platform PDN's smallest core |
 | synthesis | Yosys `check -assert` takes a forward and reverse pair of every cell from the Liberty and from the models (each define), ORFS's own `make synth` too; Y as an output fails it; abc maps RTL to kit cells only |
 | Verilog | `verilator --lint-only -Wall` clean on every model (FUNCTIONAL, with and without power pins); the kit's guard, nettype and pin order; Icarus runs the same truth table in every variant |

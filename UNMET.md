@@ -12,7 +12,7 @@ registered, and every gate runs on every registered cell).
 
 | figure | target | measured | where |
 |---|---|---|---|
-| block scrl_ring6 (spec [block]: 6 stages, 16-bit sequence, seed 130) | routed, DRC/LVS clean, the sequence captured whole | not built: the routed block is scrl_pipe2 (scrl_nand2_1 and scrl_inv_1, 2 forward stages with their reverse gates, the spec's SDC figures); the ring needs the entry latch and the capture flop | block/, lasplit/signoff/block.py |
+| block scrl_ring6 (spec [block]: 6 stages, 16-bit sequence, seed 130) | routed, DRC/LVS clean, the sequence captured whole | not built: the routed block is scrl_pipe2 (scrl_nand2_1 and scrl_inv_1, 2 forward stages with their reverse gates, and the latch scrl_tgl_1 holding their output; the spec's SDC figures); the ring needs the entry latch closing its loop and the capture flop | block/, lasplit/signoff/block.py |
 | cell `scrl_tgl_1` (first release): the bidirectional latch, forward and reverse transmission gates onto one held node | built, registered and through every gate (layout, DRC, LVS, extraction, Liberty, LEF, Verilog, datasheet) | not built: `Cell` takes only the inverting gate's ten roles, one pass gate and one output; the characterizer, sequence and view writers name PHI, PSI and P directly | lasplit/cells |
 | cell `s2lal_buf_1` (first release): the six-transistor unlatched static adiabatic buffer (Frank et al., Reversible Computing with Fast, Fully Static, Fully Adiabatic CMOS, III.C) | built, registered and through every gate | not built: no static adiabatic family (roles, cycle, characterization) yet | lasplit/cells |
 | cell `tspc_dff_1` (first release): the boundary flop that captures an SCRL node | built, registered and through every gate, with flop Liberty | not built: no conventional-flop family (clock pin, setup/hold of a flop) yet | lasplit/cells |
@@ -37,3 +37,4 @@ registered, and every gate runs on every registered cell).
 | scrl_nand2_1 Y neutral after the rest that starts a run (spec [levels], audit runs) | within 5 % of vdd/2 (spec [levels] neutral_band) at every read of the audit runs, 20 and 200 ns, tt/ss/ff | ff 20 ns: 0.836 V at boundary 1 (band 0.878-1.073 V), as the inverter's; every later read right | tests/test_optional.py |
 | OpenSTA against ngspice on the latch path: a stage's delay into the open latch (u1 scrl_inv_1 -> scrl_tgl_1 AF -> u2 scrl_inv_1, 20 ns ticks, committed Liberty) | OpenSTA's u1 PHI -> Y delay within the spec's resim_rel 5 % or resim_abs_ps 2 ps of an independent ngspice simulation of the path | tt rise u1_delay: OpenSTA 0.1267 ns, ngspice 0.157 ns; tt fall u1_delay: OpenSTA 0.02608 ns, ngspice 0.03273 ns; ss rise u1_delay: OpenSTA 0.1885 ns, ngspice 0.2337 ns; ss fall u1_delay: OpenSTA 0.07854 ns, ngspice 0.09904 ns; ff rise u1_delay: OpenSTA 0.09287 ns, ngspice 0.1153 ns; ff fall u1_delay: OpenSTA 0.01323 ns, ngspice 0.01662 ns (19-21 % short): OpenSTA loads u1 with AF's pin capacitance (the latch's own node); through the open forward gate u1 also drives u2's input, which no Liberty attribute of AF can carry | tests/test_latch_sta.py, lasplit/sim/latch_characterize.py |
 | OpenSTA against ngspice on the latch path: the latch's setup of AF against F's closing edge (the same path) | OpenSTA's library setup time within resim_rel 5 % or resim_abs_ps 2 ps of the simulated one (the latest F closing with Y at full swing) | tt rise latch_setup: OpenSTA 7.411 ns, ngspice 6.004 ns; tt fall latch_setup: OpenSTA 6.714 ns, ngspice 5.528 ns; ss rise latch_setup: OpenSTA 7.249 ns, ngspice 5.191 ns; ss fall latch_setup: OpenSTA 8.404 ns, ngspice 6.922 ns; ff rise latch_setup: OpenSTA 7.505 ns, ngspice 6.53 ns; ff fall latch_setup: OpenSTA 5.491 ns, ngspice 4.517 ns (15-40 % long, on the safe side): the Liberty's setups are at the reference load on Y (10 fF), the path's Y carries u2's input alone; the characterizer's own search at 1 fF gives 5.98 / 5.42 ns (tt) and 5.26 / 6.86 ns (ss). A constraint indexed by Y's load needs a template the library header does not have | tests/test_latch_sta.py, lasplit/sim/latch_characterize.py |
+| Routed block scrl_pipe2: the latch's held node HOLD within scrl_tgl_1's load index | every routed SCRL node's least load (its pins and wire, the port's load aside) within the load index of the tables that read it, as the gates' nodes lie within theirs (from the project's 0.5 fF point) | HOLD ff: 1.282 fF; HOLD tt: 1.373 fF; HOLD ss: 1.473 fF (its wire alone: nothing in the block reads HOLD), below scrl_tgl_1's first load point, 2 fF: the latch's tables (energy, delays) lack the 0.5 fF point of the gates' (characterize.LOAD_BELOW_SPEC_FF), so its energy there is extrapolated (`lasplit energy --spef`) | tests/test_block.py, lib/lasplit_*.lib |
