@@ -389,7 +389,7 @@ def test_lib_reports_each_piece(cell, tmp_path, monkeypatch, capsys):
     def fake_write_corners(corners, cells, out, build, ex):
         assert isinstance(ex, pool.Reporting)
         ps = [SimpleNamespace(cell=c, corner=k, name=n)
-              for k in corners for c in cells for n in characterize.piece_names(c)]
+              for k in corners for c in cells for n in get(c).module("characterize").piece_names(c)]
         pool.run(str, ps, ex)
         return [], []
 
@@ -398,7 +398,7 @@ def test_lib_reports_each_piece(cell, tmp_path, monkeypatch, capsys):
     assert cli.main(["lib", "--corner", "tt,ss", "--cells", cell, "--jobs", "1",
                      "--out", str(tmp_path), "--build", str(tmp_path)]) == 0
     out, err = capsys.readouterr()
-    pieces = [(k, p) for k in ("tt", "ss") for p in characterize.piece_names(cell)]
+    pieces = [(k, p) for k in ("tt", "ss") for p in get(cell).module("characterize").piece_names(cell)]
     n = len(pieces)
     lines = err.splitlines()
     assert lines[0] == f"lib tt,ss: {n} ngspice runs" and out == ""
@@ -459,11 +459,12 @@ def test_level_words():
     assert f"within {lv['neutral_band']:.0%} of vdd of vdd/2" in cli.levels_legend()
 
 
-@sc.each_cell(cells=sc.CELLS)
+@sc.each_cell()
 @pytest.mark.parametrize("misses,code", [((), 0), ((2.0,), 1)])
 def test_sim_prints_words_and_exits_by_them(cell, misses, code, tmp_path, monkeypatch, capsys):
-    """`lasplit sim` (its simulation replaced): the header before the run, each row's
-    levels in words with the legend under the table, exit 1 on a miss, 0 without."""
+    """`lasplit sim` of an SCRL gate (its simulation replaced): the header before the run,
+    each row's levels in words with the legend under the table, exit 1 on a miss, 0
+    without. The latch's table is its bench's (tests/test_latch.py runs the command)."""
     header = []
 
     def fake_simulate(c, corner, ramps, out, **kw):

@@ -36,6 +36,7 @@ from lasplit import tech
 from lasplit.cells import get, names
 from lasplit.sim import sequence
 from lasplit.spec import corner
+from lasplit.views import liberty
 from lasplit.views.power import read_netlist
 
 pytestmark = pytest.mark.xdist_group("synth")
@@ -44,6 +45,10 @@ REPO = Path(__file__).resolve().parent.parent
 LIB = REPO / "lib"
 CASES = REPO / "tests" / "cases"
 CELLS = names()
+# the SCRL gates: the cells whose forward and reverse gates drive one node (sequence.wiring);
+# the latch's Y has one driver (its Liberty: an output, its state IQ)
+GATES = [c for c in CELLS if get(c).family == "scrl_gate"]
+SEQUENTIAL = [c for c in CELLS if get(c).function().stateful]
 SUPPLY_ROLES = ("power", "ground", "nwell", "pwell")
 DEFINES = [(), ("FUNCTIONAL",), ("USE_POWER_PINS",)]
 CONFLICT = "multiple conflicting drivers"
@@ -126,7 +131,7 @@ def check_script(read: str, design: Path, top: str) -> str:
     return f"{read}\nread_verilog {design}\nhierarchy -check -top {top}\ncheck -assert\n"
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", GATES)
 def test_yosys_takes_a_pair_from_the_liberty(cell, tmp_path):
     text, insts = pair_design([cell], rtl=False)
     (tmp_path / "pair.v").write_text(text)
@@ -136,7 +141,7 @@ def test_yosys_takes_a_pair_from_the_liberty(cell, tmp_path):
     assert len({n for n in insts.values()}) <= 2 and f"{cell}_Y" in text
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", GATES)
 @pytest.mark.parametrize("defines", DEFINES, ids=["timing", "functional", "power-pins"])
 def test_yosys_takes_a_pair_from_the_models(cell, defines, tmp_path):
     text, insts = pair_design([cell], rtl=False)
@@ -155,7 +160,7 @@ def test_two_kit_inverters_on_one_node_still_fail(tmp_path):
     assert res["conflicts"] == ["kit_pair.\\y"] and res["errors"], res["log"][-2000:]
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", GATES)
 def test_y_as_an_output_fails(cell, tmp_path):
     """Y back to an output, in the Liberty or in the model: the pair's node conflicts."""
     text, insts = pair_design([cell], rtl=False)
@@ -212,7 +217,7 @@ def strip_controls(text: str) -> str:
     groups removed, the arcs related to the first input, the area a tenth of the kit's
     inverter (the cheapest gate of its function)."""
     out = text
-    for cell in CELLS:
+    for cell in GATES:
         mod = get(cell)
         start = out.index(f'cell ("{cell}")')
         end = out.find('    cell ("', start + 1)
@@ -253,13 +258,16 @@ def test_abc_skips_every_lasplit_cell_when_reading(tmp_path):
         return run(["yosys-abc", "-c", f"read_lib -w {lib}"], tmp_path).stdout
     text = our_liberty().read_text()
     log = read(text, "ours")
-    for cell in CELLS:
+    for cell in GATES:
         assert f'skipped cell "{cell}" due to dont_use attribute' in log, log
+    for cell in SEQUENTIAL:       # read as sequential first; dont_use as every lasplit cell
+        assert f'skipped sequential cell "{cell}"' in log, log
+        assert str(liberty.read(our_liberty()).one("cell", cell).attr("dont_use")) == "true", cell
     log = read(unguard(text, three_state=True), "three_state")
-    for cell in CELLS:
+    for cell in GATES:
         assert f'skipped three-state cell "{cell}"' in log, log
     log = read(unguard(text), "bare")
-    assert re.search(rf"has {len(CELLS)} cells \(0 skipped", log), log
+    assert re.search(rf"has {len(GATES)} cells \({len(SEQUENTIAL)} skipped: {len(SEQUENTIAL)} seq", log), log
 
 
 def test_abc_takes_an_unguarded_gate(tmp_path):
@@ -286,12 +294,12 @@ def orfs_synth(lib: Path, work: Path) -> dict:
     """ORFS's make synth of the pair design with RTL; the netlist's instances by cell."""
     design = work / "design"
     design.mkdir(parents=True, exist_ok=True)
-    text, insts = pair_design(CELLS, rtl=True)
+    text, insts = pair_design(GATES, rtl=True)
     (design / "synth_pair.v").write_text(text)
     (design / "synth_pair.sdc").write_text("create_clock -name clk -period 10 [get_ports clk]\n")
     flow = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     env = {"LASPLIT_SYNTH_DIR": str(design), "LASPLIT_SYNTH_LIB": str(lib),
-           "LASPLIT_SYNTH_LEFS": " ".join(str(LIB / f"{c}.lef") for c in CELLS)}
+           "LASPLIT_SYNTH_LEFS": " ".join(str(LIB / f"{c}.lef") for c in GATES)}
     proc = run(["make", "-f", str(flow / "Makefile"), f"DESIGN_CONFIG={CASES / 'synth_orfs.mk'}",
                 f"WORK_HOME={work}", "NUM_CORES=1", "synth"], flow, env)
     (work / "make.log").write_text(proc.stdout)

@@ -113,6 +113,9 @@ def wiring(cell) -> dict[str, tuple[str, dict[str, str]]]:
     """{"F": (cell name, port -> net), "R": (reverse cell name, port -> net)}: nets are the
     cycle's sources (inputs, AR, CLOCKS), "Y", or a supply role (power, ground, nwell, pwell)."""
     from lasplit.cells import get
+    if cell.family != "scrl_gate":
+        raise LasplitError(f"{cell.name} is of family {cell.family}: the SCRL gate's cycle and "
+                           f"reverse gate are not its own ({cell.kind.modules['cycle']} is)")
     rev = get(REVERSE_CELL)
 
     def nets(c, controls, inputs):
