@@ -241,17 +241,17 @@ def spef(wires_ff: dict[str, float]) -> str:
 def test_spef_loads(tmp_path):
     """With a SPEF: n1 drives R1's A, OUT R1's A and L3's AF and, through L3's open forward
     gate, HOLD (its wire): each load its pins plus its wire; OUT's over the table's index
-    is extrapolated, said so, and so is HOLD's below the latch's (whose tables start at
-    2 fF)."""
+    is extrapolated, said so, and so is HOLD's below the latch's (HOLD's wire 0.3 fF, under
+    the index's first point, 0.5 fF)."""
     c, ramp = "tt", RAMPS[1]
     lib = lib_of(c)
-    (tmp_path / "b.spef").write_text(spef({"n1": 3.0, "OUT": 20.0, "HOLD": 1.5}))
+    (tmp_path / "b.spef").write_text(spef({"n1": 3.0, "OUT": 20.0, "HOLD": 0.3}))
     report = power.energy(BLOCK, c, ramp, LIB, tmp_path / "b.spef")
     nodes = {n.net: n for n in report.nodes}
     inv_a = float(lib.one("cell", "scrl_inv_1").one("pin", "A").attr("capacitance")) * 1e3
     af = float(lib.one("cell", "scrl_tgl_1").one("pin", "AF").attr("capacitance")) * 1e3
-    for net, pins, wire, through in (("n1", inv_a, 3.0, 0.0), ("OUT", inv_a + af, 20.0, 1.5),
-                                     ("HOLD", 0.0, 1.5, 0.0)):
+    for net, pins, wire, through in (("n1", inv_a, 3.0, 0.0), ("OUT", inv_a + af, 20.0, 0.3),
+                                     ("HOLD", 0.0, 0.3, 0.0)):
         assert nodes[net].pins_pf * 1e3 == pytest.approx(pins)
         assert nodes[net].through_pf * 1e3 == pytest.approx(through)
         assert nodes[net].load_pf * 1e3 == pytest.approx(pins + wire + through)
@@ -261,6 +261,10 @@ def test_spef_loads(tmp_path):
     assert any("extrapolated" in x for x in nodes["OUT"].notes), nodes["OUT"].notes
     assert any("extrapolated" in x for x in nodes["HOLD"].notes), nodes["HOLD"].notes
     print("\n" + power.format_report(report))
+    (tmp_path / "in.spef").write_text(spef({"n1": 3.0, "OUT": 20.0, "HOLD": 1.5}))   # within
+    held = {n.net: n for n in power.energy(BLOCK, c, ramp, LIB, tmp_path / "in.spef").nodes}["HOLD"]
+    assert held.load_pf * 1e3 == pytest.approx(1.5)
+    assert not any("extrapolated" in x for x in held.notes), held.notes
 
 
 def namespace(**kw) -> argparse.Namespace:
