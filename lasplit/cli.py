@@ -200,12 +200,17 @@ def levels_legend() -> str:
 
 
 def sim_verdict(results: dict) -> tuple[int, list[str]]:
-    """The exit status of one `lasplit sim` run (bench.simulate's results) and what
-    missed, in words: 0 when Y holds its levels at every ramp and the fit (4 ramps or
-    more) is met, 1 otherwise."""
+    """The exit status of one `lasplit sim` run (a family bench's simulate() results) and
+    what missed, in words: 0 when Y holds its levels at every ramp, every gate that the
+    bench watches turns on within the spec's event_v (a latch's rows carry turn_on_ok)
+    and the fit (4 ramps or more) is met, 1 otherwise."""
     from lasplit.sim import energy
     missed = [f"{row['ramp_ns']:g} ns: {level_words(row)}"
               for row in results["ramps"] if not row["levels_ok"]]
+    missed += [f"{row['ramp_ns']:g} ns: a gate turns on across "
+               f"{max(row['turn_on_max_v'].values()) * 1e3:.3g} mV, more than the spec's event_v "
+               f"{results['event_v'] * 1e3:g} mV"
+               for row in results["ramps"] if row.get("turn_on_ok") is False]
     fit = results.get("fit")
     if fit and not fit["within"]:
         missed.append(f"fit: n = {fit['n']:.3f} is NOT MET (target {energy.TARGET:g} +- "

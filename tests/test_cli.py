@@ -443,6 +443,27 @@ def test_sim_verdict(misses, fit, code):
     assert missed == want
 
 
+@pytest.mark.parametrize("f_mv,r_mv,code", [
+    (99.9, 5.0, 0),          # just inside the spec's event_v (100 mV), both gates
+    (100.1, 5.0, 1),         # F just past, R inside
+    (5.0, 100.1, 1),         # R just past, F inside
+])
+def test_sim_verdict_counts_a_latch_turn_on(f_mv, r_mv, code):
+    """A latch's row carries the voltage across each gate at its turn-on (latch_bench):
+    one gate past the spec's event_v makes the run a miss, in words, though Y holds."""
+    ev = spec()["rules"]["event_v"]
+    res = fake_results("scrl_inv_1", ramps=(20.0,))      # a row, then a latch's turn-on terms
+    res["event_v"] = ev
+    row = res["ramps"][0]
+    row["turn_on_max_v"] = {"F": f_mv * 1e-3, "R": r_mv * 1e-3}
+    row["turn_on_ok"] = max(f_mv, r_mv) * 1e-3 <= ev
+    status, missed = cli.sim_verdict(res)
+    assert status == code
+    assert missed == ([] if not code else [
+        f"20 ns: a gate turns on across {max(f_mv, r_mv):.3g} mV, more than the spec's "
+        f"event_v {ev * 1e3:g} mV"])
+
+
 def test_level_words():
     assert cli.level_words({"levels_ok": True, "n_level_errors": 0}) == "ok"
     assert cli.level_words({"levels_ok": False, "n_level_errors": 1}, 36) == \
