@@ -57,7 +57,6 @@ from typing import Callable
 
 import numpy as np
 
-from lasplit import tech
 from lasplit.cells import get
 from lasplit.errors import LasplitError
 from lasplit.netlist import Subckt, read_subckt  # noqa: F401 (read_subckt re-exported)
@@ -505,6 +504,33 @@ def read_stimulus(cell: str, path: str | Path) -> tuple[list[tuple[int, ...]], d
     return items, {s: out[s] for s in srcs}
 
 
+def session_files(folder: Path, stem: str) -> tuple[Path, Path]:
+    """The raw files of one bench session in its folder (the transients', the threshold
+    sweep's), removed first: ngspice's appendwrite never appends to an old file."""
+    raw_tmp, vth_raw = folder / f"{stem}.raw", folder / f"{stem}_vth.raw"
+    for f in (raw_tmp, vth_raw):
+        f.unlink(missing_ok=True)
+    return raw_tmp, vth_raw
+
+
+def run_session(deck: str, folder: Path, stem: str, n_ramps: int, sw: list[dict],
+                kinds: dict[str, dict], vdd: float) -> tuple:
+    """Run a bench deck (its raw files session_files'), check it: one plot a ramp, every
+    switch's device vector saved; (measures, plots, threshold table, seconds)."""
+    raw_tmp, vth_raw = folder / f"{stem}.raw", folder / f"{stem}_vth.raw"
+    t_start = time.monotonic()
+    res = ngspice.run(deck, folder, stem, op_fallback=True)   # its energy is the last period's
+    seconds = time.monotonic() - t_start
+    plots = raw.read_plots(raw_tmp)
+    if len(plots) != n_ramps:
+        raise LasplitError(f"{raw_tmp}: {len(plots)} plots for {n_ramps} ramps")
+    need = {x["id"] for s in sw for x in s["fets"]}
+    missing = need - set(plots[0])
+    if missing:
+        raise LasplitError(f"{raw_tmp}: device vectors missing: {sorted(missing)[:3]}")
+    return res, plots, vth_table(vth_raw, kinds, vdd), seconds
+
+
 def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
              load_ff: float = 10, netlist: str | Path = "extracted", build_dir: Path = Path("build"),
              bits: list | None = None, cycles: int | None = None,
@@ -554,23 +580,11 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
         raise
     maps = portmaps(mod)
     sw, saves = switches({"xf": (nets.f_sub, maps["xf"][1]), "xr": (nets.r_sub, maps["xr"][1])})
-    raw_tmp = folder / f"{stem}.raw"
-    vth_raw = folder / f"{stem}_vth.raw"
-    for f in (raw_tmp, vth_raw):
-        f.unlink(missing_ok=True)            # appendwrite: never append to an old file
+    raw_tmp, vth_raw = session_files(folder, stem)
     deck, plan = build_deck(cell, corner, nets, lev, items, ramps_ns, load_ff,
                             raw_tmp.name, saves, vth_raw.name, window)
-    t_start = time.monotonic()
-    res = ngspice.run(deck, folder, stem, op_fallback=True)   # its energy is the last period's
-    seconds = time.monotonic() - t_start
-    plots = raw.read_plots(raw_tmp)
-    if len(plots) != len(ramps_ns):
-        raise LasplitError(f"{raw_tmp}: {len(plots)} plots for {len(ramps_ns)} ramps")
-    need = {x["id"] for s in sw for x in s["fets"]}
-    missing = need - set(plots[0])
-    if missing:
-        raise LasplitError(f"{raw_tmp}: device vectors missing: {sorted(missing)[:3]}")
-    table = vth_table(vth_raw, fet_kinds(nets.f_sub, nets.r_sub), vdd)
+    res, plots, table, seconds = run_session(deck, folder, stem, len(ramps_ns), sw,
+                                             fet_kinds(nets.f_sub, nets.r_sub), vdd)
 
     want_y = lv.expected_y(cell, items)
     n_bound = len(items) * sequence.TICKS

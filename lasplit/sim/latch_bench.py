@@ -76,7 +76,7 @@ import numpy as np
 from lasplit.cells import get
 from lasplit.errors import LasplitError
 from lasplit.netlist import Subckt, read_subckt
-from lasplit.sim import bench, latch, ngspice, pwl, raw
+from lasplit.sim import bench, latch, ngspice, pwl
 from lasplit.sim import levels as lv
 from lasplit.spec import corner as corner_table
 from lasplit.util import write_atomic
@@ -397,23 +397,11 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
         shutil.rmtree(folder, ignore_errors=True)
         raise
     sw, saves = bench.switches({"xf": (nets.f_sub, portmap(mod))})
-    raw_tmp = folder / f"{stem}.raw"
-    vth_raw = folder / f"{stem}_vth.raw"
-    for f in (raw_tmp, vth_raw):
-        f.unlink(missing_ok=True)            # appendwrite: never append to an old file
+    raw_tmp, vth_raw = bench.session_files(folder, stem)
     deck, plan = build_deck(cell, corner, nets, lev, kit_bits, ramps_ns, load_ff,
                             raw_tmp.name, saves, vth_raw.name, window)
-    t_start = time.monotonic()
-    res = ngspice.run(deck, folder, stem, op_fallback=True)   # its energy is the last period's
-    seconds = time.monotonic() - t_start
-    plots = raw.read_plots(raw_tmp)
-    if len(plots) != len(ramps_ns):
-        raise LasplitError(f"{raw_tmp}: {len(plots)} plots for {len(ramps_ns)} ramps")
-    need = {x["id"] for s in sw for x in s["fets"]}
-    missing = need - set(plots[0])
-    if missing:
-        raise LasplitError(f"{raw_tmp}: device vectors missing: {sorted(missing)[:3]}")
-    table = bench.vth_table(vth_raw, bench.fet_kinds(nets.f_sub), vdd)
+    res, plots, table, seconds = bench.run_session(deck, folder, stem, len(ramps_ns), sw,
+                                                   bench.fet_kinds(nets.f_sub), vdd)
 
     want_y = expected_y(mod, run)
     n_bound = len(run) * latch.TICKS
