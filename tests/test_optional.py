@@ -9,7 +9,7 @@ test bug costs.
   in any input state, at tt, ss and ff, at the audit ramps; with a device cut from a
   copy of the extracted netlist by its patch (device_study.DEVICES: the NAND's hold
   pfet, tests/patches/netlist) the node it holds floats.
-- The planted fault of the issue: the cell without that device must raise a squelch in
+- The planted fault: the cell without that device must raise a squelch in
   the audit at the spec's audit ramps and thresholds; where it does not, UNMET.md holds
   a row with the largest rule S and Q energies of the cell with and without it at each
   corner (measured here).

@@ -7,10 +7,10 @@ and a reverse one (R, R_B) from AR. Its cycle is lasplit.sim.latch's: F on while
 Y rest, AF to its level and Y with it, F off, AF back while Y holds; later AR to Y's
 level, R on, AR back to vdd/2 taking Y with it, R off.
 
-Pin names: the issue's AF, AR, F, F_B, R, R_B and Y. The kit's latch names (D, GATE, Q
-of sky130_fd_sc_hd__dlxtp_1) name one data input and one enable; this cell has two of
-each, of equal standing, and its held node is an SCRL level that the next gate reads as
-it reads a gate's Y.
+Pin names AF, AR, F, F_B, R, R_B and Y: each data pin and gate by its direction (forward,
+reverse), not the kit's latch names. Those (D, GATE, Q of sky130_fd_sc_hd__dlxtp_1) name
+one data input and one enable; this cell has two of each, of equal standing, and its
+held node is an SCRL level that the next gate reads as it reads a gate's Y.
 """
 from __future__ import annotations
 

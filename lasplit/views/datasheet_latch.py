@@ -412,7 +412,8 @@ def names_section(f: dict) -> list[str]:
     p = pins(mod)
     kit = f["kit"]
     return ["## Pin names", "",
-            f"{', '.join(p.values())} and {mod.output}, the issue's names, kept. The kit latch's D, "
+            f"{', '.join(p.values())} and {mod.output}: each data pin and gate by its direction "
+            f"(forward, reverse), not the kit's latch names. The kit latch's D, "
             f"GATE and Q ({kit}) name one data input and one enable; this cell has two of each, of "
             f"equal standing (forward and reverse), and {mod.output} is an SCRL level that the next stage reads as it reads a "
             f"gate's {mod.output}.", ""]

@@ -345,6 +345,6 @@ meet is in `UNMET.md`. `make bench` reports how long each step takes.
                     (the datasheet's section of it)
     block/          the routed block: Verilog, SDC, flow config; the fragment's hooks;
                     README.md: the block and its clocking scheme
-    tests/          the gates; tests/cases (inputs we write), tests/fixtures; tests/patches
+    tests/          the gates; tests/cases (the inputs the project writes); tests/patches
                     (deliberate test bugs: each a patch a test applies to a copy)
     scripts/        benchmark (speed report), UNMET printer

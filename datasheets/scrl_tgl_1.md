@@ -69,7 +69,7 @@ The bidirectional latch can also run in a static mode (Lecture notes on SCRL, MI
 
 ## Pin names
 
-AF, AR, F, F_B, R, R_B and Y, the issue's names, kept. The kit latch's D, GATE and Q (sky130_fd_sc_hd__dlxtp_1) name one data input and one enable; this cell has two of each, of equal standing (forward and reverse), and Y is an SCRL level that the next stage reads as it reads a gate's Y.
+AF, AR, F, F_B, R, R_B and Y: each data pin and gate by its direction (forward, reverse), not the kit's latch names. The kit latch's D, GATE and Q (sky130_fd_sc_hd__dlxtp_1) name one data input and one enable; this cell has two of each, of equal standing (forward and reverse), and Y is an SCRL level that the next stage reads as it reads a gate's Y.
 
 ## Area
 
