@@ -13,8 +13,8 @@ registered, and every gate runs on every registered cell).
 | figure | target | measured | where |
 |---|---|---|---|
 | block scrl_ring6 (spec [block]: 6 stages, 16-bit sequence, seed 130) | routed, DRC/LVS clean, the sequence captured whole | not built: the routed block is scrl_pipe2 (scrl_nand2_1 and scrl_inv_1, 2 forward stages with their reverse gates, and the latch scrl_tgl_1 holding their output; the spec's SDC figures); the ring needs the entry latch closing its loop and the capture flop | block/, lasplit/signoff/block.py |
-| cell `s2lal_buf_1` (first release): the six-transistor unlatched static adiabatic buffer (Frank et al., Reversible Computing with Fast, Fully Static, Fully Adiabatic CMOS, III.C) | built, registered and through every gate | not built: no static adiabatic family (roles, cycle, characterization) yet | lasplit/cells |
-| cell `tspc_dff_1` (first release): the boundary flop that captures an SCRL node | built, registered and through every gate, with flop Liberty | not built: no conventional-flop family (clock pin, setup/hold of a flop) yet | lasplit/cells |
+| cell `s2lal_buf_1` (first release): the six-transistor unlatched static adiabatic buffer (Frank et al., Reversible Computing with Fast, Fully Static, Fully Adiabatic CMOS, III.C) | built, registered and through every gate | not built: no static adiabatic family in lasplit/cells/family.py yet (its roles, cycle, bench, characterization and view modules) | lasplit/cells |
+| cell `tspc_dff_1` (first release): the boundary flop that captures an SCRL node | built, registered and through every gate, with flop Liberty | not built: no conventional-flop family in lasplit/cells/family.py yet (a clock pin, a flop's setup and hold, its bench and views) | lasplit/cells |
 | fault: scrl_ring6 with the entry latch's forward and reverse controls swapped (the ring's planted fault) | the ring fails to reproduce its input sequence | not built: the ring is not built (row above) | block/, tests/test_block.py |
 | cell `scrl_inv_2` (next release: scrl_inv, scrl_nand2, scrl_nor2, scrl_aoi21, scrl_xor2 in _1 and _2 drives) | built, registered and through every gate | not built: the _1 drives of scrl_inv and scrl_nand2 are the only SCRL cells | lasplit/cells |
 | cell `scrl_nand2_2` (next release: scrl_inv, scrl_nand2, scrl_nor2, scrl_aoi21, scrl_xor2 in _1 and _2 drives) | built, registered and through every gate | not built: the _1 drives of scrl_inv and scrl_nand2 are the only SCRL cells | lasplit/cells |
