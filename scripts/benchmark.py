@@ -9,7 +9,9 @@ it reports the wall seconds of its pieces and the CPU seconds of their ngspice r
 
 The projection (projection()) reads a JUnit report of `make test` and build/ci/run.txt
 beside it (the workers it ran on): it sums the test time of the tests naming each
-registered cell, of the routed block's tests and of the rest, and scales the run's
+registered cell (a test of a family's own module that names no cell, tests/families.py,
+counts for that family's cells in equal parts), of the routed block's tests and of the
+rest, and scales the run's
 measured wall by the summed time a library of PROJECT_CELLS cells and two routed blocks
 (scrl_pipe2 and the ring) would have. Measured on CI_CORES workers it is a ratio of
 the run's own figures; measured on more it is scaled by workers / CI_CORES, an estimate.
@@ -49,6 +51,19 @@ def step(name: str, *args: str) -> tuple[float, str]:
     return dt, proc.stdout
 
 
+def family_modules(cells: list[str]) -> dict[str, list[str]]:
+    """Test module -> the cells of the one family whose own module it is (tests/families.py)."""
+    from lasplit.cells import get
+    sys.path.insert(0, str(REPO / "tests"))
+    from families import FAMILY_TESTS
+    out: dict[str, list[str]] = {}
+    for fam, modules in FAMILY_TESTS.items():
+        mine = [c for c in cells if get(c).family == fam]
+        for m in modules:
+            out[m] = mine if m not in out and mine else []
+    return {m: c for m, c in out.items() if c}
+
+
 def suite(path: Path, cells: list[str]) -> dict | None:
     """A JUnit report of `make test` read for the projection: the run's wall, the workers
     it ran on (build/ci/run.txt beside it, written by `make test`), and the summed test
@@ -63,10 +78,14 @@ def suite(path: Path, cells: list[str]) -> dict | None:
     jobs = int(re.search(r"jobs (\d+)", run.read_text()).group(1)) if run.is_file() else None
     per_cell = dict.fromkeys(cells, 0.0)
     block = rest = 0.0
+    own = family_modules(cells)
     for case in root.iter("testcase"):
         t = float(case.get("time", 0))
         params = re.findall(r"\[(.*)\]", case.get("name", ""))
         named = [c for c in cells if params and re.search(rf"(^|\W){c}(\W|$)", params[0])]
+        module = case.get("classname", "").split(".")[-1]
+        if not named and module in own:
+            named = own[module]
         if named:
             for c in named:
                 per_cell[c] += t / len(named)
@@ -91,7 +110,8 @@ def projection(junit: Path, cells: list[str]) -> None:
     print(f"CI projection from {junit}: {s['tests']} tests in {s['wall']:.0f} s wall on "
           f"{s['jobs'] or '?'} workers")
     print(f"  per cell   C = {cell:7.0f} s: summed time of the tests naming a cell, over the "
-          f"{n} cells ({', '.join(f'{c} {v:.0f} s' for c, v in s['per_cell'].items())})")
+          f"{n} cells ({', '.join(f'{c} {v:.0f} s' for c, v in s['per_cell'].items())}; a family "
+          f"module's tests that name no cell count for its cells)")
     print(f"  block      B = {s['block']:7.0f} s: the routed block's tests ({', '.join(BLOCK_TESTS)})")
     print(f"  the rest   R = {s['rest']:7.0f} s: every other test")
     scale = s["wall"] / now
@@ -109,6 +129,14 @@ def projection(junit: Path, cells: list[str]) -> None:
 
 
 def main() -> int:
+    if any(a in ("-h", "--help") for a in sys.argv[1:]):
+        print(__doc__.strip())
+        return 0
+    unknown = [a for a in sys.argv[1:] if a.startswith("-") and a != "--project"]
+    if unknown:
+        print(f"benchmark.py: unknown option {unknown[0]}: the options are --project and --help",
+              file=sys.stderr)
+        return 2
     args = [a for a in sys.argv[1:] if a != "--project"]
     if "--project" in sys.argv[1:]:
         projection(Path(args[0]) if args else JUNIT, names())

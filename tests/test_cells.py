@@ -555,15 +555,7 @@ def test_each_family_names_a_module_for_every_procedure():
         Family("x", "x", {"inpt": (1, 1)}, {p: "lasplit.sim.sequence" for p in PROCEDURES})
 
 
-# The test modules that carry each family's gates beyond the layout side (which runs on
-# every registered cell): the bench, the extracted cell's behaviour, the rule audit, the
-# Liberty against an independent bench, the Verilog model, the datasheet.
-FAMILY_TESTS = {
-    "scrl_gate": ("test_sim", "test_model", "test_rules", "test_optional", "test_energy",
-                  "test_liberty", "test_verilog", "test_datasheet"),
-    "scrl_latch": ("test_latch", "test_latch_liberty", "test_latch_sta", "test_latch_verilog",
-                   "test_datasheet"),
-}
+from families import FAMILY_TESTS  # noqa: E402 (the one table of each family's test modules)
 
 
 def test_every_family_of_a_registered_cell_has_its_tests():
