@@ -545,7 +545,6 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     ratio, and Y read at every tick boundary against the SCRL cycle; with 4 ramps or
     more, the fit E(T) = a*T^n + b + c*T.
     """
-    from lasplit.sim import energy
     mod = get(cell)
     ctab = corner_table(corner)
     vdd = ctab["vdd_v"]
@@ -595,29 +594,9 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
         t_end = p["time"][-1]
         if abs(t_end - n_bound * T) > 1e-6 * n_bound * T:
             raise LasplitError(f"ramp {T_ns} ns: transient ends at {t_end:.6g} s, not {n_bound * T:.6g} s")
-        e_src = {}
-        e_raw = {key: _integral(p, node, w0, w1) for key, (_, node, w0, w1) in plan[i].items()}
-        scale = max(abs(v) for v in e_raw.values())
-        for key, (mname, node, w0, w1) in plan[i].items():
-            if mname not in res.measures:
-                raise LasplitError(f"ramp {T_ns} ns: measure {mname} missing from the ngspice log")
-            e_meas = res.measures[mname]
-            # the measure and the raw file must tell the same energy (a wrong window,
-            # a clipped interval or a stale vector would not)
-            if abs(e_meas - e_raw[key]) > 1e-3 * abs(e_raw[key]) + 1e-4 * scale:
-                raise LasplitError(f"ramp {T_ns} ns: {mname} = {e_meas:.6g} J by ngspice but "
-                                   f"{e_raw[key]:.6g} J from the raw file")
-            e_src[key] = e_meas / window * 1e15
-        kit_keys = [k for k in e_src if k.startswith("KIT_")]
-        cell_keys = [k for k in e_src if k not in kit_keys]
-        e_cell = sum(e_src[k] for k in cell_keys)
-        e_inv = sum(e_src[k] for k in kit_keys)
         yv = lv.at_boundaries(p["time"], p["v(y)"], T, n_bound)
         errs = lv.compare(yv, want_y, vdd, sequence.read_boundaries(len(items)))
-        rows.append({"ramp_ns": T_ns, "e_item_fj": e_cell, "inv_e_item_fj": e_inv,
-                     "ratio": e_inv / e_cell if e_cell > 0 else float("inf"),
-                     "sources_fj": {k: e_src[k] for k in cell_keys},
-                     "inv_sources_fj": {k[4:]: e_src[k] for k in kit_keys},
+        rows.append({"ramp_ns": T_ns, **energy_row(p, plan[i], res.measures, window, T_ns),
                      "levels_ok": not errs, "level_errors": errs[:12], "n_level_errors": len(errs),
                      "y_boundaries_v": [float(v) for v in yv]})
     results = {"netlist": str(nets.f), "stimulus": None if stimulus is None else str(stimulus),
@@ -626,21 +605,63 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
                "window_cycles": list(range(len(items) - window, len(items))),
                "items": window, "inv_edge_ns": INV_EDGE_NS, "ngspice_s": round(seconds, 2),
                "ramps": rows, "fit": None}
-    if len(ramps_ns) >= 4:
-        f = energy.fit([r["ramp_ns"] for r in rows], [r["e_item_fj"] for r in rows])
-        results["fit"] = {**f.as_dict(), "within": energy.within(f.n)}
+    results["fit"] = fit_of(rows)
     side = {"cell": cell, "corner": corner, "vdd": vdd,
             "plots": [{"ramp_ns": float(T_ns), "tick_s": T_ns * 1e-9, "cycles": len(items),
                        "ticks_per_cycle": sequence.TICKS} for T_ns in ramps_ns],
             "power_clocks": POWER_CLOCKS, "switches": sw, "vth_table": table, "results": results}
+    write_waves(raw_tmp, side, out_dir, stem, folder)
+    return results
+
+
+def energy_row(plot: dict, plan: dict, measures: dict[str, float], window: int,
+               T_ns: float) -> dict:
+    """One ramp's energies per item (fJ) from its plan (key -> (measure, node, w0, w1)):
+    each source's measure, held equal to the raw file's integral; the cell's sources and
+    the kit counterpart's (keys KIT_...) summed apart, and their ratio."""
+    e_raw = {key: _integral(plot, node, w0, w1) for key, (_, node, w0, w1) in plan.items()}
+    scale = max(abs(v) for v in e_raw.values())
+    e_src = {}
+    for key, (mname, node, w0, w1) in plan.items():
+        if mname not in measures:
+            raise LasplitError(f"ramp {T_ns} ns: measure {mname} missing from the ngspice log")
+        e_meas = measures[mname]
+        # the measure and the raw file must tell the same energy (a wrong window,
+        # a clipped interval or a stale vector would not)
+        if abs(e_meas - e_raw[key]) > 1e-3 * abs(e_raw[key]) + 1e-4 * scale:
+            raise LasplitError(f"ramp {T_ns} ns: {mname} = {e_meas:.6g} J by ngspice but "
+                               f"{e_raw[key]:.6g} J from the raw file")
+        e_src[key] = e_meas / window * 1e15
+    kit_keys = [k for k in e_src if k.startswith("KIT_")]
+    cell_keys = [k for k in e_src if k not in kit_keys]
+    e_cell = sum(e_src[k] for k in cell_keys)
+    e_inv = sum(e_src[k] for k in kit_keys)
+    return {"e_item_fj": e_cell, "inv_e_item_fj": e_inv,
+            "ratio": e_inv / e_cell if e_cell > 0 else float("inf"),
+            "sources_fj": {k: e_src[k] for k in cell_keys},
+            "inv_sources_fj": {k[4:]: e_src[k] for k in kit_keys}}
+
+
+def fit_of(rows: list[dict]) -> dict | None:
+    """The energy fit over the rows' ramps (4 or more), with whether its exponent is within
+    the stated tolerance; None with fewer ramps."""
+    from lasplit.sim import energy
+    if len(rows) < 4:
+        return None
+    f = energy.fit([r["ramp_ns"] for r in rows], [r["e_item_fj"] for r in rows])
+    return {**f.as_dict(), "within": energy.within(f.n)}
+
+
+def write_waves(raw_tmp: Path, side: dict, out_dir: Path, stem: str, folder: Path) -> None:
+    """OUT/STEM.raw (moved whole from the run folder) and OUT/STEM.json (the sidecar); the
+    run folder removed (it is kept only when a run fails)."""
     out_dir.mkdir(parents=True, exist_ok=True)
     if os.stat(raw_tmp).st_dev == os.stat(out_dir).st_dev:
         os.replace(raw_tmp, out_dir / f"{stem}.raw")          # whole or not at all
     else:
         write_atomic(out_dir / f"{stem}.raw", raw_tmp.read_bytes())
     write_atomic(out_dir / f"{stem}.json", json.dumps(side, indent=1) + "\n")
-    shutil.rmtree(folder, ignore_errors=True)      # kept only when the run failed
-    return results
+    shutil.rmtree(folder, ignore_errors=True)
 
 
 def stem_of(cell: str, corner: str, tag: str | None = None) -> str:

@@ -62,8 +62,6 @@ read_boundaries.
 """
 from __future__ import annotations
 
-import json
-import os
 import shutil
 import tempfile
 import time
@@ -79,7 +77,6 @@ from lasplit.netlist import Subckt, read_subckt
 from lasplit.sim import bench, latch, ngspice, pwl
 from lasplit.sim import levels as lv
 from lasplit.spec import corner as corner_table
-from lasplit.util import write_atomic
 
 PERIODS = 3                # `lasplit sim`'s run of data: three periods of latch.data, the last read
 LEAD = 1                   # rest cycles (item None) before the data: none of them is read
@@ -366,7 +363,6 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
     bits: the items (the bit passed, one an item); default PERIODS periods of latch.data;
     the run is LEAD rest cycles, then the items. Returns the results (the module's
     words)."""
-    from lasplit.sim import energy
     from lasplit.sim.rules import limits
     mod = get(cell)
     if mod.module("bench").__name__ != __name__:
@@ -413,29 +409,10 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
         t_end = p["time"][-1]
         if abs(t_end - n_bound * T) > 1e-6 * n_bound * T:
             raise LasplitError(f"ramp {T_ns} ns: transient ends at {t_end:.6g} s, not {n_bound * T:.6g} s")
-        e_raw = {key: bench._integral(p, node, w0, w1) for key, (_, node, w0, w1) in plan[i].items()}
-        scale = max(abs(x) for x in e_raw.values())
-        e_src = {}
-        for key, (mname, node, w0, w1) in plan[i].items():
-            if mname not in res.measures:
-                raise LasplitError(f"ramp {T_ns} ns: measure {mname} missing from the ngspice log")
-            e_meas = res.measures[mname]
-            # the measure and the raw file must tell the same energy
-            if abs(e_meas - e_raw[key]) > 1e-3 * abs(e_raw[key]) + 1e-4 * scale:
-                raise LasplitError(f"ramp {T_ns} ns: {mname} = {e_meas:.6g} J by ngspice but "
-                                   f"{e_raw[key]:.6g} J from the raw file")
-            e_src[key] = e_meas / window * 1e15
-        kit_keys = [k for k in e_src if k.startswith("KIT_")]
-        cell_keys = [k for k in e_src if k not in kit_keys]
-        e_cell = sum(e_src[k] for k in cell_keys)
-        e_kit = sum(e_src[k] for k in kit_keys)
         yv = lv.at_boundaries(p["time"], p[f"v({Y_NODE})"], T, n_bound)
         errs = lv.compare(yv, want_y, vdd, read)
         ons = turn_on_volts(mod, p, T, len(run), first=LEAD)
-        rows.append({"ramp_ns": T_ns, "e_item_fj": e_cell, "inv_e_item_fj": e_kit,
-                     "ratio": e_kit / e_cell if e_cell > 0 else float("inf"),
-                     "sources_fj": {k: e_src[k] for k in cell_keys},
-                     "inv_sources_fj": {k[4:]: e_src[k] for k in kit_keys},
+        rows.append({"ramp_ns": T_ns, **bench.energy_row(p, plan[i], res.measures, window, T_ns),
                      "levels_ok": not errs, "level_errors": errs[:12], "n_level_errors": len(errs),
                      "y_boundaries_v": [float(x) for x in yv],
                      "turn_ons": ons,
@@ -449,20 +426,12 @@ def simulate(cell: str, corner: str, ramps_ns: list[float], out_dir: str | Path,
                "items": window, "inv_edge_ns": bench.INV_EDGE_NS, "kit_gate_ticks": list(KIT_GATE_TICKS),
                "event_v": event_v, "read_boundaries": read, "ngspice_s": round(seconds, 2),
                "ramps": rows, "fit": None}
-    if len(ramps_ns) >= 4:
-        f = energy.fit([r["ramp_ns"] for r in rows], [r["e_item_fj"] for r in rows])
-        results["fit"] = {**f.as_dict(), "within": energy.within(f.n)}
+    results["fit"] = bench.fit_of(rows)
     side = {"cell": cell, "corner": corner, "vdd": vdd,
             "plots": [{"ramp_ns": float(T_ns), "tick_s": T_ns * 1e-9, "cycles": len(run),
                        "ticks_per_cycle": latch.TICKS} for T_ns in ramps_ns],
             "power_clocks": power_clocks(mod), "switches": sw, "vth_table": table, "results": results}
-    out_dir.mkdir(parents=True, exist_ok=True)
-    if os.stat(raw_tmp).st_dev == os.stat(out_dir).st_dev:
-        os.replace(raw_tmp, out_dir / f"{stem}.raw")          # whole or not at all
-    else:
-        write_atomic(out_dir / f"{stem}.raw", raw_tmp.read_bytes())
-    write_atomic(out_dir / f"{stem}.json", json.dumps(side, indent=1) + "\n")
-    shutil.rmtree(folder, ignore_errors=True)      # kept only when the run failed
+    bench.write_waves(raw_tmp, side, out_dir, stem, folder)
     return results
 
 
