@@ -229,23 +229,35 @@ def timing_rows(cell: str) -> list[tuple[str, str, list[tuple[str, ...]]]]:
 
 def timing_svg(cell: str) -> str:
     """One SCRL cycle of `cell` with its reverse gate: the levels of sequence.py's tables."""
-    mod = get(cell)
-    rows = timing_rows(cell)
-    n = sequence.TICKS
+    return cycle_svg(
+        f"{cell}: one SCRL cycle of {sequence.TICKS} ramp times T (lasplit/sim/sequence.py)",
+        f"R ({sequence.REVERSE_CELL}, pass gate {sequence.R_CONTROLS['pass']}/"
+        f"{sequence.R_CONTROLS['pass_b']}) takes Y over from F and returns it to vdd/2; dashed: vdd/2",
+        timing_rows(cell), sequence.TICKS, sequence.READ, sequence.RAMPS, EVENTS,
+        f"{cell} SCRL cycle")
+
+
+def cycle_svg(title: str, subtitle: str, rows: list, ticks: int, read, ramps: dict,
+              events: dict, label: str, held: tuple[int, int] | None = None) -> str:
+    """A cycle's diagram: a row a signal (label, what it is, its distinct traces: a level
+    symbol at each boundary), the boundaries numbered, the read ones dashed, each source's
+    two ramps named by tick (events: source -> the words of its first ramp and its ramp
+    back) and, where `held`, those boundaries shaded."""
+    n = ticks
     width = T_LEFT + n * TICK_PX + 30
     bottom = T_TOP + ROW_PX * len(rows)
-    height = bottom + 40 + 14 * len(sequence.RAMPS)
-    body = [_text(8, 18, f"{cell}: one SCRL cycle of {n} ramp times T (lasplit/sim/sequence.py)",
-                  size=12),
-            _text(8, 34, f"R ({sequence.REVERSE_CELL}, pass gate {sequence.R_CONTROLS['pass']}/"
-                         f"{sequence.R_CONTROLS['pass_b']}) takes Y over from F and returns it to vdd/2;"
-                         " dashed: vdd/2", size=10, fill="#444444")]
+    height = bottom + 40 + 14 * len(ramps)
+    body = [_text(8, 18, title, size=12), _text(8, 34, subtitle, size=10, fill="#444444")]
+    if held is not None:
+        h0, h1 = held
+        body.append(f'<rect class="held" x="{_n(T_LEFT + h0 * TICK_PX)}" y="{_n(T_TOP - 4)}" '
+                    f'width="{_n((h1 - h0) * TICK_PX)}" height="{_n(bottom - T_TOP + 4)}" fill="#eeeeee"/>')
     for k in range(n + 1):
         x = T_LEFT + k * TICK_PX
         body.append(f'<line x1="{_n(x)}" y1="{_n(T_TOP - 8)}" x2="{_n(x)}" y2="{_n(bottom)}" '
                     f'stroke="#dddddd" stroke-width="1"/>')
         body.append(_text(x, T_TOP - 10, str(k), "boundary", "middle", "#666666", 9))
-    for k in sequence.READ:
+    for k in read:
         x = T_LEFT + k * TICK_PX
         body.append(f'<line class="read" x1="{_n(x)}" y1="{_n(T_TOP - 4)}" x2="{_n(x)}" y2="{_n(bottom)}" '
                     f'stroke="#d62728" stroke-width="1.5" stroke-dasharray="5 3"/>')
@@ -262,14 +274,14 @@ def timing_svg(cell: str) -> str:
                            for k, c in enumerate(t))
             body.append(f'<polyline class="wave" points="{pts}" fill="none" stroke="{colour}" '
                         f'stroke-width="1.8"/>')
-    for j, (src, (a, b)) in enumerate(sorted(sequence.RAMPS.items(), key=lambda kv: kv[1])):
-        words = EVENTS.get(src, (f"{src} ramps", f"{src} ramps back"))
+    for j, (src, (a, b)) in enumerate(sorted(ramps.items(), key=lambda kv: kv[1])):
+        words = events.get(src, (f"{src} ramps", f"{src} ramps back"))
         y = bottom + 30 + 14 * j
         for tick, word in ((a, words[0]), (b, words[1])):
             body.append(_text(T_LEFT + (tick + 0.5) * TICK_PX, y, f"{tick}: {word}", "event",
                               "middle", "#333333", 9))
     body.append(_text(8, bottom + 30, "ticks:", fill="#333333", size=9))
-    return _svg(width, height, f"{cell} SCRL cycle", body, "#ffffff")
+    return _svg(width, height, label, body, "#ffffff")
 
 
 # the words of each latch source's two ramps (latch.RAMPS), to name the events by tick
@@ -307,47 +319,11 @@ def latch_timing_svg(cell: str) -> str:
     """One cycle of a latch (lasplit/sim/latch.py): the levels of its tables, the read
     boundaries dashed, the hold with both gates off shaded."""
     from lasplit.sim import latch
-    rows = latch_timing_rows(cell)
-    n = latch.TICKS
-    width = T_LEFT + n * TICK_PX + 30
-    bottom = T_TOP + ROW_PX * len(rows)
-    height = bottom + 40 + 14 * len(latch.RAMPS)
-    body = [_text(8, 18, f"{cell}: one latch cycle of {n} ramp times T (lasplit/sim/latch.py)", size=12),
-            _text(8, 34, "green: the item's bit, 1 and 0; dashed: vdd/2; grey: held, both gates off",
-                  size=10, fill="#444444")]
-    h0, h1 = latch.HELD
-    body.append(f'<rect class="held" x="{_n(T_LEFT + h0 * TICK_PX)}" y="{_n(T_TOP - 4)}" '
-                f'width="{_n((h1 - h0) * TICK_PX)}" height="{_n(bottom - T_TOP + 4)}" fill="#eeeeee"/>')
-    for k in range(n + 1):
-        x = T_LEFT + k * TICK_PX
-        body.append(f'<line x1="{_n(x)}" y1="{_n(T_TOP - 8)}" x2="{_n(x)}" y2="{_n(bottom)}" '
-                    f'stroke="#dddddd" stroke-width="1"/>')
-        body.append(_text(x, T_TOP - 10, str(k), "boundary", "middle", "#666666", 9))
-    for k in latch.READ:
-        x = T_LEFT + k * TICK_PX
-        body.append(f'<line class="read" x1="{_n(x)}" y1="{_n(T_TOP - 4)}" x2="{_n(x)}" y2="{_n(bottom)}" '
-                    f'stroke="#d62728" stroke-width="1.5" stroke-dasharray="5 3"/>')
-        body.append(_text(x + 3, bottom + 12, "read", "read", "start", "#d62728", 9))
-    for i, (name, what, traces) in enumerate(rows):
-        mid = T_TOP + ROW_PX * i + ROW_PX / 2
-        body.append(_text(8, mid + 4, name, "sig", "start", "#000000", 12, ' font-weight="bold"'))
-        body.append(_text(T_LEFT - 8, mid + 4, what, "what", "end", "#555555", 9))
-        body.append(f'<line x1="{_n(T_LEFT)}" y1="{_n(mid)}" x2="{_n(T_LEFT + n * TICK_PX)}" '
-                    f'y2="{_n(mid)}" stroke="#999999" stroke-width="0.5" stroke-dasharray="2 2"/>')
-        colour = "#1f77b4" if len(traces) == 1 else "#2ca02c"
-        for t in traces:
-            pts = " ".join(f"{_n(T_LEFT + k * TICK_PX)},{_n(mid + TRACE[c] * SWING_PX)}"
-                           for k, c in enumerate(t))
-            body.append(f'<polyline class="wave" points="{pts}" fill="none" stroke="{colour}" '
-                        f'stroke-width="1.8"/>')
-    for j, (src, (a, b)) in enumerate(sorted(latch.RAMPS.items(), key=lambda kv: kv[1])):
-        words = LATCH_EVENTS.get(src, (f"{src} ramps", f"{src} ramps back"))
-        y = bottom + 30 + 14 * j
-        for tick, word in ((a, words[0]), (b, words[1])):
-            body.append(_text(T_LEFT + (tick + 0.5) * TICK_PX, y, f"{tick}: {word}", "event",
-                              "middle", "#333333", 9))
-    body.append(_text(8, bottom + 30, "ticks:", fill="#333333", size=9))
-    return _svg(width, height, f"{cell} latch cycle", body, "#ffffff")
+    return cycle_svg(
+        f"{cell}: one latch cycle of {latch.TICKS} ramp times T (lasplit/sim/latch.py)",
+        "green: the item's bit, 1 and 0; dashed: vdd/2; grey: held, both gates off",
+        latch_timing_rows(cell), latch.TICKS, latch.READ, latch.RAMPS, LATCH_EVENTS,
+        f"{cell} latch cycle", held=latch.HELD)
 
 
 _ATTR = r'(\w[\w-]*)="([^"]*)"'
