@@ -632,7 +632,9 @@ def leakage_section(f: dict) -> list[str]:
     return lines + [""]
 
 
-def range_section(f: dict) -> list[str]:
+def range_lines(f: dict, ramps_words: str) -> list[str]:
+    """The operating range: each corner's operating conditions, the Liberty's index (its
+    ramps named `ramps_words`) and the ramps of the tt sweep at which Y reads right."""
     first = f["libs"][CORNERS[0]]
     lines = ["## Operating range", "",
              "| corner | Liberty operating_conditions | voltage (V) | temperature (C) |", "|---|---|---|---|"]
@@ -641,14 +643,19 @@ def range_section(f: dict) -> list[str]:
         lines.append(f"| {c} | {op['name']} | {op['voltage']:g} | {op['temperature']:g} |")
     ok = [t for t, r in f["energy"].items() if r["levels_ok"]]
     bad = [t for t, r in f["energy"].items() if not r["levels_ok"]]
-    lines += ["",
-              f"Characterized (Liberty index): input and PHI ramps {_g(min(first['ramps']))} to "
-              f"{_g(max(first['ramps']))} ns, Y loads {_g(min(first['loads_ff']))} to "
-              f"{_g(max(first['loads_ff']))} fF.",
-              f"Y reads right (spec [levels]) in the tt energy sweep at "
-              f"{', '.join(f'{t:g}' for t in ok) or 'no ramp'} ns"
-              + (f"; it misses its levels at {', '.join(f'{t:g}' for t in bad)} ns." if bad else "."), "",
-              "Y's levels in the audit runs (`lasplit sim --tag audit`, every corner):", "",
+    return lines + [
+        "",
+        f"Characterized (Liberty index): {ramps_words} {_g(min(first['ramps']))} to "
+        f"{_g(max(first['ramps']))} ns, Y loads {_g(min(first['loads_ff']))} to "
+        f"{_g(max(first['loads_ff']))} fF.",
+        f"Y reads right (spec [levels]) in the tt energy sweep at "
+        f"{', '.join(f'{t:g}' for t in ok) or 'no ramp'} ns"
+        + (f"; it misses its levels at {', '.join(f'{t:g}' for t in bad)} ns." if bad else "."), ""]
+
+
+def range_section(f: dict) -> list[str]:
+    lines = range_lines(f, "input and PHI ramps")
+    lines += ["Y's levels in the audit runs (`lasplit sim --tag audit`, every corner):", "",
               "| corner | " + " | ".join(f"{t:g} ns" for t in AUDIT_RAMPS) + " |",
               "|" + "---|" * (1 + len(AUDIT_RAMPS))]
     for c in CORNERS:

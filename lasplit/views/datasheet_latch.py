@@ -46,7 +46,7 @@ from lasplit.views import liberty, pictures
 from lasplit.views.datasheet import (AUDIT_RAMPS, AUDIT_TAG, CORNERS, NUM, PICTURES, ROLE_TEXT, W,
                                      _cells, _g, _reading, _section, _table, _text_of, _unit,
                                      _write_together, area_section, commands, kit_input_limits,
-                                     lef_figures, level_note, met2_use, pins_section,
+                                     lef_figures, level_note, met2_use, pins_section, range_lines,
                                      schematic_links, sidecar, sweep_figures)
 
 REF_RAMP_NS = float(spec()["signoff"]["model_check_ramps_ns"][0])   # the reference point
@@ -563,22 +563,7 @@ def liberty_section(f: dict) -> list[str]:
 
 
 def range_section(f: dict) -> list[str]:
-    first = f["libs"][CORNERS[0]]
-    lines = ["## Operating range", "",
-             "| corner | Liberty operating_conditions | voltage (V) | temperature (C) |", "|---|---|---|---|"]
-    for c in CORNERS:
-        op = f["libs"][c]["op"]
-        lines.append(f"| {c} | {op['name']} | {op['voltage']:g} | {op['temperature']:g} |")
-    ok = [t for t, r in f["energy"].items() if r["levels_ok"]]
-    bad = [t for t, r in f["energy"].items() if not r["levels_ok"]]
-    lines += ["",
-              f"Characterized (Liberty index): related-pin ramps {_g(min(first['ramps']))} to "
-              f"{_g(max(first['ramps']))} ns, Y loads {_g(min(first['loads_ff']))} to "
-              f"{_g(max(first['loads_ff']))} fF.",
-              f"Y reads right (spec [levels]) in the tt energy sweep at "
-              f"{', '.join(f'{t:g}' for t in ok) or 'no ramp'} ns"
-              + (f"; it misses its levels at {', '.join(f'{t:g}' for t in bad)} ns." if bad else "."), ""]
-    return lines
+    return range_lines(f, "related-pin ramps")
 
 
 def interface_section(f: dict) -> list[str]:
