@@ -763,12 +763,19 @@ def _point_block(mod, p: Point, vdd: float, committed: float | None = None,
 
 def committed_points(lib, cell: str) -> dict[Point, float]:
     """The setups and holds of `cell` in a parsed Liberty (lasplit.views.liberty.parse), by
-    point, in s. LasplitError where the cell, a pin's timing group or table is missing, its
-    indices are not RAMPS_NS, or a value is not a finite number: a check that cannot read
-    its committed value cannot pass."""
+    point, in s: committed_values over its constraint_points."""
+    return committed_values(lib, cell, constraint_points(cell), ("T_in", "T_PHI"))
+
+
+def committed_values(lib, cell: str, points: list, axes: tuple[str, str]) -> dict:
+    """The committed value (s) of each setup or hold point (.pin, .table = (timing_type,
+    rise/fall_constraint), .i, .j into RAMPS_NS) of `cell` in a parsed Liberty; `axes`
+    name the two ramps in messages. LasplitError where the cell, a pin's timing group or
+    table is missing, its indices are not RAMPS_NS, or a value is not a finite number: a
+    check that cannot read its committed value cannot pass."""
     from lasplit.views import liberty as lv
-    out: dict[Point, float] = {}
-    for p in constraint_points(cell):
+    out: dict = {}
+    for p in points:
         timing_type, kind = p.table
         where = f"committed Liberty, {cell} pin {p.pin} {timing_type} {kind}"
         try:
@@ -784,8 +791,8 @@ def committed_points(lib, cell: str) -> dict[Point, float]:
             raise LasplitError(f"{where}: values are not {len(RAMPS_NS)} x {len(RAMPS_NS)}")
         v = rows[p.i][p.j]
         if not isinstance(v, float) or not math.isfinite(v):
-            raise LasplitError(f"{where}: value {v!r} at T_in {RAMPS_NS[p.i]:g} ns, "
-                               f"T_PHI {RAMPS_NS[p.j]:g} ns is not a number")
+            raise LasplitError(f"{where}: value {v!r} at {axes[0]} {RAMPS_NS[p.i]:g} ns, "
+                               f"{axes[1]} {RAMPS_NS[p.j]:g} ns is not a number")
         out[p] = v * 1e-9
     return out
 

@@ -92,7 +92,6 @@ own in a run folder of its own (characterize.run_piece).
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -567,30 +566,9 @@ def _point_value(m: dict[str, float], p: Point, tag: str, checked: bool) -> tupl
 
 def committed_points(lib, cell: str) -> dict[Point, float]:
     """The setups and holds of the latch in a parsed Liberty (lasplit.views.liberty.parse), by
-    point, in s. LasplitError where the cell, a pin's timing group or table is missing, its
-    indices are not RAMPS_NS, or a value is not a finite number."""
-    from lasplit.views import liberty as lv
-    out: dict[Point, float] = {}
-    for p in constraint_points(cell):
-        timing_type, kind = p.table
-        where = f"committed Liberty, {cell} pin {p.pin} {timing_type} {kind}"
-        try:
-            table = lv.constraint(lib, cell, p.pin, kind, timing_type)
-            idx = (table.floats("index_1"), table.floats("index_2"))
-            rows = table.matrix()
-        except (LasplitError, KeyError, IndexError, ValueError, AttributeError) as exc:
-            raise LasplitError(f"{where}: cannot be read ({exc})") from None
-        for x in idx:
-            if len(x) != len(ch.RAMPS_NS) or any(abs(a - b) > 1e-9 * b for a, b in zip(x, ch.RAMPS_NS)):
-                raise LasplitError(f"{where}: index {x}, not the ramps {ch.RAMPS_NS}")
-        if len(rows) != len(ch.RAMPS_NS) or any(len(r) != len(ch.RAMPS_NS) for r in rows):
-            raise LasplitError(f"{where}: values are not {len(ch.RAMPS_NS)} x {len(ch.RAMPS_NS)}")
-        v = rows[p.i][p.j]
-        if not isinstance(v, float) or not math.isfinite(v):
-            raise LasplitError(f"{where}: value {v!r} at T_data {ch.RAMPS_NS[p.i]:g} ns, "
-                               f"T_gate {ch.RAMPS_NS[p.j]:g} ns is not a number")
-        out[p] = v * 1e-9
-    return out
+    point, in s (lasplit.sim.characterize.committed_values: LasplitError where one cannot be
+    read)."""
+    return ch.committed_values(lib, cell, constraint_points(cell), ("T_data", "T_gate"))
 
 
 def run_points(corner_name: str, cell: str, build_dir: Path, cases: list[ch.Case],
