@@ -64,11 +64,11 @@ Both use every core (`nproc`): `JOBS` sets how many processes run at once (pytes
 workers, ngspice runs of `lasplit lib`), e.g. `make JOBS=2` or `make test JOBS=2`.
 The flow of the block runs on 2 cores whatever `JOBS` says. Measured here: the main
 job took about 7 min on 8 cores with two cells (the table below, commit 31feec6). With
-the three cells of this release `.ci/run` (2511 tests) took 18.2 min on 2 cores (commit
-ebeeea7, a clean clone with an empty HOME, `taskset -c 0,1`, the other cores idle) and
-6.1 min on 8 (commit cfe0796, 2508 tests); with two cells it took 14.0 min on 2 (commit
-31feec6), within the 17 minutes set then for those two. `make bench` projects 28.5 min on
-2 cores for 5 cells and the ring, 101.0 min for 20 cells (from the ebeeea7 run's JUnit
+the three cells of this release `.ci/run` (2511 tests) took 19.2 min on 2 cores and 6.4
+min on 8 (commit c85543e, clean clones with an empty HOME, `taskset -c 0,1` with the other
+cores idle, then alone on 8); with two cells it took 14.0 min on 2 (commit 31feec6),
+within the 17 minutes set then for those two. `make bench` projects 30.0 min on 2 cores
+for 5 cells and the ring, 107.0 min for 20 cells (from the c85543e 2-core run's JUnit
 report; `scripts/benchmark.py` says how).
 
 ## Reaching the command
