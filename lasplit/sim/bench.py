@@ -362,22 +362,11 @@ def build_deck(cell: str, corner: str, nets: Netlists, lev: dict[str, list[float
     C = [".control", "set filetype=binary", "set appendwrite", "save " + " ".join(vecs)]
     for i, T_ns in enumerate(ramps_ns):
         T = T_ns * 1e-9
-        tstop = n_ticks * T
-        w0, w1 = (len(items) - window) * sequence.TICKS * T, tstop
-        C.append(f"* ramp {i}: T = {T_ns:g} ns")
-        for s, node in src.items():
-            C.append(f"alter @{_src(node)}[pwl] = [ {_pwl_points(lev[s], T)} ]")
-        for p, node in kin.items():
-            C.append(f"alter @{_src(node)}[pwl] = [ {_fmt_pts(_kit_pwl_points(kit_bits[p], vdd, T))} ]")
-        C.append(f"tran {T / STEPS_PER_TICK:.6g} {tstop:.9g} 0 {T / STEPS_PER_TICK:.6g}")
-        C.append(f"write {raw_name}")
-        plan[i] = {}
-        for key, node in energy_nodes.items():
-            name = f"e{i}_{node}"
-            C.append(f"let pow_{node} = -v({node})*i({_src(node)})")
-            C.append(f"meas tran {name} integ pow_{node} from={w0:.9g} to={w1:.9g}")
-            plan[i][key] = (name, node, w0, w1)
-        C.append("destroy all")
+        alters = [(node, _pwl_points(lev[s], T)) for s, node in src.items()]
+        alters += [(node, _fmt_pts(_kit_pwl_points(kit_bits[p], vdd, T))) for p, node in kin.items()]
+        lines, plan[i] = ramp_block(i, T_ns, n_ticks, (len(items) - window) * sequence.TICKS,
+                                    alters, energy_nodes, raw_name)
+        C += lines
     C += vth_control(kinds, vdd, vth_raw, [_src(n) for n in [*src.values(), *kin.values()]],
                      [_src(n) for n in [*SUPPLIES.values(), *KIT_SUPPLIES.values()]])
     C += ["quit", ".endc", ".end", ""]
@@ -502,6 +491,30 @@ def read_stimulus(cell: str, path: str | Path) -> tuple[list[tuple[int, ...]], d
             raise LasplitError(f"stimulus {path}: {r[0]}: levels are in units of vdd, from 0 to 1")
         out[r[0]] = vals
     return items, {s: out[s] for s in srcs}
+
+
+def ramp_block(i: int, T_ns: float, n_ticks: int, w0_ticks: int, alters: list[tuple[str, str]],
+               energy_nodes: dict[str, str], raw_name: str) -> tuple[list[str], dict]:
+    """One ramp's transient in a bench session (.control lines) and its measure plan
+    {source: (measure, node, t0, t1)}: each PWL source set to its points (alters: node,
+    points), the transient of n_ticks ticks at T/STEPS_PER_TICK written to raw_name, and
+    the energy of each source (energy_nodes: source -> node) integrated from tick w0_ticks
+    to the end."""
+    T = T_ns * 1e-9
+    tstop = n_ticks * T
+    w0, w1 = w0_ticks * T, tstop
+    C = [f"* ramp {i}: T = {T_ns:g} ns"]
+    C += [f"alter @{_src(node)}[pwl] = [ {pts} ]" for node, pts in alters]
+    step = T / STEPS_PER_TICK
+    C += [f"tran {step:.6g} {tstop:.9g} 0 {step:.6g}", f"write {raw_name}"]
+    plan = {}
+    for key, node in energy_nodes.items():
+        name = f"e{i}_{node}"
+        C.append(f"let pow_{node} = -v({node})*i({_src(node)})")
+        C.append(f"meas tran {name} integ pow_{node} from={w0:.9g} to={w1:.9g}")
+        plan[key] = (name, node, w0, w1)
+    C.append("destroy all")
+    return C, plan
 
 
 def session_files(folder: Path, stem: str) -> tuple[Path, Path]:

@@ -276,23 +276,11 @@ def build_deck(cell: str, corner: str, nets: Netlists, lev: dict[str, list[float
     C = [".control", "set filetype=binary", "set appendwrite", "save " + " ".join(vecs)]
     for i, T_ns in enumerate(ramps_ns):
         T = T_ns * 1e-9
-        tstop = n_ticks * T
-        w0, w1 = (len(kit_bits) - window) * latch.TICKS * T, tstop
-        C.append(f"* ramp {i}: T = {T_ns:g} ns")
-        for s, node in src.items():
-            C.append(f"alter @{v(node)}[pwl] = [ {_pts(lev[s], T)} ]")
-        for node, pts in _kit_sources(kit_bits, vdd, T).items():
-            C.append(f"alter @{v(node)}[pwl] = [ {pts} ]")
-        step = T / bench.STEPS_PER_TICK
-        C.append(f"tran {step:.6g} {tstop:.9g} 0 {step:.6g}")
-        C.append(f"write {raw_name}")
-        plan[i] = {}
-        for key, node in energy_nodes.items():
-            name = f"e{i}_{node}"
-            C.append(f"let pow_{node} = -v({node})*i({v(node)})")
-            C.append(f"meas tran {name} integ pow_{node} from={w0:.9g} to={w1:.9g}")
-            plan[i][key] = (name, node, w0, w1)
-        C.append("destroy all")
+        alters = [(node, _pts(lev[s], T)) for s, node in src.items()]
+        alters += list(_kit_sources(kit_bits, vdd, T).items())
+        lines, plan[i] = bench.ramp_block(i, T_ns, n_ticks, (len(kit_bits) - window) * latch.TICKS,
+                                          alters, energy_nodes, raw_name)
+        C += lines
     C += bench.vth_control(kinds, vdd, vth_raw, [v(n) for n in [*src.values(), *kit_in]],
                            [v(n) for n in [*S.values(), *K.values()]])
     C += ["quit", ".endc", ".end", ""]
