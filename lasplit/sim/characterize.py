@@ -953,23 +953,35 @@ def read(corner_name: str, cell: str, kind: str, m: dict[str, float],
         (data.setup if p.kind == "setup" else data.hold)[p.pin][p.table[1]][p.i][p.j] = value * ns
         if checked and not inside:
             data.widened.append(str(p))
-    for pin in mod.inputs + [mod.port(r) for r in CONTROL_ROLES]:
+    data.pin_cap = pin_capacitances(mod.inputs + [mod.port(r) for r in CONTROL_ROLES], pin_ramps(mod),
+                                    last, lambda pin, tick, it: _ramp_step(mod, pin, tick, it, vdd), m)
+    for state, on in leak_states(mod):
+        data.leakage[leak_when(mod, state, on)] = _get(m, _leak_tag(state, on)) * 1e9
+    return data
+
+
+def pin_capacitances(pins: list[str], ramps: list[tuple[str, int]], items: list, step,
+                     m: dict[str, float]) -> dict[str, dict[str, float]]:
+    """Each pin's capacitance (pF) from the charge it took on each of its ramps over the
+    items read: ramps the (pin, tick) of every ramp of the cycle, step(pin, tick, item)
+    the ramp's voltage step (0: no ramp in that item), the charge measure
+    q_PIN_TICK_J; the largest rising and falling figures, and their larger."""
+    out = {}
+    for pin in pins:
         caps = {"rise": 0.0, "fall": 0.0}
-        for p, tick in pin_ramps(mod):
+        for p, tick in ramps:
             if p != pin:
                 continue
-            for j, it in enumerate(last):
-                dv = _ramp_step(mod, pin, tick, it, vdd)
+            for j, it in enumerate(items):
+                dv = step(pin, tick, it)
                 if dv == 0:
                     continue
                 c = _get(m, f"q_{pin.lower()}_{tick}_{j}") / dv * 1e12
                 key = "rise" if dv > 0 else "fall"
                 caps[key] = max(caps[key], c)
         caps["capacitance"] = max(caps["rise"], caps["fall"])
-        data.pin_cap[pin] = caps
-    for state, on in leak_states(mod):
-        data.leakage[leak_when(mod, state, on)] = _get(m, _leak_tag(state, on)) * 1e9
-    return data
+        out[pin] = caps
+    return out
 
 
 def characterize(corners: list[str], cells: list[str], build_dir: Path,

@@ -689,20 +689,8 @@ def read(corner_name: str, cell: str, kind: str, m: dict[str, float],
         (data.setup if pt.kind == "setup" else data.hold)[pt.pin][pt.table[1]][pt.i][pt.j] = value * ns
         if checked and not inside:
             data.widened.append(str(pt))
-    for pin in p.values():
-        caps = {"rise": 0.0, "fall": 0.0}
-        for q, tick in pin_ramps(mod):
-            if q != pin:
-                continue
-            for j, it in enumerate(last):
-                dv = _ramp_step(mod, pin, tick, it, vdd)
-                if dv == 0:
-                    continue
-                c = g(m, f"q_{pin.lower()}_{tick}_{j}") / dv * 1e12
-                key = "rise" if dv > 0 else "fall"
-                caps[key] = max(caps[key], c)
-        caps["capacitance"] = max(caps["rise"], caps["fall"])
-        data.pin_cap[pin] = caps
+    data.pin_cap = ch.pin_capacitances(list(p.values()), pin_ramps(mod), last,
+                                       lambda pin, tick, it: _ramp_step(mod, pin, tick, it, vdd), m)
     for y in LEAK_STATES:
         data.leakage[y] = g(m, f"lk_{y.lower()}") * 1e9
     return data
