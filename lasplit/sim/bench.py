@@ -665,6 +665,14 @@ def fit_of(rows: list[dict]) -> dict | None:
     return {**f.as_dict(), "within": energy.within(f.n)}
 
 
+def fit_words(f: dict) -> str:
+    """`lasplit sim`'s line of the energy fit (fit_of's dict)."""
+    from lasplit.sim import energy
+    return (f"fit E = a*T^n + b + c*T: n = {f['n']:.3f} (target {energy.TARGET:g} +- "
+            f"{energy.TOLERANCE:g}: {'met' if f['within'] else 'NOT MET'}), a = {f['a']:.4g} fJ*ns^-n, "
+            f"b = {f['b']:.4g} fJ, c = {f['c']:.4g} fJ/ns, rms log residual {f['residual']:.3g}")
+
+
 def write_waves(raw_tmp: Path, side: dict, out_dir: Path, stem: str, folder: Path) -> None:
     """OUT/STEM.raw (moved whole from the run folder) and OUT/STEM.json (the sidecar); the
     run folder removed (it is kept only when a run fails)."""
@@ -700,7 +708,6 @@ def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: fl
     A ramp that misses its levels says so in words, with a legend under the table
     (the words and the exit status: lasplit.cli.level_words, sim_verdict)."""
     from lasplit.cli import level_words, levels_legend
-    from lasplit.sim import energy
     if say is None:
         def say(line: str) -> None:
             print(line, flush=True)
@@ -720,9 +727,6 @@ def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: fl
             f"{row['ratio']:>8.4g}  {level_words(row, read)}")
     say(levels_legend())
     if r["fit"]:
-        f = r["fit"]
-        say(f"fit E = a*T^n + b + c*T: n = {f['n']:.3f} (target {energy.TARGET:g} +- "
-            f"{energy.TOLERANCE:g}: {'met' if f['within'] else 'NOT MET'}), a = {f['a']:.4g} fJ*ns^-n, "
-            f"b = {f['b']:.4g} fJ, c = {f['c']:.4g} fJ/ns, rms log residual {f['residual']:.3g}")
+        say(fit_words(r["fit"]))
     say(f"waves: {Path(out) / stem}.raw/.json ({time.monotonic() - t0:.1f} s)")
     return r

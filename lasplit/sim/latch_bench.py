@@ -439,7 +439,6 @@ def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: fl
     counterpart, their ratio, the largest voltage across each gate at its turn-on
     against the spec's event_v, and Y's levels (lasplit.cli.level_words, sim_verdict)."""
     from lasplit.cli import level_words, levels_legend
-    from lasplit.sim import energy
     if say is None:
         def say(line: str) -> None:
             print(line, flush=True)
@@ -462,9 +461,6 @@ def sim(cell: str, corner: str, ramps: list[float], out: str | Path, load_ff: fl
         f"[rules] event_v {r['event_v']:g} V")
     say(levels_legend())
     if r["fit"]:
-        f = r["fit"]
-        say(f"fit E = a*T^n + b + c*T: n = {f['n']:.3f} (target {energy.TARGET:g} +- "
-            f"{energy.TOLERANCE:g}: {'met' if f['within'] else 'NOT MET'}), a = {f['a']:.4g} fJ*ns^-n, "
-            f"b = {f['b']:.4g} fJ, c = {f['c']:.4g} fJ/ns, rms log residual {f['residual']:.3g}")
+        say(bench.fit_words(r["fit"]))
     say(f"waves: {Path(out) / stem}.raw/.json ({time.monotonic() - t0:.1f} s)")
     return r
